@@ -1,0 +1,54 @@
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/lane.toml
+CORNERS := tt ss_hot ss_cold ff_cold
+export TMPDIR ?= /tmp
+
+.PHONY: all setup tools channels rtl test signoff check lane review pending clean
+
+all: channels rtl
+
+setup: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+tools:
+	@for tool in ngspice iverilog yosys $(SIGNOFF) patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+channels: setup
+	$(PYTHON) channel/generate.py build/channel
+
+rtl: tools
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top train_top; stat' >/dev/null
+
+test: setup tools
+	$(PYTHON) -m pytest tests -q
+
+signoff: setup tools
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: all test signoff pending
+
+lane: setup tools all
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+review: setup tools
+	@for bench in summer detector clock wake; do \
+	  for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

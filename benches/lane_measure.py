@@ -1,0 +1,113 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v, name):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError(f"{name}: time and value must be equal 1-d arrays of two or more points")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise MeasureError(f"{name}: waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return t, v
+
+
+def rising_edges(t, v, level):
+    """Times where v crosses level upwards, by linear interpolation."""
+    t, v = _checked(t, v, "rising_edges")
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def decisions_at(t, q, qb, times):
+    """Latched decisions (1 where q is above qb) read at the given instants."""
+    t, q = _checked(t, q, "decisions q")
+    _, qb = _checked(t, qb, "decisions qb")
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("decisions: a read instant lies outside the simulated time")
+    difference = np.interp(times, t, q) - np.interp(times, t, qb)
+    swing = np.max(np.abs(q - qb))
+    if swing == 0 or np.any(np.abs(difference) < 0.5 * swing):
+        raise MeasureError("decisions: the latch output is not at a rail at a read instant")
+    return (difference > 0).astype(int)
+
+
+def align(received, sent, max_latency):
+    """Bit errors at the latency (in bits) that gives the fewest; received[i] is compared with sent[i - latency]."""
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.size == 0 or sent.size == 0:
+        raise MeasureError("align: no bits to compare")
+    best = None
+    for latency in range(0, max_latency + 1):
+        count = min(received.size, sent.size + latency) - latency
+        if count <= 0:
+            continue
+        errors = int(np.sum(received[latency:latency + count] != sent[:count]))
+        if best is None or errors < best[0]:
+            best = (errors, count, latency)
+    if best is None:
+        raise MeasureError("align: the latency range leaves no overlap")
+    return best
+
+
+def eye_opening(t, v, centres, bits, ui, points=65):
+    """Inner opening of a differential waveform around its own sampling instants.
+
+    centres are the nominal instants of the path's bits, bits the bits sent there.
+    Returns height (best phase), width (span of phase with an open eye, in ui) and the best phase offset.
+    """
+    t, v = _checked(t, v, "eye_opening")
+    centres = np.asarray(centres, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if centres.shape != bits.shape or centres.size == 0:
+        raise MeasureError("eye_opening: one bit a sampling instant is needed")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("eye_opening: both ones and zeros are needed")
+    offsets = np.linspace(-ui / 2, ui / 2, points)
+    if centres.min() + offsets[0] < t[0] or centres.max() + offsets[-1] > t[-1]:
+        raise MeasureError("eye_opening: the window leaves the simulated time")
+    openings = np.array([
+        np.min(np.interp(centres[bits == 1] + offset, t, v)) - np.max(np.interp(centres[bits == 0] + offset, t, v))
+        for offset in offsets
+    ])
+    best = int(np.argmax(openings))
+    width = np.count_nonzero(openings > 0) * (offsets[1] - offsets[0]) / ui
+    return openings[best], width, offsets[best]
+
+
+def sampling_margin(t, v, edges, bits, threshold=0.0):
+    """Smallest signed distance from the threshold at the slicer's own clock edges (negative is a wrong side)."""
+    t, v = _checked(t, v, "sampling_margin")
+    edges = np.asarray(edges, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if edges.shape != bits.shape or edges.size == 0:
+        raise MeasureError("sampling_margin: one bit a clock edge is needed")
+    signed = (np.interp(edges, t, v) - threshold) * np.where(bits == 1, 1.0, -1.0)
+    return float(np.min(signed))
+
+
+def energy_per_bit(t, current, vdd, bit_rate, start, stop):
+    """Supply energy per bit over [start, stop] from the current drawn out of the supply (positive)."""
+    t, current = _checked(t, current, "energy_per_bit")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("energy_per_bit: window outside the simulated time")
+    inside = (t >= start) & (t <= stop)
+    charge = np.trapezoid(current[inside], t[inside])
+    if charge <= 0:
+        raise MeasureError("energy_per_bit: the supply delivers no charge; check the current's sign")
+    return charge * vdd / ((stop - start) * bit_rate)
+
+
+def relative_error_pct(model, measured):
+    if measured == 0:
+        raise MeasureError("relative error: the measured value is zero")
+    return abs(model - measured) / abs(measured) * 100.0

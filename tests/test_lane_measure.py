@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from lane_measure import (  # noqa: E402
+    MeasureError, align, decisions_at, energy_per_bit, eye_opening, relative_error_pct,
+    rising_edges, sampling_margin,
+)
+
+UI = 625e-12
+
+
+def test_rising_edges_finds_upward_crossings_only():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 0.9 - 0.9 * np.cos(2 * np.pi * 0.5e9 * t)
+    edges = rising_edges(t, v, 0.9)
+    assert np.allclose(edges, [0.5e-9, 2.5e-9], atol=2e-12)
+    assert np.allclose(rising_edges(t, 1.8 - v, 0.9), [1.5e-9, 3.5e-9], atol=2e-12)
+
+
+def test_decisions_read_latch_and_reject_midrail():
+    t = np.array([0, 1e-9, 1.01e-9, 2e-9])
+    q = np.array([0, 0, 1.8, 1.8])
+    qb = 1.8 - q
+    assert list(decisions_at(t, q, qb, [0.5e-9, 1.5e-9])) == [0, 1]
+    assert list(decisions_at(t, qb, q, [0.5e-9, 1.5e-9])) == [1, 0]
+    with pytest.raises(MeasureError):
+        decisions_at(t, q, qb, [1.005e-9])
+    with pytest.raises(MeasureError):
+        decisions_at(t, q, qb, [3e-9])
+
+
+def test_align_finds_latency_and_counts_errors():
+    rng = np.random.default_rng(1)
+    sent = rng.integers(0, 2, 200)
+    received = np.concatenate([[1, 0, 1], sent])
+    assert align(received, sent, 8) == (0, 200, 3)
+    received[50] ^= 1
+    received[120] ^= 1
+    assert align(received, sent, 8) == (2, 200, 3)
+    with pytest.raises(MeasureError):
+        align([], sent, 8)
+
+
+def _eye(height, offset=0.0, count=64):
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, count)
+    bits[:2] = [0, 1]
+    t = np.arange(count * 64 + 64) * (UI / 32)
+    centres = (np.arange(count) * 2 + 1) * UI
+    v = np.zeros_like(t)
+    for centre, bit in zip(centres, bits):
+        window = np.abs(t - centre - offset) < UI
+        shape = np.cos(np.pi * (t[window] - centre - offset) / (2 * UI))
+        v[window] += (1 if bit else -1) * (height / 2) * shape
+    return t, v, centres, bits
+
+
+def test_eye_height_and_width_of_known_eye():
+    t, v, centres, bits = _eye(0.2)
+    height, width, phase = eye_opening(t, v, centres, bits, UI)
+    assert height == pytest.approx(0.2, rel=0.01)
+    assert width == pytest.approx(1.0, abs=0.05)
+    assert abs(phase) < UI / 32
+    t, v, centres, bits = _eye(0.1, offset=UI / 4)
+    height, _, phase = eye_opening(t, v, centres, bits, UI)
+    assert height == pytest.approx(0.1, rel=0.01)
+    assert phase == pytest.approx(UI / 4, abs=UI / 32)
+
+
+def test_eye_inverted_polarity_is_closed():
+    t, v, centres, bits = _eye(0.2)
+    height, width, _ = eye_opening(t, -v, centres, bits, UI)
+    assert height < 0 and width == 0
+
+
+def test_eye_rejects_bad_input():
+    t, v, centres, bits = _eye(0.2)
+    with pytest.raises(MeasureError):
+        eye_opening(t, v, centres, np.ones_like(bits), UI)
+    with pytest.raises(MeasureError):
+        eye_opening(t[:-1], v, centres, bits, UI)
+    garbled = v.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        eye_opening(t, garbled, centres, bits, UI)
+
+
+def test_sampling_margin_signed_and_picks_worst_in_both_orders():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.05, -0.08, 0.02, -0.3])
+    assert sampling_margin(t, v, [0, 1, 2, 3], [1, 0, 1, 0]) == pytest.approx(0.02)
+    assert sampling_margin(t[::-1] * -1 + 3, v[::-1], [0, 1, 2, 3], [0, 1, 0, 1]) == pytest.approx(0.02)
+    assert sampling_margin(t, v, [0, 1, 2, 3], [0, 0, 1, 0]) == pytest.approx(-0.05)
+
+
+def test_energy_per_bit_of_known_current():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(t, 10e-3)
+    assert energy_per_bit(t, current, 1.8, 1.6e9, 10e-9, 90e-9) == pytest.approx(11.25e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        energy_per_bit(t, -current, 1.8, 1.6e9, 10e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        energy_per_bit(t, current, 1.8, 1.6e9, 10e-9, 200e-9)
+
+
+def test_relative_error():
+    assert relative_error_pct(90, 100) == pytest.approx(10)
+    assert relative_error_pct(110, 100) == pytest.approx(10)
+    assert relative_error_pct(100, 50) == pytest.approx(100)
+    with pytest.raises(MeasureError):
+        relative_error_pct(1, 0)
