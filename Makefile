@@ -4,7 +4,7 @@ CONFIG := signoff/lane.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 export TMPDIR ?= /tmp
 
-.PHONY: all setup tools channels rtl test signoff check lane review pending clean
+.PHONY: all setup tools channels rtl test signoff check lane dev-lane review pending clean
 
 all: channels rtl
 
@@ -42,6 +42,10 @@ check: all test signoff pending
 
 lane: setup tools all
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+dev-lane: setup
+	mkdir -p build/dev-lane
+	SIGNOFF_DIR=$(CURDIR)/build/dev-lane $(PYTHON) benches/lane.py dev
 
 review: setup tools
 	@for bench in summer detector clock wake; do \

@@ -1,2 +1,117 @@
 .subckt det_power inp inn bpp bpn lfsel t0 t1 t2 t3 vint vidle vtop vbn VDD VSS
+
+* select inverter
+xpli lfselb lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnli lfselb lfsel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* low-pass, 10 kohm into the trimmed capacitors
+xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=23.5
+xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=23.5
+xclowp lowp VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xclown lown VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+
+* trim, same code and direction as the band-pass
+xct0p lowp tl0p sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xct0n lown tl0n sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xst0p tl0p t0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst0n tl0n t0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct1p lowp tl1p sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+xct1n lown tl1n sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+xst1p tl1p t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xst1n tl1n t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xct2p lowp tl2p sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26
+xct2n lown tl2n sky130_fd_pr__cap_mim_m3_1 w=3.26 l=3.26
+xst2p tl2p t2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xst2n tl2n t2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xct3p lowp tl3p sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67
+xct3n lown tl3n sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67
+xst3p tl3p t3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xst3n tl3n t3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* pmos bias from one unit tail
+xnbias pbias vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* band select
+* the squarer gates of the band not selected are pulled to VDD through their bias resistors
+xplowon lowbias lfselb pbias VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xplowoff lowbias lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpbandon bandbias lfsel pbias VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpbandoff bandbias lfselb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ac coupling to the squarer gates, corner near 4 MHz
+xcclowp lowp glowp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcclown lown glown sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xccbandp bpp gbandp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xccbandn bpn gbandn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xrglowp glowp lowbias VSS sky130_fd_pr__res_high_po_0p35 l=215
+xrglown glown lowbias VSS sky130_fd_pr__res_high_po_0p35 l=215
+xrgbandp gbandp bandbias VSS sky130_fd_pr__res_high_po_0p35 l=215
+xrgbandn gbandn bandbias VSS sky130_fd_pr__res_high_po_0p35 l=215
+
+* squarers, drains tied so the current rises with the square of the difference
+xpsqlowp square glowp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpsqlown square glown VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpsqbandp square gbandp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpsqbandn square gbandn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsquare square VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+
+* idle squarer and top reference
+xpidle idle pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+xptop top pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopextra top pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=7.04 ps=7.04
+xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+
+* integrator, about 100 ns with the 22 kohm squarer load in series
+xrint square integral VSS sky130_fd_pr__res_high_po_0p35 l=106.7
+xcint integral VSS sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+
+* two-stage unity-gain buffers
+* the r-2r input current of the threshold dacs changes with the code, so the references need an output
+* resistance of tens of ohms; vint goes through a matched copy so that any buffer offset cancels in vint - vidle
+xnidlefb idlediode vidle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnidlein idlestage idle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpidlediode idlediode idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpidlemirror idlestage idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnidletail idletail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output device at the mirror's current density, so the first stage balances with no systematic offset
+xpidleout vidle idlestage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnidlesink vidle vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcidlemiller idlestage idlezero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xridlezero idlezero vidle VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xcidleload vidle VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+xntopfb topdiode vtop toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xntopin topstage top toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopdiode topdiode topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xptopmirror topstage topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xntoptail toptail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output device at the mirror's current density, so the first stage balances with no systematic offset
+xptopout vtop topstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xntopsink vtop vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctopmiller topstage topzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrtopzero topzero vtop VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xctopload vtop VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+xnvintfb vintdiode vint vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnvintin vintstage integral vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpvintdiode vintdiode vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpvintmirror vintstage vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnvinttail vinttail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output device at the mirror's current density, so the first stage balances with no systematic offset
+xpvintout vint vintstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnvintsink vint vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvintmiller vintstage vintzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrvintzero vintzero vint VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xcvintload vint VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* wire load estimate
+cwlowp lowp VSS 3f
+cwlown lown VSS 3f
+cwsquare square VSS 3f
+cwintegral integral VSS 3f
+cwvint vint VSS 10f
+cwvidle vidle VSS 10f
+cwvtop vtop VSS 10f
 .ends det_power

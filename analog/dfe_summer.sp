@@ -1,2 +1,34 @@
 .subckt dfe_summer inp inn fbp fbn outp outn vbn itap VDD VSS
+
+* main pair, 15 units (750 uA) for about +1 dB into the loads
+xmainp outn inp tail VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmainn outp inn tail VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtail tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tap pair, q on fbp pulls outp down
+xtapp outp fbp itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtapn outn fbn itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loads, about 470 ohm for a 65 ps pole with two slicers
+xloadp top outp VSS sky130_fd_pr__res_high_po_2p85 l=3.35
+xloadn top outn VSS sky130_fd_pr__res_high_po_2p85 l=3.35
+
+* common mode feedback
+* The loads hang from a pmos whose gate holds the output common mode at 0.69 VDD.
+* A fixed drop across the loads alone moves about 18 % with the resistor corner,
+* which with the supply spread leaves no room inside 1.0 to 1.45 V over the tap range.
+xtop top cmgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xsensep outp cm VSS sky130_fd_pr__res_high_po_0p35 l=20
+xsensen outn cm VSS sky130_fd_pr__res_high_po_0p35 l=20
+xrefhigh VDD ref VSS sky130_fd_pr__res_high_po_0p35 l=20
+xreflow ref VSS VSS sky130_fd_pr__res_high_po_0p35 l=45
+xsense mirror cm cmtail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefer cmgate ref cmtail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt mirror keeps the pair in saturation at ss_cold
+xmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorout cmgate mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmtail cmtail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* miller compensation, about 200 fF
+xcomp cmgate top sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 .ends dfe_summer

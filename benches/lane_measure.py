@@ -40,22 +40,25 @@ def decisions_at(t, q, qb, times):
     return (difference > 0).astype(int)
 
 
-def align(received, sent, max_latency):
-    """Bit errors at the latency (in bits) that gives the fewest; received[i] is compared with sent[i - latency]."""
+def align(received, sent, max_offset):
+    """Bit errors at the offset that gives the fewest; received[i] is compared with sent[offset + i].
+
+    Returns (errors, bits compared, offset).
+    """
     received = np.asarray(received, dtype=int)
     sent = np.asarray(sent, dtype=int)
     if received.size == 0 or sent.size == 0:
         raise MeasureError("align: no bits to compare")
     best = None
-    for latency in range(0, max_latency + 1):
-        count = min(received.size, sent.size + latency) - latency
+    for offset in range(0, max_offset + 1):
+        count = min(received.size, sent.size - offset)
         if count <= 0:
-            continue
-        errors = int(np.sum(received[latency:latency + count] != sent[:count]))
+            break
+        errors = int(np.sum(received[:count] != sent[offset:offset + count]))
         if best is None or errors < best[0]:
-            best = (errors, count, latency)
+            best = (errors, count, offset)
     if best is None:
-        raise MeasureError("align: the latency range leaves no overlap")
+        raise MeasureError("align: the offset range leaves no overlap")
     return best
 
 

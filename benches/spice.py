@@ -10,9 +10,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+# ngspice's own failure messages, anchored so that node names such as xerror.tail never match
 ERROR_PATTERNS = re.compile(
-    r"(?im)^.*(error|simulation interrupted|timestep too small|singular matrix|"
-    r"no such vector|could not find|unknown subckt|not available).*$"
+    r"(?m)^\s*(Error\b.*|.*Error:.*|.*[Tt]imestep too small.*|.*[Ss]imulation interrupted.*|"
+    r".*simulation\(s\) aborted.*|.*singular matrix.*|.*no such vector.*|.*[Uu]nknown subckt.*|"
+    r".*could not find a valid modelname.*|.*is not available.*)$"
 )
 
 
@@ -53,7 +55,7 @@ def run_ngspice(deck, folder, name, timeout=1800):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice {name} exited {result.returncode}; see {log_path}")
-    bad = [line for line in ERROR_PATTERNS.findall(log) if "warning" not in line.lower()]
+    bad = [match[0] for match in ERROR_PATTERNS.finditer(log) if "warning" not in match[0].lower()]
     if bad:
         raise SimulationError(f"ngspice {name}: {bad[0].strip()}; see {log_path}")
     return log

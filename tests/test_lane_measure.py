@@ -34,16 +34,19 @@ def test_decisions_read_latch_and_reject_midrail():
         decisions_at(t, q, qb, [3e-9])
 
 
-def test_align_finds_latency_and_counts_errors():
+def test_align_finds_offset_and_counts_errors():
     rng = np.random.default_rng(1)
     sent = rng.integers(0, 2, 200)
-    received = np.concatenate([[1, 0, 1], sent])
-    assert align(received, sent, 8) == (0, 200, 3)
+    received = sent[5:150].copy()
+    assert align(received, sent, 20) == (0, 145, 5)
     received[50] ^= 1
     received[120] ^= 1
-    assert align(received, sent, 8) == (2, 200, 3)
+    assert align(received, sent, 20) == (2, 145, 5)
+    assert align(~received.astype(bool) * 1, sent, 20)[0] > 40
     with pytest.raises(MeasureError):
         align([], sent, 8)
+    with pytest.raises(MeasureError):
+        align(received, [], 8)
 
 
 def _eye(height, offset=0.0, count=64):

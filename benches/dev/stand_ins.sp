@@ -1,7 +1,7 @@
 * behavioural stand-ins for closing the lane deck before the transistor cells exist
 * ideal sources and switches are allowed here only; this file is never part of a signed-off run
 
-.model sw_stand vswitch(ron=10 roff=1g von=0.95 voff=0.85)
+.model sw_stand sw(vt=0.9 vh=0.05 ron=1k roff=1g)
 
 .subckt rx_term pad_p pad_n vcm cm_fast VDD VSS
 rleg_p pad_p vcm 50
@@ -12,19 +12,19 @@ rcm ref vcm 100
 
 .subckt bias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD VSS
 rref iref VSS 16k
-bctle vbn_ctle VSS v = v(pd) > 0.9 ? 0 : 0.8
-bsum vbn_sum VSS v = v(pd) > 0.9 ? 0 : 0.8
-btap vbn_tap VSS v = v(pd) > 0.9 ? 0 : 0.8
-bdet vbn_det VSS v = v(pd) > 0.9 ? 0 : 0.8
+bctle vbn_ctle VSS v = 0.8 * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
+bsum vbn_sum VSS v = 0.8 * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
+btap vbn_tap VSS v = 0.8 * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
+bdet vbn_det VSS v = 0.8 * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
 elo vr_lo VSS VDD VSS 0.667
 ehi vr_hi VSS VDD VSS 0.806
 .ends bias
 
-* one shelf of about 7 dB a stage at full code, fixed, with a 3 GHz output pole
+* one fixed shelf of about 7 dB a stage, whatever the code, with a 3 GHz output pole
 .subckt ctle_stage inp inn outp outn c0 c1 c2 c3 vbn VDD VSS
 ein a VSS inp inn 1
 rdeg a b 1k
-bcap a b i = ddt(v(a,b)) * (0.05p + 0.02p * (v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3)) / 1.8)
+cdeg a b 0.25p
 rload b VSS 800
 egain x VSS b VSS 2.25
 rpole x y 100
@@ -34,8 +34,8 @@ boutn outn VSS v = 1.4 - v(y) / 2
 .ends ctle_stage
 
 .subckt clk_buf clk0 clk180 ck_e ck_o ckd ckdb pd VDD VSS
-be ck_e VSS v = v(pd) > 0.9 ? 0 : v(clk0)
-bo ck_o VSS v = v(pd) > 0.9 ? 0 : v(clk180)
+be ck_e VSS v = v(clk0) * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
+bo ck_o VSS v = v(clk180) * (0.5 - 0.5 * tanh(20 * (v(pd) - 0.9)))
 bd ckd VSS v = v(clk0)
 bdb ckdb VSS v = v(clk180)
 .ends clk_buf
@@ -69,10 +69,10 @@ bclkn clkn VSS v = 1.8 - v(clk)
 smaster diff m clkn VSS sw_stand
 cm m VSS 10f
 sslave mb s clk VSS sw_stand
-bm mb VSS v = v(m) > 0 ? 1 : -1
+bm mb VSS v = tanh(200 * v(m))
 cs s VSS 10f
-bq q VSS v = v(s) > 0 ? v(VDD) : 0
-bqb qb VSS v = v(s) > 0 ? 0 : v(VDD)
+bq q VSS v = v(VDD) * (0.5 + 0.5 * tanh(20 * v(s)))
+bqb qb VSS v = v(VDD) * (0.5 - 0.5 * tanh(20 * v(s)))
 .ends latch_stand
 
 .subckt detector inp inn tonep tonen tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7

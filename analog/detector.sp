@@ -1,0 +1,58 @@
+.subckt detector inp inn tonep tonen tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7
++ l0 l1 l2 l3 l4 l5 l6 l7 wck det_hi det_lo pd vbn VDD VSS
+
+* band-pass and power
+xbandpass inp inn tonep tonen tsel t0 t1 t2 t3 bandp bandn pd VDD VSS det_bpf
+xpower inp inn bandp bandn lfsel t0 t1 t2 t3 vint vidle vtop vbn VDD VSS det_power
+
+* thresholds from vidle to vtop
+xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS vdac
+xthrlo l0 l1 l2 l3 l4 l5 l6 l7 vidle vtop thr_lo VDD VSS vdac
+
+* preamplifiers
+* the slicers kick back tens of millivolts, so resistor-loaded pairs keep that off vint, vidle and the dac outputs
+xnhia himinus vint hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhib hiplus thr_hi hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhit hitail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrhia himinus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
+xrhib hiplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
+xrhicma himinus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
+xrhicmb hiplus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
+
+xnloa lominus thr_lo lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlob loplus vint lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlot lotail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrloa lominus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
+xrlob loplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
+xrlocma lominus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
+xrlocmb loplus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
+
+* comparators, threshold pairs shorted at the preamplifier common mode
+* det_hi is high when vint is above thr_hi, det_lo is high when vint is below thr_lo
+xcomphi hiplus himinus hicommon hicommon wck det_hi det_hib VDD VSS slicer
+xcomplo loplus lominus locommon locommon wck det_lo det_lob VDD VSS slicer
+
+* unused outputs carry the load of a synchroniser input
+xnloadhi hiload det_hib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xploadhi hiload det_hib VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnloadlo loload det_lob VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xploadlo loload det_lob VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* dac output filters
+xcthrhi thr_hi VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcthrlo thr_lo VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* wire load estimate
+cwbandp bandp VSS 5f
+cwbandn bandn VSS 5f
+cwthrhi thr_hi VSS 5f
+cwthrlo thr_lo VSS 5f
+cwdethi det_hi VSS 5f
+cwdetlo det_lo VSS 5f
+cwdethib det_hib VSS 2f
+cwdetlob det_lob VSS 2f
+cwhiplus hiplus VSS 3f
+cwhiminus himinus VSS 3f
+cwloplus loplus VSS 3f
+cwlominus lominus VSS 3f
+.ends detector

@@ -1,0 +1,306 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from detector_measure import (  # noqa: E402
+    MeasurementError,
+    corner_frequency,
+    dac_linearity,
+    decided_level,
+    exponential_settling,
+    peak_code,
+    resonance,
+    response_at,
+)
+from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = ROOT / "analog" / "detector.sp"
+
+TONE_HZ = 800e6
+INPUT_CM = 1.4
+SQUARER_CM = 1.3
+SQUARER_AMPLITUDES = (0.1, 0.2)
+TONE_START = 40e-9
+TONE_FIT_END = 200e-9
+SQUARER_END = 250e-9
+POWER_WINDOW = (150e-9, 200e-9)
+# word clock rises at 2.5 ns + k * 10 ns, so vint is sampled 0.1 ns before each comparator decision
+WORD_PERIOD = 10e-9
+WORD_SAMPLE = 2.4e-9
+# comparator phases as (code change, decision window start, window end, thr_hi code, thr_lo code)
+PHASES = ((0.0, 20e-9, 40e-9, 24, 24), (200e-9, 230e-9, 260e-9, 0, 0))
+STOP = 260e-9
+DECISION_MARGIN = 2e-3
+
+
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def trim_sources(vdd, code):
+    return "\n".join(f"vt{bit} t{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code, 4)))
+
+
+def common_sources(vdd):
+    period = 1 / TONE_HZ
+    return f"""vdd VDD 0 {vdd}
+vdet vddet 0 {vdd}
+iref VDD iref 50u
+xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD 0 bias
+vpd pd 0 0
+vclk0 clk0drive 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12} {period})
+vclk180 clk180drive 0 pulse({vdd} 0 0 50p 50p {period / 2 - 50e-12} {period})
+rclk0 clk0drive clk0 50
+rclk180 clk180drive clk180 50
+xclock clk0 clk180 ck_e ck_o ckd ckdb pd VDD 0 clk_buf
+"""
+
+
+def detector_instance():
+    return """xdet inp inn ckd ckdb tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
++ wck det_hi det_lo pd vbn_det vddet 0 detector
+"""
+
+
+def ac_deck(vdd, folder):
+    steps = []
+    for code in range(16):
+        for bit, level in enumerate(bits(code, 4)):
+            steps.append(f"alter vt{bit} dc = {vdd * level}")
+        steps += [
+            "ac dec 100 1meg 5g",
+            "let band = mag(v(xdet.bandp) - v(xdet.bandn))",
+            "let low = mag(v(xdet.xpower.lowp) - v(xdet.xpower.lown)) / mag(v(inp) - v(inn))",
+            f"wrdata {folder}/ac_{code}.txt band low",
+        ]
+    control = "\n".join(steps)
+    return f"""* detector band-pass and low-pass at every trim code
+{header_lines()}.include {DETECTOR}
+{common_sources(vdd)}
+vinp inpdrive 0 dc {INPUT_CM} ac 0.5
+vinn inndrive 0 dc {INPUT_CM} ac -0.5
+rinp inpdrive inp 300
+rinn inndrive inn 300
+vtsel tsel 0 0
+vlfsel lfsel 0 0
+vwck wck 0 0
+{trim_sources(vdd, 0)}
+{chr(10).join(f"vh{bit} h{bit} 0 0" for bit in range(8))}
+{chr(10).join(f"vl{bit} l{bit} 0 0" for bit in range(8))}
+{detector_instance()}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def code_waveform(name, node, vdd, bit, codes):
+    points = []
+    level = None
+    for change, code in codes:
+        new = vdd * ((code >> bit) & 1)
+        if level is None:
+            points.append(f"0 {new}")
+        elif new != level:
+            points.append(f"{change - 50e-12:.4e} {level}")
+            points.append(f"{change:.4e} {new}")
+        level = new
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def squarer_deck(vdd, code, folder):
+    squarers = []
+    for index, amplitude in enumerate(SQUARER_AMPLITUDES):
+        squarers += [
+            f"vsqp{index} sqp{index} 0 sin({SQUARER_CM} {amplitude / 2} {TONE_HZ})",
+            f"vsqn{index} sqn{index} 0 sin({SQUARER_CM} {-amplitude / 2} {TONE_HZ})",
+            f"xsquare{index} inp inn sqp{index} sqn{index} lfsel t0 t1 t2 t3 sqint{index} sqidle{index} sqtop{index} "
+            f"vbn_det VDD 0 det_power",
+        ]
+    differences = " ".join(f"v(sqint{index}) - v(sqidle{index})" for index in range(len(SQUARER_AMPLITUDES)))
+    return f"""* detector squarer against the idle squarer, amplitudes as differential peak
+{header_lines()}vdd VDD 0 {vdd}
+iref VDD iref 50u
+xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD 0 bias
+vpd pd 0 0
+vinp inp 0 {INPUT_CM}
+vinn inn 0 {INPUT_CM}
+vlfsel lfsel 0 0
+{trim_sources(vdd, code)}
+{chr(10).join(squarers)}
+.control
+set num_threads=1
+tran 50p {SQUARER_END:.4e}
+linearize {" ".join(f"v(sqint{index}) v(sqidle{index})" for index in range(len(SQUARER_AMPLITUDES)))}
+wrdata {folder}/squarer.txt {differences}
+.endc
+.end
+"""
+
+
+def transient_deck(vdd, code, folder):
+    high_codes = [(change, high) for change, _, _, high, _ in PHASES]
+    low_codes = [(change, low) for change, _, _, _, low in PHASES]
+    sources = [code_waveform(f"vh{bit}", f"h{bit}", vdd, bit, high_codes) for bit in range(8)]
+    sources += [code_waveform(f"vl{bit}", f"l{bit}", vdd, bit, low_codes) for bit in range(8)]
+    window = f"from={POWER_WINDOW[0]:.4e} to={POWER_WINDOW[1]:.4e}"
+    return f"""* detector tone power and comparators
+{header_lines()}.include {DETECTOR}
+{common_sources(vdd)}
+vinp inp 0 {INPUT_CM}
+vinn inn 0 {INPUT_CM}
+vtsel tsel 0 pwl(0 0 {TONE_START:.4e} 0 {TONE_START + 50e-12:.4e} {vdd})
+vlfsel lfsel 0 0
+vwck wck 0 pulse(0 {vdd} {WORD_SAMPLE + 0.1e-9:.4e} 50p 50p {WORD_PERIOD / 2 - 50e-12:.4e} {WORD_PERIOD:.4e})
+{trim_sources(vdd, code)}
+{chr(10).join(sources)}
+{detector_instance()}
+.control
+set num_threads=1
+tran 50p {STOP:.4e}
+meas tran supply avg i(vdet) {window}
+linearize v(xdet.vint) v(xdet.vidle) v(xdet.vtop) v(det_hi) v(det_lo)
+wrdata {folder}/transient.txt v(xdet.vint) v(xdet.vidle) v(xdet.vtop) v(det_hi) v(det_lo)
+.endc
+.end
+"""
+
+
+def dac_deck(vdd, low, high):
+    steps = []
+    previous = None
+    for code in range(256):
+        for bit in range(8):
+            level = (code >> bit) & 1
+            if previous is None or level != (previous >> bit) & 1:
+                steps.append(f"alter vb{bit} dc = {vdd * level}")
+        steps += ["op", f"print v(out) > dac_{code}.txt"]
+        previous = code
+    control = "\n".join(steps)
+    return f"""* threshold dac at every code
+{header_lines()}vdd VDD 0 {vdd}
+vlo vlo 0 {low}
+vhi vhi 0 {high}
+{chr(10).join(f"vb{bit} b{bit} 0 0" for bit in range(8))}
+xdac b0 b1 b2 b3 b4 b5 b6 b7 vlo vhi out VDD 0 vdac
+.control
+set num_threads=1
+set numdgt=12
+{control}
+.endc
+.end
+"""
+
+
+def read_dac(folder):
+    levels = []
+    for code in range(256):
+        path = Path(folder) / f"dac_{code}.txt"
+        if not path.is_file():
+            raise SimulationError(f"missing dac result {path}")
+        text = path.read_text()
+        values = [line.split("=")[-1] for line in text.splitlines() if "v(out)" in line and "=" in line]
+        if len(values) != 1:
+            raise SimulationError(f"unparsed dac result {path}")
+        try:
+            levels.append(float(values[0]))
+        except ValueError as error:
+            raise SimulationError(f"unparsed dac result {path}: {values[0]!r}") from error
+    return np.array(levels)
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    run_ngspice(ac_deck(vdd, folder), folder, "detector_ac")
+    band, low, frequency = [], [], None
+    for code in range(16):
+        data = read_wrdata(folder / f"ac_{code}.txt", columns=4)
+        frequency = data[:, 0]
+        band.append(data[:, 1])
+        low.append(data[:, 3])
+    at_tone = [response_at(frequency, response, TONE_HZ) for response in band]
+    code = peak_code(at_tone)
+    centre, quality = resonance(frequency, band[code])
+    lowpass = corner_frequency(frequency, low[code])
+
+    run_ngspice(squarer_deck(vdd, code, folder), folder, "detector_squarer")
+    data = read_wrdata(folder / "squarer.txt", columns=2 * len(SQUARER_AMPLITUDES))
+    fits = [exponential_settling(data[:, 0], data[:, 2 * index + 1], 0.0, SQUARER_END)
+            for index in range(len(SQUARER_AMPLITUDES))]
+    squarer = [final for final, _ in fits]
+    tau = float(np.mean([constant for _, constant in fits]))
+
+    log = run_ngspice(transient_deck(vdd, code, folder), folder, "detector_transient")
+    supply = measured(log, "supply")
+    data = read_wrdata(folder / "transient.txt", columns=10)
+    time = data[:, 0]
+    vint, vidle, vtop, high, low_decision = (data[:, 2 * index + 1] for index in range(5))
+    rise = vint - vidle
+    samples = np.arange(TONE_START + WORD_SAMPLE, TONE_FIT_END, WORD_PERIOD)
+    tone_power, _ = exponential_settling(samples, np.interp(samples, time, rise), samples[0], TONE_FIT_END, tau=tau)
+    settled = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])
+    idle = float(np.mean(vidle[settled]))
+    top = float(np.mean(vtop[settled]))
+    offset = float(np.mean(rise[(time >= PHASES[0][1]) & (time <= PHASES[0][2])]))
+
+    failures = []
+    for _, begin, end, high_code, low_code in PHASES:
+        inside = (time >= begin) & (time <= end)
+        level = float(np.mean(rise[inside]))
+        span = float(np.mean(vtop[inside] - vidle[inside]))
+        threshold_high = high_code / 256 * span
+        threshold_low = low_code / 256 * span
+        if min(abs(level - threshold_high), abs(level - threshold_low)) < DECISION_MARGIN:
+            raise MeasurementError(f"vint lies within {DECISION_MARGIN * 1e3:g} mV of a threshold, too close to check")
+        want_high = int(level > threshold_high)
+        want_low = int(level < threshold_low)
+        got_high = decided_level(time, high, begin, end, vdd)
+        got_low = decided_level(time, low_decision, begin, end, vdd)
+        if got_high != want_high:
+            failures.append(f"det_hi {got_high} with vint {level * 1e3:.1f} mV over vidle and thr_hi code {high_code},"
+                            f" expected {want_high}")
+        if got_low != want_low:
+            failures.append(f"det_lo {got_low} with vint {level * 1e3:.1f} mV over vidle and thr_lo code {low_code},"
+                            f" expected {want_low}")
+
+    run_ngspice(dac_deck(vdd, idle, top), folder, "detector_dac")
+    step, dnl = dac_linearity(read_dac(folder))
+
+    print(f"tone_peak_code = {code}")
+    print(f"tone_margin_codes = {min(code, 15 - code)}")
+    print(f"bpf_centre_mhz = {centre / 1e6:.1f}")
+    print(f"bpf_q = {quality:.3f}")
+    print(f"bpf_gain_db = {20 * np.log10(max(band[code])):.2f}")
+    print(f"lowpass_mhz = {lowpass / 1e6:.1f}")
+    print(f"integrator_tau_ns = {tau * 1e9:.1f}")
+    print(f"idle_offset_mv = {offset * 1e3:.2f}")
+    print(f"squarer_mv_at_100mv = {squarer[0] * 1e3:.2f}")
+    print(f"squarer_mv_at_200mv = {squarer[1] * 1e3:.2f}")
+    print(f"tone_power_mv = {tone_power * 1e3:.2f}")
+    print(f"vidle_v = {idle:.4f}")
+    print(f"vtop_v = {top:.4f}")
+    print(f"vdac_lsb_mv = {step * 1e3:.4f}")
+    print(f"vdac_dnl_lsb = {dnl:.3f}")
+    print(f"detector_power_mw = {-supply * vdd * 1e3:.3f}")
+    print(f"comparator_failures = {len(failures)}")
+    if failures:
+        for failure in failures:
+            print(f"comparator check failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError) as error:
+        print(f"detector bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,248 @@
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import lane_measure as measure  # noqa: E402
+from channel import generate  # noqa: E402
+from channel.line import LOSSES_DB  # noqa: E402
+from channel.source import BIT_RATE, prbs7, source_lines  # noqa: E402
+from spice import SimulationError, header_lines, read_wrdata, run_ngspice  # noqa: E402
+
+UI = 1 / BIT_RATE
+PERIOD = 2 * UI
+LANE_CHANNEL = 16
+LANE_BITS = 220
+SETTLE_BITS = 40
+# the source rests at zero differential for two clock periods, so the clock phase is unchanged
+LEAD = 2 * PERIOD
+CLOCK_EDGE = 50e-12
+REFERENCE_CURRENT = 50e-6
+PRBS_SEED = 1
+
+# probes of the transistor lane
+SIGNALS = [
+    "v(xlane.ck_e)", "v(xlane.ck_o)",
+    "v(d_e)", "v(db_e)", "v(d_o)", "v(db_o)",
+    "v(xlane.xeven.outp)", "v(xlane.xeven.outn)", "v(xlane.xodd.outp)", "v(xlane.xodd.outn)",
+    "i(vsupply)",
+]
+
+
+def train(params_path, channel_db, folder):
+    """Codes that the real logic finds on the model, through the cocotb bench in Icarus."""
+    out = Path(folder) / f"codes_{channel_db:02d}db.json"
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--params", str(params_path),
+               "--channel", str(channel_db), "--out", str(out)]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1200)
+    (Path(folder) / f"train_{channel_db:02d}db.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not out.is_file():
+        raise SimulationError(f"training on the {channel_db} dB channel failed; see train_{channel_db:02d}db.log")
+    codes = json.loads(out.read_text())
+    for key in ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "words"):
+        if key not in codes:
+            raise SimulationError(f"training result {out} has no {key}")
+    return codes
+
+
+def characterise(folder):
+    from model import characterise as characterisation
+    from model.params import load_params
+
+    path = Path(characterisation.run(folder))
+    return path, load_params(path)
+
+
+def bits_of(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def code_sources(vdd, codes):
+    """Static logic levels for the codes the logic found; the detector is parked."""
+    levels = {}
+    for name, value, width in (("c", codes["ctle"], 4), ("tp", codes["tap"], 5), ("dl", codes["dlev"], 6),
+                               ("t", codes["trim"], 4), ("h", codes["thr_hi"], 8), ("l", codes["thr_lo"], 8)):
+        for index, bit in enumerate(bits_of(int(value), width)):
+            levels[f"{name}{index}"] = bit
+    levels.update(cm_fast=0, pd=0, tsel=0, lfsel=0, wck=0)
+    return [f"v{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
+
+
+def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
+    """The corner's whole transistor deck; cells replaces the kit and the cells with another netlist."""
+    channel_path = Path(folder) / "channel"
+    generate.write(channel_path)
+    label = generate.name(LANE_CHANNEL)
+    delay = (phase_ps * 1e-12 - CLOCK_EDGE / 2) % PERIOD
+    stop = LEAD + (len(bits) + 4) * UI
+    ports = ("pad_p pad_n clk0 clk180 iref cm_fast pd c0 c1 c2 c3 tp0 tp1 tp2 tp3 tp4 dl0 dl1 dl2 dl3 dl4 dl5 "
+             "t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7 "
+             "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb VDD VSS")
+    lines = [
+        f"* jolt-board-rx lane, {LANE_CHANNEL} dB channel, ctle {codes['ctle']} tap {codes['tap']}",
+        *([header_lines().rstrip(), f".include {ROOT}/analog/dfe_half.sp", f".include {ROOT}/analog/detector.sp"]
+          if cells is None else [f".include {cells}"]),
+        f".include {ROOT}/analog/lane.sp",
+        f".include {channel_path}/ch{label}.sp",
+        f"vsupply VDD 0 {vdd}",
+        "vground VSS 0 0",
+        *source_lines(bits, "txp", "txn", start=LEAD, rest=True),
+        f"xchannel txp txn pad_p pad_n channel_{label}",
+        f"vclk0 clk0_source 0 pulse(0 {vdd} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+        f"vclk180 clk180_source 0 pulse(0 {vdd} {delay + UI:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+        "rclk0 clk0_source clk0 50",
+        "rclk180 clk180_source clk180 50",
+        f"iref VDD iref {REFERENCE_CURRENT:g}",
+        *code_sources(vdd, codes),
+        f"xlane {ports} lane",
+        ".options method=gear",
+        f".tran 2p {stop:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata lane.txt {' '.join(SIGNALS)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def measure_lane(folder, vdd, bits):
+    data = read_wrdata(Path(folder) / "lane.txt", columns=2 * len(SIGNALS))
+    t = data[:, 0]
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(SIGNALS)}
+    half = vdd / 2
+    settle = LEAD + SETTLE_BITS * UI
+
+    paths = {}
+    for side, clock, q, qb, outp, outn in (
+            ("even", "v(xlane.ck_e)", "v(d_e)", "v(db_e)", "v(xlane.xeven.outp)", "v(xlane.xeven.outn)"),
+            ("odd", "v(xlane.ck_o)", "v(d_o)", "v(db_o)", "v(xlane.xodd.outp)", "v(xlane.xodd.outn)")):
+        edges = measure.rising_edges(t, wave[clock], half)
+        edges = edges[(edges > settle) & (edges + PERIOD * 0.8 < t[-1])]
+        decided = measure.decisions_at(t, wave[q], wave[qb], edges + PERIOD * 0.8)
+        paths[side] = dict(edges=edges, decided=decided, summer=wave[outp] - wave[outn])
+    if len(paths["even"]["edges"]) < 8 or len(paths["odd"]["edges"]) < 8:
+        raise SimulationError("too few slicer clock edges in the lane run")
+
+    # merge both paths in time order and find the bit sent for each decision
+    edges = np.concatenate([paths["even"]["edges"], paths["odd"]["edges"]])
+    decided = np.concatenate([paths["even"]["decided"], paths["odd"]["decided"]])
+    order = np.argsort(edges)
+    edges, decided = edges[order], decided[order]
+    sent = np.asarray(bits, dtype=int)
+    last = int((edges[0] - LEAD) / UI)
+    errors, compared, offset = measure.align(decided, sent, min(last, len(sent) - 1))
+    index = offset + np.arange(len(edges))
+    valid = index < len(sent)
+    heights, widths, margins = [], [], []
+    for side in ("even", "odd"):
+        mask = np.isin(edges, paths[side]["edges"]) & valid
+        side_edges = edges[mask]
+        side_bits = sent[index[mask]]
+        height, width, _ = measure.eye_opening(t, paths[side]["summer"], side_edges, side_bits, UI)
+        heights.append(height)
+        widths.append(width)
+        margins.append(measure.sampling_margin(t, paths[side]["summer"], side_edges, side_bits))
+
+    energy = measure.energy_per_bit(t, -wave["i(vsupply)"], vdd, BIT_RATE, edges[0], edges[-1])
+    return dict(errors=errors, bits=compared, latency_ui=(edges[0] - LEAD) / UI - offset,
+                eye_height_mv=min(heights) * 1e3, eye_width_ui=min(widths), margin_mv=min(margins) * 1e3,
+                energy_pj_per_bit=energy * 1e12)
+
+
+def model_stage(folder):
+    from model.bench import model_rows
+
+    params_path, params = characterise(folder)
+    trained = {}
+    for channel_db in LOSSES_DB:
+        trained[channel_db] = train(params_path, channel_db, folder)
+    figures = model_rows(params, trained)
+    for name in ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors",
+                 "resume_bits"):
+        print(f"{name} = {figures[name]:g}")
+
+
+def lane_stage(folder):
+    from model.link import Link
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    params_path, params = characterise(folder)
+    codes = train(params_path, LANE_CHANNEL, folder)
+    for flag in ("fail_cal", "fail_signal", "timeout_ctle", "timeout_tap"):
+        if codes.get(flag):
+            raise SimulationError(f"training on the model ended with {flag}")
+    link = Link(params, channel_db=LANE_CHANNEL, seed=PRBS_SEED)
+    model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]))
+    phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
+    print(f"clock_phase_ps = {phase_ps:.1f}")
+
+    bits = prbs7(LANE_BITS, 0x7F)
+    deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits)
+    _, cpu = timed_ngspice(deck, folder, "lane")
+    figures = measure_lane(folder, vdd, bits)
+
+    print(f"errors = {figures['errors']}")
+    print(f"bits = {figures['bits']}")
+    print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
+    print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
+    print(f"margin_mv = {figures['margin_mv']:.2f}")
+    print(f"model_eye_height_mv = {model_eye['height_mv']:.2f}")
+    print(f"model_margin_mv = {model_eye['margin_mv']:.2f}")
+    print(f"model_eye_error_pct = {measure.relative_error_pct(model_eye['height_mv'], figures['eye_height_mv']):.2f}")
+    print(f"model_margin_error_pct = {measure.relative_error_pct(model_eye['margin_mv'], figures['margin_mv']):.2f}")
+    print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.2f}")
+    print(f"lane_cpu_s = {cpu:.1f}")
+
+
+def timed_ngspice(deck, folder, name):
+    """Runs a deck and returns its log with the CPU seconds that ngspice used."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run_ngspice(deck, folder, name, timeout=3000)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def dev_stage(folder):
+    """The lane deck on behavioural stand-ins, to close the bench before the cells exist."""
+    vdd = 1.8
+    codes = dict(ctle=12, tap=10, dlev=20, trim=8, thr_hi=0, thr_lo=0)
+    bits = prbs7(LANE_BITS, 0x7F)
+    phase_ps = float(os.environ.get("LANE_PHASE_PS", "900"))
+    deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits, cells=ROOT / "benches" / "dev" / "stand_ins.sp")
+    _, cpu = timed_ngspice(deck, folder, "lane_dev")
+    figures = measure_lane(folder, vdd, bits)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    print(f"lane_cpu_s = {cpu:.1f}")
+
+
+def main(arguments):
+    stages = {"model": model_stage, "lane": lane_stage, "dev": dev_stage}
+    if len(arguments) != 1 or arguments[0] not in stages:
+        print("usage: lane.py model|lane|dev", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        print("lane.py: SIGNOFF_DIR is not set; run it through signoff", file=sys.stderr)
+        return 2
+    try:
+        stages[arguments[0]](folder)
+    except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"lane.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

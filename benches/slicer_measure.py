@@ -1,0 +1,135 @@
+import re
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def checked_waveform(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("waveform needs at least two time points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise MeasureError("time axis is not finite and ascending")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError(f"signal has {signal.size} points against {time.size} time points")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("signal holds a value that is not finite")
+        arrays.append(signal)
+    return time, arrays
+
+
+def crossings(time, signal, level, direction):
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge direction {direction!r}")
+    time, (signal,) = checked_waveform(time, signal)
+    above = signal > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before = signal[index]
+    after = signal[index + 1]
+    fraction = (level - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, signal, level, direction, start, stop):
+    found = [edge for edge in crossings(time, signal, level, direction) if start <= edge < stop]
+    if not found:
+        raise MeasureError(f"no {direction} through {level:.3g} between {start:.4g} and {stop:.4g}")
+    return found[0]
+
+
+def clock_edges(time, clock, vdd):
+    edges = crossings(time, clock, vdd / 2, "rise")
+    if edges.size == 0:
+        raise MeasureError("clock never rises through half the supply")
+    return edges
+
+
+def decisions(time, clock, q, qb, vdd, margin=0.8):
+    # read each decision just before the clock falls, and refuse a weak or equal pair
+    time, (clock, q, qb) = checked_waveform(time, clock, q, qb)
+    falls = crossings(time, clock, vdd / 2, "fall")
+    rises = clock_edges(time, clock, vdd)
+    bits = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        instant = later[0]
+        split = np.interp(instant, time, q) - np.interp(instant, time, qb)
+        if abs(split) < margin * vdd or split == 0:
+            raise MeasureError(f"q and qb split by only {split:.3f} V at {instant:.4g} s")
+        bits.append(1 if split > 0 else 0)
+    return bits
+
+
+def decision_delay(time, clock, q, qb, vdd, edge, bit):
+    # clock 50 % to the later of q and qb at 50 %, since the tap needs both
+    time, (clock, q, qb) = checked_waveform(time, clock, q, qb)
+    rises = clock_edges(time, clock, vdd)
+    following = rises[rises > edge]
+    stop = following[0] if following.size else time[-1]
+    q_edge = first_crossing(time, q, vdd / 2, "rise" if bit else "fall", edge, stop)
+    qb_edge = first_crossing(time, qb, vdd / 2, "fall" if bit else "rise", edge, stop)
+    return max(q_edge, qb_edge) - edge
+
+
+def resolve_time(time, clock, q, qb, vdd, expected):
+    # worst delay over the cycles whose decision differs from the one before
+    bits = decisions(time, clock, q, qb, vdd)
+    if len(bits) < len(expected):
+        raise MeasureError(f"{len(bits)} decisions read against {len(expected)} expected")
+    if bits[:len(expected)] != list(expected):
+        raise MeasureError(f"wrong decisions {bits[:len(expected)]}, expected {list(expected)}")
+    edges = clock_edges(np.asarray(time, dtype=float), clock, vdd)
+    worst = {1: None, 0: None}
+    for cycle in range(1, len(expected)):
+        bit = expected[cycle]
+        if bit == expected[cycle - 1]:
+            continue
+        delay = decision_delay(time, clock, q, qb, vdd, edges[cycle], bit)
+        if worst[bit] is None or delay > worst[bit]:
+            worst[bit] = delay
+    if worst[0] is None or worst[1] is None:
+        raise MeasureError("pattern lacks a change to each sign")
+    return max(worst.values()), worst
+
+
+def binary_search(decide, low, high, steps):
+    # threshold where decide turns true, checked at both bounds first
+    if not low < high or steps < 1:
+        raise MeasureError("binary search needs low < high and at least one step")
+    if decide(low):
+        raise MeasureError(f"decision is already high at the lower bound {low}")
+    if not decide(high):
+        raise MeasureError(f"decision is still low at the upper bound {high}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def mismatch_enabled(header_text):
+    match = re.search(r"(?im)^\s*\.param\s+.*\bMC_MM_SWITCH\s*=\s*([0-9.]+)", header_text)
+    return bool(match) and float(match[1]) != 0
+
+
+def cell_has_devices(netlist_text, cell):
+    match = re.search(
+        rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\s*\.ends\b", netlist_text
+    )
+    if not match:
+        raise MeasureError(f"cell {cell} is missing from the netlist")
+    body = [line for line in match[1].splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return bool(body)

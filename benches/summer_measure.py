@@ -1,0 +1,110 @@
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+POINT = re.compile(r"(?m)^point\s+(.*)$")
+CODES = 32
+
+
+def finite(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def crossing(time, value, level, start=None, direction=0):
+    time = finite(time, "time")
+    value = finite(value, "waveform")
+    if time.shape != value.shape:
+        raise MeasureError("time and waveform differ in length")
+    first = 0 if start is None else int(np.searchsorted(time, start))
+    above = value[first:] >= level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if direction:
+        changes = changes[above[changes + 1] == (direction > 0)]
+    if changes.size == 0:
+        raise MeasureError(f"waveform never crosses {level:g} after {start}")
+    index = first + changes[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settle_time(time, value, edge, before, after, fraction=0.9):
+    step = after - before
+    if not math.isfinite(step) or abs(step) < 1e-6:
+        raise MeasureError(f"output step of {step:g} V is too small to time")
+    target = before + fraction * step
+    return crossing(time, value, target, start=edge, direction=step) - edge
+
+
+def bandwidth(frequency, gain_db):
+    frequency = finite(frequency, "frequency")
+    gain_db = finite(gain_db, "gain")
+    if frequency.shape != gain_db.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain differ in length")
+    level = gain_db[0] - 3.0
+    below = np.flatnonzero(gain_db < level)
+    if below.size == 0:
+        raise MeasureError("gain never falls 3 dB below its low-frequency value")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("gain starts below its own -3 dB level")
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    g0, g1 = gain_db[index - 1], gain_db[index]
+    return math.exp(f0 + (level - g0) * (f1 - f0) / (g1 - g0))
+
+
+def parse_points(log):
+    rows = {}
+    for line in POINT.findall(log):
+        fields = line.split()
+        if len(fields) != 5:
+            raise MeasureError(f"garbled point line: {line!r}")
+        try:
+            code, state = int(fields[0]), fields[1]
+            numbers = [float(field) for field in fields[2:]]
+        except ValueError as error:
+            raise MeasureError(f"garbled point line: {line!r}") from error
+        if state not in ("high", "low"):
+            raise MeasureError(f"unknown feedback state in {line!r}")
+        rows[code, state] = finite(numbers, f"point {code} {state}")
+    missing = [(code, state) for code in range(CODES) for state in ("high", "low")
+               if (code, state) not in rows]
+    if missing:
+        raise MeasureError(f"{len(missing)} operating points missing, first {missing[0]}")
+    return rows
+
+
+def tap_weights(rows):
+    # a positive weight subtracts the previous bit
+    return np.array([(rows[code, "low"][0] - rows[code, "high"][0]) / 2 for code in range(CODES)])
+
+
+def tap_figures(weights):
+    weights = finite(weights, "tap weights")
+    if weights.size != CODES:
+        raise MeasureError(f"expected {CODES} tap weights, got {weights.size}")
+    full = weights[-1] - weights[0]
+    step = full / (CODES - 1)
+    if step == 0:
+        raise MeasureError("tap weight does not change with the code")
+    dnl = np.max(np.abs(np.diff(weights) / step - 1.0))
+    return step, full, dnl
+
+
+def largest(values):
+    return float(np.max(finite(values, "values")))
+
+
+def smallest(values):
+    return float(np.min(finite(values, "values")))

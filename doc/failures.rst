@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the lane, with its cause and its fix.
+
+Termination
+-----------
+
+Parallel legs came out at four times their value
+   A multiplier (m) on a res_high_po instance is ignored by ngspice, so each 50 ohm leg was 200 ohm and the
+   precharge set vcm to 1.04 V. Each strip is now its own instance.
+
+Precharge pulled vcm low
+   The on-resistance of the precharge switches sat in series with the lower arm of the precharge divider and
+   pulled vcm 27 to 45 mV low. The lower arm was made 8 % longer.
+
+Reference current of the wrong sense
+   A bench that sank 50 uA out of iref drove it to -0.86 V, so vbn was 0.29 V and the CTLE was off (DC gain
+   of -68 dB at ss). The reference is sourced from VDD into iref in every bench.
+
+CTLE
+----
+
+Boost at code 0 above 1 dB
+   A fixed degeneration capacitor of two units gave 1.3 dB at code 0 and a first step of 1.48 dB at ss_hot.
+   The fixed part was cut to about half a unit.
+
+Output pole read through the degeneration zero
+   The output impedance was first probed at code 15, where the zero corrupts the pole. It is probed at code 0.
+
+Return loss of -60 dB
+   The return-loss probe was reversed. It was turned round, and the measurement now refuses an impedance with
+   a negative real part.
+
+Summer
+------
+
+No common mode inside the window
+   With the output common mode set by the load drop alone, the resistor spread of about 18 % over corners, the
+   supply range and an 80 mV shift over the tap range left no operating point inside 1.0 to 1.45 V.
+   Common-mode feedback on a PMOS header was added.
+
+Header driven from the output common mode
+   The threshold of pfet_01v8 near 1 V made the header drop 1.1 V and left the output at 0.43 to 0.75 V.
+   An amplifier drives the header instead.
+
+Feedback amplifier collapsed at ss_cold
+   Its regular-threshold PMOS mirror pushed the diode node below the input pair's source. The mirror uses
+   lvt devices.
+
+Tap settling margin lost
+   After a slicer change the summer time constant at ss_hot became 52 ps and the tap settled in 136 ps.
+   Smaller loads, more tail current and a wider tap pair give 42 ps and 117 ps.
+
+Bench error detection
+---------------------
+
+A healthy run flagged as failed
+   The bench helper matched any log line holding "error", and ngspice prints node names such as
+   xhalf.xerror.tail. The pattern now matches only ngspice's own failure messages.
+
+Training logic
+--------------
+
+det_lo read with the wrong sense
+   The first CTLE loop took det_lo as "above thr_lo", while the detector drives it high below thr_lo. The loop
+   steps up on a det_lo majority.
+
+Decisions read one trial late
+   The two-flop synchronisers made each threshold decision read the previous trial. Each decision now drops
+   two words, so a tone decision is 2 votes in 4 words and a low-band decision 32 votes in 34 words.
+
+End-code tone peak taken as interior
+   With about 15 LSB of tone reading, a plateau of tied codes picked code 13. The trim is the centre of the
+   tied codes, and a plateau that touches code 0 or 15 sets fail_cal.
+
+Bias and clocks
+---------------
+
+Scaled diode devices off the unit current
+   A W=2 device, or W=4 with nf=2, at the unit's current density sat 10 to 19 mV from the unit's gate
+   voltage because the kit bins them differently, an error of 8 to 16 % in current. Every line diode is
+   exactly the unit device, and ratios are made in long mirror devices and PMOS multiples.
+
+Plain divider under the dLev vdac
+   The R-2R ladder draws 0 to 3.3 uA from vr_hi into vr_lo depending on the code. With an 8 uA divider vr_lo
+   moved by up to 50 mV and the output fell 8 mV from code 127 to 128. Both references are buffered.
+
+Slow wake after lengthening the line sources
+   Long sources (W=4 L=2, m=8 on a 6.25 uA mirror) let the switches kick the mirror gate when pd fell, and the
+   CTLE took 205 to 232 ns to wake. Sources of W=2 L=1 wake in 54 to 71 ns.
+
+Slow clock edge at ss_cold
+   The clock edge grew to 51 ps after the slicer's clock load grew. The driver was enlarged, giving 42 ps.
+
+Channels
+--------
+
+Ladder too slow for the lane
+   The 16 dB ladder of 384 sections a side, each with 6 skin and 8 dielectric branches, took 1280 CPU s for
+   220 bits, against 400 s for the whole lane deck. The decks use a vector fit of the delay-free S21 behind a
+   lossless T line, which takes 3.7 s.
+
+Pulse test offset by 250 ps
+   The pulse start was rounded to whole bits (1.25 ns) while the reference spectrum used 1 ns. The start is
+   given in bits in both places.

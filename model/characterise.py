@@ -1,0 +1,645 @@
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+
+from model.params import (CHANNELS_DB, CTLE_CODES, DLEV_CODES, FREQUENCY_POINTS, FREQUENCY_STEP,  # noqa: E402
+                          LOW_FREQUENCY, TAP_CODES, TRIM_CODES, UI_PS, WAKE_NS_DEFAULT, pack, save_params)
+
+CELLS = ("rx_term", "ctle_stage", "dfe_summer", "tap_dac", "slicer", "vdac", "det_bpf", "det_power", "bias", "clk_buf")
+GENERATOR = "python -m model.characterise (block benches through the corner's header and netlist)"
+CLOCK_PERIOD = 1.25e-9
+SOURCE_RESISTANCE = 50.0
+CLOCK_EDGE = 50e-12
+TAP_STEP_EDGE = 30e-12
+# dLev drives the upper six bits of its vdac, and the error slicer's threshold pair sits between the vdac
+# output and vr_lo
+DLEV_BITS = (2, 3, 4, 5, 6, 7)
+RESOLUTION_MV = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
+OFFSET_RAMP_MV = 4.0
+THRESHOLD_REFERENCE_MV = 60.0
+RAMP_CYCLES = 12
+SQUARER_MV = (40.0, 120.0, 250.0)
+COMPRESSION_SPAN = 0.8
+SQUARER_TAUS = 2.5
+SQUARER_HZ = 100e6
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def bits(code, count):
+    return [(code >> i) & 1 for i in range(count)]
+
+
+def check_cells(netlist):
+    """Every cell must hold at least one device, so an unfilled stub fails here and not in a fit."""
+    bodies = {}
+    current = None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies[current] = 0
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] not in "*.+;$":
+            bodies[current] += 1
+    missing = [cell for cell in CELLS if cell not in bodies]
+    empty = [cell for cell in CELLS if bodies.get(cell) == 0]
+    if missing:
+        raise CharacterisationError(f"cells missing from {netlist}: {', '.join(missing)}")
+    if empty:
+        raise CharacterisationError(f"cells are empty stubs in {netlist}: {', '.join(empty)}")
+
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.corner = environment("SIGNOFF_CORNER")
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        check_cells(environment("SIGNOFF_NETLIST"))
+        self.header = header_lines()
+
+    def deck(self, title, body, control):
+        levels = "".join(f".include {ROOT / 'analog' / name}\n" for name in ("dfe_half.sp", "detector.sp"))
+        return (f"* {title}\n{self.header}{levels}vsupply VDD 0 {self.vdd}\n{body}\n"
+                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+    def run(self, name, title, body, control):
+        return run_ngspice(self.deck(title, body, control), self.folder, name)
+
+    def data(self, name, columns=None):
+        return read_wrdata(self.folder / name, columns)
+
+    def level(self, code):
+        return self.vdd if code else 0.0
+
+    def code_sources(self, prefix, nodes, code):
+        return "\n".join(f"v{prefix}{i} {node} 0 {self.level(bit)}"
+                         for i, (node, bit) in enumerate(zip(nodes, bits(code, len(nodes)))))
+
+    def code_alters(self, prefix, count, code):
+        return "\n".join(f"alter v{prefix}{i} dc={self.level(bit)}" for i, bit in enumerate(bits(code, count)))
+
+
+# shared netlist pieces
+def bias_lines(pd="pdoff"):
+    return f"""
+* bias from the bench reference
+xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi {pd} VDD 0 bias
+iref VDD iref 50u
+v{pd} {pd} 0 0
+"""
+
+
+def receiver_lines(vdd, tap_code=0, trim=8):
+    taps = " ".join(f"tap{i}" for i in range(5))
+    tap_sources = "\n".join(f"vtap{i} tap{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(tap_code, 5)))
+    trims = " ".join(f"trim{i}" for i in range(4))
+    trim_sources = "\n".join(f"vtrim{i} trim{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(trim, 4)))
+    parked = " ".join(f"parked{i}" for i in range(16))
+    parked_sources = "\n".join(f"vparked{i} parked{i} 0 0" for i in range(16))
+    return f"""
+* termination and the two ctle stages, code shared
+xterm padp padn vcm cmfast VDD 0 rx_term
+vcmfast cmfast 0 0
+xstage1 padp padn midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xstage2 midp midn ctlep ctlen code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+
+* both half-rate paths as load, tap inputs held, slicer clocks low
+xeven ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itape qe qbe ee eeb VDD 0 dfe_half
+xodd ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itapo qo qbo eo eob VDD 0 dfe_half
+xtape itape {taps} vbn_tap VDD 0 tap_dac
+xtapo itapo {taps} vbn_tap VDD 0 tap_dac
+{tap_sources}
+vclkoff clkoff 0 0
+vfbp fbp 0 {vdd}
+vfbn fbn 0 0
+
+* detector on the same output, comparators parked
+xdetector ctlep ctlen tonep tonen tsel lfsel {trims} {parked} parked16 det_hi det_lo pdoff vbn_det VDD 0 detector
+vparked16 parked16 0 0
+{parked_sources}
+vtonep tonep 0 0
+vtonen tonen 0 0
+vtsel tsel 0 0
+vlfsel lfsel 0 0
+{trim_sources}
+"""
+
+
+def complex_column(data, column):
+    return data[:, column] + 1j * data[:, column + 1]
+
+
+def grid_response(low, band):
+    """Join the low-frequency point and the uniform band into the params grid."""
+    response = np.concatenate([low[:1], band])
+    if response.size != FREQUENCY_POINTS:
+        raise CharacterisationError(f"response has {response.size} points, expected {FREQUENCY_POINTS}")
+    return response
+
+
+AC_BAND = f"ac lin {FREQUENCY_POINTS - 1} {FREQUENCY_STEP:g} {FREQUENCY_STEP * (FREQUENCY_POINTS - 1):g}"
+AC_LOW = f"ac lin 2 {LOW_FREQUENCY:g} {2 * LOW_FREQUENCY:g}"
+
+
+# ctle, summer and operating points
+def ctle_and_summer(bench):
+    body = bias_lines() + receiver_lines(bench.vdd) + f"""
+* pads driven around the termination's own common mode
+vpadp padp vcm dc 0 ac 0.5
+vpadn padn vcm dc 0 ac -0.5
+{bench.code_sources("code", [f"code{i}" for i in range(4)], 0)}
+"""
+    control = ["op",
+               "let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
+               "let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2",
+               "let bandpass_cm = (v(xdetector.bandp) + v(xdetector.bandn)) / 2",
+               "let idle_level = v(xdetector.vidle)", "let top_level = v(xdetector.vtop)",
+               "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
+               "print ctle_cm summer_cm bandpass_cm idle_level top_level vr_low vr_high"]
+    for code in range(CTLE_CODES):
+        control.append(bench.code_alters("code", 4, code))
+        for label, analysis in (("low", AC_LOW), ("band", AC_BAND)):
+            control += [analysis, f"wrdata ctle_{label}_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
+            if code == CTLE_CODES // 2:
+                control.append(f"wrdata pad_{label}.txt i(vpadp)")
+    log = bench.run("ctle", "ctle cascade and summer, every code, with their loads", body, "\n".join(control))
+    levels = {name: measured(log, name) for name in
+              ("ctle_cm", "summer_cm", "bandpass_cm", "idle_level", "top_level", "vr_low", "vr_high")}
+    ctle, summer = [], None
+    for code in range(CTLE_CODES):
+        low = bench.data(f"ctle_low_{code}.txt", 6)
+        band = bench.data(f"ctle_band_{code}.txt", 6)
+        response = grid_response(complex_column(low, 1), complex_column(band, 1))
+        ctle.append(response)
+        if code == CTLE_CODES // 2:
+            summer = grid_response(complex_column(low, 4), complex_column(band, 4)) / response
+    # the source sets padp 0.5 V above vcm, so the receiver draws -i(vpadp) at half the differential impedance
+    current = grid_response(complex_column(bench.data("pad_low.txt", 3), 1),
+                            complex_column(bench.data("pad_band.txt", 3), 1))
+    levels["pad_impedance"] = 0.5 / -current
+    if abs(ctle[0][0]) < 0.05:
+        raise CharacterisationError(f"ctle DC gain {abs(ctle[0][0]):.3g} is too small to be a working cascade")
+    return ctle, summer, levels
+
+
+# channels at the pads: the channel package's line with its ladder branches, into the receiver's own
+# measured pad impedance, one side of the balanced pair
+def channels(impedance):
+    from channel import line
+    frequency = np.arange(FREQUENCY_POINTS) * FREQUENCY_STEP
+    frequency[0] = LOW_FREQUENCY
+    responses = {}
+    for loss in CHANNELS_DB:
+        length = line.length_for(loss)
+        middle = line.line_abcd(frequency, length, line.branch_impedance, line.branch_admittance)
+        (a, b), (c, d) = line.channel_abcd(frequency, length, middle)
+        responses[str(loss)] = impedance / (a * impedance + b + SOURCE_RESISTANCE * (c * impedance + d))
+    # one-pole high-pass of the coupling capacitor into the source, the line and the termination
+    resistance = SOURCE_RESISTANCE + line.RESISTANCE_DC * line.length_for(max(CHANNELS_DB)) + impedance[0].real
+    return responses, line.COUPLING_CAPACITANCE * resistance
+
+
+# summer tap weights and step
+def summer_tap(bench, levels):
+    body = bias_lines() + f"""
+* pads held at the termination's common mode, ctle at mid code
+vpadp padp vcm 0
+epadn padn vcm padp vcm -1
+{bench.code_sources("code", [f"code{i}" for i in range(4)], CTLE_CODES // 2)}
+xterm padp padn vcm cmfast VDD 0 rx_term
+vcmfast cmfast 0 0
+xstage1 padp padn midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xstage2 midp midn ctlep ctlen code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap q qb e eb VDD 0 dfe_half
+xtap itap tap0 tap1 tap2 tap3 tap4 vbn_tap VDD 0 tap_dac
+{bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0)}
+vclkoff clkoff 0 0
+vfbp fbp 0 0
+vfbn fbn 0 {bench.vdd}
+"""
+    control = [f"dc vpadp {-COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 60:g}",
+               "wrdata compression.txt v(xhalf.outp)-v(xhalf.outn)"]
+    for code in range(TAP_CODES):
+        control.append(bench.code_alters("tap", 5, code))
+        for sign, (p, n) in (("low", (0, bench.vdd)), ("high", (bench.vdd, 0))):
+            control += [f"alter vfbp dc={p}", f"alter vfbn dc={n}", "op",
+                        f"let tap_{sign}_{code} = v(xhalf.outp) - v(xhalf.outn)", f"print tap_{sign}_{code}"]
+    log = bench.run("tap", "summer tap weight at every tap code", body, "\n".join(control))
+    # the tap subtracts the previous bit, so q high on fbp must pull the output down
+    weights = [(measured(log, f"tap_low_{c}") - measured(log, f"tap_high_{c}")) * 500 for c in range(TAP_CODES)]
+
+    compression = compression_table(bench.data("compression.txt", 2))
+
+    start = 0.5e-9
+    step_body = body.replace(f"vfbp fbp 0 0\nvfbn fbn 0 {bench.vdd}",
+                             f"vfbp fbp 0 pwl(0 0 {start:g} 0 {start + TAP_STEP_EDGE:g} {bench.vdd})\n"
+                             f"vfbn fbn 0 pwl(0 {bench.vdd} {start:g} {bench.vdd} {start + TAP_STEP_EDGE:g} 0)")
+    step_body = step_body.replace(bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0),
+                                  bench.code_sources("tap", [f"tap{i}" for i in range(5)], TAP_CODES - 1))
+    bench.run("tap_step", "summer tap step at the top code", step_body,
+              "tran 2p 2n\nwrdata tap_step.txt v(xhalf.outp)-v(xhalf.outn)")
+    data = bench.data("tap_step.txt", 2)
+    delay, tau = step_timing(data[:, 0], data[:, 1], start + TAP_STEP_EDGE / 2)
+    return weights, delay * 1e12, tau * 1e12, compression
+
+
+def compression_table(data):
+    """Summer output against its small-signal straight line, for a pad sweep through the whole chain."""
+    vin = 2 * data[:, 0]
+    vout = data[:, 1]
+    middle = np.argmin(np.abs(vin))
+    slope = (vout[middle + 1] - vout[middle - 1]) / (vin[middle + 1] - vin[middle - 1])
+    if not abs(slope) > 0.05:
+        raise CharacterisationError(f"summer: chain gain {slope:.3g} at the pad sweep's centre is too small")
+    linear = (slope * (vin - vin[middle])) * 1000
+    actual = (vout - vout[middle]) * 1000
+    order = np.argsort(linear)
+    return {"linear_mv": [float(f"{x:.6g}") for x in linear[order]],
+            "actual_mv": [float(f"{x:.6g}") for x in actual[order]]}
+
+
+def step_timing(t, v, launch):
+    """Delay and time constant of a settling step: exponential from (delay) fitted through its 50 and 90 % points."""
+    before = np.interp(launch, t, v)
+    after = v[-1]
+    swing = after - before
+    if abs(swing) < 1e-4:
+        raise CharacterisationError("step: the output does not move")
+    progress = (v - before) / swing
+    later = t > launch
+
+    def crossing(fraction):
+        index = np.nonzero(later & (progress >= fraction))[0]
+        if index.size == 0:
+            raise CharacterisationError(f"step: the output never reaches {fraction:.0%}")
+        i = index[0]
+        return t[i - 1] + (fraction - progress[i - 1]) / (progress[i] - progress[i - 1]) * (t[i] - t[i - 1])
+
+    half, most = crossing(0.5), crossing(0.9)
+    tau = (most - half) / np.log(5)
+    return half - launch - tau * np.log(2), tau
+
+
+# slicer and clock buffer
+def slicer_and_clock(bench, levels):
+    offset, hysteresis, gain = slicer_ramps(bench, levels)
+    cm = levels["summer_cm"]
+    vdd = bench.vdd
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = [bias_lines(), f"vcm cm 0 {cm}",
+             f"vclk clksource 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+             "rclk clksource clk 50"]
+
+    # resolution: first cycle well on the wrong side, second the overdrive beyond the switching point
+    for i, overdrive in enumerate(RESOLUTION_MV):
+        wrong = (offset - 0.05) / 2
+        right = (offset + hysteresis + overdrive / 1000) / 2
+        switch = 1.2 * CLOCK_PERIOD
+        lines += [f"vrp{i} rp{i} cm pwl(0 {wrong:g} {switch:g} {wrong:g} {switch + 20e-12:g} {right:g})",
+                  f"ern{i} rn{i} cm rp{i} cm -1",
+                  f"xres{i} rp{i} rn{i} cm cm clk rq{i} rqb{i} VDD 0 slicer",
+                  f"xresload{i} cm cm rq{i} rqb{i} loadp{i} loadn{i} vbn_sum loadtap{i} VDD 0 dfe_summer",
+                  f"xrestap{i} loadtap{i} VDD VDD VDD VDD VDD vbn_tap VDD 0 tap_dac"]
+
+    # clock buffer with both slicers of each path as load
+    lines += [f"vclk0 clk0source 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+              "rclk0 clk0source clk0 50",
+              f"vclk180 clk180source 0 pulse(0 {vdd} {CLOCK_PERIOD:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+              "rclk180 clk180source clk180 50",
+              "xbuffer clk0 clk180 cke cko ckd ckdb pdoff VDD 0 clk_buf"]
+    for side, clock in (("e", "cke"), ("o", "cko")):
+        lines += [f"xload{side}1 cm cm cm cm {clock} lq{side}1 lqb{side}1 VDD 0 slicer",
+                  f"xload{side}2 cm cm cm cm {clock} lq{side}2 lqb{side}2 VDD 0 slicer"]
+    stop = 5 * CLOCK_PERIOD
+    nodes = ["clk"] + [f"rq{i} rqb{i}" for i in range(len(RESOLUTION_MV))] + ["cke", "cko"]
+    vectors = " ".join(["v(clk)"] + [f"v(rq{i})-v(rqb{i})" for i in range(len(RESOLUTION_MV))] + ["v(cke)", "v(cko)"])
+    bench.run("slicer", "slicer resolution and clock buffer delay", "\n".join(lines),
+              f"save {' '.join(nodes)}\ntran 5p {stop:g}\nwrdata slicer.txt {vectors}")
+    count = len(RESOLUTION_MV) + 3
+    data = bench.data("slicer.txt", 2 * count)
+    t = data[:, 0]
+    column = {i: data[:, 2 * i + 1] for i in range(count)}
+    clock_edges = rising(t, column[0], vdd / 2)
+    if clock_edges.size < 2:
+        raise CharacterisationError("slicer: the bench clock has too few edges")
+
+    # resolution curve, from the second clock edge to the latch output's mid swing
+    times = []
+    for i in range(len(RESOLUTION_MV)):
+        edges = rising(t, column[i + 1], 0.0)
+        after = edges[edges > clock_edges[1]]
+        if after.size == 0 or after[0] > clock_edges[1] + CLOCK_PERIOD / 2:
+            times.append(np.nan)
+        else:
+            times.append((after[0] - clock_edges[1]) * 1e12)
+    times = np.asarray(times)
+    resolved = np.isfinite(times)
+    if resolved.sum() < 3 or not resolved[-1]:
+        raise CharacterisationError(f"slicer: resolves only {resolved.sum()} of {resolved.size} overdrives")
+
+    delays = []
+    for index, start in ((len(RESOLUTION_MV) + 1, CLOCK_PERIOD / 2), (len(RESOLUTION_MV) + 2, CLOCK_PERIOD)):
+        edges = rising(t, column[index], vdd / 2)
+        late = edges[edges > 2 * CLOCK_PERIOD]
+        if late.size < 2:
+            raise CharacterisationError("clock buffer: too few output edges")
+        delays.append(clock_delay(late, start + CLOCK_EDGE / 2) * 1e12)
+    return {"offset_mv": offset * 1000, "hysteresis_mv": hysteresis * 1000, "threshold_gain": gain,
+            "clk_to_q_ps": float(times[-1]),
+            "resolution": {"vin_mv": [v for v, ok in zip(RESOLUTION_MV, resolved) if ok],
+                           "t_ps": [float(x) for x in times[resolved]]}}, delays
+
+
+def slicer_ramps(bench, levels):
+    """Offset and threshold-pair gain from slow input ramps, one step a clock cycle."""
+    cm = levels["summer_cm"]
+    vdd = bench.vdd
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines = [bias_lines(), f"vcm cm 0 {cm}",
+             f"vclk clksource 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+             "rclk clksource clk 50"]
+    ramp_time = (RAMP_CYCLES + 1) * CLOCK_PERIOD
+    span = OFFSET_RAMP_MV / 1000
+    reference = THRESHOLD_REFERENCE_MV / 1000
+    lines += [f"vop op cm pwl(0 {-span / 2:g} {CLOCK_PERIOD:g} {-span / 2:g} {ramp_time:g} {span / 2:g})",
+              "eon on cm op cm -1",
+              "xoffset op on cm cm clk oq oqb VDD 0 slicer",
+              f"vdp dp cm pwl(0 {span / 2:g} {CLOCK_PERIOD:g} {span / 2:g} {ramp_time:g} {-span / 2:g})",
+              "edn dn cm dp cm -1",
+              "xoffsetdown dp dn cm cm clk dq dqb VDD 0 slicer",
+              f"vtp tp cm pwl(0 {reference / 3:g} {CLOCK_PERIOD:g} {reference / 3:g} {ramp_time:g} {5 * reference / 3:g})",
+              "etn tn cm tp cm -1",
+              f"vthp thp cm {reference / 2:g}", f"vthn thn cm {-reference / 2:g}",
+              "xthreshold tp tn thp thn clk tq tqb VDD 0 slicer"]
+
+    stop = ramp_time + CLOCK_PERIOD
+    bench.run("ramps", "slicer offset and threshold gain", "\n".join(lines),
+              f"save clk oq oqb tq tqb dq dqb\ntran 5p {stop:g}\n"
+              f"wrdata ramps.txt v(clk) v(oq)-v(oqb) v(tq)-v(tqb) v(dq)-v(dqb)")
+    data = bench.data("ramps.txt", 8)
+    t = data[:, 0]
+    clock_edges = rising(t, data[:, 1], vdd / 2)
+    if clock_edges.size < RAMP_CYCLES + 1:
+        raise CharacterisationError("slicer ramps: the bench clock has too few edges")
+
+    # ramps read at the end of every evaluation half
+    def read(values, first):
+        instants = clock_edges[first:first + RAMP_CYCLES] + CLOCK_PERIOD / 2 - CLOCK_EDGE
+        return np.interp(instants, t, values) > 0, instants
+
+    offset_decisions, instants = read(data[:, 3], 1)
+    offset_input = np.interp(instants - CLOCK_PERIOD / 2, [CLOCK_PERIOD, ramp_time], [-span, span])
+    rising_flip = flip_point(offset_input, offset_decisions, "offset")
+    down_decisions, _ = read(data[:, 7], 1)
+    falling_flip = -flip_point(offset_input, ~down_decisions, "offset")
+    offset = (rising_flip + falling_flip) / 2
+    hysteresis = (rising_flip - falling_flip) / 2
+    threshold_decisions, instants = read(data[:, 5], 1)
+    threshold_input = np.interp(instants - CLOCK_PERIOD / 2, [CLOCK_PERIOD, ramp_time],
+                                [2 * reference / 3, 10 * reference / 3])
+    gain = (flip_point(threshold_input, threshold_decisions, "threshold") - offset - hysteresis) / reference
+    return offset, hysteresis, gain
+
+
+def clock_delay(edges, source):
+    """Median delay of output edges after the source's mid-swing, folded into -0.1 .. 0.9 of a period."""
+    folded = (np.asarray(edges) - source + 0.1 * CLOCK_PERIOD) % CLOCK_PERIOD - 0.1 * CLOCK_PERIOD
+    return float(np.median(folded))
+
+
+def rising(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def flip_point(inputs, decisions, name):
+    """Input where a rising ramp's decisions turn from 0 to 1 for good."""
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions[0] or not decisions[-1]:
+        raise CharacterisationError(f"slicer {name}: the ramp does not cross the decision point")
+    last_zero = np.nonzero(~decisions)[0][-1]
+    return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
+
+
+# dLev and detector threshold dacs
+def dacs(bench, levels):
+    dlev_nodes = [f"d{i}" for i in range(8)]
+    det_nodes = [f"h{i}" for i in range(8)]
+    body = bias_lines() + f"""
+xdlev {" ".join(dlev_nodes)} vr_lo vr_hi dlev VDD 0 vdac
+{bench.code_sources("d", dlev_nodes, 0)}
+* detector dac between the idle squarer level and the top reference, from the operating point
+vidle idle 0 {levels["idle_level"]:.6g}
+vtop top 0 {levels["top_level"]:.6g}
+xthreshold {" ".join(det_nodes)} idle top thr VDD 0 vdac
+{bench.code_sources("h", det_nodes, 0)}
+"""
+    control = []
+    for code in range(DLEV_CODES):
+        full = sum(1 << position for i, position in enumerate(DLEV_BITS) if (code >> i) & 1)
+        control += [bench.code_alters("d", 8, full), "op", f"let dlev_{code} = v(dlev) - v(vr_lo)",
+                    f"print dlev_{code}"]
+    probes = (0, 64, 128, 192, 255)
+    for code in probes:
+        control += [bench.code_alters("h", 8, code), "op", f"let thr_{code} = v(thr) - v(idle)", f"print thr_{code}"]
+    log = bench.run("dacs", "dLev and threshold dacs", body, "\n".join(control))
+    dlev = [measured(log, f"dlev_{c}") * 1000 for c in range(DLEV_CODES)]
+    span = levels["top_level"] - levels["idle_level"]
+    if span <= 0:
+        raise CharacterisationError(f"detector: vtop {levels['top_level']:.3f} V is not above vidle")
+    fit = np.polyfit(np.asarray(probes) / 256 * span, [measured(log, f"thr_{c}") for c in probes], 1)
+    return dlev, float(fit[0]), float(fit[1] * 1000)
+
+
+# detector: responses to the squarer gates at every trim, integrator, squarer and tone
+# det_power AC-couples its squarer gates, so every response is read at the gates (glowp/glown, gbandp/gbandn)
+# and the squarer is measured with a sine, never at DC.
+def detector(bench, levels):
+    trims = " ".join(f"trim{i}" for i in range(4))
+    trim_nodes = [f"trim{i}" for i in range(4)]
+    body = bias_lines() + f"""
+vcm cm 0 {levels["ctle_cm"]:.6g}
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac -0.5
+xbandpass inp inn tonep tonen tsel {trims} bpp bpn pdoff VDD 0 det_bpf
+xpower inp inn bpp bpn lfsel {trims} vint vidle vtop vbn_det VDD 0 det_power
+vtonep tonep 0 0
+vtonen tonen 0 0
+vtsel tsel 0 0
+vlfsel lfsel 0 0
+{bench.code_sources("trim", trim_nodes, 0)}
+
+* tone path, clock pins around mid-supply through the bench's 50 ohm
+vtoneacp tonesp 0 dc {bench.vdd / 2:.4g} ac 0.5
+vtoneacn tonesn 0 dc {bench.vdd / 2:.4g} ac -0.5
+rtonep tonesp toneinp 50
+rtonen tonesn toneinn 50
+vtselhigh tselhigh 0 {bench.vdd}
+xtonepass cm cm toneinp toneinn tselhigh {trims} tbpp tbpn pdoff VDD 0 det_bpf
+xtonepower cm cm tbpp tbpn lfsel {trims} tvint tvidle tvtop vbn_det VDD 0 det_power
+
+* integrator read against the squarer's own output, common-mode drive
+vcmac cmac cm dc 0 ac 1
+xintegrator cmac cmac cmac cmac lfsel {trims} vintcm vidlecm vtopcm vbn_det VDD 0 det_power
+"""
+    control = []
+    for trim in range(TRIM_CODES):
+        control.append(bench.code_alters("trim", 4, trim))
+        for label, analysis in (("low", AC_LOW), ("band", AC_BAND)):
+            control += [analysis, f"wrdata detector_{label}_{trim}.txt v(xpower.gbandp)-v(xpower.gbandn) "
+                                  f"v(xpower.glowp)-v(xpower.glown)"]
+        control += ["ac lin 2 800e6 801e6", f"wrdata tone_{trim}.txt v(xtonepower.gbandp)-v(xtonepower.gbandn)"]
+    control += [bench.code_alters("trim", 4, 8), "ac dec 20 1e5 1e10",
+                "wrdata integrator.txt v(vintcm)/v(xintegrator.square)"]
+    bench.run("detector", "detector responses at the squarer gates at every trim", body, "\n".join(control))
+    bandpass, lowpass = [], []
+    for trim in range(TRIM_CODES):
+        low = bench.data(f"detector_low_{trim}.txt", 6)
+        band = bench.data(f"detector_band_{trim}.txt", 6)
+        bandpass.append(grid_response(complex_column(low, 1), complex_column(band, 1)))
+        lowpass.append(grid_response(complex_column(low, 4), complex_column(band, 4)))
+    integrator = bench.data("integrator.txt", 3)
+    tau = integrator_tau(integrator[:, 0], complex_column(integrator, 1))
+    squarer = squarer_curves(bench, levels, tau)
+    # fundamental of the rail-to-rail clock pair, 2 VDD differential with 50 ps edges
+    fundamental = 4 / np.pi * bench.vdd * np.sinc(800e6 * CLOCK_EDGE)
+    tone = [float(abs(complex_column(bench.data(f"tone_{trim}.txt", 3), 1)[0]) * fundamental * 1000)
+            for trim in range(TRIM_CODES)]
+    return {"bandpass": bandpass, "lowpass": lowpass, "tone_mv": tone, "tau_ns": tau * 1e9, **squarer}
+
+
+def integrator_tau(frequency, response):
+    """Time constant of a one-pole response from its 3 dB point."""
+    magnitude = np.abs(response) / np.abs(response[0])
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0 or not np.isfinite(magnitude).all():
+        raise CharacterisationError("detector: no 3 dB point in the integrator response")
+    i = below[0]
+    corner = np.exp(np.interp(1 / np.sqrt(2), [magnitude[i], magnitude[i - 1]],
+                              [np.log(frequency[i]), np.log(frequency[i - 1])]))
+    return float(1 / (2 * np.pi * corner))
+
+
+def squarer_curves(bench, levels, tau):
+    """Instantaneous squarer curves fitted to the integrator level under sines of several amplitudes."""
+    trims = " ".join(f"trim{i}" for i in range(4))
+    stop = SQUARER_TAUS * tau
+    lines = [bias_lines(), f"vcm cm 0 {levels['ctle_cm']:.6g}", f"vbcm bcm 0 {levels['bandpass_cm']:.6g}",
+             bench.code_sources("trim", [f"trim{i}" for i in range(4)], 8), "vlow low 0 0", f"vhigh high 0 {bench.vdd}"]
+    nodes = []
+    for band, select, reference in (("bp", "low", "bcm"), ("lp", "high", "cm")):
+        for i, amplitude in enumerate(SQUARER_MV):
+            value = amplitude / 2000
+            driven = f"{band}{i}p {band}{i}n"
+            lines += [f"v{band}{i}p {band}{i}p {reference} sin(0 {value:g} {SQUARER_HZ:g})",
+                      f"v{band}{i}n {band}{i}n {reference} sin(0 {-value:g} {SQUARER_HZ:g})"]
+            ports = f"cm cm {driven}" if band == "bp" else f"{driven} bcm bcm"
+            lines.append(f"x{band}{i} {ports} {select} {trims} vint{band}{i} vidle{band}{i} vtop{band}{i} "
+                         f"vbn_det VDD 0 det_power")
+            gate = "gband" if band == "bp" else "glow"
+            nodes.append((f"v(vint{band}{i})-v(vidle{band}{i})", f"v(x{band}{i}.{gate}p)-v(x{band}{i}.{gate}n)"))
+    vectors = " ".join(f"{a} {b}" for a, b in nodes)
+    bench.run("squarer", "detector squarers under sines", "\n".join(lines),
+              f"tran 0.2n {stop:g}\nlinearize\nwrdata squarer.txt {vectors}")
+    data = bench.data("squarer.txt", 4 * len(nodes))
+    t = data[:, 0]
+    window = t >= stop - 4 / SQUARER_HZ
+    curves = {}
+    count = len(SQUARER_MV)
+    for index, band in enumerate(("bp", "lp")):
+        levels_mv, gates_mv = [], []
+        for i in range(count):
+            column = 4 * (index * count + i)
+            # the integrator has covered 1 - e^-SQUARER_TAUS of its step by the end
+            levels_mv.append(np.mean(data[window, column + 1]) * 1000 / (1 - np.exp(-SQUARER_TAUS)))
+            gates_mv.append((np.max(data[window, column + 3]) - np.min(data[window, column + 3])) * 500)
+        curves[f"squarer_{band}"] = squarer_table(np.asarray(gates_mv), np.asarray(levels_mv))
+    return curves
+
+
+def squarer_table(amplitudes_mv, levels_mv):
+    """Even curve c2 x^2 + c4 x^4 whose mean over a sine of each amplitude matches the level, as a table."""
+    if np.any(amplitudes_mv <= 0):
+        raise CharacterisationError("detector: a squarer gate does not move under its sine")
+    basis = np.column_stack([amplitudes_mv**2 / 2, 3 * amplitudes_mv**4 / 8])
+    (c2, c4), *_ = np.linalg.lstsq(basis, levels_mv, rcond=None)
+    if c2 <= 0:
+        raise CharacterisationError(f"detector: squarer gain {c2:.3g} is not positive")
+    vin = np.linspace(-1.5 * amplitudes_mv.max(), 1.5 * amplitudes_mv.max(), 61)
+    return {"vin_mv": [float(f"{x:.6g}") for x in vin],
+            "vout_mv": [float(f"{x:.6g}") for x in c2 * vin**2 + c4 * vin**4]}
+
+
+def run(folder):
+    """Characterise every block at the corner set in the environment and write folder/params.json."""
+    folder = Path(folder)
+    started = time.process_time()
+    bench = Bench(folder)
+    ctle, summer, levels = ctle_and_summer(bench)
+    channel_responses, coupling_tau = channels(levels.pop("pad_impedance"))
+    tap_mv, tap_delay, tap_tau, compression = summer_tap(bench, levels)
+    slicer, delays = slicer_and_clock(bench, levels)
+    dlev, vdac_gain, vdac_offset = dacs(bench, levels)
+    detector_params = detector(bench, levels)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params = {
+        "generated_by": GENERATOR,
+        "corner": bench.corner, "vdd": bench.vdd, "temp": bench.temp,
+        "ui_ps": UI_PS, "wake_ns": WAKE_NS_DEFAULT,
+        "source": {"emf_mv": 800.0, "edge_ps": 80.0},
+        "channels": {db: pack(response) for db, response in channel_responses.items()},
+        "coupling": {"tau_us": coupling_tau * 1e6},
+        "ctle": {"codes": [pack(response) for response in ctle]},
+        "summer": {"main": pack(summer), "tap_mv": tap_mv, "tap_delay_ps": tap_delay, "tap_tau_ps": tap_tau,
+                   "compression": compression},
+        "slicer": slicer,
+        "clock": {"delay_e_ps": delays[0], "delay_o_ps": delays[1]},
+        "dlev": {"mv": dlev},
+        "detector": {
+            "bandpass": [pack(r) for r in detector_params["bandpass"]],
+            "lowpass": [pack(r) for r in detector_params["lowpass"]],
+            "tone_mv": detector_params["tone_mv"],
+            "squarer_bp": detector_params["squarer_bp"], "squarer_lp": detector_params["squarer_lp"],
+            "tau_ns": detector_params["tau_ns"],
+            "vidle_mv": levels["idle_level"] * 1000, "vtop_mv": levels["top_level"] * 1000,
+            "vdac_gain": vdac_gain, "vdac_offset_mv": vdac_offset},
+        "cpu_s": round(time.process_time() - started + children.ru_utime + children.ru_stime, 1),
+    }
+    return save_params(params, folder / "params.json")
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python -m model.characterise OUTDIR", file=sys.stderr)
+        return 2
+    try:
+        path = run(arguments[0])
+    except (CharacterisationError, SimulationError, OSError, ValueError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,401 @@
+import math
+
+import numpy as np
+
+from channel.source import prbs7
+from model import eye as measure
+from model.detector import Detector
+from model.params import (CTLE_CODES, DLEV_CODES, FREQUENCY_STEP, TAP_CODES, TRIM_CODES, ParamsError,
+                          unpack, validate)
+
+POINTS = 8192
+PRE = 8
+CURSORS = 64
+WORD_BITS = 16
+DETECTOR_SUBSAMPLES = 8
+NYQUIST_HZ = 800e6
+
+
+class Link:
+    """Bit-by-bit model of one lane over one channel, one 100 MHz word a step."""
+
+    def __init__(self, params, channel_db=16, seed=1, phase_ps=None):
+        validate(params)
+        self.params = params
+        key = str(int(channel_db))
+        if key not in params["channels"]:
+            raise ParamsError(f"params hold no channel of {channel_db} dB (have {sorted(params['channels'])})")
+        self.channel_db = int(channel_db)
+        self.ui = float(params["ui_ps"])
+        self.step_ps = 1e12 / FREQUENCY_STEP / POINTS
+        self.per_ui = self.ui / self.step_ps
+
+        # frequency responses
+        self.channel = unpack(params["channels"][key], f"channels.{key}")
+        self.ctle = [unpack(entry, f"ctle.codes[{code}]") for code, entry in enumerate(params["ctle"]["codes"])]
+        self.summer = unpack(params["summer"]["main"], "summer.main")
+        self.bandpass = [unpack(entry, "detector.bandpass") for entry in params["detector"]["bandpass"]]
+        self.lowpass = [unpack(entry, "detector.lowpass") for entry in params["detector"]["lowpass"]]
+        self.emf_mv = params["source"]["emf_mv"]
+        self.edge_ps = params["source"]["edge_ps"]
+        self._pulses = {}
+
+        # blocks
+        self.tap_mv = np.asarray(params["summer"]["tap_mv"], dtype=float)
+        self.tap_delay_ps = params["summer"]["tap_delay_ps"]
+        self.tap_tau_ps = params["summer"]["tap_tau_ps"]
+        compression = params["summer"].get("compression")
+        if compression:
+            self.compression = (np.asarray(compression["linear_mv"], dtype=float),
+                                np.asarray(compression["actual_mv"], dtype=float))
+        else:
+            self.compression = None
+        slicer = params["slicer"]
+        self.offset_mv = slicer["offset_mv"]
+        self.hysteresis_mv = slicer.get("hysteresis_mv", 0.0)
+        self.threshold_gain = slicer["threshold_gain"]
+        self.clk_to_q_ps = slicer["clk_to_q_ps"]
+        self.resolve_in = np.log(np.asarray(slicer["resolution"]["vin_mv"], dtype=float))
+        self.resolve_t = np.asarray(slicer["resolution"]["t_ps"], dtype=float)
+        self.dlev_mv = np.asarray(params["dlev"]["mv"], dtype=float)
+        self.delay_e = params["clock"]["delay_e_ps"]
+        self.delay_o = params["clock"]["delay_o_ps"]
+        self.coupling_decay = math.exp(-self.ui / (params["coupling"]["tau_us"] * 1e6))
+        self.wake_bits = math.ceil(params["wake_ns"] * 1e3 / self.ui)
+        self.detector = Detector(params)
+
+        # source
+        if not 0 < int(seed) < 128:
+            raise ValueError(f"seed must be 1..127 for PRBS7, got {seed}")
+        self.pattern = np.asarray(prbs7(127, int(seed)), dtype=int)
+        self.symbols = 2.0 * self.pattern - 1
+        self._previous = (np.roll(self.symbols, 1), np.roll(self.symbols, 3))
+        self.source = "prbs"
+        self._buffer = np.zeros(1 << 15)
+        self._history = CURSORS
+        self._buffer[:self._history] = [self._prbs_symbol(m) for m in range(-self._history, 0)]
+        self._generated = 0
+        self.baseline = float(np.mean(self.symbols))
+
+        # state
+        self.word = 0
+        self.last = [(1.0, 0.0), (1.0, 0.0)]
+        self.before = [1.0, 1.0]
+        self.error_state = [1.0, 1.0]
+        self.powered = True
+        self.valid_from = 0
+        self.det_hi = 0
+        self.det_lo = 0
+        self.codes = None
+        self.rng = np.random.default_rng(int(seed))
+        self.best = None
+
+        if phase_ps is None:
+            from model.search import best_codes
+            ctle, tap = best_codes(self)
+            self.best = (int(ctle), int(tap))
+            phase_ps = self.eye(ctle, tap)["phase_ps"]
+            reference = ctle
+        else:
+            reference = CTLE_CODES // 2
+        self.set_clock_phase(phase_ps, reference)
+
+    # pulses
+    def pulse(self, kind, ctle, trim=0):
+        key = (kind, ctle, trim)
+        if key not in self._pulses:
+            response = self.channel * self.ctle[ctle]
+            if kind == "summer":
+                response = response * self.summer
+            elif kind == "bandpass":
+                response = response * self.bandpass[trim]
+            elif kind == "lowpass":
+                response = response * self.lowpass[trim]
+            elif kind != "ctle":
+                raise ValueError(f"unknown pulse {kind}")
+            self._pulses[key] = measure.pulse_from_response(
+                response, FREQUENCY_STEP, POINTS, self.emf_mv, self.edge_ps, self.ui)
+        return self._pulses[key]
+
+    def _cursors(self, kind, ctle, phase_ps, trim=0):
+        return measure.cursor_matrix(self.pulse(kind, ctle, trim), self.per_ui, [phase_ps / self.step_ps],
+                                     PRE, CURSORS)[0]
+
+    # clock
+    def set_clock_phase(self, phase_ps, reference_ctle=CTLE_CODES // 2):
+        """Place clk0 rising edges at phase_ps + 2 ui * j, t = 0 being the start of even bit 0's edge at the source."""
+        period = 2 * self.ui
+        peak = np.argmax(self.pulse("summer", reference_ctle)) * self.step_ps
+        sample = phase_ps + self.delay_e
+        self.phase_e = sample + period * round((peak - sample) / period)
+        self.phase_o = self.phase_e + self.delay_o - self.delay_e
+        self.clock_phase = phase_ps % period
+
+    def clock_phase_ps(self, ctle=None, tap=None):
+        if ctle is None or tap is None:
+            if self.codes is not None:
+                ctle, tap = self.codes
+            else:
+                if self.best is None:
+                    from model.search import best_codes
+                    self.best = tuple(int(x) for x in best_codes(self))
+                ctle, tap = self.best
+        return self.eye(ctle, tap)["phase_ps"]
+
+    def compress(self, values):
+        """Static large-signal curve of the chain, applied to the linear summer output."""
+        if self.compression is None:
+            return values
+        return np.interp(values, *self.compression)
+
+    # slicer
+    def resolve_time(self, overdrive_mv):
+        overdrive = abs(overdrive_mv)
+        if overdrive <= 0:
+            return math.inf
+        x = math.log(overdrive)
+        if x <= self.resolve_in[0]:
+            slope = (self.resolve_t[1] - self.resolve_t[0]) / (self.resolve_in[1] - self.resolve_in[0])
+            return float(self.resolve_t[0] + slope * (x - self.resolve_in[0]))
+        return float(np.interp(x, self.resolve_in, self.resolve_t))
+
+    def tap_fraction(self, elapsed_ps):
+        return 1 - math.exp(-elapsed_ps / self.tap_tau_ps) if elapsed_ps > 0 else 0.0
+
+    # eye
+    def _eye_arrays(self, ctle):
+        key = ("eye", ctle)
+        if key not in self._pulses:
+            pulse = self.pulse("summer", ctle)
+            peak = int(np.argmax(pulse))
+            span = int(round(2 * self.per_ui))
+            phases = peak + np.arange(-span, span)
+            skew = (self.delay_o - self.delay_e) / self.step_ps
+            even = self.compress(measure.isi_samples(pulse, self.per_ui, phases, self.symbols, PRE, CURSORS))
+            odd = self.compress(measure.isi_samples(pulse, self.per_ui, phases + skew, self.symbols, PRE, CURSORS))
+            self._pulses[key] = (phases, even, odd)
+        return self._pulses[key]
+
+    def _tap_terms(self, tap, offsets_ps=(0.0,)):
+        """Tap at the summer output for each path, offsets_ps from its own clock edge, with right decisions."""
+        weight = self.tap_mv[tap]
+        previous, older = self._previous
+        offsets_ps = np.asarray(offsets_ps, dtype=float)
+        terms = []
+        for skew in (self.delay_e - self.delay_o, self.delay_o - self.delay_e):
+            elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
+            fraction = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0) / self.tap_tau_ps), 0.0)
+            terms.append(weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older))
+        return terms
+
+    def heights(self, ctle):
+        """Eye height at every tap code for one CTLE code, the same figure as eye() gives."""
+        _check_code("ctle", ctle, CTLE_CODES)
+        phases, even, odd = self._eye_arrays(ctle)
+        span = int(round(self.per_ui))
+        half = span // 2
+        offsets = np.arange(-half, half + 1)
+        ones = self.symbols > 0
+        previous, older = self._previous
+        weights = self.tap_mv[:, None, None]
+
+        def opening(values):
+            return values[..., ones].min(axis=-1) - values[..., ~ones].max(axis=-1)
+
+        def tap_shape(skew, offsets_ps):
+            elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
+            fraction = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0) / self.tap_tau_ps), 0.0)
+            return fraction[:, None] * previous + (1 - fraction[:, None]) * older
+
+        skews = (self.delay_e - self.delay_o, self.delay_o - self.delay_e)
+        centre = slice(span, 3 * span)
+        sweep = np.minimum(opening(even[None, centre] - weights * tap_shape(skews[0], np.zeros(1))),
+                           opening(odd[None, centre] - weights * tap_shape(skews[1], np.zeros(1))))
+        clocks = span + np.argmax(sweep, axis=1)
+        rows = clocks[:, None] + offsets[None, :]
+        shape_even = tap_shape(skews[0], offsets * self.step_ps)
+        shape_odd = tap_shape(skews[1], offsets * self.step_ps)
+        waveform = np.minimum(opening(even[rows] - weights * shape_even[None]),
+                              opening(odd[rows] - weights * shape_odd[None]))
+        return waveform.max(axis=1)
+
+    def eye(self, ctle, tap, dlev=None):
+        """Summer output eye over a PRBS7 period, the smaller of the two paths."""
+        _check_code("ctle", ctle, CTLE_CODES)
+        _check_code("tap", tap, TAP_CODES)
+        phases, even, odd = self._eye_arrays(ctle)
+        span = int(round(self.per_ui))
+
+        # clock sweep, tap timing tied to the clock
+        tap_even, tap_odd = self._tap_terms(tap)
+        centre = slice(span, 3 * span)
+        sweep = np.minimum(measure.openings(even[centre] - tap_even, self.symbols),
+                           measure.openings(odd[centre] - tap_odd, self.symbols))
+        clock = span + measure.best_index(sweep)
+
+        # fixed clock, waveform offsets within one ui
+        half = span // 2
+        offsets = np.arange(-half, half + 1)
+        tap_even, tap_odd = self._tap_terms(tap, offsets * self.step_ps)
+        opening = np.minimum(measure.openings(even[clock + offsets] - tap_even, self.symbols),
+                             measure.openings(odd[clock + offsets] - tap_odd, self.symbols))
+        height, width, best = measure.eye_figures(opening, self.step_ps, self.ui)
+
+        tap_even, tap_odd = self._tap_terms(tap)
+        samples_even = even[clock] - tap_even[0]
+        samples_odd = odd[clock] - tap_odd[0]
+        margin = min(measure.margin(samples_even, self.symbols, self.offset_mv),
+                     measure.margin(samples_odd, self.symbols, self.offset_mv))
+        sample_ps = phases[clock] * self.step_ps
+        result = {"height_mv": height, "width_ui": width, "margin_mv": margin,
+                  "phase_ps": float((sample_ps - self.delay_e) % (2 * self.ui)),
+                  "offset_ps": float(offsets[best] * self.step_ps)}
+        if dlev is not None:
+            _check_code("dlev", dlev, DLEV_CODES)
+            level = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
+            ones = self.symbols > 0
+            result["dlev_margin_mv"] = float(min(np.min(np.abs(samples_even[ones] - level)),
+                                                 np.min(np.abs(samples_odd[ones] - level))))
+        return result
+
+    # source
+    def _prbs_symbol(self, m):
+        return self.symbols[m % 127]
+
+    def set_source(self, mode):
+        """Far-end data from now on: prbs, zero (no differential, common mode unchanged) or ones."""
+        if mode not in ("prbs", "zero", "ones"):
+            raise ValueError(f"unknown source mode {mode}")
+        self.source = mode
+
+    def _generate(self, upto):
+        while upto + self._history >= self._buffer.size:
+            self._buffer = np.concatenate([self._buffer, np.zeros(self._buffer.size)])
+        for m in range(self._generated, upto + 1):
+            if self.source == "prbs":
+                value = self._prbs_symbol(m)
+            elif self.source == "ones":
+                value = 1.0
+            else:
+                value = 0.0
+            self._buffer[m + self._history] = value
+        self._generated = max(self._generated, upto + 1)
+
+    def _baselines(self, first):
+        values = np.empty(WORD_BITS)
+        baseline = self.baseline
+        for i in range(WORD_BITS):
+            values[i] = baseline
+            baseline = self.coupling_decay * baseline + (1 - self.coupling_decay) * self._buffer[first + i + self._history]
+        self.baseline = baseline
+        return values
+
+    # one word
+    def step(self, ctle=7, tap=0, dlev=20, trim=8, tone=0, lf=0, thr_hi=200, thr_lo=100, pd=0):
+        _check_code("ctle", ctle, CTLE_CODES)
+        _check_code("tap", tap, TAP_CODES)
+        _check_code("dlev", dlev, DLEV_CODES)
+        _check_code("trim", trim, TRIM_CODES)
+        _check_code("thr_hi", thr_hi, 256)
+        _check_code("thr_lo", thr_lo, 256)
+        first = self.word * WORD_BITS
+        self._generate(first + WORD_BITS + PRE)
+        baselines = self._baselines(first)
+        sent = self._buffer[first + self._history:first + WORD_BITS + self._history] > 0
+        self.word += 1
+        if pd:
+            self.powered = False
+            self.detector.relax(WORD_BITS * self.ui)
+            held = [self.last[i % 2][0] > 0 for i in range(WORD_BITS)]
+            held_errors = [self.error_state[i % 2] > 0 for i in range(WORD_BITS)]
+            return self._result(held, held_errors, sent)
+        if not self.powered:
+            self.powered = True
+            self.valid_from = first + self.wake_bits
+        self.codes = (ctle, tap)
+
+        # main path at the sampling instants
+        bits = first + np.arange(WORD_BITS)
+        k = np.arange(CURSORS) - PRE
+        windows = self._buffer[bits[:, None] - k[None, :] + self._history]
+        cursors_e = self._cursors("summer", ctle, self.phase_e)
+        cursors_o = self._cursors("summer", ctle, self.phase_o)
+        main = np.where(bits % 2 == 0, windows @ cursors_e, windows @ cursors_o)
+        main -= baselines * np.where(bits % 2 == 0, cursors_e.sum(), cursors_o.sum())
+        main = self.compress(main)
+
+        # slicers and tap, bit by bit
+        phases = (self.phase_e, self.phase_o)
+        weight = self.tap_mv[tap]
+        level = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
+        decisions = np.zeros(WORD_BITS, dtype=bool)
+        errors = np.zeros(WORD_BITS, dtype=bool)
+        for i in range(WORD_BITS):
+            path = i % 2
+            other = 1 - path
+            latest, clk_to_q = self.last[other]
+            fraction = self.tap_fraction(self.ui + phases[path] - phases[other] - clk_to_q - self.tap_delay_ps)
+            value = main[i] - weight * (fraction * latest + (1 - fraction) * self.before[other])
+            if first + i < self.valid_from:
+                decision, time = float(self.rng.choice((-1.0, 1.0))), self.clk_to_q_ps
+                error = float(self.rng.choice((-1.0, 1.0)))
+            else:
+                held = self.last[path][0]
+                decision, time = self._slice(value - self.offset_mv - self.hysteresis_mv * held, held)
+                error, _ = self._slice(value - level - self.hysteresis_mv * self.error_state[path],
+                                       self.error_state[path])
+            self.before[path] = self.last[path][0]
+            self.last[path] = (decision, time)
+            self.error_state[path] = error
+            decisions[i] = decision > 0
+            errors[i] = error > 0
+
+        self._detect(ctle, trim, tone, lf, bits, windows, baselines)
+        self.det_hi = self.detector.above(thr_hi)
+        self.det_lo = self.detector.below(thr_lo)
+        return self._result(decisions, errors, sent)
+
+    def _slice(self, overdrive, held):
+        time = self.resolve_time(overdrive)
+        if time > self.ui:
+            return held, 0.0
+        return (1.0 if overdrive > 0 else -1.0), time
+
+    def _detect(self, ctle, trim, tone, lf, bits, windows, baselines):
+        sub = np.arange(DETECTOR_SUBSAMPLES) / DETECTOR_SUBSAMPLES
+        if lf:
+            kind = "lowpass"
+        elif tone:
+            times = (bits[:, None] + sub[None, :]).ravel() * self.ui * 1e-12
+            samples = self.detector.tone_mv[trim] * np.sin(2 * np.pi * NYQUIST_HZ * times)
+            self.detector.integrate(self.detector.square(samples, False), self.ui / DETECTOR_SUBSAMPLES)
+            return
+        else:
+            kind = "bandpass"
+        key = ("detector", kind, ctle, trim)
+        if key not in self._pulses:
+            phases = (self.phase_e + sub * self.ui) / self.step_ps
+            matrix = measure.cursor_matrix(self.pulse(kind, ctle, trim), self.per_ui, phases, PRE, CURSORS)
+            self._pulses[key] = matrix.T
+        matrix = self._pulses[key]
+        samples = windows @ matrix - baselines[:, None] * matrix.sum(axis=0)[None, :]
+        self.detector.integrate(self.detector.square(samples.ravel(), bool(lf)), self.ui / DETECTOR_SUBSAMPLES)
+
+    def _result(self, decisions, errors, sent):
+        decisions = np.asarray(decisions, dtype=bool)
+        errors = np.asarray(errors, dtype=bool)
+        return {
+            "d_e": _pack(decisions[0::2]), "d_o": _pack(decisions[1::2]),
+            "e_e": _pack(errors[0::2]), "e_o": _pack(errors[1::2]),
+            "det_hi": self.det_hi, "det_lo": self.det_lo,
+            "sent": _pack(sent), "sent_e": _pack(sent[0::2]), "sent_o": _pack(sent[1::2]),
+        }
+
+
+def _pack(bits):
+    return int(sum(1 << i for i, bit in enumerate(bits) if bit))
+
+
+def _check_code(name, value, count):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise ValueError(f"{name} code {value!r} outside 0..{count - 1}")

@@ -1,0 +1,149 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+UI_PS = 625.0
+FREQUENCY_STEP = 25e6
+FREQUENCY_POINTS = 513
+# the first point of every response holds its value at this frequency, above the coupling corner
+LOW_FREQUENCY = 1e6
+CHANNELS_DB = (6, 8, 10, 12, 14, 16)
+CTLE_CODES = 16
+TAP_CODES = 32
+DLEV_CODES = 64
+TRIM_CODES = 16
+WAKE_NS_DEFAULT = 200.0
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def frequencies():
+    grid = np.arange(FREQUENCY_POINTS) * FREQUENCY_STEP
+    grid[0] = LOW_FREQUENCY
+    return grid
+
+
+def pack(response):
+    response = np.asarray(response, dtype=complex)
+    return {"re": [float(f"{x:.6g}") for x in response.real],
+            "im": [float(f"{x:.6g}") for x in response.imag]}
+
+
+def unpack(entry, where):
+    try:
+        response = np.asarray(entry["re"], dtype=float) + 1j * np.asarray(entry["im"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParamsError(f"{where}: expected a response with re and im lists ({error})") from None
+    if response.shape != (FREQUENCY_POINTS,):
+        raise ParamsError(f"{where}: {response.size} points, expected {FREQUENCY_POINTS}")
+    if not np.all(np.isfinite(response)):
+        raise ParamsError(f"{where}: holds a value that is not finite")
+    return response
+
+
+def _number(params, path):
+    value = params
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise ParamsError(f"params: missing {path}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ParamsError(f"params: {path} is not a finite number")
+    return float(value)
+
+
+def _table(params, path, length=None):
+    value = params
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise ParamsError(f"params: missing {path}")
+        value = value[key]
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParamsError(f"params: {path} is not a list of numbers") from None
+    if array.ndim != 1 or array.size == 0 or (length is not None and array.size != length):
+        raise ParamsError(f"params: {path} has {array.size} entries, expected {length or 'some'}")
+    if not np.all(np.isfinite(array)):
+        raise ParamsError(f"params: {path} holds a value that is not finite")
+    return array
+
+
+def validate(params):
+    if not isinstance(params, dict):
+        raise ParamsError("params: the file does not hold an object")
+    for key in ("generated_by", "corner"):
+        if not isinstance(params.get(key), str):
+            raise ParamsError(f"params: missing {key}")
+    for path in ("ui_ps", "vdd", "wake_ns", "source.emf_mv", "source.edge_ps", "coupling.tau_us",
+                 "summer.tap_delay_ps", "summer.tap_tau_ps", "slicer.offset_mv", "slicer.threshold_gain",
+                 "slicer.clk_to_q_ps", "clock.delay_e_ps", "clock.delay_o_ps", "detector.tau_ns",
+                 "detector.vidle_mv", "detector.vtop_mv", "detector.vdac_gain", "detector.vdac_offset_mv"):
+        _number(params, path)
+    if _number(params, "ui_ps") != UI_PS:
+        raise ParamsError(f"params: ui_ps must be {UI_PS}")
+    channels = params.get("channels")
+    if not isinstance(channels, dict) or not channels:
+        raise ParamsError("params: missing channels")
+    for db, entry in channels.items():
+        unpack(entry, f"channels.{db}")
+    codes = params.get("ctle", {}).get("codes") if isinstance(params.get("ctle"), dict) else None
+    if not isinstance(codes, list) or len(codes) != CTLE_CODES:
+        raise ParamsError(f"params: ctle.codes must hold {CTLE_CODES} responses")
+    for code, entry in enumerate(codes):
+        unpack(entry, f"ctle.codes[{code}]")
+    unpack(params["summer"].get("main"), "summer.main")
+    _table(params, "summer.tap_mv", TAP_CODES)
+    _table(params, "dlev.mv", DLEV_CODES)
+    if "compression" in params["summer"]:
+        linear = _table(params, "summer.compression.linear_mv")
+        _table(params, "summer.compression.actual_mv", linear.size)
+        if np.any(np.diff(linear) <= 0):
+            raise ParamsError("params: summer.compression.linear_mv must be rising")
+    resolution_in = _table(params, "slicer.resolution.vin_mv")
+    resolution_t = _table(params, "slicer.resolution.t_ps", resolution_in.size)
+    if np.any(np.diff(resolution_in) <= 0) or np.any(resolution_in <= 0):
+        raise ParamsError("params: slicer.resolution.vin_mv must be positive and rising")
+    if np.any(resolution_t <= 0):
+        raise ParamsError("params: slicer.resolution.t_ps must be positive")
+    detector = params["detector"]
+    for name in ("bandpass", "lowpass"):
+        entries = detector.get(name)
+        if not isinstance(entries, list) or len(entries) != TRIM_CODES:
+            raise ParamsError(f"params: detector.{name} must hold {TRIM_CODES} responses")
+        for trim, entry in enumerate(entries):
+            unpack(entry, f"detector.{name}[{trim}]")
+    _table(params, "detector.tone_mv", TRIM_CODES)
+    for name in ("squarer_bp", "squarer_lp"):
+        vin = _table(params, f"detector.{name}.vin_mv")
+        _table(params, f"detector.{name}.vout_mv", vin.size)
+        if np.any(np.diff(vin) <= 0):
+            raise ParamsError(f"params: detector.{name}.vin_mv must be rising")
+    if _number(params, "detector.tau_ns") <= 0 or _number(params, "coupling.tau_us") <= 0:
+        raise ParamsError("params: time constants must be positive")
+    return params
+
+
+def load_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"params file {path} not found")
+    try:
+        params = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParamsError(f"params file {path} is not valid JSON: {error}") from None
+    try:
+        return validate(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
+
+
+def save_params(params, path):
+    validate(params)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    return path

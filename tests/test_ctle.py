@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from ctle_measure import (  # noqa: E402
+    MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency,
+)
+
+
+def single_pole(frequency, pole):
+    return 1 / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_gain_at_reads_a_known_slope():
+    frequency = np.logspace(7, 9, 201)
+    gain = 20 * np.log10(frequency / 1e7)
+    assert gain_at(frequency, gain, 8e8) == pytest.approx(20 * np.log10(80), abs=1e-6)
+
+
+def test_gain_at_refuses_a_frequency_outside_the_sweep():
+    frequency = np.logspace(7, 9, 11)
+    with pytest.raises(MeasurementError, match="outside"):
+        gain_at(frequency, np.zeros(11), 3e9)
+
+
+def test_boost_summary_of_a_known_table():
+    boost = [0.5, 1.0, 2.2, 2.9]
+    summary = boost_summary(boost)
+    assert summary["boost_min_db"] == pytest.approx(0.5)
+    assert summary["boost_max_db"] == pytest.approx(2.9)
+    assert summary["step_max_db"] == pytest.approx(1.2)
+    assert summary["step_min_db"] == pytest.approx(0.5)
+
+
+def test_boost_summary_finds_steps_in_either_order():
+    rising_first = boost_summary([0.0, 1.4, 1.9])
+    rising_last = boost_summary([0.0, 0.5, 1.9])
+    assert rising_first["step_max_db"] == pytest.approx(1.4)
+    assert rising_last["step_max_db"] == pytest.approx(1.4)
+    assert rising_first["step_min_db"] == pytest.approx(0.5)
+    assert rising_last["step_min_db"] == pytest.approx(0.5)
+
+
+def test_boost_summary_shows_a_falling_step_as_negative():
+    assert boost_summary([0.0, 1.0, 0.8, 2.0])["step_min_db"] == pytest.approx(-0.2)
+
+
+def test_boost_summary_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        boost_summary([1.0])
+    with pytest.raises(MeasurementError):
+        boost_summary([0.0, float("nan"), 1.0])
+
+
+def test_pole_of_a_single_pole_response():
+    frequency = np.logspace(7, 10.5, 400)
+    assert pole_frequency(frequency, single_pole(frequency, 2.5e9)) == pytest.approx(2.5e9, rel=0.01)
+
+
+def test_pole_missing_from_the_sweep_fails():
+    frequency = np.logspace(7, 9, 100)
+    with pytest.raises(MeasurementError, match="-3 dB"):
+        pole_frequency(frequency, single_pole(frequency, 5e9))
+
+
+def square_wave(time, period, high, low):
+    return np.where(np.mod(time, period) < period / 2, high, low)
+
+
+def test_plateau_swing_of_a_known_square():
+    period = 20e-9
+    time = np.linspace(0, 4 * period, 4001)
+    assert plateau_swing(time, square_wave(time, period, 0.35, -0.35), period) == pytest.approx(0.7)
+
+
+def test_plateau_swing_keeps_the_sign_of_an_inverted_square():
+    period = 20e-9
+    time = np.linspace(0, 4 * period, 4001)
+    assert plateau_swing(time, square_wave(time, period, -0.2, 0.2), period) == pytest.approx(-0.4)
+
+
+def test_plateau_swing_refuses_a_short_record():
+    period = 20e-9
+    time = np.linspace(0, period, 101)
+    with pytest.raises(MeasurementError, match="shorter"):
+        plateau_swing(time, np.zeros(101), period)
+
+
+def test_compression_of_a_known_gain_loss():
+    # gain of 1 on small swing, half on the large one
+    assert compression_db(0.02, 0.02, 0.7, 0.35) == pytest.approx(20 * np.log10(2))
+    assert compression_db(0.7, 0.35, 0.02, 0.02) == pytest.approx(-20 * np.log10(2))
+
+
+def test_compression_refuses_a_zero_swing():
+    with pytest.raises(MeasurementError):
+        compression_db(0.02, 0.0, 0.7, 0.7)

@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from model import eye as measure
+from model.bench import fewest, worst
+from model.search import pick
+
+UI = 625.0
+
+
+def test_pulse_of_flat_response_is_the_launched_bit():
+    points = 8192
+    step = 1e12 / 25e6 / points
+    pulse = measure.pulse_from_response(np.ones(513), 25e6, points, 800.0, 80.0, UI)
+    t = np.arange(points) * step
+    assert np.interp(UI / 2, t, pulse) == pytest.approx(800.0, rel=0.03)
+    assert np.interp(40.0, t, pulse) == pytest.approx(400.0, rel=0.1)
+    assert np.interp(1.5 * UI, t, pulse) == pytest.approx(0.0, abs=25.0)
+    assert pulse.sum() * step == pytest.approx(800.0 * UI, rel=0.01)
+
+
+def test_samples_of_known_cursors():
+    per_ui = 16
+    pulse = np.zeros(64 * per_ui)
+    main = 10 * per_ui
+    pulse[main] = 100.0
+    pulse[main + per_ui] = 30.0
+    pulse[main - per_ui] = -10.0
+    symbols = np.array([1, -1, -1, 1, 1, -1, 1], dtype=float)
+    values = measure.isi_samples(pulse, per_ui, [main], symbols, 8, 64)[0]
+    expected = 100 * symbols + 30 * np.roll(symbols, 1) - 10 * np.roll(symbols, -1)
+    assert np.allclose(values, expected)
+
+
+def test_opening_and_margin_of_a_synthetic_eye():
+    symbols = np.array([1, 1, 1, -1, -1, -1], dtype=float)
+    values = np.array([80.0, 100.0, 120.0, -90.0, -100.0, -130.0])
+    assert measure.openings(values, symbols)[0] == pytest.approx(170.0)
+    assert measure.margin(values, symbols) == pytest.approx(80.0)
+    assert measure.margin(values, symbols, threshold=20.0) == pytest.approx(60.0)
+    values[0] = -5.0
+    assert measure.margin(values, symbols) == pytest.approx(-5.0)
+    assert measure.openings(values, symbols)[0] == pytest.approx(85.0)
+
+
+def test_eye_height_width_and_best_point():
+    # a triangle peaking at 120 mV three points right of centre, open over 11 points of 10 ps
+    offsets = np.arange(-32, 33)
+    opening = 120.0 - 24.0 * np.abs(offsets - 3)
+    height, width, best = measure.eye_figures(opening, 10.0, 100.0)
+    assert height == pytest.approx(120.0)
+    assert offsets[best] == 3
+    assert width == pytest.approx(0.9)
+
+
+def test_closed_eye_has_no_width():
+    height, width, _ = measure.eye_figures(np.full(9, -3.0), 10.0, 100.0)
+    assert height == -3.0 and width == 0.0
+
+
+def test_pattern_without_zeros_fails():
+    with pytest.raises(measure.EyeError):
+        measure.openings(np.ones(4), np.ones(4))
+
+
+def test_best_codes_either_order():
+    table = np.zeros((16, 32))
+    table[3, 7] = 50.0
+    table[12, 20] = 40.0
+    assert pick(table) == (3, 7)
+    table[3, 7], table[12, 20] = 40.0, 50.0
+    assert pick(table) == (12, 20)
+
+
+def test_worst_and_fewest_channel_either_order():
+    assert worst({6: 0, 16: 2}) == (16, 2)
+    assert worst({6: 2, 16: 0}) == (6, 2)
+    assert fewest({6: 16000, 16: 800}) == (16, 800)
+    assert fewest({6: 800, 16: 16000}) == (6, 800)

@@ -1,0 +1,137 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.bench import idle_case, word_errors
+from model.link import Link
+from model.nominal import nominal_params
+from model.params import ParamsError
+
+
+@pytest.fixture(scope="module")
+def params():
+    return nominal_params()
+
+
+@pytest.fixture(scope="module")
+def link(params):
+    return Link(params, channel_db=16, seed=1)
+
+
+def test_step_returns_the_binding_fields(params):
+    link = Link(params, 16, seed=1, phase_ps=200.0)
+    out = link.step(ctle=7, tap=0, dlev=20, trim=8, tone=0, lf=0, thr_hi=200, thr_lo=100, pd=0)
+    for key in ("d_e", "d_o", "e_e", "e_o", "sent"):
+        assert isinstance(out[key], int)
+    assert all(0 <= out[key] < 256 for key in ("d_e", "d_o", "e_e", "e_o"))
+    assert 0 <= out["sent"] < 1 << 16
+    assert out["det_hi"] in (0, 1) and out["det_lo"] in (0, 1)
+
+
+def test_sent_bits_follow_prbs7(params):
+    from channel.source import prbs7
+    link = Link(params, 16, seed=1, phase_ps=200.0)
+    bits = prbs7(64, 1)
+    for word in range(4):
+        sent = link.step()["sent"]
+        assert [(sent >> i) & 1 for i in range(16)] == bits[16 * word:16 * word + 16]
+
+
+def test_best_codes_are_error_free(link):
+    ctle, tap = link.best
+    errors = sum(word_errors(link.step(ctle=ctle, tap=tap)) for _ in range(200))
+    assert errors == 0
+
+
+def test_eye_at_best_codes(link):
+    eye = link.eye(*link.best)
+    assert eye["height_mv"] > 0
+    assert 0 < eye["width_ui"] <= 1
+    assert 0 < eye["margin_mv"] <= eye["height_mv"] / 2 + 1e-9
+    assert 0 <= eye["phase_ps"] < 1250
+    assert link.clock_phase_ps(*link.best) == pytest.approx(eye["phase_ps"])
+
+
+def test_height_table_matches_single_eyes(link):
+    for ctle in (0, 9, 15):
+        table = link.heights(ctle)
+        for tap in (0, 13, 31):
+            assert table[tap] == pytest.approx(link.eye(ctle, tap)["height_mv"])
+
+
+def test_no_equalisation_closes_the_long_channel(link):
+    assert link.eye(0, 0)["height_mv"] < link.eye(*link.best)["height_mv"]
+
+
+def test_wrong_tap_sign_costs_eye(params):
+    flipped = nominal_params()
+    flipped["summer"]["tap_mv"] = [-x for x in flipped["summer"]["tap_mv"]]
+    link = Link(params, 16, phase_ps=0.0)
+    other = Link(flipped, 16, phase_ps=0.0)
+    assert link.eye(2, 20)["height_mv"] > link.eye(2, 0)["height_mv"] + 30
+    assert other.eye(2, 20)["height_mv"] < link.eye(2, 0)["height_mv"] - 30
+
+
+def test_idle_holds_then_wakes(params, link):
+    ctle, tap = link.best
+    local = Link(params, 16, seed=1, phase_ps=link.clock_phase)
+    for _ in range(10):
+        last = local.step(ctle=ctle, tap=tap)
+    held = [local.step(ctle=ctle, tap=tap, pd=1) for _ in range(5)]
+    assert all(out["d_e"] in (0, 255) and out["d_o"] in (0, 255) for out in held)
+    assert held[0]["d_e"] == (255 if last["d_e"] & 0x80 else 0)
+    errors = [word_errors(local.step(ctle=ctle, tap=tap)) for _ in range(40)]
+    wake_words = int(params["wake_ns"] / 10)
+    assert sum(errors[:wake_words]) > 0
+    assert sum(errors[wake_words + 1:]) == 0
+
+
+def test_detector_follows_thresholds_and_trim(params):
+    link = Link(params, 10, phase_ps=0.0)
+    for _ in range(100):
+        out = link.step(ctle=7, tone=1, trim=8, thr_hi=1, thr_lo=1)
+    centred = link.detector.level_mv
+    assert out["det_hi"] == 1 and out["det_lo"] == 0
+    out = link.step(ctle=7, tone=1, trim=8, thr_hi=255, thr_lo=255)
+    assert out["det_hi"] == 0 and out["det_lo"] == 1
+    for _ in range(100):
+        link.step(ctle=7, tone=1, trim=0)
+    assert link.detector.level_mv < 0.8 * centred
+
+
+def test_nyquist_power_rises_with_ctle_code(params):
+    levels = []
+    for code in (2, 12):
+        link = Link(params, 16, phase_ps=0.0)
+        for _ in range(60):
+            link.step(ctle=code, trim=8)
+        levels.append(link.detector.level_mv)
+    assert levels[1] > 1.5 * levels[0]
+
+
+def test_constant_one_idle_droops(params, link):
+    codes = {"ctle": link.best[0], "tap": link.best[1]}
+    balanced = idle_case(params, 16, codes, "prbs", idle_us=30, resume_words=50, phase_ps=link.clock_phase)
+    ones = idle_case(params, 16, codes, "ones", idle_us=30, resume_words=50, phase_ps=link.clock_phase)
+    assert balanced["resume_errors"] == 0 and balanced["resume_words"] <= 32
+    assert ones["resume_words"] > balanced["resume_words"]
+
+
+def test_bad_codes_and_channel_fail(params, link):
+    with pytest.raises(ValueError, match="tap"):
+        link.step(tap=32)
+    with pytest.raises(ValueError, match="dlev"):
+        link.step(dlev=64)
+    with pytest.raises(ParamsError, match="7 dB"):
+        Link(params, 7)
+
+
+def test_characterise_without_signoff_fails(tmp_path):
+    env = {"PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "model.characterise", str(tmp_path)],
+                            cwd=Path(__file__).parent.parent, capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "SIGNOFF_" in result.stderr

@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from slicer_measure import (  # noqa: E402
+    MeasureError,
+    binary_search,
+    cell_has_devices,
+    crossings,
+    decision_delay,
+    decisions,
+    mismatch_enabled,
+    resolve_time,
+)
+
+VDD = 1.8
+PERIOD = 1.25e-9
+STEP = 1e-12
+
+
+def ramp(time, start, duration, low, high):
+    return low + (high - low) * np.clip((time - start) / duration, 0, 1)
+
+
+def slicer_waves(bits, delays, first_edge=0.5e-9):
+    # clock edges every period, q and qb move at edge plus the delay of that bit
+    time = np.arange(0, first_edge + (len(bits) + 1) * PERIOD, STEP)
+    clock = np.zeros_like(time)
+    for cycle in range(len(bits) + 1):
+        rise = first_edge + cycle * PERIOD - 25e-12
+        clock += ramp(time, rise, 50e-12, 0, VDD) - ramp(time, rise + PERIOD / 2, 50e-12, 0, VDD)
+    q = np.full_like(time, VDD if bits[0] else 0.0)
+    qb = VDD - q
+    state = bits[0]
+    for cycle, bit in enumerate(bits):
+        if bit == state:
+            continue
+        edge = first_edge + cycle * PERIOD
+        first = edge + delays[bit] - 60e-12
+        rising, falling = (q, qb) if bit else (qb, q)
+        rising[:] = np.where(time >= first - 20e-12, ramp(time, first - 20e-12, 40e-12, 0, VDD), rising)
+        second = edge + delays[bit] - 20e-12
+        falling[:] = np.where(time >= second, ramp(time, second, 40e-12, VDD, 0), falling)
+        state = bit
+    return time, clock, q, qb
+
+
+def test_crossings_both_directions():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = ramp(time, 1e-9, 100e-12, 0, VDD) - ramp(time, 3e-9, 200e-12, 0, VDD)
+    assert crossings(time, wave, VDD / 2, "rise") == pytest.approx([1.05e-9], abs=1e-13)
+    assert crossings(time, wave, VDD / 2, "fall") == pytest.approx([3.1e-9], abs=1e-13)
+
+
+def test_delay_takes_the_later_output():
+    bits = [0, 1, 1, 0]
+    time, clock, q, qb = slicer_waves(bits, {1: 200e-12, 0: 250e-12})
+    edge = 0.5e-9 + PERIOD
+    assert decision_delay(time, clock, q, qb, VDD, edge, 1) == pytest.approx(200e-12, abs=1e-12)
+    edge = 0.5e-9 + 3 * PERIOD
+    assert decision_delay(time, clock, q, qb, VDD, edge, 0) == pytest.approx(250e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(180e-12, 260e-12), (260e-12, 180e-12)])
+def test_resolve_picks_the_worse_sign(rise_delay, fall_delay):
+    bits = [0, 0, 1, 1, 0, 1, 0]
+    time, clock, q, qb = slicer_waves(bits, {1: rise_delay, 0: fall_delay})
+    worst, by_sign = resolve_time(time, clock, q, qb, VDD, bits)
+    assert worst == pytest.approx(260e-12, abs=1e-12)
+    assert by_sign[1] == pytest.approx(rise_delay, abs=1e-12)
+    assert by_sign[0] == pytest.approx(fall_delay, abs=1e-12)
+
+
+def test_decisions_read_the_sign():
+    bits = [0, 1, 1, 0, 1]
+    time, clock, q, qb = slicer_waves(bits, {1: 200e-12, 0: 200e-12})
+    assert decisions(time, clock, q, qb, VDD)[: len(bits)] == bits
+
+
+def test_wrong_decision_fails():
+    bits = [0, 0, 1, 1, 0]
+    time, clock, q, qb = slicer_waves(bits, {1: 200e-12, 0: 200e-12})
+    with pytest.raises(MeasureError, match="wrong decisions"):
+        resolve_time(time, clock, qb, q, VDD, bits)
+
+
+def test_late_decision_fails():
+    bits = [0, 1, 0, 1]
+    time, clock, q, qb = slicer_waves(bits, {1: 640e-12, 0: 640e-12})
+    with pytest.raises(MeasureError, match="split by only"):
+        resolve_time(time, clock, q, qb, VDD, bits)
+    time, clock, q, qb = slicer_waves(bits, {1: 800e-12, 0: 800e-12})
+    with pytest.raises(MeasureError, match="wrong decisions"):
+        resolve_time(time, clock, q, qb, VDD, bits)
+
+
+def test_garbled_waveforms_fail():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings(time, np.full(11, np.nan), 0.9, "rise")
+    with pytest.raises(MeasureError, match="points"):
+        decisions(time, np.zeros(11), np.zeros(10), np.zeros(11), VDD)
+    with pytest.raises(MeasureError, match="ascending"):
+        crossings(time[::-1], np.zeros(11), 0.9, "rise")
+    with pytest.raises(MeasureError, match="direction"):
+        crossings(time, np.zeros(11), 0.9, "up")
+    with pytest.raises(MeasureError, match="clock never rises"):
+        decisions(time, np.zeros(11), np.zeros(11), np.zeros(11), VDD)
+
+
+@pytest.mark.parametrize("threshold", [-23.7e-3, 0.4e-3, 31.1e-3])
+def test_binary_search_finds_threshold(threshold):
+    found = binary_search(lambda value: value > threshold, -40e-3, 40e-3, 10)
+    assert found == pytest.approx(threshold, abs=80e-3 / 2**10)
+
+
+def test_binary_search_sign_and_bounds():
+    assert binary_search(lambda value: value > 5e-3, -40e-3, 40e-3, 10) > 0
+    with pytest.raises(MeasureError, match="lower bound"):
+        binary_search(lambda value: True, -40e-3, 40e-3, 10)
+    with pytest.raises(MeasureError, match="upper bound"):
+        binary_search(lambda value: value > 50e-3, -40e-3, 40e-3, 10)
+    with pytest.raises(MeasureError):
+        binary_search(lambda value: value > 0, 40e-3, -40e-3, 10)
+
+
+def test_header_and_netlist_checks():
+    assert mismatch_enabled("* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n")
+    assert not mismatch_enabled(".param MC_MM_SWITCH=0\n")
+    assert not mismatch_enabled("* no mismatch line\n")
+    netlist = ".subckt slicer a b\nxone a b c d nfet\n.ends slicer\n.subckt clk_buf a b\n* empty\n.ends clk_buf\n"
+    assert cell_has_devices(netlist, "slicer")
+    assert not cell_has_devices(netlist, "clk_buf")
+    with pytest.raises(MeasureError, match="missing"):
+        cell_has_devices(netlist, "bias")

@@ -1,0 +1,60 @@
+# jolt-board-rx
+
+jolt-board-rx is a 1.6 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator-to-accelerator links over
+board traces and a connector. It is designed at transistor level and delivers a 16-bit word at 100 MHz.
+The CTLE is adapted by spectrum balancing: a band-pass detector at the 800 MHz Nyquist frequency holds the
+Nyquist power against a fraction of the low-band power, and the training logic steps the CTLE code from its
+decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap is adapted by sign-sign LMS.
+
+```
+ bench TX --50R--[200f]--RLGC line--100n--+--[200f]--+ pad_p/pad_n
+                                                     |
+             rx_term --- ctle_stage --- ctle_stage ---+--- dfe_half (even) --- d_e e_e ---+
+             (100R, vcm)   code[3:0] shared           +--- dfe_half (odd)  --- d_o e_o ---+
+                                                      +--- det_bpf --- det_power          |
+                                                             | tone     |  slicer x2 -----+-- training logic
+ bench clk0/clk180 -- clk_buf -- ck_e ck_o ckd tone          |          |  (hi, lo)       |   @ 100 MHz
+ bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, vdac x3 (dlev, thr_hi, thr_lo)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine (Debian with the tools listed below):
+
+| Command | What it does |
+|---|---|
+| `make lane` | builds the channels, trains on the link model with the logic in Icarus, and runs the transistor lane at the typical corner, printing its figures |
+| `make check` | everything CI runs: builds from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`make review` runs the benches that carry no locked row (summer, detector, clock, wake) at every corner.
+`.ci/run` installs the Python packages into `.venv` and calls `make check`.
+
+## Tools
+
+The project needs ngspice, Icarus Verilog, Yosys (with read_slang), the SKY130 PDK under `$PDK_ROOT`, Python 3
+with the packages in requirements.txt, and `signoff`, the sign-off command of this machine. The last line
+of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | one hand-written SPICE subcircuit a block, and the levels above them (dfe_half, detector, lane) |
+| benches/ | the bench scripts run by signoff, their measurement code, and the development deck in benches/dev/ |
+| channel/ | the channel generator, source and analytic S21 |
+| model/ | the bit-by-bit link model and the block characterisation that feeds it |
+| rtl/ | the training logic in SystemVerilog |
+| tb/ | the cocotb bench of the logic against the model |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tests/ | pytest tests of the project's own measurement code; tests/cases/ holds inputs that the project wrote |
+| doc/ | the datasheet, the design review table, design failures and the reference pages of each part |
+
+## References
+
+J. Baprawski, "Creating an Adaptive CTLE AMI Model", 2012. The band-pass detector and its step-up and
+step-down control follow its Overview, under "Define a Feedback Algorithm to Adaptively Select the CTLE".
