@@ -36,11 +36,13 @@ xninn outp inn sinput VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 
 xntin sinput nbias swinput VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnswin swinput tselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tone divider, about 1/13 of the clock swing
-xrtonep tonep tonegp VSS sky130_fd_pr__res_high_po_0p69 l=57
-xrtonen tonen tonegn VSS sky130_fd_pr__res_high_po_0p69 l=57
-xrtbiasp tonegp top VSS sky130_fd_pr__res_high_po_0p69 l=3.6
-xrtbiasn tonegn top VSS sky130_fd_pr__res_high_po_0p69 l=3.6
+* tone divider, capacitive so the clock's own dc level never reaches the band node, about 1/13 of the swing
+xctonep tonep tonegp sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xctonen tonen tonegn sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xcshuntp tonegp VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xcshuntn tonegn VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
+xrtbiasp tonegp top VSS sky130_fd_pr__res_high_po_0p35 l=106.9
+xrtbiasn tonegn top VSS sky130_fd_pr__res_high_po_0p35 l=106.9
 
 * tone pair, on when tsel is high
 xntop outn tonegp stone VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

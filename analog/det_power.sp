@@ -4,7 +4,7 @@
 xpli lfselb lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnli lfselb lfsel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* low-pass, 10 kohm into the trimmed capacitors
+* low-pass, about 11 kohm into the trimmed capacitors
 xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=23.5
 xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=23.5
 xclowp lowp VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
@@ -28,8 +28,14 @@ xct3n lown tl3n sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67
 xst3p tl3p t3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xst3n tl3n t3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* quiet bias
+* vbn also feeds the comparator preamplifier tails, which the slicers kick at the word clock, so the cell
+* takes it through an rc of about 25 ns
+xrvbn vbn vbnquiet VSS sky130_fd_pr__res_high_po_0p35 l=53
+xcvbn vbnquiet VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
 * pmos bias from one unit tail
-xnbias pbias vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbias pbias vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * band select
@@ -57,10 +63,13 @@ xpsqbandn square gbandn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as
 xrsquare square VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
 
 * idle squarer and top reference
-xpidle idle pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gates filtered like the squarer gates, so that a ripple on pbias reaches both squarers alike
+xrgidle gateidle pbias VSS sky130_fd_pr__res_high_po_0p35 l=215
+xcgidle gateidle VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xpidle idle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
-xptop top pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xptopextra top pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=7.04 ps=7.04
+xptop top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopextra top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=7.04 ps=7.04
 xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
 
 * integrator, about 100 ns with the 22 kohm squarer load in series
@@ -69,15 +78,15 @@ xcint integral VSS sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * two-stage unity-gain buffers
 * the r-2r input current of the threshold dacs changes with the code, so the references need an output
-* resistance of tens of ohms; vint goes through a matched copy so that any buffer offset cancels in vint - vidle
+* resistance of tens of ohms. vint goes through a matched copy, so any buffer offset cancels in vint - vidle
 xnidlefb idlediode vidle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnidlein idlestage idle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpidlediode idlediode idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpidlemirror idlestage idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnidletail idletail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnidletail idletail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output device at the mirror's current density, so the first stage balances with no systematic offset
 xpidleout vidle idlestage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnidlesink vidle vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnidlesink vidle vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcidlemiller idlestage idlezero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xridlezero idlezero vidle VSS sky130_fd_pr__res_high_po_0p69 l=2.1
 xcidleload vidle VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -86,10 +95,9 @@ xntopfb topdiode vtop toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 
 xntopin topstage top toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xptopdiode topdiode topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xptopmirror topstage topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xntoptail toptail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output device at the mirror's current density, so the first stage balances with no systematic offset
+xntoptail toptail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptopout vtop topstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xntopsink vtop vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntopsink vtop vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xctopmiller topstage topzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrtopzero topzero vtop VSS sky130_fd_pr__res_high_po_0p69 l=2.1
 xctopload vtop VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -98,10 +106,9 @@ xnvintfb vintdiode vint vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.
 xnvintin vintstage integral vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpvintdiode vintdiode vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpvintmirror vintstage vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnvinttail vinttail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output device at the mirror's current density, so the first stage balances with no systematic offset
+xnvinttail vinttail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpvintout vint vintstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnvintsink vint vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnvintsink vint vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvintmiller vintstage vintzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrvintzero vintzero vint VSS sky130_fd_pr__res_high_po_0p69 l=2.1
 xcvintload vint VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -9,9 +9,16 @@ xpower inp inn bandp bandn lfsel t0 t1 t2 t3 vint vidle vtop vbn VDD VSS det_pow
 xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS vdac
 xthrlo l0 l1 l2 l3 l4 l5 l6 l7 vidle vtop thr_lo VDD VSS vdac
 
+* vint filter
+* the preamplifiers take vint through an rc of about 2 ns, so the kick that passes them is filtered
+* before it reaches the vint buffer
+xrvint vint vintfilter VSS sky130_fd_pr__res_high_po_0p69 l=20.5
+xcvint vintfilter VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
 * preamplifiers
-* the slicers kick back tens of millivolts, so resistor-loaded pairs keep that off vint, vidle and the dac outputs
-xnhia himinus vint hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the slicers kick back tens of millivolts, so resistor-loaded pairs with capacitive outputs keep that off
+* vint, vidle and the dac outputs
+xnhia himinus vintfilter hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhib hiplus thr_hi hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhit hitail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrhia himinus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
@@ -20,12 +27,17 @@ xrhicma himinus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
 xrhicmb hiplus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
 
 xnloa lominus thr_lo lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlob loplus vint lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlob loplus vintfilter lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlot lotail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrloa lominus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlob loplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlocma lominus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
 xrlocmb loplus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
+
+xchia himinus VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xchib hiplus VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcloa lominus VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xclob loplus VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * comparators, threshold pairs shorted at the preamplifier common mode
 * det_hi is high when vint is above thr_hi, det_lo is high when vint is below thr_lo

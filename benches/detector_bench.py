@@ -23,17 +23,19 @@ DETECTOR = ROOT / "analog" / "detector.sp"
 TONE_HZ = 800e6
 INPUT_CM = 1.4
 SQUARER_CM = 1.3
-SQUARER_AMPLITUDES = (0.1, 0.2)
-TONE_START = 40e-9
-TONE_FIT_END = 200e-9
+SQUARER_AMPLITUDES = (0.0, 0.1, 0.2)
 SQUARER_END = 250e-9
-POWER_WINDOW = (150e-9, 200e-9)
+OFFSET_WINDOW = (200e-9, 250e-9)
+TONE_FIT_END = 130e-9
+POWER_WINDOW = (90e-9, 130e-9)
 # word clock rises at 2.5 ns + k * 10 ns, so vint is sampled 0.1 ns before each comparator decision
 WORD_PERIOD = 10e-9
 WORD_SAMPLE = 2.4e-9
-# comparator phases as (code change, decision window start, window end, thr_hi code, thr_lo code)
-PHASES = ((0.0, 20e-9, 40e-9, 24, 24), (200e-9, 230e-9, 260e-9, 0, 0))
-STOP = 260e-9
+# comparator phases after the tone has raised vint, as
+# (code change, decision window start, window end, thr_hi code, thr_lo code);
+# a full-scale code step takes the 120 kohm ladder some 50 ns to settle, so each window waits 60 ns
+PHASES = ((130e-9, 190e-9, 210e-9, 0, 0), (210e-9, 270e-9, 290e-9, 255, 255))
+STOP = 290e-9
 DECISION_MARGIN = 2e-3
 
 
@@ -145,17 +147,18 @@ wrdata {folder}/squarer.txt {differences}
 
 
 def transient_deck(vdd, code, folder):
-    high_codes = [(change, high) for change, _, _, high, _ in PHASES]
-    low_codes = [(change, low) for change, _, _, _, low in PHASES]
+    high_codes = [(0.0, 128)] + [(change, high) for change, _, _, high, _ in PHASES]
+    low_codes = [(0.0, 128)] + [(change, low) for change, _, _, _, low in PHASES]
     sources = [code_waveform(f"vh{bit}", f"h{bit}", vdd, bit, high_codes) for bit in range(8)]
     sources += [code_waveform(f"vl{bit}", f"l{bit}", vdd, bit, low_codes) for bit in range(8)]
     window = f"from={POWER_WINDOW[0]:.4e} to={POWER_WINDOW[1]:.4e}"
+    # tsel is high from the operating point on, so the tone starts with the clock at zero time
     return f"""* detector tone power and comparators
 {header_lines()}.include {DETECTOR}
 {common_sources(vdd)}
 vinp inp 0 {INPUT_CM}
 vinn inn 0 {INPUT_CM}
-vtsel tsel 0 pwl(0 0 {TONE_START:.4e} 0 {TONE_START + 50e-12:.4e} {vdd})
+vtsel tsel 0 {vdd}
 vlfsel lfsel 0 0
 vwck wck 0 pulse(0 {vdd} {WORD_SAMPLE + 0.1e-9:.4e} 50p 50p {WORD_PERIOD / 2 - 50e-12:.4e} {WORD_PERIOD:.4e})
 {trim_sources(vdd, code)}
@@ -234,9 +237,11 @@ def main():
     run_ngspice(squarer_deck(vdd, code, folder), folder, "detector_squarer")
     data = read_wrdata(folder / "squarer.txt", columns=2 * len(SQUARER_AMPLITUDES))
     fits = [exponential_settling(data[:, 0], data[:, 2 * index + 1], 0.0, SQUARER_END)
-            for index in range(len(SQUARER_AMPLITUDES))]
+            for index in range(1, len(SQUARER_AMPLITUDES))]
     squarer = [final for final, _ in fits]
     tau = float(np.mean([constant for _, constant in fits]))
+    quiet = (data[:, 0] >= OFFSET_WINDOW[0]) & (data[:, 0] <= OFFSET_WINDOW[1])
+    offset = float(np.mean(data[quiet, 1]))
 
     log = run_ngspice(transient_deck(vdd, code, folder), folder, "detector_transient")
     supply = measured(log, "supply")
@@ -244,12 +249,11 @@ def main():
     time = data[:, 0]
     vint, vidle, vtop, high, low_decision = (data[:, 2 * index + 1] for index in range(5))
     rise = vint - vidle
-    samples = np.arange(TONE_START + WORD_SAMPLE, TONE_FIT_END, WORD_PERIOD)
+    samples = np.arange(WORD_SAMPLE, TONE_FIT_END, WORD_PERIOD)
     tone_power, _ = exponential_settling(samples, np.interp(samples, time, rise), samples[0], TONE_FIT_END, tau=tau)
     settled = (time >= POWER_WINDOW[0]) & (time <= POWER_WINDOW[1])
     idle = float(np.mean(vidle[settled]))
     top = float(np.mean(vtop[settled]))
-    offset = float(np.mean(rise[(time >= PHASES[0][1]) & (time <= PHASES[0][2])]))
 
     failures = []
     for _, begin, end, high_code, low_code in PHASES:

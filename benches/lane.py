@@ -5,6 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# one thread for every library below, since the benches of all corners run side by side
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[variable] = "1"
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -104,8 +108,8 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         f"iref VDD iref {REFERENCE_CURRENT:g}",
         *code_sources(vdd, codes),
         f"xlane {ports} lane",
-        ".options method=gear",
-        f".tran 2p {stop:.6g}",
+        # a 10 ps ceiling on the step keeps the deck inside its CPU budget; edges still force finer steps
+        f".tran 10p {stop:.6g} 0 10p",
         ".control",
         "set num_threads=1",
         "run",

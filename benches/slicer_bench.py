@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from slicer_measure import MeasureError, cell_has_devices, decisions, resolve_time  # noqa: E402
+from slicer_measure import MeasureError, decisions, resolve_time  # noqa: E402
 from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
@@ -13,7 +12,7 @@ EDGE = 50e-12
 STEP = 15e-3
 DLEV = 60e-3
 PATTERN = [0, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
-COMMON_MODES = (0.9, 1.55)
+COMMON_MODES = (1.0, 1.45)
 
 
 def input_waves(common_mode):
@@ -28,12 +27,11 @@ def input_waves(common_mode):
     return positive, negative
 
 
-def clock_source(with_buffer, vdd):
+def clock_source(vdd):
     pulse = f"pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
     opposite = f"pulse({vdd} 0 {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
-    if with_buffer:
-        return f"""
-* bench clock pair into the buffer
+    return f"""
+* bench clock pair through 50 ohm into the buffer
 vclk0 clk0source 0 {pulse}
 rclk0 clk0source clk0 50
 vclk180 clk180source 0 {opposite}
@@ -41,16 +39,9 @@ rclk180 clk180source clk180 50
 vpd pd 0 0
 xbuffer clk0 clk180 clk clk_odd ckd ckdb pd VDD 0 clk_buf
 """
-    return f"""
-* bench clock through 50 ohm
-vclk clksource 0 {pulse}
-rclk clksource clk 50
-"""
 
 
-def tap_load(with_summer, vdd):
-    if not with_summer:
-        return ""
+def tap_load(vdd):
     return f"""
 * opposite summer, its tap pair on q and qb
 xsummer summerinp summerinn q qb summeroutp summeroutn vbn_sum itap VDD 0 dfe_summer
@@ -63,7 +54,7 @@ vpdbias pd_bias 0 0
 """
 
 
-def deck(common_mode, vdd, with_buffer, with_summer, stop):
+def deck(common_mode, vdd, stop):
     positive, negative = input_waves(common_mode)
     return f"""* slicer resolution at input common mode {common_mode}
 {header_lines()}
@@ -73,14 +64,14 @@ vslicer slicersupply 0 {vdd}
 * summer outputs, 500 ohm a side
 vsourcep sourcep 0 pwl({positive})
 vsourcen sourcen 0 pwl({negative})
-xloadp sourcep inp 0 sky130_fd_pr__res_high_po_0p69 l=0.9
-xloadn sourcen inn 0 sky130_fd_pr__res_high_po_0p69 l=0.9
+xloadp sourcep inp 0 sky130_fd_pr__res_high_po_1p41 l=1.0
+xloadn sourcen inn 0 sky130_fd_pr__res_high_po_1p41 l=1.0
 
 * threshold levels
 vreference reference 0 {common_mode}
 vdlevp dlevp 0 {common_mode + DLEV / 2}
 vdlevn dlevn 0 {common_mode - DLEV / 2}
-{clock_source(with_buffer, vdd)}
+{clock_source(vdd)}
 * data slicer under test and level slicer beside it
 xdata inp inn reference reference clk q qb slicersupply 0 slicer
 xlevel inp inn dlevp dlevn clk qlevel qblevel VDD 0 slicer
@@ -94,7 +85,7 @@ xsamplenqe sampleqe qlevel 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=
 xsamplepqe sampleqe qlevel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsamplenqbe sampleqbe qblevel 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xsamplepqbe sampleqbe qblevel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-{tap_load(with_summer, vdd)}
+{tap_load(vdd)}
 * wire load estimate
 cwinp inp 0 10f
 cwinn inn 0 10f
@@ -117,20 +108,13 @@ meas tran supply_current avg i(vslicer) from={FIRST_EDGE + PERIOD:.4e} to={FIRST
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    with_buffer = cell_has_devices(netlist, "clk_buf")
-    with_summer = all(cell_has_devices(netlist, cell) for cell in ("dfe_summer", "tap_dac", "bias"))
-    if not with_buffer:
-        print("note: clk_buf is empty, so the clock comes from a 50 ohm source", file=sys.stderr)
-    if not with_summer:
-        print("note: dfe_summer, tap_dac or bias is empty, so q and qb miss the tap pair load", file=sys.stderr)
 
     stop = FIRST_EDGE + len(PATTERN) * PERIOD
     worst = 0.0
     powers = []
     for common_mode in COMMON_MODES:
         name = f"resolve_cm{round(common_mode * 100)}"
-        log = run_ngspice(deck(common_mode, vdd, with_buffer, with_summer, stop), folder, name)
+        log = run_ngspice(deck(common_mode, vdd, stop), folder, name)
         data = read_wrdata(folder / "resolve.txt", columns=10)
         (folder / "resolve.txt").rename(folder / f"{name}.txt")
         delay, _ = resolve_time(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd, PATTERN)

@@ -124,12 +124,3 @@ def mismatch_enabled(header_text):
     match = re.search(r"(?im)^\s*\.param\s+.*\bMC_MM_SWITCH\s*=\s*([0-9.]+)", header_text)
     return bool(match) and float(match[1]) != 0
 
-
-def cell_has_devices(netlist_text, cell):
-    match = re.search(
-        rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\s*\.ends\b", netlist_text
-    )
-    if not match:
-        raise MeasureError(f"cell {cell} is missing from the netlist")
-    body = [line for line in match[1].splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    return bool(body)

@@ -104,3 +104,37 @@ Ladder too slow for the lane
 Pulse test offset by 250 ps
    The pulse start was rounded to whole bits (1.25 ns) while the reference spectrum used 1 ns. The start is
    given in bits in both places.
+
+Slicer
+------
+
+SR latch stuck by its held state
+   With the StrongARM outputs on the upper NAND devices, the load depended on the held state and q stuck.
+   The outputs drive the lower devices.
+
+Reset too weak
+   1 um precharge devices left a residue after 625 ps, giving memory and wrong decisions at ss_hot. The
+   precharge devices are 3 to 4 um.
+
+Kickback from the error slicer
+   Through the summer's output resistance of about 500 ohm the error slicer pulled the data slicer's input by
+   about 10 mV, so 15 mV decisions came out wrong. Neutralisation devices cross the main pair.
+
+NAND latch too slow
+   The two-stage NAND chain took 340 ps at ss_cold before any margin. An inverter and a push-pull SR stage
+   take 241 ps.
+
+Offset bench read the source's mismatch
+   Kit resistors in the source legs carry their own mismatch, which added 4 to 6 mV of apparent offset through
+   kickback. The offset bench uses plain 500 ohm source resistors.
+
+Link model
+----------
+
+Slicer memory read as offset
+   The slicer holds about 4 mV of hysteresis at tt with no offset, and a ramp in one direction read it as a
+   3.3 mV offset. Characterisation ramps both ways, and the model carries the hysteresis.
+
+Squarer sweep read nothing
+   The det_power squarer gates are AC coupled, so a DC sweep gave no output. The squarer is fitted from sines
+   through the same path, and the responses are taken up to its gates.

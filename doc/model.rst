@@ -47,8 +47,7 @@ the latch keeps its previous state, and the tap keeps it too. The error slicer d
 y_m − g_thr V_dlev(code) − V_os − V_h e with its own previous decision e.
 
 The detector samples its input eight times a UI. Each sample x_j goes through the measured squarer curve
-and a one-pole integrator. The squarer gates in det_power are AC coupled, so the band-pass and low-pass
-responses are taken up to those gates and the squarer is measured with sines,
+and a one-pole integrator,
 
 .. math::
 
@@ -56,7 +55,9 @@ responses are taken up to those gates and the squarer is measured with sines,
 
 and at the end of each word det_hi is 1 when v is above V_thr(thr_hi) and det_lo is 1 when v is below
 V_thr(thr_lo), with V_thr(code) = g_dac (code/256)(vtop − vidle) + V_dac. With tone set, the band-pass
-output is the measured tone amplitude of the selected trim at 800 MHz.
+output is the measured tone amplitude of the selected trim at 800 MHz. The squarer gates in det_power are
+AC coupled, so the band-pass and low-pass responses are taken up to those gates and the squarer is measured
+with sines.
 
 Clock
 -----
@@ -107,19 +108,21 @@ Parameters and their benches
    * - coupling.tau_us
      - 100 nF times the source, the 16 dB line's DC resistance and the real part of the pad impedance at 1 MHz
    * - ctle.codes: pad to CTLE output
-     - ``ctle``: AC at every code with rx_term, both dfe_half paths with their tap DACs and the detector as
-       load, pads driven around the termination's own common mode
+     - ``ctle``: AC at every code (40 points a decade, put on the grid in log magnitude and phase) with
+       rx_term, both dfe_half paths with their tap DACs, det_bpf and det_power as load, pads driven around the
+       termination's own common mode
    * - summer.main
      - ``ctle``: summer output over CTLE output at mid code
    * - summer.compression
      - ``tap``: DC sweep of ±400 mV at the pads through rx_term, both CTLE stages at mid code and dfe_half
    * - summer.tap_mv, tap_delay_ps, tap_tau_ps
-     - ``tap``: operating points at every tap code, both feedback polarities, half the difference;
+     - ``tap``: operating points at every tap code with q high on fbp, against code 0;
        ``tap_step``: a 30 ps rail-to-rail step on fbp/fbn at the top code, fitted at its 50 % and 90 % points
    * - slicer (offset, hysteresis, threshold gain, clock to output, resolution curve)
      - ``ramps``: slow input ramps, one step a clock cycle, rising and falling for the offset and hysteresis
-       (±4 mV) and rising for the threshold pair against 60 mV; ``slicer``: overdrives from 0.1 mV to 300 mV beyond the offset, from the bench clock
-       edge to the latch output's mid swing, outputs loaded by a summer's tap pair
+       (±12 mV) and rising for the threshold pair against 60 mV; ``slicer``: overdrives from 1 mV to
+       300 mV beyond the switching point, from the bench clock edge to the latch output's mid swing, outputs
+       loaded by a summer's tap pair
    * - clock.delay_e_ps, delay_o_ps
      - ``slicer``: clk_buf from 50 ohm sources with 50 ps edges, two slicers on each output
    * - dlev.mv
@@ -182,9 +185,9 @@ codes, the model gives these figures (words counted from the fall of pd, errors 
      - 0
    * - constant one
      - 6 dB
-     - 134
-     - 8
+     - 166
+     - 13
    * - constant one
      - 16 dB
-     - 308
-     - 62
+     - 364
+     - 116

@@ -1,5 +1,3 @@
-import numpy as np
-
 from model import eye as measure
 from model.link import Link
 from model.params import validate
@@ -56,7 +54,8 @@ def idle_case(params, channel_db, codes, far_end="prbs", idle_us=IDLE_US, resume
         if len(history) >= RELOCK_WORDS and not any(history[-RELOCK_WORDS:]):
             resumed = len(history) - RELOCK_WORDS + 1
     if resumed is None:
-        return {"resume_words": float(limit), "resume_errors": None, "resume_bits": 0}
+        # never clean within the search, so the next words count from its end
+        resumed = len(history) + 1
     errors = sum(history[resumed - 1:])
     compared = len(history) - resumed + 1
     while compared < resume_words:
@@ -83,10 +82,7 @@ def model_rows(params, trained):
         phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
         case = idle_case(params, int(db), codes, phase_ps=phase)
         resume[db] = case["resume_words"]
-        if case["resume_errors"] is None:
-            errors[db] = float("inf")
-        else:
-            errors[db] = case["resume_errors"]
+        errors[db] = case["resume_errors"]
         compared[db] = case["resume_bits"]
     return {
         "ctle_code_error": worst(ctle_error)[1],

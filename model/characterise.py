@@ -1,5 +1,3 @@
-import os
-import re
 import resource
 import sys
 import time
@@ -24,12 +22,13 @@ TAP_STEP_EDGE = 30e-12
 # dLev drives the upper six bits of its vdac, and the error slicer's threshold pair sits between the vdac
 # output and vr_lo
 DLEV_BITS = (2, 3, 4, 5, 6, 7)
-RESOLUTION_MV = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
-OFFSET_RAMP_MV = 4.0
+RESOLUTION_MV = (1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
+OFFSET_RAMP_MV = 12.0
 THRESHOLD_REFERENCE_MV = 60.0
-RAMP_CYCLES = 12
+RAMP_CYCLES = 24
 SQUARER_MV = (40.0, 120.0, 250.0)
 COMPRESSION_SPAN = 0.8
+AC_POINTS_PER_DECADE = 40
 SQUARER_TAUS = 2.5
 SQUARER_HZ = 100e6
 
@@ -113,8 +112,6 @@ def receiver_lines(vdd, tap_code=0, trim=8):
     tap_sources = "\n".join(f"vtap{i} tap{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(tap_code, 5)))
     trims = " ".join(f"trim{i}" for i in range(4))
     trim_sources = "\n".join(f"vtrim{i} trim{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(trim, 4)))
-    parked = " ".join(f"parked{i}" for i in range(16))
-    parked_sources = "\n".join(f"vparked{i} parked{i} 0 0" for i in range(16))
     return f"""
 * termination and the two ctle stages, code shared
 xterm padp padn vcm cmfast VDD 0 rx_term
@@ -132,10 +129,9 @@ vclkoff clkoff 0 0
 vfbp fbp 0 {vdd}
 vfbn fbn 0 0
 
-* detector on the same output, comparators parked
-xdetector ctlep ctlen tonep tonen tsel lfsel {trims} {parked} parked16 det_hi det_lo pdoff vbn_det VDD 0 detector
-vparked16 parked16 0 0
-{parked_sources}
+* detector inputs on the same output, without the dacs and comparators that hang on vint
+xbandpass ctlep ctlen tonep tonen tsel {trims} bandp bandn pdoff VDD 0 det_bpf
+xpower ctlep ctlen bandp bandn lfsel {trims} vint vidle vtop vbn_det VDD 0 det_power
 vtonep tonep 0 0
 vtonen tonen 0 0
 vtsel tsel 0 0
@@ -148,16 +144,22 @@ def complex_column(data, column):
     return data[:, column] + 1j * data[:, column + 1]
 
 
-def grid_response(low, band):
-    """Join the low-frequency point and the uniform band into the params grid."""
-    response = np.concatenate([low[:1], band])
-    if response.size != FREQUENCY_POINTS:
-        raise CharacterisationError(f"response has {response.size} points, expected {FREQUENCY_POINTS}")
-    return response
+def grid_response(data, column):
+    """Complex response of a logarithmic AC sweep, interpolated onto the params grid in log magnitude and phase."""
+    frequency = data[:, 0]
+    response = complex_column(data, column)
+    if frequency[0] > LOW_FREQUENCY * 1.001 or frequency[-1] < FREQUENCY_STEP * (FREQUENCY_POINTS - 1) * 0.999:
+        raise CharacterisationError("AC sweep does not cover the params grid")
+    if np.any(response == 0):
+        raise CharacterisationError("AC response is exactly zero at some frequency")
+    grid = np.arange(FREQUENCY_POINTS) * FREQUENCY_STEP
+    grid[0] = LOW_FREQUENCY
+    magnitude = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.abs(response))))
+    phase = np.interp(np.log(grid), np.log(frequency), np.unwrap(np.angle(response)))
+    return magnitude * np.exp(1j * phase)
 
 
-AC_BAND = f"ac lin {FREQUENCY_POINTS - 1} {FREQUENCY_STEP:g} {FREQUENCY_STEP * (FREQUENCY_POINTS - 1):g}"
-AC_LOW = f"ac lin 2 {LOW_FREQUENCY:g} {2 * LOW_FREQUENCY:g}"
+AC_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {LOW_FREQUENCY:g} {FREQUENCY_STEP * (FREQUENCY_POINTS - 1) * 1.01:g}"
 
 
 # ctle, summer and operating points
@@ -171,30 +173,27 @@ vpadn padn vcm dc 0 ac -0.5
     control = ["op",
                "let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
                "let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2",
-               "let bandpass_cm = (v(xdetector.bandp) + v(xdetector.bandn)) / 2",
-               "let idle_level = v(xdetector.vidle)", "let top_level = v(xdetector.vtop)",
+               "let bandpass_cm = (v(bandp) + v(bandn)) / 2",
+               "let idle_level = v(vidle)", "let top_level = v(vtop)",
                "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
                "print ctle_cm summer_cm bandpass_cm idle_level top_level vr_low vr_high"]
     for code in range(CTLE_CODES):
         control.append(bench.code_alters("code", 4, code))
-        for label, analysis in (("low", AC_LOW), ("band", AC_BAND)):
-            control += [analysis, f"wrdata ctle_{label}_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
-            if code == CTLE_CODES // 2:
-                control.append(f"wrdata pad_{label}.txt i(vpadp)")
+        control += [AC_SWEEP, f"wrdata ctle_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
+        if code == CTLE_CODES // 2:
+            control.append("wrdata pad.txt i(vpadp)")
     log = bench.run("ctle", "ctle cascade and summer, every code, with their loads", body, "\n".join(control))
     levels = {name: measured(log, name) for name in
               ("ctle_cm", "summer_cm", "bandpass_cm", "idle_level", "top_level", "vr_low", "vr_high")}
     ctle, summer = [], None
     for code in range(CTLE_CODES):
-        low = bench.data(f"ctle_low_{code}.txt", 6)
-        band = bench.data(f"ctle_band_{code}.txt", 6)
-        response = grid_response(complex_column(low, 1), complex_column(band, 1))
+        data = bench.data(f"ctle_{code}.txt", 6)
+        response = grid_response(data, 1)
         ctle.append(response)
         if code == CTLE_CODES // 2:
-            summer = grid_response(complex_column(low, 4), complex_column(band, 4)) / response
+            summer = grid_response(data, 4) / response
     # the source sets padp 0.5 V above vcm, so the receiver draws -i(vpadp) at half the differential impedance
-    current = grid_response(complex_column(bench.data("pad_low.txt", 3), 1),
-                            complex_column(bench.data("pad_band.txt", 3), 1))
+    current = grid_response(bench.data("pad.txt", 3), 1)
     levels["pad_impedance"] = 0.5 / -current
     if abs(ctle[0][0]) < 0.05:
         raise CharacterisationError(f"ctle DC gain {abs(ctle[0][0]):.3g} is too small to be a working cascade")
@@ -233,24 +232,25 @@ xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap q qb e eb VDD 0 dfe_ha
 xtap itap tap0 tap1 tap2 tap3 tap4 vbn_tap VDD 0 tap_dac
 {bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0)}
 vclkoff clkoff 0 0
-vfbp fbp 0 0
-vfbn fbn 0 {bench.vdd}
+vfbp fbp 0 {bench.vdd}
+vfbn fbn 0 0
 """
     control = [f"dc vpadp {-COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 60:g}",
                "wrdata compression.txt v(xhalf.outp)-v(xhalf.outn)"]
+    # q high on fbp; the tap's pull on the output grows with the code from nothing at code 0
     for code in range(TAP_CODES):
-        control.append(bench.code_alters("tap", 5, code))
-        for sign, (p, n) in (("low", (0, bench.vdd)), ("high", (bench.vdd, 0))):
-            control += [f"alter vfbp dc={p}", f"alter vfbn dc={n}", "op",
-                        f"let tap_{sign}_{code} = v(xhalf.outp) - v(xhalf.outn)", f"print tap_{sign}_{code}"]
+        control += [bench.code_alters("tap", 5, code), "op", f"let tap_{code} = v(xhalf.outp) - v(xhalf.outn)",
+                    f"print tap_{code}"]
     log = bench.run("tap", "summer tap weight at every tap code", body, "\n".join(control))
-    # the tap subtracts the previous bit, so q high on fbp must pull the output down
-    weights = [(measured(log, f"tap_low_{c}") - measured(log, f"tap_high_{c}")) * 500 for c in range(TAP_CODES)]
+    weights = [(measured(log, "tap_0") - measured(log, f"tap_{c}")) * 1000 for c in range(TAP_CODES)]
 
     compression = compression_table(bench.data("compression.txt", 2))
 
     start = 0.5e-9
-    step_body = body.replace(f"vfbp fbp 0 0\nvfbn fbn 0 {bench.vdd}",
+    held = f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0"
+    if held not in body:
+        raise CharacterisationError("tap step: the held feedback sources are missing from the deck")
+    step_body = body.replace(held,
                              f"vfbp fbp 0 pwl(0 0 {start:g} 0 {start + TAP_STEP_EDGE:g} {bench.vdd})\n"
                              f"vfbn fbn 0 pwl(0 {bench.vdd} {start:g} {bench.vdd} {start + TAP_STEP_EDGE:g} 0)")
     step_body = step_body.replace(bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0),
@@ -304,9 +304,8 @@ def slicer_and_clock(bench, levels):
     offset, hysteresis, gain = slicer_ramps(bench, levels)
     cm = levels["summer_cm"]
     vdd = bench.vdd
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = [bias_lines(), f"vcm cm 0 {cm}",
-             f"vclk clksource 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+             f"vclk clksource 0 {clock_pulse(vdd, CLOCK_PERIOD / 2)}",
              "rclk clksource clk 50"]
 
     # resolution: first cycle well on the wrong side, second the overdrive beyond the switching point
@@ -321,9 +320,9 @@ def slicer_and_clock(bench, levels):
                   f"xrestap{i} loadtap{i} VDD VDD VDD VDD VDD vbn_tap VDD 0 tap_dac"]
 
     # clock buffer with both slicers of each path as load
-    lines += [f"vclk0 clk0source 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+    lines += [f"vclk0 clk0source 0 {clock_pulse(vdd, CLOCK_PERIOD / 2)}",
               "rclk0 clk0source clk0 50",
-              f"vclk180 clk180source 0 pulse(0 {vdd} {CLOCK_PERIOD:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+              f"vclk180 clk180source 0 {clock_pulse(vdd, CLOCK_PERIOD)}",
               "rclk180 clk180source clk180 50",
               "xbuffer clk0 clk180 cke cko ckd ckdb pdoff VDD 0 clk_buf"]
     for side, clock in (("e", "cke"), ("o", "cko")):
@@ -373,9 +372,8 @@ def slicer_ramps(bench, levels):
     """Offset and threshold-pair gain from slow input ramps, one step a clock cycle."""
     cm = levels["summer_cm"]
     vdd = bench.vdd
-    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines = [bias_lines(), f"vcm cm 0 {cm}",
-             f"vclk clksource 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})",
+             f"vclk clksource 0 {clock_pulse(vdd, CLOCK_PERIOD / 2)}",
              "rclk clksource clk 50"]
     ramp_time = (RAMP_CYCLES + 1) * CLOCK_PERIOD
     span = OFFSET_RAMP_MV / 1000
@@ -424,6 +422,11 @@ def clock_delay(edges, source):
     """Median delay of output edges after the source's mid-swing, folded into -0.1 .. 0.9 of a period."""
     folded = (np.asarray(edges) - source + 0.1 * CLOCK_PERIOD) % CLOCK_PERIOD - 0.1 * CLOCK_PERIOD
     return float(np.median(folded))
+
+
+def clock_pulse(vdd, delay):
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return f"pulse(0 {vdd} {delay:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {CLOCK_PERIOD:g})"
 
 
 def rising(t, v, level):
@@ -505,19 +508,17 @@ xintegrator cmac cmac cmac cmac lfsel {trims} vintcm vidlecm vtopcm vbn_det VDD 
     control = []
     for trim in range(TRIM_CODES):
         control.append(bench.code_alters("trim", 4, trim))
-        for label, analysis in (("low", AC_LOW), ("band", AC_BAND)):
-            control += [analysis, f"wrdata detector_{label}_{trim}.txt v(xpower.gbandp)-v(xpower.gbandn) "
-                                  f"v(xpower.glowp)-v(xpower.glown)"]
+        control += [AC_SWEEP, f"wrdata detector_{trim}.txt v(xpower.gbandp)-v(xpower.gbandn) "
+                              f"v(xpower.glowp)-v(xpower.glown)"]
         control += ["ac lin 2 800e6 801e6", f"wrdata tone_{trim}.txt v(xtonepower.gbandp)-v(xtonepower.gbandn)"]
     control += [bench.code_alters("trim", 4, 8), "ac dec 20 1e5 1e10",
                 "wrdata integrator.txt v(vintcm)/v(xintegrator.square)"]
     bench.run("detector", "detector responses at the squarer gates at every trim", body, "\n".join(control))
     bandpass, lowpass = [], []
     for trim in range(TRIM_CODES):
-        low = bench.data(f"detector_low_{trim}.txt", 6)
-        band = bench.data(f"detector_band_{trim}.txt", 6)
-        bandpass.append(grid_response(complex_column(low, 1), complex_column(band, 1)))
-        lowpass.append(grid_response(complex_column(low, 4), complex_column(band, 4)))
+        data = bench.data(f"detector_{trim}.txt", 6)
+        bandpass.append(grid_response(data, 1))
+        lowpass.append(grid_response(data, 4))
     integrator = bench.data("integrator.txt", 3)
     tau = integrator_tau(integrator[:, 0], complex_column(integrator, 1))
     squarer = squarer_curves(bench, levels, tau)

@@ -1,7 +1,7 @@
 import numpy as np
 
 from model import eye as measure
-from model.params import CTLE_CODES, TAP_CODES
+from model.params import CTLE_CODES
 
 
 def eye_heights(link):

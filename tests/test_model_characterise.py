@@ -91,3 +91,15 @@ def test_channels_into_a_matched_load_follow_the_line_formula():
         assert abs(responses[str(loss)][32]) == pytest.approx(abs(expected), rel=0.03)
     assert 20 * np.log10(abs(responses["6"][32]) / abs(responses["16"][32])) == pytest.approx(10.0, abs=0.3)
     assert tau == pytest.approx(100e-9 * (100 + line.RESISTANCE_DC * line.length_for(16)), rel=1e-6)
+
+
+def test_log_sweep_onto_the_grid():
+    from model.params import frequencies
+    frequency = np.logspace(6, np.log10(12.8e9 * 1.01), 166)
+    response = 1.2 * np.exp(-2j * np.pi * frequency * 30e-12) / (1 + 1j * frequency / 2e9)
+    data = np.column_stack([frequency, response.real, response.imag])
+    grid = frequencies()
+    expected = 1.2 * np.exp(-2j * np.pi * grid * 30e-12) / (1 + 1j * grid / 2e9)
+    assert np.max(np.abs(characterise.grid_response(data, 1) - expected)) < 0.005
+    with pytest.raises(CharacterisationError, match="cover"):
+        characterise.grid_response(data[:100], 1)

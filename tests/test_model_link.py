@@ -135,3 +135,11 @@ def test_characterise_without_signoff_fails(tmp_path):
                             cwd=Path(__file__).parent.parent, capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "SIGNOFF_" in result.stderr
+
+
+def test_idle_that_never_recovers_still_counts(params, link):
+    codes = {"ctle": link.best[0], "tap": link.best[1]}
+    case = idle_case(params, 16, codes, "ones", idle_us=30, resume_words=50, phase_ps=link.clock_phase,
+                     search_words=0)
+    assert case["resume_words"] == int(params["wake_ns"] / 10) + 1
+    assert case["resume_errors"] > 0 and case["resume_bits"] == 800

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from slicer_measure import (  # noqa: E402
     MeasureError,
     binary_search,
-    cell_has_devices,
     crossings,
     decision_delay,
     decisions,
@@ -128,12 +127,7 @@ def test_binary_search_sign_and_bounds():
         binary_search(lambda value: value > 0, 40e-3, -40e-3, 10)
 
 
-def test_header_and_netlist_checks():
+def test_mismatch_switch_is_read():
     assert mismatch_enabled("* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n")
     assert not mismatch_enabled(".param MC_MM_SWITCH=0\n")
     assert not mismatch_enabled("* no mismatch line\n")
-    netlist = ".subckt slicer a b\nxone a b c d nfet\n.ends slicer\n.subckt clk_buf a b\n* empty\n.ends clk_buf\n"
-    assert cell_has_devices(netlist, "slicer")
-    assert not cell_has_devices(netlist, "clk_buf")
-    with pytest.raises(MeasureError, match="missing"):
-        cell_has_devices(netlist, "bias")
