@@ -173,7 +173,7 @@ def model_stage(folder):
         trained[channel_db] = train(params_path, channel_db, folder)
     figures = model_rows(params, trained)
     for name in ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors",
-                 "resume_bits"):
+                 "resume_bits", "resume_words_zero", "resume_errors_zero", "resume_bits_zero"):
         print(f"{name} = {figures[name]:g}")
 
 

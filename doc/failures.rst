@@ -138,3 +138,31 @@ Slicer memory read as offset
 Squarer sweep read nothing
    The det_power squarer gates are AC coupled, so a DC sweep gave no output. The squarer is fitted from sines
    through the same path, and the responses are taken up to its gates.
+
+Detector
+--------
+
+Comparator kickback
+   The comparator slicers kicked vint, vidle and the DAC outputs by tens of mV, so det_hi stuck at 0.
+   Resistor-loaded preamplifiers with MIM-loaded outputs sit in front of each slicer, the slicer threshold
+   pairs are tied at the preamplifier common mode, and vint has an RC.
+
+Threshold DAC loading vidle and vtop
+   The ladder's input current changes with the code, and 5-transistor buffers of about 2.5 kohm shifted vidle
+   by up to 3.7 mV with the code. Two-stage Miller buffers leave 0.15 mV, and vint passes through a matched
+   copy so that the buffer offset cancels.
+
+vint drift when the clock starts
+   A resistive tone divider let the clock's DC level set the band node current, so vint drifted by up to
+   -7 mV at ss_cold. A capacitive divider leaves 0.03 mV.
+
+vdac DNL of -0.94 LSB
+   The ladder switches were nearly off at 1.1 V because of body effect. Wider lvt PMOS switches and dummy
+   gates on the horizontal resistors give -0.03 to -0.08 LSB.
+
+Tone peak on an end code
+   The untrimmed centre spread measured 1.93:1 rather than 1.8:1, because gm R falls at ss_hot, and ss_hot
+   picked code 1. The fixed capacitor was halved and the bias resistor re-centred.
+
+Integrator time constant of 141 ns
+   The 22 kohm squarer load adds to the integrator resistor. The integrator capacitor is 0.72 pF.

@@ -144,7 +144,8 @@ Parameters and their benches
      - ``detector``: AC from the clock pins through 50 ohm with tsel high to the band squarer gates at 800 MHz,
        times the fundamental of a 2 VDD differential square wave with 50 ps edges
    * - wake_ns
-     - 200 ns from the architecture until the wake bench measures it
+     - 200 ns from the architecture's wake budget; the wake bench holds the transistors to it at every
+       corner (rows wake_bias, wake_ctle and wake_summer)
 
 Assumptions
 -----------

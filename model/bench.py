@@ -65,11 +65,16 @@ def idle_case(params, channel_db, codes, far_end="prbs", idle_us=IDLE_US, resume
 
 
 def model_rows(params, trained):
-    """Figures of the model rows from params and the codes the logic trained on each channel."""
+    """Figures of the model rows from params and the codes the logic trained on each channel.
+
+    The idle case runs with the far end on balanced data (the locked rows) and at zero differential
+    (suffix _zero), the two line states allowed in idle.
+    """
     validate(params)
     if not trained:
         raise ValueError("model_rows: no trained channels")
-    ctle_error, tap_error, words, resume, errors, compared = {}, {}, {}, {}, {}, {}
+    ctle_error, tap_error, words = {}, {}, {}
+    idle = {far_end: ({}, {}, {}) for far_end in ("prbs", "zero")}
     for db, codes in trained.items():
         for key in ("ctle", "tap", "words"):
             if key not in codes:
@@ -80,18 +85,22 @@ def model_rows(params, trained):
         tap_error[db] = abs(int(codes["tap"]) - best_tap)
         words[db] = int(codes["words"])
         phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
-        case = idle_case(params, int(db), codes, phase_ps=phase)
-        resume[db] = case["resume_words"]
-        errors[db] = case["resume_errors"]
-        compared[db] = case["resume_bits"]
-    return {
+        for far_end, (resume, errors, compared) in idle.items():
+            case = idle_case(params, int(db), codes, far_end, phase_ps=phase)
+            resume[db] = case["resume_words"]
+            errors[db] = case["resume_errors"]
+            compared[db] = case["resume_bits"]
+    figures = {
         "ctle_code_error": worst(ctle_error)[1],
         "tap_code_error": worst(tap_error)[1],
         "adapt_words": worst(words)[1],
-        "resume_words": worst(resume)[1],
-        "resume_errors": worst(errors)[1],
-        "resume_bits": fewest(compared)[1],
     }
+    for far_end, suffix in (("prbs", ""), ("zero", "_zero")):
+        resume, errors, compared = idle[far_end]
+        figures[f"resume_words{suffix}"] = worst(resume)[1]
+        figures[f"resume_errors{suffix}"] = worst(errors)[1]
+        figures[f"resume_bits{suffix}"] = fewest(compared)[1]
+    return figures
 
 
 def idle_variants(params, channel_db, codes):

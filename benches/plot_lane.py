@@ -1,0 +1,75 @@
+"""Writes the eye and training-trace plots of doc/img from one lane bench run folder."""
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import lane_measure as measure  # noqa: E402
+from lane import LEAD, SETTLE_BITS, SIGNALS, UI  # noqa: E402
+from spice import read_wrdata  # noqa: E402
+
+
+def eye_plot(folder, corner, out):
+    data = read_wrdata(Path(folder) / "lane.txt", columns=2 * len(SIGNALS))
+    t = data[:, 0]
+    wave = {name: data[:, 2 * k + 1] for k, name in enumerate(SIGNALS)}
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, side, clock in ((axes[0], "even", "v(xlane.ck_e)"), (axes[1], "odd", "v(xlane.ck_o)")):
+        summer = wave[f"v(xlane.x{side}.outp)"] - wave[f"v(xlane.x{side}.outn)"]
+        edges = measure.rising_edges(t, wave[clock], 0.5 * np.max(wave[clock]))
+        edges = edges[(edges > LEAD + SETTLE_BITS * UI) & (edges + UI < t[-1])]
+        offsets = np.linspace(-UI, UI, 201)
+        for edge in edges:
+            axis.plot(offsets * 1e12, np.interp(edge + offsets, t, summer) * 1e3, color="tab:blue",
+                      linewidth=0.4, alpha=0.5)
+        axis.axvline(0, color="black", linewidth=0.6)
+        axis.set_title(f"{side} summer output")
+        axis.set_xlabel("time from slicer clock edge (ps)")
+    axes[0].set_ylabel("differential (mV)")
+    figure.suptitle(f"Transistor lane, 16 dB channel, {corner} (schematic)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def training_plot(folder, corner, out):
+    codes = json.loads((Path(folder) / "codes_16db.json").read_text())
+    trace = np.asarray(codes["ctle_trace"], dtype=float)
+    if trace.ndim != 2 or trace.shape[1] != 2:
+        raise ValueError("codes_16db.json holds no CTLE trace")
+    words = np.append(trace[:, 0], codes["words"])
+    steps = np.append(trace[:, 1], trace[-1, 1])
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.step(words, steps, where="post")
+    axis.axhline(codes["best_ctle"], color="gray", linestyle="--", linewidth=0.8, label="best model eye")
+    axis.set_xlabel("words from the start of training")
+    axis.set_ylabel("CTLE code")
+    axis.set_ylim(-0.5, 15.5)
+    axis.set_title(f"CTLE loop on the model, 16 dB channel, {corner}")
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: plot_lane.py RUN_FOLDER CORNER OUTDIR", file=sys.stderr)
+        return 2
+    folder, corner, out = Path(arguments[0]), arguments[1], Path(arguments[2])
+    out.mkdir(parents=True, exist_ok=True)
+    eye_plot(folder, corner, out / f"lane_eye_{corner}.png")
+    training_plot(folder, corner, out / f"training_{corner}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -19,7 +19,30 @@ decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold) from
+`signoff run signoff/lane.toml`, the run that CI makes. Nothing is drawn yet, so the transistor figures come
+from the schematic with junction areas and estimated wire loads. The error rows count bits compared and
+prove no low error rate, because ngspice's devices carry no noise in transient.
+
+| Row | Limit | Worst figure | Source |
+|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | schematic |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 574.7 mV, 0.703 UI | schematic |
+| model against transistors, eye height and sampling margin | 20 % | 2.1 %, 4.4 % | model and schematic |
+| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | -0.36 dB, 14.32 dB | schematic |
+| CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.38 dB, 0.52 dB | schematic |
+| slicer resolves 15 mV (slow corners) | 350 ps | 241.4 ps | schematic |
+| slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
+| differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
+| adapted CTLE code and tap against the best model eye | 1 step | 8 and 23 steps (missed, pending) | model |
+| adaptation time | 4,000 words | 3,560 words | model |
+| idle exit and errors after it | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
+| energy per bit at tt (stretch) | 12 pJ/bit | 7.86 pJ/bit | schematic |
+
+The logic's bench passes 7 cases with no failure and no unknown output after reset. The OpenROAD flow of the
+logic, the layout of dfe_half, the sequencer, registers, PRBS7 checker, deserialiser and the planted faults
+are not built yet, and signoff/pending lists them with every row that is not met. The datasheet (doc/)
+gives each figure with its corner.
 
 ## Using it
 
