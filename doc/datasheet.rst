@@ -250,6 +250,7 @@ Simulation cost
 ---------------
 
 The transistor deck of the lane at tt (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took
-381.5 CPU seconds in the lane bench above, against a budget of 400. The 16 dB channel alone takes 3.7 CPU
-seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The whole ``signoff run`` took 13 minutes 16 seconds
-of wall time on 8 cores (65 CPU minutes).
+350.5 CPU seconds in the lane bench of the CI run (``.ci/run`` in a fresh clone), against a budget of 400,
+and 381.5 CPU seconds in the earlier ``signoff sim`` run above on a busier machine. The 16 dB channel alone
+takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). That CI run
+took 10 minutes 54 seconds of wall time on 8 cores (64 CPU minutes), of which ``signoff run`` took 590 s.
