@@ -166,3 +166,22 @@ Tone peak on an end code
 
 Integrator time constant of 141 ns
    The 22 kohm squarer load adds to the integrator resistor. The integrator capacitor is 0.72 pF.
+
+Lane bench
+----------
+
+Baseline offset from the first bit
+   The bench source started at the level of the first bit, so the DC operating point charged the coupling
+   capacitors to it, and the data that followed carried an offset of about -600 mV at the summer that no run
+   of a few hundred bits could discharge. The source rests at zero differential until its first edge, as a
+   balanced line would.
+
+Decisions aligned to no bit
+   The first bit-alignment search clamped its window at the first bit sent and could only look for a
+   decision later than its bit, so a correct stream read as 67 errors in 140 bits. The search now takes the
+   offset of the first decision into the bits sent.
+
+Lane deck over its CPU budget
+   With a 2 ps ceiling on the time step, 10 ns of the transistor lane took 62 CPU s, about 870 s for the run.
+   A 10 ps ceiling brings the run to 350 to 380 s. The parked detector still takes about 60 % of the deck's
+   time.
