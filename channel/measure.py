@@ -14,32 +14,37 @@ class MeasurementError(ValueError):
     pass
 
 
-def ac_deck(paths, losses, points=AC_POINTS, step=AC_STEP):
-    """Deck driving every channel with 1 V differential from 50 ohm a side into 50 ohm a side."""
-    lines = ["* channel ac"]
+def _loaded_channel(label):
+    """The channel and its 50 ohm loads, driven at tp/tn."""
+    return [
+        f"x{label} tp{label} tn{label} pp{label} pn{label} channel_{label}",
+        f"rlp{label} pp{label} 0 {LOAD:g}",
+        f"rln{label} pn{label} 0 {LOAD:g}",
+    ]
+
+
+def _deck(title, paths, losses, sources, analysis, out):
+    lines = [f"* channel {title}"]
     lines += [f".include {path}" for path in paths]
     for loss in losses:
         label = f"{loss:02d}db"
-        lines += [
+        lines += sources(label) + _loaded_channel(label)
+    vectors = " ".join(f"v(pp{loss:02d}db)-v(pn{loss:02d}db)" for loss in losses)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", *analysis, f"wrdata {out} {vectors}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_deck(paths, losses, points=AC_POINTS, step=AC_STEP):
+    """Deck driving every channel with 1 V differential from 50 ohm a side into 50 ohm a side."""
+    def sources(label):
+        return [
             f"vp{label} sp{label} 0 dc 0 ac 0.5",
             f"vn{label} sn{label} 0 dc 0 ac 0.5 180",
             f"rsp{label} sp{label} tp{label} {source.SOURCE_RESISTANCE:g}",
             f"rsn{label} sn{label} tn{label} {source.SOURCE_RESISTANCE:g}",
-            f"x{label} tp{label} tn{label} pp{label} pn{label} channel_{label}",
-            f"rlp{label} pp{label} 0 {LOAD:g}",
-            f"rln{label} pn{label} 0 {LOAD:g}",
         ]
-    vectors = " ".join(f"v(pp{loss:02d}db)-v(pn{loss:02d}db)" for loss in losses)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"ac lin {points} {step:g} {step * points:g}",
-        f"wrdata ac.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return _deck("ac", paths, losses, sources, [f"ac lin {points} {step:g} {step * points:g}"], "ac.txt")
 
 
 def pulse_bits():
@@ -49,28 +54,10 @@ def pulse_bits():
 
 def pulse_deck(paths, losses, step=2e-12):
     """Deck launching one bit into every channel through the bench source."""
-    lines = ["* channel pulse"]
-    lines += [f".include {path}" for path in paths]
-    for loss in losses:
-        label = f"{loss:02d}db"
-        lines += source.source_lines(pulse_bits(), f"tp{label}", f"tn{label}", label=f"s{label}")
-        lines += [
-            f"x{label} tp{label} tn{label} pp{label} pn{label} channel_{label}",
-            f"rlp{label} pp{label} 0 {LOAD:g}",
-            f"rln{label} pn{label} 0 {LOAD:g}",
-        ]
-    vectors = " ".join(f"v(pp{loss:02d}db)-v(pn{loss:02d}db)" for loss in losses)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"tran 1p {PULSE_STOP:g} 0 {step:g}",
-        "linearize",
-        f"wrdata pulse.txt {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    def sources(label):
+        return source.source_lines(pulse_bits(), f"tp{label}", f"tn{label}", label=f"s{label}")
+    return _deck("pulse", paths, losses, sources, [f"tran 1p {PULSE_STOP:g} 0 {step:g}", "linearize"],
+                 "pulse.txt")
 
 
 def _check_table(data, columns):
