@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.spice import SimulationError, read_wrdata, run_ngspice
+from sim.spice import SimulationError, read_wrdata, run_ngspice
 from channel import generate, line, measure
 
 

@@ -3,11 +3,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from clock_measure import (  # noqa: E402
     MeasureError, edge_delays, empty_cells, mean_between, transition_times, worst,
 )
-from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.5e-9

@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ctle_measure import (  # noqa: E402
     MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency,
 )
-from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 CODES = range(16)
 BOOST_FREQUENCY = 800e6

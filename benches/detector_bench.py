@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from detector_measure import (  # noqa: E402
     MeasurementError,
@@ -15,7 +16,7 @@ from detector_measure import (  # noqa: E402
     resonance,
     response_at,
 )
-from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DETECTOR = ROOT / "analog" / "detector.sp"

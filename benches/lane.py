@@ -19,7 +19,7 @@ import lane_measure as measure  # noqa: E402
 from channel import generate  # noqa: E402
 from channel.line import LOSSES_DB  # noqa: E402
 from channel.source import BIT_RATE, prbs7, source_lines  # noqa: E402
-from spice import SimulationError, header_lines, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, header_lines, read_wrdata, run_ngspice  # noqa: E402
 
 UI = 1 / BIT_RATE
 PERIOD = 2 * UI

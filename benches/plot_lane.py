@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import matplotlib  # noqa: E402
 
@@ -14,7 +15,7 @@ import numpy as np  # noqa: E402
 
 import lane_measure as measure  # noqa: E402
 from lane import LEAD, SETTLE_BITS, SIGNALS, UI  # noqa: E402
-from spice import read_wrdata  # noqa: E402
+from sim.spice import read_wrdata  # noqa: E402
 
 
 def eye_plot(folder, corner, out):

@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ctle_measure import MeasurementError, extrapolated_settle, return_loss_db, settle_time  # noqa: E402
-from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 PAD_CAPACITANCE = "200f"
 COUPLING = "100n"

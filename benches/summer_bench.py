@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sim.spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
 from summer_measure import (CODES, MeasureError, bandwidth, crossing, parse_points,  # noqa: E402
                             settle_time, smallest, largest, tap_figures, tap_weights)
 

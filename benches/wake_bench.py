@@ -2,9 +2,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from clock_measure import MeasureError, empty_cells, mean_between, settle_time, worst  # noqa: E402
-from spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
 
 CELLS = ["bias", "ctle_stage", "dfe_summer", "tap_dac", "rx_term"]
 POWER_DOWN = 20e-9

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.spice import read_wrdata, run_ngspice
+from sim.spice import read_wrdata, run_ngspice
 from channel import generate, line, measure
 
 

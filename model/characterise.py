@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 from model.params import (CHANNELS_DB, CTLE_CODES, DLEV_CODES, FREQUENCY_POINTS, FREQUENCY_STEP,  # noqa: E402
                           LOW_FREQUENCY, TAP_CODES, TRIM_CODES, UI_PS, WAKE_NS_DEFAULT, pack, save_params)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import read_wrdata, run_ngspice
+from sim.spice import read_wrdata, run_ngspice
 from channel import generate, line, measure, source
 
 LOSSES = line.LOSSES_DB

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from detector_bench import read_dac  # noqa: E402
 from detector_measure import (  # noqa: E402
@@ -21,7 +22,7 @@ from detector_measure import (  # noqa: E402
     resonance,
     response_at,
 )
-from spice import SimulationError  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
 
 def band_pass(frequency, centre, quality):

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spice import ERROR_PATTERNS, SimulationError, measured, read_wrdata, run_ngspice  # noqa: E402
+from sim.spice import ERROR_PATTERNS, SimulationError, measured, read_wrdata, run_ngspice  # noqa: E402
 
 
 @pytest.mark.parametrize("line", [
