@@ -190,6 +190,15 @@ class Link:
 
     def heights(self, ctle):
         """Eye height at every tap code for one CTLE code, the same figure as eye() gives."""
+        return self.openings(ctle)["height_mv"]
+
+    def openings(self, ctle):
+        """Height, data level and opening ratio at every tap code for one CTLE code.
+
+        The clock is placed as in eye(). The height is the largest opening over the waveform offsets, the
+        smaller of the two paths. The data level is the mean summer output for a one at that offset, and
+        the ratio is the largest over the offsets of the smaller path's opening over its data level.
+        """
         _check_code("ctle", ctle, CTLE_CODES)
         phases, even, odd = self._eye_arrays(ctle)
         span = int(round(self.per_ui))
@@ -213,11 +222,20 @@ class Link:
                            opening(odd[None, centre] - weights * tap_shape(skews[1], np.zeros(1))))
         clocks = span + np.argmax(sweep, axis=1)
         rows = clocks[:, None] + offsets[None, :]
-        shape_even = tap_shape(skews[0], offsets * self.step_ps)
-        shape_odd = tap_shape(skews[1], offsets * self.step_ps)
-        waveform = np.minimum(opening(even[rows] - weights * shape_even[None]),
-                              opening(odd[rows] - weights * shape_odd[None]))
-        return waveform.max(axis=1)
+        values_even = even[rows] - weights * tap_shape(skews[0], offsets * self.step_ps)[None]
+        values_odd = odd[rows] - weights * tap_shape(skews[1], offsets * self.step_ps)[None]
+        open_even, open_odd = opening(values_even), opening(values_odd)
+        level_even = values_even[..., ones].mean(axis=-1)
+        level_odd = values_odd[..., ones].mean(axis=-1)
+        waveform = np.minimum(open_even, open_odd)
+        best = np.argmax(waveform, axis=1)
+        taps = np.arange(waveform.shape[0])
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.minimum(np.where(level_even > 0, open_even / level_even, -np.inf),
+                               np.where(level_odd > 0, open_odd / level_odd, -np.inf))
+        return {"height_mv": waveform.max(axis=1),
+                "level_mv": 0.5 * (level_even[taps, best] + level_odd[taps, best]),
+                "ratio": ratio.max(axis=1)}
 
     def eye(self, ctle, tap, dlev=None):
         """Summer output eye over a PRBS7 period, the smaller of the two paths."""

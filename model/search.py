@@ -9,8 +9,13 @@ def eye_heights(link):
     return np.array([link.heights(ctle) for ctle in range(CTLE_CODES)])
 
 
+def eye_ratios(link):
+    """Opening over data level for every CTLE code (rows) and tap code (columns)."""
+    return np.array([link.openings(ctle)["ratio"] for ctle in range(CTLE_CODES)])
+
+
 def pick(heights):
-    """Codes of the largest height, the lowest CTLE code then the lowest tap on a tie."""
+    """Codes of the largest value, the lowest CTLE code then the lowest tap on a tie."""
     heights = np.asarray(heights, dtype=float)
     if heights.ndim != 2:
         raise ValueError("pick: heights must be a table of CTLE codes by tap codes")
@@ -19,7 +24,8 @@ def pick(heights):
 
 
 def best_codes(link):
-    return pick(eye_heights(link))
+    """The best model eye: the largest opening ratio over every CTLE code and tap."""
+    return pick(eye_ratios(link))
 
 
 def best(params, channel_db):
