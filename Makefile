@@ -26,7 +26,7 @@ channels: setup
 
 rtl: tools
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top train_top; stat' >/dev/null
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top rx_logic; stat' >/dev/null
 
 test: setup tools
 	$(PYTHON) -m pytest tests -q

@@ -1,12 +1,14 @@
 module ctle_loop #(
-    parameter int SETTLE = 48,
     parameter int VOTES = 32,
     parameter int TIMEOUT = 752,
     parameter logic [3:0] START_CODE = 4'd7
 ) (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       reset,
     input  logic       start,
+    input  logic       track,
+    input  logic [7:0] settle,
+    input  logic [3:0] timeout_shift,
     input  logic       det_hi,
     input  logic       det_lo,
     output logic [3:0] ctle_code,
@@ -15,40 +17,35 @@ module ctle_loop #(
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE_WAIT, VOTE, FINISHED} state_t;
+    typedef enum logic [1:0] {NONE, UP, DOWN} step_t;
 
-    state_t     state;
-    logic [5:0] count;
-    logic [5:0] votes_hi;
-    logic [5:0] votes_lo;
-    logic [9:0] words;
-    logic       closing;
-    logic [6:0] total_hi;
-    logic [6:0] total_lo;
-    logic       above_hi;
-    logic       below_lo;
-    logic       last_vote;
-    logic       step_down;
-    logic       step_up;
-    logic       finish;
+    state_t      state;
+    step_t       last_step;
+    logic [7:0]  count;
+    logic [5:0]  votes_hi;
+    logic [5:0]  votes_lo;
+    logic [10:0] words;
+    logic [10:0] limit;
+    logic [6:0]  total_hi;
+    logic [6:0]  total_lo;
+    logic        above_hi;
+    logic        below_lo;
 
     // majority of the dwell, the current word included; det_lo is high below thr_lo
     assign total_hi = {votes_hi + 6'(det_hi), 1'b0};
     assign total_lo = {votes_lo + 6'(det_lo), 1'b0};
     assign above_hi = total_hi > 7'(VOTES);
     assign below_lo = total_lo > 7'(VOTES);
-    assign last_vote = (state == VOTE) && (count == 6'(VOTES - 1));
-    assign step_down = above_hi && ctle_code != 4'd0;
-    assign step_up = !above_hi && below_lo && ctle_code != 4'd15;
-    assign finish = !step_down && !step_up && (above_hi || below_lo || closing);
+    assign limit = 11'(TIMEOUT) >> timeout_shift;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             state <= IDLE;
+            last_step <= NONE;
             count <= '0;
             votes_hi <= '0;
             votes_lo <= '0;
             words <= '0;
-            closing <= 1'b0;
             ctle_code <= START_CODE;
             done <= 1'b0;
             timeout <= 1'b0;
@@ -56,65 +53,77 @@ module ctle_loop #(
             state <= IDLE;
         end else begin
             if (state == SETTLE_WAIT || state == VOTE)
-                words <= words + 10'd1;
+                words <= words + 11'd1;
 
             case (state)
+                // tracking resumes from the code in use instead of the start code
                 IDLE: begin
                     state <= SETTLE_WAIT;
-                    ctle_code <= START_CODE;
+                    if (!track) begin
+                        ctle_code <= START_CODE;
+                        done <= 1'b0;
+                        timeout <= 1'b0;
+                    end
+                    last_step <= NONE;
                     count <= '0;
                     words <= '0;
-                    closing <= 1'b0;
-                    done <= 1'b0;
-                    timeout <= 1'b0;
                 end
 
                 SETTLE_WAIT: begin
                     votes_hi <= '0;
                     votes_lo <= '0;
-                    if (count == 6'(SETTLE - 1)) begin
+                    if (count + 8'd1 >= settle) begin
                         count <= '0;
                         state <= VOTE;
                     end else begin
-                        count <= count + 6'd1;
+                        count <= count + 8'd1;
                     end
                 end
 
+                // Step one code per dwell. A step that would undo the previous one ends the loop on the
+                // higher of the two codes, so a target between two codes always lands on the same side.
                 VOTE: begin
-                    if (count == 6'(VOTES - 1)) begin
+                    if (count == 8'(VOTES - 1)) begin
                         count <= '0;
-                        votes_hi <= '0;
-                        votes_lo <= '0;
-
-                        // in band twice running ends the loop, the second dwell is the closing check
-                        if (step_down) begin
-                            ctle_code <= ctle_code - 4'd1;
-                            closing <= 1'b0;
-                            state <= SETTLE_WAIT;
-                        end else if (step_up) begin
-                            ctle_code <= ctle_code + 4'd1;
-                            closing <= 1'b0;
-                            state <= SETTLE_WAIT;
-                        end else if (finish) begin
-                            done <= 1'b1;
-                            state <= FINISHED;
+                        state <= SETTLE_WAIT;
+                        if (above_hi) begin
+                            if (last_step == UP || ctle_code == 4'd0) begin
+                                state <= FINISHED;
+                            end else begin
+                                ctle_code <= ctle_code - 4'd1;
+                                last_step <= DOWN;
+                            end
+                        end else if (below_lo) begin
+                            if (last_step == DOWN) begin
+                                ctle_code <= ctle_code + 4'd1;
+                                state <= FINISHED;
+                            end else if (ctle_code == 4'd15) begin
+                                state <= FINISHED;
+                            end else begin
+                                ctle_code <= ctle_code + 4'd1;
+                                last_step <= UP;
+                            end
                         end else begin
-                            closing <= 1'b1;
+                            state <= FINISHED;
                         end
                     end else begin
-                        count <= count + 6'd1;
+                        count <= count + 8'd1;
                         votes_hi <= votes_hi + 6'(det_hi);
                         votes_lo <= votes_lo + 6'(det_lo);
                     end
                 end
 
-                FINISHED: state <= FINISHED;
+                FINISHED: begin
+                    done <= 1'b1;
+                    if (track)
+                        state <= IDLE;
+                end
+
                 default: state <= IDLE;
             endcase
 
-            // time-out holds the present code
-            if ((state == SETTLE_WAIT || state == VOTE) && words == 10'(TIMEOUT - 1) && !(last_vote && finish)) begin
-                ctle_code <= ctle_code;
+            // the time-out keeps the present code
+            if ((state == SETTLE_WAIT || state == VOTE) && words + 11'd1 >= limit) begin
                 timeout <= 1'b1;
                 done <= 1'b1;
                 state <= FINISHED;

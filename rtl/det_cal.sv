@@ -1,13 +1,15 @@
 module det_cal #(
-    parameter int SETTLE = 48,
     parameter int LATENCY = 2,
     parameter int TONE_VOTES = 2,
     parameter int LOW_VOTES = 32,
-    parameter int POWER_FLOOR = 16
+    parameter int POWER_FLOOR = 16,
+    // ratio change per trim code of peak offset, in 1/512, from the band-pass characterisation
+    parameter int SLOPE = -68
 ) (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       reset,
     input  logic       start,
+    input  logic [7:0] settle,
     input  logic [5:0] ratio,
     input  logic [3:0] band,
     input  logic       det_hi,
@@ -18,59 +20,84 @@ module det_cal #(
     output logic [7:0] thr_lo,
     output logic [7:0] tone_peak,
     output logic [7:0] low_power,
+    output logic signed [4:0] peak_offset,
     output logic       done,
     output logic       fail_cal,
     output logic       fail_signal
 );
 
-    typedef enum logic [2:0] {IDLE, TONE_SETTLE, TONE_READ, PEAK, LOW_SETTLE, LOW_READ, THRESHOLD, FINISHED} state_t;
+    typedef enum logic [3:0] {
+        IDLE, TONE_SETTLE, TONE_READ, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, THRESHOLD, FINISHED
+    } state_t;
 
-    state_t     state;
-    logic [5:0] count;
-    logic [5:0] votes;
-    logic [2:0] bit_index;
-    logic [7:0] level;
-    logic [3:0] best_first;
-    logic [3:0] best_last;
-    logic [4:0] best_sum;
-    logic [7:0] best_level;
-    logic [7:0] trial;
-    logic       reading_tone;
-    logic [5:0] vote_words;
-    logic       last_word;
-    logic       decision;
-    logic [7:0] measured;
+    state_t      state;
+    logic [7:0]  count;
+    logic [5:0]  votes;
+    logic [2:0]  bit_index;
+    logic [7:0]  level;
+    logic [7:0]  tone [16];
+    logic [3:0]  best_first;
+    logic [3:0]  best_last;
+    logic [4:0]  best_sum;
+    logic [7:0]  best_level;
+    logic [7:0]  trial;
+    logic        reading_tone;
+    logic [7:0]  vote_words;
+    logic        last_word;
+    logic        decision;
+    logic [7:0]  measured;
 
-    // product sizes: 8 + 6 + 5 bits
-    logic [18:0] product_hi;
-    logic [18:0] product_lo;
-    logic [9:0]  scaled_hi;
-    logic [9:0]  scaled_lo;
+    // parabola through the peak and its neighbours, offset in 1/16 code
+    logic [3:0]  centre;
+    logic [9:0]  curvature;
+    logic        offset_negative;
+    logic [13:0] remainder;
+    logic [10:0] divisor;
+    logic [3:0]  quotient;
+
+    // thresholds P * r * (1 +- d), r in 1/512 after correction, d in 1/64
+    logic signed [11:0] correction;
+    logic signed [12:0] corrected;
+    logic [10:0] ratio_fine;
+    logic [25:0] product_hi;
+    logic [25:0] product_lo;
+    logic [10:0] scaled_hi;
+    logic [10:0] scaled_lo;
 
     assign best_sum = {1'b0, best_first} + {1'b0, best_last};
     assign reading_tone = (state == TONE_READ);
-    assign vote_words = reading_tone ? 6'(TONE_VOTES) : 6'(LOW_VOTES);
-    assign last_word = (count == 6'(LATENCY) + vote_words - 6'd1);
+    assign vote_words = reading_tone ? 8'(TONE_VOTES) : 8'(LOW_VOTES);
+    assign last_word = (count == 8'(LATENCY) + vote_words - 8'd1);
     assign trial = level | (8'h80 >> bit_index);
-    assign decision = ({votes, 1'b0} + {6'd0, det_hi, 1'b0}) > {1'b0, vote_words};
+    assign decision = ({1'b0, votes, 1'b0} + {7'd0, det_hi, 1'b0}) > vote_words;
     assign measured = decision ? trial : level;
 
-    // thresholds P*r*(1 +- d), r in 1/32, d in 1/16
-    assign product_hi = low_power * ratio * (5'd16 + {1'b0, band});
-    assign product_lo = low_power * ratio * (5'd16 - {1'b0, band});
-    assign scaled_hi = 10'((product_hi + 19'd256) >> 9);
-    assign scaled_lo = 10'((product_lo + 19'd256) >> 9);
+    assign correction = 12'((SLOPE * 32'(peak_offset) + 8) >>> 4);
+    assign corrected = $signed({3'd0, ratio, 4'd0}) + 13'(correction);
+    assign ratio_fine = corrected < 0 ? 11'd0 : corrected[10:0];
+    assign product_hi = low_power * ratio_fine * (7'd64 + {3'd0, band});
+    assign product_lo = low_power * ratio_fine * (7'd64 - {3'd0, band});
+    assign scaled_hi = 11'((product_hi + 26'd16384) >> 15);
+    assign scaled_lo = 11'((product_lo + 26'd16384) >> 15);
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             state <= IDLE;
             count <= '0;
             votes <= '0;
             bit_index <= '0;
             level <= '0;
+            for (int i = 0; i < 16; i++)
+                tone[i] <= '0;
             best_first <= '0;
             best_last <= '0;
             best_level <= '0;
+            centre <= '0;
+            curvature <= '0;
+            offset_negative <= 1'b0;
+            remainder <= '0;
+            divisor <= '0;
+            quotient <= '0;
             det_trim <= 4'd8;
             det_tone <= 1'b0;
             det_lf <= 1'b0;
@@ -78,6 +105,7 @@ module det_cal #(
             thr_lo <= 8'd128;
             tone_peak <= '0;
             low_power <= '0;
+            peak_offset <= '0;
             done <= 1'b0;
             fail_cal <= 1'b0;
             fail_signal <= 1'b0;
@@ -94,6 +122,7 @@ module det_cal #(
                     best_first <= '0;
                     best_last <= '0;
                     best_level <= '0;
+                    peak_offset <= '0;
                     done <= 1'b0;
                     fail_cal <= 1'b0;
                     fail_signal <= 1'b0;
@@ -105,21 +134,21 @@ module det_cal #(
                     level <= '0;
                     bit_index <= '0;
                     votes <= '0;
-                    if (count == 6'(SETTLE - 1)) begin
+                    if (count + 8'd1 >= settle) begin
                         count <= '0;
                         if (state == TONE_SETTLE)
                             state <= TONE_READ;
                         else
                             state <= LOW_READ;
                     end else begin
-                        count <= count + 6'd1;
+                        count <= count + 8'd1;
                     end
                 end
 
-                // successive approximation on the threshold DAC, the first LATENCY words of each decision
-                // are dropped because the comparator still reports the previous trial through the synchroniser
+                // Successive approximation on the threshold DAC. The first LATENCY words of each decision are
+                // dropped because the comparator still reports the previous trial through the synchroniser.
                 TONE_READ, LOW_READ: begin
-                    if (count >= 6'(LATENCY) && det_hi)
+                    if (count >= 8'(LATENCY) && det_hi)
                         votes <= votes + 6'd1;
                     if (last_word) begin
                         count <= '0;
@@ -127,6 +156,7 @@ module det_cal #(
                         level <= measured;
                         if (bit_index == 3'd7) begin
                             if (reading_tone) begin
+                                tone[det_trim] <= measured;
                                 if (measured > best_level) begin
                                     best_level <= measured;
                                     best_first <= det_trim;
@@ -137,7 +167,6 @@ module det_cal #(
                                 if (det_trim == 4'd15) begin
                                     state <= PEAK;
                                     det_tone <= 1'b0;
-                                    det_lf <= 1'b1;
                                 end else begin
                                     state <= TONE_SETTLE;
                                     det_trim <= det_trim + 4'd1;
@@ -152,7 +181,7 @@ module det_cal #(
                             thr_lo <= measured | (8'h40 >> bit_index);
                         end
                     end else begin
-                        count <= count + 6'd1;
+                        count <= count + 8'd1;
                         thr_hi <= trial;
                         thr_lo <= trial;
                     end
@@ -160,23 +189,48 @@ module det_cal #(
 
                 // centre of the codes that share the largest reading, a peak reaching an end code fails
                 PEAK: begin
+                    centre <= best_sum[4:1];
                     det_trim <= best_sum[4:1];
                     tone_peak <= best_level;
                     count <= '0;
                     if (best_first == 4'd0 || best_last == 4'd15) begin
-                        det_lf <= 1'b0;
                         fail_cal <= 1'b1;
                         done <= 1'b1;
                         state <= FINISHED;
                     end else begin
+                        state <= INTERPOLATE;
+                        quotient <= '0;
+                    end
+                end
+
+                // rounded 16 * (upper - lower) / (2 * (2 * peak - lower - upper)), by repeated subtraction
+                INTERPOLATE: begin
+                    if (count == 8'd0) begin
+                        count <= 8'd1;
+                        curvature <= 10'({tone[centre], 1'b0}) - 10'(tone[centre - 4'd1]) - 10'(tone[centre + 4'd1]);
+                        offset_negative <= tone[centre + 4'd1] < tone[centre - 4'd1];
+                        remainder <= tone[centre + 4'd1] < tone[centre - 4'd1]
+                            ? 14'({tone[centre - 4'd1] - tone[centre + 4'd1], 5'd0})
+                            : 14'({tone[centre + 4'd1] - tone[centre - 4'd1], 5'd0});
+                    end else if (count == 8'd1) begin
+                        count <= 8'd2;
+                        divisor <= {curvature[8:0], 2'd0};
+                        remainder <= remainder + 14'({curvature, 1'b0});
+                    end else if (divisor != '0 && remainder >= 14'(divisor) && quotient != 4'd8) begin
+                        remainder <= remainder - 14'(divisor);
+                        quotient <= quotient + 4'd1;
+                    end else begin
+                        peak_offset <= offset_negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+                        count <= '0;
+                        det_lf <= 1'b1;
                         state <= LOW_SETTLE;
                     end
                 end
 
                 THRESHOLD: begin
                     det_lf <= 1'b0;
-                    thr_hi <= (scaled_hi > 10'd255) ? 8'd255 : scaled_hi[7:0];
-                    thr_lo <= (scaled_lo > 10'd255) ? 8'd255 : scaled_lo[7:0];
+                    thr_hi <= (scaled_hi > 11'd255) ? 8'd255 : scaled_hi[7:0];
+                    thr_lo <= (scaled_lo > 11'd255) ? 8'd255 : scaled_lo[7:0];
                     done <= 1'b1;
                     state <= FINISHED;
                     if (low_power < 8'(POWER_FLOOR)) begin

@@ -7,8 +7,9 @@ module tap_loop #(
     parameter logic [5:0] START_LEVEL = 6'd16
 ) (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       reset,
     input  logic       start,
+    input  logic       track,
     input  logic [7:0] d_e,
     input  logic [7:0] d_o,
     input  logic [7:0] e_e,
@@ -57,12 +58,12 @@ module tap_loop #(
         end
     end
 
-    assign limit = (words < 11'(FAST_WORDS)) ? 9'(FAST_LIMIT) : 9'(SLOW_LIMIT);
+    assign limit = (words < 11'(FAST_WORDS) && state == ADAPT) ? 9'(FAST_LIMIT) : 9'(SLOW_LIMIT);
     assign tap_total = tap_acc + 9'(tap_sum);
     assign level_total = level_acc + 9'(level_sum);
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
             state <= IDLE;
             words <= '0;
             last_bit <= 1'b0;
@@ -77,50 +78,57 @@ module tap_loop #(
             if (!start)
                 state <= IDLE;
             else case (state)
+                // tracking goes on from the codes in use at the slow limit
                 IDLE: begin
-                    state <= ADAPT;
+                    if (track)
+                        state <= FINISHED;
+                    else
+                        state <= ADAPT;
                     words <= '0;
                     tap_acc <= '0;
                     level_acc <= '0;
-                    tap_code <= START_TAP;
-                    dlev_code <= START_LEVEL;
-                    done <= 1'b0;
+                    if (!track) begin
+                        tap_code <= START_TAP;
+                        dlev_code <= START_LEVEL;
+                        done <= 1'b0;
+                    end
                 end
 
-                ADAPT: begin
-                    words <= words + 11'd1;
+                ADAPT, FINISHED: begin
+                    if (state == ADAPT)
+                        words <= words + 11'd1;
 
-                    if (tap_total >= limit) begin
-                        tap_acc <= '0;
-                        if (tap_code != 5'd31)
-                            tap_code <= tap_code + 5'd1;
-                    end else if (tap_total <= -limit) begin
-                        tap_acc <= '0;
-                        if (tap_code != 5'd0)
-                            tap_code <= tap_code - 5'd1;
-                    end else begin
-                        tap_acc <= tap_total;
+                    if (state == ADAPT || track) begin
+                        if (tap_total >= limit) begin
+                            tap_acc <= '0;
+                            if (tap_code != 5'd31)
+                                tap_code <= tap_code + 5'd1;
+                        end else if (tap_total <= -limit) begin
+                            tap_acc <= '0;
+                            if (tap_code != 5'd0)
+                                tap_code <= tap_code - 5'd1;
+                        end else begin
+                            tap_acc <= tap_total;
+                        end
+
+                        if (level_total >= limit) begin
+                            level_acc <= '0;
+                            if (dlev_code != 6'd63)
+                                dlev_code <= dlev_code + 6'd1;
+                        end else if (level_total <= -limit) begin
+                            level_acc <= '0;
+                            if (dlev_code != 6'd0)
+                                dlev_code <= dlev_code - 6'd1;
+                        end else begin
+                            level_acc <= level_total;
+                        end
                     end
 
-                    if (level_total >= limit) begin
-                        level_acc <= '0;
-                        if (dlev_code != 6'd63)
-                            dlev_code <= dlev_code + 6'd1;
-                    end else if (level_total <= -limit) begin
-                        level_acc <= '0;
-                        if (dlev_code != 6'd0)
-                            dlev_code <= dlev_code - 6'd1;
-                    end else begin
-                        level_acc <= level_total;
-                    end
-
-                    if (words == 11'(WORDS - 1)) begin
+                    if (state == ADAPT && words == 11'(WORDS - 1)) begin
                         done <= 1'b1;
                         state <= FINISHED;
                     end
                 end
-
-                FINISHED: state <= FINISHED;
                 default: state <= IDLE;
             endcase
         end

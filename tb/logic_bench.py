@@ -6,21 +6,66 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["det_cal.sv", "ctle_loop.sv", "tap_loop.sv", "train_top.sv"]
-CASES = ["test_reset", "test_threshold_range", "test_ctle_cases", "test_training", "test_tap_held_ctle", "test_fail_tone_end",
-         "test_fail_no_signal"]
+TOPLEVEL = "rx_bench"
+CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "test_deserialiser_order",
+         "test_checker_zero_stream", "test_threshold_range", "test_interpolation", "test_ctle_cases",
+         "test_ctle_between_codes", "test_timeout_calibration", "test_timeout_ctle", "test_timeout_tap",
+         "test_codes_kept_across_idle", "test_idle_during_training", "test_training", "test_tap_held_ctle",
+         "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume"]
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+# default of det_cal's SLOPE parameter, ratio change per trim code of peak offset in 1/512
+SLOPE = -68
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def thresholds(power, ratio, band):
-    """thr_hi and thr_lo as det_cal sets them: P*r*(1 +- d), r in 1/32, d in 1/16, rounded and clamped."""
-    high = min(255, (power * ratio * (16 + band) + 256) >> 9)
-    low = min(255, (power * ratio * (16 - band) + 256) >> 9)
+def thresholds(power, ratio, band, offset=0, slope=SLOPE):
+    """thr_hi and thr_lo as det_cal sets them.
+
+    P * r * (1 +- d) with r in 1/32 corrected by slope * offset (slope in 1/512 per code, offset in 1/16
+    code) and d in 1/64, rounded and clamped at 255.
+    """
+    fine = max(0, ratio * 16 + ((slope * offset + 8) >> 4))
+    high = min(255, (power * fine * (64 + band) + (1 << 14)) >> 15)
+    low = min(255, (power * fine * (64 - band) + (1 << 14)) >> 15)
     return high, low
+
+
+def peak_offset(lower, peak, upper):
+    """Offset of the parabola's vertex from the peak code, in 1/16 code, rounded as det_cal does."""
+    if peak < lower or peak < upper:
+        raise ValueError(f"the middle reading {peak} is not the largest of {lower}, {peak}, {upper}")
+    curvature = 2 * peak - lower - upper
+    if curvature == 0:
+        return 0
+    quotient = min(8, (32 * abs(upper - lower) + 2 * curvature) // (4 * curvature))
+    return quotient if upper >= lower else -quotient
+
+
+def bit_errors(word):
+    """Bits that differ between the model's decisions and the bits sent in one model word."""
+    return bin((word["d_e"] ^ word["sent_e"]) & 0xFF).count("1") + bin((word["d_o"] ^ word["sent_o"]) & 0xFF).count("1")
+
+
+def resume_figures(errors, start, span=1000, clean_run=3):
+    """Words from start to the first of clean_run clean words, and the errors and bits over span words from it.
+
+    errors holds the bit errors of each model word. A resume that never finds its clean run, or a record
+    too short for the span, fails.
+    """
+    if start < 0 or start >= len(errors):
+        raise BenchError(f"resume start {start} outside the {len(errors)} recorded words")
+    for first in range(start, len(errors) - clean_run + 1):
+        if all(count == 0 for count in errors[first:first + clean_run]):
+            break
+    else:
+        raise BenchError(f"no {clean_run} clean words after word {start}")
+    if first + span > len(errors):
+        raise BenchError(f"only {len(errors) - first} words recorded after the resume, {span} needed")
+    return first - start, sum(errors[first:first + span]), 16 * span
 
 
 def unknown_count(text):
@@ -33,14 +78,20 @@ def work_folder():
     return Path(folder) / "logic" if folder else ROOT / "build" / "work" / "logic"
 
 
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise BenchError("no sources in rtl/")
+    return found + [ROOT / "tb" / "rx_bench.sv"]
+
+
 def build(folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog or vvp not found")
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel="train_top",
-                 build_dir=folder / "sim_build", build_args=["-g2012"], always=True, timescale=("1ns", "1ps"),
-                 log_file=folder / "build.log")
+    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build", build_args=["-g2012"],
+                 always=True, timescale=("1ps", "1ps"), log_file=folder / "build.log")
     return runner
 
 
@@ -62,7 +113,7 @@ def run(cases, env, folder):
     # the runner lets the calling environment override extra_env, so the settings go there too
     os.environ.update(settings)
     try:
-        runner.test(test_module="test_train", hdl_toplevel="train_top", testcase=cases, test_dir=ROOT / "tb",
+        runner.test(test_module="test_train", hdl_toplevel=TOPLEVEL, testcase=cases, test_dir=ROOT / "tb",
                     build_dir=folder / "sim_build", results_xml=str(xml), extra_env=settings, seed=1,
                     log_file=folder / "sim.log")
     except RuntimeError as error:
@@ -80,7 +131,8 @@ def outcomes(xml):
     found = {}
     for case in tree.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
-        found[case.get("name")] = not failed
+        name = case.get("name")
+        found[name] = found.get(name, True) and not failed
     return found
 
 
@@ -111,8 +163,9 @@ def main():
         print(f"# {case}: {'pass' if found[case] else 'FAIL'}")
     training = results / "training.json"
     if training.is_file():
-        codes = json.loads(training.read_text())
-        print(f"# training: words {codes['words']}, steps {codes['step_words']}, cpu {codes['cpu_s']} s")
+        for channel, codes in sorted(json.loads(training.read_text()).items(), key=lambda item: int(item[0])):
+            print(f"# training {channel} dB: ctle {codes['ctle']} (best {codes['best_ctle']}), tap {codes['tap']}"
+                  f" (best {codes['best_tap']}), words {codes['words']}, cpu {codes['cpu_s']} s")
     print(f"failures = {sum(1 for case in CASES if not found[case])}")
     print(f"passed = {sum(1 for case in CASES if found[case])}")
     print(f"reset_unknowns = {reset_unknowns}")

@@ -7,27 +7,40 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import thresholds, unknown_count  # noqa: E402
+from logic_bench import SLOPE, bit_errors, peak_offset, resume_figures, thresholds, unknown_count  # noqa: E402
 
-IDLE, CALIBRATE, CTLE, TAP, DATA, FAIL = range(6)
-STEP_NAMES = {CALIBRATE: "calibrate", CTLE: "ctle", TAP: "tap"}
+RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
+STATE_NAMES = {WAKE: "wake", CALIBRATE: "calibrate", CTLE: "ctle", TAP: "tap"}
+CTRL, STATUS, CTLE_CODE, TAP_CODE, DLEV_CODE, TRIM_CODE, TARGET, ERRORS, TIMERS = range(9)
+RUN, TRAIN, IDLE_REQUEST, CTLE_TRACK, TAP_TRACK, HOLD = (1 << bit for bit in range(6))
+
+CLOCK_PS = 1250
+WORD_PS = 8 * CLOCK_PS
+PRECHARGE_WORDS = 12800
+WAKE_WORDS = 24
 ADAPT_LIMIT = 4000
 WORD_LIMIT = 4600
+RESUME_LIMIT = 32
+RESUME_SPAN = 1000
+IDLE_WORDS = 10000
 POWER_FLOOR = 16
 
-# target ratio in 1/32 and dead band in 1/16, found on the model at the typical corner
+# target ratio in 1/32 and dead band in 1/64, the reset values of TARGET
 RATIO = int(os.environ.get("TRAIN_RATIO", "40"))
-BAND = int(os.environ.get("TRAIN_BAND", "2"))
+BAND = int(os.environ.get("TRAIN_BAND", "8"))
 
-OUTPUTS = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo",
-           "step", "trained", "fail_cal", "fail_signal", "timeout_cal", "timeout_ctle", "timeout_tap",
-           "tone_peak", "low_power"]
+# the cases shorten the precharge through TIMERS, except the precharge case itself
+SHORT_PRECHARGE = 8
+
+OUTPUTS = ["read_data", "ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo",
+           "cm_fast", "pd", "wck", "word", "word_valid"]
+CODES = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo", "pd", "cm_fast"]
 
 
 def record(name, values):
@@ -36,134 +49,99 @@ def record(name, values):
     (results / f"{name}.json").write_text(json.dumps(values, indent=1) + "\n")
 
 
-class Bench:
+def params_channels():
+    from model.params import load_params
+    path = os.environ.get("TRAIN_PARAMS", "")
+    if not path:
+        return []
+    return sorted(int(key) for key in load_params(path)["channels"])
+
+
+class Model:
     def __init__(self):
         from model.params import load_params
         self.channel = int(os.environ.get("TRAIN_CHANNEL", "16"))
-        params_path = os.environ.get("TRAIN_PARAMS", "")
-        if not params_path:
+        path = os.environ.get("TRAIN_PARAMS", "")
+        if not path:
             raise RuntimeError("TRAIN_PARAMS is not set")
-        self.params = load_params(params_path)
+        self.params = load_params(path)
 
-    def link(self, params, seed=1, searched=True):
+    def link(self, params=None, channel=None, searched=True, seed=1):
         from model.link import Link
+        params = self.params if params is None else params
+        channel = self.channel if channel is None else channel
         if searched:
-            return Link(params, channel_db=self.channel, seed=seed)
+            return Link(params, channel_db=channel, seed=seed)
 
         # the clock phase search is skipped where it does not matter or is made by the case
-        return Link(params, channel_db=self.channel, seed=seed, phase_ps=0.0)
+        return Link(params, channel_db=channel, seed=seed, phase_ps=0.0)
 
-    def best(self, link):
-        # the link has already searched every code for its clock phase, as model.search.best does
+    def best(self, link, channel=None):
+        # the link has already searched every code for its clock phase
         if getattr(link, "best", None) is not None:
             return link.best
         from model.search import best
-        return best(self.params, self.channel)
+        return best(self.params, self.channel if channel is None else channel)
 
-    def tone_peak(self, params):
-        tone = params["detector"]["tone_mv"]
+    def tone_peak(self, params=None):
+        tone = (self.params if params is None else params)["detector"]["tone_mv"]
         return max(range(16), key=lambda trim: tone[trim])
 
-    def tone_at_end(self, params):
-        params = copy.deepcopy(params)
+    def tone_at_end(self):
+        params = copy.deepcopy(self.params)
         params["detector"]["tone_mv"] = sorted(params["detector"]["tone_mv"])
         return params
 
-    def no_signal(self, params):
-        params = copy.deepcopy(params)
+    def no_signal(self):
+        params = copy.deepcopy(self.params)
         params["source"]["emf_mv"] = 0.0
         return params
 
 
-def read(dut, name):
-    return int(getattr(dut, name).value)
-
-
-def unknown_bits(dut):
-    return sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
-
-
-async def reset(dut):
-    cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
-    dut.rst_n.value = 0
-    dut.train.value = 0
-    dut.ratio.value = RATIO
-    dut.band.value = BAND
-    for name in ("d_e", "d_o", "e_e", "e_o", "det_hi", "det_lo"):
-        getattr(dut, name).value = 0
-    for _ in range(4):
-        await RisingEdge(dut.clk)
-    dut.rst_n.value = 1
-    await FallingEdge(dut.clk)
-
-
-def apply(dut, out):
-    dut.d_e.value = out["d_e"]
-    dut.d_o.value = out["d_o"]
-    dut.e_e.value = out["e_e"]
-    dut.e_o.value = out["e_o"]
-    dut.det_hi.value = out["det_hi"]
-    dut.det_lo.value = out["det_lo"]
-
-
-async def train(dut, respond):
-    dut.train.value = 1
-    steps = {}
-    trace = []
-    finished = None
-    for word in range(WORD_LIMIT):
-        await FallingEdge(dut.clk)
-        step = read(dut, "step")
-        steps[step] = steps.get(step, 0) + 1
-        if not trace or trace[-1][1] != read(dut, "ctle_code"):
-            trace.append((word, read(dut, "ctle_code")))
-        if step in (DATA, FAIL):
-            finished = word
-            break
-        apply(dut, respond(dut))
-    codes = {name: read(dut, name) for name in OUTPUTS}
-    codes["words"] = finished
-    codes["step_words"] = {STEP_NAMES[key]: value for key, value in steps.items() if key in STEP_NAMES}
-    codes["ctle_trace"] = trace
-    return codes
-
-
-def model_response(link):
-    def respond(dut):
-        return link.step(ctle=read(dut, "ctle_code"), tap=read(dut, "tap_code"), dlev=read(dut, "dlev_code"),
-                         trim=read(dut, "det_trim"), tone=read(dut, "det_tone"), lf=read(dut, "det_lf"),
-                         thr_hi=read(dut, "thr_hi"), thr_lo=read(dut, "thr_lo"), pd=0)
+def model_response(link, log=None):
+    def respond(lane):
+        codes = lane.codes
+        out = link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"],
+                        trim=codes["det_trim"], tone=codes["det_tone"], lf=codes["det_lf"],
+                        thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=codes["pd"])
+        if log is not None:
+            log.append(out)
+        return out
     return respond
 
 
-def export(codes):
-    names = {"ctle_code": "ctle", "tap_code": "tap", "dlev_code": "dlev", "det_trim": "trim"}
-    return {names.get(key, key): value for key, value in codes.items()}
+def prbs7_words(count, seed=0x7F):
+    from channel.source import prbs7
+    bits = prbs7(16 * count, seed)
+    return [sum(bit << i for i, bit in enumerate(bits[16 * n:16 * n + 16])) for n in range(count)]
 
 
-def expected_thresholds(power):
-    return thresholds(power, RATIO, BAND)
+def split(word):
+    even = sum(((word >> (2 * i)) & 1) << i for i in range(8))
+    odd = sum(((word >> (2 * i + 1)) & 1) << i for i in range(8))
+    return even, odd
 
 
-@cocotb.test()
-async def test_reset(dut):
-    cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
-    dut.rst_n.value = 0
-    unknown = 0
-    for _ in range(3):
-        await RisingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    unknown += unknown_bits(dut)
+def synthetic(nyquist=None, tone=None, power=100.5, words=None):
+    """Detector levels in threshold DAC codes, and slicer data from a list of 16-bit words (zeros by default)."""
+    position = [0]
 
-    # out of reset with every data input still unknown and training off
-    dut.rst_n.value = 1
-    dut.train.value = 0
-    for _ in range(4):
-        await FallingEdge(dut.clk)
-        unknown += unknown_bits(dut)
-    record("reset", {"reset_unknowns": unknown})
-    assert unknown == 0, f"{unknown} output bits unknown after reset"
-    assert read(dut, "ctle_code") == 7 and read(dut, "step") == IDLE
+    def respond(lane):
+        codes = lane.codes
+        if codes["det_tone"]:
+            level = tone(codes["det_trim"]) if tone else 0.5
+        elif codes["det_lf"]:
+            level = power
+        else:
+            level = nyquist(codes["ctle_code"]) if nyquist else 0.5
+        data = 0
+        if words:
+            data = words[position[0] % len(words)]
+            position[0] += 1
+        even, odd = split(data)
+        return {"d_e": even, "d_o": odd, "e_e": 0, "e_o": 0,
+                "det_hi": int(level > codes["thr_hi"]), "det_lo": int(level < codes["thr_lo"])}
+    return respond
 
 
 def tone_shape(first, last):
@@ -173,191 +151,720 @@ def tone_shape(first, last):
     return level
 
 
+def start_clock(dut):
+    cocotb.start_soon(Clock(dut.ck_dig, CLOCK_PS, unit="ps").start())
+
+
+class Lane:
+    def __init__(self, dut):
+        self.dut = dut
+        self.codes = {}
+        self.word = 0
+        self.visits = {}
+        self.trace = []
+
+    @property
+    def state(self):
+        return int(self.dut.receiver.state.value)
+
+    async def start(self, respond, precharge_shift=SHORT_PRECHARGE, timeout_shift=0, settle=48):
+        dut = self.dut
+        dut.reset.value = 1
+        dut.write.value = 0
+        dut.address.value = 0
+        dut.write_data.value = 0
+        dut.det_hi.value = 0
+        dut.det_lo.value = 0
+        for name in ("feed_d_e", "feed_d_o", "feed_e_e", "feed_e_o"):
+            getattr(dut, name).value = 0
+
+        # reset for two words with ck_dig running, released inside a high phase
+        for _ in range(16):
+            await RisingEdge(dut.ck_dig)
+        await Timer(CLOCK_PS // 4, unit="ps")
+        dut.reset.value = 0
+        timers = (precharge_shift << 12) | (timeout_shift << 8) | settle
+        if timers != 48:
+            await self.write(TIMERS, timers, respond)
+
+    async def restart(self, respond):
+        """Clears run and sets it again, so the lane goes through the precharge and trains afresh."""
+        await self.write(CTRL, 0, respond)
+        await self.write(CTRL, RUN | TRAIN, respond)
+
+    def read_codes(self):
+        self.codes = {name: int(getattr(self.dut, name).value) for name in CODES}
+        return self.codes
+
+    async def step(self, respond, bus=None):
+        dut = self.dut
+        await FallingEdge(dut.wck)
+        self.read_codes()
+        state = self.state
+        self.visits[state] = self.visits.get(state, 0) + 1
+        if not self.trace or self.trace[-1][1] != self.codes["ctle_code"]:
+            self.trace.append((self.word, self.codes["ctle_code"]))
+        if bus is None:
+            dut.write.value = 0
+        else:
+            dut.address.value, dut.write_data.value, dut.write.value = bus
+        out = respond(self)
+        dut.feed_d_e.value = out["d_e"]
+        dut.feed_d_o.value = out["d_o"]
+        dut.feed_e_e.value = out["e_e"]
+        dut.feed_e_o.value = out["e_o"]
+        dut.det_hi.value = out["det_hi"]
+        dut.det_lo.value = out["det_lo"]
+        self.word += 1
+        return out
+
+    async def write(self, address, value, respond):
+        await self.step(respond, bus=(address, value, 1))
+        await self.step(respond)
+
+    async def read(self, address, respond):
+        await self.step(respond, bus=(address, 0, 0))
+        await self.step(respond)
+        return int(self.dut.read_data.value)
+
+    async def run_until(self, respond, states, limit):
+        """Steps until the state is one of states, returning the words taken, or None after limit words."""
+        for count in range(limit):
+            if self.state in states:
+                return count
+            await self.step(respond)
+        return None
+
+    async def train(self, respond):
+        """Brings the lane up and trains it, counting words from the start of training after the precharge."""
+        await self.start(respond)
+        if await self.run_until(respond, (WAKE,), PRECHARGE_WORDS) is None:
+            raise AssertionError("the precharge did not end")
+        self.visits = {}
+        words = await self.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+        codes = dict(self.read_codes())
+        codes["state"] = self.state
+        codes["words"] = words
+        codes["state_words"] = {STATE_NAMES[key]: value for key, value in self.visits.items() if key in STATE_NAMES}
+        codes["ctle_trace"] = list(self.trace)
+        for name in ("fail_cal", "fail_signal", "timeout_cal", "timeout_ctle", "timeout_tap", "trained"):
+            codes[name] = int(getattr(self.dut.receiver, name).value)
+        calibration = self.dut.receiver.calibration
+        codes["low_power"] = int(calibration.low_power.value)
+        codes["tone_peak"] = int(calibration.tone_peak.value)
+        codes["peak_offset"] = calibration.peak_offset.value.to_signed()
+        return codes
+
+
+def export(codes):
+    names = {"ctle_code": "ctle", "tap_code": "tap", "dlev_code": "dlev", "det_trim": "trim"}
+    return {names.get(key, key): value for key, value in codes.items()}
+
+
+def expected_thresholds(codes):
+    return thresholds(codes["low_power"], RATIO, BAND, codes["peak_offset"], SLOPE)
+
+
+async def idle_resume(lane, link, respond, log, source):
+    """Data, 100 us of idle requested through CTRL, release, then the resume figures against the bits sent."""
+    for _ in range(8):
+        await lane.step(respond)
+    await lane.write(CTRL, RUN | TRAIN | IDLE_REQUEST, respond)
+    if await lane.run_until(respond, (IDLE,), 64) is None:
+        raise AssertionError(f"idle was not entered from state {lane.state}")
+    link.set_source(source)
+    for _ in range(IDLE_WORDS):
+        await lane.step(respond)
+    link.set_source("prbs")
+    await lane.write(CTRL, RUN | TRAIN, respond)
+
+    # pd falls when the sequencer leaves idle for the wake
+    while lane.codes["pd"]:
+        await lane.step(respond)
+    fall = len(log) - 1
+    for _ in range(RESUME_LIMIT + 8):
+        await lane.step(respond)
+    errors = [bit_errors(word) for word in log]
+    resume_words, _, _ = resume_figures(errors, fall, span=1, clean_run=3)
+
+    # the checker's count is cleared once its words are clean, and read after the same span
+    await lane.write(ERRORS, 0, respond)
+    first = len(log) - 1
+    for _ in range(RESUME_SPAN - 4):
+        await lane.step(respond)
+    checker_errors = await lane.read(ERRORS, respond)
+    lock = int(lane.dut.receiver.lock.value)
+    errors = [bit_errors(word) for word in log]
+    _, resume_errors, resume_bits = resume_figures(errors, fall, span=RESUME_SPAN, clean_run=3)
+    return {"resume_words": resume_words, "resume_errors": resume_errors, "resume_bits": resume_bits,
+            "checker_errors": checker_errors, "checker_lock": lock, "checker_from_word": first - fall}
+
+
+@cocotb.test()
+async def test_reset(dut):
+    start_clock(dut)
+    dut.reset.value = 1
+    for name in ("address", "write_data", "write", "det_hi", "det_lo"):
+        getattr(dut, name).value = 0
+    unknown = 0
+
+    # reset takes effect within eight ck_dig cycles, the feed and so the slicer pins stay unknown
+    for _ in range(8):
+        await RisingEdge(dut.ck_dig)
+    for _ in range(16):
+        await FallingEdge(dut.ck_dig)
+        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
+    await Timer(CLOCK_PS // 4, unit="ps")
+    dut.reset.value = 0
+    for _ in range(64):
+        await FallingEdge(dut.ck_dig)
+        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS if name not in ("word",))
+    record("reset", {"reset_unknowns": unknown})
+    assert unknown == 0, f"{unknown} output bits unknown in and after reset"
+    assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1
+
+
+@cocotb.test()
+async def test_precharge(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    respond = synthetic(tone=tone_shape(7, 7))
+    await lane.start(respond, precharge_shift=0)
+    problems = []
+    if await lane.run_until(respond, (PRECHARGE,), 4) is None:
+        problems.append(f"precharge not entered, state {lane.state}")
+    high = 0
+    while lane.state == PRECHARGE and high < PRECHARGE_WORDS + 8:
+        await lane.step(respond)
+        if lane.state == PRECHARGE and not (lane.codes["cm_fast"] and lane.codes["pd"]):
+            problems.append("cm_fast or pd low in the precharge")
+            break
+        high += 1
+    if abs(high - PRECHARGE_WORDS) > 1:
+        problems.append(f"precharge of {high} words")
+    wake = 0
+    while lane.state == WAKE and wake < 64:
+        if lane.codes["cm_fast"] or lane.codes["pd"]:
+            problems.append("cm_fast or pd high in the wake")
+            break
+        await lane.step(respond)
+        wake += 1
+    if abs(wake - WAKE_WORDS) > 1:
+        problems.append(f"wake of {wake} words")
+    if lane.state != CALIBRATE:
+        problems.append(f"state {lane.state} after the wake")
+    record("precharge", {"precharge_words": high, "wake_words": wake})
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_registers(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5)
+    await lane.start(respond)
+    problems = []
+    expected = {CTRL: RUN | TRAIN, TARGET: (BAND << 8) | RATIO, TIMERS: (SHORT_PRECHARGE << 12) | 48,
+                ERRORS: 0, CTLE_CODE: 7, TAP_CODE: 0, DLEV_CODE: 16}
+    for address, value in expected.items():
+        found = await lane.read(address, respond)
+        if found != value:
+            problems.append(f"register {address} reads {found:#x}, expected {value:#x}")
+
+    # writable fields read back, other bits read as zero
+    for address, value, back in ((TARGET, 0xFFFF, 0x0F3F), (TARGET, 0x0521, 0x0521), (TIMERS, 0x8130, 0x8130)):
+        await lane.write(address, value, respond)
+        found = await lane.read(address, respond)
+        if found != back:
+            problems.append(f"register {address} written {value:#x} reads {found:#x}, expected {back:#x}")
+    await lane.write(TARGET, (BAND << 8) | RATIO, respond)
+    await lane.write(TIMERS, (SHORT_PRECHARGE << 12) | 48, respond)
+
+    # codes are read-only without hold
+    await lane.write(CTLE_CODE, 12, respond)
+    if await lane.read(CTLE_CODE, respond) != 7 or lane.codes["ctle_code"] != 7:
+        problems.append("CTLE written without hold")
+
+    status = await lane.read(STATUS, respond)
+    if status & 0xF != lane.state:
+        problems.append(f"STATUS state {status & 0xF} against {lane.state}")
+
+    # ERRORS counts in data and clears on write
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    counting = synthetic(words=prbs7_words(127))
+    for _ in range(16):
+        await lane.step(counting)
+    await lane.step(synthetic(words=[0x5555]))
+    for _ in range(8):
+        await lane.step(counting)
+    errors = await lane.read(ERRORS, counting)
+    if errors == 0:
+        problems.append("a corrupted word left ERRORS at zero")
+    await lane.write(ERRORS, 0, counting)
+    if await lane.read(ERRORS, counting) != 0:
+        problems.append("ERRORS not cleared by a write")
+    status = await lane.read(STATUS, counting)
+    if not status & (1 << 5):
+        problems.append(f"no lock in STATUS {status:#x}")
+    record("registers", {"errors_after_corruption": errors, "status": status})
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_hold_mode(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5)
+    await lane.start(respond)
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    problems = []
+    trained = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
+    await lane.write(CTRL, RUN | TRAIN | HOLD, respond)
+    for address, value in ((CTLE_CODE, 3), (TAP_CODE, 21), (DLEV_CODE, 40), (TRIM_CODE, 11)):
+        await lane.write(address, value, respond)
+    await lane.step(respond)
+    held = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
+    if held != {"ctle_code": 3, "tap_code": 21, "dlev_code": 40, "det_trim": 11}:
+        problems.append(f"hold mode drives {held}")
+    if await lane.read(TAP_CODE, respond) != 21:
+        problems.append("TAP does not read back in hold")
+    await lane.write(CTRL, RUN | TRAIN, respond)
+    await lane.step(respond)
+    released = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
+    if released != trained:
+        problems.append(f"after hold the codes are {released}, trained {trained}")
+    record("hold_mode", {"trained": trained, "held": held})
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_deserialiser_order(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    pattern = prbs7_words(127)
+    respond = synthetic(tone=tone_shape(7, 7), words=pattern)
+    await lane.start(respond, precharge_shift=14)
+    await lane.write(CTRL, RUN, respond)
+    await lane.run_until(respond, (DATA,), 200)
+    words = {}
+    for _ in range(64):
+        await lane.step(respond)
+        if int(dut.word_valid.value):
+            words[lane.word - 1] = int(dut.word.value)
+
+    # the words leave in the order sent, a fixed number of words later
+    matches = [delay for delay in range(1, 12)
+               if all(word == pattern[(index - delay) % len(pattern)] for index, word in words.items())]
+    record("deserialiser", {"delays": matches, "words": len(words)})
+    assert len(words) > 32, f"only {len(words)} valid words"
+    assert len(matches) == 1, f"the word stream matches the fed one at delays {matches}"
+
+
+@cocotb.test()
+async def test_checker_zero_stream(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    respond = synthetic(tone=tone_shape(7, 7))
+    await lane.start(respond, precharge_shift=14)
+    await lane.write(CTRL, RUN, respond)
+    await lane.run_until(respond, (DATA,), 200)
+    locked = 0
+    for _ in range(200):
+        await lane.step(respond)
+        locked += int(dut.receiver.lock.value)
+    pattern = synthetic(words=prbs7_words(127))
+    for _ in range(12):
+        await lane.step(pattern)
+    prbs_lock = int(dut.receiver.lock.value)
+    for _ in range(16):
+        await lane.step(respond)
+    after = int(dut.receiver.lock.value)
+    record("checker_zero_stream", {"locked_words_on_zeros": locked, "prbs_lock": prbs_lock, "lock_after_zeros": after})
+    assert locked == 0, f"locked for {locked} words of an all-zero stream"
+    assert prbs_lock == 1, "no lock on PRBS7"
+    assert after == 0, "lock kept on an all-zero stream"
+
+
 @cocotb.test()
 async def test_threshold_range(dut):
-    await reset(dut)
+    start_clock(dut)
     problems = []
     cases = [((6, 6), 36.5, 6), ((6, 6), 64.5, 6), ((9, 9), 128.5, 9), ((6, 6), 180.5, 6), ((6, 6), 254.5, 6),
              ((7, 9), 100.5, 8), ((6, 6), 12.5, None), ((0, 0), 80.5, None), ((15, 15), 80.5, None),
              ((14, 15), 80.5, None), ((0, 2), 80.5, None)]
+    lane = Lane(dut)
     for (first, last), power, trim in cases:
-        tone = tone_shape(first, last)
-
-        def respond(dut, power=power, tone=tone):
-            if read(dut, "det_tone"):
-                level = tone(read(dut, "det_trim"))
-            elif read(dut, "det_lf"):
-                level = power
-            else:
-                level = 0.6 * power
-            return {"d_e": 0, "d_o": 0, "e_e": 0, "e_o": 0,
-                    "det_hi": int(level > read(dut, "thr_hi")), "det_lo": int(level < read(dut, "thr_lo"))}
-
-        dut.train.value = 1
-        for _ in range(1700):
-            await FallingEdge(dut.clk)
-            if read(dut, "step") in (CTLE, FAIL):
-                break
-            apply(dut, respond(dut))
+        respond = synthetic(tone=tone_shape(first, last), power=power, nyquist=lambda code: 0.5)
+        if not lane.codes:
+            await lane.start(respond)
+        else:
+            await lane.restart(respond)
+        await lane.run_until(respond, (CTLE, FAIL), 2000)
         name = f"tone {first}-{last} power {power}"
-        measured = read(dut, "low_power")
+        calibration = dut.receiver.calibration
+        measured = int(calibration.low_power.value)
+        fail_cal = int(dut.receiver.fail_cal.value)
+        fail_signal = int(dut.receiver.fail_signal.value)
         low_signal = trim is not None and int(power) < POWER_FLOOR
-        if read(dut, "fail_cal") != (trim is None or low_signal):
-            problems.append(f"{name}: fail_cal {read(dut, 'fail_cal')}")
-        if read(dut, "fail_signal") != (int(power) < POWER_FLOOR and first > 0 and last < 15):
-            problems.append(f"{name}: fail_signal {read(dut, 'fail_signal')}")
-        if read(dut, "step") != (FAIL if read(dut, "fail_cal") else CTLE):
-            problems.append(f"{name}: step {read(dut, 'step')}")
+        if fail_cal != (trim is None or low_signal):
+            problems.append(f"{name}: fail_cal {fail_cal}")
+        if fail_signal != (int(power) < POWER_FLOOR and first > 0 and last < 15):
+            problems.append(f"{name}: fail_signal {fail_signal}")
+        if lane.state != (FAIL if fail_cal else CTLE):
+            problems.append(f"{name}: state {lane.state}")
         if trim is not None and not low_signal:
-            if read(dut, "det_trim") != trim:
-                problems.append(f"{name}: trim {read(dut, 'det_trim')}")
-            if read(dut, "tone_peak") != 200:
-                problems.append(f"{name}: tone peak {read(dut, 'tone_peak')}")
+            codes = lane.codes
+            if codes["det_trim"] != trim:
+                problems.append(f"{name}: trim {codes['det_trim']}")
+            if int(calibration.tone_peak.value) != 200:
+                problems.append(f"{name}: tone peak {int(calibration.tone_peak.value)}")
             if measured != int(power):
                 problems.append(f"{name}: measured {measured}")
-            high, low = expected_thresholds(measured)
-            if (read(dut, "thr_hi"), read(dut, "thr_lo")) != (high, low):
-                problems.append(f"{name}: thresholds {read(dut, 'thr_hi')} {read(dut, 'thr_lo')}"
-                                f" against {high} {low}")
+            offset = calibration.peak_offset.value.to_signed()
+            if offset != 0:
+                problems.append(f"{name}: peak offset {offset} on a symmetric tone")
+            high, low = thresholds(measured, RATIO, BAND)
+            if (codes["thr_hi"], codes["thr_lo"]) != (high, low):
+                problems.append(f"{name}: thresholds {codes['thr_hi']} {codes['thr_lo']} against {high} {low}")
             if high < 255 and high - low < 4:
                 problems.append(f"{name}: dead band of {high - low} LSB")
-        dut.train.value = 0
-        for _ in range(3):
-            await FallingEdge(dut.clk)
     assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_interpolation(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    problems = []
+    found = []
+
+    # parabolic tone peaks between codes, on both sides of the chosen code
+    for vertex in (7.3, 8.6, 6.9):
+        def tone(trim, vertex=vertex):
+            return 220.5 - 12 * (trim - vertex) ** 2
+        respond = synthetic(tone=tone, power=120.5, nyquist=lambda code: 0.5)
+        if not lane.codes:
+            await lane.start(respond)
+        else:
+            await lane.restart(respond)
+        await lane.run_until(respond, (CTLE, FAIL), 2000)
+        centre = round(vertex)
+        readings = [int(tone(centre + k)) for k in (-1, 0, 1)]
+        offset = peak_offset(*readings)
+        calibration = dut.receiver.calibration
+        measured = calibration.peak_offset.value.to_signed()
+        high, low = thresholds(int(calibration.low_power.value), RATIO, BAND, offset, SLOPE)
+        found.append({"vertex": vertex, "trim": lane.codes["det_trim"], "offset": measured, "expected": offset,
+                      "thr_hi": lane.codes["thr_hi"], "thr_lo": lane.codes["thr_lo"]})
+        if lane.codes["det_trim"] != centre:
+            problems.append(f"vertex {vertex}: trim {lane.codes['det_trim']}")
+        if measured != offset or abs(offset / 16 - (vertex - centre)) > 1 / 16:
+            problems.append(f"vertex {vertex}: offset {measured}/16 against {offset}/16")
+        if (lane.codes["thr_hi"], lane.codes["thr_lo"]) != (high, low):
+            problems.append(f"vertex {vertex}: thresholds {lane.codes['thr_hi']} {lane.codes['thr_lo']}"
+                            f" against {high} {low}")
+        if (high, low) == thresholds(int(calibration.low_power.value), RATIO, BAND):
+            problems.append(f"vertex {vertex}: the correction does not move the thresholds")
+    record("interpolation", found)
+    assert not problems, "; ".join(problems)
+
+
+async def ctle_run(lane, dut, nyquist, fresh):
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=nyquist)
+    if fresh:
+        await lane.start(respond)
+    else:
+        await lane.restart(respond)
+    await lane.run_until(respond, (CTLE, FAIL), 2000)
+    lane.trace = []
+    words = await lane.run_until(respond, (TAP, FAIL), 2000)
+    codes = [code for _, code in lane.trace]
+    return words, codes, int(dut.receiver.timeout_ctle.value)
 
 
 @cocotb.test()
 async def test_ctle_cases(dut):
-    await reset(dut)
+    start_clock(dut)
+    lane = Lane(dut)
     problems = []
-    tone = tone_shape(7, 7)
-    power = 100.5
-    high, low = expected_thresholds(int(power))
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
     step = (high - low) / 2
     cases = {
-        "climb into band": (lambda code: low - 3 * step + step * (code - 7) + 0.5, 10, False),
-        "in band at start": (lambda code: (high + low) / 2 + 0.5, 7, False),
-        "below at every code": (lambda code: 2.5, 15, False),
-        "above at every code": (lambda code: 250.5, 0, False),
-        "band between two codes": (lambda code: low - 5.5 if code < 10 else high + 5.5, None, True),
+        "climb into the window": (lambda code: low - 3 * step + step * (code - 7) + 0.5, 10),
+        "in the window at the start": (lambda code: (high + low) / 2 + 0.5, 7),
+        "below at every code": (lambda code: 2.5, 15),
+        "above at every code": (lambda code: 250.5, 0),
+        "fall into the window": (lambda code: high + 2 * step - step * (7 - code) + 0.5, 4),
     }
-    for name, (nyquist, final, timeout) in cases.items():
-        def respond(dut, nyquist=nyquist):
-            if read(dut, "det_tone"):
-                level = tone(read(dut, "det_trim"))
-            elif read(dut, "det_lf"):
-                level = power
-            else:
-                level = nyquist(read(dut, "ctle_code"))
-            return {"d_e": 0, "d_o": 0, "e_e": 0, "e_o": 0,
-                    "det_hi": int(level > read(dut, "thr_hi")), "det_lo": int(level < read(dut, "thr_lo"))}
-
-        dut.train.value = 1
-        words = 0
-        for _ in range(3000):
-            await FallingEdge(dut.clk)
-            if read(dut, "step") == CTLE:
-                words += 1
-            if read(dut, "step") in (TAP, FAIL):
-                break
-            apply(dut, respond(dut))
-        code = read(dut, "ctle_code")
-        if final is not None and code != final:
-            problems.append(f"{name}: code {code} against {final}")
-        if final is None and code not in (9, 10):
-            problems.append(f"{name}: code {code} outside 9 and 10")
-        if read(dut, "timeout_ctle") != timeout:
-            problems.append(f"{name}: timeout_ctle {read(dut, 'timeout_ctle')}")
-        if words > 770:
+    for index, (name, (nyquist, final)) in enumerate(cases.items()):
+        words, codes, timeout = await ctle_run(lane, dut, nyquist, index == 0)
+        if lane.codes["ctle_code"] != final:
+            problems.append(f"{name}: code {lane.codes['ctle_code']} against {final}")
+        if timeout:
+            problems.append(f"{name}: timeout_ctle")
+        if words is None or words > 750:
             problems.append(f"{name}: {words} words")
-        dut.train.value = 0
-        for _ in range(3):
-            await FallingEdge(dut.clk)
+        if any(abs(b - a) != 1 for a, b in zip(codes, codes[1:])):
+            problems.append(f"{name}: steps {codes}")
     assert not problems, "; ".join(problems)
 
 
 @cocotb.test()
-async def test_training(dut):
-    bench = Bench()
-    await reset(dut)
-    link = bench.link(bench.params)
-    started = time.process_time()
-    codes = await train(dut, model_response(link))
-    codes["cpu_s"] = round(time.process_time() - started, 2)
-    best_ctle, best_tap = bench.best(link)
-    codes["best_ctle"] = int(best_ctle)
-    codes["best_tap"] = int(best_tap)
-    codes["tone_peak_trim"] = bench.tone_peak(bench.params)
-    codes["channel_db"] = bench.channel
-    codes["ratio"] = RATIO
-    codes["band"] = BAND
-    record("training", codes)
-    out = os.environ.get("TRAIN_OUT")
-    if out:
-        Path(out).write_text(json.dumps(export(codes), indent=1) + "\n")
-
+async def test_ctle_between_codes(dut):
+    start_clock(dut)
+    lane = Lane(dut)
     problems = []
-    if codes["fail_cal"] or codes["step"] != DATA:
-        problems.append(f"training ended in step {codes['step']} with fail_cal {codes['fail_cal']}")
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
+    found = {}
+
+    # below thr_lo at the lower code and above thr_hi at the higher one, reached from below and from above
+    for name, lower in (("from below", 9), ("from above", 6)):
+        def nyquist(code, lower=lower):
+            return low - 5.5 if code <= lower else high + 5.5
+        words, codes, timeout = await ctle_run(lane, dut, nyquist, not found)
+        found[name] = {"words": words, "codes": codes, "timeout": timeout}
+        final = lane.codes["ctle_code"]
+        if final != lower + 1:
+            problems.append(f"{name}: ends on code {final}, not the higher code {lower + 1}")
+        if timeout:
+            problems.append(f"{name}: timeout_ctle")
+        reversals = sum(1 for a, b, c in zip(codes, codes[1:], codes[2:]) if (b - a) * (c - b) < 0)
+        if reversals > 1:
+            problems.append(f"{name}: {reversals} reversals in {codes}")
+    record("ctle_between_codes", found)
+    assert not problems, "; ".join(problems)
+
+
+async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None):
+    lane = Lane(dut)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 2.5)
+    await lane.start(respond, timeout_shift=shift, settle=settle)
+    if ctle_settle is not None:
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+        await lane.write(TIMERS, (SHORT_PRECHARGE << 12) | (shift << 8) | ctle_settle, respond)
+    words = await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    flags = {name: int(getattr(dut.receiver, name).value)
+             for name in ("timeout_cal", "timeout_ctle", "timeout_tap", "fail_cal")}
+    record(f"timeout_{flag}", {"words": words, "state": lane.state, **flags})
+    assert words is not None, "training did not end"
+    assert flags[f"timeout_{flag}"] == 1, f"no timeout_{flag}: {flags}"
+    assert lane.state == state, f"ended in state {lane.state}"
+    others = [name for name, value in flags.items() if value and name not in (f"timeout_{flag}", "fail_cal")]
+    assert not others, f"also {others}"
+
+
+@cocotb.test()
+async def test_timeout_calibration(dut):
+    start_clock(dut)
+    # a longer settle makes the calibration outlast its time-out
+    await timeout_case(dut, 0, 64, "cal", FAIL)
+
+
+@cocotb.test()
+async def test_timeout_ctle(dut):
+    start_clock(dut)
+    # a settle of 100 words from the CTLE step on stops the climb from code 7 to 15 on its way
+    await timeout_case(dut, 0, 48, "ctle", DATA, ctle_settle=100)
+
+
+@cocotb.test()
+async def test_timeout_tap(dut):
+    start_clock(dut)
+    # halved time-outs leave the tap loop 608 of its 1200 words, the one-word settle keeps the rest inside theirs
+    await timeout_case(dut, 1, 1, "tap", DATA)
+
+
+@cocotb.test()
+async def test_codes_kept_across_idle(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: low - 20.5 if code < 11 else (high + low) / 2,
+                        words=prbs7_words(127))
+    await lane.start(respond)
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    before = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim", "thr_hi", "thr_lo")}
+    await lane.write(CTRL, RUN | TRAIN | IDLE_REQUEST, respond)
+    await lane.run_until(respond, (IDLE,), 16)
+    pd_idle = lane.codes["pd"]
+    for _ in range(200):
+        await lane.step(respond)
+    await lane.write(CTRL, RUN | TRAIN, respond)
+    lane.visits = {}
+    words = await lane.run_until(respond, (DATA,), 64)
+    after = {name: lane.codes[name] for name in before}
+    record("codes_kept_across_idle", {"before": before, "after": after, "resume_words": words})
+    assert before["ctle_code"] == 11, f"trained to CTLE {before['ctle_code']}"
+    assert pd_idle == 1, "pd low in idle"
+    assert after == before, f"codes {after} after idle, {before} before"
+    assert CALIBRATE not in lane.visits, "training ran again after idle"
+    assert words is not None and abs(words - WAKE_WORDS) <= 2, f"data {words} words after the release"
+
+
+@cocotb.test()
+async def test_idle_during_training(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: low - 20.5 if code < 11 else (high + low) / 2)
+    await lane.start(respond)
+    await lane.run_until(respond, (CALIBRATE,), 200)
+    for _ in range(1000):
+        await lane.step(respond)
+    await lane.write(CTRL, RUN | TRAIN | IDLE_REQUEST, respond)
+    states = []
+    for _ in range(WORD_LIMIT):
+        await lane.step(respond)
+        if not states or states[-1] != lane.state:
+            states.append(lane.state)
+        if lane.state == IDLE:
+            break
+    codes = dict(lane.codes)
+    record("idle_during_training", {"states": states, "codes": codes})
+    assert states[-1] == IDLE, f"idle not entered, states {states}"
+    assert DATA in states and states.index(DATA) < states.index(IDLE), f"idle entered before data: {states}"
+    assert states[:states.index(DATA)] == sorted(states[:states.index(DATA)]), f"training interrupted: {states}"
+    assert codes["ctle_code"] == 11 and codes["pd"] == 1, f"idle holds {codes}"
+
+
+def training_check(codes, best_ctle, best_tap, tone_peak):
+    problems = []
+    if codes["fail_cal"] or codes["state"] != DATA:
+        problems.append(f"training ended in state {codes['state']} with fail_cal {codes['fail_cal']}")
     if codes["words"] is None or codes["words"] > ADAPT_LIMIT:
         problems.append(f"training took {codes['words']} words")
     if abs(codes["ctle_code"] - best_ctle) > 1:
         problems.append(f"ctle {codes['ctle_code']} against best {best_ctle}")
     if abs(codes["tap_code"] - best_tap) > 1:
         problems.append(f"tap {codes['tap_code']} against best {best_tap}")
-    if abs(codes["det_trim"] - codes["tone_peak_trim"]) > 1:
-        problems.append(f"trim {codes['det_trim']} against tone peak {codes['tone_peak_trim']}")
-    if (codes["thr_hi"], codes["thr_lo"]) != expected_thresholds(codes["low_power"]):
+    if abs(codes["det_trim"] - tone_peak) > 1:
+        problems.append(f"trim {codes['det_trim']} against tone peak {tone_peak}")
+    if (codes["thr_hi"], codes["thr_lo"]) != expected_thresholds(codes):
         problems.append(f"thresholds {codes['thr_hi']} {codes['thr_lo']} from power {codes['low_power']}")
+    return problems
+
+
+async def train_channel(dut, model, channel):
+    lane = Lane(dut)
+    started = time.process_time()
+    link = model.link(channel=channel)
+    codes = await lane.train(model_response(link))
+    codes["cpu_s"] = round(time.process_time() - started, 2)
+    best_ctle, best_tap = model.best(link, channel)
+    codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=model.tone_peak(),
+                 channel_db=channel, ratio=RATIO, band=BAND)
+    return lane, link, codes
+
+
+@cocotb.test()
+async def test_training(dut):
+    start_clock(dut)
+    model = Model()
+    channels = params_channels()
+    problems = []
+    found = {}
+    for channel in channels:
+        _, _, codes = await train_channel(dut, model, channel)
+        found[str(channel)] = export(codes)
+        problems += [f"{channel} dB: {text}" for text in
+                     training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])]
+    record("training", found)
+    assert channels, "the parameter file holds no channel"
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_train_channel(dut):
+    """The training and idle cases of one channel for tb/train.py."""
+    start_clock(dut)
+    model = Model()
+    lane, link, codes = await train_channel(dut, model, model.channel)
+    problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])
+    result = export(codes)
+    if codes["state"] == DATA:
+        idle = {}
+        for source in ("prbs", "zero"):
+            log = []
+            started = time.process_time()
+            idle[source] = await idle_resume(lane, link, model_response(link, log), log, source)
+            idle[source]["cpu_s"] = round(time.process_time() - started, 2)
+        result["idle"] = idle
+    result["cpu_s"] = round(time.process_time(), 2)
+    out = os.environ.get("TRAIN_OUT")
+    if out:
+        Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_idle_resume(dut):
+    start_clock(dut)
+    model = Model()
+    lane, link, codes = await train_channel(dut, model, model.channel)
+    assert codes["state"] == DATA, f"training ended in state {codes['state']}"
+    log = []
+    figures = await idle_resume(lane, link, model_response(link, log), log, "prbs")
+    record("idle_resume", figures)
+    problems = []
+    if figures["resume_words"] > RESUME_LIMIT:
+        problems.append(f"resumed after {figures['resume_words']} words")
+    if figures["resume_errors"] or figures["checker_errors"]:
+        problems.append(f"{figures['resume_errors']} model errors, {figures['checker_errors']} checker errors")
+    if not figures["checker_lock"]:
+        problems.append("the checker is not locked")
     assert not problems, "; ".join(problems)
 
 
 @cocotb.test()
 async def test_tap_held_ctle(dut):
-    bench = Bench()
-    await reset(dut)
+    start_clock(dut)
+    model = Model()
+    lane = Lane(dut)
 
     # the model is held at the CTLE code whose best tap lies nearest mid-scale, so the tap has work to do
     from model.search import eye_heights
-    link = bench.link(bench.params, searched=False)
+    link = model.link(searched=False)
     heights = eye_heights(link)
     best_taps = [int(max(range(32), key=lambda tap: heights[code][tap])) for code in range(16)]
     held = min(range(16), key=lambda code: abs(best_taps[code] - 16))
     best_tap = best_taps[held]
     link.set_clock_phase(link.eye(held, best_tap)["phase_ps"], held)
 
-    def held_response(dut):
-        return link.step(ctle=held, tap=read(dut, "tap_code"), dlev=read(dut, "dlev_code"),
-                         trim=read(dut, "det_trim"), tone=read(dut, "det_tone"), lf=read(dut, "det_lf"),
-                         thr_hi=read(dut, "thr_hi"), thr_lo=read(dut, "thr_lo"), pd=0)
+    def held_response(lane):
+        codes = lane.codes
+        return link.step(ctle=held, tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
+                         tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"],
+                         pd=codes["pd"])
 
-    codes = await train(dut, held_response)
-    codes["best_tap"] = best_tap
-    codes["held_ctle"] = held
+    codes = await lane.train(held_response)
+    codes.update(best_tap=best_tap, held_ctle=held)
     record("tap_held_ctle", codes)
-    assert codes["step"] == DATA, f"ended in step {codes['step']}"
+    assert codes["state"] == DATA, f"ended in state {codes['state']}"
     assert abs(codes["tap_code"] - best_tap) <= 1, f"tap {codes['tap_code']} against best {best_tap} at ctle {held}"
     assert 0 < codes["dlev_code"] < 63, f"dlev {codes['dlev_code']} at the end of its range"
 
 
 @cocotb.test()
 async def test_fail_tone_end(dut):
-    bench = Bench()
-    await reset(dut)
-    codes = await train(dut, model_response(bench.link(bench.tone_at_end(bench.params), searched=False)))
+    start_clock(dut)
+    model = Model()
+    codes = await Lane(dut).train(model_response(model.link(model.tone_at_end(), searched=False)))
     record("fail_tone_end", codes)
-    assert codes["step"] == FAIL and codes["fail_cal"] == 1, f"ended in step {codes['step']}"
+    assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 0, "a tone failure reported as low signal"
     assert codes["ctle_code"] == 7 and codes["tap_code"] == 0, "loops ran after a failed calibration"
 
 
 @cocotb.test()
 async def test_fail_no_signal(dut):
-    bench = Bench()
-    await reset(dut)
-    codes = await train(dut, model_response(bench.link(bench.no_signal(bench.params), searched=False)))
+    start_clock(dut)
+    model = Model()
+    codes = await Lane(dut).train(model_response(model.link(model.no_signal(), searched=False)))
     record("fail_no_signal", codes)
-    assert codes["step"] == FAIL and codes["fail_cal"] == 1, f"ended in step {codes['step']}"
+    assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 1, "low-band power below the floor not flagged"
     assert codes["ctle_code"] == 7 and codes["tap_code"] == 0, "loops ran after a failed calibration"

@@ -1,0 +1,268 @@
+module rx_logic (
+    input  logic        ck_dig,
+    input  logic        reset,
+
+    // slicers and detector
+    input  logic        d_e,
+    input  logic        d_o,
+    input  logic        e_e,
+    input  logic        e_o,
+    input  logic        det_hi,
+    input  logic        det_lo,
+
+    // register bus on wck
+    input  logic [3:0]  address,
+    input  logic [15:0] write_data,
+    input  logic        write,
+    output logic [15:0] read_data,
+
+    // analog controls
+    output logic [3:0]  ctle_code,
+    output logic [4:0]  tap_code,
+    output logic [5:0]  dlev_code,
+    output logic [3:0]  det_trim,
+    output logic        det_tone,
+    output logic        det_lf,
+    output logic [7:0]  thr_hi,
+    output logic [7:0]  thr_lo,
+    output logic        cm_fast,
+    output logic        pd,
+
+    // words
+    output logic        wck,
+    output logic [15:0] word,
+    output logic        word_valid
+);
+
+    localparam logic [3:0] CALIBRATE = 4'd3;
+    localparam logic [3:0] CTLE = 4'd4;
+    localparam logic [3:0] TAP = 4'd5;
+    localparam logic [3:0] DATA = 4'd6;
+
+    logic [7:0]  data_even;
+    logic [7:0]  data_odd;
+    logic [7:0]  error_even;
+    logic [7:0]  error_odd;
+    logic [15:0] data_word;
+    logic [1:0]  hi_sync;
+    logic [1:0]  lo_sync;
+
+    logic        run;
+    logic        train;
+    logic        train_request;
+    logic        idle;
+    logic        ctle_track;
+    logic        tap_track;
+    logic        hold;
+    logic [5:0]  ratio;
+    logic [3:0]  band;
+    logic [7:0]  settle;
+    logic [3:0]  timeout_shift;
+    logic [3:0]  precharge_shift;
+    logic        errors_clear;
+    logic [3:0]  ctle_hold;
+    logic [4:0]  tap_hold;
+    logic [5:0]  dlev_hold;
+    logic [3:0]  trim_hold;
+
+    logic [3:0]  state;
+    logic        trained;
+    logic        lock;
+    logic [15:0] errors;
+    logic        fail_cal;
+    logic        fail_signal;
+    logic        timeout_cal;
+    logic        timeout_ctle;
+    logic        timeout_tap;
+
+    logic [3:0]  ctle_loop_code;
+    logic [4:0]  tap_loop_code;
+    logic [5:0]  dlev_loop_code;
+    logic [3:0]  trim_loop_code;
+    logic [7:0]  tone_peak;
+    logic [7:0]  low_power;
+    logic signed [4:0] peak_offset;
+    logic        cal_done;
+    logic        cal_fail;
+    logic        cal_fail_signal;
+    logic        ctle_done;
+    logic        ctle_timeout;
+    logic        tap_done;
+    logic        in_data;
+
+    rx_deser deserialiser (
+        .ck_dig(ck_dig),
+        .reset(reset),
+        .d_e(d_e),
+        .d_o(d_o),
+        .e_e(e_e),
+        .e_o(e_o),
+        .wck(wck),
+        .data_even(data_even),
+        .data_odd(data_odd),
+        .error_even(error_even),
+        .error_odd(error_odd)
+    );
+
+    // interleave the half-rate paths, earliest bit first
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            data_word[2 * i] = data_even[i];
+            data_word[2 * i + 1] = data_odd[i];
+        end
+    end
+
+    // detector comparators through two-flop synchronisers
+    always_ff @(posedge wck or posedge reset) begin
+        if (reset) begin
+            hi_sync <= '0;
+            lo_sync <= '0;
+        end else begin
+            hi_sync <= {hi_sync[0], det_hi};
+            lo_sync <= {lo_sync[0], det_lo};
+        end
+    end
+
+    assign in_data = state == DATA;
+
+    rx_regs registers (
+        .clk(wck),
+        .reset(reset),
+        .address(address),
+        .write_data(write_data),
+        .write(write),
+        .read_data(read_data),
+        .run(run),
+        .train(train),
+        .train_request(train_request),
+        .idle(idle),
+        .ctle_track(ctle_track),
+        .tap_track(tap_track),
+        .hold(hold),
+        .ratio(ratio),
+        .band(band),
+        .settle(settle),
+        .timeout_shift(timeout_shift),
+        .precharge_shift(precharge_shift),
+        .errors_clear(errors_clear),
+        .ctle_code(ctle_loop_code),
+        .tap_code(tap_loop_code),
+        .dlev_code(dlev_loop_code),
+        .trim_code(trim_loop_code),
+        .ctle_hold(ctle_hold),
+        .tap_hold(tap_hold),
+        .dlev_hold(dlev_hold),
+        .trim_hold(trim_hold),
+        .state(state),
+        .trained(trained),
+        .lock(lock),
+        .fail_cal(fail_cal),
+        .fail_signal(fail_signal),
+        .timeout_cal(timeout_cal),
+        .timeout_ctle(timeout_ctle),
+        .timeout_tap(timeout_tap),
+        .errors(errors)
+    );
+
+    rx_seq sequencer (
+        .clk(wck),
+        .reset(reset),
+        .run(run),
+        .train(train),
+        .train_request(train_request),
+        .idle(idle),
+        .precharge_shift(precharge_shift),
+        .timeout_shift(timeout_shift),
+        .cal_done(cal_done),
+        .cal_fail(cal_fail),
+        .cal_fail_signal(cal_fail_signal),
+        .ctle_done(ctle_done),
+        .ctle_timeout(ctle_timeout),
+        .tap_done(tap_done),
+        .state(state),
+        .pd(pd),
+        .cm_fast(cm_fast),
+        .trained(trained),
+        .fail_cal(fail_cal),
+        .fail_signal(fail_signal),
+        .timeout_cal(timeout_cal),
+        .timeout_ctle(timeout_ctle),
+        .timeout_tap(timeout_tap)
+    );
+
+    det_cal calibration (
+        .clk(wck),
+        .reset(reset),
+        .start(state == CALIBRATE),
+        .settle(settle),
+        .ratio(ratio),
+        .band(band),
+        .det_hi(hi_sync[1]),
+        .det_trim(trim_loop_code),
+        .det_tone(det_tone),
+        .det_lf(det_lf),
+        .thr_hi(thr_hi),
+        .thr_lo(thr_lo),
+        .tone_peak(tone_peak),
+        .low_power(low_power),
+        .peak_offset(peak_offset),
+        .done(cal_done),
+        .fail_cal(cal_fail),
+        .fail_signal(cal_fail_signal)
+    );
+
+    ctle_loop equaliser (
+        .clk(wck),
+        .reset(reset),
+        .start(state == CTLE || (in_data && ctle_track)),
+        .track(in_data && ctle_track),
+        .settle(settle),
+        .timeout_shift(timeout_shift),
+        .det_hi(hi_sync[1]),
+        .det_lo(lo_sync[1]),
+        .ctle_code(ctle_loop_code),
+        .done(ctle_done),
+        .timeout(ctle_timeout)
+    );
+
+    tap_loop feedback (
+        .clk(wck),
+        .reset(reset),
+        .start(state == TAP || (in_data && tap_track)),
+        .track(in_data && tap_track),
+        .d_e(data_even),
+        .d_o(data_odd),
+        .e_e(error_even),
+        .e_o(error_odd),
+        .tap_code(tap_loop_code),
+        .dlev_code(dlev_loop_code),
+        .done(tap_done)
+    );
+
+    prbs7_check pattern_check (
+        .clk(wck),
+        .reset(reset),
+        .enable(in_data),
+        .clear(errors_clear),
+        .word(data_word),
+        .lock(lock),
+        .errors(errors)
+    );
+
+    // hold mode drives the codes from the registers
+    assign ctle_code = hold ? ctle_hold : ctle_loop_code;
+    assign tap_code = hold ? tap_hold : tap_loop_code;
+    assign dlev_code = hold ? dlev_hold : dlev_loop_code;
+    assign det_trim = hold ? trim_hold : trim_loop_code;
+
+    always_ff @(posedge wck or posedge reset) begin
+        if (reset) begin
+            word <= '0;
+            word_valid <= 1'b0;
+        end else begin
+            word <= in_data ? data_word : '0;
+            word_valid <= in_data;
+        end
+    end
+
+endmodule

@@ -1,0 +1,168 @@
+module rx_seq #(
+    parameter int PRECHARGE_WORDS = 12800,
+    parameter int WAKE_WORDS = 24,
+    parameter int CAL_TIMEOUT = 1664,
+    parameter int CTLE_TIMEOUT = 768,
+    parameter int TAP_TIMEOUT = 1216
+) (
+    input  logic       clk,
+    input  logic       reset,
+    input  logic       run,
+    input  logic       train,
+    input  logic       train_request,
+    input  logic       idle,
+    input  logic [3:0] precharge_shift,
+    input  logic [3:0] timeout_shift,
+    input  logic       cal_done,
+    input  logic       cal_fail,
+    input  logic       cal_fail_signal,
+    input  logic       ctle_done,
+    input  logic       ctle_timeout,
+    input  logic       tap_done,
+    output logic [3:0] state,
+    output logic       pd,
+    output logic       cm_fast,
+    output logic       trained,
+    output logic       fail_cal,
+    output logic       fail_signal,
+    output logic       timeout_cal,
+    output logic       timeout_ctle,
+    output logic       timeout_tap
+);
+
+    localparam logic [3:0] RESET = 4'd0;
+    localparam logic [3:0] PRECHARGE = 4'd1;
+    localparam logic [3:0] WAKE = 4'd2;
+    localparam logic [3:0] CALIBRATE = 4'd3;
+    localparam logic [3:0] CTLE = 4'd4;
+    localparam logic [3:0] TAP = 4'd5;
+    localparam logic [3:0] DATA = 4'd6;
+    localparam logic [3:0] IDLE = 4'd7;
+    localparam logic [3:0] FAIL = 4'd8;
+
+    logic [13:0] words;
+    logic [13:0] limit;
+
+    // words allowed in the present state
+    always_comb begin
+        case (state)
+            PRECHARGE: limit = 14'(PRECHARGE_WORDS) >> precharge_shift;
+            WAKE: limit = 14'(WAKE_WORDS);
+            CALIBRATE: limit = 14'(CAL_TIMEOUT) >> timeout_shift;
+            CTLE: limit = 14'(CTLE_TIMEOUT) >> timeout_shift;
+            TAP: limit = 14'(TAP_TIMEOUT) >> timeout_shift;
+            default: limit = '1;
+        endcase
+    end
+
+    wire expired = words + 14'd1 >= limit;
+
+    assign pd = state == RESET || state == PRECHARGE || state == IDLE;
+    assign cm_fast = state == PRECHARGE;
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            state <= RESET;
+            words <= '0;
+            trained <= 1'b0;
+            fail_cal <= 1'b0;
+            fail_signal <= 1'b0;
+            timeout_cal <= 1'b0;
+            timeout_ctle <= 1'b0;
+            timeout_tap <= 1'b0;
+        end else if (!run) begin
+            state <= RESET;
+            words <= '0;
+            trained <= 1'b0;
+            fail_cal <= 1'b0;
+            fail_signal <= 1'b0;
+            timeout_cal <= 1'b0;
+            timeout_ctle <= 1'b0;
+            timeout_tap <= 1'b0;
+        end else begin
+            words <= words + 14'd1;
+
+            case (state)
+                RESET: begin
+                    state <= PRECHARGE;
+                    words <= '0;
+                end
+
+                PRECHARGE: if (expired) begin
+                    state <= WAKE;
+                    words <= '0;
+                end
+
+                // after idle the stored codes are used again without training
+                WAKE: if (expired) begin
+                    words <= '0;
+                    state <= (trained || !train) ? DATA : CALIBRATE;
+                end
+
+                CALIBRATE: begin
+                    if (cal_done && words != '0) begin
+                        words <= '0;
+                        if (cal_fail) begin
+                            fail_cal <= 1'b1;
+                            fail_signal <= cal_fail_signal;
+                            state <= FAIL;
+                        end else begin
+                            state <= CTLE;
+                        end
+                    end else if (expired) begin
+                        timeout_cal <= 1'b1;
+                        fail_cal <= 1'b1;
+                        state <= FAIL;
+                    end
+                end
+
+                CTLE: if ((ctle_done && words != '0) || expired) begin
+                    words <= '0;
+                    timeout_ctle <= ctle_timeout || !ctle_done;
+                    state <= TAP;
+                end
+
+                TAP: if ((tap_done && words != '0) || expired) begin
+                    words <= '0;
+                    timeout_tap <= !tap_done;
+                    trained <= 1'b1;
+                    state <= DATA;
+                end
+
+                // an idle request made during training is taken here, once training has ended
+                DATA: begin
+                    words <= '0;
+                    if (train_request) begin
+                        trained <= 1'b0;
+                        state <= CALIBRATE;
+                    end else if (idle) begin
+                        state <= IDLE;
+                    end
+                end
+
+                IDLE: begin
+                    words <= '0;
+                    if (!idle)
+                        state <= WAKE;
+                end
+
+                FAIL: begin
+                    words <= '0;
+                    if (train_request)
+                        state <= CALIBRATE;
+                end
+
+                default: state <= RESET;
+            endcase
+
+            if (train_request && (state == DATA || state == FAIL)) begin
+                fail_cal <= 1'b0;
+                fail_signal <= 1'b0;
+                timeout_cal <= 1'b0;
+                timeout_ctle <= 1'b0;
+                timeout_tap <= 1'b0;
+            end
+        end
+    end
+
+endmodule
