@@ -3,8 +3,10 @@ module det_cal #(
     parameter int TONE_VOTES = 2,
     parameter int LOW_VOTES = 32,
     parameter int POWER_FLOOR = 16,
-    // ratio change per trim code of peak offset, in 1/512, from the band-pass characterisation
-    parameter int SLOPE = -68
+    // Change of the target ratio per trim code of peak offset, in 1/512. The ratio read on a fixed CTLE
+    // output rises by about 0.066 per trim code on the link model at typical, so a peak lying above the
+    // chosen code lowers the target.
+    parameter int SLOPE = -34
 ) (
     input  logic       clk,
     input  logic       reset,

@@ -8,6 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -31,9 +32,11 @@ RESUME_SPAN = 1000
 IDLE_WORDS = 10000
 POWER_FLOOR = 16
 
-# target ratio in 1/32 and dead band in 1/64, the reset values of TARGET
-RATIO = int(os.environ.get("TRAIN_RATIO", "40"))
-BAND = int(os.environ.get("TRAIN_BAND", "8"))
+# target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values
+RATIO_RESET = 40
+BAND_RESET = 8
+RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
+BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 
 # the cases shorten the precharge through TIMERS, except the precharge case itself
 SHORT_PRECHARGE = 8
@@ -186,6 +189,8 @@ class Lane:
         timers = (precharge_shift << 12) | (timeout_shift << 8) | settle
         if timers != 48:
             await self.write(TIMERS, timers, respond)
+        if (RATIO, BAND) != (RATIO_RESET, BAND_RESET):
+            await self.write(TARGET, (BAND << 8) | RATIO, respond)
 
     async def restart(self, respond):
         """Clears run and sets it again, so the lane goes through the precharge and trains afresh."""
@@ -333,15 +338,21 @@ async def test_precharge(dut):
     problems = []
     if await lane.run_until(respond, (PRECHARGE,), 4) is None:
         problems.append(f"precharge not entered, state {lane.state}")
-    high = 0
-    while lane.state == PRECHARGE and high < PRECHARGE_WORDS + 8:
-        await lane.step(respond)
-        if lane.state == PRECHARGE and not (lane.codes["cm_fast"] and lane.codes["pd"]):
-            problems.append("cm_fast or pd low in the precharge")
-            break
-        high += 1
+    if not (lane.codes["cm_fast"] and lane.codes["pd"]):
+        problems.append("cm_fast or pd low at the start of the precharge")
+
+    # the words of the precharge pass without the bench, timed by the fall of cm_fast
+    started = get_sim_time("ps")
+    pd_falls = []
+    watch = cocotb.start_soon(watch_falls(dut.pd, pd_falls))
+    await FallingEdge(dut.cm_fast)
+    high = round((get_sim_time("ps") - started) / WORD_PS)
+    watch.cancel()
+    if pd_falls and pd_falls[0] < get_sim_time("ps"):
+        problems.append("pd fell inside the precharge")
     if abs(high - PRECHARGE_WORDS) > 1:
         problems.append(f"precharge of {high} words")
+    await lane.step(respond)
     wake = 0
     while lane.state == WAKE and wake < 64:
         if lane.codes["cm_fast"] or lane.codes["pd"]:
@@ -355,6 +366,12 @@ async def test_precharge(dut):
         problems.append(f"state {lane.state} after the wake")
     record("precharge", {"precharge_words": high, "wake_words": wake})
     assert not problems, "; ".join(problems)
+
+
+async def watch_falls(signal, times):
+    while True:
+        await FallingEdge(signal)
+        times.append(get_sim_time("ps"))
 
 
 @cocotb.test()

@@ -8,14 +8,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from logic_bench import BenchError, model_env, run, work_folder
 
+REQUIRED = ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "words", "fail_cal", "fail_signal", "timeout_ctle",
+            "timeout_tap")
+
 
 def main():
-    parser = argparse.ArgumentParser(description="train the logic on the link model and write the codes")
+    parser = argparse.ArgumentParser(description="train rx_logic on the link model, run its idle cases and write the codes")
     parser.add_argument("--params", required=True, type=Path)
     parser.add_argument("--channel", type=int, default=16)
     parser.add_argument("--out", required=True, type=Path)
-    parser.add_argument("--ratio", type=int)
-    parser.add_argument("--band", type=int)
+    parser.add_argument("--ratio", type=int, help="target ratio r in 1/32 written to TARGET")
+    parser.add_argument("--band", type=int, help="dead band d in 1/64 written to TARGET")
     args = parser.parse_args()
 
     try:
@@ -30,7 +33,7 @@ def main():
     if args.out.exists():
         args.out.unlink()
     try:
-        run(["test_training"], env, work_folder() / f"train_{args.channel}db")
+        run(["test_train_channel"], env, work_folder() / f"train_{args.channel}db")
     except BenchError as error:
         print(f"train: {error}", file=sys.stderr)
         return 2
@@ -38,10 +41,17 @@ def main():
         print(f"train: no codes written to {args.out}", file=sys.stderr)
         return 2
     codes = json.loads(args.out.read_text())
+    missing = [key for key in REQUIRED if key not in codes]
+    if missing:
+        print(f"train: {args.out} has no {', '.join(missing)}", file=sys.stderr)
+        return 2
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ctle = {codes['ctle']}")
     print(f"tap = {codes['tap']}")
     print(f"words = {codes['words']}")
+    for source, figures in sorted(codes.get("idle", {}).items()):
+        print(f"# idle on {source}: resume {figures['resume_words']} words, {figures['resume_errors']} errors in"
+              f" {figures['resume_bits']} bits, checker {figures['checker_errors']}")
     print(f"# cpu {cpu.ru_utime + cpu.ru_stime:.1f} s")
     return 0
 

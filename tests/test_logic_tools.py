@@ -3,9 +3,13 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "flow"))
 
-from logic_bench import BenchError, model_env, outcomes, thresholds, unknown_count  # noqa: E402
+from front_end_sta import TimingError, slacks  # noqa: E402
+from logic_bench import (BenchError, bit_errors, model_env, outcomes, peak_offset, resume_figures,  # noqa: E402
+                         thresholds, unknown_count)
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
@@ -23,17 +27,87 @@ RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 
 
 def test_thresholds_known_values():
-    # 100 * 40/32 * (1 + 2/16) = 140.6 and 100 * 40/32 * (1 - 2/16) = 109.4
-    assert thresholds(100, 40, 2) == (141, 109)
-    assert thresholds(36, 23, 4) == (32, 19)
+    # 100 * 40/32 * (1 + 8/64) = 140.6 and 100 * 40/32 * (1 - 8/64) = 109.4
+    assert thresholds(100, 40, 8, 0) == (141, 109)
+    # 36 * 23/32 * (1 +- 16/64) = 32.3 and 19.4
+    assert thresholds(36, 23, 16, 0) == (32, 19)
+
+
+def test_thresholds_correction_sign_and_size():
+    # offset 8/16 at -34/512 per code lowers r by 17/512: 100 * (640 - 17)/512 * 72/64 = 136.9
+    assert thresholds(100, 40, 8, 8, -34) == (137, 106)
+    # the same offset below the chosen code raises r by as much
+    assert thresholds(100, 40, 8, -8, -34) == (144, 112)
+    assert thresholds(100, 40, 8, 4, 0) == thresholds(100, 40, 8, 0, 0)
 
 
 def test_thresholds_order_and_clamp():
-    high, low = thresholds(200, 40, 6)
+    high, low = thresholds(200, 40, 24)
     assert high > low
     assert high == 255
-    assert thresholds(255, 63, 15) == (255, 31)
-    assert thresholds(0, 40, 2) == (0, 0)
+    assert thresholds(255, 63, 15) == (255, 255)
+    assert thresholds(120, 63, 15) == (255, 181)
+    assert thresholds(0, 40, 8) == (0, 0)
+    assert thresholds(100, 1, 8, 8, -200) == (0, 0)
+
+
+def test_peak_offset_known_parabolas():
+    # readings of 220.5 - 12 (x - 7.3)^2 at codes 6, 7 and 8
+    assert peak_offset(200, 219, 214) == 5
+    # readings of 220.5 - 12 (x - 8.6)^2 at codes 8, 9 and 10, the vertex below the middle code
+    assert peak_offset(216, 218, 196) == -7
+    assert peak_offset(150, 200, 150) == 0
+    assert peak_offset(200, 200, 200) == 0
+
+
+def test_peak_offset_limits():
+    assert peak_offset(200, 200, 100) == -8
+    assert peak_offset(100, 200, 200) == 8
+    with pytest.raises(ValueError):
+        peak_offset(210, 200, 100)
+    with pytest.raises(ValueError):
+        peak_offset(100, 200, 201)
+
+
+def test_bit_errors():
+    word = {"d_e": 0b1010_0101, "sent_e": 0b1010_0101, "d_o": 0b0000_0000, "sent_o": 0b0000_0000}
+    assert bit_errors(word) == 0
+    assert bit_errors({**word, "d_e": 0b1010_0100}) == 1
+    assert bit_errors({**word, "d_o": 0b1100_0000}) == 2
+
+
+def test_resume_figures():
+    errors = [9, 9] + [5, 0, 0, 4] + [0] * 12 + [1] + [0] * 20
+    # pd falls at word 2, the first of three clean words is word 6
+    assert resume_figures(errors, 2, span=20) == (4, 1, 320)
+    assert resume_figures(errors, 6, span=10) == (0, 0, 160)
+
+
+def test_resume_figures_failures():
+    with pytest.raises(BenchError, match="no 3 clean words"):
+        resume_figures([1, 0, 0, 1, 0, 0, 2], 0, span=1)
+    with pytest.raises(BenchError, match="needed"):
+        resume_figures([0] * 10, 0, span=20)
+    with pytest.raises(BenchError, match="outside"):
+        resume_figures([0] * 10, 12, span=1)
+
+
+REPORT = """Startpoint: _123_ (rising edge-triggered flip-flop clocked by ck_dig)
+           0.01   slack (MET)
+worst slack max 0.011
+worst slack min -0.173
+"""
+
+
+def test_slacks_known_report():
+    assert slacks(REPORT) == {"setup_slack_ns": 0.011, "hold_slack_ns": -0.173}
+
+
+def test_slacks_missing_line():
+    with pytest.raises(TimingError, match="min"):
+        slacks(REPORT.replace("worst slack min -0.173\n", ""))
+    with pytest.raises(TimingError, match="max"):
+        slacks("worst slack max nan\nworst slack min 0.1\n")
 
 
 def test_unknown_count():
