@@ -1,214 +1,443 @@
-Training logic
+Receiver logic
 ==============
 
-The training logic sets the detector trim and thresholds, the CTLE code, the DFE tap and dLev from the
-slicer and detector outputs. It is synthesised SystemVerilog on the 100 MHz word clock with a synchronous
-active-low reset (``rst_n``), and every output is known from the first clock edge in reset. Three loops
-do the work: ``det_cal`` calibrates the detector, ``ctle_loop`` steps the CTLE code against the Nyquist
-power and ``tap_loop`` adapts the tap and dLev by sign-sign LMS. ``train_top`` runs them in turn. It is a
-harness for the loops and will be replaced by the full sequencer, register block, PRBS7 checker and
-deserialiser.
+``rx_logic`` is the synthesised logic of the lane. It deserialises the four slicer streams into 16-bit
+words, calibrates the Nyquist detector, trains the CTLE code from the detector comparators and the DFE tap
+and dLev from the error slicers, checks PRBS7 and holds the registers. The front end runs on the 800 MHz
+``ck_dig`` from ``clk_buf`` and everything else on the 100 MHz word clock ``wck``, which the front end
+derives from it. The register bus is synchronous to ``wck``.
 
-Training steps
---------------
+``reset`` is active high. It must be held for at least eight ``ck_dig`` cycles with the clock running,
+because the word clock counter clears through its feedback stage only. The ``wck`` logic is reset
+asynchronously, and every output is known from the eighth cycle of reset on.
 
-Training starts when ``train`` is raised and runs the steps below. Dropping ``train`` at any time returns
-every loop to idle with its codes held. The CTLE loop's count is that of a run on the link model with
-its nominal parameters over the 16 dB channel, and the other steps are fixed. The detector comparators enter through two-flop synchronisers, so every threshold DAC
-decision drops its first two words.
+Modules
+-------
 
-.. list-table:: Training steps
+.. list-table::
    :header-rows: 1
 
-   * - Step
-     - Words
-     - Time-out (words)
-   * - band-pass trim, 16 codes x (settle 48 + 8 decisions x 4)
-     - 1280
-     - 1664 for the whole calibration
-   * - low-band reference, settle 48 + 8 decisions x (2 + 32)
-     - 320
-     -
-   * - thresholds and step hand-over
-     - 4
-     -
-   * - CTLE loop, at most 9 dwells of (settle 48 + 32 votes) and a closing check of 32
-     - 674 (code 7 to 14), at most 752
-     - 752 in the loop, 768 in the sequence
-   * - tap and dLev loop
-     - 1202
-     - 1216
-   * - total
-     - 3480, at most 3558
-     -
+   * - Module
+     - Function
+   * - ``rx_deser``
+     - 800 MHz sampling of the four slicer streams, word clock, 16-bit words
+   * - ``clock_gate``
+     - latch-based clock gate for the even word copy, mapped to the library's integrated cell by the flow
+   * - ``rx_seq``
+     - reset, precharge, wake, calibrate, CTLE, tap, data, idle and fail states with their time-outs
+   * - ``rx_regs``
+     - register bus and the registers below
+   * - ``det_cal``
+     - band-pass trim search with interpolation, low-band measurement, thresholds P·r·(1 ± d)
+   * - ``ctle_loop``
+     - CTLE code steps from the ``thr_hi`` and ``thr_lo`` decisions
+   * - ``tap_loop``
+     - sign-sign LMS of the tap (5 bits) and dLev (6 bits)
+   * - ``prbs7_check``
+     - self-synchronising x^7 + x^6 + 1 checker with lock and a saturating error count
 
-The 4,000-word adaptation row of the specification leaves 24 words for the wake step of the full
-sequencer and about 400 words of margin.
+Ports
+-----
 
-Detector calibration
---------------------
-
-``det_cal`` switches the band-pass input to the clock tone (``det_tone``) and measures the detector
-output at each of the 16 trim codes. Each measurement waits 48 words for the integrator and then finds
-the level by successive approximation on the threshold DAC. The eight decisions take 4 words each, of
-which the last two are votes and a bit is kept only when both see ``det_hi`` high. The trim is set to the
-centre of the codes that share the largest reading. The calibration fails when that group reaches code 0
-or code 15, since the tone peak then lies outside the trim range.
-
-The low-band power P is then measured with ``det_lf`` high in the same way, with each decision taken as
-the majority of 32 comparator samples because the integrator ripples by about 20 % over a PRBS7 period.
-The thresholds are
-
-.. math::
-
-   thr\_hi = P \cdot r \cdot (1 + d), \qquad thr\_lo = P \cdot r \cdot (1 - d)
-
-rounded to the nearest code and clamped at 255. The ratio r is a 6-bit fraction in units of 1/32, so
-that targets above one can be set, and the dead band d is a 4-bit fraction in units of 1/16. The detector
-range must hold P·r·(1 + d) below full scale, because a clamped thr_hi no longer bounds the loop. A P
-below 16 codes sets ``fail_cal`` and ``fail_signal``. A failed calibration ends training in the fail step
-with the CTLE and tap codes untouched.
-
-CTLE loop
----------
-
-``ctle_loop`` starts at code 7. Each dwell waits 48 words after a code change and then counts 32 samples
-of each comparator. ``det_hi`` is high when the Nyquist power is above thr_hi and ``det_lo`` is high when
-it is below thr_lo. A majority of ``det_hi`` steps the code down and a majority of ``det_lo`` steps it up.
-When neither has a majority the code is in the dead band, and a closing check of 32 more votes without a
-new settle must agree before the loop ends. The loop also ends at code 15 when the power is still low and
-at code 0 when it is still high. A loop that has not ended after 752 words stops with its present code
-and sets ``timeout_ctle``, which happens when the dead band is narrower than one code step.
-
-Tap loop
---------
-
-``tap_loop`` interleaves the even and odd slicer bytes into 16 bits, earliest first, and takes the
-previous bit of the first sample from the last word. On every sample whose data decision is a one it
-votes on dLev with the error slicer (up when the sample is above dLev) and on the tap with the product of
-the error sign and the previous bit. The votes of a word are added into an accumulator for each code, and
-the code steps by one when its accumulator reaches the limit, which is 16 for the first 400 words and 64
-after that. The loop starts from tap 0 and dLev 16, stops after 1,200 words and holds both codes.
-
-Ports of train_top
-------------------
-
-.. list-table:: train_top ports
+.. list-table::
    :header-rows: 1
 
    * - Port
      - Direction
      - Width
      - Function
-   * - clk
+   * - ``ck_dig``
      - in
      - 1
-     - 100 MHz word clock
-   * - rst_n
+     - 800 MHz clock from ``clk_buf``, rising about 0.9 ns after ``ck_e``
+   * - ``reset``
      - in
      - 1
-     - synchronous reset, active low
-   * - train
-     - in
-     - 1
-     - runs training while high
-   * - ratio
-     - in
-     - 6
-     - target ratio r in units of 1/32 (default 40, set on the model's nominal parameters)
-   * - band
-     - in
-     - 4
-     - dead band d in units of 1/16 (default 2)
-   * - d_e, d_o
-     - in
-     - 8 each
-     - data slicer bytes of the even and odd paths, earliest bit in bit 0
-   * - e_e, e_o
-     - in
-     - 8 each
-     - error slicer bytes, high when the sample is above dLev
-   * - det_hi, det_lo
+     - reset, active high
+   * - ``d_e``, ``e_e``
      - in
      - 1 each
-     - detector comparators, high above thr_hi and below thr_lo
-   * - ctle_code
+     - even data and error slicers, sampled on the rising edge of ``ck_dig``
+   * - ``d_o``, ``e_o``
+     - in
+     - 1 each
+     - odd data and error slicers, sampled on the falling edge of ``ck_dig``
+   * - ``det_hi``, ``det_lo``
+     - in
+     - 1 each
+     - detector comparators, high above ``thr_hi`` and below ``thr_lo``, through two-flop synchronisers
+   * - ``address``, ``write_data``, ``write``
+     - in
+     - 4, 16, 1
+     - register bus, sampled on the rising edge of ``wck``
+   * - ``read_data``
+     - out
+     - 16
+     - register at ``address``, one ``wck`` cycle later
+   * - ``ctle_code``
      - out
      - 4
      - CTLE code, 7 after reset
-   * - tap_code
+   * - ``tap_code``
      - out
      - 5
      - DFE tap current, 0 after reset
-   * - dlev_code
+   * - ``dlev_code``
      - out
      - 6
      - error slicer level, 16 after reset
-   * - det_trim
+   * - ``det_trim``
      - out
      - 4
      - band-pass and low-pass trim, 8 after reset
-   * - det_tone, det_lf
+   * - ``det_tone``, ``det_lf``
      - out
      - 1 each
      - tone input select and low-band select
-   * - thr_hi, thr_lo
+   * - ``thr_hi``, ``thr_lo``
      - out
      - 8 each
      - threshold DAC codes, 128 after reset
-   * - step
-     - out
-     - 3
-     - 0 idle, 1 calibration, 2 CTLE, 3 tap, 4 data, 5 fail
-   * - trained
+   * - ``cm_fast``
      - out
      - 1
-     - training ended with codes in place
-   * - fail_cal, fail_signal
+     - common-mode precharge switch
+   * - ``pd``
      - out
-     - 1 each
-     - calibration failed, and the failure was low-band power below the floor
-   * - timeout_cal, timeout_ctle, timeout_tap
+     - 1
+     - powers down the CTLE, detector and summer tails and stops the slicer clocks
+   * - ``wck``
      - out
-     - 1 each
-     - a step ran out of words
-   * - tone_peak, low_power
+     - 1
+     - 100 MHz word clock
+   * - ``word``, ``word_valid``
      - out
-     - 8 each
-     - largest tone reading and the measured P, in threshold DAC codes
+     - 16, 1
+     - received word, bit 0 first, and its valid flag (high in the data state)
 
-The loops take ``start`` from the sequence and report ``done``. Each loop keeps its codes after it ends
-and returns to idle when ``start`` falls. Their parameters (settle and vote counts, time-outs, the tap
-loop's limits and start codes) have the values given above.
+Front end
+---------
+
+``rx_deser`` samples ``d_e`` and ``e_e`` on the rising edge of ``ck_dig`` and ``d_o`` and ``e_o`` on the
+falling edge, about 0.9 ns after the edge of each slicer's own clock. Each stream shifts into its own
+8-bit register on its own edge, and no data passes between the rising and falling edges before the word
+load. A 4-bit Johnson counter on the rising edge divides ``ck_dig`` by eight. ``wck`` and a second clock,
+``odd_load``, are separate copies of counter stages, so the word clock's load stays off the counter.
+
+Both streams are copied into hold registers four ``ck_dig`` cycles before ``wck`` rises. The even copy is
+clocked by a gated rising edge of ``ck_dig`` while the first counter stage is high, the last time on the
+edge that raises ``odd_load``. The odd copy is clocked by ``odd_load``, whose delay after ``ck_dig`` is a
+flip-flop's clock-to-output time, so it tracks the odd registers that it samples at every corner. ``wck``
+then loads both copies into the word registers. The shift, copy and counter paths have no gate between
+flip-flops, apart from the counter's feedback gate, which also clears it in reset. A word leaves on
+``word`` four words after its bits reach the slicer pins.
+
+The front end was timed with OpenSTA by ``flow/front_end_sta.py``, which maps ``rx_deser`` to sky130hd
+with Yosys (the clock gate becomes ``sky130_fd_sc_hd__dlclkp_4``) and runs ``flow/front_end_sta.tcl``.
+The script places a 1.25 ns clock on ``ck_dig``, derives ``wck`` and ``odd_load`` as generated clocks,
+takes the slicer outputs as arriving 0.725 ns after the previous ``ck_dig`` edge at the latest and
+0.45 ns at the earliest, applies a derate of 0.95 early and 1.05 late, and propagates the clocks without
+a clock tree. The even copy to the word load is a four-cycle path. The slow corner is
+``ss_n40C_1v60``, which gave a setup slack of 0.011 ns against 0.165 ns for ``ss_100C_1v60``.
+
+.. list-table:: Front end timing, synthesised netlist without clock tree or wires
+   :header-rows: 1
+
+   * - Liberty
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - ``ss_n40C_1v60``
+     - 0.011
+     - 0.173
+   * - ``ff_n40C_1v95``
+     - 0.437
+     - 0.051
+
+The worst setup path is the counter's last stage through the inverter into the ``wck`` stage. The rest of
+the logic has not been timed. It will be timed with the front end by the OpenROAD flow, which must keep
+the ``wck`` and ``odd_load`` insertion delays within about half a ``ck_dig`` cycle of a flip-flop's
+clock-to-output time.
+
+Sequence
+--------
+
+``rx_seq`` counts words in each state and leaves the state when its count is reached. The precharge and
+wake counts are durations. The training states end on their loop's ``done`` and otherwise time out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - pd
+     - cm_fast
+     - Words
+     - Next
+   * - reset
+     - 0
+     - 1
+     - 0
+     - 1
+     - precharge while ``run`` is set
+   * - precharge
+     - 1
+     - 1
+     - 1
+     - 12,800 (128 µs)
+     - wake
+   * - wake
+     - 2
+     - 0
+     - 0
+     - 24
+     - data if trained or ``train`` is clear, otherwise calibrate
+   * - calibrate
+     - 3
+     - 0
+     - 0
+     - time-out 1,664
+     - CTLE, or fail on a failed calibration or time-out
+   * - CTLE
+     - 4
+     - 0
+     - 0
+     - time-out 768 (752 in the loop)
+     - tap
+   * - tap
+     - 5
+     - 0
+     - 0
+     - time-out 1,216
+     - data
+   * - data
+     - 6
+     - 0
+     - 0
+     -
+     - idle on a request, calibrate when ``train`` is set again
+   * - idle
+     - 7
+     - 1
+     - 0
+     -
+     - wake when the request is cleared
+   * - fail
+     - 8
+     - 0
+     - 0
+     -
+     - calibrate when ``train`` is set again
+
+An idle request is honoured only in the data state. A request made during training is kept in CTRL and
+taken when training ends. On leaving idle the lane waits the 24-word wake and returns to data with the
+codes it holds, without training. Clearing ``run`` returns the lane to reset from any state and clears
+the trained and failure flags. A time-out of the CTLE or tap step keeps that loop's present code and
+goes on, and a time-out of the calibration ends in the fail state.
+
+The training time by step, on the link model at typical over the six channels, is given below. It is
+counted from the start of the wake after the precharge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Words
+   * - wake
+     - 24
+   * - band-pass trim, 16 codes x (settle 48 + 8 decisions x (2 + 2))
+     - 1,280
+   * - interpolation
+     - at most 11
+   * - low-band reference, settle 48 + 8 decisions x (2 + 32)
+     - 320
+   * - CTLE loop, at most 9 dwells of (settle 48 + 32 votes)
+     - 243 to 723
+   * - tap and dLev loop
+     - 1,202
+   * - total
+     - 3,081 to 3,561
+
+Detector calibration
+--------------------
+
+``det_cal`` switches the band-pass input to the clock tone (``det_tone``) and measures the detector
+output at each of the 16 trim codes. Each measurement waits the settle count and then finds the level by
+successive approximation on the threshold DAC. The eight decisions take four words each. The first two
+are dropped because the comparator still reports the previous trial through the synchroniser, and a bit
+is kept when both of the last two see ``det_hi`` high. The trim is set to the centre of the codes that
+share the largest reading. The calibration fails (``fail_cal``) when that group reaches code 0 or 15,
+since the tone peak then lies outside the trim range.
+
+The peak offset δ is interpolated from the readings y₋, y₀ and y₊ at the chosen code and its neighbours
+as the vertex of their parabola,
+
+.. math::
+
+   \delta = \frac{y_+ - y_-}{2\,(2 y_0 - y_- - y_+)},
+
+rounded to 1/16 of a code by repeated subtraction. The low-band power P is then measured with ``det_lf``
+high in the same way, with each decision taken as the majority of 32 comparator samples because the
+integrator ripples by about 20 % over a PRBS7 period. P below 16 sets ``fail_cal`` and ``fail_signal``.
+The thresholds are
+
+.. math::
+
+   r' = r + s\,\delta, \qquad thr\_hi = P\,r'\,(1 + d), \qquad thr\_lo = P\,r'\,(1 - d)
+
+rounded and clamped at 255, where r is a 6-bit fraction in 1/32, d a 4-bit fraction in 1/64 and s the
+``SLOPE`` parameter in 1/512 per trim code. The default of s is −34/512. It comes from the link model at
+typical (``tests/cases/model_params_tt.json``), on which the ratio read for a fixed CTLE output rises by
+about 0.066 per trim code on the 6 dB channel near its landed code. The detector's characterisation is to
+replace it. The reset values of r and d are 40/32 and 8/64.
+
+CTLE loop
+---------
+
+``ctle_loop`` starts at code 7. Each dwell waits the settle count and then counts 32 samples of each
+comparator. A majority of ``det_hi`` steps the code down and a majority of ``det_lo`` steps it up. The
+loop ends on the first dwell inside the window, and at code 0 or 15 when the decision still points
+outwards. A step that would undo the previous one ends the loop on the higher of the two codes: after a
+step up the loop stays, and after a step down it steps back up and ends. With a window no narrower than
+the largest step, a target between two codes therefore lands on the higher code without toggling, and
+the loop takes at most nine dwells. With ``ctle_track`` set, the loop restarts from the present code in
+the data state whenever it ends.
+
+Tap loop
+--------
+
+``tap_loop`` interleaves the even and odd bytes, earliest bit first, and takes the previous bit of the
+first sample from the last word. On every sample whose data decision is a one it votes on dLev with the
+error slicer (up when the sample is above dLev) and on the tap with the product of the error sign and
+the previous bit. The votes of a word are added into an accumulator for each code, and the code steps by
+one when its accumulator reaches the limit, which is 16 for the first 400 words and 64 after that. The
+loop starts from tap 0 and dLev 16 and ends after 1,200 words. With ``tap_track`` set it goes on adapting
+in the data state at the slower limit.
+
+PRBS7 checker
+-------------
+
+``prbs7_check`` predicts each bit from the received bits seven and six places before it and counts the
+mismatches, so one bit error counts up to three times. It locks on a word with no mismatch that is not
+all zeros, and it unlocks on an all-zero word or on four or more mismatches in a word, so it never locks
+on an all-zero seed or stream. The count runs only while locked, saturates at 65,535 and is cleared by
+any write of ERRORS. The checker is held unlocked outside the data state.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Contents
+   * - 0
+     - CTRL
+     - 5:0
+     - 0x03
+     - run (0), train (1), idle (2), ctle_track (3), tap_track (4), hold (5)
+   * - 1
+     - STATUS
+     - 10:0
+     -
+     - state (3:0), trained (4), lock (5), fail_cal (6), fail_signal (7), timeout_cal (8), timeout_ctle (9),
+       timeout_tap (10), read only
+   * - 2
+     - CTLE
+     - 3:0
+     - 7
+     - CTLE code in use
+   * - 3
+     - TAP
+     - 4:0
+     - 0
+     - tap code in use
+   * - 4
+     - DLEV
+     - 5:0
+     - 16
+     - dLev code in use
+   * - 5
+     - TRIM
+     - 3:0
+     - 8
+     - detector trim in use
+   * - 6
+     - TARGET
+     - 11:0
+     - 0x0828
+     - ratio r in 1/32 (5:0), dead band d in 1/64 (11:8)
+   * - 7
+     - ERRORS
+     - 15:0
+     - 0
+     - PRBS7 mismatch count, cleared on write
+   * - 8
+     - TIMERS
+     - 15:0
+     - 0x0030
+     - settle words (7:0), time-out shift (11:8), precharge shift (15:12)
+
+CTLE, TAP, DLEV and TRIM follow the loops while hold is clear. Setting hold freezes them, makes them
+writable and drives the four codes from them. Writes to them without hold are ignored. Setting train
+from zero in the data or fail state starts a new training. The TIMERS shifts divide the time-outs and the
+precharge count by a power of two, and a new settle count applies from the next dwell. TARGET is read at
+the end of the calibration.
 
 Testbench
 ---------
 
-The cocotb testbench closes the loops around the link model in Icarus, with one ``Link.step`` call per
-word. ``tb/logic_bench.py`` runs the cases below with the typical model parameters and prints
-``failures``, ``passed`` and ``reset_unknowns``. ``tb/train.py`` runs the training case on a given
-parameter file and channel and writes the codes it found.
+The cocotb testbench runs ``rx_logic`` in Icarus inside ``tb/rx_bench.sv``, which drives the slicer pins
+bit by bit on ``ck_dig`` from a word fed once per ``wck`` cycle, so the front end is in the loop. Each
+word, the bench reads the codes, steps the link model (``Link.step``) once and feeds its slicer bytes and
+comparator outputs back. Most cases cut the precharge to 50 words through TIMERS. ``tb/logic_bench.py``
+runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB channel and prints
+``failures``, ``passed`` and ``reset_unknowns``. ``tb/train.py`` trains one channel and runs its idle
+cases for the model bench.
 
-.. list-table:: Cases of the logic testbench
+.. list-table::
    :header-rows: 1
 
    * - Case
      - Checks
    * - reset
-     - every output bit is known during reset and for four words after it, with the data inputs undriven
+     - no unknown output bit from the eighth ``ck_dig`` cycle of reset to 64 cycles after it, with the slicer
+       pins unknown
+   * - precharge
+     - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 24-word wake into calibrate
+   * - registers
+     - reset values, writable fields, read-only codes without hold, STATUS, ERRORS counting and clearing
+   * - hold mode
+     - codes written in hold drive the outputs, and the trained codes return when hold is cleared
+   * - deserialiser order
+     - the words leave in the order the bits were sent, at one fixed delay
+   * - checker on zeros
+     - no lock on an all-zero stream, lock on PRBS7 and loss of it on zeros
    * - threshold range
      - on a synthetic detector, trim, P and both thresholds for P from 36 to 254 codes, a flat tone peak,
        tone peaks at or against either end code and P below the floor
+   * - interpolation
+     - parabolic tone peaks 0.3, 0.4 and 0.1 code from the chosen code, δ and the corrected thresholds
    * - CTLE cases
-     - on a synthetic detector, a climb into the band, in band at the start code, both limits and a band
-       narrower than one code step, which must end in ``timeout_ctle``
+     - a climb and a fall into the window, in the window at the start and both end codes
+   * - CTLE between codes
+     - a target between two codes, reached from below and from above, ends on the higher code with at most one
+       reversal and no time-out
+   * - time-outs
+     - calibration, CTLE and tap time-outs forced through TIMERS, each with its own flag and next state
+   * - codes across idle
+     - the codes after idle equal those before, with no training and data 24 words after the release
+   * - idle during training
+     - an idle request at word 1,000 of the calibration is taken only after training ends
    * - training
-     - on the model over the 16 dB channel, CTLE code and tap within one step of the exhaustive best eye,
-       trim within one code of the tone peak, thresholds from the measured P, within 4,000 words
+     - every channel of the parameter file: CTLE code and tap within one step of the best model eye, trim within
+       one code of the tone peak, thresholds from the measured P, data within 4,000 words
    * - tap with the CTLE held
-     - on the model held at the CTLE code whose best tap is nearest mid-scale, tap within one step of the
-       best tap for that code and dLev inside its range
-   * - failed calibration, tone at an end
-     - a model whose tone response peaks at code 15 ends in ``fail_cal``
-   * - failed calibration, no signal
-     - a model with no launched signal ends in ``fail_cal`` and ``fail_signal``
+     - the model held at the code whose best tap lies nearest mid-scale, tap within one step of that best tap
+   * - failed calibration
+     - a tone peak at code 15 ends in ``fail_cal``, and no launched signal in ``fail_signal``
+   * - idle resume
+     - 100 µs of idle on the 16 dB channel, data within 32 words, no error against the bits sent and no checker
+       count over the next 1,000 words

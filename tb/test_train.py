@@ -278,8 +278,17 @@ async def idle_resume(lane, link, respond, log, source):
     if await lane.run_until(respond, (IDLE,), 64) is None:
         raise AssertionError(f"idle was not entered from state {lane.state}")
     link.set_source(source)
-    for _ in range(IDLE_WORDS):
-        await lane.step(respond)
+
+    # Nothing in the logic moves in idle, so the model steps through it on its own while the simulator
+    # runs the same words. The wait ends half a word early so that the next step finds its own edge.
+    codes = lane.codes
+    for _ in range(IDLE_WORDS - 1):
+        link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
+                  tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=1)
+    await Timer((IDLE_WORDS - 1) * WORD_PS - WORD_PS // 2, unit="ps")
+    await lane.step(respond)
+    if lane.state != IDLE or not lane.codes["pd"]:
+        raise AssertionError(f"idle left on its own, state {lane.state}")
     link.set_source("prbs")
     await lane.write(CTRL, RUN | TRAIN, respond)
 
