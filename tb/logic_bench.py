@@ -51,10 +51,12 @@ def bit_errors(word):
 
 
 def resume_figures(errors, start, span=1000, clean_run=3):
-    """Words from start to the first of clean_run clean words, and the errors and bits over span words from it.
+    """Resume word, errors and bits compared after pd falls at word start.
 
-    errors holds the bit errors of each model word. A resume that never finds its clean run, or a record
-    too short for the span, fails.
+    errors holds the bit errors of each model word. The resume word is the number of the first of
+    clean_run clean words, the word at start being word 1 as in model.bench. The errors and bits are
+    counted over span words from it. A resume that never finds its clean run, or a record too short for
+    the span, fails.
     """
     if start < 0 or start >= len(errors):
         raise BenchError(f"resume start {start} outside the {len(errors)} recorded words")
@@ -65,7 +67,7 @@ def resume_figures(errors, start, span=1000, clean_run=3):
         raise BenchError(f"no {clean_run} clean words after word {start}")
     if first + span > len(errors):
         raise BenchError(f"only {len(errors) - first} words recorded after the resume, {span} needed")
-    return first - start, sum(errors[first:first + span]), 16 * span
+    return first - start + 1, sum(errors[first:first + span]), 16 * span
 
 
 def unknown_count(text):
@@ -108,7 +110,8 @@ def run(cases, env, folder):
     xml = folder / "results.xml"
     if xml.exists():
         xml.unlink()
-    settings = {"TRAIN_RESULTS": str(results), "PYTHONPATH": f"{ROOT}:{ROOT / 'tb'}", **env}
+    settings = {"TRAIN_RESULTS": str(results), "PYTHONPATH": f"{ROOT}:{ROOT / 'tb'}", "OPENBLAS_NUM_THREADS": "1",
+                "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1", **env}
 
     # the runner lets the calling environment override extra_env, so the settings go there too
     os.environ.update(settings)

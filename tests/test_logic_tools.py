@@ -78,9 +78,9 @@ def test_bit_errors():
 
 def test_resume_figures():
     errors = [9, 9] + [5, 0, 0, 4] + [0] * 12 + [1] + [0] * 20
-    # pd falls at word 2, the first of three clean words is word 6
-    assert resume_figures(errors, 2, span=20) == (4, 1, 320)
-    assert resume_figures(errors, 6, span=10) == (0, 0, 160)
+    # pd falls before word 2, the first of three clean words is word 6, the fifth after the fall
+    assert resume_figures(errors, 2, span=20) == (5, 1, 320)
+    assert resume_figures(errors, 6, span=10) == (1, 0, 160)
 
 
 def test_resume_figures_failures():
