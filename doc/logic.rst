@@ -394,8 +394,26 @@ bit by bit on ``ck_dig`` from a word fed once per ``wck`` cycle, so the front en
 word, the bench reads the codes, steps the link model (``Link.step``) once and feeds its slicer bytes and
 comparator outputs back. Most cases cut the precharge to 50 words through TIMERS. ``tb/logic_bench.py``
 runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB channel and prints
-``failures``, ``passed`` and ``reset_unknowns``. ``tb/train.py`` trains one channel and runs its idle
-cases for the model bench.
+``failures``, ``passed`` and ``reset_unknowns``. A failed case stays in the count.
+
+``tb/train.py`` trains one channel through ``rx_logic`` and then runs two idle cases with the logic
+driving ``pd``, one with the far end on PRBS7 during idle and one at zero differential. Each is 100 µs of
+idle requested through CTRL in the data state, the release and 1,000 words of data. The model steps
+through the idle words on its own while the simulator runs them, since nothing in the logic moves in
+idle. The script writes the codes and, for each far end, the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``resume_words``
+     - number of the first of three words with no error against the bits sent, the first word with ``pd`` low
+       being word 1
+   * - ``resume_errors``, ``resume_bits``
+     - bit errors against the bits sent, and the bits compared, over 1,000 words from that word
+   * - ``checker_errors``
+     - ERRORS over 1,000 words, cleared 42 words after ``pd`` falls and read at the end
 
 .. list-table::
    :header-rows: 1
@@ -429,6 +447,9 @@ cases for the model bench.
      - calibration, CTLE and tap time-outs forced through TIMERS, each with its own flag and next state
    * - codes across idle
      - the codes after idle equal those before, with no training and data 24 words after the release
+   * - tracking
+     - with ``ctle_track`` set the code follows a target that moves in the data state, and without it the code
+       stays
    * - idle during training
      - an idle request at word 1,000 of the calibration is taken only after training ends
    * - training

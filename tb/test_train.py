@@ -332,7 +332,7 @@ async def test_reset(dut):
     dut.reset.value = 0
     for _ in range(64):
         await FallingEdge(dut.ck_dig)
-        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS if name not in ("word",))
+        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
     record("reset", {"reset_unknowns": unknown})
     assert unknown == 0, f"{unknown} output bits unknown in and after reset"
     assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1
@@ -728,6 +728,39 @@ async def test_codes_kept_across_idle(dut):
     assert after == before, f"codes {after} after idle, {before} before"
     assert CALIBRATE not in lane.visits, "training ran again after idle"
     assert words is not None and abs(words - WAKE_WORDS) <= 2, f"data {words} words after the release"
+
+
+@cocotb.test()
+async def test_tracking(dut):
+    start_clock(dut)
+    lane = Lane(dut)
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
+    target = {"code": 11}
+
+    def nyquist(code):
+        if code < target["code"]:
+            return low - 20.5
+        return (high + low) / 2 if code == target["code"] else high + 20.5
+
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=nyquist, words=prbs7_words(127))
+    await lane.start(respond)
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    trained = lane.codes["ctle_code"]
+
+    # with tracking the CTLE code follows a target that moves in data, without it the code stays
+    target["code"] = 13
+    for _ in range(400):
+        await lane.step(respond)
+    untracked = lane.codes["ctle_code"]
+    await lane.write(CTRL, RUN | TRAIN | CTLE_TRACK | TAP_TRACK, respond)
+    for _ in range(400):
+        await lane.step(respond)
+    tracked = lane.codes["ctle_code"]
+    state = lane.state
+    record("tracking", {"trained": trained, "untracked": untracked, "tracked": tracked})
+    assert (trained, untracked, tracked) == (11, 11, 13), f"codes {trained}, {untracked}, {tracked}"
+    assert state == DATA, f"tracking left the data state for {state}"
 
 
 @cocotb.test()
