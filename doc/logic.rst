@@ -121,8 +121,9 @@ Front end
 ``rx_deser`` samples ``d_e`` and ``e_e`` on the rising edge of ``ck_dig`` and ``d_o`` and ``e_o`` on the
 falling edge, about 0.9 ns after the edge of each slicer's own clock. Each stream shifts into its own
 8-bit register on its own edge, and no data passes between the rising and falling edges before the word
-load. A 4-bit Johnson counter on the rising edge divides ``ck_dig`` by eight. ``wck`` and a second clock,
-``odd_load``, are separate copies of counter stages, so the word clock's load stays off the counter.
+load. A 4-bit Johnson counter on the rising edge divides ``ck_dig`` by eight. ``wck`` is a separate copy
+of the first counter stage, so the word clock's load stays off the counter, and a second clock,
+``odd_load``, follows the last stage by one cycle.
 
 Both streams are copied into hold registers four ``ck_dig`` cycles before ``wck`` rises. The even copy is
 clocked by a gated rising edge of ``ck_dig`` while the first counter stage is high, the last time on the
@@ -462,3 +463,78 @@ idle. The script writes the codes and, for each far end, the figures below.
    * - idle resume
      - 100 µs of idle on the 16 dB channel, data within 32 words, no error against the bits sent and no checker
        count over the next 1,000 words
+
+Results
+-------
+
+The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, an
+earlier characterisation at typical. It reported ``failures = 1``, ``passed = 20`` and
+``reset_unknowns = 0`` in 143 CPU seconds. The failed case is the training case, on the 8 dB and 10 dB
+channels, where the CTLE lands within the detector's window but five and three codes below the best model
+eye of these parameters. The landing is set by the target ratio, which is to be chosen from the model for
+every channel. dLev reached its top code (63) on every channel with these parameters.
+
+.. list-table:: Training on the model, typical parameters, r = 40/32, d = 8/64
+   :header-rows: 1
+
+   * - Channel (dB)
+     - CTLE (best)
+     - Tap (best)
+     - dLev
+     - Trim (tone peak)
+     - P
+     - thr_hi, thr_lo
+     - Words
+   * - 6
+     - 9 (10)
+     - 0 (0)
+     - 63
+     - 6 (6), δ = 5/16
+     - 104
+     - 144, 112
+     - 3,081
+   * - 8
+     - 10 (15)
+     - 12 (0)
+     - 63
+     - 6 (6), δ = 5/16
+     - 88
+     - 122, 95
+     - 3,161
+   * - 10
+     - 12 (15)
+     - 3 (0)
+     - 63
+     - 6 (6), δ = 5/16
+     - 76
+     - 105, 82
+     - 3,321
+   * - 12
+     - 14 (15)
+     - 0 (1)
+     - 63
+     - 6 (6), δ = 5/16
+     - 64
+     - 88, 69
+     - 3,481
+   * - 14
+     - 15 (15)
+     - 0 (0)
+     - 63
+     - 6 (6), δ = 5/16
+     - 56
+     - 77, 60
+     - 3,561
+   * - 16
+     - 15 (15)
+     - 0 (0)
+     - 63
+     - 6 (6), δ = 5/16
+     - 48
+     - 66, 52
+     - 3,561
+
+On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
+against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
+that channel and took 25 CPU seconds with its two idle cases. With the CTLE held at code 4, the tap loop
+settled on tap 17, the best tap for that code.

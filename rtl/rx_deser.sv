@@ -47,7 +47,8 @@ module rx_deser (
 
     // Both streams are copied four cycles ahead of the word load. The even copy is made by a gated rising
     // edge while the first counter stage is high, the last time on the same edge that raises odd_load.
-    // odd_load is a counter stage, so its delay after ck_dig tracks that of the odd streams it samples.
+    // odd_load follows the last counter stage by one cycle, so its delay after ck_dig is a clock-to-output
+    // time that tracks that of the odd streams it samples.
     clock_gate load_gate (
         .clock(ck_dig),
         .enable(johnson[0]),

@@ -53,16 +53,16 @@ def record(name, values):
 
 
 def params_channels():
-    from model.params import load_params
+    from bench.params import load_params
     path = os.environ.get("TRAIN_PARAMS", "")
     if not path:
         return []
     return sorted(int(key) for key in load_params(path)["channels"])
 
 
-class Model:
+class Bench:
     def __init__(self):
-        from model.params import load_params
+        from bench.params import load_params
         self.channel = int(os.environ.get("TRAIN_CHANNEL", "16"))
         path = os.environ.get("TRAIN_PARAMS", "")
         if not path:
@@ -70,7 +70,7 @@ class Model:
         self.params = load_params(path)
 
     def link(self, params=None, channel=None, searched=True, seed=1):
-        from model.link import Link
+        from bench.link import Link
         params = self.params if params is None else params
         channel = self.channel if channel is None else channel
         if searched:
@@ -807,14 +807,14 @@ def training_check(codes, best_ctle, best_tap, tone_peak):
     return problems
 
 
-async def train_channel(dut, model, channel):
+async def train_channel(dut, bench, channel):
     lane = Lane(dut)
     started = time.process_time()
-    link = model.link(channel=channel)
+    link = bench.link(channel=channel)
     codes = await lane.train(model_response(link))
     codes["cpu_s"] = round(time.process_time() - started, 2)
-    best_ctle, best_tap = model.best(link, channel)
-    codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=model.tone_peak(),
+    best_ctle, best_tap = bench.best(link, channel)
+    codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=bench.tone_peak(),
                  channel_db=channel, ratio=RATIO, band=BAND)
     return lane, link, codes
 
@@ -822,12 +822,12 @@ async def train_channel(dut, model, channel):
 @cocotb.test()
 async def test_training(dut):
     start_clock(dut)
-    model = Model()
+    bench = Bench()
     channels = params_channels()
     problems = []
     found = {}
     for channel in channels:
-        _, _, codes = await train_channel(dut, model, channel)
+        _, _, codes = await train_channel(dut, bench, channel)
         found[str(channel)] = export(codes)
         problems += [f"{channel} dB: {text}" for text in
                      training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])]
@@ -840,8 +840,8 @@ async def test_training(dut):
 async def test_train_channel(dut):
     """The training and idle cases of one channel for tb/train.py."""
     start_clock(dut)
-    model = Model()
-    lane, link, codes = await train_channel(dut, model, model.channel)
+    bench = Bench()
+    lane, link, codes = await train_channel(dut, bench, bench.channel)
     problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])
     result = export(codes)
     if codes["state"] == DATA:
@@ -862,8 +862,8 @@ async def test_train_channel(dut):
 @cocotb.test()
 async def test_idle_resume(dut):
     start_clock(dut)
-    model = Model()
-    lane, link, codes = await train_channel(dut, model, model.channel)
+    bench = Bench()
+    lane, link, codes = await train_channel(dut, bench, bench.channel)
     assert codes["state"] == DATA, f"training ended in state {codes['state']}"
     log = []
     figures = await idle_resume(lane, link, model_response(link, log), log, "prbs")
@@ -881,12 +881,12 @@ async def test_idle_resume(dut):
 @cocotb.test()
 async def test_tap_held_ctle(dut):
     start_clock(dut)
-    model = Model()
+    bench = Bench()
     lane = Lane(dut)
 
     # the model is held at the CTLE code whose best tap lies nearest mid-scale, so the tap has work to do
     from model.search import eye_heights
-    link = model.link(searched=False)
+    link = bench.link(searched=False)
     heights = eye_heights(link)
     best_taps = [int(max(range(32), key=lambda tap: heights[code][tap])) for code in range(16)]
     held = min(range(16), key=lambda code: abs(best_taps[code] - 16))
@@ -910,8 +910,8 @@ async def test_tap_held_ctle(dut):
 @cocotb.test()
 async def test_fail_tone_end(dut):
     start_clock(dut)
-    model = Model()
-    codes = await Lane(dut).train(model_response(model.link(model.tone_at_end(), searched=False)))
+    bench = Bench()
+    codes = await Lane(dut).train(model_response(bench.link(bench.tone_at_end(), searched=False)))
     record("fail_tone_end", codes)
     assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 0, "a tone failure reported as low signal"
@@ -921,8 +921,8 @@ async def test_fail_tone_end(dut):
 @cocotb.test()
 async def test_fail_no_signal(dut):
     start_clock(dut)
-    model = Model()
-    codes = await Lane(dut).train(model_response(model.link(model.no_signal(), searched=False)))
+    bench = Bench()
+    codes = await Lane(dut).train(model_response(bench.link(bench.no_signal(), searched=False)))
     record("fail_no_signal", codes)
     assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 1, "low-band power below the floor not flagged"
