@@ -1,5 +1,5 @@
 module rx_bench (
-    input  logic        ck_dig,
+    output logic        ck_dig,
     input  logic        reset,
     input  logic [7:0]  feed_d_e,
     input  logic [7:0]  feed_d_o,
@@ -36,6 +36,12 @@ module rx_bench (
     logic [7:0] error_odd;
     integer     index;
     integer     current;
+
+    // 800 MHz clock, made here rather than by the cocotb scheduler to keep the long cases fast
+    initial begin
+        ck_dig = 1'b0;
+        forever #625 ck_dig = !ck_dig;
+    end
 
     // Each slicer output changes half a ck_dig cycle ahead of the edge that samples it, even bits on the
     // falling edge and odd bits on the rising edge, bit 0 of every byte first. A new word is taken from

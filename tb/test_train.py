@@ -6,7 +6,6 @@ import time
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -53,7 +52,7 @@ def record(name, values):
 
 
 def params_channels():
-    from bench.params import load_params
+    from model.params import load_params
     path = os.environ.get("TRAIN_PARAMS", "")
     if not path:
         return []
@@ -62,7 +61,7 @@ def params_channels():
 
 class Bench:
     def __init__(self):
-        from bench.params import load_params
+        from model.params import load_params
         self.channel = int(os.environ.get("TRAIN_CHANNEL", "16"))
         path = os.environ.get("TRAIN_PARAMS", "")
         if not path:
@@ -70,7 +69,7 @@ class Bench:
         self.params = load_params(path)
 
     def link(self, params=None, channel=None, searched=True, seed=1):
-        from bench.link import Link
+        from model.link import Link
         params = self.params if params is None else params
         channel = self.channel if channel is None else channel
         if searched:
@@ -154,8 +153,9 @@ def tone_shape(first, last):
     return level
 
 
-def start_clock(dut):
-    cocotb.start_soon(Clock(dut.ck_dig, CLOCK_PS, unit="ps").start())
+def clock_edge(dut):
+    """Waits for the bench's own ck_dig, which runs from time zero."""
+    return RisingEdge(dut.ck_dig)
 
 
 class Lane:
@@ -316,7 +316,7 @@ async def idle_resume(lane, link, respond, log, source):
 
 @cocotb.test()
 async def test_reset(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     dut.reset.value = 1
     for name in ("address", "write_data", "write", "det_hi", "det_lo"):
         getattr(dut, name).value = 0
@@ -340,7 +340,7 @@ async def test_reset(dut):
 
 @cocotb.test()
 async def test_precharge(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     respond = synthetic(tone=tone_shape(7, 7))
     await lane.start(respond, precharge_shift=0)
@@ -385,7 +385,7 @@ async def watch_falls(signal, times):
 
 @cocotb.test()
 async def test_registers(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5)
     await lane.start(respond)
@@ -438,7 +438,7 @@ async def test_registers(dut):
 
 @cocotb.test()
 async def test_hold_mode(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5)
     await lane.start(respond)
@@ -465,7 +465,7 @@ async def test_hold_mode(dut):
 
 @cocotb.test()
 async def test_deserialiser_order(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     pattern = prbs7_words(127)
     respond = synthetic(tone=tone_shape(7, 7), words=pattern)
@@ -488,7 +488,7 @@ async def test_deserialiser_order(dut):
 
 @cocotb.test()
 async def test_checker_zero_stream(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     respond = synthetic(tone=tone_shape(7, 7))
     await lane.start(respond, precharge_shift=14)
@@ -513,7 +513,7 @@ async def test_checker_zero_stream(dut):
 
 @cocotb.test()
 async def test_threshold_range(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     problems = []
     cases = [((6, 6), 36.5, 6), ((6, 6), 64.5, 6), ((9, 9), 128.5, 9), ((6, 6), 180.5, 6), ((6, 6), 254.5, 6),
              ((7, 9), 100.5, 8), ((6, 6), 12.5, None), ((0, 0), 80.5, None), ((15, 15), 80.5, None),
@@ -559,7 +559,7 @@ async def test_threshold_range(dut):
 
 @cocotb.test()
 async def test_interpolation(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     problems = []
     found = []
@@ -610,7 +610,7 @@ async def ctle_run(lane, dut, nyquist, fresh):
 
 @cocotb.test()
 async def test_ctle_cases(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     problems = []
     power = 100
@@ -638,7 +638,7 @@ async def test_ctle_cases(dut):
 
 @cocotb.test()
 async def test_ctle_between_codes(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     problems = []
     power = 100
@@ -683,28 +683,28 @@ async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None):
 
 @cocotb.test()
 async def test_timeout_calibration(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     # a longer settle makes the calibration outlast its time-out
     await timeout_case(dut, 0, 64, "cal", FAIL)
 
 
 @cocotb.test()
 async def test_timeout_ctle(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     # a settle of 100 words from the CTLE step on stops the climb from code 7 to 15 on its way
     await timeout_case(dut, 0, 48, "ctle", DATA, ctle_settle=100)
 
 
 @cocotb.test()
 async def test_timeout_tap(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     # halved time-outs leave the tap loop 608 of its 1200 words, the one-word settle keeps the rest inside theirs
     await timeout_case(dut, 1, 1, "tap", DATA)
 
 
 @cocotb.test()
 async def test_codes_kept_across_idle(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     power = 100
     high, low = thresholds(power, RATIO, BAND)
@@ -732,7 +732,7 @@ async def test_codes_kept_across_idle(dut):
 
 @cocotb.test()
 async def test_tracking(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     power = 100
     high, low = thresholds(power, RATIO, BAND)
@@ -765,7 +765,7 @@ async def test_tracking(dut):
 
 @cocotb.test()
 async def test_idle_during_training(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     lane = Lane(dut)
     power = 100
     high, low = thresholds(power, RATIO, BAND)
@@ -821,7 +821,7 @@ async def train_channel(dut, bench, channel):
 
 @cocotb.test()
 async def test_training(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     channels = params_channels()
     problems = []
@@ -839,7 +839,7 @@ async def test_training(dut):
 @cocotb.test()
 async def test_train_channel(dut):
     """The training and idle cases of one channel for tb/train.py."""
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     lane, link, codes = await train_channel(dut, bench, bench.channel)
     problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])
@@ -861,7 +861,7 @@ async def test_train_channel(dut):
 
 @cocotb.test()
 async def test_idle_resume(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     lane, link, codes = await train_channel(dut, bench, bench.channel)
     assert codes["state"] == DATA, f"training ended in state {codes['state']}"
@@ -880,7 +880,7 @@ async def test_idle_resume(dut):
 
 @cocotb.test()
 async def test_tap_held_ctle(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     lane = Lane(dut)
 
@@ -909,7 +909,7 @@ async def test_tap_held_ctle(dut):
 
 @cocotb.test()
 async def test_fail_tone_end(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     codes = await Lane(dut).train(model_response(bench.link(bench.tone_at_end(), searched=False)))
     record("fail_tone_end", codes)
@@ -920,7 +920,7 @@ async def test_fail_tone_end(dut):
 
 @cocotb.test()
 async def test_fail_no_signal(dut):
-    start_clock(dut)
+    await clock_edge(dut)
     bench = Bench()
     codes = await Lane(dut).train(model_response(bench.link(bench.no_signal(), searched=False)))
     record("fail_no_signal", codes)
