@@ -390,8 +390,9 @@ the end of the calibration.
 Testbench
 ---------
 
-The cocotb testbench runs ``rx_logic`` in Icarus inside ``tb/rx_bench.sv``, which drives the slicer pins
-bit by bit on ``ck_dig`` from a word fed once per ``wck`` cycle, so the front end is in the loop. Each
+The cocotb testbench runs ``rx_logic`` in Icarus inside ``tb/rx_bench.sv``, which makes ``ck_dig`` and
+drives the slicer pins bit by bit on it from a word fed once per ``wck`` cycle, so the front end is in the
+loop. Each
 word, the bench reads the codes, steps the link model (``Link.step``) once and feeds its slicer bytes and
 comparator outputs back. Most cases cut the precharge to 50 words through TIMERS. ``tb/logic_bench.py``
 runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB channel and prints
@@ -469,7 +470,7 @@ Results
 
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, an
 earlier characterisation at typical. It reported ``failures = 1``, ``passed = 20`` and
-``reset_unknowns = 0`` in 143 CPU seconds. The failed case is the training case, on the 8 dB and 10 dB
+``reset_unknowns = 0`` in 87 CPU seconds. The failed case is the training case, on the 8 dB and 10 dB
 channels, where the CTLE lands within the detector's window but five and three codes below the best model
 eye of these parameters. The landing is set by the target ratio, which is to be chosen from the model for
 every channel. dLev reached its top code (63) on every channel with these parameters.
@@ -536,5 +537,5 @@ every channel. dLev reached its top code (63) on every channel with these parame
 
 On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
-that channel and took 25 CPU seconds with its two idle cases. With the CTLE held at code 4, the tap loop
+that channel and took 15 CPU seconds with its two idle cases. With the CTLE held at code 4, the tap loop
 settled on tap 17, the best tap for that code.

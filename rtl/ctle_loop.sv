@@ -80,8 +80,8 @@ module ctle_loop #(
                     end
                 end
 
-                // Step one code per dwell. A step that would undo the previous one ends the loop on the
-                // higher of the two codes, so a target between two codes always lands on the same side.
+                // one step per dwell. a step that would undo the previous one ends the loop on the higher
+                // of the two codes, so a target between two codes always lands on the same side.
                 VOTE: begin
                     if (count == 8'(VOTES - 1)) begin
                         count <= '0;

@@ -3,7 +3,7 @@ module det_cal #(
     parameter int TONE_VOTES = 2,
     parameter int LOW_VOTES = 32,
     parameter int POWER_FLOOR = 16,
-    // Change of the target ratio per trim code of peak offset, in 1/512. The ratio read on a fixed CTLE
+    // change of the target ratio per trim code of peak offset, in 1/512. the ratio read on a fixed CTLE
     // output rises by about 0.066 per trim code on the link model at typical, so a peak lying above the
     // chosen code lowers the target.
     parameter int SLOPE = -34
@@ -147,7 +147,7 @@ module det_cal #(
                     end
                 end
 
-                // Successive approximation on the threshold DAC. The first LATENCY words of each decision are
+                // successive approximation on the threshold DAC. the first LATENCY words of each decision are
                 // dropped because the comparator still reports the previous trial through the synchroniser.
                 TONE_READ, LOW_READ: begin
                     if (count >= 8'(LATENCY) && det_hi)

@@ -24,7 +24,7 @@ module rx_deser (
     logic        load_clock;
     logic        odd_load;
 
-    // Johnson counter by eight, cleared by four cycles of reset with ck_dig running. Only the feedback stage
+    // Johnson counter by eight, cleared by four cycles of reset with ck_dig running. only the feedback stage
     // sees reset, so the other counter paths have no gate. wck is a separate copy of the first stage so that
     // the word clock load stays off the counter's own paths.
     always_ff @(posedge ck_dig) begin
@@ -45,7 +45,7 @@ module rx_deser (
         error_fall <= {e_o, error_fall[7:1]};
     end
 
-    // Both streams are copied four cycles ahead of the word load. The even copy is made by a gated rising
+    // both streams are copied four cycles ahead of the word load. the even copy is made by a gated rising
     // edge while the first counter stage is high, the last time on the same edge that raises odd_load.
     // odd_load follows the last counter stage by one cycle, so its delay after ck_dig is a clock-to-output
     // time that tracks that of the odd streams it samples.

@@ -43,8 +43,8 @@ module rx_bench (
         forever #625 ck_dig = !ck_dig;
     end
 
-    // Each slicer output changes half a ck_dig cycle ahead of the edge that samples it, even bits on the
-    // falling edge and odd bits on the rising edge, bit 0 of every byte first. A new word is taken from
+    // each slicer output changes half a ck_dig cycle ahead of the edge that samples it, even bits on the
+    // falling edge and odd bits on the rising edge, bit 0 of every byte first. a new word is taken from
     // the feed every eight bits, starting four bits after reset so that the words fall on the
     // deserialiser's own word boundary.
     always @(negedge ck_dig) begin

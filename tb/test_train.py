@@ -279,8 +279,8 @@ async def idle_resume(lane, link, respond, log, source):
         raise AssertionError(f"idle was not entered from state {lane.state}")
     link.set_source(source)
 
-    # Nothing in the logic moves in idle, so the model steps through it on its own while the simulator
-    # runs the same words. The wait ends half a word early so that the next step finds its own edge.
+    # nothing in the logic moves in idle, so the model steps through it on its own while the simulator
+    # runs the same words. the wait ends half a word early so that the next step finds its own edge.
     codes = lane.codes
     for _ in range(IDLE_WORDS - 1):
         link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
