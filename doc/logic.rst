@@ -130,7 +130,8 @@ clocked by a gated rising edge of ``ck_dig`` while the first counter stage is hi
 edge that raises ``odd_load``. The odd copy is clocked by ``odd_load``, whose delay after ``ck_dig`` is a
 flip-flop's clock-to-output time, so it tracks the odd registers that it samples at every corner. ``wck``
 then loads both copies into the word registers. The shift, copy and counter paths have no gate between
-flip-flops, apart from the counter's feedback gate, which also clears it in reset. A word leaves on
+flip-flops, apart from the counter's feedback gate, which also clears it in reset, and the inverter ahead
+of the ``wck`` stage. A word leaves on
 ``word`` four words after its bits reach the slicer pins.
 
 The front end was timed with OpenSTA by ``flow/front_end_sta.py``, which maps ``rx_deser`` to sky130hd
