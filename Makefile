@@ -17,7 +17,7 @@ setup: .venv/.done
 	touch $@
 
 tools:
-	@for tool in ngspice iverilog yosys $(SIGNOFF) patch; do \
+	@for tool in ngspice iverilog yosys sta $(SIGNOFF) patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

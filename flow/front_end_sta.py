@@ -63,7 +63,7 @@ def run(corner, folder):
 
 def main():
     parser = argparse.ArgumentParser(description="time the 800 MHz front end with OpenSTA")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "flow")
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"))
     args = parser.parse_args()
     try:
         figures = {corner: run(library, args.out) for corner, library in CORNERS.items()}
