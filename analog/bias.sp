@@ -12,18 +12,36 @@ xpdiode pgate pgate psrc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=
 xpdummy psrc VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpgatecap pgate VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* constant-gm reference for the ctle and summer tails
+* The core devices are the line diode's unit, so the tails copy a current whose gm follows 1/rcore.
+* The core stays on in power-down, so the lines wake as fast as the mirrored ones.
+xcore1 nbcore nbcore VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore2 pcore nbcore score VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcore score VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.5
+xcorep1 pcore pcore pcoresrc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcorep2 nbcore pcore pcoresrc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcoredummy pcoresrc VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcorecap pcore VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* start-up, off in power-down
+xsupull supull pd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsuload start nbcore supull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsusense start nbcore VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsuoff start pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsukick pcore start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * vbn_ctle line
 * every line is a unit diode fed with 50 uA, its own switches and about 2 pF of gate capacitance
 * lvt sources keep the mirror node close to the reference diode's voltage
-xswctle sctle pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrcctle vbn_ctle pgate sctle VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswctle sctle pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrcctle vbn_ctle pcore sctle VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdioctle vbn_ctle vbn_ctle VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoffctle vbn_ctle pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcapctle VSS vbn_ctle VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbn_sum line
-xswsum ssum pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrcsum vbn_sum pgate ssum VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswsum ssum pd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrcsum vbn_sum pcore ssum VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiosum vbn_sum vbn_sum VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoffsum vbn_sum pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcapsum VSS vbn_sum VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -202,6 +202,8 @@ def main():
 
     for name, value in summary.items():
         print(f"{name} = {value:.3f}")
+    print(f"dc_gain_stage1_db = {np.mean(dc_first):.3f}")
+    print(f"dc_gain_stage2_db = {np.mean(dc_second):.3f}")
     print(f"dc_gain_db_min = {min(stage_gains):.3f}")
     print(f"dc_gain_db_max = {max(stage_gains):.3f}")
     print(f"pole_ghz = {min(poles) / 1e9:.3f}")
