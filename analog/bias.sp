@@ -61,7 +61,8 @@ xoffdet vbn_det pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.2
 xcapdet VSS vbn_det VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vdac reference taps
-* 36 equal segments of 25 kohm, 24 below the low tap, 5 between, 7 above the high tap
+* 36 equal segments of 25 kohm, 24 below the low tap, 7 between, 5 above the high tap
+* 7 segments give the dlev dac about 1.25 times the largest data level at 1.71 V
 xr1 VSS rl1 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr2 rl1 rl2 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr3 rl2 rl3 VSS sky130_fd_pr__res_high_po_0p35 l=24
@@ -90,14 +91,14 @@ xr25 taplo rm1 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr26 rm1 rm2 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr27 rm2 rm3 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr28 rm3 rm4 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr29 rm4 taphi VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr30 taphi rh1 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr31 rh1 rh2 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr32 rh2 rh3 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr33 rh3 rh4 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr34 rh4 rh5 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr35 rh5 rh6 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr36 rh6 VDD VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr29 rm4 rm5 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr30 rm5 rm6 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr31 rm6 taphi VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr32 taphi rh1 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr33 rh1 rh2 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr34 rh2 rh3 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr35 rh3 rh4 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr36 rh4 VDD VSS sky130_fd_pr__res_high_po_0p35 l=24
 xtapcaplo VSS taplo VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtapcaphi VSS taphi VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -7,13 +7,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sim.spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
-from summer_measure import (CODES, MeasureError, bandwidth, crossing, parse_points,  # noqa: E402
-                            settle_time, smallest, largest, tap_figures, tap_weights)
+from summer_measure import (CODES, MeasureError, bandwidth, compression_point, crossing,  # noqa: E402
+                            parse_points, settle_time, smallest, largest, tap_figures, tap_weights)
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUT_CM = 1.4
 PERIOD = 2.5e-9
 EDGE = 50e-12
+SWEEP = 1.6
+SWEEP_STEP = 0.01
 
 
 def bits(code, vdd):
@@ -47,8 +49,9 @@ cwfbn fbn 0 25f
 def static_deck(vdd):
     lines = ["* summer operating points and ac", header_lines().rstrip(), circuit(vdd)]
     lines += [
-        f"vinp inpsource 0 dc {INPUT_CM} ac 0.5",
-        f"vinn innsource 0 dc {INPUT_CM} ac -0.5",
+        f"vcommon common 0 {INPUT_CM}",
+        "vinp inpsource common dc 0 ac 0.5",
+        "einn innsource common inpsource common -1",
         "rinp inpsource inp 50",
         "rinn innsource inn 50",
         f"vfbp fbp 0 {vdd}",
@@ -69,11 +72,18 @@ def static_deck(vdd):
                 "let supply = -i(vhalf)",
                 f"echo point {code} {state} $&diff $&common $&supply",
             ]
-    for bit, level in enumerate(bits(16, vdd)):
+    # large-signal sweep with no tap current
+    for bit, level in enumerate(bits(0, vdd)):
         lines.append(f"alter vb{bit} dc={level}")
     lines += [
         f"alter vfbp dc={vdd}",
         "alter vfbn dc=0",
+        f"dc vinp {-SWEEP / 2:g} {SWEEP / 2:g} {SWEEP_STEP / 2:g}",
+        "wrdata compression.txt v(xhalf.outp) - v(xhalf.outn)",
+    ]
+    for bit, level in enumerate(bits(16, vdd)):
+        lines.append(f"alter vb{bit} dc={level}")
+    lines += [
         "ac dec 40 1e7 3e10",
         "let gain = db(v(xhalf.outp) - v(xhalf.outn))",
         "wrdata gain_reset.txt gain",
@@ -152,6 +162,9 @@ def main():
     middle = (rows[16, "high"][1] + rows[16, "low"][1]) / 2
     power = vdd * (rows[16, "high"][2] + rows[16, "low"][2]) / 2
 
+    sweep = read_wrdata(folder / "compression.txt", columns=2)
+    compression = compression_point(2 * sweep[:, 0], sweep[:, 1])
+
     # slicers load the summer most while they evaluate, so the slower of the two phases counts
     poles, gains = [], []
     for phase in ("reset", "evaluate"):
@@ -186,6 +199,7 @@ def main():
         "tap_full_mv": full * 1e3,
         "tap_dnl_lsb": dnl,
         "tap_settle_ps": largest(settles) * 1e12,
+        "compression_1db_mv": compression * 1e3,
         "output_cm_v": middle,
         "output_cm_min_v": min(common),
         "output_cm_max_v": max(common),

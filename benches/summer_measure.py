@@ -108,3 +108,37 @@ def largest(values):
 
 def smallest(values):
     return float(np.min(finite(values, "values")))
+
+
+def compression_point(vin, vout, drop_db=1.0):
+    """Smaller output magnitude, over both polarities, at which the gain has fallen drop_db below its slope at zero."""
+    vin = finite(vin, "input sweep")
+    vout = finite(vout, "output sweep")
+    if vin.shape != vout.shape or vin.size < 5:
+        raise MeasureError("input and output sweeps differ in length or are too short")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("input sweep must rise")
+    if not vin[0] < 0 < vin[-1]:
+        raise MeasureError("input sweep must straddle zero")
+    centre = float(np.interp(0.0, vin, vout))
+    # slope from the two samples either side of zero
+    step = 2 * float(np.median(np.diff(vin)))
+    slope = (np.interp(step, vin, vout) - np.interp(-step, vin, vout)) / (2 * step)
+    if not abs(slope) > 0:
+        raise MeasureError("output does not follow the input")
+    limit = 10 ** (-drop_db / 20)
+    points = []
+    for side in (vin > step, vin < -step):
+        x, y = vin[side], vout[side] - centre
+        if x[0] < 0:
+            x, y = x[::-1], y[::-1]
+        ratio = y / (slope * x)
+        below = np.flatnonzero(ratio < limit)
+        if below.size == 0:
+            raise MeasureError(f"gain never falls {drop_db:g} dB inside the sweep")
+        index = below[0]
+        if index == 0:
+            raise MeasureError("gain is already compressed at the first point of the sweep")
+        fraction = (ratio[index - 1] - limit) / (ratio[index - 1] - ratio[index])
+        points.append(abs(y[index - 1] + fraction * (y[index] - y[index - 1])))
+    return float(min(points))

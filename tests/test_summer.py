@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from summer_measure import (CODES, MeasureError, bandwidth, crossing, largest,  # noqa: E402
+from summer_measure import (CODES, MeasureError, bandwidth, compression_point, crossing, largest,  # noqa: E402
                             parse_points, settle_time, smallest, tap_figures, tap_weights)
 
 
@@ -132,3 +132,34 @@ def test_crossing_direction():
     value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
     assert crossing(time, value, 0.5, direction=-1) == pytest.approx(1.5)
     assert crossing(time, value, 0.5, start=1.6, direction=1) == pytest.approx(2.5)
+
+
+def test_compression_of_tanh():
+    vin = np.linspace(-1.0, 1.0, 2001)
+    vout = 0.4 * np.tanh(vin / 0.3)
+    # tanh(x) / x falls to 10^(-1/20) at x = 0.61246
+    expected = 0.4 * math.tanh(0.61246)
+    assert compression_point(vin, vout) == pytest.approx(expected, rel=0.01)
+    assert compression_point(vin, -vout) == pytest.approx(expected, rel=0.01)
+
+
+def test_compression_takes_the_earlier_polarity():
+    vin = np.linspace(-1.0, 1.0, 2001)
+    early = np.where(vin < 0, 0.2 * np.tanh(vin / 0.15), 0.4 * np.tanh(vin / 0.3))
+    expected = 0.2 * math.tanh(0.61246)
+    assert compression_point(vin, early) == pytest.approx(expected, rel=0.01)
+    assert compression_point(vin, -early[::-1]) == pytest.approx(expected, rel=0.01)
+
+
+def test_compression_offset_output_and_garbled_sweeps():
+    vin = np.linspace(-1.0, 1.0, 2001)
+    vout = 1.2 + 0.4 * np.tanh(vin / 0.3)
+    assert compression_point(vin, vout) == pytest.approx(0.4 * math.tanh(0.61246), rel=0.01)
+    with pytest.raises(MeasureError):
+        compression_point(vin, 0.5 * vin)
+    with pytest.raises(MeasureError):
+        compression_point(vin[::-1], vout)
+    with pytest.raises(MeasureError):
+        compression_point(vin[1000:], vout[1000:])
+    with pytest.raises(MeasureError):
+        compression_point(vin, np.where(vin > 0.5, np.nan, vout))
