@@ -1,12 +1,12 @@
 .subckt dfe_summer inp inn fbp fbn outp outn vbn itap VDD VSS
 
-* main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.5 dB
+* main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.7 dB
 * 10 units a side (1 mA at typical) keep the 1 dB compression near 0.4 V of output at ss_cold
 xmainp outn inp sourcep VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmainn outp inn sourcen VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xtailp sourcep vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailn sourcen vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdegen sourcep sourcen VSS sky130_fd_pr__res_high_po_2p85 l=5.85
+xrdegen sourcep sourcen VSS sky130_fd_pr__res_high_po_2p85 l=6.1
 
 * tap pair, q on fbp pulls outp down
 xtapp outp fbp itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
