@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -12,17 +13,22 @@ from detector_measure import (  # noqa: E402
     dac_linearity,
     decided_level,
     exponential_settling,
-    peak_code,
+    period_means,
+    power_ratio_db,
     resonance,
     response_at,
+    settled_mean,
 )
+from channel.source import BIT_RATE, SOURCE_RESISTANCE, prbs7, waveform  # noqa: E402
+from model.detector import interpolated_peak  # noqa: E402
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DETECTOR = ROOT / "analog" / "detector.sp"
 
 TONE_HZ = 800e6
-INPUT_CM = 1.4
+# the CTLE output common mode at tt
+INPUT_CM = 1.25
 SQUARER_CM = 1.3
 SQUARER_AMPLITUDES = (0.0, 0.1, 0.2)
 SQUARER_END = 250e-9
@@ -38,6 +44,23 @@ WORD_SAMPLE = 2.4e-9
 PHASES = ((130e-9, 190e-9, 210e-9, 0, 0), (210e-9, 270e-9, 290e-9, 255, 255))
 STOP = 290e-9
 DECISION_MARGIN = 2e-3
+
+# fixed data input for the band ratio, the same at every corner: PRBS7 behind the bench source's 50 ohm a
+# side, then a passive shelf (series 100 ohm across 4 pF, 50 ohm to the common mode) that puts it near an
+# equalised CTLE output in level and in ratio
+SHELF_SERIES = 100.0
+SHELF_CAPACITANCE = 4e-12
+SHELF_SHUNT = 50.0
+PATTERN = 127 / BIT_RATE
+DATA_START = 2e-9
+# the integrator loads the squarer output, so its mean settles to 1 % in about 2.8 time constants
+RATIO_LEAD = 280e-9
+RATIO_PERIODS = 2
+RATIO_STOP = DATA_START + RATIO_LEAD + RATIO_PERIODS * PATTERN
+SETTLED = 0.01
+HALF = 0.5
+# ratio change per band-pass trim code near the tone peak, which det_cal applies to r for the interpolated offset
+RATIO_SLOPE_DB = 0.4
 
 
 def bits(code, count):
@@ -101,6 +124,78 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def shelf_source(label, scale):
+    """PRBS7 pair through the fixed shelf, out on label_p and label_n."""
+    count = 127 * math.ceil((RATIO_STOP - DATA_START) * BIT_RATE / 127)
+    times, values = waveform(prbs7(count, 1), start=DATA_START, rest=True)
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = " ".join(f"{t:.6g} {INPUT_CM + sign * scale * v / 2:.6g}" for t, v in zip(times, values))
+        lines += [f"v{label}{side} {label}emf{side} 0 pwl({points})",
+                  f"r{label}source{side} {label}emf{side} {label}shelf{side} {SOURCE_RESISTANCE:g}",
+                  f"r{label}series{side} {label}shelf{side} {label}_{side} {SHELF_SERIES:g}",
+                  f"c{label}series{side} {label}shelf{side} {label}_{side} {SHELF_CAPACITANCE:g}",
+                  f"r{label}shunt{side} {label}_{side} cm {SHELF_SHUNT:g}"]
+    return "\n".join(lines)
+
+
+def ratio_copies(code):
+    """(name, input label, trim code, low band) for every detector copy of the ratio deck."""
+    return [("band", "full", code, 0), ("low", "full", code, 1), ("bandhalf", "half", code, 0),
+            ("lowhalf", "half", code, 1)]
+
+
+def ratio_deck(vdd, code, folder):
+    lines = []
+    for name, source, trim, low in ratio_copies(code):
+        trims = " ".join(f"{name}t{bit}" for bit in range(4))
+        lines += [f"v{name}t{bit} {name}t{bit} 0 {vdd * level}" for bit, level in enumerate(bits(trim, 4))]
+        lines += [f"x{name}pass {source}_p {source}_n cm cm low {trims} {name}bp {name}bn pd vddet 0 det_bpf",
+                  f"x{name}power {source}_p {source}_n {name}bp {name}bn {'high' if low else 'low'} {trims} "
+                  f"{name}vint {name}vidle {name}vtop vbn_det vddet 0 det_power"]
+    probes = []
+    for name, _, _, low in ratio_copies(code):
+        gate = "glow" if low else "gband"
+        probes += [f"v(x{name}power.square)-v(x{name}power.idle)",
+                   f"v(x{name}power.{gate}p)-v(x{name}power.{gate}n)"]
+    # the tone pairs are off, so the clock is left out and their inputs sit at the common mode
+    return f"""* detector band ratio for a fixed PRBS7 input
+{header_lines()}.include {DETECTOR}
+vdd VDD 0 {vdd}
+vdet vddet 0 {vdd}
+iref VDD iref 50u
+xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD 0 bias
+vpd pd 0 0
+vcm cm 0 {INPUT_CM}
+vlow low 0 0
+vhigh high 0 {vdd}
+{shelf_source("full", 1.0)}
+{shelf_source("half", HALF)}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+tran 20p {RATIO_STOP:.4e}
+linearize
+wrdata {folder}/ratio.txt {" ".join(probes)}
+.endc
+.end
+"""
+
+
+def read_ratio(path, code):
+    """Settled squarer level and gate rms of every copy, keyed by copy name."""
+    copies = ratio_copies(code)
+    data = read_wrdata(path, columns=4 * len(copies))
+    time = data[:, 0]
+    start = DATA_START + RATIO_LEAD
+    levels = {}
+    for index, (name, _, _, _) in enumerate(copies):
+        level = settled_mean(period_means(time, data[:, 4 * index + 1], start, PATTERN, RATIO_PERIODS), SETTLED)
+        gate = period_means(time, data[:, 4 * index + 3] ** 2, start, PATTERN, RATIO_PERIODS)[-1]
+        levels[name] = (level, np.sqrt(gate))
+    return levels
 
 
 def code_waveform(name, node, vdd, bit, codes):
@@ -231,7 +326,12 @@ def main():
         band.append(data[:, 1])
         low.append(data[:, 3])
     at_tone = [response_at(frequency, response, TONE_HZ) for response in band]
-    code = peak_code(at_tone)
+    try:
+        code, offset = interpolated_peak(np.square(at_tone))
+    except ValueError as error:
+        raise MeasurementError(f"tone peak: {error}") from error
+    if not 2 <= code <= 13:
+        raise MeasurementError(f"tone peak on trim code {code}, too near an end to read the ratio beside it")
     centre, quality = resonance(frequency, band[code])
     lowpass = corner_frequency(frequency, low[code])
 
@@ -276,11 +376,22 @@ def main():
             failures.append(f"det_lo {got_low} with vint {level * 1e3:.1f} mV over vidle and thr_lo code {low_code},"
                             f" expected {want_low}")
 
+    run_ngspice(ratio_deck(vdd, code, folder), folder, "detector_ratio")
+    levels = read_ratio(folder / "ratio.txt", code)
+
+    def ratio_at(trim, amplitude="full"):
+        suffix = "half" if amplitude == "half" else str(trim)
+        return power_ratio_db(levels[f"band{suffix}"][0], levels[f"low{suffix}"][0])
+
+    raw = ratio_at(code)
+    slope = (ratio_at(code + 1) - ratio_at(code - 1)) / 2
+
     run_ngspice(dac_deck(vdd, idle, top), folder, "detector_dac")
     step, dnl = dac_linearity(read_dac(folder))
 
     print(f"tone_peak_code = {code}")
     print(f"tone_margin_codes = {min(code, 15 - code)}")
+    print(f"tone_offset_codes = {offset:.3f}")
     print(f"bpf_centre_mhz = {centre / 1e6:.1f}")
     print(f"bpf_q = {quality:.3f}")
     print(f"bpf_gain_db = {20 * np.log10(max(band[code])):.2f}")
@@ -290,6 +401,14 @@ def main():
     print(f"squarer_mv_at_100mv = {squarer[0] * 1e3:.2f}")
     print(f"squarer_mv_at_200mv = {squarer[1] * 1e3:.2f}")
     print(f"tone_power_mv = {tone_power * 1e3:.2f}")
+    print(f"band_gate_mv = {levels[f'band{code}'][1] * 1e3:.1f}")
+    print(f"low_gate_mv = {levels[f'low{code}'][1] * 1e3:.1f}")
+    print(f"band_power_mv = {levels[f'band{code}'][0] * 1e3:.3f}")
+    print(f"low_power_mv = {levels[f'low{code}'][0] * 1e3:.3f}")
+    print(f"ratio_raw_db = {raw:.3f}")
+    print(f"ratio_db = {raw + RATIO_SLOPE_DB * offset:.3f}")
+    print(f"ratio_slope_db = {slope:.3f}")
+    print(f"ratio_half_amplitude_db = {ratio_at(code, 'half') - raw:.3f}")
     print(f"vidle_v = {idle:.4f}")
     print(f"vtop_v = {top:.4f}")
     print(f"vdac_lsb_mv = {step * 1e3:.4f}")

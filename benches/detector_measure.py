@@ -69,16 +69,6 @@ def corner_frequency(frequency, magnitude):
     return corner
 
 
-def peak_code(values):
-    """Index of the largest value, as the trim search of the logic picks it."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0:
-        raise MeasurementError("peak search needs a non-empty list")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError("peak search got a value that is not finite")
-    return int(np.argmax(values))
-
-
 def exponential_settling(time, value, start, end, tau=None):
     """Final value and time constant of a single-pole step response that begins at start.
 
@@ -154,3 +144,45 @@ def decided_level(time, value, begin, end, high):
     if np.all(inside < 0.2 * high):
         return 0
     return None
+
+
+def period_means(time, value, start, period, count):
+    """Mean of a waveform over count whole periods from start, one value a period."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("waveform needs matching time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if not period > 0 or count < 1:
+        raise MeasurementError("period must be positive and count at least one")
+    if time[0] > start or time[-1] < start + count * period * (1 - 1e-9):
+        raise MeasurementError("the waveform does not cover the periods asked for")
+    means = []
+    for index in range(count):
+        begin, end = start + index * period, start + (index + 1) * period
+        inside = (time > begin) & (time < end)
+        if np.count_nonzero(inside) < 16:
+            raise MeasurementError("too few samples in a period")
+        grid = np.concatenate([[begin], time[inside], [end]])
+        samples = np.interp(grid, time, value)
+        means.append(float(np.trapezoid(samples, grid) / period))
+    return means
+
+
+def settled_mean(means, tolerance):
+    """The last of a run of period means, once it agrees with the one before within tolerance of itself."""
+    means = [float(mean) for mean in means]
+    if len(means) < 2:
+        raise MeasurementError("settling needs two or more period means")
+    last, before = means[-1], means[-2]
+    if abs(last - before) > tolerance * abs(last):
+        raise MeasurementError(f"the level has not settled: {before:.6g} then {last:.6g}")
+    return last
+
+
+def power_ratio_db(nyquist, low):
+    """Ratio of two detector levels in dB."""
+    if not (math.isfinite(nyquist) and math.isfinite(low)) or nyquist <= 0 or low <= 0:
+        raise MeasurementError(f"detector levels {nyquist:.4g} and {low:.4g} must both be positive")
+    return 10 * math.log10(nyquist / low)

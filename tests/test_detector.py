@@ -18,10 +18,23 @@ from detector_measure import (  # noqa: E402
     dac_linearity,
     decided_level,
     exponential_settling,
-    peak_code,
+    period_means,
+    power_ratio_db,
     resonance,
     response_at,
+    settled_mean,
 )
+from model.detector import (  # noqa: E402
+    adaptation,
+    interpolated_peak,
+    loop_code,
+    pattern_samples,
+    square_law,
+    thresholds,
+    window_db,
+)
+from model.link import Link  # noqa: E402
+from model.nominal import nominal_params  # noqa: E402
 from sim.spice import SimulationError  # noqa: E402
 
 
@@ -88,20 +101,6 @@ def test_corner_frequency_of_first_order_low_pass():
     assert corner_frequency(frequency, magnitude) == pytest.approx(75e6, rel=0.005)
     with pytest.raises(MeasurementError, match="3 dB"):
         corner_frequency(FREQUENCY, np.ones_like(FREQUENCY))
-
-
-def test_peak_code_both_orders():
-    assert peak_code([0.2, 0.9, 0.5]) == 1
-    assert peak_code([0.5, 0.2, 0.9]) == 2
-    assert peak_code([0.9, 0.5]) == 0
-    assert peak_code([0.5, 0.9]) == 1
-
-
-def test_peak_code_rejects_missing_or_garbled():
-    with pytest.raises(MeasurementError, match="non-empty"):
-        peak_code([])
-    with pytest.raises(MeasurementError, match="finite"):
-        peak_code([0.1, float("nan"), 0.3])
 
 
 def test_exponential_settling_of_known_step():
@@ -217,3 +216,131 @@ def test_bench_outside_signoff_fails_clearly():
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_period_means_of_offset_sine_and_step():
+    time = np.linspace(0, 400e-9, 40001)
+    value = 0.012 + 0.005 * np.sin(2 * np.pi * time / 80e-9)
+    assert period_means(time, value, 20e-9, 80e-9, 4) == pytest.approx([0.012] * 4, rel=1e-4)
+    step = np.where(time < 100e-9, 0.0, 0.01)
+    assert period_means(time, step, 20e-9, 80e-9, 2) == pytest.approx([0.0, 0.01], abs=1e-5)
+
+
+def test_period_means_rejects_short_or_garbled_waveforms():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasurementError, match="cover"):
+        period_means(time, time, 20e-9, 80e-9, 3)
+    broken = np.ones_like(time)
+    broken[50] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        period_means(time, broken, 20e-9, 80e-9, 2)
+    with pytest.raises(MeasurementError):
+        period_means(time[:-1], time, 20e-9, 80e-9, 2)
+
+
+def test_settled_mean_takes_the_last_and_checks_the_one_before():
+    assert settled_mean([0.5, 1.0, 1.004], 0.01) == pytest.approx(1.004)
+    assert settled_mean([1.004, 1.0], 0.01) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_mean([0.9, 1.0], 0.01)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_mean([1.0, 0.9], 0.01)
+    with pytest.raises(MeasurementError, match="two or more"):
+        settled_mean([1.0], 0.01)
+
+
+def test_power_ratio_in_both_orders_and_bad_levels():
+    assert power_ratio_db(2e-3, 1e-3) == pytest.approx(3.0103, abs=1e-4)
+    assert power_ratio_db(1e-3, 2e-3) == pytest.approx(-3.0103, abs=1e-4)
+    for nyquist, low in ((0.0, 1e-3), (1e-3, -1e-3), (float("nan"), 1e-3)):
+        with pytest.raises(MeasurementError, match="positive"):
+            power_ratio_db(nyquist, low)
+
+
+def parabola(vertex, count=16):
+    codes = np.arange(count)
+    return 50.0 - 3.0 * (codes - vertex) ** 2
+
+
+def test_interpolated_peak_finds_the_vertex_on_either_side():
+    assert interpolated_peak(parabola(5.3)) == (5, pytest.approx(0.3, abs=1e-9))
+    assert interpolated_peak(parabola(5.7)) == (6, pytest.approx(-0.3, abs=1e-9))
+
+
+def test_interpolated_peak_fails_on_end_code_flat_or_garbled_levels():
+    with pytest.raises(ValueError, match="end code"):
+        interpolated_peak(parabola(15.2))
+    with pytest.raises(ValueError, match="end code"):
+        interpolated_peak(parabola(-0.4))
+    with pytest.raises(ValueError, match="finite"):
+        interpolated_peak([1.0, float("nan"), 2.0, 1.0])
+    with pytest.raises(ValueError, match="three"):
+        interpolated_peak([1.0, 2.0])
+
+
+def test_window_and_thresholds_follow_the_registers():
+    assert window_db(8) == pytest.approx(10 * math.log10(72 / 56))
+    assert window_db(0) == 0.0
+    assert thresholds(100, 40, 8) == (141, 109)
+    assert thresholds(100, 20, 8) == (70, 55)
+    assert thresholds(100, 40, 8, correction_db=10 * math.log10(2)) == (255, 219)
+    for ratio, band in ((0, 8), (64, 8), (40, 16), (40, -1)):
+        with pytest.raises(ValueError):
+            thresholds(100, ratio, band)
+
+
+def test_loop_code_from_below_from_above_and_at_a_reversal():
+    levels = np.arange(16) * 10.0
+
+    def decide(low, high):
+        return loop_code(levels, lambda level: level > high, lambda level: level < low)
+
+    assert decide(105, 125) == 11
+    assert decide(15, 35) == 3
+    assert decide(70, 70) == 7
+    assert decide(112, 118) == 12
+    assert decide(32, 38) == 4
+    assert decide(500, 600) == 15
+    assert decide(-20, -10) == 0
+
+
+def test_square_law_fit_and_rejection():
+    vin = np.linspace(-300, 300, 61)
+    c2, c4 = square_law((vin, 3e-3 * vin ** 2 - 2e-9 * vin ** 4))
+    assert c2 == pytest.approx(3e-3, rel=1e-6)
+    assert c4 == pytest.approx(-2e-9, rel=1e-6)
+    with pytest.raises(ValueError, match="square"):
+        square_law((vin, -3e-3 * vin ** 2))
+
+
+def test_pattern_level_matches_the_stepped_detector():
+    params = nominal_params()
+    link = Link(params, 10, phase_ps=0.0)
+    for kind, lowpass in (("bandpass", 0), ("lowpass", 1)):
+        samples = pattern_samples(link, kind, 9, 8)
+        expected = float(np.mean(link.detector.square(samples, bool(lowpass))))
+        stepped = Link(params, 10, phase_ps=0.0)
+        for _ in range(80):
+            stepped.step(ctle=9, trim=8, lf=lowpass)
+        levels = []
+        for _ in range(127):
+            stepped.step(ctle=9, trim=8, lf=lowpass)
+            levels.append(stepped.detector.level_mv)
+        assert np.mean(levels) == pytest.approx(expected, rel=0.03)
+
+
+def test_threshold_code_of_a_steady_level():
+    detector = Link(nominal_params(), 10, phase_ps=0.0).detector
+    level = detector.threshold_mv(77) + 0.3 * (detector.threshold_mv(78) - detector.threshold_mv(77))
+    assert detector.code_of(level + detector.comparator_offset_mv) == 77
+    assert detector.code_of(detector.threshold_mv(255) + 10.0 + detector.comparator_offset_mv) == 255
+    assert detector.code_of(-5.0) == 0
+
+
+def test_adaptation_lands_every_channel_inside_the_codes():
+    result = adaptation(nominal_params(), 32, 8, 0.4, channels=(6, 16))
+    assert 1 <= result["trim"] <= 14 and abs(result["offset"]) <= 0.5
+    for row in result["channels"].values():
+        assert 0 <= row["best"] <= 15 and 0 <= row["landed"] <= 15
+        assert row["thr_lo"] <= row["thr_hi"]
+        assert np.all(np.diff(row["ratio_db"]) > 0)
