@@ -25,16 +25,22 @@ xnsu3 pmirror start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 xnpd1 nbias pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xppd1 pmirror pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* band node load, gm*r sets q
-xrloadp outp top VSS sky130_fd_pr__res_high_po_1p41 l=15
-xrloadn outn top VSS sky130_fd_pr__res_high_po_1p41 l=15
+* band node load, with the input resistors it sets q
+xrloadp outp top VSS sky130_fd_pr__res_high_po_1p41 l=28
+xrloadn outn top VSS sky130_fd_pr__res_high_po_1p41 l=28
 xrshift top VDD VSS sky130_fd_pr__res_high_po_1p41 l=3.4
 
-* input pair, on when tsel is low
-xninp outn inp sinput VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xninn outp inn sinput VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xntin sinput nbias swinput VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnswin swinput tselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* data input, ac coupled through resistors into the band node, so the gain is a ratio of like resistors and
+* stays linear at the full ctle swing
+xcinp inp injp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcinn inn injn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrinap injp midp VSS sky130_fd_pr__res_high_po_0p69 l=8.5
+xrinan injn midn VSS sky130_fd_pr__res_high_po_0p69 l=8.5
+xrinbp midp outp VSS sky130_fd_pr__res_high_po_0p69 l=8.5
+xrinbn midn outn VSS sky130_fd_pr__res_high_po_0p69 l=8.5
+
+* tone select shorts the data input at the resistor midpoints
+xpshort midp tselb midn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tone divider, capacitive so the clock's own dc level never reaches the band node, about 1/13 of the swing
 xctonep tonep tonegp sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
@@ -115,4 +121,8 @@ cwoutn outn VSS 4f
 cwquadp quadp VSS 3f
 cwquadn quadn VSS 3f
 cwtop top VSS 2f
+cwinjp injp VSS 3f
+cwinjn injn VSS 3f
+cwmidp midp VSS 2f
+cwmidn midn VSS 2f
 .ends det_bpf

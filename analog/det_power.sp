@@ -4,9 +4,11 @@
 xpli lfselb lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnli lfselb lfsel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* low-pass, about 11 kohm into the trimmed capacitors
-xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=23.5
-xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=23.5
+* low-pass, a divider of about 0.47 with 11 kohm thevenin into the trimmed capacitors, so the low band meets
+* the squarer at the band-pass level
+xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=49.6
+xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=49.6
+xrlowshunt lowp lown VSS sky130_fd_pr__res_high_po_0p35 l=45.5
 xclowp lowp VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xclown lown VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
@@ -60,19 +62,21 @@ xpsqlowp square glowp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2
 xpsqlown square glown VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsqbandp square gbandp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpsqbandn square gbandn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrsquare square VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+* l=32 leaves about 0.7 V across the squarer devices at ss_hot, so they stay saturated with the signal on
+xrsquare square VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 
 * idle squarer and top reference
 * gates filtered like the squarer gates, so that a ripple on pbias reaches both squarers alike
 xrgidle gateidle pbias VSS sky130_fd_pr__res_high_po_0p35 l=215
 xcgidle gateidle VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xpidle idle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 xptop top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xptopextra top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=7.04 ps=7.04
-xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=45.6
+* w=0.75 puts the threshold full scale near 50 mV, so the smallest low band still reads about 36 lsb
+xptopextra top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 
-* integrator, about 100 ns with the 22 kohm squarer load in series
+* integrator, about 100 ns with the 16 kohm squarer load in series
 xrint square integral VSS sky130_fd_pr__res_high_po_0p35 l=106.7
 xcint integral VSS sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 

@@ -58,9 +58,10 @@ RATIO_LEAD = 280e-9
 RATIO_PERIODS = 2
 RATIO_STOP = DATA_START + RATIO_LEAD + RATIO_PERIODS * PATTERN
 SETTLED = 0.01
+RATIO_STEP = 30e-12
 HALF = 0.5
 # ratio change per band-pass trim code near the tone peak, which det_cal applies to r for the interpolated offset
-RATIO_SLOPE_DB = 0.4
+RATIO_SLOPE_DB = 0.37
 
 
 def bits(code, count):
@@ -99,11 +100,13 @@ def ac_deck(vdd, folder):
             steps.append(f"alter vt{bit} dc = {vdd * level}")
         steps += [
             "ac dec 100 1meg 5g",
-            "let band = mag(v(xdet.bandp) - v(xdet.bandn))",
+            "let band = mag(v(xdet.bandp) - v(xdet.bandn)) / mag(v(inp) - v(inn))",
             "let low = mag(v(xdet.xpower.lowp) - v(xdet.xpower.lown)) / mag(v(inp) - v(inn))",
-            f"wrdata {folder}/ac_{code}.txt band low",
+            "let tone = mag(v(tonebandp) - v(tonebandn))",
+            f"wrdata {folder}/ac_{code}.txt band low tone",
         ]
     control = "\n".join(steps)
+    # a second band-pass in tone mode reads the tone as det_cal does, clock pins around mid-supply behind 50 ohm
     return f"""* detector band-pass and low-pass at every trim code
 {header_lines()}.include {DETECTOR}
 {common_sources(vdd)}
@@ -114,6 +117,14 @@ rinn inndrive inn 300
 vtsel tsel 0 0
 vlfsel lfsel 0 0
 vwck wck 0 0
+vcm cm 0 {INPUT_CM}
+vtoneacp tonedrivep 0 dc {vdd / 2:.4g} ac 0.5
+vtoneacn tonedriven 0 dc {vdd / 2:.4g} ac -0.5
+rtonep tonedrivep toneinp 50
+rtonen tonedriven toneinn 50
+vtonesel tonesel 0 {vdd}
+xtonepass cm cm toneinp toneinn tonesel t0 t1 t2 t3 tonebandp tonebandn pd vddet 0 det_bpf
+xtonepower cm cm tonebandp tonebandn lfsel t0 t1 t2 t3 tonevint tonevidle tonevtop vbn_det vddet 0 det_power
 {trim_sources(vdd, 0)}
 {chr(10).join(f"vh{bit} h{bit} 0 0" for bit in range(8))}
 {chr(10).join(f"vl{bit} l{bit} 0 0" for bit in range(8))}
@@ -176,7 +187,7 @@ vhigh high 0 {vdd}
 {chr(10).join(lines)}
 .control
 set num_threads=1
-tran 20p {RATIO_STOP:.4e}
+tran {RATIO_STEP:.4g} {RATIO_STOP:.4e}
 linearize
 wrdata {folder}/ratio.txt {" ".join(probes)}
 .endc
@@ -319,15 +330,16 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
 
     run_ngspice(ac_deck(vdd, folder), folder, "detector_ac")
-    band, low, frequency = [], [], None
+    band, low, tone, frequency = [], [], [], None
     for code in range(16):
-        data = read_wrdata(folder / f"ac_{code}.txt", columns=4)
+        data = read_wrdata(folder / f"ac_{code}.txt", columns=6)
         frequency = data[:, 0]
         band.append(data[:, 1])
         low.append(data[:, 3])
-    at_tone = [response_at(frequency, response, TONE_HZ) for response in band]
+        tone.append(data[:, 5])
+    at_tone = [response_at(frequency, response, TONE_HZ) for response in tone]
     try:
-        code, offset = interpolated_peak(np.square(at_tone))
+        code, tone_offset = interpolated_peak(np.square(at_tone))
     except ValueError as error:
         raise MeasurementError(f"tone peak: {error}") from error
     if not 2 <= code <= 13:
@@ -379,19 +391,15 @@ def main():
     run_ngspice(ratio_deck(vdd, code, folder), folder, "detector_ratio")
     levels = read_ratio(folder / "ratio.txt", code)
 
-    def ratio_at(trim, amplitude="full"):
-        suffix = "half" if amplitude == "half" else str(trim)
-        return power_ratio_db(levels[f"band{suffix}"][0], levels[f"low{suffix}"][0])
-
-    raw = ratio_at(code)
-    slope = (ratio_at(code + 1) - ratio_at(code - 1)) / 2
+    raw = power_ratio_db(levels["band"][0], levels["low"][0])
+    half = power_ratio_db(levels["bandhalf"][0], levels["lowhalf"][0])
 
     run_ngspice(dac_deck(vdd, idle, top), folder, "detector_dac")
     step, dnl = dac_linearity(read_dac(folder))
 
     print(f"tone_peak_code = {code}")
     print(f"tone_margin_codes = {min(code, 15 - code)}")
-    print(f"tone_offset_codes = {offset:.3f}")
+    print(f"tone_offset_codes = {tone_offset:.3f}")
     print(f"bpf_centre_mhz = {centre / 1e6:.1f}")
     print(f"bpf_q = {quality:.3f}")
     print(f"bpf_gain_db = {20 * np.log10(max(band[code])):.2f}")
@@ -401,14 +409,13 @@ def main():
     print(f"squarer_mv_at_100mv = {squarer[0] * 1e3:.2f}")
     print(f"squarer_mv_at_200mv = {squarer[1] * 1e3:.2f}")
     print(f"tone_power_mv = {tone_power * 1e3:.2f}")
-    print(f"band_gate_mv = {levels[f'band{code}'][1] * 1e3:.1f}")
-    print(f"low_gate_mv = {levels[f'low{code}'][1] * 1e3:.1f}")
-    print(f"band_power_mv = {levels[f'band{code}'][0] * 1e3:.3f}")
-    print(f"low_power_mv = {levels[f'low{code}'][0] * 1e3:.3f}")
+    print(f"band_gate_mv = {levels['band'][1] * 1e3:.1f}")
+    print(f"low_gate_mv = {levels['low'][1] * 1e3:.1f}")
+    print(f"band_power_mv = {levels['band'][0] * 1e3:.3f}")
+    print(f"low_power_mv = {levels['low'][0] * 1e3:.3f}")
     print(f"ratio_raw_db = {raw:.3f}")
-    print(f"ratio_db = {raw + RATIO_SLOPE_DB * offset:.3f}")
-    print(f"ratio_slope_db = {slope:.3f}")
-    print(f"ratio_half_amplitude_db = {ratio_at(code, 'half') - raw:.3f}")
+    print(f"ratio_db = {raw + RATIO_SLOPE_DB * tone_offset:.3f}")
+    print(f"ratio_half_amplitude_db = {half - raw:.3f}")
     print(f"vidle_v = {idle:.4f}")
     print(f"vtop_v = {top:.4f}")
     print(f"vdac_lsb_mv = {step * 1e3:.4f}")
