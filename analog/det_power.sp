@@ -42,9 +42,11 @@ xpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=
 
 * band select
 * the squarer gates of the band not selected are pulled to VDD through their bias resistors
-xplowon lowbias lfselb pbias VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the switches that pass pbias are lvt, since a standard pmos at 0.9 V of gate drive is nearly off at ss_cold and
+* lets the gate bias drift with the signal
+xplowon lowbias lfselb pbias VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xplowoff lowbias lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpbandon bandbias lfsel pbias VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpbandon bandbias lfsel pbias VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpbandoff bandbias lfselb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ac coupling to the squarer gates, corner near 4 MHz
