@@ -4,7 +4,7 @@
 xpli lfselb lfsel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnli lfselb lfsel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* low-pass, a divider of about 0.47 with 11 kohm thevenin into the trimmed capacitors, so the low band meets
+* low-pass, a divider of about 0.5 with 12 kohm thevenin into the trimmed capacitors, so the low band meets
 * the squarer at the band-pass level
 xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=49.6
 xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=49.6
@@ -74,7 +74,7 @@ xcgidle gateidle VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xpidle idle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 xptop top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* w=0.75 puts the threshold full scale near 50 mV, so the smallest low band still reads about 36 lsb
+* w=0.75 puts the threshold full scale near 40 mV, so a small low band still reads tens of lsb
 xptopextra top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 
