@@ -9,8 +9,10 @@ xnli lfselb lfsel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xrlowp inp lowp VSS sky130_fd_pr__res_high_po_0p69 l=49.6
 xrlown inn lown VSS sky130_fd_pr__res_high_po_0p69 l=49.6
 xrlowshunt lowp lown VSS sky130_fd_pr__res_high_po_0p35 l=45.5
-xclowp lowp VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xclown lown VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+* fixed capacitance as nmos gates, so that it follows the mos part of the band-pass capacitance over the corners
+* and the trimmed corner tracks the band-pass centre
+xmclowp VSS lowp VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmclown VSS lown VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * trim, same code and direction as the band-pass
 xct0p lowp tl0p sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
