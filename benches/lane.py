@@ -164,17 +164,33 @@ def measure_lane(folder, vdd, bits):
                 energy_pj_per_bit=energy * 1e12)
 
 
+MODEL_FIGURES = ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors", "resume_bits",
+                 "resume_words_zero", "resume_errors_zero", "resume_bits_zero", "data_level_min_mv",
+                 "data_level_max_mv", "compression_ratio", "dlev_headroom", "tap_spare_codes", "thr_headroom_pct")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def model_stage(folder):
-    from model.bench import model_rows
+    from model.bench import model_rows, report_lines
 
     params_path, params = characterise(folder)
     trained = {}
     for channel_db in LOSSES_DB:
         trained[channel_db] = train(params_path, channel_db, folder)
-    figures = model_rows(params, trained)
-    for name in ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors",
-                 "resume_bits", "resume_words_zero", "resume_errors_zero", "resume_bits_zero"):
-        print(f"{name} = {figures[name]:g}")
+    figures, channels = model_rows(params, trained)
+    lines = report_lines(params, figures, channels)
+    (Path(folder) / "model_log.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(f"# {line}")
+    for name in MODEL_FIGURES:
+        value = figures[name]
+        print(f"{name} = {value:d}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.3f}")
+    print(f"model_cpu_s = {cpu_seconds():.1f}")
 
 
 def lane_stage(folder):

@@ -1,12 +1,26 @@
+import numpy as np
+
 from model import eye as measure
 from model.link import Link
-from model.params import validate
+from model.params import CTLE_CODES, TAP_CODES, validate
+from model.search import best_link, best_taps, pick
 
 IDLE_US = 100.0
 RESUME_WORDS = 1000
 LEAD_WORDS = 64
 RELOCK_WORDS = 3
 WORD_NS = 10.0
+IDLE_FIGURES = ("resume_words", "resume_errors", "resume_bits")
+IDLE_SUFFIXES = {"prbs": "", "zero": "_zero"}
+
+# the logic measures the low band at its reset code, before the CTLE loop starts
+START_CTLE = 7
+SETTLE_WORDS = 48
+LOW_BAND_WORDS = 128
+RATIO_STEPS = 32
+BAND_STEPS = 16
+THRESHOLD_FULL_SCALE = 255
+ONE_DB = 10 ** (-1 / 20)
 
 
 def word_errors(out):
@@ -64,43 +78,183 @@ def idle_case(params, channel_db, codes, far_end="prbs", idle_us=IDLE_US, resume
     return {"resume_words": resumed, "resume_errors": errors, "resume_bits": 16 * compared}
 
 
-def model_rows(params, trained):
-    """Figures of the model rows from params and the codes the logic trained on each channel.
+def compression_point_mv(params):
+    """Summer output where the chain's gain has fallen by 1 dB, the smaller side, and whether the sweep got there.
 
-    The idle case runs with the far end on balanced data (the locked rows) and at zero differential
-    (suffix _zero), the two line states allowed in idle.
+    A side that never compresses by 1 dB within the sweep gives its largest output as a lower bound.
+    """
+    compression = params["summer"].get("compression")
+    if not compression:
+        raise ValueError("params hold no summer.compression curve")
+    linear = np.asarray(compression["linear_mv"], dtype=float)
+    actual = np.asarray(compression["actual_mv"], dtype=float)
+    sides = []
+    for sign in (1, -1):
+        chosen = sign * linear > 0
+        if not chosen.any():
+            raise ValueError("summer.compression holds no point on one side of zero")
+        order = np.argsort(np.abs(linear[chosen]))
+        drive = np.abs(linear[chosen][order])
+        output = sign * actual[chosen][order]
+        gain = output / drive
+        below = np.nonzero(gain <= ONE_DB)[0]
+        if below.size == 0:
+            sides.append((float(np.max(output)), False))
+            continue
+        i = below[0]
+        if i == 0:
+            sides.append((float(output[0]), True))
+            continue
+        fraction = (gain[i - 1] - ONE_DB) / (gain[i - 1] - gain[i])
+        sides.append((float(output[i - 1] + fraction * (output[i] - output[i - 1])), True))
+    return min(sides, key=lambda side: side[0])
+
+
+def dlev_full_scale_mv(params):
+    """Largest data level that the error slicer can match, referred to the summer output."""
+    return params["slicer"]["threshold_gain"] * params["dlev"]["mv"][-1] + params["slicer"]["offset_mv"]
+
+
+def low_band_code(params, channel_db, trim, phase_ps, seed=1):
+    """Low-band power P in threshold DAC codes, unclamped, as the majority of the comparator reads it."""
+    link = Link(params, channel_db, seed=seed, phase_ps=phase_ps)
+    settings = dict(ctle=START_CTLE, trim=int(trim), lf=1)
+    for _ in range(SETTLE_WORDS):
+        link.step(**settings)
+    levels = []
+    for _ in range(LOW_BAND_WORDS):
+        link.step(**settings)
+        levels.append(link.detector.level_mv)
+    detector = link.detector
+    level = float(np.median(levels)) - detector.comparator_offset_mv - detector.offset_mv
+    return level * 256 / (detector.gain * detector.span_mv)
+
+
+def logic_idle(channel_db, codes):
+    """Idle figures that the logic measured with pd, for the far end on balanced data and at zero."""
+    idle = codes.get("idle")
+    result = {}
+    for far_end in IDLE_SUFFIXES:
+        entry = idle.get(far_end) if isinstance(idle, dict) else None
+        missing = [name for name in IDLE_FIGURES if not isinstance(entry, dict) or name not in entry]
+        if missing:
+            raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no idle "
+                             f"{far_end} {', '.join(missing)} from the logic")
+        result[far_end] = {name: int(entry[name]) for name in IDLE_FIGURES}
+        if "checker_errors" in entry:
+            result[far_end]["checker_errors"] = int(entry["checker_errors"])
+    return result
+
+
+def check_codes(channel_db, codes):
+    for key in ("ctle", "tap", "words", "trim", "ratio", "band"):
+        if key not in codes:
+            raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no {key}")
+    ctle, tap = int(codes["ctle"]), int(codes["tap"])
+    if not (0 <= ctle < CTLE_CODES and 0 <= tap < TAP_CODES):
+        raise ValueError(f"model_rows: trained codes ctle {ctle} tap {tap} of the {channel_db} dB channel "
+                         f"are out of range")
+
+
+def channel_result(params, channel_db, codes, seed=1):
+    """Best and adapted codes of one channel with their eyes, the data level and the low-band power."""
+    check_codes(channel_db, codes)
+    link = best_link(params, channel_db, seed=seed)
+    tables = link.tables
+    ctle, tap = int(codes["ctle"]), int(codes["tap"])
+
+    def at(pair):
+        return {"ctle": pair[0], "tap": pair[1], "ratio": float(tables["ratio"][pair]),
+                "height_mv": float(tables["height_mv"][pair]), "level_mv": float(tables["level_mv"][pair])}
+
+    power = low_band_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
+    ratio = int(codes["ratio"]) / RATIO_STEPS
+    band = int(codes["band"]) / BAND_STEPS
+    return {
+        "best": at(link.best),
+        "best_mv": at(pick(tables["height_mv"])),
+        "adapted": at((ctle, tap)),
+        "taps_by_ratio": best_taps(tables["ratio"]),
+        "taps_by_mv": best_taps(tables["height_mv"]),
+        "words": int(codes["words"]),
+        "low_band_code": power,
+        "threshold_code": power * ratio * (1 + band),
+        "ratio": ratio,
+        "band": band,
+    }
+
+
+def model_rows(params, trained):
+    """Figures of the model rows, worst over the channels, and the result of each channel.
+
+    trained maps each channel's loss in dB to the codes that the logic found on the model, with the idle
+    figures that the logic measured beside them.
     """
     validate(params)
     if not trained:
         raise ValueError("model_rows: no trained channels")
-    ctle_error, tap_error, words = {}, {}, {}
-    idle = {far_end: ({}, {}, {}) for far_end in ("prbs", "zero")}
+    compression_mv, _ = compression_point_mv(params)
+
+    # every input is checked before the first search
+    idle = {}
     for db, codes in trained.items():
-        for key in ("ctle", "tap", "words"):
-            if key not in codes:
-                raise ValueError(f"model_rows: channel {db} has no {key}")
-        link = Link(params, int(db))
-        best_ctle, best_tap = link.best
-        ctle_error[db] = abs(int(codes["ctle"]) - best_ctle)
-        tap_error[db] = abs(int(codes["tap"]) - best_tap)
-        words[db] = int(codes["words"])
-        phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
-        for far_end, (resume, errors, compared) in idle.items():
-            case = idle_case(params, int(db), codes, far_end, phase_ps=phase)
-            resume[db] = case["resume_words"]
-            errors[db] = case["resume_errors"]
-            compared[db] = case["resume_bits"]
+        check_codes(int(db), codes)
+        idle[db] = logic_idle(int(db), codes)
+    channels = {}
+    for db, codes in trained.items():
+        channels[db] = dict(channel_result(params, int(db), codes), idle=idle[db])
+
+    def over(function):
+        return {db: function(result) for db, result in channels.items()}
+
+    level = over(lambda result: result["adapted"]["level_mv"])
+    largest = worst(level)[1]
+    if largest <= 0:
+        raise ValueError(f"model_rows: the largest data level is {largest:.1f} mV")
     figures = {
-        "ctle_code_error": worst(ctle_error)[1],
-        "tap_code_error": worst(tap_error)[1],
-        "adapt_words": worst(words)[1],
+        "ctle_code_error": worst(over(lambda result: abs(result["adapted"]["ctle"] - result["best"]["ctle"])))[1],
+        "tap_code_error": worst(over(lambda result: abs(result["adapted"]["tap"] - result["best"]["tap"])))[1],
+        "adapt_words": worst(over(lambda result: result["words"]))[1],
     }
-    for far_end, suffix in (("prbs", ""), ("zero", "_zero")):
-        resume, errors, compared = idle[far_end]
-        figures[f"resume_words{suffix}"] = worst(resume)[1]
-        figures[f"resume_errors{suffix}"] = worst(errors)[1]
-        figures[f"resume_bits{suffix}"] = fewest(compared)[1]
-    return figures
+    for far_end, suffix in IDLE_SUFFIXES.items():
+        figures[f"resume_words{suffix}"] = worst(over(lambda result: result["idle"][far_end]["resume_words"]))[1]
+        figures[f"resume_errors{suffix}"] = worst(over(lambda result: result["idle"][far_end]["resume_errors"]))[1]
+        figures[f"resume_bits{suffix}"] = fewest(over(lambda result: result["idle"][far_end]["resume_bits"]))[1]
+    figures.update({
+        "data_level_min_mv": fewest(level)[1],
+        "data_level_max_mv": largest,
+        "compression_ratio": compression_mv / largest,
+        "dlev_headroom": dlev_full_scale_mv(params) / largest,
+        "tap_spare_codes": TAP_CODES - 1 - worst(over(lambda result: result["best"]["tap"]))[1],
+        "thr_headroom_pct": worst(over(lambda result: 100 * max(result["low_band_code"], result["threshold_code"])
+                                       / THRESHOLD_FULL_SCALE))[1],
+    })
+    return figures, channels
+
+
+def report_lines(params, figures, channels):
+    """The model bench's log: every channel's codes and eyes, then what the worst figures came from."""
+    lines = []
+    for db, result in channels.items():
+        lines.append(f"channel {db} dB")
+        for name, label in (("best", "best by ratio"), ("best_mv", "best by opening"), ("adapted", "adapted")):
+            entry = result[name]
+            lines.append(f"  {label:16s} ctle {entry['ctle']:2d} tap {entry['tap']:2d}  ratio {entry['ratio']:.3f}  "
+                         f"opening {entry['height_mv']:.1f} mV  data level {entry['level_mv']:.1f} mV")
+        lines.append("  best tap at ctle 0..15 by ratio:   " + " ".join(f"{tap:2d}" for tap in result["taps_by_ratio"]))
+        lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
+        lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} codes "
+                     f"(r {result['ratio']:.3f}, d {result['band']:.3f}, full scale {THRESHOLD_FULL_SCALE})")
+        for far_end, entry in result["idle"].items():
+            checker = f", checker {entry['checker_errors']}" if "checker_errors" in entry else ""
+            lines.append(f"  idle from the logic, far end {far_end}: resumed at word {entry['resume_words']}, "
+                         f"{entry['resume_errors']} errors in {entry['resume_bits']} bits{checker}")
+    compression_mv, reached = compression_point_mv(params)
+    bound = "" if reached else " (not reached within the sweep, a lower bound)"
+    lines.append(f"summer 1 dB compression at {compression_mv:.1f} mV{bound}, "
+                 f"dLev full scale {dlev_full_scale_mv(params):.1f} mV at the summer output")
+    lines.append("every figure is the worst over the channels " + ", ".join(f"{db}" for db in channels) + " dB")
+    return lines
 
 
 def idle_variants(params, channel_db, codes):

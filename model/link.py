@@ -89,16 +89,13 @@ class Link:
         self.codes = None
         self.rng = np.random.default_rng(int(seed))
         self.best = None
+        self.tables = None
 
+        # without a phase the clock goes to the eye of mid code and tap 0; model.search.best_link places it
+        # at the best eye instead
         if phase_ps is None:
-            from model.search import best_codes
-            ctle, tap = best_codes(self)
-            self.best = (int(ctle), int(tap))
-            phase_ps = self.eye(ctle, tap)["phase_ps"]
-            reference = ctle
-        else:
-            reference = CTLE_CODES // 2
-        self.set_clock_phase(phase_ps, reference)
+            phase_ps = self.eye(CTLE_CODES // 2, 0)["phase_ps"]
+        self.set_clock_phase(phase_ps, CTLE_CODES // 2)
 
     # pulses
     def pulse(self, kind, ctle, trim=0):
@@ -132,14 +129,14 @@ class Link:
         self.clock_phase = phase_ps % period
 
     def clock_phase_ps(self, ctle=None, tap=None):
+        """Bench clock phase of the eye at the given codes, else at the last codes stepped or the best codes."""
         if ctle is None or tap is None:
             if self.codes is not None:
                 ctle, tap = self.codes
-            else:
-                if self.best is None:
-                    from model.search import best_codes
-                    self.best = tuple(int(x) for x in best_codes(self))
+            elif self.best is not None:
                 ctle, tap = self.best
+            else:
+                raise ValueError("clock_phase_ps: no codes given, none stepped and no best codes searched")
         return self.eye(ctle, tap)["phase_ps"]
 
     def compress(self, values):
@@ -196,8 +193,9 @@ class Link:
         """Height, data level and opening ratio at every tap code for one CTLE code.
 
         The clock is placed as in eye(). The height is the largest opening over the waveform offsets, the
-        smaller of the two paths. The data level is the mean summer output for a one at that offset, and
-        the ratio is the largest over the offsets of the smaller path's opening over its data level.
+        smaller of the two paths, and the data level is the mean summer output for a one at the clock edge.
+        The ratio is the largest over the offsets of the smaller path's opening over its own data level at
+        the same offset.
         """
         _check_code("ctle", ctle, CTLE_CODES)
         phases, even, odd = self._eye_arrays(ctle)
@@ -216,10 +214,13 @@ class Link:
             fraction = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0) / self.tap_tau_ps), 0.0)
             return fraction[:, None] * previous + (1 - fraction[:, None]) * older
 
+        # clock sweep, tap timing tied to the clock
         skews = (self.delay_e - self.delay_o, self.delay_o - self.delay_e)
         centre = slice(span, 3 * span)
         sweep = np.minimum(opening(even[None, centre] - weights * tap_shape(skews[0], np.zeros(1))),
                            opening(odd[None, centre] - weights * tap_shape(skews[1], np.zeros(1))))
+
+        # fixed clock, waveform offsets within one ui
         clocks = span + np.argmax(sweep, axis=1)
         rows = clocks[:, None] + offsets[None, :]
         values_even = even[rows] - weights * tap_shape(skews[0], offsets * self.step_ps)[None]
@@ -227,14 +228,13 @@ class Link:
         open_even, open_odd = opening(values_even), opening(values_odd)
         level_even = values_even[..., ones].mean(axis=-1)
         level_odd = values_odd[..., ones].mean(axis=-1)
-        waveform = np.minimum(open_even, open_odd)
-        best = np.argmax(waveform, axis=1)
-        taps = np.arange(waveform.shape[0])
+
+        # a level at or below zero lies outside the bit, where a ratio means nothing
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.minimum(np.where(level_even > 0, open_even / level_even, -np.inf),
                                np.where(level_odd > 0, open_odd / level_odd, -np.inf))
-        return {"height_mv": waveform.max(axis=1),
-                "level_mv": 0.5 * (level_even[taps, best] + level_odd[taps, best]),
+        return {"height_mv": np.minimum(open_even, open_odd).max(axis=1),
+                "level_mv": 0.5 * (level_even[:, half] + level_odd[:, half]),
                 "ratio": ratio.max(axis=1)}
 
     def eye(self, ctle, tap, dlev=None):
@@ -264,16 +264,17 @@ class Link:
         samples_odd = odd[clock] - tap_odd[0]
         margin = min(measure.margin(samples_even, self.symbols, self.offset_mv),
                      measure.margin(samples_odd, self.symbols, self.offset_mv))
+        ones = self.symbols > 0
+        level = 0.5 * (np.mean(samples_even[ones]) + np.mean(samples_odd[ones]))
         sample_ps = phases[clock] * self.step_ps
-        result = {"height_mv": height, "width_ui": width, "margin_mv": margin,
+        result = {"height_mv": height, "width_ui": width, "margin_mv": margin, "level_mv": float(level),
                   "phase_ps": float((sample_ps - self.delay_e) % (2 * self.ui)),
                   "offset_ps": float(offsets[best] * self.step_ps)}
         if dlev is not None:
             _check_code("dlev", dlev, DLEV_CODES)
-            level = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
-            ones = self.symbols > 0
-            result["dlev_margin_mv"] = float(min(np.min(np.abs(samples_even[ones] - level)),
-                                                 np.min(np.abs(samples_odd[ones] - level))))
+            threshold = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
+            result["dlev_margin_mv"] = float(min(np.min(np.abs(samples_even[ones] - threshold)),
+                                                 np.min(np.abs(samples_odd[ones] - threshold))))
         return result
 
     # source

@@ -1,7 +1,14 @@
 import numpy as np
 
 from model import eye as measure
+from model.link import Link
 from model.params import CTLE_CODES
+
+
+def eye_tables(link):
+    """Height, data level and opening ratio for every CTLE code (rows) and tap code (columns)."""
+    rows = [link.openings(ctle) for ctle in range(CTLE_CODES)]
+    return {name: np.array([row[name] for row in rows]) for name in ("height_mv", "level_mv", "ratio")}
 
 
 def eye_heights(link):
@@ -14,13 +21,22 @@ def eye_ratios(link):
     return np.array([link.openings(ctle)["ratio"] for ctle in range(CTLE_CODES)])
 
 
-def pick(heights):
+def pick(table):
     """Codes of the largest value, the lowest CTLE code then the lowest tap on a tie."""
-    heights = np.asarray(heights, dtype=float)
-    if heights.ndim != 2:
-        raise ValueError("pick: heights must be a table of CTLE codes by tap codes")
-    index = measure.best_index(heights.ravel())
-    return divmod(index, heights.shape[1])
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2:
+        raise ValueError("pick: the table must hold CTLE codes by tap codes")
+    index = measure.best_index(table.ravel())
+    ctle, tap = divmod(index, table.shape[1])
+    return int(ctle), int(tap)
+
+
+def best_taps(table):
+    """Best tap at every CTLE code, the lowest tap on a tie."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2:
+        raise ValueError("best_taps: the table must hold CTLE codes by tap codes")
+    return [measure.best_index(row) for row in table]
 
 
 def best_codes(link):
@@ -28,9 +44,16 @@ def best_codes(link):
     return pick(eye_ratios(link))
 
 
+def best_link(params, channel_db, seed=1):
+    """A link with its clock at the best model eye, which it holds as .best with every table as .tables."""
+    link = Link(params, channel_db, seed=seed)
+    link.tables = eye_tables(link)
+    link.best = pick(link.tables["ratio"])
+    ctle, tap = link.best
+    link.set_clock_phase(link.eye(ctle, tap)["phase_ps"], ctle)
+    return link
+
+
 def best(params, channel_db):
     """Exhaustive best model eye over every CTLE code and tap, as (ctle, tap)."""
-    from model.link import Link
-    link = Link(params, channel_db, phase_ps=0.0)
-    ctle, tap = best_codes(link)
-    return int(ctle), int(tap)
+    return best_link(params, channel_db).best

@@ -3,7 +3,7 @@ import pytest
 
 from model import eye as measure
 from model.bench import fewest, worst
-from model.search import pick
+from model.search import best_codes, best_taps, eye_tables, pick
 
 UI = 625.0
 
@@ -70,6 +70,50 @@ def test_best_codes_either_order():
     assert pick(table) == (3, 7)
     table[3, 7], table[12, 20] = 40.0, 50.0
     assert pick(table) == (12, 20)
+
+
+def test_tie_goes_to_the_lowest_codes():
+    table = np.zeros((16, 32))
+    table[12, 20] = table[3, 7] = 50.0
+    assert pick(table) == (3, 7)
+    table[3, 2] = 50.0
+    assert pick(table) == (3, 2)
+    assert best_taps(table)[3] == 2 and best_taps(table)[12] == 20 and best_taps(table)[0] == 0
+
+
+def test_pick_refuses_a_garbled_table():
+    with pytest.raises(ValueError):
+        pick(np.zeros(32))
+    table = np.zeros((16, 32))
+    table[4, 4] = np.nan
+    with pytest.raises(measure.EyeError):
+        pick(table)
+
+
+class TableLink:
+    """Stands in for a link: every CTLE code's row of a made-up table."""
+
+    def __init__(self, height, level):
+        self.height = np.asarray(height, dtype=float)
+        self.level = np.asarray(level, dtype=float)
+
+    def openings(self, ctle):
+        return {"height_mv": self.height[ctle], "level_mv": self.level[ctle],
+                "ratio": self.height[ctle] / self.level[ctle]}
+
+
+def test_best_eye_is_by_ratio_not_by_millivolts():
+    # the opening grows with the code past code 9 only because the level grows faster
+    codes = np.arange(16)[:, None]
+    taps = np.arange(32)[None, :]
+    level = 150.0 + 20.0 * codes + 0 * taps
+    height = level * (1.6 - 0.02 * np.abs(codes - 9) - 0.01 * np.abs(taps - 5))
+    link = TableLink(height, level)
+    tables = eye_tables(link)
+    assert pick(tables["height_mv"]) == (15, 5)
+    assert best_codes(link) == (9, 5)
+    assert pick(tables["ratio"]) == (9, 5)
+    assert tables["level_mv"][9, 5] == pytest.approx(330.0)
 
 
 def test_worst_and_fewest_channel_either_order():

@@ -1,3 +1,4 @@
+import copy
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ from model.bench import idle_case, word_errors
 from model.link import Link
 from model.nominal import nominal_params
 from model.params import ParamsError
+from model.search import best_link
 
 
 @pytest.fixture(scope="module")
@@ -18,7 +20,7 @@ def params():
 
 @pytest.fixture(scope="module")
 def link(params):
-    return Link(params, channel_db=16, seed=1)
+    return best_link(params, 16, seed=1)
 
 
 def test_step_returns_the_binding_fields(params):
@@ -51,15 +53,63 @@ def test_eye_at_best_codes(link):
     assert eye["height_mv"] > 0
     assert 0 < eye["width_ui"] <= 1
     assert 0 < eye["margin_mv"] <= eye["height_mv"] / 2 + 1e-9
+    assert eye["height_mv"] / 2 < eye["level_mv"]
     assert 0 <= eye["phase_ps"] < 1250
     assert link.clock_phase_ps(*link.best) == pytest.approx(eye["phase_ps"])
+    assert link.clock_phase == pytest.approx(eye["phase_ps"])
 
 
-def test_height_table_matches_single_eyes(link):
+def test_tables_match_single_eyes(link):
     for ctle in (0, 9, 15):
-        table = link.heights(ctle)
+        table = link.openings(ctle)
         for tap in (0, 13, 31):
-            assert table[tap] == pytest.approx(link.eye(ctle, tap)["height_mv"])
+            eye = link.eye(ctle, tap)
+            assert table["height_mv"][tap] == pytest.approx(eye["height_mv"])
+            assert table["level_mv"][tap] == pytest.approx(eye["level_mv"])
+    assert np.array_equal(link.tables["height_mv"][9], link.heights(9))
+
+
+def test_unsearched_link_has_no_best(params):
+    link = Link(params, 16, seed=1)
+    assert link.best is None and link.tables is None
+    assert link.clock_phase == pytest.approx(link.eye(8, 0)["phase_ps"])
+    with pytest.raises(ValueError, match="no codes"):
+        link.clock_phase_ps()
+
+
+def flat_params(params):
+    # a lossless channel into flat blocks: every bit is a 400 mV trapezoid with no intersymbol interference
+    flat = copy.deepcopy(params)
+    half = {"re": [0.5] * len(params["summer"]["main"]["re"]), "im": [0.0] * len(params["summer"]["main"]["re"])}
+    one = {"re": [1.0] * len(half["re"]), "im": [0.0] * len(half["re"])}
+    flat["channels"] = {"16": half}
+    flat["ctle"]["codes"] = [one] * 16
+    flat["summer"]["main"] = one
+    flat["summer"].pop("compression", None)
+    return flat
+
+
+def test_ratio_of_a_flat_channel(params):
+    link = Link(flat_params(params), 16, phase_ps=0.0)
+    table = link.openings(4)
+    weights = np.asarray(params["summer"]["tap_mv"])
+    assert table["level_mv"] == pytest.approx(np.full(32, 400.0), rel=0.01)
+    assert table["ratio"] == pytest.approx(2 * (1 - weights / 400.0), rel=0.01)
+    assert table["height_mv"] == pytest.approx(2 * (400.0 - weights), rel=0.01)
+
+
+def test_ratio_ignores_gain(params):
+    louder = copy.deepcopy(params)
+    for entry in louder["ctle"]["codes"]:
+        entry["re"] = [1.5 * x for x in entry["re"]]
+        entry["im"] = [1.5 * x for x in entry["im"]]
+    link = Link(params, 16, phase_ps=0.0)
+    other = Link(louder, 16, phase_ps=0.0)
+    for ctle in (3, 12):
+        table, scaled = link.openings(ctle), other.openings(ctle)
+        assert scaled["ratio"][0] == pytest.approx(table["ratio"][0], rel=1e-6)
+        assert scaled["height_mv"][0] == pytest.approx(1.5 * table["height_mv"][0], rel=1e-6)
+        assert scaled["level_mv"][0] == pytest.approx(1.5 * table["level_mv"][0], rel=1e-6)
 
 
 def test_no_equalisation_closes_the_long_channel(link):

@@ -1,0 +1,139 @@
+import copy
+
+import numpy as np
+import pytest
+
+from model.bench import (THRESHOLD_FULL_SCALE, compression_point_mv, dlev_full_scale_mv, low_band_code, model_rows,
+                         report_lines)
+from model.nominal import nominal_params
+from model.search import best_link
+
+# output of a chain whose gain falls as 1 / sqrt(1 + (x / a)^2) is 1 dB down at 0.45351 a
+ONE_DB_POINT = np.sqrt(10 ** 0.1 - 1) * 10 ** (-1 / 20)
+
+
+def softened(positive_mv, negative_mv):
+    linear = np.linspace(-800.0, 800.0, 2001)
+    corner = np.where(linear > 0, positive_mv, negative_mv)
+    return {"linear_mv": linear.tolist(), "actual_mv": (linear / np.sqrt(1 + (linear / corner) ** 2)).tolist()}
+
+
+@pytest.fixture(scope="module")
+def params():
+    params = nominal_params()
+    params["summer"]["compression"] = softened(900.0, 900.0)
+    return params
+
+
+@pytest.fixture(scope="module")
+def best(params):
+    return {db: best_link(params, db).best for db in (6, 16)}
+
+
+def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):
+    trained = {}
+    for (db, (ctle, tap)), offset, count, resumed in zip(best.items(), ctle_offsets, words, resume):
+        idle = {"resume_words": resumed, "resume_errors": 0, "resume_bits": 16000, "checker_errors": 0}
+        trained[db] = {"ctle": ctle + offset, "tap": tap, "dlev": 40, "trim": 8, "words": count, "ratio": 40,
+                       "band": 2, "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
+    return trained
+
+
+def test_compression_point_of_a_known_curve_either_side():
+    for positive, negative in ((400.0, 300.0), (300.0, 400.0)):
+        point, reached = compression_point_mv({"summer": {"compression": softened(positive, negative)}})
+        assert reached
+        assert point == pytest.approx(ONE_DB_POINT * 300.0, rel=1e-3)
+
+
+def test_compression_beyond_the_sweep_is_a_lower_bound():
+    point, reached = compression_point_mv({"summer": {"compression": softened(5000.0, 5000.0)}})
+    assert not reached
+    assert point == pytest.approx(800.0 / np.sqrt(1 + 0.16 ** 2), rel=1e-6)
+
+
+def test_missing_or_one_sided_compression_fails():
+    with pytest.raises(ValueError, match="compression"):
+        compression_point_mv({"summer": {}})
+    curve = softened(400.0, 400.0)
+    curve["actual_mv"] = [x for x, y in zip(curve["actual_mv"], curve["linear_mv"]) if y >= 0]
+    curve["linear_mv"] = [y for y in curve["linear_mv"] if y >= 0]
+    with pytest.raises(ValueError, match="side"):
+        compression_point_mv({"summer": {"compression": curve}})
+
+
+def test_dlev_full_scale_at_the_summer_output():
+    params = nominal_params()
+    assert dlev_full_scale_mv(params) == pytest.approx(0.9 * 189.0)
+    params["slicer"]["offset_mv"] = 2.0
+    assert dlev_full_scale_mv(params) == pytest.approx(0.9 * 189.0 + 2.0)
+
+
+def test_low_band_code_of_a_constant_squarer():
+    params = nominal_params()
+    curve = params["detector"]["squarer_lp"]
+    curve["vout_mv"] = [150.0] * len(curve["vin_mv"])
+    params["detector"]["vdac_offset_mv"] = 10.0
+    params["detector"]["vdac_gain"] = 0.8
+    params["slicer"]["offset_mv"] = 2.0
+    code = low_band_code(params, 16, trim=8, phase_ps=0.0)
+    assert code == pytest.approx((150.0 - 10.0 - 2.0) * 256 / (0.8 * 300.0), rel=1e-3)
+
+
+def test_rows_take_the_worst_channel_in_either_order(params, best):
+    for offsets, words, resume in (((0, -2), (3000, 3100), (21, 24)), ((-2, 0), (3100, 3000), (24, 21))):
+        figures, channels = model_rows(params, trained_codes(best, offsets, words, resume))
+        assert figures["ctle_code_error"] == 2 and figures["tap_code_error"] == 0
+        assert figures["adapt_words"] == 3100
+        assert figures["resume_words"] == 24 and figures["resume_words_zero"] == 24
+        assert figures["resume_bits"] == 16000 and figures["resume_bits_zero"] == 15984
+        assert figures["resume_errors"] == 0
+
+        levels = [result["adapted"]["level_mv"] for result in channels.values()]
+        assert figures["data_level_min_mv"] == pytest.approx(min(levels))
+        assert figures["data_level_max_mv"] == pytest.approx(max(levels))
+        assert min(levels) < max(levels)
+        assert figures["compression_ratio"] == pytest.approx(ONE_DB_POINT * 900.0 / max(levels))
+        assert figures["dlev_headroom"] == pytest.approx(0.9 * 189.0 / max(levels))
+        assert figures["tap_spare_codes"] == 31 - max(tap for _, tap in best.values())
+
+        powers = [result["low_band_code"] for result in channels.values()]
+        assert figures["thr_headroom_pct"] == pytest.approx(100 * max(powers) * 1.25 * 1.125 / THRESHOLD_FULL_SCALE)
+        for db, (ctle, tap) in best.items():
+            assert channels[db]["best"]["ctle"] == ctle and channels[db]["best"]["tap"] == tap
+
+
+def test_rows_without_the_logic_idle_figures_fail(params, best):
+    trained = trained_codes(best, (0, 0))
+    del trained[16]["idle"]
+    with pytest.raises(ValueError, match="16 dB channel hold no idle prbs"):
+        model_rows(params, trained)
+    trained = trained_codes(best, (0, 0))
+    del trained[6]["idle"]["zero"]["resume_bits"]
+    with pytest.raises(ValueError, match="idle zero resume_bits"):
+        model_rows(params, trained)
+
+
+def test_rows_without_the_target_or_compression_fail(params, best):
+    trained = trained_codes(best, (0, 0))
+    del trained[6]["ratio"]
+    with pytest.raises(ValueError, match="ratio"):
+        model_rows(params, trained)
+    bare = copy.deepcopy(params)
+    del bare["summer"]["compression"]
+    with pytest.raises(ValueError, match="compression"):
+        model_rows(bare, trained_codes(best, (0, 0)))
+    with pytest.raises(ValueError, match="no trained"):
+        model_rows(params, {})
+
+
+def test_log_names_every_channel_and_the_best_taps(params, best):
+    figures, channels = model_rows(params, trained_codes(best, (0, 0)))
+    text = "\n".join(report_lines(params, figures, channels))
+    for db in (6, 16):
+        assert f"channel {db} dB" in text
+    assert text.count("best tap at ctle 0..15 by ratio") == 2
+    assert text.count("best by opening") == 2 and text.count("adapted") == 2
+    assert "far end zero: resumed at word 21, 0 errors in 15984 bits" in text
+    assert "worst over the channels 6, 16 dB" in text
+    assert "lower bound" not in text
