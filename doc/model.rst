@@ -66,7 +66,9 @@ The bench clock phase θ is the mid-swing time of the clk0 source, modulo 1,250 
 φ_e = θ + d_e and the odd path at φ_o = φ_e + d_o − d_e, where d_e and d_o are the delays from the bench
 source to ck_e and ck_o with two slicers and the clock wire on each. The summer delay is part of H_sum, so
 both delays are inside the sampling instant (design review finding 3). ``Link.clock_phase_ps`` returns the θ
-that puts the slicer clock edge at the eye's best point for the given or last codes.
+that puts the slicer clock edge at the eye's best point for the given codes, or else for the codes last
+stepped or the best codes. A link made without a phase has its clock at the eye of CTLE code 8 and tap 0, and
+``model.search.best_link`` returns one with its clock at the best model eye.
 
 Eye
 ---
@@ -87,11 +89,72 @@ of the two paths' inner openings is largest. With the clock there, the summer ou
      - span of offsets around the best one with a positive opening
    * - margin_mv
      - smallest signed distance of any sample from the data slicer threshold at the clock edge
+   * - level_mv
+     - data level, the mean summer output for a one at the clock edge, averaged over the two paths
    * - phase_ps
      - bench clock phase θ of that clock placement
 
-``model.search.best`` evaluates every CTLE code and tap and returns the pair with the largest height, the
-lowest CTLE code and then the lowest tap on a tie.
+Best model eye
+--------------
+
+The best model eye is the CTLE code and tap with the largest opening ratio, searched over every code and tap,
+with the lowest CTLE code and then the lowest tap winning a tie. The opening ratio is the inner opening of the
+summer output divided by the data level at the same instant. It is taken at every waveform offset around the
+clock of ``Link.eye``, for the smaller of the two paths, and the largest value counts.
+
+The ratio is used rather than the opening in millivolts because the CTLE raises its gain at 800 MHz along
+with its boost. An opening in millivolts therefore keeps growing after the channel is over-equalised, and a
+search in millivolts would rank gain rather than equalisation. The ratio is what a receiver with an AGC ahead
+of its slicers would see. It is also the aim of "Creating an Adaptive CTLE AMI Model" (section Define a
+Reference Equalized Channel Response), which equalises every channel towards one reference response.
+
+``model.search.best_link(params, channel_db, seed)`` searches once and returns a link with its clock at the
+best eye, the codes as ``best`` and the tables of height, data level and ratio over every code and tap as
+``tables``. ``Link`` itself never searches.
+
+Model bench
+-----------
+
+``benches/lane.py model`` characterises the blocks at its corner, trains the logic on the model for every
+channel through ``tb/train.py`` and searches each channel once. It prints the figures below, each the worst
+over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs.
+Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) gives for
+every channel the best codes by ratio and by opening and the adapted codes, each with its ratio, opening and
+data level, the best tap at every CTLE code by ratio and by opening, the low-band power and the logic's idle
+figures.
+
+.. list-table:: Model bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ctle_code_error, tap_code_error
+     - distance of the adapted code from the best model eye
+   * - adapt_words
+     - words from the start of training to the data state
+   * - resume_words, resume_errors, resume_bits
+     - idle figures that the logic measures on the model while driving pd (100 µs of idle with the far end on
+       balanced data), written by ``tb/train.py`` beside the trained codes, with the fewest compared bits for
+       resume_bits
+   * - resume_words_zero, resume_errors_zero, resume_bits_zero
+     - the same with the far end at zero differential during idle
+   * - data_level_min_mv, data_level_max_mv
+     - data level at the adapted codes, with the clock placed at the eye of those codes
+   * - compression_ratio
+     - the summer output at which the gain of ``summer.compression`` has fallen by 1 dB (the smaller of the
+       two polarities), over data_level_max_mv
+   * - dlev_headroom
+     - g_thr V_dlev(63) + V_os over data_level_max_mv
+   * - tap_spare_codes
+     - 31 less the largest best tap
+   * - thr_headroom_pct
+     - the larger of P and P·r·(1 + d) as a percentage of threshold DAC code 255
+
+The bench fails when a channel's trained codes lack the logic's idle figures. Where the compression sweep
+never falls by 1 dB, the largest output of the sweep stands in as a lower bound and the log says so. P is the
+low-band power in threshold DAC codes, computed without clamping: the median integrator level over 128 words
+after 48 words of settling, with lf set at CTLE code 7 and the trained trim, less V_dac and the comparator
+offset, times 256/(g_dac (vtop − vidle)). The fractions r and d are the trained register values over 32 and 16.
 
 Parameters and their benches
 ----------------------------
@@ -167,11 +230,13 @@ In idle (pd high) the slicers hold their outputs, the integrator relaxes towards
 on as set by ``Link.set_source``: prbs (balanced data), zero (no differential at an unchanged common mode)
 or ones (a constant one, which charges the coupling capacitors).
 
-The idle case of the model rows holds the far end on balanced data. A far end at zero differential gives the
-same result. A constant one during 100 µs of idle charges the 100 nF coupling capacitors through the source
-and termination (τ_c of about 10 µs), so the data that follows is shifted by most of its low-frequency
-amplitude until the capacitors discharge. With the tt parameters in the project's test cases and the best
-codes, the model gives these figures (words counted from the fall of pd, errors against the bits sent):
+``model.bench.idle_case`` runs the idle case from Python with the stored codes, as the model's own check of
+the figures that the logic measures. A far end at zero differential gives the same result as balanced data.
+A constant one during 100 µs of idle charges the 100 nF coupling capacitors through the source and
+termination (τ_c of about 10 µs), so the data that follows is shifted by most of its low-frequency amplitude
+until the capacitors discharge. With the tt parameters in the project's test cases and the best codes
+(CTLE 10 and tap 0 on the 6 dB channel, CTLE 15 and tap 0 on the 16 dB channel), ``idle_case`` gives these
+figures (words counted from the fall of pd, errors against the bits sent):
 
 .. list-table:: Idle for 100 µs, tt (model)
    :header-rows: 1
@@ -186,7 +251,7 @@ codes, the model gives these figures (words counted from the fall of pd, errors 
      - 0
    * - constant one
      - 6 dB
-     - 166
+     - 181
      - 13
    * - constant one
      - 16 dB
