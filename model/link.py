@@ -91,8 +91,8 @@ class Link:
         self.best = None
         self.tables = None
 
-        # without a phase the clock goes to the eye of mid code and tap 0; model.search.best_link places it
-        # at the best eye instead
+        # without a phase the clock goes to the eye of mid code and tap 0, and model.search.best_link moves it
+        # to the best eye
         if phase_ps is None:
             phase_ps = self.eye(CTLE_CODES // 2, 0)["phase_ps"]
         self.set_clock_phase(phase_ps, CTLE_CODES // 2)
