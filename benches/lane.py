@@ -183,7 +183,7 @@ def model_stage(folder):
     for channel_db in LOSSES_DB:
         trained[channel_db] = train(params_path, channel_db, folder)
     figures, channels = model_rows(params, trained)
-    lines = report_lines(params, figures, channels)
+    lines = report_lines(params, channels)
     (Path(folder) / "model_log.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         print(f"# {line}")

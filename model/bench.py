@@ -232,7 +232,7 @@ def model_rows(params, trained):
     return figures, channels
 
 
-def report_lines(params, figures, channels):
+def report_lines(params, channels):
     """The model bench's log: every channel's codes and eyes, then what the worst figures came from."""
     lines = []
     for db, result in channels.items():

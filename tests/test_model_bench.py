@@ -128,8 +128,8 @@ def test_rows_without_the_target_or_compression_fail(params, best):
 
 
 def test_log_names_every_channel_and_the_best_taps(params, best):
-    figures, channels = model_rows(params, trained_codes(best, (0, 0)))
-    text = "\n".join(report_lines(params, figures, channels))
+    _, channels = model_rows(params, trained_codes(best, (0, 0)))
+    text = "\n".join(report_lines(params, channels))
     for db in (6, 16):
         assert f"channel {db} dB" in text
     assert text.count("best tap at ctle 0..15 by ratio") == 2
