@@ -233,7 +233,8 @@ def model_rows(params, trained):
 
 
 def report_lines(params, channels):
-    """The model bench's log: every channel's codes and eyes, then what the worst figures came from."""
+    """The model bench's log: each channel's codes, eyes, low-band power and idle figures, then the summer's
+    compression point and the dLev full scale."""
     lines = []
     for db, result in channels.items():
         lines.append(f"channel {db} dB")
@@ -243,8 +244,8 @@ def report_lines(params, channels):
                          f"opening {entry['height_mv']:.1f} mV  data level {entry['level_mv']:.1f} mV")
         lines.append("  best tap at ctle 0..15 by ratio:   " + " ".join(f"{tap:2d}" for tap in result["taps_by_ratio"]))
         lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
-        lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} codes "
-                     f"(r {result['ratio']:.3f}, d {result['band']:.3f}, full scale {THRESHOLD_FULL_SCALE})")
+        lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} "
+                     f"codes (r {result['ratio']:.3f}, d {result['band']:.3f}, full scale {THRESHOLD_FULL_SCALE})")
         for far_end, entry in result["idle"].items():
             checker = f", checker {entry['checker_errors']}" if "checker_errors" in entry else ""
             lines.append(f"  idle from the logic, far end {far_end}: resumed at word {entry['resume_words']}, "
