@@ -155,6 +155,7 @@ never falls by 1 dB, the largest output of the sweep stands in as a lower bound 
 low-band power in threshold DAC codes, computed without clamping: the median integrator level over 128 words
 after 48 words of settling, with lf set at CTLE code 7 and the trained trim, less V_dac and the comparator
 offset, times 256/(g_dac (vtop − vidle)). The fractions r and d are the trained register values over 32 and 16.
+The log gives the calibration tone at the trained trim in the same codes.
 
 Parameters and their benches
 ----------------------------

@@ -115,10 +115,15 @@ def dlev_full_scale_mv(params):
     return params["slicer"]["threshold_gain"] * params["dlev"]["mv"][-1] + params["slicer"]["offset_mv"]
 
 
-def low_band_code(params, channel_db, trim, phase_ps, seed=1):
-    """Low-band power P in threshold DAC codes, unclamped, as the majority of the comparator reads it."""
+def detector_code(params, channel_db, trim, phase_ps, source="lowpass", seed=1):
+    """Detector output in threshold DAC codes, unclamped, as the majority of the comparator reads it.
+
+    source is lowpass (the low-band power P of the data) or tone (the calibration tone).
+    """
+    if source not in ("lowpass", "tone"):
+        raise ValueError(f"detector_code: unknown source {source}")
     link = Link(params, channel_db, seed=seed, phase_ps=phase_ps)
-    settings = dict(ctle=START_CTLE, trim=int(trim), lf=1)
+    settings = dict(ctle=START_CTLE, trim=int(trim), lf=int(source == "lowpass"), tone=int(source == "tone"))
     for _ in range(SETTLE_WORDS):
         link.step(**settings)
     levels = []
@@ -167,7 +172,7 @@ def channel_result(params, channel_db, codes, seed=1):
         return {"ctle": pair[0], "tap": pair[1], "ratio": float(tables["ratio"][pair]),
                 "height_mv": float(tables["height_mv"][pair]), "level_mv": float(tables["level_mv"][pair])}
 
-    power = low_band_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
+    power = detector_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
     ratio = int(codes["ratio"]) / RATIO_STEPS
     band = int(codes["band"]) / BAND_STEPS
     return {
@@ -181,6 +186,7 @@ def channel_result(params, channel_db, codes, seed=1):
         "threshold_code": power * ratio * (1 + band),
         "ratio": ratio,
         "band": band,
+        "trim": int(codes["trim"]),
     }
 
 
@@ -201,8 +207,13 @@ def model_rows(params, trained):
         check_codes(int(db), codes)
         idle[db] = logic_idle(int(db), codes)
     channels = {}
+    tones = {}
     for db, codes in trained.items():
         channels[db] = dict(channel_result(params, int(db), codes), idle=idle[db])
+        trim = channels[db]["trim"]
+        if trim not in tones:
+            tones[trim] = detector_code(params, int(db), trim, 0.0, source="tone")
+        channels[db]["tone_code"] = tones[trim]
 
     def over(function):
         return {db: function(result) for db, result in channels.items()}
@@ -246,6 +257,7 @@ def report_lines(params, channels):
         lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
         lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} "
                      f"codes (r {result['ratio']:.3f}, d {result['band']:.3f}, full scale {THRESHOLD_FULL_SCALE})")
+        lines.append(f"  clock tone {result['tone_code']:.1f} codes at trim {result['trim']}")
         for far_end, entry in result["idle"].items():
             checker = f", checker {entry['checker_errors']}" if "checker_errors" in entry else ""
             lines.append(f"  idle from the logic, far end {far_end}: resumed at word {entry['resume_words']}, "

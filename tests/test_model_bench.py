@@ -3,7 +3,7 @@ import copy
 import numpy as np
 import pytest
 
-from model.bench import (THRESHOLD_FULL_SCALE, compression_point_mv, dlev_full_scale_mv, low_band_code, model_rows,
+from model.bench import (THRESHOLD_FULL_SCALE, compression_point_mv, detector_code, dlev_full_scale_mv, model_rows,
                          report_lines)
 from model.nominal import nominal_params
 from model.search import best_link
@@ -69,15 +69,20 @@ def test_dlev_full_scale_at_the_summer_output():
     assert dlev_full_scale_mv(params) == pytest.approx(0.9 * 189.0 + 2.0)
 
 
-def test_low_band_code_of_a_constant_squarer():
+def test_detector_code_of_a_constant_squarer():
     params = nominal_params()
-    curve = params["detector"]["squarer_lp"]
-    curve["vout_mv"] = [150.0] * len(curve["vin_mv"])
+    for name, level in (("squarer_lp", 150.0), ("squarer_bp", 90.0)):
+        curve = params["detector"][name]
+        curve["vout_mv"] = [level] * len(curve["vin_mv"])
     params["detector"]["vdac_offset_mv"] = 10.0
     params["detector"]["vdac_gain"] = 0.8
     params["slicer"]["offset_mv"] = 2.0
-    code = low_band_code(params, 16, trim=8, phase_ps=0.0)
-    assert code == pytest.approx((150.0 - 10.0 - 2.0) * 256 / (0.8 * 300.0), rel=1e-3)
+    scale = 256 / (0.8 * 300.0)
+    assert detector_code(params, 16, trim=8, phase_ps=0.0) == pytest.approx((150.0 - 12.0) * scale, rel=1e-3)
+    tone = detector_code(params, 16, trim=8, phase_ps=0.0, source="tone")
+    assert tone == pytest.approx((90.0 - 12.0) * scale, rel=1e-3)
+    with pytest.raises(ValueError, match="source"):
+        detector_code(params, 16, trim=8, phase_ps=0.0, source="bandpass")
 
 
 def test_rows_take_the_worst_channel_in_either_order(params, best):
@@ -132,7 +137,7 @@ def test_log_names_every_channel_and_the_best_taps(params, best):
     text = "\n".join(report_lines(params, channels))
     for db in (6, 16):
         assert f"channel {db} dB" in text
-    assert text.count("best tap at ctle 0..15 by ratio") == 2
+    assert text.count("best tap at ctle 0..15 by ratio") == 2 and text.count("clock tone") == 2
     assert text.count("best by opening") == 2 and text.count("adapted") == 2
     assert "far end zero: resumed at word 21, 0 errors in 15984 bits" in text
     assert "worst over the channels 6, 16 dB" in text
