@@ -154,7 +154,9 @@ The bench fails when a channel's trained codes lack the logic's idle figures. Wh
 never falls by 1 dB, the largest output of the sweep stands in as a lower bound and the log says so. P is the
 low-band power in threshold DAC codes, computed without clamping: the median integrator level over 128 words
 after 48 words of settling, with lf set at CTLE code 7 and the trained trim, less V_dac and the comparator
-offset, times 256/(g_dac (vtop − vidle)). The fractions r and d are the trained register values over 32 and 16.
+offset, times 256/(g_dac (vtop − vidle)). The fraction r is the trained ratio over 32 plus det_cal's correction
+for the peak offset of the trim (its slope times the offset), which is left out, and the log says so, where
+the trained codes carry no slope. The fraction d is the trained band over 64.
 The log gives the calibration tone at the trained trim in the same codes.
 
 Parameters and their benches

@@ -18,7 +18,7 @@ START_CTLE = 7
 SETTLE_WORDS = 48
 LOW_BAND_WORDS = 128
 RATIO_STEPS = 32
-BAND_STEPS = 16
+BAND_STEPS = 64
 THRESHOLD_FULL_SCALE = 255
 ONE_DB = 10 ** (-1 / 20)
 
@@ -135,6 +135,18 @@ def detector_code(params, channel_db, trim, phase_ps, source="lowpass", seed=1):
     return level * 256 / (detector.gain * detector.span_mv)
 
 
+def target(codes):
+    """r and d as det_cal applies them, and whether r carries the correction for the trim's peak offset.
+
+    det_cal adds its slope (in 1/512 per trim code) times the interpolated peak offset (in 1/16 code) to r.
+    """
+    fine = int(codes["ratio"]) * 16
+    corrected = "slope" in codes and "peak_offset" in codes
+    if corrected:
+        fine += (int(codes["slope"]) * int(codes["peak_offset"]) + 8) >> 4
+    return max(fine, 0) / (16 * RATIO_STEPS), int(codes["band"]) / BAND_STEPS, corrected
+
+
 def logic_idle(channel_db, codes):
     """Idle figures that the logic measured with pd, for the far end on balanced data and at zero."""
     idle = codes.get("idle")
@@ -173,8 +185,7 @@ def channel_result(params, channel_db, codes, seed=1):
                 "height_mv": float(tables["height_mv"][pair]), "level_mv": float(tables["level_mv"][pair])}
 
     power = detector_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
-    ratio = int(codes["ratio"]) / RATIO_STEPS
-    band = int(codes["band"]) / BAND_STEPS
+    ratio, band, corrected = target(codes)
     return {
         "best": at(link.best),
         "best_mv": at(pick(tables["height_mv"])),
@@ -186,6 +197,7 @@ def channel_result(params, channel_db, codes, seed=1):
         "threshold_code": power * ratio * (1 + band),
         "ratio": ratio,
         "band": band,
+        "corrected": corrected,
         "trim": int(codes["trim"]),
     }
 
@@ -256,7 +268,9 @@ def report_lines(params, channels):
         lines.append("  best tap at ctle 0..15 by ratio:   " + " ".join(f"{tap:2d}" for tap in result["taps_by_ratio"]))
         lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
         lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} "
-                     f"codes (r {result['ratio']:.3f}, d {result['band']:.3f}, full scale {THRESHOLD_FULL_SCALE})")
+                     f"codes (r {result['ratio']:.4f}, d {result['band']:.4f}, full scale {THRESHOLD_FULL_SCALE})")
+        if not result["corrected"]:
+            lines.append("  r is the register value without the trim correction: the trained codes hold no slope")
         lines.append(f"  clock tone {result['tone_code']:.1f} codes at trim {result['trim']}")
         for far_end, entry in result["idle"].items():
             checker = f", checker {entry['checker_errors']}" if "checker_errors" in entry else ""

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import (THRESHOLD_FULL_SCALE, compression_point_mv, detector_code, dlev_full_scale_mv, model_rows,
-                         report_lines)
+                         report_lines, target)
 from model.nominal import nominal_params
 from model.search import best_link
 
@@ -35,7 +35,7 @@ def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):
     for (db, (ctle, tap)), offset, count, resumed in zip(best.items(), ctle_offsets, words, resume):
         idle = {"resume_words": resumed, "resume_errors": 0, "resume_bits": 16000, "checker_errors": 0}
         trained[db] = {"ctle": ctle + offset, "tap": tap, "dlev": 40, "trim": 8, "words": count, "ratio": 40,
-                       "band": 2, "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
+                       "band": 8, "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
     return trained
 
 
@@ -83,6 +83,15 @@ def test_detector_code_of_a_constant_squarer():
     assert tone == pytest.approx((90.0 - 12.0) * scale, rel=1e-3)
     with pytest.raises(ValueError, match="source"):
         detector_code(params, 16, trim=8, phase_ps=0.0, source="bandpass")
+
+
+def test_target_as_det_cal_applies_it():
+    assert target({"ratio": 40, "band": 8}) == (1.25, 0.125, False)
+    ratio, band, corrected = target({"ratio": 40, "band": 8, "slope": -34, "peak_offset": 8})
+    assert corrected and band == 0.125
+    assert ratio == pytest.approx((640 - 17) / 512)
+    ratio, _, _ = target({"ratio": 40, "band": 8, "slope": -34, "peak_offset": -8})
+    assert ratio == pytest.approx((640 + 17) / 512)
 
 
 def test_rows_take_the_worst_channel_in_either_order(params, best):
@@ -142,3 +151,4 @@ def test_log_names_every_channel_and_the_best_taps(params, best):
     assert "far end zero: resumed at word 21, 0 errors in 15984 bits" in text
     assert "worst over the channels 6, 16 dB" in text
     assert "lower bound" not in text
+    assert text.count("without the trim correction") == 2
