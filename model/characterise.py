@@ -77,8 +77,10 @@ class Bench:
 
     def deck(self, title, body, control):
         levels = "".join(f".include {ROOT / 'analog' / name}\n" for name in ("dfe_half.sp", "detector.sp"))
+        # the direct Newton solve of these decks never converges and every operating point ends in gmin
+        # stepping, so the decks go to it at once
         return (f"* {title}\n{self.header}{levels}vsupply VDD 0 {self.vdd}\n{body}\n"
-                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+                f".control\nset num_threads=1\noption noopiter\n{control}\n.endc\n.end\n")
 
     def run(self, name, title, body, control):
         return run_ngspice(self.deck(title, body, control), self.folder, name)

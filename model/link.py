@@ -202,12 +202,16 @@ class Link:
         span = int(round(self.per_ui))
         half = span // 2
         offsets = np.arange(-half, half + 1)
-        ones = self.symbols > 0
-        previous, older = self._previous
         weights = self.tap_mv[:, None, None]
 
+        # ones first, so that each symbol class is a slice rather than a masked copy
+        order = np.argsort(self.symbols < 0, kind="stable")
+        count = int(np.sum(self.symbols > 0))
+        even, odd = even[:, order], odd[:, order]
+        previous, older = (pattern[order] for pattern in self._previous)
+
         def opening(values):
-            return values[..., ones].min(axis=-1) - values[..., ~ones].max(axis=-1)
+            return values[..., :count].min(axis=-1) - values[..., count:].max(axis=-1)
 
         def tap_shape(skew, offsets_ps):
             elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
@@ -226,8 +230,8 @@ class Link:
         values_even = even[rows] - weights * tap_shape(skews[0], offsets * self.step_ps)[None]
         values_odd = odd[rows] - weights * tap_shape(skews[1], offsets * self.step_ps)[None]
         open_even, open_odd = opening(values_even), opening(values_odd)
-        level_even = values_even[..., ones].mean(axis=-1)
-        level_odd = values_odd[..., ones].mean(axis=-1)
+        level_even = values_even[..., :count].mean(axis=-1)
+        level_odd = values_odd[..., :count].mean(axis=-1)
 
         # a level at or below zero lies outside the bit, where a ratio means nothing
         with np.errstate(divide="ignore", invalid="ignore"):
