@@ -188,8 +188,7 @@ def model_stage(folder):
     for line in lines:
         print(f"# {line}")
     for name in MODEL_FIGURES:
-        value = figures[name]
-        print(f"{name} = {value:d}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.3f}")
+        print(measure.figure_line(name, figures[name]))
     print(f"model_cpu_s = {cpu_seconds():.1f}")
 
 

@@ -114,3 +114,15 @@ def relative_error_pct(model, measured):
     if measured == 0:
         raise MeasureError("relative error: the measured value is zero")
     return abs(model - measured) / abs(measured) * 100.0
+
+
+def figure_line(name, value):
+    """One "name = number" line, whole numbers exactly and the rest to three decimals."""
+    if isinstance(value, (bool, np.bool_)):
+        raise MeasureError(f"{name}: a truth value is no figure")
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value):d}"
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name}: {value} is not a finite figure")
+    return f"{name} = {value:.3f}"

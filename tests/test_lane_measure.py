@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lane_measure import (  # noqa: E402
-    MeasureError, align, decisions_at, energy_per_bit, eye_opening, relative_error_pct,
+    MeasureError, align, decisions_at, energy_per_bit, eye_opening, figure_line, relative_error_pct,
     rising_edges, sampling_margin,
 )
 
@@ -117,3 +117,16 @@ def test_relative_error():
     assert relative_error_pct(100, 50) == pytest.approx(100)
     with pytest.raises(MeasureError):
         relative_error_pct(1, 0)
+
+
+def test_figure_lines_keep_whole_numbers_whole():
+    assert figure_line("resume_bits", 16000) == "resume_bits = 16000"
+    assert figure_line("tap_spare_codes", np.int64(3)) == "tap_spare_codes = 3"
+    assert figure_line("compression_ratio", 0.8926) == "compression_ratio = 0.893"
+    assert figure_line("data_level_max_mv", np.float64(313.1361)) == "data_level_max_mv = 313.136"
+
+
+def test_figure_line_refuses_a_non_figure():
+    for value in (float("nan"), float("inf"), True):
+        with pytest.raises(MeasureError):
+            figure_line("dlev_headroom", value)
