@@ -28,6 +28,16 @@ THRESHOLD_REFERENCE_MV = 60.0
 RAMP_CYCLES = 24
 SQUARER_MV = (40.0, 120.0, 250.0)
 COMPRESSION_SPAN = 0.8
+COMPRESSION_POINTS = 61
+# the tap codes and the compression ramp share one transient, because every operating point of that deck
+# ends in gmin stepping
+SETTLE = 20e-9
+COMPRESSION_RAMP = 400e-9
+CODE_HOLD = 10e-9
+CODE_EDGE = 30e-12
+SAMPLE_BEFORE = 0.5e-9
+SETTLE_CHECK = 4e-9
+SETTLE_LIMIT_MV = 0.3
 AC_POINTS_PER_DECADE = 40
 SQUARER_TAUS = 2.5
 SQUARER_HZ = 100e6
@@ -97,6 +107,20 @@ class Bench:
 
     def code_alters(self, prefix, count, code):
         return "\n".join(f"alter v{prefix}{i} dc={self.level(bit)}" for i, bit in enumerate(bits(code, count)))
+
+    def code_steps(self, prefix, nodes, codes, hold, start=0.0):
+        """Sources that hold each code in turn for hold, the first from time zero to start + hold."""
+        lines = []
+        for i, node in enumerate(nodes):
+            level = self.level((codes[0] >> i) & 1)
+            points = [(0.0, level)]
+            for k, code in enumerate(codes[1:], start=1):
+                new = self.level((code >> i) & 1)
+                if new != level:
+                    points += [(start + k * hold, level), (start + k * hold + CODE_EDGE, new)]
+                    level = new
+            lines.append(f"v{prefix}{i} {node} 0 pwl({' '.join(f'{t:.9g} {v:g}' for t, v in points)})")
+        return "\n".join(lines)
 
 
 # shared netlist pieces
@@ -221,9 +245,15 @@ def channels(impedance):
 
 # summer tap weights and step
 def summer_tap(bench, levels):
-    body = bias_lines() + f"""
-* pads held at the termination's common mode, ctle at mid code
-vpadp padp vcm 0
+    taps = [f"tap{i}" for i in range(5)]
+    half = COMPRESSION_SPAN / 2
+    ramp_end = SETTLE + COMPRESSION_RAMP
+    start = ramp_end + SETTLE
+
+    def body(pads, tap_sources, feedback):
+        return bias_lines() + f"""
+* pads around the termination's common mode, ctle at mid code
+{pads}
 epadn padn vcm padp vcm -1
 {bench.code_sources("code", [f"code{i}" for i in range(4)], CTLE_CODES // 2)}
 xterm padp padn vcm cmfast VDD 0 rx_term
@@ -231,36 +261,42 @@ vcmfast cmfast 0 0
 xstage1 padp padn midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
 xstage2 midp midn ctlep ctlen code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
 xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap q qb e eb VDD 0 dfe_half
-xtap itap tap0 tap1 tap2 tap3 tap4 vbn_tap VDD 0 tap_dac
-{bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0)}
+xtap itap {" ".join(taps)} vbn_tap VDD 0 tap_dac
+{tap_sources}
 vclkoff clkoff 0 0
-vfbp fbp 0 {bench.vdd}
-vfbn fbn 0 0
+{feedback}
 """
-    control = [f"dc vpadp {-COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 2:g} {COMPRESSION_SPAN / 60:g}",
-               "wrdata compression.txt v(xhalf.outp)-v(xhalf.outn)"]
-    # q high on fbp; the tap's pull on the output grows with the code from nothing at code 0
-    for code in range(TAP_CODES):
-        control += [bench.code_alters("tap", 5, code), "op", f"let tap_{code} = v(xhalf.outp) - v(xhalf.outn)",
-                    f"print tap_{code}"]
-    log = bench.run("tap", "summer tap weight at every tap code", body, "\n".join(control))
-    weights = [(measured(log, "tap_0") - measured(log, f"tap_{c}")) * 1000 for c in range(TAP_CODES)]
 
-    compression = compression_table(bench.data("compression.txt", 2))
+    # a slow pad ramp at tap code 0, then every tap code with the pads at rest and q high on fbp
+    pads = f"vpadp padp vcm pwl(0 {-half:g} {SETTLE:g} {-half:g} {ramp_end:g} {half:g} {ramp_end + 1e-9:g} 0)"
+    stop = start + TAP_CODES * CODE_HOLD
+    bench.run("tap", "summer compression and tap weight at every tap code",
+              body(pads, bench.code_steps("tap", taps, list(range(TAP_CODES)), CODE_HOLD, start),
+                   f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0"),
+              f"tran 1n {stop:g}\nwrdata tap.txt v(padp)-v(vcm) v(xhalf.outp)-v(xhalf.outn)")
+    data = bench.data("tap.txt", 4)
+    t, pad, output = data[:, 0], data[:, 1], data[:, 3]
+    ramp = (t > SETTLE) & (t < ramp_end)
+    if ramp.sum() < COMPRESSION_POINTS or np.any(np.diff(pad[ramp]) <= 0):
+        raise CharacterisationError("tap: the pad ramp is missing or not rising in the transient")
+    sweep = np.linspace(-half, half, COMPRESSION_POINTS)
+    compression = compression_table(np.column_stack([sweep, np.interp(sweep, pad[ramp], output[ramp])]))
+    ends = start + (np.arange(TAP_CODES) + 1) * CODE_HOLD - SAMPLE_BEFORE
+    held = np.interp(ends, t, output)
+    earlier = np.interp(ends - SETTLE_CHECK, t, output)
+    if np.max(np.abs(held - earlier)) * 1000 > SETTLE_LIMIT_MV:
+        raise CharacterisationError(f"tap: the output still moves by {np.max(np.abs(held - earlier)) * 1000:.2f} mV "
+                                    f"at the end of a code")
+    weights = [float(x) for x in (held[0] - held) * 1000]
 
-    start = 0.5e-9
-    held = f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0"
-    if held not in body:
-        raise CharacterisationError("tap step: the held feedback sources are missing from the deck")
-    step_body = body.replace(held,
-                             f"vfbp fbp 0 pwl(0 0 {start:g} 0 {start + TAP_STEP_EDGE:g} {bench.vdd})\n"
-                             f"vfbn fbn 0 pwl(0 {bench.vdd} {start:g} {bench.vdd} {start + TAP_STEP_EDGE:g} 0)")
-    step_body = step_body.replace(bench.code_sources("tap", [f"tap{i}" for i in range(5)], 0),
-                                  bench.code_sources("tap", [f"tap{i}" for i in range(5)], TAP_CODES - 1))
-    bench.run("tap_step", "summer tap step at the top code", step_body,
+    launch = 0.5e-9
+    bench.run("tap_step", "summer tap step at the top code",
+              body("vpadp padp vcm 0", bench.code_sources("tap", taps, TAP_CODES - 1),
+                   f"vfbp fbp 0 pwl(0 0 {launch:g} 0 {launch + TAP_STEP_EDGE:g} {bench.vdd})\n"
+                   f"vfbn fbn 0 pwl(0 {bench.vdd} {launch:g} {bench.vdd} {launch + TAP_STEP_EDGE:g} 0)"),
               "tran 2p 2n\nwrdata tap_step.txt v(xhalf.outp)-v(xhalf.outn)")
     data = bench.data("tap_step.txt", 2)
-    delay, tau = step_timing(data[:, 0], data[:, 1], start + TAP_STEP_EDGE / 2)
+    delay, tau = step_timing(data[:, 0], data[:, 1], launch + TAP_STEP_EDGE / 2)
     return weights, delay * 1e12, tau * 1e12, compression
 
 

@@ -103,3 +103,14 @@ def test_log_sweep_onto_the_grid():
     assert np.max(np.abs(characterise.grid_response(data, 1) - expected)) < 0.005
     with pytest.raises(CharacterisationError, match="cover"):
         characterise.grid_response(data[:100], 1)
+
+
+def test_code_steps_hold_each_code_in_turn():
+    bench = object.__new__(characterise.Bench)
+    bench.vdd = 1.8
+    lines = bench.code_steps("b", ["n0", "n1"], [0, 1, 2, 3], 10e-9, start=5e-9).splitlines()
+    edge = characterise.CODE_EDGE
+    assert lines[0] == (f"vb0 n0 0 pwl(0 0 1.5e-08 0 {1.5e-08 + edge:.9g} 1.8 2.5e-08 1.8 {2.5e-08 + edge:.9g} 0 "
+                        f"3.5e-08 0 {3.5e-08 + edge:.9g} 1.8)")
+    assert lines[1] == f"vb1 n1 0 pwl(0 0 2.5e-08 0 {2.5e-08 + edge:.9g} 1.8)"
+    assert bench.code_steps("b", ["n0"], [1, 1], 10e-9) == "vb0 n0 0 pwl(0 1.8)"
