@@ -41,6 +41,7 @@ SETTLE_LIMIT_MV = 0.3
 AC_POINTS_PER_DECADE = 40
 SQUARER_TAUS = 2.5
 SQUARER_HZ = 100e6
+TONE_HZ = 800e6
 
 
 class CharacterisationError(RuntimeError):
@@ -366,7 +367,8 @@ def slicer_and_clock(bench, levels):
     for side, clock in (("e", "cke"), ("o", "cko")):
         lines += [f"xload{side}1 cm cm cm cm {clock} lq{side}1 lqb{side}1 VDD 0 slicer",
                   f"xload{side}2 cm cm cm cm {clock} lq{side}2 lqb{side}2 VDD 0 slicer"]
-    stop = 5 * CLOCK_PERIOD
+    # four periods hold the decisions after the second edge and two settled edges of each buffer output
+    stop = 4 * CLOCK_PERIOD
     nodes = ["clk"] + [f"rq{i} rqb{i}" for i in range(len(RESOLUTION_MV))] + ["cke", "cko"]
     vectors = " ".join(["v(clk)"] + [f"v(rq{i})-v(rqb{i})" for i in range(len(RESOLUTION_MV))] + ["v(cke)", "v(cko)"])
     bench.run("slicer", "slicer resolution and clock buffer delay", "\n".join(lines),
@@ -427,9 +429,10 @@ def slicer_ramps(bench, levels):
               f"vthp thp cm {reference / 2:g}", f"vthn thn cm {-reference / 2:g}",
               "xthreshold tp tn thp thn clk tq tqb VDD 0 slicer"]
 
+    # only each cycle's decision is read, so the step may be twice as coarse as the resolution deck's
     stop = ramp_time + CLOCK_PERIOD
     bench.run("ramps", "slicer offset and threshold gain", "\n".join(lines),
-              f"save clk oq oqb tq tqb dq dqb\ntran 5p {stop:g}\n"
+              f"save clk oq oqb tq tqb dq dqb\ntran 10p {stop:g}\n"
               f"wrdata ramps.txt v(clk) v(oq)-v(oqb) v(tq)-v(tqb) v(dq)-v(dqb)")
     data = bench.data("ramps.txt", 8)
     t = data[:, 0]
@@ -547,24 +550,35 @@ xintegrator cmac cmac cmac cmac lfsel {trims} vintcm vidlecm vtopcm vbn_det VDD 
     for trim in range(TRIM_CODES):
         control.append(bench.code_alters("trim", 4, trim))
         control += [AC_SWEEP, f"wrdata detector_{trim}.txt v(xpower.gbandp)-v(xpower.gbandn) "
-                              f"v(xpower.glowp)-v(xpower.glown)"]
-        control += ["ac lin 2 800e6 801e6", f"wrdata tone_{trim}.txt v(xtonepower.gbandp)-v(xtonepower.gbandn)"]
+                              f"v(xpower.glowp)-v(xpower.glown) v(xtonepower.gbandp)-v(xtonepower.gbandn)"]
     control += [bench.code_alters("trim", 4, 8), "ac dec 20 1e5 1e10",
                 "wrdata integrator.txt v(vintcm)/v(xintegrator.square)"]
     bench.run("detector", "detector responses at the squarer gates at every trim", body, "\n".join(control))
-    bandpass, lowpass = [], []
+    bandpass, lowpass, tone_response = [], [], []
     for trim in range(TRIM_CODES):
-        data = bench.data(f"detector_{trim}.txt", 6)
+        data = bench.data(f"detector_{trim}.txt", 9)
         bandpass.append(grid_response(data, 1))
         lowpass.append(grid_response(data, 4))
+        tone_response.append(tone_point(data, 7))
     integrator = bench.data("integrator.txt", 3)
     tau = integrator_tau(integrator[:, 0], complex_column(integrator, 1))
     squarer = squarer_curves(bench, levels, tau)
     # fundamental of the rail-to-rail clock pair, 2 VDD differential with 50 ps edges
     fundamental = 4 / np.pi * bench.vdd * np.sinc(800e6 * CLOCK_EDGE)
-    tone = [float(abs(complex_column(bench.data(f"tone_{trim}.txt", 3), 1)[0]) * fundamental * 1000)
-            for trim in range(TRIM_CODES)]
+    tone = [float(abs(response) * fundamental * 1000) for response in tone_response]
     return {"bandpass": bandpass, "lowpass": lowpass, "tone_mv": tone, "tau_ns": tau * 1e9, **squarer}
+
+
+def tone_point(data, column):
+    """Magnitude at 800 MHz from a parabola through the three nearest sweep points in log magnitude and log
+    frequency, which reads a Q of 2 within 0.1 % and spares the tone an AC analysis of its own."""
+    frequency = data[:, 0]
+    nearest = np.argsort(np.abs(np.log(frequency / TONE_HZ)))[:3]
+    if np.max(np.abs(np.log(frequency[nearest] / TONE_HZ))) > 0.2:
+        raise CharacterisationError("detector: the AC sweep has too few points around 800 MHz")
+    magnitude = np.abs(complex_column(data, column)[nearest])
+    fit = np.polyfit(np.log(frequency[nearest]), np.log(magnitude), 2)
+    return float(np.exp(np.polyval(fit, np.log(TONE_HZ))))
 
 
 def integrator_tau(frequency, response):

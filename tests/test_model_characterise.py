@@ -114,3 +114,17 @@ def test_code_steps_hold_each_code_in_turn():
                         f"3.5e-08 0 {3.5e-08 + edge:.9g} 1.8)")
     assert lines[1] == f"vb1 n1 0 pwl(0 0 2.5e-08 0 {2.5e-08 + edge:.9g} 1.8)"
     assert bench.code_steps("b", ["n0"], [1, 1], 10e-9) == "vb0 n0 0 pwl(0 1.8)"
+
+
+def test_tone_read_between_sweep_points():
+    frequency = np.logspace(6, np.log10(1.3e10), 166)
+    for centre in (800e6, 760e6, 850e6):
+        s = 2j * np.pi * frequency
+        omega = 2 * np.pi * centre
+        response = 0.3 * s * omega / 2 / (s**2 + s * omega / 2 + omega**2)
+        data = np.column_stack([frequency, response.real, response.imag])
+        x = 800e6 / centre
+        exact = 0.3 * (x / 2) / np.sqrt((1 - x**2) ** 2 + (x / 2) ** 2)
+        assert characterise.tone_point(data, 1) == pytest.approx(exact, rel=1e-3)
+    with pytest.raises(characterise.CharacterisationError, match="800 MHz"):
+        characterise.tone_point(data[:100], 1)
