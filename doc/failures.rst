@@ -25,6 +25,25 @@ Boost at code 0 above 1 dB
    A fixed degeneration capacitor of two units gave 1.3 dB at code 0 and a first step of 1.48 dB at ss_hot.
    The fixed part was cut to about half a unit.
 
+Output pole at 2.08 GHz at ss_hot after the gain change
+   Loads of 775 ohm drove about 99 fF. A wider pair with shorter loads reached only 2.55 GHz, because its drain
+   capacitance took the gain back. Loads and degeneration were shortened to 0.75 of their length with 16 tail
+   units a side, and the summer inputs were degenerated, giving 2.75 GHz.
+
+Binary capacitor weights gave steps of 0.52 to 1.38 dB
+   The boost saturates at large degeneration capacitance, so binary weights give steps that shrink towards
+   the top codes, and segmented weights with up to 8 lines still gave 0.90 to 1.37 dB. The capacitor is now 15
+   elements sized from a measured map of boost against capacitance, switched as a thermometer.
+
+Off elements raised the boost at code 0
+   The switched-off elements added their switch capacitance, giving 0.82 dB at code 0 and a first step of
+   1.45 dB. The fixed part was cut from 1.3 to 0.8 units and the increments were rescaled.
+
+Decoders in every stage doubled the lane deck's CPU time
+   A static thermometer decoder of 108 transistors in each stage took about 45 % more CPU time in the lane deck
+   (720 s against the 400 s budget), although its inputs never move during a run. The code is decoded in the
+   logic, and the stages take the 15 lines.
+
 Output pole read through the degeneration zero
    The output impedance was first probed at code 15, where the zero corrupts the pole. It is probed at code 0.
 
@@ -48,6 +67,11 @@ Feedback amplifier collapsed at ss_cold
    Its regular-threshold PMOS mirror pushed the diode node below the input pair's source. The mirror uses
    lvt devices.
 
+Summer compressed at 216 mV at ss_cold
+   After the constant-gm bias the summer ran at a tt data level of 258 to 314 mV and compressed by 1 dB at
+   216 mV at ss_cold. The main pair is degenerated and its tail raised to 1 mA, giving a 1 dB point of at
+   least 403 mV and data levels of 157 to 241 mV over every channel and corner.
+
 Tap settling margin lost
    After a slicer change the summer time constant at ss_hot became 52 ps and the tap settled in 136 ps.
    Smaller loads, more tail current and a wider tap pair give 42 ps and 117 ps.
@@ -65,6 +89,26 @@ Training logic
 det_lo read with the wrong sense
    The first CTLE loop took det_lo as "above thr_lo", while the detector drives it high below thr_lo. The loop
    steps up on a det_lo majority.
+
+Word load raced the counter edge
+   The even streams were loaded straight into the word register on wck and raced the Johnson counter's own
+   edge (hold slack of -0.53 ns at ss). Both streams are now copied four cycles before the word load, the even
+   ones through a clock gate and the odd ones on a counter-stage clock whose delay tracks the odd flops.
+
+Latch and gate clock gating failed at ss
+   A latch and an AND gate gave -0.30 ns of gating slack and -0.25 ns of hold slack. The gate maps to the
+   library's integrated clock gate (dlclkp_4).
+
+Johnson counter too slow
+   With reset flops and wck taken from its last stage it failed by 1.10 ns, because Yosys merged the wck copy
+   into that stage. The counter resets through its NOR feedback only, and wck has its own flop with a
+   different input, so it can't be merged.
+
+Training toggled between two codes at tt
+   With a dead band of 2/16 the window was 1.09 dB, and the CTLE's top steps at tt are 1.29 dB after the
+   thermometer change, so the loop toggled between codes 13 and 14 until timeout_ctle. The dead band now gives
+   a window wider than the largest step at any corner, and the loop stops at the first reversal on the higher
+   code.
 
 Decisions read one trial late
    The two-flop synchronisers made each threshold decision read the previous trial. Each decision now drops
