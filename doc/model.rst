@@ -180,9 +180,11 @@ Parameters and their benches
    * - summer.main
      - ``ctle``: summer output over CTLE output at mid code
    * - summer.compression
-     - ``tap``: DC sweep of ±400 mV at the pads through rx_term, both CTLE stages at mid code and dfe_half
+     - ``tap``: a 400 ns ramp from -400 mV to 400 mV at the pads through rx_term, both CTLE stages at mid code
+       and dfe_half, read as a static curve at 61 points
    * - summer.tap_mv, tap_delay_ps, tap_tau_ps
-     - ``tap``: operating points at every tap code with q high on fbp, against code 0;
+     - ``tap``: the end of a 10 ns hold of every tap code in the same transient, q high on fbp, against code 0
+       (the bench fails if the output still moves by 0.3 mV in the last 4 ns of a hold);
        ``tap_step``: a 30 ps rail-to-rail step on fbp/fbn at the top code, fitted at its 50 % and 90 % points
    * - slicer (offset, hysteresis, threshold gain, clock to output, resolution curve)
      - ``ramps``: slow input ramps, one step a clock cycle, rising and falling for the offset and hysteresis
@@ -207,8 +209,9 @@ Parameters and their benches
    * - detector.vidle_mv, vtop_mv
      - ``ctle``: operating point of the detector on the CTLE output
    * - detector.tone_mv
-     - ``detector``: AC from the clock pins through 50 ohm with tsel high to the band squarer gates at 800 MHz,
-       times the fundamental of a 2 VDD differential square wave with 50 ps edges
+     - ``detector``: AC from the clock pins through 50 ohm with tsel high to the band squarer gates, read at
+       800 MHz by a parabola through the three nearest sweep points in log magnitude and log frequency, times
+       the fundamental of a 2 VDD differential square wave with 50 ps edges
    * - wake_ns
      - 200 ns from the architecture's wake budget; the wake bench holds the transistors to it at every
        corner (rows wake_bias, wake_ctle and wake_summer)
