@@ -73,13 +73,13 @@ class Bench:
         params = self.params if params is None else params
         channel = self.channel if channel is None else channel
         if searched:
-            return Link(params, channel_db=channel, seed=seed)
+            from model.search import best_link
+            return best_link(params, channel, seed=seed)
 
         # the clock phase search is skipped where it does not matter or is made by the case
         return Link(params, channel_db=channel, seed=seed, phase_ps=0.0)
 
     def best(self, link, channel=None):
-        # the link has already searched every code for its clock phase
         if getattr(link, "best", None) is not None:
             return link.best
         from model.search import best
@@ -815,7 +815,7 @@ async def train_channel(dut, bench, channel):
     codes["cpu_s"] = round(time.process_time() - started, 2)
     best_ctle, best_tap = bench.best(link, channel)
     codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=bench.tone_peak(),
-                 channel_db=channel, ratio=RATIO, band=BAND)
+                 channel_db=channel, ratio=RATIO, band=BAND, slope=SLOPE)
     return lane, link, codes
 
 
