@@ -152,9 +152,8 @@ def adaptation(params, ratio, band, slope_db, channels=(6, 8, 10, 12, 14, 16)):
 
     The band-pass trim is the tone peak, the thresholds follow det_cal with r corrected by slope_db per
     trim code for the interpolated offset, and the loop runs on settled levels."""
-    from model.link import Link
     from model.params import CTLE_CODES
-    from model.search import best_codes
+    from model.search import best_link
 
     detector = Detector(params)
     trim, offset = interpolated_peak(detector.tone_mv ** 2)
@@ -163,8 +162,8 @@ def adaptation(params, ratio, band, slope_db, channels=(6, 8, 10, 12, 14, 16)):
     law = {name: square_law(detector.curves[name]) for name in ("squarer_bp", "squarer_lp")}
     rows = {}
     for db in channels:
-        link = Link(params, db, phase_ps=0.0)
-        best = int(best_codes(link)[0])
+        link = best_link(params, db)
+        best = int(link.best[0])
         waves = {kind: [pattern_samples(link, kind, code, trim) for code in range(CTLE_CODES)]
                  for kind in ("bandpass", "lowpass")}
         nyquist = np.array([np.mean(detector.square(wave, False)) for wave in waves["bandpass"]])
