@@ -6,7 +6,7 @@ module det_cal #(
     // change of the target ratio per trim code of peak offset, in 1/512. the ratio read on a fixed CTLE
     // output rises by about 0.066 per trim code on the link model at typical, so a peak lying above the
     // chosen code lowers the target.
-    parameter int SLOPE = -34
+    parameter int SLOPE = -67
 ) (
     input  logic       clk,
     input  logic       reset,

@@ -1,6 +1,6 @@
 module rx_regs #(
-    parameter logic [5:0] RATIO_RESET = 6'd40,
-    parameter logic [3:0] BAND_RESET = 4'd8,
+    parameter logic [5:0] RATIO_RESET = 6'd51,
+    parameter logic [3:0] BAND_RESET = 4'd12,
     parameter logic [7:0] SETTLE_RESET = 8'd48
 ) (
     input  logic        clk,

@@ -15,7 +15,7 @@ CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "te
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 # default of det_cal's SLOPE parameter, ratio change per trim code of peak offset in 1/512
-SLOPE = -34
+SLOPE = -67
 
 
 class BenchError(RuntimeError):

@@ -32,8 +32,8 @@ IDLE_WORDS = 10000
 POWER_FLOOR = 16
 
 # target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values
-RATIO_RESET = 40
-BAND_RESET = 8
+RATIO_RESET = 51
+BAND_RESET = 12
 RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
 BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 
