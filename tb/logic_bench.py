@@ -148,7 +148,28 @@ def model_env(params):
     return {"TRAIN_PARAMS": str(params.resolve())}
 
 
-def main():
+def check(cases):
+    """Runs the named cases alone and exits non-zero when any fails, for the planted faults."""
+    unknown = [case for case in cases if case not in CASES]
+    if not cases or unknown:
+        print(f"logic bench: unknown cases {', '.join(unknown) or '(none given)'}", file=sys.stderr)
+        return 2
+    try:
+        found, _ = run(cases, {**model_env(None), "TRAIN_CHANNEL": "16"}, work_folder() / "check")
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 2
+    for case in cases:
+        print(f"# {case}: {'pass' if found.get(case) else 'FAIL'}")
+    return 0 if all(found.get(case) for case in cases) else 1
+
+
+def main(arguments):
+    if arguments[:1] == ["--cases"]:
+        return check(arguments[1:])
+    if arguments:
+        print("usage: logic_bench.py [--cases CASE ...]", file=sys.stderr)
+        return 2
     folder = work_folder()
     try:
         found, results = run(CASES, {**model_env(None), "TRAIN_CHANNEL": "16"}, folder)
@@ -176,4 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
