@@ -1,5 +1,5 @@
-.subckt lane pad_p pad_n clk0 clk180 iref cm_fast pd c0 c1 c2 c3 tp0 tp1 tp2 tp3 tp4
-+ dl0 dl1 dl2 dl3 dl4 dl5 t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
+.subckt lane pad_p pad_n clk0 clk180 iref cm_fast pd ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15
++ tp0 tp1 tp2 tp3 tp4 dl0 dl1 dl2 dl3 dl4 dl5 t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
 + wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb VDD VSS
 
 * termination and bias
@@ -7,8 +7,8 @@ xterm pad_p pad_n vcm cm_fast VDD VSS rx_term
 xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD VSS bias
 
 * ctle, both stages on one code
-xctle1 pad_p pad_n mid_p mid_n c0 c1 c2 c3 vbn_ctle VDD VSS ctle_stage
-xctle2 mid_p mid_n ctle_p ctle_n c0 c1 c2 c3 vbn_ctle VDD VSS ctle_stage
+xctle1 pad_p pad_n mid_p mid_n ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 vbn_ctle VDD VSS ctle_stage
+xctle2 mid_p mid_n ctle_p ctle_n ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 vbn_ctle VDD VSS ctle_stage
 
 * slicer clocks
 xclk clk0 clk180 ck_e ck_o ckd ckdb pd VDD VSS clk_buf

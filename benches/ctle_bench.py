@@ -13,6 +13,9 @@ from ctle_measure import (  # noqa: E402
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
 CODES = range(16)
+LINES = range(1, 16)
+THERMOMETER = " ".join(f"ct{k}" for k in LINES)
+ALL_LOW = " ".join("0" for _ in LINES)
 BOOST_FREQUENCY = 800e6
 SQUARE_PERIOD = 20e-9
 LARGE_SWING = 0.7
@@ -60,19 +63,19 @@ cwoutn outn 0 20f
 
 
 def code_sources(code, vdd):
-    return "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+    return "\n".join(f"vct{k} ct{k} 0 {vdd if code >= k else 0}" for k in LINES)
 
 
 def ac_deck(vdd, stubs):
     runs = []
     for code in CODES:
-        alters = "\n".join(f"alter vcode{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4))
+        alters = "\n".join(f"alter vct{k} dc={vdd if code >= k else 0}" for k in LINES)
         runs.append(f"""{alters}
 ac lin 1 1k 1k
 wrdata dc{code}.txt v(outp)-v(outn) v(midp)-v(midn)
 ac dec 40 10meg 3g
 wrdata ac{code}.txt v(outp)-v(outn) v(midp)-v(midn)""")
-    runs.append("\n".join(f"alter vcode{bit} dc=0" for bit in range(4)))
+    runs.append("\n".join(f"alter vct{k} dc=0" for k in LINES))
     runs_text = "\n".join(runs)
     return f"""* ctle cascade ac response at every code
 {header_lines()}
@@ -84,8 +87,8 @@ vcommon common 0 {0.72 * vdd:.4f}
 vinp inp common dc 0 ac 0.5
 vinn inn common dc 0 ac -0.5
 {code_sources(0, vdd)}
-xfirst inp inn midp midn code0 code1 code2 code3 vbn_ctle ctlesupply 0 ctle_stage
-xsecond midp midn outp outn code0 code1 code2 code3 vbn_ctle ctlesupply 0 ctle_stage
+xfirst inp inn midp midn {THERMOMETER} vbn_ctle ctlesupply 0 ctle_stage
+xsecond midp midn outp outn {THERMOMETER} vbn_ctle ctlesupply 0 ctle_stage
 {output_loads(stubs)}
 * test currents for the output impedance
 iprobemid midp midn dc 0 ac 0
@@ -135,8 +138,8 @@ vsource{name}p source{name}p 0 pwl({pwl(points, common, 1)})
 vsource{name}n source{name}n 0 pwl({pwl(points, common, -1)})
 rsource{name}p source{name}p in{name}p 50
 rsource{name}n source{name}n in{name}n 50
-xfirst{name} in{name}p in{name}n mid{name}p mid{name}n 0 0 0 0 vbn_ctle VDD 0 ctle_stage
-xsecond{name} mid{name}p mid{name}n out{name}p out{name}n 0 0 0 0 vbn_ctle VDD 0 ctle_stage
+xfirst{name} in{name}p in{name}n mid{name}p mid{name}n {ALL_LOW} vbn_ctle VDD 0 ctle_stage
+xsecond{name} mid{name}p mid{name}n out{name}p out{name}n {ALL_LOW} vbn_ctle VDD 0 ctle_stage
 
 * wire load estimate
 cwmid{name}p mid{name}p 0 10f

@@ -20,7 +20,8 @@ SLOW_FIT_FROM = 0.4e-3
 
 
 def front_end(vdd, code):
-    codes = "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+    codes = "\n".join(f"vct{k} ct{k} 0 {vdd if code >= k else 0}" for k in range(1, 16))
+    lines = " ".join(f"ct{k}" for k in range(1, 16))
     return f"""
 vsupply VDD 0 {vdd}
 xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pdbias VDD 0 bias
@@ -32,8 +33,8 @@ cpadp pad_p 0 {PAD_CAPACITANCE}
 cpadn pad_n 0 {PAD_CAPACITANCE}
 
 xterm pad_p pad_n vcm cm_fast VDD 0 rx_term
-xfirst pad_p pad_n midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
-xsecond midp midn outp outn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xfirst pad_p pad_n midp midn {lines} vbn_ctle VDD 0 ctle_stage
+xsecond midp midn outp outn {lines} vbn_ctle VDD 0 ctle_stage
 {codes}
 
 * wire load estimate

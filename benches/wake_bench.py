@@ -42,9 +42,11 @@ cpadp padp 0 200f
 cpadn padn 0 200f
 
 * two ctle stages at code 7, tails measured at their VSS pins
-xstage1 padp padn stage1p stage1n high high high low vbn_ctle VDD vss1 ctle_stage
+xstage1 padp padn stage1p stage1n high high high high high high high low low low low low low low low
++ vbn_ctle VDD vss1 ctle_stage
 vtail1 vss1 0 0
-xstage2 stage1p stage1n stage2p stage2n high high high low vbn_ctle VDD vss2 ctle_stage
+xstage2 stage1p stage1n stage2p stage2n high high high high high high high low low low low low low low low
++ vbn_ctle VDD vss2 ctle_stage
 vtail2 vss2 0 0
 * detector inputs
 cwdetp stage2p 0 20f

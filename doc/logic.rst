@@ -78,6 +78,10 @@ Ports
      - out
      - 4
      - CTLE code, 7 after reset
+   * - ``ctle_therm``
+     - out
+     - 15
+     - CTLE element lines from flops on ``wck``, bit k-1 high when ``ctle_code`` is at least k, one cycle behind it
    * - ``tap_code``
      - out
      - 5

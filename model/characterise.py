@@ -42,6 +42,9 @@ AC_POINTS_PER_DECADE = 40
 SQUARER_TAUS = 2.5
 SQUARER_HZ = 100e6
 TONE_HZ = 800e6
+# the ctle stages take the thermometer lines that rx_logic decodes from the code
+THERM_NODES = [f"therm{i}" for i in range(CTLE_CODES - 1)]
+THERM_PORTS = " ".join(THERM_NODES)
 
 
 class CharacterisationError(RuntimeError):
@@ -50,6 +53,10 @@ class CharacterisationError(RuntimeError):
 
 def bits(code, count):
     return [(code >> i) & 1 for i in range(count)]
+
+
+def thermometer(code):
+    return (1 << code) - 1
 
 
 def check_cells(netlist):
@@ -143,8 +150,8 @@ def receiver_lines(vdd, tap_code=0, trim=8):
 * termination and the two ctle stages, code shared
 xterm padp padn vcm cmfast VDD 0 rx_term
 vcmfast cmfast 0 0
-xstage1 padp padn midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
-xstage2 midp midn ctlep ctlen code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xstage1 padp padn midp midn {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
+xstage2 midp midn ctlep ctlen {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
 
 * both half-rate paths as load, tap inputs held, slicer clocks low
 xeven ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itape qe qbe ee eeb VDD 0 dfe_half
@@ -195,7 +202,7 @@ def ctle_and_summer(bench):
 * pads driven around the termination's own common mode
 vpadp padp vcm dc 0 ac 0.5
 vpadn padn vcm dc 0 ac -0.5
-{bench.code_sources("code", [f"code{i}" for i in range(4)], 0)}
+{bench.code_sources("therm", THERM_NODES, 0)}
 """
     control = ["op",
                "let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
@@ -205,7 +212,7 @@ vpadn padn vcm dc 0 ac -0.5
                "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
                "print ctle_cm summer_cm bandpass_cm idle_level top_level vr_low vr_high"]
     for code in range(CTLE_CODES):
-        control.append(bench.code_alters("code", 4, code))
+        control.append(bench.code_alters("therm", len(THERM_NODES), thermometer(code)))
         control += [AC_SWEEP, f"wrdata ctle_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
         if code == CTLE_CODES // 2:
             control.append("wrdata pad.txt i(vpadp)")
@@ -256,11 +263,11 @@ def summer_tap(bench, levels):
 * pads around the termination's common mode, ctle at mid code
 {pads}
 epadn padn vcm padp vcm -1
-{bench.code_sources("code", [f"code{i}" for i in range(4)], CTLE_CODES // 2)}
+{bench.code_sources("therm", THERM_NODES, thermometer(CTLE_CODES // 2))}
 xterm padp padn vcm cmfast VDD 0 rx_term
 vcmfast cmfast 0 0
-xstage1 padp padn midp midn code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
-xstage2 midp midn ctlep ctlen code0 code1 code2 code3 vbn_ctle VDD 0 ctle_stage
+xstage1 padp padn midp midn {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
+xstage2 midp midn ctlep ctlen {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
 xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap q qb e eb VDD 0 dfe_half
 xtap itap {" ".join(taps)} vbn_tap VDD 0 tap_dac
 {tap_sources}

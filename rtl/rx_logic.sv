@@ -18,6 +18,7 @@ module rx_logic (
 
     // analog controls
     output logic [3:0]  ctle_code,
+    output logic [14:0] ctle_therm,
     output logic [4:0]  tap_code,
     output logic [5:0]  dlev_code,
     output logic [3:0]  det_trim,
@@ -38,6 +39,7 @@ module rx_logic (
     localparam logic [3:0] CTLE = 4'd4;
     localparam logic [3:0] TAP = 4'd5;
     localparam logic [3:0] DATA = 4'd6;
+    localparam logic [3:0] CTLE_START = 4'd7;
 
     logic [7:0]  data_even;
     logic [7:0]  data_odd;
@@ -211,7 +213,7 @@ module rx_logic (
         .fail_signal(cal_fail_signal)
     );
 
-    ctle_loop equaliser (
+    ctle_loop #(.START_CODE(CTLE_START)) equaliser (
         .clk(wck),
         .reset(reset),
         .start(state == CTLE || (in_data && ctle_track)),
@@ -254,6 +256,21 @@ module rx_logic (
     assign tap_code = hold ? tap_hold : tap_loop_code;
     assign dlev_code = hold ? dlev_hold : dlev_loop_code;
     assign det_trim = hold ? trim_hold : trim_loop_code;
+
+    function automatic logic [14:0] thermometer(input logic [3:0] code);
+        for (int k = 1; k < 16; k++) begin
+            thermometer[k - 1] = code >= k;
+        end
+    endfunction
+
+    // ctle switch lines straight from flops, so a code change never glitches an element
+    always_ff @(posedge wck or posedge reset) begin
+        if (reset) begin
+            ctle_therm <= thermometer(CTLE_START);
+        end else begin
+            ctle_therm <= thermometer(ctle_code);
+        end
+    end
 
     always_ff @(posedge wck or posedge reset) begin
         if (reset) begin

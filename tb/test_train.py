@@ -40,8 +40,8 @@ BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 # the cases shorten the precharge through TIMERS, except the precharge case itself
 SHORT_PRECHARGE = 8
 
-OUTPUTS = ["read_data", "ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo",
-           "cm_fast", "pd", "wck", "word", "word_valid"]
+OUTPUTS = ["read_data", "ctle_code", "ctle_therm", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi",
+           "thr_lo", "cm_fast", "pd", "wck", "word", "word_valid"]
 CODES = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo", "pd", "cm_fast"]
 
 
@@ -336,6 +336,7 @@ async def test_reset(dut):
     record("reset", {"reset_unknowns": unknown})
     assert unknown == 0, f"{unknown} output bits unknown in and after reset"
     assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1
+    assert int(dut.ctle_therm.value) == 0x7F, f"ctle lines {int(dut.ctle_therm.value):#06x} out of reset"
 
 
 @cocotb.test()
@@ -454,6 +455,14 @@ async def test_hold_mode(dut):
         problems.append(f"hold mode drives {held}")
     if await lane.read(TAP_CODE, respond) != 21:
         problems.append("TAP does not read back in hold")
+
+    # the ctle lines follow every held code, rising and falling
+    for code in [*range(16), *range(15, -1, -1)]:
+        await lane.write(CTLE_CODE, code, respond)
+        await lane.step(respond)
+        lines = int(dut.ctle_therm.value)
+        if lane.codes["ctle_code"] != code or lines != (1 << code) - 1:
+            problems.append(f"code {code} drives ctle {lane.codes['ctle_code']} with lines {lines:#06x}")
     await lane.write(CTRL, RUN | TRAIN, respond)
     await lane.step(respond)
     released = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}

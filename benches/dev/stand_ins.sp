@@ -21,7 +21,7 @@ ehi vr_hi VSS VDD VSS 0.806
 .ends bias
 
 * one fixed shelf of about 7 dB a stage, whatever the code, with a 3 GHz output pole
-.subckt ctle_stage inp inn outp outn c0 c1 c2 c3 vbn VDD VSS
+.subckt ctle_stage inp inn outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbn VDD VSS
 ein a VSS inp inn 1
 rdeg a b 1k
 cdeg a b 0.25p
