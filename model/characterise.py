@@ -42,9 +42,6 @@ AC_POINTS_PER_DECADE = 40
 SQUARER_TAUS = 2.5
 SQUARER_HZ = 100e6
 TONE_HZ = 800e6
-# the ctle stages take the thermometer lines that rx_logic decodes from the code
-THERM_NODES = [f"therm{i}" for i in range(CTLE_CODES - 1)]
-THERM_PORTS = " ".join(THERM_NODES)
 
 
 class CharacterisationError(RuntimeError):
@@ -57,6 +54,11 @@ def bits(code, count):
 
 def thermometer(code):
     return (1 << code) - 1
+
+
+# the ctle stages take the lines that rx_logic decodes from the code
+THERM_NODES = [f"therm{i}" for i in range(CTLE_CODES - 1)]
+THERM_PORTS = " ".join(THERM_NODES)
 
 
 def check_cells(netlist):
