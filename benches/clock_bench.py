@@ -1,12 +1,13 @@
-import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from clock_measure import (  # noqa: E402
-    MeasureError, edge_delays, empty_cells, mean_between, transition_times, worst,
+    MeasureError, edge_delays, empty_cells, mean_between, pair_skew, tone_amplitude, transition_times, worst,
 )
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
@@ -145,15 +146,26 @@ def main():
             digital[name, direction] = float(transition_times(
                 time_run, run[name], 0.2 * vdd, 0.8 * vdd, direction, start).max())
 
+    # deserialiser clock against each slicer clock
+    sampling = {
+        "rise": edge_delays(time_run, run["ck_e"], run["ckd"], half, "rise", start),
+        "fall": edge_delays(time_run, run["ck_o"], run["ckd"], half, "rise", start, "fall"),
+    }
+    sampling_all = np.concatenate(list(sampling.values()))
+    pair = pair_skew(time_run, run["ckd"], run["ckdb"], half, start)
+
     stop = FIRST_EDGE + CYCLES * PERIOD - PERIOD / 4
     first = stop - (CYCLES - SKIP) * PERIOD
     clock_power = -mean_between(time, wave["i(vclock)"], first, stop) * vdd
     bias_power = -mean_between(time, wave["i(vbias)"], first, stop) * vdd
 
+    tone = tone_amplitude(time, wave["ckd"] - wave["ckdb"], 1 / PERIOD, first, stop)
+
     held = time >= POWER_DOWN + PERIOD
     if not held.any():
         raise MeasureError("no samples after power-down")
     gated_peak = max(wave["ck_e"][held].max(), wave["ck_o"][held].max())
+    idle_swing = min(np.ptp(wave["ckd"][held]), np.ptp(wave["ckdb"][held]))
 
     units = {}
     for line in LINES:
@@ -167,7 +179,14 @@ def main():
     print(f"clk_skew_ps = {worst(skews)[1] * 1e12:.2f}")
     print(f"clk_edge_ps = {worst(edges)[1] * 1e12:.2f}")
     print(f"clk_dig_edge_ps = {worst(digital)[1] * 1e12:.2f}")
+    print(f"ckd_rise_delay_ps = {sampling['rise'].mean() * 1e12:.2f}")
+    print(f"ckd_fall_delay_ps = {sampling['fall'].mean() * 1e12:.2f}")
+    print(f"ckd_delay_min_ps = {sampling_all.min() * 1e12:.2f}")
+    print(f"ckd_delay_max_ps = {sampling_all.max() * 1e12:.2f}")
+    print(f"ckd_pair_skew_ps = {pair * 1e12:.2f}")
+    print(f"ckd_tone_mv = {tone * 1e3:.1f}")
     print(f"clk_gated_peak_mv = {gated_peak * 1e3:.2f}")
+    print(f"ckd_idle_swing_mv = {idle_swing * 1e3:.1f}")
     print(f"clk_power_mw = {clock_power * 1e3:.3f}")
     print(f"bias_power_mw = {bias_power * 1e3:.3f}")
     low, high = measured(log, "v(vr_lo)"), measured(log, "v(vr_hi)")

@@ -33,19 +33,36 @@ def crossings(time, value, level, direction):
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
-def edge_delays(time, source, target, level, direction, start=0.0):
-    """Delay from each source crossing after start to the next target crossing."""
+def edge_delays(time, source, target, level, direction, start=0.0, target_direction=None):
+    """Delay from each source crossing after start to the next target crossing (same direction unless given)."""
+    target_direction = target_direction or direction
     launch = crossings(time, source, level, direction)
     launch = launch[launch >= start]
-    arrive = crossings(time, target, level, direction)
+    arrive = crossings(time, target, level, target_direction)
     delays = []
     for moment in launch:
         later = arrive[arrive > moment]
         if later.size:
             delays.append(later[0] - moment)
     if not delays:
-        raise MeasureError(f"no {direction} edge of the target follows a source edge after {start:g} s")
+        raise MeasureError(
+            f"no {target_direction} edge of the target follows a {direction} source edge after {start:g} s")
     return np.array(delays)
+
+
+def pair_skew(time, value, complement, level, start=0.0):
+    """Largest offset between an edge of value after start and the nearest opposite edge of its complement."""
+    offsets = []
+    for direction, opposite in (("rise", "fall"), ("fall", "rise")):
+        edges = crossings(time, value, level, direction)
+        edges = edges[edges >= start]
+        others = crossings(time, complement, level, opposite)
+        if edges.size and not others.size:
+            raise MeasureError(f"the complement has no {opposite} edge")
+        offsets += [np.min(np.abs(others - moment)) for moment in edges]
+    if not offsets:
+        raise MeasureError(f"no edge after {start:g} s")
+    return float(max(offsets))
 
 
 def transition_times(time, value, low, high, direction, start=0.0):
@@ -95,6 +112,23 @@ def mean_between(time, value, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the trace")
     grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of the component at frequency over whole periods from start."""
+    time, value = trace(time, value)
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, not {frequency}")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period")
+    stop = start + periods / frequency
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the trace")
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    sampled = np.interp(grid, time, value)
+    phase = np.exp(-2j * np.pi * frequency * grid)
+    return float(2 * abs(np.trapezoid(sampled * phase, grid)) / (stop - start))
 
 
 def worst(values, pick=max):

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from clock_measure import (  # noqa: E402
-    MeasureError, crossings, edge_delays, empty_cells, mean_between, settle_time,
-    transition_times, worst,
+    MeasureError, crossings, edge_delays, empty_cells, mean_between, pair_skew, settle_time,
+    tone_amplitude, transition_times, worst,
 )
 
 
@@ -43,6 +43,66 @@ def test_delay_of_a_known_edge_both_polarities():
     assert fall == pytest.approx(np.full(fall.size, 155e-12), abs=0.2e-12)
     inverted = edge_delays(time, source, 1.8 - target, 0.9, "rise")
     assert inverted.mean() > 700e-12
+
+
+def clock(time, rises, falls, edge=40e-12, vdd=1.8):
+    # linear edges centred on the given instants, low before the first edge
+    points = [(moment, 0.0, vdd) for moment in rises] + [(moment, vdd, 0.0) for moment in falls]
+    knots, levels = [time[0]], [0.0 if min(rises) < min(falls) else vdd]
+    for moment, before, after in sorted(points):
+        knots += [moment - edge / 2, moment + edge / 2]
+        levels += [before, after]
+    knots.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, knots, levels)
+
+
+def test_delay_to_the_opposite_edge():
+    time = np.linspace(0, 6e-9, 60001)
+    source = clock(time, [0.5e-9, 1.75e-9, 3.0e-9], [1.125e-9, 2.375e-9, 3.625e-9])
+    # rises 0.9 ns after each source rise and falls 0.92 ns after each source fall
+    target = clock(time, [1.4e-9, 2.65e-9, 3.9e-9], [0.795e-9, 2.045e-9, 3.295e-9, 4.545e-9])
+    expected = {("rise", "rise"): 0.9e-9, ("fall", "fall"): 0.92e-9,
+                ("rise", "fall"): 0.295e-9, ("fall", "rise"): 0.275e-9}
+    for (direction, target_direction), delay in expected.items():
+        measured = edge_delays(time, source, target, 0.9, direction, target_direction=target_direction)
+        assert measured == pytest.approx([delay] * 3, abs=0.1e-12)
+    with pytest.raises(MeasureError, match="no fall edge"):
+        edge_delays(time, source, np.zeros(time.size), 0.9, "rise", target_direction="fall")
+    with pytest.raises(MeasureError, match="direction"):
+        edge_delays(time, source, target, 0.9, "rise", target_direction="down")
+
+
+def test_pair_skew_takes_the_larger_offset_either_way():
+    time = np.linspace(0, 6e-9, 60001)
+    value = clock(time, [1e-9, 3e-9, 5e-9], [2e-9, 4e-9])
+    late_fall = clock(time, [2.03e-9, 4.03e-9], [1.01e-9, 3.01e-9, 5.01e-9])
+    late_rise = clock(time, [2.01e-9, 4.01e-9], [1.03e-9, 3.03e-9, 5.03e-9])
+    early = clock(time, [1.98e-9, 3.98e-9], [0.99e-9, 2.99e-9, 4.99e-9])
+    assert pair_skew(time, value, late_fall, 0.9) == pytest.approx(30e-12, abs=0.1e-12)
+    assert pair_skew(time, value, late_rise, 0.9) == pytest.approx(30e-12, abs=0.1e-12)
+    assert pair_skew(time, value, early, 0.9) == pytest.approx(20e-12, abs=0.1e-12)
+    assert pair_skew(time, value, 1.8 - value, 0.9) == pytest.approx(0.0, abs=0.1e-12)
+    with pytest.raises(MeasureError, match="complement"):
+        pair_skew(time, value, np.zeros(time.size), 0.9)
+    with pytest.raises(MeasureError, match="no edge"):
+        pair_skew(time, value, late_fall, 0.9, start=5.5e-9)
+
+
+def test_tone_amplitude_of_known_waves():
+    time = np.linspace(0, 10e-9, 100001)
+    frequency = 800e6
+    tone = 0.3 + 0.7 * np.sin(2 * np.pi * frequency * time + 0.4) + 0.2 * np.sin(4 * np.pi * frequency * time)
+    assert tone_amplitude(time, tone, frequency, 1e-9, 6e-9) == pytest.approx(0.7, rel=1e-3)
+    assert tone_amplitude(time, tone, 2 * frequency, 1e-9, 6e-9) == pytest.approx(0.2, rel=1e-3)
+    square_wave = square(time, 1 / frequency, 0.1e-9, 1e-12, 1.8) - 0.9
+    assert tone_amplitude(time, square_wave, frequency, 1e-9, 6e-9) == pytest.approx(4 / np.pi * 0.9, rel=2e-3)
+    with pytest.raises(MeasureError, match="whole period"):
+        tone_amplitude(time, tone, frequency, 1e-9, 1.5e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        tone_amplitude(time, tone, frequency, 8e-9, 12e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        tone_amplitude(time, np.full(time.size, np.nan), frequency, 1e-9, 6e-9)
 
 
 def test_delay_ignores_edges_before_start():
