@@ -10,6 +10,7 @@ from clock_measure import (  # noqa: E402
     MeasureError, crossings, edge_delays, empty_cells, mean_between, pair_skew, settle_time,
     tone_amplitude, transition_times, worst,
 )
+from crossed import CrossedError, applies, check_run, judge, load, own_corners, parse_figures  # noqa: E402
 
 
 def ramp(time, start, width, low=0.0, high=1.8):
@@ -186,3 +187,90 @@ xref iref iref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 """
     assert empty_cells(netlist, ["bias", "rx_term", "slicer"]) == ["rx_term", "slicer"]
     assert empty_cells(netlist, ["bias"]) == []
+
+
+CORNERS = [
+    {"name": "tt", "process": "tt"},
+    {"name": "ss_hot", "process": "ss"},
+    {"name": "ss_cold", "process": "ss"},
+    {"name": "ff_cold", "process": "ff"},
+    {"name": "ss_cold_rc_low", "process": "ss"},
+    {"name": "ff_cold_rc_high", "process": "ff"},
+]
+ROWS = [
+    {"name": "resolution", "figure": "slicer.resolve_ps", "max": 350, "unit": "ps", "corners": ["ss_hot", "ss_cold"]},
+    {"name": "return_loss", "figure": "return_loss.rl_min_db", "min": 15, "unit": "dB"},
+    {"name": "energy", "figure": "clock.energy", "max": 12, "stretch": True, "corners": ["tt"]},
+    {"name": "early", "figure": "clock.ckd_delay_min_ps", "min": 750, "unit": "ps"},
+    {"name": "late", "figure": "clock.ckd_delay_max_ps", "max": 1050, "unit": "ps"},
+]
+
+
+def test_crossed_figures_parse_and_garbled_lines_fail():
+    assert parse_figures("rl_min_db = 29.62\n\nzdiff_dc_ohm = -1.5e-3\n") == {"rl_min_db": 29.62, "zdiff_dc_ohm": -1.5e-3}
+    for text in ("", "rl_min_db = 29.62\nTraceback (most recent call last):", "rl_min_db = nan",
+                 "rl_min_db = 29.62\nrl_min_db = 30", "rl_min_db = 29.6.2"):
+        with pytest.raises(CrossedError):
+            parse_figures(text)
+
+
+def test_crossed_rows_hold_at_their_own_process():
+    assert applies(ROWS[0], "ss_cold_rc_low", CORNERS)
+    assert not applies(ROWS[0], "ff_cold_rc_high", CORNERS)
+    assert applies(ROWS[1], "ff_cold_rc_high", CORNERS)
+    assert not applies(ROWS[2], "ss_cold_rc_low", CORNERS)
+    with pytest.raises(CrossedError):
+        applies(ROWS[0], "absent", CORNERS)
+
+
+def test_crossed_judge_both_sides_of_each_limit():
+    verdicts = {line[2]: line[5] for line in judge(
+        "clock", "ff_cold_rc_high", {"ckd_delay_min_ps": 749.0, "ckd_delay_max_ps": 1049.0, "clk_skew_ps": 3.0},
+        ROWS, CORNERS)}
+    assert verdicts == {"ckd_delay_min_ps": "fail", "ckd_delay_max_ps": "pass", "clk_skew_ps": "no row"}
+    verdicts = {line[2]: line[5] for line in judge(
+        "clock", "ff_cold_rc_high", {"ckd_delay_max_ps": 1051.0, "ckd_delay_min_ps": 751.0}, ROWS, CORNERS)}
+    assert verdicts == {"ckd_delay_min_ps": "pass", "ckd_delay_max_ps": "fail"}
+    slicer = judge("slicer", "ss_cold_rc_low", {"resolve_ps": 351.0}, ROWS, CORNERS)
+    assert [line[5] for line in slicer] == ["fail"]
+    assert [line[5] for line in judge("slicer", "ff_cold_rc_high", {"resolve_ps": 351.0}, ROWS, CORNERS)] == [
+        "not held here"]
+
+
+def test_crossed_missing_row_figure_fails():
+    lines = judge("clock", "ss_cold_rc_low", {"ckd_delay_min_ps": 900.0}, ROWS, CORNERS)
+    assert ("clock", "ss_cold_rc_low", "ckd_delay_max_ps") in [line[:3] for line in lines]
+    assert [line[5] for line in lines if line[2] == "ckd_delay_max_ps"] == ["fail: not printed"]
+
+
+def test_crossed_configuration_includes_the_lane(tmp_path):
+    corners, rows = load(Path(__file__).resolve().parents[1] / "benches" / "crossed.toml")
+    names = [corner["name"] for corner in corners]
+    assert {"tt", "ss_hot", "ss_cold", "ff_cold"} <= set(names)
+    assert len(names) == len(set(names))
+    assert any(row["figure"] == "return_loss.rl_min_db" for row in rows)
+    assert set(own_corners(Path(__file__).resolve().parents[1] / "benches" / "crossed.toml")).isdisjoint(
+        {"tt", "ss_hot", "ss_cold", "ff_cold"})
+    with pytest.raises(CrossedError, match="missing"):
+        load(tmp_path / "absent.toml")
+    bare = tmp_path / "bare.toml"
+    bare.write_text('include = "signoff/lane.toml"\n')
+    with pytest.raises(CrossedError, match="no corner"):
+        own_corners(bare)
+
+
+def test_crossed_run_output_accepts_only_clean_runs_or_missed_rows():
+    clean = "return_loss tt: rl_min_db=29.98, zdiff_dc_ohm=99.8\nrow return_loss, met on the schematic: 29.98 dB\n"
+    missed = clean + "row probe, missed on the schematic: 29.98 dB (at least 100) at tt\n"
+    check_run("return_loss", "tt", 0, clean)
+    check_run("return_loss", "tt", 1, missed)
+    with pytest.raises(CrossedError, match="exited 1"):
+        check_run("return_loss", "tt", 1, clean)
+    with pytest.raises(CrossedError, match="exited 3"):
+        check_run("return_loss", "tt", 3, missed)
+    with pytest.raises(CrossedError, match="exited with 3"):
+        check_run("return_loss", "tt", 1, "return_loss tt: the command of bench return_loss exited with 3: oops\n")
+    with pytest.raises(CrossedError, match="no figures"):
+        check_run("return_loss", "tt", 0, "slicer tt: resolve_ps=240\n")
+    with pytest.raises(CrossedError, match="no figures"):
+        check_run("return_loss", "tt", 0, "")
