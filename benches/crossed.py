@@ -144,11 +144,51 @@ def check_run(bench, corner, code, output):
     raise CrossedError(f"signoff sim exited {code}: {' | '.join(lines[-3:])}")
 
 
-def markdown(lines):
-    table = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
+def reference_spans(path):
+    """Smallest and largest value of each bench figure in an earlier summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossedError(f"missing reference {path}")
+    spans = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
+            raise CrossedError(f"{path} is not a summary")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError as error:
+                raise CrossedError(f"{path}: unreadable value {line['value']!r}") from error
+            if math.isnan(value):
+                continue
+            key = (line["bench"], line["figure"])
+            low, high = spans.get(key, (value, value))
+            spans[key] = (min(low, value), max(high, value))
+    if not spans:
+        raise CrossedError(f"{path} holds no value")
+    return spans
+
+
+def placement(value, span):
+    if span is None or math.isnan(value):
+        return ""
+    low, high = span
+    if value < low:
+        return f"below {low:g} to {high:g}"
+    if value > high:
+        return f"above {low:g} to {high:g}"
+    return "inside"
+
+
+def markdown(lines, spans=None):
+    columns = COLUMNS + (("signed corners",) if spans is not None else ())
+    table = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for bench, corner, figure, value, limit, verdict in lines:
         shown = "" if isinstance(value, float) and math.isnan(value) else f"{value:g}"
-        table.append(f"| {bench} | {corner} | {figure} | {shown} | {limit} | {verdict} |")
+        cells = [bench, corner, figure, shown, limit, verdict]
+        if spans is not None:
+            cells.append(placement(value, spans.get((bench, figure))))
+        table.append("| " + " | ".join(cells) + " |")
     return "\n".join(table) + "\n"
 
 
@@ -158,9 +198,11 @@ def main():
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--corner", action="append")
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--reference", type=Path, help="an earlier summary.csv, for the span of each figure there")
     arguments = parser.parse_args()
 
     corners, rows = load(ROOT / arguments.config)
+    spans = reference_spans(ROOT / arguments.reference) if arguments.reference else None
     names = arguments.corner or own_corners(ROOT / arguments.config)
     known = {corner["name"] for corner in corners}
     for name in names:
@@ -184,12 +226,13 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         writer.writerows(lines)
-    table = markdown(lines)
+    table = markdown(lines, spans)
     (output / "summary.md").write_text(table)
     print(table, end="")
 
     failed = [line for line in lines if line[5].startswith("fail")]
-    print(f"{len(failed)} failed of {sum(line[5] != 'no row' for line in lines)} judged; "
+    judged = [line for line in lines if line[5] not in ("no row", "not held here")]
+    print(f"{len(failed)} failed of {len(judged)} judged; "
           f"table in {arguments.output}/summary.md", file=sys.stderr)
     return 1 if failed else 0
 

@@ -10,7 +10,9 @@ from clock_measure import (  # noqa: E402
     MeasureError, crossings, edge_delays, empty_cells, mean_between, pair_skew, settle_time,
     tone_amplitude, transition_times, worst,
 )
-from crossed import CrossedError, applies, check_run, judge, load, own_corners, parse_figures  # noqa: E402
+from crossed import (  # noqa: E402
+    CrossedError, applies, check_run, judge, load, own_corners, parse_figures, placement, reference_spans,
+)
 
 
 def ramp(time, start, width, low=0.0, high=1.8):
@@ -274,3 +276,29 @@ def test_crossed_run_output_accepts_only_clean_runs_or_missed_rows():
         check_run("return_loss", "tt", 0, "slicer tt: resolve_ps=240\n")
     with pytest.raises(CrossedError, match="no figures"):
         check_run("return_loss", "tt", 0, "")
+
+
+def test_crossed_reference_spans_and_placement(tmp_path):
+    reference = tmp_path / "summary.csv"
+    reference.write_text(
+        "bench,corner,figure,value,limit,verdict\n"
+        "clock,ss_hot,ckd_delay_max_ps,979.5,late: <= 1050 ps,pass\n"
+        "clock,ff_cold,ckd_delay_max_ps,829.5,late: <= 1050 ps,pass\n"
+        "clock,tt,ckd_delay_max_ps,897.8,late: <= 1050 ps,pass\n"
+        "clock,tt,run,nan,,fail: signoff sim exited 2\n")
+    spans = reference_spans(reference)
+    assert spans == {("clock", "ckd_delay_max_ps"): (829.5, 979.5)}
+    assert placement(1000.0, spans[("clock", "ckd_delay_max_ps")]) == "above 829.5 to 979.5"
+    assert placement(800.0, spans[("clock", "ckd_delay_max_ps")]) == "below 829.5 to 979.5"
+    assert placement(900.0, spans[("clock", "ckd_delay_max_ps")]) == "inside"
+    assert placement(900.0, None) == ""
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("bench,corner,figure,value,limit,verdict\nclock,tt,ckd_delay_max_ps,fast,,pass\n")
+    with pytest.raises(CrossedError, match="unreadable"):
+        reference_spans(garbled)
+    other = tmp_path / "other.csv"
+    other.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(CrossedError, match="not a summary"):
+        reference_spans(other)
+    with pytest.raises(CrossedError, match="missing"):
+        reference_spans(tmp_path / "absent.csv")
