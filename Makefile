@@ -17,7 +17,7 @@ setup: .venv/.done
 	touch $@
 
 tools:
-	@for tool in ngspice iverilog yosys $(SIGNOFF) patch; do \
+	@for tool in ngspice iverilog yosys sta $(SIGNOFF) patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -26,7 +26,7 @@ channels: setup
 
 rtl: tools
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top train_top; stat' >/dev/null
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top rx_logic; stat' >/dev/null
 
 test: setup tools
 	$(PYTHON) -m pytest tests -q
