@@ -144,12 +144,11 @@ def check_run(bench, corner, code, output):
     raise CrossedError(f"signoff sim exited {code}: {' | '.join(lines[-3:])}")
 
 
-def reference_spans(path):
-    """Smallest and largest value of each bench figure in an earlier summary."""
+def read_summary(path):
     path = Path(path)
     if not path.is_file():
-        raise CrossedError(f"missing reference {path}")
-    spans = {}
+        raise CrossedError(f"missing summary {path}")
+    lines = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
@@ -159,11 +158,18 @@ def reference_spans(path):
                 value = float(line["value"])
             except ValueError as error:
                 raise CrossedError(f"{path}: unreadable value {line['value']!r}") from error
-            if math.isnan(value):
-                continue
-            key = (line["bench"], line["figure"])
-            low, high = spans.get(key, (value, value))
-            spans[key] = (min(low, value), max(high, value))
+            lines.append((line["bench"], line["corner"], line["figure"], value, line["limit"], line["verdict"]))
+    return lines
+
+
+def reference_spans(path):
+    """Smallest and largest value of each bench figure in an earlier summary."""
+    spans = {}
+    for bench, _, figure, value, _, _ in read_summary(path):
+        if math.isnan(value):
+            continue
+        low, high = spans.get((bench, figure), (value, value))
+        spans[bench, figure] = (min(low, value), max(high, value))
     if not spans:
         raise CrossedError(f"{path} holds no value")
     return spans
@@ -199,6 +205,7 @@ def main():
     parser.add_argument("--corner", action="append")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--reference", type=Path, help="an earlier summary.csv, for the span of each figure there")
+    parser.add_argument("--summary", type=Path, help="table this summary.csv again instead of running the benches")
     arguments = parser.parse_args()
 
     corners, rows = load(ROOT / arguments.config)
@@ -209,23 +216,27 @@ def main():
         if name not in known:
             raise CrossedError(f"{arguments.config} has no corner {name}")
 
-    lines = []
-    for bench in arguments.bench or BENCHES:
-        for corner in names:
-            print(f"running {bench} at {corner}", file=sys.stderr, flush=True)
-            try:
-                figures = run(bench, corner, arguments.config)
-            except CrossedError as error:
-                lines.append((bench, corner, "run", math.nan, "", f"fail: {error}"))
-                continue
-            lines += judge(bench, corner, figures, rows, corners)
+    if arguments.summary:
+        lines = read_summary(ROOT / arguments.summary)
+    else:
+        lines = []
+        for bench in arguments.bench or BENCHES:
+            for corner in names:
+                print(f"running {bench} at {corner}", file=sys.stderr, flush=True)
+                try:
+                    figures = run(bench, corner, arguments.config)
+                except CrossedError as error:
+                    lines.append((bench, corner, "run", math.nan, "", f"fail: {error}"))
+                    continue
+                lines += judge(bench, corner, figures, rows, corners)
 
     output = ROOT / arguments.output
     output.mkdir(parents=True, exist_ok=True)
-    with open(output / "summary.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        writer.writerows(lines)
+    if not arguments.summary:
+        with open(output / "summary.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(COLUMNS)
+            writer.writerows(lines)
     table = markdown(lines, spans)
     (output / "summary.md").write_text(table)
     print(table, end="")

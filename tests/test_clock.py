@@ -11,7 +11,8 @@ from clock_measure import (  # noqa: E402
     tone_amplitude, transition_times, worst,
 )
 from crossed import (  # noqa: E402
-    CrossedError, applies, check_run, judge, load, own_corners, parse_figures, placement, reference_spans,
+    CrossedError, applies, check_run, judge, load, own_corners, parse_figures, placement, read_summary,
+    reference_spans,
 )
 
 
@@ -288,6 +289,9 @@ def test_crossed_reference_spans_and_placement(tmp_path):
         "clock,tt,run,nan,,fail: signoff sim exited 2\n")
     spans = reference_spans(reference)
     assert spans == {("clock", "ckd_delay_max_ps"): (829.5, 979.5)}
+    lines = read_summary(reference)
+    assert len(lines) == 4 and lines[0] == ("clock", "ss_hot", "ckd_delay_max_ps", 979.5, "late: <= 1050 ps", "pass")
+    assert lines[3][5] == "fail: signoff sim exited 2"
     assert placement(1000.0, spans[("clock", "ckd_delay_max_ps")]) == "above 829.5 to 979.5"
     assert placement(800.0, spans[("clock", "ckd_delay_max_ps")]) == "below 829.5 to 979.5"
     assert placement(900.0, spans[("clock", "ckd_delay_max_ps")]) == "inside"
