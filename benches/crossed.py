@@ -135,7 +135,8 @@ def check_run(bench, corner, code, output):
     if not lines or not lines[0].startswith(head):
         raise CrossedError(f"signoff sim printed no figures: {lines[0] if lines else 'nothing'}")
     summary = lines[0][len(head):].strip()
-    if not re.fullmatch(r"[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*", summary):
+    # a long list of figures ends in "and N more"
+    if not re.fullmatch(r"[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*( and \d+ more)?", summary):
         raise CrossedError(f"signoff sim: {summary}")
     if code == 0:
         return

@@ -267,6 +267,9 @@ def test_crossed_run_output_accepts_only_clean_runs_or_missed_rows():
     missed = clean + "row probe, missed on the schematic: 29.98 dB (at least 100) at tt\n"
     check_run("return_loss", "tt", 0, clean)
     check_run("return_loss", "tt", 1, missed)
+    check_run("ctle", "tt", 0, "ctle tt: boost_min_db=0.098, boost_max_db=16.403 and 1 more\n")
+    with pytest.raises(CrossedError, match="signoff sim: "):
+        check_run("ctle", "tt", 0, "ctle tt: boost_min_db=0.098, boost_max_db=16.403 and more\n")
     with pytest.raises(CrossedError, match="exited 1"):
         check_run("return_loss", "tt", 1, clean)
     with pytest.raises(CrossedError, match="exited 3"):
