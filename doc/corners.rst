@@ -1,0 +1,229 @@
+Crossed corners
+===============
+
+The four signed-off corners tie the passives to the transistors (resistors and capacitors high at the slow
+corners and low at the fast one) and the supply to the temperature. The specification's ranges allow other
+combinations: a supply of 1.71 to 1.89 V, a temperature of -40 to 100 °C, the tt, ss or ff process, and
+resistors and capacitors low, typical or high together. Four crossings of these ranges are run outside CI on
+the shortest bench of each block. They are defined in ``benches/crossed.toml``, which includes
+``signoff/lane.toml`` and adds only corners, so every bench and row of the lane applies unchanged.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - Resistors and capacitors
+     - Stress
+   * - ss_cold_rc_typical
+     - slow
+     - 1.71
+     - -40
+     - typical
+     - slow transistors at the low supply without the high passives of the signed slow corners
+   * - ff_hot_low_supply
+     - fast
+     - 1.71
+     - 100
+     - low
+     - fast transistors at the low supply and high temperature
+   * - ss_cold_rc_low
+     - slow
+     - 1.71
+     - -40
+     - low
+     - slow transistors against fast passives
+   * - ff_cold_rc_high
+     - fast
+     - 1.89
+     - -40
+     - high
+     - fast transistors against slow passives
+
+The two crossings of passives against transistors take the supply and temperature that widen the gap. At
+ss_cold_rc_low the low supply and -40 °C give the highest thresholds and the least headroom, while the low
+passives put every RC zero and pole at its highest frequency and raise the constant-gm currents. At
+ff_cold_rc_high the high supply and -40 °C give the strongest transistors, while the high passives put the RC
+zeros and poles at their lowest frequency and lower the constant-gm currents.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+   * - rx_term
+     - return_loss
+   * - ctle_stage
+     - ctle
+   * - dfe_summer, tap_dac
+     - summer
+   * - slicer
+     - slicer
+   * - det_bpf, det_power, vdac
+     - detector
+   * - bias
+     - wake
+   * - clk_buf
+     - clock
+
+``.venv/bin/python benches/crossed.py`` runs every bench at every crossed corner, one run at a time, through
+``signoff sim benches/crossed.toml BENCH --corner NAME``. It writes ``build/crossed/summary.csv`` and
+``build/crossed/summary.md``, with a line for each printed figure (bench, corner, figure, value, row and limit,
+verdict), prints the table and exits 1 if anything failed. ``--bench`` and ``--corner`` narrow the run.
+``--config`` and ``--output`` run the same benches at other corners, for example the signed ones with
+``--config signoff/lane.toml``. ``--reference`` adds the span of each figure in an earlier summary, and
+``--summary`` tables an earlier summary again without running. A whole run takes about 45 minutes of one
+core, half of it in the detector bench.
+
+A row without a corners list holds at every crossing. A row that the specification places at the slow corner
+(listed at ss_hot and ss_cold) holds at the ss crossings and is shown as not held at the ff crossings. Rows at
+tt alone are not held. A bench that does not run, prints a line that is not a figure, or leaves out the figure
+of a row that holds there fails.
+
+Results
+-------
+
+The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
+first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
+signoff's shortened figure list. The spans of the signed corners come from the same script with ``--config
+signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a transistor
+schematic with wire loads. The model and lane benches were not run at the crossings.
+
+No row fails at any crossing. Every row that holds there passed, and the closest are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst crossing
+     - Value
+     - Worst signed corner
+   * - ctle_step_largest
+     - at most 1.5 dB
+     - ss_cold_rc_low
+     - 1.500 dB
+     - 1.259 dB (ss_cold)
+   * - ctle_boost_highest
+     - at least 12 dB
+     - ss_cold_rc_low
+     - 13.97 dB
+     - 17.73 dB (ss_hot)
+   * - return_loss
+     - at least 15 dB
+     - ss_cold_rc_low
+     - 20.8 dB
+     - 20.97 dB (ff_cold)
+   * - precharge_settle
+     - at most 128 µs
+     - ff_cold_rc_high
+     - 102.5 µs
+     - 109.1 µs (ss_hot)
+   * - summer_time_constant
+     - at most 65 ps
+     - ff_cold_rc_high
+     - 44.85 ps
+     - 44.8 ps (ss_hot)
+   * - tap_settle
+     - at most 150 ps
+     - ss_cold_rc_typical
+     - 71.2 ps
+     - 76.05 ps (ss_hot)
+   * - slicer_resolution
+     - at most 350 ps
+     - ss_cold_rc_typical
+     - 236.4 ps
+     - 241.3 ps (ss_cold)
+   * - tone_peak_interior
+     - at least 2 codes
+     - ss_cold_rc_low, ff_cold_rc_high
+     - 5 codes
+     - 2 codes (ss_hot, ff_cold)
+   * - wake_bias, wake_ctle, wake_summer
+     - at most 200 ns
+     - ff_cold_rc_high
+     - 64.1 ns (wake_ctle)
+     - 66.3 ns (wake_ctle, ss_hot)
+
+The CTLE's largest step at ss_cold_rc_low sits exactly on its limit, and its top boost is below the span of
+the signed corners (14.04 to 18.35 dB) at ss_cold_rc_low and at ff_hot_low_supply (13.61 dB, where the row is
+not held). The boost at code 15 follows the degeneration resistor and capacitors, and low passives move the
+zero up, so the steps near the top of the code range grow while the top boost falls. On the CTLE before the
+gain staging, the same crossing gave 9.17 dB against the 12 dB row. The signed ff_cold corner has 1.545 dB for
+its largest step, which the row does not hold there.
+
+Several figures without a row leave the span of the signed corners by more than the signed corners spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Crossing
+     - Value
+     - Signed span
+     - Diagnosis
+   * - detector, tone_power_mv
+     - ff_hot_low_supply
+     - 10.17 mV
+     - 21.09 to 35.04 mV
+     - The squarer gives 38.5 mV for 200 mV (46.4 to 91.9 at the signed corners) and the band-pass gain falls
+       to -3.21 dB with a Q of 1.72. The idle offset rises to 2.74 mV (0.03 mV at most), a quarter of the
+       tone power, so the calibration reads the tone and the low band against a shifted zero. The
+       transconductors and the squarer run short of headroom at 1.71 V and 100 °C.
+   * - detector, tone_power_mv
+     - ff_cold_rc_high
+     - 41.16 mV
+     - 21.09 to 35.04 mV
+     - High passives raise the band-pass Q to 2.36 and its gain to -0.43 dB, and the low-pass corner falls to
+       131 MHz. The threshold DACs' full scale (vtop minus vidle, 171 mV here) must still hold P·r·(1 + d).
+   * - detector, vidle_v and vtop_v
+     - ss_cold_rc_low
+     - 0.886 and 1.023 V
+     - 1.057 to 1.241 and 1.218 to 1.385 V
+     - Both references fall with the low resistors, and the DAC's DNL grows to -0.32 LSB (at most 0.084 at the
+       signed corners).
+   * - summer, summer_gain_db
+     - ff_hot_low_supply, ff_cold_rc_high
+     - -4.37 and -2.47 dB
+     - -3.51 to -3.09 dB
+     - The gain spreads over 1.9 dB at the crossings against 0.42 dB at the signed corners, which takes most of
+       the data-level window (150 to 250 mV). The loads and the degeneration are like resistors, so the spread
+       points at the pair's 1/gm in series with the degeneration, which follows the transistors rather than the
+       passives.
+   * - summer, tap_full_mv
+     - ss_cold_rc_low, ff_cold_rc_high
+     - 65.6 and 128.2 mV
+     - 86.9 to 98.3 mV
+     - The tap step (2.12 to 4.13 mV) follows the tap current times the load resistor, and the two move
+       together at the signed corners but apart at the crossings. The tap range at ss_cold_rc_low must still
+       reach the largest best tap with three codes to spare.
+   * - summer, output_cm_min_v
+     - ff_hot_low_supply
+     - 1.067 V
+     - 1.096 to 1.285 V
+     - The constant-gm tail current is highest with low resistors at 100 °C, and the load drop grows with it.
+   * - clock, vr_load_shift_mv
+     - ff_hot_low_supply
+     - 8.19 mV
+     - 1.63 to 2.43 mV
+     - The dLev references move with the ladder current at 1.71 V and 100 °C, so their buffers lose gain there.
+       The bias unit currents reach 66.6 µA (49.7 to 52.3 µA at the signed corners).
+
+The logic clock stays inside its window at every crossing. ckd rises 817 to 941 ps after ck_e and falls 830 to
+962 ps after ck_o, inside the span of the signed corners (817 to 979 ps), because clk_buf holds no passive.
+
+CI
+--
+
+ff_hot_low_supply is the crossing that matters most. It moves the most figures outside the signed span, among
+them the detector's tone power and offset and the summer's gain and output common mode, all of which the
+model bench turns into adaptation rows. If it joins ``signoff/lane.toml``, every row without a corners list
+runs there as well. ss_cold_rc_low comes next, for the CTLE steps and the tap range.
