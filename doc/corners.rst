@@ -93,8 +93,9 @@ Results
 
 The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
 first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
-signoff's shortened figure list. The spans of the signed corners come from the same script with ``--config
-signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a transistor
+signoff's shortened figure list. The summer bench was run again on commit b24af8a, after its degeneration
+changed, and its figures are from that run. The spans of the signed corners come from the same script with
+``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a transistor
 schematic with wire loads. The model and lane benches were not run at the crossings.
 
 No row fails at any crossing. Every row that holds there passed, and the closest are listed below.
@@ -127,16 +128,21 @@ No row fails at any crossing. Every row that holds there passed, and the closest
      - ff_cold_rc_high
      - 102.5 µs
      - 109.1 µs (ss_hot)
+   * - summer_compression
+     - at least 400 mV
+     - ss_cold_rc_typical
+     - 410.8 mV
+     - 402.7 mV (ss_cold)
    * - summer_time_constant
      - at most 65 ps
      - ff_cold_rc_high
-     - 44.85 ps
-     - 44.8 ps (ss_hot)
+     - 44.68 ps
+     - 44.42 ps (ss_hot)
    * - tap_settle
      - at most 150 ps
      - ss_cold_rc_typical
-     - 71.2 ps
-     - 76.05 ps (ss_hot)
+     - 71.22 ps
+     - 76.09 ps (ss_hot)
    * - slicer_resolution
      - at most 350 ps
      - ss_cold_rc_typical
@@ -192,17 +198,17 @@ Several figures without a row leave the span of the signed corners by more than 
        signed corners).
    * - summer, summer_gain_db
      - ff_hot_low_supply, ff_cold_rc_high
-     - -4.37 and -2.47 dB
-     - -3.51 to -3.09 dB
-     - The gain spreads over 1.9 dB at the crossings against 0.42 dB at the signed corners, which takes most of
+     - -4.51 and -2.64 dB
+     - -3.66 to -3.25 dB
+     - The gain spreads over 1.9 dB at the crossings against 0.41 dB at the signed corners, which takes most of
        the data-level window (150 to 250 mV). The loads and the degeneration are like resistors, so the spread
        points at the pair's 1/gm in series with the degeneration, which follows the transistors rather than the
        passives.
    * - summer, tap_full_mv
      - ss_cold_rc_low, ff_cold_rc_high
-     - 65.6 and 128.2 mV
-     - 86.9 to 98.3 mV
-     - The tap step (2.12 to 4.13 mV) follows the tap current times the load resistor, and the two move
+     - 65.7 and 128.3 mV
+     - 87.0 to 98.4 mV
+     - The tap step (2.12 to 4.14 mV) follows the tap current times the load resistor, and the two move
        together at the signed corners but apart at the crossings. The tap range at ss_cold_rc_low must still
        reach the largest best tap with three codes to spare.
    * - summer, output_cm_min_v
