@@ -94,9 +94,10 @@ Results
 The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
 first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
 signoff's shortened figure list. The summer bench was run again on commit b24af8a, after its degeneration
-changed, and its figures are from that run. The spans of the signed corners come from the same script with
-``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a transistor
-schematic with wire loads. The model and lane benches were not run at the crossings.
+changed, and its figures are from that run. The detector figures are from f229524, before the detector's
+band and low-pass changes of b24af8a, and must be run again on the new detector. The spans of the signed corners come from the same script with
+``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a
+transistor schematic with wire loads. The model and lane benches were not run at the crossings.
 
 No row fails at any crossing. Every row that holds there passed, and the closest are listed below.
 
