@@ -7,8 +7,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from clock_measure import (  # noqa: E402
-    MeasureError, crossings, edge_delays, empty_cells, mean_between, settle_time,
-    transition_times, worst,
+    MeasureError, crossings, edge_delays, empty_cells, mean_between, pair_skew, settle_time,
+    tone_amplitude, transition_times, worst,
+)
+from crossed import (  # noqa: E402
+    CrossedError, applies, check_run, judge, load, own_corners, parse_figures, placement, read_summary,
+    reference_spans,
 )
 
 
@@ -43,6 +47,66 @@ def test_delay_of_a_known_edge_both_polarities():
     assert fall == pytest.approx(np.full(fall.size, 155e-12), abs=0.2e-12)
     inverted = edge_delays(time, source, 1.8 - target, 0.9, "rise")
     assert inverted.mean() > 700e-12
+
+
+def clock(time, rises, falls, edge=40e-12, vdd=1.8):
+    # linear edges centred on the given instants, low before the first edge
+    points = [(moment, 0.0, vdd) for moment in rises] + [(moment, vdd, 0.0) for moment in falls]
+    knots, levels = [time[0]], [0.0 if min(rises) < min(falls) else vdd]
+    for moment, before, after in sorted(points):
+        knots += [moment - edge / 2, moment + edge / 2]
+        levels += [before, after]
+    knots.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, knots, levels)
+
+
+def test_delay_to_the_opposite_edge():
+    time = np.linspace(0, 6e-9, 60001)
+    source = clock(time, [0.5e-9, 1.75e-9, 3.0e-9], [1.125e-9, 2.375e-9, 3.625e-9])
+    # rises 0.9 ns after each source rise and falls 0.92 ns after each source fall
+    target = clock(time, [1.4e-9, 2.65e-9, 3.9e-9], [0.795e-9, 2.045e-9, 3.295e-9, 4.545e-9])
+    expected = {("rise", "rise"): 0.9e-9, ("fall", "fall"): 0.92e-9,
+                ("rise", "fall"): 0.295e-9, ("fall", "rise"): 0.275e-9}
+    for (direction, target_direction), delay in expected.items():
+        measured = edge_delays(time, source, target, 0.9, direction, target_direction=target_direction)
+        assert measured == pytest.approx([delay] * 3, abs=0.1e-12)
+    with pytest.raises(MeasureError, match="no fall edge"):
+        edge_delays(time, source, np.zeros(time.size), 0.9, "rise", target_direction="fall")
+    with pytest.raises(MeasureError, match="direction"):
+        edge_delays(time, source, target, 0.9, "rise", target_direction="down")
+
+
+def test_pair_skew_takes_the_larger_offset_either_way():
+    time = np.linspace(0, 6e-9, 60001)
+    value = clock(time, [1e-9, 3e-9, 5e-9], [2e-9, 4e-9])
+    late_fall = clock(time, [2.03e-9, 4.03e-9], [1.01e-9, 3.01e-9, 5.01e-9])
+    late_rise = clock(time, [2.01e-9, 4.01e-9], [1.03e-9, 3.03e-9, 5.03e-9])
+    early = clock(time, [1.98e-9, 3.98e-9], [0.99e-9, 2.99e-9, 4.99e-9])
+    assert pair_skew(time, value, late_fall, 0.9) == pytest.approx(30e-12, abs=0.1e-12)
+    assert pair_skew(time, value, late_rise, 0.9) == pytest.approx(30e-12, abs=0.1e-12)
+    assert pair_skew(time, value, early, 0.9) == pytest.approx(20e-12, abs=0.1e-12)
+    assert pair_skew(time, value, 1.8 - value, 0.9) == pytest.approx(0.0, abs=0.1e-12)
+    with pytest.raises(MeasureError, match="complement"):
+        pair_skew(time, value, np.zeros(time.size), 0.9)
+    with pytest.raises(MeasureError, match="no edge"):
+        pair_skew(time, value, late_fall, 0.9, start=5.5e-9)
+
+
+def test_tone_amplitude_of_known_waves():
+    time = np.linspace(0, 10e-9, 100001)
+    frequency = 800e6
+    tone = 0.3 + 0.7 * np.sin(2 * np.pi * frequency * time + 0.4) + 0.2 * np.sin(4 * np.pi * frequency * time)
+    assert tone_amplitude(time, tone, frequency, 1e-9, 6e-9) == pytest.approx(0.7, rel=1e-3)
+    assert tone_amplitude(time, tone, 2 * frequency, 1e-9, 6e-9) == pytest.approx(0.2, rel=1e-3)
+    square_wave = square(time, 1 / frequency, 0.1e-9, 1e-12, 1.8) - 0.9
+    assert tone_amplitude(time, square_wave, frequency, 1e-9, 6e-9) == pytest.approx(4 / np.pi * 0.9, rel=2e-3)
+    with pytest.raises(MeasureError, match="whole period"):
+        tone_amplitude(time, tone, frequency, 1e-9, 1.5e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        tone_amplitude(time, tone, frequency, 8e-9, 12e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        tone_amplitude(time, np.full(time.size, np.nan), frequency, 1e-9, 6e-9)
 
 
 def test_delay_ignores_edges_before_start():
@@ -126,3 +190,122 @@ xref iref iref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 """
     assert empty_cells(netlist, ["bias", "rx_term", "slicer"]) == ["rx_term", "slicer"]
     assert empty_cells(netlist, ["bias"]) == []
+
+
+CORNERS = [
+    {"name": "tt", "process": "tt"},
+    {"name": "ss_hot", "process": "ss"},
+    {"name": "ss_cold", "process": "ss"},
+    {"name": "ff_cold", "process": "ff"},
+    {"name": "ss_cold_rc_low", "process": "ss"},
+    {"name": "ff_cold_rc_high", "process": "ff"},
+]
+ROWS = [
+    {"name": "resolution", "figure": "slicer.resolve_ps", "max": 350, "unit": "ps", "corners": ["ss_hot", "ss_cold"]},
+    {"name": "return_loss", "figure": "return_loss.rl_min_db", "min": 15, "unit": "dB"},
+    {"name": "energy", "figure": "clock.energy", "max": 12, "stretch": True, "corners": ["tt"]},
+    {"name": "early", "figure": "clock.ckd_delay_min_ps", "min": 750, "unit": "ps"},
+    {"name": "late", "figure": "clock.ckd_delay_max_ps", "max": 1050, "unit": "ps"},
+]
+
+
+def test_crossed_figures_parse_and_garbled_lines_fail():
+    assert parse_figures("rl_min_db = 29.62\n\nzdiff_dc_ohm = -1.5e-3\n") == {"rl_min_db": 29.62, "zdiff_dc_ohm": -1.5e-3}
+    for text in ("", "rl_min_db = 29.62\nTraceback (most recent call last):", "rl_min_db = nan",
+                 "rl_min_db = 29.62\nrl_min_db = 30", "rl_min_db = 29.6.2"):
+        with pytest.raises(CrossedError):
+            parse_figures(text)
+
+
+def test_crossed_rows_hold_at_their_own_process():
+    assert applies(ROWS[0], "ss_cold_rc_low", CORNERS)
+    assert not applies(ROWS[0], "ff_cold_rc_high", CORNERS)
+    assert applies(ROWS[1], "ff_cold_rc_high", CORNERS)
+    assert not applies(ROWS[2], "ss_cold_rc_low", CORNERS)
+    with pytest.raises(CrossedError):
+        applies(ROWS[0], "absent", CORNERS)
+
+
+def test_crossed_judge_both_sides_of_each_limit():
+    verdicts = {line[2]: line[5] for line in judge(
+        "clock", "ff_cold_rc_high", {"ckd_delay_min_ps": 749.0, "ckd_delay_max_ps": 1049.0, "clk_skew_ps": 3.0},
+        ROWS, CORNERS)}
+    assert verdicts == {"ckd_delay_min_ps": "fail", "ckd_delay_max_ps": "pass", "clk_skew_ps": "no row"}
+    verdicts = {line[2]: line[5] for line in judge(
+        "clock", "ff_cold_rc_high", {"ckd_delay_max_ps": 1051.0, "ckd_delay_min_ps": 751.0}, ROWS, CORNERS)}
+    assert verdicts == {"ckd_delay_min_ps": "pass", "ckd_delay_max_ps": "fail"}
+    slicer = judge("slicer", "ss_cold_rc_low", {"resolve_ps": 351.0}, ROWS, CORNERS)
+    assert [line[5] for line in slicer] == ["fail"]
+    assert [line[5] for line in judge("slicer", "ff_cold_rc_high", {"resolve_ps": 351.0}, ROWS, CORNERS)] == [
+        "not held here"]
+
+
+def test_crossed_missing_row_figure_fails():
+    lines = judge("clock", "ss_cold_rc_low", {"ckd_delay_min_ps": 900.0}, ROWS, CORNERS)
+    assert ("clock", "ss_cold_rc_low", "ckd_delay_max_ps") in [line[:3] for line in lines]
+    assert [line[5] for line in lines if line[2] == "ckd_delay_max_ps"] == ["fail: not printed"]
+
+
+def test_crossed_configuration_includes_the_lane(tmp_path):
+    corners, rows = load(Path(__file__).resolve().parents[1] / "benches" / "crossed.toml")
+    names = [corner["name"] for corner in corners]
+    assert {"tt", "ss_hot", "ss_cold", "ff_cold"} <= set(names)
+    assert len(names) == len(set(names))
+    assert any(row["figure"] == "return_loss.rl_min_db" for row in rows)
+    assert set(own_corners(Path(__file__).resolve().parents[1] / "benches" / "crossed.toml")).isdisjoint(
+        {"tt", "ss_hot", "ss_cold", "ff_cold"})
+    with pytest.raises(CrossedError, match="missing"):
+        load(tmp_path / "absent.toml")
+    bare = tmp_path / "bare.toml"
+    bare.write_text('include = "signoff/lane.toml"\n')
+    with pytest.raises(CrossedError, match="no corner"):
+        own_corners(bare)
+
+
+def test_crossed_run_output_accepts_only_clean_runs_or_missed_rows():
+    clean = "return_loss tt: rl_min_db=29.98, zdiff_dc_ohm=99.8\nrow return_loss, met on the schematic: 29.98 dB\n"
+    missed = clean + "row probe, missed on the schematic: 29.98 dB (at least 100) at tt\n"
+    check_run("return_loss", "tt", 0, clean)
+    check_run("return_loss", "tt", 1, missed)
+    check_run("ctle", "tt", 0, "ctle tt: boost_min_db=0.098, boost_max_db=16.403 and 1 more\n")
+    with pytest.raises(CrossedError, match="signoff sim: "):
+        check_run("ctle", "tt", 0, "ctle tt: boost_min_db=0.098, boost_max_db=16.403 and more\n")
+    with pytest.raises(CrossedError, match="exited 1"):
+        check_run("return_loss", "tt", 1, clean)
+    with pytest.raises(CrossedError, match="exited 3"):
+        check_run("return_loss", "tt", 3, missed)
+    with pytest.raises(CrossedError, match="exited with 3"):
+        check_run("return_loss", "tt", 1, "return_loss tt: the command of bench return_loss exited with 3: oops\n")
+    with pytest.raises(CrossedError, match="no figures"):
+        check_run("return_loss", "tt", 0, "slicer tt: resolve_ps=240\n")
+    with pytest.raises(CrossedError, match="no figures"):
+        check_run("return_loss", "tt", 0, "")
+
+
+def test_crossed_reference_spans_and_placement(tmp_path):
+    reference = tmp_path / "summary.csv"
+    reference.write_text(
+        "bench,corner,figure,value,limit,verdict\n"
+        "clock,ss_hot,ckd_delay_max_ps,979.5,late: <= 1050 ps,pass\n"
+        "clock,ff_cold,ckd_delay_max_ps,829.5,late: <= 1050 ps,pass\n"
+        "clock,tt,ckd_delay_max_ps,897.8,late: <= 1050 ps,pass\n"
+        "clock,tt,run,nan,,fail: signoff sim exited 2\n")
+    spans = reference_spans(reference)
+    assert spans == {("clock", "ckd_delay_max_ps"): (829.5, 979.5)}
+    lines = read_summary(reference)
+    assert len(lines) == 4 and lines[0] == ("clock", "ss_hot", "ckd_delay_max_ps", 979.5, "late: <= 1050 ps", "pass")
+    assert lines[3][5] == "fail: signoff sim exited 2"
+    assert placement(1000.0, spans[("clock", "ckd_delay_max_ps")]) == "above 829.5 to 979.5"
+    assert placement(800.0, spans[("clock", "ckd_delay_max_ps")]) == "below 829.5 to 979.5"
+    assert placement(900.0, spans[("clock", "ckd_delay_max_ps")]) == "inside"
+    assert placement(900.0, None) == ""
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("bench,corner,figure,value,limit,verdict\nclock,tt,ckd_delay_max_ps,fast,,pass\n")
+    with pytest.raises(CrossedError, match="unreadable"):
+        reference_spans(garbled)
+    other = tmp_path / "other.csv"
+    other.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(CrossedError, match="not a summary"):
+        reference_spans(other)
+    with pytest.raises(CrossedError, match="missing"):
+        reference_spans(tmp_path / "absent.csv")
