@@ -17,11 +17,12 @@ set_multicycle_path -setup -start 4 -from $hold_cells
 set_multicycle_path -hold -start 4 -from $hold_cells
 set_false_path -from [get_ports reset]
 
-# slicer outputs settle 0.375 ns after their own clock, which leads ck_dig by 0.9 ns
-set_input_delay -max 0.725 -clock ck_dig [get_ports {d_e e_e}]
-set_input_delay -min 0.45 -clock ck_dig [get_ports {d_e e_e}]
-set_input_delay -max 0.725 -clock ck_dig -clock_fall [get_ports {d_o e_o}]
-set_input_delay -min 0.45 -clock ck_dig -clock_fall [get_ports {d_o e_o}]
+# slicer outputs move 0.1 to 0.375 ns after their own clock, which leads ck_dig by 0.75 to 1.05 ns
+# (rows logic_clock_early and logic_clock_late)
+set_input_delay -max 0.875 -clock ck_dig [get_ports {d_e e_e}]
+set_input_delay -min 0.30 -clock ck_dig [get_ports {d_e e_e}]
+set_input_delay -max 0.875 -clock ck_dig -clock_fall [get_ports {d_o e_o}]
+set_input_delay -min 0.30 -clock ck_dig -clock_fall [get_ports {d_o e_o}]
 set_input_transition 0.1 [all_inputs]
 set_load 0.01 [all_outputs]
 
