@@ -19,7 +19,7 @@ last column. A later reading of the plan added the cases in the second table.
    * - A fixed dead band against a power that varies 6.4 times toggles the CTLE loop or pins it at code 7
      - serious
      - thresholds at P r (1 +/- d) with d a fraction, 8-bit threshold DACs
-     - logic bench case on the model; model rows on every channel
+     - logic case test_threshold_range; model rows on every channel
    * - Model and transistors sample at different instants
      - serious
      - clock-buffer and summer delays characterised with real loads at each corner and carried by the model
@@ -27,11 +27,11 @@ last column. A later reading of the plan added the cases in the second table.
    * - Common mode takes 0.8 ms to settle at power-up
      - serious
      - cm_fast precharge of about 100 ohm for 128 us after reset
-     - row precharge_settle (bench return_loss, 84 to 109 us with cm_fast, about 3.6 ms without)
+     - logic case test_precharge; row precharge_settle (bench return_loss, 84 to 109 us with cm_fast, about 3.6 ms without)
    * - Idle during training resumes with untrained codes
      - serious
      - idle honoured only in the data state
-     - not yet covered (the sequencer is not built); listed in signoff/pending
+     - logic case test_idle_during_training
    * - CTLE stage 1 tail leaves saturation at ss_cold
      - serious
      - common mode at 0.72 VDD, lvt input pair allowed
@@ -51,7 +51,7 @@ last column. A later reading of the plan added the cases in the second table.
    * - Register bus through bitwise synchronisers, and PRBS lock on zeros
      - minor
      - bus synchronous to the word clock, checker never locks on an all-zero seed
-     - not yet covered (registers and checker are not built); listed in signoff/pending
+     - logic cases test_registers and test_checker_zero_stream
 
 .. list-table:: Cases from a second reading of the plan
    :header-rows: 1
@@ -73,3 +73,50 @@ last column. A later reading of the plan added the cases in the second table.
      - the model holds its decisions invalid for 200 ns after pd falls, and the transistors are held to that
      - rows wake_bias, wake_ctle and wake_summer (bench wake toggles pd on bias, CTLE and summer with their
        loads at every corner; 71 ns at worst)
+
+The first lane's CI run showed the adaptation ranking gain rather than equalisation, the summer limiting and
+the dLev and threshold DACs at their ends. The plan was revised (gain staging, ranges, the best eye as an
+opening ratio, a detector that holds its ratio over the corners, the deserialiser's sampling instant) and
+read once more against those figures, which gave the third table.
+
+.. list-table:: Findings on the revised plan
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The data-level window (150 to 250 mV) is narrower than the gain spread over channels and corners,
+       so dLev clamps again on the short channels at ss_cold
+     - serious
+     - constant-gm bias on res_high_po for the CTLE and summer tails, CTLE DC gain within 0.5 dB of tt,
+       degenerated summer, DAC ranges sized from a sweep of every channel at every corner
+     - rows data_level_low, data_level_high, summer_headroom, dlev_range, tap_range (model bench, every
+       corner), ctle_dc_gain_stage1, ctle_dc_gain_stage2 and summer_compression (ctle and summer benches);
+       summer_headroom is missed at ss_cold and listed in signoff/pending
+   * - The band-pass trim step alone moves the ratio read for one CTLE output by about ±0.22 dB, more than the
+       corner budget
+     - serious
+     - det_cal interpolates the tone peak from its two neighbours and corrects r by the known slope
+     - logic case test_interpolation; row detector_ratio_corners (detector bench, every corner), missed at
+       ss_cold and listed in signoff/pending
+   * - A dead band narrower than a CTLE step makes the loop toggle until timeout_ctle
+     - serious
+     - a window wider than the largest step at any corner (d = 12/64, 1.65 dB against 1.55 dB at ff_cold),
+       the loop stopping at the first reversal on the higher code
+     - logic cases test_ctle_cases and test_ctle_between_codes, and the planted fault logic_ctle_reversal
+   * - One CTLE step of landing error costs 2 to 4 tap steps, and the loop reaches long channels from below
+       and short ones from above
+     - serious
+     - nearly uniform CTLE steps (1.0 to 1.4 dB at the slow corners), a low-pass that tracks the band-pass,
+       interpolated trim, the reversal rule, and the best tap at every code in the model log
+     - rows ctle_step_uniform_low and ctle_step_uniform_high (ctle bench), adapted_ctle_code and adapted_tap
+       (model bench, every channel and corner), which are missed after three recorded attempts and listed
+       with their analysis (Design failures, section Adaptation)
+   * - Sampling a slicer half a period after its edge leaves no setup time, and a hand-off between the two
+       edges of the 800 MHz clock needs 0.96 ns in 0.625 ns
+     - serious
+     - rx_deser samples each stream on a ckd edge that clk_buf places about 0.9 ns after the slicer edge, and
+       keeps each stream on its own edge up to the word load
+     - rows logic_clock_early and logic_clock_late (clock bench, every corner) and front_end_setup_slow,
+       front_end_hold_slow, front_end_setup_fast, front_end_hold_fast (OpenSTA on the synthesised front end)

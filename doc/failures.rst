@@ -137,6 +137,15 @@ Slow wake after lengthening the line sources
 Slow clock edge at ss_cold
    The clock edge grew to 51 ps after the slicer's clock load grew. The driver was enlarged, giving 42 ps.
 
+Logic clock ahead of the slicer clock
+   The two-inverter copy of clk0 rose 1176 ps after ck_e at tt, 74 ps before the next ck_e edge, so the
+   deserialiser would have sampled a slicer while it resolved. ckd now comes from a delay chain and lands 817
+   to 979 ps after its slicer edge over the corners.
+
+Unequal logic clock edges
+   With three long-channel stages ckd rose 1.09 ns and fell 1.01 ns after its slicer edges at tt, 76 ps
+   apart. Two long-channel stages, one pulling up and one pulling down for each edge, leave 7 to 21 ps.
+
 Channels
 --------
 
@@ -183,6 +192,20 @@ Squarer sweep read nothing
    The det_power squarer gates are AC coupled, so a DC sweep gave no output. The squarer is fitted from sines
    through the same path, and the responses are taken up to its gates.
 
+Link and search imported each other
+   The link searched every code for its clock phase when none was given, and the search built links. The
+   search now lives outside the link (model.search.best_link), and a link without a phase places its clock
+   at mid code.
+
+Data level taken away from the sampling instant
+   The first ratio search took the data level at the offset of the largest opening rather than at the clock
+   edge, so the ratio mixed two instants. The level is taken at the clock edge.
+
+Model bench over its CPU budget
+   Operating points that always ended in gmin stepping took 290 CPU s at tt, the tap deck alone 74 s. The
+   decks go straight to gmin stepping, and the tap weights and the chain's compression come from one
+   transient, which brings the bench to about 220 to 250 s.
+
 Detector
 --------
 
@@ -211,6 +234,30 @@ Tone peak on an end code
 Integrator time constant of 141 ns
    The 22 kohm squarer load adds to the integrator resistor. The integrator capacitor is 0.72 pF.
 
+Band-pass input pair overdriven
+   The ratio read for a fixed PRBS7 input was -3.42 dB at full amplitude and -0.08 dB at half (tt), because
+   the input pair of the band-pass compressed. The input now reaches the band node through AC-coupled
+   res_high_po, so its gain is a ratio of resistors, and the ratio moves by 0.05 to 0.10 dB from full to half
+   amplitude.
+
+Squarer out of square law
+   At 120 to 240 mV rms the squarer fell 11 % (tt) and 72 % (ss_hot) short of square law, with 0.47 V across
+   it at ss_hot against 0.25 V of overdrive. Both bands are attenuated to about 0.4 to 0.5 and the squarer load
+   was shortened, leaving 0.74 V across it at ss_hot and the 200 mV to 100 mV output ratio at 3.94 to 3.99.
+
+Squarer gate bias floating at ss_cold
+   A regular-threshold PMOS switch with 0.89 V of gate drive was nearly off, so the gate common mode drifted
+   and the reading fell 10 % over 1 us. The switches are lvt, and the gate settles in 300 ns.
+
+Low-pass corner not tracking the band-pass
+   With MIM capacitors in the low-pass and transistor-dominated band-pass tuning, the trimmed low-pass sat at
+   168 to 182 MHz and the ratio drifted +0.55 dB at ss_cold against tt. The fixed low-pass capacitance is
+   made of NMOS gates, and the drift is +0.30 dB at ss_cold and 0.01 dB elsewhere.
+
+Ratio bench read before settling
+   The integrator loads the squarer node, so its mean settles with the integrator. The deck waits 280 ns and
+   checks that two successive pattern periods agree within 1 %.
+
 Lane bench
 ----------
 
@@ -229,3 +276,36 @@ Lane deck over its CPU budget
    With a 2 ps ceiling on the time step, 10 ns of the transistor lane took 62 CPU s, about 870 s for the run.
    A 10 ps ceiling brings the run to 350 to 380 s. The parked detector still takes about 60 % of the deck's
    time.
+
+Adaptation
+----------
+
+The adapted CTLE code and tap must lie within one step of the best model eye on every channel at every
+corner. Three attempts are recorded, and the rows stay listed in signoff/pending with the best figure.
+
+First attempt: one target on the first lane
+   With the best eye searched in millivolts, a target ratio of 40/32 and a dead band of 2/16, the landing
+   missed by up to 8 CTLE steps and 23 tap steps (model, ss_cold). The millivolt search ranked the CTLE's gain
+   at 800 MHz rather than equalisation, dLev sat at its top code, thr_hi clamped, the window was narrower
+   than a step, and the loop reached long channels from below and short ones from above. The plan was
+   revised: the best eye as an opening ratio, gain staging, an interpolated trim and a reversal rule.
+
+Second attempt: gain-staged lane
+   With constant-gm tails, uniform steps of 1.02 to 1.26 dB at the slow corners, data levels of 157 to
+   241 mV, the interpolated trim and the reversal rule, at r = 40/32 and d = 8/64, the landing missed by 4
+   CTLE steps and 2 tap steps at tt and by 2 and 1 at ss_cold (model bench). The best code by ratio sat at
+   11 or 12 on every channel at tt, while the detector's balance landed from code 8 (6 dB) to 14 (16 dB). The
+   target was moved to the centre of the spread and the window widened.
+
+Third attempt: target at the centre, tracking low-pass
+   With r = 51/32, d = 12/64, a det_cal slope of -67/512 and a low-pass that tracks the band-pass, training
+   at the clock phase of the best eye, the landing still missed by 3 CTLE steps and 5 tap steps at tt (model
+   bench on the present design), and the detector's own table of the four corners shows up to 3 codes. On
+   the model at tt the detector's ratio at the best code spreads 6.1 dB over the channels, while one CTLE
+   step moves it by 1.13 to 1.24 dB, and a sweep of the low-pass corner down to 600 MHz still leaves
+   4.7 dB. On the 6 and 8 dB channels the opening ratio lies within 1 % over codes 7 to 12, so the best code
+   there is set by differences far below the landing accuracy of any detector target. The tap misses follow
+   from the CTLE misses, and sign-sign LMS converges to the first post-cursor at the landed code, which is
+   not the tap of the largest opening ratio (tap 13 against 11 with the CTLE held at code 0). The error
+   slicer's neighbour comparison that the plan allows can move a landing by one code, which does not cover
+   misses of three.
