@@ -4,7 +4,7 @@ CONFIG := signoff/lane.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 export TMPDIR ?= /tmp
 
-.PHONY: all setup tools channels rtl test signoff check lane dev-lane review pending clean
+.PHONY: all setup tools channels rtl test signoff check lane dev-lane review crossed pending clean
 
 all: channels rtl
 
@@ -53,6 +53,9 @@ review: setup tools
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+crossed: setup tools
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build

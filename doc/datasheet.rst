@@ -2,12 +2,15 @@ jolt-board-rx datasheet
 =======================
 
 jolt-board-rx is a 1.6 Gb/s NRZ receiver lane in SKY130 at 1.8 V. An on-die 100 ohm termination feeds two
-source-degenerated CTLE stages that share a 4-bit code. The CTLE output drives two half-rate DFE paths, each
+source-degenerated CTLE stages that share a 4-bit code, decoded by the logic into 15 capacitor lines so that
+every step is close to 1.1 dB. The CTLE output drives two half-rate DFE paths, each
 a current-summing summer with one direct-feedback tap, a StrongARM data slicer and a StrongARM error slicer,
 and the Nyquist detector. The detector is a Gm-C band-pass at 800 MHz, a low-pass at about 150 MHz, a MOS
 squarer against an idle squarer, an RC integrator and two comparators. The training logic calibrates the
 detector on a clock tone, sets the thresholds at a fraction of the low-band power, steps the CTLE code until
-the Nyquist power lies inside the dead band, and adapts the tap and dLev by sign-sign LMS.
+the Nyquist power lies inside the dead band, and adapts the tap and dLev by sign-sign LMS. The CTLE and
+summer tails are biased from a constant-gm reference on res_high_po, so their gains follow ratios of like
+resistors over the corners.
 
 Every circuit is a hand-written SPICE subcircuit on the kit's devices, in analog/. Nothing is drawn yet,
 so every transistor figure below comes from the schematic with junction areas and estimated wire loads.
@@ -38,9 +41,9 @@ The lane is the subcircuit ``lane`` in analog/lane.sp.
    * - pd
      - in
      - idle: CTLE, detector and summer tails off, slicer clocks stopped
-   * - c0 to c3
+   * - ct1 to ct15
      - in
-     - CTLE code, shared by both stages
+     - CTLE element lines from ctle_therm of rx_logic, shared by both stages, line k high from code k up
    * - tp0 to tp4, dl0 to dl5
      - in
      - DFE tap and dLev codes
@@ -61,7 +64,8 @@ The lane is the subcircuit ``lane`` in analog/lane.sp.
      - detector decisions (det_hi above thr_hi, det_lo below thr_lo)
    * - ckd, ckdb
      - out
-     - free-running 800 MHz clock for the logic's front end
+     - free-running 800 MHz clock for the logic, also in idle; ckd rises 0.82 to 0.98 ns after ck_e and
+       falls as long after ck_o
    * - VDD, VSS
      - supply
      - 1.8 V ±5 %

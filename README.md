@@ -54,6 +54,8 @@ Two commands do all the set-up on a fresh machine (Debian with the tools listed 
 | `make check` | everything CI runs: builds from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make review` runs the benches that carry no locked row (summer, detector, clock, wake) at every corner.
+`make crossed` runs the shortest bench of each block at the crossed corners of the specification's ranges
+(doc/corners.rst); it is not part of CI.
 `.ci/run` installs the Python packages into `.venv` and calls `make check`.
 
 ## Tools
@@ -68,13 +70,15 @@ that failed is listed in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block, and the levels above them (dfe_half, detector, lane) |
-| benches/ | the bench scripts run by signoff, their measurement code, and the development deck in benches/dev/ |
+| benches/ | the bench scripts run by signoff, their measurement code, the crossed-corner configuration and script, and the development deck in benches/dev/ |
+| sim/ | the ngspice helpers that the benches and the model's characterisation share |
 | channel/ | the channel generator, source and analytic S21 |
 | model/ | the bit-by-bit link model and the block characterisation that feeds it |
-| rtl/ | the training logic in SystemVerilog |
-| tb/ | the cocotb bench of the logic against the model |
+| rtl/ | the logic in SystemVerilog (rx_logic and its modules) |
+| tb/ | the cocotb bench of the logic against the model, and the training script that the model and lane benches call |
+| flow/ | the OpenSTA timing of the 800 MHz front end |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests of the project's own measurement code; tests/cases/ holds inputs that the project wrote |
+| tests/ | pytest tests of the project's own measurement code; tests/cases/ holds inputs that the project wrote, tests/faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures and the reference pages of each part |
 
 ## References
