@@ -109,9 +109,9 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         f"iref VDD iref {REFERENCE_CURRENT:g}",
         *code_sources(vdd, codes),
         f"xlane {ports} lane",
-        # the plates of the switched-off CTLE capacitors have no DC path, and without a shunt the tt deck
-        # stopped on a 1e-23 s time step at 0.69 ns; 1 Tohm on every node gives them one
-        ".option rshunt=1e12",
+        # with the default 1 pA current tolerance the tt deck stopped on a 1e-23 s time step at the end of a
+        # clock edge; 10 pA lies far below every current that the figures read
+        ".option abstol=1e-11",
         # a 10 ps ceiling on the step keeps the deck inside its CPU budget; edges still force finer steps
         f".tran 10p {stop:.6g} 0 10p",
         ".control",

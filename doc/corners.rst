@@ -94,8 +94,9 @@ Results
 The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
 first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
 signoff's shortened figure list. The summer bench was run again on commit b24af8a, after its degeneration
-changed, and its figures are from that run. The detector figures are from f229524, before the detector's
-band and low-pass changes of b24af8a, and must be run again on the new detector. The spans of the signed corners come from the same script with
+changed, and its figures are from that run. The detector was run again on the present detector (after its
+band, low-pass and squarer changes) with ``benches/crossed.py --bench detector``, and its results are given
+in their own section below; the detector figures in the first two tables are from f229524. The spans of the signed corners come from the same script with
 ``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a
 transistor schematic with wire loads. The model and lane benches were not run at the crossings.
 
@@ -226,6 +227,42 @@ Several figures without a row leave the span of the signed corners by more than 
 
 The logic clock stays inside its window at every crossing. ckd rises 817 to 941 ps after ck_e and falls 830 to
 962 ps after ck_o, inside the span of the signed corners (817 to 979 ps), because clk_buf holds no passive.
+
+Detector on the present design
+------------------------------
+
+On the present detector the crossings give these results (schematic, ``benches/crossed.py --bench
+detector``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tone_peak_interior (at least 2 codes)
+     - detector_ratio_corners (0.92 to 1.22 dB)
+     - detector_ratio_amplitude (within 0.15 dB)
+   * - ss_cold_rc_typical
+     - 6
+     - 1.280 dB (fails)
+     - -0.112 dB
+   * - ff_hot_low_supply
+     - the bench stops: the integrator's settling does not follow one time constant
+     -
+     -
+   * - ss_cold_rc_low
+     - 5
+     - 1.167 dB
+     - -0.116 dB
+   * - ff_cold_rc_high
+     - 5
+     - 1.324 dB (fails)
+     - -0.102 dB
+
+The ratio misses at ss_cold_rc_typical and ff_cold_rc_high are the same drift as at the signed ss_cold
+corner (1.374 dB), where the band-pass gain at the tone-peak code rises with its Q. At ff_hot_low_supply the
+detector no longer settles as a first-order integrator, so its calibration can't be trusted there; on the
+earlier detector the same crossing already showed the transconductors and squarer short of headroom (tone
+power 10.2 mV, idle offset 2.74 mV). Both are listed in signoff/pending.
 
 CI
 --

@@ -111,12 +111,15 @@ model then gives 116 errors in the 1,000 words after idle on the 16 dB channel a
 Performance
 -----------
 
-The table gives the worst figure over the corners of each row, from ``signoff run signoff/lane.toml`` (the
-whole run that CI makes). The channels are the project's own RLGC models and no compliance with a standard is
-claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's devices carry no noise
-in transient, so the error rows give the count of bits compared and no rate.
+The table gives the worst figure over the corners of each row, from ``signoff run signoff/lane.toml`` in a
+clean-clone CI run (``.ci/run``) of the present design, whose lane deck at tt was repeated with the 10 pA
+current tolerance described under Simulation cost. The channels are the project's own RLGC models and no
+compliance with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and
+ngspice's devices carry no noise in transient, so the error rows give the count of bits compared and no rate.
+Nothing is drawn yet, so every transistor figure comes from the schematic with junction areas and estimated
+wire loads.
 
-.. list-table::
+.. list-table:: Rows of the specification
    :header-rows: 1
 
    * - Row
@@ -131,42 +134,42 @@ in transient, so the error rows give the count of bits compared and no rate.
      - schematic
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 574.7 mV
-     - ss_hot
+     - 314.7 mV
+     - ss_cold
      - schematic
    * - summer output eye width
      - at least 0.4 UI
-     - 0.703 UI
-     - ss_cold
+     - 0.859 UI
+     - ss_hot
      - schematic
    * - model eye height against transistors
      - at most 20 %
-     - 2.1 %
-     - ss_hot
+     - TT_EYE_WORST
+     - TT_EYE_CORNER
      - model and schematic
    * - model sampling margin against transistors
      - at most 20 %
-     - 4.4 %
+     - 6.30 %
      - ff_cold
      - model and schematic
    * - CTLE boost at 800 MHz, code 0
      - at most 1 dB
-     - -0.36 dB
+     - 0.451 dB
      - ss_hot
      - schematic
    * - CTLE boost at 800 MHz, code 15
      - at least 12 dB
-     - 14.32 dB
+     - 17.72 dB
      - ss_hot
      - schematic
    * - CTLE largest and smallest step
-     - 1.5 dB and 0 dB
-     - 1.38 dB and 0.52 dB
-     - ss_hot
+     - 1.5 dB and above 0 dB
+     - 1.262 dB and 1.028 dB
+     - ss_cold, ss_hot
      - schematic
    * - slicer, 15 mV resolved
      - at most 350 ps
-     - 241.4 ps
+     - 241.3 ps
      - ss_cold
      - schematic
    * - slicer offset sigma, 30 samples
@@ -181,46 +184,152 @@ in transient, so the error rows give the count of bits compared and no rate.
      - schematic
    * - adapted CTLE code against the best model eye
      - within 1 step
-     - 8 steps (missed)
-     - ss_cold
+     - 3 steps (missed)
+     - tt, ss_hot
      - model
    * - adapted tap against the best model eye
      - within 1 step
-     - 23 steps (missed)
-     - ss_cold
+     - 7 steps (missed)
+     - ss_hot
      - model
    * - adaptation time
      - at most 4,000 words
-     - 3,560 words
+     - 3,556 words
      - ff_cold
      - model
    * - idle exit, balanced line or zero differential
      - at most 32 words, no errors in 16,000 bits
      - 21 words, 0 errors
      - all
-     - model
-   * - wake after pd falls (CTLE)
-     - at most 200 ns
-     - 71.2 ns
-     - ss_hot
-     - schematic
+     - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 7.86 pJ/bit
+     - TT_ENERGY pJ/bit
      - tt
      - schematic
 
-At tt the lane bench (``signoff sim signoff/lane.toml lane --corner tt``) trained on the model to CTLE
-code 15, tap 0 and dLev 62, and the transistor lane then showed an eye of 435.2 mV and 0.766 UI with a
-sampling margin of 217.1 mV, against 436.1 mV and 216.7 mV from the model. The eye is shown in
-``doc/img/lane_eye_tt.png`` and the CTLE loop in ``doc/img/training_tt.png``, both made by
-``benches/plot_lane.py`` from that run's folder.
+.. list-table:: Rows of the design (gain staging, detector, clocks)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figures at tt, ss_hot, ss_cold, ff_cold
+     - Source
+   * - data level at the adapted codes, fewest and most over the channels
+     - 150 to 250 mV
+     - 174.2 to 216.4, 212.5 to 308.3 (missed), 196.0 to 226.5, 160.1 to 199.6 mV
+     - model
+   * - chain's 1 dB compression over the largest data level
+     - at least 1.6
+     - 1.75, 1.33 (missed), 1.42 (missed), 1.82
+     - model
+   * - dLev full scale over the largest data level
+     - at least 1.25
+     - 1.52, 1.05 (missed), 1.44, 1.63
+     - model
+   * - tap codes above the largest best tap
+     - at least 3
+     - 29, 28, 30, 30
+     - model
+   * - P r (1 + d) over the threshold DAC full scale
+     - at most 90 %
+     - 58.7, 75.5, 131.9 (missed), 44.4 %
+     - model
+   * - CTLE DC gain, stage 1 and stage 2
+     - within 0.5 dB of tt (-0.252 and -0.284 dB)
+     - -0.252 and -0.380, -0.109 and -0.192, -0.158 and -0.275, -0.324 and -0.451 dB
+     - schematic
+   * - CTLE steps at the slow corners
+     - 1.0 to 1.4 dB
+     - 1.028 to 1.197 (ss_hot), 1.059 to 1.262 dB (ss_cold)
+     - schematic
+   * - CTLE output pole with its load
+     - at least 2.5 GHz
+     - 3.47, 2.90, 3.12, 4.22 GHz
+     - schematic
+   * - summer 1 dB compression, output
+     - at least 400 mV
+     - 500.8, 538.9, 402.7, 450.8 mV
+     - schematic
+   * - detector ratio of a fixed PRBS7 input
+     - 0.92 to 1.22 dB
+     - 1.070, 1.057, 1.374 (missed), 1.081 dB
+     - schematic
+   * - that ratio from full to half amplitude
+     - within 0.15 dB
+     - -0.070, -0.052, -0.070, -0.096 dB
+     - schematic
+   * - tone peak codes from the end of the trim range
+     - at least 2
+     - 6, 2, 4, 2
+     - schematic
+   * - logic clock edge after the slicer edge it samples
+     - 750 to 1050 ps
+     - 883 to 898, 972 to 979, 941 to 962, 817 to 830 ps
+     - schematic
+   * - front end setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
+     - at least 0
+     - setup 0.009 and 0.287 ns, hold 0.173 and 0.051 ns
+     - OpenSTA on the synthesised netlist
+
+The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
+level at the same instant (Link model, section Eye). The adaptation per channel at the corner of the largest
+tap miss (ss_hot) and at tt is given below, from the model bench of the same CI run.
+
+.. list-table:: Adapted and best codes (CTLE/tap)
+   :header-rows: 1
+
+   * - Channel (dB)
+     - tt adapted
+     - tt best
+     - ss_hot adapted
+     - ss_hot best
+   * - 6
+     - 9/5
+     - 12/0
+     - 7/10
+     - 9/3
+   * - 8
+     - 10/3
+     - 11/1
+     - 8/3
+     - 8/3
+   * - 10
+     - 11/1
+     - 11/2
+     - 10/0
+     - 9/0
+   * - 12
+     - 12/0
+     - 11/0
+     - 11/0
+     - 9/0
+   * - 14
+     - 13/0
+     - 12/0
+     - 12/0
+     - 9/0
+   * - 16
+     - 14/0
+     - 12/1
+     - 13/0
+     - 10/0
+
+The adaptation rows are missed after three recorded attempts (Design failures, section Adaptation). On the
+model at tt the detector's ratio at the best code spreads 6.1 dB over the channels while one CTLE step moves
+it by about 1.2 dB, and on the short channels the opening ratio varies by 1 % over six codes, so no single
+target lands every channel within one code of the best eye.
+
+At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 34, and the transistor lane then
+showed TT_LANE_EYE. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
+``benches/plot_lane.py`` from the first lane's run at tt (CTLE code 15, before the gain staging) and have not
+been made again for the present design.
 
 Power
 -----
 
-The block benches give the supply power of each block at tt (schematic). The lane bench measures the whole
-lane's supply, 7.86 pJ/bit or 12.6 mW.
+The block benches give the supply power of each block at tt (schematic, the CI run above). The lane bench
+measures the whole lane's supply, TT_ENERGY pJ/bit at 1.6 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -232,29 +341,34 @@ lane's supply, 7.86 pJ/bit or 12.6 mW.
      - 0.18
      - return_loss
    * - CTLE, two stages
-     - 4.19
+     - 5.51
      - ctle
    * - detector with its DACs and comparators
-     - 1.79
+     - 1.77
      - detector
    * - summers, two
-     - 3.2
+     - 4.00
      - summer
    * - slicers, four
      - 1.9
      - slicer
    * - clock buffers
-     - 1.73
+     - 1.83
      - clock
    * - bias
-     - 0.49
+     - 0.53
      - clock
+
+The CTLE takes more than the 4.3 mW of the plan, because its tails carry 16 units a side so that stage 1
+stays linear with the shorter loads that keep its output pole above 2.5 GHz.
 
 Simulation cost
 ---------------
 
-The transistor deck of the lane at tt (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took
-350.5 CPU seconds in the lane bench of the CI run (``.ci/run`` in a fresh clone), against a budget of 400,
-and 381.5 CPU seconds in the earlier ``signoff sim`` run above on a busier machine. The 16 dB channel alone
-takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). That CI run
-took 10 minutes 54 seconds of wall time on 8 cores (64 CPU minutes), of which ``signoff run`` took 590 s.
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 761 CPU
+seconds at ss_hot, 552 at ss_cold and 546 at ff_cold in the lane benches of the CI run, and TT_CPU CPU seconds
+at tt, against a budget of 400 at tt. The 15 capacitor elements of each CTLE stage and the clock's delay chain
+added devices to a deck whose cost grows with its device count. Moving the CTLE decoder from the stages into
+the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The 16 dB channel alone takes 3.7 CPU
+seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 209 to
+225 CPU s at each corner against its budget of 240. The CI run took TT_WALL of wall time on 8 cores.

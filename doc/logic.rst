@@ -291,10 +291,10 @@ The thresholds are
    r' = r + s\,\delta, \qquad thr\_hi = P\,r'\,(1 + d), \qquad thr\_lo = P\,r'\,(1 - d)
 
 rounded and clamped at 255, where r is a 6-bit fraction in 1/32, d a 4-bit fraction in 1/64 and s the
-``SLOPE`` parameter in 1/512 per trim code. The default of s is −34/512. It comes from the link model at
-typical (``tests/cases/model_params_tt.json``), on which the ratio read for a fixed CTLE output rises by
-about 0.066 per trim code on the 6 dB channel near its landed code. The detector's characterisation is to
-replace it. The reset values of r and d are 40/32 and 8/64.
+``SLOPE`` parameter in 1/512 per trim code. The default of s is −67/512, the detector's measured slope of
+0.37 dB per trim code near the tone-peak code at typical, scaled by the target ratio. The reset values of r
+and d are 51/32 and 12/64, so the window of 1.65 dB is wider than the largest CTLE step at any corner
+(1.55 dB at ff_cold).
 
 CTLE loop
 ---------
@@ -473,74 +473,69 @@ idle. The script writes the codes and, for each far end, the figures below.
 Results
 -------
 
-The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, an
-earlier characterisation at typical. It reported ``failures = 1``, ``passed = 20`` and
-``reset_unknowns = 0`` in 87 CPU seconds. The failed case is the training case, on the 8 dB and 10 dB
-channels, where the CTLE lands within the detector's window but five and three codes below the best model
-eye of these parameters. The landing is set by the target ratio, which is to be chosen from the model for
-every channel. dLev reached its top code (63) on every channel with these parameters.
+The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
+typical-corner characterisation of the present design (written by the model bench,
+``signoff sim signoff/lane.toml model --corner tt``, which names its generator in the file). In the CI run
+of the lane configuration it reported ``failures = 2``, ``passed = 19`` and ``reset_unknowns = 0``. The
+failed cases are the training case, where the CTLE lands up to three codes from the best model eye and the
+tap up to five steps from its best, and the held-CTLE tap case, where sign-sign LMS settles on tap 13 against
+the ratio-best 11 at code 0. Both are the adaptation misses of the model rows adapted_ctle_code and
+adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
 
-.. list-table:: Training on the model, typical parameters, r = 40/32, d = 8/64
+.. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
    :header-rows: 1
 
    * - Channel (dB)
      - CTLE (best)
      - Tap (best)
      - dLev
-     - Trim (tone peak)
      - P
      - thr_hi, thr_lo
      - Words
    * - 6
-     - 9 (10)
-     - 0 (0)
-     - 63
-     - 6 (6), δ = 5/16
-     - 104
-     - 144, 112
-     - 3,081
+     - 9 (12)
+     - 5 (0)
+     - 32
+     - 78
+     - 145, 99
+     - 3,079
    * - 8
-     - 10 (15)
-     - 12 (0)
-     - 63
-     - 6 (6), δ = 5/16
-     - 88
-     - 122, 95
-     - 3,161
+     - 10 (11)
+     - 3 (1)
+     - 32
+     - 68
+     - 127, 87
+     - 3,159
    * - 10
-     - 12 (15)
-     - 3 (0)
-     - 63
-     - 6 (6), δ = 5/16
-     - 76
-     - 105, 82
-     - 3,321
-   * - 12
-     - 14 (15)
-     - 0 (1)
-     - 63
-     - 6 (6), δ = 5/16
-     - 64
-     - 88, 69
-     - 3,481
-   * - 14
-     - 15 (15)
-     - 0 (0)
-     - 63
-     - 6 (6), δ = 5/16
+     - 11 (11)
+     - 0 (2)
+     - 34
      - 56
-     - 77, 60
-     - 3,561
-   * - 16
-     - 15 (15)
+     - 104, 71
+     - 3,239
+   * - 12
+     - 12 (11)
      - 0 (0)
-     - 63
-     - 6 (6), δ = 5/16
+     - 34
      - 48
-     - 66, 52
-     - 3,561
+     - 89, 61
+     - 3,319
+   * - 14
+     - 13 (12)
+     - 0 (0)
+     - 35
+     - 42
+     - 78, 54
+     - 3,399
+   * - 16
+     - 14 (12)
+     - 0 (0)
+     - 36
+     - 36
+     - 67, 46
+     - 3,479
 
 On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
-that channel and took 15 CPU seconds with its two idle cases. With the CTLE held at code 4, the tap loop
-settled on tap 17, the best tap for that code.
+that channel and took 15 CPU seconds with its two idle cases. The model bench's idle rows come from these
+runs on every channel: 21 words and no error in 16,000 bits at every corner in the same CI run.
