@@ -69,16 +69,22 @@ def corner_frequency(frequency, magnitude):
     return corner
 
 
-def exponential_settling(time, value, start, end, tau=None):
-    """Final value and time constant of a single-pole step response that begins at start.
-
-    With tau given, only the final value is fitted."""
+def waveform(time, value):
+    """Time and value as float arrays of one length, all finite."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1:
         raise MeasurementError("waveform needs matching time and value arrays")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a value that is not finite")
+    return time, value
+
+
+def exponential_settling(time, value, start, end, tau=None):
+    """Final value and time constant of a single-pole step response that begins at start.
+
+    With tau given, only the final value is fitted."""
+    time, value = waveform(time, value)
     window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 8:
         raise MeasurementError("too few samples in the settling window")
@@ -148,12 +154,7 @@ def decided_level(time, value, begin, end, high):
 
 def period_means(time, value, start, period, count):
     """Mean of a waveform over count whole periods from start, one value a period."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise MeasurementError("waveform needs matching time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a value that is not finite")
+    time, value = waveform(time, value)
     if not period > 0 or count < 1:
         raise MeasurementError("period must be positive and count at least one")
     if time[0] > start or time[-1] < start + count * period * (1 - 1e-9):
