@@ -144,8 +144,8 @@ wire loads.
      - schematic
    * - model eye height against transistors
      - at most 20 %
-     - TT_EYE_WORST
-     - TT_EYE_CORNER
+     - 2.47 %
+     - ss_hot
      - model and schematic
    * - model sampling margin against transistors
      - at most 20 %
@@ -204,7 +204,7 @@ wire loads.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - TT_ENERGY pJ/bit
+     - 9.11 pJ/bit
      - tt
      - schematic
 
@@ -320,8 +320,9 @@ model at tt the detector's ratio at the best code spreads 6.1 dB over the channe
 it by about 1.2 dB, and on the short channels the opening ratio varies by 1 % over six codes, so no single
 target lands every channel within one code of the best eye.
 
-At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 34, and the transistor lane then
-showed TT_LANE_EYE. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
+At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 35, and the transistor lane then
+showed 0 errors in 183 bits, an eye of 290.5 mV and 0.891 UI and a sampling margin of 140.8 mV, against
+287.6 mV and 142.0 mV from the model. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
 ``benches/plot_lane.py`` from the first lane's run at tt (CTLE code 15, before the gain staging) and have not
 been made again for the present design.
 
@@ -329,7 +330,7 @@ Power
 -----
 
 The block benches give the supply power of each block at tt (schematic, the CI run above). The lane bench
-measures the whole lane's supply, TT_ENERGY pJ/bit at 1.6 Gb/s.
+measures the whole lane's supply, 9.11 pJ/bit at 1.6 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -366,9 +367,10 @@ Simulation cost
 ---------------
 
 The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 761 CPU
-seconds at ss_hot, 552 at ss_cold and 546 at ff_cold in the lane benches of the CI run, and TT_CPU CPU seconds
-at tt, against a budget of 400 at tt. The 15 capacitor elements of each CTLE stage and the clock's delay chain
+seconds at ss_hot, 552 at ss_cold and 546 at ff_cold in the lane benches of the CI run, and 651 CPU seconds
+at tt in a run of the same deck beside one other, against a budget of 400 at tt. The 15 capacitor elements of each CTLE stage and the clock's delay chain
 added devices to a deck whose cost grows with its device count. Moving the CTLE decoder from the stages into
-the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The 16 dB channel alone takes 3.7 CPU
+the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck runs with a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a
+1e-23 s time step at the end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU
 seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 209 to
-225 CPU s at each corner against its budget of 240. The CI run took TT_WALL of wall time on 8 cores.
+225 CPU s at each corner against its budget of 240. The first CI run of this design took 26 minutes 20 seconds of wall time on 8 cores (129 CPU minutes).

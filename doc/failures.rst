@@ -272,6 +272,12 @@ Decisions aligned to no bit
    decision later than its bit, so a correct stream read as 67 errors in 140 bits. The search now takes the
    offset of the first decision into the bits sent.
 
+Lane deck stopped at the end of a clock edge
+   After the CTLE and clock changes the tt deck stopped on a time step of 1e-23 s at 0.69 ns, at the end of a
+   falling clk0 edge, and a 1 Tohm shunt on every node only moved the stop to 6.94 ns. The deck runs with a
+   current tolerance of 10 pA instead of 1 pA, far below every current that the figures read, and completes
+   at every corner.
+
 Lane deck over its CPU budget
    With a 2 ps ceiling on the time step, 10 ns of the transistor lane took 62 CPU s, about 870 s for the run.
    A 10 ps ceiling brings the run to 350 to 380 s. The parked detector still takes about 60 % of the deck's

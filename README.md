@@ -28,7 +28,7 @@ bits compared and prove no low error rate, because ngspice's devices carry no no
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | schematic |
 | summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 314.7 mV, 0.859 UI | schematic |
-| model against transistors, eye height and sampling margin | 20 % | TT_EYE_WORST, 6.30 % | model and schematic |
+| model against transistors, eye height and sampling margin | 20 % | 2.5 %, 6.3 % | model and schematic |
 | CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.45 dB, 17.72 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.26 dB, 1.03 dB | schematic |
 | slicer resolves 15 mV (slow corners) | 350 ps | 241.3 ps | schematic |
@@ -37,7 +37,7 @@ bits compared and prove no low error rate, because ngspice's devices carry no no
 | adapted CTLE code and tap against the best model eye | 1 step | 3 and 7 steps (missed, pending) | model |
 | adaptation time | 4,000 words | 3,556 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | TT_ENERGY pJ/bit | schematic |
+| energy per bit at tt (stretch) | 12 pJ/bit | 9.11 pJ/bit | schematic |
 | data level at the adapted codes | 150 to 250 mV | 160.1 to 308.3 mV (missed at ss_hot) | model |
 | detector ratio of a fixed input over the corners | 0.92 to 1.22 dB | 1.057 to 1.374 dB (missed at ss_cold) | schematic |
 
