@@ -112,8 +112,7 @@ Performance
 -----------
 
 The table gives the worst figure over the corners of each row, from ``signoff run signoff/lane.toml`` in a
-clean-clone CI run (``.ci/run``) of the present design, whose lane deck at tt was repeated with the 10 pA
-current tolerance described under Simulation cost. The channels are the project's own RLGC models and no
+clean-clone CI run (``.ci/run``) of the present design. The channels are the project's own RLGC models and no
 compliance with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and
 ngspice's devices carry no noise in transient, so the error rows give the count of bits compared and no rate.
 Nothing is drawn yet, so every transistor figure comes from the schematic with junction areas and estimated
@@ -149,7 +148,7 @@ wire loads.
      - model and schematic
    * - model sampling margin against transistors
      - at most 20 %
-     - 6.30 %
+     - 6.29 %
      - ff_cold
      - model and schematic
    * - CTLE boost at 800 MHz, code 0
@@ -366,11 +365,13 @@ stays linear with the shorter loads that keep its output pole above 2.5 GHz.
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 761 CPU
-seconds at ss_hot, 552 at ss_cold and 546 at ff_cold in the lane benches of the CI run, and 651 CPU seconds
-at tt in a run of the same deck beside one other, against a budget of 400 at tt. The 15 capacitor elements of each CTLE stage and the clock's delay chain
-added devices to a deck whose cost grows with its device count. Moving the CTLE decoder from the stages into
-the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck runs with a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a
-1e-23 s time step at the end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU
-seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 209 to
-225 CPU s at each corner against its budget of 240. The first CI run of this design took 26 minutes 20 seconds of wall time on 8 cores (129 CPU minutes).
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 750 CPU
+seconds at tt, 752 at ss_hot, 564 at ss_cold and 557 at ff_cold in the lane benches of the clean-clone CI
+run, against a budget of 400 at tt, which it misses. The 15 capacitor elements of each CTLE stage and the
+clock's delay chain added devices to a deck whose cost grows with its device count. Moving the CTLE decoder
+from the stages into the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck runs with
+a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a 1e-23 s time step at the
+end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU seconds in its
+vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 226 to 242 CPU s at
+each corner against its budget of 240, which ff_cold exceeds by 2 s. The CI run took 26 minutes 17 seconds of
+wall time on 8 cores (141 CPU minutes).
