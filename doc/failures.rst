@@ -283,6 +283,13 @@ Lane deck over its CPU budget
    A 10 ps ceiling brings the run to 350 to 380 s. The parked detector still takes about 60 % of the deck's
    time.
 
+   With the thermometer CTLE and the clock's delay chain the tt deck takes 750 CPU s in the clean-clone CI run
+   (eight benches at once) and 491 s alone, against 400 s. Its 25,800 accepted time points lie close to the
+   10 ps ceiling's 14,250, and two thirds of the time goes to loading the device models. Run alone on the
+   same deck, a 20 ps ceiling took 345 s but moved the sampling margin from 141.5 to 136.6 mV and the eye
+   height by 0.8 %, and Gear integration took 528 s. The 10 ps ceiling stays, and the budget is reported as
+   missed.
+
 Adaptation
 ----------
 
