@@ -61,8 +61,8 @@ xoffdet vbn_det pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.2
 xcapdet VSS vbn_det VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vdac reference taps
-* 36 equal segments of 25 kohm, 24 below the low tap, 7 between, 5 above the high tap
-* 7 segments give the dlev dac about 1.25 times the largest data level at 1.71 V
+* 36 equal segments of 25 kohm, 24 below the low tap, 9 between, 3 above the high tap
+* 9 segments give the dlev dac about 1.3 times the largest data level found at ss_hot, about 6.5 mV a step
 xr1 VSS rl1 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr2 rl1 rl2 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr3 rl2 rl3 VSS sky130_fd_pr__res_high_po_0p35 l=24
@@ -93,23 +93,24 @@ xr27 rm2 rm3 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr28 rm3 rm4 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr29 rm4 rm5 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr30 rm5 rm6 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr31 rm6 taphi VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr32 taphi rh1 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr33 rh1 rh2 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr34 rh2 rh3 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr35 rh3 rh4 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr36 rh4 VDD VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr31 rm6 rm7 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr32 rm7 rm8 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr33 rm8 taphi VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr34 taphi rh1 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr35 rh1 rh2 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr36 rh2 VDD VSS sky130_fd_pr__res_high_po_0p35 l=24
 xtapcaplo VSS taplo VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtapcaphi VSS taphi VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vr_hi buffer
-* Both references are two-stage miller buffers, because the dlev ladder draws up to 3.3 uA
+* Both references are two-stage miller buffers, because the dlev ladder draws up to 4.3 uA
 * that changes with its code. A plain divider within the budget made the dac non-monotonic.
 xtailhi comhi iref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinfbhi diodehi vr_hi comhi VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinrefhi firsthi taphi comhi VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadhi diodehi diodehi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadouthi firsthi diodehi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide loads hold the diode node high enough for the input pair with taphi at 0.92 VDD
+xloadhi diodehi diodehi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadouthi firsthi diodehi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xouthi vr_hi firsthi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkhi vr_hi iref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnullhi firsthi nullhi VSS sky130_fd_pr__res_high_po_0p35 l=30

@@ -1,12 +1,14 @@
 .subckt dfe_summer inp inn fbp fbn outp outn vbn itap VDD VSS
 
 * main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.7 dB
-* 10 units a side (1 mA at typical) keep the 1 dB compression near 0.4 V of output at ss_cold
-xmainp outn inp sourcep VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmainn outp inn sourcen VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xtailp sourcep vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtailn sourcen vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdegen sourcep sourcen VSS sky130_fd_pr__res_high_po_2p85 l=6.1
+* 15 units a side (1.5 mA at typical) put the swing of a fully steered pair well above the data level
+* A wider lvt pair keeps the sources, and so the tails, about 80 mV higher at ss_hot, where the ctle
+* output sits at 1.22 V. Its input capacitance is close to that of the former 7.5 um regular pair.
+xmainp outn inp sourcep VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmainn outp inn sourcen VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtailp sourcep vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailn sourcen vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdegen sourcep sourcen VSS sky130_fd_pr__res_high_po_2p85 l=8.2
 
 * tap pair, q on fbp pulls outp down
 xtapp outp fbp itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +22,8 @@ xloadn top outn VSS sky130_fd_pr__res_high_po_2p85 l=4.0
 * The loads hang from a pmos whose gate holds the output common mode at 0.69 VDD.
 * A fixed drop across the loads alone moves about 18 % with the resistor corner,
 * which with the supply spread leaves no room inside 1.0 to 1.45 V over the tap range.
-xtop top cmgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* wide enough to hold the common mode with both tails and the tap at ss_hot
+xtop top cmgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xsensep outp cm VSS sky130_fd_pr__res_high_po_0p35 l=20
 xsensen outn cm VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrefhigh VDD ref VSS sky130_fd_pr__res_high_po_0p35 l=20
