@@ -1,9 +1,9 @@
 .subckt dfe_summer inp inn fbp fbn outp outn vbn itap VDD VSS
 
-* main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.7 dB
+* main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.5 dB
 * 15 units a side (1.5 mA at typical) put the swing of a fully steered pair well above the data level
-* A wider lvt pair keeps the sources, and so the tails, about 80 mV higher at ss_hot, where the ctle
-* output sits at 1.22 V. Its input capacitance is close to that of the former 7.5 um regular pair.
+* The lvt pair keeps the sources, and so the tails, about 80 mV higher at ss_hot, where the ctle
+* output sits at 1.22 V.
 xmainp outn inp sourcep VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmainn outp inn sourcen VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtailp sourcep vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
