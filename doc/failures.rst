@@ -76,6 +76,37 @@ Tap settling margin lost
    After a slicer change the summer time constant at ss_hot became 52 ps and the tap settled in 136 ps.
    Smaller loads, more tail current and a wider tap pair give 42 ps and 117 ps.
 
+Chain headroom and data level over the corners
+   The chain's 1 dB compression point must be at least 1.6 times the largest data level at the adapted
+   codes, and that data level at most 250 mV. Three attempts are recorded (model bench, every channel); the
+   dLev range, missed at first, is met, and the rest stays listed in signoff/pending with the best figure.
+
+   First attempt: the degenerated summer of the gain staging. The chain compressed at 410.7 mV at ss_hot
+   and 320.8 mV at ss_cold against data levels of 308.3 and 226.5 mV (ratios 1.33 and 1.42), and the dLev
+   full scale was 323.5 mV, 1.05 times the ss_hot data level. The summer's tails sat near triode at ss_hot,
+   where the CTLE output rests at 1.22 V. Next: an lvt main pair (w=7.5) with 14 tail units and l=7.5, and the
+   vr_hi tap two segments higher. ss_hot reached 1.567 (491.8 over 313.8 mV) and ss_cold 1.58 (362.2 over
+   229.3 mV). The vr_hi buffer then lost regulation at ss_cold (1.692 V against 1.5675 V) with its input pair
+   in triode under narrow loads; loads of w=4 hold it within 1.2 mV at every corner.
+
+   Second attempt (kept): an lvt main pair of w=10, 15 tail units a side, a degeneration of l=8.2 to hold the
+   gain, and a header of w=120, which a w=72 header needed to keep the output common mode above 1.06 V at
+   full tap at ss_hot. The model's pad sweep of 0.4 V a side then ended before the ss_hot chain had lost
+   1 dB; at 0.5 V a side it compresses at 522.1 mV, a ratio of 1.619. ss_cold gives 1.584 (372.1 over
+   235.0 mV), where the two CTLE stages lose 0.77 dB at 600 mVppd on the pads and the summer adds 0.15 dB.
+
+   Third attempt: a double-width unit for the summer's bias diode and tails gave 1.579 at ss_hot and 1.561 at
+   ss_cold, and was taken back. With ideal tail currents the CTLE's loss at 600 mVppd moves only from -0.42
+   to -0.37 dB; 25 % more CTLE tail current halves it but lowers the CTLE output by 80 mV and raises each
+   stage's DC gain by 0.23 dB, which would move the detector's and the adaptation's tuning, and 16 to 18
+   summer units run the header out at ss_hot. summer_headroom stays missed at ss_cold with 1.584.
+
+   The data level at the adapted codes reached 308.3, 313.8 and 322.6 mV at ss_hot over the three attempts,
+   while ff_cold gives 152.4 mV at its smallest: a spread of 2.12 against the window's 1.67, so no gain
+   fits both corners. Most of it comes from the CTLE landing one to three codes above the best code on the
+   10 to 16 dB channels at ss_hot (section Adaptation); at the best codes the ss_hot data levels lie within
+   the window. data_level_high stays missed with 322.6 mV.
+
 Bench error detection
 ---------------------
 

@@ -27,8 +27,10 @@ OFFSET_RAMP_MV = 12.0
 THRESHOLD_REFERENCE_MV = 60.0
 RAMP_CYCLES = 24
 SQUARER_MV = (40.0, 120.0, 250.0)
-COMPRESSION_SPAN = 0.8
-COMPRESSION_POINTS = 61
+# pad sweep of the chain's compression, each pad 0.5 V either side of the common mode: at 0.4 V the ss_hot
+# chain had not lost 1 dB by the sweep's end
+COMPRESSION_SPAN = 1.0
+COMPRESSION_POINTS = 75
 # the tap codes and the compression ramp share one transient, because every operating point of that deck
 # ends in gmin stepping
 SETTLE = 20e-9
