@@ -93,8 +93,10 @@ Results
 
 The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
 first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
-signoff's shortened figure list. The summer bench was run again on commit b24af8a, after its degeneration
-changed, and its figures are from that run. The detector was run again on the present detector (after its
+signoff's shortened figure list. The summer and wake benches were run again with ``benches/crossed.py --bench
+summer --bench wake`` on commit 18a3ff5, after the summer's lvt pair and the dLev reference taps changed, and
+their figures are from that run; the summer's figures at the signed corners are from its own bench on the same
+circuits. The detector was run again on the present detector (after its
 band, low-pass and squarer changes) with ``benches/crossed.py --bench detector``, and its results are given
 in their own section below; the detector figures in the first two tables are from f229524. The spans of the signed corners come from the same script with
 ``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a
@@ -132,19 +134,24 @@ No row fails at any crossing. Every row that holds there passed, and the closest
      - 109.1 µs (ss_hot)
    * - summer_compression
      - at least 400 mV
-     - ss_cold_rc_typical
-     - 410.8 mV
-     - 402.7 mV (ss_cold)
+     - ff_hot_low_supply
+     - 411.8 mV
+     - 573.7 mV (ss_cold)
+   * - summer_cm_low
+     - at least 1.0 V
+     - ff_hot_low_supply
+     - 1.048 V
+     - 1.075 V (ss_hot)
    * - summer_time_constant
      - at most 65 ps
      - ff_cold_rc_high
-     - 44.68 ps
-     - 44.42 ps (ss_hot)
+     - 36.72 ps
+     - 29.6 ps (tt)
    * - tap_settle
      - at most 150 ps
      - ss_cold_rc_typical
-     - 71.22 ps
-     - 76.09 ps (ss_hot)
+     - 72.11 ps
+     - 77.7 ps (ss_hot)
    * - slicer_resolution
      - at most 350 ps
      - ss_cold_rc_typical
@@ -167,6 +174,10 @@ not held). The boost at code 15 follows the degeneration resistor and capacitors
 zero up, so the steps near the top of the code range grow while the top boost falls. On the CTLE before the
 gain staging, the same crossing gave 9.17 dB against the 12 dB row. The signed ff_cold corner has 1.545 dB for
 its largest step, which the row does not hold there.
+
+The summer's compression point falls to 411.8 mV at ff_hot_low_supply, against 573.7 to 603.8 mV at the signed
+corners, and its output common mode is lowest there too (1.048 V). Both rows hold; the cause of the drop was not
+looked into.
 
 Several figures without a row leave the span of the signed corners by more than the signed corners spread.
 
