@@ -39,8 +39,13 @@ xrvbn vbn vbnquiet VSS sky130_fd_pr__res_high_po_0p35 l=53
 xcvbn vbnquiet VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * pmos bias from one unit tail
-xnbias pbias vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpbias pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the diode current crosses two equal resistors, so psplitup and psplitdown sit the same step (about 55 mV)
+* above and below pbias, where every squarer gate is biased
+xnbias psplitdown vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsplitdown pbias psplitdown VSS sky130_fd_pr__res_high_po_2p85 l=8.6
+xrsplitup psplitup pbias VSS sky130_fd_pr__res_high_po_2p85 l=8.6
+* m=3 keeps the squarers near their former overdrive one step below the diode
+xpbias psplitup psplitup VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * band select
 * the squarer gates of the band not selected are pulled to VDD through their bias resistors
@@ -75,10 +80,19 @@ xrgidle gateidle pbias VSS sky130_fd_pr__res_high_po_0p35 l=215
 xcgidle gateidle VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xpidle idle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
-xptop top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* w=0.75 puts the threshold full scale near 40 mV, so a small low band still reads tens of lsb
-xptopextra top gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* the top pair is a squarer held at a fixed split, so vtop - vidle follows the squarers' own curvature and the
+* threshold full scale tracks their gain at every corner
+xrgtopup gatetopup psplitup VSS sky130_fd_pr__res_high_po_0p35 l=215
+xcgtopup gatetopup VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xrgtopdown gatetopdown psplitdown VSS sky130_fd_pr__res_high_po_0p35 l=215
+xcgtopdown gatetopdown VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xptopup top gatetopup VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopdown top gatetopdown VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
+* off copies of the deselected squarer pair, whose leakage at the hot fast corner would otherwise reach vint
+* alone (2.8 mV at ff, 100 C)
+xpidleoff idle VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopoff top VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * integrator, about 100 ns with the 16 kohm squarer load in series
 xrint square integral VSS sky130_fd_pr__res_high_po_0p35 l=106.7
