@@ -28,7 +28,7 @@ xppd1 pmirror pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * band node load, with the input resistors it sets q
 xrloadp outp top VSS sky130_fd_pr__res_high_po_1p41 l=28
 xrloadn outn top VSS sky130_fd_pr__res_high_po_1p41 l=28
-xrshift top VDD VSS sky130_fd_pr__res_high_po_1p41 l=3.4
+xrshift top VDD VSS sky130_fd_pr__res_high_po_1p41 l=0.5
 
 * data input, ac coupled through resistors into the band node, so the gain is a ratio of like resistors and
 * stays linear at the full ctle swing
@@ -47,8 +47,11 @@ xctonep tonep tonegp sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xctonen tonen tonegn sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xcshuntp tonegp VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
 xcshuntn tonegn VSS sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38
-xrtbiasp tonegp top VSS sky130_fd_pr__res_high_po_0p35 l=106.9
-xrtbiasn tonegn top VSS sky130_fd_pr__res_high_po_0p35 l=106.9
+xrtbiasp tonegp tonebias VSS sky130_fd_pr__res_high_po_0p35 l=106.9
+xrtbiasn tonegn tonebias VSS sky130_fd_pr__res_high_po_0p35 l=106.9
+* tone gates at about 0.8 of top, so the tone pair stays saturated with its own current through the band loads
+xrtonetop top tonebias VSS sky130_fd_pr__res_high_po_0p35 l=40
+xrtonebottom tonebias VSS VSS sky130_fd_pr__res_high_po_0p35 l=170
 
 * tone pair, on when tsel is high
 xntop outn tonegp stone VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
