@@ -28,6 +28,7 @@ xppd1 pmirror pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * band node load, with the input resistors it sets q
 xrloadp outp top VSS sky130_fd_pr__res_high_po_1p41 l=28
 xrloadn outn top VSS sky130_fd_pr__res_high_po_1p41 l=28
+* a short shift keeps the band node high enough for the forward tail in tone mode at ff, 100 C and 1.71 V
 xrshift top VDD VSS sky130_fd_pr__res_high_po_1p41 l=0.5
 
 * data input, ac coupled through resistors into the band node, so the gain is a ratio of like resistors and
