@@ -289,6 +289,36 @@ Ratio bench read before settling
    The integrator loads the squarer node, so its mean settles with the integrator. The deck waits 280 ns and
    checks that two successive pattern periods agree within 1 %.
 
+Threshold full scale not following the squarer gain
+   The threshold DACs' full scale (vtop minus vidle) was a fixed fraction of the idle squarer current, while
+   the low-band power P follows the squarer's gain, so P r (1 + d) reached 131.9 % of full scale at ss_cold
+   (model bench). The squarer's output for 100 mV over the full scale was 0.30 at tt and 0.56 at ss_cold. The
+   top reference is now a squarer-sized pair whose gates are split about 55 mV either side of the squarer gate
+   bias by two equal resistors carrying the bias diode's 50 µA, so the full scale follows the squarer's gain:
+   the same ratio is 0.24 to 0.41 over the four corners, the rest following the resistors' sheet
+   resistance, and the threshold headroom is 56.3 to 69.5 % (model bench, detector branch runs).
+
+Band-pass gain and Q rising at ss_cold
+   The ratio of the fixed PRBS7 input reads 1.385 dB at ss_cold against 1.101 dB at tt (detector bench),
+   outside the quarter-step band of 0.95 to 1.25 dB. At 800 MHz the band node's resistive load falls 9 % with
+   the higher resistors, while the loss fed back from the quadrature loop moves from +0.9 to -11.5 µS: the
+   PMOS loads' output conductance drops from 32.5 to 24.2 µS and the transconductors' drain-current lag,
+   about 48 to 50 µS of negative conductance, does not track one over the resistance. The low-pass output
+   also falls 0.27 dB at -40 °C as the trim moves up 1.4 codes. Three attempts were measured with an AC
+   estimate of the ratio (transistor AC sweep, not the bench), on which the tt to ss_cold drift was +0.39 dB:
+   resistor loads on the quadrature node with NMOS-gate capacitors gave +0.60 dB, the same with MIM
+   capacitors +0.64 dB, and transconductors at l=0.35 with the trim recentred +0.26 dB, but with the tt Q
+   down to 1.88 and the peak gain 0.86 dB lower. Grounding the tone gates while the tone is off changed
+   nothing. The row stays missed with 1.385 dB and is listed in signoff/pending.
+
+Detector bench stopped at the fast hot corner on the low supply
+   At ff, 1.71 V and 100 °C (a crossed corner) the band node sat at 0.88 V in tone mode, the forward tail had
+   0.198 V against the 0.226 V it needs and the tone pair 0.165 against 0.235 V, so the tone power fell to
+   about 1.4 mV, and leakage of the deselected squarer pair added a 2.77 mV offset on the integrator. The
+   band-pass load shift is shorter, the tone gates are biased from a divider at about 0.8 of the top line,
+   and always-off copies of the deselected squarer pair sit on the idle and top nodes. The bench completes
+   there, with a ratio of 0.270 dB (band-pass Q 1.77), which stays listed.
+
 Lane bench
 ----------
 
