@@ -242,38 +242,42 @@ The logic clock stays inside its window at every crossing. ckd rises 817 to 941 
 Detector on the present design
 ------------------------------
 
-On the present detector the crossings give these results (schematic, ``benches/crossed.py --bench
-detector``).
+The detector was run again at every crossing on commit 4d78bcb, after its top reference became a split-gate
+squarer pair and its band-pass gained headroom (schematic, ``benches/crossed.py --bench detector --corner
+NAME``, one crossing a run).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - tone_peak_interior (at least 2 codes)
-     - detector_ratio_corners (0.92 to 1.22 dB)
+     - detector_ratio_corners (0.95 to 1.25 dB)
      - detector_ratio_amplitude (within 0.15 dB)
    * - ss_cold_rc_typical
      - 6
-     - 1.280 dB (fails)
-     - -0.112 dB
+     - 1.286 dB (fails)
+     - -0.113 dB
    * - ff_hot_low_supply
-     - the bench stops: the integrator's settling does not follow one time constant
-     -
-     -
+     - 6
+     - 0.302 dB (fails)
+     - 0.021 dB
    * - ss_cold_rc_low
      - 5
-     - 1.167 dB
-     - -0.116 dB
+     - 1.173 dB
+     - -0.117 dB
    * - ff_cold_rc_high
      - 5
-     - 1.324 dB (fails)
-     - -0.102 dB
+     - 1.339 dB (fails)
+     - -0.099 dB
 
 The ratio misses at ss_cold_rc_typical and ff_cold_rc_high are the same drift as at the signed ss_cold
-corner (1.374 dB), where the band-pass gain at the tone-peak code rises with its Q. At ff_hot_low_supply the
-detector no longer settles as a first-order integrator, so its calibration can't be trusted there; on the
-earlier detector the same crossing already showed the transconductors and squarer short of headroom (tone
-power 10.2 mV, idle offset 2.74 mV). Both are listed in signoff/pending.
+corner (1.385 dB), where the band-pass gain and Q rise because the band node's loss fed back from the
+quadrature loop does not follow the resistors (Design failures, Detector). At ff_hot_low_supply the bench
+used to stop: the band node sat at 0.88 V in tone mode, with the forward tail and the tone pair out of
+saturation, and leakage of the deselected squarer pair offset the integrator by 2.77 mV. With the shorter
+band-pass load shift, the tone gates on a divider of the top line and off copies of the squarer pair on the
+idle and top nodes, it completes with a tone power of 4.27 mV and an idle offset of -0.09 mV, but the
+band-pass Q falls to about 1.77 and the ratio reads 0.302 dB. All three misses are listed in signoff/pending.
 
 CI
 --

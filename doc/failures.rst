@@ -317,7 +317,7 @@ Detector bench stopped at the fast hot corner on the low supply
    about 1.4 mV, and leakage of the deselected squarer pair added a 2.77 mV offset on the integrator. The
    band-pass load shift is shorter, the tone gates are biased from a divider at about 0.8 of the top line,
    and always-off copies of the deselected squarer pair sit on the idle and top nodes. The bench completes
-   there, with a ratio of 0.270 dB (band-pass Q 1.77), which stays listed.
+   there, with a ratio of 0.302 dB (band-pass Q 1.77), which stays listed.
 
 Lane bench
 ----------
