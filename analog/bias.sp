@@ -61,8 +61,8 @@ xoffdet vbn_det pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.2
 xcapdet VSS vbn_det VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vdac reference taps
-* 36 equal segments of 25 kohm, 24 below the low tap, 9 between, 3 above the high tap
-* 9 segments give the dlev dac about 1.3 times the largest data level found at ss_hot, about 6.5 mV a step
+* 36 equal segments of 25 kohm, 23 below the low tap, 10 between, 3 above the high tap
+* 10 segments give the dlev dac about 1.35 times the largest data level found at ss_hot, about 7.2 mV a step
 xr1 VSS rl1 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr2 rl1 rl2 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr3 rl2 rl3 VSS sky130_fd_pr__res_high_po_0p35 l=24
@@ -85,9 +85,9 @@ xr19 rl18 rl19 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr20 rl19 rl20 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr21 rl20 rl21 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr22 rl21 rl22 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr23 rl22 rl23 VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr24 rl23 taplo VSS sky130_fd_pr__res_high_po_0p35 l=24
-xr25 taplo rm1 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr23 rl22 taplo VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr24 taplo rm0 VSS sky130_fd_pr__res_high_po_0p35 l=24
+xr25 rm0 rm1 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr26 rm1 rm2 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr27 rm2 rm3 VSS sky130_fd_pr__res_high_po_0p35 l=24
 xr28 rm3 rm4 VSS sky130_fd_pr__res_high_po_0p35 l=24
