@@ -105,7 +105,14 @@ Chain headroom and data level over the corners
    while ff_cold gives 152.4 mV at its smallest: a spread of 2.12 against the window's 1.67, so no gain
    fits both corners. Most of it comes from the CTLE landing one to three codes above the best code on the
    10 to 16 dB channels at ss_hot (section Adaptation); at the best codes the ss_hot data levels lie within
-   the window. data_level_high stays missed with 322.6 mV.
+   the window, 194.7 to 249.5 mV.
+
+   After the detector's top reference changed (section Detector), the 10 dB channel at ss_hot landed on code
+   10 against the best 8, and the clean-clone CI run gave a data level of 334.7 mV there: summer_headroom fell
+   to 1.560 at ss_hot and the dLev range to 1.23. The dLev reference taps were moved to ten segments apart
+   (vr_lo one segment lower), which gives a dLev full scale of 457 mV at ss_hot, 1.367 times that data level,
+   and a step of about 7.2 mV (model bench, ss_hot). summer_headroom stays missed at ss_hot with 1.560 and at
+   ss_cold with 1.583, and data_level_high with 334.7 mV.
 
 Bench error detection
 ---------------------
@@ -231,6 +238,13 @@ Link and search imported each other
 Data level taken away from the sampling instant
    The first ratio search took the data level at the offset of the largest opening rather than at the clock
    edge, so the ratio mixed two instants. The level is taken at the clock edge.
+
+Tap codes read before settling under the model-row fault
+   With the summer degeneration drawn ten times too long (the planted model-row fault), the characterisation
+   at ff_cold stopped on its own settling check: the summer output still moved 0.32 mV in the last 4 ns of a
+   10 ns tap code, against 0.3 mV, so the fault was not caught by its row. Each code is held 12 ns, and the
+   model bench then completes at every corner under the fault with data levels of 31.0 to 169.1 mV, which
+   data_level_low catches (model bench on a patched copy, every corner).
 
 Model bench over its CPU budget
    Operating points that always ended in gmin stepping took 290 CPU s at tt, the tap deck alone 74 s. The

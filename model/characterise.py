@@ -35,7 +35,9 @@ COMPRESSION_POINTS = 75
 # ends in gmin stepping
 SETTLE = 20e-9
 COMPRESSION_RAMP = 400e-9
-CODE_HOLD = 10e-9
+# each tap code is held 12 ns: with 10 ns a summer of ten times its degeneration still moved 0.32 mV in the
+# last 4 ns at ff_cold, over the settling check's 0.3 mV
+CODE_HOLD = 12e-9
 CODE_EDGE = 30e-12
 SAMPLE_BEFORE = 0.5e-9
 SETTLE_CHECK = 4e-9
