@@ -112,11 +112,11 @@ Performance
 -----------
 
 The table gives the worst figure over the corners of each row, from ``signoff run signoff/lane.toml`` in a
-clean-clone CI run (``.ci/run``) of the present design. The channels are the project's own RLGC models and no
-compliance with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and
-ngspice's devices carry no noise in transient, so the error rows give the count of bits compared and no rate.
-Nothing is drawn yet, so every transistor figure comes from the schematic with junction areas and estimated
-wire loads.
+clean-clone CI run (``.ci/run``) of the present design, on commit 6824d91. The channels are the project's own
+RLGC models and no compliance with a standard is claimed. A transistor run of a few hundred bits proves no low
+error rate, and ngspice's devices carry no noise in transient, so the error rows give the count of bits
+compared and no rate. Nothing is drawn yet, so every transistor figure comes from the schematic with junction
+areas and estimated wire loads.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -133,7 +133,7 @@ wire loads.
      - schematic
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 314.7 mV
+     - 322.6 mV
      - ss_cold
      - schematic
    * - summer output eye width
@@ -143,27 +143,27 @@ wire loads.
      - schematic
    * - model eye height against transistors
      - at most 20 %
-     - 2.47 %
+     - 2.62 %
      - ss_hot
      - model and schematic
    * - model sampling margin against transistors
      - at most 20 %
-     - 6.29 %
+     - 4.47 %
      - ff_cold
      - model and schematic
    * - CTLE boost at 800 MHz, code 0
      - at most 1 dB
-     - 0.451 dB
+     - 0.478 dB
      - ss_hot
      - schematic
    * - CTLE boost at 800 MHz, code 15
      - at least 12 dB
-     - 17.72 dB
+     - 17.71 dB
      - ss_hot
      - schematic
    * - CTLE largest and smallest step
      - 1.5 dB and above 0 dB
-     - 1.262 dB and 1.028 dB
+     - 1.262 dB and 1.026 dB
      - ss_cold, ss_hot
      - schematic
    * - slicer, 15 mV resolved
@@ -184,12 +184,12 @@ wire loads.
    * - adapted CTLE code against the best model eye
      - within 1 step
      - 3 steps (missed)
-     - tt, ss_hot
+     - ss_hot
      - model
    * - adapted tap against the best model eye
      - within 1 step
-     - 7 steps (missed)
-     - ss_hot
+     - 5 steps (missed)
+     - ff_cold
      - model
    * - adaptation time
      - at most 4,000 words
@@ -203,7 +203,7 @@ wire loads.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 9.11 pJ/bit
+     - 10.23 pJ/bit
      - tt
      - schematic
 
@@ -216,23 +216,23 @@ wire loads.
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 174.2 to 216.4, 212.5 to 308.3 (missed), 196.0 to 226.5, 160.1 to 199.6 mV
+     - 176.3 to 221.6, 239.4 to 334.7 (missed), 185.6 to 235.1, 152.5 to 189.9 mV
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 1.75, 1.33 (missed), 1.42 (missed), 1.82
+     - 1.862, 1.560 (missed), 1.583 (missed), 1.882
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 1.52, 1.05 (missed), 1.44, 1.63
+     - 2.100, 1.367, 1.949, 2.438
      - model
    * - tap codes above the largest best tap
      - at least 3
-     - 29, 28, 30, 30
+     - 29, 27, 27, 30
      - model
    * - P r (1 + d) over the threshold DAC full scale
      - at most 90 %
-     - 58.7, 75.5, 131.9 (missed), 44.4 %
+     - 60.2, 66.8, 69.5, 56.3 %
      - model
    * - CTLE DC gain, stage 1 and stage 2
      - within 0.5 dB of tt (-0.252 and -0.284 dB)
@@ -240,23 +240,27 @@ wire loads.
      - schematic
    * - CTLE steps at the slow corners
      - 1.0 to 1.4 dB
-     - 1.028 to 1.197 (ss_hot), 1.059 to 1.262 dB (ss_cold)
+     - 1.026 to 1.195 (ss_hot), 1.059 to 1.262 dB (ss_cold)
      - schematic
    * - CTLE output pole with its load
      - at least 2.5 GHz
-     - 3.47, 2.90, 3.12, 4.22 GHz
+     - 3.46, 2.87, 3.11, 4.22 GHz
      - schematic
    * - summer 1 dB compression, output
      - at least 400 mV
-     - 500.8, 538.9, 402.7, 450.8 mV
+     - 591.6, 597.1, 573.7, 603.8 mV
+     - schematic
+   * - summer output common mode over the tap codes
+     - 1.0 to 1.45 V
+     - 1.216 to 1.227, 1.075 to 1.126, 1.169 to 1.172, 1.291 to 1.295 V
      - schematic
    * - detector ratio of a fixed PRBS7 input
-     - 0.92 to 1.22 dB
-     - 1.070, 1.057, 1.374 (missed), 1.081 dB
+     - 0.95 to 1.25 dB
+     - 1.101, 1.102, 1.385 (missed), 1.109 dB
      - schematic
    * - that ratio from full to half amplitude
      - within 0.15 dB
-     - -0.070, -0.052, -0.070, -0.096 dB
+     - -0.068, -0.022, -0.071, -0.097 dB
      - schematic
    * - tone peak codes from the end of the trim range
      - at least 2
@@ -272,8 +276,9 @@ wire loads.
      - OpenSTA on the synthesised netlist
 
 The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
-level at the same instant (Link model, section Eye). The adaptation per channel at the corner of the largest
-tap miss (ss_hot) and at tt is given below, from the model bench of the same CI run.
+level at the same instant (Link model, section Eye). The adaptation per channel is given below at tt, at the
+corner of the largest CTLE miss (ss_hot) and at the corner of the largest tap miss (ff_cold), from the model
+bench of the same CI run.
 
 .. list-table:: Adapted and best codes (CTLE/tap)
    :header-rows: 1
@@ -283,53 +288,66 @@ tap miss (ss_hot) and at tt is given below, from the model bench of the same CI 
      - tt best
      - ss_hot adapted
      - ss_hot best
+     - ff_cold adapted
+     - ff_cold best
    * - 6
-     - 9/5
-     - 12/0
-     - 7/10
-     - 9/3
-   * - 8
-     - 10/3
-     - 11/1
-     - 8/3
-     - 8/3
-   * - 10
-     - 11/1
-     - 11/2
-     - 10/0
      - 9/0
+     - 9/0
+     - 8/3
+     - 9/4
+     - 11/2
+     - 12/1
+   * - 8
+     - 10/4
+     - 11/2
+     - 8/0
+     - 8/0
+     - 12/5
+     - 14/0
+   * - 10
+     - 11/2
+     - 11/1
+     - 10/0
+     - 8/1
+     - 13/1
+     - 14/0
    * - 12
      - 12/0
-     - 11/0
+     - 11/2
      - 11/0
      - 9/0
+     - 14/0
+     - 14/0
    * - 14
      - 13/0
      - 12/0
      - 12/0
-     - 9/0
+     - 9/1
+     - 15/0
+     - 14/0
    * - 16
      - 14/0
-     - 12/1
+     - 12/0
      - 13/0
      - 10/0
+     - 15/0
+     - 15/0
 
 The adaptation rows are missed after three recorded attempts (Design failures, section Adaptation). On the
 model at tt the detector's ratio at the best code spreads 6.1 dB over the channels while one CTLE step moves
 it by about 1.2 dB, and on the short channels the opening ratio varies by 1 % over six codes, so no single
 target lands every channel within one code of the best eye.
 
-At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 35, and the transistor lane then
-showed 0 errors in 183 bits, an eye of 290.5 mV and 0.891 UI and a sampling margin of 140.8 mV, against
-287.6 mV and 142.0 mV from the model. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
-``benches/plot_lane.py`` from the first lane's run at tt (CTLE code 15, before the gain staging) and have not
-been made again for the present design.
+At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 26, and the transistor lane then
+showed 0 errors in 183 bits, an eye of 296.3 mV and 0.906 UI and a sampling margin of 142.3 mV, against
+292.6 mV and 144.4 mV from the model. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png``
+were made by ``benches/plot_lane.py`` from that run's folder.
 
 Power
 -----
 
 The block benches give the supply power of each block at tt (schematic, the CI run above). The lane bench
-measures the whole lane's supply, 9.11 pJ/bit at 1.6 Gb/s.
+measures the whole lane's supply, 10.23 pJ/bit at 1.6 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -344,14 +362,14 @@ measures the whole lane's supply, 9.11 pJ/bit at 1.6 Gb/s.
      - 5.51
      - ctle
    * - detector with its DACs and comparators
-     - 1.77
+     - 1.81
      - detector
    * - summers, two
-     - 4.00
+     - 5.77
      - summer
    * - slicers, four
-     - 1.9
-     - slicer
+     - 1.84
+     - slicer, ss_hot
    * - clock buffers
      - 1.83
      - clock
@@ -359,19 +377,23 @@ measures the whole lane's supply, 9.11 pJ/bit at 1.6 Gb/s.
      - 0.53
      - clock
 
-The CTLE takes more than the 4.3 mW of the plan, because its tails carry 16 units a side so that stage 1
-stays linear with the shorter loads that keep its output pole above 2.5 GHz.
+The slicer bench runs at the slow corners only, so the slicers' figure is four times its ss_hot figure of
+0.459 mW. The CTLE takes more than the 4.3 mW of the plan, because its tails carry 16 units a side so that
+stage 1 stays linear with the shorter loads that keep its output pole above 2.5 GHz. Each summer carries 15
+tail units a side (1.5 mA at tt) for the chain's headroom at the slow corners, which took the energy from
+9.11 to 10.23 pJ/bit.
 
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 750 CPU
-seconds at tt, 752 at ss_hot, 564 at ss_cold and 557 at ff_cold in the lane benches of the clean-clone CI
-run, against a budget of 400 at tt, which it misses. The 15 capacitor elements of each CTLE stage and the
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 748 CPU
+seconds at tt, 743 at ss_hot, 557 at ss_cold and 553 at ff_cold in the lane benches of the clean-clone CI
+run, against a budget of 400 at tt, which it misses. Run alone, the tt deck took 491 s; a 20 ps ceiling took
+it to 345 s but moved the sampling margin by 3.5 %, so the 10 ps ceiling stays (Design failures, Lane
+bench). The 15 capacitor elements of each CTLE stage and the
 clock's delay chain added devices to a deck whose cost grows with its device count. Moving the CTLE decoder
 from the stages into the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck runs with
 a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a 1e-23 s time step at the
 end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU seconds in its
-vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 226 to 242 CPU s at
-each corner against its budget of 240, which ff_cold exceeds by 2 s. The CI run took 26 minutes 17 seconds of
-wall time on 8 cores (141 CPU minutes).
+vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 194 to 221 CPU s at
+each corner against its budget of 240. The CI run took 27 minutes 2 seconds of wall time on 8 cores.

@@ -91,15 +91,16 @@ read once more against those figures, which gave the third table.
      - serious
      - constant-gm bias on res_high_po for the CTLE and summer tails, CTLE DC gain within 0.5 dB of tt,
        degenerated summer, DAC ranges sized from a sweep of every channel at every corner
-     - rows data_level_low, data_level_high, summer_headroom, dlev_range, tap_range (model bench, every
-       corner), ctle_dc_gain_stage1, ctle_dc_gain_stage2 and summer_compression (ctle and summer benches);
-       summer_headroom is missed at ss_cold and listed in signoff/pending
+     - rows data_level_low, data_level_high, summer_headroom, dlev_range, tap_range, threshold_range (model
+       bench, every corner), ctle_dc_gain_stage1, ctle_dc_gain_stage2, summer_compression, summer_cm_low and
+       summer_cm_high (ctle and summer benches); summer_headroom (ss_hot, ss_cold) and data_level_high
+       (ss_hot) are missed after three recorded attempts and listed in signoff/pending
    * - The band-pass trim step alone moves the ratio read for one CTLE output by about ±0.22 dB, more than the
        corner budget
      - serious
      - det_cal interpolates the tone peak from its two neighbours and corrects r by the known slope
-     - logic case test_interpolation; row detector_ratio_corners (detector bench, every corner), missed at
-       ss_cold and listed in signoff/pending
+     - logic case test_interpolation; rows detector_ratio_corners (detector bench, every corner), missed at
+       ss_cold after three recorded attempts and listed in signoff/pending
    * - A dead band narrower than a CTLE step makes the loop toggle until timeout_ctle
      - serious
      - a window wider than the largest step at any corner (d = 12/64, 1.65 dB against 1.55 dB at ff_cold),

@@ -310,7 +310,7 @@ Threshold full scale not following the squarer gain
    top reference is now a squarer-sized pair whose gates are split about 55 mV either side of the squarer gate
    bias by two equal resistors carrying the bias diode's 50 µA, so the full scale follows the squarer's gain:
    the same ratio is 0.24 to 0.41 over the four corners, the rest following the resistors' sheet
-   resistance, and the threshold headroom is 56.3 to 69.5 % (model bench, detector branch runs).
+   resistance, and the threshold headroom is 56.3 to 69.5 % (model bench, every corner).
 
 Band-pass gain and Q rising at ss_cold
    The ratio of the fixed PRBS7 input reads 1.385 dB at ss_cold against 1.101 dB at tt (detector bench),

@@ -474,13 +474,14 @@ Results
 -------
 
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
-typical-corner characterisation of the present design (written by the model bench,
-``signoff sim signoff/lane.toml model --corner tt``, which names its generator in the file). In the CI run
-of the lane configuration it reported ``failures = 2``, ``passed = 19`` and ``reset_unknowns = 0``. The
-failed cases are the training case, where the CTLE lands up to three codes from the best model eye and the
-tap up to five steps from its best, and the held-CTLE tap case, where sign-sign LMS settles on tap 13 against
-the ratio-best 11 at code 0. Both are the adaptation misses of the model rows adapted_ctle_code and
-adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
+typical-corner characterisation of the present design (written by the model bench, ``signoff sim
+signoff/lane.toml model --corner tt``, which names its generator in the file). In the clean-clone CI run of
+the lane configuration on commit 6824d91 it reported ``failures = 1``, ``passed = 20`` and ``reset_unknowns =
+0``. The failed case is the training case, where the CTLE lands up to two codes from the best model eye (16 dB
+channel, 14 against 12) and the tap up to two steps from its best (8 dB channel, 4 against 2). It is the
+adaptation miss of the model rows adapted_ctle_code and adapted_tap, listed in signoff/pending. The trim
+landed on the tone peak (code 6, δ = 3/16) on every channel. The figures below come from the model bench at tt
+in the same CI run (``tb/train.py`` on the same parameters, one run a channel), on commit 6824d91.
 
 .. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
    :header-rows: 1
@@ -493,44 +494,44 @@ adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6
      - thr_hi, thr_lo
      - Words
    * - 6
-     - 9 (12)
-     - 5 (0)
-     - 32
-     - 78
-     - 145, 99
+     - 9 (9)
+     - 0 (0)
+     - 26
+     - 80
+     - 149, 102
      - 3,079
    * - 8
      - 10 (11)
-     - 3 (1)
-     - 32
+     - 4 (2)
+     - 24
      - 68
      - 127, 87
      - 3,159
    * - 10
      - 11 (11)
-     - 0 (2)
-     - 34
-     - 56
-     - 104, 71
+     - 2 (1)
+     - 24
+     - 60
+     - 112, 76
      - 3,239
    * - 12
      - 12 (11)
-     - 0 (0)
-     - 34
-     - 48
-     - 89, 61
+     - 0 (2)
+     - 24
+     - 50
+     - 93, 64
      - 3,319
    * - 14
      - 13 (12)
      - 0 (0)
-     - 35
-     - 42
-     - 78, 54
+     - 26
+     - 44
+     - 82, 56
      - 3,399
    * - 16
      - 14 (12)
      - 0 (0)
-     - 36
+     - 26
      - 36
      - 67, 46
      - 3,479

@@ -180,10 +180,10 @@ Parameters and their benches
    * - summer.main
      - ``ctle``: summer output over CTLE output at mid code
    * - summer.compression
-     - ``tap``: a 400 ns ramp from -400 mV to 400 mV at the pads through rx_term, both CTLE stages at mid code
-       and dfe_half, read as a static curve at 61 points
+     - ``tap``: a 400 ns ramp from -500 mV to 500 mV at each pad through rx_term, both CTLE stages at mid code
+       and dfe_half, read as a static curve at 75 points
    * - summer.tap_mv, tap_delay_ps, tap_tau_ps
-     - ``tap``: the end of a 10 ns hold of every tap code in the same transient, q high on fbp, against code 0
+     - ``tap``: the end of a 12 ns hold of every tap code in the same transient, q high on fbp, against code 0
        (the bench fails if the output still moves by 0.3 mV in the last 4 ns of a hold);
        ``tap_step``: a 30 ps rail-to-rail step on fbp/fbn at the top code, fitted at its 50 % and 90 % points
    * - slicer (offset, hysteresis, threshold gain, clock to output, resolution curve)

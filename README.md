@@ -19,39 +19,40 @@ decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap i
 
 ## Results
 
-Every figure below is the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold) from
-`signoff run signoff/lane.toml` in a clean-clone CI run of the present design. Nothing is drawn yet, so the
-transistor figures come from the schematic with junction areas and estimated wire loads. The error rows count
-bits compared and prove no low error rate, because ngspice's devices carry no noise in transient.
+Every figure below is the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold) from `signoff
+run signoff/lane.toml` in a clean-clone CI run of the present design (commit 6824d91). Nothing is drawn yet,
+so the transistor figures come from the schematic with junction areas and estimated wire loads. The error rows
+count bits compared and prove no low error rate, because ngspice's devices carry no noise in transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | schematic |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 314.7 mV, 0.859 UI | schematic |
-| model against transistors, eye height and sampling margin | 20 % | 2.5 %, 6.3 % | model and schematic |
-| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.45 dB, 17.72 dB | schematic |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 322.6 mV, 0.859 UI | schematic |
+| model against transistors, eye height and sampling margin | 20 % | 2.6 %, 4.5 % | model and schematic |
+| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.48 dB, 17.71 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.26 dB, 1.03 dB | schematic |
 | slicer resolves 15 mV (slow corners) | 350 ps | 241.3 ps | schematic |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
-| adapted CTLE code and tap against the best model eye | 1 step | 3 and 7 steps (missed, pending) | model |
+| adapted CTLE code and tap against the best model eye | 1 step | 3 and 5 steps (missed, pending) | model |
 | adaptation time | 4,000 words | 3,556 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 9.11 pJ/bit | schematic |
-| data level at the adapted codes | 150 to 250 mV | 160.1 to 308.3 mV (missed at ss_hot) | model |
-| detector ratio of a fixed input over the corners | 0.92 to 1.22 dB | 1.057 to 1.374 dB (missed at ss_cold) | schematic |
+| energy per bit at tt (stretch) | 12 pJ/bit | 10.23 pJ/bit | schematic |
+| data level at the adapted codes | 150 to 250 mV | 152.5 to 334.7 mV (missed at ss_hot) | model |
+| detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
 
-The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner of the largest tap miss:
-6 dB 7/10 against 9/3, 8 dB 8/3 against 8/3, 10 dB 10/0 against 9/0, 12 dB 11/0 against 9/0, 14 dB 12/0
-against 9/0, 16 dB 13/0 against 10/0. The best eye is the largest opening over the data level, and the
-adaptation rows are missed after three recorded attempts (doc/failures.rst, section Adaptation).
+The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner of the largest CTLE miss:
+6 dB 8/3 against 9/4, 8 dB 8/0 against 8/0, 10 dB 10/0 against 8/1, 12 dB 11/0 against 9/0, 14 dB 12/0
+against 9/1, 16 dB 13/0 against 10/0. The best eye is the largest opening over the data level, and the
+adaptation rows are missed after three recorded attempts (doc/failures.rst, section Adaptation). The chain's
+headroom over the data level (summer_headroom, 1.560 at ss_hot and 1.583 at ss_cold against 1.6) and the
+detector's ratio at ss_cold are missed after three recorded attempts as well.
 
-The logic's bench passes 19 cases and fails 2 (the training and held-CTLE tap cases, the same adaptation
-misses), with no unknown output after reset. The 800 MHz front end meets setup and hold in OpenSTA at the
-slow and fast sky130hd corners with a 5 % derate (0.009 ns of setup slack at ss_n40C_1v60). The OpenROAD flow
-of the logic, the layout of dfe_half, the second circuit fault and the layout fault are not built yet, and
-signoff/pending lists them with every row that is not met. The datasheet (doc/) gives each figure with its
-corner.
+The logic's bench passes 20 cases and fails 1 (the training case, the same adaptation miss), with no unknown
+output after reset. The 800 MHz front end meets setup and hold in OpenSTA at the slow and fast sky130hd
+corners with a 5 % derate (0.009 ns of setup slack at ss_n40C_1v60). The OpenROAD flow of the logic, the
+layout of dfe_half, the second circuit fault and the layout fault are not built yet, and signoff/pending lists
+them with every row that is not met. The datasheet (doc/) gives each figure with its corner.
 
 ## Using it
 
