@@ -269,3 +269,31 @@ def mim(drawing, x, y, side):
             drawing.box("via3", cx, cy, cx + 0.2, cy + 0.2)
     strip = drawing.box("m3", x + side + 1.2, y - 0.2, x + side + 1.9, y + side + 0.2)
     return top, strip
+
+
+def write_png(gds, png):
+    """picture of the drawn block with the kit's layer colours"""
+    import os
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(png), 900, 700, 0, 0, 0, db.DBox(), False)
+
+
+def main(arguments):
+    gds = Path(arguments[0]) if arguments else ROOT / "build" / "gds" / "dfe_half.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    dfe_half(layout)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    if len(arguments) > 2 and arguments[1] == "--png":
+        write_png(gds, arguments[2])
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
