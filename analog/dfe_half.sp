@@ -8,8 +8,4 @@ xdata outp outn dlevn dlevn clk d db VDD VSS slicer
 * error slicer against dlev
 xlevel outp outn dlevp dlevn clk e eb VDD VSS slicer
 
-* wire load estimate
-cwoutp outp VSS 10f
-cwoutn outn VSS 10f
-
 .ends dfe_half
