@@ -103,6 +103,27 @@ def resolve_time(time, clock, q, qb, vdd, expected):
     return max(worst.values()), worst
 
 
+def levels_before(time, clock, signal, vdd, lead):
+    # signal a fixed lead ahead of each rising clock edge
+    time, (clock, signal) = checked_waveform(time, clock, signal)
+    edges = clock_edges(time, clock, vdd)
+    if edges[0] - lead < time[0]:
+        raise MeasureError(f"clock edge at {edges[0]:.4g} s leaves no {lead:.3g} s ahead of it")
+    return np.interp(edges - lead, time, signal)
+
+
+def check_levels(levels, expected, step, tolerance):
+    # each level within a share of step of +step for a 1 and -step for a 0
+    if not step > 0 or not 0 < tolerance < 1:
+        raise MeasureError("level check needs a positive step and a tolerance between 0 and 1")
+    if len(levels) < len(expected):
+        raise MeasureError(f"{len(levels)} levels read against {len(expected)} expected")
+    for cycle, (level, bit) in enumerate(zip(levels, expected)):
+        target = step if bit else -step
+        if not abs(level - target) <= tolerance * step:
+            raise MeasureError(f"level {level * 1e3:.2f} mV before edge {cycle}, expected {target * 1e3:.1f} mV")
+
+
 def binary_search(decide, low, high, steps):
     # threshold where decide turns true, checked at both bounds first
     if not low < high or steps < 1:

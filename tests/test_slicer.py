@@ -5,16 +5,21 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from slicer_measure import (  # noqa: E402
     MeasureError,
     binary_search,
+    check_levels,
     crossings,
     decision_delay,
     decisions,
+    levels_before,
     mismatch_enabled,
     resolve_time,
 )
+from dfe_half_post import PATTERN, STEP as SUMMER_STEP, resolve_figure  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
 VDD = 1.8
 PERIOD = 1.25e-9
@@ -131,3 +136,75 @@ def test_mismatch_switch_is_read():
     assert mismatch_enabled("* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n")
     assert not mismatch_enabled(".param MC_MM_SWITCH=0\n")
     assert not mismatch_enabled("* no mismatch line\n")
+
+
+def summer_output(time, bits, step, first_edge=0.5e-9):
+    # each bit arrives 350 ps ahead of its clock edge
+    level = np.full_like(time, step if bits[0] else -step)
+    for cycle, bit in enumerate(bits):
+        level[time >= first_edge + cycle * PERIOD - 350e-12] = step if bit else -step
+    return level
+
+
+def test_levels_before_read_each_bit():
+    bits = [0, 1, 1, 0, 1]
+    time, clock, _, _ = slicer_waves(bits, {1: 200e-12, 0: 200e-12})
+    levels = levels_before(time, clock, summer_output(time, bits, 15e-3), VDD, 50e-12)
+    assert levels[: len(bits)] == pytest.approx([-15e-3, 15e-3, 15e-3, -15e-3, 15e-3])
+    check_levels(levels, bits, 15e-3, 0.1)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_levels_off_by_a_factor_or_sign_fail(scale):
+    bits = [0, 1, 1, 0, 1]
+    time, clock, _, _ = slicer_waves(bits, {1: 200e-12, 0: 200e-12})
+    levels = levels_before(time, clock, summer_output(time, bits, scale * 15e-3), VDD, 50e-12)
+    with pytest.raises(MeasureError, match="before edge 0"):
+        check_levels(levels, bits, 15e-3, 0.1)
+
+
+def test_level_check_refuses_short_or_garbled_input():
+    with pytest.raises(MeasureError, match="2 levels"):
+        check_levels([-15e-3, 15e-3], [0, 1, 1], 15e-3, 0.1)
+    with pytest.raises(MeasureError, match="edge 1"):
+        check_levels([-15e-3, np.nan], [0, 1], 15e-3, 0.1)
+    with pytest.raises(MeasureError, match="positive step"):
+        check_levels([15e-3], [1], -15e-3, 0.1)
+    time = np.linspace(0, 1e-9, 1001)
+    clock = ramp(time, 0, 40e-12, 0, VDD)
+    with pytest.raises(MeasureError, match="no 5e-11 s ahead"):
+        levels_before(time, clock, np.zeros_like(time), VDD, 50e-12)
+
+
+def write_resolve(folder, delays, step=SUMMER_STEP, error=0.0):
+    time, clock, q, qb = slicer_waves(PATTERN, delays)
+    summer = summer_output(time, PATTERN, step)
+    error_q = np.full_like(time, error)
+    columns = [clock, q, qb, error_q, VDD - error_q, 1.2 + summer / 2, 1.2 - summer / 2]
+    np.savetxt(folder / "resolve.txt", np.column_stack([part for wave in columns for part in (time, wave)]))
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(180e-12, 260e-12), (260e-12, 180e-12)])
+def test_resolve_figure_of_known_waves(tmp_path, rise_delay, fall_delay):
+    write_resolve(tmp_path, {1: rise_delay, 0: fall_delay})
+    assert resolve_figure(tmp_path, VDD) == pytest.approx(260e-12, abs=1e-12)
+
+
+def test_resolve_figure_refuses_a_high_error_slicer(tmp_path):
+    write_resolve(tmp_path, {1: 200e-12, 0: 200e-12}, error=VDD)
+    with pytest.raises(MeasureError, match="error slicer"):
+        resolve_figure(tmp_path, VDD)
+
+
+def test_resolve_figure_refuses_a_summer_off_15_mv(tmp_path):
+    write_resolve(tmp_path, {1: 200e-12, 0: 200e-12}, step=2 * SUMMER_STEP)
+    with pytest.raises(MeasureError, match="expected -15.0 mV"):
+        resolve_figure(tmp_path, VDD)
+
+
+def test_resolve_figure_refuses_missing_or_garbled_data(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        resolve_figure(tmp_path, VDD)
+    (tmp_path / "resolve.txt").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(SimulationError, match="columns"):
+        resolve_figure(tmp_path, VDD)
