@@ -93,7 +93,7 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
              "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb VDD VSS")
     lines = [
         f"* jolt-board-rx lane, {LANE_CHANNEL} dB channel, ctle {codes['ctle']} tap {codes['tap']}",
-        *([header_lines().rstrip(), f".include {ROOT}/analog/dfe_half.sp", f".include {ROOT}/analog/detector.sp"]
+        *([header_lines().rstrip(), f".include {ROOT}/analog/detector.sp"]
           if cells is None else [f".include {cells}"]),
         f".include {ROOT}/analog/lane.sp",
         f".include {channel_path}/ch{label}.sp",

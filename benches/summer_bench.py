@@ -10,7 +10,6 @@ from sim.spice import SimulationError, environment, header_lines, read_wrdata, r
 from summer_measure import (CODES, MeasureError, bandwidth, compression_point, crossing,  # noqa: E402
                             parse_points, settle_time, smallest, largest, tap_figures, tap_weights)
 
-ROOT = Path(__file__).resolve().parent.parent
 INPUT_CM = 1.4
 PERIOD = 2.5e-9
 EDGE = 50e-12
@@ -24,8 +23,6 @@ def bits(code, vdd):
 
 def circuit(vdd):
     return f"""
-.include {ROOT / 'analog' / 'dfe_half.sp'}
-
 * supplies and bias
 vdd VDD 0 {vdd}
 vhalf VHALF 0 {vdd}

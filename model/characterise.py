@@ -13,7 +13,8 @@ from sim.spice import SimulationError, environment, header_lines, measured, read
 from model.params import (CHANNELS_DB, CTLE_CODES, DLEV_CODES, FREQUENCY_POINTS, FREQUENCY_STEP,  # noqa: E402
                           LOW_FREQUENCY, TAP_CODES, TRIM_CODES, UI_PS, WAKE_NS_DEFAULT, pack, save_params)
 
-CELLS = ("rx_term", "ctle_stage", "dfe_summer", "tap_dac", "slicer", "vdac", "det_bpf", "det_power", "bias", "clk_buf")
+CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "slicer", "vdac", "det_bpf", "det_power", "bias",
+         "clk_buf")
 GENERATOR = "python -m model.characterise (block benches through the corner's header and netlist)"
 CLOCK_PERIOD = 1.25e-9
 SOURCE_RESISTANCE = 50.0
@@ -100,10 +101,10 @@ class Bench:
         self.header = header_lines()
 
     def deck(self, title, body, control):
-        levels = "".join(f".include {ROOT / 'analog' / name}\n" for name in ("dfe_half.sp", "detector.sp"))
         # the direct Newton solve of these decks never converges and every operating point ends in gmin
         # stepping, so the decks go to it at once
-        return (f"* {title}\n{self.header}{levels}vsupply VDD 0 {self.vdd}\n{body}\n"
+        return (f"* {title}\n{self.header}.include {ROOT / 'analog' / 'detector.sp'}\n"
+                f"vsupply VDD 0 {self.vdd}\n{body}\n"
                 f".control\nset num_threads=1\noption noopiter\n{control}\n.endc\n.end\n")
 
     def run(self, name, title, body, control):
