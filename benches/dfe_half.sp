@@ -1,6 +1,8 @@
 * dfe_half data slicer resolution for 15 mV at the summer output
 
 .param vdd=1.8
+* ctle output common mode at ss_hot
+* The 1.37 V of ss_cold moved resolve_ps by under 3 ps at either slow corner.
 .param input_cm=1.22
 .param dlev=0.06
 
@@ -38,7 +40,7 @@ binn innsource 0 v = v(common) - (v(shift) + v(amplitude) * v(pattern)) / 2
 rinp inpsource inp 400
 rinn innsource inn 400
 
-* thresholds: data at vr_lo, error dlev above it
+* data threshold at vr_lo, error threshold dlev above it
 vdlev dlevp vr_lo {dlev}
 
 * block under test and the opposite path, each taking its tap from the other's data slicer

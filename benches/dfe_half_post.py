@@ -20,8 +20,10 @@ def resolve_figure(folder, vdd):
     data_q, data_qb, error_q, error_qb = data[:, 3], data[:, 5], data[:, 7], data[:, 9]
     summer = data[:, 11] - data[:, 13]
 
-    # the deck sets the summer input from the gain it found, so the output itself is checked
-    check_levels(levels_before(time, clock, summer, vdd, LEAD), PATTERN, STEP, TOLERANCE)
+    # the deck sets the summer input from the gain it found, so the output itself is checked at every edge
+    # whose delay is timed
+    changes = [cycle for cycle in range(1, len(PATTERN)) if PATTERN[cycle] != PATTERN[cycle - 1]]
+    check_levels(levels_before(time, clock, summer, vdd, LEAD), PATTERN, STEP, TOLERANCE, changes)
 
     delay, _ = resolve_time(time, clock, data_q, data_qb, vdd, PATTERN)
 

@@ -112,13 +112,17 @@ def levels_before(time, clock, signal, vdd, lead):
     return np.interp(edges - lead, time, signal)
 
 
-def check_levels(levels, expected, step, tolerance):
-    # each level within a share of step of +step for a 1 and -step for a 0
+def check_levels(levels, expected, step, tolerance, cycles=None):
+    # each level checked within a share of step of +step for a 1 and -step for a 0
     if not step > 0 or not 0 < tolerance < 1:
         raise MeasureError("level check needs a positive step and a tolerance between 0 and 1")
     if len(levels) < len(expected):
         raise MeasureError(f"{len(levels)} levels read against {len(expected)} expected")
-    for cycle, (level, bit) in enumerate(zip(levels, expected)):
+    cycles = range(len(expected)) if cycles is None else list(cycles)
+    if not cycles or not all(0 <= cycle < len(expected) for cycle in cycles):
+        raise MeasureError(f"cycles {cycles} do not lie within the {len(expected)} expected")
+    for cycle in cycles:
+        level, bit = levels[cycle], expected[cycle]
         target = step if bit else -step
         if not abs(level - target) <= tolerance * step:
             raise MeasureError(f"level {level * 1e3:.2f} mV before edge {cycle}, expected {target * 1e3:.1f} mV")

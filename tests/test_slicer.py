@@ -170,6 +170,19 @@ def test_level_check_refuses_short_or_garbled_input():
         check_levels([-15e-3, np.nan], [0, 1], 15e-3, 0.1)
     with pytest.raises(MeasureError, match="positive step"):
         check_levels([15e-3], [1], -15e-3, 0.1)
+    with pytest.raises(MeasureError, match="do not lie within"):
+        check_levels([-15e-3, 15e-3], [0, 1], 15e-3, 0.1, [2])
+    with pytest.raises(MeasureError, match="do not lie within"):
+        check_levels([-15e-3, 15e-3], [0, 1], 15e-3, 0.1, [])
+
+
+def test_level_check_skips_only_the_cycles_left_out():
+    levels = [-15e-3, -7e-3, 15e-3, 30e-3]
+    check_levels(levels, [0, 0, 1, 1], 15e-3, 0.1, [0, 2])
+    with pytest.raises(MeasureError, match="before edge 1"):
+        check_levels(levels, [0, 0, 1, 1], 15e-3, 0.1, [2, 1])
+    with pytest.raises(MeasureError, match="before edge 3"):
+        check_levels(levels, [0, 0, 1, 1], 15e-3, 0.1, [3, 0])
     time = np.linspace(0, 1e-9, 1001)
     clock = ramp(time, 0, 40e-12, 0, VDD)
     with pytest.raises(MeasureError, match="no 5e-11 s ahead"):
@@ -198,7 +211,7 @@ def test_resolve_figure_refuses_a_high_error_slicer(tmp_path):
 
 def test_resolve_figure_refuses_a_summer_off_15_mv(tmp_path):
     write_resolve(tmp_path, {1: 200e-12, 0: 200e-12}, step=2 * SUMMER_STEP)
-    with pytest.raises(MeasureError, match="expected -15.0 mV"):
+    with pytest.raises(MeasureError, match="before edge 2, expected 15.0 mV"):
         resolve_figure(tmp_path, VDD)
 
 
