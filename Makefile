@@ -1,12 +1,13 @@
 PYTHON ?= .venv/bin/python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 export TMPDIR ?= /tmp
 
-.PHONY: all setup tools channels rtl test signoff check lane dev-lane review crossed pending clean
+.PHONY: all setup tools channels rtl gds layout-png test signoff check lane dev-lane review crossed pending clean
 
-all: channels rtl
+all: channels rtl gds
 
 setup: .venv/.done
 
@@ -28,10 +29,17 @@ rtl: tools
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top rx_logic; stat' >/dev/null
 
+gds:
+	$(LAYOUT_PYTHON) layout/dfe_half.py build/gds/dfe_half.gds
+
+layout-png:
+	$(LAYOUT_PYTHON) layout/dfe_half.py build/gds/dfe_half.gds --png doc/img/dfe_half_layout.png
+
 test: setup tools
 	$(PYTHON) -m pytest tests -q
 
-signoff: setup tools
+signoff: setup tools gds
+	$(SIGNOFF) run signoff/dfe_half.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -116,16 +116,20 @@ def judge(bench, corner, figures, rows, corners):
 
 
 def run(bench, corner, config):
-    log = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner / "command.log"
-    log.unlink(missing_ok=True)
+    # a command bench prints into command.log; a deck's judged figures come from its post script's post.log
+    folder = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
+    logs = [folder / name for name in ("command.log", "post.log")]
+    for log in logs:
+        log.unlink(missing_ok=True)
     result = subprocess.run(
         ["signoff", "sim", str(config), bench, "--corner", corner],
         cwd=ROOT, capture_output=True, text=True,
     )
     check_run(bench, corner, result.returncode, result.stdout + result.stderr)
-    if not log.is_file():
-        raise CrossedError(f"missing {log.relative_to(ROOT)}")
-    return parse_figures(log.read_text())
+    found = [log for log in logs if log.is_file()]
+    if not found:
+        raise CrossedError(f"missing {logs[0].relative_to(ROOT)} or {logs[1].name}")
+    return parse_figures("\n".join(log.read_text() for log in found))
 
 
 def check_run(bench, corner, code, output):
