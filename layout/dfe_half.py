@@ -269,3 +269,263 @@ def mim(drawing, x, y, side):
             drawing.box("via3", cx, cy, cx + 0.2, cy + 0.2)
     strip = drawing.box("m3", x + side + 1.2, y - 0.2, x + side + 1.9, y + side + 0.2)
     return top, strip
+
+
+
+# summer
+
+
+def _via(drawing, x, y, lower, upper, half=0.16):
+    drawing.via_stack(x - half, y - half, x + half, y + half, lower, upper)
+
+
+def _centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def _middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def _merge_implants(drawing, x1, y1, x2, y2):
+    """one psdm and one npc over neighbouring resistor bodies (poly extent given), closing the gaps"""
+    drawing.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def summer(layout):
+    cell = layout.create_cell("dfe_summer")
+    d = Drawing(layout, cell)
+    width, height = 20.9, 39.3
+    c = width / 2
+    ports = {}
+
+    # rails
+    vss = d.box("m2", 0, 0, width, 3.0)
+    vdd = d.box("m2", 0, height - 3.0, width, height)
+    tap = tap_strip(d, "p", c - 7.4, 0.3, c + 7.4, 0.71)
+    for x in range(int(tap[0]) + 1, int(tap[2])):
+        _via(d, x + 0.5, _middle(tap), "m1", "m2")
+
+    # tail units
+    # Rows of ten alternate A and B drains (ABBAABBAAB) and the middle row is swapped, so each
+    # side's fifteen units straddle the axis.
+    tail_span = 10 * (0.5 + SD) + SD
+    tail_x = c - tail_span / 2
+    tails = [Row(d, tail_x, 1.0, "n", 4, 0.5, ["top"] * 10),
+             Row(d, tail_x, 6.03, "n", 4, 0.5, ["bottom"] * 10),
+             Row(d, tail_x, 10.5, "n", 4, 0.5, ["top"] * 10)]
+    for row in tails:
+        for x in (row.x1 - 0.575, row.x2 + 0.075):
+            d.box("poly", x, row.y1 - 0.13, x + 0.5, row.y2 + 0.13)
+    d.box("nsdm", tail_x - 0.125, tails[1].y2, tail_x + tail_span + 0.125, tails[2].y1)
+
+    sp_x, sn_x = c - 5.14, c + 5.14
+    tail_buses = [(3.45, 4.25), (8.4, 7.5), (11.6, 12.5)]
+    for number, (row, (sp_y, sn_y)) in enumerate(zip(tails, tail_buses)):
+        for x, y in ((sp_x, sp_y), (sn_x, sn_y)):
+            d.box("m2", sp_x - 0.2, y - 0.16, sn_x + 0.2, y + 0.16)
+            _via(d, x, y, "m2", "m3")
+        for index, strip in enumerate(row.strips[::2]):
+            is_a = (index % 2 == 0) != (number == 1)
+            _via(d, _centre(strip), sp_y if is_a else sn_y, "m1", "m2")
+
+    # VSS of the tail rows
+    # The lowest row lands on the rail. The upper two share their source strips across the gap
+    # and reach the rail through a bus of their own and two risers.
+    for strip in tails[0].strips[1::2]:
+        _via(d, _centre(strip), 2.0, "m1", "m2")
+    for lower, upper in zip(tails[1].strips[1::2], tails[2].strips[1::2]):
+        d.box("m1", lower[0], lower[3], lower[2], upper[1])
+        _via(d, _centre(lower), 6.6, "m1", "m2")
+    d.box("m2", tail_x, 6.35, tail_x + tail_span, 6.85)
+    vss_x = (c - 1.17, c + 1.17)
+    for x in vss_x:
+        d.via_stack(x - 0.16, 6.2, x + 0.16, 7.0, "m2", "m3")
+        d.via_stack(x - 0.16, 1.1, x + 0.16, 1.9, "m2", "m3")
+
+    # vbn
+    vbn_x = c + 2.75
+    d.box("m3", vbn_x - 0.15, 0, vbn_x + 0.15, _middle(tails[2].bars["top"]))
+    for row in (tails[0], tails[2]):
+        _via(d, vbn_x, _middle(row.bars["top"]), "m1", "m3")
+    ports["vbn"] = ("m3", (vbn_x - 0.15, 0, vbn_x + 0.15, 0.6))
+
+    # degeneration
+    # Drawn in a cell of its own and turned on its side, so that sourcep and sourcen take mirrored ends.
+    degen = layout.create_cell("dfe_summer_degen")
+    degen_y = 15.7
+    for head in resistor(Drawing(layout, degen), 0, 0, 2.85, 8.2):
+        _via(d, c + 4.1 - _middle(head), degen_y + 1.425, "m1", "m3")
+    d.place(degen, c + 4.1, degen_y, rotate=90)
+
+    # input and tap pairs
+    # One finger an island: A B B A for the main pair, with the tap pair split over its ends.
+    # Every drain strip faces its own source on one side and its own net or the array end on the
+    # other, so outp and outn carry the same strip capacitance and no coupling to each other.
+    # Gate bars face down; the strips reach up to the output buses.
+    band_y = 20.6
+    left_islands = [("fbp", "outp", "itap"), ("fbn", "itap", "outn"),
+                    ("inp", "outn", "sourcep"), ("inn", "sourcen", "outp")]
+    islands = left_islands + [(gate, drain, source) for gate, source, drain in reversed(left_islands)]
+    strips = {}
+    bars = {}
+    rows = []
+    for index, (gate, first, second) in enumerate(islands):
+        main = gate in ("inp", "inn")
+        row = Row(d, c - 4.53 + index * 1.17, band_y, "n", 5 if main else 1, 0.15, ["bottom"],
+                  "lvt" if main else "", (0.0, 0.0 if main else 4.0))
+        rows.append(row)
+        for net, strip in zip((first, second), row.strips):
+            strips.setdefault(net, []).append(_centre(strip))
+        bars.setdefault(gate, []).append(row.bars["bottom"])
+    for left, right in zip(rows, rows[1:]):
+        d.box("poly", left.x2 + 0.075, band_y - 0.13, left.x2 + 0.225, max(left.y2, right.y2) + 0.13)
+    for x in (rows[0].x1 - 0.225, rows[-1].x2 + 0.075):
+        d.box("poly", x, band_y - 0.13, x + 0.15, rows[0].y2 + 0.13)
+    d.box("nsdm", rows[0].x1 - 0.125, band_y - 0.125, rows[-1].x2 + 0.125, band_y + 5.125)
+
+    bus_y = {"sourcep": 20.85, "sourcen": 21.4, "itap": 21.95, "outn": 23.25, "outp": 24.8}
+    for net, xs in strips.items():
+        for x in xs:
+            _via(d, x, bus_y[net], "m1", "m2")
+    d.box("m2", sp_x - 0.2, bus_y["sourcep"] - 0.16, c + 1.7, bus_y["sourcep"] + 0.16)
+    d.box("m2", c - 1.7, bus_y["sourcen"] - 0.16, sn_x + 0.2, bus_y["sourcen"] + 0.16)
+    outn = d.box("m2", 0, bus_y["outn"] - 0.2, width, bus_y["outn"] + 0.2)
+    outp = d.box("m2", 0, bus_y["outp"] - 0.2, width, bus_y["outp"] + 0.2)
+    for x, bottom, net in ((sp_x, tail_buses[0][0], "sourcep"), (sn_x, tail_buses[0][1], "sourcen")):
+        _via(d, x, bus_y[net], "m2", "m3")
+        d.box("m3", x - 0.15, bottom, x + 0.15, bus_y[net])
+
+    # itap
+    # Each half has its own bus and riser, joined on met4 under the rail, so that no itap bus
+    # crosses an output strip.
+    for x in (c - 3.51, c + 3.51):
+        d.box("m2", x - 0.49, bus_y["itap"] - 0.16, x + 0.49, bus_y["itap"] + 0.16)
+        _via(d, x, bus_y["itap"], "m2", "m3")
+        d.box("m3", x - 0.15, 0 if x < c else 0.8, x + 0.15, bus_y["itap"])
+        _via(d, x, 1.05, "m3", "m4", 0.25)
+    d.box("m4", c - 3.76, 0.8, c + 3.76, 1.3)
+    ports["itap"] = ("m3", (c - 3.66, 0, c - 3.36, 0.6))
+
+    # gate lines
+    # inn joins its bars directly; the other gates drop to lines nested from the inside out, so
+    # that no stub crosses another line.
+    bar_low, bar_high = bars["inn"][0][1], bars["inn"][0][3]
+    d.box("m1", bars["inn"][0][0], bar_low, bars["inn"][1][2], bar_high)
+    gate_y = {"inn": (bar_low + bar_high) / 2}
+    for level, gate in enumerate(("inp", "fbn", "fbp"), start=1):
+        low = bar_low + 0.015 - 0.43 * level
+        centres = [_centre(bar) for bar in bars[gate]]
+        d.box("m1", centres[0] - 0.115, low, centres[1] + 0.115, low + 0.23)
+        for x in centres:
+            d.box("m1", x - 0.115, low, x + 0.115, bar_low)
+        gate_y[gate] = low + 0.115
+    for gate, x in (("fbp", c - 2.0), ("inp", c - 0.5), ("inn", c + 0.5), ("fbn", c + 2.0)):
+        _via(d, x, gate_y[gate], "m1", "m3")
+        d.box("m3", x - 0.15, 0, x + 0.15, gate_y[gate])
+        ports[gate] = ("m3", (x - 0.15, 0, x + 0.15, 0.6))
+
+    # substrate tie above the pairs
+    tie = tap_strip(d, "p", c - 4.0, 26.6, c + 4.0, 27.01)
+    for x in vss_x:
+        _via(d, x, _middle(tie), "m1", "m3")
+        d.box("m3", x - 0.15, 1.1, x + 0.15, _middle(tie))
+
+    # loads
+    # They sit beside the pairs, where each lower head lies under its own output bus.
+    load_y = band_y + 4.4
+    loads = {"outp": resistor(d, c - 7.5, load_y, 2.85, 4.0), "outn": resistor(d, c + 4.65, load_y, 2.85, 4.0)}
+    for (net, (upper, lower)), x in zip(loads.items(), (c - 6.0, c + 6.0)):
+        for via_x in (lower[0] + 0.6, _centre(lower), lower[2] - 0.6):
+            _via(d, via_x, bus_y[net], "m1", "m2")
+        _via(d, x, 30.5, "m1", "m2")
+        d.box("m2", x - 0.2, 30.5, x + 0.2, 33.4)
+
+    # header
+    header_y = 32.3
+    header = Row(d, c - 7.28, header_y, "p", 6, 0.35, ["bottom"] * 20, "lvt")
+    d.box("m2", c - 6.6, 33.4, c + 6.6, 34.9)
+    for strip in header.strips[1::2]:
+        d.via_stack(_centre(strip) - 0.13, 33.5, _centre(strip) + 0.13, 34.8, "m1", "m2")
+    for strip in header.strips[::2]:
+        d.via_stack(_centre(strip) - 0.13, 36.5, _centre(strip) + 0.13, 38.0, "m1", "m2")
+    well_tap = tap_strip(d, "n", c - 7.2, 38.6, c + 9.9, 39.01)
+    for x in range(int(well_tap[0]) + 1, int(well_tap[2])):
+        _via(d, x + 0.5, _middle(well_tap), "m1", "m2")
+
+    # miller capacitor over the header
+    cap_top, cap_strip = mim(d, c - 5.95, 29.05, 10)
+    d.via_stack(cap_strip[0] + 0.1, 33.5, cap_strip[2] - 0.1, 34.8, "m2", "m3")
+    gate_bar = header.bars["bottom"]
+    d.box("m1", gate_bar[2] - 0.1, gate_bar[1], c + 7.65, gate_bar[3])
+    _via(d, c + 7.4, _middle(gate_bar), "m1", "m4", 0.25)
+    d.box("m4", cap_top[2] - 0.5, _middle(gate_bar) - 0.25, c + 7.65, _middle(gate_bar) + 0.25)
+
+    # common-mode pair and tail
+    cm_tail = Row(d, c + 5.7, 1.0, "n", 4, 0.5, ["top"])
+    d.box("m1", tails[0].bars["top"][2] - 0.1, tails[0].bars["top"][1], cm_tail.bars["top"][0] + 0.1,
+          tails[0].bars["top"][3])
+    _via(d, c + 5.88, 2.0, "m1", "m2")
+    Row(d, c + 5.7, 6.7, "n", 2, 0.5, ["bottom", "top"])
+    _via(d, c + 6.74, 4.3, "m1", "m2")
+    _via(d, c + 6.74, 7.7, "m1", "m2")
+    d.box("m2", c + 6.64, 4.3, c + 6.84, 7.7)
+    _via(d, c + 5.88, 7.7, "m1", "m3")
+    _via(d, c + 7.6, 7.7, "m1", "m3")
+    d.wire("m3", [(c + 5.88, 7.7), (c + 5.88, 10.6), (c + 7.4, 10.6), (c + 7.4, 34.8)])
+    d.wire("m3", [(c + 7.6, 7.7), (c + 8.6, 7.7), (c + 8.6, 33.785)])
+
+    # pmos mirror
+    Row(d, c + 7.9, header_y + 2.0, "p", 4, 0.5, ["bottom", "bottom"], "lvt")
+    d.box("nwell", c - 7.46, 34.12, c + 10.16, 39.19)
+    d.box("lvtn", c + 7.46, 34.12, c + 7.72, 38.48)
+    d.box("psdm", c + 7.4, 34.175, c + 7.78, 38.425)
+    _via(d, c + 8.94, 37.0, "m1", "m2")
+    _via(d, c + 7.4, 34.8, "m2", "m3")
+    d.box("m2", c + 7.4, 34.7, c + 8.08, 34.9)
+    _via(d, c + 8.08, 34.8, "m1", "m2")
+    _via(d, c + 8.6, 33.785, "m1", "m3")
+    d.box("m2", c + 8.6, 33.685, c + 9.9, 33.885)
+    d.box("m2", c + 9.7, 33.685, c + 9.9, 34.8)
+    _via(d, c + 9.8, 34.8, "m1", "m2")
+
+    # common-mode resistors
+    # The 45 um leg of the reference is two 22.5 um pieces joined at their upper heads. The
+    # extra head raises ref by 8 mV against one piece (ngspice, divider alone, tt, ss and ff).
+    sense_x = (c - 9.95, c + 9.6)
+    sense = [resistor(d, x, 3.05, 0.35, 20) for x in sense_x]
+    refhigh = resistor(d, c - 8.75, 4.7, 0.35, 20)
+    reflow = [resistor(d, x, 5.4, 0.35, 22.5) for x in (c + 8.4, c + 9.0)]
+    _merge_implants(d, c + 8.4, 3.05 - 2.08, c + 9.95, 5.4 + 22.5 + 2.08)
+    rpm_low = load_y - 2.28
+    d.box("rpm", c - 7.94, rpm_low, c - 7.7, 4.7 + 20 + 2.28)
+    d.box("rpm", c + 7.7, rpm_low, c + 7.94, 5.4 + 22.5 + 2.28)
+    for x, net in zip(sense_x, ("outp", "outn")):
+        _via(d, x + 0.175, bus_y[net], "m1", "m2")
+    d.box("m1", reflow[0][0][0], reflow[0][0][1], reflow[1][0][2], reflow[0][0][3])
+
+    # cm and ref cross on met4
+    for x, heads in zip(sense_x, sense):
+        d.box("m1", heads[1][0], heads[1][1], heads[1][2], 3.75)
+        _via(d, x + 0.175, 3.5, "m1", "m4", 0.25)
+    d.box("m4", sense_x[0] - 0.075, 3.35, sense_x[1] + 0.425, 3.65)
+    d.box("m4", c + 6.85, 3.35, c + 7.15, 9.215)
+    _via(d, c + 7.0, 9.215, "m1", "m4", 0.25)
+    _via(d, _centre(refhigh[1]), 4.4, "m1", "m4", 0.25)
+    d.box("m4", _centre(refhigh[1]), 4.25, c + 6.35, 4.55)
+    d.box("m4", c + 6.05, 4.25, c + 6.35, 6.185)
+    _via(d, c + 6.2, 6.185, "m1", "m4", 0.25)
+    d.box("m1", reflow[0][1][0], 5.3, reflow[0][1][2], 6.3)
+    d.box("m1", c + 6.5, 6.07, reflow[0][1][2], 6.3)
+    d.box("m1", reflow[1][1][0], 2.4, reflow[1][1][2], 3.5)
+    _via(d, _centre(reflow[1][1]), 2.6, "m1", "m2")
+
+    # VDD for refhigh
+    _via(d, _centre(refhigh[0]), 25.6, "m1", "m3")
+    d.box("m3", _centre(refhigh[0]) - 0.15, 25.6, _centre(refhigh[0]) + 0.15, 37.8)
+    _via(d, _centre(refhigh[0]), 37.8, "m2", "m3")
+
+    ports.update({"outp": ("m2", outp), "outn": ("m2", outn), "VSS": ("m2", vss), "VDD": ("m2", vdd)})
+    d.box("boundary", 0, 0, width, height)
+    return cell, ports
