@@ -296,7 +296,7 @@ def _merge_implants(drawing, x1, y1, x2, y2):
 def summer(layout):
     cell = layout.create_cell("dfe_summer")
     d = Drawing(layout, cell)
-    width, height = 20.9, 39.3
+    width, height = 22.9, 39.3
     c = width / 2
     ports = {}
 
@@ -320,7 +320,7 @@ def summer(layout):
             d.box("poly", x, row.y1 - 0.13, x + 0.5, row.y2 + 0.13)
     d.box("nsdm", tail_x - 0.125, tails[1].y2, tail_x + tail_span + 0.125, tails[2].y1)
 
-    sp_x, sn_x = c - 5.14, c + 5.14
+    sp_x, sn_x = c - 5.3, c + 5.3
     tail_buses = [(3.45, 4.25), (8.4, 7.5), (11.6, 12.5)]
     for number, (row, (sp_y, sn_y)) in enumerate(zip(tails, tail_buses)):
         for x, y in ((sp_x, sp_y), (sn_x, sn_y)):
@@ -339,13 +339,13 @@ def summer(layout):
         d.box("m1", lower[0], lower[3], lower[2], upper[1])
         _via(d, _centre(lower), 6.6, "m1", "m2")
     d.box("m2", tail_x, 6.35, tail_x + tail_span, 6.85)
-    vss_x = (c - 1.17, c + 1.17)
+    vss_x = (c - 2.85, c + 2.85)
     for x in vss_x:
         d.via_stack(x - 0.16, 6.2, x + 0.16, 7.0, "m2", "m3")
         d.via_stack(x - 0.16, 1.1, x + 0.16, 1.9, "m2", "m3")
 
     # vbn
-    vbn_x = c + 2.75
+    vbn_x = c + 3.8
     d.box("m3", vbn_x - 0.15, 0, vbn_x + 0.15, _middle(tails[2].bars["top"]))
     for row in (tails[0], tails[2]):
         _via(d, vbn_x, _middle(row.bars["top"]), "m1", "m3")
@@ -355,79 +355,78 @@ def summer(layout):
     # Drawn in a cell of its own and turned on its side, so that sourcep and sourcen take mirrored ends.
     degen = layout.create_cell("dfe_summer_degen")
     degen_y = 15.7
-    for head in resistor(Drawing(layout, degen), 0, 0, 2.85, 8.2):
-        _via(d, c + 4.1 - _middle(head), degen_y + 1.425, "m1", "m3")
+    resistor(Drawing(layout, degen), 0, 0, 2.85, 8.2)
     d.place(degen, c + 4.1, degen_y, rotate=90)
+    for x in (sp_x, sn_x):
+        _via(d, x, degen_y + 1.425, "m1", "m3")
 
     # input and tap pairs
-    # One finger an island: A B B A for the main pair, with the tap pair split over its ends.
-    # Every drain strip faces its own source on one side and its own net or the array end on the
-    # other, so outp and outn carry the same strip capacitance and no coupling to each other.
-    # Gate bars face down; the strips reach up to the output buses.
+    # Bt A B At | At B A Bt, all common-centroid. The main islands have two fingers about a
+    # shared drain, and each tap drain faces the source of the other main device, so that outp
+    # and outn see alike strips and no strip of the other output. Gate bars face down, and only
+    # the drain strips reach up past both output buses.
     band_y = 20.6
-    left_islands = [("fbp", "outp", "itap"), ("fbn", "itap", "outn"),
-                    ("inp", "outn", "sourcep"), ("inn", "sourcen", "outp")]
-    islands = left_islands + [(gate, drain, source) for gate, source, drain in reversed(left_islands)]
+    left_islands = [("fbn", ["itap", "outn"]), ("inp", ["sourcep", "outn", "sourcep"]),
+                    ("inn", ["sourcen", "outp", "sourcen"]), ("fbp", ["outp", "itap"])]
+    islands = left_islands + [(gate, nets[::-1]) for gate, nets in reversed(left_islands)]
     strips = {}
     bars = {}
     rows = []
-    for index, (gate, first, second) in enumerate(islands):
-        main = gate in ("inp", "inn")
-        row = Row(d, c - 4.53 + index * 1.17, band_y, "n", 5 if main else 1, 0.15, ["bottom"],
-                  "lvt" if main else "", (0.0, 0.0 if main else 4.0))
+    x = c - 5.55
+    for gate, nets in islands:
+        main = len(nets) == 3
+        row = Row(d, x, band_y, "n", 2.5 if main else 1, 0.15, ["bottom"] * (len(nets) - 1),
+                  "lvt" if main else "")
         rows.append(row)
-        for net, strip in zip((first, second), row.strips):
+        x = row.x2 + 0.3
+        for net, strip in zip(nets, row.strips):
             strips.setdefault(net, []).append(_centre(strip))
+            reach = {"outp": 24.96, "outn": 24.96, "itap": 22.11}.get(net)
+            if reach:
+                d.box("m1", strip[0], strip[3], strip[2], reach)
         bars.setdefault(gate, []).append(row.bars["bottom"])
     for left, right in zip(rows, rows[1:]):
         d.box("poly", left.x2 + 0.075, band_y - 0.13, left.x2 + 0.225, max(left.y2, right.y2) + 0.13)
     for x in (rows[0].x1 - 0.225, rows[-1].x2 + 0.075):
         d.box("poly", x, band_y - 0.13, x + 0.15, rows[0].y2 + 0.13)
-    d.box("nsdm", rows[0].x1 - 0.125, band_y - 0.125, rows[-1].x2 + 0.125, band_y + 5.125)
+    d.box("nsdm", rows[0].x1 - 0.125, band_y - 0.125, rows[-1].x2 + 0.125, band_y + 2.625)
 
     bus_y = {"sourcep": 20.85, "sourcen": 21.4, "itap": 21.95, "outn": 23.25, "outp": 24.8}
     for net, xs in strips.items():
         for x in xs:
             _via(d, x, bus_y[net], "m1", "m2")
-    d.box("m2", sp_x - 0.2, bus_y["sourcep"] - 0.16, c + 1.7, bus_y["sourcep"] + 0.16)
-    d.box("m2", c - 1.7, bus_y["sourcen"] - 0.16, sn_x + 0.2, bus_y["sourcen"] + 0.16)
+    d.box("m2", sp_x - 0.2, bus_y["sourcep"] - 0.16, max(strips["sourcep"]) + 0.2, bus_y["sourcep"] + 0.16)
+    d.box("m2", min(strips["sourcen"]) - 0.2, bus_y["sourcen"] - 0.16, sn_x + 0.2, bus_y["sourcen"] + 0.16)
+    d.box("m2", min(strips["itap"]) - 0.2, bus_y["itap"] - 0.16, max(strips["itap"]) + 0.2, bus_y["itap"] + 0.16)
     outn = d.box("m2", 0, bus_y["outn"] - 0.2, width, bus_y["outn"] + 0.2)
     outp = d.box("m2", 0, bus_y["outp"] - 0.2, width, bus_y["outp"] + 0.2)
     for x, bottom, net in ((sp_x, tail_buses[0][0], "sourcep"), (sn_x, tail_buses[0][1], "sourcen")):
         _via(d, x, bus_y[net], "m2", "m3")
         d.box("m3", x - 0.15, bottom, x + 0.15, bus_y[net])
-
-    # itap
-    # Each half has its own bus and riser, joined on met4 under the rail, so that no itap bus
-    # crosses an output strip.
-    for x in (c - 3.51, c + 3.51):
-        d.box("m2", x - 0.49, bus_y["itap"] - 0.16, x + 0.49, bus_y["itap"] + 0.16)
-        _via(d, x, bus_y["itap"], "m2", "m3")
-        d.box("m3", x - 0.15, 0 if x < c else 0.8, x + 0.15, bus_y["itap"])
-        _via(d, x, 1.05, "m3", "m4", 0.25)
-    d.box("m4", c - 3.76, 0.8, c + 3.76, 1.3)
-    ports["itap"] = ("m3", (c - 3.66, 0, c - 3.36, 0.6))
+    _via(d, c, bus_y["itap"], "m2", "m3")
+    d.box("m3", c - 0.15, 0, c + 0.15, bus_y["itap"])
+    ports["itap"] = ("m3", (c - 0.15, 0, c + 0.15, 0.6))
 
     # gate lines
-    # inn joins its bars directly; the other gates drop to lines nested from the inside out, so
+    # fbp joins its bars directly; the other gates drop to lines nested from the inside out, so
     # that no stub crosses another line.
-    bar_low, bar_high = bars["inn"][0][1], bars["inn"][0][3]
-    d.box("m1", bars["inn"][0][0], bar_low, bars["inn"][1][2], bar_high)
-    gate_y = {"inn": (bar_low + bar_high) / 2}
-    for level, gate in enumerate(("inp", "fbn", "fbp"), start=1):
+    bar_low, bar_high = bars["fbp"][0][1], bars["fbp"][0][3]
+    d.box("m1", bars["fbp"][0][0], bar_low, bars["fbp"][1][2], bar_high)
+    gate_y = {"fbp": (bar_low + bar_high) / 2}
+    for level, gate in enumerate(("inn", "inp", "fbn"), start=1):
         low = bar_low + 0.015 - 0.43 * level
         centres = [_centre(bar) for bar in bars[gate]]
         d.box("m1", centres[0] - 0.115, low, centres[1] + 0.115, low + 0.23)
         for x in centres:
             d.box("m1", x - 0.115, low, x + 0.115, bar_low)
         gate_y[gate] = low + 0.115
-    for gate, x in (("fbp", c - 2.0), ("inp", c - 0.5), ("inn", c + 0.5), ("fbn", c + 2.0)):
+    for gate, x in (("inp", c - 1.45), ("fbp", c - 0.75), ("fbn", c + 0.75), ("inn", c + 1.45)):
         _via(d, x, gate_y[gate], "m1", "m3")
         d.box("m3", x - 0.15, 0, x + 0.15, gate_y[gate])
         ports[gate] = ("m3", (x - 0.15, 0, x + 0.15, 0.6))
 
     # substrate tie above the pairs
-    tie = tap_strip(d, "p", c - 4.0, 26.6, c + 4.0, 27.01)
+    tie = tap_strip(d, "p", c - 5.0, 26.6, c + 5.0, 27.01)
     for x in vss_x:
         _via(d, x, _middle(tie), "m1", "m3")
         d.box("m3", x - 0.15, 1.1, x + 0.15, _middle(tie))
@@ -435,7 +434,7 @@ def summer(layout):
     # loads
     # They sit beside the pairs, where each lower head lies under its own output bus.
     load_y = band_y + 4.4
-    loads = {"outp": resistor(d, c - 7.5, load_y, 2.85, 4.0), "outn": resistor(d, c + 4.65, load_y, 2.85, 4.0)}
+    loads = {"outp": resistor(d, c - 8.55, load_y, 2.85, 4.0), "outn": resistor(d, c + 5.7, load_y, 2.85, 4.0)}
     for (net, (upper, lower)), x in zip(loads.items(), (c - 6.0, c + 6.0)):
         for via_x in (lower[0] + 0.6, _centre(lower), lower[2] - 0.6):
             _via(d, via_x, bus_y[net], "m1", "m2")
@@ -457,26 +456,32 @@ def summer(layout):
     # miller capacitor over the header
     cap_top, cap_strip = mim(d, c - 5.95, 29.05, 10)
     d.via_stack(cap_strip[0] + 0.1, 33.5, cap_strip[2] - 0.1, 34.8, "m2", "m3")
+
+    # common-mode pair and tail, beside the tail rows
+    # The pair's strips are cmgate, cmtail and mirror from left to right.
+    cm_x = c + 5.8
+    cm_tail = Row(d, cm_x, 1.0, "n", 4, 0.5, ["top"])
+    vbn_bar = tails[0].bars["top"]
+    d.box("m1", vbn_bar[2] - 0.1, vbn_bar[1], cm_tail.bars["top"][0] + 0.1, vbn_bar[3])
+    _via(d, _centre(cm_tail.strips[0]), 2.0, "m1", "m2")
+    cm_pair = Row(d, cm_x, 6.7, "n", 2, 0.5, ["bottom", "top"])
+    cmgate_x, cmtail_x, mirror_x = (_centre(strip) for strip in cm_pair.strips)
+    _via(d, cmtail_x, 4.3, "m1", "m2")
+    _via(d, cmtail_x, 7.7, "m1", "m2")
+    d.box("m2", cmtail_x - 0.1, 4.3, cmtail_x + 0.1, 7.7)
+    _via(d, cmgate_x, 7.7, "m1", "m3")
+    _via(d, mirror_x, 7.7, "m1", "m3")
+
+    # cmgate and mirror rise over the right column to the header and the pmos mirror
     gate_bar = header.bars["bottom"]
     d.box("m1", gate_bar[2] - 0.1, gate_bar[1], c + 7.65, gate_bar[3])
     _via(d, c + 7.4, _middle(gate_bar), "m1", "m4", 0.25)
     d.box("m4", cap_top[2] - 0.5, _middle(gate_bar) - 0.25, c + 7.65, _middle(gate_bar) + 0.25)
+    d.wire("m3", [(cmgate_x, 7.7), (cmgate_x, 10.6), (c + 9.2, 10.6), (c + 9.2, _middle(gate_bar)),
+                  (c + 7.4, _middle(gate_bar)), (c + 7.4, 34.8)])
+    d.wire("m3", [(mirror_x, 7.7), (c + 10.0, 7.7), (c + 10.0, 33.785), (c + 9.3, 33.785)])
 
-    # common-mode pair and tail
-    cm_tail = Row(d, c + 5.7, 1.0, "n", 4, 0.5, ["top"])
-    d.box("m1", tails[0].bars["top"][2] - 0.1, tails[0].bars["top"][1], cm_tail.bars["top"][0] + 0.1,
-          tails[0].bars["top"][3])
-    _via(d, c + 5.88, 2.0, "m1", "m2")
-    Row(d, c + 5.7, 6.7, "n", 2, 0.5, ["bottom", "top"])
-    _via(d, c + 6.74, 4.3, "m1", "m2")
-    _via(d, c + 6.74, 7.7, "m1", "m2")
-    d.box("m2", c + 6.64, 4.3, c + 6.84, 7.7)
-    _via(d, c + 5.88, 7.7, "m1", "m3")
-    _via(d, c + 7.6, 7.7, "m1", "m3")
-    d.wire("m3", [(c + 5.88, 7.7), (c + 5.88, 10.6), (c + 7.4, 10.6), (c + 7.4, 34.8)])
-    d.wire("m3", [(c + 7.6, 7.7), (c + 8.6, 7.7), (c + 8.6, 33.785)])
-
-    # pmos mirror
+    # pmos mirror, its strips cmgate, VDD and mirror
     Row(d, c + 7.9, header_y + 2.0, "p", 4, 0.5, ["bottom", "bottom"], "lvt")
     d.box("nwell", c - 7.46, 34.12, c + 10.16, 39.19)
     d.box("lvtn", c + 7.46, 34.12, c + 7.72, 38.48)
@@ -485,40 +490,41 @@ def summer(layout):
     _via(d, c + 7.4, 34.8, "m2", "m3")
     d.box("m2", c + 7.4, 34.7, c + 8.08, 34.9)
     _via(d, c + 8.08, 34.8, "m1", "m2")
-    _via(d, c + 8.6, 33.785, "m1", "m3")
-    d.box("m2", c + 8.6, 33.685, c + 9.9, 33.885)
+    _via(d, c + 9.3, 33.785, "m1", "m3")
+    d.box("m2", c + 9.3, 33.685, c + 9.9, 33.885)
     d.box("m2", c + 9.7, 33.685, c + 9.9, 34.8)
     _via(d, c + 9.8, 34.8, "m1", "m2")
 
     # common-mode resistors
     # The 45 um leg of the reference is two 22.5 um pieces joined at their upper heads. The
     # extra head raises ref by 8 mV against one piece (ngspice, divider alone, tt, ss and ff).
-    sense_x = (c - 9.95, c + 9.6)
+    sense_x = (c - 10.95, c + 10.6)
     sense = [resistor(d, x, 3.05, 0.35, 20) for x in sense_x]
-    refhigh = resistor(d, c - 8.75, 4.7, 0.35, 20)
-    reflow = [resistor(d, x, 5.4, 0.35, 22.5) for x in (c + 8.4, c + 9.0)]
-    _merge_implants(d, c + 8.4, 3.05 - 2.08, c + 9.95, 5.4 + 22.5 + 2.08)
+    refhigh = resistor(d, c - 9.75, 4.7, 0.35, 20)
+    reflow = [resistor(d, x, 5.4, 0.35, 22.5) for x in (c + 9.4, c + 10.0)]
+    _merge_implants(d, c + 9.4, 3.05 - 2.08, c + 10.95, 5.4 + 22.5 + 2.08)
     rpm_low = load_y - 2.28
-    d.box("rpm", c - 7.94, rpm_low, c - 7.7, 4.7 + 20 + 2.28)
-    d.box("rpm", c + 7.7, rpm_low, c + 7.94, 5.4 + 22.5 + 2.28)
+    d.box("rpm", c - 8.94, rpm_low, c - 8.75, 4.7 + 20 + 2.28)
+    d.box("rpm", c + 8.75, rpm_low, c + 8.94, 5.4 + 22.5 + 2.28)
     for x, net in zip(sense_x, ("outp", "outn")):
         _via(d, x + 0.175, bus_y[net], "m1", "m2")
     d.box("m1", reflow[0][0][0], reflow[0][0][1], reflow[1][0][2], reflow[0][0][3])
 
     # cm and ref cross on met4
+    cm_y, ref_y = _middle(cm_pair.bars["top"]), _middle(cm_pair.bars["bottom"])
     for x, heads in zip(sense_x, sense):
         d.box("m1", heads[1][0], heads[1][1], heads[1][2], 3.75)
         _via(d, x + 0.175, 3.5, "m1", "m4", 0.25)
     d.box("m4", sense_x[0] - 0.075, 3.35, sense_x[1] + 0.425, 3.65)
-    d.box("m4", c + 6.85, 3.35, c + 7.15, 9.215)
-    _via(d, c + 7.0, 9.215, "m1", "m4", 0.25)
+    d.box("m4", cm_x + 1.15, 3.35, cm_x + 1.45, cm_y)
+    _via(d, cm_x + 1.3, cm_y, "m1", "m4", 0.25)
     _via(d, _centre(refhigh[1]), 4.4, "m1", "m4", 0.25)
-    d.box("m4", _centre(refhigh[1]), 4.25, c + 6.35, 4.55)
-    d.box("m4", c + 6.05, 4.25, c + 6.35, 6.185)
-    _via(d, c + 6.2, 6.185, "m1", "m4", 0.25)
-    d.box("m1", reflow[0][1][0], 5.3, reflow[0][1][2], 6.3)
-    d.box("m1", c + 6.5, 6.07, reflow[0][1][2], 6.3)
-    d.box("m1", reflow[1][1][0], 2.4, reflow[1][1][2], 3.5)
+    d.box("m4", _centre(refhigh[1]), 4.25, cm_x + 0.65, 4.55)
+    d.box("m4", cm_x + 0.35, 4.25, cm_x + 0.65, ref_y)
+    _via(d, cm_x + 0.5, ref_y, "m1", "m4", 0.25)
+    d.box("m1", reflow[0][1][0], reflow[0][1][1], reflow[0][1][2], ref_y + 0.115)
+    d.box("m1", cm_x + 0.8, ref_y - 0.115, reflow[0][1][2], ref_y + 0.115)
+    d.box("m1", reflow[1][1][0], 2.4, reflow[1][1][2], reflow[1][1][3])
     _via(d, _centre(reflow[1][1]), 2.6, "m1", "m2")
 
     # VDD for refhigh
