@@ -339,16 +339,18 @@ def summer(layout):
         d.box("m1", lower[0], lower[3], lower[2], upper[1])
         _via(d, _centre(lower), 6.6, "m1", "m2")
     d.box("m2", tail_x, 6.35, tail_x + tail_span, 6.85)
-    vss_x = (c - 2.85, c + 2.85)
+    vss_x = (c - 2.0, c + 2.0)
     for x in vss_x:
         d.via_stack(x - 0.16, 6.2, x + 0.16, 7.0, "m2", "m3")
         d.via_stack(x - 0.16, 1.1, x + 0.16, 1.9, "m2", "m3")
 
     # vbn
-    vbn_x = c + 3.8
+    vbn_x = c + 4.1
     d.box("m3", vbn_x - 0.15, 0, vbn_x + 0.15, _middle(tails[2].bars["top"]))
     for row in (tails[0], tails[2]):
-        _via(d, vbn_x, _middle(row.bars["top"]), "m1", "m3")
+        bar = row.bars["top"]
+        d.box("m1", bar[2] - 0.1, bar[1], vbn_x + 0.16, bar[3])
+        _via(d, vbn_x, _middle(bar), "m1", "m3")
     ports["vbn"] = ("m3", (vbn_x - 0.15, 0, vbn_x + 0.15, 0.6))
 
     # degeneration
@@ -414,22 +416,26 @@ def summer(layout):
     d.box("m1", bars["fbp"][0][0], bar_low, bars["fbp"][1][2], bar_high)
     gate_y = {"fbp": (bar_low + bar_high) / 2}
     for level, gate in enumerate(("inn", "inp", "fbn"), start=1):
-        low = bar_low + 0.015 - 0.43 * level
+        middle = bar_low + 0.13 - 0.43 * level
         centres = [_centre(bar) for bar in bars[gate]]
-        d.box("m1", centres[0] - 0.115, low, centres[1] + 0.115, low + 0.23)
+        reach = 3.25 if gate == "inn" else 0.115
+        d.box("m1", min(centres[0] - 0.115, c - reach), middle - 0.07, max(centres[1] + 0.115, c + reach),
+              middle + 0.07)
         for x in centres:
-            d.box("m1", x - 0.115, low, x + 0.115, bar_low)
-        gate_y[gate] = low + 0.115
-    for gate, x in (("inp", c - 1.45), ("fbp", c - 0.75), ("fbn", c + 0.75), ("inn", c + 1.45)):
+            d.box("m1", x - 0.115, middle - 0.07, x + 0.115, bar_low)
+        gate_y[gate] = middle
+    for gate, x in (("inp", c - 3.1), ("fbp", c - 0.9), ("fbn", c + 0.9), ("inn", c + 3.1)):
         _via(d, x, gate_y[gate], "m1", "m3")
         d.box("m3", x - 0.15, 0, x + 0.15, gate_y[gate])
         ports[gate] = ("m3", (x - 0.15, 0, x + 0.15, 0.6))
 
     # substrate tie above the pairs
+    # The VSS risers run between the feedback and input risers as shields, and step out above
+    # the gate lines to cross the pairs between the A and B islands.
     tie = tap_strip(d, "p", c - 5.0, 26.6, c + 5.0, 27.01)
-    for x in vss_x:
-        _via(d, x, _middle(tie), "m1", "m3")
-        d.box("m3", x - 0.15, 1.1, x + 0.15, _middle(tie))
+    for x, band_x in zip(vss_x, (c - 2.85, c + 2.85)):
+        _via(d, band_x, _middle(tie), "m1", "m3")
+        d.wire("m3", [(x, 1.1), (x, 20.3), (band_x, 20.3), (band_x, _middle(tie))])
 
     # loads
     # They sit beside the pairs, where each lower head lies under its own output bus.
