@@ -397,11 +397,14 @@ def summer(layout):
     for net, xs in strips.items():
         for x in xs:
             _via(d, x, bus_y[net], "m1", "m2")
-    d.box("m2", sp_x - 0.2, bus_y["sourcep"] - 0.16, max(strips["sourcep"]) + 0.2, bus_y["sourcep"] + 0.16)
-    d.box("m2", min(strips["sourcen"]) - 0.2, bus_y["sourcen"] - 0.16, sn_x + 0.2, bus_y["sourcen"] + 0.16)
-    d.box("m2", min(strips["itap"]) - 0.2, bus_y["itap"] - 0.16, max(strips["itap"]) + 0.2, bus_y["itap"] + 0.16)
-    outn = d.box("m2", 0, bus_y["outn"] - 0.2, width, bus_y["outn"] + 0.2)
-    outp = d.box("m2", 0, bus_y["outp"] - 0.2, width, bus_y["outp"] + 0.2)
+    def bus(net, x1, x2, half=0.16):
+        return d.box("m2", x1, bus_y[net] - half, x2, bus_y[net] + half)
+
+    bus("sourcep", sp_x - 0.2, max(strips["sourcep"]) + 0.2)
+    bus("sourcen", min(strips["sourcen"]) - 0.2, sn_x + 0.2)
+    bus("itap", min(strips["itap"]) - 0.2, max(strips["itap"]) + 0.2)
+    outn = bus("outn", 0, width, 0.2)
+    outp = bus("outp", 0, width, 0.2)
     for x, bottom, net in ((sp_x, tail_buses[0][0], "sourcep"), (sn_x, tail_buses[0][1], "sourcen")):
         _via(d, x, bus_y[net], "m2", "m3")
         d.box("m3", x - 0.15, bottom, x + 0.15, bus_y[net])
@@ -440,7 +443,8 @@ def summer(layout):
     # loads
     # They sit beside the pairs, where each lower head lies under its own output bus.
     load_y = band_y + 4.4
-    loads = {"outp": resistor(d, c - 8.55, load_y, 2.85, 4.0), "outn": resistor(d, c + 5.7, load_y, 2.85, 4.0)}
+    loads = {"outp": resistor(d, c - 8.55, load_y, 2.85, 4.0),
+             "outn": resistor(d, c + 5.7, load_y, 2.85, 4.0)}
     for (net, (upper, lower)), x in zip(loads.items(), (c - 6.0, c + 6.0)):
         for via_x in (lower[0] + 0.6, _centre(lower), lower[2] - 0.6):
             _via(d, via_x, bus_y[net], "m1", "m2")
@@ -455,7 +459,8 @@ def summer(layout):
         d.via_stack(_centre(strip) - 0.13, 33.5, _centre(strip) + 0.13, 34.8, "m1", "m2")
     for strip in header.strips[::2]:
         d.via_stack(_centre(strip) - 0.13, 36.5, _centre(strip) + 0.13, 38.0, "m1", "m2")
-    well_tap = tap_strip(d, "n", c - 7.2, 38.6, c + 9.9, 39.01)
+    well_low, well_high = 38.6, 39.01
+    well_tap = tap_strip(d, "n", c - 7.2, well_low, c + 9.9, well_high)
     for x in range(int(well_tap[0]) + 1, int(well_tap[2])):
         _via(d, x + 0.5, _middle(well_tap), "m1", "m2")
 
@@ -485,21 +490,22 @@ def summer(layout):
     d.box("m4", cap_top[2] - 0.5, _middle(gate_bar) - 0.25, c + 7.65, _middle(gate_bar) + 0.25)
     d.wire("m3", [(cmgate_x, 7.7), (cmgate_x, 10.6), (c + 9.2, 10.6), (c + 9.2, _middle(gate_bar)),
                   (c + 7.4, _middle(gate_bar)), (c + 7.4, 34.8)])
-    d.wire("m3", [(mirror_x, 7.7), (c + 10.0, 7.7), (c + 10.0, 33.785), (c + 9.3, 33.785)])
 
-    # pmos mirror, its strips cmgate, VDD and mirror
-    Row(d, c + 7.9, header_y + 2.0, "p", 4, 0.5, ["bottom", "bottom"], "lvt")
-    d.box("nwell", c - 7.46, 34.12, c + 10.16, 39.19)
-    d.box("lvtn", c + 7.46, 34.12, c + 7.72, 38.48)
-    d.box("psdm", c + 7.4, 34.175, c + 7.78, 38.425)
-    _via(d, c + 8.94, 37.0, "m1", "m2")
+    # pmos mirror, its strips cmgate, VDD and mirror, in the well of the header
+    mirror = Row(d, c + 7.9, header_y + 2.0, "p", 4, 0.5, ["bottom", "bottom"], "lvt")
+    d.box("nwell", header.x1 - 0.18, mirror.y1 - 0.18, mirror.x2 + 0.18, well_high + 0.18)
+    d.box("lvtn", header.x2 + 0.18, mirror.y1 - 0.18, mirror.x1 - 0.18, mirror.y2 + 0.18)
+    d.box("psdm", header.x2 + 0.12, mirror.y1 - 0.125, mirror.x1 - 0.12, mirror.y2 + 0.125)
+    left, middle, right = (_centre(strip) for strip in mirror.strips)
+    mirror_bar = _middle(mirror.bars["bottom"])
+    d.wire("m3", [(mirror_x, 7.7), (c + 10.0, 7.7), (c + 10.0, mirror_bar), (c + 9.3, mirror_bar)])
+    _via(d, middle, 37.0, "m1", "m2")
     _via(d, c + 7.4, 34.8, "m2", "m3")
-    d.box("m2", c + 7.4, 34.7, c + 8.08, 34.9)
-    _via(d, c + 8.08, 34.8, "m1", "m2")
-    _via(d, c + 9.3, 33.785, "m1", "m3")
-    d.box("m2", c + 9.3, 33.685, c + 9.9, 33.885)
-    d.box("m2", c + 9.7, 33.685, c + 9.9, 34.8)
-    _via(d, c + 9.8, 34.8, "m1", "m2")
+    d.box("m2", c + 7.4, 34.7, left, 34.9)
+    _via(d, left, 34.8, "m1", "m2")
+    _via(d, c + 9.3, mirror_bar, "m1", "m3")
+    d.wire("m2", [(c + 9.3, mirror_bar), (right, mirror_bar), (right, 34.8)], 0.2)
+    _via(d, right, 34.8, "m1", "m2")
 
     # common-mode resistors
     # The 45 um leg of the reference is two 22.5 um pieces joined at their upper heads. The
