@@ -271,6 +271,283 @@ def mim(drawing, x, y, side):
     return top, strip
 
 
+
+# summer
+
+
+def _via(drawing, x, y, lower, upper, half=0.16):
+    drawing.via_stack(x - half, y - half, x + half, y + half, lower, upper)
+
+
+def _centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def _middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def _merge_implants(drawing, x1, y1, x2, y2):
+    """one psdm and one npc over neighbouring resistor bodies (poly extent given), closing the gaps"""
+    drawing.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def summer(layout):
+    cell = layout.create_cell("dfe_summer")
+    d = Drawing(layout, cell)
+    width, height = 22.9, 39.3
+    c = width / 2
+    ports = {}
+
+    # rails
+    vss = d.box("m2", 0, 0, width, 3.0)
+    vdd = d.box("m2", 0, height - 3.0, width, height)
+    tap = tap_strip(d, "p", c - 7.4, 0.3, c + 7.4, 0.71)
+    for x in range(int(tap[0]) + 1, int(tap[2])):
+        _via(d, x + 0.5, _middle(tap), "m1", "m2")
+
+    # tail units
+    # Rows of ten alternate A and B drains (ABBAABBAAB) and the middle row is swapped, so each
+    # side's fifteen units straddle the axis.
+    tail_span = 10 * (0.5 + SD) + SD
+    tail_x = c - tail_span / 2
+    tails = [Row(d, tail_x, 1.0, "n", 4, 0.5, ["top"] * 10),
+             Row(d, tail_x, 6.03, "n", 4, 0.5, ["bottom"] * 10),
+             Row(d, tail_x, 10.5, "n", 4, 0.5, ["top"] * 10)]
+    for row in tails:
+        for x in (row.x1 - 0.575, row.x2 + 0.075):
+            d.box("poly", x, row.y1 - 0.13, x + 0.5, row.y2 + 0.13)
+    d.box("nsdm", tail_x - 0.125, tails[1].y2, tail_x + tail_span + 0.125, tails[2].y1)
+
+    sp_x, sn_x = c - 5.3, c + 5.3
+    tail_buses = [(3.45, 4.25), (8.4, 7.5), (11.6, 12.5)]
+    for number, (row, (sp_y, sn_y)) in enumerate(zip(tails, tail_buses)):
+        for x, y in ((sp_x, sp_y), (sn_x, sn_y)):
+            d.box("m2", sp_x - 0.2, y - 0.16, sn_x + 0.2, y + 0.16)
+            _via(d, x, y, "m2", "m3")
+        for index, strip in enumerate(row.strips[::2]):
+            is_a = (index % 2 == 0) != (number == 1)
+            _via(d, _centre(strip), sp_y if is_a else sn_y, "m1", "m2")
+
+    # VSS of the tail rows
+    # The lowest row lands on the rail. The upper two share their source strips across the gap
+    # and reach the rail through a bus of their own and two risers.
+    for strip in tails[0].strips[1::2]:
+        _via(d, _centre(strip), 2.0, "m1", "m2")
+    for lower, upper in zip(tails[1].strips[1::2], tails[2].strips[1::2]):
+        d.box("m1", lower[0], lower[3], lower[2], upper[1])
+        _via(d, _centre(lower), 6.6, "m1", "m2")
+    d.box("m2", tail_x, 6.35, tail_x + tail_span, 6.85)
+    vss_x = (c - 2.0, c + 2.0)
+    for x in vss_x:
+        d.via_stack(x - 0.16, 6.2, x + 0.16, 7.0, "m2", "m3")
+        d.via_stack(x - 0.16, 1.1, x + 0.16, 1.9, "m2", "m3")
+
+    # vbn
+    vbn_x = c + 4.1
+    d.box("m3", vbn_x - 0.15, 0, vbn_x + 0.15, _middle(tails[2].bars["top"]))
+    for row in (tails[0], tails[2]):
+        bar = row.bars["top"]
+        d.box("m1", bar[2] - 0.1, bar[1], vbn_x + 0.16, bar[3])
+        _via(d, vbn_x, _middle(bar), "m1", "m3")
+    ports["vbn"] = ("m3", (vbn_x - 0.15, 0, vbn_x + 0.15, 0.6))
+
+    # degeneration
+    # Drawn in a cell of its own and turned on its side, so that sourcep and sourcen take mirrored ends.
+    degen = layout.create_cell("dfe_summer_degen")
+    degen_y = 15.7
+    resistor(Drawing(layout, degen), 0, 0, 2.85, 8.2)
+    d.place(degen, c + 4.1, degen_y, rotate=90)
+    for x in (sp_x, sn_x):
+        _via(d, x, degen_y + 1.425, "m1", "m3")
+
+    # input and tap pairs
+    # Bt A B At | At B A Bt, all common-centroid. The main islands have two fingers about a
+    # shared drain, and each tap drain faces the source of the other main device, so that outp
+    # and outn see alike strips and no strip of the other output. Gate bars face down, and only
+    # the drain strips reach up past both output buses.
+    band_y = 20.6
+    left_islands = [("fbn", ["itap", "outn"]), ("inp", ["sourcep", "outn", "sourcep"]),
+                    ("inn", ["sourcen", "outp", "sourcen"]), ("fbp", ["outp", "itap"])]
+    islands = left_islands + [(gate, nets[::-1]) for gate, nets in reversed(left_islands)]
+    strips = {}
+    bars = {}
+    rows = []
+    x = c - 5.55
+    for gate, nets in islands:
+        main = len(nets) == 3
+        row = Row(d, x, band_y, "n", 2.5 if main else 1, 0.15, ["bottom"] * (len(nets) - 1),
+                  "lvt" if main else "")
+        rows.append(row)
+        x = row.x2 + 0.3
+        for net, strip in zip(nets, row.strips):
+            strips.setdefault(net, []).append(_centre(strip))
+            reach = {"outp": 24.96, "outn": 24.96, "itap": 22.11}.get(net)
+            if reach:
+                d.box("m1", strip[0], strip[3], strip[2], reach)
+        bars.setdefault(gate, []).append(row.bars["bottom"])
+    for left, right in zip(rows, rows[1:]):
+        d.box("poly", left.x2 + 0.075, band_y - 0.13, left.x2 + 0.225, max(left.y2, right.y2) + 0.13)
+    for x in (rows[0].x1 - 0.225, rows[-1].x2 + 0.075):
+        d.box("poly", x, band_y - 0.13, x + 0.15, rows[0].y2 + 0.13)
+    d.box("nsdm", rows[0].x1 - 0.125, band_y - 0.125, rows[-1].x2 + 0.125, band_y + 2.625)
+
+    bus_y = {"sourcep": 20.85, "sourcen": 21.4, "itap": 21.95, "outn": 23.25, "outp": 24.8}
+    for net, xs in strips.items():
+        for x in xs:
+            _via(d, x, bus_y[net], "m1", "m2")
+    def bus(net, x1, x2, half=0.16):
+        return d.box("m2", x1, bus_y[net] - half, x2, bus_y[net] + half)
+
+    bus("sourcep", sp_x - 0.2, max(strips["sourcep"]) + 0.2)
+    bus("sourcen", min(strips["sourcen"]) - 0.2, sn_x + 0.2)
+    bus("itap", min(strips["itap"]) - 0.2, max(strips["itap"]) + 0.2)
+    outn = bus("outn", 0, width, 0.2)
+    outp = bus("outp", 0, width, 0.2)
+    for x, bottom, net in ((sp_x, tail_buses[0][0], "sourcep"), (sn_x, tail_buses[0][1], "sourcen")):
+        _via(d, x, bus_y[net], "m2", "m3")
+        d.box("m3", x - 0.15, bottom, x + 0.15, bus_y[net])
+    _via(d, c, bus_y["itap"], "m2", "m3")
+    d.box("m3", c - 0.15, 0, c + 0.15, bus_y["itap"])
+    ports["itap"] = ("m3", (c - 0.15, 0, c + 0.15, 0.6))
+
+    # gate lines
+    # fbp joins its bars directly; the other gates drop to lines nested from the inside out, so
+    # that no stub crosses another line.
+    bar_low, bar_high = bars["fbp"][0][1], bars["fbp"][0][3]
+    d.box("m1", bars["fbp"][0][0], bar_low, bars["fbp"][1][2], bar_high)
+    gate_y = {"fbp": (bar_low + bar_high) / 2}
+    for level, gate in enumerate(("inn", "inp", "fbn"), start=1):
+        middle = bar_low + 0.13 - 0.43 * level
+        centres = [_centre(bar) for bar in bars[gate]]
+        reach = 3.25 if gate == "inn" else 0.115
+        d.box("m1", min(centres[0] - 0.115, c - reach), middle - 0.07, max(centres[1] + 0.115, c + reach),
+              middle + 0.07)
+        for x in centres:
+            d.box("m1", x - 0.115, middle - 0.07, x + 0.115, bar_low)
+        gate_y[gate] = middle
+    for gate, x in (("inp", c - 3.1), ("fbp", c - 0.9), ("fbn", c + 0.9), ("inn", c + 3.1)):
+        _via(d, x, gate_y[gate], "m1", "m3")
+        d.box("m3", x - 0.15, 0, x + 0.15, gate_y[gate])
+        ports[gate] = ("m3", (x - 0.15, 0, x + 0.15, 0.6))
+
+    # substrate tie above the pairs
+    # The VSS risers run between the feedback and input risers as shields, and step out above
+    # the gate lines to cross the pairs between the A and B islands.
+    tie = tap_strip(d, "p", c - 5.0, 26.6, c + 5.0, 27.01)
+    for x, band_x in zip(vss_x, (c - 2.85, c + 2.85)):
+        _via(d, band_x, _middle(tie), "m1", "m3")
+        d.wire("m3", [(x, 1.1), (x, 20.3), (band_x, 20.3), (band_x, _middle(tie))])
+
+    # loads
+    # They sit beside the pairs, where each lower head lies under its own output bus.
+    load_y = band_y + 4.4
+    loads = {"outp": resistor(d, c - 8.55, load_y, 2.85, 4.0),
+             "outn": resistor(d, c + 5.7, load_y, 2.85, 4.0)}
+    for (net, (upper, lower)), x in zip(loads.items(), (c - 6.0, c + 6.0)):
+        for via_x in (lower[0] + 0.6, _centre(lower), lower[2] - 0.6):
+            _via(d, via_x, bus_y[net], "m1", "m2")
+        _via(d, x, 30.5, "m1", "m2")
+        d.box("m2", x - 0.2, 30.5, x + 0.2, 33.4)
+
+    # header
+    header_y = 32.3
+    header = Row(d, c - 7.28, header_y, "p", 6, 0.35, ["bottom"] * 20, "lvt")
+    d.box("m2", c - 6.6, 33.4, c + 6.6, 34.9)
+    for strip in header.strips[1::2]:
+        d.via_stack(_centre(strip) - 0.13, 33.5, _centre(strip) + 0.13, 34.8, "m1", "m2")
+    for strip in header.strips[::2]:
+        d.via_stack(_centre(strip) - 0.13, 36.5, _centre(strip) + 0.13, 38.0, "m1", "m2")
+    well_low, well_high = 38.6, 39.01
+    well_tap = tap_strip(d, "n", c - 7.2, well_low, c + 9.9, well_high)
+    for x in range(int(well_tap[0]) + 1, int(well_tap[2])):
+        _via(d, x + 0.5, _middle(well_tap), "m1", "m2")
+
+    # miller capacitor over the header
+    cap_top, cap_strip = mim(d, c - 5.95, 29.05, 10)
+    d.via_stack(cap_strip[0] + 0.1, 33.5, cap_strip[2] - 0.1, 34.8, "m2", "m3")
+
+    # common-mode pair and tail, beside the tail rows
+    # The pair's strips are cmgate, cmtail and mirror from left to right.
+    cm_x = c + 5.8
+    cm_tail = Row(d, cm_x, 1.0, "n", 4, 0.5, ["top"])
+    vbn_bar = tails[0].bars["top"]
+    d.box("m1", vbn_bar[2] - 0.1, vbn_bar[1], cm_tail.bars["top"][0] + 0.1, vbn_bar[3])
+    _via(d, _centre(cm_tail.strips[0]), 2.0, "m1", "m2")
+    cm_pair = Row(d, cm_x, 6.7, "n", 2, 0.5, ["bottom", "top"])
+    cmgate_x, cmtail_x, mirror_x = (_centre(strip) for strip in cm_pair.strips)
+    _via(d, cmtail_x, 4.3, "m1", "m2")
+    _via(d, cmtail_x, 7.7, "m1", "m2")
+    d.box("m2", cmtail_x - 0.1, 4.3, cmtail_x + 0.1, 7.7)
+    _via(d, cmgate_x, 7.7, "m1", "m3")
+    _via(d, mirror_x, 7.7, "m1", "m3")
+
+    # cmgate and mirror rise over the right column to the header and the pmos mirror
+    gate_bar = header.bars["bottom"]
+    d.box("m1", gate_bar[2] - 0.1, gate_bar[1], c + 7.65, gate_bar[3])
+    _via(d, c + 7.4, _middle(gate_bar), "m1", "m4", 0.25)
+    d.box("m4", cap_top[2] - 0.5, _middle(gate_bar) - 0.25, c + 7.65, _middle(gate_bar) + 0.25)
+    d.wire("m3", [(cmgate_x, 7.7), (cmgate_x, 10.6), (c + 9.2, 10.6), (c + 9.2, _middle(gate_bar)),
+                  (c + 7.4, _middle(gate_bar)), (c + 7.4, 34.8)])
+
+    # pmos mirror, its strips cmgate, VDD and mirror, in the well of the header
+    mirror = Row(d, c + 7.9, header_y + 2.0, "p", 4, 0.5, ["bottom", "bottom"], "lvt")
+    d.box("nwell", header.x1 - 0.18, mirror.y1 - 0.18, mirror.x2 + 0.18, well_high + 0.18)
+    d.box("lvtn", header.x2 + 0.18, mirror.y1 - 0.18, mirror.x1 - 0.18, mirror.y2 + 0.18)
+    d.box("psdm", header.x2 + 0.12, mirror.y1 - 0.125, mirror.x1 - 0.12, mirror.y2 + 0.125)
+    left, middle, right = (_centre(strip) for strip in mirror.strips)
+    mirror_bar = _middle(mirror.bars["bottom"])
+    d.wire("m3", [(mirror_x, 7.7), (c + 10.0, 7.7), (c + 10.0, mirror_bar), (c + 9.3, mirror_bar)])
+    _via(d, middle, 37.0, "m1", "m2")
+    _via(d, c + 7.4, 34.8, "m2", "m3")
+    d.box("m2", c + 7.4, 34.7, left, 34.9)
+    _via(d, left, 34.8, "m1", "m2")
+    _via(d, c + 9.3, mirror_bar, "m1", "m3")
+    d.wire("m2", [(c + 9.3, mirror_bar), (right, mirror_bar), (right, 34.8)], 0.2)
+    _via(d, right, 34.8, "m1", "m2")
+
+    # common-mode resistors
+    # The 45 um leg of the reference is two 22.5 um pieces joined at their upper heads. The
+    # extra head raises ref by 8 mV against one piece (ngspice, divider alone, tt, ss and ff).
+    sense_x = (c - 10.95, c + 10.6)
+    sense = [resistor(d, x, 3.05, 0.35, 20) for x in sense_x]
+    refhigh = resistor(d, c - 9.75, 4.7, 0.35, 20)
+    reflow = [resistor(d, x, 5.4, 0.35, 22.5) for x in (c + 9.4, c + 10.0)]
+    _merge_implants(d, c + 9.4, 3.05 - 2.08, c + 10.95, 5.4 + 22.5 + 2.08)
+    rpm_low = load_y - 2.28
+    d.box("rpm", c - 8.94, rpm_low, c - 8.75, 4.7 + 20 + 2.28)
+    d.box("rpm", c + 8.75, rpm_low, c + 8.94, 5.4 + 22.5 + 2.28)
+    for x, net in zip(sense_x, ("outp", "outn")):
+        _via(d, x + 0.175, bus_y[net], "m1", "m2")
+    d.box("m1", reflow[0][0][0], reflow[0][0][1], reflow[1][0][2], reflow[0][0][3])
+
+    # cm and ref cross on met4
+    cm_y, ref_y = _middle(cm_pair.bars["top"]), _middle(cm_pair.bars["bottom"])
+    for x, heads in zip(sense_x, sense):
+        d.box("m1", heads[1][0], heads[1][1], heads[1][2], 3.75)
+        _via(d, x + 0.175, 3.5, "m1", "m4", 0.25)
+    d.box("m4", sense_x[0] - 0.075, 3.35, sense_x[1] + 0.425, 3.65)
+    d.box("m4", cm_x + 1.15, 3.35, cm_x + 1.45, cm_y)
+    _via(d, cm_x + 1.3, cm_y, "m1", "m4", 0.25)
+    _via(d, _centre(refhigh[1]), 4.4, "m1", "m4", 0.25)
+    d.box("m4", _centre(refhigh[1]), 4.25, cm_x + 0.65, 4.55)
+    d.box("m4", cm_x + 0.35, 4.25, cm_x + 0.65, ref_y)
+    _via(d, cm_x + 0.5, ref_y, "m1", "m4", 0.25)
+    d.box("m1", reflow[0][1][0], reflow[0][1][1], reflow[0][1][2], ref_y + 0.115)
+    d.box("m1", cm_x + 0.8, ref_y - 0.115, reflow[0][1][2], ref_y + 0.115)
+    d.box("m1", reflow[1][1][0], 2.4, reflow[1][1][2], reflow[1][1][3])
+    _via(d, _centre(reflow[1][1]), 2.6, "m1", "m2")
+
+    # VDD for refhigh
+    _via(d, _centre(refhigh[0]), 25.6, "m1", "m3")
+    d.box("m3", _centre(refhigh[0]) - 0.15, 25.6, _centre(refhigh[0]) + 0.15, 37.8)
+    _via(d, _centre(refhigh[0]), 37.8, "m2", "m3")
+
+    ports.update({"outp": ("m2", outp), "outn": ("m2", outn), "VSS": ("m2", vss), "VDD": ("m2", vdd)})
+    d.box("boundary", 0, 0, width, height)
+    return cell, ports
+
 def write_png(gds, png):
     """picture of the drawn block with the kit's layer colours"""
     import os
