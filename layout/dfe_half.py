@@ -548,6 +548,121 @@ def summer(layout):
     d.box("boundary", 0, 0, width, height)
     return cell, ports
 
+# dfe_half: data slicer, summer, error slicer mirrored, clock and thresholds in a channel along the bottom
+
+GAP = 1.5           # between the summer and each slicer, room for the output jogs and the rail straps
+CHANNEL = 3.0       # below the summer: clock and dlevn on met4 across the block
+CLOCK_TRACK = 1.0
+DLEVN_TRACK = 2.2
+
+
+def riser_via(drawing, riser, y):
+    """one via3 centred on a 0.33 met3 riser, the riser's own width enclosing it, so its neighbours keep 0.3"""
+    x = _centre(riser)
+    drawing.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    drawing.box("m3", riser[0], y - 0.19, riser[2], y + 0.19)
+    drawing.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def dfe_half(layout):
+    top = layout.create_cell("dfe_half")
+    drawing = Drawing(layout, top)
+    slicer_cell, slicer_ports = slicer(layout)
+    summer_cell, summer_ports = summer(layout)
+    slicer_width, slicer_height = slicer_cell.dbbox().right, slicer_cell.dbbox().top
+    summer_width, summer_height = summer_cell.dbbox().right, summer_cell.dbbox().top
+
+    # slicer input pair centred on the summer output pair, so both jogs are equally long
+    summer_x, summer_y = slicer_width + GAP, CHANNEL
+    pair_summer = (_middle(summer_ports["outp"][1]) + _middle(summer_ports["outn"][1])) / 2
+    pair_slicer = (_middle(slicer_ports["inp"][1]) + _middle(slicer_ports["inn"][1])) / 2
+    slicer_y = snap(summer_y + pair_summer - pair_slicer)
+    right_x = summer_x + summer_width + GAP + slicer_width
+    drawing.place(slicer_cell, 0, slicer_y)
+    drawing.place(summer_cell, summer_x, summer_y)
+    drawing.place(slicer_cell, right_x, slicer_y, mirror=True, rotate=180)
+    width = right_x
+    height = max(slicer_y + slicer_height, summer_y + summer_height)
+    drawing.box("boundary", 0, 0, width, height)
+
+    def on_left(box, dx=0.0, dy=0.0):
+        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+    def on_right(box, dy=0.0):
+        return (right_x - box[2], box[1] + dy, right_x - box[0], box[3] + dy)
+
+    sides = {"left": lambda box: on_left(box, 0, slicer_y), "right": lambda box: on_right(box, slicer_y)}
+    summer_at = lambda box: on_left(box, summer_x, summer_y)
+
+    # summer outputs to both slicers, mirrored jogs of equal length in the gaps
+    for side, edge, inner in (("left", slicer_width, summer_x), ("right", right_x - slicer_width, summer_x + summer_width)):
+        middle = (edge + inner) / 2
+        for net, pin in (("outp", "inp"), ("outn", "inn")):
+            start = sides[side](slicer_ports[pin][1])
+            end = summer_at(summer_ports[net][1])
+            y_start, y_end = _middle(start), _middle(end)
+            drawing.wire("m2", [(edge, y_start), (middle, y_start), (middle, y_end), (inner, y_end)], width=0.3)
+            drawing.label("m2", net, middle, y_start if net == "outp" else y_end)
+
+    # rails: straps in the gaps join each slicer's rails to the summer's
+    for edge, inner in ((slicer_width, summer_x), (right_x - slicer_width, summer_x + summer_width)):
+        left, right = sorted((edge, inner))
+        drawing.box("m2", left, summer_y, right, slicer_y + slicer_ports["VSS"][1][3])
+        drawing.box("m2", left, summer_y + summer_ports["VDD"][1][1], right, slicer_y + slicer_ports["VDD"][1][3])
+    vss = summer_at(summer_ports["VSS"][1])
+    vdd = summer_at(summer_ports["VDD"][1])
+    drawing.label("m2", "VSS", _centre(vss), _middle(vss), vss)
+    drawing.label("m2", "VDD", _centre(vdd), _middle(vdd), vdd)
+
+    # clock from the bottom centre to both slicers along one met4 track, risers mirrored
+    risers = []
+    for side in ("left", "right"):
+        pin = sides[side](slicer_ports["clk"][1])
+        x = _centre(pin)
+        drawing.box("m3", pin[0], CLOCK_TRACK - 0.25, pin[2], pin[3])
+        riser_via(drawing, pin, CLOCK_TRACK)
+        risers.append(x)
+    drawing.box("m4", risers[0] - 0.165, CLOCK_TRACK - 0.25, risers[1] + 0.165, CLOCK_TRACK + 0.25)
+    centre = width / 2
+    drawing.box("m4", centre - 0.25, 0, centre + 0.25, CLOCK_TRACK + 0.25)
+    drawing.label("m4", "clk", centre, 0.25, (centre - 0.25, 0, centre + 0.25, 0.5))
+
+    # thresholds: the data slicer takes dlevn on both inputs, the error slicer dlevp against dlevn
+    ends = []
+    for side, nets in (("left", {"refp": "dlevn", "refn": "dlevn"}), ("right", {"refp": "dlevp", "refn": "dlevn"})):
+        for pin, net in nets.items():
+            box = sides[side](slicer_ports[pin][1])
+            if net == "dlevp":
+                drawing.box("m3", box[0], 0, box[2], box[3])
+                drawing.label("m3", "dlevp", _centre(box), 0.25, (box[0], 0, box[2], 0.5))
+                continue
+            drawing.box("m3", box[0], DLEVN_TRACK - 0.25, box[2], box[3])
+            ends.append(box)
+    left_pair = [box for box in ends if box[2] < centre]
+    right_pair = [box for box in ends if box[0] > centre]
+    drawing.box("m3", min(b[0] for b in left_pair), DLEVN_TRACK - 0.25, max(b[2] for b in left_pair), DLEVN_TRACK + 0.25)
+    for box in (left_pair[0], right_pair[0]):
+        riser_via(drawing, box, DLEVN_TRACK)
+    drawing.box("m4", left_pair[0][0], DLEVN_TRACK - 0.25, right_pair[0][2], DLEVN_TRACK + 0.25)
+    port = left_pair[-1]
+    drawing.box("m3", port[0], 0, port[2], DLEVN_TRACK)
+    drawing.label("m3", "dlevn", _centre(port), 0.25, (port[0], 0, port[2], 0.5))
+
+    # summer inputs straight down to the bottom edge
+    for net in ("inp", "inn", "fbp", "fbn", "vbn", "itap"):
+        box = summer_at(summer_ports[net][1])
+        drawing.box("m3", box[0], 0, box[2], box[3])
+        drawing.label("m3", net, _centre(box), 0.25, (box[0], 0, box[2], 0.5))
+
+    # decisions straight up to the top edge
+    for side, names in (("left", {"q": "d", "qb": "db"}), ("right", {"q": "e", "qb": "eb"})):
+        for pin, net in names.items():
+            box = sides[side](slicer_ports[pin][1])
+            drawing.box("m3", box[0], box[1], box[2], height)
+            drawing.label("m3", net, _centre(box), height - 0.25, (box[0], height - 0.5, box[2], height))
+    return top
+
+
 def write_png(gds, png):
     """picture of the drawn block with the kit's layer colours"""
     import os
