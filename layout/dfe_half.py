@@ -273,9 +273,11 @@ def mim(drawing, x, y, side):
 
 # slicer
 
-PAD = 0.32          # height of an m2 bus and of a via pad on a 0.26 strip
-SPINE = 0.33        # m3 vertical, as wide as a via2 landing
+PAD = 0.32          # height of an m2 bus, and of a via landing on a 0.26 strip
+SPINE = 0.33        # m3 and m4 width, as wide as a via2 landing
 INPUT_PAIR = ["top", "top", "bottom", "bottom", "bottom", "bottom", "top", "top"]
+Y_TAIL, Y_MAIN, Y_REF = 1.06, 5.73, 10.65
+Y_LATCH_N, Y_LATCH_P, Y_RAIL = 15.0, 19.0, 22.85
 
 
 class Mirrored(Drawing):
@@ -290,173 +292,198 @@ class Mirrored(Drawing):
         return (2 * self.axis - right, bottom, 2 * self.axis - left, top)
 
 
+def strip_via(drawing, strip, y):
+    drawing.via_stack(strip[0], y, strip[2], y + PAD, "m1", "m2")
+
+
 def strip_bus(drawing, strips, y, reach=()):
     """m2 bus at y with a via onto each strip, stretched over the x positions in reach"""
     edges = []
-    for x1, _, x2, _ in strips:
-        drawing.via_stack(x1, y, x2, y + PAD, "m1", "m2")
-        edges += [(x1 + x2) / 2 - 0.16, (x1 + x2) / 2 + 0.16]
+    for strip in strips:
+        strip_via(drawing, strip, y)
+        edges += [(strip[0] + strip[2]) / 2 - 0.16, (strip[0] + strip[2]) / 2 + 0.16]
     edges += [x + sign * 0.185 for x in reach for sign in (-1, 1)]
     return drawing.box("m2", min(edges), y, max(edges), y + PAD)
 
 
-def spine(drawing, x, y1, y2):
-    return drawing.box("m3", x - SPINE / 2, y1, x + SPINE / 2, y2)
+def strap(drawing, x, y1, y2):
+    """m2 between aligned strips of neighbouring rows"""
+    return drawing.box("m2", x - 0.16, y1, x + 0.16, y2)
 
 
-def drop(drawing, x, y, lower="m2", height=PAD):
-    """via stack from lower up to m3 centred on x, over y .. y + height"""
-    drawing.via_stack(x - 0.15, y, x + 0.15, y + height, lower, "m3")
+def spine(drawing, x, y1, y2, metal="m3"):
+    return drawing.box(metal, x - SPINE / 2, y1, x + SPINE / 2, y2)
 
 
-def bar_drop(drawing, bar, x):
-    """gate bar stretched on m1 to x and taken up to m3 there"""
+def drop(drawing, x, y, lower="m2", upper="m3", height=PAD):
+    """via stack from lower to upper centred on x, over y .. y + height"""
+    drawing.via_stack(x - 0.15, y, x + 0.15, y + height, lower, upper)
+
+
+def bar_drop(drawing, bar, x, upper="m3"):
+    """gate bar stretched on m1 to x and taken up there"""
     drawing.box("m1", min(bar[0], x - 0.16), bar[1], max(bar[2], x + 0.16), bar[3])
-    drop(drawing, x, bar[1], "m1", bar[3] - bar[1])
+    drop(drawing, x, bar[1], "m1", upper, bar[3] - bar[1])
+
+
+def track(drawing, x1, lower1, x2, lower2, y):
+    """m4 from a landing on lower1 at x1 to one on lower2 at x2"""
+    for x, lower in ((x1, lower1), (x2, lower2)):
+        drop(drawing, x, y, lower, "m4", SPINE)
+        if lower != "m3":
+            drawing.box("m3", x - 0.19, y - 0.03, x + 0.19, y + 0.62)
+    drawing.box("m4", min(x1, x2) - SPINE / 2, y, max(x1, x2) + SPINE / 2, y + SPINE)
 
 
 def dummy_poly(drawing, x, row):
     drawing.box("poly", x, row.y1 - ENDCAP, x + 0.15, row.y2 + ENDCAP)
 
 
-def slicer_half(h, c, rows):
-    """latch, set-reset stage and keepers of the minus side; mirrored, the same code draws the plus side
+def vdd_strap(drawing, strip):
+    strip_via(drawing, strip, strip[3] - PAD)
+    drawing.box("m2", strip[0] - 0.03, strip[3] - PAD, strip[2] + 0.03, Y_RAIL + 0.5)
 
-    nets named for the minus side: d (dm), o (outm), og (outp, to this side's gates), s (setm), q, qb
+
+def slicer_half(h, c, height):
+    """latch, set-reset and keeper devices of the minus side; the mirrored drawing makes the plus side
+
+    nets of the minus side: dm, outm (drains), outp (this side's gates), setp, q, and qb for the keepers
     """
-    y_n1, y_n2, y_bc, y_a, y_rail, top, y_low = rows
+    # latch nmos, dm outm dm outm dm, under the latch pmos so that outm is one short strap
+    latch_n = Row(h, c - 2.73, Y_LATCH_N, "n", 2.0, 0.15, ["top"] * 4)
+    dm_a, outm_a, dm_b, outm_b, dm_c = latch_n.strips
+    strip_bus(h, [dm_a, dm_b, dm_c], Y_LATCH_N, [c - 2.7])
+    strip_bus(h, [outm_a, outm_b], Y_LATCH_N + 1.0)
+    strip_via(h, outm_a, outm_a[3] - PAD)
 
-    # latch nmos: d o d o d, gate og
-    n1 = Row(h, c - 2.6, y_n1, "n", 2.0, 0.15, ["top"] * 4)
-    strip_bus(h, n1.strips[0::2], y_n1 + 0.2, [c - 0.65])
-    drop(h, c - 0.65, y_n1 + 0.2)
-    strip_bus(h, n1.strips[1::2], y_n1 + 1.3, [c - 1.3])
-    drop(h, c - 1.3, y_n1 + 1.3)
-    bar_drop(h, n1.bars["top"], c - 1.95)
+    # inverter of outp and pull-down of q: setp [outp] VSS [setp] q [setp] VSS [setp] q
+    set_n = Row(h, c - 5.5, Y_LATCH_N + 1.0, "n", 1.0, 0.15, ["top", "bottom", "bottom", "bottom"])
+    setp_n, vss_a, q_a, vss_b, q_b = set_n.strips
+    set_bar = set_n.bars["bottom"]
+    h.box("m1", setp_n[0], set_bar[1], set_bar[2], set_bar[3])
+    h.box("m1", setp_n[0], set_bar[1], setp_n[2], setp_n[1] + 0.1)
+    strip_bus(h, [vss_a, vss_b], Y_LATCH_N + 1.0, [c - 5.85])
+    drop(h, c - 5.85, Y_LATCH_N + 1.0)
+    strip_bus(h, [q_a, q_b], Y_LATCH_N + 1.5, [c - 4.45])
+    drop(h, c - 4.45, Y_LATCH_N + 1.5)
+    strip_via(h, setp_n, setp_n[3] - PAD)
 
-    # substrate tap for the latch and set-reset rows, which sit too far from the bottom tap
-    tap_strip(h, "p", c - 4.3, y_n1 + 0.8, c - 3.1, y_n1 + 1.21)
-    drop(h, c - 3.9, y_n1 + 0.89, "m1", 0.23)
+    # keeper of q: VSS [qb] q
+    keep_n = Row(h, c - 5.9, 14.5, "n", 0.42, 0.3, ["bottom"])
+    vss_k, q_k = keep_n.strips
+    drop(h, c - 5.72, 14.55, "m1")
+    strip_bus(h, [q_k], 14.55, [c - 4.45])
+    drop(h, c - 4.45, 14.55)
+    bar_drop(h, keep_n.bars["bottom"], c - 3.65)
 
-    # inverter and pull-down of the other output: qb s qb VSS qb s VSS o s
-    n2 = Row(h, c - 2.6, y_n2, "n", 1.0, 0.15, ["top", "top", "top", "bottom"])
-    qb_a, vss_a, qb_b, vss_b, set_strip = n2.strips
-    set_bar = n2.bars["top"]
-    h.box("m1", set_strip[0], set_strip[3] - 0.1, set_strip[2], set_bar[1] + 0.1)
-    bar_drop(h, n2.bars["bottom"], c - 1.3)
-    strip_bus(h, [vss_a, vss_b], y_n2 + 0.55, [c - 3.9])
-    drop(h, c - 3.9, y_n2 + 0.55)
-    strip_bus(h, [qb_a, qb_b], y_n2 + 0.05, [c - 3.25])
+    # substrate tap for the latch and set-reset rows, which are out of reach of the bottom tap
+    tap_strip(h, "p", c - 6.1, 12.8, c - 4.7, 13.21)
+    drop(h, c - 5.85, 12.89, "m1", "m3", 0.23)
 
-    # keeper of qb: VSS [q] qb, strips under the VSS and qb spines
-    n3 = Row(h, c - 4.08, y_n2, "n", 0.42, 0.3, ["bottom"])
-    drop(h, c - 3.9, y_n2 + 0.05, "m1")
-    h.box("m2", c - 4.085, y_n2 + 0.05, c - 3.715, y_n2 + 0.87)
-    drop(h, c - 3.25, y_n2 + 0.05, "m1")
-    bar_drop(h, n3.bars["bottom"], c - 2.6)
+    # latch pmos and precharge of outm: outm [clk] VDD [outp] outm [outp] VDD
+    latch_p = Row(h, c - 2.22, Y_LATCH_P, "p", 3.0, 0.15, ["top", "bottom", "bottom"])
+    outm_c, vdd_a, outm_d, vdd_b = latch_p.strips
+    strip_bus(h, [outm_c, outm_d], Y_LATCH_P + 0.12, [c - 3.7])
+    drop(h, c - 3.7, Y_LATCH_P + 0.12)
+    strap(h, c - 2.04, outm_a[3] - PAD, Y_LATCH_P + 0.12 + PAD)
 
-    # inverter, pull-up of q and precharge of d: s VDD q VDD d VDD
-    bc = Row(h, c - 3.11, y_bc, "p", 2.0, 0.15, ["top", "top", "top", "bottom", "bottom"])
-    set_p, vdd_a, q_strip, vdd_b, d_strip, vdd_c = bc.strips
-    h.box("m1", set_p[0], set_bar[1], set_strip[2], set_bar[3])
-    h.box("m1", set_p[0], set_bar[1], set_p[2], set_p[1] + 0.1)
-    bar_drop(h, bc.bars["top"], c - 1.3)
-    clk_bar = bc.bars["bottom"]
-    h.box("m1", clk_bar[0], clk_bar[1], c, clk_bar[3])
-    strip_bus(h, [vdd_a, vdd_b, vdd_c], y_bc + 0.2, [c - 3.9])
-    drop(h, c - 3.9, y_bc + 0.2)
-    strip_bus(h, [q_strip], y_bc + 0.9, [c - 2.6])
-    drop(h, c - 2.6, y_bc + 0.9)
-    strip_bus(h, [d_strip], y_bc + 1.6, [c - 0.65])
-    drop(h, c - 0.65, y_bc + 1.6)
+    # the gates of this side (both latch bars and the set-reset rows' outp fingers) are one m1 net in the gap
+    n_bar, p_bar = latch_n.bars["top"], latch_p.bars["bottom"]
+    h.box("m1", set_n.bars["top"][0], n_bar[1], n_bar[2], n_bar[3])
+    h.box("m1", c - 1.13, n_bar[1], c - 0.87, p_bar[3])
 
-    # latch pmos and precharge of o: VDD o VDD o, gates og og clk
-    a = Row(h, c - 2.09, y_a, "p", 3.0, 0.15, ["bottom", "bottom", "top"])
-    bar_drop(h, a.bars["bottom"], c - 1.95)
-    clk_bar = a.bars["top"]
-    h.box("m1", clk_bar[0], clk_bar[1], c, clk_bar[3])
-    strip_bus(h, a.strips[1::2], y_a + 0.5, [c - 1.3])
-    drop(h, c - 1.3, y_a + 0.5)
-    for x1, _, x2, y2 in a.strips[0::2]:
-        h.via_stack(x1, y2 - 0.5, x2, y2 - 0.5 + PAD, "m1", "m2")
-        h.box("m2", x1 - 0.03, y2 - 0.5, x2 + 0.03, y_rail + 0.5)
+    # precharge of dm: VDD [clk] dm as one 4 um finger, top level with the latch pmos
+    pre = Row(h, c - 3.39, Y_LATCH_P - 1.0, "p", 4.0, 0.15, ["top"])
+    vdd_pre, dm_pre = pre.strips
+    strip_via(h, dm_pre, Y_LATCH_P - 0.89)
+    strap(h, c - 2.7, Y_LATCH_N, Y_LATCH_P - 0.89 + PAD)
 
-    # keeper of q: VDD [qb] q, VDD strip up to the well tap
-    p1 = Row(h, c - 4.08, y_a + 3.0 - 0.42, "p", 0.42, 0.3, ["bottom"])
-    vdd_k, q_k = p1.strips
-    h.box("m1", vdd_k[0], vdd_k[3] - 0.1, vdd_k[2], y_rail + 0.3)
-    strip_bus(h, [q_k], q_k[1] + 0.035, [c - 2.6])
-    drop(h, c - 2.6, q_k[1] + 0.035)
-    bar_drop(h, p1.bars["bottom"], c - 3.25)
+    # inverter of outp and pull-up of q: setp [outp] VDD [outm] q [outm] VDD
+    set_p = Row(h, c - 5.59, Y_LATCH_P + 1.0, "p", 2.0, 0.15, ["bottom", "top", "top"])
+    setp_p, vdd_c, q_p, vdd_d = set_p.strips
+    strip_via(h, setp_p, Y_LATCH_P + 1.0)
+    strap(h, c - 5.32, setp_n[3] - PAD, Y_LATCH_P + 1.0 + PAD)
+    drop(h, (q_p[0] + q_p[2]) / 2, Y_LATCH_P + 2.0, "m1")
+    h.box("m1", c - 5.08, n_bar[1], c - 4.82, set_p.bars["bottom"][3])
+    bar_drop(h, set_p.bars["top"], c - 3.7)
+    spine(h, c - 3.7, Y_LATCH_P + 0.12, set_p.bars["top"][3] + 0.1)
 
-    # spines
-    spine(h, c - 0.65, y_low, y_bc + 1.6 + PAD)
-    spine(h, c - 1.3, y_n1 + 1.3, y_a + 0.5 + PAD)
-    spine(h, c - 1.95, n1.bars["top"][1] - 0.1, a.bars["bottom"][3] + 0.1)
-    spine(h, c - 2.6, n3.bars["bottom"][1] - 0.1, top)
-    spine(h, c - 3.25, y_n2, p1.bars["bottom"][3] + 0.1)
-    spine(h, c - 3.9, 0.2, y_n2 + 0.55 + PAD)
-    spine(h, c - 3.9, y_bc + 0.2, y_rail + 0.8)
-    drop(h, c - 3.9, 0.35)
-    drop(h, c - 3.9, y_rail + 0.35)
+    # keeper of q: q [qb] VDD, its VDD from the precharge device's strip
+    keep_p = Row(h, c - 4.7, Y_LATCH_P - 0.45, "p", 0.42, 0.3, ["bottom"])
+    q_kp, vdd_kp = keep_p.strips
+    drop(h, c - 4.52, Y_LATCH_P - 0.4, "m1")
+    h.box("m1", vdd_kp[0], Y_LATCH_P - 0.4, vdd_pre[2], Y_LATCH_P - 0.1)
+    h.box("m1", vdd_d[0], vdd_kp[3] - 0.1, vdd_d[2], vdd_d[1] + 0.1)
+    bar_drop(h, keep_p.bars["bottom"], c - 3.65)
+    h.box("npc", c - 4.9, set_n.bars["top"][1] - 0.07, c - 4.45, keep_p.bars["bottom"][3] + 0.07)
+
+    # clock bars of both precharge devices run to the axis
+    h.box("m1", pre.bars["top"][0], latch_p.bars["top"][1], c, latch_p.bars["top"][3])
+    for strip in (vdd_a, vdd_b, vdd_pre, vdd_c):
+        vdd_strap(h, strip)
+
+    # spines: VSS from the bottom rail, q up to the top edge, qb to the keeper gates
+    spine(h, c - 5.85, 0.2, Y_LATCH_N + 1.0 + PAD)
+    drop(h, c - 5.85, 0.35)
+    spine(h, c - 4.45, 14.55, height)
+    spine(h, c - 3.65, keep_n.bars["bottom"][1] - 0.1, keep_p.bars["bottom"][3] + 0.1)
 
 
 def slicer(layout):
     """StrongARM slicer of analog/slicer.sp, drawn about a vertical axis: minus side left, plus side right"""
     cell = layout.create_cell("slicer")
     d = Drawing(layout, cell)
-    c = 4.55
-    width = c + 4.95
+    c = 6.45
+    width, height = 2 * c, Y_RAIL + 1.0
 
-    # row heights, bottom up, with room between them for the gate bars and the crossing buses
-    y_tail, y_main, y_ref = 1.06, 5.73, 10.65
-    y_n1, y_cross, y_n2 = 15.0, (17.9, 18.42), 19.61
-    y_set, y_bc, y_a, y_tap, y_rail = (20.67, 21.18), 22.37, 26.04, 30.05, 29.9
-    height = y_rail + 1.0
-
-    # rails and taps
+    # rails, taps, well and implants joined across the gaps between neighbouring rows
     d.box("m2", 0, 0, width, 1.0)
     tap_strip(d, "p", 0.3, 0.3, width - 0.3, 0.71)
     d.via_stack(0.5, 0.39, width - 0.5, 0.62, "m1", "m2")
-    d.box("m2", 0, y_rail, width, height)
-    d.box("nwell", c - 4.26, y_bc - 0.18, c + 4.26, y_tap + 0.59)
-    tap_strip(d, "n", c - 4.0, y_tap, c + 4.0, y_tap + 0.41)
-    d.via_stack(c - 3.8, y_tap + 0.09, c + 3.8, y_tap + 0.32, "m1", "m2")
+    d.box("m2", 0, Y_RAIL, width, height)
+    tap_strip(d, "n", c - 5.6, Y_RAIL + 0.15, c + 5.6, Y_RAIL + 0.56)
+    d.via_stack(c - 5.4, Y_RAIL + 0.24, c + 5.4, Y_RAIL + 0.47, "m1", "m2")
+    d.box("nwell", c - 5.95, Y_LATCH_P - 1.5, c + 5.95, Y_RAIL + 0.75)
+    d.box("nsdm", c - 4.025, Y_MAIN - 0.125, c + 4.025, Y_MAIN + 3.375)
+    d.box("nsdm", c - 5.625, Y_LATCH_N - 0.125, c + 5.625, Y_LATCH_N + 2.125)
+    d.box("psdm", c - 5.715, Y_LATCH_P - 1.125, c + 5.715, Y_LATCH_P + 3.125)
 
     # tail switch: tail on the even strips, VSS on the odd ones down to the tap
-    tail = Row(d, c - 2.22, y_tail, "n", 3.0, 0.15, ["top"] * 8)
+    tail = Row(d, c - 2.22, Y_TAIL, "n", 3.0, 0.15, ["top"] * 8)
     for x1, y1, x2, _ in tail.strips[1::2]:
         d.box("m1", x1, 0.5, x2, y1 + 0.1)
-    strip_bus(d, tail.strips[0::2], y_tail + 1.34, [c - 1.3, c + 1.3])
+    strip_bus(d, tail.strips[0::2], Y_TAIL + 1.34)
 
-    # main pair inp (A) and inn (B) as A A B B B B A A on t dm t dp t dp t dm t, threshold pair the same below
-    # refn (A) and refp (B); the kickback devices sit at the main row's ends, dummy poly closes every end
-    main = Row(d, c - 2.22, y_main, "n", 3.25, 0.15, INPUT_PAIR)
-    neutral_n = Row(d, c - 3.9, y_main, "n", 3.25, 0.15, ["bottom"] * 2)
-    neutral_p = Row(d, c + 2.52, y_main, "n", 3.25, 0.15, ["top"] * 2)
-    ref = Row(d, c - 2.22, y_ref, "n", 3.25, 0.15, INPUT_PAIR)
+    # main pair inp (A) and inn (B) as A A B B B B A A on t dm t dp t dp t dm t, threshold pair the same above
+    # it with refn (A) and refp (B); the kickback devices sit at the main row's ends, dummy poly closes every end
+    main = Row(d, c - 2.22, Y_MAIN, "n", 3.25, 0.15, INPUT_PAIR)
+    neutral_n = Row(d, c - 3.9, Y_MAIN, "n", 3.25, 0.15, ["bottom"] * 2)
+    neutral_p = Row(d, c + 2.52, Y_MAIN, "n", 3.25, 0.15, ["top"] * 2)
+    ref = Row(d, c - 2.22, Y_REF, "n", 3.25, 0.15, INPUT_PAIR)
     for x in (c - 4.125, c - 2.445, c + 2.295, c + 3.975):
         dummy_poly(d, x, main)
     for x in (c - 2.445, c + 2.295):
         dummy_poly(d, x, ref)
 
-    # input stage buses; dm and dp are stretched to the same length
-    dm_main = neutral_n.strips + [main.strips[1], main.strips[7]]
-    dp_main = [main.strips[3], main.strips[5]] + neutral_p.strips
-    strip_bus(d, dm_main, y_main + 0.47, [c - 0.65])
-    strip_bus(d, main.strips[0::2], y_main + 1.46, [c - 1.3, c + 1.3])
-    strip_bus(d, dp_main, y_main + 2.47, [c + 0.65, c - 1.505])
-    strip_bus(d, [ref.strips[1], ref.strips[7]], y_ref + 0.45, [c - 0.65])
-    strip_bus(d, ref.strips[0::2], y_ref + 1.45, [c - 1.3, c + 1.3])
-    strip_bus(d, [ref.strips[3], ref.strips[5]], y_ref + 2.45, [c + 0.65, c - 1.505, c + 1.505])
-    drop(d, c - 0.65, y_main + 0.47)
-    drop(d, c + 0.65, y_main + 2.47)
-    drop(d, c - 0.65, y_ref + 0.45)
-    drop(d, c + 0.65, y_ref + 2.45)
-    for x in (c - 1.3, c + 1.3):
-        for y in (y_tail + 1.34, y_main + 1.46, y_ref + 1.45):
-            drop(d, x, y)
-        spine(d, x, y_tail + 1.34, y_ref + 1.45 + PAD)
+    # rows joined by straps between aligned strips; dm and dp buses stretched to the same length
+    strip_bus(d, neutral_n.strips + [main.strips[1], main.strips[7]], Y_MAIN + 0.55)
+    strip_bus(d, main.strips[0::2], Y_MAIN + 1.45)
+    strip_bus(d, [main.strips[3], main.strips[5]] + neutral_p.strips, Y_MAIN + 2.35, [c - 1.505])
+    strip_bus(d, ref.strips[0::2], Y_REF + 1.5)
+    for index in (0, 2, 6, 8):
+        below, above = tail.strips[index], main.strips[index]
+        strip_via(d, below, below[3] - PAD)
+        strip_via(d, above, above[1])
+        strap(d, (above[0] + above[2]) / 2, below[3] - PAD, above[1] + PAD)
+    for index in (1, 2, 3, 5, 6, 7):
+        below, above = main.strips[index], ref.strips[index]
+        strip_via(d, below, below[3] - PAD)
+        strip_via(d, above, above[1])
+        strap(d, (above[0] + above[2]) / 2, below[3] - PAD, above[1] + PAD)
+    for index in (1, 5):
+        below = ref.strips[index]
+        strip_via(d, below, below[3] - PAD)
+        strap(d, (below[0] + below[2]) / 2, below[3] - PAD, Y_LATCH_N + PAD)
 
     # inputs: both bars run from the left kickback device to one column at the right edge, so inp and inn
     # have the same length, and meet there as a pair
@@ -474,46 +501,33 @@ def slicer(layout):
         ports[name] = ("m2", d.box("m2", jog - 0.16, y, width, y + PAD))
 
     # threshold inputs from the bottom edge
-    bar_drop(d, ref.bars["bottom"], c - 1.95)
-    bar_drop(d, ref.bars["top"], c - 2.6)
-    ports["refp"] = ("m3", spine(d, c - 1.95, 0, ref.bars["bottom"][3] + 0.1))
-    ports["refn"] = ("m3", spine(d, c - 2.6, 0, ref.bars["top"][3] + 0.1))
+    bar_drop(d, ref.bars["bottom"], c - 2.2)
+    bar_drop(d, ref.bars["top"], c - 2.85)
+    for name, x, bar in (("refp", c - 2.2, ref.bars["bottom"]), ("refn", c - 2.85, ref.bars["top"])):
+        spine(d, x, 0, bar[3] + 0.1)
+        ports[name] = ("m3", (x - SPINE / 2, 0, x + SPINE / 2, 0.5))
 
-    # implants joined across the gaps between neighbouring rows
-    d.box("nsdm", c - 4.025, y_main - 0.125, c + 4.025, y_main + 3.375)
-    d.box("nsdm", c - 2.725, y_n1 - 0.125, c + 2.725, y_n1 + 2.125)
-    d.box("nsdm", c - 4.205, y_n2 - 0.125, c + 4.205, y_n2 + 1.125)
-    d.box("psdm", c - 3.235, y_bc - 0.125, c + 3.235, y_bc + 2.125)
-    d.box("psdm", c - 2.215, y_a - 0.125, c + 2.215, y_a + 3.125)
+    slicer_half(d, c, height)
+    slicer_half(Mirrored(layout, cell, c), c, height)
 
-    # both halves
-    rows = (y_n1, y_n2, y_bc, y_a, y_rail, height, y_main + 0.47)
-    slicer_half(d, c, rows)
-    slicer_half(Mirrored(layout, cell, c), c, rows)
+    # latch cross on m4, over the clock: outm to the plus side's gates, outp to the minus side's
+    track(d, c - 2.04, "m2", c + 1.0, "m1", 17.5)
+    track(d, c + 2.04, "m2", c - 1.0, "m1", 18.15)
 
-    # latch cross: outm to the plus side's gates, outp to the minus side's
-    for (x1, x2), y in zip(((c - 1.3, c + 1.95), (c - 1.95, c + 1.3)), y_cross):
-        d.box("m2", x1 - 0.185, y, x2 + 0.185, y + PAD)
-        drop(d, x1, y)
-        drop(d, x2, y)
+    # keeper gates: q to the plus side's keepers, qb to the minus side's
+    track(d, c - 4.45, "m3", c + 3.65, "m3", 15.6)
+    track(d, c + 4.45, "m3", c - 3.65, "m3", 16.25)
 
-    # q and qb each join the pull-up on one side to the pull-down on the other
-    for (x1, x2), y in zip(((c - 2.6, c + 3.25), (c - 3.25, c + 2.6)), y_set):
-        d.box("m2", x1 - 0.185, y, x2 + 0.185, y + PAD)
-        drop(d, x1, y)
-        drop(d, x2, y)
-
-    # clock: from the bottom edge on the right to the axis, then up the axis to every clock bar
+    # clock: from the bottom edge on the right to the axis, then up the axis to the tail and precharge bars
     d.box("m3", c - SPINE / 2, 0.15, c + 3.25 + SPINE / 2, 0.48)
-    ports["clk"] = ("m3", d.box("m3", c + 3.25 - SPINE / 2, 0, c + 3.25 + SPINE / 2, 0.48))
-    clk_top = y_a + 3.0 + 0.63
-    spine(d, c, 0.15, clk_top + 0.1)
-    for y in (tail.bars["top"][1], y_bc - 0.63, y_a + 3.4):
-        drop(d, c, y, "m1", 0.23)
+    ports["clk"] = ("m3", (c + 3.25 - SPINE / 2, 0, c + 3.25 + SPINE / 2, 0.48))
+    spine(d, c, 0.15, Y_LATCH_P + 3.73)
+    drop(d, c, tail.bars["top"][1], "m1", "m3", 0.23)
+    drop(d, c, Y_LATCH_P + 3.4, "m1", "m3", 0.23)
 
-    ports["q"] = ("m3", (c - 2.6 - SPINE / 2, y_rail, c - 2.6 + SPINE / 2, height))
-    ports["qb"] = ("m3", (c + 2.6 - SPINE / 2, y_rail, c + 2.6 + SPINE / 2, height))
-    ports["VDD"] = ("m2", (0, y_rail, width, height))
+    ports["q"] = ("m3", (c - 4.45 - SPINE / 2, height - 0.5, c - 4.45 + SPINE / 2, height))
+    ports["qb"] = ("m3", (c + 4.45 - SPINE / 2, height - 0.5, c + 4.45 + SPINE / 2, height))
+    ports["VDD"] = ("m2", (0, Y_RAIL, width, height))
     ports["VSS"] = ("m2", (0, 0, width, 1.0))
     d.box("boundary", 0, 0, width, height)
     return cell, ports
