@@ -274,10 +274,11 @@ def mim(drawing, x, y, side):
 # slicer
 
 PAD = 0.32          # height of an m2 bus, and of a via landing on a 0.26 strip
-SPINE = 0.33        # m3 and m4 width, as wide as a via2 landing
+WIDE = 0.33         # m3 and m4 width, as wide as a via2 landing
 INPUT_PAIR = ["top", "top", "bottom", "bottom", "bottom", "bottom", "top", "top"]
-Y_TAIL, Y_MAIN, Y_REF = 1.06, 5.73, 10.65
-Y_LATCH_N, Y_LATCH_P, Y_RAIL = 15.0, 19.0, 22.85
+Y_TAIL, Y_MAIN, Y_REF = 1.9, 5.95, 10.87
+Y_LATCH_N, Y_LATCH_P, Y_TAP = 15.15, 19.8, 23.8
+Y_SET_P, Y_SET_N, Y_RAIL = 25.23, 28.26, 31.0
 
 
 class Mirrored(Drawing):
@@ -292,6 +293,10 @@ class Mirrored(Drawing):
         return (2 * self.axis - right, bottom, 2 * self.axis - left, top)
 
 
+def centre(strip):
+    return (strip[0] + strip[2]) / 2
+
+
 def strip_via(drawing, strip, y):
     drawing.via_stack(strip[0], y, strip[2], y + PAD, "m1", "m2")
 
@@ -301,23 +306,22 @@ def strip_bus(drawing, strips, y, reach=()):
     edges = []
     for strip in strips:
         strip_via(drawing, strip, y)
-        edges += [(strip[0] + strip[2]) / 2 - 0.16, (strip[0] + strip[2]) / 2 + 0.16]
+        edges += [centre(strip) - 0.16, centre(strip) + 0.16]
     edges += [x + sign * 0.185 for x in reach for sign in (-1, 1)]
     return drawing.box("m2", min(edges), y, max(edges), y + PAD)
 
 
-def strap(drawing, x, y1, y2):
-    """m2 between aligned strips of neighbouring rows"""
-    return drawing.box("m2", x - 0.16, y1, x + 0.16, y2)
-
-
-def spine(drawing, x, y1, y2, metal="m3"):
-    return drawing.box(metal, x - SPINE / 2, y1, x + SPINE / 2, y2)
+def strap(drawing, x, y1, y2, metal="m2"):
+    """vertical between rows"""
+    half = 0.16 if metal == "m2" else WIDE / 2
+    return drawing.box(metal, x - half, y1, x + half, y2)
 
 
 def drop(drawing, x, y, lower="m2", upper="m3", height=PAD):
     """via stack from lower to upper centred on x, over y .. y + height"""
     drawing.via_stack(x - 0.15, y, x + 0.15, y + height, lower, upper)
+    if upper == "m4" and lower != "m3":
+        drawing.box("m3", x - 0.19, y - 0.03, x + 0.19, y + 0.62)
 
 
 def bar_drop(drawing, bar, x, upper="m3"):
@@ -326,132 +330,138 @@ def bar_drop(drawing, bar, x, upper="m3"):
     drop(drawing, x, bar[1], "m1", upper, bar[3] - bar[1])
 
 
-def track(drawing, x1, lower1, x2, lower2, y):
-    """m4 from a landing on lower1 at x1 to one on lower2 at x2"""
-    for x, lower in ((x1, lower1), (x2, lower2)):
-        drop(drawing, x, y, lower, "m4", SPINE)
-        if lower != "m3":
-            drawing.box("m3", x - 0.19, y - 0.03, x + 0.19, y + 0.62)
-    drawing.box("m4", min(x1, x2) - SPINE / 2, y, max(x1, x2) + SPINE / 2, y + SPINE)
-
-
 def dummy_poly(drawing, x, row):
     drawing.box("poly", x, row.y1 - ENDCAP, x + 0.15, row.y2 + ENDCAP)
 
 
-def vdd_strap(drawing, strip):
-    strip_via(drawing, strip, strip[3] - PAD)
-    drawing.box("m2", strip[0] - 0.03, strip[3] - PAD, strip[2] + 0.03, Y_RAIL + 0.5)
+def riser(drawing, x, y1, y2):
+    return drawing.box("m1", x - 0.16, y1, x + 0.16, y2)
 
 
-def slicer_half(h, c, height):
-    """latch, set-reset and keeper devices of the minus side; the mirrored drawing makes the plus side
-
-    nets of the minus side: dm, outm (drains), outp (this side's gates), setp, q, and qb for the keepers
-    """
+def slicer_half(h, c):
+    """latch, set-reset and keeper devices of the minus side (dm, outm, setm, q); drawn through Mirrored, the
+    same code makes the plus side (dp, outp, setp, qb)"""
     # latch nmos, dm outm dm outm dm, under the latch pmos so that outm is one short strap
     latch_n = Row(h, c - 2.73, Y_LATCH_N, "n", 2.0, 0.15, ["top"] * 4)
     dm_a, outm_a, dm_b, outm_b, dm_c = latch_n.strips
-    strip_bus(h, [dm_a, dm_b, dm_c], Y_LATCH_N, [c - 2.7])
+    strip_bus(h, [dm_a, dm_b, dm_c], Y_LATCH_N, [c - 3.21])
     strip_bus(h, [outm_a, outm_b], Y_LATCH_N + 1.0)
     strip_via(h, outm_a, outm_a[3] - PAD)
-
-    # inverter of outp and pull-down of q: setp [outp] VSS [setp] q [setp] VSS [setp] q
-    set_n = Row(h, c - 5.5, Y_LATCH_N + 1.0, "n", 1.0, 0.15, ["top", "bottom", "bottom", "bottom"])
-    setp_n, vss_a, q_a, vss_b, q_b = set_n.strips
-    set_bar = set_n.bars["bottom"]
-    h.box("m1", setp_n[0], set_bar[1], set_bar[2], set_bar[3])
-    h.box("m1", setp_n[0], set_bar[1], setp_n[2], setp_n[1] + 0.1)
-    strip_bus(h, [vss_a, vss_b], Y_LATCH_N + 1.0, [c - 5.85])
-    drop(h, c - 5.85, Y_LATCH_N + 1.0)
-    strip_bus(h, [q_a, q_b], Y_LATCH_N + 1.5, [c - 4.45])
-    drop(h, c - 4.45, Y_LATCH_N + 1.5)
-    strip_via(h, setp_n, setp_n[3] - PAD)
-
-    # keeper of q: VSS [qb] q
-    keep_n = Row(h, c - 5.9, 14.5, "n", 0.42, 0.3, ["bottom"])
-    vss_k, q_k = keep_n.strips
-    drop(h, c - 5.72, 14.55, "m1")
-    strip_bus(h, [q_k], 14.55, [c - 4.45])
-    drop(h, c - 4.45, 14.55)
-    bar_drop(h, keep_n.bars["bottom"], c - 3.65)
-
-    # substrate tap for the latch and set-reset rows, which are out of reach of the bottom tap
-    tap_strip(h, "p", c - 6.1, 12.8, c - 4.7, 13.21)
-    drop(h, c - 5.85, 12.89, "m1", "m3", 0.23)
 
     # latch pmos and precharge of outm: outm [clk] VDD [outp] outm [outp] VDD
     latch_p = Row(h, c - 2.22, Y_LATCH_P, "p", 3.0, 0.15, ["top", "bottom", "bottom"])
     outm_c, vdd_a, outm_d, vdd_b = latch_p.strips
-    strip_bus(h, [outm_c, outm_d], Y_LATCH_P + 0.12, [c - 3.7])
-    drop(h, c - 3.7, Y_LATCH_P + 0.12)
+    strip_bus(h, [outm_c, outm_d], Y_LATCH_P + 0.12)
     strap(h, c - 2.04, outm_a[3] - PAD, Y_LATCH_P + 0.12 + PAD)
 
-    # the gates of this side (both latch bars and the set-reset rows' outp fingers) are one m1 net in the gap
+    # latch gates of this side
     n_bar, p_bar = latch_n.bars["top"], latch_p.bars["bottom"]
-    h.box("m1", set_n.bars["top"][0], n_bar[1], n_bar[2], n_bar[3])
     h.box("m1", c - 1.13, n_bar[1], c - 0.87, p_bar[3])
 
-    # precharge of dm: VDD [clk] dm as one 4 um finger, top level with the latch pmos
-    pre = Row(h, c - 3.39, Y_LATCH_P - 1.0, "p", 4.0, 0.15, ["top"])
-    vdd_pre, dm_pre = pre.strips
-    strip_via(h, dm_pre, Y_LATCH_P - 0.89)
-    strap(h, c - 2.7, Y_LATCH_N, Y_LATCH_P - 0.89 + PAD)
+    # precharge of dm: VDD [clk] dm [clk] VDD beside the latch pmos, dm shared by both fingers
+    pre = Row(h, c - 3.9, Y_LATCH_P - 1.0, "p", 2.0, 0.15, ["top"] * 2)
+    vdd_pre, dm_pre, vdd_pre_b = pre.strips
+    strip_via(h, dm_pre, Y_LATCH_P - 1.0)
+    strap(h, c - 3.21, Y_LATCH_N, Y_LATCH_P - 1.0 + PAD)
+    clk_bar = latch_p.bars["top"]
+    h.box("m1", c - 3.36, pre.bars["top"][1], c - 3.06, clk_bar[3])
+    h.box("m1", c - 3.36, clk_bar[1], c, clk_bar[3])
 
-    # inverter of outp and pull-up of q: setp [outp] VDD [outm] q [outm] VDD
-    set_p = Row(h, c - 5.59, Y_LATCH_P + 1.0, "p", 2.0, 0.15, ["bottom", "top", "top"])
-    setp_p, vdd_c, q_p, vdd_d = set_p.strips
-    strip_via(h, setp_p, Y_LATCH_P + 1.0)
-    strap(h, c - 5.32, setp_n[3] - PAD, Y_LATCH_P + 1.0 + PAD)
-    drop(h, (q_p[0] + q_p[2]) / 2, Y_LATCH_P + 2.0, "m1")
-    h.box("m1", c - 5.08, n_bar[1], c - 4.82, set_p.bars["bottom"][3])
-    bar_drop(h, set_p.bars["top"], c - 3.7)
-    spine(h, c - 3.7, Y_LATCH_P + 0.12, set_p.bars["top"][3] + 0.1)
+    # VDD straps to the well tap
+    tap_rail = Y_TAP + 0.09
+    for strip in (vdd_a, vdd_b, vdd_pre, vdd_pre_b):
+        strip_via(h, strip, strip[3] - PAD)
+        h.box("m2", strip[0] - 0.03, strip[3] - PAD, strip[2] + 0.03, tap_rail + 0.23)
+        drop(h, centre(strip), tap_rail, "m1", "m2", 0.23)
 
-    # keeper of q: q [qb] VDD, its VDD from the precharge device's strip
-    keep_p = Row(h, c - 4.7, Y_LATCH_P - 0.45, "p", 0.42, 0.3, ["bottom"])
-    q_kp, vdd_kp = keep_p.strips
-    drop(h, c - 4.52, Y_LATCH_P - 0.4, "m1")
-    h.box("m1", vdd_kp[0], Y_LATCH_P - 0.4, vdd_pre[2], Y_LATCH_P - 0.1)
-    h.box("m1", vdd_d[0], vdd_kp[3] - 0.1, vdd_d[2], vdd_d[1] + 0.1)
-    bar_drop(h, keep_p.bars["bottom"], c - 3.65)
-    h.box("npc", c - 4.9, set_n.bars["top"][1] - 0.07, c - 4.45, keep_p.bars["bottom"][3] + 0.07)
+    # substrate tap, the bottom one being out of latch-up reach
+    tap_strip(h, "p", c - 5.05, Y_LATCH_N + 0.45, c - 3.75, Y_LATCH_N + 0.86)
+    drop(h, c - 4.65, Y_LATCH_N + 0.54, "m1", "m3", 0.23)
 
-    # clock bars of both precharge devices run to the axis
-    h.box("m1", pre.bars["top"][0], latch_p.bars["top"][1], c, latch_p.bars["top"][3])
-    for strip in (vdd_a, vdd_b, vdd_pre, vdd_c):
-        vdd_strap(h, strip)
+    # inverter and pull-up of q, all on outm: setm [outm] VDD [outm] q [outm] VDD
+    set_p = Row(h, c - 3.9, Y_SET_P, "p", 2.0, 0.15, ["bottom"] * 3)
+    setm_p, vdd_c, q_p, vdd_d = set_p.strips
+    out_bar = set_p.bars["bottom"]
+    h.box("m1", c - 4.63, out_bar[1], c - 1.88, out_bar[3])
+    drop(h, c - 2.04, out_bar[1], "m1", "m3", out_bar[3] - out_bar[1])
+    drop(h, c - 2.04, outm_c[3] - PAD, "m1", "m3")
+    strap(h, c - 2.04, outm_c[3] - PAD, out_bar[3], "m3")
+    strip_via(h, vdd_c, Y_SET_P)
+    h.box("m2", vdd_c[0] - 0.03, tap_rail, vdd_c[2] + 0.03, Y_SET_P + PAD)
+    drop(h, centre(vdd_c), tap_rail, "m1", "m2", 0.23)
 
-    # spines: VSS from the bottom rail, q up to the top edge, qb to the keeper gates
-    spine(h, c - 5.85, 0.2, Y_LATCH_N + 1.0 + PAD)
-    drop(h, c - 5.85, 0.35)
-    spine(h, c - 4.45, 14.55, height)
-    spine(h, c - 3.65, keep_n.bars["bottom"][1] - 0.1, keep_p.bars["bottom"][3] + 0.1)
+    # inverter of outm and pull-down of q: setm [outm] VSS [setp] q [setp] VSS [setp] q
+    set_n = Row(h, c - 3.9, Y_SET_N, "n", 1.0, 0.15, ["bottom", "top", "top", "top"])
+    setm_n, vss_a, q_a, vss_b, q_b = set_n.strips
+    strip_via(h, setm_p, setm_p[3] - PAD)
+    strip_via(h, setm_n, Y_SET_N)
+    strap(h, centre(setm_n), setm_p[3] - PAD, Y_SET_N + PAD)
+    strip_via(h, q_p, q_p[3] - PAD)
+    strap(h, centre(q_p), q_p[3] - PAD, Y_SET_N + PAD)
+    strip_bus(h, [q_a, q_b], Y_SET_N, [c - 0.36])
+    strip_bus(h, [vss_a, vss_b], Y_SET_N + 0.55, [c - 4.65, c - 1.02])
+    drop(h, c - 4.65, Y_SET_N + 0.55)
+    # outm round the pull-up row to the inverter finger
+    in_bar = set_n.bars["bottom"]
+    h.box("m1", c - 4.63, out_bar[1], c - 4.37, in_bar[3])
+    h.box("m1", c - 4.63, in_bar[1], in_bar[2], in_bar[3])
+
+    # keeper inverter from qb to q, gate bars merged across the well edge
+    keep_p = Row(h, c - 1.2, Y_SET_P + 2.0 - 0.42, "p", 0.42, 0.3, ["top"])
+    keep_n = Row(h, c - 1.2, Y_SET_N, "n", 0.42, 0.3, ["bottom"])
+    vdd_k, q_kp = keep_p.strips
+    vss_k, q_kn = keep_n.strips
+    h.box("m1", vdd_k[0], tap_rail, vdd_k[2], vdd_k[1] + 0.1)
+    h.box("m1", vdd_d[0], Y_SET_P + 0.3, vdd_k[2], Y_SET_P + 0.6)
+    h.box("m1", vss_k[0], vss_k[3] - 0.1, vss_k[2], Y_SET_N + 0.55 + PAD)
+    strip_via(h, vss_k, Y_SET_N + 0.55)
+    strip_via(h, q_kp, q_kp[1] + 0.035)
+    strip_via(h, q_kn, q_kn[1] + 0.035)
+    strap(h, c - 0.36, q_kp[1] + 0.035, Y_SET_N + PAD)
+
+    # VSS up the outer edge, VDD down it to the well tap
+    strap(h, c - 4.65, 0.2, Y_SET_N + 0.55 + PAD, "m3")
+    drop(h, c - 4.65, 0.35)
+    tap_strip(h, "p", c - 5.3, Y_SET_N + 0.1, c - 4.7, Y_SET_N + 0.51)
+    h.box("m1", c - 5.1, Y_SET_N + 0.19, c - 4.49, Y_SET_N + 0.42)
+    drop(h, c - 4.65, Y_SET_N + 0.19, "m1", "m2", 0.23)
+    h.box("m2", c - 4.835, Y_SET_N + 0.14, c - 4.465, Y_SET_N + 0.55 + PAD)
+    h.box("m1", c - 5.45, tap_rail, c - 3.8, tap_rail + 0.23)
+    strap(h, c - 5.35, tap_rail - 0.05, Y_RAIL + 0.8, "m3")
+    drop(h, c - 5.35, tap_rail, "m1", "m3", 0.23)
+    drop(h, c - 5.35, Y_RAIL + 0.35)
+    return keep_p, set_n
 
 
 def slicer(layout):
     """StrongARM slicer of analog/slicer.sp, drawn about a vertical axis: minus side left, plus side right"""
     cell = layout.create_cell("slicer")
     d = Drawing(layout, cell)
-    c = 6.45
+    c = 5.9
     width, height = 2 * c, Y_RAIL + 1.0
 
-    # rails, taps, well and implants joined across the gaps between neighbouring rows
+    # rails, taps, well; implants joined across the gaps between rows
     d.box("m2", 0, 0, width, 1.0)
     tap_strip(d, "p", 0.3, 0.3, width - 0.3, 0.71)
     d.via_stack(0.5, 0.39, width - 0.5, 0.62, "m1", "m2")
     d.box("m2", 0, Y_RAIL, width, height)
-    tap_strip(d, "n", c - 5.6, Y_RAIL + 0.15, c + 5.6, Y_RAIL + 0.56)
-    d.via_stack(c - 5.4, Y_RAIL + 0.24, c + 5.4, Y_RAIL + 0.47, "m1", "m2")
-    d.box("nwell", c - 5.95, Y_LATCH_P - 1.5, c + 5.95, Y_RAIL + 0.75)
+    tap_strip(d, "n", c - 4.0, Y_TAP, c + 4.0, Y_TAP + 0.41)
+    d.box("nwell", c - 4.18, Y_LATCH_P - 1.8, c + 4.18, Y_SET_P + 2.37)
     d.box("nsdm", c - 4.025, Y_MAIN - 0.125, c + 4.025, Y_MAIN + 3.375)
-    d.box("nsdm", c - 5.625, Y_LATCH_N - 0.125, c + 5.625, Y_LATCH_N + 2.125)
-    d.box("psdm", c - 5.715, Y_LATCH_P - 1.125, c + 5.715, Y_LATCH_P + 3.125)
+    d.box("nsdm", c - 2.855, Y_LATCH_N - 0.125, c + 2.855, Y_LATCH_N + 2.125)
+    d.box("nsdm", c - 4.025, Y_SET_N - 0.125, c + 4.025, Y_SET_N + 1.125)
+    d.box("psdm", c - 3.515, Y_LATCH_P - 1.125, c + 3.515, Y_LATCH_P + 3.125)
+    d.box("psdm", c - 4.025, Y_SET_P - 0.125, c + 4.025, Y_SET_P + 2.125)
 
-    # tail switch: tail on the even strips, VSS on the odd ones down to the tap
-    tail = Row(d, c - 2.22, Y_TAIL, "n", 3.0, 0.15, ["top"] * 8)
-    for x1, y1, x2, _ in tail.strips[1::2]:
-        d.box("m1", x1, 0.5, x2, y1 + 0.1)
+    # tail switch with its clock bar at the bottom: tail on the even strips, VSS on the odd ones, which
+    # rise to a VSS line that keeps the clock bar away from inn
+    tail = Row(d, c - 2.22, Y_TAIL, "n", 3.0, 0.15, ["bottom"] * 8)
+    shield = (4.93, 5.16)
+    for x1, _, x2, y2 in tail.strips[1::2]:
+        d.box("m1", x1, y2 - 0.1, x2, shield[1])
+    d.box("m1", c - 3.73, shield[0], c + 3.73, shield[1])
+    for x in (c - 3.6, c + 3.6):
+        d.box("m1", x - 0.13, 0.5, x + 0.13, shield[1])
     strip_bus(d, tail.strips[0::2], Y_TAIL + 1.34)
 
     # main pair inp (A) and inn (B) as A A B B B B A A on t dm t dp t dp t dm t, threshold pair the same above
@@ -465,29 +475,35 @@ def slicer(layout):
     for x in (c - 2.445, c + 2.295):
         dummy_poly(d, x, ref)
 
-    # rows joined by straps between aligned strips; dm and dp buses stretched to the same length
+    # buses and straps between aligned strips, dm and dp buses of one length
     strip_bus(d, neutral_n.strips + [main.strips[1], main.strips[7]], Y_MAIN + 0.55)
     strip_bus(d, main.strips[0::2], Y_MAIN + 1.45)
     strip_bus(d, [main.strips[3], main.strips[5]] + neutral_p.strips, Y_MAIN + 2.35, [c - 1.505])
     strip_bus(d, ref.strips[0::2], Y_REF + 1.5)
-    for index in (0, 2, 6, 8):
-        below, above = tail.strips[index], main.strips[index]
-        strip_via(d, below, below[3] - PAD)
-        strip_via(d, above, above[1])
-        strap(d, (above[0] + above[2]) / 2, below[3] - PAD, above[1] + PAD)
     for index in (1, 2, 3, 5, 6, 7):
         below, above = main.strips[index], ref.strips[index]
         strip_via(d, below, below[3] - PAD)
         strip_via(d, above, above[1])
-        strap(d, (above[0] + above[2]) / 2, below[3] - PAD, above[1] + PAD)
+        strap(d, centre(above), below[3] - PAD, above[1] + PAD)
+    for index in (2, 6):
+        below, above = tail.strips[index], main.strips[index]
+        strip_via(d, below, below[3] - PAD)
+        strip_via(d, above, above[1])
+        strap(d, centre(above), below[3] - PAD, above[1] + PAD)
+    # dm and dp stubs cross the inn bar as the straps above cross the inp bar, so that both inputs see the
+    # same drains
+    for index in (1, 3, 5, 7):
+        above = main.strips[index]
+        strip_via(d, above, above[1])
+        strap(d, centre(above), shield[1] + 0.08, above[1] + PAD)
     for index in (1, 5):
         below = ref.strips[index]
         strip_via(d, below, below[3] - PAD)
-        strap(d, (below[0] + below[2]) / 2, below[3] - PAD, Y_LATCH_N + PAD)
+        strap(d, centre(below), below[3] - PAD, Y_LATCH_N + PAD)
 
     # inputs: both bars run from the left kickback device to one column at the right edge, so inp and inn
     # have the same length, and meet there as a pair
-    jog = c + 4.45
+    jog = c + 5.0
     left = neutral_n.bars["bottom"][0]
     inp_bar, inn_bar = main.bars["top"], main.bars["bottom"]
     middle = (inp_bar[1] + inn_bar[3]) / 2
@@ -500,34 +516,66 @@ def slicer(layout):
         d.via_stack(jog - 0.13, y, jog + 0.13, y + PAD, "m1", "m2")
         ports[name] = ("m2", d.box("m2", jog - 0.16, y, width, y + PAD))
 
-    # threshold inputs from the bottom edge
-    bar_drop(d, ref.bars["bottom"], c - 2.2)
-    bar_drop(d, ref.bars["top"], c - 2.85)
-    for name, x, bar in (("refp", c - 2.2, ref.bars["bottom"]), ("refn", c - 2.85, ref.bars["top"])):
-        spine(d, x, 0, bar[3] + 0.1)
-        ports[name] = ("m3", (x - SPINE / 2, 0, x + SPINE / 2, 0.5))
+    # threshold inputs, one over each kickback device
+    bar_drop(d, ref.bars["bottom"], c - 2.95)
+    bar_drop(d, ref.bars["top"], c + 2.95)
+    for name, x, bar in (("refp", c - 2.95, ref.bars["bottom"]), ("refn", c + 2.95, ref.bars["top"])):
+        strap(d, x, 0, bar[3] + 0.1, "m3")
+        ports[name] = ("m3", (x - WIDE / 2, 0, x + WIDE / 2, 0.5))
 
-    slicer_half(d, c, height)
-    slicer_half(Mirrored(layout, cell, c), c, height)
+    halves = slicer_half(d, c), slicer_half(Mirrored(layout, cell, c), c)
 
-    # latch cross on m4, over the clock: outm to the plus side's gates, outp to the minus side's
-    track(d, c - 2.04, "m2", c + 1.0, "m1", 17.5)
-    track(d, c + 2.04, "m2", c - 1.0, "m1", 18.15)
+    # latch cross on m4: outm to the plus side's gates, outp to the minus side's
+    for x1, x2, y in ((c - 2.04, c + 1.0, 18.0), (c + 2.04, c - 1.0, 18.93)):
+        drop(d, x1, y, "m2", "m4", WIDE)
+        drop(d, x2, y, "m1", "m4", WIDE)
+        d.box("m4", min(x1, x2) - WIDE / 2, y, max(x1, x2) + WIDE / 2, y + WIDE)
 
-    # keeper gates: q to the plus side's keepers, qb to the minus side's
-    track(d, c - 4.45, "m3", c + 3.65, "m3", 15.6)
-    track(d, c + 4.45, "m3", c - 3.65, "m3", 16.25)
+    # keepers cross-coupled; the plus side's rows answer in the minus side's frame
+    (keep_p, set_n), (keep_p_r, set_n_r) = halves
+    gate, gate_r = keep_p.bars["top"], keep_p_r.bars["top"]
+    gate_r = (2 * c - gate_r[2], gate_r[1], 2 * c - gate_r[0], gate_r[3])
+    bar_drop(d, gate, c - 1.15)
+    d.box("m3", c - 1.15 - WIDE / 2, gate[1] - 0.03, c + 0.36 + WIDE / 2, gate[1] - 0.03 + WIDE)
+    drop(d, c + 0.36, gate[1] - 0.03)
+    link = gate[1] - 0.68
+    d.box("m1", gate_r[0], gate_r[1], c + 1.31, gate_r[3])
+    drop(d, c - 0.36, link)
+    d.box("m3", c - 0.36 - WIDE / 2, link, c + 1.15 + WIDE / 2, link + WIDE)
+    strap(d, c + 1.15, link, gate_r[3] + 0.03, "m3")
+    drop(d, c + 1.15, gate_r[1], "m1", "m3", gate_r[3] - gate_r[1])
 
-    # clock: from the bottom edge on the right to the axis, then up the axis to the tail and precharge bars
-    d.box("m3", c - SPINE / 2, 0.15, c + 3.25 + SPINE / 2, 0.48)
-    ports["clk"] = ("m3", (c + 3.25 - SPINE / 2, 0, c + 3.25 + SPINE / 2, 0.48))
-    spine(d, c, 0.15, Y_LATCH_P + 3.73)
-    drop(d, c, tail.bars["top"][1], "m1", "m3", 0.23)
-    drop(d, c, Y_LATCH_P + 3.4, "m1", "m3", 0.23)
+    # set nodes cross above the set-reset rows, setm on m2 and setp on m4 a track higher, because side by
+    # side on one metal their coupling slowed the set-reset stage
+    bar, strip_top = set_n.bars["top"], set_n.strips[0][3] - 0.1
+    setm_y, setp_y = bar[3] + 0.11, bar[3] + 0.61
+    for x, y in ((c - 3.72, strip_top), (c + 1.95, bar[1])):
+        riser(d, x, y, setm_y + PAD)
+        d.via_stack(x - 0.16, setm_y, x + 0.16, setm_y + PAD, "m1", "m2")
+    d.box("m2", c - 3.88, setm_y, c + 2.11, setm_y + PAD)
+    for x, y in ((c + 3.72, strip_top), (c - 1.95, bar[1])):
+        riser(d, x, y, setp_y + PAD)
+        drop(d, x, setp_y, "m1", "m4")
+    d.box("m4", c - 2.11, setp_y, c + 3.88, setp_y + WIDE)
 
-    ports["q"] = ("m3", (c - 4.45 - SPINE / 2, height - 0.5, c - 4.45 + SPINE / 2, height))
-    ports["qb"] = ("m3", (c + 4.45 - SPINE / 2, height - 0.5, c + 4.45 + SPINE / 2, height))
+    # clock to the tail bar, and up both outer edges to the precharge bars so that it passes the halves alike
+    d.box("m1", c - 1.8, tail.bars["bottom"][1], c + 1.66, tail.bars["bottom"][3])
+    drop(d, c + 1.5, tail.bars["bottom"][1], "m1", "m4", 0.23)
+    d.box("m4", c - 5.35 - WIDE / 2, 1.2, c + 5.35 + WIDE / 2, 1.2 + WIDE)
+    ports["clk"] = ("m3", d.box("m3", c + 3.75 - WIDE / 2, 0, c + 3.75 + WIDE / 2, 1.2 + WIDE))
+    drop(d, c + 3.75, 1.2, "m3", "m4", WIDE)
+    clk_top = Y_LATCH_P + 3.4
+    for x in (c - 5.35, c + 5.35):
+        strap(d, x, 1.2, clk_top + WIDE, "m4")
+    d.box("m4", c - 5.35 - WIDE / 2, clk_top, c + 5.35 + WIDE / 2, clk_top + WIDE)
+    drop(d, c, clk_top, "m1", "m4", 0.23)
+
+    # outputs
+    for name, x in (("q", centre(set_n.strips[2])), ("qb", 2 * c - centre(set_n_r.strips[2]))):
+        strap(d, x, Y_SET_N + 0.05, height, "m3")
+        drop(d, x, Y_SET_N + 0.05)
+        ports[name] = ("m3", (x - WIDE / 2, height - 0.5, x + WIDE / 2, height))
     ports["VDD"] = ("m2", (0, Y_RAIL, width, height))
     ports["VSS"] = ("m2", (0, 0, width, 1.0))
     d.box("boundary", 0, 0, width, height)
-    return cell, ports
+    return cell, {name: (metal, tuple(round(snap(v), 3) for v in box)) for name, (metal, box) in ports.items()}
