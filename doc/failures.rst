@@ -397,3 +397,56 @@ Third attempt: target at the centre, tracking low-pass
    not the tap of the largest opening ratio (tap 13 against 11 with the CTLE held at code 0). The error
    slicer's neighbour comparison that the plan allows can move a landing by one code, which does not cover
    misses of three.
+
+Layout of dfe_half
+------------------
+
+Resistor implant narrower than its rule
+   The first probe of the drawing primitives drew the rpm of a 0.35 µm resistor 0.2 µm round its poly, 0.75 µm
+   wide, and the kit's deck asked for 1.27 µm (rpm.1a). The rpm is now at least 1.27 µm wide, centred on the
+   poly.
+
+Implant and npc gaps between neighbouring devices
+   Rows and resistors placed side by side left nsdm, psdm, npc and rpm gaps of 0.15 to 0.37 µm (nsdm.1,
+   psdm.1, npc.2, rpm.2). Each group of neighbours now has one merged implant, npc or rpm box over it.
+
+Resistor poly near gate poly
+   Magic's full rules keep a poly resistor 0.48 µm from other poly (poly.9), which the kit's KLayout deck does
+   not check. The summer's load heads sat 0.44 µm from the header's gate bar and the degeneration 0.42 µm from
+   a tail row's bar. Both resistors were moved 0.1 µm.
+
+Devices too far from a substrate tap
+   Magic's latch-up rule (LU.2) flagged the summer's input pairs and the slicer's latch and set-reset rows,
+   more than 15 µm from a p-tap. Substrate taps were added at those rows.
+
+Well tap not on VDD
+   The slicer's n-tap met1 stopped 0.07 µm short of its VDD spine, so LVS found the well on its own net. The
+   tap's met1 now reaches the spine.
+
+Output pair shorted in the mirrored half
+   The slicer's mirrored half returned its boxes in the other half's frame, and a route built on them shorted
+   q to qb. LVS found the short, and those coordinates are mirrored before use.
+
+Feedback input on the degeneration
+   A rewrite of the summer's gate lines put the fbp line 0.2 µm too low, over the degeneration heads. DRC can't
+   see a short between nets; LVS did, and the line was raised.
+
+Divider leg in two pieces
+   The 45 µm leg of the summer's common-mode divider does not fit the cell's height in one piece, so it is two
+   22.5 µm pieces in series. A first try drew 22.0 µm pieces so that the extra head resistance would leave the
+   reference unchanged, and LVS refused the 44 µm total (series resistors are merged and compared within 1 %).
+   The pieces are 22.5 µm, and the extra head raises the common-mode reference by 8 mV (ngspice, divider alone,
+   all corners), which shows as a 5 to 9 mV higher output common mode.
+
+Metal spacing at via landings
+   Via landings wider than their buses or risers broke met1, met2 and met3 spacing in several places (m1.2,
+   m2.2, m3.2), and stacked via landings to met4 broke met3's minimum area. Tracks were pitched on the landing
+   size, same-net landings joined, and the top cell's vias onto its 0.33 µm met3 risers use the riser as
+   their met3 enclosure.
+
+Slicer too slow with its wiring
+   The first slicer layout resolved 15 mV in 524 ps at ss_cold, against 241 ps on the schematic, because its
+   long met3 spines ran side by side on the latch nodes. Shorter spines gave 413 ps but coupled the clock and
+   one input unequally, a systematic offset of 7.3 mV. The latch rows were then drawn face to face with the
+   set-reset stage above them and the clock fed up both outer edges alike, which gave 330 ps in the slicer
+   bench with the slicer alone extracted and 312.8 ps in dfe_half's bench with the whole block extracted.
