@@ -35,7 +35,7 @@ def eye_plot(folder, corner, out):
         axis.set_title(f"{side} summer output")
         axis.set_xlabel("time from slicer clock edge (ps)")
     axes[0].set_ylabel("differential (mV)")
-    figure.suptitle(f"Transistor lane, 16 dB channel, {corner} (schematic)")
+    figure.suptitle(f"Transistor lane, 16 dB channel, {corner} (dfe_half extracted, other blocks schematic)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)

@@ -63,9 +63,9 @@ Benches
      - return_loss
    * - ctle_stage
      - ctle
-   * - dfe_summer, tap_dac
+   * - dfe_half (extracted), tap_dac
      - summer
-   * - slicer
+   * - dfe_half (extracted)
      - slicer
    * - det_bpf, det_power, vdac
      - detector
@@ -238,6 +238,53 @@ Several figures without a row leave the span of the signed corners by more than 
 
 The logic clock stays inside its window at every crossing. ckd rises 817 to 941 ps after ck_e and falls 830 to
 962 ps after ck_o, inside the span of the signed corners (817 to 979 ps), because clk_buf holds no passive.
+
+Drawn dfe_half
+--------------
+
+The summer and slicer benches simulate the extracted dfe_half once it is drawn, so both were run again with
+``benches/crossed.py --bench summer --bench slicer`` on commit 7ad5f1b. Every row that holds at the crossings
+passed. The slicer row is held at the two ss crossings only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_rc_typical
+     - ff_hot_low_supply
+     - ss_cold_rc_low
+     - ff_cold_rc_high
+   * - summer_time_constant
+     - at most 65 ps
+     - 20.3 ps
+     - 23.1 ps
+     - 18.5 ps
+     - 27.0 ps
+   * - tap_settle
+     - at most 150 ps
+     - 93.3 ps
+     - 70.6 ps
+     - 89.5 ps
+     - 74.0 ps
+   * - summer_compression
+     - at least 400 mV
+     - 601.9 mV
+     - 433.0 mV
+     - 616.8 mV
+     - 612.4 mV
+   * - summer_cm_low, summer_cm_high
+     - 1.0 to 1.45 V
+     - 1.176 to 1.179 V
+     - 1.048 to 1.104 V
+     - 1.174 to 1.177 V
+     - 1.301 to 1.305 V
+   * - slicer_resolution
+     - at most 350 ps
+     - 305.3 ps
+     - 226.8 ps (not held)
+     - 301.5 ps
+     - 188.0 ps (not held)
 
 Detector on the present design
 ------------------------------

@@ -12,8 +12,10 @@ the Nyquist power lies inside the dead band, and adapts the tap and dLev by sign
 summer tails are biased from a constant-gm reference on res_high_po, so their gains follow ratios of like
 resistors over the corners.
 
-Every circuit is a hand-written SPICE subcircuit on the kit's devices, in analog/. Nothing is drawn yet,
-so every transistor figure below comes from the schematic with junction areas and estimated wire loads.
+Every circuit is a hand-written SPICE subcircuit on the kit's devices, in analog/. dfe_half, the summer with
+its two slicers, is drawn (section Layout) and simulated from its extraction with capacitance only; every
+other block is simulated from its schematic with junction areas and estimated wire loads. Each figure below
+says which.
 
 Pins
 ----
@@ -111,12 +113,14 @@ model then gives 116 errors in the 1,000 words after idle on the 16 dB channel a
 Performance
 -----------
 
-The table gives the worst figure over the corners of each row, from ``signoff run signoff/lane.toml`` in a
-clean-clone CI run (``.ci/run``) of the present design, on commit 6824d91. The channels are the project's own
-RLGC models and no compliance with a standard is claimed. A transistor run of a few hundred bits proves no low
-error rate, and ngspice's devices carry no noise in transient, so the error rows give the count of bits
-compared and no rate. Nothing is drawn yet, so every transistor figure comes from the schematic with junction
-areas and estimated wire loads.
+The table gives the worst figure over the corners of each row. The rows of the lane, model, slicer, summer and
+logic benches, which simulate the extracted dfe_half, come from ``signoff sim signoff/lane.toml BENCH`` at
+tt, ss_hot, ss_cold and ff_cold on commit 7ad5f1b. The rows of the CTLE, termination, slicer offset,
+detector and clock benches, whose circuits have not changed since, come from ``signoff run
+signoff/lane.toml`` in the clean-clone CI run (``.ci/run``) of commit 6824d91. The channels are the project's
+own RLGC models and no compliance with a standard is claimed. A transistor run of a few hundred bits proves no
+low error rate, and ngspice's devices carry no noise in transient, so the error rows give the count of bits
+compared and no rate.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -128,29 +132,29 @@ areas and estimated wire loads.
      - Source
    * - PRBS7 errors, 16 dB channel, logic-found codes
      - 0
-     - 0 in 183 bits at every corner
+     - 0 in 182 bits (ss_hot) and in 183 bits (tt, ss_cold, ff_cold)
      - all
-     - schematic
+     - extracted dfe_half
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 322.6 mV
+     - 317.0 mV
      - ss_cold
-     - schematic
+     - extracted dfe_half
    * - summer output eye width
      - at least 0.4 UI
-     - 0.859 UI
+     - 0.844 UI
      - ss_hot
-     - schematic
+     - extracted dfe_half
    * - model eye height against transistors
      - at most 20 %
-     - 2.62 %
+     - 2.12 %
      - ss_hot
-     - model and schematic
+     - model and extracted dfe_half
    * - model sampling margin against transistors
      - at most 20 %
-     - 4.47 %
-     - ff_cold
-     - model and schematic
+     - 2.12 %
+     - ss_hot
+     - model and extracted dfe_half
    * - CTLE boost at 800 MHz, code 0
      - at most 1 dB
      - 0.478 dB
@@ -166,11 +170,11 @@ areas and estimated wire loads.
      - 1.262 dB and 1.026 dB
      - ss_cold, ss_hot
      - schematic
-   * - slicer, 15 mV resolved
+   * - slicer, 15 mV resolved at the summer output
      - at most 350 ps
-     - 241.3 ps
-     - ss_cold
-     - schematic
+     - 312.8 ps
+     - ss_hot
+     - extracted dfe_half
    * - slicer offset sigma, 30 samples
      - at most 8 mV
      - 6.37 mV
@@ -184,12 +188,12 @@ areas and estimated wire loads.
    * - adapted CTLE code against the best model eye
      - within 1 step
      - 3 steps (missed)
-     - ss_hot
+     - tt, ss_hot
      - model
    * - adapted tap against the best model eye
      - within 1 step
-     - 5 steps (missed)
-     - ff_cold
+     - 8 steps (missed)
+     - tt
      - model
    * - adaptation time
      - at most 4,000 words
@@ -203,9 +207,9 @@ areas and estimated wire loads.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 10.23 pJ/bit
+     - 10.74 pJ/bit
      - tt
-     - schematic
+     - extracted dfe_half
 
 .. list-table:: Rows of the design (gain staging, detector, clocks)
    :header-rows: 1
@@ -216,23 +220,23 @@ areas and estimated wire loads.
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 176.3 to 221.6, 239.4 to 334.7 (missed), 185.6 to 235.1, 152.5 to 189.9 mV
+     - 176.3 to 220.0, 273.6 to 337.9 (missed), 195.9 to 232.5, 153.1 to 189.1 mV
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 1.862, 1.560 (missed), 1.583 (missed), 1.882
+     - 1.883, 1.555 (missed), 1.589 (missed), 1.912
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 2.100, 1.367, 1.949, 2.438
+     - 2.115, 1.354, 1.971, 2.751
      - model
    * - tap codes above the largest best tap
      - at least 3
-     - 29, 27, 27, 30
+     - 25, 30, 30, 29
      - model
    * - P r (1 + d) over the threshold DAC full scale
      - at most 90 %
-     - 60.2, 66.8, 69.5, 56.3 %
+     - 60.2, 66.5, 69.3, 56.2 %
      - model
    * - CTLE DC gain, stage 1 and stage 2
      - within 0.5 dB of tt (-0.252 and -0.284 dB)
@@ -248,12 +252,12 @@ areas and estimated wire loads.
      - schematic
    * - summer 1 dB compression, output
      - at least 400 mV
-     - 591.6, 597.1, 573.7, 603.8 mV
-     - schematic
+     - 624.6, 649.7, 591.7, 632.0 mV
+     - extracted dfe_half
    * - summer output common mode over the tap codes
      - 1.0 to 1.45 V
-     - 1.216 to 1.227, 1.075 to 1.126, 1.169 to 1.172, 1.291 to 1.295 V
-     - schematic
+     - 1.221 to 1.234, 1.075 to 1.127, 1.177 to 1.179, 1.300 to 1.304 V
+     - extracted dfe_half
    * - detector ratio of a fixed PRBS7 input
      - 0.95 to 1.25 dB
      - 1.101, 1.102, 1.385 (missed), 1.109 dB
@@ -276,9 +280,9 @@ areas and estimated wire loads.
      - OpenSTA on the synthesised netlist
 
 The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
-level at the same instant (Link model, section Eye). The adaptation per channel is given below at tt, at the
-corner of the largest CTLE miss (ss_hot) and at the corner of the largest tap miss (ff_cold), from the model
-bench of the same CI run.
+level at the same instant (Link model, section Eye). The adaptation per channel is given below at tt (the
+largest tap miss, and a CTLE miss of 3 codes), ss_hot (a CTLE miss of 3 codes) and ff_cold, from the model
+bench run by ``signoff sim`` on commit 7ad5f1b with the extracted dfe_half.
 
 .. list-table:: Adapted and best codes (CTLE/tap)
    :header-rows: 1
@@ -291,29 +295,29 @@ bench of the same CI run.
      - ff_cold adapted
      - ff_cold best
    * - 6
-     - 9/0
-     - 9/0
-     - 8/3
-     - 9/4
+     - 9/14
+     - 12/6
+     - 8/4
+     - 9/1
      - 11/2
      - 12/1
    * - 8
      - 10/4
-     - 11/2
-     - 8/0
-     - 8/0
-     - 12/5
-     - 14/0
-   * - 10
-     - 11/2
      - 11/1
-     - 10/0
+     - 9/0
      - 8/1
-     - 13/1
-     - 14/0
-   * - 12
-     - 12/0
+     - 12/3
+     - 14/1
+   * - 10
+     - 11/1
      - 11/2
+     - 10/0
+     - 8/0
+     - 13/0
+     - 14/1
+   * - 12
+     - 12/3
+     - 11/4
      - 11/0
      - 9/0
      - 14/0
@@ -322,9 +326,9 @@ bench of the same CI run.
      - 13/0
      - 12/0
      - 12/0
-     - 9/1
+     - 9/0
      - 15/0
-     - 14/0
+     - 14/2
    * - 16
      - 14/0
      - 12/0
@@ -338,62 +342,118 @@ model at tt the detector's ratio at the best code spreads 6.1 dB over the channe
 it by about 1.2 dB, and on the short channels the opening ratio varies by 1 % over six codes, so no single
 target lands every channel within one code of the best eye.
 
-At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 26, and the transistor lane then
-showed 0 errors in 183 bits, an eye of 296.3 mV and 0.906 UI and a sampling margin of 142.3 mV, against
-292.6 mV and 144.4 mV from the model. The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png``
-were made by ``benches/plot_lane.py`` from that run's folder.
+At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 26, and the transistor lane with the
+extracted dfe_half then showed 0 errors in 183 bits, an eye of 292.3 mV and 0.891 UI and a sampling margin of
+144.2 mV, against 290.8 mV and 143.5 mV from the model (``signoff sim signoff/lane.toml lane --corner tt`` on
+commit 7ad5f1b). The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
+``benches/plot_lane.py`` from that run's folder.
 
 Power
 -----
 
-The block benches give the supply power of each block at tt (schematic, the CI run above). The lane bench
-measures the whole lane's supply, 10.23 pJ/bit at 1.6 Gb/s.
+The block benches give the supply power of each block at tt. The lane bench measures the whole lane's supply,
+10.74 pJ/bit at 1.6 Gb/s with the extracted dfe_half (``signoff sim`` on commit 7ad5f1b).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Power at tt (mW)
-     - Bench
+     - Bench and source
    * - rx_term and common mode
      - 0.18
-     - return_loss
+     - return_loss, schematic, CI run of 6824d91
    * - CTLE, two stages
      - 5.51
-     - ctle
+     - ctle, schematic, CI run of 6824d91
    * - detector with its DACs and comparators
      - 1.81
-     - detector
-   * - summers, two
-     - 5.77
-     - summer
-   * - slicers, four
-     - 1.84
-     - slicer, ss_hot
+     - detector, schematic, CI run of 6824d91
+   * - dfe_half, two (each a summer and two slicers)
+     - 7.53
+     - slicer, extracted, ``signoff sim`` at tt on 7ad5f1b
    * - clock buffers
      - 1.83
-     - clock
+     - clock, schematic, CI run of 6824d91
    * - bias
      - 0.53
-     - clock
+     - clock, schematic, CI run of 6824d91
 
-The slicer bench runs at the slow corners only, so the slicers' figure is four times its ss_hot figure of
-0.459 mW. The CTLE takes more than the 4.3 mW of the plan, because its tails carry 16 units a side so that
-stage 1 stays linear with the shorter loads that keep its output pole above 2.5 GHz. Each summer carries 15
-tail units a side (1.5 mA at tt) for the chain's headroom at the slow corners, which took the energy from
-9.11 to 10.23 pJ/bit.
+Each dfe_half takes 3.76 mW at tt in the slicer bench (its slicers clocked at 800 MHz, the summer biased from
+the bias cell), of which the summer bench gives 2.86 mW to the summer. The CTLE takes more than the 4.3 mW of
+the plan, because its tails carry 16 units a side so that stage 1 stays linear with the shorter loads that keep
+its output pole above 2.5 GHz. Each summer carries 15 tail units a side (1.5 mA at tt) for the chain's headroom
+at the slow corners, which took the energy from 9.11 to 10.23 pJ/bit on the schematic. With the extracted
+dfe_half the lane bench gives 10.74 pJ/bit at tt.
+
+Layout
+------
+
+dfe_half, one summer with its data and error slicers, is the drawn block. ``layout/dfe_half.py`` draws it
+with klayout.db on the kit's layers and writes ``build/gds/dfe_half.gds`` in every build (``make gds``); the
+GDS is not committed. ``make layout-png`` draws ``doc/img/dfe_half_layout.png`` from it with the same
+script. ``signoff run signoff/dfe_half.toml`` checks it with the kit's KLayout deck and Magic's full rules,
+matches it against the schematic with Magic and Netgen, extracts it with capacitance only and runs the
+block's own row on the extracted netlist. The lane, model, summer and slicer benches of
+``signoff/lane.toml`` simulate the same extracted netlist; every other block is still its schematic.
+
+.. image:: img/dfe_half_layout.png
+
+The data slicer sits left of the summer and the error slicer, mirrored, right of it. The summer's output
+buses run across the whole summer, and each side reaches its slicer's inputs through two mirrored jogs of
+equal length. The clock enters at the bottom centre on met4 and climbs to both slicers by mirrored risers.
+In each slicer the main and threshold pairs share one diffusion as A A B B B B A A with dummy poly at the
+ends, over a tail centred under them, and the two latch halves are drawn from one mirrored description. In
+the summer the lvt pair and the tap pair share one row, common-centroid, the two tails interleave their 15
+units a side over three rows with dummy poly at every end, and the loads and the common-mode loop are
+mirrored about the cell's axis. The 45 µm leg of the common-mode divider is two 22.5 µm pieces in series,
+which raises the output common mode by 5 to 9 mV (Design failures, Layout of dfe_half).
+
+.. list-table:: dfe_half, from ``signoff run signoff/dfe_half.toml`` on commit CommitRef
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - size
+     - 49.5 µm x 51.45 µm, 2546.8 µm² (dfe_half.area_um2)
+   * - DRC, KLayout deck and Magic full rules
+     - no violation
+   * - LVS
+     - 74 devices and 15 ports match
+   * - extracted wiring capacitance, all nets
+     - 388.7 fF (dfe_half.wiring_fF)
+   * - summer outputs outp, outn
+     - 17.3, 17.0 fF
+   * - clock
+     - 36.8 fF
+   * - data slicer dm, dp, outm, outp, tail
+     - 12.1, 12.0, 9.1, 9.2, 19.3 fF
+   * - slicer resolution, 15 mV at the summer output
+     - 312.8 ps at ss_hot, 308.7 ps at ss_cold (limit 350 ps)
+
+On the schematic the same deck gives 223.3 ps at ss_hot and 237.6 ps at ss_cold (``signoff sim`` with
+``--schematic``), so the drawn wiring costs 71 to 90 ps. Most of it is on the latch nodes, the slicer outputs
+and the clock (Design failures, Layout of dfe_half).
+With the extracted block the summer's time constant is 21.8 to 24.0 ps and its tap settles in 65.9 to 97.0 ps
+over the four corners, against 65 ps and 150 ps (``signoff sim signoff/lane.toml summer`` on the same
+commit).
 
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 748 CPU
-seconds at tt, 743 at ss_hot, 557 at ss_cold and 553 at ff_cold in the lane benches of the clean-clone CI
-run, against a budget of 400 at tt, which it misses. Run alone, the tt deck took 491 s; a 20 ps ceiling took
-it to 345 s but moved the sampling margin by 3.5 %, so the 10 ps ceiling stays (Design failures, Lane
-bench). The 15 capacitor elements of each CTLE stage and the
-clock's delay chain added devices to a deck whose cost grows with its device count. Moving the CTLE decoder
-from the stages into the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck runs with
-a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a 1e-23 s time step at the
-end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU seconds in its
-vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 194 to 221 CPU s at
-each corner against its budget of 240. The CI run took 27 minutes 2 seconds of wall time on 8 cores.
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) with the extracted
+dfe_half took 800 CPU seconds at tt, 820 at ss_hot and 630 at ss_cold, run as three lane benches at once with
+the model bench beside them, and 617 at ff_cold beside one block bench (``signoff sim`` on commit 7ad5f1b). The budget is
+400 at tt, which the deck misses, and signoff/pending lists it. On the schematic the tt deck took 748 s in the
+CI run of 6824d91 and 491 s alone, and a 20 ps ceiling took it to 345 s but moved the sampling margin by
+3.5 %, so the 10 ps ceiling stays (Design failures, Lane bench). The 15 capacitor elements of each CTLE stage
+and the clock's delay chain added devices to a deck whose cost grows with its device count. Moving the CTLE
+decoder from the stages into the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck
+runs with a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a 1e-23 s time
+step at the end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU seconds in
+its vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 113 to 127 CPU s at
+each corner against its budget of 240, with the four corners run at once.
+
+``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and the
+layout fault) took 2 minutes 2 seconds of wall time on 7ad5f1b. The last clean-clone CI run, of 6824d91 before
+dfe_half was drawn, took 27 minutes 2 seconds on 8 cores.

@@ -450,3 +450,6 @@ Slicer too slow with its wiring
    one input unequally, a systematic offset of 7.3 mV. The latch rows were then drawn face to face with the
    set-reset stage above them and the clock fed up both outer edges alike, which gave 330 ps in the slicer
    bench with the slicer alone extracted and 312.8 ps in dfe_half's bench with the whole block extracted.
+   On the version before that, ngspice runs of dfe_half's deck at ss_cold with the extracted capacitance
+   taken off one group of nets at a time moved the figure from 356.7 ps by 53 ps (latch outputs), 44 ps (dm
+   and dp), 30 ps (slicer decisions) and 28 ps (clock), and by 116 ps with every wiring capacitor taken off.

@@ -216,6 +216,10 @@ Parameters and their benches
      - 200 ns from the architecture's wake budget; the wake bench holds the transistors to it at every
        corner (rows wake_bias, wake_ctle and wake_summer)
 
+dfe_half in these benches is its extraction from the drawn layout, with capacitance only, as in the lane. The
+slicer's own parameters (``ramps``, ``slicer``) and the clock delays come from the slicer and summer
+schematics, against which LVS checks the drawn dfe_half.
+
 Assumptions
 -----------
 

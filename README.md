@@ -19,40 +19,47 @@ decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap i
 
 ## Results
 
-Every figure below is the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold) from `signoff
-run signoff/lane.toml` in a clean-clone CI run of the present design (commit 6824d91). Nothing is drawn yet,
-so the transistor figures come from the schematic with junction areas and estimated wire loads. The error rows
-count bits compared and prove no low error rate, because ngspice's devices carry no noise in transient.
+dfe_half, the summer with its data and error slicers, is drawn by `layout/dfe_half.py` and simulated from its
+extraction (capacitance only); every other block is a schematic with junction areas and estimated wire loads.
+`signoff run signoff/dfe_half.toml` signs off the drawn block alone (SIGNOFF PASS on commit 7ad5f1b: DRC and
+LVS clean, 2546.8 µm², 388.7 fF of wiring, the layout fault caught by LVS).
+
+The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold). The rows of
+the lane, model, slicer, summer and logic benches, which simulate the extracted dfe_half, come from `signoff sim
+signoff/lane.toml BENCH` at each corner on commit 7ad5f1b; the rows of the other blocks, whose circuits have
+not changed since, come from the clean-clone CI run of commit 6824d91. The error rows count bits compared and
+prove no low error rate, because ngspice's devices carry no noise in transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | schematic |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 322.6 mV, 0.859 UI | schematic |
-| model against transistors, eye height and sampling margin | 20 % | 2.6 %, 4.5 % | model and schematic |
+| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 182 or 183 bits, every corner | extracted dfe_half |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 317.0 mV, 0.844 UI | extracted dfe_half |
+| model against transistors, eye height and sampling margin | 20 % | 2.1 %, 2.1 % | model and extracted dfe_half |
 | CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.48 dB, 17.71 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.26 dB, 1.03 dB | schematic |
-| slicer resolves 15 mV (slow corners) | 350 ps | 241.3 ps | schematic |
+| slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 312.8 ps | extracted dfe_half |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
-| adapted CTLE code and tap against the best model eye | 1 step | 3 and 5 steps (missed, pending) | model |
+| adapted CTLE code and tap against the best model eye | 1 step | 3 and 8 steps (missed, pending) | model |
 | adaptation time | 4,000 words | 3,556 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 10.23 pJ/bit | schematic |
-| data level at the adapted codes | 150 to 250 mV | 152.5 to 334.7 mV (missed at ss_hot) | model |
+| energy per bit at tt (stretch) | 12 pJ/bit | 10.74 pJ/bit | extracted dfe_half |
+| data level at the adapted codes | 150 to 250 mV | 153.1 to 337.9 mV (missed at ss_hot) | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
 
-The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner of the largest CTLE miss:
-6 dB 8/3 against 9/4, 8 dB 8/0 against 8/0, 10 dB 10/0 against 8/1, 12 dB 11/0 against 9/0, 14 dB 12/0
-against 9/1, 16 dB 13/0 against 10/0. The best eye is the largest opening over the data level, and the
+The adaptation per channel, adapted against best (CTLE/tap), at tt, the corner of the largest tap miss:
+6 dB 9/14 against 12/6, 8 dB 10/4 against 11/1, 10 dB 11/1 against 11/2, 12 dB 12/3 against 11/4, 14 dB
+13/0 against 12/0, 16 dB 14/0 against 12/0. The best eye is the largest opening over the data level, and the
 adaptation rows are missed after three recorded attempts (doc/failures.rst, section Adaptation). The chain's
-headroom over the data level (summer_headroom, 1.560 at ss_hot and 1.583 at ss_cold against 1.6) and the
-detector's ratio at ss_cold are missed after three recorded attempts as well.
+headroom over the data level (summer_headroom, 1.555 at ss_hot and 1.589 at ss_cold against 1.6) and the
+detector's ratio at ss_cold are missed after three recorded attempts as well. The lane's transistor deck takes
+800 CPU seconds at tt against the plan's 400 (listed in signoff/pending).
 
 The logic's bench passes 20 cases and fails 1 (the training case, the same adaptation miss), with no unknown
 output after reset. The 800 MHz front end meets setup and hold in OpenSTA at the slow and fast sky130hd
-corners with a 5 % derate (0.009 ns of setup slack at ss_n40C_1v60). The OpenROAD flow of the logic, the
-layout of dfe_half, the second circuit fault and the layout fault are not built yet, and signoff/pending lists
-them with every row that is not met. The datasheet (doc/) gives each figure with its corner.
+corners with a 5 % derate (0.009 ns of setup slack at ss_n40C_1v60). The OpenROAD flow of the logic and the
+second circuit fault are not built yet, and signoff/pending lists them with every row that is not met. The
+datasheet (doc/) gives each figure with its corner.
 
 ## Using it
 
@@ -61,8 +68,10 @@ Two commands do all the set-up on a fresh machine (Debian with the tools listed 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the channels, trains on the link model with the logic in Icarus, and runs the transistor lane at the typical corner, printing its figures |
-| `make check` | everything CI runs: builds from source, runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | everything CI runs: builds from source (the GDS of dfe_half too), runs the tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
+`make gds` writes build/gds/dfe_half.gds from `layout/dfe_half.py`, and `make layout-png` draws
+doc/img/dfe_half_layout.png from it.
 `make review` runs the benches that carry no locked row (summer, detector, clock, wake) at every corner.
 `make crossed` runs the shortest bench of each block at the crossed corners of the specification's ranges
 (doc/corners.rst); it is not part of CI.
@@ -71,7 +80,8 @@ Two commands do all the set-up on a fresh machine (Debian with the tools listed 
 ## Tools
 
 The project needs ngspice, Icarus Verilog, Yosys (with read_slang), OpenSTA (sta), the SKY130 PDK under `$PDK_ROOT`, Python 3
-with the packages in requirements.txt, and `signoff`, the sign-off command of this machine. The last line
+with the packages in requirements.txt, the klayout Python module (from `$PYTHON_EXE`, or python3), and
+`signoff`, the sign-off command of this machine, which runs Magic, Netgen and KLayout for the drawn block. The last line
 of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending with its reason.
 
@@ -80,6 +90,7 @@ that failed is listed in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block, and the levels above them (dfe_half, detector, lane) |
+| layout/ | the klayout.db script that draws dfe_half |
 | benches/ | the bench scripts run by signoff, their measurement code, the crossed-corner configuration and script, and the development deck in benches/dev/ |
 | sim/ | the ngspice helpers that the benches and the model's characterisation share |
 | channel/ | the channel generator, source and analytic S21 |
@@ -87,7 +98,7 @@ that failed is listed in signoff/pending with its reason.
 | rtl/ | the logic in SystemVerilog (rx_logic and its modules) |
 | tb/ | the cocotb bench of the logic against the model, and the training script that the model and lane benches call |
 | flow/ | the OpenSTA timing of the 800 MHz front end |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the lane, and the drawn dfe_half alone), the locked limits and the list of open items |
 | tests/ | pytest tests of the project's own measurement code; tests/cases/ holds inputs that the project wrote, tests/faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures and the reference pages of each part |
 
