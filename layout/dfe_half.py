@@ -99,24 +99,14 @@ class Drawing:
             self.box(metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
-def licon_column(drawing, x_centre, y1, y2):
-    """licon centred on x over a diffusion span, 0.06 in from its ends"""
-    count = max(1, int((y2 - y1 - 0.12 + 0.17) // 0.34))
-    height = count * 0.17 + (count - 1) * 0.17
+def cut_column(drawing, cut, x_centre, y1, y2, space):
+    """0.17 µm cuts centred on x, as many as fit between y1 and y2 at the given spacing"""
+    count = max(1, int((y2 - y1 + space) // (0.17 + space)))
+    height = count * 0.17 + (count - 1) * space
     bottom = snap((y1 + y2 - height) / 2)
     for row in range(count):
-        y = bottom + row * 0.34
-        drawing.box("licon", x_centre - 0.085, y, x_centre + 0.085, y + 0.17)
-    return bottom, bottom + height
-
-
-def mcon_column(drawing, x_centre, y1, y2):
-    count = max(1, int((y2 - y1 + 0.19) // 0.36))
-    height = count * 0.17 + (count - 1) * 0.19
-    bottom = snap((y1 + y2 - height) / 2)
-    for row in range(count):
-        y = bottom + row * 0.36
-        drawing.box("mcon", x_centre - 0.085, y, x_centre + 0.085, y + 0.17)
+        y = bottom + row * (0.17 + space)
+        drawing.box(cut, x_centre - 0.085, y, x_centre + 0.085, y + 0.17)
     return bottom, bottom + height
 
 
@@ -181,9 +171,9 @@ class Row:
         self.strips = []
         for index in range(len(self.gates) + 1):
             centre = x + SD / 2 + index * pitch
-            licon_bottom, licon_top = licon_column(drawing, centre, self.y1, self.y2)
+            licon_bottom, licon_top = cut_column(drawing, "licon", centre, self.y1 + 0.06, self.y2 - 0.06, 0.17)
             drawing.box("li", centre - 0.085, licon_bottom - 0.08, centre + 0.085, licon_top + 0.08)
-            mcon_column(drawing, centre, licon_bottom - 0.05, licon_top + 0.05)
+            cut_column(drawing, "mcon", centre, licon_bottom - 0.05, licon_top + 0.05, 0.19)
             low = licon_bottom - 0.08 - 0.03 - strip_reach[0]
             high = licon_top + 0.08 + 0.03 + strip_reach[1]
             self.strips.append(drawing.box("m1", centre - STRIP / 2, low, centre + STRIP / 2, high))

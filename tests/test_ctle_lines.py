@@ -12,21 +12,10 @@ import lane  # noqa: E402
 import return_loss_bench  # noqa: E402
 import wake_bench  # noqa: E402
 from model import characterise  # noqa: E402
+from netlist_text import joined, subckt_ports  # noqa: E402
 
 STAGE_PORTS = ["inp", "inn", "outp", "outn", *(f"t{k}" for k in range(1, 16)), "vbn", "VDD", "VSS"]
 CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0)
-
-
-def joined(text):
-    return re.sub(r"\n\+", " ", text)
-
-
-def subckt_ports(path, cell):
-    for line in joined(Path(path).read_text()).splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise AssertionError(f"no subcircuit {cell} in {path}")
 
 
 def instances(deck, cell):
