@@ -453,3 +453,12 @@ Slicer too slow with its wiring
    On the version before that, ngspice runs of dfe_half's deck at ss_cold with the extracted capacitance
    taken off one group of nets at a time moved the figure from 356.7 ps by 53 ps (latch outputs), 44 ps (dm
    and dp), 30 ps (slicer decisions) and 28 ps (clock), and by 116 ps with every wiring capacitor taken off.
+
+Model-row fault out of the simulated netlist
+   Once the lane, model and summer benches took dfe_half from its extraction, the planted summer fault, a
+   degeneration written ten times too long in the summer's schematic, no longer reached the model bench, so
+   data_level_low could not catch it. That fault now stands in the drawn block's configuration, where LVS finds
+   the schematic's resistor ten times longer than the drawn one. The model-row fault is now a slip in the bias
+   cell, which is still simulated as a schematic: the vr_hi buffer's input on the ladder node one segment below
+   its tap. dlev_range catches it at ss_hot with 1.22 against 1.25 (``signoff sim signoff/lane.toml model
+   --corner ss_hot`` on a patched copy of commit cb91b0d).

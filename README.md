@@ -22,7 +22,10 @@ decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap i
 dfe_half, the summer with its data and error slicers, is drawn by `layout/dfe_half.py` and simulated from its
 extraction (capacitance only); every other block is a schematic with junction areas and estimated wire loads.
 `signoff run signoff/dfe_half.toml` signs off the drawn block alone (SIGNOFF PASS on commit 7ad5f1b: DRC and
-LVS clean, 2546.8 µm², 388.7 fF of wiring, the layout fault caught by LVS).
+LVS clean, 2546.8 µm², 388.7 fF of wiring). Its configuration carries the layout fault (the error slicer's
+clock left open) and a slip in the summer's schematic (the degeneration ten times too long), both caught by
+LVS; the lane's configuration carries the logic fault and the model-row fault (a slip in the bias cell's
+reference ladder, caught by dlev_range).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold). The rows of
 the lane, model, slicer, summer and logic benches, which simulate the extracted dfe_half, come from `signoff sim
