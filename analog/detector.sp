@@ -1,9 +1,31 @@
 .subckt detector inp inn tonep tonen tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7
-+ l0 l1 l2 l3 l4 l5 l6 l7 wck det_hi det_lo pd vbn VDD VSS
++ l0 l1 l2 l3 l4 l5 l6 l7 wck det_hi det_lo pd det_pd vbn VDD VSS
+
+* own power-down, either pin
+xponpd onmid pd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpondet awake det_pd onmid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnonpd awake pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnondet awake det_pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpoff asleep awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnoff asleep awake VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail bias passed only while on, and held at ground while off
+* the bias line's own diode stays on, so the tails wake as fast as the integrator allows
+xnvbnpass vbn awake vbnon VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnvbnoff vbnon asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* comparator clock, stopped low while off
+xnckgate1 ckgateb wck ckgatemid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnckgate0 ckgatemid awake VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpckgate1 ckgateb wck VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpckgate0 ckgateb awake VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* driver for the two comparator tails, about 80 fF
+xnckdrive ckcomp ckgateb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpckdrive ckcomp ckgateb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * band-pass and power
-xbandpass inp inn tonep tonen tsel t0 t1 t2 t3 bandp bandn pd VDD VSS det_bpf
-xpower inp inn bandp bandn lfsel t0 t1 t2 t3 vint vidle vtop vbn VDD VSS det_power
+xbandpass inp inn tonep tonen tsel t0 t1 t2 t3 bandp bandn asleep VDD VSS det_bpf
+xpower inp inn bandp bandn lfsel t0 t1 t2 t3 vint vidle vtop vbnon VDD VSS det_power
 
 * thresholds from vidle to vtop
 xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS vdac
@@ -20,7 +42,7 @@ xcvint vintfilter VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * vint, vidle and the dac outputs
 xnhia himinus vintfilter hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhib hiplus thr_hi hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnhit hitail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhit hitail vbnon VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrhia himinus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrhib hiplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrhicma himinus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
@@ -28,7 +50,7 @@ xrhicmb hiplus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
 
 xnloa lominus thr_lo lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlob loplus vintfilter lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlot lotail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlot lotail vbnon VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrloa lominus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlob loplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlocma lominus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
@@ -41,8 +63,8 @@ xclob loplus VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * comparators, threshold pairs shorted at the preamplifier common mode
 * det_hi is high when vint is above thr_hi, det_lo is high when vint is below thr_lo
-xcomphi hiplus himinus hicommon hicommon wck det_hi det_hib VDD VSS slicer
-xcomplo loplus lominus locommon locommon wck det_lo det_lob VDD VSS slicer
+xcomphi hiplus himinus hicommon hicommon ckcomp det_hi det_hib VDD VSS slicer
+xcomplo loplus lominus locommon locommon ckcomp det_lo det_lob VDD VSS slicer
 
 * unused outputs carry the load of a synchroniser input
 xnloadhi hiload det_hib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,6 +85,7 @@ cwdethi det_hi VSS 5f
 cwdetlo det_lo VSS 5f
 cwdethib det_hib VSS 2f
 cwdetlob det_lob VSS 2f
+cwckcomp ckcomp VSS 5f
 cwhiplus hiplus VSS 3f
 cwhiminus himinus VSS 3f
 cwloplus loplus VSS 3f

@@ -1,6 +1,6 @@
 .subckt lane pad_p pad_n clk0 clk180 iref cm_fast pd ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15
 + tp0 tp1 tp2 tp3 tp4 dl0 dl1 dl2 dl3 dl4 dl5 t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
-+ wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb VDD VSS
++ wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb det_pd VDD VSS
 
 * termination and bias
 xterm pad_p pad_n vcm cm_fast VDD VSS rx_term
@@ -24,5 +24,5 @@ xtap_o itap_o tp0 tp1 tp2 tp3 tp4 vbn_tap VDD VSS tap_dac
 
 * nyquist detector
 xdet ctle_p ctle_n ckd ckdb tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
-+ wck det_hi det_lo pd vbn_det VDD VSS detector
++ wck det_hi det_lo pd det_pd vbn_det VDD VSS detector
 .ends lane

@@ -70,13 +70,13 @@ def bits_of(code, width):
 
 
 def code_sources(vdd, codes):
-    """Static logic levels for the codes the logic found; the detector is parked."""
+    """Static logic levels for the codes the logic found, with the detector asleep as in the data state."""
     levels = {f"ct{k}": int(int(codes["ctle"]) >= k) for k in range(1, 16)}
     for name, value, width in (("tp", codes["tap"], 5), ("dl", codes["dlev"], 6),
                                ("t", codes["trim"], 4), ("h", codes["thr_hi"], 8), ("l", codes["thr_lo"], 8)):
         for index, bit in enumerate(bits_of(int(value), width)):
             levels[f"{name}{index}"] = bit
-    levels.update(cm_fast=0, pd=0, tsel=0, lfsel=0, wck=0)
+    levels.update(cm_fast=0, pd=0, det_pd=1, tsel=0, lfsel=0, wck=0)
     return [f"v{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 
@@ -90,7 +90,7 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
     ports = ("pad_p pad_n clk0 clk180 iref cm_fast pd ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 "
              "tp0 tp1 tp2 tp3 tp4 dl0 dl1 dl2 dl3 dl4 dl5 "
              "t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7 "
-             "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb VDD VSS")
+             "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb det_pd VDD VSS")
     lines = [
         f"* jolt-board-rx lane, {LANE_CHANNEL} dB channel, ctle {codes['ctle']} tap {codes['tap']}",
         *([header_lines().rstrip(), f".include {ROOT}/analog/detector.sp"]

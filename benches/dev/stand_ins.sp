@@ -76,7 +76,7 @@ bqb qb VSS v = v(VDD) * (0.5 - 0.5 * tanh(20 * v(s)))
 .ends latch_stand
 
 .subckt detector inp inn tonep tonen tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
-+ wck det_hi det_lo pd vbn VDD VSS
++ wck det_hi det_lo pd det_pd vbn VDD VSS
 rin_p inp VSS 1g
 rin_n inn VSS 1g
 rhi det_hi VSS 1k
