@@ -1,4 +1,6 @@
-module rx_logic (
+module rx_logic #(
+    parameter int DETECTOR_WAKE_WORDS = 64
+) (
     input  logic        ck_dig,
     input  logic        reset,
 
@@ -28,6 +30,7 @@ module rx_logic (
     output logic [7:0]  thr_lo,
     output logic        cm_fast,
     output logic        pd,
+    output logic        det_pd,
 
     // words
     output logic        wck,
@@ -91,6 +94,8 @@ module rx_logic (
     logic        ctle_timeout;
     logic        tap_done;
     logic        in_data;
+    logic [$clog2(DETECTOR_WAKE_WORDS + 1) - 1:0] detector_wake;
+    logic        ctle_tracking;
 
     rx_deser deserialiser (
         .ck_dig(ck_dig),
@@ -127,6 +132,19 @@ module rx_logic (
 
     assign in_data = state == DATA;
 
+    // words since det_pd fell, so that tracking never votes on a detector that is still waking
+    always_ff @(posedge wck or posedge reset) begin
+        if (reset) begin
+            detector_wake <= '0;
+        end else if (det_pd) begin
+            detector_wake <= '0;
+        end else if (detector_wake != DETECTOR_WAKE_WORDS) begin
+            detector_wake <= detector_wake + 1'b1;
+        end
+    end
+
+    assign ctle_tracking = in_data && ctle_track && detector_wake == DETECTOR_WAKE_WORDS;
+
     rx_regs registers (
         .clk(wck),
         .reset(reset),
@@ -156,6 +174,7 @@ module rx_logic (
         .dlev_hold(dlev_hold),
         .trim_hold(trim_hold),
         .state(state),
+        .det_pd(det_pd),
         .trained(trained),
         .lock(lock),
         .fail_cal(fail_cal),
@@ -173,6 +192,7 @@ module rx_logic (
         .train(train),
         .train_request(train_request),
         .idle(idle),
+        .ctle_track(ctle_track),
         .precharge_shift(precharge_shift),
         .timeout_shift(timeout_shift),
         .cal_done(cal_done),
@@ -183,6 +203,7 @@ module rx_logic (
         .tap_done(tap_done),
         .state(state),
         .pd(pd),
+        .det_pd(det_pd),
         .cm_fast(cm_fast),
         .trained(trained),
         .fail_cal(fail_cal),
@@ -216,8 +237,8 @@ module rx_logic (
     ctle_loop #(.START_CODE(CTLE_START)) equaliser (
         .clk(wck),
         .reset(reset),
-        .start(state == CTLE || (in_data && ctle_track)),
-        .track(in_data && ctle_track),
+        .start(state == CTLE || ctle_tracking),
+        .track(ctle_tracking),
         .settle(settle),
         .timeout_shift(timeout_shift),
         .det_hi(hi_sync[1]),

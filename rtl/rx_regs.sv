@@ -37,6 +37,7 @@ module rx_regs #(
 
     // status
     input  logic [3:0]  state,
+    input  logic        det_pd,
     input  logic        trained,
     input  logic        lock,
     input  logic        fail_cal,
@@ -63,7 +64,7 @@ module rx_regs #(
     logic [15:0] timers;
 
     assign control = {10'd0, hold, tap_track, ctle_track, idle, train, run};
-    assign status = {5'd0, timeout_tap, timeout_ctle, timeout_cal, fail_signal, fail_cal, lock, trained, state};
+    assign status = {4'd0, det_pd, timeout_tap, timeout_ctle, timeout_cal, fail_signal, fail_cal, lock, trained, state};
     assign target = {4'd0, band, 2'd0, ratio};
     assign timers = {precharge_shift, timeout_shift, settle};
 

@@ -11,6 +11,7 @@ module rx_seq #(
     input  logic       train,
     input  logic       train_request,
     input  logic       idle,
+    input  logic       ctle_track,
     input  logic [3:0] precharge_shift,
     input  logic [3:0] timeout_shift,
     input  logic       cal_done,
@@ -21,6 +22,7 @@ module rx_seq #(
     input  logic       tap_done,
     output logic [3:0] state,
     output logic       pd,
+    output logic       det_pd,
     output logic       cm_fast,
     output logic       trained,
     output logic       fail_cal,
@@ -56,9 +58,14 @@ module rx_seq #(
     end
 
     wire expired = words + 14'd1 >= limit;
+    wire training_next = train && !trained;
 
     assign pd = state == RESET || state == PRECHARGE || state == IDLE;
     assign cm_fast = state == PRECHARGE;
+
+    // the detector wakes in the wake ahead of training and sleeps in data unless the ctle code is tracked
+    assign det_pd = !(state == CALIBRATE || state == CTLE || state == TAP || (state == WAKE && training_next)
+                      || (state == DATA && ctle_track));
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -96,7 +103,7 @@ module rx_seq #(
                 // after idle the stored codes are used again without training
                 WAKE: if (expired) begin
                     words <= '0;
-                    state <= (trained || !train) ? DATA : CALIBRATE;
+                    state <= training_next ? CALIBRATE : DATA;
                 end
 
                 CALIBRATE: begin

@@ -10,7 +10,8 @@ TOPLEVEL = "rx_bench"
 CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "test_deserialiser_order",
          "test_checker_zero_stream", "test_threshold_range", "test_interpolation", "test_ctle_cases",
          "test_ctle_between_codes", "test_timeout_calibration", "test_timeout_ctle", "test_timeout_tap",
-         "test_codes_kept_across_idle", "test_tracking", "test_idle_during_training", "test_training", "test_tap_held_ctle",
+         "test_codes_kept_across_idle", "test_tracking", "test_detector_power_down",
+         "test_idle_during_training", "test_training", "test_tap_held_ctle",
          "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume"]
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 

@@ -22,6 +22,7 @@ module rx_bench (
     output logic [7:0]  thr_lo,
     output logic        cm_fast,
     output logic        pd,
+    output logic        det_pd,
     output logic        wck,
     output logic [15:0] word,
     output logic        word_valid
@@ -96,6 +97,7 @@ module rx_bench (
         .thr_lo(thr_lo),
         .cm_fast(cm_fast),
         .pd(pd),
+        .det_pd(det_pd),
         .wck(wck),
         .word(word),
         .word_valid(word_valid)

@@ -30,6 +30,7 @@ RESUME_LIMIT = 32
 RESUME_SPAN = 1000
 IDLE_WORDS = 10000
 POWER_FLOOR = 16
+DETECTOR_WAKE_WORDS = 64
 
 # target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values
 RATIO_RESET = 51
@@ -41,8 +42,9 @@ BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 SHORT_PRECHARGE = 8
 
 OUTPUTS = ["read_data", "ctle_code", "ctle_therm", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi",
-           "thr_lo", "cm_fast", "pd", "wck", "word", "word_valid"]
-CODES = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo", "pd", "cm_fast"]
+           "thr_lo", "cm_fast", "pd", "det_pd", "wck", "word", "word_valid"]
+CODES = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo", "pd", "det_pd",
+         "cm_fast"]
 
 
 def record(name, values):
@@ -158,13 +160,47 @@ def clock_edge(dut):
     return RisingEdge(dut.ck_dig)
 
 
+class Comparators:
+    """The detector comparators behind pd and det_pd.
+
+    While either is high their clock is stopped and they hold their last decision. Their decisions in the
+    first DETECTOR_WAKE_WORDS words after the detector wakes are not valid. They are the opposite of the
+    detector's level by default, so that a loop which votes early steps the wrong way, or the held ones
+    with waking="hold".
+    """
+
+    def __init__(self, waking="wrong"):
+        if waking not in ("wrong", "hold"):
+            raise ValueError(f"unknown waking behaviour {waking}")
+        self.waking = waking
+        self.held = (0, 0)
+        self.awake_words = 0
+
+    def __call__(self, codes, out):
+        if codes["pd"] or codes["det_pd"]:
+            self.awake_words = 0
+            decision = self.held
+        else:
+            self.awake_words += 1
+            level = (int(out["det_hi"]), int(out["det_lo"]))
+            if self.awake_words > DETECTOR_WAKE_WORDS:
+                decision = level
+            elif self.waking == "wrong":
+                decision = (1 - level[0], 1 - level[1])
+            else:
+                decision = self.held
+        self.held = decision
+        return {**out, "det_hi": decision[0], "det_lo": decision[1]}
+
+
 class Lane:
-    def __init__(self, dut):
+    def __init__(self, dut, waking="wrong"):
         self.dut = dut
         self.codes = {}
         self.word = 0
         self.visits = {}
         self.trace = []
+        self.comparators = Comparators(waking)
 
     @property
     def state(self):
@@ -213,7 +249,7 @@ class Lane:
             dut.write.value = 0
         else:
             dut.address.value, dut.write_data.value, dut.write.value = bus
-        out = respond(self)
+        out = self.comparators(self.codes, respond(self))
         dut.feed_d_e.value = out["d_e"]
         dut.feed_d_o.value = out["d_o"]
         dut.feed_e_e.value = out["e_e"]
@@ -335,7 +371,7 @@ async def test_reset(dut):
         unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
     record("reset", {"reset_unknowns": unknown})
     assert unknown == 0, f"{unknown} output bits unknown in and after reset"
-    assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1
+    assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1 and int(dut.det_pd.value) == 1
     assert int(dut.ctle_therm.value) == 0x7F, f"ctle lines {int(dut.ctle_therm.value):#06x} out of reset"
 
 
@@ -672,8 +708,8 @@ async def test_ctle_between_codes(dut):
     assert not problems, "; ".join(problems)
 
 
-async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None):
-    lane = Lane(dut)
+async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None, waking="wrong"):
+    lane = Lane(dut, waking)
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 2.5)
     await lane.start(respond, timeout_shift=shift, settle=settle)
     if ctle_settle is not None:
@@ -707,8 +743,10 @@ async def test_timeout_ctle(dut):
 @cocotb.test()
 async def test_timeout_tap(dut):
     await clock_edge(dut)
-    # halved time-outs leave the tap loop 608 of its 1200 words, the one-word settle keeps the rest inside theirs
-    await timeout_case(dut, 1, 1, "tap", DATA)
+    # halved time-outs leave the tap loop 608 of its 1200 words, the one-word settle keeps the rest inside theirs.
+    # that settle starts the trim search inside the detector's wake, so the comparators hold through the wake
+    # rather than report a false peak at trim code 0.
+    await timeout_case(dut, 1, 1, "tap", DATA, waking="hold")
 
 
 @cocotb.test()
@@ -770,6 +808,156 @@ async def test_tracking(dut):
     record("tracking", {"trained": trained, "untracked": untracked, "tracked": tracked})
     assert (trained, untracked, tracked) == (11, 11, 13), f"codes {trained}, {untracked}, {tracked}"
     assert state == DATA, f"tracking left the data state for {state}"
+
+
+DET_PD_EXPECTED = {"reset": 1, "precharge": 1, "wake before training": 0, "calibrate": 0, "ctle": 0, "tap": 0,
+                   "data": 1, "data, tracking": 0, "idle": 1, "wake after idle": 1, "fail": 1}
+LOOP_IDLE, LOOP_SETTLE, LOOP_VOTE, LOOP_FINISHED = range(4)
+
+
+def detector_phase(lane):
+    receiver = lane.dut.receiver
+    state = lane.state
+    if state == WAKE:
+        return "wake after idle" if int(receiver.trained.value) else "wake before training"
+    if state == DATA and int(receiver.ctle_track.value):
+        return "data, tracking"
+    names = {RESET: "reset", PRECHARGE: "precharge", CALIBRATE: "calibrate", CTLE: "ctle", TAP: "tap",
+             DATA: "data", IDLE: "idle", FAIL: "fail"}
+    return names.get(state, f"state {state}")
+
+
+@cocotb.test()
+async def test_detector_power_down(dut):
+    await clock_edge(dut)
+    lane = Lane(dut)
+    power = 100
+    high, low = thresholds(power, RATIO, BAND)
+    target = {"code": 11}
+
+    def nyquist(code):
+        if code < target["code"]:
+            return low - 20.5
+        return (high + low) / 2 if code == target["code"] else high + 20.5
+
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=nyquist, words=prbs7_words(127))
+    seen = {}
+    problems = []
+
+    async def step(respond=respond, bus=None):
+        await lane.step(respond, bus)
+        seen.setdefault(detector_phase(lane), set()).add(lane.codes["det_pd"])
+
+    async def write(address, value):
+        await step(bus=(address, value, 1))
+        await step()
+
+    async def status():
+        await step(bus=(STATUS, 0, 0))
+        await step()
+        return int(dut.read_data.value)
+
+    # training from the precharge on, then data without tracking
+    await lane.start(respond)
+    for _ in range(WORD_LIMIT):
+        await step()
+        if lane.state in (DATA, FAIL):
+            break
+    for _ in range(16):
+        await step()
+    if lane.state != DATA or lane.codes["ctle_code"] != 11:
+        problems.append(f"trained to state {lane.state}, ctle {lane.codes['ctle_code']}")
+    if not (await status()) & (1 << 11):
+        problems.append("STATUS shows det_pd low in data")
+
+    # a one-word settle would let the loop vote within a few words of the wake without the wait
+    await write(TIMERS, (SHORT_PRECHARGE << 12) | 1)
+    target["code"] = 13
+    await step(bus=(CTRL, RUN | TRAIN | CTLE_TRACK, 1))
+    await step()
+    if lane.codes["det_pd"]:
+        problems.append("det_pd still high in the word after the ctle_track write")
+    early = []
+    equaliser = dut.receiver.equaliser
+    for awake in range(1, DETECTOR_WAKE_WORDS + 1):
+        loop_state = int(equaliser.state.value)
+        if lane.codes["det_pd"] or loop_state == LOOP_VOTE or lane.codes["ctle_code"] != 11:
+            early.append((awake, lane.codes["det_pd"], loop_state, lane.codes["ctle_code"]))
+        await step()
+    if early:
+        problems.append(f"det_pd, loop state and code within the detector wake: {early[:4]}")
+
+    # tracking then climbs to the new target and stays on it
+    trace = [lane.codes["ctle_code"]]
+    first_vote = None
+    for count in range(400):
+        if first_vote is None and int(equaliser.state.value) == LOOP_VOTE:
+            first_vote = DETECTOR_WAKE_WORDS + count + 1
+        await step()
+        if lane.codes["ctle_code"] != trace[-1]:
+            trace.append(lane.codes["ctle_code"])
+    if trace != [11, 12, 13]:
+        problems.append(f"tracking codes {trace}")
+    if (await status()) & (1 << 11):
+        problems.append("STATUS shows det_pd high while tracking")
+
+    # clearing ctle_track in the middle of a dwell keeps the code in use
+    target["code"] = 15
+    for _ in range(200):
+        await step()
+        if lane.codes["ctle_code"] == 14:
+            break
+    for _ in range(8):
+        await step()
+    stopped = lane.codes["ctle_code"]
+    await step(bus=(CTRL, RUN | TRAIN, 1))
+    await step()
+    raised = lane.codes["det_pd"]
+    for _ in range(200):
+        await step()
+        if lane.codes["ctle_code"] != stopped or int(equaliser.state.value) != LOOP_IDLE:
+            problems.append(f"loop still running after ctle_track was cleared, ctle {lane.codes['ctle_code']}")
+            break
+    if stopped != 14 or not raised:
+        problems.append(f"tracking stopped on code {stopped} with det_pd {raised}")
+
+    # idle and the wake after it
+    await write(CTRL, RUN | TRAIN | IDLE_REQUEST)
+    for _ in range(40):
+        await step()
+    await write(CTRL, RUN | TRAIN)
+    for _ in range(WAKE_WORDS + 8):
+        await step()
+    after_idle = lane.state
+
+    # reset while run is clear, then a tone peak at the end code ends training in fail
+    await write(TIMERS, (SHORT_PRECHARGE << 12) | 48)
+    await write(CTRL, 0)
+    for _ in range(4):
+        await step()
+    failing = synthetic(tone=tone_shape(15, 15), nyquist=nyquist)
+    await write(CTRL, RUN | TRAIN)
+    for _ in range(WORD_LIMIT):
+        await step(failing)
+        if lane.state == FAIL:
+            break
+    for _ in range(16):
+        await step(failing)
+
+    found = {phase: sorted(values) for phase, values in seen.items()}
+    record("detector_power_down", {"det_pd": found, "tracking_codes": trace, "first_vote_word": first_vote,
+                                   "stopped_code": stopped})
+    if after_idle != DATA:
+        problems.append(f"state {after_idle} after the wake that follows idle")
+    for phase, value in DET_PD_EXPECTED.items():
+        if phase not in found:
+            problems.append(f"{phase} not visited")
+        elif found[phase] != [value]:
+            problems.append(f"det_pd {found[phase]} in {phase}, expected {value}")
+    unexpected = sorted(set(found) - set(DET_PD_EXPECTED))
+    if unexpected:
+        problems.append(f"unexpected phases {unexpected}")
+    assert not problems, "; ".join(problems)
 
 
 @cocotb.test()

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from logic_bench import BenchError, model_env, run, work_folder
 
-REQUIRED = ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "words", "fail_cal", "fail_signal", "timeout_ctle",
-            "timeout_tap")
+REQUIRED = ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words", "fail_cal", "fail_signal",
+            "timeout_ctle", "timeout_tap")
 
 
 def main():
