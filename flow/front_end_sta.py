@@ -23,11 +23,11 @@ def liberty(corner):
     return path
 
 
-def synthesise(library, netlist):
+def synthesise(library, netlist, top="rx_deser", sources=("rx_deser.sv", "clock_gate.sv")):
     # the clock gate becomes the library's integrated cell, the rest is mapped as the flow would
-    sources = " ".join(str(ROOT / "rtl" / name) for name in ("rx_deser.sv", "clock_gate.sv"))
-    script = (f"read_slang --keep-hierarchy {sources}; read_liberty -lib {library}; synth -top rx_deser; "
-              f"chtype -set clock_gate t:clock_gate*; techmap -map {ROOT / 'flow' / 'clock_gate_map.v'} t:clock_gate; hierarchy -top rx_deser; "
+    sources = " ".join(str(ROOT / "rtl" / name) for name in sources)
+    script = (f"read_slang --keep-hierarchy {sources}; read_liberty -lib {library}; synth -top {top}; "
+              f"chtype -set clock_gate t:clock_gate*; techmap -map {ROOT / 'flow' / 'clock_gate_map.v'} t:clock_gate; hierarchy -top {top}; "
               f"dfflibmap -liberty {library}; abc -liberty {library} -dont_use *lpflow*; "
               f"opt_clean -purge; write_verilog -noattr -noexpr {netlist}")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,

@@ -1,0 +1,96 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+from logic_power import PowerError, annotated_pins, bench_status, logic_power_mw, power_mw  # noqa: E402
+
+REPORT = """Clock                   Period          Waveform
+----------------------------------------------------
+ck_dig                    1.25        0.00      0.62
+Annotated 19101 pin activities.
+vcd         19101
+unannotated     0
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           2.4000e-03 1.0000e-04 6.0000e-09 2.5000e-03  62.5%
+Combinational        3.0000e-04 2.0000e-04 1.0000e-08 5.0001e-04  12.5%
+Clock                3.0000e-04 7.0000e-04 0.0000e+00 1.0000e-03  25.0%
+Macro                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+Pad                  0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
+----------------------------------------------------------------
+Total                3.0000e-03 1.0000e-03 1.6000e-08 4.0000e-03 100.0%
+                          75.0%      25.0%       0.0%
+"""
+
+
+def test_power_known_report():
+    figures = power_mw(REPORT)
+    assert figures["total_mw"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["internal_mw"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["switching_mw"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["leakage_mw"] == pytest.approx(1.6e-5, rel=1e-9)
+    assert figures["groups"] == pytest.approx({"Sequential": 2.5, "Combinational": 0.50001, "Clock": 1.0}, rel=1e-9)
+
+
+def test_power_missing_sections():
+    with pytest.raises(PowerError, match="no group table"):
+        power_mw(REPORT.replace("Group ", "Groups "))
+    with pytest.raises(PowerError, match="no Total line"):
+        power_mw("\n".join(line for line in REPORT.splitlines() if not line.startswith("Total")))
+    with pytest.raises(PowerError, match="no Clock line"):
+        power_mw("\n".join(line for line in REPORT.splitlines() if not line.startswith("Clock ")))
+    with pytest.raises(PowerError, match="Watts"):
+        power_mw(REPORT.replace("(Watts)", "(mW)"))
+    with pytest.raises(PowerError, match="no group table"):
+        power_mw("")
+
+
+def test_power_garbled_lines():
+    with pytest.raises(PowerError, match="unreadable power line: Total"):
+        power_mw(REPORT.replace("4.0000e-03 100.0%", "4.00OOe-03 100.0%"))
+    with pytest.raises(PowerError, match="unreadable power line: Sequential"):
+        power_mw(REPORT.replace("6.0000e-09 2.5000e-03", "6.0000e-09 nan"))
+    with pytest.raises(PowerError, match="unreadable power line: Combinational"):
+        power_mw(REPORT.replace("1.0000e-08 5.0001e-04  12.5%", "1.0000e-08 5.0001e-04"))
+
+
+def test_power_columns_must_add_up():
+    # a Total line whose internal power lost a factor of 2, and a group twice its size
+    with pytest.raises(PowerError, match="add up"):
+        power_mw(REPORT.replace("Total                3.0000e-03", "Total                1.5000e-03"))
+    with pytest.raises(PowerError, match="the groups add up"):
+        power_mw(REPORT.replace("Clock                3.0000e-04 7.0000e-04 0.0000e+00 1.0000e-03",
+                                "Clock                3.0000e-04 7.0000e-04 0.0000e+00 2.0000e-03"))
+
+
+def test_annotation():
+    assert annotated_pins(REPORT) == 19101
+    with pytest.raises(PowerError, match="12 pins without"):
+        annotated_pins(REPORT.replace("unannotated     0", "unannotated     12"))
+    with pytest.raises(PowerError, match="no activity annotation"):
+        annotated_pins(REPORT.replace("vcd         19101\n", ""))
+
+
+def test_bench_status():
+    assert bench_status("status 0826\nwords 512\n", 512) == 0x0826
+    with pytest.raises(PowerError, match="not data"):
+        bench_status("status 0026\nwords 512\n", 512)
+    with pytest.raises(PowerError, match="not data"):
+        bench_status("status 0806\nwords 512\n", 512)
+    with pytest.raises(PowerError, match="not data"):
+        bench_status("status 0825\nwords 512\n", 512)
+    with pytest.raises(PowerError, match="no STATUS"):
+        bench_status("status 08x6\nwords 512\n", 512)
+    with pytest.raises(PowerError, match="did not finish"):
+        bench_status("status 0826\n", 512)
+
+
+def test_missing_library(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(PowerError, match="Liberty file .* not found"):
+        logic_power_mw(tmp_path / "power")
