@@ -17,6 +17,7 @@ CORNER = "tt_025C_1v80"
 WORDS = 512
 COLUMNS = ("internal_mw", "switching_mw", "leakage_mw", "total_mw")
 GROUPS = ("Sequential", "Combinational", "Clock")
+BLOCKS = ("deserialiser", "calibration", "equaliser", "feedback", "pattern_check", "registers", "sequencer")
 DATA_STATE = 6
 
 
@@ -66,6 +67,25 @@ def power_mw(report):
         if abs(value - total["total_mw"]) > 1e-3 * total["total_mw"]:
             raise PowerError(f"{label} add up to {value:.4g} mW against a total of {total['total_mw']:.4g} mW")
     return {**total, "groups": {name: found[name]["total_mw"] for name in GROUPS}}
+
+
+def block_mw(report):
+    """Total power in mW of each module instance under rx_logic, from report_power -instances."""
+    found = {}
+    for line in report.splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[4] in BLOCKS:
+            try:
+                value = float(fields[3]) * 1e3
+            except ValueError:
+                raise PowerError(f"unreadable instance power line: {line.strip()}") from None
+            if not math.isfinite(value) or value < 0:
+                raise PowerError(f"unreadable instance power line: {line.strip()}")
+            found[fields[4]] = value
+    missing = [name for name in BLOCKS if name not in found]
+    if missing:
+        raise PowerError(f"the instance report has no {', '.join(missing)}")
+    return found
 
 
 def annotated_pins(report):
@@ -150,6 +170,9 @@ def run(folder, words=WORDS):
                   f"logic_power_{CORNER}.log",
                   env={"STA_LIBERTY": str(library), "STA_NETLIST": str(netlist), "STA_VCD": str(vcd)})
     figures = power_mw(report)
+    figures["blocks"] = block_mw(report)
+    if sum(figures["blocks"].values()) > figures["total_mw"] * 1.001:
+        raise PowerError("the module instances take more than the whole design")
     figures["pins"] = annotated_pins(report)
     figures["status"] = status
     return figures
@@ -176,6 +199,9 @@ def main():
           f" STATUS {figures['status']:#06x}")
     print(f"# sequential {groups['Sequential']:.4f} mW, combinational {groups['Combinational']:.4f} mW,"
           f" clock {groups['Clock']:.4f} mW")
+    blocks = figures["blocks"]
+    print("# " + ", ".join(f"{name} {blocks[name]:.3f}" for name in BLOCKS)
+          + f", top level {figures['total_mw'] - sum(blocks.values()):.3f} mW")
     for name in COLUMNS:
         print(f"{name} = {figures[name]:.4g}")
     print(f"# {time.monotonic() - started:.1f} s")

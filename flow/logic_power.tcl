@@ -20,3 +20,5 @@ report_clock_properties
 read_vcd -scope logic_power_bench/receiver $::env(STA_VCD)
 report_activity_annotation
 report_power -digits 4
+report_power -instances [get_cells {deserialiser calibration equaliser feedback pattern_check registers sequencer}] \
+    -digits 4

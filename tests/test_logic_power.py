@@ -6,7 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
-from logic_power import PowerError, annotated_pins, bench_status, logic_power_mw, power_mw  # noqa: E402
+from logic_power import (PowerError, annotated_pins, bench_status, block_mw, logic_power_mw,  # noqa: E402
+                         power_mw)
 
 REPORT = """Clock                   Period          Waveform
 ----------------------------------------------------
@@ -25,6 +26,16 @@ Pad                  0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
 ----------------------------------------------------------------
 Total                3.0000e-03 1.0000e-03 1.6000e-08 4.0000e-03 100.0%
                           75.0%      25.0%       0.0%
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 1.0000e-03 5.0000e-04 1.0000e-09 1.5000e-03 deserialiser
+ 6.0000e-04 0.0000e+00 9.0000e-09 6.0000e-04 calibration
+ 2.0000e-04 1.0000e-04 3.0000e-09 3.0000e-04 feedback
+ 1.0000e-04 0.0000e+00 1.0000e-09 1.0000e-04 equaliser
+ 9.0000e-05 1.0000e-05 1.0000e-09 1.0000e-04 pattern_check
+ 2.0000e-04 0.0000e+00 1.0000e-09 2.0000e-04 registers
+ 7.0000e-05 0.0000e+00 1.0000e-09 7.0000e-05 sequencer
 """
 
 
@@ -94,3 +105,16 @@ def test_missing_library(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     with pytest.raises(PowerError, match="Liberty file .* not found"):
         logic_power_mw(tmp_path / "power")
+
+
+def test_blocks_known_report():
+    blocks = block_mw(REPORT)
+    assert blocks == pytest.approx({"deserialiser": 1.5, "calibration": 0.6, "feedback": 0.3, "equaliser": 0.1,
+                                    "pattern_check": 0.1, "registers": 0.2, "sequencer": 0.07}, rel=1e-9)
+
+
+def test_blocks_missing_and_garbled():
+    with pytest.raises(PowerError, match="no sequencer"):
+        block_mw(REPORT.replace(" sequencer", " sequence"))
+    with pytest.raises(PowerError, match="unreadable instance power line"):
+        block_mw(REPORT.replace("2.0000e-04 registers", "2.0000e-O4 registers"))
