@@ -156,6 +156,18 @@ End-code tone peak taken as interior
    With about 15 LSB of tone reading, a plateau of tied codes picked code 13. The trim is the centre of the
    tied codes, and a plateau that touches code 0 or 15 sets fail_cal.
 
+Logic power three times its budget
+   The first estimate of rx_logic in the data state gave 4.74 mW at tt against the budget of about 1.5 mW
+   (synthesised netlist, gate-level activity on PRBS7). Every flip-flop pays its clock-pin power on each
+   edge, and the 800 MHz front end takes 2.7 mW and the training blocks, idle in data, 1.2 mW on the word
+   clock. It is open. Gating the word clock of the training blocks in data is the next step.
+
+Propagated activity overstated the vote logic
+   OpenSTA's own propagation from the slicer inputs left the Johnson counter and so the whole word-clock
+   domain still, since a counter with no input has no activity to pass on. With the register outputs set by
+   hand it gave 18.9 mW, 12 mW of it in the tap loop's vote adders, because it adds the densities of
+   reconvergent signals. The activity now comes from a gate-level run of the data state.
+
 Bias and clocks
 ---------------
 

@@ -110,6 +110,10 @@ Ports
      - out
      - 1
      - powers down the CTLE, detector and summer tails and stops the slicer clocks
+   * - ``det_pd``
+     - out
+     - 1
+     - powers down the detector's tails and stops its comparators' clock, so ``det_hi`` and ``det_lo`` hold
    * - ``wck``
      - out
      - 1
@@ -176,11 +180,13 @@ wake counts are durations. The training states end on their loop's ``done`` and 
    * - State
      - Code
      - pd
+     - det_pd
      - cm_fast
      - Words
      - Next
    * - reset
      - 0
+     - 1
      - 1
      - 0
      - 1
@@ -189,16 +195,19 @@ wake counts are durations. The training states end on their loop's ``done`` and 
      - 1
      - 1
      - 1
+     - 1
      - 12,800 (128 µs)
      - wake
    * - wake
      - 2
      - 0
+     - 0 when calibrate follows, otherwise 1
      - 0
      - 24
      - data if trained or ``train`` is clear, otherwise calibrate
    * - calibrate
      - 3
+     - 0
      - 0
      - 0
      - time-out 1,664
@@ -207,10 +216,12 @@ wake counts are durations. The training states end on their loop's ``done`` and 
      - 4
      - 0
      - 0
+     - 0
      - time-out 768 (752 in the loop)
      - tap
    * - tap
      - 5
+     - 0
      - 0
      - 0
      - time-out 1,216
@@ -218,11 +229,13 @@ wake counts are durations. The training states end on their loop's ``done`` and 
    * - data
      - 6
      - 0
+     - 1, or 0 while ``ctle_track`` is set
      - 0
      -
      - idle on a request, calibrate when ``train`` is set again
    * - idle
      - 7
+     - 1
      - 1
      - 0
      -
@@ -230,9 +243,16 @@ wake counts are durations. The training states end on their loop's ``done`` and 
    * - fail
      - 8
      - 0
+     - 1
      - 0
      -
      - calibrate when ``train`` is set again
+
+The detector is powered only while its comparators are used. ``det_pd`` falls at the start of the wake
+that leads into training, so the detector wakes during the wake and the calibration's settle count, and it
+rises again on entering data unless CTLE tracking is set. The detector needs 640 ns (64 words) to wake, so
+with the wake of 24 words the first trim measurement sees a woken detector only while the settle count is at
+least 40 words. ``det_pd`` is decoded from the state and CTRL like ``pd``.
 
 An idle request is honoured only in the data state. A request made during training is kept in CTRL and
 taken when training ends. On leaving idle the lane waits the 24-word wake and returns to data with the
@@ -305,8 +325,14 @@ loop ends on the first dwell inside the window, and at code 0 or 15 when the dec
 outwards. A step that would undo the previous one ends the loop on the higher of the two codes: after a
 step up the loop stays, and after a step down it steps back up and ends. With a window no narrower than
 the largest step, a target between two codes therefore lands on the higher code without toggling, and
-the loop takes at most nine dwells. With ``ctle_track`` set, the loop restarts from the present code in
-the data state whenever it ends.
+the loop takes at most nine dwells.
+
+With ``ctle_track`` set in the data state, ``det_pd`` falls and the loop waits until ``det_pd`` has been low
+for ``DETECTOR_WAKE_WORDS`` (a parameter of ``rx_logic``, 64 words, the detector's 640 ns wake). It then
+starts from the present code, with its own settle count, and restarts from its code whenever it ends. The
+wait is counted on ``wck`` from the fall of ``det_pd``, so even at a settle count of one word the first
+sample that the loop counts was taken by the comparators 64 words after the fall. Clearing ``ctle_track``
+raises ``det_pd`` and stops the loop with the code in use.
 
 Tap loop
 --------
@@ -346,10 +372,10 @@ Registers
      - run (0), train (1), idle (2), ctle_track (3), tap_track (4), hold (5)
    * - 1
      - STATUS
-     - 10:0
+     - 11:0
      -
      - state (3:0), trained (4), lock (5), fail_cal (6), fail_signal (7), timeout_cal (8), timeout_ctle (9),
-       timeout_tap (10), read only
+       timeout_tap (10), det_pd (11), read only
    * - 2
      - CTLE
      - 3:0
@@ -399,7 +425,13 @@ The cocotb testbench runs ``rx_logic`` in Icarus inside ``tb/rx_bench.sv``, whic
 drives the slicer pins bit by bit on it from a word fed once per ``wck`` cycle, so the front end is in the
 loop. Each
 word, the bench reads the codes, steps the link model (``Link.step``) once and feeds its slicer bytes and
-comparator outputs back. Most cases cut the precharge to 50 words through TIMERS. ``tb/logic_bench.py``
+comparator outputs back. Most cases cut the precharge to 50 words through TIMERS.
+
+The bench's comparators follow ``pd`` and ``det_pd``. While either is high they are not clocked and hold
+their last decision. For the first 64 words after the detector wakes their decisions are the opposite of the
+detector's level, so a loop that votes early steps the wrong way. The tap time-out case runs a one-word
+settle count from the start, which puts the first trim measurement inside the wake, so its comparators hold
+their last decision through the wake instead. ``tb/logic_bench.py``
 runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB channel and prints
 ``failures``, ``passed`` and ``reset_unknowns``. A failed case stays in the count.
 
@@ -407,7 +439,8 @@ runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB cha
 driving ``pd``, one with the far end on PRBS7 during idle and one at zero differential. Each is 100 µs of
 idle requested through CTRL in the data state, the release and 1,000 words of data. The model steps
 through the idle words on its own while the simulator runs them, since nothing in the logic moves in
-idle. The script writes the codes and, for each far end, the figures below.
+idle. The script writes the codes, which include ``pd`` and ``det_pd`` as training leaves them (0 and 1 in
+the data state), and, for each far end, the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +462,7 @@ idle. The script writes the codes and, for each far end, the figures below.
      - Checks
    * - reset
      - no unknown output bit from the eighth ``ck_dig`` cycle of reset to 64 cycles after it, with the slicer
-       pins unknown
+       pins unknown, and ``pd`` and ``det_pd`` high
    * - precharge
      - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 24-word wake into calibrate
    * - registers
@@ -457,6 +490,11 @@ idle. The script writes the codes and, for each far end, the figures below.
    * - tracking
      - with ``ctle_track`` set the code follows a target that moves in the data state, and without it the code
        stays
+   * - detector power-down
+     - ``det_pd`` in reset, precharge, the wake before training and after idle, calibrate, CTLE, tap, data,
+       idle and fail, and in STATUS. With a one-word settle, a ``ctle_track`` write in data lowers ``det_pd``
+       in the next word, the loop neither votes nor steps for 64 words and then climbs two codes to a moved
+       target, and clearing ``ctle_track`` in the middle of a dwell raises ``det_pd`` and keeps the code
    * - idle during training
      - an idle request at word 1,000 of the calibration is taken only after training ends
    * - training
@@ -477,7 +515,7 @@ The logic bench was run in Icarus against the link model with ``tests/cases/mode
 typical-corner characterisation of the present design with the extracted dfe_half (written by the model
 bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit 7ad5f1b, which names its generator in the
 file). ``signoff sim signoff/lane.toml logic`` on the same parameters reported ``failures = 1``, ``passed =
-20`` and ``reset_unknowns = 0``. The failed case is the training case, where the CTLE lands up to three codes
+21`` and ``reset_unknowns = 0`` on commit 6c118e1, with the same training codes and words as below. The failed case is the training case, where the CTLE lands up to three codes
 from the best model eye (6 dB channel, 9 against 12) and the tap up to eight steps from its best (6 dB
 channel, 14 against 6). It is the adaptation miss of the model rows adapted_ctle_code and adapted_tap, listed
 in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel. The figures below
@@ -541,3 +579,59 @@ On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
 that channel and took 15 CPU seconds with its two idle cases. The model bench's idle rows come from these
 runs on every channel: 21 words and no error in 16,000 bits at every corner in the same ``signoff sim`` run.
+
+Power
+-----
+
+The power of ``rx_logic`` in the data state is estimated by ``flow/logic_power.py``. It synthesises
+``rx_logic`` to sky130hd with Yosys as the front end's timing script does (the clock gate becomes
+``sky130_fd_sc_hd__dlclkp_4``), runs the netlist at gate level in Icarus with the library's functional cell
+models, and passes the activity of every pin to OpenSTA's ``report_power`` at the typical Liberty corner
+(``tt_025C_1v80``) through ``flow/logic_power.tcl``. ``ck_dig`` is a 1.25 ns clock, and ``wck`` and
+``odd_load`` are generated clocks as in the timing script. The clocks are ideal with 0.1 ns edges, because
+without a clock tree the ``wck`` flop alone would drive every word-clock pin. Inputs have 0.1 ns edges and
+outputs carry 10 fF.
+
+The gate-level bench (``flow/logic_power_bench.v``) shortens the precharge and clears ``train`` through the
+register bus, so the lane goes from the wake to data with its reset codes. The data slicers carry PRBS7, 0.5
+transitions a bit, and each error slicer is high on about half of the ones (PRBS7 and PRBS9). The detector
+inputs, reset and the register bus are constant, ``det_pd`` is high and both tracking bits are clear, so the
+training loops hold their codes. The bench reads STATUS (data state, PRBS7 lock and ``det_pd`` high) and then
+records 512 words of activity. The script fails when a tool, the Liberty file, the cell models, STATUS, a pin's
+activity or a line of the power report is missing or cannot be read. ``benches/lane.py`` can take the total
+from ``logic_power_mw(folder)``.
+
+The figures are an estimate from the synthesised netlist without wires or clock tree. They leave out the
+wire capacitance, the clock tree's buffers and any resizing by placement, and the OpenROAD flow's report
+will replace them once the flow exists. ``.venv/bin/python flow/logic_power.py`` on commit 330fb24 reported
+the figures below in 12 s.
+
+.. list-table:: rx_logic in the data state, sky130hd tt_025C_1v80, synthesised netlist
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+   * - ``rx_deser``, 800 MHz front end
+     - 2.669
+   * - ``det_cal``
+     - 0.788
+   * - ``tap_loop``
+     - 0.610
+   * - ``rx_regs``
+     - 0.199
+   * - ``ctle_loop``
+     - 0.131
+   * - ``prbs7_check``
+     - 0.103
+   * - ``rx_seq``
+     - 0.071
+   * - synchronisers, wake count, word and CTLE line registers
+     - 0.167
+   * - total (internal 3.955, switching 0.783, leakage 0.00002)
+     - 4.738
+
+The estimate is about three times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to
+the logic. Most of it is the internal power of the flip-flops, which every clock edge costs whether or not
+their data moves. The front end's 2.7 mW is set by its 800 MHz flops. The training blocks hold their codes in
+data, yet ``det_cal``, ``ctle_loop``, ``rx_regs`` and ``rx_seq`` take 1.2 mW on the word clock, and gating
+that clock in the data state would remove most of it.
