@@ -12,6 +12,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "flow"))
 
 import numpy as np  # noqa: E402
 
@@ -19,6 +20,7 @@ import lane_measure as measure  # noqa: E402
 from channel import generate  # noqa: E402
 from channel.line import LOSSES_DB  # noqa: E402
 from channel.source import BIT_RATE, prbs7, source_lines  # noqa: E402
+from logic_power import PowerError, logic_power_mw  # noqa: E402
 from sim.spice import SimulationError, header_lines, read_wrdata, run_ngspice  # noqa: E402
 
 UI = 1 / BIT_RATE
@@ -51,7 +53,7 @@ def train(params_path, channel_db, folder):
     if result.returncode != 0 or not out.is_file():
         raise SimulationError(f"training on the {channel_db} dB channel failed; see train_{channel_db:02d}db.log")
     codes = json.loads(out.read_text())
-    for key in ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "words"):
+    for key in ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words"):
         if key not in codes:
             raise SimulationError(f"training result {out} has no {key}")
     return codes
@@ -70,13 +72,13 @@ def bits_of(code, width):
 
 
 def code_sources(vdd, codes):
-    """Static logic levels for the codes the logic found, with the detector asleep as in the data state."""
+    """Static logic levels of the data state, with the codes and power-downs that the logic left there."""
     levels = {f"ct{k}": int(int(codes["ctle"]) >= k) for k in range(1, 16)}
     for name, value, width in (("tp", codes["tap"], 5), ("dl", codes["dlev"], 6),
                                ("t", codes["trim"], 4), ("h", codes["thr_hi"], 8), ("l", codes["thr_lo"], 8)):
         for index, bit in enumerate(bits_of(int(value), width)):
             levels[f"{name}{index}"] = bit
-    levels.update(cm_fast=0, pd=0, det_pd=1, tsel=0, lfsel=0, wck=0)
+    levels.update(cm_fast=0, pd=int(codes["pd"]), det_pd=int(codes["det_pd"]), tsel=0, lfsel=0, wck=0)
     return [f"v{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
 
@@ -85,6 +87,8 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
     channel_path = Path(folder) / "channel"
     generate.write(channel_path)
     label = generate.name(LANE_CHANNEL)
+    # both clock delays go out at full precision, so every clk180 edge falls on a clk0 edge breakpoint; rounded
+    # to six digits they lay 3e-16 s apart, and each pair cost about 17 time steps below 0.1 ps
     delay = (phase_ps * 1e-12 - CLOCK_EDGE / 2) % PERIOD
     stop = LEAD + (len(bits) + 4) * UI
     ports = ("pad_p pad_n clk0 clk180 iref cm_fast pd ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 "
@@ -101,8 +105,8 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         "vground VSS 0 0",
         *source_lines(bits, "txp", "txn", start=LEAD, rest=True),
         f"xchannel txp txn pad_p pad_n channel_{label}",
-        f"vclk0 clk0_source 0 pulse(0 {vdd} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
-        f"vclk180 clk180_source 0 pulse(0 {vdd} {delay + UI:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"vclk0 clk0_source 0 pulse(0 {vdd} {delay!r} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+        f"vclk180 clk180_source 0 pulse(0 {vdd} {delay + UI!r} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
         f"{UI - CLOCK_EDGE:.6g} {PERIOD:.6g})",
         "rclk0 clk0_source clk0 50",
         "rclk180 clk180_source clk180 50",
@@ -112,11 +116,15 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         # with the default 1 pA current tolerance the tt deck stopped on a 1e-23 s time step at the end of a
         # clock edge; 10 pA lies far below every current that the figures read
         ".option abstol=1e-11",
+        # klu factors this matrix in a third of sparse's time, and bypass skips the asleep detector's devices
+        ".option klu bypass=1",
         # a 10 ps ceiling on the step keeps the deck inside its CPU budget; edges still force finer steps
         f".tran 10p {stop:.6g} 0 10p",
         ".control",
         "set num_threads=1",
+        f"save {' '.join(SIGNALS)}",
         "run",
+        "rusage totaltime traniter tranpoints",
         f"wrdata lane.txt {' '.join(SIGNALS)}",
         ".endc",
         ".end",
@@ -205,6 +213,9 @@ def lane_stage(folder):
     for flag in ("fail_cal", "fail_signal", "timeout_ctle", "timeout_tap"):
         if codes.get(flag):
             raise SimulationError(f"training on the model ended with {flag}")
+    if int(codes["pd"]) != 0 or int(codes["det_pd"]) != 1:
+        raise SimulationError(f"the logic left pd {codes['pd']} and det_pd {codes['det_pd']} after training, "
+                              "not the data state's 0 and 1")
     link = Link(params, channel_db=LANE_CHANNEL, seed=PRBS_SEED)
     model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]))
     phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
@@ -224,7 +235,12 @@ def lane_stage(folder):
     print(f"model_margin_mv = {model_eye['margin_mv']:.2f}")
     print(f"model_eye_error_pct = {measure.relative_error_pct(model_eye['height_mv'], figures['eye_height_mv']):.2f}")
     print(f"model_margin_error_pct = {measure.relative_error_pct(model_eye['margin_mv'], figures['margin_mv']):.2f}")
-    print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.2f}")
+    # rx_logic from OpenSTA at the typical Liberty corner, whatever the analog corner
+    logic_mw = logic_power_mw(Path(folder) / "logic_power")
+    logic_pj = logic_mw * 1e-3 / BIT_RATE * 1e12
+    print(f"analog_energy_pj_per_bit = {figures['energy_pj_per_bit']:.2f}")
+    print(f"logic_power_mw = {logic_mw:.3f}")
+    print(f"energy_pj_per_bit = {figures['energy_pj_per_bit'] + logic_pj:.2f}")
     print(f"lane_cpu_s = {cpu:.1f}")
 
 
@@ -239,7 +255,7 @@ def timed_ngspice(deck, folder, name):
 def dev_stage(folder):
     """The lane deck on behavioural stand-ins, to close the bench before the cells exist."""
     vdd = 1.8
-    codes = dict(ctle=12, tap=10, dlev=20, trim=8, thr_hi=0, thr_lo=0)
+    codes = dict(ctle=12, tap=10, dlev=20, trim=8, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
     bits = prbs7(LANE_BITS, 0x7F)
     phase_ps = float(os.environ.get("LANE_PHASE_PS", "900"))
     deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits, cells=ROOT / "benches" / "dev" / "stand_ins.sp")
@@ -261,7 +277,7 @@ def main(arguments):
         return 2
     try:
         stages[arguments[0]](folder)
-    except (SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+    except (SimulationError, measure.MeasureError, PowerError, OSError, ValueError, KeyError) as error:
         print(f"lane.py {arguments[0]}: {error}", file=sys.stderr)
         return 1
     return 0
