@@ -377,6 +377,55 @@ Lane deck over its CPU budget
    height by 0.8 %, and Gear integration took 528 s. The 10 ps ceiling stays, and the budget is reported as
    missed.
 
+Clock edges 3e-16 s apart
+   With the detector asleep the tt deck still took 458 CPU s for 24,964 time points, 10,700 more than the
+   10 ps ceiling needs. The clk180 delay was written as clk0's delay plus one UI, rounded to six digits, so
+   every clk180 edge lay 3e-16 s from a clk0 edge. After a breakpoint ngspice cuts the step to a tenth of the
+   distance to the next one, so each of the four edge pairs of a clock period began with a step of 3e-17 s
+   and took about 17 steps below 0.1 ps to recover. Both delays are now written at full precision, so the
+   edges share their breakpoints. The earlier stop on a 1e-23 s step at the end of a clock edge was likely
+   the same pair.
+
+   The table gives what each measure did to the tt deck of commit 0679b61 (the 16 dB channel, 220 bits at
+   CTLE code 14 and tap 0), run by hand as four ngspice processes at once. Eye height and sampling margin are
+   against the first row, which is the deck with the detector asleep at the settings that the lane bench used
+   until then.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - CPU s
+        - Time points
+        - Eye height
+        - Sampling margin
+      * - detector asleep, Sparse, rounded clock delays
+        - 458
+        - 24,964
+        - 301.42 mV
+        - 148.68 mV
+      * - clock edges shared
+        - 326
+        - 16,220
+        - -0.02 %
+        - +0.01 %
+      * - clock edges shared, device bypass
+        - 258
+        - 16,220
+        - -0.27 %
+        - -0.35 %
+      * - clock edges shared, bypass, KLU, only the probed vectors saved
+        - 174
+        - 16,220
+        - -0.52 %
+        - -0.46 %
+
+   The last row is the lane bench's deck. Runs of the first 40 ns at once put the rest in proportion: the
+   parked detector took 119 CPU s, the detector asleep 108 s and a deck without the detector 67 s. Asleep, the
+   detector's devices are still evaluated at every iteration, so det_pd alone saved about 9 % and not the
+   60 % that the parked detector was thought to take. KLU cut the factor time of the 40 ns run from 16.4 to
+   6.1 s with the same time points and iterations.
+
 Adaptation
 ----------
 
