@@ -386,10 +386,10 @@ Clock edges 3e-16 s apart
    edges share their breakpoints. The earlier stop on a 1e-23 s step at the end of a clock edge was likely
    the same pair.
 
-   The table gives what each measure did to the tt deck of commit 0679b61 (the 16 dB channel, 220 bits at
-   CTLE code 14 and tap 0), run by hand as four ngspice processes at once. Eye height and sampling margin are
-   against the first row, which is the deck with the detector asleep at the settings that the lane bench used
-   until then.
+   The table gives what the measures did to the tt deck of commit 18c0916 (the 16 dB channel, 220 bits at
+   CTLE code 14 and tap 0), run by hand with the ngspice settings that signoff gives its benches, three
+   processes at once beside other work on this machine. Eye height and sampling margin are against the first
+   row, which is the deck with the detector asleep at the settings that the lane bench used until then.
 
    .. list-table::
       :header-rows: 1
@@ -400,31 +400,28 @@ Clock edges 3e-16 s apart
         - Eye height
         - Sampling margin
       * - detector asleep, Sparse, rounded clock delays
-        - 458
+        - 778
         - 24,964
-        - 301.42 mV
-        - 148.68 mV
-      * - clock edges shared
-        - 326
+        - 300.17 mV
+        - 148.06 mV
+      * - clock edges shared, KLU
+        - 395
         - 16,220
         - -0.02 %
         - +0.01 %
-      * - clock edges shared, device bypass
-        - 258
+      * - clock edges shared, KLU, device bypass, only the probed vectors saved
+        - 303
         - 16,220
-        - -0.27 %
-        - -0.35 %
-      * - clock edges shared, bypass, KLU, only the probed vectors saved
-        - 174
-        - 16,220
-        - -0.52 %
-        - -0.46 %
+        - -0.49 %
+        - -0.50 %
 
-   The last row is the lane bench's deck. Runs of the first 40 ns at once put the rest in proportion: the
-   parked detector took 119 CPU s, the detector asleep 108 s and a deck without the detector 67 s. Asleep, the
-   detector's devices are still evaluated at every iteration, so det_pd alone saved about 9 % and not the
-   60 % that the parked detector was thought to take. KLU cut the factor time of the 40 ns run from 16.4 to
-   6.1 s with the same time points and iterations.
+   The last row is the lane bench's deck. Earlier runs of the same decks without signoff's ngspice settings,
+   four at once, split the savings: shared clock edges took the deck from 458 to 326 CPU s and moved the eye
+   by 0.02 %, device bypass took it to 258 s, and KLU cut the factor time of a 40 ns run from 16.4 to 6.1 s with
+   the same time points and iterations. Runs of the first 40 ns put the detector in proportion: parked it took
+   119 CPU s, asleep 108 s, and a deck without the detector 67 s. Asleep, the detector's devices are still
+   evaluated at every iteration, so det_pd alone saved about 9 % and not the 60 % that the parked detector was
+   thought to take.
 
 Adaptation
 ----------
