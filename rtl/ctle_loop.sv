@@ -20,6 +20,7 @@ module ctle_loop #(
     typedef enum logic [1:0] {NONE, UP, DOWN} step_t;
 
     state_t      state;
+    logic        clock;
     step_t       last_step;
     logic [7:0]  count;
     logic [5:0]  votes_hi;
@@ -38,7 +39,14 @@ module ctle_loop #(
     assign below_lo = total_lo > 7'(VOTES);
     assign limit = 11'(TIMEOUT) >> timeout_shift;
 
-    always_ff @(posedge clk or posedge reset) begin
+    // word clock stopped while idle without start, where no flop changes
+    clock_gate gate (
+        .clock(clk),
+        .enable(start || state != IDLE),
+        .gated(clock)
+    );
+
+    always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
             state <= IDLE;
             last_step <= NONE;

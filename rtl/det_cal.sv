@@ -33,6 +33,7 @@ module det_cal #(
     } state_t;
 
     state_t      state;
+    logic        clock;
     logic [7:0]  count;
     logic [5:0]  votes;
     logic [2:0]  bit_index;
@@ -82,7 +83,14 @@ module det_cal #(
     assign scaled_hi = 11'((product_hi + 26'd16384) >> 15);
     assign scaled_lo = 11'((product_lo + 26'd16384) >> 15);
 
-    always_ff @(posedge clk or posedge reset) begin
+    // word clock stopped while idle without start, where no flop changes
+    clock_gate gate (
+        .clock(clk),
+        .enable(start || state != IDLE),
+        .gated(clock)
+    );
+
+    always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
             state <= IDLE;
             count <= '0;

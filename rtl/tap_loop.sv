@@ -22,6 +22,7 @@ module tap_loop #(
     typedef enum logic [1:0] {IDLE, ADAPT, FINISHED} state_t;
 
     state_t             state;
+    logic               clock;
     logic [10:0]        words;
     logic               last_bit;
     logic [15:0]        data;
@@ -35,13 +36,14 @@ module tap_loop #(
     logic signed [8:0]  level_acc;
     logic signed [8:0]  limit;
 
-    // interleave the half-rate paths, earliest bit first
+    // interleave the half-rate paths, earliest bit first. the samples are held at zero without start, when no
+    // vote is used, so the vote adders stay still in the data state.
     always_comb begin
         for (int i = 0; i < 8; i++) begin
-            data[2 * i] = d_e[i];
-            data[2 * i + 1] = d_o[i];
-            error[2 * i] = e_e[i];
-            error[2 * i + 1] = e_o[i];
+            data[2 * i] = d_e[i] && start;
+            data[2 * i + 1] = d_o[i] && start;
+            error[2 * i] = e_e[i] && start;
+            error[2 * i + 1] = e_o[i] && start;
         end
         previous = {data[14:0], last_bit};
     end
@@ -62,22 +64,34 @@ module tap_loop #(
     assign tap_total = tap_acc + 9'(tap_sum);
     assign level_total = level_acc + 9'(level_sum);
 
+    // word clock stopped while idle without start. last_bit stays on the free clock because it follows the
+    // data in every word.
+    clock_gate gate (
+        .clock(clk),
+        .enable(start || state != IDLE),
+        .gated(clock)
+    );
+
     always_ff @(posedge clk or posedge reset) begin
+        if (reset)
+            last_bit <= 1'b0;
+        else
+            last_bit <= d_o[7];
+    end
+
+    always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
             state <= IDLE;
             words <= '0;
-            last_bit <= 1'b0;
             tap_acc <= '0;
             level_acc <= '0;
             tap_code <= START_TAP;
             dlev_code <= START_LEVEL;
             done <= 1'b0;
+        end else if (!start) begin
+            state <= IDLE;
         end else begin
-            last_bit <= d_o[7];
-
-            if (!start)
-                state <= IDLE;
-            else case (state)
+            case (state)
                 // tracking goes on from the codes in use at the slow limit
                 IDLE: begin
                     if (track)
