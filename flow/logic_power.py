@@ -19,6 +19,8 @@ COLUMNS = ("internal_mw", "switching_mw", "leakage_mw", "total_mw")
 GROUPS = ("Sequential", "Combinational", "Clock")
 BLOCKS = ("deserialiser", "calibration", "equaliser", "feedback", "pattern_check", "registers", "sequencer")
 DATA_STATE = 6
+WORD_CLOCK_DENSITY = 2e8
+TRAINING_FLAGS = 0x7C0
 
 
 class PowerError(RuntimeError):
@@ -99,6 +101,24 @@ def annotated_pins(report):
     return int(vcd.group(1))
 
 
+def word_clock_density(report):
+    """Transitions a second at the word-clock pins, which must be the clock's own two a period at every pin."""
+    match = re.search(r"^word clock activity (\d+) (\S+) (\S+)$", report, re.MULTILINE)
+    if match is None:
+        raise PowerError("the report has no word clock activity")
+    try:
+        count, lowest, highest = int(match.group(1)), float(match.group(2)), float(match.group(3))
+    except ValueError:
+        raise PowerError(f"unreadable word clock activity: {match.group(0)}") from None
+    if count == 0:
+        raise PowerError("the report has no word clock pin")
+    for value in (lowest, highest):
+        if not abs(value - WORD_CLOCK_DENSITY) <= 0.01 * WORD_CLOCK_DENSITY:
+            raise PowerError(f"word clock pins at {lowest:.4g} to {highest:.4g} transitions a second, not"
+                             f" {WORD_CLOCK_DENSITY:.4g}")
+    return count
+
+
 def bench_status(output, words):
     """STATUS read by the bench before the activity window: data state, PRBS7 lock and det_pd high."""
     status = re.search(r"^status ([0-9a-fA-F]{4})$", output, re.MULTILINE)
@@ -110,6 +130,20 @@ def bench_status(output, words):
     if re.search(rf"^words {words}$", output, re.MULTILINE) is None:
         raise PowerError("the gate-level bench did not finish its activity window")
     return value
+
+
+def training_status(output):
+    """STATUS and words of the training window: data reached, trained, no failure or time-out flag, det_pd high."""
+    status = re.search(r"^status ([0-9a-fA-F]{4})$", output, re.MULTILINE)
+    words = re.search(r"^words (\d+)$", output, re.MULTILINE)
+    if status is None or words is None:
+        raise PowerError("the gate-level bench read no STATUS or word count at the end of training")
+    value = int(status.group(1), 16)
+    if value & 0xF != DATA_STATE or not value & (1 << 4) or value & TRAINING_FLAGS or not value & (1 << 11):
+        raise PowerError(f"STATUS {value:#06x} after the training window, not data, trained, without flags")
+    if int(words.group(1)) == 0:
+        raise PowerError("the training window holds no word")
+    return value, int(words.group(1))
 
 
 def tool(name):
@@ -131,27 +165,46 @@ def call(command, folder, log, timeout=300, env=None):
     return result.stdout
 
 
-def simulate(netlist, folder, words=WORDS):
-    """Gate-level run of the data state in Icarus, writing logic_power.vcd in folder."""
+def build(netlist, folder):
+    """Gate-level bench in Icarus with the library's functional cell models."""
     models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     cells = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
         raise PowerError(f"cell models {', '.join(missing)} not found")
-    vcd = folder / "logic_power.vcd"
-    if vcd.exists():
-        vcd.unlink()
     call([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "logic_power_bench", "-o",
           "logic_power.vvp", *map(str, cells), str(netlist), str(ROOT / "flow" / "logic_power_bench.v")],
          folder, "logic_power_build.log")
-    output = call([tool("vvp"), "-n", "logic_power.vvp", f"+words={words}"], folder, "logic_power_sim.log")
-    status = bench_status(output, words)
+
+
+def simulate(folder, words=WORDS, training=False):
+    """Run of the data state, or of training with +training, writing its activity file in folder."""
+    vcd = folder / ("logic_training.vcd" if training else "logic_power.vcd")
+    if vcd.exists():
+        vcd.unlink()
+    arguments = ["+training"] if training else [f"+words={words}"]
+    log = "logic_training_sim.log" if training else "logic_power_sim.log"
+    output = call([tool("vvp"), "-n", "logic_power.vvp", *arguments], folder, log)
+    status = training_status(output) if training else bench_status(output, words)
     if not vcd.is_file():
         raise PowerError(f"the gate-level bench wrote no {vcd}")
     return vcd, status
 
 
-def run(folder, words=WORDS):
+def estimate(library, netlist, vcd, folder, log):
+    report = call([tool("sta"), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "logic_power.tcl")], folder,
+                  log, env={"STA_LIBERTY": str(library), "STA_NETLIST": str(netlist), "STA_VCD": str(vcd)})
+    figures = power_mw(report)
+    figures["blocks"] = block_mw(report)
+    if sum(figures["blocks"].values()) > figures["total_mw"] * 1.001:
+        raise PowerError("the module instances take more than the whole design")
+    figures["pins"] = annotated_pins(report)
+    word_clock_density(report)
+    return figures
+
+
+def run(folder, words=WORDS, training=False):
+    """Data-state figures, with the training figures under "training" when asked for."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"rx_logic_{CORNER}.v"
@@ -165,16 +218,15 @@ def run(folder, words=WORDS):
         raise PowerError(str(error)) from None
     except subprocess.TimeoutExpired:
         raise PowerError("yosys timed out") from None
-    vcd, status = simulate(netlist, folder, words)
-    report = call([tool("sta"), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "logic_power.tcl")], folder,
-                  f"logic_power_{CORNER}.log",
-                  env={"STA_LIBERTY": str(library), "STA_NETLIST": str(netlist), "STA_VCD": str(vcd)})
-    figures = power_mw(report)
-    figures["blocks"] = block_mw(report)
-    if sum(figures["blocks"].values()) > figures["total_mw"] * 1.001:
-        raise PowerError("the module instances take more than the whole design")
-    figures["pins"] = annotated_pins(report)
+    build(netlist, folder)
+    vcd, status = simulate(folder, words)
+    figures = estimate(library, netlist, vcd, folder, f"logic_power_{CORNER}.log")
     figures["status"] = status
+    if training:
+        vcd, (status, window) = simulate(folder, training=True)
+        figures["training"] = estimate(library, netlist, vcd, folder, f"logic_training_{CORNER}.log")
+        figures["training"]["status"] = status
+        figures["training"]["words"] = window
     return figures
 
 
@@ -183,27 +235,41 @@ def logic_power_mw(folder):
     return run(folder)["total_mw"]
 
 
+def summary(figures):
+    groups = figures["groups"]
+    blocks = figures["blocks"]
+    return [f"# sequential {groups['Sequential']:.4f} mW, combinational {groups['Combinational']:.4f} mW,"
+            f" clock {groups['Clock']:.4f} mW",
+            "# " + ", ".join(f"{name} {blocks[name]:.3f}" for name in BLOCKS)
+            + f", top level {figures['total_mw'] - sum(blocks.values()):.3f} mW"]
+
+
 def main():
-    parser = argparse.ArgumentParser(description="estimate rx_logic's power in the data state with OpenSTA")
+    parser = argparse.ArgumentParser(description="estimate rx_logic's power in the data state and in training with "
+                                                 "OpenSTA")
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"))
     args = parser.parse_args()
     started = time.monotonic()
     try:
-        figures = run(args.out)
+        figures = run(args.out, training=True)
     except PowerError as error:
         print(f"logic power: {error}", file=sys.stderr)
         return 2
-    groups = figures["groups"]
     print(f"# rx_logic in the data state, sky130hd {CORNER}, synthesised netlist without wires or clock tree")
     print(f"# activity of all {figures['pins']} pins from a gate-level run of {WORDS} words on PRBS7,"
           f" STATUS {figures['status']:#06x}")
-    print(f"# sequential {groups['Sequential']:.4f} mW, combinational {groups['Combinational']:.4f} mW,"
-          f" clock {groups['Clock']:.4f} mW")
-    blocks = figures["blocks"]
-    print("# " + ", ".join(f"{name} {blocks[name]:.3f}" for name in BLOCKS)
-          + f", top level {figures['total_mw'] - sum(blocks.values()):.3f} mW")
+    print("\n".join(summary(figures)))
     for name in COLUMNS:
         print(f"{name} = {figures[name]:.4g}")
+
+    training = figures["training"]
+    print(f"# estimate averaged over training, from the fall of det_pd to the first data word ({training['words']}"
+          f" words, STATUS {training['status']:#06x} after it)")
+    print("# bench comparators on a tone peak at trim 6, a low band of 60 and a CTLE level of 20 + 5 per code,"
+          " with 3 codes of PRBS5 dither")
+    print("\n".join(summary(training)))
+    for name in COLUMNS:
+        print(f"training_{name} = {training[name]:.4g}")
     print(f"# {time.monotonic() - started:.1f} s")
     return 0
 

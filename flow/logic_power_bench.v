@@ -12,6 +12,8 @@ module logic_power_bench;
     reg         d_o;
     reg         e_e;
     reg         e_o;
+    reg         det_hi;
+    reg         det_lo;
     reg  [3:0]  address;
     reg  [15:0] write_data;
     reg         write;
@@ -37,6 +39,9 @@ module logic_power_bench;
     reg         data_bit;
     reg         error_bit;
     reg  [15:0] status;
+    reg         training;
+    reg  [4:0]  dither_history;
+    integer     level;
     integer     words;
 
     rx_logic receiver (
@@ -46,8 +51,8 @@ module logic_power_bench;
         .d_o(d_o),
         .e_e(e_e),
         .e_o(e_o),
-        .det_hi(1'b0),
-        .det_lo(1'b0),
+        .det_hi(det_hi),
+        .det_lo(det_lo),
         .address(address),
         .write_data(write_data),
         .write(write),
@@ -100,6 +105,29 @@ module logic_power_bench;
         e_o <= data_bit & error_bit;
     end
 
+    // detector comparators for the training run, sampled once a word and held while det_pd is high. the tone
+    // peaks at trim code 6, the low band reads 60 and the CTLE output level climbs with the code, each with up
+    // to 3 codes of dither from a PRBS5 so the comparators toggle near their thresholds.
+    initial begin
+        dither_history = 5'h1f;
+        {det_hi, det_lo} = 2'b0;
+    end
+
+    always @(negedge wck) begin
+        if (training && !det_pd) begin
+            dither_history = {dither_history[3:0], dither_history[4] ^ dither_history[2]};
+            if (det_tone)
+                level = 120 - 10 * (det_trim > 6 ? det_trim - 6 : 6 - det_trim);
+            else if (det_lf)
+                level = 60;
+            else
+                level = 20 + 5 * ctle_code;
+            level = level + dither_history[2:0] - 3;
+            det_hi <= level > thr_hi;
+            det_lo <= level < thr_lo;
+        end
+    end
+
     task bus(input [3:0] to, input [15:0] value, input strobe);
         begin
             @(negedge wck);
@@ -112,10 +140,12 @@ module logic_power_bench;
         end
     endtask
 
-    // no precharge and no training, so the lane goes from the wake to data with its reset codes
+    // no precharge, and training only when asked for, so the data run goes from the wake to data with its
+    // reset codes
     initial begin
         if (!$value$plusargs("words=%d", words))
             words = 512;
+        training = $test$plusargs("training");
         reset = 1'b1;
         address = 4'd0;
         write_data = 16'd0;
@@ -123,7 +153,26 @@ module logic_power_bench;
         repeat (16) @(posedge ck_dig);
         #312 reset = 1'b0;
         bus(TIMERS, 16'he030, 1'b1);
-        bus(CTRL, 16'h0001, 1'b1);
+        bus(CTRL, training ? 16'h0003 : 16'h0001, 1'b1);
+
+        // training window from the fall of det_pd to the first data word, with STATUS on the bus throughout
+        if (training) begin
+            address = STATUS;
+            wait (!det_pd);
+            $dumpfile("logic_training.vcd");
+            $dumpvars(0, receiver);
+            words = 0;
+            while (!word_valid) begin
+                @(negedge wck);
+                words = words + 1;
+            end
+            $display("status %h", read_data);
+            $display("codes ctle %0d tap %0d dlev %0d trim %0d thresholds %0d %0d", ctle_code, tap_code, dlev_code,
+                     det_trim, thr_hi, thr_lo);
+            $display("words %0d", words);
+            $finish;
+        end
+
         wait (word_valid);
         repeat (64) @(negedge wck);
         bus(STATUS, 16'd0, 1'b0);

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
 from logic_power import (PowerError, annotated_pins, bench_status, block_mw, logic_power_mw,  # noqa: E402
-                         power_mw)
+                         power_mw, training_status, word_clock_density)
 
 REPORT = """Clock                   Period          Waveform
 ----------------------------------------------------
@@ -15,6 +15,7 @@ ck_dig                    1.25        0.00      0.62
 Annotated 19101 pin activities.
 vcd         19101
 unannotated     0
+word clock activity 59 2.00000e+08 2.00000e+08
 Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
@@ -118,3 +119,39 @@ def test_blocks_missing_and_garbled():
         block_mw(REPORT.replace(" sequencer", " sequence"))
     with pytest.raises(PowerError, match="unreadable instance power line"):
         block_mw(REPORT.replace("2.0000e-04 registers", "2.0000e-O4 registers"))
+
+
+def test_word_clock_density():
+    assert word_clock_density(REPORT) == 59
+    assert word_clock_density(REPORT.replace("2.00000e+08 2.00000e+08", "1.99000e+08 2.01000e+08")) == 59
+
+
+def test_word_clock_density_capped_or_missing():
+    # the cap of an unbuffered clock net, a pin at half rate with the rest at full rate, and one at twice the rate
+    for low, high in (("1.46929e+08", "1.46929e+08"), ("1.00000e+08", "2.00000e+08"), ("2.00000e+08", "4.00000e+08")):
+        with pytest.raises(PowerError, match="word clock pins at"):
+            word_clock_density(REPORT.replace("2.00000e+08 2.00000e+08", f"{low} {high}"))
+    with pytest.raises(PowerError, match="no word clock pin"):
+        word_clock_density(REPORT.replace("activity 59 ", "activity 0 "))
+    with pytest.raises(PowerError, match="unreadable word clock activity"):
+        word_clock_density(REPORT.replace("2.00000e+08 2.00000e+08", "2.0O000e+08 2.00000e+08"))
+    with pytest.raises(PowerError, match="no word clock activity"):
+        word_clock_density(REPORT.replace("word clock activity", "word clock"))
+
+
+def test_training_status():
+    assert training_status("status 0816\ncodes ctle 12\nwords 3315\n") == (0x0816, 3315)
+    assert training_status("status 0836\nwords 12\n") == (0x0836, 12)
+
+
+def test_training_status_refused():
+    # tap state, not trained, det_pd low with tracking, and each failure or time-out flag
+    for status in ("0815", "0806", "0016", *(f"{0x0816 | 1 << bit:04x}" for bit in range(6, 11))):
+        with pytest.raises(PowerError, match="not data, trained"):
+            training_status(f"status {status}\nwords 3315\n")
+    with pytest.raises(PowerError, match="no word"):
+        training_status("status 0816\nwords 0\n")
+    with pytest.raises(PowerError, match="no STATUS or word count"):
+        training_status("status 0816\n")
+    with pytest.raises(PowerError, match="no STATUS or word count"):
+        training_status("status 08G6\nwords 3315\n")
