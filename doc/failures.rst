@@ -158,9 +158,18 @@ End-code tone peak taken as interior
 
 Logic power three times its budget
    The first estimate of rx_logic in the data state gave 4.74 mW at tt against the budget of about 1.5 mW
-   (synthesised netlist, gate-level activity on PRBS7). Every flip-flop pays its clock-pin power on each
-   edge, and the 800 MHz front end takes 2.7 mW and the training blocks, idle in data, 1.2 mW on the word
-   clock. It is open. Gating the word clock of the training blocks in data is the next step.
+   (synthesised netlist, gate-level activity on PRBS7), and 5.41 mW once the word clock's activity was no
+   longer capped (next note). Every flip-flop pays its clock-pin power on each edge, and det_cal, ctle_loop
+   and tap_loop, idle in data, took 1.9 mW on the word clock. Their clocks are now gated while each is idle
+   without start, and the tap loop's samples are held at zero without start, so the estimate is 3.27 mW in
+   data and 4.21 mW averaged over training. It is still open at about twice the budget, because the 800 MHz
+   front end alone takes 2.5 mW.
+
+OpenSTA capped the word clock's activity
+   Without a clock tree the wck flop drove every word-clock pin with edges of several ns, and OpenSTA caps a
+   pin's activity at one transition per slew, so every wck pin was counted at 1.47·10⁸ transitions a second
+   instead of 2·10⁸. The outputs of the clock flops and gates now get the ideal clocks' 0.1 ns edge, and the
+   script fails when a word-clock pin is not at the clock's own rate.
 
 Propagated activity overstated the vote logic
    OpenSTA's own propagation from the slicer inputs left the Johnson counter and so the whole word-clock

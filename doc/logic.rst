@@ -22,7 +22,8 @@ Modules
    * - ``rx_deser``
      - 800 MHz sampling of the four slicer streams, word clock, 16-bit words
    * - ``clock_gate``
-     - latch-based clock gate for the even word copy, mapped to the library's integrated cell by the flow
+     - latch-based clock gate for the even word copy and the word clocks of ``det_cal``, ``ctle_loop`` and
+       ``tap_loop``, mapped to the library's integrated cell by the flow
    * - ``rx_seq``
      - reset, precharge, wake, calibrate, CTLE, tap, data, idle and fail states with their time-outs
    * - ``rx_regs``
@@ -148,7 +149,9 @@ The script places a 1.25 ns clock on ``ck_dig``, derives ``wck`` and ``odd_load`
 takes the slicer outputs as arriving 0.725 ns after the previous ``ck_dig`` edge at the latest and
 0.45 ns at the earliest, applies a derate of 0.95 early and 1.05 late, and propagates the clocks without
 a clock tree. The even copy to the word load is a four-cycle path. The slow corner is
-``ss_n40C_1v60``, which gave a setup slack of 0.011 ns against 0.165 ns for ``ss_100C_1v60``.
+``ss_n40C_1v60``, which gave a setup slack of 0.009 ns against 0.102 ns for ``ss_100C_1v60``
+(``.venv/bin/python flow/front_end_sta.py`` on commit e08c395, the fast and slow corners below, and
+``front_end_sta.run`` alone for ``ss_100C_1v60``).
 
 .. list-table:: Front end timing, synthesised netlist without clock tree or wires
    :header-rows: 1
@@ -157,16 +160,46 @@ a clock tree. The even copy to the word load is a four-cycle path. The slow corn
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - ``ss_n40C_1v60``
-     - 0.011
+     - 0.009
      - 0.173
    * - ``ff_n40C_1v95``
-     - 0.437
+     - 0.287
      - 0.051
 
 The worst setup path is the counter's last stage through the inverter into the ``wck`` stage. The rest of
 the logic has not been timed. It will be timed with the front end by the OpenROAD flow, which must keep
 the ``wck`` and ``odd_load`` insertion delays within about half a ``ck_dig`` cycle of a flip-flop's
 clock-to-output time.
+
+Word clock gating
+-----------------
+
+``det_cal``, ``ctle_loop`` and ``tap_loop`` each run on their own gated copy of ``wck``, made by a
+``clock_gate`` inside the block. A block's clock runs while its ``start`` input is high and for one edge
+after it falls, which returns the block to its idle state, and it stops while the block is idle without
+``start``, where none of its flip-flops would change. The enable is decoded from ``start`` and the block's
+own state and is latched while ``wck`` is low, so the first edge with ``start`` high always reaches the block
+and no enable adds a word of latency. A stopped block keeps its codes on its outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Clock runs in
+   * - ``det_cal``
+     - calibrate
+   * - ``ctle_loop``
+     - CTLE, and data with ``ctle_track`` set once ``det_pd`` has been low for ``DETECTOR_WAKE_WORDS``
+   * - ``tap_loop``
+     - tap, and data with ``tap_track`` set
+
+The tap loop's ``last_bit``, the last odd bit of the previous word, stays on the free ``wck`` because it
+follows the data in every word. The tap loop's samples are held at zero while ``start`` is low, when no
+vote is used, so its vote adders stay still in the data state. Every flip-flop behind a gate has an
+asynchronous reset, so reset clears them with the clock stopped. In reset ``wck`` stays high, so in
+simulation the gates' latches stay unknown until ``wck`` first falls after reset, which the resets cover.
+The enable of each gate must settle within the low half of ``wck`` (5 ns), which the OpenROAD flow must
+check as a clock gating check.
 
 Sequence
 --------
@@ -515,7 +548,7 @@ The logic bench was run in Icarus against the link model with ``tests/cases/mode
 typical-corner characterisation of the present design with the extracted dfe_half (written by the model
 bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit 7ad5f1b, which names its generator in the
 file). ``signoff sim signoff/lane.toml logic`` on the same parameters reported ``failures = 1``, ``passed =
-21`` and ``reset_unknowns = 0`` on commit 6c118e1, with the same training codes and words as below. The failed case is the training case, where the CTLE lands up to three codes
+21`` and ``reset_unknowns = 0`` on commit e08c395, with the same training codes and words as below. The failed case is the training case, where the CTLE lands up to three codes
 from the best model eye (6 dB channel, 9 against 12) and the tap up to eight steps from its best (6 dB
 channel, 14 against 6). It is the adaptation miss of the model rows adapted_ctle_code and adapted_tap, listed
 in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel. The figures below
@@ -583,55 +616,94 @@ runs on every channel: 21 words and no error in 16,000 bits at every corner in t
 Power
 -----
 
-The power of ``rx_logic`` in the data state is estimated by ``flow/logic_power.py``. It synthesises
-``rx_logic`` to sky130hd with Yosys as the front end's timing script does (the clock gate becomes
-``sky130_fd_sc_hd__dlclkp_4``), runs the netlist at gate level in Icarus with the library's functional cell
-models, and passes the activity of every pin to OpenSTA's ``report_power`` at the typical Liberty corner
-(``tt_025C_1v80``) through ``flow/logic_power.tcl``. ``ck_dig`` is a 1.25 ns clock, and ``wck`` and
-``odd_load`` are generated clocks as in the timing script. The clocks are ideal with 0.1 ns edges, because
-without a clock tree the ``wck`` flop alone would drive every word-clock pin. Inputs have 0.1 ns edges and
-outputs carry 10 fF.
+The power of ``rx_logic`` is estimated by ``flow/logic_power.py`` in the data state and averaged over
+training. It synthesises ``rx_logic`` to sky130hd with Yosys as the front end's timing script does (every
+clock gate becomes ``sky130_fd_sc_hd__dlclkp_4``), runs the netlist at gate level in Icarus with the
+library's functional cell models, and passes the activity of every pin to OpenSTA's ``report_power`` at the
+typical Liberty corner (``tt_025C_1v80``) through ``flow/logic_power.tcl``. ``ck_dig`` is a 1.25 ns clock, and
+``wck`` and ``odd_load`` are generated clocks as in the timing script. The clocks are ideal with 0.1 ns edges,
+and the same edge is assigned to the outputs of the ``wck`` and ``odd_load`` flops and of the clock gates,
+because without a clock tree the ``wck`` flop alone would drive every word-clock pin. OpenSTA caps a pin's
+activity at one transition per slew, so a slow edge there would also lower the clock's rate. Inputs have
+0.1 ns edges and outputs carry 10 fF.
 
-The gate-level bench (``flow/logic_power_bench.v``) shortens the precharge and clears ``train`` through the
-register bus, so the lane goes from the wake to data with its reset codes. The data slicers carry PRBS7, 0.5
-transitions a bit, and each error slicer is high on about half of the ones (PRBS7 and PRBS9). The detector
-inputs, reset and the register bus are constant, ``det_pd`` is high and both tracking bits are clear, so the
-training loops hold their codes. The bench reads STATUS (data state, PRBS7 lock and ``det_pd`` high) and then
-records 512 words of activity. The script fails when a tool, the Liberty file, the cell models, STATUS, a pin's
-activity or a line of the power report is missing or cannot be read. ``benches/lane.py`` can take the total
-from ``logic_power_mw(folder)``.
+The gate-level bench (``flow/logic_power_bench.v``) shortens the precharge through the register bus. The data
+slicers carry PRBS7, 0.5 transitions a bit, and each error slicer is high on about half of the ones (PRBS7 and
+PRBS9). Reset and the register bus are constant during a recording.
+
+In the data run ``train`` is cleared, so the lane goes from the wake to data with its reset codes. The
+detector inputs are low, ``det_pd`` is high and both tracking bits are clear, so the training loops hold their
+codes. The bench reads STATUS (data state, PRBS7 lock and ``det_pd`` high) and then records 512 words.
+
+In the training run ``train`` stays set, and the bench's comparators are sampled once a word and hold while
+``det_pd`` is high. In tone mode they see a level of 120 − 10·|trim − 6| codes, in the low band 60 codes and
+otherwise 20 + 5 codes per CTLE code, each with −3 to +4 codes of PRBS5 dither, and they compare it with
+``thr_hi`` and ``thr_lo``. The recording runs from the fall of ``det_pd`` at the start of the wake to the first
+data word, with STATUS on the bus, and the script requires the data state, ``trained``, ``det_pd`` high and no
+failure or time-out flag at its end. The run calibrates onto trim 6 with thresholds of 114 and 78, climbs from
+CTLE code 7 to 12 and spends 1,200 words in the tap loop, 3,315 words in all.
+
+The script fails when a tool, the Liberty file, the cell models, STATUS, a pin's activity or a line of the
+power report is missing or cannot be read, and when a word-clock pin does not toggle at 2·10⁸ transitions a
+second (two a ``wck`` period) within 1 %. ``benches/lane.py`` takes the data-state total from
+``logic_power_mw(folder)``, which leaves out the training run.
 
 The figures are an estimate from the synthesised netlist without wires or clock tree. They leave out the
 wire capacitance, the clock tree's buffers and any resizing by placement, and the OpenROAD flow's report
-will replace them once the flow exists. ``.venv/bin/python flow/logic_power.py`` on commit 330fb24 reported
-the figures below in 12 s.
+will replace them once the flow exists. ``.venv/bin/python flow/logic_power.py`` on commit e08c395 reported
+the figures below in 25 s. The ungated column is the logic of commit 7626783 measured by the same script.
 
-.. list-table:: rx_logic in the data state, sky130hd tt_025C_1v80, synthesised netlist
+.. list-table:: rx_logic, sky130hd tt_025C_1v80, synthesised netlist
    :header-rows: 1
 
    * - Part
-     - Power (mW)
+     - Data (mW)
+     - Training average (mW)
+     - Data, ungated (mW)
    * - ``rx_deser``, 800 MHz front end
-     - 2.669
-   * - ``det_cal``
-     - 0.788
-   * - ``tap_loop``
-     - 0.610
+     - 2.536
+     - 2.538
+     - 2.792
    * - ``rx_regs``
-     - 0.199
-   * - ``ctle_loop``
-     - 0.131
+     - 0.271
+     - 0.271
+     - 0.271
    * - ``prbs7_check``
-     - 0.103
+     - 0.131
+     - 0.165
+     - 0.131
    * - ``rx_seq``
-     - 0.071
+     - 0.097
+     - 0.114
+     - 0.097
+   * - ``tap_loop``
+     - 0.014
+     - 0.297
+     - 0.654
+   * - ``det_cal``
+     - 0.003
+     - 0.614
+     - 1.073
+   * - ``ctle_loop``
+     - 0.003
+     - 0.038
+     - 0.178
    * - synchronisers, wake count, word and CTLE line registers
-     - 0.167
-   * - total (internal 3.955, switching 0.783, leakage 0.00002)
-     - 4.738
+     - 0.213
+     - 0.175
+     - 0.213
+   * - total
+     - 3.267
+     - 4.213
+     - 5.408
+   * - internal, switching
+     - 2.875, 0.392
+     - 3.604, 0.609
+     - 4.537, 0.871
 
-The estimate is about three times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to
-the logic. Most of it is the internal power of the flip-flops, which every clock edge costs whether or not
-their data moves. The front end's 2.7 mW is set by its 800 MHz flops. The training blocks hold their codes in
-data, yet ``det_cal``, ``ctle_loop``, ``rx_regs`` and ``rx_seq`` take 1.2 mW on the word clock, and gating
-that clock in the data state would remove most of it.
+Leakage is below 0.02 µW in every column. Gating removes 2.14 mW in the data state. The three gated blocks
+keep 0.02 mW between them (the clock gates and the tap loop's ``last_bit``), and the front end saves 0.26 mW
+because the ``wck`` net that its flop drives no longer switches their clock pins. Most of what is left is the internal power of flip-flops that are
+clocked on every edge. The front end's 2.5 mW is set by its 800 MHz flops, and the word-clock registers,
+checker and sequencer, which must run in data, take 0.7 mW. The estimate is still about twice the 1.5 mW
+that "Receiver lane architecture" (section Budgets) allots to the logic.

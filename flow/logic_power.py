@@ -266,7 +266,7 @@ def main():
     print(f"# estimate averaged over training, from the fall of det_pd to the first data word ({training['words']}"
           f" words, STATUS {training['status']:#06x} after it)")
     print("# bench comparators on a tone peak at trim 6, a low band of 60 and a CTLE level of 20 + 5 per code,"
-          " with 3 codes of PRBS5 dither")
+          " with -3 to +4 codes of PRBS5 dither")
     print("\n".join(summary(training)))
     for name in COLUMNS:
         print(f"training_{name} = {training[name]:.4g}")

@@ -106,8 +106,8 @@ module logic_power_bench;
     end
 
     // detector comparators for the training run, sampled once a word and held while det_pd is high. the tone
-    // peaks at trim code 6, the low band reads 60 and the CTLE output level climbs with the code, each with up
-    // to 3 codes of dither from a PRBS5 so the comparators toggle near their thresholds.
+    // peaks at trim code 6, the low band reads 60 and the CTLE output level climbs with the code, each with -3
+    // to +4 codes of dither from a PRBS5 so the comparators toggle near their thresholds.
     initial begin
         dither_history = 5'h1f;
         {det_hi, det_lo} = 2'b0;
