@@ -193,11 +193,13 @@ def model_stage(folder):
         print(f"# {line}")
     for name in MODEL_FIGURES:
         print(measure.figure_line(name, figures[name]))
+    print(measure.figure_line("eye_state_shift_pct", figures["eye_state_shift_pct"]))
     print(f"model_cpu_s = {cpu_seconds():.1f}")
 
 
 def lane_stage(folder):
     from model.link import Link
+    from model.params import DATA
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     params_path, params = characterise(folder)
@@ -205,9 +207,10 @@ def lane_stage(folder):
     for flag in ("fail_cal", "fail_signal", "timeout_ctle", "timeout_tap"):
         if codes.get(flag):
             raise SimulationError(f"training on the model ended with {flag}")
-    link = Link(params, channel_db=LANE_CHANNEL, seed=PRBS_SEED)
-    model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]))
-    phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
+    # the transistor deck runs with det_pd high, so the model side takes the data state
+    link = Link(params, channel_db=LANE_CHANNEL, seed=PRBS_SEED, state=DATA)
+    model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]), state=DATA)
+    phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA)
     print(f"clock_phase_ps = {phase_ps:.1f}")
 
     bits = prbs7(LANE_BITS, 0x7F)

@@ -2,7 +2,7 @@ import numpy as np
 
 from model import eye as measure
 from model.link import Link
-from model.params import CTLE_CODES, TAP_CODES, validate
+from model.params import CTLE_CODES, DATA, STATES, TAP_CODES, TRAINING, validate
 from model.search import best_link, best_taps, pick
 
 IDLE_US = 100.0
@@ -51,7 +51,7 @@ def idle_case(params, channel_db, codes, far_end="prbs", idle_us=IDLE_US, resume
     Returns the words after pd falls until the first of RELOCK_WORDS clean words, the bit errors in the
     resume_words that follow and the bits compared there, all counted against the bits sent.
     """
-    link = Link(params, channel_db, seed=seed, phase_ps=phase_ps)
+    link = Link(params, channel_db, seed=seed, phase_ps=phase_ps, state=DATA)
     settings = dict(ctle=int(codes["ctle"]), tap=int(codes["tap"]), dlev=int(codes.get("dlev", 20)))
     for _ in range(LEAD_WORDS):
         link.step(**settings)
@@ -118,11 +118,12 @@ def dlev_full_scale_mv(params):
 def detector_code(params, channel_db, trim, phase_ps, source="lowpass", seed=1):
     """Detector output in threshold DAC codes, unclamped, as the majority of the comparator reads it.
 
-    source is lowpass (the low-band power P of the data) or tone (the calibration tone).
+    source is lowpass (the low-band power P of the data) or tone (the calibration tone). Both are read in
+    calibration, with the detector awake.
     """
     if source not in ("lowpass", "tone"):
         raise ValueError(f"detector_code: unknown source {source}")
-    link = Link(params, channel_db, seed=seed, phase_ps=phase_ps)
+    link = Link(params, channel_db, seed=seed, phase_ps=phase_ps, state=TRAINING)
     settings = dict(ctle=START_CTLE, trim=int(trim), lf=int(source == "lowpass"), tone=int(source == "tone"))
     for _ in range(SETTLE_WORDS):
         link.step(**settings)
@@ -173,10 +174,22 @@ def check_codes(channel_db, codes):
                          f"are out of range")
 
 
+def state_shift_pct(data, training):
+    """Relative change of eye height and sampling margin from the data state to the training state, and the
+    larger of the two."""
+    shift = {}
+    for name in ("height_mv", "margin_mv"):
+        if data[name] == 0:
+            raise ValueError(f"state shift: the data-state {name} is zero")
+        shift[name] = abs(training[name] - data[name]) / abs(data[name]) * 100
+    shift["largest"] = max(shift["height_mv"], shift["margin_mv"])
+    return shift
+
+
 def channel_result(params, channel_db, codes, seed=1):
     """Best and adapted codes of one channel with their eyes, the data level and the low-band power."""
     check_codes(channel_db, codes)
-    link = best_link(params, channel_db, seed=seed)
+    link = best_link(params, channel_db, seed=seed, state=DATA)
     tables = link.tables
     ctle, tap = int(codes["ctle"]), int(codes["tap"])
 
@@ -184,6 +197,8 @@ def channel_result(params, channel_db, codes, seed=1):
         return {"ctle": pair[0], "tap": pair[1], "ratio": float(tables["ratio"][pair]),
                 "height_mv": float(tables["height_mv"][pair]), "level_mv": float(tables["level_mv"][pair])}
 
+    # the trained codes' eye with the CTLE as loaded in each detector state
+    eyes = {state: link.eye(ctle, tap, state=state) for state in STATES}
     power = detector_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
     ratio, band, corrected = target(codes)
     return {
@@ -199,6 +214,9 @@ def channel_result(params, channel_db, codes, seed=1):
         "band": band,
         "corrected": corrected,
         "trim": int(codes["trim"]),
+        "states": {state: {name: float(eyes[state][name]) for name in ("height_mv", "margin_mv", "phase_ps")}
+                   for state in STATES},
+        "state_shift": state_shift_pct(eyes[DATA], eyes[TRAINING]),
     }
 
 
@@ -251,6 +269,7 @@ def model_rows(params, trained):
         "tap_spare_codes": TAP_CODES - 1 - worst(over(lambda result: result["best"]["tap"]))[1],
         "thr_headroom_pct": worst(over(lambda result: 100 * max(result["low_band_code"], result["threshold_code"])
                                        / THRESHOLD_FULL_SCALE))[1],
+        "eye_state_shift_pct": worst(over(lambda result: result["state_shift"]["largest"]))[1],
     })
     return figures, channels
 
@@ -272,6 +291,12 @@ def report_lines(params, channels):
         if not result["corrected"]:
             lines.append("  r is the register value without the trim correction: the trained codes hold no slope")
         lines.append(f"  clock tone {result['tone_code']:.1f} codes at trim {result['trim']}")
+        for state, label in ((DATA, "detector asleep (data)"), (TRAINING, "detector awake (training)")):
+            entry = result["states"][state]
+            lines.append(f"  trained-code eye, {label:25s} height {entry['height_mv']:.1f} mV  margin "
+                         f"{entry['margin_mv']:.1f} mV  clock phase {entry['phase_ps']:.1f} ps")
+        shift = result["state_shift"]
+        lines.append(f"  awake against asleep: height {shift['height_mv']:.2f} %, margin {shift['margin_mv']:.2f} %")
         for far_end, entry in result["idle"].items():
             checker = f", checker {entry['checker_errors']}" if "checker_errors" in entry else ""
             lines.append(f"  idle from the logic, far end {far_end}: resumed at word {entry['resume_words']}, "
@@ -286,6 +311,7 @@ def report_lines(params, channels):
 
 def idle_variants(params, channel_db, codes):
     """The idle case with the far end on balanced data, at zero differential and at a constant one."""
-    phase = Link(params, channel_db).clock_phase_ps(int(codes["ctle"]), int(codes["tap"]))
+    link = Link(params, channel_db, state=DATA)
+    phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA)
     return {far_end: idle_case(params, channel_db, codes, far_end, phase_ps=phase, search_words=5000)
             for far_end in ("prbs", "zero", "ones")}

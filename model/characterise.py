@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
-from model.params import (CHANNELS_DB, CTLE_CODES, DLEV_CODES, FREQUENCY_POINTS, FREQUENCY_STEP,  # noqa: E402
-                          LOW_FREQUENCY, TAP_CODES, TRIM_CODES, UI_PS, WAKE_NS_DEFAULT, pack, save_params)
+from model.params import (CHANNELS_DB, CTLE_CODES, CTLE_TABLES, DATA, DLEV_CODES, FREQUENCY_POINTS,  # noqa: E402
+                          FREQUENCY_STEP, LOW_FREQUENCY, SUMMER_MAIN, TAP_CODES, TRAINING, TRIM_CODES, UI_PS,
+                          WAKE_NS_DEFAULT, pack, save_params)
 
 CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "slicer", "vdac", "det_bpf", "det_power", "bias",
          "clk_buf")
@@ -138,6 +139,10 @@ class Bench:
         return "\n".join(lines)
 
 
+# det_pd is released while rx_logic trains and asserted in data
+DETECTOR_PD = {TRAINING: 0, DATA: 1}
+
+
 # shared netlist pieces
 def bias_lines(pd="pdoff"):
     return f"""
@@ -148,11 +153,13 @@ v{pd} {pd} 0 0
 """
 
 
-def receiver_lines(vdd, tap_code=0, trim=8):
+def receiver_lines(vdd, tap_code=0, trim=8, state=DATA):
     taps = " ".join(f"tap{i}" for i in range(5))
     tap_sources = "\n".join(f"vtap{i} tap{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(tap_code, 5)))
     trims = " ".join(f"trim{i}" for i in range(4))
     trim_sources = "\n".join(f"vtrim{i} trim{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(trim, 4)))
+    thresholds = " ".join([f"high{i}" for i in range(8)] + [f"low{i}" for i in range(8)])
+    threshold_sources = "\n".join(f"v{node} {node} 0 0" for node in thresholds.split())
     return f"""
 * termination and the two ctle stages, code shared
 xterm padp padn vcm cmfast VDD 0 rx_term
@@ -170,14 +177,16 @@ vclkoff clkoff 0 0
 vfbp fbp 0 {vdd}
 vfbn fbn 0 0
 
-* detector inputs on the same output, without the dacs and comparators that hang on vint
-xbandpass ctlep ctlen tonep tonen tsel {trims} bandp bandn pdoff VDD 0 det_bpf
-xpower ctlep ctlen bandp bandn lfsel {trims} vint vidle vtop vbn_det VDD 0 det_power
+* the lane's own detector on the same output, its comparator clock stopped
+xdet ctlep ctlen tonep tonen tsel lfsel {trims} {thresholds} wck dethi detlo pdoff detpd vbn_det VDD 0 detector
+vdetpd detpd 0 {vdd if DETECTOR_PD[state] else 0}
 vtonep tonep 0 0
 vtonen tonen 0 0
 vtsel tsel 0 0
 vlfsel lfsel 0 0
+vwck wck 0 0
 {trim_sources}
+{threshold_sources}
 """
 
 
@@ -203,42 +212,69 @@ def grid_response(data, column):
 AC_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {LOW_FREQUENCY:g} {FREQUENCY_STEP * (FREQUENCY_POINTS - 1) * 1.01:g}"
 
 
-# ctle, summer and operating points
+# ctle, summer and operating points, with the detector awake and then asleep
 def ctle_and_summer(bench):
-    body = bias_lines() + receiver_lines(bench.vdd) + f"""
+    body = bias_lines() + receiver_lines(bench.vdd, state=TRAINING) + f"""
 * pads driven around the termination's own common mode
 vpadp padp vcm dc 0 ac 0.5
 vpadn padn vcm dc 0 ac -0.5
 {bench.code_sources("therm", THERM_NODES, 0)}
 """
-    control = ["op",
-               "let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
-               "let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2",
-               "let bandpass_cm = (v(bandp) + v(bandn)) / 2",
-               "let idle_level = v(vidle)", "let top_level = v(vtop)",
-               "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
-               "print ctle_cm summer_cm bandpass_cm idle_level top_level vr_low vr_high"]
-    for code in range(CTLE_CODES):
-        control.append(bench.code_alters("therm", len(THERM_NODES), thermometer(code)))
-        control += [AC_SWEEP, f"wrdata ctle_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
-        if code == CTLE_CODES // 2:
-            control.append("wrdata pad.txt i(vpadp)")
-    log = bench.run("ctle", "ctle cascade and summer, every code, with their loads", body, "\n".join(control))
+    control = []
+    for state in (TRAINING, DATA):
+        control += [f"alter vdetpd dc={bench.level(DETECTOR_PD[state])}", "op",
+                    f"let awake_{state} = v(xdet.awake)", f"let tail_{state} = v(xdet.vbnon)",
+                    f"let bias_{state} = v(vbn_det)", f"print awake_{state} tail_{state} bias_{state}"]
+        # the detector levels are read awake, where it works, and the summer's in data
+        if state == TRAINING:
+            control += ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
+                        "let bandpass_cm = (v(xdet.bandp) + v(xdet.bandn)) / 2",
+                        "let idle_level = v(xdet.vidle)", "let top_level = v(xdet.vtop)",
+                        "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
+                        "print ctle_cm bandpass_cm idle_level top_level vr_low vr_high"]
+        else:
+            control += ["let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2", "print summer_cm"]
+        for code in range(CTLE_CODES):
+            control.append(bench.code_alters("therm", len(THERM_NODES), thermometer(code)))
+            control += [AC_SWEEP, f"wrdata ctle_{state}_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
+            if code == CTLE_CODES // 2 and state == DATA:
+                control.append("wrdata pad.txt i(vpadp)")
+    log = bench.run("ctle", "ctle cascade and summer, every code, detector awake and asleep, with their loads", body,
+                    "\n".join(control))
+    for state in (TRAINING, DATA):
+        check_detector_state(state, measured(log, f"awake_{state}"), measured(log, f"tail_{state}"),
+                             measured(log, f"bias_{state}"), bench.vdd)
     levels = {name: measured(log, name) for name in
               ("ctle_cm", "summer_cm", "bandpass_cm", "idle_level", "top_level", "vr_low", "vr_high")}
-    ctle, summer = [], None
-    for code in range(CTLE_CODES):
-        data = bench.data(f"ctle_{code}.txt", 6)
-        response = grid_response(data, 1)
-        ctle.append(response)
-        if code == CTLE_CODES // 2:
-            summer = grid_response(data, 4) / response
+    ctle, summer = {}, {}
+    for state in (TRAINING, DATA):
+        ctle[state] = []
+        for code in range(CTLE_CODES):
+            data = bench.data(f"ctle_{state}_{code}.txt", 6)
+            response = grid_response(data, 1)
+            ctle[state].append(response)
+            if code == CTLE_CODES // 2:
+                summer[state] = grid_response(data, 4) / response
+        if abs(ctle[state][0][0]) < 0.05:
+            raise CharacterisationError(f"ctle DC gain {abs(ctle[state][0][0]):.3g} with the detector in its "
+                                        f"{state} state is too small to be a working cascade")
     # the source sets padp 0.5 V above vcm, so the receiver draws -i(vpadp) at half the differential impedance
     current = grid_response(bench.data("pad.txt", 3), 1)
     levels["pad_impedance"] = 0.5 / -current
-    if abs(ctle[0][0]) < 0.05:
-        raise CharacterisationError(f"ctle DC gain {abs(ctle[0][0]):.3g} is too small to be a working cascade")
     return ctle, summer, levels
+
+
+def check_detector_state(state, awake, tail, bias, vdd):
+    """The detector's own power-down must have taken the state that the deck claims."""
+    if state == TRAINING:
+        ok = awake > 0.9 * vdd and abs(tail - bias) < 0.01
+    elif state == DATA:
+        ok = awake < 0.1 * vdd and tail < 0.05
+    else:
+        raise CharacterisationError(f"unknown detector state {state}")
+    if not ok:
+        raise CharacterisationError(f"detector not in its {state} state: awake {awake:.3f} V, tail bias "
+                                    f"{tail:.3f} V against {bias:.3f} V")
 
 
 # channels at the pads: the channel package's line with its ladder branches, into the receiver's own
@@ -676,9 +712,9 @@ def run(folder):
         "source": {"emf_mv": 800.0, "edge_ps": 80.0},
         "channels": {db: pack(response) for db, response in channel_responses.items()},
         "coupling": {"tau_us": coupling_tau * 1e6},
-        "ctle": {"codes": [pack(response) for response in ctle]},
-        "summer": {"main": pack(summer), "tap_mv": tap_mv, "tap_delay_ps": tap_delay, "tap_tau_ps": tap_tau,
-                   "compression": compression},
+        "ctle": {CTLE_TABLES[state]: [pack(response) for response in ctle[state]] for state in (DATA, TRAINING)},
+        "summer": {**{SUMMER_MAIN[state]: pack(summer[state]) for state in (DATA, TRAINING)},
+                   "tap_mv": tap_mv, "tap_delay_ps": tap_delay, "tap_tau_ps": tap_tau, "compression": compression},
         "slicer": slicer,
         "clock": {"delay_e_ps": delays[0], "delay_o_ps": delays[1]},
         "dlev": {"mv": dlev},

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.params import ParamsError
+from model.params import DATA, TRAINING, ParamsError
 
 VDAC_STEPS = 256
 
@@ -128,12 +128,12 @@ def loop_code(levels, above, below, start=START_CODE):
     raise ValueError("the CTLE loop did not stop")
 
 
-def pattern_samples(link, kind, ctle, trim=0):
+def pattern_samples(link, kind, ctle, trim=0, state=DATA):
     """Waveform of one band at the squarer gates (mV) over one PRBS7 period, several samples a bit."""
     from model import eye as measure
     from model.link import CURSORS, PRE
 
-    pulse = link.pulse(kind, ctle, trim)
+    pulse = link.pulse(kind, ctle, trim, state)
     phases = np.arange(PATTERN_SUBSAMPLES) * link.per_ui / PATTERN_SUBSAMPLES
     return measure.isi_samples(pulse, link.per_ui, phases, link.symbols, PRE, CURSORS).ravel()
 
@@ -151,7 +151,8 @@ def adaptation(params, ratio, band, slope_db, channels=(6, 8, 10, 12, 14, 16)):
     """Best code, detector ratio and landed code of every channel at one corner of the model.
 
     The band-pass trim is the tone peak, the thresholds follow det_cal with r corrected by slope_db per
-    trim code for the interpolated offset, and the loop runs on settled levels."""
+    trim code for the interpolated offset, and the loop runs on settled levels. The detector reads the CTLE
+    as loaded in training, and the best code is that of the data state."""
     from model.params import CTLE_CODES
     from model.search import best_link
 
@@ -162,9 +163,9 @@ def adaptation(params, ratio, band, slope_db, channels=(6, 8, 10, 12, 14, 16)):
     law = {name: square_law(detector.curves[name]) for name in ("squarer_bp", "squarer_lp")}
     rows = {}
     for db in channels:
-        link = best_link(params, db)
+        link = best_link(params, db, state=TRAINING)
         best = int(link.best[0])
-        waves = {kind: [pattern_samples(link, kind, code, trim) for code in range(CTLE_CODES)]
+        waves = {kind: [pattern_samples(link, kind, code, trim, TRAINING) for code in range(CTLE_CODES)]
                  for kind in ("bandpass", "lowpass")}
         nyquist = np.array([np.mean(detector.square(wave, False)) for wave in waves["bandpass"]])
         low = float(np.mean(detector.square(waves["lowpass"][START_CODE], True)))
@@ -176,8 +177,10 @@ def adaptation(params, ratio, band, slope_db, channels=(6, 8, 10, 12, 14, 16)):
         ratio_db = 10 * np.log10(nyquist / low) - correction
         beside = []
         for neighbour in (trim - 1, trim + 1):
-            band_level = np.mean(detector.square(pattern_samples(link, "bandpass", best, neighbour), False))
-            low_level = np.mean(detector.square(pattern_samples(link, "lowpass", START_CODE, neighbour), True))
+            band_level = np.mean(detector.square(pattern_samples(link, "bandpass", best, neighbour, TRAINING),
+                                                 False))
+            low_level = np.mean(detector.square(pattern_samples(link, "lowpass", START_CODE, neighbour, TRAINING),
+                                                True))
             beside.append(10 * np.log10(band_level / low_level))
         steps = np.diff(ratio_db)
         near = steps[max(best - 1, 0):best + 1]

@@ -5,8 +5,8 @@ import numpy as np
 from channel.source import prbs7
 from model import eye as measure
 from model.detector import Detector
-from model.params import (CTLE_CODES, DLEV_CODES, FREQUENCY_STEP, TAP_CODES, TRIM_CODES, ParamsError,
-                          unpack, validate)
+from model.params import (CTLE_CODES, DATA, DLEV_CODES, FREQUENCY_STEP, STATES, TAP_CODES, TRIM_CODES, ParamsError,
+                          check_state, ctle_responses, summer_response, unpack, validate)
 
 POINTS = 8192
 PRE = 8
@@ -17,10 +17,15 @@ NYQUIST_HZ = 800e6
 
 
 class Link:
-    """Bit-by-bit model of one lane over one channel, one 100 MHz word a step."""
+    """Bit-by-bit model of one lane over one channel, one 100 MHz word a step.
 
-    def __init__(self, params, channel_db=16, seed=1, phase_ps=None):
+    state is the detector state that step() runs in: training (detector awake) or data (asleep). The eye
+    figures take their own state, the data state unless told otherwise.
+    """
+
+    def __init__(self, params, channel_db=16, seed=1, phase_ps=None, state=DATA):
         validate(params)
+        self.state = check_state(state)
         self.params = params
         key = str(int(channel_db))
         if key not in params["channels"]:
@@ -32,8 +37,8 @@ class Link:
 
         # frequency responses
         self.channel = unpack(params["channels"][key], f"channels.{key}")
-        self.ctle = [unpack(entry, f"ctle.codes[{code}]") for code, entry in enumerate(params["ctle"]["codes"])]
-        self.summer = unpack(params["summer"]["main"], "summer.main")
+        self.ctle = {name: ctle_responses(params, name) for name in STATES}
+        self.summer = {name: summer_response(params, name) for name in STATES}
         self.bandpass = [unpack(entry, "detector.bandpass") for entry in params["detector"]["bandpass"]]
         self.lowpass = [unpack(entry, "detector.lowpass") for entry in params["detector"]["lowpass"]]
         self.emf_mv = params["source"]["emf_mv"]
@@ -97,13 +102,17 @@ class Link:
             phase_ps = self.eye(CTLE_CODES // 2, 0)["phase_ps"]
         self.set_clock_phase(phase_ps, CTLE_CODES // 2)
 
+    def set_state(self, state):
+        """Detector state for the words that follow, as det_pd sets it."""
+        self.state = check_state(state)
+
     # pulses
-    def pulse(self, kind, ctle, trim=0):
-        key = (kind, ctle, trim)
+    def pulse(self, kind, ctle, trim=0, state=DATA):
+        key = (kind, ctle, trim, check_state(state))
         if key not in self._pulses:
-            response = self.channel * self.ctle[ctle]
+            response = self.channel * self.ctle[state][ctle]
             if kind == "summer":
-                response = response * self.summer
+                response = response * self.summer[state]
             elif kind == "bandpass":
                 response = response * self.bandpass[trim]
             elif kind == "lowpass":
@@ -114,21 +123,21 @@ class Link:
                 response, FREQUENCY_STEP, POINTS, self.emf_mv, self.edge_ps, self.ui)
         return self._pulses[key]
 
-    def _cursors(self, kind, ctle, phase_ps, trim=0):
-        return measure.cursor_matrix(self.pulse(kind, ctle, trim), self.per_ui, [phase_ps / self.step_ps],
+    def _cursors(self, kind, ctle, phase_ps, trim=0, state=DATA):
+        return measure.cursor_matrix(self.pulse(kind, ctle, trim, state), self.per_ui, [phase_ps / self.step_ps],
                                      PRE, CURSORS)[0]
 
     # clock
-    def set_clock_phase(self, phase_ps, reference_ctle=CTLE_CODES // 2):
+    def set_clock_phase(self, phase_ps, reference_ctle=CTLE_CODES // 2, state=DATA):
         """Place clk0 rising edges at phase_ps + 2 ui * j, t = 0 being the start of even bit 0's edge at the source."""
         period = 2 * self.ui
-        peak = np.argmax(self.pulse("summer", reference_ctle)) * self.step_ps
+        peak = np.argmax(self.pulse("summer", reference_ctle, state=state)) * self.step_ps
         sample = phase_ps + self.delay_e
         self.phase_e = sample + period * round((peak - sample) / period)
         self.phase_o = self.phase_e + self.delay_o - self.delay_e
         self.clock_phase = phase_ps % period
 
-    def clock_phase_ps(self, ctle=None, tap=None):
+    def clock_phase_ps(self, ctle=None, tap=None, state=DATA):
         """Bench clock phase of the eye at the given codes, else at the last codes stepped or the best codes."""
         if ctle is None or tap is None:
             if self.codes is not None:
@@ -137,7 +146,7 @@ class Link:
                 ctle, tap = self.best
             else:
                 raise ValueError("clock_phase_ps: no codes given, none stepped and no best codes searched")
-        return self.eye(ctle, tap)["phase_ps"]
+        return self.eye(ctle, tap, state=state)["phase_ps"]
 
     def compress(self, values):
         """Static large-signal curve of the chain, applied to the linear summer output."""
@@ -160,10 +169,10 @@ class Link:
         return 1 - math.exp(-elapsed_ps / self.tap_tau_ps) if elapsed_ps > 0 else 0.0
 
     # eye
-    def _eye_arrays(self, ctle):
-        key = ("eye", ctle)
+    def _eye_arrays(self, ctle, state=DATA):
+        key = ("eye", ctle, check_state(state))
         if key not in self._pulses:
-            pulse = self.pulse("summer", ctle)
+            pulse = self.pulse("summer", ctle, state=state)
             peak = int(np.argmax(pulse))
             span = int(round(2 * self.per_ui))
             phases = peak + np.arange(-span, span)
@@ -185,11 +194,11 @@ class Link:
             terms.append(weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older))
         return terms
 
-    def heights(self, ctle):
+    def heights(self, ctle, state=DATA):
         """Eye height at every tap code for one CTLE code, the same figure as eye() gives."""
-        return self.openings(ctle)["height_mv"]
+        return self.openings(ctle, state)["height_mv"]
 
-    def openings(self, ctle):
+    def openings(self, ctle, state=DATA):
         """Height, data level and opening ratio at every tap code for one CTLE code.
 
         The clock is placed as in eye(). The height is the largest opening over the waveform offsets, the
@@ -198,7 +207,7 @@ class Link:
         the same offset.
         """
         _check_code("ctle", ctle, CTLE_CODES)
-        phases, even, odd = self._eye_arrays(ctle)
+        phases, even, odd = self._eye_arrays(ctle, state)
         span = int(round(self.per_ui))
         half = span // 2
         offsets = np.arange(-half, half + 1)
@@ -241,11 +250,11 @@ class Link:
                 "level_mv": 0.5 * (level_even[:, half] + level_odd[:, half]),
                 "ratio": ratio.max(axis=1)}
 
-    def eye(self, ctle, tap, dlev=None):
+    def eye(self, ctle, tap, dlev=None, state=DATA):
         """Summer output eye over a PRBS7 period, the smaller of the two paths."""
         _check_code("ctle", ctle, CTLE_CODES)
         _check_code("tap", tap, TAP_CODES)
-        phases, even, odd = self._eye_arrays(ctle)
+        phases, even, odd = self._eye_arrays(ctle, state)
         span = int(round(self.per_ui))
 
         # clock sweep, tap timing tied to the clock
@@ -341,8 +350,8 @@ class Link:
         bits = first + np.arange(WORD_BITS)
         k = np.arange(CURSORS) - PRE
         windows = self._buffer[bits[:, None] - k[None, :] + self._history]
-        cursors_e = self._cursors("summer", ctle, self.phase_e)
-        cursors_o = self._cursors("summer", ctle, self.phase_o)
+        cursors_e = self._cursors("summer", ctle, self.phase_e, state=self.state)
+        cursors_o = self._cursors("summer", ctle, self.phase_o, state=self.state)
         main = np.where(bits % 2 == 0, windows @ cursors_e, windows @ cursors_o)
         main -= baselines * np.where(bits % 2 == 0, cursors_e.sum(), cursors_o.sum())
         main = self.compress(main)
@@ -395,10 +404,11 @@ class Link:
             return
         else:
             kind = "bandpass"
-        key = ("detector", kind, ctle, trim)
+        key = ("detector", kind, ctle, trim, self.state)
         if key not in self._pulses:
             phases = (self.phase_e + sub * self.ui) / self.step_ps
-            matrix = measure.cursor_matrix(self.pulse(kind, ctle, trim), self.per_ui, phases, PRE, CURSORS)
+            matrix = measure.cursor_matrix(self.pulse(kind, ctle, trim, self.state), self.per_ui, phases, PRE,
+                                           CURSORS)
             self._pulses[key] = matrix.T
         matrix = self._pulses[key]
         samples = windows @ matrix - baselines[:, None] * matrix.sum(axis=0)[None, :]

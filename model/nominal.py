@@ -33,7 +33,7 @@ def nominal_params(corner="tt", vdd=1.8, temp=27.0):
     for db in CHANNELS_DB:
         # matched 50 ohm a side at both ends, so the pads see half the open-circuit swing
         channels[str(db)] = pack(line.s21(frequency, line.length_for(db)) / 2)
-    ctle = [pack(_ctle_stage(frequency, code) ** 2) for code in range(CTLE_CODES)]
+    ctle = [_ctle_stage(frequency, code) ** 2 for code in range(CTLE_CODES)]
     summer = 1.2 * np.exp(-s * 20e-12) / (1 + s * 50e-12)
     trim_top = 800e6 * 1.06**8
     bandpass = [pack(_biquad(frequency, trim_top / 1.06**trim, 2.0)) for trim in range(TRIM_CODES)]
@@ -50,8 +50,11 @@ def nominal_params(corner="tt", vdd=1.8, temp=27.0):
         "source": {"emf_mv": 1000 * line_emf(), "edge_ps": 80.0},
         "channels": channels,
         "coupling": {"tau_us": 100e-9 * (2 * line.TERMINATION) * 1e6},
-        "ctle": {"codes": ctle},
-        "summer": {"main": pack(summer), "tap_mv": [3.0 * code for code in range(TAP_CODES)],
+        # no detector load in these budgets, so both detector states share one table
+        "ctle": {"codes": [pack(response) for response in ctle],
+                 "codes_training": [pack(response) for response in ctle]},
+        "summer": {"main": pack(summer), "main_training": pack(summer),
+                   "tap_mv": [3.0 * code for code in range(TAP_CODES)],
                    "tap_delay_ps": 60.0, "tap_tau_ps": 50.0},
         "slicer": {"offset_mv": 0.0, "threshold_gain": 0.9, "clk_to_q_ps": 200.0,
                    "resolution": {"vin_mv": [float(f"{x:.6g}") for x in vin],

@@ -15,6 +15,13 @@ DLEV_CODES = 64
 TRIM_CODES = 16
 WAKE_NS_DEFAULT = 200.0
 
+# the CTLE is characterised with the detector asleep (det_pd high, the data state) and awake (training)
+DATA = "data"
+TRAINING = "training"
+STATES = (DATA, TRAINING)
+CTLE_TABLES = {DATA: "codes", TRAINING: "codes_training"}
+SUMMER_MAIN = {DATA: "main", TRAINING: "main_training"}
+
 
 class ParamsError(ValueError):
     pass
@@ -42,6 +49,31 @@ def unpack(entry, where):
     if not np.all(np.isfinite(response)):
         raise ParamsError(f"{where}: holds a value that is not finite")
     return response
+
+
+def check_state(state):
+    if state not in STATES:
+        raise ValueError(f"unknown detector state {state!r}, expected one of {', '.join(STATES)}")
+    return state
+
+
+def ctle_responses(params, state=DATA):
+    """CTLE response at every code with the detector in the given state."""
+    name = CTLE_TABLES[check_state(state)]
+    ctle = params.get("ctle") if isinstance(params, dict) else None
+    codes = ctle.get(name) if isinstance(ctle, dict) else None
+    if not isinstance(codes, list) or len(codes) != CTLE_CODES:
+        raise ParamsError(f"params: ctle.{name} must hold {CTLE_CODES} responses")
+    return [unpack(entry, f"ctle.{name}[{code}]") for code, entry in enumerate(codes)]
+
+
+def summer_response(params, state=DATA):
+    """Summer output over CTLE output, read with the CTLE table of the same state."""
+    name = SUMMER_MAIN[check_state(state)]
+    summer = params.get("summer") if isinstance(params, dict) else None
+    if not isinstance(summer, dict):
+        raise ParamsError("params: missing summer")
+    return unpack(summer.get(name), f"summer.{name}")
 
 
 def _number(params, path):
@@ -90,12 +122,9 @@ def validate(params):
         raise ParamsError("params: missing channels")
     for db, entry in channels.items():
         unpack(entry, f"channels.{db}")
-    codes = params.get("ctle", {}).get("codes") if isinstance(params.get("ctle"), dict) else None
-    if not isinstance(codes, list) or len(codes) != CTLE_CODES:
-        raise ParamsError(f"params: ctle.codes must hold {CTLE_CODES} responses")
-    for code, entry in enumerate(codes):
-        unpack(entry, f"ctle.codes[{code}]")
-    unpack(params["summer"].get("main"), "summer.main")
+    for state in STATES:
+        ctle_responses(params, state)
+        summer_response(params, state)
     _table(params, "summer.tap_mv", TAP_CODES)
     _table(params, "dlev.mv", DLEV_CODES)
     if "compression" in params["summer"]:

@@ -70,14 +70,15 @@ class Bench:
 
     def link(self, params=None, channel=None, searched=True, seed=1):
         from model.link import Link
+        from model.params import TRAINING
         params = self.params if params is None else params
         channel = self.channel if channel is None else channel
         if searched:
             from model.search import best_link
-            return best_link(params, channel, seed=seed)
+            return best_link(params, channel, seed=seed, state=TRAINING)
 
         # the clock phase search is skipped where it does not matter or is made by the case
-        return Link(params, channel_db=channel, seed=seed, phase_ps=0.0)
+        return Link(params, channel_db=channel, seed=seed, phase_ps=0.0, state=TRAINING)
 
     def best(self, link, channel=None):
         if getattr(link, "best", None) is not None:
@@ -821,6 +822,8 @@ async def train_channel(dut, bench, channel):
     started = time.process_time()
     link = bench.link(channel=channel)
     codes = await lane.train(model_response(link))
+    # the detector sleeps from the data state on
+    link.set_state("data")
     codes["cpu_s"] = round(time.process_time() - started, 2)
     best_ctle, best_tap = bench.best(link, channel)
     codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=bench.tone_peak(),

@@ -91,15 +91,16 @@ def test_pick_refuses_a_garbled_table():
 
 
 class TableLink:
-    """Stands in for a link: every CTLE code's row of a made-up table."""
+    """Stands in for a link: every CTLE code's row of a made-up table, with the detector asleep (data) or awake
+    (training)."""
 
-    def __init__(self, height, level):
-        self.height = np.asarray(height, dtype=float)
-        self.level = np.asarray(level, dtype=float)
+    def __init__(self, height, level, training=None):
+        self.tables = {"data": (np.asarray(height, dtype=float), np.asarray(level, dtype=float))}
+        self.tables["training"] = self.tables["data"] if training is None else training
 
-    def openings(self, ctle):
-        return {"height_mv": self.height[ctle], "level_mv": self.level[ctle],
-                "ratio": self.height[ctle] / self.level[ctle]}
+    def openings(self, ctle, state):
+        height, level = self.tables[state]
+        return {"height_mv": height[ctle], "level_mv": level[ctle], "ratio": height[ctle] / level[ctle]}
 
 
 def test_best_eye_is_by_ratio_not_by_millivolts():
@@ -114,6 +115,19 @@ def test_best_eye_is_by_ratio_not_by_millivolts():
     assert best_codes(link) == (9, 5)
     assert pick(tables["ratio"]) == (9, 5)
     assert tables["level_mv"][9, 5] == pytest.approx(330.0)
+
+
+def test_best_eye_takes_the_data_state():
+    codes = np.arange(16)[:, None]
+    taps = np.arange(32)[None, :]
+    level = 200.0 + 0 * codes + 0 * taps
+    asleep = level * (1.6 - 0.02 * np.abs(codes - 9) - 0.01 * np.abs(taps - 5))
+    awake = level * (1.6 - 0.02 * np.abs(codes - 11) - 0.01 * np.abs(taps - 2))
+    for data, training, expected in ((asleep, awake, (9, 5)), (awake, asleep, (11, 2))):
+        link = TableLink(data, level, training=(training, level))
+        assert best_codes(link) == expected
+        assert pick(eye_tables(link)["ratio"]) == expected
+        assert pick(eye_tables(link, "training")["ratio"]) != expected
 
 
 def test_worst_and_fewest_channel_either_order():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import (THRESHOLD_FULL_SCALE, compression_point_mv, detector_code, dlev_full_scale_mv, model_rows,
-                         report_lines, target)
+                         report_lines, state_shift_pct, target)
 from model.nominal import nominal_params
 from model.search import best_link
 
@@ -152,3 +152,46 @@ def test_log_names_every_channel_and_the_best_taps(params, best):
     assert "worst over the channels 6, 16 dB" in text
     assert "lower bound" not in text
     assert text.count("without the trim correction") == 2
+
+
+def test_state_shift_of_known_eyes_either_order():
+    data = {"height_mv": 200.0, "margin_mv": 100.0}
+    shift = state_shift_pct(data, {"height_mv": 210.0, "margin_mv": 90.0})
+    assert shift == pytest.approx({"height_mv": 5.0, "margin_mv": 10.0, "largest": 10.0})
+    shift = state_shift_pct(data, {"height_mv": 170.0, "margin_mv": 98.0})
+    assert shift == pytest.approx({"height_mv": 15.0, "margin_mv": 2.0, "largest": 15.0})
+    # the change is taken against the data state
+    assert state_shift_pct({"height_mv": 210.0, "margin_mv": 90.0}, data)["height_mv"] == pytest.approx(100 / 21)
+    with pytest.raises(ValueError, match="margin_mv is zero"):
+        state_shift_pct({"height_mv": 200.0, "margin_mv": 0.0}, data)
+    with pytest.raises(KeyError):
+        state_shift_pct(data, {"height_mv": 200.0})
+
+
+def awake_louder(params, scales):
+    # the awake CTLE louder by a known factor at some codes, and a chain that never compresses
+    louder = copy.deepcopy(params)
+    for code, scale in scales.items():
+        entry = louder["ctle"]["codes_training"][code]
+        entry["re"] = [scale * x for x in entry["re"]]
+        entry["im"] = [scale * x for x in entry["im"]]
+    straight = np.linspace(-2000.0, 2000.0, 81).tolist()
+    louder["summer"]["compression"] = {"linear_mv": straight, "actual_mv": straight}
+    return louder
+
+
+def test_rows_take_the_largest_state_shift_in_either_order(params, best):
+    # at tap 0 with no slicer offset the eye scales with the CTLE, so height and margin move by the factor
+    codes = {6: 10, 16: 13}
+    for scales, expected in (({10: 1.1, 13: 0.8}, 20.0), ({10: 0.75, 13: 1.05}, 25.0)):
+        trained = trained_codes(best, (0, 0))
+        for db, code in codes.items():
+            trained[db].update(ctle=code, tap=0)
+        figures, channels = model_rows(awake_louder(params, scales), trained)
+        for db, code in codes.items():
+            shift = channels[db]["state_shift"]
+            assert shift["height_mv"] == pytest.approx(100 * abs(scales[code] - 1), rel=1e-3)
+            assert shift["margin_mv"] == pytest.approx(100 * abs(scales[code] - 1), rel=1e-3)
+        assert figures["eye_state_shift_pct"] == pytest.approx(expected, rel=1e-3)
+        text = "\n".join(report_lines(params, channels))
+        assert text.count("detector awake (training)") == 2 and text.count("awake against asleep") == 2

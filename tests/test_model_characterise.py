@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import characterise
 from model.characterise import CharacterisationError
+from netlist_text import joined, subckt_ports
 
 
 def test_stub_cell_fails(tmp_path):
@@ -128,3 +131,31 @@ def test_tone_read_between_sweep_points():
         assert characterise.tone_point(data, 1) == pytest.approx(exact, rel=1e-3)
     with pytest.raises(characterise.CharacterisationError, match="800 MHz"):
         characterise.tone_point(data[:100], 1)
+
+
+def test_receiver_takes_the_lane_detector_in_either_state():
+    ports = subckt_ports(Path(__file__).parent.parent / "analog" / "detector.sp", "detector")
+    for state, level in (("data", 1.8), ("training", 0.0)):
+        deck = joined(characterise.receiver_lines(1.8, state=state))
+        (detector,) = [line.split() for line in deck.splitlines() if line.split()[-1:] == ["detector"]]
+        assert len(detector) == len(ports) + 2
+        connected = dict(zip(ports, detector[1:-1]))
+        assert connected["inp"] == "ctlep" and connected["inn"] == "ctlen"
+        sources = {words[1]: words[3] for words in (line.split() for line in deck.splitlines())
+                   if words and words[0].startswith("v") and len(words) == 4}
+        assert float(sources[connected["det_pd"]]) == level
+        assert float(sources[connected["wck"]]) == 0.0
+        assert "det_bpf" not in deck and "det_power" not in deck
+    with pytest.raises(KeyError):
+        characterise.receiver_lines(1.8, state="asleep")
+
+
+def test_detector_state_check():
+    characterise.check_detector_state("training", 1.79, 0.62, 0.621, 1.8)
+    characterise.check_detector_state("data", 0.01, 0.002, 0.621, 1.8)
+    for state, awake, tail in (("training", 0.01, 0.62), ("training", 1.79, 0.3), ("data", 1.79, 0.002),
+                               ("data", 0.01, 0.62)):
+        with pytest.raises(CharacterisationError, match=f"not in its {state} state"):
+            characterise.check_detector_state(state, awake, tail, 0.621, 1.8)
+    with pytest.raises(CharacterisationError, match="unknown"):
+        characterise.check_detector_state("asleep", 0.0, 0.0, 0.6, 1.8)

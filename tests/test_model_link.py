@@ -84,9 +84,50 @@ def flat_params(params):
     one = {"re": [1.0] * len(half["re"]), "im": [0.0] * len(half["re"])}
     flat["channels"] = {"16": half}
     flat["ctle"]["codes"] = [one] * 16
+    flat["ctle"]["codes_training"] = [one] * 16
     flat["summer"]["main"] = one
+    flat["summer"]["main_training"] = one
     flat["summer"].pop("compression", None)
     return flat
+
+
+def awake_scaled(params, scale):
+    # the flat link with the CTLE as loaded in training scaled, the data state left flat
+    flat = flat_params(params)
+    flat["ctle"]["codes_training"] = [{"re": [scale] * len(entry["re"]), "im": [0.0] * len(entry["re"])}
+                                      for entry in flat["ctle"]["codes"]]
+    return flat
+
+
+def test_eye_reads_the_state_it_is_given(params):
+    link = Link(awake_scaled(params, 0.25), 16, phase_ps=0.0)
+    for state, level in (("data", 400.0), ("training", 100.0)):
+        eye = link.eye(4, 0, state=state)
+        assert eye["level_mv"] == pytest.approx(level, rel=0.01)
+        assert eye["height_mv"] == pytest.approx(2 * level, rel=0.01)
+    assert link.eye(4, 0)["level_mv"] == pytest.approx(400.0, rel=0.01)
+    with pytest.raises(ValueError, match="detector state"):
+        link.eye(4, 0, state="asleep")
+
+
+def test_step_runs_in_the_link_state(params):
+    # dLev code 60 puts the error slicer at 162 mV, between the awake (100 mV) and the asleep (400 mV) data
+    flat = awake_scaled(params, 0.25)
+    for state, ones_above in (("training", 0), ("data", 1)):
+        link = Link(flat, 16, seed=1, phase_ps=0.0, state=state)
+        for _ in range(8):
+            out = link.step(ctle=4, tap=0, dlev=60)
+        assert out["d_e"] == out["sent_e"] and out["d_o"] == out["sent_o"]
+        expected = (out["sent_e"], out["sent_o"]) if ones_above else (0, 0)
+        assert (out["e_e"], out["e_o"]) == expected
+    link = Link(flat, 16, seed=1, phase_ps=0.0, state="training")
+    for _ in range(4):
+        link.step(ctle=4, tap=0, dlev=60)
+    link.set_state("data")
+    out = link.step(ctle=4, tap=0, dlev=60)
+    assert (out["e_e"], out["e_o"]) == (out["sent_e"], out["sent_o"])
+    with pytest.raises(ValueError, match="detector state"):
+        link.set_state("asleep")
 
 
 def test_ratio_of_a_flat_channel(params):

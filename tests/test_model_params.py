@@ -3,7 +3,7 @@ import json
 import pytest
 
 from model.nominal import nominal_params
-from model.params import ParamsError, load_params, save_params
+from model.params import ParamsError, ctle_responses, load_params, save_params
 
 
 def test_round_trip(tmp_path):
@@ -46,3 +46,43 @@ def test_committed_set_loads():
     from pathlib import Path
     params = load_params(Path(__file__).parent / "cases" / "model_params_tt.json")
     assert params["generated_by"]
+
+
+@pytest.mark.parametrize("table, name", [("ctle", "codes_training"), ("ctle", "codes"), ("summer", "main_training"),
+                                         ("summer", "main")])
+def test_missing_state_table_fails(tmp_path, table, name):
+    params = nominal_params()
+    del params[table][name]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match=rf"{table}\.{name}\b"):
+        load_params(path)
+
+
+def test_garbled_training_table_fails(tmp_path):
+    params = nominal_params()
+    params["ctle"]["codes_training"] = params["ctle"]["codes_training"][:15]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match="codes_training must hold 16"):
+        load_params(path)
+    params = nominal_params()
+    params["ctle"]["codes_training"][9]["im"][40] = "x"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match=r"ctle.codes_training\[9\]"):
+        load_params(path)
+    params = nominal_params()
+    params["summer"]["main_training"]["re"] = params["summer"]["main_training"]["re"][:-1]
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match="summer.main_training"):
+        load_params(path)
+
+
+def test_state_tables_are_read_apart():
+    params = nominal_params()
+    params["ctle"]["codes_training"][5]["re"] = [2 * x for x in params["ctle"]["codes_training"][5]["re"]]
+    data, training = ctle_responses(params), ctle_responses(params, "training")
+    assert training[5] == pytest.approx(2 * data[5].real + 1j * data[5].imag)
+    assert training[4] == pytest.approx(data[4])
+    with pytest.raises(ValueError, match="detector state"):
+        ctle_responses(params, "asleep")
