@@ -474,15 +474,15 @@ Results
 -------
 
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
-typical-corner characterisation of the present design with the extracted dfe_half (written by the model
-bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit 7ad5f1b, which names its generator in the
-file). ``signoff sim signoff/lane.toml logic`` on the same parameters reported ``failures = 1``, ``passed =
-20`` and ``reset_unknowns = 0``. The failed case is the training case, where the CTLE lands up to three codes
-from the best model eye (6 dB channel, 9 against 12) and the tap up to eight steps from its best (6 dB
-channel, 14 against 6). It is the adaptation miss of the model rows adapted_ctle_code and adapted_tap, listed
-in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel. The figures below
-come from the model bench at tt in the same ``signoff sim`` run (``tb/train.py`` on the same parameters, one
-run a channel).
+typical-corner characterisation of the present design with the extracted dfe_half and the CTLE in both
+detector states (written by the model bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit
+4627052, which names its generator in the file). ``signoff sim signoff/lane.toml logic`` on the same
+parameters reported ``failures = 1``, ``passed = 20`` and ``reset_unknowns = 0``. The failed case is the
+training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
+lands within one code of the best model eye on every channel. It is the adaptation miss of the model row
+adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
+The figures below come from the model bench at tt in the same ``signoff sim`` run (``tb/train.py`` on the
+same parameters, one run a channel).
 
 .. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
    :header-rows: 1
@@ -495,49 +495,49 @@ run a channel).
      - thr_hi, thr_lo
      - Words
    * - 6
-     - 9 (12)
-     - 14 (6)
-     - 20
-     - 82
-     - 153, 104
+     - 9 (9)
+     - 0 (1)
+     - 27
+     - 80
+     - 149, 102
      - 3,079
    * - 8
      - 10 (11)
-     - 4 (1)
+     - 5 (2)
      - 23
      - 68
      - 127, 87
      - 3,159
    * - 10
      - 11 (11)
-     - 1 (2)
-     - 24
+     - 0 (0)
+     - 25
      - 58
      - 108, 74
      - 3,239
    * - 12
-     - 12 (11)
-     - 3 (4)
-     - 23
+     - 12 (12)
+     - 0 (0)
+     - 27
      - 50
      - 93, 64
      - 3,319
    * - 14
      - 13 (12)
      - 0 (0)
-     - 26
+     - 25
      - 44
      - 82, 56
      - 3,399
    * - 16
-     - 14 (12)
+     - 14 (13)
      - 0 (0)
-     - 26
+     - 27
      - 36
      - 67, 46
      - 3,479
 
 On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
-that channel and took 15 CPU seconds with its two idle cases. The model bench's idle rows come from these
+that channel and took 10.5 CPU seconds with its two idle cases. The model bench's idle rows come from these
 runs on every channel: 21 words and no error in 16,000 bits at every corner in the same ``signoff sim`` run.

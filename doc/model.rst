@@ -22,7 +22,8 @@ the summer output is
 
 with A = 800 mV, T = 625 ps and t_r = 80 ps. The inverse transform has a period of 40 ns (64 UI) on
 8,192 points (4.9 ps). The detector uses the same product with the band-pass or low-pass response of the
-selected trim in place of the summer.
+selected trim in place of the summer. H_ctle,c and H_sum are those of the detector state in use (see Detector
+states).
 
 The summer output at the sampling instant of bit m, on path P with sampling offset φ_P, is
 
@@ -108,9 +109,105 @@ search in millivolts would rank gain rather than equalisation. The ratio is what
 of its slicers would see. It is also the aim of "Creating an Adaptive CTLE AMI Model" (section Define a
 Reference Equalized Channel Response), which equalises every channel towards one reference response.
 
-``model.search.best_link(params, channel_db, seed)`` searches once and returns a link with its clock at the
-best eye, the codes as ``best`` and the tables of height, data level and ratio over every code and tap as
-``tables``. ``Link`` itself never searches.
+``model.search.best_link(params, channel_db, seed, state)`` searches once and returns a link with its clock at
+the best eye, the codes as ``best`` and the tables of height, data level and ratio over every code and tap as
+``tables``. The search and the clock placement are made in the data state, and ``state`` only sets the state
+in which the link then steps. ``Link`` itself never searches.
+
+Detector states
+---------------
+
+The detector has its own power-down pin, det_pd. rx_logic releases it (detector awake) while it calibrates,
+runs the CTLE loop and adapts the tap and dLev, and asserts it (detector asleep) in the data state unless
+CTLE tracking is set. The detector's input devices stay on the CTLE output in both states, but the band node
+behind det_bpf's input network changes when its transconductors are off, so the CTLE sees a slightly
+different load. The parameter file therefore holds the CTLE response at every code in each state, each with
+the summer main response read with it.
+
+.. list-table:: Detector states in the model
+   :header-rows: 1
+
+   * - State
+     - det_pd
+     - Parameters
+     - Used by
+   * - data
+     - high
+     - ``ctle.codes``, ``summer.main``
+     - the eye at the trained codes, the best model eye and its tables, the clock placement, the idle case and
+       the model side of the lane comparison
+   * - training
+     - low
+     - ``ctle.codes_training``, ``summer.main_training``
+     - the cocotb bench's model while the logic trains (detector decisions, error slicers, tap and dLev
+       loops), the low-band power P and the tone level of the model bench, and ``model.detector.adaptation``
+
+``Link(params, channel_db, seed, phase_ps, state)`` steps in the given state, the data state by default, and
+``Link.set_state`` changes it. ``Link.eye``, ``openings``, ``heights``, ``clock_phase_ps``, ``pulse`` and the
+functions of ``model.search`` take a state of their own, again the data state by default, so an eye is judged
+in the data state even on a link that steps in training. The cocotb bench makes its link in the training
+state, with the clock at the best model eye, and sets it to the data state when the logic reaches data, so
+the idle cases that follow run on the data table. A case that tracks the CTLE in the data state must keep its
+link in training. ``params.validate`` fails on a parameter file that lacks either table or holds a garbled
+one.
+
+At tt the sleeping detector raises the CTLE's gain by up to 0.18 dB near 100 MHz and lowers it by up to
+0.14 dB near 700 MHz (0.09 to 0.10 dB at 800 MHz) at every code, and it moves the gain by less than 0.01 dB
+above 1.2 GHz. The summer main response is the same in both states within 0.001 dB. The eye at the trained
+codes is 2.4 to 4.4 % larger in the data state than with the same CTLE loaded by the awake detector. The table
+gives each channel's eye in both states, each with the clock at its own best phase, from the model bench at tt
+(``signoff sim signoff/lane.toml model --corner tt`` on commit 4627052, model characterised on the schematic
+blocks with the extracted dfe_half).
+
+.. list-table:: Eye at the trained codes in both detector states, tt (model)
+   :header-rows: 1
+
+   * - Channel (dB)
+     - CTLE, tap
+     - Height asleep, awake (mV)
+     - Margin asleep, awake (mV)
+     - Change of height, margin (%)
+   * - 6
+     - 9, 0
+     - 369.6, 356.1
+     - 184.2, 177.6
+     - 3.63, 3.63
+   * - 8
+     - 10, 5
+     - 309.1, 295.9
+     - 154.3, 147.5
+     - 4.27, 4.40
+   * - 10
+     - 11, 0
+     - 325.2, 317.4
+     - 161.7, 157.6
+     - 2.40, 2.56
+   * - 12
+     - 12, 0
+     - 317.3, 307.4
+     - 156.8, 152.0
+     - 3.14, 3.05
+   * - 14
+     - 13, 0
+     - 307.0, 297.6
+     - 151.5, 146.9
+     - 3.06, 3.01
+   * - 16
+     - 14, 0
+     - 299.1, 290.6
+     - 147.7, 143.5
+     - 2.84, 2.81
+
+The same run printed eye_state_shift_pct = 4.396 (the margin on the 8 dB channel), and the clock phases of
+the two eyes differ by 10 ps at most. Runs of the same bench on the same commit printed 4.074 at ss_hot,
+3.966 at ss_cold and 3.241 at ff_cold, with the awake eye the smaller on every channel at every corner. At
+ff_cold the 10 dB channel's eye at the trained codes has two clock placements within 0.3 mV of each other
+(near 356 ps and 1,220 ps), and the two states take different ones.
+
+The two states double the operating points of the ``ctle`` deck, which take nearly all of its time. At tt the
+characterisation took 74 and 97 CPU seconds and the whole model bench 134 and 167 in two runs of the code of
+commit 4627052 on a shared machine, against 55 and 116 with one state on commit 0679b61. The largest model bench
+time over the corners was 198 CPU seconds at ff_cold, inside the bench's 4 CPU minutes.
 
 Model bench
 -----------
@@ -120,8 +217,9 @@ channel through ``tb/train.py`` and searches each channel once. It prints the fi
 over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs.
 Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) gives for
 every channel the best codes by ratio and by opening and the adapted codes, each with its ratio, opening and
-data level, the best tap at every CTLE code by ratio and by opening, the low-band power and the logic's idle
-figures.
+data level, the best tap at every CTLE code by ratio and by opening, the low-band power, the eye height,
+sampling margin and clock phase at the trained codes in both detector states with their relative change, and
+the logic's idle figures.
 
 .. list-table:: Model bench figures
    :header-rows: 1
@@ -149,6 +247,9 @@ figures.
      - 31 less the largest best tap
    * - thr_headroom_pct
      - the larger of P and P·r·(1 + d) as a percentage of threshold DAC code 255
+   * - eye_state_shift_pct
+     - the larger of the relative changes of eye height and sampling margin at the trained codes, awake
+       against asleep and taken against the data state, largest over the channels (no row judges it)
 
 The bench fails when a channel's trained codes lack the logic's idle figures. Where the compression sweep
 never falls by 1 dB, the largest output of the sweep stands in as a lower bound and the log says so. P is the
@@ -170,15 +271,17 @@ Parameters and their benches
    * - channels: open-circuit source to pad, differential
      - the channel package's line (its ladder branches as a continuous line, with pad and coupling
        capacitors) between 50 ohm a side and the receiver's pad impedance, which ``ctle`` measures at mid code
-       as the current of the pad sources
+       in the data state as the current of the pad sources
    * - coupling.tau_us
      - 100 nF times the source, the 16 dB line's DC resistance and the real part of the pad impedance at 1 MHz
-   * - ctle.codes: pad to CTLE output
+   * - ctle.codes, codes_training: pad to CTLE output
      - ``ctle``: AC at every code (40 points a decade, put on the grid in log magnitude and phase) with
-       rx_term, both dfe_half paths with their tap DACs, det_bpf and det_power as load, pads driven around the
-       termination's own common mode
-   * - summer.main
-     - ``ctle``: summer output over CTLE output at mid code
+       rx_term, both dfe_half paths with their tap DACs and the lane's detector (analog/detector.sp, comparator
+       clock stopped) as load, pads driven around the termination's own common mode, once with det_pd high
+       (``codes``) and once with det_pd low (``codes_training``); the bench fails unless the detector's own
+       awake line and tail bias show the state it was set to
+   * - summer.main, main_training
+     - ``ctle``: summer output over CTLE output at mid code, in the same two states
    * - summer.compression
      - ``tap``: a 400 ns ramp from -500 mV to 500 mV at each pad through rx_term, both CTLE stages at mid code
        and dfe_half, read as a static curve at 75 points
@@ -207,7 +310,7 @@ Parameters and their benches
      - ``squarer``: 100 MHz sines of 40, 120 and 250 mV at each band's input for 2.5 time constants, level
        corrected for the unfinished step, fitted to c2 x² + c4 x⁴ against the gate amplitude
    * - detector.vidle_mv, vtop_mv
-     - ``ctle``: operating point of the detector on the CTLE output
+     - ``ctle``: operating point of the awake detector on the CTLE output
    * - detector.tone_mv
      - ``detector``: AC from the clock pins through 50 ohm with tsel high to the band squarer gates, read at
        800 MHz by a parabola through the three nearest sweep points in log magnitude and log frequency, times
@@ -244,9 +347,10 @@ or ones (a constant one, which charges the coupling capacitors).
 the figures that the logic measures. A far end at zero differential gives the same result as balanced data.
 A constant one during 100 µs of idle charges the 100 nF coupling capacitors through the source and
 termination (τ_c of about 10 µs), so the data that follows is shifted by most of its low-frequency amplitude
-until the capacitors discharge. With the tt parameters in the project's test cases and the best codes
-(CTLE 10 and tap 0 on the 6 dB channel, CTLE 15 and tap 0 on the 16 dB channel), ``idle_case`` gives these
-figures (words counted from the fall of pd, errors against the bits sent):
+until the capacitors discharge. With the tt parameters in the project's test cases (written by the model
+bench at tt on commit 4627052) and the best codes (CTLE 9 and tap 1 on the 6 dB channel, CTLE 13 and tap 0 on
+the 16 dB channel), ``model.bench.idle_variants`` gives these figures in the data state (words counted from
+the fall of pd, errors against the bits sent):
 
 .. list-table:: Idle for 100 µs, tt (model)
    :header-rows: 1
@@ -261,9 +365,9 @@ figures (words counted from the fall of pd, errors against the bits sent):
      - 0
    * - constant one
      - 6 dB
-     - 181
-     - 13
+     - 189
+     - 17
    * - constant one
      - 16 dB
-     - 364
-     - 116
+     - 308
+     - 32
