@@ -204,6 +204,11 @@ the two eyes differ by 10 ps at most. Runs of the same bench on the same commit 
 ff_cold the 10 dB channel's eye at the trained codes has two clock placements within 0.3 mV of each other
 (near 356 ps and 1,220 ps), and the two states take different ones.
 
+The transistor lane deck runs with det_pd high, so the lane bench compares it with the model in the data
+state. On commit 8e615ee the lane bench at tt (``signoff sim signoff/lane.toml lane --corner tt``) gave a
+model eye height of 299.1 mV against 300.3 mV on the transistor lane with the extracted dfe_half
+(model_eye_error_pct = 0.4) and a margin of 147.7 mV against 147.9 mV (model_margin_error_pct = 0.16).
+
 The two states double the operating points of the ``ctle`` deck, which take nearly all of its time. At tt the
 characterisation took 74 and 97 CPU seconds and the whole model bench 134 and 167 in two runs of the code of
 commit 4627052 on a shared machine, against 55 and 116 with one state on commit 0679b61. The largest model bench
