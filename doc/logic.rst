@@ -547,9 +547,9 @@ Results
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
 typical-corner characterisation of the present design with the extracted dfe_half and the CTLE in both
 detector states (written by the model bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit
-4627052, which names its generator in the file). ``signoff sim signoff/lane.toml logic`` on the same
-parameters reported ``failures = 1``, ``passed = 20`` and ``reset_unknowns = 0``. The failed case is the
-training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
+4627052, which names its generator in the file). ``tb/logic_bench.py`` on the same parameters, run on
+commit 7f64ff9 with the detector power-down and the word clock gating, reported ``failures = 1``, ``passed =
+21`` and ``reset_unknowns = 0``. The failed case is the training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
 lands within one code of the best model eye on every channel. It is the adaptation miss of the model row
 adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
 The figures below come from the model bench at tt in the same ``signoff sim`` run (``tb/train.py`` on the
