@@ -52,7 +52,9 @@ xrtbiasp tonegp tonebias VSS sky130_fd_pr__res_high_po_0p35 l=106.9
 xrtbiasn tonegn tonebias VSS sky130_fd_pr__res_high_po_0p35 l=106.9
 * tone gates at about 0.8 of top, so the tone pair stays saturated with its own current through the band loads
 xrtonetop top tonebias VSS sky130_fd_pr__res_high_po_0p35 l=40
-xrtonebottom tonebias VSS VSS sky130_fd_pr__res_high_po_0p35 l=170
+xrtonebottom tonebias tonefoot VSS sky130_fd_pr__res_high_po_0p35 l=170
+* divider current cut in power-down
+xntonefoot tonefoot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tone pair, on when tsel is high
 xntop outn tonegp stone VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -129,4 +131,5 @@ cwinjp injp VSS 3f
 cwinjn injn VSS 3f
 cwmidp midp VSS 2f
 cwmidn midn VSS 2f
+cwtonefoot tonefoot VSS 1f
 .ends det_bpf

@@ -78,69 +78,29 @@ xrsquare square VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 * gates filtered like the squarer gates, so that a ripple on pbias reaches both squarers alike
 xrgidle gateidle pbias VSS sky130_fd_pr__res_high_po_0p35 l=215
 xcgidle gateidle VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xpidle idle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xridle idle VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
+xpidle vidle gateidle VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xridle vidle VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 * the top pair is a squarer held at a fixed split, so vtop - vidle follows the squarers' own curvature and the
 * threshold full scale tracks their gain at every corner
 xrgtopup gatetopup psplitup VSS sky130_fd_pr__res_high_po_0p35 l=215
 xcgtopup gatetopup VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xrgtopdown gatetopdown psplitdown VSS sky130_fd_pr__res_high_po_0p35 l=215
 xcgtopdown gatetopdown VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xptopup top gatetopup VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xptopdown top gatetopdown VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrtop top VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
+xptopup vtop gatetopup VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopdown vtop gatetopdown VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrtop vtop VSS VSS sky130_fd_pr__res_high_po_0p69 l=32
 * off copies of the deselected squarer pair, whose leakage at the hot fast corner would otherwise reach vint
 * alone (2.8 mV at ff, 100 C)
-xpidleoff idle VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xptopoff top VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpidleoff vidle VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopoff vtop VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * integrator, about 100 ns with the 16 kohm squarer load in series
-xrint square integral VSS sky130_fd_pr__res_high_po_0p35 l=106.7
-xcint integral VSS sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-
-* two-stage unity-gain buffers
-* the r-2r input current of the threshold dacs changes with the code, so the references need an output
-* resistance of tens of ohms. vint goes through a matched copy, so any buffer offset cancels in vint - vidle
-xnidlefb idlediode vidle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnidlein idlestage idle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpidlediode idlediode idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpidlemirror idlestage idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnidletail idletail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output device at the mirror's current density, so the first stage balances with no systematic offset
-xpidleout vidle idlestage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnidlesink vidle vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcidlemiller idlestage idlezero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xridlezero idlezero vidle VSS sky130_fd_pr__res_high_po_0p69 l=2.1
-xcidleload vidle VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-xntopfb topdiode vtop toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntopin topstage top toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xptopdiode topdiode topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xptopmirror topstage topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xntoptail toptail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptopout vtop topstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xntopsink vtop vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xctopmiller topstage topzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrtopzero topzero vtop VSS sky130_fd_pr__res_high_po_0p69 l=2.1
-xctopload vtop VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-
-xnvintfb vintdiode vint vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnvintin vintstage integral vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpvintdiode vintdiode vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpvintmirror vintstage vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnvinttail vinttail vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpvintout vint vintstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnvintsink vint vbnquiet VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcvintmiller vintstage vintzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrvintzero vintzero vint VSS sky130_fd_pr__res_high_po_0p69 l=2.1
-xcvintload vint VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrint square vint VSS sky130_fd_pr__res_high_po_0p35 l=106.7
+xcint vint VSS sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * wire load estimate
 cwlowp lowp VSS 3f
 cwlown lown VSS 3f
 cwsquare square VSS 3f
-cwintegral integral VSS 3f
-cwvint vint VSS 10f
-cwvidle vidle VSS 10f
-cwvtop vtop VSS 10f
+cwvint vint VSS 3f
 .ends det_power

@@ -9,10 +9,13 @@ xnondet awake det_pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xpoff asleep awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnoff asleep awake VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail bias passed only while on, and held at ground while off
-* the bias line's own diode stays on, so the tails wake as fast as the integrator allows
-xnvbnpass vbn awake vbnon VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnvbnoff vbnon asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the squarers, their bias and the integrator stay on the bias line itself through either power-down pin,
+* so vint, vidle and vtop keep their levels while the buffers, preamplifiers and band-pass sleep
+* the switched tails keep their gates on a filtered copy of the line and are cut at their sources, so a wake
+* draws no gate charge from the line that the squarers share (a switch on vbn offset vint by 4 mV for some 300 ns)
+xrvbnswitched vbn vbnquiet VSS sky130_fd_pr__res_high_po_0p35 l=53
+xcvbnswitched vbnquiet VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* source switches of about 100 ohm, some 5 mV under a tail's 50 uA
 
 * comparator clock, stopped low while off
 xnckgate1 ckgateb wck ckgatemid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,7 +28,55 @@ xpckdrive ckcomp ckgateb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1
 
 * band-pass and power
 xbandpass inp inn tonep tonen tsel t0 t1 t2 t3 bandp bandn asleep VDD VSS det_bpf
-xpower inp inn bandp bandn lfsel t0 t1 t2 t3 vint vidle vtop vbnon VDD VSS det_power
+xpower inp inn bandp bandn lfsel t0 t1 t2 t3 integral idle top vbn VDD VSS det_power
+
+* two-stage unity-gain buffers
+* the r-2r input current of the threshold dacs changes with the code, so the references need an output
+* resistance of tens of ohms. vint goes through a matched copy, so any buffer offset cancels in vint - vidle
+xnidlefb idlediode vidle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnidlein idlestage idle idletail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpidlediode idlediode idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpidlemirror idlestage idlediode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnidletail idletail vbnquiet idletailfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnidletailoff idletailfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output device at the mirror's current density, so the first stage balances with no systematic offset
+xpidleout vidle idlestage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnidlesink vidle vbnquiet idlesinkfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnidlesinkoff idlesinkfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcidlemiller idlestage idlezero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xridlezero idlezero vidle VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xcidleload vidle VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+xntopfb topdiode vtop toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xntopin topstage top toptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptopdiode topdiode topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xptopmirror topstage topdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xntoptail toptail vbnquiet toptailfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntoptailoff toptailfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptopout vtop topstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xntopsink vtop vbnquiet topsinkfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntopsinkoff topsinkfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctopmiller topstage topzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrtopzero topzero vtop VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xctopload vtop VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+xnvintfb vintdiode vint vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnvintin vintstage integral vinttail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpvintdiode vintdiode vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpvintmirror vintstage vintdiode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnvinttail vinttail vbnquiet vinttailfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnvinttailoff vinttailfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpvintout vint vintstage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnvintsink vint vbnquiet vintsinkfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnvintsinkoff vintsinkfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvintmiller vintstage vintzero sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrvintzero vintzero vint VSS sky130_fd_pr__res_high_po_0p69 l=2.1
+xcvintload vint VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* buffered references held low while asleep, when both output devices of each buffer are off
+xnvintoff vint asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnvidleoff vidle asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnvtopoff vtop asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * thresholds from vidle to vtop
 xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS vdac
@@ -42,7 +93,8 @@ xcvint vintfilter VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * vint, vidle and the dac outputs
 xnhia himinus vintfilter hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhib hiplus thr_hi hitail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnhit hitail vbnon VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhit hitail vbnquiet hitfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhitoff hitfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrhia himinus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrhib hiplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrhicma himinus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
@@ -50,7 +102,8 @@ xrhicmb hiplus hicommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
 
 xnloa lominus thr_lo lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlob loplus vintfilter lotail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlot lotail vbnon VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlot lotail vbnquiet lotfoot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlotoff lotfoot awake VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrloa lominus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlob loplus VDD VSS sky130_fd_pr__res_high_po_0p69 l=28.6
 xrlocma lominus locommon VSS sky130_fd_pr__res_high_po_0p35 l=42.3
@@ -79,6 +132,9 @@ xcthrlo thr_lo VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * wire load estimate
 cwbandp bandp VSS 5f
 cwbandn bandn VSS 5f
+cwvint vint VSS 10f
+cwvidle vidle VSS 10f
+cwvtop vtop VSS 10f
 cwthrhi thr_hi VSS 5f
 cwthrlo thr_lo VSS 5f
 cwdethi det_hi VSS 5f
