@@ -1,17 +1,33 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from clock_measure import MeasureError, empty_cells, mean_between, settle_time, worst  # noqa: E402
+from clock_measure import MeasureError, crossings, empty_cells, mean_between, settle_time, worst  # noqa: E402
 from sim.spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
+from wake_measure import READ_GUARD, decisions_resume, levels_settle  # noqa: E402
 
-CELLS = ["bias", "ctle_stage", "dfe_summer", "tap_dac", "rx_term"]
+ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = ROOT / "analog" / "detector.sp"
+CELLS = ["bias", "ctle_stage", "dfe_summer", "tap_dac", "rx_term", "det_bpf", "det_power", "vdac", "slicer"]
 POWER_DOWN = 20e-9
 WAKE = 320e-9
-STOP = 720e-9
 EDGE = 50e-12
+STOP = 720e-9
+# the detector deck starts asleep from its operating point
+DETECTOR_WAKE = 20e-9
+DETECTOR_STOP = 820e-9
+FINAL_DECISIONS = 8
+WORD_PERIOD = 10e-9
+WORD_SOURCE_RESISTANCE = 1000.0
+MID_CODE = 128
+TRIM_CODE = 8
+# a wake is usable once every level seen by the comparators is within 1 % of the threshold full scale
+# (vtop - vidle), about 2 % of the Nyquist target on the lane's channels
+REFERENCE_FRACTION = 0.01
 LINES = ("ctle", "sum", "tap", "det")
 BIAS_FRACTION = 0.01
 COMMON_MODE_TOLERANCE = 5e-3
@@ -21,13 +37,21 @@ COLUMNS = (
     "stage1p", "stage1n", "stage2p", "stage2n", "i(vtail1)", "i(vtail2)",
     "evenp", "evenn", "oddp", "oddn",
 )
+DETECTOR_COLUMNS = (
+    "xdet.vint", "xdet.vidle", "xdet.vtop", "xdet.thr_hi", "xdet.thr_lo", "xdet.ckcomp",
+    "xdet.hiplus", "xdet.himinus", "xdet.loplus", "xdet.lominus", "det_hi", "det_lo",
+)
 
 
-def deck(vdd):
-    return f"""* wake from power-down
-{header_lines()}
+def code_nodes(code, width):
+    return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(width))
+
+
+def front_end(vdd, pd, det_pd):
+    """Bias, termination, both ctle stages, the detector and both summers, with the pd and det_pd sources given."""
+    return f"""{header_lines()}.include {DETECTOR}
 vdd VDD 0 {vdd}
-vpd pd 0 pwl(0 0 {POWER_DOWN:.4e} 0 {POWER_DOWN + EDGE:.4e} {vdd} {WAKE:.4e} {vdd} {WAKE + EDGE:.4e} 0)
+vpd pd 0 {pd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
@@ -48,9 +72,15 @@ vtail1 vss1 0 0
 xstage2 stage1p stage1n stage2p stage2n high high high high high high high low low low low low low low low
 + vbn_ctle VDD vss2 ctle_stage
 vtail2 vss2 0 0
-* detector inputs
-cwdetp stage2p 0 20f
-cwdetn stage2n 0 20f
+
+* detector on the ctle outputs, trim and thresholds at mid code, low band, tone inputs quiet
+xdet stage2p stage2n low low low high {code_nodes(TRIM_CODE, 4)}
++ {code_nodes(MID_CODE, 8)} {code_nodes(MID_CODE, 8)}
++ wck det_hi det_lo pd det_pd vbn_det VDD 0 detector
+vdetpd det_pd 0 {det_pd}
+* word clock through about the output resistance of a small clock buffer in the logic
+vwck wckdrive 0 pulse(0 {vdd} {WORD_PERIOD / 4:.4e} 100p 100p {WORD_PERIOD / 2 - 100e-12:.4e} {WORD_PERIOD:.4e})
+rwck wckdrive wck {WORD_SOURCE_RESISTANCE:g}
 
 * even and odd summers, taps at mid code, static decisions
 xeven stage2p stage2n high low evenp evenn vbn_sum itapeven VDD 0 dfe_summer
@@ -62,11 +92,14 @@ cwevenp evenp 0 50f
 cwevenn evenn 0 50f
 cwoddp oddp 0 50f
 cwoddn oddn 0 50f
+"""
 
-* det_power tails on vbn_det
-vdetdrain detdrain 0 1.0
-xdettail detdrain vbn_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+def deck(vdd):
+    # det_pd stays high, as in the data state
+    pd = f"pwl(0 0 {POWER_DOWN:.4e} 0 {POWER_DOWN + EDGE:.4e} {vdd} {WAKE:.4e} {vdd} {WAKE + EDGE:.4e} 0)"
+    return f"""* wake from power-down
+{front_end(vdd, pd, vdd)}
 .control
 set num_threads=1
 tran 0.2n {STOP:.4e} 0 0.5n
@@ -74,6 +107,43 @@ wrdata wake.txt {" ".join(name if name.startswith("i(") else f"v({name})" for na
 .endc
 .end
 """
+
+
+def detector_deck(vdd):
+    det_pd = f"pwl(0 {vdd} {DETECTOR_WAKE:.4e} {vdd} {DETECTOR_WAKE + EDGE:.4e} 0)"
+    return f"""* detector wake from its own power-down, pd low
+{front_end(vdd, 0, det_pd)}
+.control
+set num_threads=1
+tran 0.2n {DETECTOR_STOP:.4e} 0 0.5n
+wrdata detector.txt {" ".join(f"v({name})" for name in DETECTOR_COLUMNS)}
+.endc
+.end
+"""
+
+
+def detector_wake(folder, vdd):
+    """Wake times of the detector after det_pd falls: vint against vidle, the references and the comparators."""
+    data = read_wrdata(folder / "detector.txt")
+    if data.shape[1] != 2 * len(DETECTOR_COLUMNS):
+        raise SimulationError(f"detector.txt has {data.shape[1]} columns, expected {2 * len(DETECTOR_COLUMNS)}")
+    time = data[:, 0]
+    wave = {name.removeprefix("xdet."): data[:, 2 * index + 1] for index, name in enumerate(DETECTOR_COLUMNS)}
+    released = DETECTOR_WAKE + EDGE / 2
+
+    edges = crossings(time, wave["ckcomp"], vdd / 2, "rise")
+    if (edges < released).any():
+        raise MeasureError("the comparator clock ran while det_pd was high")
+    instants = edges - READ_GUARD
+    full_scale = float(np.mean(np.interp(instants[-FINAL_DECISIONS:], time, wave["vtop"] - wave["vidle"])))
+    if full_scale <= 0:
+        raise MeasureError(f"vtop is not above vidle at the end ({full_scale * 1e3:.2f} mV)")
+    relative = {name: wave[name] - wave["vidle"] for name in ("vint", "vtop", "thr_hi", "thr_lo")}
+    settled = levels_settle(time, {**relative, "vidle": wave["vidle"]}, released, instants,
+                            REFERENCE_FRACTION * full_scale, FINAL_DECISIONS)
+    comparators = [decisions_resume(time, wave["ckcomp"], wave[f"{side}plus"] - wave[f"{side}minus"],
+                                    wave[f"det_{side}"], vdd, released) for side in ("hi", "lo")]
+    return {"vint": settled.pop("vint"), "levels": worst(settled)[1], "comparators": max(comparators)}
 
 
 def main():
@@ -120,10 +190,17 @@ def main():
         summer[path] = settle_time(
             time, wave[f"{path}cm"], released, steady(f"{path}cm"), COMMON_MODE_TOLERANCE)
 
+    run_ngspice(detector_deck(vdd), folder, "wake_detector")
+    detector = detector_wake(folder, vdd)
+
     print(f"wake_bias_ns = {worst(bias)[1] * 1e9:.2f}")
     print(f"wake_ctle_ns = {worst(ctle)[1] * 1e9:.2f}")
     print(f"wake_summer_ns = {worst(summer)[1] * 1e9:.2f}")
     print(f"wake_tail_ua = {min(steady('i(vtail1)'), steady('i(vtail2)')) * 1e6:.1f}")
+    print(f"wake_detector_ns = {max(detector.values()) * 1e9:.2f}")
+    print(f"wake_detector_levels_ns = {detector['levels'] * 1e9:.2f}")
+    print(f"wake_detector_vint_ns = {detector['vint'] * 1e9:.2f}")
+    print(f"wake_detector_comparators_ns = {detector['comparators'] * 1e9:.2f}")
 
 
 if __name__ == "__main__":

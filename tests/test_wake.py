@@ -1,0 +1,145 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ctle_bench  # noqa: E402
+import detector_bench  # noqa: E402
+import wake_bench  # noqa: E402
+from clock_measure import MeasureError  # noqa: E402
+from netlist_text import joined, subckt_ports  # noqa: E402
+from wake_measure import decisions_resume, levels_settle  # noqa: E402
+
+VDD = 1.8
+PERIOD = 10e-9
+TIME = np.linspace(0, 400e-9, 40001)
+
+
+def word_clock(start, period=PERIOD):
+    # high for the first half of each period from start, 0.1 ns edges, low before start
+    phase = np.mod(TIME - start, period)
+    level = VDD * (np.clip(phase / 0.1e-9, 0, 1) - np.clip((phase - period / 2) / 0.1e-9, 0, 1))
+    return np.where(TIME >= start, level, 0.0)
+
+
+def comparator(differential, clock):
+    # output takes the sign of the differential at each rising clock edge and holds it
+    output = np.zeros_like(TIME)
+    state = 0.0
+    rising = np.flatnonzero((clock[:-1] < VDD / 2) & (clock[1:] >= VDD / 2))
+    marks = list(rising) + [TIME.size]
+    for index, edge in enumerate(rising):
+        state = VDD if differential[edge] > 0 else 0.0
+        output[edge:marks[index + 1]] = state
+    return output
+
+
+def test_levels_settle_of_a_known_exponential_and_step():
+    start = 20e-9
+    instants = np.arange(25e-9, 400e-9, PERIOD)
+    decay = 0.5 + 0.1 * np.exp(-np.clip(TIME - start, 0, None) / 40e-9)
+    step = np.where(TIME < 123e-9, 0.3, 0.2)
+    times = levels_settle(TIME, {"decay": decay, "step": step}, start, instants, 2e-3, 8)
+    # 0.1 e^(-t/40 ns) falls below 2 mV 156 ns after the start, and the first instant after that is at 185 ns
+    assert times["decay"] == pytest.approx(185e-9 - start, abs=1e-12)
+    assert times["step"] == pytest.approx(125e-9 - start, abs=1e-12)
+    rising = levels_settle(TIME, {"rise": 1 - decay}, start, instants, 2e-3, 8)
+    assert rising["rise"] == pytest.approx(times["decay"], abs=1e-12)
+
+
+def test_levels_settle_fails_on_a_level_still_moving_or_garbled():
+    instants = np.arange(25e-9, 400e-9, PERIOD)
+    ramp = TIME * 1e5
+    with pytest.raises(MeasureError, match="still moves"):
+        levels_settle(TIME, {"ramp": ramp}, 20e-9, instants, 1e-3, 8)
+    with pytest.raises(MeasureError, match="too few"):
+        levels_settle(TIME, {"flat": np.ones_like(TIME)}, 350e-9, instants, 1e-3, 8)
+    with pytest.raises(MeasureError):
+        levels_settle(TIME, {"short": np.ones(10)}, 20e-9, instants, 1e-3, 8)
+    with pytest.raises(MeasureError, match="tolerance"):
+        levels_settle(TIME, {"flat": np.ones_like(TIME)}, 20e-9, instants, 0, 8)
+
+
+def test_decisions_resume_after_the_preamplifier_wakes():
+    start = 20e-9
+    clock = word_clock(start + 2.5e-9)
+    # the preamplifier output grows from zero to -60 mV with a 30 ns time constant, and the comparator holds a
+    # wrong decision from before its power-down until 45 ns
+    differential = -0.06 * (1 - np.exp(-np.clip(TIME - start, 0, None) / 30e-9))
+    output = np.where(TIME < 45e-9, VDD, comparator(differential, clock))
+    found = decisions_resume(TIME, clock, differential, output, VDD, start)
+    # half the settled size is reached 20.8 ns after the start, so the edge at 42.55 ns is the first right one
+    assert found == pytest.approx(42.55e-9 - start, abs=0.01e-9)
+
+    # a wrong decision held longer moves the answer to the first right one after it
+    late = np.where(TIME < 83e-9, VDD, output)
+    assert decisions_resume(TIME, clock, differential, late, VDD, start) == pytest.approx(
+        82.55e-9 - start, abs=0.01e-9)
+
+    # the opposite sign with the output low is the same case mirrored
+    mirrored = np.where(TIME < 45e-9, 0.0, comparator(-differential, clock))
+    assert decisions_resume(TIME, clock, -differential, mirrored, VDD, start) == pytest.approx(found, abs=1e-12)
+
+
+def test_decisions_resume_fails_without_a_decision():
+    start = 20e-9
+    clock = word_clock(start + 2.5e-9)
+    differential = np.full(TIME.size, -0.06)
+    with pytest.raises(MeasureError, match="too small"):
+        decisions_resume(TIME, clock, differential * 0.01, np.zeros_like(TIME), VDD, start)
+    with pytest.raises(MeasureError, match="still not deciding"):
+        decisions_resume(TIME, clock, differential, np.full(TIME.size, VDD), VDD, start)
+    with pytest.raises(MeasureError, match="too few"):
+        decisions_resume(TIME, np.zeros_like(TIME), differential, np.zeros_like(TIME), VDD, start)
+    with pytest.raises(MeasureError):
+        decisions_resume(TIME, clock, differential[:-1], np.zeros_like(TIME), VDD, start)
+
+
+def instances(deck, cell):
+    found = []
+    for line in joined(deck).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == cell:
+            found.append(words[1:-1])
+    return found
+
+
+@pytest.fixture
+def signoff_files(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+
+
+def test_every_detector_instance_connects_every_port(signoff_files, tmp_path):
+    ports = subckt_ports(ROOT / "analog" / "detector.sp", "detector")
+    decks = {
+        "wake": wake_bench.deck(VDD),
+        "wake detector": wake_bench.detector_deck(VDD),
+        "ctle ac awake": ctle_bench.ac_deck(VDD, [], 0),
+        "ctle compression asleep": ctle_bench.compression_deck(VDD, 1, 1),
+        "detector ac": detector_bench.ac_deck(VDD, tmp_path),
+        "detector transient": detector_bench.transient_deck(VDD, 6, tmp_path),
+        "detector supply": detector_bench.supply_deck(VDD, 6, tmp_path),
+    }
+    for name, deck in decks.items():
+        found = instances(deck, "detector")
+        assert found, name
+        assert all(len(nodes) == len(ports) for nodes in found), name
+
+
+def test_decks_hold_det_pd_as_each_state_needs(signoff_files, tmp_path):
+    position = subckt_ports(ROOT / "analog" / "detector.sp", "detector").index("det_pd")
+    awake = instances(ctle_bench.ac_deck(VDD, [], 0), "detector")[0][position]
+    asleep = instances(ctle_bench.ac_deck(VDD, [], 1), "detector")[0][position]
+    assert (awake, asleep) == ("0", "VDD")
+    supply = instances(detector_bench.supply_deck(VDD, 6, tmp_path), "detector")
+    assert [nodes[position] for nodes in supply] == ["awakepd", "asleeppd"]
+    assert "vasleeppd asleeppd 0 1.8" in detector_bench.supply_deck(VDD, 6, tmp_path)
+    assert "pwl(0 1.8 2.0000e-08 1.8" in wake_bench.detector_deck(VDD)
+    assert "vdetpd det_pd 0 1.8" in wake_bench.deck(VDD)
