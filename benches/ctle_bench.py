@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ctle_measure import (  # noqa: E402
-    MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency,
+    MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency, worse_state,
 )
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
@@ -22,6 +23,17 @@ LARGE_SWING = 0.7
 SMALL_SWING = 0.02
 EDGE = 0.5e-9
 STUB_LOADS = {"dfe_summer": 10e-15, "det_bpf": 5e-15, "det_power": 5e-15}
+ROOT = Path(__file__).resolve().parents[1]
+DETECTOR = ROOT / "analog" / "detector.sp"
+CONFIG = ROOT / "signoff" / "lane.toml"
+# det_pd low in training and tracking, high in the data state
+STATES = {"awake": 0, "asleep": 1}
+# how each judged figure fares worse: against an upper limit, a lower limit, or a two-sided window
+SENSES = {
+    "boost_min_db": "max", "boost_max_db": "min", "step_max_db": "max", "step_min_db": "min",
+    "dc_gain_stage1_db": "window", "dc_gain_stage2_db": "window", "dc_gain_db_min": "min",
+    "dc_gain_db_max": "max", "pole_ghz": "min", "stage1_compression_db": "max",
+}
 
 
 def cell_has_devices(netlist_text, cell):
@@ -39,14 +51,22 @@ vpdbias pdbias 0 0
 """
 
 
-def output_loads(stubs):
+def detector_load(outp, outn, det_pd, label=""):
+    """The whole detector on a ctle output, trim and thresholds at mid code, band select, word clock held."""
+    mid = " ".join(["0"] * 7 + ["VDD"])
+    return f"""
+* detector {'asleep' if det_pd else 'awake'} through its own power-down
+xdetector{label} {outp} {outn} 0 0 0 0 0 0 0 VDD {mid} {mid}
++ 0 dethi{label} detlo{label} 0 {'VDD' if det_pd else '0'} vbn_det VDD 0 detector
+"""
+
+
+def output_loads(stubs, det_pd):
     text = """
-* second stage loads: both summers, band-pass and low-pass detector inputs
+* second stage loads: both summers and the detector inputs
 xsummereven outp outn VDD 0 sumevenp sumevenn vbn_sum itapeven VDD 0 dfe_summer
 xsummerodd outp outn 0 VDD sumoddp sumoddn vbn_sum itapodd VDD 0 dfe_summer
-xbandpass outp outn 0 0 0 0 0 0 0 bandp bandn 0 VDD 0 det_bpf
-xpower outp outn bandp bandn 0 0 0 0 0 vint vidle vtop vbn_det VDD 0 det_power
-
+""" + detector_load("outp", "outn", det_pd) + """
 * wire load estimate
 cwmidp midp 0 10f
 cwmidn midn 0 10f
@@ -66,7 +86,7 @@ def code_sources(code, vdd):
     return "\n".join(f"vct{k} ct{k} 0 {vdd if code >= k else 0}" for k in LINES)
 
 
-def ac_deck(vdd, stubs):
+def ac_deck(vdd, stubs, det_pd):
     runs = []
     for code in CODES:
         alters = "\n".join(f"alter vct{k} dc={vdd if code >= k else 0}" for k in LINES)
@@ -78,7 +98,7 @@ wrdata ac{code}.txt v(outp)-v(outn) v(midp)-v(midn)""")
     runs.append("\n".join(f"alter vct{k} dc=0" for k in LINES))
     runs_text = "\n".join(runs)
     return f"""* ctle cascade ac response at every code
-{header_lines()}
+{header_lines()}.include {DETECTOR}
 vsupply VDD 0 {vdd}
 vctle ctlesupply 0 {vdd}
 {BIAS}
@@ -89,7 +109,7 @@ vinn inn common dc 0 ac -0.5
 {code_sources(0, vdd)}
 xfirst inp inn midp midn {THERMOMETER} vbn_ctle ctlesupply 0 ctle_stage
 xsecond midp midn outp outn {THERMOMETER} vbn_ctle ctlesupply 0 ctle_stage
-{output_loads(stubs)}
+{output_loads(stubs, det_pd)}
 * test currents for the output impedance
 iprobemid midp midn dc 0 ac 0
 iprobeout outp outn dc 0 ac 0
@@ -127,7 +147,7 @@ def pwl(points, common, sign):
     return " ".join(f"{time:.4e} {common + sign * value / 2:.5f}" for time, value in points)
 
 
-def compression_deck(vdd, periods):
+def compression_deck(vdd, periods, det_pd):
     common = 0.72 * vdd
     text = []
     for name, swing in (("small", SMALL_SWING), ("large", LARGE_SWING)):
@@ -146,9 +166,9 @@ cwmid{name}p mid{name}p 0 10f
 cwmid{name}n mid{name}n 0 10f
 cwout{name}p out{name}p 0 50f
 cwout{name}n out{name}n 0 50f
-""")
+{detector_load(f"out{name}p", f"out{name}n", det_pd, name)}""")
     return f"""* ctle first stage compression at {LARGE_SWING * 1e3:.0f} mVppd
-{header_lines()}
+{header_lines()}.include {DETECTOR}
 vsupply VDD 0 {vdd}
 {BIAS}
 {''.join(text)}
@@ -166,15 +186,35 @@ def read_complex(path, pairs):
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(pairs)]
 
 
-def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    stubs = [cell for cell in STUB_LOADS if not cell_has_devices(netlist, cell)]
-    if stubs:
-        print(f"note: {', '.join(stubs)} empty, so 30 fF a side stands in for the loads", file=sys.stderr)
+def window_centres(path=CONFIG):
+    """Centre of each two-sided ctle row's window, by figure name, from a configuration and what it includes."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"configuration {path}: {error}") from error
+    centres = window_centres(ROOT / data["include"]) if "include" in data else {}
+    for row in data.get("spec", []):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench == "ctle" and "min" in row and "max" in row:
+            centres[figure] = (row["min"] + row["max"]) / 2
+    return centres
 
-    log = run_ngspice(ac_deck(vdd, stubs), folder, "ctle_ac")
+
+def senses(centres):
+    """Sense of every judged figure, with each window's centre in place of "window"."""
+    resolved = {}
+    for figure, sense in SENSES.items():
+        if sense == "window":
+            if figure not in centres:
+                raise MeasurementError(f"no two-sided row on ctle.{figure} in the limits")
+            sense = centres[figure]
+        resolved[figure] = sense
+    return resolved
+
+
+def measure_state(folder, vdd, stubs, state, det_pd):
+    """Every ctle figure with the detector in one state."""
+    log = run_ngspice(ac_deck(vdd, stubs, det_pd), folder, f"ctle_ac_{state}")
     common_modes = [measured(log, "v(midp)"), measured(log, "v(outp)")]
     power = -measured(log, "i(vctle)") * vdd
     boosts, dc_first, dc_cascade = [], [], []
@@ -186,7 +226,7 @@ def main():
         boosts.append(gain_at(frequency, cascade_db, BOOST_FREQUENCY) - cascade_dc)
         dc_first.append(20 * np.log10(abs(dc_mid[0])))
         dc_cascade.append(cascade_dc)
-    summary = boost_summary(boosts)
+    figures = boost_summary(boosts)
     # each stage's share of the dc gain, from stage one and the cascade
     dc_second = [cascade - first for cascade, first in zip(dc_cascade, dc_first)]
     stage_gains = dc_first + dc_second
@@ -197,27 +237,46 @@ def main():
         poles.append(pole_frequency(frequency, np.abs(impedance)))
 
     periods = 4
-    run_ngspice(compression_deck(vdd, periods), folder, "ctle_compression")
+    run_ngspice(compression_deck(vdd, periods, det_pd), folder, f"ctle_compression_{state}")
     data = read_wrdata(folder / "swing.txt", columns=8)
     time = data[:, 0]
     swings = [plateau_swing(time, data[:, 2 * index + 1], SQUARE_PERIOD) for index in range(4)]
-    compression = compression_db(*swings)
 
-    for name, value in summary.items():
-        print(f"{name} = {value:.3f}")
-    print(f"dc_gain_stage1_db = {np.mean(dc_first):.3f}")
-    print(f"dc_gain_stage2_db = {np.mean(dc_second):.3f}")
-    print(f"dc_gain_db_min = {min(stage_gains):.3f}")
-    print(f"dc_gain_db_max = {max(stage_gains):.3f}")
-    print(f"pole_ghz = {min(poles) / 1e9:.3f}")
-    print(f"pole_second_ghz = {poles[0] / 1e9:.3f}")
-    print(f"pole_first_ghz = {poles[1] / 1e9:.3f}")
-    print(f"output_cm_min_v = {min(common_modes):.3f}")
-    print(f"output_cm_max_v = {max(common_modes):.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"stage1_compression_db = {compression:.3f}")
-    for code, boost in zip(CODES, boosts):
-        print(f"boost_code{code}_db = {boost:.3f}")
+    figures.update({
+        "dc_gain_stage1_db": float(np.mean(dc_first)),
+        "dc_gain_stage2_db": float(np.mean(dc_second)),
+        "dc_gain_db_min": float(min(stage_gains)),
+        "dc_gain_db_max": float(max(stage_gains)),
+        "pole_ghz": min(poles) / 1e9,
+        "pole_second_ghz": poles[0] / 1e9,
+        "pole_first_ghz": poles[1] / 1e9,
+        "output_cm_min_v": min(common_modes),
+        "output_cm_max_v": max(common_modes),
+        "power_mw": power * 1e3,
+        "stage1_compression_db": compression_db(*swings),
+    })
+    figures.update({f"boost_code{code}_db": boost for code, boost in zip(CODES, boosts)})
+    return figures
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    stubs = [cell for cell in STUB_LOADS if not cell_has_devices(netlist, cell)]
+    if stubs:
+        print(f"note: {', '.join(stubs)} empty, so 30 fF a side stands in for the loads", file=sys.stderr)
+    judged = senses(window_centres())
+
+    results = {state: measure_state(folder, vdd, stubs, state, det_pd) for state, det_pd in STATES.items()}
+
+    # each judged figure from the state that fares worse against its row
+    for figure, sense in judged.items():
+        _, value = worse_state({state: results[state][figure] for state in STATES}, sense)
+        print(f"{figure} = {value:.3f}")
+    for state in STATES:
+        for figure, value in results[state].items():
+            print(f"{figure}_{state} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -123,3 +123,23 @@ def return_loss_db(impedance, reference=100.0):
     reflection = (impedance - reference) / (impedance + reference)
     with np.errstate(divide="ignore"):
         return -20 * np.log10(np.abs(reflection))
+
+
+def worse_state(values, sense):
+    """State and value that fare worse against a row: sense "max" for an upper limit (larger is worse), "min"
+    for a lower limit (smaller is worse), or a number, the centre of a two-sided window (farther is worse)."""
+    if len(values) < 2:
+        raise MeasurementError("worst of fewer than two states")
+    for state, value in values.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"state {state} holds a value that is not finite")
+    if sense == "max":
+        badness = dict(values)
+    elif sense == "min":
+        badness = {state: -value for state, value in values.items()}
+    elif isinstance(sense, (int, float)) and np.isfinite(sense):
+        badness = {state: abs(value - sense) for state, value in values.items()}
+    else:
+        raise MeasurementError(f"unknown sense {sense!r}")
+    state = max(badness, key=badness.get)
+    return state, float(values[state])

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from ctle_measure import (  # noqa: E402
-    MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency,
+    MeasurementError, boost_summary, compression_db, gain_at, plateau_swing, pole_frequency, worse_state,
 )
 
 
@@ -99,3 +99,45 @@ def test_compression_of_a_known_gain_loss():
 def test_compression_refuses_a_zero_swing():
     with pytest.raises(MeasurementError):
         compression_db(0.02, 0.0, 0.7, 0.7)
+
+
+def test_worse_state_picks_against_each_kind_of_limit_in_either_order():
+    for first, second in (("awake", "asleep"), ("asleep", "awake")):
+        assert worse_state({first: 1.2, second: 1.4}, "max") == (second, 1.4)
+        assert worse_state({first: 1.4, second: 1.2}, "max") == (first, 1.4)
+        assert worse_state({first: 12.6, second: 12.3}, "min") == (second, 12.3)
+        assert worse_state({first: 12.3, second: 12.6}, "min") == (first, 12.3)
+        # a window centred on -0.252 dB: -0.1 lies 0.152 away and -0.45 lies 0.198 away
+        assert worse_state({first: -0.1, second: -0.45}, -0.252) == (second, -0.45)
+        assert worse_state({first: -0.45, second: -0.1}, -0.252) == (first, -0.45)
+        assert worse_state({first: -0.3, second: -0.1}, -0.252) == (second, -0.1)
+
+
+def test_worse_state_refuses_garbled_input():
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        worse_state({"awake": 1.0}, "max")
+    with pytest.raises(MeasurementError, match="not finite"):
+        worse_state({"awake": 1.0, "asleep": float("nan")}, "min")
+    with pytest.raises(MeasurementError, match="unknown sense"):
+        worse_state({"awake": 1.0, "asleep": 2.0}, "largest")
+    with pytest.raises(MeasurementError, match="unknown sense"):
+        worse_state({"awake": 1.0, "asleep": 2.0}, float("nan"))
+
+
+def test_judged_figures_take_their_window_centres_from_the_rows(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    import ctle_bench
+
+    centres = ctle_bench.window_centres()
+    assert centres["dc_gain_stage1_db"] == pytest.approx(-0.252)
+    assert centres["dc_gain_stage2_db"] == pytest.approx(-0.284)
+    senses = ctle_bench.senses(centres)
+    assert senses["pole_ghz"] == "min" and senses["stage1_compression_db"] == "max"
+    with pytest.raises(MeasurementError, match="no two-sided row"):
+        ctle_bench.senses({})
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[[spec]\n")
+    with pytest.raises(MeasurementError, match="broken.toml"):
+        ctle_bench.window_centres(broken)
+    with pytest.raises(MeasurementError):
+        ctle_bench.window_centres(tmp_path / "missing.toml")

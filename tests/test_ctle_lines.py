@@ -50,8 +50,8 @@ def test_stage_takes_fifteen_lines():
 def test_every_deck_connects_every_port(signoff_files, tmp_path):
     decks = {
         "lane.sp": (ROOT / "analog" / "lane.sp").read_text(),
-        "ctle ac": ctle_bench.ac_deck(1.8, []),
-        "ctle compression": ctle_bench.compression_deck(1.8, 1),
+        "ctle ac": ctle_bench.ac_deck(1.8, [], 0),
+        "ctle compression": ctle_bench.compression_deck(1.8, 1, 1),
         "return loss": return_loss_bench.return_loss_deck(1.8),
         "wake": wake_bench.deck(1.8),
         "characterisation": characterise.receiver_lines(1.8),
@@ -80,7 +80,7 @@ def test_lane_lines_follow_the_code():
 def test_bench_lines_follow_the_code(signoff_files):
     found = levels(ctle_bench.code_sources(9, 1.8).splitlines())
     assert [found[f"ct{k}"] for k in range(1, 16)] == [1.8] * 9 + [0] * 6
-    deck = ctle_bench.ac_deck(1.8, [])
+    deck = ctle_bench.ac_deck(1.8, [], 0)
     block = deck.split("wrdata dc3.txt")[0].rsplit("wrdata ac2.txt", 1)[1]
     assert "alter vct3 dc=1.8" in block and "alter vct4 dc=0" in block
 
