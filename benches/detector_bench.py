@@ -62,6 +62,11 @@ RATIO_STEP = 30e-12
 HALF = 0.5
 # ratio change per band-pass trim code near the tone peak, which det_cal applies to r for the interpolated offset
 RATIO_SLOPE_DB = 0.37
+# det_pd of each copy in the supply deck, low in training and tracking, high in the data state
+STATES = {"awake": 0, "asleep": 1}
+MID_THRESHOLDS = "low low low low low low low high"
+# the supply is averaged over whole word periods once the integrator has settled
+SUPPLY_WINDOW = (300e-9, 380e-9)
 
 
 def bits(code, count):
@@ -79,6 +84,7 @@ vdet vddet 0 {vdd}
 iref VDD iref 50u
 xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD 0 bias
 vpd pd 0 0
+vdetpd det_pd 0 0
 vclk0 clk0drive 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12} {period})
 vclk180 clk180drive 0 pulse({vdd} 0 0 50p 50p {period / 2 - 50e-12} {period})
 rclk0 clk0drive clk0 50
@@ -89,7 +95,7 @@ xclock clk0 clk180 ck_e ck_o ckd ckdb pd VDD 0 clk_buf
 
 def detector_instance():
     return """xdet inp inn ckd ckdb tsel lfsel t0 t1 t2 t3 h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7
-+ wck det_hi det_lo pd vbn_det vddet 0 detector
++ wck det_hi det_lo pd det_pd vbn_det vddet 0 detector
 """
 
 
@@ -169,7 +175,7 @@ def ratio_deck(vdd, code, folder):
     probes = []
     for name, _, _, low in ratio_copies(code):
         gate = "glow" if low else "gband"
-        probes += [f"v(x{name}power.square)-v(x{name}power.idle)",
+        probes += [f"v(x{name}power.square)-v({name}vidle)",
                    f"v(x{name}power.{gate}p)-v(x{name}power.{gate}n)"]
     # the tone pairs are off, so the clock is left out and their inputs sit at the common mode
     return f"""* detector band ratio for a fixed PRBS7 input
@@ -207,6 +213,39 @@ def read_ratio(path, code):
         gate = period_means(time, data[:, 4 * index + 3] ** 2, start, PATTERN, RATIO_PERIODS)[-1]
         levels[name] = (level, np.sqrt(gate))
     return levels
+
+
+def supply_deck(vdd, code, folder):
+    """Supply current of the whole detector awake and asleep, PRBS7 at the data rate on its inputs."""
+    lines = []
+    for state, det_pd in STATES.items():
+        trims = " ".join(f"{state}t{bit}" for bit in range(4))
+        lines += [f"v{state}t{bit} {state}t{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code, 4))]
+        lines += [f"v{state}supply {state}vdd 0 {vdd}",
+                  f"v{state}pd {state}pd 0 {vdd * det_pd}",
+                  f"x{state} full_p full_n cm cm low low {trims} {MID_THRESHOLDS} {MID_THRESHOLDS}",
+                  f"+ wck {state}hi {state}lo pd {state}pd vbn_det {state}vdd 0 detector"]
+    window = f"from={SUPPLY_WINDOW[0]:.4e} to={SUPPLY_WINDOW[1]:.4e}"
+    measures = "\n".join(f"meas tran {state}_current avg i(v{state}supply) {window}" for state in STATES)
+    return f"""* detector supply current awake and asleep
+{header_lines()}.include {DETECTOR}
+vdd VDD 0 {vdd}
+iref VDD iref 50u
+xbias iref vbn_ctle vbn_sum vbn_tap vbn_det vr_lo vr_hi pd VDD 0 bias
+vpd pd 0 0
+vcm cm 0 {INPUT_CM}
+vlow low 0 0
+vhigh high 0 {vdd}
+vwck wck 0 pulse(0 {vdd} {WORD_SAMPLE + 0.1e-9:.4e} 50p 50p {WORD_PERIOD / 2 - 50e-12:.4e} {WORD_PERIOD:.4e})
+{shelf_source("full", 1.0)}
+{chr(10).join(lines)}
+.control
+set num_threads=1
+tran {RATIO_STEP:.4g} {SUPPLY_WINDOW[1]:.4e}
+{measures}
+.endc
+.end
+"""
 
 
 def code_waveform(name, node, vdd, bit, codes):
@@ -394,6 +433,9 @@ def main():
     raw = power_ratio_db(levels["band"][0], levels["low"][0])
     half = power_ratio_db(levels["bandhalf"][0], levels["lowhalf"][0])
 
+    log = run_ngspice(supply_deck(vdd, code, folder), folder, "detector_supply")
+    currents = {state: -measured(log, f"{state}_current") for state in STATES}
+
     run_ngspice(dac_deck(vdd, idle, top), folder, "detector_dac")
     step, dnl = dac_linearity(read_dac(folder))
 
@@ -421,6 +463,8 @@ def main():
     print(f"vdac_lsb_mv = {step * 1e3:.4f}")
     print(f"vdac_dnl_lsb = {dnl:.3f}")
     print(f"detector_power_mw = {-supply * vdd * 1e3:.3f}")
+    for state, current in currents.items():
+        print(f"supply_{state}_ua = {current * 1e6:.1f}")
     print(f"comparator_failures = {len(failures)}")
     if failures:
         for failure in failures:
