@@ -65,8 +65,9 @@ RATIO_SLOPE_DB = 0.37
 # det_pd of each copy in the supply deck, low in training and tracking, high in the data state
 STATES = {"awake": 0, "asleep": 1}
 MID_THRESHOLDS = "low low low low low low low high"
-# the supply is averaged over whole word periods once the integrator has settled
-SUPPLY_WINDOW = (300e-9, 380e-9)
+# the supply is averaged over whole word periods once the bias filters have settled
+SUPPLY_WINDOW = (100e-9, 180e-9)
+SUPPLY_STEP = 50e-12
 
 
 def bits(code, count):
@@ -241,7 +242,7 @@ vwck wck 0 pulse(0 {vdd} {WORD_SAMPLE + 0.1e-9:.4e} 50p 50p {WORD_PERIOD / 2 - 5
 {chr(10).join(lines)}
 .control
 set num_threads=1
-tran {RATIO_STEP:.4g} {SUPPLY_WINDOW[1]:.4e}
+tran {SUPPLY_STEP:.4g} {SUPPLY_WINDOW[1]:.4e}
 {measures}
 .endc
 .end
