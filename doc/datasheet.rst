@@ -43,6 +43,10 @@ The lane is the subcircuit ``lane`` in analog/lane.sp.
    * - pd
      - in
      - idle: CTLE, detector and summer tails off, slicer clocks stopped
+   * - det_pd
+     - in
+     - detector asleep: its tails, tail bias and comparator clock off, its input network still on the CTLE
+       output; rx_logic holds it high in data unless CTLE tracking is set, and in idle with pd
    * - ct1 to ct15
      - in
      - CTLE element lines from ctle_therm of rx_logic, shared by both stages, line k high from code k up
