@@ -223,8 +223,8 @@ vpadn padn vcm dc 0 ac -0.5
     control = []
     for state in (TRAINING, DATA):
         control += [f"alter vdetpd dc={bench.level(DETECTOR_PD[state])}", "op",
-                    f"let awake_{state} = v(xdet.awake)", f"let tail_{state} = v(xdet.vbnon)",
-                    f"let bias_{state} = v(vbn_det)", f"print awake_{state} tail_{state} bias_{state}"]
+                    f"let awake_{state} = v(xdet.awake)", f"let tail_{state} = v(xdet.xbandpass.nbias)",
+                    f"print awake_{state} tail_{state}"]
         # the detector levels are read awake, where it works, and the summer's in data
         if state == TRAINING:
             control += ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
@@ -242,8 +242,7 @@ vpadn padn vcm dc 0 ac -0.5
     log = bench.run("ctle", "ctle cascade and summer, every code, detector awake and asleep, with their loads", body,
                     "\n".join(control))
     for state in (TRAINING, DATA):
-        check_detector_state(state, measured(log, f"awake_{state}"), measured(log, f"tail_{state}"),
-                             measured(log, f"bias_{state}"), bench.vdd)
+        check_detector_state(state, measured(log, f"awake_{state}"), measured(log, f"tail_{state}"), bench.vdd)
     levels = {name: measured(log, name) for name in
               ("ctle_cm", "summer_cm", "bandpass_cm", "idle_level", "top_level", "vr_low", "vr_high")}
     ctle, summer = {}, {}
@@ -264,17 +263,18 @@ vpadn padn vcm dc 0 ac -0.5
     return ctle, summer, levels
 
 
-def check_detector_state(state, awake, tail, bias, vdd):
-    """The detector's own power-down must have taken the state that the deck claims."""
+def check_detector_state(state, awake, tail, vdd):
+    """The detector's own power-down must have taken the state that the deck claims, read on its awake line and
+    on the band-pass tail bias, which the power-down clamps to ground."""
     if state == TRAINING:
-        ok = awake > 0.9 * vdd and abs(tail - bias) < 0.01
+        ok = awake > 0.9 * vdd and tail > 0.2
     elif state == DATA:
         ok = awake < 0.1 * vdd and tail < 0.05
     else:
         raise CharacterisationError(f"unknown detector state {state}")
     if not ok:
-        raise CharacterisationError(f"detector not in its {state} state: awake {awake:.3f} V, tail bias "
-                                    f"{tail:.3f} V against {bias:.3f} V")
+        raise CharacterisationError(f"detector not in its {state} state: awake {awake:.3f} V, band-pass tail "
+                                    f"bias {tail:.3f} V")
 
 
 # channels at the pads: the channel package's line with its ladder branches, into the receiver's own

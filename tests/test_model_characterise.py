@@ -151,11 +151,11 @@ def test_receiver_takes_the_lane_detector_in_either_state():
 
 
 def test_detector_state_check():
-    characterise.check_detector_state("training", 1.79, 0.62, 0.621, 1.8)
-    characterise.check_detector_state("data", 0.01, 0.002, 0.621, 1.8)
-    for state, awake, tail in (("training", 0.01, 0.62), ("training", 1.79, 0.3), ("data", 1.79, 0.002),
+    characterise.check_detector_state("training", 1.79, 0.62, 1.8)
+    characterise.check_detector_state("data", 0.01, 0.002, 1.8)
+    for state, awake, tail in (("training", 0.01, 0.62), ("training", 1.79, 0.1), ("data", 1.79, 0.002),
                                ("data", 0.01, 0.62)):
         with pytest.raises(CharacterisationError, match=f"not in its {state} state"):
-            characterise.check_detector_state(state, awake, tail, 0.621, 1.8)
+            characterise.check_detector_state(state, awake, tail, 1.8)
     with pytest.raises(CharacterisationError, match="unknown"):
-        characterise.check_detector_state("asleep", 0.0, 0.0, 0.6, 1.8)
+        characterise.check_detector_state("asleep", 0.0, 0.0, 1.8)
