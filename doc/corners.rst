@@ -80,8 +80,8 @@ Benches
 verdict), prints the table and exits 1 if anything failed. ``--bench`` and ``--corner`` narrow the run.
 ``--config`` and ``--output`` run the same benches at other corners, for example the signed ones with
 ``--config signoff/lane.toml``. ``--reference`` adds the span of each figure in an earlier summary, and
-``--summary`` tables an earlier summary again without running. A whole run takes about 45 minutes of one
-core, half of it in the detector bench.
+``--summary`` tables an earlier summary again without running. A whole run takes about 50 minutes of one
+core, more than half of it in the detector and CTLE benches.
 
 A row without a corners list holds at every crossing. A row that the specification places at the slow corner
 (listed at ss_hot and ss_cold) holds at the ss crossings and is shown as not held at the ff crossings. Rows at
@@ -92,17 +92,16 @@ Results
 -------
 
 The figures below come from ``benches/crossed.py`` on the schematics of commit f229524 (the lane after the
-first gain staging), with the CTLE bench rerun alone on the same circuits after the script learnt to read
-signoff's shortened figure list. The summer and wake benches were run again with ``benches/crossed.py --bench
-summer --bench wake`` on commit 18a3ff5, after the summer's lvt pair and the dLev reference taps changed, and
-their figures are from that run; the summer's figures at the signed corners are from its own bench on the same
-circuits. The detector was run again on the present detector (after its
-band, low-pass and squarer changes) with ``benches/crossed.py --bench detector``, and its results are given
-in their own section below; the detector figures in the first two tables are from f229524. The spans of the signed corners come from the same script with
-``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is from a
-transistor schematic with wire loads. The model and lane benches were not run at the crossings.
+first gain staging). The summer and wake benches were run again with ``benches/crossed.py --bench summer
+--bench wake`` on commit 18a3ff5, after the summer's lvt pair and the dLev reference taps changed, and their
+figures are from that run; the summer's figures at the signed corners are from its own bench on the same
+circuits. The detector and CTLE benches were run again after the detector's own power-down was added, and
+their results are given in their own section below. The spans of the signed corners come from the same script
+with ``--config signoff/lane.toml`` at tt, ss_hot, ss_cold and ff_cold on the same circuits. Every figure is
+from a transistor schematic with wire loads. The model and lane benches were not run at the crossings.
 
-No row fails at any crossing. Every row that holds there passed, and the closest are listed below.
+Apart from the detector and CTLE rows of the section below, no row fails at any crossing. Every other row
+that holds there passed, and the closest are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -112,16 +111,6 @@ No row fails at any crossing. Every row that holds there passed, and the closest
      - Worst crossing
      - Value
      - Worst signed corner
-   * - ctle_step_largest
-     - at most 1.5 dB
-     - ss_cold_rc_low
-     - 1.500 dB
-     - 1.259 dB (ss_cold)
-   * - ctle_boost_highest
-     - at least 12 dB
-     - ss_cold_rc_low
-     - 13.97 dB
-     - 17.73 dB (ss_hot)
    * - return_loss
      - at least 15 dB
      - ss_cold_rc_low
@@ -157,23 +146,11 @@ No row fails at any crossing. Every row that holds there passed, and the closest
      - ss_cold_rc_typical
      - 236.4 ps
      - 241.3 ps (ss_cold)
-   * - tone_peak_interior
-     - at least 2 codes
-     - ss_cold_rc_low, ff_cold_rc_high
-     - 5 codes
-     - 2 codes (ss_hot, ff_cold)
    * - wake_bias, wake_ctle, wake_summer
      - at most 200 ns
      - ff_cold_rc_high
      - 64.1 ns (wake_ctle)
      - 66.3 ns (wake_ctle, ss_hot)
-
-The CTLE's largest step at ss_cold_rc_low sits exactly on its limit, and its top boost is below the span of
-the signed corners (14.04 to 18.35 dB) at ss_cold_rc_low and at ff_hot_low_supply (13.61 dB, where the row is
-not held). The boost at code 15 follows the degeneration resistor and capacitors, and low passives move the
-zero up, so the steps near the top of the code range grow while the top boost falls. On the CTLE before the
-gain staging, the same crossing gave 9.17 dB against the 12 dB row. The signed ff_cold corner has 1.545 dB for
-its largest step, which the row does not hold there.
 
 The summer's compression point falls to 411.8 mV at ff_hot_low_supply, against 573.7 to 603.8 mV at the signed
 corners, and its output common mode is lowest there too (1.048 V). Both rows hold; the cause of the drop was not
@@ -189,26 +166,6 @@ Several figures without a row leave the span of the signed corners by more than 
      - Value
      - Signed span
      - Diagnosis
-   * - detector, tone_power_mv
-     - ff_hot_low_supply
-     - 10.17 mV
-     - 21.09 to 35.04 mV
-     - The squarer gives 38.5 mV for 200 mV (46.4 to 91.9 at the signed corners) and the band-pass gain falls
-       to -3.21 dB with a Q of 1.72. The idle offset rises to 2.74 mV (0.03 mV at most), a quarter of the
-       tone power, so the calibration reads the tone and the low band against a shifted zero. The
-       transconductors and the squarer run short of headroom at 1.71 V and 100 °C.
-   * - detector, tone_power_mv
-     - ff_cold_rc_high
-     - 41.16 mV
-     - 21.09 to 35.04 mV
-     - High passives raise the band-pass Q to 2.36 and its gain to -0.43 dB, and the low-pass corner falls to
-       131 MHz. The threshold DACs' full scale (vtop minus vidle, 171 mV here) must still hold P·r·(1 + d).
-   * - detector, vidle_v and vtop_v
-     - ss_cold_rc_low
-     - 0.886 and 1.023 V
-     - 1.057 to 1.241 and 1.218 to 1.385 V
-     - Both references fall with the low resistors, and the DAC's DNL grows to -0.32 LSB (at most 0.084 at the
-       signed corners).
    * - summer, summer_gain_db
      - ff_hot_low_supply, ff_cold_rc_high
      - -4.51 and -2.64 dB
@@ -286,12 +243,13 @@ passed. The slicer row is held at the two ss crossings only.
      - 301.5 ps
      - 188.0 ps (not held)
 
-Detector on the present design
-------------------------------
+Detector and CTLE with the detector's power-down
+------------------------------------------------
 
-The detector was run again at every crossing on commit 4d78bcb, after its top reference became a split-gate
-squarer pair and its band-pass gained headroom (schematic, ``benches/crossed.py --bench detector --corner
-NAME``, one crossing a run).
+Both benches were run again at every crossing on commit dc878b3, with the detector's own power-down in place
+(schematic, ``benches/crossed.py --bench detector --bench ctle``). The CTLE bench loads the second stage with
+the whole detector, awake and asleep, and each judged figure is the worse of the two states. The detector
+bench also gives the detector's supply current with PRBS7 on its inputs and the word clock running.
 
 .. list-table::
    :header-rows: 1
@@ -300,36 +258,98 @@ NAME``, one crossing a run).
      - tone_peak_interior (at least 2 codes)
      - detector_ratio_corners (0.95 to 1.25 dB)
      - detector_ratio_amplitude (within 0.15 dB)
+     - Supply awake, asleep (µA)
    * - ss_cold_rc_typical
      - 6
      - 1.286 dB (fails)
      - -0.113 dB
+     - 853.6, 316.3
    * - ff_hot_low_supply
      - 6
      - 0.302 dB (fails)
      - 0.021 dB
+     - 1058.2, 237.3
    * - ss_cold_rc_low
      - 5
      - 1.173 dB
      - -0.117 dB
+     - 846.1, 252.5
    * - ff_cold_rc_high
      - 5
      - 1.339 dB (fails)
      - -0.099 dB
+     - 928.6, 258.7
 
 The ratio misses at ss_cold_rc_typical and ff_cold_rc_high are the same drift as at the signed ss_cold
-corner (1.385 dB), where the band-pass gain and Q rise because the band node's loss fed back from the
-quadrature loop does not follow the resistors (Design failures, Detector). At ff_hot_low_supply the bench
-used to stop: the band node sat at 0.88 V in tone mode, with the forward tail and the tone pair out of
-saturation, and leakage of the deselected squarer pair offset the integrator by 2.77 mV. With the shorter
-band-pass load shift, the tone gates on a divider of the top line and off copies of the squarer pair on the
-idle and top nodes, it completes with a tone power of 4.27 mV and an idle offset of -0.09 mV, but the
-band-pass Q falls to about 1.77 and the ratio reads 0.302 dB. All three misses are listed in signoff/pending.
+corner, where the band-pass gain and Q rise because the band node's loss fed back from the quadrature loop
+does not follow the resistors (Design failures, Detector). At ff_hot_low_supply the band-pass Q falls to 1.77
+and the tone power to 4.18 mV, with an idle offset of -0.09 mV. All three misses are listed in
+signoff/pending. The power-down moved none of the three rows' figures. Other detector figures that leave the
+signed span are the references at ss_cold_rc_low (vidle 0.723 V, vtop 0.755 V, a DAC DNL of -0.345 LSB) and
+the tone power at ff_cold_rc_high (21.52 mV with a Q of 2.47).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_rc_typical
+     - ff_hot_low_supply
+     - ss_cold_rc_low
+     - ff_cold_rc_high
+   * - ctle_boost_lowest
+     - at most 1 dB
+     - 0.101 dB (awake)
+     - -0.145 dB (not held)
+     - -0.046 dB (awake)
+     - 0.027 dB (not held)
+   * - ctle_boost_highest
+     - at least 12 dB
+     - 16.34 dB (asleep)
+     - 13.48 dB (not held)
+     - 13.81 dB (asleep)
+     - 18.22 dB (not held)
+   * - ctle_step_largest
+     - at most 1.5 dB
+     - 1.339 dB
+     - 1.385 dB (not held)
+     - 1.503 dB (fails)
+     - 1.308 dB (not held)
+   * - ctle_step_uniform_low, ctle_step_uniform_high
+     - 1.0 to 1.4 dB
+     - 0.716 to 1.339 dB (fails)
+     - 0.460 to 1.385 dB (not held)
+     - 0.449 to 1.503 dB (fails)
+     - 0.964 to 1.308 dB (not held)
+   * - ctle_dc_gain_stage1, ctle_dc_gain_stage2
+     - -0.752 to 0.248, -0.784 to 0.216 dB
+     - -0.234, -0.361 dB
+     - -0.451, -0.507 dB
+     - -0.330, -0.471 dB
+     - -0.146, -0.264 dB
+   * - ctle_output_pole
+     - at least 2.5 GHz
+     - 3.532 GHz
+     - 3.908 GHz
+     - 4.109 GHz
+     - 3.187 GHz
+   * - ctle_stage1_linear
+     - at most 0.2 dB
+     - 0.089 dB
+     - 0.070 dB
+     - 0.077 dB
+     - 0.090 dB
+
+The detector's state moves the boost of every code by about the same amount, 0.05 to 0.14 dB (higher awake),
+so the steps, the DC gains and the compression stay within 0.002 dB of each other and the output pole moves
+by at most 16 MHz. The misses are the CTLE's own. At ss_cold_rc_low the low passives put the degeneration zero
+high, so the steps near the top of the code range grow while the top boost falls. At ss_cold_rc_typical the
+smallest step is 0.716 dB, which was not looked into.
 
 CI
 --
 
 ff_hot_low_supply is the crossing that matters most. It moves the most figures outside the signed span, among
-them the detector's tone power and offset and the summer's gain and output common mode, all of which the
+them the detector's tone power, band-pass Q and ratio and the summer's gain and output common mode, all of which the
 model bench turns into adaptation rows. If it joins ``signoff/lane.toml``, every row without a corners list
 runs there as well. ss_cold_rc_low comes next, for the CTLE steps and the tap range.

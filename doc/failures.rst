@@ -333,6 +333,40 @@ Detector bench stopped at the fast hot corner on the low supply
    and always-off copies of the deselected squarer pair sit on the idle and top nodes. The bench completes
    there, with a ratio of 0.302 dB (band-pass Q 1.77), which stays listed.
 
+Detector bench stopped at the det_pd pin
+   The detector's own power-down pin was added to the subcircuit but not to the detector bench's instances,
+   so ngspice refused the band-pass and transient decks for a missing node. The bench holds det_pd low, and a
+   test now checks that every detector instance in the benches connects every port.
+
+Detector wake of 830 ns from det_pd
+   With det_pd cutting every tail of the detector, the squarer bias, the squarer gates (196 kohm into their
+   coupling capacitors, about 45 ns) and the 100 ns integrator all started from zero, so vint came within 1 %
+   of the threshold full scale of vidle about 830 ns after det_pd fell (wake bench, tt) against the logic's
+   64-word wait. The buffer outputs also floated to 1.76 to 1.80 V while asleep. Copies of the integrator on
+   the idle and top nodes kept vint against vidle, but the full scale still took about 700 ns. The squarers,
+   their bias and the integrator now stay on through det_pd (pd still turns them off through the bias cell),
+   the reference buffers moved from det_power into the detector with the band-pass, preamplifiers and
+   comparator clock on the power-down, and the buffer outputs are held low while asleep. The detector then
+   draws 237 µA asleep against 986 µA awake (detector bench, tt).
+
+Switched tails moved the squarer bias on wake
+   The buffer and preamplifier tails took their gate bias through a pass gate on vbn, and the gate charge they
+   drew on wake moved pbias by 2 mV, so vint sat 4 mV below vidle for some 300 ns and the wake took 492 ns
+   at tt and 583 ns at ss_hot. The tails keep their gates on a filtered copy of vbn and are switched at their
+   sources, which gives 402 and 483 ns.
+
+Band-pass wake kicks the band squarer gates
+   While the band-pass sleeps its band nodes rise to VDD, and on wake they fall by some 0.4 V, which the
+   coupling capacitors pass to the squarer gates of the band. With the band selected (lfsel low, as the CTLE
+   loop votes in tracking) vint rose 360 mV above vidle and was still 7 mV above it 700 ns after det_pd fell
+   (a copy of the wake bench's detector deck at ss_cold with lfsel low, outside the bench). With the low band
+   selected, as in the wake bench, the kick reaches only the deselected pair and the wake holds the 640 ns
+   row. This is open.
+
+Tone divider conducting in power-down
+   The divider that biases the tone gates draws 8.5 µA from the band-pass top line whatever the state. It is
+   cut by a switch at its foot in power-down.
+
 Lane bench
 ----------
 
