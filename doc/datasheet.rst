@@ -355,40 +355,69 @@ commit 7ad5f1b). The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt
 Power
 -----
 
-The block benches give the supply power of each block at tt. The lane bench measures the whole lane's supply,
-10.74 pJ/bit at 1.6 Gb/s with the extracted dfe_half (``signoff sim`` on commit 7ad5f1b).
+In data the detector sleeps (det_pd high) and rx_logic gates the word clock of its training blocks, so the lane
+takes less than in training. The table gives each block's supply power at tt in both states. The analog blocks
+come from their block benches on the schematic (dfe_half from its extraction), the detector from the detector
+bench's supply deck with PRBS7 on its inputs and the word clock running (``signoff sim signoff/lane.toml
+detector --corner tt`` on commit dc878b3), and rx_logic from ``flow/logic_power.py``, an estimate from
+OpenSTA's report_power on the synthesised sky130hd netlist at tt_025C_1v80 without wires or clock tree, with
+the activity of a gate-level run in Icarus (commit e08c395). Asleep, the detector keeps its squarers and
+integrator on the bias line, so that it wakes within the logic's 64-word wait, and switches off its band-pass,
+reference buffers, comparator preamplifiers and comparator clock.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Power at tt (mW)
+     - Data (mW)
+     - Training (mW)
      - Bench and source
    * - rx_term and common mode
+     - 0.18
      - 0.18
      - return_loss, schematic, CI run of 6824d91
    * - CTLE, two stages
      - 5.51
+     - 5.51
      - ctle, schematic, CI run of 6824d91
    * - detector with its DACs and comparators
-     - 1.81
-     - detector, schematic, CI run of 6824d91
+     - 0.43
+     - 1.72
+     - detector, schematic, dc878b3
    * - dfe_half, two (each a summer and two slicers)
+     - 7.53
      - 7.53
      - slicer, extracted, ``signoff sim`` at tt on 7ad5f1b
    * - clock buffers
      - 1.83
+     - 1.83
      - clock, schematic, CI run of 6824d91
    * - bias
      - 0.53
+     - 0.53
      - clock, schematic, CI run of 6824d91
+   * - rx_logic
+     - 3.27
+     - 4.21
+     - logic_power.py, synthesised netlist, e08c395
+   * - total
+     - 19.28
+     - 21.51
+     -
+
+The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
+the extracted dfe_half), 9.98 pJ/bit at 1.6 Gb/s, and adds rx_logic's 3.27 mW (2.04 pJ/bit) for an energy of
+12.02 pJ/bit against the stretch row's 12 (``signoff sim signoff/lane.toml lane --corner tt`` on commit
+e36a149). The stretch row is missed by 0.02 pJ/bit and gates nothing. The detector's squarers and integrator,
+kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a gate-level
+run from the fall of det_pd to the first data word.
 
 Each dfe_half takes 3.76 mW at tt in the slicer bench (its slicers clocked at 800 MHz, the summer biased from
 the bias cell), of which the summer bench gives 2.86 mW to the summer. The CTLE takes more than the 4.3 mW of
 the plan, because its tails carry 16 units a side so that stage 1 stays linear with the shorter loads that keep
 its output pole above 2.5 GHz. Each summer carries 15 tail units a side (1.5 mA at tt) for the chain's headroom
-at the slow corners, which took the energy from 9.11 to 10.23 pJ/bit on the schematic. With the extracted
-dfe_half the lane bench gives 10.74 pJ/bit at tt.
+at the slow corners. rx_logic takes about twice the 1.5 mW of the plan, 2.54 mW of it in the 800 MHz front end
+(Design failures, Training logic).
 
 Layout
 ------
