@@ -12,3 +12,12 @@ def subckt_ports(path, cell):
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
     raise AssertionError(f"no subcircuit {cell} in {path}")
+
+
+def instances(deck, cell):
+    found = []
+    for line in joined(deck).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == cell:
+            found.append(words[1:-1])
+    return found

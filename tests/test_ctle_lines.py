@@ -12,19 +12,10 @@ import lane  # noqa: E402
 import return_loss_bench  # noqa: E402
 import wake_bench  # noqa: E402
 from model import characterise  # noqa: E402
-from netlist_text import joined, subckt_ports  # noqa: E402
+from netlist_text import instances, joined, subckt_ports  # noqa: E402
 
 STAGE_PORTS = ["inp", "inn", "outp", "outn", *(f"t{k}" for k in range(1, 16)), "vbn", "VDD", "VSS"]
 CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
-
-
-def instances(deck, cell):
-    found = []
-    for line in joined(deck).splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == cell:
-            found.append(words[1:-1])
-    return found
 
 
 def levels(lines):

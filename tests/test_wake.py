@@ -11,7 +11,7 @@ import ctle_bench  # noqa: E402
 import detector_bench  # noqa: E402
 import wake_bench  # noqa: E402
 from clock_measure import MeasureError  # noqa: E402
-from netlist_text import joined, subckt_ports  # noqa: E402
+from netlist_text import instances, joined, subckt_ports  # noqa: E402
 from wake_measure import decisions_resume, levels_settle  # noqa: E402
 
 VDD = 1.8
@@ -97,15 +97,6 @@ def test_decisions_resume_fails_without_a_decision():
         decisions_resume(TIME, np.zeros_like(TIME), differential, np.zeros_like(TIME), VDD, start)
     with pytest.raises(MeasureError):
         decisions_resume(TIME, clock, differential[:-1], np.zeros_like(TIME), VDD, start)
-
-
-def instances(deck, cell):
-    found = []
-    for line in joined(deck).splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == cell:
-            found.append(words[1:-1])
-    return found
 
 
 @pytest.fixture
