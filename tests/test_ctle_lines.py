@@ -12,7 +12,7 @@ import lane  # noqa: E402
 import return_loss_bench  # noqa: E402
 import wake_bench  # noqa: E402
 from model import characterise  # noqa: E402
-from netlist_text import instances, joined, subckt_ports  # noqa: E402
+from netlist_text import instances, subckt_ports  # noqa: E402
 
 STAGE_PORTS = ["inp", "inn", "outp", "outn", *(f"t{k}" for k in range(1, 16)), "vbn", "VDD", "VSS"]
 CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)

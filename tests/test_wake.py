@@ -11,7 +11,7 @@ import ctle_bench  # noqa: E402
 import detector_bench  # noqa: E402
 import wake_bench  # noqa: E402
 from clock_measure import MeasureError  # noqa: E402
-from netlist_text import instances, joined, subckt_ports  # noqa: E402
+from netlist_text import instances, subckt_ports  # noqa: E402
 from wake_measure import decisions_resume, levels_settle  # noqa: E402
 
 VDD = 1.8
