@@ -19,7 +19,9 @@ EDGE = 50e-12
 STOP = 720e-9
 # the detector deck starts asleep from its operating point
 DETECTOR_WAKE = 20e-9
-DETECTOR_STOP = 820e-9
+DETECTOR_STOP = 1220e-9
+# band select (lfsel) and whether pd falls with det_pd; rx_logic holds lfsel low from reset through the wake
+DETECTOR_CASES = {"low": ("high", False), "band": ("low", False), "powerup": ("low", True)}
 FINAL_DECISIONS = 8
 WORD_PERIOD = 10e-9
 WORD_SOURCE_RESISTANCE = 1000.0
@@ -47,8 +49,9 @@ def code_nodes(code, width):
     return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(width))
 
 
-def front_end(vdd, pd, det_pd):
-    """Bias, termination, both ctle stages, the detector and both summers, with the pd and det_pd sources given."""
+def front_end(vdd, pd, det_pd, lfsel="high"):
+    """Bias, termination, both ctle stages, the detector and both summers, with the pd and det_pd sources and
+    the detector's band select given."""
     return f"""{header_lines()}.include {DETECTOR}
 vdd VDD 0 {vdd}
 vpd pd 0 {pd}
@@ -73,8 +76,8 @@ xstage2 stage1p stage1n stage2p stage2n high high high high high high high low l
 + vbn_ctle VDD vss2 ctle_stage
 vtail2 vss2 0 0
 
-* detector on the ctle outputs, trim and thresholds at mid code, low band, tone inputs quiet
-xdet stage2p stage2n low low low high {code_nodes(TRIM_CODE, 4)}
+* detector on the ctle outputs, trim and thresholds at mid code, tone inputs quiet
+xdet stage2p stage2n low low low {lfsel} {code_nodes(TRIM_CODE, 4)}
 + {code_nodes(MID_CODE, 8)} {code_nodes(MID_CODE, 8)}
 + wck det_hi det_lo pd det_pd vbn_det VDD 0 detector
 vdetpd det_pd 0 {det_pd}
@@ -109,24 +112,27 @@ wrdata wake.txt {" ".join(name if name.startswith("i(") else f"v({name})" for na
 """
 
 
-def detector_deck(vdd):
+def detector_deck(vdd, case):
+    lfsel, powerup = DETECTOR_CASES[case]
     det_pd = f"pwl(0 {vdd} {DETECTOR_WAKE:.4e} {vdd} {DETECTOR_WAKE + EDGE:.4e} 0)"
-    return f"""* detector wake from its own power-down, pd low
-{front_end(vdd, 0, det_pd)}
+    pd = det_pd if powerup else 0
+    title = "with pd, as at power-up" if powerup else "pd low"
+    return f"""* detector wake from its own power-down, {title}
+{front_end(vdd, pd, det_pd, lfsel)}
 .control
 set num_threads=1
 tran 0.2n {DETECTOR_STOP:.4e} 0 0.5n
-wrdata detector.txt {" ".join(f"v({name})" for name in DETECTOR_COLUMNS)}
+wrdata detector_{case}.txt {" ".join(f"v({name})" for name in DETECTOR_COLUMNS)}
 .endc
 .end
 """
 
 
-def detector_wake(folder, vdd):
+def detector_wake(path, vdd):
     """Wake times of the detector after det_pd falls: vint against vidle, the references and the comparators."""
-    data = read_wrdata(folder / "detector.txt")
+    data = read_wrdata(path)
     if data.shape[1] != 2 * len(DETECTOR_COLUMNS):
-        raise SimulationError(f"detector.txt has {data.shape[1]} columns, expected {2 * len(DETECTOR_COLUMNS)}")
+        raise SimulationError(f"{path.name} has {data.shape[1]} columns, expected {2 * len(DETECTOR_COLUMNS)}")
     time = data[:, 0]
     wave = {name.removeprefix("xdet."): data[:, 2 * index + 1] for index, name in enumerate(DETECTOR_COLUMNS)}
     released = DETECTOR_WAKE + EDGE / 2
@@ -144,6 +150,24 @@ def detector_wake(folder, vdd):
     comparators = [decisions_resume(time, wave["ckcomp"], wave[f"{side}plus"] - wave[f"{side}minus"],
                                     wave[f"det_{side}"], vdd, released) for side in ("hi", "lo")]
     return {"vint": settled.pop("vint"), "levels": worst(settled)[1], "comparators": max(comparators)}
+
+
+def detector_figures(wakes):
+    """Printed figures in ns from the wake parts of each case: the worse band select woken by det_pd alone,
+    the power-up case, and each case with its parts."""
+    missing = [case for case in DETECTOR_CASES if case not in wakes]
+    if missing:
+        raise MeasureError(f"no detector wake for {', '.join(missing)}")
+    totals = {case: worst(parts)[1] for case, parts in wakes.items()}
+    figures = {
+        "wake_detector_ns": worst({case: totals[case] for case in ("low", "band")})[1],
+        "wake_detector_powerup_ns": totals["powerup"],
+    }
+    for case in DETECTOR_CASES:
+        figures[f"wake_detector_{case}_ns"] = totals[case]
+        for part in ("vint", "levels", "comparators"):
+            figures[f"wake_detector_{case}_{part}_ns"] = wakes[case][part]
+    return {name: value * 1e9 for name, value in figures.items()}
 
 
 def main():
@@ -190,17 +214,18 @@ def main():
         summer[path] = settle_time(
             time, wave[f"{path}cm"], released, steady(f"{path}cm"), COMMON_MODE_TOLERANCE)
 
-    run_ngspice(detector_deck(vdd), folder, "wake_detector")
-    detector = detector_wake(folder, vdd)
+    wakes = {}
+    for case in DETECTOR_CASES:
+        run_ngspice(detector_deck(vdd, case), folder, f"wake_detector_{case}")
+        wakes[case] = detector_wake(folder / f"detector_{case}.txt", vdd)
+    detector = detector_figures(wakes)
 
     print(f"wake_bias_ns = {worst(bias)[1] * 1e9:.2f}")
     print(f"wake_ctle_ns = {worst(ctle)[1] * 1e9:.2f}")
     print(f"wake_summer_ns = {worst(summer)[1] * 1e9:.2f}")
     print(f"wake_tail_ua = {min(steady('i(vtail1)'), steady('i(vtail2)')) * 1e6:.1f}")
-    print(f"wake_detector_ns = {max(detector.values()) * 1e9:.2f}")
-    print(f"wake_detector_levels_ns = {detector['levels'] * 1e9:.2f}")
-    print(f"wake_detector_vint_ns = {detector['vint'] * 1e9:.2f}")
-    print(f"wake_detector_comparators_ns = {detector['comparators'] * 1e9:.2f}")
+    for name, value in detector.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

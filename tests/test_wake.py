@@ -120,7 +120,7 @@ def test_every_detector_instance_connects_every_port(signoff_files, tmp_path):
     ports = subckt_ports(ROOT / "analog" / "detector.sp", "detector")
     decks = {
         "wake": wake_bench.deck(VDD),
-        "wake detector": wake_bench.detector_deck(VDD),
+        **{f"wake detector {case}": wake_bench.detector_deck(VDD, case) for case in wake_bench.DETECTOR_CASES},
         "ctle ac awake": ctle_bench.ac_deck(VDD, [], 0),
         "ctle compression asleep": ctle_bench.compression_deck(VDD, 1, 1),
         "detector ac": detector_bench.ac_deck(VDD, tmp_path),
@@ -141,5 +141,85 @@ def test_decks_hold_det_pd_as_each_state_needs(signoff_files, tmp_path):
     supply = instances(detector_bench.supply_deck(VDD, 6, tmp_path), "detector")
     assert [nodes[position] for nodes in supply] == ["awakepd", "asleeppd"]
     assert "vasleeppd asleeppd 0 1.8" in detector_bench.supply_deck(VDD, 6, tmp_path)
-    assert "pwl(0 1.8 2.0000e-08 1.8" in wake_bench.detector_deck(VDD)
+    for case in wake_bench.DETECTOR_CASES:
+        assert "vdetpd det_pd 0 pwl(0 1.8 2.0000e-08 1.8" in wake_bench.detector_deck(VDD, case)
     assert "vdetpd det_pd 0 1.8" in wake_bench.deck(VDD)
+
+
+def test_detector_cases_select_the_band_and_power_up(signoff_files):
+    ports = subckt_ports(ROOT / "analog" / "detector.sp", "detector")
+    lfsel, pd = ports.index("lfsel"), ports.index("pd")
+    selects = {}
+    for case in ("low", "band", "powerup"):
+        deck = wake_bench.detector_deck(VDD, case)
+        nodes = instances(deck, "detector")[0]
+        selects[case] = nodes[lfsel]
+        assert nodes[pd] == "pd"
+        assert f"wrdata detector_{case}.txt" in deck
+    assert selects == {"low": "high", "band": "low", "powerup": "low"}
+    assert "vpd pd 0 0\n" in wake_bench.detector_deck(VDD, "band")
+    assert "vpd pd 0 pwl(0 1.8 2.0000e-08 1.8 2.0050e-08 0)" in wake_bench.detector_deck(VDD, "powerup")
+
+
+def detector_record(path, clock_start=22.5e-9, columns=None):
+    # vint decays onto vidle + 20 mV with 100 ns from the release, full scale 40 mV, thresholds at 10 and 30 mV
+    time = np.arange(0, wake_bench.DETECTOR_STOP, 0.05e-9)
+    released = wake_bench.DETECTOR_WAKE + wake_bench.EDGE / 2
+    phase = np.mod(time - clock_start, PERIOD)
+    clock = VDD * (np.clip(phase / 0.1e-9, 0, 1) - np.clip((phase - PERIOD / 2) / 0.1e-9, 0, 1))
+    clock = np.where(time >= clock_start, clock, 0.0)
+    vidle = np.full(time.size, 0.9)
+    vint = vidle + 0.02 + 0.1 * np.exp(-np.clip(time - released, 0, None) / 100e-9)
+    high = vidle + 0.03
+    low = vidle + 0.01
+    hi = 10 * (vint - high)
+    lo = 10 * (low - vint)
+    rising = np.flatnonzero((clock[:-1] < VDD / 2) & (clock[1:] >= VDD / 2))
+    outputs = []
+    for differential in (hi, lo):
+        output = np.zeros(time.size)
+        for index, edge in enumerate(rising):
+            stop = rising[index + 1] if index + 1 < rising.size else time.size
+            output[edge:stop] = VDD if differential[edge] > 0 else 0.0
+        outputs.append(output)
+    waves = [vint, vidle, vidle + 0.04, high, low, clock, hi, np.zeros(time.size), lo, np.zeros(time.size),
+             *outputs]
+    waves = waves[:columns] if columns else waves
+    np.savetxt(path, np.column_stack([column for wave in waves for column in (time, wave)]))
+    return path
+
+
+def test_detector_wake_of_a_known_record(tmp_path):
+    found = wake_bench.detector_wake(detector_record(tmp_path / "detector.txt"), VDD)
+    released = wake_bench.DETECTOR_WAKE + wake_bench.EDGE / 2
+    # 0.1 e^(-t/100 ns) is within 0.4 mV after 552.1 ns, first read at 572.35 ns
+    assert found["vint"] == pytest.approx(572.35e-9 - released, abs=0.05e-9)
+    # the hi preamplifier reaches half its settled -100 mV 299.6 ns after the release, first edge at 322.55 ns
+    assert found["comparators"] == pytest.approx(322.55e-9 - released, abs=0.05e-9)
+    assert found["levels"] == pytest.approx(22.35e-9 - released, abs=0.05e-9)
+
+
+def test_detector_wake_fails_on_a_garbled_record(tmp_path):
+    with pytest.raises(wake_bench.SimulationError, match="columns"):
+        wake_bench.detector_wake(detector_record(tmp_path / "short.txt", columns=11), VDD)
+    with pytest.raises(MeasureError, match="while det_pd was high"):
+        wake_bench.detector_wake(detector_record(tmp_path / "early.txt", clock_start=12.5e-9), VDD)
+    with pytest.raises(wake_bench.SimulationError, match="missing"):
+        wake_bench.detector_wake(tmp_path / "absent.txt", VDD)
+
+
+def test_detector_figures_take_the_worse_band_select():
+    low = {"vint": 400e-9, "levels": 100e-9, "comparators": 50e-9}
+    band = {"vint": 300e-9, "levels": 530e-9, "comparators": 10e-9}
+    powerup = {"vint": 700e-9, "levels": 200e-9, "comparators": 90e-9}
+    first = wake_bench.detector_figures({"low": low, "band": band, "powerup": powerup})
+    second = wake_bench.detector_figures({"low": band, "band": low, "powerup": powerup})
+    assert first["wake_detector_ns"] == pytest.approx(530)
+    assert second["wake_detector_ns"] == pytest.approx(530)
+    assert first["wake_detector_low_ns"] == pytest.approx(400)
+    assert first["wake_detector_band_levels_ns"] == pytest.approx(530)
+    assert first["wake_detector_powerup_ns"] == pytest.approx(700)
+    with pytest.raises(MeasureError, match="powerup"):
+        wake_bench.detector_figures({"low": low, "band": band})
+    with pytest.raises(MeasureError):
+        wake_bench.detector_figures({"low": low, "band": {**band, "vint": float("nan")}, "powerup": powerup})
