@@ -377,12 +377,30 @@ Switched tails moved the squarer bias on wake
    sources, which gives 402 and 483 ns.
 
 Band-pass wake kicks the band squarer gates
-   While the band-pass sleeps its band nodes rise to VDD, and on wake they fall by some 0.4 V, which the
+   While the band-pass sleeps its band nodes rise to VDD, and on wake they fall by some 0.35 V, which the
    coupling capacitors pass to the squarer gates of the band. With the band selected (lfsel low, as the CTLE
-   loop votes in tracking) vint rose 360 mV above vidle and was still 7 mV above it 700 ns after det_pd fell
-   (a copy of the wake bench's detector deck at ss_cold with lfsel low, outside the bench). With the low band
-   selected, as in the wake bench, the kick reaches only the deselected pair and the wake holds the 640 ns
-   row. This is open.
+   loop votes in tracking) vint rises 360 mV above vidle about 80 ns after det_pd falls and then decays with
+   the integrator. The wake bench now wakes the detector with either band selected, and the band sets
+   wake_detector at 802.5 ns (tt), 992.5 ns (ss_hot), 952.5 ns (ss_cold) and 612.5 ns (ff_cold) against
+   402.5, 492.5, 462.5 and 302.5 ns with the low band (``signoff sim signoff/lane.toml wake`` at each corner,
+   bench of commit bc87fa2, schematic). The row of 640 ns is missed at tt and both slow corners, so the CTLE
+   loop in tracking would need a detector wait of 100 words (ss_hot) in place of 64. This is open.
+
+Band node hold in power-down
+   Sinks that copy the band-pass feedback tail from a half-width replica of its constant-gm reference held
+   the band nodes near their working level while det_pd alone was high. The wake bench's band deck of commit
+   bc87fa2, run by hand in ngspice with the hold added, gave 472 ns at tt but 782 ns at ss_cold, where the
+   sleeping band node sat 72 mV below its working level. The feedback tail runs with only 0.26 V across it
+   at ss_cold, so the sinks, with 0.6 V across them, drew about a quarter more than the tail does awake. The
+   hold would also have cost about 140 µA asleep. It was not kept. Keeping the band-pass itself on under det_pd is not
+   possible either, because the characterisation reads its tail bias to confirm the detector's asleep state.
+
+Detector wake at power-up
+   When pd and det_pd fall together, as before training, the bias cell, the squarer bias and the integrator
+   start from zero and the band-pass kick adds to that. The wake bench gives wake_detector_powerup_ns of
+   902.5 ns (tt), 1082.5 ns (ss_hot), 1062.5 ns (ss_cold) and 702.5 ns (ff_cold) against the 720 ns of the
+   24-word wake and the 48-word calibration settle (same runs as above), so the first trim measurement would
+   need 109 words from the start of the wake (ss_hot), 37 words more than now. This is open.
 
 Tone divider conducting in power-down
    The divider that biases the tone gates draws 8.5 µA from the band-pass top line whatever the state. It is
