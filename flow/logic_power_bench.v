@@ -151,6 +151,14 @@ module logic_power_bench;
         write_data = 16'd0;
         write = 1'b0;
         repeat (16) @(posedge ck_dig);
+
+        // the clock gates' latches power up unknown and wck stays high in reset, so the library's flip-flop
+        // models would turn the unknown gated clocks into unknown state as reset falls. one low pulse of wck in
+        // reset loads every latch with its enable, as the last word clock before a later reset would.
+        force receiver.deserialiser.wck = 1'b0;
+        @(posedge ck_dig);
+        release receiver.deserialiser.wck;
+        repeat (2) @(posedge ck_dig);
         #312 reset = 1'b0;
         bus(TIMERS, 16'he030, 1'b1);
         bus(CTRL, training ? 16'h0003 : 16'h0001, 1'b1);

@@ -18,6 +18,7 @@ module prbs7_check #(
     logic [4:0]  word_errors;
     logic [1:0]  clean_words;
     logic [16:0] total;
+    logic        count_clock;
 
     // self-synchronising: each bit is predicted from the received bits seven and six places before it
     assign stream = {word, history};
@@ -36,18 +37,28 @@ module prbs7_check #(
 
     assign total = {1'b0, errors} + 17'(word_errors);
 
+    // the count is clocked only on a clear or a word with a mismatch, where it can change
+    clock_gate count_gate (
+        .clock(clk),
+        .enable(clear || (enable && lock && word_errors != '0)),
+        .gated(count_clock)
+    );
+
+    always_ff @(posedge count_clock or posedge reset) begin
+        if (reset)
+            errors <= '0;
+        else if (clear)
+            errors <= '0;
+        else
+            errors <= total[16] ? 16'hffff : total[15:0];
+    end
+
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
             history <= '0;
             lock <= 1'b0;
             clean_words <= '0;
-            errors <= '0;
         end else begin
-            if (clear)
-                errors <= '0;
-            else if (enable && lock)
-                errors <= total[16] ? 16'hffff : total[15:0];
-
             if (!enable) begin
                 history <= '0;
                 lock <= 1'b0;

@@ -96,6 +96,9 @@ module rx_logic #(
     logic        in_data;
     logic [$clog2(DETECTOR_WAKE_WORDS + 1) - 1:0] detector_wake;
     logic        ctle_tracking;
+    logic        wake_clock;
+    logic        therm_clock;
+    logic [14:0] therm_next;
 
     rx_deser deserialiser (
         .ck_dig(ck_dig),
@@ -132,8 +135,15 @@ module rx_logic #(
 
     assign in_data = state == DATA;
 
-    // words since det_pd fell, so that tracking never votes on a detector that is still waking
-    always_ff @(posedge wck or posedge reset) begin
+    // words since det_pd fell, so that tracking never votes on a detector that is still waking. the count is
+    // clocked only while it counts or has to clear.
+    clock_gate wake_gate (
+        .clock(wck),
+        .enable(det_pd ? detector_wake != '0 : detector_wake != DETECTOR_WAKE_WORDS),
+        .gated(wake_clock)
+    );
+
+    always_ff @(posedge wake_clock or posedge reset) begin
         if (reset) begin
             detector_wake <= '0;
         end else if (det_pd) begin
@@ -284,12 +294,21 @@ module rx_logic #(
         end
     endfunction
 
-    // ctle switch lines straight from flops, so a code change never glitches an element
-    always_ff @(posedge wck or posedge reset) begin
+    // ctle switch lines straight from flops, so a code change never glitches an element. they are clocked only
+    // when the code moves.
+    assign therm_next = thermometer(ctle_code);
+
+    clock_gate therm_gate (
+        .clock(wck),
+        .enable(reset || therm_next != ctle_therm),
+        .gated(therm_clock)
+    );
+
+    always_ff @(posedge therm_clock or posedge reset) begin
         if (reset) begin
             ctle_therm <= thermometer(CTLE_START);
         end else begin
-            ctle_therm <= thermometer(ctle_code);
+            ctle_therm <= therm_next;
         end
     end
 

@@ -62,6 +62,13 @@ module rx_regs #(
     logic [15:0] status;
     logic [15:0] target;
     logic [15:0] timers;
+    logic [15:0] read_next;
+    logic        config_write;
+    logic        code_write;
+    logic        code_change;
+    logic        config_clock;
+    logic        code_clock;
+    logic        read_clock;
 
     assign control = {10'd0, hold, tap_track, ctle_track, idle, train, run};
     assign status = {4'd0, det_pd, timeout_tap, timeout_ctle, timeout_cal, fail_signal, fail_cal, lock, trained, state};
@@ -71,7 +78,32 @@ module rx_regs #(
     assign train_request = write && address == CTRL && write_data[1] && !train;
     assign errors_clear = write && address == ERRORS;
 
-    always_ff @(posedge clk or posedge reset) begin
+    // clock enables, each true only where its registers can change
+    assign config_write = write && (address == CTRL || address == TARGET || address == TIMERS);
+    assign code_write = write && hold && (address == CTLE || address == TAP || address == DLEV || address == TRIM);
+    assign code_change = !hold && {ctle_code, tap_code, dlev_code, trim_code}
+                                  != {ctle_hold, tap_hold, dlev_hold, trim_hold};
+
+    clock_gate config_gate (
+        .clock(clk),
+        .enable(config_write),
+        .gated(config_clock)
+    );
+
+    clock_gate code_gate (
+        .clock(clk),
+        .enable(code_write || code_change),
+        .gated(code_clock)
+    );
+
+    clock_gate read_gate (
+        .clock(clk),
+        .enable(read_next != read_data),
+        .gated(read_clock)
+    );
+
+    // configuration, clocked only on a write to CTRL, TARGET or TIMERS
+    always_ff @(posedge config_clock or posedge reset) begin
         if (reset) begin
             run <= 1'b1;
             train <= 1'b1;
@@ -84,49 +116,63 @@ module rx_regs #(
             settle <= SETTLE_RESET;
             timeout_shift <= '0;
             precharge_shift <= '0;
+        end else begin
+            case (address)
+                CTRL: {hold, tap_track, ctle_track, idle, train, run} <= write_data[5:0];
+                TARGET: begin
+                    ratio <= write_data[5:0];
+                    band <= write_data[11:8];
+                end
+                TIMERS: {precharge_shift, timeout_shift, settle} <= write_data;
+                default: ;
+            endcase
+        end
+    end
+
+    // the code registers follow the loops until hold is set, and then take writes
+    always_ff @(posedge code_clock or posedge reset) begin
+        if (reset) begin
             ctle_hold <= '0;
             tap_hold <= '0;
             dlev_hold <= '0;
             trim_hold <= '0;
-            read_data <= '0;
+        end else if (!hold) begin
+            ctle_hold <= ctle_code;
+            tap_hold <= tap_code;
+            dlev_hold <= dlev_code;
+            trim_hold <= trim_code;
         end else begin
-            // the code registers follow the loops until hold is set, and then take writes
-            if (!hold) begin
-                ctle_hold <= ctle_code;
-                tap_hold <= tap_code;
-                dlev_hold <= dlev_code;
-                trim_hold <= trim_code;
-            end
-
-            if (write) begin
-                case (address)
-                    CTRL: {hold, tap_track, ctle_track, idle, train, run} <= write_data[5:0];
-                    CTLE: if (hold) ctle_hold <= write_data[3:0];
-                    TAP: if (hold) tap_hold <= write_data[4:0];
-                    DLEV: if (hold) dlev_hold <= write_data[5:0];
-                    TRIM: if (hold) trim_hold <= write_data[3:0];
-                    TARGET: begin
-                        ratio <= write_data[5:0];
-                        band <= write_data[11:8];
-                    end
-                    TIMERS: {precharge_shift, timeout_shift, settle} <= write_data;
-                    default: ;
-                endcase
-            end
-
             case (address)
-                CTRL: read_data <= control;
-                STATUS: read_data <= status;
-                CTLE: read_data <= {12'd0, ctle_hold};
-                TAP: read_data <= {11'd0, tap_hold};
-                DLEV: read_data <= {10'd0, dlev_hold};
-                TRIM: read_data <= {12'd0, trim_hold};
-                TARGET: read_data <= target;
-                ERRORS: read_data <= errors;
-                TIMERS: read_data <= timers;
-                default: read_data <= '0;
+                CTLE: ctle_hold <= write_data[3:0];
+                TAP: tap_hold <= write_data[4:0];
+                DLEV: dlev_hold <= write_data[5:0];
+                TRIM: trim_hold <= write_data[3:0];
+                default: ;
             endcase
         end
+    end
+
+    always_comb begin
+        case (address)
+            CTRL: read_next = control;
+            STATUS: read_next = status;
+            CTLE: read_next = {12'd0, ctle_hold};
+            TAP: read_next = {11'd0, tap_hold};
+            DLEV: read_next = {10'd0, dlev_hold};
+            TRIM: read_next = {12'd0, trim_hold};
+            TARGET: read_next = target;
+            ERRORS: read_next = errors;
+            TIMERS: read_next = timers;
+            default: read_next = '0;
+        endcase
+    end
+
+    // read data, clocked only when the addressed value differs from it
+    always_ff @(posedge read_clock or posedge reset) begin
+        if (reset)
+            read_data <= '0;
+        else
+            read_data <= read_next;
     end
 
 endmodule

@@ -44,6 +44,9 @@ module rx_seq #(
 
     logic [13:0] words;
     logic [13:0] limit;
+    logic        settled;
+    logic        stopped;
+    logic        clock;
 
     // words allowed in the present state
     always_comb begin
@@ -67,7 +70,20 @@ module rx_seq #(
     assign det_pd = !(state == CALIBRATE || state == CTLE || state == TAP || (state == WAKE && training_next)
                       || (state == DATA && ctle_track));
 
-    always_ff @(posedge clk or posedge reset) begin
+    // the word clock stops where no flop can change: in data, idle and fail with the count at zero and no
+    // request, and in reset with run clear once everything has cleared
+    assign settled = run && words == '0 && ((state == DATA && !train_request && !idle) || (state == IDLE && idle)
+                                            || (state == FAIL && !train_request));
+    assign stopped = !run && state == RESET && words == '0
+                     && !(trained || fail_cal || fail_signal || timeout_cal || timeout_ctle || timeout_tap);
+
+    clock_gate gate (
+        .clock(clk),
+        .enable(!(settled || stopped)),
+        .gated(clock)
+    );
+
+    always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
             state <= RESET;
             words <= '0;
