@@ -162,8 +162,10 @@ Logic power three times its budget
    longer capped (next note). Every flip-flop pays its clock-pin power on each edge, and det_cal, ctle_loop
    and tap_loop, idle in data, took 1.9 mW on the word clock. Their clocks are now gated while each is idle
    without start, and the tap loop's samples are held at zero without start, so the estimate is 3.27 mW in
-   data and 4.21 mW averaged over training. It is still open at about twice the budget, because the 800 MHz
-   front end alone takes 2.5 mW.
+   data and 4.21 mW averaged over training. Gating the registers that change only on a bus write or a code
+   change, the sequencer where it stands still and the PRBS7 error count brought it to 2.70 mW in data and
+   3.77 mW over training (commit 5aa1ae6). It is still open at about 1.8 times the budget, because the
+   800 MHz front end alone takes 2.5 mW.
 
 OpenSTA capped the word clock's activity
    Without a clock tree the wck flop drove every word-clock pin with edges of several ns, and OpenSTA caps a
@@ -176,6 +178,14 @@ Propagated activity overstated the vote logic
    domain still, since a counter with no input has no activity to pass on. With the register outputs set by
    hand it gave 18.9 mW, 12 mW of it in the tap loop's vote adders, because it adds the densities of
    reconvergent signals. The activity now comes from a gate-level run of the data state.
+
+Gate-level power run stuck after reset
+   With the register gates in place the gate-level power bench never reached data. The gates' latches power
+   up unknown and wck stays high in reset, so the library's flip-flop models made every gated flip-flop whose
+   input differed from its output unknown as reset fell, the sequencer's state among them. The bench now
+   forces wck low for one ck_dig cycle in the first reset, so every latch takes its enable. The RTL bench and
+   the silicon are not affected, since a latch holds a value and the gated clock has no edge while wck is
+   high.
 
 Bias and clocks
 ---------------

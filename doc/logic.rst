@@ -22,8 +22,8 @@ Modules
    * - ``rx_deser``
      - 800 MHz sampling of the four slicer streams, word clock, 16-bit words
    * - ``clock_gate``
-     - latch-based clock gate for the even word copy and the word clocks of ``det_cal``, ``ctle_loop`` and
-       ``tap_loop``, mapped to the library's integrated cell by the flow
+     - latch-based clock gate for the even word copy and for every word-clock register that is idle in data,
+       mapped to the library's integrated cell by the flow
    * - ``rx_seq``
      - reset, precharge, wake, calibrate, CTLE, tap, data, idle and fail states with their time-outs
    * - ``rx_regs``
@@ -151,7 +151,8 @@ takes the slicer outputs as arriving 0.725 ns after the previous ``ck_dig`` edge
 a clock tree. The even copy to the word load is a four-cycle path. The slow corner is
 ``ss_n40C_1v60``, which gave a setup slack of 0.009 ns against 0.102 ns for ``ss_100C_1v60``
 (``.venv/bin/python flow/front_end_sta.py`` on commit e08c395, the fast and slow corners below, and
-``front_end_sta.run`` alone for ``ss_100C_1v60``).
+``front_end_sta.run`` alone for ``ss_100C_1v60``). The script gave the same slacks on commit 5aa1ae6, whose
+gating leaves ``rx_deser`` as it was.
 
 .. list-table:: Front end timing, synthesised netlist without clock tree or wires
    :header-rows: 1
@@ -174,32 +175,67 @@ clock-to-output time.
 Word clock gating
 -----------------
 
-``det_cal``, ``ctle_loop`` and ``tap_loop`` each run on their own gated copy of ``wck``, made by a
-``clock_gate`` inside the block. A block's clock runs while its ``start`` input is high and for one edge
-after it falls, which returns the block to its idle state, and it stops while the block is idle without
-``start``, where none of its flip-flops would change. The enable is decoded from ``start`` and the block's
-own state and is latched while ``wck`` is low, so the first edge with ``start`` high always reaches the block
-and no enable adds a word of latency. A stopped block keeps its codes on its outputs.
+Every word-clock register that keeps its value for long stretches runs on a gated copy of ``wck``, made by a
+``clock_gate`` whose enable is true wherever one of its flip-flops can change. The enable is latched while
+``wck`` is low, so the first edge that needs it always reaches the registers and no enable adds a word of
+latency. A stopped register keeps its value on its outputs, so every register, output and read value is the
+same at every word boundary as without the gates.
+
+``det_cal``, ``ctle_loop`` and ``tap_loop`` each gate their own state. A block's clock runs while its
+``start`` input is high and for one edge after it falls, which returns the block to its idle state, and it
+stops while the block is idle without ``start``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Clock runs in
+   * - Registers
+     - Clock runs
    * - ``det_cal``
-     - calibrate
+     - in calibrate
    * - ``ctle_loop``
-     - CTLE, and data with ``ctle_track`` set once ``det_pd`` has been low for ``DETECTOR_WAKE_WORDS``
+     - in CTLE, and in data with ``ctle_track`` set once ``det_pd`` has been low for ``DETECTOR_WAKE_WORDS``
    * - ``tap_loop``
-     - tap, and data with ``tap_track`` set
+     - in tap, and in data with ``tap_track`` set
+   * - CTRL, TARGET and TIMERS
+     - on a write to one of them
+   * - CTLE, TAP, DLEV and TRIM
+     - without hold while a loop code differs from its register, and with hold on a write to one of them
+   * - ``read_data``
+     - while the register at ``address`` differs from it
+   * - ``rx_seq``
+     - except in data, idle and fail with the word count at zero and no request that moves the state, and in
+       reset with ``run`` clear once every flag is clear
+   * - PRBS7 error count
+     - on a write of ERRORS and on a locked data word with a mismatch
+   * - ``ctle_therm``
+     - while ``thermometer(ctle_code)`` differs from it, and in reset
+   * - detector wake count
+     - while it counts up with ``det_pd`` low, and once to clear it after ``det_pd`` rises
 
 The tap loop's ``last_bit``, the last odd bit of the previous word, stays on the free ``wck`` because it
-follows the data in every word. The tap loop's samples are held at zero while ``start`` is low, when no
-vote is used, so its vote adders stay still in the data state. Every flip-flop behind a gate has an
-asynchronous reset, so reset clears them with the clock stopped. In reset ``wck`` stays high, so in
-simulation the gates' latches stay unknown until ``wck`` first falls after reset, which the resets cover.
-The enable of each gate must settle within the low half of ``wck`` (5 ns), which the OpenROAD flow must
-check as a clock gating check.
+follows the data in every word, as do the synchronisers, ``word``, ``word_valid`` and the checker's history
+and lock. The tap loop's samples are held at zero while ``start`` is low, when no vote is used, so its vote
+adders stay still in the data state. The ERRORS clear on write, STATUS and the read path behave as before.
+The sequencer's word count is held at zero in data, idle and fail, so its gate stops only where the count
+and the state stand still.
+
+Every flip-flop behind a gate has an asynchronous reset, so reset clears them with the clock stopped. In
+reset ``wck`` stays high, so in simulation the gates' latches stay unknown until ``wck`` first falls after
+reset. The RTL resets cover this, but the library's flip-flop models turn an unknown clock at the fall of
+reset into an unknown state wherever a flip-flop's input differs from its output, so a gate-level bench must
+load the latches before it releases the first reset (see Power). In silicon the latch holds a value and the
+gated clock has no edge while ``wck`` is high. An enable is launched by a ``wck`` edge or comes from the
+register bus, and it must arrive at the gate a setup time before the next rising edge of ``wck``, which the
+OpenROAD flow must check as the clock gate's setup.
+
+The logic of commit 5aa1ae6 was compared in Icarus, side by side and word by word, with that of commit
+6c4e79d, in which only ``det_cal``, ``ctle_loop`` and ``tap_loop`` are gated. On every ``ck_dig`` edge the
+bench compared the outputs, the register values and the loop and sequencer state of the two. The slicers
+carried PRBS7 with about one bit error in 2,000 and some words of zeros or noise. Random register writes and
+reset pulses, and comparators that followed a model of the detector's levels with one random decision a word
+in eight, drove the lane through every state, CTLE tracking included. Six seeds and 440,000 words gave no
+mismatch, and commit 6c4e79d gave none against the ungated logic of commit 7626783 in the same runs. The
+comparison bench is not kept in the repository.
 
 Sequence
 --------
@@ -547,9 +583,9 @@ Results
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
 typical-corner characterisation of the present design with the extracted dfe_half and the CTLE in both
 detector states (written by the model bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit
-4627052, which names its generator in the file). ``tb/logic_bench.py`` on the same parameters, run on
-commit 7f64ff9 with the detector power-down and the word clock gating, reported ``failures = 1``, ``passed =
-21`` and ``reset_unknowns = 0``. The failed case is the training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
+4627052, which names its generator in the file). ``tb/logic_bench.py`` on the same parameters, run by
+``signoff sim signoff/lane.toml logic --corner tt`` on commit 5aa1ae6 with every word clock gate, reported
+``failures = 1``, ``passed = 21`` and ``reset_unknowns = 0``, as it did on commit 7f64ff9. The failed case is the training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
 lands within one code of the best model eye on every channel. It is the adaptation miss of the model row
 adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
 The figures below come from the model bench at tt in the same ``signoff sim`` run (``tb/train.py`` on the
@@ -629,7 +665,9 @@ activity at one transition per slew, so a slow edge there would also lower the c
 
 The gate-level bench (``flow/logic_power_bench.v``) shortens the precharge through the register bus. The data
 slicers carry PRBS7, 0.5 transitions a bit, and each error slicer is high on about half of the ones (PRBS7 and
-PRBS9). Reset and the register bus are constant during a recording.
+PRBS9). Reset and the register bus are constant during a recording. Before it releases the first reset, the bench
+forces ``wck`` low for one ``ck_dig`` cycle, so that every clock gate's latch takes its enable (see Word clock
+gating). Without it the sequencer's state was unknown after reset and the run never reached data.
 
 In the data run ``train`` is cleared, so the lane goes from the wake to data with its reset codes. The
 detector inputs are low, ``det_pd`` is high and both tracking bits are clear, so the training loops hold their
@@ -650,8 +688,10 @@ second (two a ``wck`` period) within 1 %. ``benches/lane.py`` takes the data-sta
 
 The figures are an estimate from the synthesised netlist without wires or clock tree. They leave out the
 wire capacitance, the clock tree's buffers and any resizing by placement, and the OpenROAD flow's report
-will replace them once the flow exists. ``.venv/bin/python flow/logic_power.py`` on commit e08c395 reported
-the figures below in 25 s. The ungated column is the logic of commit 7626783 measured by the same script.
+will replace them once the flow exists. ``.venv/bin/python flow/logic_power.py`` on commit 5aa1ae6 reported
+the figures below in 25 s. The other two columns come from the same script on the logic of commit e08c395,
+where only ``det_cal``, ``ctle_loop`` and ``tap_loop`` are gated, and of commit 7626783, which has no word
+clock gate.
 
 .. list-table:: rx_logic, sky130hd tt_025C_1v80, synthesised netlist
    :header-rows: 1
@@ -659,51 +699,67 @@ the figures below in 25 s. The ungated column is the logic of commit 7626783 mea
    * - Part
      - Data (mW)
      - Training average (mW)
+     - Data, loops gated (mW)
      - Data, ungated (mW)
    * - ``rx_deser``, 800 MHz front end
+     - 2.470
+     - 2.471
      - 2.536
-     - 2.538
      - 2.792
    * - ``rx_regs``
-     - 0.271
+     - 0.008
+     - 0.010
      - 0.271
      - 0.271
    * - ``prbs7_check``
+     - 0.069
+     - 0.104
      - 0.131
-     - 0.165
      - 0.131
    * - ``rx_seq``
+     - 0.003
+     - 0.138
      - 0.097
-     - 0.114
      - 0.097
    * - ``tap_loop``
      - 0.014
-     - 0.297
+     - 0.298
+     - 0.014
      - 0.654
    * - ``det_cal``
      - 0.003
-     - 0.614
+     - 0.615
+     - 0.003
      - 1.073
    * - ``ctle_loop``
      - 0.003
      - 0.038
+     - 0.003
      - 0.178
    * - synchronisers, wake count, word and CTLE line registers
+     - 0.129
+     - 0.093
      - 0.213
-     - 0.175
      - 0.213
    * - total
+     - 2.697
+     - 3.767
      - 3.267
-     - 4.213
      - 5.408
    * - internal, switching
+     - 2.372, 0.326
+     - 3.208, 0.559
      - 2.875, 0.392
-     - 3.604, 0.609
      - 4.537, 0.871
 
-Leakage is below 0.02 µW in every column. Gating removes 2.14 mW in the data state. The three gated blocks
-keep 0.02 mW between them (the clock gates and the tap loop's ``last_bit``), and the front end saves 0.26 mW
-because the ``wck`` net that its flop drives no longer switches their clock pins. Most of what is left is the internal power of flip-flops that are
-clocked on every edge. The front end's 2.5 mW is set by its 800 MHz flops, and the word-clock registers,
-checker and sequencer, which must run in data, take 0.7 mW. The estimate is still about twice the 1.5 mW
-that "Receiver lane architecture" (section Budgets) allots to the logic.
+Leakage is below 0.02 µW in every column. In the data state the gates of the three loops remove 2.14 mW and
+the register gates a further 0.57 mW. ``rx_regs`` falls from 0.27 to 0.01 mW, ``rx_seq`` from 0.10 mW to
+almost nothing, the top level's registers by 0.08 mW and the checker by 0.06 mW, which was its error count.
+The front end saves 0.07 mW more because the ``wck`` net that its flop drives switches fewer clock pins. The
+sequencer's gate and its enable cost 0.02 mW over training, where its count runs.
+
+Most of what is left is the internal power of flip-flops that are clocked on every edge. The front end's
+2.47 mW is set by its 800 MHz flops and its word load. The word-clock registers that follow the data in
+every word (the checker's history, the synchronisers, ``word`` and the tap loop's ``last_bit``) take about
+0.2 mW with the clock gates. The estimate is still about 1.8 times the 1.5 mW that "Receiver lane
+architecture" (section Budgets) allots to the logic.
