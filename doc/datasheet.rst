@@ -362,7 +362,7 @@ bench's supply deck with PRBS7 on its inputs and the word clock running (``signo
 detector --corner tt`` on commit dc878b3), and rx_logic from ``flow/logic_power.py``, an estimate from
 OpenSTA's report_power on the synthesised sky130hd netlist at tt_025C_1v80 without wires or clock tree, with
 the activity of a gate-level run in Icarus (commit e08c395). Asleep, the detector keeps its squarers and
-integrator on the bias line, so that it wakes within the logic's 64-word wait, and switches off its band-pass,
+integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
 .. list-table::

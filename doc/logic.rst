@@ -319,9 +319,12 @@ wake counts are durations. The training states end on their loop's ``done`` and 
 
 The detector is powered only while its comparators are used. ``det_pd`` falls at the start of the wake
 that leads into training, so the detector wakes during the wake and the calibration's settle count, and it
-rises again on entering data unless CTLE tracking is set. The detector needs 640 ns (64 words) to wake, so
-with the wake of 24 words the first trim measurement sees a woken detector only while the settle count is at
-least 40 words. ``det_pd`` is decoded from the state and CTRL like ``pd``.
+rises again on entering data unless CTLE tracking is set. The wake ahead of training lasts 96 words
+(``TRAIN_WAKE_WORDS``) and the wake after idle 24, because after the precharge the detector's squarers and
+integrator wake from the bias cell together with the rest, which the wake bench measures at up to 1082.5 ns
+(ss_hot, band selected). With the 48-word settle count the first trim measurement then comes 1.44 µs after
+the fall of ``pd`` and ``det_pd``. A training request in data or fail goes through the same 96-word wake.
+``det_pd`` is decoded from the state and CTRL like ``pd``.
 
 An idle request is honoured only in the data state. A request made during training is kept in CTRL and
 taken when training ends. On leaving idle the lane waits the 24-word wake and returns to data with the
@@ -397,10 +400,11 @@ the largest step, a target between two codes therefore lands on the higher code 
 the loop takes at most nine dwells.
 
 With ``ctle_track`` set in the data state, ``det_pd`` falls and the loop waits until ``det_pd`` has been low
-for ``DETECTOR_WAKE_WORDS`` (a parameter of ``rx_logic``, 64 words, the detector's 640 ns wake). It then
+for ``DETECTOR_WAKE_WORDS`` (a parameter of ``rx_logic``, 128 words, against the detector's wake of up to
+992.5 ns from ``det_pd`` with the band selected). It then
 starts from the present code, with its own settle count, and restarts from its code whenever it ends. The
 wait is counted on ``wck`` from the fall of ``det_pd``, so even at a settle count of one word the first
-sample that the loop counts was taken by the comparators 64 words after the fall. Clearing ``ctle_track``
+sample that the loop counts was taken by the comparators 128 words after the fall. Clearing ``ctle_track``
 raises ``det_pd`` and stops the loop with the code in use.
 
 Tap loop
@@ -497,7 +501,8 @@ word, the bench reads the codes, steps the link model (``Link.step``) once and f
 comparator outputs back. Most cases cut the precharge to 50 words through TIMERS.
 
 The bench's comparators follow ``pd`` and ``det_pd``. While either is high they are not clocked and hold
-their last decision. For the first 64 words after the detector wakes their decisions are the opposite of the
+their last decision. For the first 109 words after the detector wakes (the wake bench's longest wake,
+1082.5 ns) their decisions are the opposite of the
 detector's level, so a loop that votes early steps the wrong way. The tap time-out case runs a one-word
 settle count from the start, which puts the first trim measurement inside the wake, so its comparators hold
 their last decision through the wake instead. ``tb/logic_bench.py``
@@ -533,7 +538,7 @@ the data state), and, for each far end, the figures below.
      - no unknown output bit from the eighth ``ck_dig`` cycle of reset to 64 cycles after it, with the slicer
        pins unknown, and ``pd`` and ``det_pd`` high
    * - precharge
-     - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 24-word wake into calibrate
+     - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 96-word wake into calibrate
    * - registers
      - reset values, writable fields, read-only codes without hold, STATUS, ERRORS counting and clearing
    * - hold mode
@@ -562,7 +567,7 @@ the data state), and, for each far end, the figures below.
    * - detector power-down
      - ``det_pd`` in reset, precharge, the wake before training and after idle, calibrate, CTLE, tap, data,
        idle and fail, and in STATUS. With a one-word settle, a ``ctle_track`` write in data lowers ``det_pd``
-       in the next word, the loop neither votes nor steps for 64 words and then climbs two codes to a moved
+       in the next word, the loop neither votes nor steps for 128 words and then climbs two codes to a moved
        target, and clearing ``ctle_track`` in the middle of a dwell raises ``det_pd`` and keeps the code
    * - idle during training
      - an idle request at word 1,000 of the calibration is taken only after training ends

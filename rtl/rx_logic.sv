@@ -1,5 +1,5 @@
 module rx_logic #(
-    parameter int DETECTOR_WAKE_WORDS = 64
+    parameter int DETECTOR_WAKE_WORDS = 128
 ) (
     input  logic        ck_dig,
     input  logic        reset,

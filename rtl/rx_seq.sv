@@ -1,6 +1,7 @@
 module rx_seq #(
     parameter int PRECHARGE_WORDS = 12800,
     parameter int WAKE_WORDS = 24,
+    parameter int TRAIN_WAKE_WORDS = 96,
     parameter int CAL_TIMEOUT = 1664,
     parameter int CTLE_TIMEOUT = 768,
     parameter int TAP_TIMEOUT = 1216
@@ -48,11 +49,15 @@ module rx_seq #(
     logic        stopped;
     logic        clock;
 
+    wire training_next = train && !trained;
+
     // words allowed in the present state
+    // the wake ahead of training is longer, because the detector's squarers and integrator wake from the bias
+    // cell with the band selected, which takes up to 1.1 us before calibration's first measurement
     always_comb begin
         case (state)
             PRECHARGE: limit = 14'(PRECHARGE_WORDS) >> precharge_shift;
-            WAKE: limit = 14'(WAKE_WORDS);
+            WAKE: limit = training_next ? 14'(TRAIN_WAKE_WORDS) : 14'(WAKE_WORDS);
             CALIBRATE: limit = 14'(CAL_TIMEOUT) >> timeout_shift;
             CTLE: limit = 14'(CTLE_TIMEOUT) >> timeout_shift;
             TAP: limit = 14'(TAP_TIMEOUT) >> timeout_shift;
@@ -61,7 +66,6 @@ module rx_seq #(
     end
 
     wire expired = words + 14'd1 >= limit;
-    wire training_next = train && !trained;
 
     assign pd = state == RESET || state == PRECHARGE || state == IDLE;
     assign cm_fast = state == PRECHARGE;
@@ -155,9 +159,10 @@ module rx_seq #(
                 // an idle request made during training is taken here, once training has ended
                 DATA: begin
                     words <= '0;
+                    // a new training wakes the detector first, as after the precharge
                     if (train_request) begin
                         trained <= 1'b0;
-                        state <= CALIBRATE;
+                        state <= WAKE;
                     end else if (idle) begin
                         state <= IDLE;
                     end
@@ -172,7 +177,7 @@ module rx_seq #(
                 FAIL: begin
                     words <= '0;
                     if (train_request)
-                        state <= CALIBRATE;
+                        state <= WAKE;
                 end
 
                 default: state <= RESET;

@@ -24,13 +24,16 @@ CLOCK_PS = 1250
 WORD_PS = 8 * CLOCK_PS
 PRECHARGE_WORDS = 12800
 WAKE_WORDS = 24
+TRAIN_WAKE_WORDS = 96
 ADAPT_LIMIT = 4000
 WORD_LIMIT = 4600
 RESUME_LIMIT = 32
 RESUME_SPAN = 1000
 IDLE_WORDS = 10000
 POWER_FLOOR = 16
-DETECTOR_WAKE_WORDS = 64
+DETECTOR_WAKE_WORDS = 128
+# the wake bench's longest detector wake, 1082.5 ns at ss_hot with pd and det_pd falling together
+DETECTOR_SETTLE_WORDS = 109
 
 # target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values
 RATIO_RESET = 51
@@ -165,7 +168,7 @@ class Comparators:
     """The detector comparators behind pd and det_pd.
 
     While either is high their clock is stopped and they hold their last decision. Their decisions in the
-    first DETECTOR_WAKE_WORDS words after the detector wakes are not valid. They are the opposite of the
+    first DETECTOR_SETTLE_WORDS words after the detector wakes are not valid. They are the opposite of the
     detector's level by default, so that a loop which votes early steps the wrong way, or the held ones
     with waking="hold".
     """
@@ -184,7 +187,7 @@ class Comparators:
         else:
             self.awake_words += 1
             level = (int(out["det_hi"]), int(out["det_lo"]))
-            if self.awake_words > DETECTOR_WAKE_WORDS:
+            if self.awake_words > DETECTOR_SETTLE_WORDS:
                 decision = level
             elif self.waking == "wrong":
                 decision = (1 - level[0], 1 - level[1])
@@ -401,13 +404,13 @@ async def test_precharge(dut):
         problems.append(f"precharge of {high} words")
     await lane.step(respond)
     wake = 0
-    while lane.state == WAKE and wake < 64:
+    while lane.state == WAKE and wake < 2 * TRAIN_WAKE_WORDS:
         if lane.codes["cm_fast"] or lane.codes["pd"]:
             problems.append("cm_fast or pd high in the wake")
             break
         await lane.step(respond)
         wake += 1
-    if abs(wake - WAKE_WORDS) > 1:
+    if abs(wake - TRAIN_WAKE_WORDS) > 1:
         problems.append(f"wake of {wake} words")
     if lane.state != CALIBRATE:
         problems.append(f"state {lane.state} after the wake")

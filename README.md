@@ -5,6 +5,8 @@ board traces and a connector. It is designed at transistor level and delivers a 
 The CTLE is adapted by spectrum balancing: a band-pass detector at the 800 MHz Nyquist frequency holds the
 Nyquist power against a fraction of the low-band power, and the training logic steps the CTLE code from its
 decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap is adapted by sign-sign LMS.
+The detector sleeps in the data state (det_pd) unless the CTLE code is tracked, and the logic gates the clock
+of its training blocks there.
 
 ```
  bench TX --50R--[200f]--RLGC line--100n--+--[200f]--+ pad_p/pad_n
