@@ -393,8 +393,9 @@ Band-pass wake kicks the band squarer gates
    the integrator. The wake bench now wakes the detector with either band selected, and the band sets
    wake_detector at 802.5 ns (tt), 992.5 ns (ss_hot), 952.5 ns (ss_cold) and 612.5 ns (ff_cold) against
    402.5, 492.5, 462.5 and 302.5 ns with the low band (``signoff sim signoff/lane.toml wake`` at each corner,
-   bench of commit bc87fa2, schematic). The row of 640 ns is missed at tt and both slow corners, so the CTLE
-   loop in tracking would need a detector wait of 100 words (ss_hot) in place of 64. This is open.
+   bench of commit bc87fa2, schematic). The first wait of 64 words (640 ns) was missed at tt and both slow
+   corners. The logic now waits 128 words before the CTLE loop votes in tracking, and the row holds the
+   detector to that.
 
 Band node hold in power-down
    Sinks that copy the band-pass feedback tail from a half-width replica of its constant-gm reference held
@@ -402,15 +403,17 @@ Band node hold in power-down
    bc87fa2, run by hand in ngspice with the hold added, gave 472 ns at tt but 782 ns at ss_cold, where the
    sleeping band node sat 72 mV below its working level. The feedback tail runs with only 0.26 V across it
    at ss_cold, so the sinks, with 0.6 V across them, drew about a quarter more than the tail does awake. The
-   hold would also have cost about 140 µA asleep. It was not kept. Keeping the band-pass itself on under det_pd is not
-   possible either, because the characterisation reads its tail bias to confirm the detector's asleep state.
+   hold would also have cost about 140 µA asleep. It was not kept. Keeping the band-pass itself on under
+   det_pd was not tried.
 
 Detector wake at power-up
    When pd and det_pd fall together, as before training, the bias cell, the squarer bias and the integrator
    start from zero and the band-pass kick adds to that. The wake bench gives wake_detector_powerup_ns of
    902.5 ns (tt), 1082.5 ns (ss_hot), 1062.5 ns (ss_cold) and 702.5 ns (ff_cold) against the 720 ns of the
-   24-word wake and the 48-word calibration settle (same runs as above), so the first trim measurement would
-   need 109 words from the start of the wake (ss_hot), 37 words more than now. This is open.
+   24-word wake and the 48-word calibration settle (same runs as above), so the first trim measurement
+   needed 109 words from the start of the wake (ss_hot), 37 words more than it had. The wake ahead of
+   training now lasts 96 words, and a training request in data or fail goes through it too, so the first
+   trim measurement comes 144 words after the fall of pd and det_pd. The training takes 72 words more.
 
 Tone divider conducting in power-down
    The divider that biases the tone gates draws 8.5 µA from the band-pass top line whatever the state. It is
