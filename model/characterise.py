@@ -45,9 +45,19 @@ SAMPLE_BEFORE = 0.5e-9
 SETTLE_CHECK = 4e-9
 SETTLE_LIMIT_MV = 0.3
 AC_POINTS_PER_DECADE = 40
-SQUARER_TAUS = 2.5
+# the band squarer is driven at the tone, where the band-pass passes about a third of its input (the gain below
+# sizes the drive only), and the low one at 100 MHz with the low band selected
 SQUARER_HZ = 100e6
 TONE_HZ = 800e6
+SQUARER_GAIN = {"bp": 0.31, "lp": 0.34}
+SQUARER_BANDS = (("bp", 0, "gband", TONE_HZ), ("lp", 1, "glow", SQUARER_HZ))
+SQUARER_TIME = {"bp": 70e-9, "lp": 150e-9}
+SQUARER_STEPS = 20
+SQUARER_START = 10e-9
+SQUARER_MIN_PERIODS = 6
+SQUARER_WINDOW = 40e-9
+SQUARER_TRIM = 8
+THRESHOLD_PROBES = (0, 64, 128, 192, 255)
 
 
 class CharacterisationError(RuntimeError):
@@ -65,6 +75,8 @@ def thermometer(code):
 # the ctle stages take the lines that rx_logic decodes from the code
 THERM_NODES = [f"therm{i}" for i in range(CTLE_CODES - 1)]
 THERM_PORTS = " ".join(THERM_NODES)
+TRIM_PORTS = " ".join(f"trim{i}" for i in range(4))
+THRESHOLD_PORTS = " ".join([f"high{i}" for i in range(8)] + [f"low{i}" for i in range(8)])
 
 
 def check_cells(netlist):
@@ -153,13 +165,28 @@ v{pd} {pd} 0 0
 """
 
 
+def detector_line(name, inputs, lfsel, tone="tonep tonen", tsel="tsel"):
+    """One instance of the lane's detector, comparator clock stopped, on the shared trim and threshold lines."""
+    return (f"x{name} {inputs} {tone} {tsel} {lfsel} {TRIM_PORTS} {THRESHOLD_PORTS} wck {name}hi {name}lo pdoff detpd "
+            f"vbn_det VDD 0 detector")
+
+
+def detector_sources(vdd, state=TRAINING, trim=8, lfsel=0):
+    trim_sources = "\n".join(f"vtrim{i} trim{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(trim, 4)))
+    threshold_sources = "\n".join(f"v{node} {node} 0 0" for node in THRESHOLD_PORTS.split())
+    return f"""
+vdetpd detpd 0 {vdd if DETECTOR_PD[state] else 0}
+vtsel tsel 0 0
+vlfsel lfsel 0 {lfsel:g}
+vwck wck 0 0
+{trim_sources}
+{threshold_sources}
+"""
+
+
 def receiver_lines(vdd, tap_code=0, trim=8, state=DATA):
     taps = " ".join(f"tap{i}" for i in range(5))
     tap_sources = "\n".join(f"vtap{i} tap{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(tap_code, 5)))
-    trims = " ".join(f"trim{i}" for i in range(4))
-    trim_sources = "\n".join(f"vtrim{i} trim{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits(trim, 4)))
-    thresholds = " ".join([f"high{i}" for i in range(8)] + [f"low{i}" for i in range(8)])
-    threshold_sources = "\n".join(f"v{node} {node} 0 0" for node in thresholds.split())
     return f"""
 * termination and the two ctle stages, code shared
 xterm padp padn vcm cmfast VDD 0 rx_term
@@ -178,16 +205,10 @@ vfbp fbp 0 {vdd}
 vfbn fbn 0 0
 
 * the lane's own detector on the same output, its comparator clock stopped
-xdet ctlep ctlen tonep tonen tsel lfsel {trims} {thresholds} wck dethi detlo pdoff detpd vbn_det VDD 0 detector
-vdetpd detpd 0 {vdd if DETECTOR_PD[state] else 0}
+{detector_line("det", "ctlep ctlen", "lfsel")}
 vtonep tonep 0 0
 vtonen tonen 0 0
-vtsel tsel 0 0
-vlfsel lfsel 0 0
-vwck wck 0 0
-{trim_sources}
-{threshold_sources}
-"""
+{detector_sources(vdd, state, trim)}"""
 
 
 def complex_column(data, column):
@@ -209,6 +230,7 @@ def grid_response(data, column):
     return magnitude * np.exp(1j * phase)
 
 
+TONE_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {0.85 * TONE_HZ:g} {1.15 * TONE_HZ:g}"
 AC_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {LOW_FREQUENCY:g} {FREQUENCY_STEP * (FREQUENCY_POINTS - 1) * 1.01:g}"
 
 
@@ -535,100 +557,124 @@ def flip_point(inputs, decisions, name):
     return float((inputs[last_zero] + inputs[last_zero + 1]) / 2)
 
 
-# dLev and detector threshold dacs
-def dacs(bench, levels):
+# dLev dac
+def dlev_levels(bench):
     dlev_nodes = [f"d{i}" for i in range(8)]
-    det_nodes = [f"h{i}" for i in range(8)]
     body = bias_lines() + f"""
 xdlev {" ".join(dlev_nodes)} vr_lo vr_hi dlev VDD 0 vdac
 {bench.code_sources("d", dlev_nodes, 0)}
-* detector dac between the idle squarer level and the top reference, from the operating point
-vidle idle 0 {levels["idle_level"]:.6g}
-vtop top 0 {levels["top_level"]:.6g}
-xthreshold {" ".join(det_nodes)} idle top thr VDD 0 vdac
-{bench.code_sources("h", det_nodes, 0)}
 """
     control = []
     for code in range(DLEV_CODES):
         full = sum(1 << position for i, position in enumerate(DLEV_BITS) if (code >> i) & 1)
         control += [bench.code_alters("d", 8, full), "op", f"let dlev_{code} = v(dlev) - v(vr_lo)",
                     f"print dlev_{code}"]
-    probes = (0, 64, 128, 192, 255)
-    for code in probes:
-        control += [bench.code_alters("h", 8, code), "op", f"let thr_{code} = v(thr) - v(idle)", f"print thr_{code}"]
-    log = bench.run("dacs", "dLev and threshold dacs", body, "\n".join(control))
-    dlev = [measured(log, f"dlev_{c}") * 1000 for c in range(DLEV_CODES)]
+    log = bench.run("dlev", "dLev dac at every code", body, "\n".join(control))
+    return [measured(log, f"dlev_{c}") * 1000 for c in range(DLEV_CODES)]
+
+
+# detector: responses to the squarer gates at every trim, tone, integrator, threshold dacs and squarers, all read
+# on one instance of the lane's detector awake, whose select lines and sources change between analyses, because
+# each further instance in a deck costs more ngspice set-up time than the last.
+# det_power AC-couples its squarer gates, so every response is read at the gates (glowp/glown, gbandp/gbandn)
+# and the squarer is measured with sines, never at DC.
+def detector(bench, levels):
+    vdd = bench.vdd
+    body = bias_lines() + detector_sources(vdd, trim=SQUARER_TRIM) + f"""
+vcm cm 0 {levels["ctle_cm"]:.6g}
+* one input alone carries the ac, so the gates see 1 V differential and the squarer node the 0.5 V common mode
+* that the integrator is read on
+vinp inp cm dc 0 ac 1 sin(0 0 {TONE_HZ:g})
+vinn inn cm dc 0 sin(0 0 {TONE_HZ:g})
+* clock pins around mid-supply through the bench's 50 ohm, the ac on one pin for the same reason
+vtoneacp tonesp 0 dc {vdd / 2:.4g} ac 0
+vtoneacn tonesn 0 {vdd / 2:.4g}
+rtonep tonesp tonep 50
+rtonen tonesn tonen 50
+{detector_line("det", "inp inn", "lfsel")}
+"""
+    control = []
+    for code in THRESHOLD_PROBES:
+        control += [bench.code_alters("high", 8, code), bench.code_alters("low", 8, code), "op",
+                    f"let thr_hi_{code} = v(xdet.thr_hi) - v(xdet.vidle)",
+                    f"let thr_lo_{code} = v(xdet.thr_lo) - v(xdet.vidle)", f"print thr_hi_{code} thr_lo_{code}"]
+        if code == THRESHOLD_PROBES[0]:
+            control += ["let awake = v(xdet.awake)", "let tail = v(xdet.xbandpass.nbias)", "print awake tail"]
+    control += [bench.code_alters("high", 8, 0), bench.code_alters("low", 8, 0)]
+
+    # band-pass with the band selected, low-pass with the low band selected, tone with tsel set
+    for trim in range(TRIM_CODES):
+        control += [bench.code_alters("trim", 4, trim),
+                    AC_SWEEP, f"wrdata band_{trim}.txt v(xdet.xpower.gbandp)-v(xdet.xpower.gbandn)",
+                    f"alter vlfsel dc={vdd}", AC_SWEEP, f"wrdata low_{trim}.txt v(xdet.xpower.glowp)-v(xdet.xpower.glown)",
+                    "alter vlfsel dc=0", f"alter vtsel dc={vdd}", "alter vinp acmag=0", "alter vtoneacp acmag=1",
+                    TONE_SWEEP, f"wrdata tone_{trim}.txt v(xdet.xpower.gbandp)-v(xdet.xpower.gbandn)",
+                    "alter vtsel dc=0", "alter vinp acmag=1", "alter vtoneacp acmag=0"]
+    control += [bench.code_alters("trim", 4, SQUARER_TRIM), "ac dec 20 1e5 1e10",
+                "wrdata integrator.txt v(xdet.vint)/v(xdet.xpower.square)"]
+
+    # squarers under sines, the band one at the tone and the low one at SQUARER_HZ with the low band selected
+    nodes = ["xdet.vint", "xdet.vidle", "xdet.xpower.gbandp", "xdet.xpower.gbandn", "xdet.xpower.glowp",
+             "xdet.xpower.glown"]
+    control.append(f"save {' '.join(f'v({node})' for node in nodes)}")
+    for band, select, gate, frequency in SQUARER_BANDS:
+        step = 1 / (frequency * SQUARER_STEPS)
+        control.append(f"alter vlfsel dc={select * vdd:g}")
+        for i, amplitude in enumerate(SQUARER_MV):
+            drive = amplitude / 2000 / SQUARER_GAIN[band]
+            control += [f"alter @vinp[sin] = [ 0 {drive:.6g} {frequency:g} ]",
+                        f"alter @vinn[sin] = [ 0 {-drive:.6g} {frequency:g} ]",
+                        f"tran {step:.6g} {SQUARER_TIME[band]:.6g}",
+                        f"wrdata squarer_{band}_{i}.txt v(xdet.vint)-v(xdet.vidle) "
+                        f"v(xdet.xpower.{gate}p)-v(xdet.xpower.{gate}n)"]
+    log = bench.run("detector", "detector at the squarer gates at every trim, integrator, threshold dacs and squarers",
+                    body, "\n".join(control))
+    check_detector_state(TRAINING, measured(log, "awake"), measured(log, "tail"), vdd)
+
+    bandpass, lowpass, tone_response = [], [], []
+    for trim in range(TRIM_CODES):
+        bandpass.append(grid_response(bench.data(f"band_{trim}.txt", 3), 1))
+        lowpass.append(grid_response(bench.data(f"low_{trim}.txt", 3), 1))
+        tone_response.append(magnitude_at(bench.data(f"tone_{trim}.txt", 3), 1, TONE_HZ))
+    integrator = bench.data("integrator.txt", 3)
+    tau = integrator_tau(integrator[:, 0], complex_column(integrator, 1))
+    vdac_gain, vdac_offset = threshold_fit(log, levels)
+    curves = {}
+    for band, _, _, frequency in SQUARER_BANDS:
+        levels_mv, gates_mv = [], []
+        for i in range(len(SQUARER_MV)):
+            data = bench.data(f"squarer_{band}_{i}.txt", 4)
+            levels_mv.append(settled_level(data[:, 0], data[:, 1], 1 / frequency) * 1000)
+            gates_mv.append(sine_amplitude(data[:, 0], data[:, 3], frequency, SQUARER_WINDOW) * 1000)
+        curves[f"squarer_{band}"] = squarer_table(np.asarray(gates_mv), np.asarray(levels_mv))
+    # fundamental of the rail-to-rail clock pair, 2 VDD differential with 50 ps edges
+    fundamental = 4 / np.pi * vdd * np.sinc(TONE_HZ * CLOCK_EDGE)
+    tone = [float(response * fundamental * 1000) for response in tone_response]
+    return {"bandpass": bandpass, "lowpass": lowpass, "tone_mv": tone, "tau_ns": tau * 1e9,
+            "vdac_gain": vdac_gain, "vdac_offset_mv": vdac_offset, **curves}
+
+
+def threshold_fit(log, levels):
+    """Straight line through both threshold dacs at the probe codes, against code/256 of vtop - vidle."""
     span = levels["top_level"] - levels["idle_level"]
     if span <= 0:
         raise CharacterisationError(f"detector: vtop {levels['top_level']:.3f} V is not above vidle")
-    fit = np.polyfit(np.asarray(probes) / 256 * span, [measured(log, f"thr_{c}") for c in probes], 1)
-    return dlev, float(fit[0]), float(fit[1] * 1000)
+    ideal = [code / 256 * span for code in THRESHOLD_PROBES]
+    measured_levels = [measured(log, f"thr_{side}_{code}") for side in ("hi", "lo") for code in THRESHOLD_PROBES]
+    fit = np.polyfit(ideal * 2, measured_levels, 1)
+    return float(fit[0]), float(fit[1] * 1000)
 
 
-# detector: responses to the squarer gates at every trim, integrator, squarer and tone
-# det_power AC-couples its squarer gates, so every response is read at the gates (glowp/glown, gbandp/gbandn)
-# and the squarer is measured with a sine, never at DC.
-def detector(bench, levels):
-    trims = " ".join(f"trim{i}" for i in range(4))
-    trim_nodes = [f"trim{i}" for i in range(4)]
-    body = bias_lines() + f"""
-vcm cm 0 {levels["ctle_cm"]:.6g}
-vinp inp cm dc 0 ac 0.5
-vinn inn cm dc 0 ac -0.5
-xbandpass inp inn tonep tonen tsel {trims} bpp bpn pdoff VDD 0 det_bpf
-xpower inp inn bpp bpn lfsel {trims} vint vidle vtop vbn_det VDD 0 det_power
-vtonep tonep 0 0
-vtonen tonen 0 0
-vtsel tsel 0 0
-vlfsel lfsel 0 0
-{bench.code_sources("trim", trim_nodes, 0)}
-
-* tone path, clock pins around mid-supply through the bench's 50 ohm
-vtoneacp tonesp 0 dc {bench.vdd / 2:.4g} ac 0.5
-vtoneacn tonesn 0 dc {bench.vdd / 2:.4g} ac -0.5
-rtonep tonesp toneinp 50
-rtonen tonesn toneinn 50
-vtselhigh tselhigh 0 {bench.vdd}
-xtonepass cm cm toneinp toneinn tselhigh {trims} tbpp tbpn pdoff VDD 0 det_bpf
-xtonepower cm cm tbpp tbpn lfsel {trims} tvint tvidle tvtop vbn_det VDD 0 det_power
-
-* integrator read against the squarer's own output, common-mode drive
-vcmac cmac cm dc 0 ac 1
-xintegrator cmac cmac cmac cmac lfsel {trims} vintcm vidlecm vtopcm vbn_det VDD 0 det_power
-"""
-    control = []
-    for trim in range(TRIM_CODES):
-        control.append(bench.code_alters("trim", 4, trim))
-        control += [AC_SWEEP, f"wrdata detector_{trim}.txt v(xpower.gbandp)-v(xpower.gbandn) "
-                              f"v(xpower.glowp)-v(xpower.glown) v(xtonepower.gbandp)-v(xtonepower.gbandn)"]
-    control += [bench.code_alters("trim", 4, 8), "ac dec 20 1e5 1e10",
-                "wrdata integrator.txt v(vintcm)/v(xintegrator.square)"]
-    bench.run("detector", "detector responses at the squarer gates at every trim", body, "\n".join(control))
-    bandpass, lowpass, tone_response = [], [], []
-    for trim in range(TRIM_CODES):
-        data = bench.data(f"detector_{trim}.txt", 9)
-        bandpass.append(grid_response(data, 1))
-        lowpass.append(grid_response(data, 4))
-        tone_response.append(tone_point(data, 7))
-    integrator = bench.data("integrator.txt", 3)
-    tau = integrator_tau(integrator[:, 0], complex_column(integrator, 1))
-    squarer = squarer_curves(bench, levels, tau)
-    # fundamental of the rail-to-rail clock pair, 2 VDD differential with 50 ps edges
-    fundamental = 4 / np.pi * bench.vdd * np.sinc(800e6 * CLOCK_EDGE)
-    tone = [float(abs(response) * fundamental * 1000) for response in tone_response]
-    return {"bandpass": bandpass, "lowpass": lowpass, "tone_mv": tone, "tau_ns": tau * 1e9, **squarer}
-
-
-def tone_point(data, column):
-    """Magnitude at 800 MHz from a parabola through the three nearest sweep points in log magnitude and log
-    frequency, which reads a Q of 2 within 0.1 % and spares the tone an AC analysis of its own."""
-    frequency = data[:, 0]
-    nearest = np.argsort(np.abs(np.log(frequency / TONE_HZ)))[:3]
-    if np.max(np.abs(np.log(frequency[nearest] / TONE_HZ))) > 0.2:
-        raise CharacterisationError("detector: the AC sweep has too few points around 800 MHz")
+def magnitude_at(data, column, frequency):
+    """Magnitude at one frequency from a parabola through the three nearest sweep points in log magnitude and log
+    frequency, which reads a Q of 2 within 0.1 %."""
+    swept = data[:, 0]
+    nearest = np.argsort(np.abs(np.log(swept / frequency)))[:3]
+    if nearest.size < 3 or np.max(np.abs(np.log(swept[nearest] / frequency))) > 0.2:
+        raise CharacterisationError(f"detector: the AC sweep has too few points around {frequency / 1e6:g} MHz")
     magnitude = np.abs(complex_column(data, column)[nearest])
-    fit = np.polyfit(np.log(frequency[nearest]), np.log(magnitude), 2)
-    return float(np.exp(np.polyval(fit, np.log(TONE_HZ))))
+    fit = np.polyfit(np.log(swept[nearest]), np.log(magnitude), 2)
+    return float(np.exp(np.polyval(fit, np.log(frequency))))
 
 
 def integrator_tau(frequency, response):
@@ -643,44 +689,65 @@ def integrator_tau(frequency, response):
     return float(1 / (2 * np.pi * corner))
 
 
-def squarer_curves(bench, levels, tau):
-    """Instantaneous squarer curves fitted to the integrator level under sines of several amplitudes."""
-    trims = " ".join(f"trim{i}" for i in range(4))
-    stop = SQUARER_TAUS * tau
-    lines = [bias_lines(), f"vcm cm 0 {levels['ctle_cm']:.6g}", f"vbcm bcm 0 {levels['bandpass_cm']:.6g}",
-             bench.code_sources("trim", [f"trim{i}" for i in range(4)], 8), "vlow low 0 0", f"vhigh high 0 {bench.vdd}"]
-    nodes = []
-    for band, select, reference in (("bp", "low", "bcm"), ("lp", "high", "cm")):
-        for i, amplitude in enumerate(SQUARER_MV):
-            value = amplitude / 2000
-            driven = f"{band}{i}p {band}{i}n"
-            lines += [f"v{band}{i}p {band}{i}p {reference} sin(0 {value:g} {SQUARER_HZ:g})",
-                      f"v{band}{i}n {band}{i}n {reference} sin(0 {-value:g} {SQUARER_HZ:g})"]
-            ports = f"cm cm {driven}" if band == "bp" else f"{driven} bcm bcm"
-            lines.append(f"x{band}{i} {ports} {select} {trims} vint{band}{i} vidle{band}{i} vtop{band}{i} "
-                         f"vbn_det VDD 0 det_power")
-            gate = "gband" if band == "bp" else "glow"
-            nodes.append((f"v(vint{band}{i})-v(vidle{band}{i})", f"v(x{band}{i}.{gate}p)-v(x{band}{i}.{gate}n)"))
-    vectors = " ".join(f"{a} {b}" for a, b in nodes)
-    bench.run("squarer", "detector squarers under sines", "\n".join(lines),
-              f"tran 0.2n {stop:g}\nlinearize\nwrdata squarer.txt {vectors}")
-    data = bench.data("squarer.txt", 4 * len(nodes))
-    t = data[:, 0]
-    window = t >= stop - 4 / SQUARER_HZ
-    curves = {}
-    count = len(SQUARER_MV)
-    for index, band in enumerate(("bp", "lp")):
-        levels_mv, gates_mv = [], []
-        for i in range(count):
-            column = 4 * (index * count + i)
-            # the integrator has covered 1 - e^-SQUARER_TAUS of its step by the end
-            levels_mv.append(np.mean(data[window, column + 1]) * 1000 / (1 - np.exp(-SQUARER_TAUS)))
-            gates_mv.append((np.max(data[window, column + 3]) - np.min(data[window, column + 3])) * 500)
-        curves[f"squarer_{band}"] = squarer_table(np.asarray(gates_mv), np.asarray(levels_mv))
-    return curves
+def period_means(t, v, period, start):
+    """Means over the whole periods from start, by trapezoids on the simulator's own time points."""
+    if t.size < 3 or np.any(np.diff(t) <= 0):
+        raise CharacterisationError("detector: the squarer record has no rising time axis")
+    count = int(np.floor((t[-1] - start) / period * (1 + 1e-9)))
+    if count < SQUARER_MIN_PERIODS:
+        raise CharacterisationError(f"detector: the squarer record holds {max(count, 0)} whole periods after "
+                                    f"{start * 1e9:g} ns")
+    area = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+    edges = start + np.arange(count + 1) * period
+    return edges[:-1] + period / 2, np.diff(np.interp(edges, t, area)) / period
+
+
+def settled_level(t, v, period, start=None):
+    """Final value of a one-pole settling, fitted with its own time constant to the means over whole periods.
+
+    The squarer node's own resistance adds to the integrator's, so the mean settles more slowly than the
+    integrator's response from that node, and the time constant is fitted rather than taken from it."""
+    start = SQUARER_START if start is None else start
+    centres, means = period_means(t, v, period, start)
+    elapsed = centres - centres[0]
+    span = elapsed[-1]
+
+    def fit(log_tau):
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / np.exp(log_tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - means) ** 2))
+
+    bounds = (np.log(span / 50), np.log(span * 20))
+    trials = np.linspace(*bounds, 141)
+    best = int(np.argmin([fit(trial)[1] for trial in trials]))
+    if best == trials.size - 1:
+        raise CharacterisationError("detector: the squarer level does not settle within its record")
+    low, high = trials[max(best - 1, 0)], trials[min(best + 1, trials.size - 1)]
+    for _ in range(40):
+        middle_low, middle_high = low + (high - low) / 3, high - (high - low) / 3
+        if fit(middle_low)[1] < fit(middle_high)[1]:
+            high = middle_high
+        else:
+            low = middle_low
+    (final, _), _ = fit((low + high) / 2)
+    return float(final)
+
+
+def sine_amplitude(t, v, frequency, span):
+    """Amplitude of the fundamental over the last span, fitted with its offset and next two harmonics on the
+    simulator's own time points, so no interpolation between them is read."""
+    window = t >= t[-1] - span
+    if window.sum() < 8 or t[-1] - t[window][0] < 0.99 * span:
+        raise CharacterisationError("detector: the squarer record is shorter than its window")
+    phase = 2 * np.pi * frequency * t[window]
+    basis = np.column_stack([np.ones_like(phase)] + [f(k * phase) for k in (1, 2, 3) for f in (np.cos, np.sin)])
+    coefficients, *_ = np.linalg.lstsq(basis, v[window], rcond=None)
+    return float(np.hypot(coefficients[1], coefficients[2]))
 
 
 def squarer_table(amplitudes_mv, levels_mv):
+
+
     """Even curve c2 x^2 + c4 x^4 whose mean over a sine of each amplitude matches the level, as a table."""
     if np.any(amplitudes_mv <= 0):
         raise CharacterisationError("detector: a squarer gate does not move under its sine")
@@ -702,7 +769,7 @@ def run(folder):
     channel_responses, coupling_tau = channels(levels.pop("pad_impedance"))
     tap_mv, tap_delay, tap_tau, compression = summer_tap(bench, levels)
     slicer, delays = slicer_and_clock(bench, levels)
-    dlev, vdac_gain, vdac_offset = dacs(bench, levels)
+    dlev = dlev_levels(bench)
     detector_params = detector(bench, levels)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     params = {
@@ -725,7 +792,7 @@ def run(folder):
             "squarer_bp": detector_params["squarer_bp"], "squarer_lp": detector_params["squarer_lp"],
             "tau_ns": detector_params["tau_ns"],
             "vidle_mv": levels["idle_level"] * 1000, "vtop_mv": levels["top_level"] * 1000,
-            "vdac_gain": vdac_gain, "vdac_offset_mv": vdac_offset},
+            "vdac_gain": detector_params["vdac_gain"], "vdac_offset_mv": detector_params["vdac_offset_mv"]},
         "cpu_s": round(time.process_time() - started + children.ru_utime + children.ru_stime, 1),
     }
     return save_params(params, folder / "params.json")

@@ -5,6 +5,7 @@ import pytest
 
 from model import characterise
 from model.characterise import CharacterisationError
+from sim.spice import SimulationError
 from netlist_text import joined, subckt_ports
 
 
@@ -128,9 +129,78 @@ def test_tone_read_between_sweep_points():
         data = np.column_stack([frequency, response.real, response.imag])
         x = 800e6 / centre
         exact = 0.3 * (x / 2) / np.sqrt((1 - x**2) ** 2 + (x / 2) ** 2)
-        assert characterise.tone_point(data, 1) == pytest.approx(exact, rel=1e-3)
+        assert characterise.magnitude_at(data, 1, 800e6) == pytest.approx(exact, rel=1e-3)
     with pytest.raises(characterise.CharacterisationError, match="800 MHz"):
-        characterise.tone_point(data[:100], 1)
+        characterise.magnitude_at(data[:100], 1, 800e6)
+
+
+def test_tone_sweep_brackets_the_tone():
+    words = characterise.TONE_SWEEP.split()
+    start, stop = float(words[3]), float(words[4])
+    frequency = start * 10 ** (np.arange(int(words[2]) + 1) / int(words[2]))
+    frequency = frequency[frequency <= stop]
+    assert start < characterise.TONE_HZ < stop and frequency.size >= 3
+    data = np.column_stack([frequency, 0.2 * frequency / 800e6, np.zeros_like(frequency)])
+    assert characterise.magnitude_at(data, 1, characterise.TONE_HZ) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_threshold_fit_of_known_dacs():
+    levels = {"idle_level": 0.946, "top_level": 0.986}
+    span = 0.04
+    lines = []
+    for code in characterise.THRESHOLD_PROBES:
+        lines.append(f"thr_hi_{code} = {0.98 * code / 256 * span + 0.0012:.9e}")
+        lines.append(f"thr_lo_{code} = {0.98 * code / 256 * span + 0.0008:.9e}")
+    gain, offset_mv = characterise.threshold_fit("\n".join(lines), levels)
+    assert gain == pytest.approx(0.98, rel=1e-6)
+    assert offset_mv == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(SimulationError, match="thr_lo_255"):
+        characterise.threshold_fit("\n".join(lines[:-1]), levels)
+    with pytest.raises(CharacterisationError, match="not above"):
+        characterise.threshold_fit("\n".join(lines), {"idle_level": 0.99, "top_level": 0.98})
+
+
+def jittered_time(stop, step, seed=1):
+    steps = step * (1 + 0.3 * np.random.default_rng(seed).uniform(-1, 1, int(stop / step) + 10))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= stop]
+
+
+def test_settled_level_of_a_slow_settling_with_ripple():
+    t = jittered_time(150e-9, 0.5e-9)
+    period = 10e-9
+    for final, tau in ((0.08, 90e-9), (0.002, 60e-9)):
+        ripple = 0.1 * final * np.sin(4 * np.pi * t / period)
+        v = final * (1 - np.exp(-np.maximum(t - 2e-9, 0) / tau)) + ripple
+        assert characterise.settled_level(t, v, period) == pytest.approx(final, rel=2e-3)
+
+
+def test_settled_level_that_never_settles_fails():
+    t = jittered_time(150e-9, 0.5e-9)
+    with pytest.raises(CharacterisationError, match="does not settle"):
+        characterise.settled_level(t, 1e6 * t, 10e-9)
+    with pytest.raises(CharacterisationError, match="whole periods"):
+        characterise.settled_level(t[t < 50e-9], 1e6 * t[t < 50e-9], 10e-9)
+    with pytest.raises(CharacterisationError, match="time axis"):
+        characterise.settled_level(t[::-1], t, 10e-9)
+
+
+def test_period_means_of_a_known_waveform():
+    t = jittered_time(81e-9, 0.05e-9)
+    centres, means = characterise.period_means(t, 0.3 + np.sin(2 * np.pi * 1e8 * t) + 1e7 * t, 10e-9, 0.0)
+    assert centres == pytest.approx(np.arange(8) * 10e-9 + 5e-9)
+    assert means == pytest.approx(0.3 + 1e7 * centres, abs=2e-4)
+
+
+def test_sine_amplitude_with_offset_and_harmonics():
+    t = jittered_time(70e-9, 62.5e-12)
+    frequency = 800e6
+    for amplitude in (0.02, 0.1):
+        v = (0.5 + amplitude * np.sin(2 * np.pi * frequency * t + 0.4)
+             + 0.1 * amplitude * np.cos(6 * np.pi * frequency * t) + 1e-3 * np.cos(4 * np.pi * frequency * t))
+        assert characterise.sine_amplitude(t, v, frequency, 40e-9) == pytest.approx(amplitude, rel=1e-6)
+    with pytest.raises(CharacterisationError, match="shorter"):
+        characterise.sine_amplitude(t[t < 30e-9], np.sin(t), frequency, 40e-9)
 
 
 def test_receiver_takes_the_lane_detector_in_either_state():
@@ -148,6 +218,18 @@ def test_receiver_takes_the_lane_detector_in_either_state():
         assert "det_bpf" not in deck and "det_power" not in deck
     with pytest.raises(KeyError):
         characterise.receiver_lines(1.8, state="asleep")
+
+
+def test_detector_deck_instance_is_awake_on_its_select_lines():
+    ports = subckt_ports(Path(__file__).parent.parent / "analog" / "detector.sp", "detector")
+    words = characterise.detector_line("det", "inp inn", "lfsel").split()
+    assert words[0] == "xdet" and words[-1] == "detector" and len(words) == len(ports) + 2
+    connected = dict(zip(ports, words[1:-1]))
+    assert (connected["inp"], connected["inn"], connected["lfsel"], connected["pd"]) == ("inp", "inn", "lfsel", "pdoff")
+    deck = characterise.detector_sources(1.8, trim=8, lfsel=1.8)
+    sources = {words[1]: float(words[3]) for words in (line.split() for line in deck.splitlines()) if len(words) == 4}
+    assert sources[connected["det_pd"]] == 0.0 and sources["lfsel"] == 1.8 and sources[connected["tsel"]] == 0.0
+    assert [sources[connected[f"t{i}"]] for i in range(4)] == [0.0, 0.0, 0.0, 1.8]
 
 
 def test_detector_state_check():
