@@ -582,13 +582,11 @@ def detector(bench, levels):
     vdd = bench.vdd
     body = bias_lines() + detector_sources(vdd, trim=SQUARER_TRIM) + f"""
 vcm cm 0 {levels["ctle_cm"]:.6g}
-* one input alone carries the ac, so the gates see 1 V differential and the squarer node the 0.5 V common mode
-* that the integrator is read on
-vinp inp cm dc 0 ac 1 sin(0 0 {TONE_HZ:g})
-vinn inn cm dc 0 sin(0 0 {TONE_HZ:g})
-* clock pins around mid-supply through the bench's 50 ohm, the ac on one pin for the same reason
-vtoneacp tonesp 0 dc {vdd / 2:.4g} ac 0
-vtoneacn tonesn 0 {vdd / 2:.4g}
+vinp inp cm dc 0 ac 0.5 0 sin(0 0 {TONE_HZ:g})
+vinn inn cm dc 0 ac 0.5 180 sin(0 0 {TONE_HZ:g})
+* clock pins around mid-supply through the bench's 50 ohm
+vtoneacp tonesp 0 dc {vdd / 2:.4g} ac 0 0
+vtoneacn tonesn 0 dc {vdd / 2:.4g} ac 0 180
 rtonep tonesp tonep 50
 rtonen tonesn tonen 50
 {detector_line("det", "inp inn", "lfsel")}
@@ -607,10 +605,13 @@ rtonen tonesn tonen 50
         control += [bench.code_alters("trim", 4, trim),
                     AC_SWEEP, f"wrdata band_{trim}.txt v(xdet.xpower.gbandp)-v(xdet.xpower.gbandn)",
                     f"alter vlfsel dc={vdd}", AC_SWEEP, f"wrdata low_{trim}.txt v(xdet.xpower.glowp)-v(xdet.xpower.glown)",
-                    "alter vlfsel dc=0", f"alter vtsel dc={vdd}", "alter vinp acmag=0", "alter vtoneacp acmag=1",
+                    "alter vlfsel dc=0", f"alter vtsel dc={vdd}", "alter vinp acmag=0", "alter vinn acmag=0",
+                    "alter vtoneacp acmag=0.5", "alter vtoneacn acmag=0.5",
                     TONE_SWEEP, f"wrdata tone_{trim}.txt v(xdet.xpower.gbandp)-v(xdet.xpower.gbandn)",
-                    "alter vtsel dc=0", "alter vinp acmag=1", "alter vtoneacp acmag=0"]
-    control += [bench.code_alters("trim", 4, SQUARER_TRIM), "ac dec 20 1e5 1e10",
+                    "alter vtsel dc=0", "alter vinp acmag=0.5", "alter vinn acmag=0.5",
+                    "alter vtoneacp acmag=0", "alter vtoneacn acmag=0"]
+    # the integrator is read on a common-mode drive, which moves the squarer node
+    control += [bench.code_alters("trim", 4, SQUARER_TRIM), "alter vinn acphase=0", "ac dec 20 1e5 1e10",
                 "wrdata integrator.txt v(xdet.vint)/v(xdet.xpower.square)"]
 
     # squarers under sines, the band one at the tone and the low one at SQUARER_HZ with the low band selected
