@@ -272,6 +272,23 @@ Model bench over its CPU budget
    decks go straight to gmin stepping, and the tap weights and the chain's compression come from one
    transient, which brings the bench to about 220 to 250 s.
 
+Squarer levels read about 7 % low
+   The squarer levels were corrected for an unfinished integrator step with the integrator's response from
+   the squarer node (77 ns at tt), and the window mean was taken as the level at its end. The mean settles
+   with the squarer node's own resistance in series, about 83 ns for the band pair and 90 ns for the low pair
+   at tt, so both curves read about 7 % low. The level is now the final value of an exponential fitted with
+   its own time constant to the means over whole periods, and the two pairs agree within 0.3 %.
+
+Low-band squarer table ended at 127 mV
+   The low-band sines drove the detector input at the gate amplitudes wanted, and the low-pass halved them,
+   so the table stopped at ±127 mV and the model clamped larger gates. The drive is sized by the band's gain,
+   and the table reaches ±374 mV at tt.
+
+Three detector instances in one deck
+   The first deck on the lane's detector held one instance for each select state and took 49 CPU s at tt,
+   20 s of it in ngspice's set-up, which grows faster than the number of instances (2.5 s for one, 18 s for
+   three). One instance whose select lines and sources change between analyses takes about 31 s.
+
 Detector
 --------
 

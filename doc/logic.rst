@@ -545,15 +545,15 @@ Results
 -------
 
 The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
-typical-corner characterisation of the present design with the extracted dfe_half and the CTLE in both
-detector states (written by the model bench, ``signoff sim signoff/lane.toml model --corner tt`` on commit
-4627052, which names its generator in the file). ``tb/logic_bench.py`` on the same parameters, run on
-commit 7f64ff9 with the detector power-down and the word clock gating, reported ``failures = 1``, ``passed =
-21`` and ``reset_unknowns = 0``. The failed case is the training case, where the tap lands three steps from its best on the 8 dB channel (5 against 2) while the CTLE
-lands within one code of the best model eye on every channel. It is the adaptation miss of the model row
-adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on every channel.
-The figures below come from the model bench at tt in the same ``signoff sim`` run (``tb/train.py`` on the
-same parameters, one run a channel).
+typical-corner characterisation of the present design with the extracted dfe_half, the CTLE in both detector
+states and the detector read on one instance of the lane's own detector (written by the model bench,
+``signoff sim signoff/lane.toml model --corner tt`` on commit c92f83a, which names its generator in the file).
+``tb/logic_bench.py`` on the same parameters and commit reported ``failures = 1``, ``passed = 21`` and
+``reset_unknowns = 0``. The failed case is the training case, where the tap lands two steps from its best on
+the 8 dB channel (4 against 2) while the CTLE lands within one code of the best model eye on every channel. It
+is the adaptation miss of the model row adapted_tap, listed in signoff/pending. The trim landed on the tone
+peak (code 6, δ = 3/16) on every channel. The figures below come from the model bench at tt in the same
+``signoff sim`` run (``tb/train.py`` on the same parameters, one run a channel).
 
 .. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
    :header-rows: 1
@@ -569,44 +569,44 @@ same parameters, one run a channel).
      - 9 (9)
      - 0 (1)
      - 27
-     - 80
-     - 149, 102
-     - 3,079
+     - 76
+     - 145, 99
+     - 3,077
    * - 8
      - 10 (11)
-     - 5 (2)
+     - 4 (2)
      - 23
-     - 68
-     - 127, 87
-     - 3,159
+     - 64
+     - 122, 83
+     - 3,157
    * - 10
      - 11 (11)
      - 0 (0)
      - 25
-     - 58
-     - 108, 74
-     - 3,239
+     - 55
+     - 103, 70
+     - 3,237
    * - 12
      - 12 (12)
      - 0 (0)
      - 27
-     - 50
-     - 93, 64
-     - 3,319
+     - 47
+     - 87, 60
+     - 3,317
    * - 14
      - 13 (12)
      - 0 (0)
      - 25
-     - 44
-     - 82, 56
-     - 3,399
+     - 41
+     - 76, 52
+     - 3,397
    * - 16
      - 14 (13)
      - 0 (0)
      - 27
      - 36
-     - 67, 46
-     - 3,479
+     - 68, 47
+     - 3,477
 
 On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on

@@ -302,24 +302,31 @@ Parameters and their benches
    * - clock.delay_e_ps, delay_o_ps
      - ``slicer``: clk_buf from 50 ohm sources with 50 ps edges, two slicers on each output
    * - dlev.mv
-     - ``dacs``: dLev vdac on the upper six bits between vr_lo and vr_hi, output less vr_lo
+     - ``dlev``: dLev vdac on the upper six bits between vr_lo and vr_hi, output less vr_lo
    * - detector.vdac_gain, vdac_offset_mv
-     - ``dacs``: threshold vdac between vidle and vtop of the operating point, five codes, straight line
+     - ``detector``: both threshold vdacs of the detector on its buffered vidle and vtop, set to the same code,
+       five codes, read against vidle and fitted by one straight line against code/256 of vtop − vidle
    * - detector.bandpass
-     - ``detector``: AC from the det_bpf input to det_power's band squarer gates (gbandp, gbandn) at every trim
+     - ``detector``: AC from the detector input to the band squarer gates (gbandp, gbandn) at every trim, band
+       selected (lfsel low)
    * - detector.lowpass
-     - ``detector``: AC from the det_power input to its low-band squarer gates (glowp, glown) at every trim
+     - ``detector``: AC from the detector input to the low-band squarer gates (glowp, glown) at every trim, low
+       band selected (lfsel high)
    * - detector.tau_ns
-     - ``detector``: 3 dB point of vint against the squarer output node under a common-mode drive
+     - ``detector``: 3 dB point of the buffered vint against the squarer output node under a common-mode drive
    * - detector.squarer_bp, squarer_lp
-     - ``squarer``: 100 MHz sines of 40, 120 and 250 mV at each band's input for 2.5 time constants, level
-       corrected for the unfinished step, fitted to c2 x² + c4 x⁴ against the gate amplitude
+     - ``detector``: sines at the detector input sized for about 40, 120 and 250 mV at the gates, 800 MHz for
+       70 ns with the band selected and 100 MHz for 150 ns with the low band selected; the level is the final
+       value of an exponential, with its own time constant, fitted to the means of vint − vidle over whole
+       periods from 10 ns, the gate amplitude is the fundamental fitted over the last 40 ns, and the curve is
+       c2 x² + c4 x⁴ fitted to both against the gate amplitude
    * - detector.vidle_mv, vtop_mv
      - ``ctle``: operating point of the awake detector on the CTLE output
    * - detector.tone_mv
-     - ``detector``: AC from the clock pins through 50 ohm with tsel high to the band squarer gates, read at
-       800 MHz by a parabola through the three nearest sweep points in log magnitude and log frequency, times
-       the fundamental of a 2 VDD differential square wave with 50 ps edges
+     - ``detector``: AC from the clock pins through 50 ohm with tsel high and the data input quiet to the band
+       squarer gates, read at 800 MHz by a parabola through the three nearest points of a 40-a-decade sweep in
+       log magnitude and log frequency, times the fundamental of a 2 VDD differential square wave with 50 ps
+       edges
    * - wake_ns
      - 200 ns from the architecture's wake budget; the wake bench holds the transistors to it at every
        corner (rows wake_bias, wake_ctle and wake_summer)
@@ -327,6 +334,73 @@ Parameters and their benches
 dfe_half in these benches is its extraction from the drawn layout, with capacitance only, as in the lane. The
 slicer's own parameters (``ramps``, ``slicer``) and the clock delays come from the slicer and summer
 schematics, against which LVS checks the drawn dfe_half.
+
+Detector characterisation
+-------------------------
+
+Every detector parameter except vidle_mv and vtop_mv comes from one deck, ``detector``, on one instance of the
+lane's own detector (analog/detector.sp) with pd and det_pd low, its comparator clock stopped and its threshold
+codes at zero except while the DACs are probed. Each node that the model reads therefore carries what the
+lane puts on it: the squarer gates carry the squarers of the selected band biased on, vint carries its buffer
+and the preamplifiers' filter, and the DACs run from the buffered vidle and vtop. The select lines and sources
+change between the analyses of the one deck, because ngspice's set-up time grows faster than the number of
+instances (2.5 CPU s for one detector at tt and 18 s for three). The deck fails unless the instance's awake
+line and band-pass tail bias show it awake.
+
+The integrator's parameter keeps its meaning, the response of the buffered vint to the squarer node. The
+squarer's mean level settles more slowly than that, about 83 ns for the band pair and 90 ns for the low pair
+at tt, because the squarer node's own resistance is in series with the integrator resistor. The squarer
+levels are therefore taken from an exponential fitted with its own time constant, not from tau_ns.
+
+The model bench at tt (``signoff sim signoff/lane.toml model --corner tt``) moved these parameters between
+commit 03e5f9b, where det_bpf and det_power stood alone in the benches, and commit c92f83a.
+
+.. list-table:: Detector parameters at tt, former benches against the lane's detector (model)
+   :header-rows: 1
+
+   * - Parameter
+     - 03e5f9b
+     - c92f83a
+   * - tau_ns
+     - 77.32
+     - 77.87
+   * - tone_mv at trim 6 (the peak)
+     - 97.12
+     - 97.17
+   * - tone_mv over the trims
+     -
+     - 3.4 % higher at trim 2 to 3.4 % lower at trim 12
+   * - squarer_bp, squarer_lp at 100 mV (mV)
+     - 27.56, 27.55
+     - 29.52, 29.49
+   * - squarer_lp table range (mV)
+     - ±127
+     - ±374
+   * - vdac_gain
+     - 0.99994
+     - 0.99891
+   * - vdac_offset_mv
+     - −0.003
+     - −0.002
+   * - lowpass at 100 MHz and 800 MHz
+     -
+     - 0.56 to 0.66 dB and 0.9 to 1.6 dB lower
+   * - bandpass at 800 MHz
+     -
+     - 0.37 dB higher at trim 3 to 0.38 dB lower at trim 10, its peak up to 1.5 % lower
+
+The vint buffer's input adds 0.7 % to tau_ns. The low-pass falls because the selected low band biases its
+squarers on, whose gate capacitance divides the coupling capacitors. The band-pass and tone move with the
+band node's wire load, which lowers the centre slightly, so the trims below the peak gain and those above it
+lose. The squarer gain rises by 7 % because the former reading is corrected (see Design failures, Link
+model). In the same runs the low-band power P at the trained codes fell by 6 to 9 % (75.7 codes against
+82.8 on the 6 dB channel), the calibration tone rose from 84.1 to 90.2 codes at trim 6, thr_headroom_pct went
+from 60.451 to 56.431 and the 8 dB channel's adapted tap from 5 to 4.
+
+The characterisation took 76.9 CPU s at tt on commit 03e5f9b and 113.1 and 119.5 s in two runs of the present
+deck, and the whole model bench 120.5 s against 175.5 s in both runs. The ``detector`` deck alone takes
+about 31 s, against about 12 s for the three decks it replaces. On commit c253579, whose deck runs the same
+analyses, the model bench took 233.8 CPU s at ff_cold, inside the bench's 4 CPU minutes with little to spare.
 
 Assumptions
 -----------
@@ -353,7 +427,7 @@ the figures that the logic measures. A far end at zero differential gives the sa
 A constant one during 100 µs of idle charges the 100 nF coupling capacitors through the source and
 termination (τ_c of about 10 µs), so the data that follows is shifted by most of its low-frequency amplitude
 until the capacitors discharge. With the tt parameters in the project's test cases (written by the model
-bench at tt on commit 4627052) and the best codes (CTLE 9 and tap 1 on the 6 dB channel, CTLE 13 and tap 0 on
+bench at tt on commit c92f83a) and the best codes (CTLE 9 and tap 1 on the 6 dB channel, CTLE 13 and tap 0 on
 the 16 dB channel), ``model.bench.idle_variants`` gives these figures in the data state (words counted from
 the fall of pd, errors against the bits sent):
 
@@ -371,7 +445,7 @@ the fall of pd, errors against the bits sent):
    * - constant one
      - 6 dB
      - 189
-     - 17
+     - 18
    * - constant one
      - 16 dB
      - 308
