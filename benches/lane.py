@@ -21,7 +21,8 @@ from channel import generate  # noqa: E402
 from channel.line import LOSSES_DB  # noqa: E402
 from channel.source import BIT_RATE, prbs7, source_lines  # noqa: E402
 from logic_power import PowerError, logic_power_mw  # noqa: E402
-from sim.spice import SimulationError, header_lines, read_wrdata, run_ngspice  # noqa: E402
+from parallel_fets import NetlistError, write_reduced  # noqa: E402
+from sim.spice import SimulationError, environment, header_lines, read_wrdata, run_ngspice  # noqa: E402
 
 UI = 1 / BIT_RATE
 PERIOD = 2 * UI
@@ -97,8 +98,7 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
              "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb det_pd VDD VSS")
     lines = [
         f"* jolt-board-rx lane, {LANE_CHANNEL} dB channel, ctle {codes['ctle']} tap {codes['tap']}",
-        *([header_lines().rstrip(), f".include {ROOT}/analog/detector.sp"]
-          if cells is None else [f".include {cells}"]),
+        *([*cell_lines(folder), f".include {ROOT}/analog/detector.sp"] if cells is None else [f".include {cells}"]),
         f".include {ROOT}/analog/lane.sp",
         f".include {channel_path}/ch{label}.sp",
         f"vsupply VDD 0 {vdd}",
@@ -116,8 +116,9 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         # with the default 1 pA current tolerance the tt deck stopped on a 1e-23 s time step at the end of a
         # clock edge; 10 pA lies far below every current that the figures read
         ".option abstol=1e-11",
-        # klu factors this matrix in a third of sparse's time, and bypass skips the asleep detector's devices
-        ".option klu bypass=1",
+        # klu factors this matrix in a third of sparse's time; device bypass is not used, because at ff_cold it
+        # moved the summer's waveform by some 200 ps against the clock
+        ".option klu",
         # a 10 ps ceiling on the step keeps the deck inside its CPU budget; edges still force finer steps
         f".tran 10p {stop:.6g} 0 10p",
         ".control",
@@ -130,6 +131,14 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None):
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+def cell_lines(folder):
+    """The corner's models and cells, with the extracted fingers of each transistor merged into one instance."""
+    header_lines()
+    reduced = Path(folder) / "cells_merged.spice"
+    write_reduced(environment("SIGNOFF_NETLIST"), reduced)
+    return [f".include {environment('SIGNOFF_HEADER')}", f".include {reduced}"]
 
 
 def measure_lane(folder, vdd, bits):
@@ -280,7 +289,7 @@ def main(arguments):
         return 2
     try:
         stages[arguments[0]](folder)
-    except (SimulationError, measure.MeasureError, PowerError, OSError, ValueError, KeyError) as error:
+    except (SimulationError, measure.MeasureError, PowerError, NetlistError, OSError, ValueError, KeyError) as error:
         print(f"lane.py {arguments[0]}: {error}", file=sys.stderr)
         return 1
     return 0

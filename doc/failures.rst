@@ -506,13 +506,29 @@ Clock edges 3e-16 s apart
         - -0.49 %
         - -0.50 %
 
-   The last row is the lane bench's deck. Earlier runs of the same decks without signoff's ngspice settings,
-   four at once, split the savings: shared clock edges took the deck from 458 to 326 CPU s and moved the eye
-   by 0.02 %, device bypass took it to 258 s, and KLU cut the factor time of a 40 ns run from 16.4 to 6.1 s with
-   the same time points and iterations. Runs of the first 40 ns put the detector in proportion: parked it took
-   119 CPU s, asleep 108 s, and a deck without the detector 67 s. Asleep, the detector's devices are still
-   evaluated at every iteration, so det_pd alone saved about 9 % and not the 60 % that the parked detector was
-   thought to take.
+   Earlier runs of the same decks without signoff's ngspice settings, four at once, split the savings:
+   shared clock edges took the deck from 458 to 326 CPU s and moved the eye by 0.02 %, device bypass took it
+   to 258 s, and KLU cut the factor time of a 40 ns run from 16.4 to 6.1 s with the same time points and
+   iterations. Runs of the first 40 ns put the detector in proportion: parked it took 119 CPU s, asleep
+   108 s, and a deck without the detector 67 s. Asleep, the detector's devices are still evaluated at every
+   iteration, so det_pd alone saved about 9 % and not the 60 % that the parked detector was thought to take.
+
+Device bypass moved the ff_cold summer by 200 ps
+   With device bypass the lane bench at ff_cold (CTLE code 15, tap 0) read a sampling margin of 71.25 mV and
+   an eye width of 0.688 UI against the model's 122.54 mV, and the summer's eye centre lay some 200 ps after
+   the clock edge that the model placed at it (clean-clone CI run of commit e7b089c). The same deck without
+   bypass gave 247.92 mV, 0.859 UI and 122.27 mV, within 0.3 % of the model. Bypass skips a device while its
+   voltages move less than the tolerances, and it left too much of the fast corner's waveform stale. It is
+   not used.
+
+Extracted fingers evaluated one by one
+   The extraction of dfe_half gives each finger its own transistor, 195 in the cell against 74 on the
+   schematic, so the two paths held 258 more device evaluations than the deck needs. The lane bench merges
+   transistors that share gate, bulk, both channel nodes, model and geometry into one instance with m, with
+   the mean diffusion on each node, so the junction totals stay exact. On the decks of the CI run of commit
+   e7b089c without bypass, run by hand two at a time, the tt deck took 207.6 CPU s merged against 281.4 s
+   one by one, with the same eye height, margin and energy within 0.002 %, and the ff_cold deck gave the
+   same figures to 0.001 mV.
 
 Adaptation
 ----------

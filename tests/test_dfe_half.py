@@ -55,7 +55,11 @@ def test_configurations_give_the_schematic_ports_in_order():
 def test_lane_deck_takes_dfe_half_from_the_netlist(signoff_files, tmp_path):
     deck, _ = lane.lane_deck(tmp_path, 1.8, CODES, 900.0, [0, 1] * 4)
     found = includes(deck)
-    assert str(signoff_files) in found
+
+    # the deck takes the signoff netlist with its parallel fingers merged, every cell kept
+    merged = tmp_path / "cells_merged.spice"
+    assert str(merged) in found
+    assert merged.read_text().count(".subckt") == signoff_files.read_text().count(".subckt")
     assert any(path.endswith("analog/detector.sp") for path in found)
     assert not any(path.endswith("dfe_half.sp") for path in found)
 
