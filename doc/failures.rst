@@ -530,6 +530,14 @@ Extracted fingers evaluated one by one
    one by one, with the same eye height, margin and energy within 0.002 %, and the ff_cold deck gave the
    same figures to 0.001 mV.
 
+Model-row fault no longer caught
+   The planted slip in the bias cell's reference ladder, with the vr_hi buffer one segment below its tap, gave
+   a dlev_headroom of 1.266 at ss_hot against 1.25 once the model ran the data state's CTLE and read the
+   detector on its own instance, because the largest data level at ss_hot fell from 337.9 to 306.5 mV (clean-
+   clone CI run of commit e7b089c). The fault's row no longer failed. The slip is now a node two segments
+   below the tap (rm7 for taphi), which gives 1.195 at ss_hot (``signoff sim signoff/lane.toml model
+   --corner ss_hot`` on a patched copy of commit 80e63a2). The design was not changed.
+
 Adaptation
 ----------
 
