@@ -117,14 +117,12 @@ model then gives 116 errors in the 1,000 words after idle on the 16 dB channel a
 Performance
 -----------
 
-The table gives the worst figure over the corners of each row. The rows of the lane, model, slicer, summer and
-logic benches, which simulate the extracted dfe_half, come from ``signoff sim signoff/lane.toml BENCH`` at
-tt, ss_hot, ss_cold and ff_cold on commit 7ad5f1b. The rows of the CTLE, termination, slicer offset,
-detector and clock benches, whose circuits have not changed since, come from ``signoff run
-signoff/lane.toml`` in the clean-clone CI run (``.ci/run``) of commit 6824d91. The channels are the project's
-own RLGC models and no compliance with a standard is claimed. A transistor run of a few hundred bits proves no
-low error rate, and ngspice's devices carry no noise in transient, so the error rows give the count of bits
-compared and no rate.
+The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run``) of
+commit b9cde1c, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer benches simulate the
+extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has it. The channels
+are the project's own RLGC models and no compliance with a standard is claimed. A transistor run of a few
+hundred bits proves no low error rate, and ngspice's devices carry no noise in transient, so the error rows
+give the count of bits compared and no rate.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -136,42 +134,42 @@ compared and no rate.
      - Source
    * - PRBS7 errors, 16 dB channel, logic-found codes
      - 0
-     - 0 in 182 bits (ss_hot) and in 183 bits (tt, ss_cold, ff_cold)
+     - 0 in 183 bits
      - all
      - extracted dfe_half
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 317.0 mV
+     - 326.81 mV
      - ss_cold
      - extracted dfe_half
    * - summer output eye width
      - at least 0.4 UI
-     - 0.844 UI
+     - 0.859 UI
      - ss_hot
      - extracted dfe_half
    * - model eye height against transistors
      - at most 20 %
-     - 2.12 %
+     - 1.07 %
      - ss_hot
      - model and extracted dfe_half
    * - model sampling margin against transistors
      - at most 20 %
-     - 2.12 %
-     - ss_hot
+     - 1.31 %
+     - ss_cold
      - model and extracted dfe_half
    * - CTLE boost at 800 MHz, code 0
      - at most 1 dB
-     - 0.478 dB
+     - 0.375 dB
      - ss_hot
      - schematic
    * - CTLE boost at 800 MHz, code 15
      - at least 12 dB
-     - 17.71 dB
+     - 17.59 dB
      - ss_hot
      - schematic
    * - CTLE largest and smallest step
      - 1.5 dB and above 0 dB
-     - 1.262 dB and 1.026 dB
+     - 1.262 dB and 1.027 dB
      - ss_cold, ss_hot
      - schematic
    * - slicer, 15 mV resolved at the summer output
@@ -192,16 +190,16 @@ compared and no rate.
    * - adapted CTLE code against the best model eye
      - within 1 step
      - 3 steps (missed)
-     - tt, ss_hot
+     - ss_hot
      - model
    * - adapted tap against the best model eye
      - within 1 step
-     - 8 steps (missed)
-     - tt
+     - 5 steps (missed)
+     - ss_cold
      - model
    * - adaptation time
      - at most 4,000 words
-     - 3,556 words
+     - 3,633 words
      - ff_cold
      - model
    * - idle exit, balanced line or zero differential
@@ -211,11 +209,11 @@ compared and no rate.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 10.74 pJ/bit
+     - 11.68 pJ/bit
      - tt
-     - extracted dfe_half
+     - extracted dfe_half and rx_logic's estimate
 
-.. list-table:: Rows of the design (gain staging, detector, clocks)
+.. list-table:: Rows of the design (gain staging, detector, clocks, wake, cost)
    :header-rows: 1
 
    * - Row
@@ -224,23 +222,23 @@ compared and no rate.
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 176.3 to 220.0, 273.6 to 337.9 (missed), 195.9 to 232.5, 153.1 to 189.1 mV
+     - 181.4 to 220.9, 235.6 to 306.5, 196.4 to 231.3, 155.2 to 192.5 mV (missed at ss_hot)
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 1.883, 1.555 (missed), 1.589 (missed), 1.912
+     - 1.875, 1.715, 1.598, 1.877 (missed at ss_cold)
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 2.115, 1.354, 1.971, 2.751
+     - 2.106, 1.492, 1.981, 2.701
      - model
    * - tap codes above the largest best tap
      - at least 3
-     - 25, 30, 30, 29
+     - 29, 29, 30, 30
      - model
    * - P r (1 + d) over the threshold DAC full scale
      - at most 90 %
-     - 60.2, 66.5, 69.3, 56.2 %
+     - 56.4, 64.3, 69.6, 54.8 %
      - model
    * - CTLE DC gain, stage 1 and stage 2
      - within 0.5 dB of tt (-0.252 and -0.284 dB)
@@ -248,11 +246,11 @@ compared and no rate.
      - schematic
    * - CTLE steps at the slow corners
      - 1.0 to 1.4 dB
-     - 1.026 to 1.195 (ss_hot), 1.059 to 1.262 dB (ss_cold)
+     - 1.027 to 1.195 (ss_hot), 1.058 to 1.262 dB (ss_cold)
      - schematic
    * - CTLE output pole with its load
      - at least 2.5 GHz
-     - 3.46, 2.87, 3.11, 4.22 GHz
+     - 3.47, 2.87, 3.11, 4.23 GHz
      - schematic
    * - summer 1 dB compression, output
      - at least 400 mV
@@ -264,7 +262,7 @@ compared and no rate.
      - extracted dfe_half
    * - detector ratio of a fixed PRBS7 input
      - 0.95 to 1.25 dB
-     - 1.101, 1.102, 1.385 (missed), 1.109 dB
+     - 1.101, 1.102, 1.385, 1.109 dB (missed at ss_cold)
      - schematic
    * - that ratio from full to half amplitude
      - within 0.15 dB
@@ -274,6 +272,18 @@ compared and no rate.
      - at least 2
      - 6, 2, 4, 2
      - schematic
+   * - detector wake from det_pd, either band
+     - at most 1280 ns (the logic's 128 words)
+     - 802.5, 992.5, 952.5, 612.5 ns
+     - schematic
+   * - detector wake with pd, before training
+     - at most 1440 ns (96-word wake and 48-word settle)
+     - 902.5, 1082.5, 1062.5, 702.5 ns
+     - schematic
+   * - bias, CTLE and summer wake from pd
+     - at most 200 ns
+     - 85.6, 107.5, 87.5, 66.9 ns
+     - schematic
    * - logic clock edge after the slicer edge it samples
      - 750 to 1050 ps
      - 883 to 898, 972 to 979, 941 to 962, 817 to 830 ps
@@ -282,11 +292,17 @@ compared and no rate.
      - at least 0
      - setup 0.009 and 0.287 ns, hold 0.173 and 0.051 ns
      - OpenSTA on the synthesised netlist
+   * - CPU time of the lane's transistor deck
+     - at most 400 s at tt
+     - 244.2 s
+     - ngspice's own resource use
 
 The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
-level at the same instant (Link model, section Eye). The adaptation per channel is given below at tt (the
-largest tap miss, and a CTLE miss of 3 codes), ss_hot (a CTLE miss of 3 codes) and ff_cold, from the model
-bench run by ``signoff sim`` on commit 7ad5f1b with the extracted dfe_half.
+level at the same instant (Link model, section Eye). Training runs on the CTLE characterised with the detector
+awake, and the best eye, the eye at the trained codes and the lane comparison on the CTLE with the detector
+asleep. With the detector awake the eye at the trained codes is smaller, by at most 4.3 % over the channels at
+tt and 3.1 % at ff_cold (model bench, same run).
+The adaptation per channel at every corner is given below from the model bench of the same run.
 
 .. list-table:: Adapted and best codes (CTLE/tap)
    :header-rows: 1
@@ -296,61 +312,75 @@ bench run by ``signoff sim`` on commit 7ad5f1b with the extracted dfe_half.
      - tt best
      - ss_hot adapted
      - ss_hot best
+     - ss_cold adapted
+     - ss_cold best
      - ff_cold adapted
      - ff_cold best
    * - 6
-     - 9/14
-     - 12/6
-     - 8/4
+     - 9/0
      - 9/1
-     - 11/2
-     - 12/1
+     - 8/0
+     - 6/0
+     - 7/0
+     - 8/0
+     - 11/3
+     - 12/0
    * - 8
      - 10/4
-     - 11/1
-     - 9/0
-     - 8/1
-     - 12/3
-     - 14/1
-   * - 10
-     - 11/1
      - 11/2
+     - 8/2
+     - 9/2
+     - 8/6
+     - 10/1
+     - 12/2
+     - 14/0
+   * - 10
+     - 11/0
+     - 11/0
+     - 9/0
+     - 9/1
+     - 9/0
      - 10/0
-     - 8/0
      - 13/0
      - 14/1
    * - 12
-     - 12/3
-     - 11/4
-     - 11/0
-     - 9/0
+     - 12/0
+     - 12/0
+     - 10/0
+     - 9/2
+     - 10/0
+     - 10/0
      - 14/0
      - 14/0
    * - 14
      - 13/0
      - 12/0
      - 12/0
-     - 9/0
+     - 10/0
+     - 11/0
+     - 10/1
      - 15/0
-     - 14/2
+     - 14/0
    * - 16
      - 14/0
-     - 12/0
+     - 13/0
      - 13/0
      - 10/0
+     - 12/0
+     - 11/0
      - 15/0
      - 15/0
 
-The adaptation rows are missed after three recorded attempts (Design failures, section Adaptation). On the
-model at tt the detector's ratio at the best code spreads 6.1 dB over the channels while one CTLE step moves
-it by about 1.2 dB, and on the short channels the opening ratio varies by 1 % over six codes, so no single
-target lands every channel within one code of the best eye.
+The adaptation rows are missed after three recorded attempts (Design failures, section Adaptation). At tt the
+CTLE lands within one code of the best eye on every channel and the tap within two steps (8 dB channel, 4
+against 2). At ss_hot the 14 and 16 dB channels land two or three codes above the best, and at ss_cold the
+8 dB channel lands two codes below the best and takes tap 6 against 1.
 
-At tt the lane bench trained on the model to CTLE code 14, tap 0 and dLev 26, and the transistor lane with the
-extracted dfe_half then showed 0 errors in 183 bits, an eye of 292.3 mV and 0.891 UI and a sampling margin of
-144.2 mV, against 290.8 mV and 143.5 mV from the model (``signoff sim signoff/lane.toml lane --corner tt`` on
-commit 7ad5f1b). The plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by
-``benches/plot_lane.py`` from that run's folder.
+At tt the lane bench trained on the model to CTLE code 14 and tap 0, and the transistor lane with the
+extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye of 300.37 mV and 0.875 UI
+and a sampling margin of 148.78 mV, against 299.10 mV and 147.58 mV from the model (same CI run). The plots
+``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from that
+run's tt folder.
 
 Power
 -----
@@ -358,10 +388,10 @@ Power
 In data the detector sleeps (det_pd high) and rx_logic gates the word clock of its training blocks, so the lane
 takes less than in training. The table gives each block's supply power at tt in both states. The analog blocks
 come from their block benches on the schematic (dfe_half from its extraction), the detector from the detector
-bench's supply deck with PRBS7 on its inputs and the word clock running (``signoff sim signoff/lane.toml
-detector --corner tt`` on commit dc878b3), and rx_logic from ``flow/logic_power.py``, an estimate from
-OpenSTA's report_power on the synthesised sky130hd netlist at tt_025C_1v80 without wires or clock tree, with
-the activity of a gate-level run in Icarus (commit e08c395). Asleep, the detector keeps its squarers and
+bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
+b9cde1c), and rx_logic from ``flow/logic_power.py``, an estimate from OpenSTA's report_power on the
+synthesised sky130hd netlist at tt_025C_1v80 without wires or clock tree, with the activity of a gate-level
+run in Icarus (commit 5aa1ae6, with every word clock gate of the logic). Asleep, the detector keeps its squarers and
 integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
@@ -383,7 +413,7 @@ reference buffers, comparator preamplifiers and comparator clock.
    * - detector with its DACs and comparators
      - 0.43
      - 1.72
-     - detector, schematic, dc878b3
+     - detector, schematic, CI run of b9cde1c
    * - dfe_half, two (each a summer and two slicers)
      - 7.53
      - 7.53
@@ -397,27 +427,26 @@ reference buffers, comparator preamplifiers and comparator clock.
      - 0.53
      - clock, schematic, CI run of 6824d91
    * - rx_logic
-     - 3.27
-     - 4.21
-     - logic_power.py, synthesised netlist, e08c395
+     - 2.70
+     - 3.77
+     - logic_power.py, synthesised netlist, 5aa1ae6
    * - total
-     - 19.28
-     - 21.51
+     - 18.71
+     - 21.07
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
-the extracted dfe_half), 9.98 pJ/bit at 1.6 Gb/s, and adds rx_logic's 3.27 mW (2.04 pJ/bit) for an energy of
-12.02 pJ/bit against the stretch row's 12 (``signoff sim signoff/lane.toml lane --corner tt`` on commit
-e36a149). The stretch row is missed by 0.02 pJ/bit and gates nothing. The detector's squarers and integrator,
-kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a gate-level
-run from the fall of det_pd to the first data word.
+the extracted dfe_half), 9.99 pJ/bit at 1.6 Gb/s, and adds rx_logic's 2.70 mW (1.69 pJ/bit) for an energy of
+11.68 pJ/bit against the stretch row's 12 (clean-clone CI run of commit b9cde1c). The detector's squarers and
+integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a
+gate-level run from the fall of det_pd to the first data word.
 
 Each dfe_half takes 3.76 mW at tt in the slicer bench (its slicers clocked at 800 MHz, the summer biased from
 the bias cell), of which the summer bench gives 2.86 mW to the summer. The CTLE takes more than the 4.3 mW of
 the plan, because its tails carry 16 units a side so that stage 1 stays linear with the shorter loads that keep
 its output pole above 2.5 GHz. Each summer carries 15 tail units a side (1.5 mA at tt) for the chain's headroom
-at the slow corners. rx_logic takes about twice the 1.5 mW of the plan, 2.54 mW of it in the 800 MHz front end
-(Design failures, Training logic).
+at the slow corners. rx_logic takes about 1.8 times the 1.5 mW of the plan, 2.47 mW of it in the 800 MHz
+front end (Design failures, Training logic).
 
 Layout
 ------
@@ -442,7 +471,7 @@ units a side over three rows with dummy poly at every end, and the loads and the
 mirrored about the cell's axis. The 45 µm leg of the common-mode divider is two 22.5 µm pieces in series,
 which raises the output common mode by 5 to 9 mV (Design failures, Layout of dfe_half).
 
-.. list-table:: dfe_half, from ``signoff run signoff/dfe_half.toml`` on commit CommitRef
+.. list-table:: dfe_half, from ``signoff run signoff/dfe_half.toml`` in the clean-clone CI run of commit b9cde1c
    :header-rows: 1
 
    * - Item
@@ -474,19 +503,19 @@ commit).
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) with the extracted
-dfe_half took 800 CPU seconds at tt, 820 at ss_hot and 630 at ss_cold, run as three lane benches at once with
-the model bench beside them, and 617 at ff_cold beside one block bench (``signoff sim`` on commit 7ad5f1b). The budget is
-400 at tt, which the deck misses, and signoff/pending lists it. On the schematic the tt deck took 748 s in the
-CI run of 6824d91 and 491 s alone, and a 20 ps ceiling took it to 345 s but moved the sampling margin by
-3.5 %, so the 10 ps ceiling stays (Design failures, Lane bench). The 15 capacitor elements of each CTLE stage
-and the clock's delay chain added devices to a deck whose cost grows with its device count. Moving the CTLE
-decoder from the stages into the logic took the tt deck from 966 to 778 CPU s on a loaded machine. The deck
-runs with a current tolerance of 10 pA, because with the default 1 pA the tt deck stopped on a 1e-23 s time
-step at the end of a clock edge (Design failures, Lane bench). The 16 dB channel alone takes 3.7 CPU seconds in
-its vector-fit form (Channels, section "CPU time and choice of form"). The model bench took 113 to 127 CPU s at
-each corner against its budget of 240, with the four corners run at once.
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 244.2 CPU
+seconds at tt against the plan's 400, and 241.3, 252.1 and 265.3 s at ss_hot, ss_cold and ff_cold, as the
+deck's own ngspice process used them in the clean-clone CI run of commit b9cde1c, with every bench of the four
+corners running at once. The lane bench, which characterises the blocks, trains on the model, runs the deck
+and estimates rx_logic's power, took 6.8 to 7.9 minutes of wall time there, against its limit of 20. Four
+measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
+precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,
+and the extracted fingers of dfe_half merged into one instance each. Each moved the eye and the sampling
+margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer at ff_cold by some 200 ps and
+is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
+alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
+bench took 186.8 to 200.3 CPU s at tt, ss_hot and ss_cold and 254.0 s at ff_cold, against its budget of 240,
+which ff_cold misses (signoff/pending).
 
-``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and the
-layout fault) took 2 minutes 2 seconds of wall time on 7ad5f1b. The last clean-clone CI run, of 6824d91 before
-dfe_half was drawn, took 27 minutes 2 seconds on 8 cores.
+``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and both
+faults) passed in the same CI run. The whole CI run took WALLTIME on 8 cores.

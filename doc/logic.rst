@@ -589,12 +589,13 @@ The logic bench was run in Icarus against the link model with ``tests/cases/mode
 typical-corner characterisation of the present design with the extracted dfe_half, the CTLE in both detector
 states and the detector read on one instance of the lane's own detector (written by the model bench,
 ``signoff sim signoff/lane.toml model --corner tt`` on commit c92f83a, which names its generator in the file).
-``tb/logic_bench.py`` on the same parameters and commit reported ``failures = 1``, ``passed = 21`` and
-``reset_unknowns = 0``. The failed case is the training case, where the tap lands two steps from its best on
-the 8 dB channel (4 against 2) while the CTLE lands within one code of the best model eye on every channel. It
-is the adaptation miss of the model row adapted_tap, listed in signoff/pending. The trim landed on the tone
-peak (code 6, δ = 3/16) on every channel. The figures below come from the model bench at tt in the same
-``signoff sim`` run (``tb/train.py`` on the same parameters, one run a channel).
+In the clean-clone CI run of commit b9cde1c, with the detector's wake waits and every word clock gate, the
+logic bench on the same parameters reported ``failures = 1``, ``passed = 21`` and ``reset_unknowns = 0``. The
+failed case is the training case, where the tap lands two steps from its best on the 8 dB channel (4 against
+2) while the CTLE lands within one code of the best model eye on every channel. It is the adaptation miss of
+the model row adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on
+every channel. The figures below come from the model bench at tt in the same CI run, on the parameters that
+it characterised itself (``tb/train.py``, one run a channel).
 
 .. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
    :header-rows: 1
@@ -610,44 +611,44 @@ peak (code 6, δ = 3/16) on every channel. The figures below come from the model
      - 9 (9)
      - 0 (1)
      - 27
-     - 76
-     - 145, 99
-     - 3,077
+     - 75
+     - 143, 98
+     - 3,149
    * - 8
      - 10 (11)
      - 4 (2)
      - 23
-     - 64
-     - 122, 83
-     - 3,157
+     - 63
+     - 120, 82
+     - 3,229
    * - 10
      - 11 (11)
      - 0 (0)
      - 25
      - 55
-     - 103, 70
-     - 3,237
+     - 105, 72
+     - 3,309
    * - 12
      - 12 (12)
      - 0 (0)
      - 27
      - 47
-     - 87, 60
-     - 3,317
+     - 89, 61
+     - 3,389
    * - 14
      - 13 (12)
      - 0 (0)
-     - 25
+     - 26
      - 41
-     - 76, 52
-     - 3,397
+     - 78, 53
+     - 3,469
    * - 16
      - 14 (13)
      - 0 (0)
      - 27
-     - 36
-     - 68, 47
-     - 3,477
+     - 35
+     - 67, 46
+     - 3,549
 
 On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
 against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on

@@ -23,44 +23,47 @@ of its training blocks there.
 
 dfe_half, the summer with its data and error slicers, is drawn by `layout/dfe_half.py` and simulated from its
 extraction (capacitance only); every other block is a schematic with junction areas and estimated wire loads.
-`signoff run signoff/dfe_half.toml` signs off the drawn block alone (SIGNOFF PASS on commit 7ad5f1b: DRC and
-LVS clean, 2546.8 µm², 388.7 fF of wiring). Its configuration carries the layout fault (the error slicer's
-clock left open) and a slip in the summer's schematic (the degeneration ten times too long), both caught by
-LVS; the lane's configuration carries the logic fault and the model-row fault (a slip in the bias cell's
-reference ladder, caught by dlev_range).
+`signoff run signoff/dfe_half.toml` signs off the drawn block alone (SIGNOFF PASS: DRC and LVS clean,
+2546.8 µm², 388.7 fF of wiring). Its configuration carries the layout fault (the error slicer's clock left
+open) and a slip in the summer's schematic (the degeneration ten times too long), both caught by LVS; the
+lane's configuration carries the logic fault and the model-row fault (a slip in the bias cell's reference
+ladder, caught by dlev_range).
 
-The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold). The rows of
-the lane, model, slicer, summer and logic benches, which simulate the extracted dfe_half, come from `signoff sim
-signoff/lane.toml BENCH` at each corner on commit 7ad5f1b; the rows of the other blocks, whose circuits have
-not changed since, come from the clean-clone CI run of commit 6824d91. The error rows count bits compared and
-prove no low error rate, because ngspice's devices carry no noise in transient.
+The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), from the
+clean-clone CI run of commit b9cde1c. The lane deck runs with the detector asleep, as the data state has it.
+The error rows count bits compared and prove no low error rate, because ngspice's devices carry no noise in
+transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 182 or 183 bits, every corner | extracted dfe_half |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 317.0 mV, 0.844 UI | extracted dfe_half |
-| model against transistors, eye height and sampling margin | 20 % | 2.1 %, 2.1 % | model and extracted dfe_half |
-| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.48 dB, 17.71 dB | schematic |
-| CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.26 dB, 1.03 dB | schematic |
+| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | extracted dfe_half |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 326.81 mV, 0.859 UI | extracted dfe_half |
+| model against transistors, eye height and sampling margin | 20 % | 1.07 %, 1.31 % | model and extracted dfe_half |
+| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.59 dB | schematic |
+| CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.262 dB, 1.027 dB | schematic |
 | slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 312.8 ps | extracted dfe_half |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
-| adapted CTLE code and tap against the best model eye | 1 step | 3 and 8 steps (missed, pending) | model |
-| adaptation time | 4,000 words | 3,556 words | model |
+| adapted CTLE code and tap against the best model eye | 1 step | 3 and 5 steps (missed, pending) | model |
+| adaptation time | 4,000 words | 3,633 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 10.74 pJ/bit | extracted dfe_half |
-| data level at the adapted codes | 150 to 250 mV | 153.1 to 337.9 mV (missed at ss_hot) | model |
+| energy per bit at tt (stretch) | 12 pJ/bit | 11.68 pJ/bit | extracted dfe_half and rx_logic's estimate |
+| data level at the adapted codes | 150 to 250 mV | 155.2 to 306.5 mV (missed at ss_hot) | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
+| lane deck CPU time at tt | 400 s | 244.2 s | ngspice's own resource use |
 
-The adaptation per channel, adapted against best (CTLE/tap), at tt, the corner of the largest tap miss:
-6 dB 9/14 against 12/6, 8 dB 10/4 against 11/1, 10 dB 11/1 against 11/2, 12 dB 12/3 against 11/4, 14 dB
-13/0 against 12/0, 16 dB 14/0 against 12/0. The best eye is the largest opening over the data level, and the
-adaptation rows are missed after three recorded attempts (doc/failures.rst, section Adaptation). The chain's
-headroom over the data level (summer_headroom, 1.555 at ss_hot and 1.589 at ss_cold against 1.6) and the
-detector's ratio at ss_cold are missed after three recorded attempts as well. The lane's transistor deck takes
-800 CPU seconds at tt against the plan's 400 (listed in signoff/pending).
+The energy adds the analog lane's supply in the deck (9.99 pJ/bit at tt) and rx_logic's 2.70 mW, an OpenSTA
+estimate on the synthesised netlist at the typical Liberty corner with the activity of a gate-level run. The
+detector sleeps in data (0.43 mW against 1.72 mW awake) and wakes within 992.5 ns from det_pd and 1082.5 ns at
+power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
+settle before calibration. The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner
+of the largest CTLE miss: 6 dB 8/0 against 6/0, 8 dB 8/2 against 9/2, 10 dB 9/0 against 9/1, 12 dB 10/0
+against 9/2, 14 dB 12/0 against 10/0, 16 dB 13/0 against 10/0. The best eye is the largest opening over the
+data level, and the adaptation rows are missed after three recorded attempts (doc/failures.rst, section
+Adaptation). The chain's headroom over the data level (summer_headroom, 1.598 at ss_cold against 1.6) and the
+detector's ratio at ss_cold are missed after three recorded attempts as well.
 
-The logic's bench passes 20 cases and fails 1 (the training case, the same adaptation miss), with no unknown
+The logic's bench passes 21 cases and fails 1 (the training case, the same adaptation miss), with no unknown
 output after reset. The 800 MHz front end meets setup and hold in OpenSTA at the slow and fast sky130hd
 corners with a 5 % derate (0.009 ns of setup slack at ss_n40C_1v60). The OpenROAD flow of the logic and the
 second circuit fault are not built yet, and signoff/pending lists them with every row that is not met. The
@@ -102,7 +105,7 @@ that failed is listed in signoff/pending with its reason.
 | model/ | the bit-by-bit link model and the block characterisation that feeds it |
 | rtl/ | the logic in SystemVerilog (rx_logic and its modules) |
 | tb/ | the cocotb bench of the logic against the model, and the training script that the model and lane benches call |
-| flow/ | the OpenSTA timing of the 800 MHz front end |
+| flow/ | the OpenSTA timing of the 800 MHz front end, and the power estimate of rx_logic (synthesis, a gate-level run in Icarus for the activity, OpenSTA report_power) that the lane bench adds to the energy |
 | signoff/ | the sign-off configurations (the lane, and the drawn dfe_half alone), the locked limits and the list of open items |
 | tests/ | pytest tests of the project's own measurement code; tests/cases/ holds inputs that the project wrote, tests/faults/ the planted faults |
 | doc/ | the datasheet, the design review table, design failures and the reference pages of each part |
