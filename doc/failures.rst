@@ -641,6 +641,19 @@ Extracted fingers evaluated one by one
    one by one, with the same eye height, margin and energy within 0.002 %, and the ff_cold deck gave the
    same figures to 0.001 mV.
 
+Wake and tone decks over a minute
+   The plan gives every block bench under a minute. On this machine with eight other ngspice and flow jobs
+   running, the wake deck took 120 s of wall time at tt through ``signoff sim`` on commit ded9771, of which its
+   three detector transients took about 30 s each, and the detector_tone deck took 96 s, 80 s of it in its
+   290 ns transient. Three attempts were run on copies of the wake deck, one ngspice run at a time. First
+   attempt: a largest step of 1 ns in place of 0.5 ns, 94.3 s of analysis against 99.6 s, because about 30
+   timepoints cluster at each edge of the word clock, where the detector's comparators regenerate, and the
+   largest step sets only the rest. Second attempt: Gear integration, 113.7 s. Third attempt: the summers and
+   tap DACs taken out of the detector transients, 92.2 s, so their share is small and the detector's own
+   switching sets the time. For detector_tone a largest step of 100 ps gave 98.2 s against 84.8 s of
+   analysis, since the step control, not the largest step, sets the 13,600 timepoints. Both decks stay whole,
+   and the budget stays listed in signoff/pending.
+
 Model-row fault no longer caught
    The planted slip in the bias cell's reference ladder, with the vr_hi buffer one segment below its tap, gave
    a dlev_headroom of 1.266 at ss_hot against 1.25 once the model ran the data state's CTLE and read the
