@@ -285,8 +285,12 @@ detector_supply bench now gives.
 
 The ratio misses at ss_cold_rc_typical and ff_cold_rc_high are the same drift as at the signed ss_cold
 corner, where the band-pass gain and Q rise because the band node's loss fed back from the quadrature loop
-does not follow the resistors (Design failures, Detector). At ff_hot_low_supply the band-pass Q falls to 1.77
-and the tone power to 4.18 mV, with an idle offset of -0.09 mV. All three misses are listed in
+does not follow the resistors. At ff_cold_rc_high the constant-gm reference also gives the pairs more gm
+against the resistors than at tt. At ff_hot_low_supply the band-pass Q falls to 1.77 and the tone power to
+4.18 mV, with an idle offset of -0.09 mV. There the quadrature loads run close to the edge of saturation, so
+their output conductance almost doubles, and the pairs' gm falls against the resistors. Design failures,
+Detector gives the analysis and three attempts at each crossing, none of which holds the row. The detector
+bench at ff_hot_low_supply on commit ded9771 gave the same 0.302 dB. All three misses are listed in
 signoff/pending. The power-down moved none of the three rows' figures. Other detector figures that leave the
 signed span are the references at ss_cold_rc_low (vidle 0.723 V, vtop 0.755 V, a DAC DNL of -0.345 LSB) and
 the tone power at ff_cold_rc_high (21.52 mV with a Q of 2.47).
@@ -345,9 +349,12 @@ the tone power at ff_cold_rc_high (21.52 mV with a Q of 2.47).
 
 The detector's state moves the boost of every code by about the same amount, 0.05 to 0.14 dB (higher awake),
 so the steps, the DC gains and the compression stay within 0.002 dB of each other and the output pole moves
-by at most 16 MHz. The misses are the CTLE's own. At ss_cold_rc_low the low passives put the degeneration zero
-high, so the steps near the top of the code range grow while the top boost falls. At ss_cold_rc_typical the
-smallest step is 0.716 dB, which was not looked into.
+by at most 16 MHz. The misses are the CTLE's own. At both ss crossings the lower passives put the degeneration
+zero higher, so the low codes sit deeper in the region where the boost grows with the square of the
+capacitance. The steps then rise from the first code to the last (0.449 to 1.503 dB at ss_cold_rc_low, 0.716
+to 1.339 dB at ss_cold_rc_typical, ``signoff sim benches/crossed.toml ctle`` on commit ded9771), while at
+ss_hot they shrink towards the top code. The smallest step at ss_cold_rc_typical is the first one, at 0.68 of
+its ss_cold value. Design failures, CTLE gives three attempts, none of which holds the rows.
 
 CI
 --

@@ -51,6 +51,38 @@ Return loss of -60 dB
    The return-loss probe was reversed. It was turned round, and the measurement now refuses an impedance with
    a negative real part.
 
+Steps at the slow crossings with lower passives
+   At ss_cold_rc_low the boost steps rise from 0.449 dB at the first code to 1.503 dB at the last, and at
+   ss_cold_rc_typical from 0.716 to 1.339 dB, against 1.058 to 1.262 dB at ss_cold and 1.027 to 1.195 dB at
+   ss_hot (ctle bench, worse of the detector's two states, schematic, commit ded9771). Lower passives put the
+   degeneration zero higher, so the low codes sit further inside the region where the boost grows with the
+   square of the capacitance. The first step falls to 0.68 of its ss_cold value with typical passives and to
+   0.42 with low ones, while at ss_hot the steps shrink towards the top code as the boost saturates. The
+   boost span from code 0 to code 15 is also only 13.86 dB at ss_cold_rc_low, so even equal steps there would
+   average 0.92 dB. The element map lies between the two signed slow corners, and every attempt that narrows
+   the steps at a crossing widens them at a signed corner. Three attempts were run on the ctle bench
+   (``signoff sim`` on variants of commit ded9771, schematics), and none was kept.
+
+   First attempt: element 15 of w=12.55 (switch w=11.44) in place of w=12.65, to bring the last step at
+   ss_cold_rc_low under 1.5 dB. It gives 1.483 dB there, so ctle_step_largest holds at the crossing, but the
+   last step at ss_hot falls from 1.027 to 1.014 dB and the top boost from 17.595 to 17.581 dB, worse figures
+   on two locked rows at a signed corner. The smallest steps at the crossings stay at 0.449 and 0.716 dB.
+
+   Second attempt: a fixed part of w=7.0 in place of w=4.70, to move code 0 out of the square-law region.
+   The steps at ss_cold_rc_low become 0.512 to 1.446 dB and at ss_cold_rc_typical 0.806 to 1.275 dB, but code
+   0 boosts 1.203 dB at ss_hot and 1.017 dB at ss_cold against at most 1 dB, and the last step at ss_hot is
+   0.970 dB.
+
+   Third attempt: the fifteen elements resized from the boost map of ss_cold_rc_low for equal steps there,
+   with the same total capacitance and each switch following its capacitor. ss_cold_rc_low gives 0.894 to
+   0.952 dB and ss_cold_rc_typical 0.789 to 1.445 dB, while ss_hot reaches 0.602 to 2.243 dB and ss_cold
+   0.663 to 2.081 dB, far outside ctle_step_largest.
+
+   ctle_step_largest stays missed at ss_cold_rc_low with 1.503 dB, and both uniform-step rows at the two ss
+   crossings, all listed in signoff/pending. Holding the steps at every passive corner needs a boost that
+   follows the logarithm of the capacitance over the whole code range, or a degeneration time constant that
+   does not move with the resistor and capacitor corners.
+
 Summer
 ------
 
@@ -546,6 +578,59 @@ Threshold DAC sweep with the detector in the circuit
    references at the levels of a det_power's idle and top squarers. At ss_hot, ss_cold and ff_cold the bias
    cell alone still needs gmin stepping at every point of the sweep, and the deck takes about 20 CPU s there
    against 4 s at tt.
+
+Band-pass Q falling at the fast hot crossing
+   At ff_hot_low_supply (ff, 1.71 V, 100 °C, passives low) the ratio of the fixed PRBS7 input reads 0.302 dB
+   against 1.101 dB at tt (detector bench, schematic, commit ded9771). An AC sweep of det_bpf alone on its data
+   input at the tone-peak trim gives a Q of 1.66 there against 1.92 at tt (ngspice by hand on the schematic of
+   commit ded9771). Two losses grow faster than the transconductance, which moves only from 562 to 589 µS.
+   The quadrature loads carry 37.2 µA against 26.8 µA, and with the lvt threshold near 0.08 V their drains
+   sit only about 0.1 V above saturation, so each load's output conductance rises from 16.5 to 28.9 µS and
+   the quadrature node's loss from 42 to 68 µS a side. The constant-gm reference also runs at 0.26 V of
+   overdrive there, where the devices fall short of square law, and the product of the feedback pair's gm and
+   the band load falls from 3.77 to 3.54. In an AC estimate of the ratio (a PRBS spectrum weighted over the
+   transistor AC response, not the bench), a negative conductance of 25 µS a side on the quadrature node
+   restores 0.48 dB and a further 18 µS on the band node 0.34 dB, which together lift the estimate to
+   1.10 dB against 0.98 dB at tt. Three attempts were run on the detector bench (``signoff sim`` on variants
+   of commit ded9771, schematics), and none was kept.
+
+   First attempt: quadrature loads of w=10 and l=0.5, whose output conductance at the crossing is 16.1 µS,
+   with the fixed quadrature capacitors removed to hold the trim centre. ff_hot_low_supply reads 0.771 dB,
+   but the Q rises at every corner and tt reads 1.382 dB, and at ss_hot the tone peaks on code 1, where the
+   bench cannot read the ratio.
+
+   Second attempt: the first with the fixed band capacitors also removed and band loads of l=24, which bring
+   the tt Q back through more resistive loss. tt reads 1.084 dB and ff_hot_low_supply 0.462 dB, and ss_hot
+   still peaks on code 1. With a larger resistive share the ratio follows the drift of gm against the
+   resistors more closely.
+
+   Third attempt: the constant-gm mirror at a ratio of 3 (rbias of l=11.6) in place of 4, where the weak and
+   strong inversion limits of gm R lie closer together. The product of gm and band load still spreads over
+   3.35 to 4.21 across the corners (3.44 to 4.29 before), and the bench gives 1.106 dB at tt and 0.449 dB at
+   ff_hot_low_supply.
+
+   The row stays missed at the crossing with 0.302 dB and is listed in signoff/pending. Closing it needs a
+   band-pass whose loss follows its own transconductance, with pairs and reference nearer square law and
+   quadrature loads of lower output conductance that leave the feedback tail its headroom (0.21 V at
+   ss_cold_rc_low now).
+
+Band ratio high at the cold crossings
+   The ratio reads 1.287 dB at ss_cold_rc_typical and 1.339 dB at ff_cold_rc_high against 0.95 to 1.25 dB
+   (detector bench, schematic, commit ded9771). At ff_cold_rc_high the high resistors lower the currents and
+   the overdrive, and the product of the feedback pair's gm and the band load rises to 4.29 against 3.77 at
+   tt (AC and operating point of det_bpf by hand, same commit), so gain and Q rise. At ss_cold_rc_typical the
+   product is 3.57, and the rise comes, as at ss_cold, from the quadrature node, whose loss falls to 0.069 of
+   the transconductance against 0.075 at tt, and from the transconductors' drain-current lag. The three
+   attempts above were also run at both crossings (``signoff sim``, schematics).
+
+   First attempt (longer quadrature loads): 1.384 dB at ss_cold_rc_typical and 1.596 dB at ff_cold_rc_high,
+   with tt at 1.382 dB.
+
+   Second attempt (longer quadrature loads, shorter band loads): 1.147 and 1.417 dB, with tt at 1.084 dB.
+
+   Third attempt (constant-gm mirror ratio of 3): 1.281 and 1.357 dB, with tt at 1.106 dB.
+
+   No attempt holds both crossings, and both stay listed in signoff/pending with 1.287 and 1.339 dB.
 
 Lane bench
 ----------
