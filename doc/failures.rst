@@ -609,10 +609,13 @@ Band-pass Q falling at the fast hot crossing
    3.35 to 4.21 across the corners (3.44 to 4.29 before), and the bench gives 1.106 dB at tt and 0.449 dB at
    ff_hot_low_supply.
 
-   The row stays missed at the crossing with 0.302 dB and is listed in signoff/pending. Closing it needs a
-   band-pass whose loss follows its own transconductance, with pairs and reference nearer square law and
-   quadrature loads of lower output conductance that leave the feedback tail its headroom (0.21 V at
-   ss_cold_rc_low now).
+   The row stays missed at the crossing with 0.302 dB and is listed in signoff/pending. On the operating
+   point the product of gm and band load spreads by 1.25:1 over the eight corners and rises with the resistor
+   corner, since the current density follows one over the square of the resistance and the pairs are not
+   square-law devices. Units at half the density or of l=1 leave that spread at 1.29:1 and 1.26:1 (same
+   operating point by hand). Closing the row needs a band-pass loss that follows its own transconductance,
+   together with quadrature loads of lower output conductance that leave the feedback tail its headroom
+   (0.21 V at ss_cold_rc_low now).
 
 Band ratio high at the cold crossings
    The ratio reads 1.287 dB at ss_cold_rc_typical and 1.339 dB at ff_cold_rc_high against 0.95 to 1.25 dB
