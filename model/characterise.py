@@ -115,7 +115,8 @@ class Bench:
 
     def deck(self, title, body, control, newton=False):
         # the direct Newton solve of the block decks never converges and every operating point ends in gmin
-        # stepping, so those decks go to it at once; the noise decks converge directly
+        # stepping, so those decks go to it at once; the noise decks try Newton first, since it converges there
+        # at some corners
         start = "" if newton else "option noopiter\n"
         return (f"* {title}\n{self.header}.include {ROOT / 'analog' / 'detector.sp'}\n"
                 f"vsupply VDD 0 {self.vdd}\n{body}\n"
@@ -243,25 +244,28 @@ vpadp padp vcm dc 0 ac 0.5
 vpadn padn vcm dc 0 ac -0.5
 {bench.code_sources("therm", THERM_NODES, 0)}
 """
-    control = []
+    # the levels come from the operating points that keepopinfo keeps as plots op1, op2, ... beside the ac
+    # analyses, since an op of their own would cost as much as a code; the detector's are read awake at code 0,
+    # where it works, and the summer's in data at the top code
+    readings = {(TRAINING, 0): ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
+                                "let bandpass_cm = (v(xdet.bandp) + v(xdet.bandn)) / 2",
+                                "let idle_level = v(xdet.vidle)", "let top_level = v(xdet.vtop)",
+                                "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
+                                "print ctle_cm bandpass_cm idle_level top_level vr_low vr_high"],
+                (DATA, CTLE_CODES - 1): ["let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2", "print summer_cm"]}
+    control = ["option keepopinfo"]
     for state in (TRAINING, DATA):
-        control += [f"alter vdetpd dc={bench.level(DETECTOR_PD[state])}", "op",
-                    f"let awake_{state} = v(xdet.awake)", f"let tail_{state} = v(xdet.xbandpass.nbias)",
-                    f"print awake_{state} tail_{state}"]
-        # the detector levels are read awake, where it works, and the summer's in data
-        if state == TRAINING:
-            control += ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
-                        "let bandpass_cm = (v(xdet.bandp) + v(xdet.bandn)) / 2",
-                        "let idle_level = v(xdet.vidle)", "let top_level = v(xdet.vtop)",
-                        "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
-                        "print ctle_cm bandpass_cm idle_level top_level vr_low vr_high"]
-        else:
-            control += ["let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2", "print summer_cm"]
+        control.append(f"alter vdetpd dc={bench.level(DETECTOR_PD[state])}")
         for code in range(CTLE_CODES):
             control.append(bench.code_alters("therm", len(THERM_NODES), thermometer(code)))
             control += [AC_SWEEP, f"wrdata ctle_{state}_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
             if code == CTLE_CODES // 2 and state == DATA:
                 control.append("wrdata pad.txt i(vpadp)")
+            if (state, code) in readings:
+                analysis = control.count(AC_SWEEP)
+                control += [f"setplot op{analysis}", f"let awake_{state} = v(xdet.awake)",
+                            f"let tail_{state} = v(xdet.xbandpass.nbias)", f"print awake_{state} tail_{state}",
+                            *readings[state, code]]
     log = bench.run("ctle", "ctle cascade and summer, every code, detector awake and asleep, with their loads", body,
                     "\n".join(control))
     for state in (TRAINING, DATA):
@@ -568,7 +572,10 @@ NOISE_POINTS_PER_DECADE = 10
 # input pair saturated as it is while it integrates (400 ohm moved the figure by 4 % at tt)
 SLICER_HOLD = 200.0
 SLICER_STOP = 1.0e-9
+# a coarse sweep brackets the trip point and the fine grid is swept inside the bracket alone, which reads the
+# same two points as a fine sweep of the whole range; at ff_cold every point of a sweep ends in gmin stepping
 TRIP_SWEEP = (0.6, 1.1, 0.02)
+TRIP_COARSE_STEP = 0.1
 CLOCK_STOP = 1.6e-9
 # each stage of the slicer clock chains, from the bench pin to the slicer clock; the edge that raises the
 # slicer clock falls at the outputs of the first and third stages
@@ -617,7 +624,7 @@ def rms_mv(frequency, density, low, high):
     return np.sqrt(band_power(frequency, density, low, high)) * 1000
 
 
-def receiver_noise(bench):
+def receiver_noise(bench, newton=True):
     """Noise at the summer output at every CTLE code, and at the CTLE output at mid code, detector asleep."""
     from channel import line
     body = bias_lines() + receiver_lines(bench.vdd, state=DATA) + f"""
@@ -641,7 +648,7 @@ cpadn padn 0 {line.PAD_CAPACITANCE:g}
                 f"noise v(ctlep,ctlen) vline {noise_sweep(NOISE_HIGH)}",
                 f"wrdata noise_ctle.txt {spectrum_plot(CTLE_CODES)}.onoise_spectrum"]
     bench.run("noise", "receiver noise at the summer output, every code, detector asleep, pads on the line",
-              body, "\n".join(control), newton=True)
+              body, "\n".join(control), newton=newton)
 
     def read(name):
         data = bench.data(name, 2)
@@ -655,7 +662,7 @@ def slicer_noise(bench, levels):
 
     The integration time runs from the clock's mid-swing to the point where the latch outputs have fallen by
     one PMOS threshold and regeneration takes over. A boxcar of that length has a noise bandwidth of
-    1 / (2 T)."""
+    1 / (2 T). The third value is false where any operating point of the deck needed gmin stepping."""
     vdd = bench.vdd
     body = bias_lines() + f"""
 vcm cm 0 {levels["summer_cm"]:.6g}
@@ -687,7 +694,8 @@ rholdn VDD xs.dm 1e12 noisy=0
     integration = integration_time(edge[:, 0], edge[:, 1], edge[:, 3] / 2, vdd, threshold)
     data = bench.data("slicer_noise.txt", 2)
     # vinp drives half of the differential input
-    return rms_mv(data[:, 0], 2 * data[:, 1], NOISE_LOW, 1 / (2 * integration)), integration
+    direct = "gmin stepping" not in log
+    return rms_mv(data[:, 0], 2 * data[:, 1], NOISE_LOW, 1 / (2 * integration)), integration, direct
 
 
 def integration_time(t, clock, outputs, vdd, threshold):
@@ -730,6 +738,20 @@ def chain_jitter(noise_mv, slopes):
     return float(np.sqrt(np.sum((noise_mv / slopes) ** 2)) * 1e9)
 
 
+def trip_search(source, output, level, name):
+    """Control lines that leave in trip_NAME the source value at which the output crosses level, interpolated
+    on the TRIP_SWEEP grid between its two points around the crossing."""
+    low, high, step = TRIP_SWEEP
+    coarse = TRIP_COARSE_STEP
+    # each sweep starts a step early, because meas misreads a crossing in the first interval of a sweep
+    return [f"dc {source} {low - coarse:g} {high:g} {coarse:g}",
+            f"meas dc bracket_{name} when v({output})={level:g}",
+            f"let from_{name} = {low:g} + {coarse:g} * floor((bracket_{name} - {low:g}) / {coarse:g}) - {step:g}",
+            f"let to_{name} = from_{name} + {coarse + step:g}",
+            f"dc {source} $&from_{name} $&to_{name} {step:g}",
+            f"meas dc trip_{name} when v({output})={level:g}"]
+
+
 def clock_jitter(bench, levels):
     """Random jitter of ck_e and ck_o: each stage of clk_buf's slicer clock chain at its own trip point in turn."""
     vdd = bench.vdd
@@ -750,22 +772,19 @@ def clock_jitter(bench, levels):
     control = ["option sparse", f"tran 2p {CLOCK_STOP:g}",
                f"wrdata clock_edges.txt {' '.join(f'v({node})' for node in probes)}",
                "alter vclk0 dc=0", "alter vclk180 dc=0"]
-    low, high, step = TRIP_SWEEP
-    analysis = 0
     for side, (pin, nodes) in CLOCK_CHAINS.items():
         sources = [f"v{pin}"] + [f"vforce{side}{i}" for i in range(len(nodes) - 1)]
         for i, (source, output) in enumerate(zip(sources, nodes)):
             if i:
                 control.append(f"alter rforce{side}{i - 1} 1m")
-            control += [f"dc {source} {low:g} {high:g} {step:g}",
-                        f"meas dc trip_{side}{i} when v({output})={vdd / 2:g}",
-                        f"alter {source} dc = $&trip_{side}{i}", f"alter {source} acmag=1",
+            name = f"{side}{i}"
+            control += trip_search(source, output, vdd / 2, name)
+            control += [f"alter {source} dc = $&trip_{name}", f"alter {source} acmag=1",
                         f"noise v({output}) {source} {noise_sweep(CLOCK_NOISE_HIGH)}",
-                        f"wrdata clock_noise_{side}{i}.txt {spectrum_plot(analysis)}.onoise_spectrum",
+                        "setplot previous", f"wrdata clock_noise_{name}.txt onoise_spectrum",
                         f"alter {source} acmag=0", f"alter {source} dc=0"]
             if i:
                 control.append(f"alter rforce{side}{i - 1} 1e12")
-            analysis += 1
     log = bench.run("clock_noise", "slicer clock chains, each stage at its trip point, and their edges",
                     "\n".join(lines), "\n".join(control), newton=True)
     edges = bench.data("clock_edges.txt", 2 * len(probes))
@@ -788,8 +807,11 @@ def clock_jitter(bench, levels):
 def noise_and_jitter(bench, levels):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.process_time()
-    summer, ctle = receiver_noise(bench)
-    slicer, integration = slicer_noise(bench, levels)
+    # Newton's method solves every operating point of the noise decks at tt and none at ff_cold, ss_hot or
+    # ss_cold, where its failed iterations cost more than the gmin stepping after them; the slicer's small deck
+    # shows which case holds, and the receiver's 17 operating points skip Newton when it failed there
+    slicer, integration, direct = slicer_noise(bench, levels)
+    summer, ctle = receiver_noise(bench, newton=direct)
     clocks = clock_jitter(bench, levels)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (time.process_time() - started + after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)

@@ -241,3 +241,32 @@ def test_detector_state_check():
             characterise.check_detector_state(state, awake, tail, 1.8)
     with pytest.raises(CharacterisationError, match="unknown"):
         characterise.check_detector_state("asleep", 0.0, 0.0, 1.8)
+
+
+def test_ctle_levels_come_from_the_operating_points_of_the_ac_analyses(tmp_path):
+    from test_model_noise import RecordingBench
+
+    frequency = np.logspace(6, np.log10(1.3e10), 168)
+    flat = np.column_stack([frequency, np.ones(frequency.size), np.zeros(frequency.size)])
+    files = {f"ctle_{state}_{code}.txt": np.hstack([flat, flat]) for state in ("training", "data")
+             for code in range(characterise.CTLE_CODES)}
+    files["pad.txt"] = np.column_stack([frequency, np.full(frequency.size, -0.01), np.zeros(frequency.size)])
+    log = ("awake_training = 1.79\ntail_training = 0.6\nawake_data = 0.01\ntail_data = 0.001\nctle_cm = 1.2\n"
+           "summer_cm = 1.25\nbandpass_cm = 1.1\nidle_level = 0.9\ntop_level = 1.3\nvr_low = 0.8\nvr_high = 1.4\n")
+    bench = RecordingBench(tmp_path, files, log)
+    _, _, levels = characterise.ctle_and_summer(bench)
+    assert levels["summer_cm"] == 1.25 and levels["pad_impedance"][0] == pytest.approx(50.0)
+
+    # no op of its own: the first ac of the training state and the last of the data state are read
+    lines = bench.decks["ctle"][1].splitlines()
+    analyses = [i for i, line in enumerate(lines) if line.startswith("ac ")]
+    assert "op" not in lines and lines[0] == "option keepopinfo" and len(analyses) == 2 * characterise.CTLE_CODES
+    plots = {line: i for i, line in enumerate(lines) if line.startswith("setplot")}
+    assert list(plots) == ["setplot op1", f"setplot op{len(analyses)}"]
+    assert analyses[0] < plots["setplot op1"] < analyses[1] and plots[f"setplot op{len(analyses)}"] > analyses[-1]
+    assert lines.index("print summer_cm") > analyses[-1]
+    assert lines.index("print awake_training tail_training") < analyses[1]
+    detector_pd = [i for i, line in enumerate(lines) if line.startswith("alter vdetpd")]
+    half = characterise.CTLE_CODES
+    assert lines[detector_pd[0]] == "alter vdetpd dc=0.0" and lines[detector_pd[1]] == "alter vdetpd dc=1.8"
+    assert detector_pd[0] < analyses[0] and analyses[half - 1] < detector_pd[1] < analyses[half]

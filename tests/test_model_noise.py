@@ -5,7 +5,7 @@ import pytest
 
 from model import characterise
 from model.characterise import CharacterisationError
-from sim.spice import SimulationError
+from sim.spice import SimulationError, run_ngspice
 
 FREQUENCY = np.logspace(6, 10, 41)
 
@@ -171,8 +171,8 @@ def slicer_edge():
 
 def test_slicer_noise_over_the_bandwidth_of_its_integration_time(tmp_path):
     bench = RecordingBench(tmp_path, {"slicer_edge.txt": slicer_edge()}, "latch_vth = 0.7\nhold_level = 1.3\n")
-    noise_mv, integration = characterise.slicer_noise(bench, {"summer_cm": 1.24})
-    assert integration == pytest.approx(60e-12, abs=0.01e-12)
+    noise_mv, integration, direct = characterise.slicer_noise(bench, {"summer_cm": 1.24})
+    assert integration == pytest.approx(60e-12, abs=0.01e-12) and direct
 
     # 10 nV/sqrt(Hz) at vinp is 20 nV/sqrt(Hz) across the differential input, up to 1 / (2 * 60 ps)
     assert noise_mv == pytest.approx(20e-9 * np.sqrt(1 / 120e-12 - characterise.NOISE_LOW) * 1000, rel=1e-6)
@@ -187,3 +187,49 @@ def test_slicer_noise_fails_outside_the_integration_phase(tmp_path):
     with pytest.raises(SimulationError, match="latch_vth"):
         characterise.slicer_noise(RecordingBench(tmp_path, {"slicer_edge.txt": slicer_edge()}, "hold_level = 1.3\n"),
                                   {"summer_cm": 1.24})
+
+
+NOISE_LOG = "latch_vth = 0.7\nhold_level = 1.3\n" + "".join(f"trip_{side}{i} = 0.85\n" for side in "eo" for i in range(4))
+
+
+@pytest.mark.parametrize("note, newton", [("", True), ("Note: Starting dynamic gmin stepping\n", False)])
+def test_receiver_noise_skips_newton_where_the_slicer_deck_needed_gmin_stepping(tmp_path, note, newton):
+    files = {"slicer_edge.txt": slicer_edge(), "clock_edges.txt": chain_edges()}
+    bench = RecordingBench(tmp_path, files, note + NOISE_LOG)
+    result = characterise.noise_and_jitter(bench, {"summer_cm": 1.24})
+    assert bench.decks["noise"][2] is newton
+    assert bench.decks["slicer_noise"][2] and bench.decks["clock_noise"][2]
+    assert list(bench.decks)[:2] == ["slicer_noise", "noise"] and len(result["summer_mv"]) == 16
+
+
+def inverter_deck(transfer, control):
+    return (f"* trip search\nvin in 0 0\nbout out 0 v = {transfer}\n.control\nset num_threads=1\n"
+            + "\n".join(control) + "\nprint trip_x\n.endc\n.end\n")
+
+
+def test_trip_search_reads_the_fine_grid_around_the_crossing(tmp_path):
+    from sim.spice import measured
+    low, high, step = characterise.TRIP_SWEEP
+
+    # straight between grid points, so the interpolation is exact
+    log = run_ngspice(inverter_deck("max(0, min(1.8, 0.9 - 20 * (v(in) - 0.8317)))",
+                                    characterise.trip_search("vin", "out", 0.9, "x")), tmp_path, "line", timeout=60)
+    assert measured(log, "trip_x") == pytest.approx(0.8317, abs=1e-9)
+
+    # a curved transfer reads the same two points as one fine sweep of the whole range
+    # crossings inside the coarse bracket, and in the first fine interval of one
+    for centre in (0.655, 0.8049, 0.8317, 1.0433):
+        offset = f"(v(in) - {centre})"
+        transfer = f"0.9 - 0.9 * tanh(15 * {offset} + 300 * {offset} * abs({offset}))"
+        whole = [f"dc vin {low:g} {high:g} {step:g}", "meas dc trip_x when v(out)=0.9"]
+        reference = measured(run_ngspice(inverter_deck(transfer, whole), tmp_path, "whole", timeout=60), "trip_x")
+        searched = run_ngspice(inverter_deck(transfer, characterise.trip_search("vin", "out", 0.9, "x")),
+                               tmp_path, "searched", timeout=60)
+        assert measured(searched, "trip_x") == pytest.approx(reference, abs=1e-9)
+        assert abs(reference - centre) > 1e-4
+
+
+def test_trip_search_fails_where_the_output_never_crosses(tmp_path):
+    with pytest.raises(SimulationError):
+        run_ngspice(inverter_deck("1.8 - 0.1 * v(in)", characterise.trip_search("vin", "out", 0.9, "x")),
+                    tmp_path, "never", timeout=60)
