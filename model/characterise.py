@@ -244,26 +244,29 @@ vpadp padp vcm dc 0 ac 0.5
 vpadn padn vcm dc 0 ac -0.5
 {bench.code_sources("therm", THERM_NODES, 0)}
 """
-    # the levels come from the operating points that keepopinfo keeps as plots op1, op2, ... beside the ac
-    # analyses, since an op of their own would cost as much as a code; the detector's are read awake at code 0,
-    # where it works, and the summer's in data at the top code
+    # the levels come from the operating points that keepopinfo keeps beside two of the ac analyses, each in the
+    # plot made just before its analysis's own, since an op of their own would cost as much as a code; the
+    # detector's are read awake at code 0, where it works, and the summer's in data at the top code.
+    # keepopinfo is set for those two alone, because the deck ran about 8 % slower with it left on.
     readings = {(TRAINING, 0): ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
                                 "let bandpass_cm = (v(xdet.bandp) + v(xdet.bandn)) / 2",
                                 "let idle_level = v(xdet.vidle)", "let top_level = v(xdet.vtop)",
                                 "let vr_low = v(vr_lo)", "let vr_high = v(vr_hi)",
                                 "print ctle_cm bandpass_cm idle_level top_level vr_low vr_high"],
                 (DATA, CTLE_CODES - 1): ["let summer_cm = (v(xeven.outp) + v(xeven.outn)) / 2", "print summer_cm"]}
-    control = ["option keepopinfo"]
+    control = []
     for state in (TRAINING, DATA):
         control.append(f"alter vdetpd dc={bench.level(DETECTOR_PD[state])}")
         for code in range(CTLE_CODES):
             control.append(bench.code_alters("therm", len(THERM_NODES), thermometer(code)))
+            kept = (state, code) in readings
+            if kept:
+                control.append("option keepopinfo")
             control += [AC_SWEEP, f"wrdata ctle_{state}_{code}.txt v(ctlep)-v(ctlen) v(xeven.outp)-v(xeven.outn)"]
             if code == CTLE_CODES // 2 and state == DATA:
                 control.append("wrdata pad.txt i(vpadp)")
-            if (state, code) in readings:
-                analysis = control.count(AC_SWEEP)
-                control += [f"setplot op{analysis}", f"let awake_{state} = v(xdet.awake)",
+            if kept:
+                control += ["option keepopinfo=0", "setplot previous", f"let awake_{state} = v(xdet.awake)",
                             f"let tail_{state} = v(xdet.xbandpass.nbias)", f"print awake_{state} tail_{state}",
                             *readings[state, code]]
     log = bench.run("ctle", "ctle cascade and summer, every code, detector awake and asleep, with their loads", body,

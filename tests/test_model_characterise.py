@@ -257,15 +257,20 @@ def test_ctle_levels_come_from_the_operating_points_of_the_ac_analyses(tmp_path)
     _, _, levels = characterise.ctle_and_summer(bench)
     assert levels["summer_cm"] == 1.25 and levels["pad_impedance"][0] == pytest.approx(50.0)
 
-    # no op of its own: the first ac of the training state and the last of the data state are read
+    # no op of its own: the first ac of the training state and the last of the data state keep theirs
     lines = bench.decks["ctle"][1].splitlines()
     analyses = [i for i, line in enumerate(lines) if line.startswith("ac ")]
-    assert "op" not in lines and lines[0] == "option keepopinfo" and len(analyses) == 2 * characterise.CTLE_CODES
-    plots = {line: i for i, line in enumerate(lines) if line.startswith("setplot")}
-    assert list(plots) == ["setplot op1", f"setplot op{len(analyses)}"]
-    assert analyses[0] < plots["setplot op1"] < analyses[1] and plots[f"setplot op{len(analyses)}"] > analyses[-1]
-    assert lines.index("print summer_cm") > analyses[-1]
-    assert lines.index("print awake_training tail_training") < analyses[1]
+    assert "op" not in lines and len(analyses) == 2 * characterise.CTLE_CODES
+    kept = [i for i, line in enumerate(lines) if line == "option keepopinfo"]
+    released = [i for i, line in enumerate(lines) if line == "option keepopinfo=0"]
+    read = [i for i, line in enumerate(lines) if line == "setplot previous"]
+    assert kept == [analyses[0] - 1, analyses[-1] - 1]
+    assert released[0] < analyses[1] and released[1] > analyses[-1]
+    assert [position - 1 for position in read] == released
+    training = "\n".join(lines[read[0]:analyses[1]])
+    assert "print awake_training tail_training" in training and "print ctle_cm" in training
+    data = "\n".join(lines[read[1]:])
+    assert "print awake_data tail_data" in data and "print summer_cm" in data
     detector_pd = [i for i, line in enumerate(lines) if line.startswith("alter vdetpd")]
     half = characterise.CTLE_CODES
     assert lines[detector_pd[0]] == "alter vdetpd dc=0.0" and lines[detector_pd[1]] == "alter vdetpd dc=1.8"
