@@ -219,7 +219,8 @@ Model bench
 
 ``benches/lane.py model`` characterises the blocks at its corner, trains the logic on the model for every
 channel through ``tb/train.py`` and searches each channel once. It prints the figures below, each the worst
-over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs.
+over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs
+(see Characterisation time).
 Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) gives for
 every channel the best codes by ratio and by opening and the adapted codes, each with its ratio, opening and
 data level, the best tap at every CTLE code by ratio and by opening, the low-band power, the eye height,
@@ -301,7 +302,9 @@ over which the ratio stays at or below 1e-12, each end interpolated in the logar
 
 The noise and jitter are Gaussian and come from small-signal noise analyses at each corner, which
 ``model.characterise`` runs in three decks of their own. Every deck sets ``option sparse``, because ngspice's
-.noise fails under KLU, and solves its operating points by Newton's method directly. Each density is
+.noise fails under KLU. The ``slicer_noise`` deck runs first and tries Newton's method on its operating
+points. Where it needed gmin stepping (at ff_cold, ss_hot and ss_cold), the ``noise`` deck goes to gmin
+stepping at once, as the block decks do, and elsewhere it also tries Newton's method first. Each density is
 integrated as a power law between the points of a sweep of 10 points a decade, from 1 MHz up.
 
 .. list-table:: Noise and jitter parameters
@@ -340,11 +343,14 @@ and regeneration takes over.
 
 The ``clock_noise`` deck holds each of the four stages of the chain from clk0 to ck_e, and of the chain from
 clk180 to ck_o, at its own trip point in turn, with two slicers on each output. A source on the stage's input
-sets it where the stage's output sits at mid-supply, found by a DC sweep in 20 mV steps. The stage's output
-noise over the slope of its output at mid-swing is its jitter, and the stages add in power. The slope is
-taken on the edge that raises the slicer clock, in a transient from the bench's 50 ohm sources with 50 ps
-edges. A stage dwells at its trip point only while its edge passes, so its noise read at a steady trip
-point, flicker included, bounds its jitter from above.
+sets it where the stage's output sits at mid-supply. A DC sweep of the source from 0.5 V to 1.1 V in 100 mV
+steps brackets that point, and a second sweep in 20 mV steps from 20 mV below the bracket to its top end reads
+it by linear interpolation between the two points around the crossing, the same two points as a sweep of 0.6 V
+to 1.1 V in 20 mV steps. Each sweep starts a step early because ngspice's meas misreads a crossing in the first
+interval of a sweep. The stage's output noise over the slope of its output at mid-swing is its jitter, and the
+stages add in power. The slope is taken on the edge that raises the slicer clock, in a transient from the
+bench's 50 ohm sources with 50 ps edges. A stage dwells at its trip point only while its edge passes, so its
+noise read at a steady trip point, flicker included, bounds its jitter from above.
 
 The bench clock's 50 ohm resistors are noiseless in the clock and slicer decks, so the clock source adds
 no noise, and the far end adds none beyond the line's thermal noise.
@@ -469,7 +475,7 @@ Parameters and their benches
        periods from 10 ns, the gate amplitude is the fundamental fitted over the last 40 ns, and the curve is
        c2 x² + c4 x⁴ fitted to both against the gate amplitude
    * - detector.vidle_mv, vtop_mv
-     - ``ctle``: operating point of the awake detector on the CTLE output
+     - ``ctle``: operating point of the awake detector on the CTLE output at code 0
    * - detector.tone_mv
      - ``detector``: AC from the clock pins through 50 ohm with tsel high and the data input quiet to the band
        squarer gates, read at 800 MHz by a parabola through the three nearest points of a 40-a-decade sweep in
@@ -549,6 +555,86 @@ The characterisation took 76.9 CPU s at tt on commit 03e5f9b and 113.1 and 119.5
 deck, and the whole model bench 120.5 s against 175.5 s in both runs. The ``detector`` deck alone takes
 about 31 s, against about 12 s for the three decks it replaces. On commit c253579, whose deck runs the same
 analyses, the model bench took 233.8 CPU s at ff_cold, inside the bench's 4 CPU minutes with little to spare.
+
+Characterisation time
+---------------------
+
+Nearly all of the model bench's CPU time goes to ngspice's operating points and to the six training runs.
+Every AC analysis, noise analysis and transient solves an operating point of its own, and in the block decks
+each one goes to gmin stepping at once. The 32 AC analyses of the ``ctle`` deck and the 60 operating points
+of the ``detector`` deck therefore take most of the characterisation at every corner. The ``ctle`` deck
+solves no operating point beyond those of its analyses. Its levels (the common modes, vidle, vtop, the
+reference lines and the detector's state check) are read from the operating points of its first and last AC
+analyses, which ``option keepopinfo`` keeps as plots for those two analyses alone. With keepopinfo left on for
+every analysis, the deck ran about 8 % slower.
+
+ff_cold is the slowest corner because Newton's method converges at no operating point there. On the SKY130
+models at the ff process and -40 °C, one nfet_01v8 of 2 µm by 0.15 µm under a 10 kohm load already fails it
+at 3 of the 20 solutions of a sweep of its gate from 0 to 1.8 V, and at 0 °C it converges at all of them.
+Gmin stepping then takes about 455 iterations for each operating point of the ``ctle`` deck against 231 at
+tt, and where a deck tries Newton's method first, the failed attempt costs about 1 s more for each operating
+point of the ``noise`` deck (ngspice run by hand on the model bench's ff_cold and tt headers). At
+ff_cold the sweeps of the ``clock_noise`` deck sent 217 operating points to gmin stepping (none at the other
+corners), and the 17 operating points of the ``noise`` deck went there after a failed attempt at ff_cold,
+ss_hot and ss_cold. The bracketed trip search (see Noise, jitter and bit error ratio) cuts the clock deck to
+121 of them at ff_cold, and the ``noise`` deck skips Newton's method where the ``slicer_noise`` deck needed
+gmin stepping.
+
+The table gives the time of the main decks and the bench's model_cpu_s from the model bench (``signoff sim
+signoff/lane.toml model --corner C``) on commit ded9771, before these changes, and on commit 767403c, the two
+run side by side at each corner on a shared machine (model, blocks on their schematics with the extracted
+dfe_half). ngspice runs on one thread, so the time of a deck is its wall time. The same deck's time moved by
+up to 30 % between runs with the load of other jobs on the machine, so differences below about 10 % in a
+single pair are within that spread. Two earlier pairs at ff_cold, on commit 2243baa with keepopinfo left on,
+gave 201.6 and 225.5 s before against 179.7 and 208.1 s after. Every figure that the bench prints is the same
+in both runs at every corner. The parameter files differ only in the receiver noise where the ``noise`` deck
+now skips Newton's method, by at most 1e-8 of its value.
+
+.. list-table:: Model bench time in seconds, before and after (model)
+   :header-rows: 1
+
+   * - Part
+     - ff_cold
+     - tt
+     - ss_hot
+     - ss_cold
+   * - ctle
+     - 44.7, 40.8
+     - 34.4, 36.9
+     - 32.7, 30.6
+     - 38.9, 35.8
+   * - detector
+     - 36.1, 35.8
+     - 27.5, 27.2
+     - 25.0, 25.7
+     - 27.3, 27.6
+   * - noise
+     - 29.5, 17.7
+     - 8.3, 8.2
+     - 22.4, 11.8
+     - 15.9, 11.6
+   * - clock_noise
+     - 26.1, 16.5
+     - 3.2, 2.5
+     - 3.5, 3.4
+     - 3.2, 2.4
+   * - other decks
+     - 19.2, 18.5
+     - 24.3, 21.4
+     - 18.7, 18.6
+     - 20.6, 23.8
+   * - training (six runs)
+     - 38.8, 36.4
+     - 34.2, 34.9
+     - 38.0, 37.8
+     - 38.6, 39.6
+   * - model_cpu_s
+     - 197.5, 168.5
+     - 134.6, 133.6
+     - 143.7, 131.2
+     - 148.0, 144.7
+
+The training runs and the other decks (tap, tap_step, ramps, slicer, dlev and slicer_noise) are unchanged.
 
 Assumptions
 -----------

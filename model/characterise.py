@@ -244,10 +244,10 @@ vpadp padp vcm dc 0 ac 0.5
 vpadn padn vcm dc 0 ac -0.5
 {bench.code_sources("therm", THERM_NODES, 0)}
 """
-    # the levels come from the operating points that keepopinfo keeps beside two of the ac analyses, each in the
-    # plot made just before its analysis's own, since an op of their own would cost as much as a code; the
+    # the levels are read from the operating points that keepopinfo keeps beside the first and last ac analyses,
+    # in the plot made just before each one's own, since an op of their own costs as much as a code; the
     # detector's are read awake at code 0, where it works, and the summer's in data at the top code.
-    # keepopinfo is set for those two alone, because the deck ran about 8 % slower with it left on.
+    # keepopinfo is set for those two alone, because left on it slowed the deck by about 8 %.
     readings = {(TRAINING, 0): ["let ctle_cm = (v(ctlep) + v(ctlen)) / 2",
                                 "let bandpass_cm = (v(xdet.bandp) + v(xdet.bandn)) / 2",
                                 "let idle_level = v(xdet.vidle)", "let top_level = v(xdet.vtop)",
@@ -810,9 +810,9 @@ def clock_jitter(bench, levels):
 def noise_and_jitter(bench, levels):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.process_time()
-    # Newton's method solves every operating point of the noise decks at tt and none at ff_cold, ss_hot or
-    # ss_cold, where its failed iterations cost more than the gmin stepping after them; the slicer's small deck
-    # shows which case holds, and the receiver's 17 operating points skip Newton when it failed there
+    # Newton's method solves every operating point of the slicer and receiver decks at tt and none at ff_cold,
+    # ss_hot or ss_cold, where each failed attempt costs more than the gmin stepping after it, so the receiver
+    # deck skips Newton where the slicer's small deck needed gmin stepping
     slicer, integration, direct = slicer_noise(bench, levels)
     summer, ctle = receiver_noise(bench, newton=direct)
     clocks = clock_jitter(bench, levels)
