@@ -411,6 +411,26 @@ Noise decks in gmin stepping
    217 operating points to gmin stepping and took 26 CPU s, because it carried the bias block that it has no
    use for. Without it the deck takes about 5 s there.
 
+Model bench slowest at ff_cold
+   At ff_cold the model bench took 259.5 CPU s in the clean-clone CI run of commit 21bdfa8, about 50 s more
+   than at the other corners, because Newton's method does not converge on the FET models at ff and -40 °C
+   (a single nfet_01v8 on a 10 kΩ load failed at 3 of 20 points of a gate sweep) and every operating point
+   fell back to gmin stepping. The clock noise deck now brackets each trip point with a 100 mV sweep before
+   its 20 mV sweep, the ctle deck reads its levels from the operating points of its first and last ac
+   analyses, and the receiver noise deck skips Newton wherever the slicer noise deck needed gmin stepping.
+   Side by side on a loaded machine (``signoff sim signoff/lane.toml model`` on commits ded9771 and 767403c)
+   ff_cold fell from 197.5 to 168.5 CPU s with every printed figure unchanged at the four corners. Five other
+   changes were measured and not kept: ten points a period in the squarer transient (squarer_bp moved by
+   2.7 % at ff_cold and 6.0 % at tt), source stepping in the ctle deck (slower and the training-state CTLE
+   moved by 0.4 %), KLU in the ctle deck (about three times the iterations), and skipping Newton in the clock
+   noise deck or in the receiver noise deck at every corner (each slower at tt and moving its figure).
+   The squarer transient was then run with 40 points a period, against the 20 that it keeps: the band-pass
+   squarer's level at its largest input rose by 1.26 % at tt and 0.39 % at ff_cold and the low band's by
+   0.39 and 0.23 %, every row of the model bench stayed the same but threshold_range (56.431 against 56.433 %
+   at tt), and the bench took 13 s more at tt and 30 s more at ff_cold (``signoff sim signoff/lane.toml
+   model`` on a copy of commit a75558f with the step changed). The ratio of the two bands moves by under
+   0.04 dB, far below a CTLE step, so the step stays at 20 points.
+
 Detector
 --------
 
