@@ -118,7 +118,7 @@ def run_flow(work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               "NUM_CORES=2", "finish"]
+               "NUM_CORES=4", "finish"]
 
     # the flow runs in its own folder, so that nothing lands in FLOW_HOME or the project
     with open(work / "flow.log", "w") as log:

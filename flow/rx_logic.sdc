@@ -47,9 +47,9 @@ set_false_path -hold -from [get_ports {det_hi det_lo}]
 # edge, and the counter takes it through its feedback stage.
 set_false_path -from [get_ports reset]
 
-# the copies are last written three and a half (even) and four (odd) ck_dig cycles before the word load, and
-# next one and a half and one cycle after it
+# the copies are written once a word, three and a half (even) and four (odd) ck_dig cycles before the word
+# load, so the next write comes four and a half and four cycles after it
 set copies [get_cells {deserialiser.data_hold* deserialiser.error_hold* deserialiser.data_odd_hold*
     deserialiser.error_odd_hold*}]
 set_multicycle_path -setup -start 4 -from $copies
-set_multicycle_path -hold -start 4 -from $copies
+set_multicycle_path -hold -start 7 -from $copies

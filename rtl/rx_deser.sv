@@ -22,14 +22,24 @@ module rx_deser (
     logic [7:0]  data_odd_hold;
     logic [7:0]  error_odd_hold;
     logic        load_clock;
+    logic        second_low;
+    logic        load_next;
+    logic        load_enable;
+    logic        word_early;
     logic        word_clock;
 
     // Johnson counter by eight, cleared by four cycles of reset with ck_dig running. only the feedback stage
-    // sees reset, so the other counter paths have no gate. wck is a separate copy of the first stage so that
-    // the word clock load stays off the counter's own paths.
+    // sees reset, so the other counter paths have no gate. wck is a separate copy of the first stage, taken
+    // from the third stage through a flop of its own, so that the last stage drives only the feedback gate.
+    // the copy enable is decoded a cycle early from the third stage and the inverse of the second, which a
+    // flop of its own holds, so that every 800 MHz path has at most one small gate.
     always_ff @(posedge ck_dig) begin
         johnson <= {johnson[2:0], !(johnson[3] || reset)};
-        word_clock <= !johnson[3];
+        word_early <= !johnson[2];
+        word_clock <= word_early;
+        second_low <= !johnson[0];
+        load_next <= !(johnson[2] || second_low);
+        load_enable <= load_next;
     end
 
     // the flow roots the word clock tree on this buffer, since a clock generated on the flop itself stops the
@@ -52,14 +62,15 @@ module rx_deser (
         error_fall <= {e_o, error_fall[7:1]};
     end
 
-    // both streams are copied by a gated clock that pulses while the first counter stage is high, the last
-    // time about four cycles ahead of the word load, and each copy holds for at least a cycle after the load.
-    // each stream is copied on the edge opposite to its own, half a cycle after it shifts, because the gated
-    // clock reaches the copies later than ck_dig reaches the streams: the odd copy on the rising edge of a
-    // pulse and the even copy, one bit further along, on its falling edge.
+    // both streams are copied once a word by a gated clock that pulses in the counter's all-ones state, about
+    // four cycles ahead of the word load, and each copy holds for a word. the enable comes from a flop of its
+    // own, which decodes the state one cycle ahead. each stream is copied on the edge opposite to its own, half
+    // a cycle after it shifts, because the gated clock reaches the copies later than ck_dig reaches the
+    // streams: the odd copy on the rising edge of the pulse and the even copy, one bit further along, on its
+    // falling edge.
     clock_gate load_gate (
         .clock(ck_dig),
-        .enable(johnson[0]),
+        .enable(load_enable),
         .gated(load_clock)
     );
 
