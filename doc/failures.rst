@@ -246,8 +246,69 @@ Hold repair refused while setup failed
 
 Detailed routing slower than the CI budget
    The router's pin access took four minutes and each full routing pass three to four with two threads, so
-   the first complete runs took 19 minutes against 15. The router now reuses the pin access of global routing.
-   The flow bench still took 1,262 s with every bench running in the clean-clone CI run of commit 21bdfa8.
+   the first complete runs took 19 minutes against 15. The router then reused the pin access of global
+   routing, and the flow bench still took 1,262 s with every bench running in the clean-clone CI run of
+   commit 21bdfa8. The flow now runs on four threads (see Detailed routing crashed on reused pin access).
+
+Slicer inputs short of setup at the slow corner
+   The worst setup slack at ss_n40C_1v60 was -0.245 ns, on the slicer inputs (flow/run.py on commit ded9771,
+   extracted layout). Their budget leaves 0.375 ns from the latest slicer output to the sampling edge. The
+   port buffer took 0.234 ns of it and the flop's setup 0.313 ns. The timer also derated the 0.63 ns latency
+   to the sampling flop late for the arrival and early for the capture, with no credit for the shared path,
+   which took another 0.063 ns. The slicer nets now carry no port buffer, and the sampling flops take ck_dig
+   from the root buffer of its tree. The worst setup slack at the slow corner is now 0.023 ns, on
+   error_rise[8] (flow/run.py --record on commit 161f950, extracted layout).
+
+Set flops at the slicer inputs
+   A flop with an asynchronous set (dfstp_1) needs 0.23 ns of setup at ss_n40C_1v60 against 0.33 ns for
+   dfxtp_1, but its output rises 1.19 ns after the clock against 0.65 ns. With set flops sampling the slicers
+   and no port buffers the inputs met setup, and the shift into the next stage missed it by 0.234 ns
+   (flow/run.py on commit ded9771 with the change, extracted layout). The change was not kept.
+
+Sampling flops clocked at the pin
+   Taken straight from the ck_dig pin, the sampling flops met setup by 0.043 ns. The odd streams' sampling
+   flops feed the copies directly, and the copies' gated clock arrives about 1 ns after the pin at
+   ss_n40C_1v60. The repair after global routing removed the hold repair's delay cells on those paths again,
+   and hold was left at -0.315 ns at the slow corner and -0.174 ns at the fast one (flow/run.py on commit
+   ded9771 with the change, extracted layout). The sampling flops take their clock from the root buffer
+   instead, about 0.3 ns later.
+
+Delay cells on the word load broke its setup
+   The hold check of the copies against the word load took the latency of wck up to its divider from the
+   slow corner at the fast one too, 1.27 ns for the word clock flop's output where the fast corner gives
+   about 0.35 ns (see Word clock's latency mixed between corners). Every copy drew three delay cells of
+   1.16 ns each at ss_n40C_1v60 on its path to the word register, and where the repair added a fourth, setup
+   failed by 0.90 ns after the tree (flow/run.py on commit ded9771 with the sampling flops on the root
+   buffer). The copies are written once a word again, so the next copy comes four cycles after the load,
+   and the hold check follows it. The delay cells, which took most of the 0.40 mW of the hold buffers at tt
+   (routed netlist of commit ded9771), are gone.
+
+Counter's last stage overloaded
+   With the copy enable decoded from the last counter stage beside the feedback gate and the word clock's
+   inverter, the feedback path missed setup by 0.051 ns on the extracted layout, and the enable, decoded with
+   an AND gate from the third stage, by 0.085 ns after the tree (flow/run.py on commit ded9771 with the change
+   in each case). The word clock and the copy enable are now taken from the earlier stages through flops of
+   their own, each path through one small inverting gate at most, so the last stage drives only the feedback
+   gate.
+
+Repair after global routing slowed a shift path
+   On its estimates the repair after global routing saw the 800 MHz shift paths up to 0.63 ns short. The
+   buffer that it put between two stages of the even error stream took 0.246 ns and left that path 0.049 ns
+   short on the extracted layout (flow/run.py on commit ded9771 with the changes above). The flow makes no
+   repair after global routing.
+
+Hold repair broke a shift path
+   Allowed to break setup, the hold repair after the tree put a delay cell of 1.13 ns at ss_n40C_1v60 between
+   the even data stream's first two stages for a hold shortfall of about 0.05 ns at the fast corner, and with
+   no repair after global routing that path missed setup by 0.633 ns on the extracted layout (flow/run.py on
+   commit ded9771 with the changes above). The slicer inputs no longer need hold delay, so the hold repair
+   now keeps setup.
+
+Detailed routing crashed on reused pin access
+   Two runs stopped in the detailed router, one on an assertion in its pin access and one on DRT-0218 (a
+   net's guide not connected to the design), after the repairs of global routing had added cells that the
+   pin access found before them did not cover. The router finds its own pin access again, which takes about
+   40 s on four threads.
 
 Bias and clocks
 ---------------

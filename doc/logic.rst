@@ -130,21 +130,24 @@ Front end
 ``rx_deser`` samples ``d_e`` and ``e_e`` on the rising edge of ``ck_dig`` and ``d_o`` and ``e_o`` on the
 falling edge. Each stream shifts into its own register on its own edge (9 bits for the even streams, 8 for
 the odd ones). A 4-bit Johnson counter on the rising edge divides ``ck_dig`` by eight. ``wck`` is a separate
-copy of the first counter stage, made from the inverse of the last stage and driven through a clock buffer
-(``clock_buffer``), so the word clock's load stays off the counter.
+copy of the first counter stage. It is made from the inverse of the third stage through two flops of its own
+and driven through a clock buffer (``clock_buffer``), so the last stage drives only the counter's feedback
+gate and the word clock's load stays off the counter.
 
-A clock gate on ``ck_dig`` passes a pulse on every cycle in which the first counter stage is high, four
-pulses a word. Each stream is copied on the edge of a pulse opposite to its own. The odd streams are copied
-on its rising edge and the even streams, one bit further along the extra stage, on its falling edge, so
-both copies hold the bits of one word. A copy is therefore taken half a cycle after its stream shifts,
-which the gated clock's later arrival at the copies turns into a setup and a hold margin of a few tenths of
-a nanosecond each (see Physical design). The last copies of a word are made four and three and a half
-``ck_dig`` cycles before ``wck`` rises, and the next ones one and one and a half cycles after it. ``wck``
-then loads both copies into the word registers. A word leaves on ``word`` four words after its bits reach
-the slicer pins.
+A clock gate on ``ck_dig`` passes one pulse a word, in the cycle in which the counter holds all ones. Its
+enable comes straight from a flop and is decoded two cycles earlier from the third stage and a flop that
+holds the inverse of the second stage. Each stream is copied on the edge of the pulse opposite to its own.
+The odd streams are copied on its rising edge and the even streams, one bit further along the extra stage,
+on its falling edge, so both copies hold the bits of one word. A copy is therefore taken half a cycle after
+its stream shifts, which the gated clock's later arrival at the copies turns into a setup and a hold margin
+of a few tenths of a nanosecond each (see Physical design). The copies of a word are made four and three and
+a half ``ck_dig`` cycles before ``wck`` rises, and the next ones four and four and a half cycles after it.
+``wck`` then loads both copies into the word registers. A word leaves on ``word`` four words after its bits
+reach the slicer pins.
 
-Apart from the counter's feedback gate, which also clears the counter in reset, and the inverter ahead of
-the ``wck`` stage, no path between ``ck_dig`` flip-flops has a gate.
+Apart from the counter's feedback gate, which also clears the counter in reset, the two inverters ahead of
+the counter's copies and the gate that decodes the copy enable, no path between ``ck_dig`` flip-flops has a
+gate.
 
 Word clock gating
 -----------------
@@ -570,11 +573,13 @@ Synthesis reads the SystemVerilog through slang and maps ``clock_gate`` to ``sky
 ``clock_buffer`` to a library clock buffer (``flow/clock_cells.v``). The core is placed at 45 % utilisation.
 The flow repairs and times both library corners at once (``CORNERS = slow fast``, ``ss_n40C_1v60`` and
 ``ff_n40C_1v95``), with a derate of 0.95 early and 1.05 late from the SDC and repair margins of 0.1 ns for
-setup and hold. The clock tree is built from ``clkbuf_4`` and ``clkbuf_8`` without insertion delay ahead of
-the clock gates, so that a gate takes its clock at the registers' latency. After the tree the SDC is read
-again, so that the port budgets follow the built tree, and setup and then hold are repaired (``flow/post_cts.tcl``).
-After routing and extraction, ``flow/corner_slack.tcl`` reports the worst setup and hold endpoints at each
-corner on its own.
+setup and hold. The clock tree is built from ``clkbuf_4`` and ``clkbuf_8`` without dummy loads and without
+insertion delay ahead of the clock gates, so that a gate takes its clock at the registers' latency. After the
+tree the sampling flops of the slicers are moved to the root buffer of the ``ck_dig`` tree, the SDC is read
+again, so that the port budgets follow the built tree, and setup and then hold are repaired
+(``flow/post_cts.tcl``). The hold repair may not break setup. No repair follows global routing, and the
+detailed router finds its own pin access. The flow runs on four threads. After routing and extraction,
+``flow/corner_slack.tcl`` reports the worst setup and hold endpoints at each corner on its own.
 
 ``ck_dig`` is a 1.25 ns clock. ``wck`` is generated on the clock buffer after its flop, because the tree
 builder fails on a clock generated at the flop's own output. The slicer inputs are budgeted from the clock's
@@ -582,25 +587,35 @@ arrival at the even data stream's first register, as the clock bench measures it
 earliest after ``ck_dig``, falling edge for the odd streams). The register bus and the analog controls take
 2 ns of the word period on either side of the mean arrival of ``wck``. The detector comparators enter through
 synchronisers and are held to 5 ns, and reset is asynchronous. The copies of the front end are four-cycle
-paths to the word load.
+paths to the word load, and their hold is checked against the next copy, four cycles after the load.
 
-.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow bench, clean-clone CI run of commit 21bdfa8)
+The slicer budget leaves 0.375 ns from the latest slicer output to the sampling edge, and at
+``ss_n40C_1v60`` the sampling flop's setup takes 0.30 to 0.33 ns of it. The slicer nets therefore carry no
+port buffer, which would take 0.23 ns (``flow/pre_place.tcl`` marks them before placement). The timer
+derates the latency to the sampling flop late for the arrival at the input and early for the capture and
+credits no path that the two share, so it charges a tenth of that latency. The sampling flops take
+``ck_dig`` from the root buffer of its tree, at about 0.35 ns at the slow corner instead of the leaves'
+0.63 ns, and the odd streams' flops keep the clock inverter that the flow gives each of them. The shift
+into the second stage gains the difference in setup. Taken at the pin, the odd streams' sampling flops were
+too early for the copies' hold, because they feed the copies directly.
+
+.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow/run.py --record on commit 161f950)
    :header-rows: 1
 
    * - Figure
      - Result
      - Row
    * - worst setup slack, ``ss_n40C_1v60``
-     - -0.245 ns (missed)
+     - 0.023 ns
      - flow_setup_slow, at least 0
    * - worst hold slack, ``ss_n40C_1v60``
-     - 0.069 ns
+     - 0.043 ns
      - flow_hold_slow, at least 0
    * - worst setup slack, ``ff_n40C_1v95``
-     - 0.220 ns
+     - 0.297 ns
      - flow_setup_fast, at least 0
    * - worst hold slack, ``ff_n40C_1v95``
-     - 0.109 ns
+     - 0.076 ns
      - flow_hold_fast, at least 0
    * - detailed routing violations
      - 0
@@ -608,14 +623,15 @@ paths to the word load.
    * - derate read back from the final SDC
      - 5 %
      - flow_derate, at least 5 %
-   * - wall time of the flow bench, two threads
-     - 1,262 s
-     - the plan's 15 minutes (missed)
+   * - wall time of the flow bench, four threads, no other bench running
+     - 580 s
+     - the plan's 15 minutes
 
-The slow corner's setup is still missed, and its row stays in the list of open items. Timing the whole
-logic for the first time showed word-clock paths far over their period and clock-tree effects on the front
-end's copies, and the fixes made so far are recorded in Design failures (section Logic flow). Detailed
-routing takes about half of the flow's time.
+Every row of the flow is met. The worst setup path at the slow corner is a slicer input
+(``deserialiser.error_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
+the repair. Detailed routing, its pin access included, takes 393 s of the run. The clean-clone CI run of
+commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches, and the wall time
+on four threads in CI is not yet measured.
 
 Power
 -----
@@ -640,28 +656,31 @@ The lane bench cannot read the flow bench's results, so ``flow/run.py --record``
 into ``flow/logic_power_tt.toml`` with the commit it was taken on, the lane bench adds that figure to the
 energy, and the flow bench holds its fresh figure within 5 % of the record (row flow_power_record).
 
-.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow bench, clean-clone CI run of commit 21bdfa8)
+.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow/run.py --record on commit 161f950)
    :header-rows: 1
 
    * - Part
      - Data (mW)
      - Training average (mW)
    * - sequential
-     - 2.684
-     - 3.663
+     - 2.313
+     - 3.301
    * - combinational
-     - 0.662
-     - 0.817
+     - 0.292
+     - 0.446
    * - clock tree
-     - 2.302
-     - 3.262
+     - 1.383
+     - 2.094
    * - total
-     - 5.648
-     - 7.742
+     - 3.989
+     - 5.840
 
 The training average covers 3,388 words from the fall of ``det_pd`` to the first data word. The data-state
-total is about 3.8 times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to the logic,
-and the clock tree of the 800 MHz front end and its flops take most of it.
+total is about 2.7 times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to the
+logic, and the 800 MHz front end's flops and clock tree still take most of it. It was 5.65 mW in the
+clean-clone CI run of commit 21bdfa8. The copies now take one pulse of the gated clock a word instead of
+four, the tree builder adds no dummy loads (the largest, a ``bufinv_16`` on a ``ck_dig`` leaf, took
+0.21 mW on the routed netlist of commit ded9771), and the copies' paths to the word registers no longer carry delay cells.
 
 Before the flow existed the power was estimated on the synthesised netlist without wires or clock tree, at
 2.70 mW in data. The routed figure is higher chiefly by the clock tree of the 800 MHz front end.
