@@ -864,6 +864,21 @@ Third attempt: target at the centre, tracking low-pass
    slicer's neighbour comparison that the plan allows can move a landing by one code, which does not cover
    misses of three.
 
+Energy
+------
+
+Energy per bit over the stretch row
+   The stretch row asks for at most 12 pJ/bit at tt, 19.2 mW at 1.6 Gb/s. Three attempts are recorded. First
+   attempt: the detector's own power-down in the data state, which takes its band-pass, reference buffers,
+   comparator preamplifiers and comparator clock off the supply (Detector, above). Second attempt: the 800 MHz
+   clock tree of rx_logic built from ``clkbuf_4`` and ``clkbuf_8`` only, after the largest buffers took
+   1.2 mW at tt (Logic flow, above). With both, the clean-clone CI run of commit 21bdfa8 gave 9.99 pJ/bit for
+   the analog lane and 5.65 mW for the routed logic, about 13.5 pJ/bit. Third attempt: the front end's copies
+   taken once a word, its counter reworked and the tree without dummy loads, 3.99 mW for the routed logic
+   (flow/run.py --record on commit 161f950), about 12.5 pJ/bit. The analog lane takes about 16 mW, most of it
+   in the CTLE's and summers' tails, which the chain's headroom at the slow corners sets (Summer, above), and
+   the logic's 800 MHz front end still takes most of its power in flops and clock tree.
+
 Layout of dfe_half
 ------------------
 
