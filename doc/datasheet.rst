@@ -286,7 +286,7 @@ Performance
 -----------
 
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run``) of
-commit 21bdfa8, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer benches simulate the
+commit d8b6216, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer benches simulate the
 extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has it. The channels
 are the project's own RLGC models and no compliance with a standard is claimed. A transistor run of a few
 hundred bits proves no low error rate, and ngspice's devices carry no noise in transient, so the error rows
@@ -377,7 +377,7 @@ give the count of bits compared and no rate.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 12.77 pJ/bit (missed)
+     - 12.48 pJ/bit (missed)
      - tt
      - extracted dfe_half and rx_logic's recorded routed power
 
@@ -458,11 +458,11 @@ give the count of bits compared and no rate.
      - schematic
    * - rx_logic setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - -0.245 ns (missed) and 0.220 ns
+     - 0.023 and 0.297 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.069 and 0.109 ns
+     - 0.043 and 0.076 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic detailed routing violations, and the derate read back
      - 0, at least 5 %
@@ -575,7 +575,7 @@ model at each phase with Gaussian noise and Gaussian random jitter. It is an est
 slicer's random offset, crosstalk, supply noise and the bench clock's own jitter, and the error rows of the
 specification remain counts of bits simulated.
 
-.. list-table:: Model bench, clean-clone CI run of commit 21bdfa8, 16 dB channel at the adapted codes
+.. list-table:: Model bench, clean-clone CI run of commit d8b6216, 16 dB channel at the adapted codes
    :header-rows: 1
 
    * - Corner
@@ -617,7 +617,8 @@ takes less than in training. The table gives each block's supply power at tt in 
 come from their block benches on the schematic (dfe_half from its extraction), the detector from the detector
 bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
 b9cde1c), and rx_logic from the flow bench, OpenSTA's report_power at tt_025C_1v80 on the routed netlist with
-its parasitics and the activity of a gate-level run in Icarus (clean-clone CI run of commit 21bdfa8). Asleep, the detector keeps its squarers and
+its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 161f950,
+which the flow bench reproduced to 0.00 % in the clean-clone CI run of commit d8b6216). Asleep, the detector keeps its squarers and
 integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
@@ -653,19 +654,18 @@ reference buffers, comparator preamplifiers and comparator clock.
      - 0.53
      - clock, schematic, CI run of 6824d91
    * - rx_logic
-     - 5.65
-     - 7.74
-     - flow, routed netlist, CI run of 21bdfa8
+     - 3.99
+     - 5.84
+     - flow, routed netlist, CI run of d8b6216
    * - total
-     - 21.66
-     - 25.04
+     - 20.00
+     - 23.14
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
-the extracted dfe_half), 9.99 pJ/bit at 1.6 Gb/s, and adds rx_logic's recorded power. In the clean-clone CI
-run of commit 21bdfa8 the record still held 4.45 mW from an earlier routed run, for 12.77 pJ/bit against the
-stretch row's 12. The same run's flow gave 5.65 mW (3.53 pJ/bit), which the record now holds, for about
-13.5 pJ/bit, so the stretch row is missed. The detector's squarers and
+the extracted dfe_half), 9.99 pJ/bit at 1.6 Gb/s, and adds rx_logic's recorded 3.99 mW (2.49 pJ/bit), for
+12.48 pJ/bit in the clean-clone CI run of commit d8b6216 against the stretch row's 12, which stays missed
+after three recorded attempts (Design failures, Energy). The detector's squarers and
 integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a
 gate-level run from the fall of det_pd to the first data word.
 
@@ -673,7 +673,7 @@ Each dfe_half takes 3.76 mW at tt in the slicer bench (its slicers clocked at 80
 the bias cell), of which the summer bench gives 2.86 mW to the summer. The CTLE takes more than the 4.3 mW of
 the plan, because its tails carry 16 units a side so that stage 1 stays linear with the shorter loads that keep
 its output pole above 2.5 GHz. Each summer carries 15 tail units a side (1.5 mA at tt) for the chain's headroom
-at the slow corners. rx_logic takes about 3.8 times the 1.5 mW of the plan, 2.30 mW of it in its clock tree
+at the slow corners. rx_logic takes about 2.7 times the 1.5 mW of the plan, 1.38 mW of it in its clock tree
 (Receiver logic, section Power).
 
 Layout
@@ -731,23 +731,24 @@ commit).
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 70.2 CPU
-seconds at tt against the plan's 400, and 70.1, 70.0 and 64.9 s at ss_hot, ss_cold and ff_cold, as the deck's
-own ngspice process used them in the clean-clone CI run of commit 21bdfa8, with every bench of the four
-corners running at once. The clean-clone CI run of commit b9cde1c had given 241.3 to 265.3 s for the same
-deck, so the figure depends strongly on the machine and its load. Four
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 142.4 CPU
+seconds at tt against the plan's 400, and 145.0, 125.7 and 145.5 s at ss_hot, ss_cold and ff_cold, as the
+deck's own ngspice process used them in the clean-clone CI run of commit d8b6216, with every bench of the four
+corners running at once. The clean-clone CI runs of commits 21bdfa8 and b9cde1c had given 64.9 to 70.2 s and
+241.3 to 265.3 s for the same deck, so the figure depends strongly on the machine and its load. Four
 measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
 precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,
 and the extracted fingers of dfe_half merged into one instance each. Each moved the eye and the sampling
 margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer at ff_cold by some 200 ps and
 is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
 alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
-bench took 205.4 to 207.9 CPU s at tt, ss_hot and ss_cold and 259.5 s at ff_cold in the CI run of 21bdfa8,
-against its budget of 240, which ff_cold misses (signoff/pending). Its noise and jitter decks take about 25 s
-a corner. The flow bench took 1,262 s of wall time on two threads against the plan's 15 minutes.
+bench took 133.5, 148.6, 147.0 and 202.3 CPU s at tt, ss_hot, ss_cold and ff_cold in the CI run of d8b6216,
+against its budget of 240. At ff_cold every operating point of its decks falls back to gmin stepping, so it
+takes the longest (Link model, section Characterisation time). The flow bench took 629 s of wall time on
+four threads against the plan's 15 minutes.
 
 ``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and both
-faults) passed in the same CI run. The whole CI run took 23 minutes 41 seconds on 8 cores.
+faults) passed in the same CI run. The whole CI run took 21 minutes 55 seconds on 8 cores.
 
 The summer, clock, wake and slicer_offset benches are plain ngspice decks in benches/, each followed by a
 post script that reads the files the deck wrote and prints the figures. The summer deck sweeps every tap code

@@ -630,8 +630,9 @@ too early for the copies' hold, because they feed the copies directly.
 Every row of the flow is met. The worst setup path at the slow corner is a slicer input
 (``deserialiser.error_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
 the repair. Detailed routing, its pin access included, takes 393 s of the run. The clean-clone CI run of
-commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches, and the wall time
-on four threads in CI is not yet measured.
+commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches. In the clean-clone
+CI run of commit d8b6216 the flow bench took 629 s on four threads beside the other benches and gave the
+same figures as the table, with the power record reproduced to 0.00 %.
 
 Power
 -----

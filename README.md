@@ -31,7 +31,7 @@ ladder, caught by dlev_range) and a circuit fault (each termination side's four 
 instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), from the
-clean-clone CI run of commit 21bdfa8. The lane deck runs with the detector asleep, as the data state has it.
+clean-clone CI run of commit d8b6216. The lane deck runs with the detector asleep, as the data state has it.
 The error rows count bits compared and prove no low error rate, because ngspice's devices carry no noise in
 transient.
 
@@ -48,17 +48,18 @@ transient.
 | adapted CTLE code and tap against the best model eye | 1 step | 3 and 5 steps (missed, pending) | model |
 | adaptation time | 4,000 words | 3,633 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 12.77 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
+| energy per bit at tt (stretch) | 12 pJ/bit | 12.48 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
 | data level at the adapted codes | 150 to 250 mV | 155.2 to 306.5 mV (missed at ss_hot) | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
-| lane deck CPU time at tt | 400 s | 70.2 s | ngspice's own resource use |
-| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup -0.245 ns at ss_n40C_1v60 (missed), others 0.069 to 0.220 ns | OpenROAD flow, routed and extracted |
+| lane deck CPU time at tt | 400 s | 142.4 s | ngspice's own resource use |
+| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.023 ns at ss_n40C_1v60, others 0.043 to 0.297 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
-The energy adds the analog lane's supply in the deck (9.99 pJ/bit at tt) and rx_logic's recorded 4.45 mW
-from an earlier routed run. The routed logic of the same run takes 5.65 mW in data at the typical Liberty
-corner (the flow bench's report_power with its parasitics and the activity of a gate-level run), chiefly in
-the 800 MHz clock tree, which puts the energy near 13.5 pJ/bit, over the stretch row. The
+The energy adds the analog lane's supply in the deck (9.99 pJ/bit at tt) and rx_logic's recorded 3.99 mW
+(2.49 pJ/bit), which the flow bench of the same run reproduced to 0.00 % at the typical Liberty corner (its
+report_power with the routed parasitics and the activity of a gate-level run), so the stretch row is missed
+after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
+most of the logic's power. The
 detector sleeps in data (0.43 mW against 1.72 mW awake) and wakes within 992.5 ns from det_pd and 1082.5 ns at
 power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
 settle before calibration. The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner
@@ -70,9 +71,10 @@ detector's ratio at ss_cold are missed after three recorded attempts as well.
 
 The logic's bench passes 21 cases and fails 1 (the training case, the same adaptation miss), with no unknown
 output after reset. rx_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.py`, the bench
-flow) with the slow and fast corners and a 5 % derate. It routes with no violation and meets hold at both
-corners and setup at the fast one, but misses setup at ss_n40C_1v60 by 0.245 ns, and the flow took 21
-minutes against the plan's 15. The model adds the noise of the termination, CTLE, summer and slicer and the
+flow) with the slow and fast corners and a 5 % derate. It routes with no violation and meets setup and
+hold at both corners, with 0.023 ns of setup slack left at ss_n40C_1v60 on the slicer inputs, and the flow
+bench took 629 s of wall time on four threads. The whole CI run took 21 minutes 55 seconds on 8 cores. The
+model adds the noise of the termination, CTLE, summer and slicer and the
 jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
 (doc/img/bathtub.png). At tt it assumes 1.50 mV rms of noise at the summer output and 0.13 ps rms of random
 jitter, and its BER estimate at the eye centre is far below 1e-100 at every corner, which says only that
