@@ -88,6 +88,7 @@ cwoutlargen outlargen 0 20f
 
 * every operating point of this deck needs gmin stepping, so the direct iterations are skipped
 .option noopiter
+.option klu
 
 .control
 set num_threads=1
@@ -131,7 +132,7 @@ foreach state awake asleep
   alter vsmalln ac=-0.5
 
   * both swings at code 0 for four periods
-  tran 20p 80n 0 50p
+  tran 20p 80n 0 200p
   wrdata {$state}_swing.txt v(insmallp)-v(insmalln) v(midsmallp)-v(midsmalln) v(inlargep)-v(inlargen) v(midlargep)-v(midlargen)
 end
 .endc
