@@ -810,7 +810,7 @@ Extracted fingers evaluated one by one
    one by one, with the same eye height, margin and energy within 0.002 %, and the ff_cold deck gave the
    same figures to 0.001 mV.
 
-Wake and tone decks over a minute
+Block decks over a minute
    The plan gives every block bench under a minute. On this machine with eight other ngspice and flow jobs
    running, the wake deck took 120 s of wall time at tt through ``signoff sim`` on commit ded9771, of which its
    three detector transients took about 30 s each, and the detector_tone deck took 96 s, 80 s of it in its
@@ -822,6 +822,78 @@ Wake and tone decks over a minute
    switching sets the time. For detector_tone a largest step of 100 ps gave 98.2 s against 84.8 s of
    analysis, since the step control, not the largest step, sets the 13,600 timepoints. Both decks stay whole,
    and the budget stays listed in signoff/pending.
+
+   The CPU time (user and system) of the slower decks was then measured with ``signoff sim signoff/lane.toml
+   BENCH --corner C`` on one core each, at most four benches at once on this machine, on the schematic. The
+   table gives the unchanged decks of commit d8b6216 and the decks of commit 0418627, where only the ctle deck
+   differs. Runs of the same deck varied by up to 20 % (a copy of the tt wake deck took 130 to 158 s in three
+   hand runs), so a saving of a few per cent can't be told from the scatter.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - ctle, commit d8b6216
+        - 67.7
+        - 63.6
+        - 79.2
+        - 83.4
+      * - ctle, commit 0418627
+        - 35.3
+        - 44.5
+        - 48.7
+        - 52.2
+      * - detector
+        - 62.9
+        - 62.8
+        - 65.1
+        - 78.7
+      * - detector_supply
+        - 68.5
+        - 74.3
+        - 73.2
+        - 67.3
+      * - summer
+        - 23.8
+        - 59.95
+        - not run
+        - not run
+      * - wake
+        - 134.4
+        - not run
+        - not run
+        - not run
+
+   The ctle deck spent about 60 of its 83 s at ff_cold in 34 operating points, each with dynamic gmin
+   stepping, and most of the rest in its two 80 ns swing transients, where the 50 ps largest step set 1,650
+   timepoints. The swing is read as the median of each plateau, so a largest step of 200 ps gives the same
+   figures at all four corners, and the deck took 54.3, 49.6, 52.9 and 74.0 s at tt, ss_hot, ss_cold and
+   ff_cold with it. KLU in place of Sparse then brought the deck to the second row of the table, again with
+   every printed figure and row value unchanged at the four corners. Both changes are kept.
+
+   Detector, first attempt. A largest step of 60 ps in the 440.75 ns transient, which the 30 ps print step
+   caps otherwise, took 40.3 s at tt (a copy of the tt deck run by hand, four runs at once), but the ratio
+   moved from 1.101 to 1.138 dB, the band level from 7.548 to 7.623 mV and the half-amplitude ratio from
+   -0.068 to -0.062 dB. The figures depend on the step, so the 30 ps step stays. Second attempt. KLU kept
+   every figure at the four corners and took 65.9, 61.7, 60.0 and 76.6 s, within the scatter of the first
+   runs. The 16 single-point AC runs of the trim search take about 3 s of the deck, and the transient ends two
+   pattern periods after the squarer has settled, so neither can be cut. The bench stays over a minute.
+
+   Detector supply, first attempt. A largest step of 100 ps in place of 50 ps, on a copy of the ss_cold deck,
+   took 3,241 timepoints against 4,815 and 70.1 s against 73.2 s, but moved the awake current from 834.5 to
+   835.0 uA and the excess of the slept detector from -8.50 to -8.49 %. Second attempt. KLU took 78.5, 55.4,
+   74.3 and 64.1 s at tt, ss_hot, ss_cold and ff_cold and moved sleep_excess_pct at ss_hot from -9.58 to
+   -9.57 %. Neither is kept. The current is averaged from 100 to 180 ns and each of the three detectors needs
+   its own supply, so the transient and the circuit are both needed, and the bench stays over a minute.
+
+   Wake, fourth attempt. KLU on a copy of the tt deck took 133.3 s against 134.4 s, with the same figures. In
+   a hand run of that copy the front-end transient took 11 s and each detector transient 45 to 52 s for about
+   6,950 timepoints. The detector cases take their settled levels from the last eight comparator decisions,
+   so the 1220 ns transients can't be shortened without moving the figures.
 
 Model-row fault no longer caught
    The planted slip in the bias cell's reference ladder, with the vr_hi buffer one segment below its tap, gave
