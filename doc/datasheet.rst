@@ -743,12 +743,15 @@ margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer
 is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
 alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
 bench took 133.5, 148.6, 147.0 and 202.3 CPU s at tt, ss_hot, ss_cold and ff_cold in the CI run of d8b6216,
-against its budget of 240. At ff_cold every operating point of its decks falls back to gmin stepping, so it
+and 175.0, 183.1, 174.9 and 246.0 s in the clean-clone CI run of commit f36823b, which changes only the ctle
+deck and documents, against its budget of 240, so ff_cold can miss it on a loaded machine (signoff/pending).
+At ff_cold every operating point of its decks falls back to gmin stepping, so it
 takes the longest (Link model, section Characterisation time). The flow bench took 629 s of wall time on
-four threads against the plan's 15 minutes.
+four threads against the plan's 15 minutes, and 677 s in the CI run of f36823b.
 
 ``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and both
-faults) passed in the same CI run. The whole CI run took 21 minutes 55 seconds on 8 cores.
+faults) passed in the same CI run. The whole CI run took 21 minutes 55 seconds on 8 cores, and that of f36823b
+24 minutes 56 seconds, with the same figures but the CPU times.
 
 The summer, clock, wake and slicer_offset benches are plain ngspice decks in benches/, each followed by a
 post script that reads the files the deck wrote and prints the figures. The summer deck sweeps every tap code

@@ -480,7 +480,9 @@ Model bench slowest at ff_cold
    its 20 mV sweep, the ctle deck reads its levels from the operating points of its first and last ac
    analyses, and the receiver noise deck skips Newton wherever the slicer noise deck needed gmin stepping.
    Side by side on a loaded machine (``signoff sim signoff/lane.toml model`` on commits ded9771 and 767403c)
-   ff_cold fell from 197.5 to 168.5 CPU s with every printed figure unchanged at the four corners. Five other
+   ff_cold fell from 197.5 to 168.5 CPU s with every printed figure unchanged at the four corners. In the
+   clean-clone CI runs of commits d8b6216 and f36823b it took 202.3 and 246.0 CPU s at ff_cold against the
+   plan's 240, so the budget is still missed on a loaded machine. Five other
    changes were measured and not kept: ten points a period in the squarer transient (squarer_bp moved by
    2.7 % at ff_cold and 6.0 % at tt), source stepping in the ctle deck (slower and the training-state CTLE
    moved by 0.4 %), KLU in the ctle deck (about three times the iterations), and skipping Newton in the clock
