@@ -75,7 +75,8 @@ flow) with the slow and fast corners and a 5 % derate. It routes with no violati
 hold at both corners, with 0.023 ns of setup slack left at ss_n40C_1v60 on the slicer inputs, and the flow
 bench took 629 s of wall time on four threads. The whole CI run took 21 minutes 55 seconds on 8 cores,
 and 24 minutes 56 seconds for commit f36823b, which changes only the ctle deck and documents and gave the
-same figures. The model adds the noise of the termination, CTLE, summer and slicer and the jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
+same figures. The model adds the noise of the termination, CTLE, summer and slicer and the jitter of
+clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
 (doc/img/bathtub.png). At tt it assumes 1.50 mV rms of noise at the summer output and 0.13 ps rms of random
 jitter, and its BER estimate at the eye centre is far below 1e-100 at every corner, which says only that
 device noise does not limit this eye. signoff/pending lists every row that is not met, with its reason. The
