@@ -89,6 +89,7 @@ xsquare2 cm cm sqp2 sqn2 low t0 t1 t2 t3 sqint2 sqidle2 sqtop2 vbn_squarer VDD 0
 
 * every operating point of this deck needs gmin stepping, so the direct iterations are skipped
 .option noopiter
+.option klu
 
 .control
 set num_threads=1

@@ -892,6 +892,16 @@ Block decks over a minute
    -9.57 %. Neither is kept. The current is averaged from 100 to 180 ns and each of the three detectors needs
    its own supply, so the transient and the circuit are both needed, and the bench stays over a minute.
 
+   Third attempts on both decks. Gear integration took 98.5 s against 97.4 s for the detector deck at tt and
+   moved its ratio from 1.101 to 1.128 dB, and 161.7 s against 152.9 s for the supply deck at tt with the same
+   figures (``signoff sim`` on copies of commit 2c26262, four runs at once). Neither is kept.
+
+   Tone deck. Gear took 210.7 s against 132.4 s at tt and moved the tone power from 11.92 to 12.08 mV. KLU
+   gave every printed figure unchanged at the four corners and took 109.6, 98.8, 139.8 and 287.8 s at tt,
+   ss_hot, ss_cold and ff_cold against 132.4, 138.9, 160.7 and 350.6 s for the unchanged deck (same runs,
+   four to six at once), so it is kept. The deck stays over a minute, and ff_cold, where every operating
+   point ends in gmin stepping, takes the longest.
+
    Wake, fourth attempt. KLU on a copy of the tt deck took 133.3 s against 134.4 s, with the same figures. In
    a hand run of that copy the front-end transient took 11 s and each detector transient 45 to 52 s for about
    6,950 timepoints. The detector cases take their settled levels from the last eight comparator decisions,
