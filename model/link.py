@@ -198,61 +198,69 @@ class Link:
         """Eye height at every tap code for one CTLE code, the same figure as eye() gives."""
         return self.openings(ctle, state)["height_mv"]
 
-    def openings(self, ctle, state=DATA):
-        """Height, data level and opening ratio at every tap code for one CTLE code.
+    def _windows(self):
+        """Slices of the phase grid within half a UI and within one UI either side of the main cursor."""
+        peak = int(round(2 * self.per_ui))
+        span = int(round(self.per_ui))
+        return slice(peak - span // 2, peak + span // 2 + 1), slice(peak - span, peak + span + 1)
 
-        The clock is placed as in eye(). The height is the largest opening over the waveform offsets, the
-        smaller of the two paths, and the data level is the mean summer output for a one at the clock edge.
-        The ratio is the largest over the offsets of the smaller path's opening over its own data level at
-        the same offset.
+    def openings(self, ctle, state=DATA):
+        """Height, data level, opening ratio and clock index at every tap code for one CTLE code, each at the
+        centre of its own eye.
+
+        The centre is the middle of the eye's width, the span of phases over which the smaller of the two
+        paths' inner openings is positive, taken on the span that holds the largest opening within half a UI
+        of the main cursor and kept within that half UI. A closed eye takes the phase of its largest opening.
+        Height is the opening at the centre, the data level the mean summer output for a one there, and the
+        ratio the smaller path's opening over its own data level at the same instant.
         """
         _check_code("ctle", ctle, CTLE_CODES)
+        key = ("openings", ctle, check_state(state))
+        if key in self._pulses:
+            return self._pulses[key]
         phases, even, odd = self._eye_arrays(ctle, state)
-        span = int(round(self.per_ui))
-        half = span // 2
-        offsets = np.arange(-half, half + 1)
+        centre, reach = self._windows()
         weights = self.tap_mv[:, None, None]
 
         # ones first, so that each symbol class is a slice rather than a masked copy
         order = np.argsort(self.symbols < 0, kind="stable")
         count = int(np.sum(self.symbols > 0))
-        even, odd = even[:, order], odd[:, order]
+        even, odd = even[reach][:, order], odd[reach][:, order]
         previous, older = (pattern[order] for pattern in self._previous)
 
         def opening(values):
             return values[..., :count].min(axis=-1) - values[..., count:].max(axis=-1)
 
-        def tap_shape(skew, offsets_ps):
-            elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
-            fraction = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0) / self.tap_tau_ps), 0.0)
-            return fraction[:, None] * previous + (1 - fraction[:, None]) * older
+        def tap_shape(skew):
+            elapsed = self.ui + skew - self.clk_to_q_ps - self.tap_delay_ps
+            fraction = 1 - math.exp(-elapsed / self.tap_tau_ps) if elapsed > 0 else 0.0
+            return fraction * previous + (1 - fraction) * older
 
         # clock sweep, tap timing tied to the clock
-        skews = (self.delay_e - self.delay_o, self.delay_o - self.delay_e)
-        centre = slice(span, 3 * span)
-        sweep = np.minimum(opening(even[None, centre] - weights * tap_shape(skews[0], np.zeros(1))),
-                           opening(odd[None, centre] - weights * tap_shape(skews[1], np.zeros(1))))
-
-        # fixed clock, waveform offsets within one ui
-        clocks = span + np.argmax(sweep, axis=1)
-        rows = clocks[:, None] + offsets[None, :]
-        values_even = even[rows] - weights * tap_shape(skews[0], offsets * self.step_ps)[None]
-        values_odd = odd[rows] - weights * tap_shape(skews[1], offsets * self.step_ps)[None]
+        values_even = even[None] - weights * tap_shape(self.delay_e - self.delay_o)
+        values_odd = odd[None] - weights * tap_shape(self.delay_o - self.delay_e)
         open_even, open_odd = opening(values_even), opening(values_odd)
-        level_even = values_even[..., :count].mean(axis=-1)
-        level_odd = values_odd[..., :count].mean(axis=-1)
+        smaller = np.minimum(open_even, open_odd)
+        first, last = centre.start - reach.start, centre.stop - 1 - reach.start
+        clocks = np.array([eye_centre(row, first, last) for row in smaller])
+
+        taps = np.arange(TAP_CODES)
+        open_even, open_odd = open_even[taps, clocks], open_odd[taps, clocks]
+        level_even = values_even[taps, clocks, :count].mean(axis=-1)
+        level_odd = values_odd[taps, clocks, :count].mean(axis=-1)
 
         # a level at or below zero lies outside the bit, where a ratio means nothing
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.minimum(np.where(level_even > 0, open_even / level_even, -np.inf),
                                np.where(level_odd > 0, open_odd / level_odd, -np.inf))
-        return {"height_mv": np.minimum(open_even, open_odd).max(axis=1),
-                "level_mv": 0.5 * (level_even[:, half] + level_odd[:, half]),
-                "ratio": ratio.max(axis=1)}
+        self._pulses[key] = {"height_mv": np.minimum(open_even, open_odd),
+                             "level_mv": 0.5 * (level_even + level_odd), "ratio": ratio,
+                             "clock": reach.start + clocks}
+        return self._pulses[key]
 
     def eye_samples(self, ctle, tap, state=DATA, reach_ui=0.5):
         """Summer output of every PRBS7 bit on each path at waveform offsets of up to reach_ui from the clock
-        that eye() places, with correct decisions in the tap.
+        at the centre of the eye, with correct decisions in the tap.
 
         Returns the offsets in ps and one array a path, offsets by bits, with the clock's index into the
         phase grid and that grid. The tap's timing holds for offsets within one UI.
@@ -263,13 +271,7 @@ class Link:
             raise ValueError(f"eye_samples: reach of {reach_ui} UI outside 0 to 1")
         phases, even, odd = self._eye_arrays(ctle, state)
         span = int(round(self.per_ui))
-
-        # clock sweep, tap timing tied to the clock
-        tap_even, tap_odd = self._tap_terms(tap)
-        centre = slice(span, 3 * span)
-        sweep = np.minimum(measure.openings(even[centre] - tap_even, self.symbols),
-                           measure.openings(odd[centre] - tap_odd, self.symbols))
-        clock = span + measure.best_index(sweep)
+        clock = int(self.openings(ctle, state)["clock"][tap])
 
         # fixed clock, waveform offsets within reach
         half = int(span * reach_ui)
@@ -277,6 +279,11 @@ class Link:
         tap_even, tap_odd = self._tap_terms(tap, offsets * self.step_ps)
         return {"offsets_ps": offsets * self.step_ps, "even": even[clock + offsets] - tap_even,
                 "odd": odd[clock + offsets] - tap_odd, "clock": clock, "phases": phases}
+
+    def first_post_cursor(self, ctle, state=None):
+        """h1 of the summer output at the even path's clock, in mV."""
+        state = self.state if state is None else state
+        return float(self._cursors("summer", ctle, self.phase_e, state=state)[PRE + 1])
 
     def eye(self, ctle, tap, dlev=None, state=DATA):
         """Summer output eye over a PRBS7 period, the smaller of the two paths."""
@@ -438,6 +445,23 @@ class Link:
             "det_hi": self.det_hi, "det_lo": self.det_lo,
             "sent": _pack(sent), "sent_e": _pack(sent[0::2]), "sent_o": _pack(sent[1::2]),
         }
+
+
+def eye_centre(opening, first, last):
+    """Index of the eye's centre: the middle of the positive span that holds the largest opening between first
+    and last (the earliest on a tie), kept between them, or that largest opening where the eye is closed."""
+    opening = np.asarray(opening, dtype=float)
+    if not 0 <= first <= last < opening.size:
+        raise measure.EyeError(f"eye_centre: window {first}..{last} outside {opening.size} phases")
+    peak = first + measure.best_index(opening[first:last + 1])
+    if opening[peak] <= 0:
+        return peak
+    closed = np.flatnonzero(opening <= 0)
+    low = closed[closed < peak]
+    high = closed[closed > peak]
+    start = low[-1] + 1 if low.size else 0
+    stop = high[0] - 1 if high.size else opening.size - 1
+    return int(min(max((start + stop) // 2, first), last))
 
 
 def _pack(bits):

@@ -25,15 +25,8 @@ from detector_measure import (  # noqa: E402
     settled_mean,
     window_mean,
 )
-from model.detector import (  # noqa: E402
-    adaptation,
-    interpolated_peak,
-    loop_code,
-    pattern_samples,
-    square_law,
-    thresholds,
-    window_db,
-)
+from model.detector import interpolated_peak, square_law, window_db  # noqa: E402
+from model.landing import adaptation, loop_code, pattern_samples, thresholds  # noqa: E402
 from model.link import Link  # noqa: E402
 from model.nominal import nominal_params  # noqa: E402
 from sim.spice import SimulationError  # noqa: E402
@@ -390,9 +383,9 @@ def test_interpolated_peak_fails_on_end_code_flat_or_garbled_levels():
 def test_window_and_thresholds_follow_the_registers():
     assert window_db(8) == pytest.approx(10 * math.log10(72 / 56))
     assert window_db(0) == 0.0
-    assert thresholds(100, 40, 8) == (141, 109)
-    assert thresholds(100, 20, 8) == (70, 55)
-    assert thresholds(100, 40, 8, correction_db=10 * math.log10(2)) == (255, 219)
+    assert thresholds(100, 40, 8, slope=0) == (141, 109)
+    assert thresholds(100, 20, 8, slope=0) == (70, 55)
+    assert thresholds(200, 40, 8, slope=0) == (255, 219)
     for ratio, band in ((0, 8), (64, 8), (40, 16), (40, -1)):
         with pytest.raises(ValueError):
             thresholds(100, ratio, band)
@@ -447,7 +440,7 @@ def test_threshold_code_of_a_steady_level():
 
 
 def test_adaptation_lands_every_channel_inside_the_codes():
-    result = adaptation(nominal_params(), 32, 8, 0.4, channels=(6, 16))
+    result = adaptation(nominal_params(), 32, 8, channels=(6, 16))
     assert 1 <= result["trim"] <= 14 and abs(result["offset"]) <= 0.5
     for row in result["channels"].values():
         assert 0 <= row["best"] <= 15 and 0 <= row["landed"] <= 15

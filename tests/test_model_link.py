@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import eye as measure
 from model.bench import idle_case, word_errors
 from model.link import Link
 from model.nominal import nominal_params
@@ -64,7 +65,13 @@ def test_tables_match_single_eyes(link):
         table = link.openings(ctle)
         for tap in (0, 13, 31):
             eye = link.eye(ctle, tap)
-            assert table["height_mv"][tap] == pytest.approx(eye["height_mv"])
+            samples = link.eye_samples(ctle, tap)
+            centre = int(np.flatnonzero(samples["offsets_ps"] == 0)[0])
+            at_clock = min(measure.openings(samples["even"][centre], link.symbols)[0],
+                           measure.openings(samples["odd"][centre], link.symbols)[0])
+            assert samples["clock"] == table["clock"][tap]
+            assert table["height_mv"][tap] == pytest.approx(at_clock)
+            assert table["height_mv"][tap] <= eye["height_mv"] + 1e-9
             assert table["level_mv"][tap] == pytest.approx(eye["level_mv"])
     assert np.array_equal(link.tables["height_mv"][9], link.heights(9))
 

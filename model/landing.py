@@ -1,0 +1,205 @@
+import numpy as np
+
+from model import eye as measure
+from model.detector import BAND_STEPS, Detector, interpolated_peak, square_law, window_db
+from model.link import CURSORS, PRE
+from model.params import CTLE_CODES, DATA, TRAINING
+from model.search import best_link
+
+RATIO_STEPS = 32
+START_CODE = 7
+PATTERN_SUBSAMPLES = 16
+CHANNELS = (6, 8, 10, 12, 14, 16)
+
+# det_cal's arithmetic: the target r in 1/512, the peak offset in 1/16 trim code, SLOPE and the corner term in
+# 1/512 per trim code, the loss term in 1/512 of the Nyquist code, referred to trim code 8
+FINE_STEPS = 512
+SLOPE = -67
+TRIM_REFERENCE = 8
+TILT_LIMIT = 127
+THRESHOLD_TOP = 255
+
+
+def target_fine(ratio, peak_offset=0, trim=TRIM_REFERENCE, corner=0, slope=SLOPE):
+    """Target ratio in 1/512 as det_cal forms it: r, the peak-offset correction and the corner term, at least 0."""
+    if not 0 < ratio < 64:
+        raise ValueError(f"target ratio {ratio} outside 1..63")
+    if not -8 <= peak_offset <= 8 or not 0 <= trim < 16:
+        raise ValueError(f"trim {trim} with peak offset {peak_offset} outside the trim range")
+    if not -TILT_LIMIT - 1 <= corner <= TILT_LIMIT:
+        raise ValueError(f"corner term {corner} outside -128..127")
+    position = 16 * (trim - TRIM_REFERENCE) + peak_offset
+    fine = 16 * ratio + ((slope * peak_offset + 8) >> 4) + ((corner * position + 8) >> 4)
+    return max(fine, 0)
+
+
+def thresholds(power, ratio, band, peak_offset=0, trim=TRIM_REFERENCE, corner=0, loss=0, nyquist=0, slope=SLOPE):
+    """thr_hi and thr_lo codes: (P r + N t) (1 +- d), r with its corrections, t the loss term, N the Nyquist
+    code at the start code, rounded and held within 0..255."""
+    window_db(band)
+    if not -TILT_LIMIT - 1 <= loss <= TILT_LIMIT:
+        raise ValueError(f"loss term {loss} outside -128..127")
+    for name, code in (("P", power), ("N", nyquist)):
+        if not 0 <= code <= THRESHOLD_TOP:
+            raise ValueError(f"{name} code {code} outside 0..255")
+    total = max(power * target_fine(ratio, peak_offset, trim, corner, slope) + nyquist * loss, 0)
+    high = (total * (BAND_STEPS + band) + (1 << 14)) >> 15
+    low = (total * (BAND_STEPS - band) + (1 << 14)) >> 15
+    return min(high, THRESHOLD_TOP), min(low, THRESHOLD_TOP)
+
+
+def peak_offset_code(offset):
+    """Interpolated peak offset in 1/16 trim code, held within half a code as det_cal holds it."""
+    return int(np.clip(np.floor(16 * offset + 0.5), -8, 8))
+
+
+def loop_code(levels, above, below, start=START_CODE):
+    """Code where the CTLE loop stops, given settled decisions above(level) and below(level) for each code.
+
+    The loop steps down while above thr_hi and up while below thr_lo, stops inside the window, and at the
+    first reversal stops on the higher of the two codes."""
+    levels = np.asarray(levels, dtype=float)
+    if not 0 <= start < levels.size:
+        raise ValueError(f"start code {start} outside the {levels.size} codes")
+    code, direction = start, 0
+    for _ in range(levels.size + 1):
+        if above(levels[code]):
+            step = -1
+        elif below(levels[code]):
+            step = 1
+        else:
+            return code
+        if direction and step != direction:
+            return max(code, code + step)
+        if not 0 <= code + step < levels.size:
+            return code
+        direction = step
+        code += step
+    raise ValueError("the CTLE loop did not stop")
+
+
+def pattern_samples(link, kind, ctle, trim=0, state=DATA):
+    """Waveform of one band at the squarer gates (mV) over one PRBS7 period, several samples a bit."""
+    pulse = link.pulse(kind, ctle, trim, state)
+    phases = np.arange(PATTERN_SUBSAMPLES) * link.per_ui / PATTERN_SUBSAMPLES
+    return measure.isi_samples(pulse, link.per_ui, phases, link.symbols, PRE, CURSORS).ravel()
+
+
+def channel_levels(params, channel_db, trim):
+    """Settled detector levels of one channel: the Nyquist band at every CTLE code and the low band at the
+    start code, with the CTLE as loaded in training, and the best model eye of the data state."""
+    link = best_link(params, channel_db, state=TRAINING)
+    detector = link.detector
+    nyquist = np.array([np.mean(detector.square(pattern_samples(link, "bandpass", code, trim, TRAINING), False))
+                        for code in range(CTLE_CODES)])
+    low = float(np.mean(detector.square(pattern_samples(link, "lowpass", START_CODE, trim, TRAINING), True)))
+    return {"best": tuple(int(code) for code in link.best), "nyquist_mv": nyquist, "low_mv": low,
+            "ratio": link.tables["ratio"], "level_mv": link.tables["level_mv"]}
+
+
+def corner_levels(params, channels=CHANNELS):
+    """Tone-peak trim with its offset and the settled levels of every channel at one corner."""
+    detector = Detector(params)
+    trim, offset = interpolated_peak(detector.tone_mv ** 2)
+    return {"corner": params.get("corner", "?"), "trim": trim, "offset": offset,
+            "peak_offset": peak_offset_code(offset), "detector": detector,
+            "channels": {db: channel_levels(params, db, trim) for db in channels}}
+
+
+def land(levels, ratio, band, corner=0, loss=0):
+    """Landed CTLE code of every channel at one corner for a target, a dead band and both TILT terms."""
+    detector = levels["detector"]
+    offset_mv = detector.comparator_offset_mv
+    rows = {}
+    for db, channel in levels["channels"].items():
+        power = detector.code_of(channel["low_mv"])
+        nyquist = detector.code_of(channel["nyquist_mv"][START_CODE])
+        high, low = thresholds(power, ratio, band, levels["peak_offset"], levels["trim"], corner, loss, nyquist)
+        landed = loop_code(channel["nyquist_mv"],
+                           lambda level: level - detector.threshold_mv(high) - offset_mv > 0,
+                           lambda level: detector.threshold_mv(low) - level - offset_mv > 0)
+        rows[db] = {"best": channel["best"][0], "landed": landed, "power": power, "nyquist": nyquist,
+                    "thr_hi": high, "thr_lo": low}
+    return rows
+
+
+def worst_miss(corners, ratio, band, corner=0, loss=0):
+    """Largest distance between landed and best CTLE code over every channel of the given corners."""
+    return max(abs(row["landed"] - row["best"]) for levels in corners
+               for row in land(levels, ratio, band, corner, loss).values())
+
+
+def fit(corners, band, ratios=range(8, 64), terms=range(-TILT_LIMIT - 1, TILT_LIMIT + 1, 4)):
+    """Target r, corner term and loss term with the smallest worst landing miss over the given corners, and
+    on a tie the smallest terms and the target nearest the middle of the targets that tie."""
+    found = []
+    for corner in terms:
+        for loss in terms:
+            for ratio in ratios:
+                found.append((worst_miss(corners, ratio, band, corner, loss), abs(corner) + abs(loss), corner, loss,
+                              ratio))
+    least = min(entry[:2] for entry in found)
+    ties = [entry for entry in found if entry[:2] == least]
+    middle = ties[len(ties) // 2]
+    return {"miss": middle[0], "corner": middle[2], "loss": middle[3], "ratio": middle[4]}
+
+
+def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
+    """Best code, detector ratio and landed code of every channel at one corner of the model, with the
+    deviation of each band from square law at the landed code."""
+    levels = corner_levels(params, channels)
+    detector = levels["detector"]
+    law = {name: square_law(detector.curves[name]) for name in ("squarer_bp", "squarer_lp")}
+    landed = land(levels, ratio, band, corner, loss)
+    rows = {}
+    for db, channel in levels["channels"].items():
+        row = landed[db]
+        ratio_db = 10 * np.log10(channel["nyquist_mv"] / channel["low_mv"])
+        best = row["best"]
+        link = best_link(params, db, state=TRAINING)
+        deviation = {}
+        for kind, name in (("bandpass", "squarer_bp"), ("lowpass", "squarer_lp")):
+            wave = pattern_samples(link, kind, row["landed"], levels["trim"], TRAINING)
+            c2, c4 = law[name]
+            deviation[kind] = float(c4 * np.mean(wave ** 4) / (c2 * np.mean(wave ** 2)))
+        rows[db] = dict(row, ratio_best_db=float(ratio_db[best]), ratio_db=[float(x) for x in ratio_db],
+                        band_law_error=deviation["bandpass"], low_law_error=deviation["lowpass"])
+    return {"trim": levels["trim"], "offset": levels["offset"], "channels": rows}
+
+
+def main(arguments):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description="CTLE landing of every channel on the model, and the target's fit")
+    parser.add_argument("params", nargs="+")
+    parser.add_argument("--ratio", type=int, help="target r in 1/32")
+    parser.add_argument("--band", type=int, required=True, help="dead band d in 1/64")
+    parser.add_argument("--corner", type=int, default=0, help="corner term in 1/512 per trim code")
+    parser.add_argument("--loss", type=int, default=0, help="loss term in 1/512 of the Nyquist code")
+    parser.add_argument("--fit", action="store_true", help="fit r and both terms over the corners given")
+    args = parser.parse_args(arguments)
+    corners = [corner_levels(json.loads(open(path).read())) for path in args.params]
+    if args.fit:
+        found = fit(corners, args.band)
+        print(f"fit: r {found['ratio']}/32, corner term {found['corner']}/512, loss term {found['loss']}/512, "
+              f"worst miss {found['miss']} codes")
+        ratio, corner, loss = found["ratio"], found["corner"], found["loss"]
+    elif args.ratio is None:
+        parser.error("--ratio or --fit is needed")
+    else:
+        ratio, corner, loss = args.ratio, args.corner, args.loss
+    print(f"r = {ratio}/32, d = {args.band}/64 (window {window_db(args.band):.2f} dB), corner term {corner}/512, "
+          f"loss term {loss}/512")
+    for levels in corners:
+        print(f"{levels['corner']}: tone peak at trim {levels['trim']}{levels['offset']:+.2f}")
+        for db, row in land(levels, ratio, args.band, corner, loss).items():
+            print(f"  {db:2d} dB  best {row['best']:2d}  landed {row['landed']:2d}  P {row['power']:3d}  "
+                  f"N {row['nyquist']:3d}  thr {row['thr_lo']:3d}..{row['thr_hi']:3d}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv[1:]))
