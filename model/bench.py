@@ -3,6 +3,7 @@ import numpy as np
 from model import eye as measure
 from model.link import Link
 from model.params import CTLE_CODES, DATA, STATES, TAP_CODES, TRAINING, validate
+from model.landing import FINE_STEPS, target_fine
 from model.search import best_link, best_taps, pick
 
 IDLE_US = 100.0
@@ -17,10 +18,10 @@ IDLE_SUFFIXES = {"prbs": "", "zero": "_zero"}
 START_CTLE = 7
 SETTLE_WORDS = 48
 LOW_BAND_WORDS = 128
-RATIO_STEPS = 32
 BAND_STEPS = 64
 THRESHOLD_FULL_SCALE = 255
 ONE_DB = 10 ** (-1 / 20)
+TARGET_KEYS = ("trim", "ratio", "band", "slope", "peak_offset", "tilt_corner", "tilt_loss")
 
 
 def word_errors(out):
@@ -118,10 +119,10 @@ def dlev_full_scale_mv(params):
 def detector_code(params, channel_db, trim, phase_ps, source="lowpass", seed=1):
     """Detector output in threshold DAC codes, unclamped, as the majority of the comparator reads it.
 
-    source is lowpass (the low-band power P of the data) or tone (the calibration tone). Both are read in
-    calibration, with the detector awake.
+    source is lowpass (the low-band power P of the data), bandpass (the Nyquist band N of the data) or tone
+    (the calibration tone). Each is read in calibration at the start code, with the detector awake.
     """
-    if source not in ("lowpass", "tone"):
+    if source not in ("lowpass", "bandpass", "tone"):
         raise ValueError(f"detector_code: unknown source {source}")
     link = Link(params, channel_db, seed=seed, phase_ps=phase_ps, state=TRAINING)
     settings = dict(ctle=START_CTLE, trim=int(trim), lf=int(source == "lowpass"), tone=int(source == "tone"))
@@ -137,15 +138,16 @@ def detector_code(params, channel_db, trim, phase_ps, source="lowpass", seed=1):
 
 
 def target(codes):
-    """r and d as det_cal applies them, and whether r carries the correction for the trim's peak offset.
+    """r with det_cal's peak-offset correction and corner term, the loss term and d, as fractions.
 
-    det_cal adds its slope (in 1/512 per trim code) times the interpolated peak offset (in 1/16 code) to r.
+    The thresholds are (P r + N t)(1 +- d), with N the Nyquist band's code at the start code.
     """
-    fine = int(codes["ratio"]) * 16
-    corrected = "slope" in codes and "peak_offset" in codes
-    if corrected:
-        fine += (int(codes["slope"]) * int(codes["peak_offset"]) + 8) >> 4
-    return max(fine, 0) / (16 * RATIO_STEPS), int(codes["band"]) / BAND_STEPS, corrected
+    missing = [key for key in TARGET_KEYS if key not in codes]
+    if missing:
+        raise ValueError(f"target: the trained codes hold no {', '.join(missing)}")
+    fine = target_fine(int(codes["ratio"]), int(codes["peak_offset"]), int(codes["trim"]), int(codes["tilt_corner"]),
+                       int(codes["slope"]))
+    return fine / FINE_STEPS, int(codes["tilt_loss"]) / FINE_STEPS, int(codes["band"]) / BAND_STEPS
 
 
 def logic_idle(channel_db, codes):
@@ -165,7 +167,7 @@ def logic_idle(channel_db, codes):
 
 
 def check_codes(channel_db, codes):
-    for key in ("ctle", "tap", "words", "trim", "ratio", "band"):
+    for key in ("ctle", "tap", "words", *TARGET_KEYS):
         if key not in codes:
             raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no {key}")
     ctle, tap = int(codes["ctle"]), int(codes["tap"])
@@ -200,7 +202,12 @@ def channel_result(params, channel_db, codes, seed=1):
     # the trained codes' eye with the CTLE as loaded in each detector state
     eyes = {state: link.eye(ctle, tap, state=state) for state in STATES}
     power = detector_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
-    ratio, band, corrected = target(codes)
+    nyquist = detector_code(params, channel_db, codes["trim"], link.clock_phase, source="bandpass", seed=seed)
+    ratio, loss, band = target(codes)
+
+    # h1 at the trained codes' own clock, the phase that the data state holds
+    link.set_clock_phase(eyes[DATA]["phase_ps"], ctle, DATA)
+    h1 = link.first_post_cursor(ctle, DATA)
     return {
         "best": at(link.best),
         "best_mv": at(pick(tables["height_mv"])),
@@ -209,11 +216,14 @@ def channel_result(params, channel_db, codes, seed=1):
         "taps_by_mv": best_taps(tables["height_mv"]),
         "words": int(codes["words"]),
         "low_band_code": power,
-        "threshold_code": power * ratio * (1 + band),
+        "nyquist_code": nyquist,
+        "threshold_code": (power * ratio + nyquist * loss) * (1 + band),
         "ratio": ratio,
+        "loss": loss,
         "band": band,
-        "corrected": corrected,
         "trim": int(codes["trim"]),
+        "clock_phase_ps": float(eyes[DATA]["phase_ps"]),
+        "h1_mv": h1,
         "states": {state: {name: float(eyes[state][name]) for name in ("height_mv", "margin_mv", "phase_ps")}
                    for state in STATES},
         "state_shift": state_shift_pct(eyes[DATA], eyes[TRAINING]),
@@ -277,7 +287,13 @@ def model_rows(params, trained):
 def report_lines(params, channels):
     """The model bench's log: each channel's codes, eyes, low-band power and idle figures, then the summer's
     compression point and the dLev full scale."""
-    lines = []
+    lines = ["adaptation: channel, CTLE code and tap landed and best, opening ratio and data level (mV) at each, "
+             "clock phase (ps) and h1 (mV) at the landed codes"]
+    for db, result in channels.items():
+        adapted, best = result["adapted"], result["best"]
+        lines.append(f"  {db:2d} dB  landed {adapted['ctle']:2d}/{adapted['tap']:<2d} best {best['ctle']:2d}/{best['tap']:<2d} "
+                     f"ratio {adapted['ratio']:.3f} against {best['ratio']:.3f}  level {adapted['level_mv']:.1f} "
+                     f"against {best['level_mv']:.1f}  clock {result['clock_phase_ps']:.1f}  h1 {result['h1_mv']:+.1f}")
     for db, result in channels.items():
         lines.append(f"channel {db} dB")
         for name, label in (("best", "best by ratio"), ("best_mv", "best by opening"), ("adapted", "adapted")):
@@ -286,10 +302,10 @@ def report_lines(params, channels):
                          f"opening {entry['height_mv']:.1f} mV  data level {entry['level_mv']:.1f} mV")
         lines.append("  best tap at ctle 0..15 by ratio:   " + " ".join(f"{tap:2d}" for tap in result["taps_by_ratio"]))
         lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
-        lines.append(f"  low band P {result['low_band_code']:.1f} codes, P*r*(1+d) {result['threshold_code']:.1f} "
-                     f"codes (r {result['ratio']:.4f}, d {result['band']:.4f}, full scale {THRESHOLD_FULL_SCALE})")
-        if not result["corrected"]:
-            lines.append("  r is the register value without the trim correction: the trained codes hold no slope")
+        lines.append(f"  low band P {result['low_band_code']:.1f} codes, Nyquist band N {result['nyquist_code']:.1f} "
+                     f"codes at the start code, (P*r + N*t)*(1+d) {result['threshold_code']:.1f} codes (r "
+                     f"{result['ratio']:.4f}, t {result['loss']:+.4f}, d {result['band']:.4f}, full scale "
+                     f"{THRESHOLD_FULL_SCALE})")
         lines.append(f"  clock tone {result['tone_code']:.1f} codes at trim {result['trim']}")
         for state, label in ((DATA, "detector asleep (data)"), (TRAINING, "detector awake (training)")):
             entry = result["states"][state]

@@ -25,6 +25,8 @@ WORD_PS = 8 * CLOCK_PS
 PRECHARGE_WORDS = 12800
 WAKE_WORDS = 24
 TRAIN_WAKE_WORDS = 96
+# the tap loop's fast phase, after which the clock follows the tap
+TAP_FAST_WORDS = 400
 ADAPT_LIMIT = 4000
 WORD_LIMIT = 4600
 RESUME_LIMIT = 32
@@ -79,8 +81,11 @@ class Bench:
         params = self.params if params is None else params
         channel = self.channel if channel is None else channel
         if searched:
+            # the search runs once on its own link, so the training link keeps its own clock
             from model.search import best_link
-            return best_link(params, channel, seed=seed, state=TRAINING)
+            link = Link(params, channel_db=channel, seed=seed, state=TRAINING)
+            link.best = best_link(params, channel, seed=seed).best
+            return link
 
         # the clock phase search is skipped where it does not matter or is made by the case
         return Link(params, channel_db=channel, seed=seed, phase_ps=0.0, state=TRAINING)
@@ -106,9 +111,11 @@ class Bench:
         return params
 
 
-def model_response(link, log=None):
+def model_response(link, log=None, clock=None):
     def respond(lane):
         codes = lane.codes
+        if clock is not None:
+            clock(lane)
         out = link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"],
                         trim=codes["det_trim"], tone=codes["det_tone"], lf=codes["det_lf"],
                         thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=codes["pd"])
@@ -116,6 +123,46 @@ def model_response(link, log=None):
             log.append(out)
         return out
     return respond
+
+
+class ClockRecovery:
+    """The bench's clock placement during training, at the centre of the eye of the codes in use.
+
+    The clock sits at the start code's eye with tap 0 through calibration and the CTLE loop, moves to the
+    landed code's eye with tap 0 when the tap loop starts, and to the eye of the landed code and the tap in
+    use when the tap loop leaves its fast phase, following the tap from then on. In the data state the
+    detector sleeps, and the clock takes the centre of the trained codes' eye as the data state loads the
+    CTLE.
+    """
+
+    def __init__(self, link, start_code=7):
+        from model.params import TRAINING
+        self.link = link
+        self.moves = []
+        self.tap_words = 0
+        self.placed = None
+        self.word = 0
+        self.place(start_code, 0, TRAINING)
+
+    def place(self, ctle, tap, state):
+        if self.placed == (ctle, tap, state):
+            return
+        phase = self.link.eye(ctle, tap, state=state)["phase_ps"]
+        self.link.set_clock_phase(phase, ctle, state)
+        self.placed = (ctle, tap, state)
+        self.moves.append({"word": self.word, "phase_ps": round(phase, 1), "ctle": ctle, "tap": tap, "state": state})
+
+    def __call__(self, lane):
+        from model.params import DATA as DATA_STATE, TRAINING
+        state, codes = lane.state, lane.codes
+        if state == TAP:
+            self.tap_words += 1
+            tap = codes["tap_code"] if self.tap_words > TAP_FAST_WORDS else 0
+            self.place(codes["ctle_code"], tap, TRAINING)
+        elif state == DATA and self.tap_words:
+            self.link.set_state(DATA_STATE)
+            self.place(codes["ctle_code"], codes["tap_code"], DATA_STATE)
+        self.word += 1
 
 
 def prbs7_words(count, seed=0x7F):
@@ -1012,13 +1059,18 @@ async def train_channel(dut, bench, channel):
     lane = Lane(dut)
     started = time.process_time()
     link = bench.link(channel=channel)
-    codes = await lane.train(model_response(link))
-    # the detector sleeps from the data state on
-    link.set_state("data")
+    clock = ClockRecovery(link)
+    codes = await lane.train(model_response(link, clock=clock))
+    # the detector sleeps from the data state on, with the clock at the trained codes' eye
+    await lane.step(model_response(link, clock=clock))
     codes["cpu_s"] = round(time.process_time() - started, 2)
     best_ctle, best_tap = bench.best(link, channel)
+    first_word = lane.word - codes["words"] - 1 if codes["words"] is not None else 0
     codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=bench.tone_peak(),
-                 channel_db=channel, ratio=RATIO, band=BAND, slope=SLOPE)
+                 channel_db=channel, ratio=RATIO, band=BAND, slope=SLOPE,
+                 clock_moves=[dict(move, word=move["word"] - first_word) for move in clock.moves],
+                 clock_phase_ps=round(link.clock_phase, 1),
+                 h1_mv=round(link.first_post_cursor(codes["ctle_code"]), 2))
     return lane, link, codes
 
 

@@ -35,7 +35,8 @@ def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):
     for (db, (ctle, tap)), offset, count, resumed in zip(best.items(), ctle_offsets, words, resume):
         idle = {"resume_words": resumed, "resume_errors": 0, "resume_bits": 16000, "checker_errors": 0}
         trained[db] = {"ctle": ctle + offset, "tap": tap, "dlev": 40, "trim": 8, "words": count, "ratio": 40,
-                       "band": 8, "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
+                       "band": 8, "slope": -67, "peak_offset": 0, "tilt_corner": 16, "tilt_loss": 0,
+                       "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
     return trained
 
 
@@ -81,17 +82,30 @@ def test_detector_code_of_a_constant_squarer():
     assert detector_code(params, 16, trim=8, phase_ps=0.0) == pytest.approx((150.0 - 12.0) * scale, rel=1e-3)
     tone = detector_code(params, 16, trim=8, phase_ps=0.0, source="tone")
     assert tone == pytest.approx((90.0 - 12.0) * scale, rel=1e-3)
+    band = detector_code(params, 16, trim=8, phase_ps=0.0, source="bandpass")
+    assert band == pytest.approx((90.0 - 12.0) * scale, rel=1e-3)
     with pytest.raises(ValueError, match="source"):
-        detector_code(params, 16, trim=8, phase_ps=0.0, source="bandpass")
+        detector_code(params, 16, trim=8, phase_ps=0.0, source="band")
 
 
 def test_target_as_det_cal_applies_it():
-    assert target({"ratio": 40, "band": 8}) == (1.25, 0.125, False)
-    ratio, band, corrected = target({"ratio": 40, "band": 8, "slope": -34, "peak_offset": 8})
-    assert corrected and band == 0.125
+    codes = {"ratio": 40, "band": 8, "slope": -34, "peak_offset": 0, "trim": 8, "tilt_corner": 0, "tilt_loss": 0}
+    assert target(codes) == (1.25, 0.0, 0.125)
+    ratio, loss, band = target(dict(codes, peak_offset=8))
+    assert band == 0.125 and loss == 0.0
     assert ratio == pytest.approx((640 - 17) / 512)
-    ratio, _, _ = target({"ratio": 40, "band": 8, "slope": -34, "peak_offset": -8})
-    assert ratio == pytest.approx((640 + 17) / 512)
+    assert target(dict(codes, peak_offset=-8))[0] == pytest.approx((640 + 17) / 512)
+
+    # the corner term acts on the trim position from code 8, in either direction and with either sign
+    assert target(dict(codes, trim=5, tilt_corner=16))[0] == pytest.approx((640 - 48) / 512)
+    assert target(dict(codes, trim=11, tilt_corner=16))[0] == pytest.approx((640 + 48) / 512)
+    assert target(dict(codes, trim=11, tilt_corner=-16))[0] == pytest.approx((640 - 48) / 512)
+    assert target(dict(codes, tilt_loss=-8))[1] == pytest.approx(-8 / 512)
+    for key in ("tilt_corner", "tilt_loss", "peak_offset"):
+        garbled = dict(codes)
+        del garbled[key]
+        with pytest.raises(ValueError, match=key):
+            target(garbled)
 
 
 def test_rows_take_the_worst_channel_in_either_order(params, best):
@@ -111,6 +125,7 @@ def test_rows_take_the_worst_channel_in_either_order(params, best):
         assert figures["dlev_headroom"] == pytest.approx(0.9 * 189.0 / max(levels))
         assert figures["tap_spare_codes"] == 31 - max(tap for _, tap in best.values())
 
+        # trim 8 leaves the corner term out, so the thresholds are P r (1 + d)
         powers = [result["low_band_code"] for result in channels.values()]
         assert figures["thr_headroom_pct"] == pytest.approx(100 * max(powers) * 1.25 * 1.125 / THRESHOLD_FULL_SCALE)
         for db, (ctle, tap) in best.items():
@@ -151,7 +166,7 @@ def test_log_names_every_channel_and_the_best_taps(params, best):
     assert "far end zero: resumed at word 21, 0 errors in 15984 bits" in text
     assert "worst over the channels 6, 16 dB" in text
     assert "lower bound" not in text
-    assert text.count("without the trim correction") == 2
+    assert text.count("  6 dB  landed") == 1 and text.count(" 16 dB  landed") == 1
 
 
 def test_state_shift_of_known_eyes_either_order():
