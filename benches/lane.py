@@ -240,6 +240,14 @@ def lane_stage(folder, channel_db=LANE_CHANNEL):
     link = Link(params, channel_db=channel_db, seed=PRBS_SEED, state=DATA)
     model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]), state=DATA)
     phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA)
+    if "clock_phase_ps" not in codes:
+        raise SimulationError("the trained codes hold no clock phase")
+    # the model's data after training ran at the same phase as this deck
+    period_ps = PERIOD * 1e12
+    apart = (float(codes["clock_phase_ps"]) - phase_ps + period_ps / 2) % period_ps - period_ps / 2
+    if abs(apart) > 0.5:
+        raise SimulationError(f"the trained data ran at {codes['clock_phase_ps']} ps, {apart:+.1f} ps from the "
+                              f"centre of the trained codes' eye at {phase_ps:.1f} ps")
     print(f"clock_phase_ps = {phase_ps:.1f}")
 
     bits = prbs7(LANE_BITS, 0x7F)

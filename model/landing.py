@@ -10,6 +10,8 @@ RATIO_STEPS = 32
 START_CODE = 7
 PATTERN_SUBSAMPLES = 16
 CHANNELS = (6, 8, 10, 12, 14, 16)
+# the corner term needs two corners of different RC, the loss term every channel of one
+FIT_CORNERS = ("tt", "ss_hot")
 
 # det_cal's arithmetic: the target r in 1/512, the peak offset in 1/16 trim code, SLOPE and the corner term in
 # 1/512 per trim code, the loss term in 1/512 of the Nyquist code, referred to trim code 8
@@ -123,25 +125,31 @@ def land(levels, ratio, band, corner=0, loss=0):
     return rows
 
 
-def worst_miss(corners, ratio, band, corner=0, loss=0):
-    """Largest distance between landed and best CTLE code over every channel of the given corners."""
-    return max(abs(row["landed"] - row["best"]) for levels in corners
-               for row in land(levels, ratio, band, corner, loss).values())
+def misses(corners, ratio, band, corner=0, loss=0):
+    """Landed less best CTLE code of every channel of the given corners."""
+    return [row["landed"] - row["best"] for levels in corners
+            for row in land(levels, ratio, band, corner, loss).values()]
 
 
-def fit(corners, band, ratios=range(8, 64), terms=range(-TILT_LIMIT - 1, TILT_LIMIT + 1, 4)):
-    """Target r, corner term and loss term with the smallest worst landing miss over the given corners, and
-    on a tie the smallest terms and the target nearest the middle of the targets that tie."""
-    found = []
-    for corner in terms:
-        for loss in terms:
-            for ratio in ratios:
-                found.append((worst_miss(corners, ratio, band, corner, loss), abs(corner) + abs(loss), corner, loss,
-                              ratio))
-    least = min(entry[:2] for entry in found)
-    ties = [entry for entry in found if entry[:2] == least]
-    middle = ties[len(ties) // 2]
-    return {"miss": middle[0], "corner": middle[2], "loss": middle[3], "ratio": middle[4]}
+def fit(corners, band, ratios=range(8, 64), corner_terms=range(-48, 49, 4), loss_terms=range(-64, 65, 8)):
+    """Target r, corner term and loss term that land the given corners' channels nearest their best codes.
+
+    The score is the worst miss, then the sum of the misses. Of the settings that tie, the one nearest their
+    centroid is taken (r in codes, the terms in their grid steps), so the fit sits in the middle of the
+    region that lands every channel alike.
+    """
+    scored = []
+    for ratio in ratios:
+        for corner in corner_terms:
+            for loss in loss_terms:
+                found = np.abs(misses(corners, ratio, band, corner, loss))
+                scored.append((int(found.max()), int(found.sum()), ratio, corner, loss))
+    least = min(entry[:2] for entry in scored)
+    ties = np.array([entry[2:] for entry in scored if entry[:2] == least], dtype=float)
+    scale = np.array([1.0, corner_terms.step, loss_terms.step])
+    centre = ties.mean(axis=0)
+    ratio, corner, loss = (int(x) for x in ties[np.argmin((((ties - centre) / scale) ** 2).sum(axis=1))])
+    return {"worst": least[0], "total": least[1], "ratio": ratio, "corner": corner, "loss": loss, "ties": len(ties)}
 
 
 def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
@@ -177,13 +185,16 @@ def main(arguments):
     parser.add_argument("--band", type=int, required=True, help="dead band d in 1/64")
     parser.add_argument("--corner", type=int, default=0, help="corner term in 1/512 per trim code")
     parser.add_argument("--loss", type=int, default=0, help="loss term in 1/512 of the Nyquist code")
-    parser.add_argument("--fit", action="store_true", help="fit r and both terms over the corners given")
+    parser.add_argument("--fit", action="store_true", help="fit r and both terms over tt and ss_hot")
     args = parser.parse_args(arguments)
     corners = [corner_levels(json.loads(open(path).read())) for path in args.params]
     if args.fit:
-        found = fit(corners, args.band)
-        print(f"fit: r {found['ratio']}/32, corner term {found['corner']}/512, loss term {found['loss']}/512, "
-              f"worst miss {found['miss']} codes")
+        fitted = [levels for levels in corners if levels["corner"] in FIT_CORNERS]
+        if len(fitted) != len(FIT_CORNERS):
+            parser.error(f"--fit needs the params of {' and '.join(FIT_CORNERS)}")
+        found = fit(fitted, args.band)
+        print(f"fit over {' and '.join(FIT_CORNERS)}: r {found['ratio']}/32, corner term {found['corner']}/512, "
+              f"loss term {found['loss']}/512, worst miss {found['worst']} codes, {found['ties']} settings tie")
         ratio, corner, loss = found["ratio"], found["corner"], found["loss"]
     elif args.ratio is None:
         parser.error("--ratio or --fit is needed")
