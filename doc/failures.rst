@@ -425,6 +425,15 @@ Data level taken away from the sampling instant
    The first ratio search took the data level at the offset of the largest opening rather than at the clock
    edge, so the ratio mixed two instants. The level is taken at the clock edge.
 
+Eye centre on a compressed eye
+   With the clock at the largest opening within half a UI of the main cursor, the 6 dB channel at tt still
+   gave data levels of 222, 205 and 313 mV at codes 11, 12 and 13 (model, parameters of ``signoff sim
+   signoff/lane.toml model --corner tt`` on commit 6294046). The summer compresses the short channels' eyes at
+   the higher codes, so their openings stay within a few millivolts from about 25 ps before the main cursor
+   to 70 ps after it, and the phase of the largest opening jumped between the two ends of that span from code
+   to code. The centre is now the middle of the eye's width, where a bang-bang clock recovery holds it, and
+   the level and the ratio are continuous in the code.
+
 Tap codes read before settling under the model-row fault
    With the summer degeneration drawn ten times too long (the planted model-row fault), the characterisation
    at ff_cold stopped on its own settling check: the summer output still moved 0.32 mV in the last 4 ns of a
@@ -947,6 +956,57 @@ Third attempt: target at the centre, tracking low-pass
    not the tap of the largest opening ratio (tap 13 against 11 with the CTLE held at code 0). The error
    slicer's neighbour comparison that the plan allows can move a landing by one code, which does not cover
    misses of three.
+
+Fourth attempt: judged and trained at the eye centre
+   Every code and tap is judged at the centre of its own eye, and the clock follows training at the eye
+   centre of the codes in use (Link model, section Clock). The best code then moves one code per 2 dB of
+   channel, as the landing does, and at each corner the detector's ratio at the best code spreads by 0.3 to
+   1.6 dB over the channels (-2.0 to -2.9 dB at tt, one CTLE step being about 1 dB), so the target was refitted to r = 21/32 with d = 12/64
+   and no TILT terms. The logic in Icarus landed as below (landed against best, CTLE code/tap, ``tb/train.py``
+   on commit 886b5f8 with the parameters of ``signoff sim signoff/lane.toml model`` at each corner on commit
+   6294046). The CTLE lands within one code of the best eye on every channel at every corner, one code above
+   it on most channels at tt and ss_hot. The tap misses by two steps on the 8 and 10 dB channels at ss_cold
+   and the 6 dB channel at ff_cold, where the CTLE lands one code off and sign-sign LMS converges to h1 at the
+   landed code, not to the tap of the best code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 6 dB
+        - 8 dB
+        - 10 dB
+        - 12 dB
+        - 14 dB
+        - 16 dB
+      * - tt
+        - 6/0 against 5/1
+        - 7/0 against 6/0
+        - 7/0 against 7/0
+        - 8/0 against 8/0
+        - 10/0 against 9/1
+        - 11/0 against 10/1
+      * - ss_hot
+        - 4/0 against 3/1
+        - 5/0 against 4/0
+        - 6/0 against 5/0
+        - 7/0 against 6/0
+        - 8/0 against 7/0
+        - 9/0 against 8/1
+      * - ss_cold
+        - 4/0 against 4/0
+        - 5/0 against 4/2
+        - 6/0 against 5/2
+        - 7/0 against 6/1
+        - 8/0 against 7/1
+        - 9/0 against 9/0
+      * - ff_cold
+        - 7/2 against 8/0
+        - 8/1 against 9/0
+        - 9/1 against 9/2
+        - 11/0 against 11/0
+        - 12/0 against 12/0
+        - 13/0 against 13/0
 
 Energy
 ------

@@ -67,17 +67,50 @@ The bench clock phase θ is the mid-swing time of the clk0 source, modulo 1,250 
 φ_e = θ + d_e and the odd path at φ_o = φ_e + d_o − d_e, where d_e and d_o are the delays from the bench
 source to ck_e and ck_o with two slicers and the clock wire on each. The summer delay is part of H_sum, so
 both delays are inside the sampling instant (design review finding 3). ``Link.clock_phase_ps`` returns the θ
-that puts the slicer clock edge at the eye's best point for the given codes, or else for the codes last
-stepped or the best codes. A link made without a phase has its clock at the eye of CTLE code 8 and tap 0, and
+that puts the slicer clock edge at the centre of the eye of the given codes, or else of the codes last stepped
+or the best codes. A link made without a phase has its clock at the eye of CTLE code 8 and tap 0, and
 ``model.search.best_link`` returns one with its clock at the best model eye.
+
+The lane's clocking requirement is a clock at the centre of the eye of the codes in use, where a
+clock-recovery loop or a forwarded clock with per-lane deskew would hold it. The cocotb bench places the
+model's clock that way while the logic trains:
+
+.. list-table:: Clock placement in training
+   :header-rows: 1
+
+   * - Phase of training
+     - Clock at the centre of the eye of
+   * - wake, calibration and the CTLE loop
+     - the start code (7) with tap 0, detector awake
+   * - the tap and dLev loops, first 400 words (the tap loop's fast phase)
+     - the landed CTLE code with tap 0, detector awake
+   * - the rest of the tap loop
+     - the landed code and the tap in use, following each tap step
+   * - data, the idle cases and the lane deck
+     - the landed code and the trained tap, detector asleep
+
+The detector does not depend on the sampling phase, so calibration and the CTLE loop run at the start code's
+clock. The tap loop converges to h1 at its own clock, so it finishes at the clock of the trained codes, and the
+data that follows, the idle cases and the transistor deck run at that one phase. The trained codes carry the
+moves (``clock_moves``), the final phase and h1 there, and the lane bench stops if the phase it computes for
+the deck differs from the one the model's data ran at.
 
 Eye
 ---
 
-``Link.eye(ctle, tap)`` evaluates one PRBS7 period on both paths with correct decisions in the tap. The
-clock is first swept over two UI, with the tap's timing tied to the clock, and placed where the smaller
-of the two paths' inner openings is largest. With the clock there, the summer output is read at offsets of
-±0.5 UI around each path's clock edge, with the tap switching at its own time.
+The centre of an eye is the middle of its width: the span of clock phases over which the smaller of the two
+paths' inner openings is positive, taken on the span that holds the largest opening within half a UI either
+side of the main cursor (the peak of the summer pulse at that CTLE code) and held within that half UI. A closed
+eye takes the phase of its largest opening. The tap's timing is tied to the clock throughout. The window
+follows the main cursor from code to code, so the centre never lies in a neighbouring bit's eye, and the middle
+of the width is where a bang-bang clock recovery holds it. The largest opening is not used as the centre,
+because the summer compresses the short channels' eyes at the higher codes, whose openings then stay within a
+few millivolts over some 100 ps, and the phase of their largest opening jumps across that span from code to
+code (Design failures, Eye centre on a compressed eye).
+
+``Link.eye(ctle, tap)`` evaluates one PRBS7 period on both paths with correct decisions in the tap, with the
+clock at the centre, and reads the summer output at offsets of ±0.5 UI around each path's clock edge, with
+the tap switching at its own time.
 
 .. list-table:: Eye figures
    :header-rows: 1
@@ -99,9 +132,11 @@ Best model eye
 --------------
 
 The best model eye is the CTLE code and tap with the largest opening ratio, searched over every code and tap,
-with the lowest CTLE code and then the lowest tap winning a tie. The opening ratio is the inner opening of the
-summer output divided by the data level at the same instant. It is taken at every waveform offset around the
-clock of ``Link.eye``, for the smaller of the two paths, and the largest value counts.
+with the lowest CTLE code and then the lowest tap winning a tie. Each code and tap is judged at the centre of
+its own eye. The opening ratio is the inner opening of the summer output divided by the data level at that same
+instant, for the smaller of the two paths. A ratio maximised over sampling offsets away from the centre is not
+used, because it rewards instants that no clock would hold. ``Link.openings(ctle)`` gives the height, data
+level, ratio and clock of every tap at one code, and ``model.search.eye_tables`` stacks them over the codes.
 
 The ratio is used rather than the opening in millivolts because the CTLE raises its gain at 800 MHz along
 with its boost. An opening in millivolts therefore keeps growing after the channel is over-equalised, and a
@@ -140,13 +175,13 @@ the summer main response read with it.
      - low
      - ``ctle.codes_training``, ``summer.main_training``
      - the cocotb bench's model while the logic trains (detector decisions, error slicers, tap and dLev
-       loops), the low-band power P and the tone level of the model bench, and ``model.detector.adaptation``
+       loops), the low-band power P, the Nyquist band N and the tone level of the model bench, and ``model.landing``
 
 ``Link(params, channel_db, seed, phase_ps, state)`` steps in the given state, the data state by default, and
 ``Link.set_state`` changes it. ``Link.eye``, ``openings``, ``heights``, ``clock_phase_ps``, ``pulse`` and the
 functions of ``model.search`` take a state of their own, again the data state by default, so an eye is judged
 in the data state even on a link that steps in training. The cocotb bench makes its link in the training
-state, with the clock at the best model eye, and sets it to the data state when the logic reaches data, so
+state, with the clock at the start code's eye, and sets it to the data state when the logic reaches data, so
 the idle cases that follow run on the data table. A case that tracks the CTLE in the data state must keep its
 link in training. ``params.validate`` fails on a parameter file that lacks either table or holds a garbled
 one.
