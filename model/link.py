@@ -451,6 +451,8 @@ def eye_centre(opening, first, last):
     """Index of the eye's centre: the middle of the positive span that holds the largest opening between first
     and last (the earliest on a tie), kept between them, or that largest opening where the eye is closed."""
     opening = np.asarray(opening, dtype=float)
+    if opening.ndim != 1 or not np.all(np.isfinite(opening)):
+        raise measure.EyeError("eye_centre: the openings must be one finite row")
     if not 0 <= first <= last < opening.size:
         raise measure.EyeError(f"eye_centre: window {first}..{last} outside {opening.size} phases")
     peak = first + measure.best_index(opening[first:last + 1])

@@ -34,7 +34,7 @@ def pick(table):
 def best_taps(table):
     """Best tap at every CTLE code, the lowest tap on a tie."""
     table = np.asarray(table, dtype=float)
-    if table.ndim != 2:
+    if table.ndim != 2 or table.shape[0] == 0:
         raise ValueError("best_taps: the table must hold CTLE codes by tap codes")
     return [measure.best_index(row) for row in table]
 
