@@ -21,6 +21,7 @@ LOW_BAND_WORDS = 128
 BAND_STEPS = 64
 THRESHOLD_FULL_SCALE = 255
 ONE_DB = 10 ** (-1 / 20)
+TRAINING_STEPS = ("wake", "calibrate", "ctle", "tap")
 TARGET_KEYS = ("trim", "ratio", "band", "slope", "peak_offset", "tilt_corner", "tilt_loss")
 
 
@@ -167,9 +168,13 @@ def logic_idle(channel_db, codes):
 
 
 def check_codes(channel_db, codes):
-    for key in ("ctle", "tap", "words", *TARGET_KEYS):
+    for key in ("ctle", "tap", "words", "state_words", *TARGET_KEYS):
         if key not in codes:
             raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no {key}")
+    missing = [step for step in TRAINING_STEPS if step not in codes["state_words"]]
+    if missing:
+        raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no words of "
+                         f"{', '.join(missing)}")
     ctle, tap = int(codes["ctle"]), int(codes["tap"])
     if not (0 <= ctle < CTLE_CODES and 0 <= tap < TAP_CODES):
         raise ValueError(f"model_rows: trained codes ctle {ctle} tap {tap} of the {channel_db} dB channel "
@@ -215,6 +220,7 @@ def channel_result(params, channel_db, codes, seed=1):
         "taps_by_ratio": best_taps(tables["ratio"]),
         "taps_by_mv": best_taps(tables["height_mv"]),
         "words": int(codes["words"]),
+        "state_words": {step: int(codes["state_words"][step]) for step in TRAINING_STEPS},
         "low_band_code": power,
         "nyquist_code": nyquist,
         "threshold_code": (power * ratio + nyquist * loss) * (1 + band),
@@ -294,6 +300,11 @@ def report_lines(params, channels):
         lines.append(f"  {db:2d} dB  landed {adapted['ctle']:2d}/{adapted['tap']:<2d} best {best['ctle']:2d}/{best['tap']:<2d} "
                      f"ratio {adapted['ratio']:.3f} against {best['ratio']:.3f}  level {adapted['level_mv']:.1f} "
                      f"against {best['level_mv']:.1f}  clock {result['clock_phase_ps']:.1f}  h1 {result['h1_mv']:+.1f}")
+    lines.append("training words by step: channel, " + ", ".join(TRAINING_STEPS) + ", total")
+    for db, result in channels.items():
+        steps = result["state_words"]
+        lines.append(f"  {db:2d} dB  " + " ".join(f"{steps[step]:5d}" for step in TRAINING_STEPS) +
+                     f"  {result['words']:5d}")
     for db, result in channels.items():
         lines.append(f"channel {db} dB")
         for name, label in (("best", "best by ratio"), ("best_mv", "best by opening"), ("adapted", "adapted")):

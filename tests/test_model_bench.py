@@ -36,6 +36,7 @@ def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):
         idle = {"resume_words": resumed, "resume_errors": 0, "resume_bits": 16000, "checker_errors": 0}
         trained[db] = {"ctle": ctle + offset, "tap": tap, "dlev": 40, "trim": 8, "words": count, "ratio": 40,
                        "band": 8, "slope": -67, "peak_offset": 0, "tilt_corner": 16, "tilt_loss": 0,
+                       "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 1202},
                        "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
     return trained
 
@@ -148,6 +149,10 @@ def test_rows_without_the_target_or_compression_fail(params, best):
     del trained[6]["ratio"]
     with pytest.raises(ValueError, match="ratio"):
         model_rows(params, trained)
+    trained = trained_codes(best, (0, 0))
+    del trained[16]["state_words"]["ctle"]
+    with pytest.raises(ValueError, match="words of ctle"):
+        model_rows(params, trained)
     bare = copy.deepcopy(params)
     del bare["summer"]["compression"]
     with pytest.raises(ValueError, match="compression"):
@@ -167,6 +172,7 @@ def test_log_names_every_channel_and_the_best_taps(params, best):
     assert "worst over the channels 6, 16 dB" in text
     assert "lower bound" not in text
     assert text.count("  6 dB  landed") == 1 and text.count(" 16 dB  landed") == 1
+    assert "  6 dB     95  1928   403  1202   3000" in text
 
 
 def test_state_shift_of_known_eyes_either_order():
