@@ -7,6 +7,7 @@ module ctle_loop #(
     input  logic       reset,
     input  logic       start,
     input  logic       track,
+    input  logic       preset,
     input  logic [7:0] settle,
     input  logic [3:0] timeout_shift,
     input  logic       det_hi,
@@ -39,10 +40,11 @@ module ctle_loop #(
     assign below_lo = total_lo > 7'(VOTES);
     assign limit = 11'(TIMEOUT) >> timeout_shift;
 
-    // word clock stopped while idle without start, where no flop changes
+    // word clock stopped while idle without start, where no flop changes, except to move the code to the
+    // start code on preset
     clock_gate gate (
         .clock(clk),
-        .enable(start || state != IDLE),
+        .enable(start || state != IDLE || (preset && ctle_code != START_CODE)),
         .gated(clock)
     );
 
@@ -59,6 +61,10 @@ module ctle_loop #(
             timeout <= 1'b0;
         end else if (!start) begin
             state <= IDLE;
+
+            // calibration reads the Nyquist band at the start code, which a training from data must restore
+            if (preset)
+                ctle_code <= START_CODE;
         end else begin
             if (state == SETTLE_WAIT || state == VOTE)
                 words <= words + 11'd1;

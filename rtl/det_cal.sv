@@ -14,6 +14,8 @@ module det_cal #(
     input  logic [7:0] settle,
     input  logic [5:0] ratio,
     input  logic [3:0] band,
+    input  logic signed [7:0] tilt_corner,
+    input  logic signed [7:0] tilt_loss,
     input  logic       det_hi,
     output logic [3:0] det_trim,
     output logic       det_tone,
@@ -22,6 +24,7 @@ module det_cal #(
     output logic [7:0] thr_lo,
     output logic [7:0] tone_peak,
     output logic [7:0] low_power,
+    output logic [7:0] nyquist_power,
     output logic signed [4:0] peak_offset,
     output logic       done,
     output logic       fail_cal,
@@ -29,7 +32,8 @@ module det_cal #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, TONE_SETTLE, TONE_READ, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, THRESHOLD, FINISHED
+        IDLE, TONE_SETTLE, TONE_READ, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, NYQUIST_SETTLE, NYQUIST_READ,
+        THRESHOLD, FINISHED
     } state_t;
 
     state_t      state;
@@ -63,17 +67,17 @@ module det_cal #(
     logic [14:0] difference;
     logic [3:0]  quotient;
 
-    // thresholds P * r * (1 +- d), r in 1/512 after correction, d in 1/64
+    // thresholds (P * r' + N * t) * (1 +- d), r' in 1/512 after both corrections, t in 1/512, d in 1/64
+    logic signed [8:0]  position;
     logic signed [11:0] correction;
-    logic signed [12:0] corrected;
-    logic [10:0] ratio_fine;
-    logic [14:0] partial;
-    logic [17:0] factor_hi;
-    logic [17:0] factor_lo;
-    logic [25:0] product_hi;
-    logic [25:0] product_lo;
-    logic [10:0] scaled_hi;
-    logic [10:0] scaled_lo;
+    logic signed [11:0] corner_term;
+    logic signed [13:0] corrected;
+    logic [11:0] ratio_fine;
+    logic [20:0] product;
+    logic signed [15:0] loss_product;
+    logic signed [21:0] total;
+    logic [6:0]  factor;
+    logic [26:0] scaled;
 
     assign best_sum = {1'b0, best_first} + {1'b0, best_last};
     assign reading_tone = (state == TONE_READ);
@@ -94,10 +98,12 @@ module det_cal #(
 
     assign difference = {1'b0, remainder} - {4'd0, divisor};
 
+    // tone peak from trim code 8 in 1/16 code
+    assign position = 9'($signed({~det_trim[3], det_trim[2:0], 4'd0})) + 9'(peak_offset);
     assign correction = 12'((SLOPE * 32'(peak_offset) + 8) >>> 4);
-    assign corrected = $signed({3'd0, ratio, 4'd0}) + 13'(correction);
-    assign scaled_hi = 11'((product_hi + 26'd16384) >> 15);
-    assign scaled_lo = 11'((product_lo + 26'd16384) >> 15);
+    assign corrected = $signed({4'd0, ratio, 4'd0}) + 14'(correction) + 14'(corner_term);
+    assign total = $signed({1'b0, product}) + 22'(loss_product);
+    assign factor = count[3] ? 7'd64 - 7'(band) : 7'd64 + 7'(band);
 
     // word clock stopped while idle without start, where no flop changes
     clock_gate gate (
@@ -127,12 +133,11 @@ module det_cal #(
             reading_below <= '0;
             reading_peak <= '0;
             reading_above <= '0;
+            corner_term <= '0;
             ratio_fine <= '0;
-            partial <= '0;
-            factor_hi <= '0;
-            factor_lo <= '0;
-            product_hi <= '0;
-            product_lo <= '0;
+            product <= '0;
+            loss_product <= '0;
+            scaled <= '0;
             det_trim <= 4'd8;
             det_tone <= 1'b0;
             det_lf <= 1'b0;
@@ -140,6 +145,7 @@ module det_cal #(
             thr_lo <= 8'd128;
             tone_peak <= '0;
             low_power <= '0;
+            nyquist_power <= '0;
             peak_offset <= '0;
             done <= 1'b0;
             fail_cal <= 1'b0;
@@ -147,12 +153,10 @@ module det_cal #(
         end else if (!start) begin
             state <= IDLE;
         end else begin
-            // the threshold factors follow the peak offset and TARGET through three registers, at least 34
-            // words before the first low-band decision multiplies them in
-            ratio_fine <= corrected < 0 ? 11'd0 : corrected[10:0];
-            partial <= ratio_fine * band;
-            factor_hi <= {1'b0, ratio_fine, 6'd0} + 18'(partial);
-            factor_lo <= {1'b0, ratio_fine, 6'd0} - 18'(partial);
+            // r' follows the trim, the peak offset, TARGET and TILT through two registers, at least 34 words
+            // before the first low-band decision multiplies it in
+            corner_term <= 12'((tilt_corner * position + 8) >>> 4);
+            ratio_fine <= corrected < 0 ? 12'd0 : corrected[11:0];
 
             case (state)
                 IDLE: begin
@@ -165,14 +169,14 @@ module det_cal #(
                     best_last <= '0;
                     best_level <= '0;
                     peak_offset <= '0;
+                    product <= '0;
+                    loss_product <= '0;
                     done <= 1'b0;
                     fail_cal <= 1'b0;
                     fail_signal <= 1'b0;
                 end
 
-                TONE_SETTLE, LOW_SETTLE: begin
-                    product_hi <= '0;
-                    product_lo <= '0;
+                TONE_SETTLE, LOW_SETTLE, NYQUIST_SETTLE: begin
                     thr_hi <= 8'h80;
                     thr_lo <= 8'h80;
                     level <= '0;
@@ -180,10 +184,11 @@ module det_cal #(
                     votes <= '0;
                     if (count + 8'd1 >= settle) begin
                         count <= '0;
-                        if (state == TONE_SETTLE)
-                            state <= TONE_READ;
-                        else
-                            state <= LOW_READ;
+                        case (state)
+                            TONE_SETTLE: state <= TONE_READ;
+                            LOW_SETTLE: state <= LOW_READ;
+                            default: state <= NYQUIST_READ;
+                        endcase
                     end else begin
                         count <= count + 8'd1;
                     end
@@ -191,17 +196,19 @@ module det_cal #(
 
                 // successive approximation on the threshold DAC. the first LATENCY words of each decision are
                 // dropped because the comparator still reports the previous trial through the synchroniser.
-                TONE_READ, LOW_READ: begin
+                TONE_READ, LOW_READ, NYQUIST_READ: begin
                     if (count >= 8'(LATENCY) && det_hi)
                         votes <= votes + 6'd1;
                     if (last_word) begin
                         count <= '0;
                         votes <= '0;
                         level <= measured;
-                        if (!reading_tone) begin
-                            product_hi <= {product_hi[24:0], 1'b0} + (decision ? 26'(factor_hi) : 26'd0);
-                            product_lo <= {product_lo[24:0], 1'b0} + (decision ? 26'(factor_lo) : 26'd0);
-                        end
+                        // P * r' and N * t, most significant bit first
+                        if (state == LOW_READ)
+                            product <= {product[19:0], 1'b0} + (decision ? 21'(ratio_fine) : 21'd0);
+                        if (state == NYQUIST_READ)
+                            loss_product <= {loss_product[14:0], 1'b0}
+                                            + (decision ? {{8{tilt_loss[7]}}, tilt_loss} : 16'd0);
                         if (bit_index == 3'd7) begin
                             if (reading_tone) begin
                                 tone[det_trim] <= measured;
@@ -219,8 +226,12 @@ module det_cal #(
                                     state <= TONE_SETTLE;
                                     det_trim <= det_trim + 4'd1;
                                 end
-                            end else begin
+                            end else if (state == LOW_READ) begin
                                 low_power <= measured;
+                                det_lf <= 1'b0;
+                                state <= NYQUIST_SETTLE;
+                            end else begin
+                                nyquist_power <= measured;
                                 state <= THRESHOLD;
                             end
                         end else begin
@@ -278,15 +289,27 @@ module det_cal #(
                     end
                 end
 
+                // the sum held at zero, then its products with 64 + d and 64 - d, seven words each, most
+                // significant bit first. each product starts from 128, which the seven doublings turn into the
+                // rounding term 2^14.
                 THRESHOLD: begin
-                    det_lf <= 1'b0;
-                    thr_hi <= (scaled_hi > 11'd255) ? 8'd255 : scaled_hi[7:0];
-                    thr_lo <= (scaled_lo > 11'd255) ? 8'd255 : scaled_lo[7:0];
-                    done <= 1'b1;
-                    state <= FINISHED;
-                    if (low_power < 8'(POWER_FLOOR)) begin
-                        fail_cal <= 1'b1;
-                        fail_signal <= 1'b1;
+                    count <= count + 8'd1;
+                    if (count == 8'd0) begin
+                        product <= total < 0 ? 21'd0 : total[20:0];
+                        scaled <= 27'd128;
+                    end else if (count[2:0] != 3'd0) begin
+                        scaled <= {scaled[25:0], 1'b0} + (factor[3'd7 - count[2:0]] ? 27'(product) : 27'd0);
+                    end else if (count == 8'd8) begin
+                        thr_hi <= scaled[26:15] > 12'd255 ? 8'd255 : scaled[22:15];
+                        scaled <= 27'd128;
+                    end else begin
+                        thr_lo <= scaled[26:15] > 12'd255 ? 8'd255 : scaled[22:15];
+                        done <= 1'b1;
+                        state <= FINISHED;
+                        if (low_power < 8'(POWER_FLOOR)) begin
+                            fail_cal <= 1'b1;
+                            fail_signal <= 1'b1;
+                        end
                     end
                 end
 

@@ -1,5 +1,11 @@
 module rx_logic #(
-    parameter int DETECTOR_WAKE_WORDS = 128
+    parameter int DETECTOR_WAKE_WORDS = 128,
+
+    // reset values of TARGET and TILT
+    parameter logic [5:0] RATIO_RESET = 6'd21,
+    parameter logic [3:0] BAND_RESET = 4'd12,
+    parameter logic signed [7:0] CORNER_RESET = 8'sd16,
+    parameter logic signed [7:0] LOSS_RESET = -8'sd8
 ) (
     input  logic        ck_dig,
     input  logic        reset,
@@ -61,6 +67,8 @@ module rx_logic #(
     logic        hold;
     logic [5:0]  ratio;
     logic [3:0]  band;
+    logic signed [7:0] tilt_corner;
+    logic signed [7:0] tilt_loss;
     logic [7:0]  settle;
     logic [3:0]  timeout_shift;
     logic [3:0]  precharge_shift;
@@ -86,6 +94,7 @@ module rx_logic #(
     logic [3:0]  trim_loop_code;
     logic [7:0]  tone_peak;
     logic [7:0]  low_power;
+    logic [7:0]  nyquist_power;
     logic signed [4:0] peak_offset;
     logic        cal_done;
     logic        cal_fail;
@@ -155,7 +164,12 @@ module rx_logic #(
 
     assign ctle_tracking = in_data && ctle_track && detector_wake == DETECTOR_WAKE_WORDS;
 
-    rx_regs registers (
+    rx_regs #(
+        .RATIO_RESET(RATIO_RESET),
+        .BAND_RESET(BAND_RESET),
+        .CORNER_RESET(CORNER_RESET),
+        .LOSS_RESET(LOSS_RESET)
+    ) registers (
         .clk(wck),
         .reset(reset),
         .address(address),
@@ -171,6 +185,8 @@ module rx_logic #(
         .hold(hold),
         .ratio(ratio),
         .band(band),
+        .tilt_corner(tilt_corner),
+        .tilt_loss(tilt_loss),
         .settle(settle),
         .timeout_shift(timeout_shift),
         .precharge_shift(precharge_shift),
@@ -230,6 +246,8 @@ module rx_logic #(
         .settle(settle),
         .ratio(ratio),
         .band(band),
+        .tilt_corner(tilt_corner),
+        .tilt_loss(tilt_loss),
         .det_hi(hi_sync[1]),
         .det_trim(trim_loop_code),
         .det_tone(det_tone),
@@ -238,6 +256,7 @@ module rx_logic #(
         .thr_lo(thr_lo),
         .tone_peak(tone_peak),
         .low_power(low_power),
+        .nyquist_power(nyquist_power),
         .peak_offset(peak_offset),
         .done(cal_done),
         .fail_cal(cal_fail),
@@ -249,6 +268,7 @@ module rx_logic #(
         .reset(reset),
         .start(state == CTLE || ctle_tracking),
         .track(ctle_tracking),
+        .preset(state == CALIBRATE),
         .settle(settle),
         .timeout_shift(timeout_shift),
         .det_hi(hi_sync[1]),

@@ -1,6 +1,8 @@
 module rx_regs #(
-    parameter logic [5:0] RATIO_RESET = 6'd51,
-    parameter logic [3:0] BAND_RESET = 4'd12,
+    parameter logic [5:0] RATIO_RESET,
+    parameter logic [3:0] BAND_RESET,
+    parameter logic signed [7:0] CORNER_RESET,
+    parameter logic signed [7:0] LOSS_RESET,
     parameter logic [7:0] SETTLE_RESET = 8'd48
 ) (
     input  logic        clk,
@@ -20,6 +22,8 @@ module rx_regs #(
     output logic        hold,
     output logic [5:0]  ratio,
     output logic [3:0]  band,
+    output logic signed [7:0] tilt_corner,
+    output logic signed [7:0] tilt_loss,
     output logic [7:0]  settle,
     output logic [3:0]  timeout_shift,
     output logic [3:0]  precharge_shift,
@@ -57,6 +61,7 @@ module rx_regs #(
     localparam logic [3:0] TARGET = 4'd6;
     localparam logic [3:0] ERRORS = 4'd7;
     localparam logic [3:0] TIMERS = 4'd8;
+    localparam logic [3:0] TILT = 4'd9;
 
     logic [15:0] control;
     logic [15:0] status;
@@ -79,7 +84,7 @@ module rx_regs #(
     assign errors_clear = write && address == ERRORS;
 
     // clock enables, each true only where its registers can change
-    assign config_write = write && (address == CTRL || address == TARGET || address == TIMERS);
+    assign config_write = write && (address == CTRL || address == TARGET || address == TIMERS || address == TILT);
     assign code_write = write && hold && (address == CTLE || address == TAP || address == DLEV || address == TRIM);
     assign code_change = !hold && {ctle_code, tap_code, dlev_code, trim_code}
                                   != {ctle_hold, tap_hold, dlev_hold, trim_hold};
@@ -102,7 +107,7 @@ module rx_regs #(
         .gated(read_clock)
     );
 
-    // configuration, clocked only on a write to CTRL, TARGET or TIMERS
+    // configuration, clocked only on a write to CTRL, TARGET, TIMERS or TILT
     always_ff @(posedge config_clock or posedge reset) begin
         if (reset) begin
             run <= 1'b1;
@@ -113,6 +118,8 @@ module rx_regs #(
             hold <= 1'b0;
             ratio <= RATIO_RESET;
             band <= BAND_RESET;
+            tilt_corner <= CORNER_RESET;
+            tilt_loss <= LOSS_RESET;
             settle <= SETTLE_RESET;
             timeout_shift <= '0;
             precharge_shift <= '0;
@@ -124,6 +131,7 @@ module rx_regs #(
                     band <= write_data[11:8];
                 end
                 TIMERS: {precharge_shift, timeout_shift, settle} <= write_data;
+                TILT: {tilt_loss, tilt_corner} <= write_data;
                 default: ;
             endcase
         end
@@ -163,6 +171,7 @@ module rx_regs #(
             TARGET: read_next = target;
             ERRORS: read_next = errors;
             TIMERS: read_next = timers;
+            TILT: read_next = {tilt_loss, tilt_corner};
             default: read_next = '0;
         endcase
     end

@@ -2,7 +2,7 @@ module rx_seq #(
     parameter int PRECHARGE_WORDS = 12800,
     parameter int WAKE_WORDS = 24,
     parameter int TRAIN_WAKE_WORDS = 96,
-    parameter int CAL_TIMEOUT = 1664,
+    parameter int CAL_TIMEOUT = 2304,
     parameter int CTLE_TIMEOUT = 768,
     parameter int TAP_TIMEOUT = 1216
 ) (

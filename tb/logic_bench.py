@@ -6,33 +6,33 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import landing  # noqa: E402
+from model.landing import SLOPE, TRIM_REFERENCE  # noqa: E402
+
 TOPLEVEL = "rx_bench"
 CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "test_deserialiser_order",
-         "test_checker_zero_stream", "test_threshold_range", "test_interpolation", "test_ctle_cases",
-         "test_ctle_between_codes", "test_timeout_calibration", "test_timeout_ctle", "test_timeout_tap",
+         "test_checker_zero_stream", "test_threshold_range", "test_interpolation", "test_tilt_thresholds",
+         "test_tilt_ctle_end_codes", "test_ctle_cases", "test_ctle_between_codes", "test_timeout_calibration",
+         "test_timeout_ctle", "test_timeout_tap",
          "test_codes_kept_across_idle", "test_tracking", "test_detector_power_down",
          "test_idle_during_training", "test_training", "test_tap_held_ctle",
          "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume"]
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
-
-# default of det_cal's SLOPE parameter, ratio change per trim code of peak offset in 1/512
-SLOPE = -67
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def thresholds(power, ratio, band, offset=0, slope=SLOPE):
-    """thr_hi and thr_lo as det_cal sets them.
+def thresholds(power, ratio, band, offset=0, slope=SLOPE, *, trim=TRIM_REFERENCE, corner=0, loss=0, nyquist=0):
+    """thr_hi and thr_lo as det_cal sets them, from model.landing.thresholds.
 
-    P * r * (1 +- d) with r in 1/32 corrected by slope * offset (slope in 1/512 per code, offset in 1/16
-    code) and d in 1/64, rounded and clamped at 255.
+    offset is the peak offset in 1/16 code at the chosen trim code, corner and loss the TILT terms and
+    nyquist the Nyquist code N read at the start code.
     """
-    fine = max(0, ratio * 16 + ((slope * offset + 8) >> 4))
-    high = min(255, (power * fine * (64 + band) + (1 << 14)) >> 15)
-    low = min(255, (power * fine * (64 - band) + (1 << 14)) >> 15)
-    return high, low
+    return landing.thresholds(power, ratio, band, offset, trim, corner, loss, nyquist, slope)
 
 
 def peak_offset(lower, peak, upper):

@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import os
 import sys
 import time
@@ -14,10 +15,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 from logic_bench import SLOPE, bit_errors, peak_offset, resume_figures, thresholds, unknown_count  # noqa: E402
+from model.landing import loop_code, target_fine  # noqa: E402
 
 RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
 STATE_NAMES = {WAKE: "wake", CALIBRATE: "calibrate", CTLE: "ctle", TAP: "tap"}
-CTRL, STATUS, CTLE_CODE, TAP_CODE, DLEV_CODE, TRIM_CODE, TARGET, ERRORS, TIMERS = range(9)
+CTRL, STATUS, CTLE_CODE, TAP_CODE, DLEV_CODE, TRIM_CODE, TARGET, ERRORS, TIMERS, TILT = range(10)
 RUN, TRAIN, IDLE_REQUEST, CTLE_TRACK, TAP_TRACK, HOLD = (1 << bit for bit in range(6))
 
 CLOCK_PS = 1250
@@ -35,11 +37,17 @@ DETECTOR_WAKE_WORDS = 128
 # the wake bench's longest detector wake, 1082.5 ns at ss_hot with pd and det_pd falling together
 DETECTOR_SETTLE_WORDS = 109
 
-# target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values
-RATIO_RESET = 51
+# target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values, and
+# the corner term in 1/512 per trim code and loss term in 1/512, written to TILT in the same way
+RATIO_RESET = 21
 BAND_RESET = 12
+CORNER_RESET = 16
+LOSS_RESET = -8
 RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
 BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
+CORNER = int(os.environ.get("TRAIN_CORNER", str(CORNER_RESET)))
+LOSS = int(os.environ.get("TRAIN_LOSS", str(LOSS_RESET)))
+START_CODE = 7
 
 # the cases shorten the precharge through TIMERS, except the precharge case itself
 SHORT_PRECHARGE = 8
@@ -152,6 +160,40 @@ def synthetic(nyquist=None, tone=None, power=100.5, words=None):
     return respond
 
 
+def tilt(corner, loss):
+    """TILT word of a corner term and a loss term, each a signed byte."""
+    return ((loss & 0xFF) << 8) | (corner & 0xFF)
+
+
+def read_code(level):
+    """Code that the successive approximation reads from a steady detector level."""
+    return min(255, max(0, math.ceil(level) - 1))
+
+
+def calibrated(lane):
+    """Codes that det_cal measured, with the trim it chose."""
+    calibration = lane.dut.receiver.calibration
+    return {"low_power": int(calibration.low_power.value), "nyquist_power": int(calibration.nyquist_power.value),
+            "tone_peak": int(calibration.tone_peak.value), "peak_offset": calibration.peak_offset.value.to_signed(),
+            "det_trim": lane.codes["det_trim"]}
+
+
+def window(level, power=100, trim=START_CODE, offset=0):
+    """thr_hi and thr_lo of a synthetic detector whose Nyquist level level(code, high, low) is given against
+    the window that it sets, through the Nyquist code read at the start code, and the level at every code."""
+    for nyquist in range(256):
+        high, low = thresholds(power, RATIO, BAND, offset, trim=trim, corner=CORNER, loss=LOSS, nyquist=nyquist)
+        if read_code(level(START_CODE, high, low)) == nyquist:
+            return high, low, lambda code: level(code, high, low)
+    raise AssertionError("no Nyquist code reads back the window that it sets")
+
+
+def parabola(vertex):
+    def level(trim):
+        return 220.5 - 12 * (trim - vertex) ** 2
+    return level
+
+
 def tone_shape(first, last):
     # flat top from first to last, 25 LSB down per code outside it
     def level(trim):
@@ -231,6 +273,8 @@ class Lane:
             await self.write(TIMERS, timers, respond)
         if (RATIO, BAND) != (RATIO_RESET, BAND_RESET):
             await self.write(TARGET, (BAND << 8) | RATIO, respond)
+        if (CORNER, LOSS) != (CORNER_RESET, LOSS_RESET):
+            await self.write(TILT, tilt(CORNER, LOSS), respond)
 
     async def restart(self, respond):
         """Clears run and sets it again, so the lane goes through the precharge and trains afresh."""
@@ -296,8 +340,11 @@ class Lane:
             codes[name] = int(getattr(self.dut.receiver, name).value)
         calibration = self.dut.receiver.calibration
         codes["low_power"] = int(calibration.low_power.value)
+        codes["nyquist_power"] = int(calibration.nyquist_power.value)
         codes["tone_peak"] = int(calibration.tone_peak.value)
         codes["peak_offset"] = calibration.peak_offset.value.to_signed()
+        codes["tilt_corner"] = self.dut.receiver.tilt_corner.value.to_signed()
+        codes["tilt_loss"] = self.dut.receiver.tilt_loss.value.to_signed()
         return codes
 
 
@@ -307,7 +354,8 @@ def export(codes):
 
 
 def expected_thresholds(codes):
-    return thresholds(codes["low_power"], RATIO, BAND, codes["peak_offset"], SLOPE)
+    return thresholds(codes["low_power"], RATIO, BAND, codes["peak_offset"], SLOPE, trim=codes["det_trim"],
+                      corner=CORNER, loss=LOSS, nyquist=codes["nyquist_power"])
 
 
 async def idle_resume(lane, link, respond, log, source):
@@ -432,20 +480,22 @@ async def test_registers(dut):
     await lane.start(respond)
     problems = []
     expected = {CTRL: RUN | TRAIN, TARGET: (BAND << 8) | RATIO, TIMERS: (SHORT_PRECHARGE << 12) | 48,
-                ERRORS: 0, CTLE_CODE: 7, TAP_CODE: 0, DLEV_CODE: 16}
+                TILT: tilt(CORNER, LOSS), ERRORS: 0, CTLE_CODE: 7, TAP_CODE: 0, DLEV_CODE: 16}
     for address, value in expected.items():
         found = await lane.read(address, respond)
         if found != value:
             problems.append(f"register {address} reads {found:#x}, expected {value:#x}")
 
     # writable fields read back, other bits read as zero
-    for address, value, back in ((TARGET, 0xFFFF, 0x0F3F), (TARGET, 0x0521, 0x0521), (TIMERS, 0x8130, 0x8130)):
+    for address, value, back in ((TARGET, 0xFFFF, 0x0F3F), (TARGET, 0x0521, 0x0521), (TIMERS, 0x8130, 0x8130),
+                                 (TILT, 0xFFFF, 0xFFFF), (TILT, 0x807F, 0x807F), (TILT, 0x0000, 0x0000)):
         await lane.write(address, value, respond)
         found = await lane.read(address, respond)
         if found != back:
             problems.append(f"register {address} written {value:#x} reads {found:#x}, expected {back:#x}")
     await lane.write(TARGET, (BAND << 8) | RATIO, respond)
     await lane.write(TIMERS, (SHORT_PRECHARGE << 12) | 48, respond)
+    await lane.write(TILT, tilt(CORNER, LOSS), respond)
 
     # codes are read-only without hold
     await lane.write(CTLE_CODE, 12, respond)
@@ -574,7 +624,7 @@ async def test_threshold_range(dut):
             await lane.start(respond)
         else:
             await lane.restart(respond)
-        await lane.run_until(respond, (CTLE, FAIL), 2000)
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
         name = f"tone {first}-{last} power {power}"
         calibration = dut.receiver.calibration
         measured = int(calibration.low_power.value)
@@ -595,10 +645,12 @@ async def test_threshold_range(dut):
                 problems.append(f"{name}: tone peak {int(calibration.tone_peak.value)}")
             if measured != int(power):
                 problems.append(f"{name}: measured {measured}")
-            offset = calibration.peak_offset.value.to_signed()
-            if offset != 0:
-                problems.append(f"{name}: peak offset {offset} on a symmetric tone")
-            high, low = thresholds(measured, RATIO, BAND)
+            found = calibrated(lane)
+            if found["peak_offset"] != 0:
+                problems.append(f"{name}: peak offset {found['peak_offset']} on a symmetric tone")
+            if found["nyquist_power"] != 0:
+                problems.append(f"{name}: Nyquist code {found['nyquist_power']} on a level of 0.5")
+            high, low = expected_thresholds(found)
             if (codes["thr_hi"], codes["thr_lo"]) != (high, low):
                 problems.append(f"{name}: thresholds {codes['thr_hi']} {codes['thr_lo']} against {high} {low}")
             if high < 255 and high - low < 4:
@@ -615,20 +667,19 @@ async def test_interpolation(dut):
 
     # parabolic tone peaks between codes, on both sides of the chosen code
     for vertex in (7.3, 8.6, 6.9):
-        def tone(trim, vertex=vertex):
-            return 220.5 - 12 * (trim - vertex) ** 2
+        tone = parabola(vertex)
         respond = synthetic(tone=tone, power=120.5, nyquist=lambda code: 0.5)
         if not lane.codes:
             await lane.start(respond)
         else:
             await lane.restart(respond)
-        await lane.run_until(respond, (CTLE, FAIL), 2000)
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
         centre = round(vertex)
         readings = [int(tone(centre + k)) for k in (-1, 0, 1)]
         offset = peak_offset(*readings)
-        calibration = dut.receiver.calibration
-        measured = calibration.peak_offset.value.to_signed()
-        high, low = thresholds(int(calibration.low_power.value), RATIO, BAND, offset, SLOPE)
+        codes = calibrated(lane)
+        measured = codes["peak_offset"]
+        high, low = expected_thresholds({**codes, "peak_offset": offset, "det_trim": centre})
         found.append({"vertex": vertex, "trim": lane.codes["det_trim"], "offset": measured, "expected": offset,
                       "thr_hi": lane.codes["thr_hi"], "thr_lo": lane.codes["thr_lo"]})
         if lane.codes["det_trim"] != centre:
@@ -638,23 +689,161 @@ async def test_interpolation(dut):
         if (lane.codes["thr_hi"], lane.codes["thr_lo"]) != (high, low):
             problems.append(f"vertex {vertex}: thresholds {lane.codes['thr_hi']} {lane.codes['thr_lo']}"
                             f" against {high} {low}")
-        if (high, low) == thresholds(int(calibration.low_power.value), RATIO, BAND):
+        if (high, low) == expected_thresholds({**codes, "peak_offset": 0, "det_trim": centre}):
             problems.append(f"vertex {vertex}: the correction does not move the thresholds")
     record("interpolation", found)
     assert not problems, "; ".join(problems)
 
 
-async def ctle_run(lane, dut, nyquist, fresh):
-    respond = synthetic(tone=tone_shape(7, 7), nyquist=nyquist)
+# tone, low-band level, Nyquist level at the start code, TARGET's r and d, and TILT's corner and loss terms
+TILT_CASES = {
+    "corner up, peak low": (tone_shape(1, 2), 120.5, 80.5, 21, 12, 40, 20),
+    "corner down, peak low": (parabola(1.3), 120.5, 80.5, 21, 12, -40, -20),
+    "corner up, peak high": (tone_shape(13, 14), 120.5, 80.5, 21, 12, 40, -20),
+    "corner down, peak high": (parabola(13.6), 120.5, 80.5, 21, 12, -40, 20),
+    "r' held at zero": (parabola(1.3), 200.5, 200.5, 21, 12, 127, 127),
+    "sum held at zero": (tone_shape(7, 7), 30.5, 250.5, 21, 12, CORNER_RESET, -128),
+    "both held at zero": (parabola(0.6), 255.5, 255.5, 1, 15, 127, -128),
+    "thr_hi at full scale": (parabola(13.6), 150.5, 100.5, 21, 15, 127, 64),
+    "full scale, corner down, peak low": (parabola(0.6), 255.5, 255.5, 63, 15, -128, 127),
+    "full scale, corner up, peak high": (parabola(14.4), 255.5, 255.5, 63, 15, 127, -128),
+}
+
+
+def tilt_expectation(name, codes, ratio, band, corner, loss):
+    """What the case is meant to reach, checked on the model so that each case keeps its purpose."""
+    fine = target_fine(ratio, codes["peak_offset"], codes["det_trim"], corner)
+    power, nyquist = codes["low_power"], codes["nyquist_power"]
+    common = dict(trim=codes["det_trim"], nyquist=nyquist)
+    high, low = thresholds(power, ratio, band, codes["peak_offset"], **common, corner=corner, loss=loss)
+    without_corner = thresholds(power, ratio, band, codes["peak_offset"], **common, corner=0, loss=loss)
+    without_loss = thresholds(power, ratio, band, codes["peak_offset"], **common, corner=corner, loss=0)
+    if name == "r' held at zero":
+        return fine == 0 and 0 < low < high < 255
+    if name == "sum held at zero":
+        return fine > 0 and power * fine + nyquist * loss < 0
+    if name == "both held at zero":
+        return fine == 0 and nyquist * loss < 0
+    if name == "thr_hi at full scale":
+        return high == 255 and low < 255 and without_corner[0] < 255
+    if name.startswith("full scale"):
+        return (high, low) == (255, 255) and power == nyquist == 255
+    return (high, low) != without_corner and (high, low) != without_loss and 0 < low < high < 255
+
+
+@cocotb.test()
+async def test_tilt_thresholds(dut):
+    await clock_edge(dut)
+    lane = Lane(dut)
+    problems = []
+    found = {}
+    for name, (tone, power, level, ratio, band, corner, loss) in TILT_CASES.items():
+        respond = synthetic(tone=tone, power=power, nyquist=lambda code, level=level: level)
+        if not lane.codes:
+            await lane.start(respond)
+        else:
+            await lane.restart(respond)
+        await lane.write(TARGET, (band << 8) | ratio, respond)
+        await lane.write(TILT, tilt(corner, loss), respond)
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+        codes = calibrated(lane)
+        readings = [read_code(tone(trim)) for trim in range(16)]
+        top = max(readings)
+        centre = (readings.index(top) + 15 - readings[::-1].index(top)) // 2
+        offset = peak_offset(*readings[centre - 1:centre + 2])
+        high, low = thresholds(codes["low_power"], ratio, band, codes["peak_offset"], trim=codes["det_trim"],
+                               corner=corner, loss=loss, nyquist=codes["nyquist_power"])
+        found[name] = {**codes, "thr_hi": lane.codes["thr_hi"], "thr_lo": lane.codes["thr_lo"],
+                       "expected": [high, low]}
+        if lane.state != CTLE:
+            problems.append(f"{name}: state {lane.state} after the calibration")
+        measured = (codes["det_trim"], codes["peak_offset"], codes["low_power"], codes["nyquist_power"])
+        if measured != (centre, offset, read_code(power), read_code(level)):
+            problems.append(f"{name}: trim, offset, P and N {measured} against"
+                            f" {(centre, offset, read_code(power), read_code(level))}")
+        if (lane.codes["thr_hi"], lane.codes["thr_lo"]) != (high, low):
+            problems.append(f"{name}: thresholds {lane.codes['thr_hi']} {lane.codes['thr_lo']} against {high} {low}")
+        if not tilt_expectation(name, {**codes, "det_trim": centre, "peak_offset": offset}, ratio, band, corner,
+                                loss):
+            problems.append(f"{name}: the case does not reach its limit, thresholds {high} {low}")
+    record("tilt_thresholds", found)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_tilt_ctle_end_codes(dut):
+    await clock_edge(dut)
+    lane = Lane(dut)
+    problems = []
+    found = {}
+
+    # Nyquist levels that land near mid-range without TILT. the loop ends on the end code that the tilted
+    # window pushes it to, with done and no time-out, as it does on a level outside the window at every code.
+    def nyquist(code):
+        return 40.5 + 6 * code
+
+    tone = tone_shape(13, 14)
+    power = 100
+    trim, offset = 13, peak_offset(175, 200, 200)
+    levels = [nyquist(code) for code in range(16)]
+    for name, corner, loss, final in (("below the range", -32, -8, 0), ("above the range", 127, 64, 15)):
+        high, low = thresholds(power, RATIO, BAND, offset, trim=trim, corner=corner, loss=loss,
+                               nyquist=read_code(nyquist(START_CODE)))
+        plain_high, plain_low = thresholds(power, RATIO, BAND, offset, trim=trim)
+        landed = loop_code(levels, lambda level: level > high, lambda level: level < low)
+        plain = loop_code(levels, lambda level: level > plain_high, lambda level: level < plain_low)
+        if landed != final or not 0 < plain < 15:
+            problems.append(f"{name}: the model lands on {landed} with TILT and {plain} without")
+        words, codes, timeout, used = await ctle_run(lane, dut, nyquist, not found, tone=tone,
+                                                     writes=((TILT, tilt(corner, loss)),))
+        read = int(dut.receiver.calibration.nyquist_power.value)
+        found[name] = {"words": words, "codes": codes, "timeout": timeout, "thresholds": used,
+                       "expected": [high, low], "without_tilt": plain, "nyquist_power": read}
+
+        # N is read at the start code, also after the first case's loop ended on code 0
+        if read != read_code(nyquist(START_CODE)):
+            problems.append(f"{name}: Nyquist code {read} against {read_code(nyquist(START_CODE))}")
+        if used != (high, low):
+            problems.append(f"{name}: thresholds {used} against {high} {low}")
+        if lane.codes["ctle_code"] != final or codes[-1] != final:
+            problems.append(f"{name}: code {lane.codes['ctle_code']} against {final}")
+        if timeout or int(dut.receiver.timeout_ctle.value):
+            problems.append(f"{name}: timeout_ctle")
+        if lane.state != TAP or not int(dut.receiver.equaliser.done.value):
+            problems.append(f"{name}: state {lane.state} without the loop's done")
+        if codes != list(range(START_CODE, final - 1, -1)) and codes != list(range(START_CODE, final + 1)):
+            problems.append(f"{name}: steps {codes}")
+
+    # a training requested in data, with the code still on 15, reads N at the start code as well
+    respond = synthetic(tone=tone, nyquist=nyquist)
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    await lane.write(CTRL, RUN, respond)
+    await lane.write(CTRL, RUN | TRAIN, respond)
+    await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+    read = int(dut.receiver.calibration.nyquist_power.value)
+    found["training from data"] = {"state": lane.state, "nyquist_power": read}
+    if lane.state != CTLE or read != read_code(nyquist(START_CODE)):
+        problems.append(f"training from data: state {lane.state}, Nyquist code {read}")
+    record("tilt_ctle_end_codes", found)
+    assert not problems, "; ".join(problems)
+
+
+async def ctle_run(lane, dut, nyquist, fresh, tone=None, writes=()):
+    """Calibration and the CTLE loop on a synthetic detector, returning the loop's words, its codes, its
+    time-out flag and the thresholds that it used."""
+    respond = synthetic(tone=tone or tone_shape(7, 7), nyquist=nyquist)
     if fresh:
         await lane.start(respond)
     else:
         await lane.restart(respond)
-    await lane.run_until(respond, (CTLE, FAIL), 2000)
+    for address, value in writes:
+        await lane.write(address, value, respond)
+    await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+    used = (lane.codes["thr_hi"], lane.codes["thr_lo"])
     lane.trace = []
     words = await lane.run_until(respond, (TAP, FAIL), 2000)
     codes = [code for _, code in lane.trace]
-    return words, codes, int(dut.receiver.timeout_ctle.value)
+    return words, codes, int(dut.receiver.timeout_ctle.value), used
 
 
 @cocotb.test()
@@ -662,18 +851,22 @@ async def test_ctle_cases(dut):
     await clock_edge(dut)
     lane = Lane(dut)
     problems = []
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
-    step = (high - low) / 2
+
+    # levels in steps of half the window
     cases = {
-        "climb into the window": (lambda code: low - 3 * step + step * (code - 7) + 0.5, 10),
-        "in the window at the start": (lambda code: (high + low) / 2 + 0.5, 7),
-        "below at every code": (lambda code: 2.5, 15),
-        "above at every code": (lambda code: 250.5, 0),
-        "fall into the window": (lambda code: high + 2 * step - step * (7 - code) + 0.5, 4),
+        "climb into the window": (lambda code, high, low: low - 1.5 * (high - low) + (high - low) / 2 * (code - 7)
+                                  + 0.5, 10),
+        "in the window at the start": (lambda code, high, low: (high + low) / 2 + 0.5, 7),
+        "below at every code": (lambda code, high, low: 2.5, 15),
+        "above at every code": (lambda code, high, low: 250.5, 0),
+        "fall into the window": (lambda code, high, low: high + (high - low) - (high - low) / 2 * (7 - code) + 0.5,
+                                 4),
     }
-    for index, (name, (nyquist, final)) in enumerate(cases.items()):
-        words, codes, timeout = await ctle_run(lane, dut, nyquist, index == 0)
+    for index, (name, (level, final)) in enumerate(cases.items()):
+        high, low, nyquist = window(level)
+        words, codes, timeout, used = await ctle_run(lane, dut, nyquist, index == 0)
+        if used != (high, low):
+            problems.append(f"{name}: thresholds {used} against {high} {low}")
         if lane.codes["ctle_code"] != final:
             problems.append(f"{name}: code {lane.codes['ctle_code']} against {final}")
         if timeout:
@@ -690,16 +883,17 @@ async def test_ctle_between_codes(dut):
     await clock_edge(dut)
     lane = Lane(dut)
     problems = []
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
     found = {}
 
     # below thr_lo at the lower code and above thr_hi at the higher one, reached from below and from above
     for name, lower in (("from below", 9), ("from above", 6)):
-        def nyquist(code, lower=lower):
+        def level(code, high, low, lower=lower):
             return low - 5.5 if code <= lower else high + 5.5
-        words, codes, timeout = await ctle_run(lane, dut, nyquist, not found)
+        high, low, nyquist = window(level)
+        words, codes, timeout, used = await ctle_run(lane, dut, nyquist, not found)
         found[name] = {"words": words, "codes": codes, "timeout": timeout}
+        if used != (high, low):
+            problems.append(f"{name}: thresholds {used} against {high} {low}")
         final = lane.codes["ctle_code"]
         if final != lower + 1:
             problems.append(f"{name}: ends on code {final}, not the higher code {lower + 1}")
@@ -734,7 +928,7 @@ async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None, waking
 async def test_timeout_calibration(dut):
     await clock_edge(dut)
     # a longer settle makes the calibration outlast its time-out
-    await timeout_case(dut, 0, 64, "cal", FAIL)
+    await timeout_case(dut, 0, 80, "cal", FAIL)
 
 
 @cocotb.test()
@@ -757,8 +951,8 @@ async def test_timeout_tap(dut):
 async def test_codes_kept_across_idle(dut):
     await clock_edge(dut)
     lane = Lane(dut)
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
+    # the Nyquist level is the same at every code below the target, the start code included
+    high, low, _ = window(lambda code, high, low: low - 20.5)
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: low - 20.5 if code < 11 else (high + low) / 2,
                         words=prbs7_words(127))
     await lane.start(respond)
@@ -785,8 +979,8 @@ async def test_codes_kept_across_idle(dut):
 async def test_tracking(dut):
     await clock_edge(dut)
     lane = Lane(dut)
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
+    # the Nyquist level is the same at every code below the target, the start code included
+    high, low, _ = window(lambda code, high, low: low - 20.5)
     target = {"code": 11}
 
     def nyquist(code):
@@ -835,8 +1029,8 @@ def detector_phase(lane):
 async def test_detector_power_down(dut):
     await clock_edge(dut)
     lane = Lane(dut)
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
+    # the Nyquist level is the same at every code below the target, the start code included
+    high, low, _ = window(lambda code, high, low: low - 20.5)
     target = {"code": 11}
 
     def nyquist(code):
@@ -968,8 +1162,8 @@ async def test_detector_power_down(dut):
 async def test_idle_during_training(dut):
     await clock_edge(dut)
     lane = Lane(dut)
-    power = 100
-    high, low = thresholds(power, RATIO, BAND)
+    # the Nyquist level is the same at every code below the target, the start code included
+    high, low, _ = window(lambda code, high, low: low - 20.5)
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: low - 20.5 if code < 11 else (high + low) / 2)
     await lane.start(respond)
     await lane.run_until(respond, (CALIBRATE,), 200)

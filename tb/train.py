@@ -19,6 +19,8 @@ def main():
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--ratio", type=int, help="target ratio r in 1/32 written to TARGET")
     parser.add_argument("--band", type=int, help="dead band d in 1/64 written to TARGET")
+    parser.add_argument("--corner", type=int, help="corner term in 1/512 of r per trim code written to TILT")
+    parser.add_argument("--loss", type=int, help="loss term in 1/512 written to TILT")
     args = parser.parse_args()
 
     try:
@@ -30,6 +32,10 @@ def main():
         env["TRAIN_RATIO"] = str(args.ratio)
     if args.band is not None:
         env["TRAIN_BAND"] = str(args.band)
+    if args.corner is not None:
+        env["TRAIN_CORNER"] = str(args.corner)
+    if args.loss is not None:
+        env["TRAIN_LOSS"] = str(args.loss)
     if args.out.exists():
         args.out.unlink()
     try:

@@ -27,8 +27,8 @@ RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 def test_thresholds_known_values():
     # 100 * 40/32 * (1 + 8/64) = 140.6 and 100 * 40/32 * (1 - 8/64) = 109.4
     assert thresholds(100, 40, 8, 0) == (141, 109)
-    # 36 * 23/32 * (1 +- 16/64) = 32.3 and 19.4
-    assert thresholds(36, 23, 16, 0) == (32, 19)
+    # 36 * 23/32 * (1 +- 15/64) = 31.9 and 19.8
+    assert thresholds(36, 23, 15, 0) == (32, 20)
 
 
 def test_thresholds_correction_sign_and_size():
@@ -39,14 +39,39 @@ def test_thresholds_correction_sign_and_size():
     assert thresholds(100, 40, 8, 4, 0) == thresholds(100, 40, 8, 0, 0)
 
 
+def test_thresholds_tilt_terms():
+    # trim 10 lies 32/16 above code 8, so 16/512 per code raises r by 32/512: 100 * 368/512 * 76/64 = 85.4
+    assert thresholds(100, 21, 12, 0, trim=10, corner=16) == (85, 58)
+    # below code 8 the same term lowers r, rounded down from -31.5/512
+    assert thresholds(100, 21, 12, 0, trim=6, corner=16) == (71, 48)
+    assert thresholds(100, 21, 12, 0, trim=10, corner=-16) == (71, 48)
+    # N = 100 at 64/512 adds or takes 6400/512 from P r = 33600/512
+    assert thresholds(100, 21, 12, 0, loss=64, nyquist=100) == (93, 63)
+    assert thresholds(100, 21, 12, 0, loss=-64, nyquist=100) == (63, 43)
+    assert thresholds(100, 21, 12, 0, trim=6, corner=16, loss=-8, nyquist=50) == (70, 48)
+    # r held at zero before the loss term is added, and the sum held at zero
+    assert thresholds(100, 21, 12, 0, trim=1, corner=127, loss=64, nyquist=100) == (15, 10)
+    assert thresholds(10, 21, 12, 0, loss=-128, nyquist=255) == (0, 0)
+
+
 def test_thresholds_order_and_clamp():
-    high, low = thresholds(200, 40, 24)
+    high, low = thresholds(200, 40, 15)
     assert high > low
     assert high == 255
     assert thresholds(255, 63, 15) == (255, 255)
     assert thresholds(120, 63, 15) == (255, 181)
     assert thresholds(0, 40, 8) == (0, 0)
     assert thresholds(100, 1, 8, 8, -200) == (0, 0)
+    assert thresholds(255, 63, 15, -7, trim=1, corner=-128, loss=127, nyquist=255) == (255, 255)
+
+
+def test_thresholds_outside_the_register_fields():
+    for band in (16, -1):
+        with pytest.raises(ValueError):
+            thresholds(100, 40, band)
+    for corner, loss in ((128, 0), (0, -129)):
+        with pytest.raises(ValueError):
+            thresholds(100, 40, 8, corner=corner, loss=loss, nyquist=10)
 
 
 def test_peak_offset_known_parabolas():
