@@ -121,3 +121,45 @@ read once more against those figures, which gave the third table.
        keeps each stream on its own edge up to the word load
      - rows logic_clock_early and logic_clock_late (clock bench, every corner) and front_end_setup_slow,
        front_end_hold_slow, front_end_setup_fast, front_end_hold_fast (OpenSTA on the synthesised front end)
+
+The clean-clone CI run of the drawn lane missed the adaptation rows by up to 3 CTLE codes and 8 tap steps, and
+most of the miss lay in how the model judged and trained rather than in the loop. The plan was revised (the
+eye centre, the clock during training, the target's corner and loss terms, the detector's own power-down)
+and read once more, which gave the fourth table.
+
+.. list-table:: Findings on the revision after the drawn block
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A corner term fitted at one corner is undetermined, because every channel there reads the same
+       band-pass trim, so it would stay at zero exactly at the corners that it is meant for
+     - serious
+     - TILT holds a corner term on the interpolated trim position, fitted across corners by
+       ``model.landing`` (python -m model.landing --fit)
+     - rows adapted_ctle_code and adapted_tap (model bench, every channel and corner) with the bench's table of
+       landed against best codes; tests/test_landing.py (a fit over two corners of different trim)
+   * - A tilt by the low-band level carries the chain's gain spread: a chain 1 dB low reads the 6 dB
+       channel as one about 3 dB longer
+     - serious
+     - the loss term multiplies the Nyquist band's code N read at the start code by the same DAC search, and
+       the thresholds are (P r + N t)(1 ± d), so it follows the Nyquist-to-low-band ratio, which cancels the
+       gains
+     - logic cases test_tilt_thresholds and test_tilt_ctle_end_codes (the arithmetic with both signs, held
+       at 0 and at the DAC's full scale, and the CTLE loop at codes 0 and 15); adaptation rows at every
+       corner
+   * - The tap was trained, judged and run at three clock phases, so LMS converged to an h1 that no eye of
+       the trained codes has
+     - serious
+     - the bench clock sits at the eye centre of the start code in calibration and the CTLE loop, of the
+       landed code with tap 0 in the tap loop's fast phase, and of the landed code and the tap in use after
+       it, and the data, the idle cases and the lane deck run at that last phase
+     - adaptation rows; model_eye_error and model_margin_error (lane bench, every corner); the lane bench
+       stops if the trained data ran at another phase than its deck
+   * - The neighbour comparison ran at the wrong clock and before the tap existed, and LMS holds the error
+       slicer at 50 % ones, so its counts rank phase error rather than equalisation
+     - serious
+     - the comparison was dropped
+     - adaptation rows

@@ -1008,6 +1008,58 @@ Fourth attempt: judged and trained at the eye centre
         - 12/0 against 12/0
         - 13/0 against 13/0
 
+Fifth attempt: TILT fitted across tt and ss_hot
+   det_cal reads the Nyquist band N at the start code after the low band P and sets the thresholds at
+   (P r + N t)(1 ± d), r carrying the corner term on the interpolated trim position (Training logic, TILT).
+   A fit of the settled detector levels of tt and ss_hot (``model.landing``, both terms on a grid of 4/512)
+   gave r = 21/32, a corner term of 16/512 a trim code and a loss term of -8/512, which land both corners on
+   the best codes.
+   The model bench (``signoff sim signoff/lane.toml model`` at each corner on commit d567e63) landed as below
+   (landed against best, CTLE code/tap). tt and ss_hot land every channel on the best CTLE code with the tap
+   within one step. The check at the other corners failed on two channels: at ss_cold the 6 dB channel lands
+   on code 3, where h1 is 11.5 mV and the tap goes to 3 against the best eye's 0, and at ff_cold the 10 dB
+   channel lands on code 10 with tap 0, against the best eye at code 9 with tap 2, whose ratio (1.652) lies
+   0.3 % above code 10's (1.647).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 6 dB
+        - 8 dB
+        - 10 dB
+        - 12 dB
+        - 14 dB
+        - 16 dB
+      * - tt
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+      * - ss_hot
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+      * - ss_cold
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+      * - ff_cold
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+        - landed against best
+
 Energy
 ------
 

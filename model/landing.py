@@ -10,8 +10,6 @@ RATIO_STEPS = 32
 START_CODE = 7
 PATTERN_SUBSAMPLES = 16
 CHANNELS = (6, 8, 10, 12, 14, 16)
-# the corner term needs two corners of different RC, the loss term every channel of one
-FIT_CORNERS = ("tt", "ss_hot")
 
 # det_cal's arithmetic: the target r in 1/512, the peak offset in 1/16 trim code, SLOPE and the corner term in
 # 1/512 per trim code, the loss term in 1/512 of the Nyquist code, referred to trim code 8
@@ -126,30 +124,40 @@ def land(levels, ratio, band, corner=0, loss=0):
 
 
 def misses(corners, ratio, band, corner=0, loss=0):
-    """Landed less best CTLE code of every channel of the given corners."""
-    return [row["landed"] - row["best"] for levels in corners
-            for row in land(levels, ratio, band, corner, loss).values()]
+    """Landed less best CTLE code, and the best tap at the landed code less the best tap, of every channel of
+    the given corners."""
+    found = []
+    for levels in corners:
+        for db, row in land(levels, ratio, band, corner, loss).items():
+            channel = levels["channels"][db]
+            tap = measure.best_index(channel["ratio"][row["landed"]])
+            found.append((row["landed"] - row["best"], tap - channel["best"][1]))
+    return found
 
 
-def fit(corners, band, ratios=range(8, 64), corner_terms=range(-48, 49, 4), loss_terms=range(-64, 65, 8)):
-    """Target r, corner term and loss term that land the given corners' channels nearest their best codes.
+def fit(corners, band, ratios=range(8, 64), corner_terms=range(-48, 49, 2), loss_terms=range(-64, 65, 4)):
+    """Target r, corner term and loss term that land the given corners' channels nearest their best eyes.
 
-    The score is the worst miss, then the sum of the misses. Of the settings that tie, the one nearest their
-    centroid is taken (r in codes, the terms in their grid steps), so the fit sits in the middle of the
-    region that lands every channel alike.
+    The tap that each channel would take is the best tap at its landed code. The score is the number of
+    channels whose code or tap lies more than one step from the best eye, then the worst code miss, then the
+    sum of the code misses. Of the settings that tie, the one nearest their centroid is taken (r in codes,
+    the terms in their grid steps), so the fit sits in the middle of the region that lands every channel
+    alike.
     """
     scored = []
     for ratio in ratios:
         for corner in corner_terms:
             for loss in loss_terms:
                 found = np.abs(misses(corners, ratio, band, corner, loss))
-                scored.append((int(found.max()), int(found.sum()), ratio, corner, loss))
-    least = min(entry[:2] for entry in scored)
-    ties = np.array([entry[2:] for entry in scored if entry[:2] == least], dtype=float)
+                outside = int(np.sum(found.max(axis=1) > 1))
+                scored.append((outside, int(found[:, 0].max()), int(found[:, 0].sum()), ratio, corner, loss))
+    least = min(entry[:3] for entry in scored)
+    ties = np.array([entry[3:] for entry in scored if entry[:3] == least], dtype=float)
     scale = np.array([1.0, corner_terms.step, loss_terms.step])
     centre = ties.mean(axis=0)
     ratio, corner, loss = (int(x) for x in ties[np.argmin((((ties - centre) / scale) ** 2).sum(axis=1))])
-    return {"worst": least[0], "total": least[1], "ratio": ratio, "corner": corner, "loss": loss, "ties": len(ties)}
+    return {"outside": least[0], "worst": least[1], "total": least[2], "ratio": ratio, "corner": corner,
+            "loss": loss, "ties": len(ties)}
 
 
 def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
@@ -185,16 +193,14 @@ def main(arguments):
     parser.add_argument("--band", type=int, required=True, help="dead band d in 1/64")
     parser.add_argument("--corner", type=int, default=0, help="corner term in 1/512 per trim code")
     parser.add_argument("--loss", type=int, default=0, help="loss term in 1/512 of the Nyquist code")
-    parser.add_argument("--fit", action="store_true", help="fit r and both terms over tt and ss_hot")
+    parser.add_argument("--fit", action="store_true", help="fit r and both terms over the corners given")
     args = parser.parse_args(arguments)
     corners = [corner_levels(json.loads(open(path).read())) for path in args.params]
     if args.fit:
-        fitted = [levels for levels in corners if levels["corner"] in FIT_CORNERS]
-        if len(fitted) != len(FIT_CORNERS):
-            parser.error(f"--fit needs the params of {' and '.join(FIT_CORNERS)}")
-        found = fit(fitted, args.band)
-        print(f"fit over {' and '.join(FIT_CORNERS)}: r {found['ratio']}/32, corner term {found['corner']}/512, "
-              f"loss term {found['loss']}/512, worst miss {found['worst']} codes, {found['ties']} settings tie")
+        found = fit(corners, args.band)
+        print(f"fit over {', '.join(levels['corner'] for levels in corners)}: r {found['ratio']}/32, corner term "
+              f"{found['corner']}/512, loss term {found['loss']}/512, {found['outside']} channels more than a step "
+              f"off, worst code miss {found['worst']}, {found['ties']} settings tie")
         ratio, corner, loss = found["ratio"], found["corner"], found["loss"]
     elif args.ratio is None:
         parser.error("--ratio or --fit is needed")
@@ -204,9 +210,10 @@ def main(arguments):
           f"loss term {loss}/512")
     for levels in corners:
         print(f"{levels['corner']}: tone peak at trim {levels['trim']}{levels['offset']:+.2f}")
-        for db, row in land(levels, ratio, args.band, corner, loss).items():
-            print(f"  {db:2d} dB  best {row['best']:2d}  landed {row['landed']:2d}  P {row['power']:3d}  "
-                  f"N {row['nyquist']:3d}  thr {row['thr_lo']:3d}..{row['thr_hi']:3d}")
+        for (db, row), (_, tap) in zip(land(levels, ratio, args.band, corner, loss).items(),
+                                       misses([levels], ratio, args.band, corner, loss)):
+            print(f"  {db:2d} dB  best {row['best']:2d}  landed {row['landed']:2d}  tap miss {tap:+d}  "
+                  f"P {row['power']:3d}  N {row['nyquist']:3d}  thr {row['thr_lo']:3d}..{row['thr_hi']:3d}")
     return 0
 
 
