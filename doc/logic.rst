@@ -29,7 +29,8 @@ Modules
    * - ``rx_regs``
      - register bus and the registers below
    * - ``det_cal``
-     - band-pass trim search with interpolation, low-band measurement, thresholds P·r·(1 ± d)
+     - band-pass trim search with interpolation, low-band and Nyquist measurements, thresholds
+       (P·r' + N·t)·(1 ± d)
    * - ``ctle_loop``
      - CTLE code steps from the ``thr_hi`` and ``thr_lo`` decisions
    * - ``tap_loop``
@@ -170,10 +171,11 @@ stops while the block is idle without ``start``.
    * - ``det_cal``
      - in calibrate
    * - ``ctle_loop``
-     - in CTLE, and in data with ``ctle_track`` set once ``det_pd`` has been low for ``DETECTOR_WAKE_WORDS``
+     - in CTLE, and in data with ``ctle_track`` set once ``det_pd`` has been low for ``DETECTOR_WAKE_WORDS``,
+       and for one edge in calibrate while its code is not the start code
    * - ``tap_loop``
      - in tap, and in data with ``tap_track`` set
-   * - CTRL, TARGET and TIMERS
+   * - CTRL, TARGET, TIMERS and TILT
      - on a write to one of them
    * - CTLE, TAP, DLEV and TRIM
      - without hold while a loop code differs from its register, and with hold on a write to one of them
@@ -256,7 +258,7 @@ wake counts are durations. The training states end on their loop's ``done`` and 
      - 0
      - 0
      - 0
-     - time-out 1,664
+     - time-out 2,304
      - CTLE, or fail on a failed calibration or time-out
    * - CTLE
      - 4
@@ -331,29 +333,77 @@ as the vertex of their parabola,
 
 rounded to 1/16 of a code by repeated subtraction. The low-band power P is then measured with ``det_lf``
 high in the same way, with each decision taken as the majority of 32 comparator samples because the
-integrator ripples by about 20 % over a PRBS7 period. P below 16 sets ``fail_cal`` and ``fail_signal``.
-The thresholds are
+integrator ripples by about 20 % over a PRBS7 period. The Nyquist power N follows with ``det_lf`` and
+``det_tone`` low, with the same settle count, votes and latency, at the CTLE code in use. That code is the
+start code 7 throughout calibrate unless hold is set (see CTLE loop). P and N are 8-bit codes of the
+threshold DAC. P below 16 sets ``fail_cal`` and ``fail_signal`` at the end of the calibration.
+
+The thresholds are set once both powers are known. With the tone peak at x = 16 (trim − 8) + δ₁₆ in 1/16
+code from trim code 8, where δ₁₆ is δ in 1/16 code,
 
 .. math::
 
-   r' = r + s\,\delta, \qquad thr\_hi = P\,r'\,(1 + d), \qquad thr\_lo = P\,r'\,(1 - d)
+   r' = \max\left(0,\; 16\,r + \left\lfloor \frac{s\,\delta_{16} + 8}{16} \right\rfloor
+        + \left\lfloor \frac{c\,x + 8}{16} \right\rfloor\right), \qquad
+   T = \max(0,\; P\,r' + N\,t),
 
-rounded and clamped at 255, where r is a 6-bit fraction in 1/32, d a 4-bit fraction in 1/64 and s the
-``SLOPE`` parameter in 1/512 per trim code. The default of s is −67/512, the detector's measured slope of
-0.37 dB per trim code near the tone-peak code at typical, scaled by the target ratio. The reset values of r
-and d are 51/32 and 12/64, so the window of 1.65 dB is wider than the largest CTLE step at any corner
-(1.55 dB at ff_cold).
+.. math::
 
-The products are built during the low-band measurement, so that no multiplier sits between two word-clock
-edges. The factors r'·(64 ± d) follow δ and TARGET through three registers on every calibration word, and
-each low-band decision doubles the running products and adds the factors when its bit is kept, most
-significant bit first. The thresholds are therefore those of the formula for the r and d that TARGET holds
-from the first low-band decision on. A write of TARGET during the low-band measurement gives a mixture.
+   thr\_hi = \min\left(255,\; \left\lfloor \frac{T\,(64 + d) + 2^{14}}{2^{15}} \right\rfloor\right), \qquad
+   thr\_lo = \min\left(255,\; \left\lfloor \frac{T\,(64 - d) + 2^{14}}{2^{15}} \right\rfloor\right),
+
+where r is TARGET's ratio in 1/32 (so r' is in 1/512), d TARGET's dead band in 1/64, s the ``SLOPE``
+parameter in 1/512 per trim code, c TILT's corner term in 1/512 of r per trim code and t TILT's loss term in
+1/512. ``thresholds()`` in ``model/landing.py`` is the reference for this arithmetic, bit for bit. The
+default of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
+typical, scaled by a target ratio of 51/32. The reset values of r, c and t (21/32, 16/512 and −8/512) are
+fitted with it on the link model for d = 12/64. The window of 1.65 dB that this d gives is wider than the
+largest CTLE step at any corner (1.55 dB at ff_cold).
+
+The arithmetic has no multiplier other than the one by the constant s, because an 8 by 9 bit product between
+two registers missed the word period by 1.4 ns at ``ss_n40C_1v60`` after placement. r' is formed once, in the
+first 12 words of the first low-band decision, which uses it on its 34th word. The product c·x is built by
+shift and add, one bit of x a word from its sign bit, then rounded, and then the slope term and 16 r are
+added. Each low-band decision doubles the running product P·r' and adds r' when its bit is kept, most
+significant bit first, and each Nyquist decision does the same for N·t. After the Nyquist measurement the sum
+is held at zero if negative and multiplied by 64 + d and then by 64 − d, one bit of the factor a word. Each of
+these products starts from 128, which its seven doublings turn into the rounding term 2¹⁴. The thresholds are
+therefore those of the formulas for the values that TARGET and TILT hold from the start of the low-band
+measurement on, and a write of either during the measurements gives a mixture. Every width holds the extremes
+of its inputs (P = N = 255, r = 63, c and t from −128 to 127, trim 0 to 15, δ₁₆ from −8 to 8) without
+overflow.
+
+.. list-table:: Calibration words by step at the reset settle count S = 48
+   :header-rows: 1
+
+   * - Step
+     - Words
+   * - start
+     - 1
+   * - band-pass trim, 16 codes x (S + 8 decisions x (2 + 2))
+     - 1,280
+   * - peak
+     - 1
+   * - interpolation
+     - 3 to 11
+   * - low-band power P, S + 8 decisions x (2 + 32)
+     - 320
+   * - Nyquist power N at the start code, S + 8 decisions x (2 + 32)
+     - 320
+   * - thresholds
+     - 17
+   * - calibrate state in ``rx_seq``, the word in which it sees ``done`` included
+     - 1,943 to 1,951 (18 S + 1,087 at most)
+
+The sequencer's time-out of 2,304 words leaves 353 words over the longest calibration at S = 48, and with
+the time-outs halved through TIMERS (1,152 words) it still covers a calibration at S = 1 (1,105 words).
 
 CTLE loop
 ---------
 
-``ctle_loop`` starts at code 7. Each dwell waits the settle count and then counts 32 samples of each
+``ctle_loop`` starts at code 7. In the calibrate state the idle loop also sets its code to 7 on the first
+word, so that the calibration's Nyquist measurement is taken at code 7 on a training from data or fail as
+well as after reset. Each dwell waits the settle count and then counts 32 samples of each
 comparator. A majority of ``det_hi`` steps the code down and a majority of ``det_lo`` steps it up. The
 loop ends on the first dwell inside the window, and at code 0 or 15 when the decision still points
 outwards. A step that would undo the previous one ends the loop on the higher of the two codes: after a
@@ -398,6 +448,27 @@ Registers
 
 The register table is given in the datasheet (section Registers). CTLE, TAP, DLEV and TRIM follow the loops
 while hold is clear, and setting hold makes them writable and drives the four codes from them.
+
+TILT holds the two terms that tilt the CTLE target of the calibration with the trim and with the channel's
+loss. It is read and written like TARGET and is clocked only on a write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Contents
+   * - 9
+     - TILT
+     - 15:0
+     - 0xF810
+     - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
+
+With the reset values of TARGET (r = 21/32, d = 12/64) the two registers read 0x0C15 and 0xF810 after reset.
+The four reset values are parameters of ``rx_logic`` (``RATIO_RESET``, ``BAND_RESET``, ``CORNER_RESET`` and
+``LOSS_RESET``), which passes them to ``rx_regs``.
 
 Testbench
 ---------
@@ -448,7 +519,8 @@ the data state), and, for each far end, the figures below.
    * - precharge
      - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 96-word wake into calibrate
    * - registers
-     - reset values, writable fields, read-only codes without hold, STATUS, ERRORS counting and clearing
+     - reset values, writable fields of TARGET, TIMERS and TILT, read-only codes without hold, STATUS, ERRORS
+       counting and clearing
    * - hold mode
      - codes written in hold drive the outputs, and the trained codes return when hold is cleared
    * - deserialiser order
@@ -460,6 +532,16 @@ the data state), and, for each far end, the figures below.
        tone peaks at or against either end code and P below the floor
    * - interpolation
      - parabolic tone peaks 0.3, 0.4 and 0.1 code from the chosen code, δ and the corrected thresholds
+   * - TILT thresholds
+     - on a synthetic detector with TARGET and TILT written, trim, δ, P, N and both thresholds against
+       ``model/landing.py``: both signs of each TILT term with tone peaks at trim codes 1 and 2 and at 13
+       and 14 (flat tops with δ = 8/16, parabolas with δ of 5/16 and −7/16), r' held at zero with the loss
+       term added after it, the sum held at zero, both held at zero, ``thr_hi`` alone and both thresholds
+       at 255, and P = N = 255 with r = 63, d = 15/64 and both terms at −128 or 127
+   * - TILT end codes
+     - Nyquist levels that land on code 4 without TILT, and a tilted window below and above them that
+       ends the CTLE loop on code 0 and on code 15 with ``done`` and without ``timeout_ctle``. N is read at
+       code 7 after a loop that ended on code 0 and on a training requested in data with the code on 15
    * - CTLE cases
      - a climb and a fall into the window, in the window at the start and both end codes
    * - CTLE between codes

@@ -70,8 +70,11 @@ module det_cal #(
     // thresholds (P * r' + N * t) * (1 +- d), r' in 1/512 after both corrections, t in 1/512, d in 1/64
     logic signed [8:0]  position;
     logic signed [11:0] correction;
-    logic signed [11:0] corner_term;
-    logic signed [13:0] corrected;
+    logic signed [11:0] slope_term;
+    logic [8:0]  position_bits;
+    logic signed [15:0] corner_product;
+    logic signed [15:0] corner_step;
+    logic signed [15:0] corrected;
     logic [11:0] ratio_fine;
     logic [20:0] product;
     logic signed [15:0] loss_product;
@@ -101,7 +104,9 @@ module det_cal #(
     // tone peak from trim code 8 in 1/16 code
     assign position = 9'($signed({~det_trim[3], det_trim[2:0], 4'd0})) + 9'(peak_offset);
     assign correction = 12'((SLOPE * 32'(peak_offset) + 8) >>> 4);
-    assign corrected = $signed({4'd0, ratio, 4'd0}) + 14'(correction) + 14'(corner_term);
+    assign position_bits = position << count[3:0];
+    assign corner_step = position_bits[8] ? 16'(tilt_corner) : 16'sd0;
+    assign corrected = $signed({6'd0, ratio, 4'd0}) + corner_product;
     assign total = $signed({1'b0, product}) + 22'(loss_product);
     assign factor = count[3] ? 7'd64 - 7'(band) : 7'd64 + 7'(band);
 
@@ -133,7 +138,8 @@ module det_cal #(
             reading_below <= '0;
             reading_peak <= '0;
             reading_above <= '0;
-            corner_term <= '0;
+            slope_term <= '0;
+            corner_product <= '0;
             ratio_fine <= '0;
             product <= '0;
             loss_product <= '0;
@@ -153,10 +159,7 @@ module det_cal #(
         end else if (!start) begin
             state <= IDLE;
         end else begin
-            // r' follows the trim, the peak offset, TARGET and TILT through two registers, at least 34 words
-            // before the first low-band decision multiplies it in
-            corner_term <= 12'((tilt_corner * position + 8) >>> 4);
-            ratio_fine <= corrected < 0 ? 12'd0 : corrected[11:0];
+            slope_term <= correction;
 
             case (state)
                 IDLE: begin
@@ -199,6 +202,23 @@ module det_cal #(
                 TONE_READ, LOW_READ, NYQUIST_READ: begin
                     if (count >= 8'(LATENCY) && det_hi)
                         votes <= votes + 6'd1;
+
+                    // r' in the first 12 words of the first low-band decision, which ends on word 34: the
+                    // corner product by shift and add from the sign bit of the position, its rounding, the
+                    // slope term and then 16 r
+                    if (state == LOW_READ && bit_index == 3'd0) begin
+                        if (count == 8'd0)
+                            corner_product <= -corner_step;
+                        else if (count <= 8'd8)
+                            corner_product <= {corner_product[14:0], 1'b0} + corner_step;
+                        else if (count == 8'd9)
+                            corner_product <= (corner_product + 16'sd8) >>> 4;
+                        else if (count == 8'd10)
+                            corner_product <= corner_product + 16'(slope_term);
+                        else if (count == 8'd11)
+                            ratio_fine <= corrected < 0 ? 12'd0 : corrected[11:0];
+                    end
+
                     if (last_word) begin
                         count <= '0;
                         votes <= '0;
