@@ -466,7 +466,7 @@ loss. It is read and written like TARGET and is clocked only on a write.
      - 0xF810
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
 
-With the reset values of TARGET (r = 21/32, d = 12/64) the two registers read 0x0C15 and 0xF810 after reset.
+After reset TARGET reads 0x0C15 (r = 21/32, d = 12/64) and TILT 0xF810 (c = 16/512, t = −8/512).
 The four reset values are parameters of ``rx_logic`` (``RATIO_RESET``, ``BAND_RESET``, ``CORNER_RESET`` and
 ``LOSS_RESET``), which passes them to ``rx_regs``.
 
