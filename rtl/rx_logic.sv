@@ -2,10 +2,10 @@ module rx_logic #(
     parameter int DETECTOR_WAKE_WORDS = 128,
 
     // reset values of TARGET and TILT
-    parameter logic [5:0] RATIO_RESET = 6'd21,
+    parameter logic [5:0] RATIO_RESET = 6'd20,
     parameter logic [3:0] BAND_RESET = 4'd12,
     parameter logic signed [7:0] CORNER_RESET = 8'sd16,
-    parameter logic signed [7:0] LOSS_RESET = -8'sd8
+    parameter logic signed [7:0] LOSS_RESET = 8'sd28
 ) (
     input  logic        ck_dig,
     input  logic        reset,

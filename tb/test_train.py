@@ -41,10 +41,10 @@ DETECTOR_SETTLE_WORDS = 109
 
 # target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values, and
 # the corner term in 1/512 per trim code and loss term in 1/512, written to TILT in the same way
-RATIO_RESET = 21
+RATIO_RESET = 20
 BAND_RESET = 12
 CORNER_RESET = 16
-LOSS_RESET = -8
+LOSS_RESET = 28
 RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
 BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 CORNER = int(os.environ.get("TRAIN_CORNER", str(CORNER_RESET)))

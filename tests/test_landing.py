@@ -19,16 +19,21 @@ class LinearDetector:
 def corner_levels(trim, best_codes, gain=1.0):
     # the Nyquist band rises 1.25 times a code, from a low band of 100 codes
     nyquist = 10.0 * gain * 1.25 ** np.arange(16)
-    channels = {db: {"best": (best, 0), "nyquist_mv": nyquist / 1.3 ** k, "low_mv": 100.5}
-                for k, (db, best) in enumerate(best_codes.items())}
+    # the best tap is 0 at every code but the best one, where it is 2
+    channels = {}
+    for k, (db, best) in enumerate(best_codes.items()):
+        ratio = np.zeros((16, 32))
+        ratio[:, 0] = 1.0
+        ratio[best, 2] = 2.0
+        channels[db] = {"best": (best, 2), "nyquist_mv": nyquist / 1.3 ** k, "low_mv": 100.5, "ratio": ratio}
     return {"corner": "made", "trim": trim, "offset": 0.0, "peak_offset": 0, "detector": LinearDetector(),
             "channels": channels}
 
 
 def test_target_in_fine_steps_with_each_correction():
     assert target_fine(20) == 320
-    assert target_fine(20, peak_offset=8) == 320 - 33
-    assert target_fine(20, peak_offset=-8) == 320 + 34
+    assert target_fine(20, peak_offset=8, slope=-67) == 320 - 33
+    assert target_fine(20, peak_offset=-8, slope=-67) == 320 + 34
     assert target_fine(20, trim=11, corner=16) == 320 + 48
     assert target_fine(20, trim=5, corner=16) == 320 - 48
     assert target_fine(20, trim=5, corner=-16) == 320 + 48
@@ -63,7 +68,7 @@ def test_landing_follows_the_target_and_the_loss_term():
     rows = land(levels, 18, 12)
     assert [(rows[db]["thr_lo"], rows[db]["thr_hi"]) for db in (6, 10)] == [(46, 67), (46, 67)]
     assert [rows[db]["landed"] for db in (6, 10)] == [7, 9]
-    assert misses([levels], 18, 12) == [2, 2]
+    assert misses([levels], 18, 12) == [(2, -2), (2, -2)]
 
     # the loss term moves the target by N t: 36 codes at -64/512 give 42..61, 47 codes at +64/512 give 50..74
     lower = land(levels, 18, 12, loss=-64)
@@ -78,4 +83,5 @@ def test_fit_lands_two_corners_of_different_trim():
     found = fit(corners, 12, ratios=range(8, 40), corner_terms=range(-32, 33, 4), loss_terms=range(-32, 33, 8))
     assert found["worst"] == 0
     assert found["corner"] > 0
-    assert misses(corners, found["ratio"], 12, found["corner"], found["loss"]) == [0, 0, 0, 0]
+    assert found["outside"] == 0
+    assert misses(corners, found["ratio"], 12, found["corner"], found["loss"]) == [(0, 0)] * 4
