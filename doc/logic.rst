@@ -355,9 +355,11 @@ code from trim code 8, where δ₁₆ is δ in 1/16 code,
 where r is TARGET's ratio in 1/32 (so r' is in 1/512), d TARGET's dead band in 1/64, s the ``SLOPE``
 parameter in 1/512 per trim code, c TILT's corner term in 1/512 of r per trim code and t TILT's loss term in
 1/512. ``thresholds()`` in ``model/landing.py`` is the reference for this arithmetic, bit for bit. The
-default of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
-typical, scaled by a target ratio of 51/32. The reset values of r, c and t (21/32, 16/512 and −8/512) are
-fitted with it on the link model for d = 12/64. The window of 1.65 dB that this d gives is wider than the
+default of s is −27/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
+typical, scaled by the reset target of 20/32. The reset values of r, c and t (20/32, 16/512 and 28/512) are
+fitted with it on the link model for d = 12/64, over the settled detector levels of every channel at the four
+signed-off corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
+model, section Training clock and target). The window of 1.65 dB that this d gives is wider than the
 largest CTLE step at any corner (1.55 dB at ff_cold).
 
 The arithmetic has no multiplier other than the one by the constant s, because an 8 by 9 bit product between
@@ -463,10 +465,10 @@ loss. It is read and written like TARGET and is clocked only on a write.
    * - 9
      - TILT
      - 15:0
-     - 0xF810
+     - 0x1C10
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
 
-After reset TARGET reads 0x0C15 (r = 21/32, d = 12/64) and TILT 0xF810 (c = 16/512, t = −8/512).
+After reset TARGET reads 0x0C14 (r = 20/32, d = 12/64) and TILT 0x1C10 (c = 16/512, t = 28/512).
 The four reset values are parameters of ``rx_logic`` (``RATIO_RESET``, ``BAND_RESET``, ``CORNER_RESET`` and
 ``LOSS_RESET``), which passes them to ``rx_regs``.
 

@@ -227,11 +227,17 @@ def calibrated(lane):
 
 def window(level, power=100, trim=START_CODE, offset=0):
     """thr_hi and thr_lo of a synthetic detector whose Nyquist level level(code, high, low) is given against
-    the window that it sets, through the Nyquist code read at the start code, and the level at every code."""
-    for nyquist in range(256):
-        high, low = thresholds(power, RATIO, BAND, offset, trim=trim, corner=CORNER, loss=LOSS, nyquist=nyquist)
-        if read_code(level(START_CODE, high, low)) == nyquist:
-            return high, low, lambda code: level(code, high, low)
+    the window that it sets, through the Nyquist code read at the start code, and the level at every code.
+
+    A level that moves by more than a code for one code of the window can step over every consistent reading,
+    so the level is moved by a quarter of a code at a time, up to a code and a half either way, until one
+    reads back.
+    """
+    for shift in sorted((0.25 * k for k in range(-6, 7)), key=abs):
+        for nyquist in range(256):
+            high, low = thresholds(power, RATIO, BAND, offset, trim=trim, corner=CORNER, loss=LOSS, nyquist=nyquist)
+            if read_code(level(START_CODE, high, low) + shift) == nyquist:
+                return high, low, lambda code, high=high, low=low, shift=shift: level(code, high, low) + shift
     raise AssertionError("no Nyquist code reads back the window that it sets")
 
 
@@ -715,7 +721,8 @@ async def test_interpolation(dut):
     # parabolic tone peaks between codes, on both sides of the chosen code
     for vertex in (7.3, 8.6, 6.9):
         tone = parabola(vertex)
-        respond = synthetic(tone=tone, power=120.5, nyquist=lambda code: 0.5)
+        # a low band near the top of the DAC, so that a peak offset of 1/16 code moves the thresholds by a code
+        respond = synthetic(tone=tone, power=240.5, nyquist=lambda code: 0.5)
         if not lane.codes:
             await lane.start(respond)
         else:
