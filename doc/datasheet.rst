@@ -47,7 +47,7 @@ The lane is the subcircuit ``lane`` in analog/lane.sp.
      - line input, AC coupled on the board (100 nF a side), 200 fF of pad capacitance each
    * - clk0, clk180
      - in
-     - 800 MHz clock phases, rail to rail, placed at the eye centre that the model predicts
+     - 800 MHz clock phases, rail to rail, at the centre of the eye of the codes in use (section Operation)
    * - iref
      - in
      - 50 uA reference current, sourced from VDD into the pin
@@ -171,7 +171,7 @@ The registers are 16 bits wide on the bus of rx_logic.
    * - 6
      - TARGET
      - 11:0
-     - 0x0828
+     - 0x0C14
      - ratio r in 1/32 (5:0), dead band d in 1/64 (11:8)
    * - 7
      - ERRORS
@@ -183,12 +183,23 @@ The registers are 16 bits wide on the bus of rx_logic.
      - 15:0
      - 0x0030
      - settle words (7:0), time-out shift (11:8), precharge shift (15:12)
+   * - 9
+     - TILT
+     - 15:0
+     - 0x1C10
+     - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
 
 CTLE, TAP, DLEV and TRIM follow the loops while hold is clear. Setting hold freezes them, makes them
 writable and drives the four codes from them. Writes to them without hold are ignored. Setting train
 from zero in the data or fail state starts a new training. The TIMERS shifts divide the time-outs and the
-precharge count by a power of two, and a new settle count applies from the next dwell. TARGET is read at
-the end of the calibration.
+precharge count by a power of two, and a new settle count applies from the next dwell. TARGET and TILT set
+the CTLE target. With the band-pass trim chosen at code k and its interpolated peak offset δ (in 1/16 code),
+r' = 16 r − 27 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-band power and N the Nyquist band
+read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255 (Receiver
+logic, section Detector calibration, gives the exact arithmetic). The corner term follows the band-pass trim, which
+reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which cancels the launch
+amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on, and
+their reset values are fitted on the link model over every channel at the four signed-off corners.
 
 Operating conditions
 --------------------

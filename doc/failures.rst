@@ -928,7 +928,8 @@ Adaptation
 ----------
 
 The adapted CTLE code and tap must lie within one step of the best model eye on every channel at every
-corner. Three attempts are recorded, and the rows stay listed in signoff/pending with the best figure.
+corner. Six attempts are recorded. The CTLE row is met since the fourth, and the tap row stays listed in
+signoff/pending with the best figure.
 
 First attempt: one target on the first lane
    With the best eye searched in millivolts, a target ratio of 40/32 and a dead band of 2/16, the landing
@@ -1010,7 +1011,8 @@ Fourth attempt: judged and trained at the eye centre
 
 Fifth attempt: TILT fitted across tt and ss_hot
    det_cal reads the Nyquist band N at the start code after the low band P and sets the thresholds at
-   (P r + N t)(1 ± d), r carrying the corner term on the interpolated trim position (Training logic, TILT).
+   (P r + N t)(1 ± d), r carrying the corner term on the interpolated trim position (Receiver logic, section
+   Registers).
    A fit of the settled detector levels of tt and ss_hot (``model.landing``, both terms on a grid of 4/512)
    gave r = 21/32, a corner term of 16/512 a trim code and a loss term of -8/512, which land both corners on
    the best codes.
@@ -1059,6 +1061,67 @@ Fifth attempt: TILT fitted across tt and ss_hot
         - landed against best
         - landed against best
         - landed against best
+
+Sixth attempt: TILT fitted across the four corners
+   The same fit over every channel of the four corners, scoring the tap as the best tap at the landed code,
+   gave r = 20/32, a corner term of 16/512 a trim code and a loss term of 28/512, with SLOPE set to -27/512
+   so that the peak-offset correction keeps its size of 0.37 dB a trim code at the lower target
+   (``python -m model.landing --fit`` on the four corners' parameter files, both terms on a grid of 2/512 and
+   4/512). These are the reset values of TARGET and TILT, so ss_cold and ff_cold are no longer an independent
+   check of the fit. The model bench (``signoff sim signoff/lane.toml model`` at each corner on commit 569e56d)
+   landed as below. Every channel lies within one CTLE code of the best eye, and within one tap step but on
+   the 10 dB channel at ff_cold, which lands on code 10 with tap 0 against the best eye at code 9 with tap 2.
+   The two eyes differ by 0.3 % in opening ratio (1.652 against 1.647), and landing that channel on code 9
+   needs a lower target than both its neighbours in loss, which no target that rises with the
+   Nyquist-to-low-band ratio gives. adapted_tap stays listed in signoff/pending with this figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 6 dB
+        - 8 dB
+        - 10 dB
+        - 12 dB
+        - 14 dB
+        - 16 dB
+      * - tt
+        - 5/1 against 5/1
+        - 6/0 against 6/0
+        - 7/0 against 7/0
+        - 8/0 against 8/0
+        - 9/0 against 9/1
+        - 10/0 against 10/1
+      * - ss_hot
+        - 3/0 against 3/1
+        - 4/0 against 4/0
+        - 5/0 against 5/0
+        - 6/0 against 6/0
+        - 7/0 against 7/0
+        - 8/0 against 8/1
+      * - ss_cold
+        - 4/0 against 4/0
+        - 4/2 against 4/2
+        - 5/1 against 5/2
+        - 6/1 against 6/1
+        - 7/0 against 7/1
+        - 8/0 against 9/0
+      * - ff_cold
+        - 8/0 against 8/0
+        - 9/0 against 9/0
+        - 10/0 against 9/2
+        - 12/0 against 11/0
+        - 13/0 against 12/0
+        - 13/0 against 13/0
+
+Data level at the best codes
+   Landed on the best codes judged at the eye centre, the CTLE sits one to four codes below its earlier
+   landings, where the chain gives less gain at 800 MHz. The data level at the adapted codes fell to 143.3 mV
+   at tt and 132.0 mV at ff_cold on the 16 dB channel, against the 150 mV floor of data_level_low (same runs).
+   At ff_cold the best code of that channel and the code above it give 132.0 and 148.0 mV, so no code within a
+   step of the best eye reaches the floor. data_level_high and summer_headroom, missed before at ss_hot and
+   ss_cold, are met (241.2 mV at most, and 1.721 at ss_cold). The 2-bit summer load trim that the architecture
+   allows for this case is not built, and data_level_low is listed in signoff/pending.
 
 Energy
 ------

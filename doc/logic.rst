@@ -359,7 +359,7 @@ default of s is −27/512, the detector's measured slope of 0.37 dB per trim cod
 typical, scaled by the reset target of 20/32. The reset values of r, c and t (20/32, 16/512 and 28/512) are
 fitted with it on the link model for d = 12/64, over the settled detector levels of every channel at the four
 signed-off corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
-model, section Training clock and target). The window of 1.65 dB that this d gives is wider than the
+model, section Landing and the target's fit). The window of 1.65 dB that this d gives is wider than the
 largest CTLE step at any corner (1.55 dB at ff_cold).
 
 The arithmetic has no multiplier other than the one by the constant s, because an 8 by 9 bit product between
@@ -581,15 +581,13 @@ The logic bench was run in Icarus against the link model with ``tests/cases/mode
 typical-corner characterisation of the present design with the extracted dfe_half, the CTLE in both detector
 states and the detector read on one instance of the lane's own detector (written by the model bench,
 ``signoff sim signoff/lane.toml model --corner tt`` on commit c92f83a, which names its generator in the file).
-In the clean-clone CI run of commit b9cde1c, with the detector's wake waits and every word clock gate, the
-logic bench on the same parameters reported ``failures = 1``, ``passed = 21`` and ``reset_unknowns = 0``. The
-failed case is the training case, where the tap lands two steps from its best on the 8 dB channel (4 against
-2) while the CTLE lands within one code of the best model eye on every channel. It is the adaptation miss of
-the model row adapted_tap, listed in signoff/pending. The trim landed on the tone peak (code 6, δ = 3/16) on
-every channel. The figures below come from the model bench at tt in the same CI run, on the parameters that
-it characterised itself (``tb/train.py``, one run a channel).
+Run on commit d7583d7 (``.venv/bin/python tb/logic_bench.py``), the logic bench on the same parameters
+reported ``failures = 0``, ``passed = 24`` and ``reset_unknowns = 0``. The training case lands every channel
+on the best model eye's CTLE code, with the tap within one step of the best, and the trim on the tone peak
+(code 6, δ = −1/16) on every channel. The bench's clock follows the eye centre of the codes in use (Link
+model, section Clock). The table gives the training case's figures with the reset values of TARGET and TILT.
 
-.. list-table:: Training on the model, typical parameters, r = 51/32, d = 12/64
+.. list-table:: Training on the model, typical parameters, r = 20/32, d = 12/64, c = 16/512, t = 28/512
    :header-rows: 1
 
    * - Channel (dB)
@@ -597,55 +595,62 @@ it characterised itself (``tb/train.py``, one run a channel).
      - Tap (best)
      - dLev
      - P
+     - N
      - thr_hi, thr_lo
      - Words
    * - 6
+     - 5 (5)
+     - 1 (1)
+     - 26
+     - 75
+     - 73
+     - 55, 38
+     - 3,485
+   * - 8
+     - 6 (6)
+     - 0 (0)
+     - 24
+     - 63
+     - 47
+     - 45, 31
+     - 3,405
+   * - 10
+     - 7 (7)
+     - 0 (0)
+     - 23
+     - 55
+     - 30
+     - 39, 27
+     - 3,325
+   * - 12
+     - 8 (8)
+     - 0 (0)
+     - 21
+     - 47
+     - 20
+     - 33, 22
+     - 3,405
+   * - 14
      - 9 (9)
      - 0 (1)
-     - 27
-     - 75
-     - 143, 98
-     - 3,149
-   * - 8
-     - 10 (11)
-     - 4 (2)
-     - 23
-     - 63
-     - 120, 82
-     - 3,229
-   * - 10
-     - 11 (11)
-     - 0 (0)
-     - 25
-     - 55
-     - 105, 72
-     - 3,309
-   * - 12
-     - 12 (12)
-     - 0 (0)
-     - 27
-     - 47
-     - 89, 61
-     - 3,389
-   * - 14
-     - 13 (12)
-     - 0 (0)
-     - 26
+     - 20
      - 41
-     - 78, 53
-     - 3,469
+     - 13
+     - 28, 19
+     - 3,485
    * - 16
-     - 14 (13)
-     - 0 (0)
-     - 27
+     - 10 (10)
+     - 0 (1)
+     - 20
      - 35
-     - 67, 46
-     - 3,549
+     - 8
+     - 24, 16
+     - 3,565
 
-On the 16 dB channel the idle case resumed on word 21 after ``pd`` fell, with no error in 16,000 bits
-against the bits sent and no checker count. ``tb/train.py`` gave the same figures for both far ends on
-that channel and took 10.5 CPU seconds with its two idle cases. The model bench's idle rows come from these
-runs on every channel: 21 words and no error in 16,000 bits at every corner in the same ``signoff sim`` run.
+The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after training on every
+channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, on every channel
+at every corner and for both far ends (``signoff sim signoff/lane.toml model`` at each corner on commit
+569e56d).
 
 Physical design
 ---------------

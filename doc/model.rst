@@ -149,6 +149,23 @@ the best eye, the codes as ``best`` and the tables of height, data level and rat
 ``tables``. The search and the clock placement are made in the data state, and ``state`` only sets the state
 in which the link then steps. ``Link`` itself never searches.
 
+Landing and the target's fit
+----------------------------
+
+``model.landing`` repeats det_cal's arithmetic bit for bit (``thresholds``, ``target_fine``) and lands the
+CTLE loop on settled detector levels: the Nyquist band at every code and the low band at the start code,
+each the mean squarer output over a PRBS7 period with the CTLE as loaded in training, read into codes as the
+successive approximation reads them. The loop steps up while below thr_lo and down while above thr_hi and
+stops at the first reversal on the higher code, as ctle_loop does. ``python -m model.landing PARAMS... --band
+d --fit`` searches r, the corner term and the loss term over the given corners' channels. Each channel's tap
+is taken as the best tap at its landed code, and the score is the number of channels more than a step from
+the best eye in code or tap, then the worst and the summed code misses. Of the settings that tie, the one
+nearest their centroid is kept, so the fit lies in the middle of the region that lands every channel alike.
+With ``--ratio``, ``--corner`` and ``--loss`` it prints the landing of every channel for given registers.
+The reset values of TARGET and TILT come from this fit over the four signed-off corners (Design failures,
+section Adaptation). Because one corner reads one band-pass trim on every channel, the corner term can only
+be fitted across corners.
+
 Detector states
 ---------------
 
@@ -256,7 +273,9 @@ Model bench
 channel through ``tb/train.py`` and searches each channel once. It prints the figures below, each the worst
 over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs
 (see Characterisation time).
-Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) gives for
+Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) opens with a
+table of every channel: the landed and the best CTLE code and tap, the opening ratio and data level at each,
+and the clock phase and h1 at the landed codes, followed by the training words by step. It then gives for
 every channel the best codes by ratio and by opening and the adapted codes, each with its ratio, opening and
 data level, the best tap at every CTLE code by ratio and by opening, the low-band power, the eye height,
 sampling margin and clock phase at the trained codes in both detector states with their relative change, and
@@ -289,7 +308,7 @@ assumes, and the bench writes the bathtub to ``bathtub.json`` in the run folder,
    * - tap_spare_codes
      - 31 less the largest best tap
    * - thr_headroom_pct
-     - the larger of P and P·r·(1 + d) as a percentage of threshold DAC code 255
+     - the larger of P and (P·r + N·t)·(1 + d) as a percentage of threshold DAC code 255
    * - eye_state_shift_pct
      - the larger of the relative changes of eye height and sampling margin at the trained codes, awake
        against asleep and taken against the data state, largest over the channels (no row judges it)
@@ -305,9 +324,10 @@ The bench fails when a channel's trained codes lack the logic's idle figures. Wh
 never falls by 1 dB, the largest output of the sweep stands in as a lower bound and the log says so. P is the
 low-band power in threshold DAC codes, computed without clamping: the median integrator level over 128 words
 after 48 words of settling, with lf set at CTLE code 7 and the trained trim, less V_dac and the comparator
-offset, times 256/(g_dac (vtop − vidle)). The fraction r is the trained ratio over 32 plus det_cal's correction
-for the peak offset of the trim (its slope times the offset), which is left out, and the log says so, where
-the trained codes carry no slope. The fraction d is the trained band over 64.
+offset, times 256/(g_dac (vtop − vidle)). N is the Nyquist band read the same way with lf clear. The fraction
+r is det_cal's r' over 512, the trained ratio with the corrections for the peak offset and the corner term,
+t the trained loss term over 512 and d the trained band over 64. The bench fails when the trained codes lack
+any of them.
 The log gives the calibration tone at the trained trim in the same codes.
 
 Noise, jitter and bit error ratio

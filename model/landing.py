@@ -14,7 +14,7 @@ CHANNELS = (6, 8, 10, 12, 14, 16)
 # det_cal's arithmetic: the target r in 1/512, the peak offset in 1/16 trim code, SLOPE and the corner term in
 # 1/512 per trim code, the loss term in 1/512 of the Nyquist code, referred to trim code 8
 FINE_STEPS = 512
-SLOPE = -27
+SLOPE = -67
 TRIM_REFERENCE = 8
 TILT_LIMIT = 127
 THRESHOLD_TOP = 255

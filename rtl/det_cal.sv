@@ -4,9 +4,9 @@ module det_cal #(
     parameter int LOW_VOTES = 32,
     parameter int POWER_FLOOR = 16,
     // change of the target ratio per trim code of peak offset, in 1/512. the ratio read on a fixed CTLE
-    // output rises by about 0.37 dB per trim code on the link model at typical, 27/512 at the reset target of
-    // 20/32, so a peak lying above the chosen code lowers the target.
-    parameter int SLOPE = -27
+    // output rises by about 0.066 per trim code on the link model at typical, so a peak lying above the
+    // chosen code lowers the target.
+    parameter int SLOPE = -67
 ) (
     input  logic       clk,
     input  logic       reset,

@@ -4,8 +4,8 @@ module rx_logic #(
     // reset values of TARGET and TILT
     parameter logic [5:0] RATIO_RESET = 6'd20,
     parameter logic [3:0] BAND_RESET = 4'd12,
-    parameter logic signed [7:0] CORNER_RESET = 8'sd16,
-    parameter logic signed [7:0] LOSS_RESET = 8'sd28
+    parameter logic signed [7:0] CORNER_RESET = 8'sd14,
+    parameter logic signed [7:0] LOSS_RESET = 8'sd12
 ) (
     input  logic        ck_dig,
     input  logic        reset,

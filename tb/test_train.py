@@ -43,8 +43,8 @@ DETECTOR_SETTLE_WORDS = 109
 # the corner term in 1/512 per trim code and loss term in 1/512, written to TILT in the same way
 RATIO_RESET = 20
 BAND_RESET = 12
-CORNER_RESET = 16
-LOSS_RESET = 28
+CORNER_RESET = 14
+LOSS_RESET = 12
 RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
 BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 CORNER = int(os.environ.get("TRAIN_CORNER", str(CORNER_RESET)))
