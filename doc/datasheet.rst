@@ -186,7 +186,7 @@ The registers are 16 bits wide on the bus of rx_logic.
    * - 9
      - TILT
      - 15:0
-     - 0x1C10
+     - 0x0C0E
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
 
 CTLE, TAP, DLEV and TRIM follow the loops while hold is clear. Setting hold freezes them, makes them
@@ -194,10 +194,10 @@ writable and drives the four codes from them. Writes to them without hold are ig
 from zero in the data or fail state starts a new training. The TIMERS shifts divide the time-outs and the
 precharge count by a power of two, and a new settle count applies from the next dwell. TARGET and TILT set
 the CTLE target. With the band-pass trim chosen at code k and its interpolated peak offset δ (in 1/16 code),
-r' = 16 r − 27 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-band power and N the Nyquist band
-read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255 (Receiver
-logic, section Detector calibration, gives the exact arithmetic). The corner term follows the band-pass trim, which
-reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which cancels the launch
+r' = 16 r − 67 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-band power and N the Nyquist band
+read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255
+(Receiver logic, section Detector calibration, gives the exact arithmetic). The corner term follows the
+band-pass trim, which reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which cancels the launch
 amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on, and
 their reset values are fitted on the link model over every channel at the four signed-off corners.
 

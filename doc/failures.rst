@@ -342,6 +342,19 @@ Detailed routing crashed on reused pin access
    pin access found before them did not cover. The router finds its own pin access again, which takes about
    40 s on four threads.
 
+Corner product past the word period
+   The first form of the TILT arithmetic multiplied the corner term by the trim position in one word, an 8 by
+   9 bit product between two registers, which missed the word period by 1.4 ns at ss_n40C_1v60 after
+   placement. r' is now formed once by shift and add in the first words of the low-band measurement.
+
+SLOPE change moved a calibration path
+   With det_cal's SLOPE at -27/512 instead of -67/512, and nothing else in the logic changed but reset values,
+   the flow gave -0.615 ns of setup slack at ss_n40C_1v60 on a word-clock path from det_cal's state through the
+   adder that yosys shares between the low-band product and the threshold sum (``signoff sim signoff/lane.toml
+   flow`` on commit d7583d7). SLOPE went back to -67/512, the TILT terms were refitted with it, and the flow
+   gave 0.021 ns at the slow corner and 0.297 ns at the fast one (same bench on commit d73a84c). The shared
+   adder is left as it is, so a later change of the constants can move that path again.
+
 Bias and clocks
 ---------------
 
@@ -962,8 +975,8 @@ Fourth attempt: judged and trained at the eye centre
    Every code and tap is judged at the centre of its own eye, and the clock follows training at the eye
    centre of the codes in use (Link model, section Clock). The best code then moves one code per 2 dB of
    channel, as the landing does, and at each corner the detector's ratio at the best code spreads by 0.3 to
-   1.6 dB over the channels (-2.0 to -2.9 dB at tt, one CTLE step being about 1 dB), so the target was refitted to r = 21/32 with d = 12/64
-   and no TILT terms. The logic in Icarus landed as below (landed against best, CTLE code/tap, ``tb/train.py``
+   1.6 dB over the channels (-2.0 to -2.9 dB at tt, one CTLE step being about 1 dB), so the target was
+   refitted to r = 21/32 with d = 12/64 and no TILT terms. The logic in Icarus landed as below (landed against best, CTLE code/tap, ``tb/train.py``
    on commit 886b5f8 with the parameters of ``signoff sim signoff/lane.toml model`` at each corner on commit
    6294046). The CTLE lands within one code of the best eye on every channel at every corner, one code above
    it on most channels at tt and ss_hot. The tap misses by two steps on the 8 and 10 dB channels at ss_cold
@@ -1064,13 +1077,15 @@ Fifth attempt: TILT fitted across tt and ss_hot
 
 Sixth attempt: TILT fitted across the four corners
    The same fit over every channel of the four corners, scoring the tap as the best tap at the landed code,
-   gave r = 20/32, a corner term of 16/512 a trim code and a loss term of 28/512, with SLOPE set to -27/512
-   so that the peak-offset correction keeps its size of 0.37 dB a trim code at the lower target
-   (``python -m model.landing --fit`` on the four corners' parameter files, both terms on a grid of 2/512 and
-   4/512). These are the reset values of TARGET and TILT, so ss_cold and ff_cold are no longer an independent
-   check of the fit. The model bench (``signoff sim signoff/lane.toml model`` at each corner on commit 569e56d)
-   landed as below. Every channel lies within one CTLE code of the best eye, and within one tap step but on
-   the 10 dB channel at ff_cold, which lands on code 10 with tap 0 against the best eye at code 9 with tap 2.
+   gave r = 20/32, a corner term of 14/512 a trim code and a loss term of 12/512 with det_cal's SLOPE of
+   -67/512 (``python -m model.landing --fit`` on the four corners' parameter files, both terms on a grid of
+   2/512 and 4/512). These are the reset values of TARGET and TILT, so ss_cold and ff_cold are no longer an
+   independent check of the fit. The model bench (``signoff sim signoff/lane.toml model`` at each corner on
+   commit d73a84c) landed as below. A SLOPE of -27/512, which keeps the peak-offset correction at 0.37 dB a
+   trim code at the lower target, landed every channel the same with 16/512 and 28/512 (commit 569e56d), and
+   was dropped for its timing (Logic flow, SLOPE change moved a calibration path). Every channel lies within
+   one CTLE code of the best eye, and within one tap step but on the 10 dB channel at ff_cold, which lands on
+   code 10 with tap 0 against the best eye at code 9 with tap 2.
    The two eyes differ by 0.3 % in opening ratio (1.652 against 1.647), and landing that channel on code 9
    needs a lower target than both its neighbours in loss, which no target that rises with the
    Nyquist-to-low-band ratio gives. adapted_tap stays listed in signoff/pending with this figure.

@@ -355,10 +355,10 @@ code from trim code 8, where δ₁₆ is δ in 1/16 code,
 where r is TARGET's ratio in 1/32 (so r' is in 1/512), d TARGET's dead band in 1/64, s the ``SLOPE``
 parameter in 1/512 per trim code, c TILT's corner term in 1/512 of r per trim code and t TILT's loss term in
 1/512. ``thresholds()`` in ``model/landing.py`` is the reference for this arithmetic, bit for bit. The
-default of s is −27/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
-typical, scaled by the reset target of 20/32. The reset values of r, c and t (20/32, 16/512 and 28/512) are
-fitted with it on the link model for d = 12/64, over the settled detector levels of every channel at the four
-signed-off corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
+default of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
+typical, scaled by the earlier target of 51/32, so at the reset target of 20/32 it corrects by about 0.9 dB
+per trim code of offset. The reset values of r, c and t (20/32, 14/512 and 12/512) are fitted with it on
+the link model for d = 12/64, over the settled detector levels of every channel at the four signed-off corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
 model, section Landing and the target's fit). The window of 1.65 dB that this d gives is wider than the
 largest CTLE step at any corner (1.55 dB at ff_cold).
 
@@ -465,10 +465,10 @@ loss. It is read and written like TARGET and is clocked only on a write.
    * - 9
      - TILT
      - 15:0
-     - 0x1C10
+     - 0x0C0E
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
 
-After reset TARGET reads 0x0C14 (r = 20/32, d = 12/64) and TILT 0x1C10 (c = 16/512, t = 28/512).
+After reset TARGET reads 0x0C14 (r = 20/32, d = 12/64) and TILT 0x0C0E (c = 14/512, t = 12/512).
 The four reset values are parameters of ``rx_logic`` (``RATIO_RESET``, ``BAND_RESET``, ``CORNER_RESET`` and
 ``LOSS_RESET``), which passes them to ``rx_regs``.
 
@@ -581,13 +581,13 @@ The logic bench was run in Icarus against the link model with ``tests/cases/mode
 typical-corner characterisation of the present design with the extracted dfe_half, the CTLE in both detector
 states and the detector read on one instance of the lane's own detector (written by the model bench,
 ``signoff sim signoff/lane.toml model --corner tt`` on commit c92f83a, which names its generator in the file).
-Run on commit d7583d7 (``.venv/bin/python tb/logic_bench.py``), the logic bench on the same parameters
+Run on commit d73a84c (``.venv/bin/python tb/logic_bench.py``), the logic bench on the same parameters
 reported ``failures = 0``, ``passed = 24`` and ``reset_unknowns = 0``. The training case lands every channel
 on the best model eye's CTLE code, with the tap within one step of the best, and the trim on the tone peak
 (code 6, δ = −1/16) on every channel. The bench's clock follows the eye centre of the codes in use (Link
 model, section Clock). The table gives the training case's figures with the reset values of TARGET and TILT.
 
-.. list-table:: Training on the model, typical parameters, r = 20/32, d = 12/64, c = 16/512, t = 28/512
+.. list-table:: Training on the model, typical parameters, r = 20/32, d = 12/64, c = 14/512, t = 12/512
    :header-rows: 1
 
    * - Channel (dB)
@@ -604,7 +604,7 @@ model, section Clock). The table gives the training case's figures with the rese
      - 26
      - 75
      - 73
-     - 55, 38
+     - 53, 37
      - 3,485
    * - 8
      - 6 (6)
@@ -612,7 +612,7 @@ model, section Clock). The table gives the training case's figures with the rese
      - 24
      - 63
      - 47
-     - 45, 31
+     - 44, 30
      - 3,405
    * - 10
      - 7 (7)
@@ -620,7 +620,7 @@ model, section Clock). The table gives the training case's figures with the rese
      - 23
      - 55
      - 30
-     - 39, 27
+     - 38, 26
      - 3,325
    * - 12
      - 8 (8)
@@ -644,13 +644,13 @@ model, section Clock). The table gives the training case's figures with the rese
      - 20
      - 35
      - 8
-     - 24, 16
+     - 24, 17
      - 3,565
 
 The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after training on every
 channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, on every channel
 at every corner and for both far ends (``signoff sim signoff/lane.toml model`` at each corner on commit
-569e56d).
+d73a84c).
 
 Physical design
 ---------------
