@@ -233,7 +233,7 @@ class Link:
 
         def tap_shape(skew):
             elapsed = self.ui + skew - self.clk_to_q_ps - self.tap_delay_ps
-            fraction = 1 - math.exp(-elapsed / self.tap_tau_ps) if elapsed > 0 else 0.0
+            fraction = self.tap_fraction(elapsed)
             return fraction * previous + (1 - fraction) * older
 
         # clock sweep, tap timing tied to the clock
