@@ -936,6 +936,12 @@ Model-row fault no longer caught
    clone CI run of commit e7b089c). The fault's row no longer failed. The slip is now a node two segments
    below the tap (rm7 for taphi), which gives 1.195 at ss_hot (``signoff sim signoff/lane.toml model
    --corner ss_hot`` on a patched copy of commit 80e63a2). The design was not changed.
+   Once the landing moved to the eye centre the largest data level fell again and dlev_headroom rose to
+   1.896 at ss_hot (model, signoff sim on commit d73a84c), so the two-segment slip read about 1.52 and the
+   fault check failed in the clean-clone CI run of commit fd6dadd. The slip is now the node four segments
+   below the tap (rm5), two fifths of the full scale, which reads 1.139 at ss_hot (model, ``signoff run
+   signoff/lane.toml --only faults`` on the working tree of commit fd6dadd with the new patch). The design
+   was not changed.
 
 Adaptation
 ----------
