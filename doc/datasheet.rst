@@ -243,29 +243,40 @@ After reset with ``run`` set, the logic precharges the input common mode for 128
 the lane and trains it. Training calibrates the detector's band-pass trim on the clock tone, measures the
 low-band power, steps the CTLE code until the Nyquist power lies inside the dead band of the target, and then
 adapts the tap and dLev. The lane then enters the data state, where the detector sleeps unless CTLE tracking
-is set, the PRBS7 checker runs and ``word_valid`` is high. The training time by step, on the link model at
-typical over the six channels, counted from the start of the wake after the precharge, is given below. The
-rows of the specification hold the whole adaptation to 4,000 words.
+is set, the PRBS7 checker runs and ``word_valid`` is high. While training, the clock that samples the
+slicers must sit at the centre of the eye of the codes in use: of the start code 7 in calibration and the
+CTLE loop, of the landed code with tap 0 in the tap loop's first 400 words, and of the landed code and the
+tap in use after that, where the data state runs as well. The link model's bench places its clock so, and
+the lane deck runs at the phase that the training ended on (Link model, section Clock). The training time by
+step, on the link model over the six channels at the four signed-off corners, counted from the start of the
+wake after the precharge, is given below (model bench, clean-clone CI run of commit c0aa282). The rows of the
+specification hold the whole adaptation to 4,000 words.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Words
-   * - wake ahead of training (``TRAIN_WAKE_WORDS``)
-     - 96
+   * - wake ahead of training (``TRAIN_WAKE_WORDS``), as the model counts it
+     - 95
    * - band-pass trim, 16 codes x (settle 48 + 8 decisions x (2 + 2))
      - 1,280
-   * - interpolation
-     - at most 11
-   * - low-band reference, settle 48 + 8 decisions x (2 + 32)
+   * - peak and interpolation
+     - 4 to 12
+   * - low-band power P, settle 48 + 8 decisions x (2 + 32)
      - 320
-   * - CTLE loop, at most 9 dwells of (settle 48 + 32 votes)
-     - 243 to 723
+   * - Nyquist power N at the start code, settle 48 + 8 decisions x (2 + 32)
+     - 320
+   * - thresholds from TARGET and TILT
+     - 17
+   * - calibrate in all (with the sequencer's start word)
+     - 1,944 to 1,950
+   * - CTLE loop, dwells of settle 48 + 32 votes
+     - 83 to 563
    * - tap and dLev loop
      - 1,202
    * - total
-     - 3,153 to 3,633
+     - 3,325 to 3,809 (3,809 on the 14 and 16 dB channels at ff_cold)
 
 An idle request (CTRL bit 2) in the data state turns off the CTLE, detector and summer tails and stops the
 slicer clocks, while the termination, the common-mode node, the bias core and the logic stay on and the
@@ -296,12 +307,12 @@ then gives 116 errors in the 1,000 words after idle on the 16 dB channel at tt.
 Performance
 -----------
 
-The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run``) of
-commit d8b6216, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer benches simulate the
-extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has it. The channels
-are the project's own RLGC models and no compliance with a standard is claimed. A transistor run of a few
-hundred bits proves no low error rate, and ngspice's devices carry no noise in transient, so the error rows
-give the count of bits compared and no rate.
+The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
+an empty HOME) of commit c0aa282, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer
+benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
+it, at the clock phase where training ended. The channels are the project's own RLGC models and no compliance
+with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's
+devices carry no noise in transient, so the error rows give the count of bits compared and no rate.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -318,22 +329,22 @@ give the count of bits compared and no rate.
      - extracted dfe_half
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 326.81 mV
+     - 236.38 mV
      - ss_cold
      - extracted dfe_half
    * - summer output eye width
      - at least 0.4 UI
-     - 0.859 UI
-     - ss_hot
+     - 0.875 UI
+     - ss_cold
      - extracted dfe_half
    * - model eye height against transistors
      - at most 20 %
-     - 1.07 %
-     - ss_hot
+     - 0.74 %
+     - tt
      - model and extracted dfe_half
    * - model sampling margin against transistors
      - at most 20 %
-     - 1.31 %
+     - 2.97 %
      - ss_cold
      - model and extracted dfe_half
    * - CTLE boost at 800 MHz, code 0
@@ -343,7 +354,7 @@ give the count of bits compared and no rate.
      - schematic
    * - CTLE boost at 800 MHz, code 15
      - at least 12 dB
-     - 17.59 dB
+     - 17.595 dB
      - ss_hot
      - schematic
    * - CTLE largest and smallest step
@@ -368,17 +379,17 @@ give the count of bits compared and no rate.
      - schematic
    * - adapted CTLE code against the best model eye
      - within 1 step
-     - 3 steps (missed)
-     - ss_hot
+     - 1 step
+     - ss_cold, ff_cold
      - model
    * - adapted tap against the best model eye
      - within 1 step
-     - 5 steps (missed)
-     - ss_cold
+     - 2 steps (missed)
+     - ff_cold
      - model
    * - adaptation time
      - at most 4,000 words
-     - 3,633 words
+     - 3,809 words
      - ff_cold
      - model
    * - idle exit, balanced line or zero differential
@@ -388,7 +399,7 @@ give the count of bits compared and no rate.
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 12.48 pJ/bit (missed)
+     - 12.49 pJ/bit (missed)
      - tt
      - extracted dfe_half and rx_logic's recorded routed power
 
@@ -401,26 +412,26 @@ give the count of bits compared and no rate.
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 181.4 to 220.9, 235.6 to 306.5, 196.4 to 231.3, 155.2 to 192.5 mV (missed at ss_hot)
+     - 143.3 to 189.5, 182.4 to 241.2, 156.6 to 214.7, 132.0 to 167.1 mV (missed at tt and ff_cold)
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 1.875, 1.715, 1.598, 1.877 (missed at ss_cold)
+     - 2.186, 2.179, 1.721, 2.163
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 2.106, 1.492, 1.981, 2.701
+     - 2.455, 1.896, 2.134, 3.113
      - model
    * - tap codes above the largest best tap
      - at least 3
-     - 29, 29, 30, 30
+     - 30, 30, 29, 29
      - model
-   * - P r (1 + d) over the threshold DAC full scale
+   * - threshold over the threshold DAC full scale
      - at most 90 %
-     - 56.4, 64.3, 69.6, 54.8 %
+     - 29.7, 33.8, 35.5, 28.3 %
      - model
    * - CTLE DC gain, stage 1 and stage 2
-     - within 0.5 dB of tt (-0.252 and -0.284 dB)
+     - within 0.5 dB of tt (-0.252 and -0.380 dB)
      - -0.252 and -0.380, -0.109 and -0.192, -0.158 and -0.275, -0.324 and -0.451 dB
      - schematic
    * - CTLE steps at the slow corners
@@ -429,11 +440,11 @@ give the count of bits compared and no rate.
      - schematic
    * - CTLE output pole with its load
      - at least 2.5 GHz
-     - 3.47, 2.87, 3.11, 4.23 GHz
+     - 3.47, 2.86, 3.11, 4.23 GHz
      - schematic
    * - summer 1 dB compression, output
      - at least 400 mV
-     - 624.6, 649.7, 591.7, 632.0 mV
+     - 624.7, 649.7, 591.6, 632.0 mV
      - extracted dfe_half
    * - summer output common mode over the tap codes
      - 1.0 to 1.45 V
@@ -441,11 +452,11 @@ give the count of bits compared and no rate.
      - extracted dfe_half
    * - detector ratio of a fixed PRBS7 input
      - 0.95 to 1.25 dB
-     - 1.101, 1.102, 1.385, 1.109 dB (missed at ss_cold)
+     - 1.101, 1.102, 1.385, 1.110 dB (missed at ss_cold)
      - schematic
    * - that ratio from full to half amplitude
      - within 0.15 dB
-     - -0.068, -0.022, -0.071, -0.097 dB
+     - -0.068, -0.022, -0.070, -0.097 dB
      - schematic
    * - tone peak codes from the end of the trim range
      - at least 2
@@ -461,7 +472,7 @@ give the count of bits compared and no rate.
      - schematic
    * - bias, CTLE and summer wake from pd
      - at most 200 ns
-     - 85.6, 107.5, 87.5, 66.9 ns
+     - 85.6, 107.5, 88.2, 66.9 ns
      - schematic
    * - logic clock edge after the slicer edge it samples
      - 750 to 1050 ps
@@ -469,11 +480,11 @@ give the count of bits compared and no rate.
      - schematic
    * - rx_logic setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.023 and 0.297 ns
+     - 0.021 and 0.297 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.043 and 0.076 ns
+     - 0.079 and 0.073 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic detailed routing violations, and the derate read back
      - 0, at least 5 %
@@ -481,21 +492,39 @@ give the count of bits compared and no rate.
      - OpenROAD flow
    * - detector put to sleep after running, current over that asleep from its operating point
      - at most 5 %
-     - -9.35, -9.58, -8.50, -6.26 % (215.1 against 237.3 µA at tt)
+     - -9.35, -9.58, -8.50, -6.26 %
      - schematic
    * - CPU time of the lane's transistor deck
      - at most 400 s at tt
-     - 70.2 s
+     - 122.4 s
      - ngspice's own resource use
 
-The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
-level at the same instant (Link model, section Eye). Training runs on the CTLE characterised with the detector
-awake, and the best eye, the eye at the trained codes and the lane comparison on the CTLE with the detector
-asleep. With the detector awake the eye at the trained codes is smaller, by at most 4.3 % over the channels at
-tt and 3.1 % at ff_cold (model bench, same run).
-The adaptation per channel at every corner is given below from the model bench of the same run.
+The threshold row is (P r' + N t)(1 + d) over the threshold DAC's full scale (Registers, TARGET and TILT).
 
-.. list-table:: Adapted and best codes (CTLE/tap)
+Clocking requirement
+~~~~~~~~~~~~~~~~~~~~
+
+The lane takes its slicer clocks from outside (clk0 and clk180 through clk_buf) and has no phase detector of
+its own. The figures here hold with that clock at the centre of the eye of the codes in use: the eye of the
+start code 7 during calibration and the CTLE loop, that of the landed code with tap 0 in the tap loop's first
+400 words, and that of the landed code and the tap in use from then on and in data. The eye centre is the
+middle of the widest span of positive opening within half a UI of the main cursor (Link model, section
+Clock). The link model's bench holds its clock so, and the lane deck runs at the phase where training ended;
+on the 16 dB channel that phase is 1.8, 1235.3, 1217.1 and 14.1 ps at tt, ss_hot, ss_cold and ff_cold, against
+the 1250 ps of a UI pair (model bench and lane bench, same run).
+
+Adaptation
+~~~~~~~~~~
+
+The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
+level, both taken at the centre of that code's and tap's own eye (Link model, sections Eye and Best model
+eye). Training runs on the CTLE characterised with the detector awake, and the best eye, the eye at the
+trained codes and the lane comparison on the CTLE with the detector asleep. With the detector awake the eye at
+the trained codes is smaller, by at most 2.5 % over the channels at tt and 3.8 % at ff_cold (model bench, same
+run). The adaptation per channel at every corner is given below from the model bench of the same run, as
+CTLE code/tap with the opening ratio in brackets.
+
+.. list-table:: Adapted and best codes (CTLE/tap, opening ratio)
    :header-rows: 1
 
    * - Channel (dB)
@@ -508,74 +537,77 @@ The adaptation per channel at every corner is given below from the model bench o
      - ff_cold adapted
      - ff_cold best
    * - 6
-     - 9/0
-     - 9/1
-     - 8/0
-     - 6/0
-     - 7/0
-     - 8/0
-     - 11/3
-     - 12/0
+     - 5/1 (1.784)
+     - 5/1 (1.784)
+     - 3/0 (1.747)
+     - 3/1 (1.772)
+     - 4/0 (1.783)
+     - 4/0 (1.783)
+     - 8/0 (1.802)
+     - 8/0 (1.802)
    * - 8
-     - 10/4
-     - 11/2
-     - 8/2
-     - 9/2
-     - 8/6
-     - 10/1
-     - 12/2
-     - 14/0
+     - 6/0 (1.712)
+     - 6/0 (1.712)
+     - 4/0 (1.711)
+     - 4/0 (1.711)
+     - 4/2 (1.702)
+     - 4/2 (1.702)
+     - 9/0 (1.719)
+     - 9/0 (1.719)
    * - 10
-     - 11/0
-     - 11/0
-     - 9/0
-     - 9/1
-     - 9/0
-     - 10/0
-     - 13/0
-     - 14/1
+     - 7/0 (1.654)
+     - 7/0 (1.654)
+     - 5/0 (1.654)
+     - 5/0 (1.654)
+     - 5/1 (1.636)
+     - 5/2 (1.645)
+     - 10/0 (1.647)
+     - 9/2 (1.652)
    * - 12
-     - 12/0
-     - 12/0
-     - 10/0
-     - 9/2
-     - 10/0
-     - 10/0
-     - 14/0
-     - 14/0
+     - 8/0 (1.596)
+     - 8/0 (1.596)
+     - 6/0 (1.608)
+     - 6/0 (1.608)
+     - 6/1 (1.590)
+     - 6/1 (1.590)
+     - 12/0 (1.499)
+     - 11/0 (1.594)
    * - 14
-     - 13/0
-     - 12/0
-     - 12/0
-     - 10/0
-     - 11/0
-     - 10/1
-     - 15/0
-     - 14/0
+     - 9/0 (1.542)
+     - 9/1 (1.553)
+     - 7/0 (1.560)
+     - 7/0 (1.560)
+     - 7/0 (1.513)
+     - 7/1 (1.549)
+     - 13/0 (1.478)
+     - 12/0 (1.558)
    * - 16
-     - 14/0
-     - 13/0
-     - 13/0
-     - 10/0
-     - 12/0
-     - 11/0
-     - 15/0
-     - 15/0
+     - 10/0 (1.504)
+     - 10/1 (1.527)
+     - 8/0 (1.519)
+     - 8/1 (1.527)
+     - 8/0 (1.477)
+     - 9/0 (1.515)
+     - 13/0 (1.539)
+     - 13/0 (1.539)
 
-The adaptation rows are missed after three recorded attempts (Design failures, section Adaptation). At tt the
-CTLE lands within one code of the best eye on every channel and the tap within two steps (8 dB channel, 4
-against 2). At ss_hot the 14 and 16 dB channels land two or three codes above the best, and at ss_cold the
-8 dB channel lands two codes below the best and takes tap 6 against 1.
+adapted_ctle_code is met at every corner: the CTLE lands on the best code at tt and ss_hot and within one
+code at ss_cold (16 dB channel) and ff_cold (10, 12 and 14 dB channels). adapted_tap is met at tt, ss_hot and
+ss_cold and missed at ff_cold on the 10 dB channel, which lands on code 10 with tap 0 against the best eye at
+code 9 with tap 2, whose ratio is 0.3 % higher, after six recorded attempts (Design failures, section
+Adaptation). The data level at these codes is missed low on the 16 dB channel at tt (143.3 mV) and ff_cold
+(132.0 mV), where the best codes give less gain at 800 MHz than the earlier landings above them
+(signoff/pending).
 
-At tt the lane bench trained on the model to CTLE code 14 and tap 0, and the transistor lane with the
-extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye of 300.37 mV and 0.875 UI
-and a sampling margin of 148.78 mV, against 299.10 mV and 147.58 mV from the model (same CI run). The plots
-``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from that
-run's tt folder. The same transistor lane at tt on every channel, each with the codes that the logic found on
-the model of that channel, is given in Channel sweep, outside CI.
+At tt the lane bench trained on the model to CTLE code 10 and tap 0, and the transistor lane with the
+extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye of 218.52 mV and
+0.891 UI and a sampling margin of 108.36 mV, against 220.15 mV and 106.26 mV from the model (same CI run). The
+plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from
+that run's tt folder. The same transistor lane at tt on every channel, each with the codes that the logic found
+on the model of that channel, is given in Channel sweep, outside CI, from an earlier landing.
 
 Noise and bit error ratio estimate
----------------------------------
+----------------------------------
 
 ngspice's devices carry no noise in transient, so the model adds it. At each corner the model bench runs
 .noise on the termination, both CTLE stages and a summer at every CTLE code, on the slicer held in its
@@ -586,7 +618,7 @@ model at each phase with Gaussian noise and Gaussian random jitter. It is an est
 slicer's random offset, crosstalk, supply noise and the bench clock's own jitter, and the error rows of the
 specification remain counts of bits simulated.
 
-.. list-table:: Model bench, clean-clone CI run of commit d8b6216, 16 dB channel at the adapted codes
+.. list-table:: Model bench, clean-clone CI run of commit c0aa282, 16 dB channel at the adapted codes
    :header-rows: 1
 
    * - Corner
@@ -595,25 +627,25 @@ specification remain counts of bits simulated.
      - log10 BER at the eye centre
      - Width at BER 1e-12 (UI)
    * - tt
-     - 1.498
+     - 1.397
      - 0.127
-     - -2029
-     - 0.871
+     - -1332
+     - 0.854
    * - ss_hot
-     - 1.822
+     - 1.646
      - 0.187
-     - -2324
-     - 0.855
+     - -1513
+     - 0.848
    * - ss_cold
-     - 1.376
+     - 1.278
      - 0.144
-     - -2897
-     - 0.881
+     - -1758
+     - 0.845
    * - ff_cold
-     - 1.226
+     - 1.189
      - 0.091
-     - -1968
-     - 0.889
+     - -1760
+     - 0.899
 
 .. image:: img/bathtub.png
 
@@ -629,7 +661,7 @@ come from their block benches on the schematic (dfe_half from its extraction), t
 bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
 b9cde1c), and rx_logic from the flow bench, OpenSTA's report_power at tt_025C_1v80 on the routed netlist with
 its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 161f950,
-which the flow bench reproduced to 0.00 % in the clean-clone CI run of commit d8b6216). Asleep, the detector keeps its squarers and
+which the flow bench reproduced to 0.56 % in the clean-clone CI run of commit c0aa282). Asleep, the detector keeps its squarers and
 integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
@@ -666,16 +698,16 @@ reference buffers, comparator preamplifiers and comparator clock.
      - clock, schematic, CI run of 6824d91
    * - rx_logic
      - 3.99
-     - 5.84
-     - flow, routed netlist, CI run of d8b6216
+     - 5.98
+     - flow, routed netlist, recorded on 161f950 (data) and CI run of c0aa282 (training)
    * - total
      - 20.00
-     - 23.14
+     - 23.28
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
-the extracted dfe_half), 9.99 pJ/bit at 1.6 Gb/s, and adds rx_logic's recorded 3.99 mW (2.49 pJ/bit), for
-12.48 pJ/bit in the clean-clone CI run of commit d8b6216 against the stretch row's 12, which stays missed
+the extracted dfe_half), 10.00 pJ/bit at 1.6 Gb/s, and adds rx_logic's recorded 3.99 mW (2.49 pJ/bit), for
+12.49 pJ/bit in the clean-clone CI run of commit c0aa282 against the stretch row's 12, which stays missed
 after three recorded attempts (Design failures, Energy). The detector's squarers and
 integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a
 gate-level run from the fall of det_pd to the first data word.
@@ -742,27 +774,28 @@ commit).
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 142.4 CPU
-seconds at tt against the plan's 400, and 145.0, 125.7 and 145.5 s at ss_hot, ss_cold and ff_cold, as the
-deck's own ngspice process used them in the clean-clone CI run of commit d8b6216, with every bench of the four
-corners running at once. The clean-clone CI runs of commits 21bdfa8 and b9cde1c had given 64.9 to 70.2 s and
-241.3 to 265.3 s for the same deck, so the figure depends strongly on the machine and its load. Four
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 122.4 CPU
+seconds at tt against the plan's 400, and 114.7, 124.3 and 125.2 s at ss_hot, ss_cold and ff_cold, as the
+deck's own ngspice process used them in the clean-clone CI run of commit c0aa282, with every bench of the four
+corners running at once. Earlier clean-clone CI runs gave 64.9 to 70.2 s (21bdfa8, b9cde1c), 241.3 to 265.3 s
+and 142.4 s (d8b6216) for the same deck, so the figure depends strongly on the machine and its load. Four
 measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
 precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,
 and the extracted fingers of dfe_half merged into one instance each. Each moved the eye and the sampling
 margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer at ff_cold by some 200 ps and
 is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
 alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
-bench took 133.5, 148.6, 147.0 and 202.3 CPU s at tt, ss_hot, ss_cold and ff_cold in the CI run of d8b6216,
-and 175.0, 183.1, 174.9 and 246.0 s in the clean-clone CI run of commit f36823b, which changes only the ctle
-deck and documents, against its budget of 240, so ff_cold can miss it on a loaded machine (signoff/pending).
-At ff_cold every operating point of its decks falls back to gmin stepping, so it
-takes the longest (Link model, section Characterisation time). The flow bench took 629 s of wall time on
-four threads against the plan's 15 minutes, and 677 s in the CI run of f36823b.
+bench took 143.6, 141.5, 141.4 and 193.1 CPU s at tt, ss_hot, ss_cold and ff_cold in the CI run of c0aa282,
+against its budget of 240; earlier runs gave 246.0 s (clean-clone CI run of f36823b) and 240.0 s (``signoff
+sim`` on d73a84c beside the flow bench) at ff_cold, so ff_cold can miss it on a loaded machine
+(signoff/pending). At ff_cold every operating point of its decks falls back to gmin stepping, so it takes the
+longest (Link model, section Characterisation time). The flow bench took 1266 s of wall time on four threads
+in the CI run of c0aa282, 1036 s of it in detailed routing, against the plan's 15 minutes, which it missed on
+this machine (629 s and 677 s in the CI runs of d8b6216 and f36823b, before the TILT arithmetic).
 
 ``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and both
-faults) passed in the same CI run. The whole CI run took 21 minutes 55 seconds on 8 cores, and that of f36823b
-24 minutes 56 seconds, with the same figures but the CPU times.
+faults) passed in the same CI run, with the same area and wiring as in the table of Layout. The whole CI run
+took 32 minutes 22 seconds on 8 cores.
 
 The summer, clock, wake and slicer_offset benches are plain ngspice decks in benches/, each followed by a
 post script that reads the files the deck wrote and prints the figures. The summer deck sweeps every tap code

@@ -93,8 +93,9 @@ read once more against those figures, which gave the third table.
        degenerated summer, DAC ranges sized from a sweep of every channel at every corner
      - rows data_level_low, data_level_high, summer_headroom, dlev_range, tap_range, threshold_range (model
        bench, every corner), ctle_dc_gain_stage1, ctle_dc_gain_stage2, summer_compression, summer_cm_low and
-       summer_cm_high (ctle and summer benches); summer_headroom (ss_hot, ss_cold) and data_level_high
-       (ss_hot) are missed after three recorded attempts and listed in signoff/pending
+       summer_cm_high (ctle and summer benches); with the landing at the eye centre data_level_high and
+       summer_headroom are met at every corner, and data_level_low is missed at tt and ff_cold at its first
+       recorded attempt and listed in signoff/pending (clean-clone CI run of commit c0aa282)
    * - The band-pass trim step alone moves the ratio read for one CTLE output by about ±0.22 dB, more than the
        corner budget
      - serious
@@ -112,8 +113,9 @@ read once more against those figures, which gave the third table.
      - nearly uniform CTLE steps (1.0 to 1.4 dB at the slow corners), a low-pass that tracks the band-pass,
        interpolated trim, the reversal rule, and the best tap at every code in the model log
      - rows ctle_step_uniform_low and ctle_step_uniform_high (ctle bench), adapted_ctle_code and adapted_tap
-       (model bench, every channel and corner), which are missed after three recorded attempts and listed
-       with their analysis (Design failures, section Adaptation)
+       (model bench, every channel and corner); adapted_ctle_code is met at every corner and adapted_tap is
+       missed at ff_cold after six recorded attempts and listed with its analysis (Design failures, section
+       Adaptation; clean-clone CI run of commit c0aa282)
    * - Sampling a slicer half a period after its edge leaves no setup time, and a hand-off between the two
        edges of the 800 MHz clock needs 0.96 ns in 0.625 ns
      - serious
@@ -163,3 +165,8 @@ and read once more, which gave the fourth table.
      - serious
      - the comparison was dropped
      - adaptation rows
+
+With these repairs the clean-clone CI run of commit c0aa282 met adapted_ctle_code at every corner (worst one
+code, at ss_cold and ff_cold) and adapted_tap at tt, ss_hot and ss_cold, and missed adapted_tap at ff_cold by
+two steps on the 10 dB channel, whose best eye lies 0.3 % above the landed code's (model). Training took at
+most 3,809 words, and the logic bench passed its 24 cases.

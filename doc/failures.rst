@@ -355,6 +355,13 @@ SLOPE change moved a calibration path
    gave 0.021 ns at the slow corner and 0.297 ns at the fast one (same bench on commit d73a84c). The shared
    adder is left as it is, so a later change of the constants can move that path again.
 
+Flow bench over its time budget
+   With the TILT arithmetic the flow bench took 1266 s of wall time against the plan's 15 minutes, and the
+   whole CI run 32 minutes 22 seconds against 30 (clean-clone CI run of commit c0aa282). Detailed routing took
+   1036 s of it: the router reached 16 violations in its fifth iteration and then spent iterations 6 to 29 on
+   them before reaching none. Before the TILT arithmetic the bench took 629 to 677 s. No change to the flow's
+   density or routing settings has been tried yet (signoff/pending).
+
 Bias and clocks
 ---------------
 

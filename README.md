@@ -31,56 +31,77 @@ ladder, caught by dlev_range) and a circuit fault (each termination side's four 
 instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), from the
-clean-clone CI run of commit d8b6216. The lane deck runs with the detector asleep, as the data state has it.
-The error rows count bits compared and prove no low error rate, because ngspice's devices carry no noise in
+clean-clone CI run of commit c0aa282 (`.ci/run` with an empty HOME, 32 minutes 22 seconds on 8 cores). The lane
+deck runs with the detector asleep, as the data state has it, at the clock phase that training ended on. The
+error rows count bits compared and prove no low error rate, because ngspice's devices carry no noise in
 transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | extracted dfe_half |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 326.81 mV, 0.859 UI | extracted dfe_half |
-| model against transistors, eye height and sampling margin | 20 % | 1.07 %, 1.31 % | model and extracted dfe_half |
-| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.59 dB | schematic |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 236.38 mV, 0.875 UI | extracted dfe_half |
+| model against transistors, eye height and sampling margin | 20 % | 0.74 %, 2.97 % | model and extracted dfe_half |
+| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.595 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.262 dB, 1.027 dB | schematic |
 | slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 312.8 ps | extracted dfe_half |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
-| adapted CTLE code and tap against the best model eye | 1 step | 3 and 5 steps (missed, pending) | model |
-| adaptation time | 4,000 words | 3,633 words | model |
+| adapted CTLE code against the best model eye | 1 step | 1 step (ss_cold, ff_cold) | model |
+| adapted tap against the best model eye | 1 step | 2 steps at ff_cold (missed, pending) | model |
+| adaptation time | 4,000 words | 3,809 words | model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 12.48 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
-| data level at the adapted codes | 150 to 250 mV | 155.2 to 306.5 mV (missed at ss_hot) | model |
+| energy per bit at tt (stretch) | 12 pJ/bit | 12.49 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
+| data level at the adapted codes | 150 to 250 mV | 132.0 to 241.2 mV (missed at tt and ff_cold) | model |
+| chain's 1 dB compression over the largest data level | 1.6 | 1.721 | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
-| lane deck CPU time at tt | 400 s | 142.4 s | ngspice's own resource use |
-| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.023 ns at ss_n40C_1v60, others 0.043 to 0.297 ns | OpenROAD flow, routed and extracted |
+| lane deck CPU time at tt | 400 s | 122.4 s | ngspice's own resource use |
+| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.021 ns at ss_n40C_1v60, others 0.073 to 0.297 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
-The energy adds the analog lane's supply in the deck (9.99 pJ/bit at tt) and rx_logic's recorded 3.99 mW
-(2.49 pJ/bit), which the flow bench of the same run reproduced to 0.00 % at the typical Liberty corner (its
+The model judges every CTLE code and tap at the centre of its own eye, the middle of the widest open span
+within half a UI of the main cursor, and takes the opening ratio there; the best eye is the code and tap
+with the largest ratio (Link model, sections Clock and Best model eye). Training runs with the clock at
+the centre of the eye of the codes in use, and the lane deck and the data run at the phase where it ended,
+so a user's clock recovery must hold the sampling clock at that centre while the lane trains. The detector's
+target carries a corner term on the band-pass trim and a loss term on the Nyquist-to-low-band ratio read at
+the start code, held in the TILT register (20/32 for the ratio, 14/512 and 12/512 at reset, fitted over the
+six channels at the four corners by `python -m model.landing --fit`). The adaptation per channel, landed
+against best (CTLE/tap) with the opening ratio of each, from the model bench of the same run:
+
+| Channel | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 6 dB | 5/1, best 5/1 (1.784) | 3/0 (1.747), best 3/1 (1.772) | 4/0, best 4/0 (1.783) | 8/0, best 8/0 (1.802) |
+| 8 dB | 6/0, best 6/0 (1.712) | 4/0, best 4/0 (1.711) | 4/2, best 4/2 (1.702) | 9/0, best 9/0 (1.719) |
+| 10 dB | 7/0, best 7/0 (1.654) | 5/0, best 5/0 (1.654) | 5/1 (1.636), best 5/2 (1.645) | 10/0 (1.647), best 9/2 (1.652) |
+| 12 dB | 8/0, best 8/0 (1.596) | 6/0, best 6/0 (1.608) | 6/1, best 6/1 (1.590) | 12/0 (1.499), best 11/0 (1.594) |
+| 14 dB | 9/0 (1.542), best 9/1 (1.553) | 7/0, best 7/0 (1.560) | 7/0 (1.513), best 7/1 (1.549) | 13/0 (1.478), best 12/0 (1.558) |
+| 16 dB | 10/0 (1.504), best 10/1 (1.527) | 8/0 (1.519), best 8/1 (1.527) | 8/0 (1.477), best 9/0 (1.515) | 13/0, best 13/0 (1.539) |
+
+The tap row is missed on the 10 dB channel at ff_cold, where the best eye's ratio lies 0.3 % above the landed
+code's, after six recorded attempts at the landing (Design failures, section Adaptation). At the best codes
+the chain gives the 16 dB channel 143.3 mV of data level at tt and 132.0 mV at ff_cold, below the 150 mV of
+data_level_low, which is missed at its first recorded attempt (signoff/pending). Training takes 3,325 to
+3,809 words, 1,944 to 1,950 of them in the detector's calibration (jolt-board-rx datasheet, section Operation).
+
+The energy adds the analog lane's supply in the deck (10.00 pJ/bit at tt) and rx_logic's recorded 3.99 mW
+(2.49 pJ/bit), which the flow bench of the same run reproduced to 0.56 % at the typical Liberty corner (its
 report_power with the routed parasitics and the activity of a gate-level run), so the stretch row is missed
 after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
-most of the logic's power. The
-detector sleeps in data (0.43 mW against 1.72 mW awake) and wakes within 992.5 ns from det_pd and 1082.5 ns at
-power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
-settle before calibration. The adaptation per channel, adapted against best (CTLE/tap), at ss_hot, the corner
-of the largest CTLE miss: 6 dB 8/0 against 6/0, 8 dB 8/2 against 9/2, 10 dB 9/0 against 9/1, 12 dB 10/0
-against 9/2, 14 dB 12/0 against 10/0, 16 dB 13/0 against 10/0. The best eye is the largest opening over the
-data level, and the adaptation rows are missed after three recorded attempts (Design failures, section
-Adaptation). The chain's headroom over the data level (summer_headroom, 1.598 at ss_cold against 1.6) and the
-detector's ratio at ss_cold are missed after three recorded attempts as well.
+most of the logic's power. The detector sleeps in data (0.43 mW against 1.72 mW awake) and wakes within
+992.5 ns from det_pd and 1082.5 ns at power-up, inside the logic's waits of 128 words before tracking votes
+and of a 96-word wake with a 48-word settle before calibration. The detector's ratio at ss_cold is missed
+after three recorded attempts (Design failures, Detector).
 
-The logic's bench passes 21 cases and fails 1 (the training case, the same adaptation miss), with no unknown
-output after reset. rx_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.py`, the bench
-flow) with the slow and fast corners and a 5 % derate. It routes with no violation and meets setup and
-hold at both corners, with 0.023 ns of setup slack left at ss_n40C_1v60 on the slicer inputs, and the flow
-bench took 629 s of wall time on four threads. The whole CI run took 21 minutes 55 seconds on 8 cores,
-and 24 minutes 56 seconds for commit f36823b, which changes only the ctle deck and documents and gave the
-same figures. The model adds the noise of the termination, CTLE, summer and slicer and the jitter of
-clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
-(doc/img/bathtub.png). At tt it assumes 1.50 mV rms of noise at the summer output and 0.13 ps rms of random
-jitter, and its BER estimate at the eye centre is far below 1e-100 at every corner, which says only that
-device noise does not limit this eye. signoff/pending lists every row that is not met, with its reason. The
-datasheet gives each figure with its corner.
+The logic's bench passes all 24 cases, with no unknown output after reset. rx_logic goes through the stock
+OpenROAD flow on sky130hd (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate.
+It routes with no violation and meets setup and hold at both corners, with 0.021 ns of setup slack left at
+ss_n40C_1v60, and the flow bench took 1266 s of wall time on four threads
+in the CI run. The model bench took 141.4 to 193.1 CPU s a corner (ff_cold the most). The model adds the
+noise of the termination, CTLE, summer and slicer and the jitter of clk_buf from .noise runs at each corner
+and draws a bathtub of the 16 dB channel (doc/img/bathtub.png). At tt it assumes 1.40 mV rms of noise at the
+summer output and 0.13 ps rms of random jitter, and its BER estimate at the eye centre is far below 1e-100
+at every corner, which says only that device noise does not limit this eye. signoff/pending lists every row
+that is not met, with its reason. The datasheet gives each figure with its corner.
 
 ## Using it
 
