@@ -510,8 +510,8 @@ start code 7 during calibration and the CTLE loop, that of the landed code with 
 400 words, and that of the landed code and the tap in use from then on and in data. The eye centre is the
 middle of the widest span of positive opening within half a UI of the main cursor (Link model, section
 Clock). The link model's bench holds its clock so, and the lane deck runs at the phase where training ended;
-on the 16 dB channel that phase is 1.8, 1235.3, 1217.1 and 14.1 ps at tt, ss_hot, ss_cold and ff_cold, against
-the 1250 ps of a UI pair (model bench and lane bench, same run).
+on the 16 dB channel that phase, the mid-swing time of clk0 modulo its 1,250 ps period, is 1.8, 1235.3, 1217.1
+and 14.1 ps at tt, ss_hot, ss_cold and ff_cold (model bench and lane bench, same run).
 
 Adaptation
 ~~~~~~~~~~
