@@ -190,7 +190,7 @@ class Link:
         terms = []
         for skew in (self.delay_e - self.delay_o, self.delay_o - self.delay_e):
             elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
-            fraction = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0) / self.tap_tau_ps), 0.0)
+            fraction = np.array([self.tap_fraction(time) for time in elapsed])
             terms.append(weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older))
         return terms
 
