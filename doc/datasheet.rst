@@ -197,8 +197,8 @@ the CTLE target. With the band-pass trim chosen at code k and its interpolated p
 r' = 16 r − 67 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-band power and N the Nyquist band
 read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255
 (Receiver logic, section Detector calibration, gives the exact arithmetic). The corner term follows the
-band-pass trim, which reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which cancels the launch
-amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on, and
+band-pass trim, which reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which
+cancels the launch amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on, and
 their reset values are fitted on the link model over every channel at the four signed-off corners.
 
 Operating conditions
@@ -661,8 +661,8 @@ come from their block benches on the schematic (dfe_half from its extraction), t
 bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
 b9cde1c), and rx_logic from the flow bench, OpenSTA's report_power at tt_025C_1v80 on the routed netlist with
 its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 161f950,
-which the flow bench reproduced to 0.56 % in the clean-clone CI run of commit c0aa282). Asleep, the detector keeps its squarers and
-integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
+which the flow bench reproduced to 0.56 % in the clean-clone CI run of commit c0aa282). Asleep, the
+detector keeps its squarers and integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
 .. list-table::

@@ -989,7 +989,8 @@ Fourth attempt: judged and trained at the eye centre
    centre of the codes in use (Link model, section Clock). The best code then moves one code per 2 dB of
    channel, as the landing does, and at each corner the detector's ratio at the best code spreads by 0.3 to
    1.6 dB over the channels (-2.0 to -2.9 dB at tt, one CTLE step being about 1 dB), so the target was
-   refitted to r = 21/32 with d = 12/64 and no TILT terms. The logic in Icarus landed as below (landed against best, CTLE code/tap, ``tb/train.py``
+   refitted to r = 21/32 with d = 12/64 and no TILT terms. The logic in Icarus landed as below (landed
+   against best, CTLE code/tap, ``tb/train.py``
    on commit 886b5f8 with the parameters of ``signoff sim signoff/lane.toml model`` at each corner on commit
    6294046). The CTLE lands within one code of the best eye on every channel at every corner, one code above
    it on most channels at tt and ss_hot. The tap misses by two steps on the 8 and 10 dB channels at ss_cold

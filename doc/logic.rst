@@ -358,7 +358,8 @@ parameter in 1/512 per trim code, c TILT's corner term in 1/512 of r per trim co
 default of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
 typical, scaled by the earlier target of 51/32, so at the reset target of 20/32 it corrects by about 0.9 dB
 per trim code of offset. The reset values of r, c and t (20/32, 14/512 and 12/512) are fitted with it on
-the link model for d = 12/64, over the settled detector levels of every channel at the four signed-off corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
+the link model for d = 12/64, over the settled detector levels of every channel at the four signed-off
+corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
 model, section Landing and the target's fit). The window of 1.65 dB that this d gives is wider than the
 largest CTLE step at any corner (1.55 dB at ff_cold).
 
