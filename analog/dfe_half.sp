@@ -1,6 +1,7 @@
-.subckt dfe_half inp inn fbp fbn clk dlevp dlevn vbn itap d db e eb VDD VSS
+.subckt dfe_half inp inn fbp fbn clk dlevp dlevn vbn itap itap2 sign d db e eb VDD VSS
 
-xsummer inp inn fbp fbn outp outn vbn itap VDD VSS dfe_summer
+* second tap from this path's own decision
+xsummer inp inn fbp fbn d db sign outp outn vbn itap itap2 VDD VSS dfe_summer
 
 * data slicer, threshold pair shorted
 xdata outp outn dlevn dlevn clk d db VDD VSS slicer

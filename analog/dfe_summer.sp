@@ -1,4 +1,4 @@
-.subckt dfe_summer inp inn fbp fbn outp outn vbn itap VDD VSS
+.subckt dfe_summer inp inn fbp fbn f2p f2n sign outp outn vbn itap itap2 VDD VSS
 
 * main pair, degenerated so the gain follows the ratio of loads to degeneration, about -3.5 dB
 * 15 units a side (1.5 mA at typical) put the swing of a fully steered pair well above the data level
@@ -13,6 +13,25 @@ xrdegen sourcep sourcen VSS sky130_fd_pr__res_high_po_2p85 l=8.2
 * tap pair, q on fbp pulls outp down
 xtapp outp fbp itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtapn outn fbn itap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second tap pair, d on f2p pulls outp down while sign is low
+* Its gates swing rail to rail, so half the first pair's width steers its 120 uA full scale and loads the
+* outputs and the data slicer least.
+xtap2p outp gate2p itap2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtap2n outn gate2n itap2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sign mux on the second pair's gates
+* Minimum transmission gates: they drive only the pair's gates, and the data slicer drives them.
+xsignbn signb sign VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsignbp signb sign VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassdn gate2p signb f2p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassdp gate2p sign f2p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassdbn gate2n signb f2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassdbp gate2n sign f2n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswapdn gate2n sign f2p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswapdp gate2n signb f2p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswapdbn gate2p sign f2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswapdbp gate2p signb f2n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * loads, about 560 ohm for a 45 ps time constant with two slicers
 xloadp top outp VSS sky130_fd_pr__res_high_po_2p85 l=4.0

@@ -51,10 +51,14 @@ xsecondsmall midsmallp midsmalln outsmallp outsmalln ct1 ct2 ct3 ct4 ct5 ct6 ct7
 + ct15 vbn_ctle ctlesupply 0 ctle_stage
 
 * its loads, both summers and the whole detector with trim and thresholds at mid code
-xsummerevensmall outsmallp outsmalln VDD 0 sumevensmallp sumevensmalln vbn_sum itapevensmall VDD 0 dfe_summer
-xsummeroddsmall outsmallp outsmalln 0 VDD sumoddsmallp sumoddsmalln vbn_sum itapoddsmall VDD 0 dfe_summer
+xsummerevensmall outsmallp outsmalln VDD 0 VDD 0 0 sumevensmallp sumevensmalln
++ vbn_sum itapevensmall itap2evensmall VDD 0 dfe_summer
+xsummeroddsmall outsmallp outsmalln 0 VDD 0 VDD 0 sumoddsmallp sumoddsmalln
++ vbn_sum itapoddsmall itap2oddsmall VDD 0 dfe_summer
 itapevensmall itapevensmall 0 50u
+itap2evensmall itap2evensmall 0 30u
 itapoddsmall itapoddsmall 0 50u
+itap2oddsmall itap2oddsmall 0 30u
 xdetectorsmall outsmallp outsmalln 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD
 + 0 dethismall detlosmall 0 det_pd vbn_det VDD 0 detector
 cwmidsmallp midsmallp 0 10f
@@ -75,10 +79,14 @@ xfirstlarge inlargep inlargen midlargep midlargen ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct
 + vbn_ctle VDD 0 ctle_stage
 xsecondlarge midlargep midlargen outlargep outlargen ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14
 + ct15 vbn_ctle VDD 0 ctle_stage
-xsummerevenlarge outlargep outlargen VDD 0 sumevenlargep sumevenlargen vbn_sum itapevenlarge VDD 0 dfe_summer
-xsummeroddlarge outlargep outlargen 0 VDD sumoddlargep sumoddlargen vbn_sum itapoddlarge VDD 0 dfe_summer
+xsummerevenlarge outlargep outlargen VDD 0 VDD 0 0 sumevenlargep sumevenlargen
++ vbn_sum itapevenlarge itap2evenlarge VDD 0 dfe_summer
+xsummeroddlarge outlargep outlargen 0 VDD 0 VDD 0 sumoddlargep sumoddlargen
++ vbn_sum itapoddlarge itap2oddlarge VDD 0 dfe_summer
 itapevenlarge itapevenlarge 0 50u
+itap2evenlarge itap2evenlarge 0 30u
 itapoddlarge itapoddlarge 0 50u
+itap2oddlarge itap2oddlarge 0 30u
 xdetectorlarge outlargep outlargen 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD 0 0 0 0 0 0 0 VDD
 + 0 dethilarge detlolarge 0 det_pd vbn_det VDD 0 detector
 cwmidlargep midlargep 0 10f

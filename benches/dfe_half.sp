@@ -9,6 +9,7 @@
 .include ../analog/bias.sp
 .include ../analog/clk_buf.sp
 .include ../analog/tap_dac.sp
+.include ../analog/tap2_dac.sp
 
 * supplies, the block under test on its own
 vsupply VDD 0 {vdd}
@@ -44,12 +45,16 @@ rinn innsource inn 400
 vdlev dlevp vr_lo {dlev}
 
 * block under test and the opposite path, each taking its tap from the other's data slicer
-xdut inp inn dopposite dbopposite ck_e dlevp vr_lo vbn_sum itap d db e eb halfsupply 0 dfe_half
-xopposite inp inn d db ck_o dlevp vr_lo vbn_sum itapopposite dopposite dbopposite eopposite ebopposite VDD 0 dfe_half
+* and its second tap from its own
+xdut inp inn dopposite dbopposite ck_e dlevp vr_lo vbn_sum itap itap2 0 d db e eb halfsupply 0 dfe_half
+xopposite inp inn d db ck_o dlevp vr_lo vbn_sum itapopposite itap2opposite 0 dopposite dbopposite eopposite
++ ebopposite VDD 0 dfe_half
 
-* tap dacs at code 0
+* tap dacs at code 0, the second tap's sign low
 xtap itap 0 0 0 0 0 vbn_tap VDD 0 tap_dac
 xtapopposite itapopposite 0 0 0 0 0 vbn_tap VDD 0 tap_dac
+xtap2 itap2 0 0 0 0 0 vbn_tap VDD 0 tap2_dac
+xtap2opposite itap2opposite 0 0 0 0 0 vbn_tap VDD 0 tap2_dac
 
 * deserialiser samplers, hd inverter size
 xsamplend sampled d 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -151,3 +151,38 @@ def window_mean(time, value, start, stop):
     if not mask.any():
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     return float(np.mean(value[mask]))
+
+
+def decision_pairs(table, vdd, tolerance=0.05):
+    """{(fbp, d): (diff, common)} from rows of fbp, d, diff and common, with every pair of decisions once."""
+    table = finite(table, "full-code points")
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise MeasureError(f"full-code points need 4 columns, got shape {table.shape}")
+    pairs = {}
+    for line in table:
+        levels = line[:2] / vdd
+        if np.any(np.minimum(np.abs(levels), np.abs(levels - 1)) > tolerance):
+            raise MeasureError(f"a decision lies between the rails: {line[:2]}")
+        key = tuple(int(bit) for bit in np.rint(levels))
+        if key in pairs:
+            raise MeasureError(f"decisions {key} appear twice")
+        pairs[key] = (float(line[2]), float(line[3]))
+    if len(pairs) != 4:
+        raise MeasureError(f"expected 4 pairs of decisions, got {len(pairs)}")
+    return pairs
+
+
+def second_tap_weight(pairs):
+    # a positive weight subtracts a high decision d, as the first tap does
+    return float(np.mean([(pairs[first, 0][0] - pairs[first, 1][0]) / 2 for first in (0, 1)]))
+
+
+def difference(time, value, other_time, other_value):
+    """value less the other run's waveform, taken at the first run's time points"""
+    time, value = finite(time, "time"), finite(value, "waveform")
+    other_time, other_value = finite(other_time, "time"), finite(other_value, "waveform")
+    if time.shape != value.shape or other_time.shape != other_value.shape:
+        raise MeasureError("time and waveform differ in length")
+    if other_time[0] > time[0] or other_time[-1] < time[-1]:
+        raise MeasureError("the two runs do not span the same time")
+    return value - np.interp(time, other_time, other_value)

@@ -8,6 +8,7 @@
 .include ../analog/ctle_stage.sp
 .include ../analog/dfe_summer.sp
 .include ../analog/tap_dac.sp
+.include ../analog/tap2_dac.sp
 .include ../analog/slicer.sp
 .include ../analog/vdac.sp
 .include ../analog/det_bpf.sp
@@ -50,11 +51,13 @@ xdet stage2p stage2n low low low lfsel low low low high
 vwck wckdrive 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rwck wckdrive wck 1k
 
-* even and odd summers, taps at code 16, static decisions
-xeven stage2p stage2n high low evenp evenn vbn_sum itapeven VDD 0 dfe_summer
+* even and odd summers, both taps at code 16 with the sign low, static decisions
+xeven stage2p stage2n high low high low low evenp evenn vbn_sum itapeven itap2even VDD 0 dfe_summer
 xtapeven itapeven low low low low high vbn_tap VDD 0 tap_dac
-xodd stage2p stage2n low high oddp oddn vbn_sum itapodd VDD 0 dfe_summer
+xtap2even itap2even low low low low high vbn_tap VDD 0 tap2_dac
+xodd stage2p stage2n low high low high low oddp oddn vbn_sum itapodd itap2odd VDD 0 dfe_summer
 xtapodd itapodd low low low low high vbn_tap VDD 0 tap_dac
+xtap2odd itap2odd low low low low high vbn_tap VDD 0 tap2_dac
 
 * wire load estimate and two slicer inputs
 cwevenp evenp 0 50f

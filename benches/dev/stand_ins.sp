@@ -48,11 +48,18 @@ bout out VSS v = v(vlo) + (v(vhi) - v(vlo)) / 256 * (v(b0) + 2*v(b1) + 4*v(b2) +
 bi itap VSS i = 2u * (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / 1.8
 .ends tap_dac
 
-* summer: main path at unity, tap as 3 mV a code from the tap_dac current
-.subckt dfe_half inp inn fbp fbn clk dlevp dlevn vbn itap d db e eb VDD VSS
+.subckt tap2_dac itap2 b0 b1 b2 b3 b4 vbn VDD VSS
+bi itap2 VSS i = 2u * (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / 1.8
+.ends tap2_dac
+
+* summer: main path at unity, taps as 3 mV and 2 mV a code from the dac currents, the second swapped by sign
+.subckt dfe_half inp inn fbp fbn clk dlevp dlevn vbn itap itap2 sign d db e eb VDD VSS
 vitap itap tap 0
 rtap tap VSS 1g
+vitap2 itap2 tap2 0
+rtap2 tap2 VSS 1g
 bsum s VSS v = v(inp, inn) - i(vitap) / 2u * 0.003 * (v(fbp, fbn) / 1.8)
++ - i(vitap2) / 2u * 0.002 * (v(d, db) / 1.8) * (1 - 2 * v(sign) / 1.8)
 rsum s sf 100
 csum sf VSS 0.5p
 bout outp VSS v = 1.2 + v(sf) / 2
