@@ -845,12 +845,128 @@ def slicer(layout):
     return cell, {name: (metal, tuple(round(snap(v), 3) for v in box)) for name, (metal, box) in ports.items()}
 
 
+# second tap of the summer, drawn above it: its pair beside the left gap, the sign mux and its inverter in the
+# summer's well
+
+
+def second_tap(layout, top):
+    """second tap pair, sign mux and inverter of analog/dfe_summer.sp, in the frame of the summer's top edge;
+    top is the block's top edge, where itap2 and sign leave"""
+    cell = layout.create_cell("dfe_summer_tap2")
+    d = Drawing(layout, cell)
+    ports = {}
+
+    # pair: outp [gate2p] itap2, then itap2 [gate2n] outn, gate bars up so that every strip leaves downwards
+    pair_p = Row(d, 0.6, 2.0, "n", 1.0, 0.15, ["top"])
+    pair_n = Row(d, 2.4, 2.0, "n", 1.0, 0.15, ["top"])
+    outp, source_p = pair_p.strips
+    source_n, outn = pair_n.strips
+    d.box("m1", outp[0], 1.15, outp[2], outp[1] + 0.1)
+    drop(d, _centre(outp), 1.2, "m1", "m3")
+    ports["outp"] = ("m3", d.box("m3", -WIDE / 2, 1.2, _centre(outp), 1.2 + WIDE))
+    d.box("m1", outn[0], 0.95, outn[2], outn[1] + 0.1)
+    drop(d, _centre(outn), 1.0, "m1", "m4")
+    ports["outn"] = ("m4", d.box("m4", -0.815, 1.0, _centre(outn) + WIDE / 2, 1.0 + WIDE))
+    d.box("m1", source_p[0], 1.7, source_n[2], 1.93)
+    for strip in (source_p, source_n):
+        d.box("m1", strip[0], 1.7, strip[2], strip[1] + 0.1)
+    itap2_x = (_centre(source_p) + _centre(source_n)) / 2
+    drop(d, itap2_x, 1.7, "m1", "m3", 0.23)
+    ports["itap2"] = ("m3", d.box("m3", itap2_x - WIDE / 2, 1.7, itap2_x + WIDE / 2, top))
+
+    # substrate tie of the pair on VSS, which comes along the bottom on met4
+    tie = tap_strip(d, "p", 0.4, 0.3, 3.4, 0.71)
+    drop(d, 1.5, tie[1], "m1", "m4", tie[3] - tie[1])
+    vss_y = (tie[1] + tie[3]) / 2
+
+    # mux: f2p [sign] gate2p [signb] f2n [sign] gate2n [signb] f2p as pmos, the same strips with the gates
+    # swapped as nmos above it; the signb bars of both rows face each other
+    mux_x = 5.0
+    mux_p = Row(d, mux_x, 1.0, "p", 0.42, 0.15, ["bottom", "top", "bottom", "top"])
+    mux_n = Row(d, mux_x, 3.05, "n", 0.42, 0.15, ["bottom", "top", "bottom", "top"])
+
+    # inverter for signb: signb [sign] VDD over signb [sign] VSS, gate bars outside like the mux's sign bars
+    invert_x = 8.8
+    invert_p = Row(d, invert_x, 1.0, "p", 0.42, 0.15, ["bottom"])
+    invert_n = Row(d, invert_x, 3.05, "n", 0.42, 0.15, ["top"])
+    d.box("nwell", mux_x - 0.4, -0.3, invert_p.x2 + 0.18, 1.6)
+
+    # sign on the outer bars, signb on the inner bars and the inverter's output strips
+    for mux_bar, invert_bar in ((mux_p.bars["bottom"], invert_p.bars["bottom"]),
+                                (mux_n.bars["top"], invert_n.bars["top"])):
+        d.box("m1", mux_bar[0], mux_bar[1], invert_bar[2], mux_bar[3])
+    sign_x = 8.0
+    sign_bar = mux_n.bars["top"]
+    drop(d, sign_x, sign_bar[1], "m1", "m3", sign_bar[3] - sign_bar[1])
+    # the lower bars come up on met2 first, because met3 must keep 1.34 um from the summer's capacitor
+    low_bar, sign_low = mux_p.bars["bottom"], 1.3
+    drop(d, sign_x, low_bar[1], "m1", "m2", low_bar[3] - low_bar[1])
+    strap(d, sign_x, low_bar[1], sign_low + PAD)
+    drop(d, sign_x, sign_low)
+    ports["sign"] = ("m3", d.box("m3", sign_x - WIDE / 2, sign_low, sign_x + WIDE / 2, top))
+    inner_low, inner_high = mux_p.bars["top"][1], mux_n.bars["bottom"][3]
+    d.box("npc", mux_p.x1 - 0.1, inner_low - 0.07, mux_p.x2 + 0.1, inner_high + 0.07)
+    signb = invert_p.strips[0]
+    d.box("m1", mux_n.bars["bottom"][0], inner_low, signb[2], inner_high)
+    d.box("m1", signb[0], signb[1], signb[2], invert_n.strips[0][3])
+
+    # VDD from the summer's rail below, VSS from the met4 along the bottom, with a tie beside the nmos
+    vdd = invert_p.strips[1]
+    strip_via(d, vdd, vdd[1] + 0.05)
+    d.box("m2", vdd[0] - 0.03, -0.5, vdd[2] + 0.03, vdd[1] + 0.05 + PAD)
+    vss = invert_n.strips[1]
+    nmos_tie = tap_strip(d, "p", invert_n.x2 + 0.35, 3.05, invert_n.x2 + 1.15, 3.46)
+    d.box("m1", vss[0], nmos_tie[1], nmos_tie[0] + 0.1, nmos_tie[3])
+    vss_x = _centre(vss)
+    drop(d, vss_x, vss[1] + 0.05, "m1", "m4")
+    d.box("m4", vss_x - WIDE / 2, vss_y - 0.15, vss_x + WIDE / 2, vss[1] + 0.05 + PAD)
+    ports["VSS"] = ("m4", d.box("m4", -1.45, vss_y - 0.15, vss_x + WIDE / 2, vss_y + 0.15))
+
+    # mux columns: each pmos strip strapped on met2 to the nmos strip above it and on up to its track
+    tracks = {0: 5.15, 1: 4.45, 2: 5.9, 3: 6.95, 4: 5.15}
+    columns = []
+    for index, (low, high) in enumerate(zip(mux_p.strips, mux_n.strips)):
+        x = _centre(low)
+        columns.append(x)
+        strip_via(d, low, low[3] - PAD)
+        strip_via(d, high, high[1])
+        strap(d, x, low[3] - PAD, tracks[index] + PAD)
+
+    # f2p joins its two columns on met3, where its met4 from the data slicer lands; f2n lands on met4 directly
+    d.box("m3", columns[0] - 0.19, tracks[0], columns[4] + 0.19, tracks[0] + WIDE)
+    for index in (0, 4):
+        drop(d, columns[index], tracks[0], "m2", "m3", WIDE)
+    riser_via(d, (columns[0] - WIDE / 2, 0, columns[0] + WIDE / 2, 0), tracks[0] + WIDE / 2)
+    ports["f2p"] = ("m4", (columns[0] - 0.15, tracks[0], columns[0] + 0.15, tracks[0] + WIDE))
+    d.via_stack(columns[2] - 0.15, tracks[2], columns[2] + 0.15, tracks[2] + WIDE, "m2", "m4")
+    d.box("m3", columns[2] - 0.32, tracks[2] - 0.03, columns[2] + 0.32, tracks[2] + 0.39)
+    ports["f2n"] = ("m4", (columns[2] - 0.15, tracks[2], columns[2] + 0.15, tracks[2] + WIDE))
+
+    # gate2p to the left pair device on met4, over the itap2 riser; gate2n on met3, right of it
+    gate_p = pair_p.bars["top"]
+    d.via_stack(columns[1] - 0.15, tracks[1], columns[1] + 0.15, tracks[1] + WIDE, "m2", "m4")
+    d.box("m3", columns[1] - 0.2, tracks[1] - 0.03, columns[1] + 0.45, tracks[1] + 0.35)
+    gate_p_x = _centre(gate_p)
+    drop(d, gate_p_x, gate_p[1], "m1", "m4", gate_p[3] - gate_p[1])
+    d.box("m4", gate_p_x - WIDE / 2, gate_p[1], gate_p_x + WIDE / 2, tracks[1] + WIDE)
+    d.box("m4", gate_p_x - WIDE / 2, tracks[1], columns[1] + WIDE / 2, tracks[1] + WIDE)
+    gate_n = pair_n.bars["top"]
+    drop(d, columns[3], tracks[3], "m2", "m3", WIDE)
+    gate_n_x = _centre(gate_n)
+    drop(d, gate_n_x, gate_n[1], "m1", "m3", gate_n[3] - gate_n[1])
+    d.box("m3", gate_n_x - WIDE / 2, gate_n[1], gate_n_x + WIDE / 2, tracks[3] + WIDE)
+    d.box("m3", gate_n_x - WIDE / 2, tracks[3], columns[3] + 0.19, tracks[3] + WIDE)
+    return cell, ports
+
+
 # dfe_half: data slicer, summer, error slicer mirrored, clock and thresholds in a channel along the bottom
 
 GAP = 1.5           # between the summer and each slicer, room for the output jogs and the rail straps
 CHANNEL = 3.0       # below the summer: clock and dlevn on met4 across the block
 CLOCK_TRACK = 1.0
 DLEVN_TRACK = 2.2
+TOP_CHANNEL = 1.5   # above the slicers: d and db across to the second tap on met4
+GAP_VSS, GAP_OUTN = 12.0, 12.65     # met4 and met3 risers in the left gap; outp rises on the summer's edge
 
 
 def riser_via(drawing, riser, y):
@@ -879,8 +995,11 @@ def dfe_half(layout):
     drawing.place(summer_cell, summer_x, summer_y)
     drawing.place(slicer_cell, right_x, slicer_y, mirror=True, rotate=180)
     width = right_x
-    height = max(slicer_y + slicer_height, summer_y + summer_height)
+    height = max(slicer_y + slicer_height, summer_y + summer_height) + TOP_CHANNEL
     drawing.box("boundary", 0, 0, width, height)
+    tap2_y = summer_y + summer_height
+    tap2_cell, tap2_ports = second_tap(layout, height - tap2_y)
+    drawing.place(tap2_cell, summer_x, tap2_y)
 
     def on_left(box, dx=0.0, dy=0.0):
         return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
@@ -950,6 +1069,31 @@ def dfe_half(layout):
         box = summer_at(summer_ports[net][1])
         drawing.box("m3", box[0], 0, box[2], box[3])
         drawing.label("m3", net, _centre(box), 0.25, (box[0], 0, box[2], 0.5))
+
+    # second tap: outputs up the left gap, VSS up it from the gap's rail strap, d and db over the top
+    tap2_at = lambda box: on_left(box, summer_x, tap2_y)
+    outp_y = _middle(summer_at(summer_ports["outp"][1]))
+    outn_y = _middle(summer_at(summer_ports["outn"][1]))
+    port = tap2_at(tap2_ports["outp"][1])
+    drawing.via_stack(summer_x - 0.15, outp_y - 0.15, summer_x + 0.15, outp_y + 0.15, "m2", "m3")
+    drawing.box("m3", summer_x - WIDE / 2, outp_y - 0.165, summer_x + WIDE / 2, port[3])
+    port = tap2_at(tap2_ports["outn"][1])
+    drawing.via_stack(GAP_OUTN - 0.15, outn_y - 0.15, GAP_OUTN + 0.15, outn_y + 0.15, "m2", "m3")
+    riser = drawing.box("m3", GAP_OUTN - WIDE / 2, outn_y - 0.165, GAP_OUTN + WIDE / 2, port[3])
+    riser_via(drawing, riser, _middle(port))
+    port = tap2_at(tap2_ports["VSS"][1])
+    drawing.via_stack(GAP_VSS - 0.18, 9.6, GAP_VSS + 0.18, 10.4, "m2", "m4")
+    drawing.box("m4", GAP_VSS - 0.15, 9.6, GAP_VSS + 0.15, port[3])
+    channel = height - TOP_CHANNEL
+    for pin, net, y in (("q", "f2p", channel + 0.4), ("qb", "f2n", channel + 1.1)):
+        strap_box = sides["left"](slicer_ports[pin][1])
+        riser_via(drawing, strap_box, y)
+        port = tap2_at(tap2_ports[net][1])
+        drawing.box("m4", _centre(strap_box) - 0.165, y - 0.15, port[2], y + 0.15)
+        drawing.box("m4", port[0], port[1], port[2], y + 0.15)
+    for net in ("itap2", "sign"):
+        box = tap2_at(tap2_ports[net][1])
+        drawing.label("m3", net, _centre(box), height - 0.25, (box[0], height - 0.5, box[2], height))
 
     # decisions straight up to the top edge
     for side, names in (("left", {"q": "d", "qb": "db"}), ("right", {"q": "e", "qb": "eb"})):
