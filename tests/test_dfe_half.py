@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dfe_half_post  # noqa: E402
 import lane  # noqa: E402
 from model import characterise  # noqa: E402
-from netlist_text import joined, subckt_ports  # noqa: E402
+from netlist_text import instances, joined, subckt_ports  # noqa: E402
 
 CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
 DECK = ROOT / "benches" / "dfe_half.sp"
@@ -92,6 +92,51 @@ def test_deck_connects_every_port_of_both_paths():
     assert (dut["fbp"], dut["fbn"]) == (opposite["d"], opposite["db"])
     assert (opposite["fbp"], opposite["fbn"]) == (dut["d"], dut["db"])
     assert dut["dlevn"] == "vr_lo" and dut["dlevp"] == "dlevp"
+    # both second taps at code 0 with the sign low, as the first taps are held
+    for path in (dut, opposite):
+        assert path["sign"] == "0"
+        assert [path["itap2"], "0", "0", "0", "0", "0"] in [words[:6] for words in
+                                                             instances(DECK.read_text(), "tap2_dac")]
+
+
+def summer_devices():
+    devices = {}
+    body = joined((ROOT / "analog" / "dfe_summer.sp").read_text())
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and len(words) > 5 and "fet" in words[5]:
+            devices[words[0]] = (words[1], words[2], words[3], "p" if "pfet" in words[5] else "n")
+    return devices
+
+
+def mux_path(devices, gate_node, sign):
+    """decision input that reaches gate_node with sign at 0 or 1, through the transmission gates that conduct"""
+    level = {"sign": sign, "signb": 1 - sign}
+    reached = set()
+    for drain, gate, source, kind in devices.values():
+        if gate not in level or gate_node not in (drain, source):
+            continue
+        if level[gate] == (1 if kind == "n" else 0):
+            reached.add(source if drain == gate_node else drain)
+    return reached
+
+
+def test_second_tap_takes_its_own_decision_and_the_sign_swaps_only_its_gates():
+    ports = subckt_ports(ROOT / "analog" / "dfe_half.sp", "dfe_half")
+    assert ports == "inp inn fbp fbn clk dlevp dlevn vbn itap itap2 sign d db e eb VDD VSS".split()
+    (summer,) = instances((ROOT / "analog" / "dfe_half.sp").read_text(), "dfe_summer")
+    connected = dict(zip(subckt_ports(ROOT / "analog" / "dfe_summer.sp", "dfe_summer"), summer))
+    assert (connected["f2p"], connected["f2n"], connected["sign"]) == ("d", "db", "sign")
+
+    devices = summer_devices()
+    pair = {drain: gate for drain, gate, source, kind in devices.values() if source == "itap2"}
+    assert set(pair) == {"outp", "outn"}
+    # sign low: d on f2p pulls outp down, as the first tap's fbp does; sign high swaps the gates
+    assert mux_path(devices, pair["outp"], 0) == {"f2p"} and mux_path(devices, pair["outn"], 0) == {"f2n"}
+    assert mux_path(devices, pair["outp"], 1) == {"f2n"} and mux_path(devices, pair["outn"], 1) == {"f2p"}
+    inverter = {kind: (drain, source) for drain, gate, source, kind in devices.values() if gate == "sign"
+                and "signb" in (drain, source) and source in ("VDD", "VSS")}
+    assert inverter == {"n": ("signb", "VSS"), "p": ("signb", "VDD")}
 
 
 def seconds(word):
