@@ -50,11 +50,14 @@ bc4 c4 0 v = {vdd} * bit(v(code2), 4)
 vsign sign 0 0
 
 * this path's own decision, held by a complementary bench pair through 1 ohm against the slicer's keepers
-* For the second tap's step the 1 Gohm links hand d and db back to the data slicer.
+* For the second tap's step the 1 Gohm links hand d and db back to the data slicer, which also drives the
+* wire to the other path's first tap.
 vf2 level2p 0 {vdd}
 ef2n level2n 0 VDD level2p 1
 rlevel2p level2p d 1
 rlevel2n level2n db 1
+cwd d 0 25f
+cwdb db 0 25f
 
 * previous decision, from a complementary bench pair for the dc and ac analyses
 * For the tap step the control block moves the feedback pair onto the driver slicer by swapping the 1 ohm and
