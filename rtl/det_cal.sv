@@ -32,7 +32,7 @@ module det_cal #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, TONE_SETTLE, TONE_READ, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, NYQUIST_SETTLE, NYQUIST_READ,
+        IDLE, TONE_SETTLE, TONE_READ, FINE, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, NYQUIST_SETTLE, NYQUIST_READ,
         THRESHOLD, FINISHED
     } state_t;
 
@@ -48,6 +48,9 @@ module det_cal #(
     logic [4:0]  best_sum;
     logic [7:0]  best_level;
     logic [7:0]  trial;
+    logic [3:0]  coarse_peak;
+    logic        fine;
+    logic        fine_last;
     logic        reading_tone;
     logic        last_word;
     logic        decision;
@@ -83,6 +86,7 @@ module det_cal #(
     logic [26:0] scaled;
 
     assign best_sum = {1'b0, best_first} + {1'b0, best_last};
+    assign coarse_peak = {best_sum[4:2], 1'b0};
     assign reading_tone = (state == TONE_READ);
     assign last_word = reading_tone ? count == 8'(LATENCY + TONE_VOTES - 1) : count == 8'(LATENCY + LOW_VOTES - 1);
     assign trial = level | (8'h80 >> bit_index);
@@ -129,6 +133,8 @@ module det_cal #(
             best_first <= '0;
             best_last <= '0;
             best_level <= '0;
+            fine <= 1'b0;
+            fine_last <= 1'b0;
             centre <= '0;
             curvature <= '0;
             offset_negative <= 1'b0;
@@ -168,9 +174,13 @@ module det_cal #(
                     det_trim <= '0;
                     det_tone <= 1'b1;
                     det_lf <= 1'b0;
+                    for (int i = 0; i < 16; i++)
+                        tone[i] <= '0;
                     best_first <= '0;
                     best_last <= '0;
                     best_level <= '0;
+                    fine <= 1'b0;
+                    fine_last <= 1'b0;
                     peak_offset <= '0;
                     product <= '0;
                     loss_product <= '0;
@@ -237,14 +247,22 @@ module det_cal #(
                                     best_first <= det_trim;
                                     best_last <= det_trim;
                                 end else if (equal) begin
-                                    best_last <= det_trim;
+                                    if (det_trim < best_first)
+                                        best_first <= det_trim;
+                                    if (det_trim > best_last)
+                                        best_last <= det_trim;
                                 end
-                                if (det_trim == 4'd15) begin
+
+                                // the even codes, then the odd codes beside the coarse peak, lower one first
+                                if (fine && fine_last) begin
                                     state <= PEAK;
                                     det_tone <= 1'b0;
+                                end else if (!fine && det_trim == 4'd14) begin
+                                    state <= FINE;
                                 end else begin
                                     state <= TONE_SETTLE;
-                                    det_trim <= det_trim + 4'd1;
+                                    fine_last <= fine;
+                                    det_trim <= det_trim + 4'd2;
                                 end
                             end else if (state == LOW_READ) begin
                                 low_power <= measured;
@@ -264,6 +282,14 @@ module det_cal #(
                         thr_hi <= trial;
                         thr_lo <= trial;
                     end
+                end
+
+                // odd neighbours of the even code at or below the centre of the coarse peak. code 0 has only one.
+                FINE: begin
+                    fine <= 1'b1;
+                    fine_last <= coarse_peak == 4'd0;
+                    det_trim <= coarse_peak == 4'd0 ? 4'd1 : coarse_peak - 4'd1;
+                    state <= TONE_SETTLE;
                 end
 
                 // centre of the codes that share the largest reading, a peak reaching an end code fails

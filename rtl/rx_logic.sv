@@ -1,11 +1,15 @@
 module rx_logic #(
     parameter int DETECTOR_WAKE_WORDS = 128,
 
-    // reset values of TARGET and TILT
-    parameter logic [5:0] RATIO_RESET = 6'd20,
-    parameter logic [3:0] BAND_RESET = 4'd12,
-    parameter logic signed [7:0] CORNER_RESET = 8'sd14,
-    parameter logic signed [7:0] LOSS_RESET = 8'sd12
+    // reset values of TARGET and TILT in each tap mode
+    parameter logic [5:0] ONE_TAP_RATIO = 6'd20,
+    parameter logic [3:0] ONE_TAP_BAND = 4'd12,
+    parameter logic signed [7:0] ONE_TAP_CORNER = 8'sd14,
+    parameter logic signed [7:0] ONE_TAP_LOSS = 8'sd12,
+    parameter logic [5:0] TWO_TAP_RATIO = 6'd20,
+    parameter logic [3:0] TWO_TAP_BAND = 4'd12,
+    parameter logic signed [7:0] TWO_TAP_CORNER = 8'sd14,
+    parameter logic signed [7:0] TWO_TAP_LOSS = 8'sd12
 ) (
     input  logic        ck_dig,
     input  logic        reset,
@@ -28,6 +32,8 @@ module rx_logic #(
     output logic [3:0]  ctle_code,
     output logic [14:0] ctle_therm,
     output logic [4:0]  tap_code,
+    output logic [4:0]  tap2_code,
+    output logic        tap2_sign,
     output logic [5:0]  dlev_code,
     output logic [3:0]  det_trim,
     output logic        det_tone,
@@ -65,6 +71,7 @@ module rx_logic #(
     logic        ctle_track;
     logic        tap_track;
     logic        hold;
+    logic        tap2_off;
     logic [5:0]  ratio;
     logic [3:0]  band;
     logic signed [7:0] tilt_corner;
@@ -75,6 +82,7 @@ module rx_logic #(
     logic        errors_clear;
     logic [3:0]  ctle_hold;
     logic [4:0]  tap_hold;
+    logic [5:0]  tap2_hold;
     logic [5:0]  dlev_hold;
     logic [3:0]  trim_hold;
 
@@ -90,6 +98,7 @@ module rx_logic #(
 
     logic [3:0]  ctle_loop_code;
     logic [4:0]  tap_loop_code;
+    logic [5:0]  tap2_loop_code;
     logic [5:0]  dlev_loop_code;
     logic [3:0]  trim_loop_code;
     logic [7:0]  tone_peak;
@@ -165,10 +174,14 @@ module rx_logic #(
     assign ctle_tracking = in_data && ctle_track && detector_wake == DETECTOR_WAKE_WORDS;
 
     rx_regs #(
-        .RATIO_RESET(RATIO_RESET),
-        .BAND_RESET(BAND_RESET),
-        .CORNER_RESET(CORNER_RESET),
-        .LOSS_RESET(LOSS_RESET)
+        .ONE_TAP_RATIO(ONE_TAP_RATIO),
+        .ONE_TAP_BAND(ONE_TAP_BAND),
+        .ONE_TAP_CORNER(ONE_TAP_CORNER),
+        .ONE_TAP_LOSS(ONE_TAP_LOSS),
+        .TWO_TAP_RATIO(TWO_TAP_RATIO),
+        .TWO_TAP_BAND(TWO_TAP_BAND),
+        .TWO_TAP_CORNER(TWO_TAP_CORNER),
+        .TWO_TAP_LOSS(TWO_TAP_LOSS)
     ) registers (
         .clk(wck),
         .reset(reset),
@@ -183,6 +196,7 @@ module rx_logic #(
         .ctle_track(ctle_track),
         .tap_track(tap_track),
         .hold(hold),
+        .tap2_off(tap2_off),
         .ratio(ratio),
         .band(band),
         .tilt_corner(tilt_corner),
@@ -193,10 +207,12 @@ module rx_logic #(
         .errors_clear(errors_clear),
         .ctle_code(ctle_loop_code),
         .tap_code(tap_loop_code),
+        .tap2_code(tap2_loop_code),
         .dlev_code(dlev_loop_code),
         .trim_code(trim_loop_code),
         .ctle_hold(ctle_hold),
         .tap_hold(tap_hold),
+        .tap2_hold(tap2_hold),
         .dlev_hold(dlev_hold),
         .trim_hold(trim_hold),
         .state(state),
@@ -283,11 +299,13 @@ module rx_logic #(
         .reset(reset),
         .start(state == TAP || (in_data && tap_track)),
         .track(in_data && tap_track),
+        .tap2_off(tap2_off),
         .d_e(data_even),
         .d_o(data_odd),
         .e_e(error_even),
         .e_o(error_odd),
         .tap_code(tap_loop_code),
+        .tap2_code(tap2_loop_code),
         .dlev_code(dlev_loop_code),
         .done(tap_done)
     );
@@ -305,6 +323,7 @@ module rx_logic #(
     // hold mode drives the codes from the registers
     assign ctle_code = hold ? ctle_hold : ctle_loop_code;
     assign tap_code = hold ? tap_hold : tap_loop_code;
+    assign {tap2_sign, tap2_code} = tap2_off ? 6'd0 : hold ? tap2_hold : tap2_loop_code;
     assign dlev_code = hold ? dlev_hold : dlev_loop_code;
     assign det_trim = hold ? trim_hold : trim_loop_code;
 

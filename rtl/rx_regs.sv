@@ -1,8 +1,12 @@
 module rx_regs #(
-    parameter logic [5:0] RATIO_RESET,
-    parameter logic [3:0] BAND_RESET,
-    parameter logic signed [7:0] CORNER_RESET,
-    parameter logic signed [7:0] LOSS_RESET,
+    parameter logic [5:0] ONE_TAP_RATIO,
+    parameter logic [3:0] ONE_TAP_BAND,
+    parameter logic signed [7:0] ONE_TAP_CORNER,
+    parameter logic signed [7:0] ONE_TAP_LOSS,
+    parameter logic [5:0] TWO_TAP_RATIO,
+    parameter logic [3:0] TWO_TAP_BAND,
+    parameter logic signed [7:0] TWO_TAP_CORNER,
+    parameter logic signed [7:0] TWO_TAP_LOSS,
     parameter logic [7:0] SETTLE_RESET = 8'd48
 ) (
     input  logic        clk,
@@ -20,6 +24,7 @@ module rx_regs #(
     output logic        ctle_track,
     output logic        tap_track,
     output logic        hold,
+    output logic        tap2_off,
     output logic [5:0]  ratio,
     output logic [3:0]  band,
     output logic signed [7:0] tilt_corner,
@@ -32,10 +37,12 @@ module rx_regs #(
     // codes
     input  logic [3:0]  ctle_code,
     input  logic [4:0]  tap_code,
+    input  logic [5:0]  tap2_code,
     input  logic [5:0]  dlev_code,
     input  logic [3:0]  trim_code,
     output logic [3:0]  ctle_hold,
     output logic [4:0]  tap_hold,
+    output logic [5:0]  tap2_hold,
     output logic [5:0]  dlev_hold,
     output logic [3:0]  trim_hold,
 
@@ -62,12 +69,22 @@ module rx_regs #(
     localparam logic [3:0] ERRORS = 4'd7;
     localparam logic [3:0] TIMERS = 4'd8;
     localparam logic [3:0] TILT = 4'd9;
+    localparam logic [3:0] TAP2 = 4'd10;
+
+
+    // a target set is {loss, corner, band, ratio}
+    localparam logic [25:0] ONE_TAP = {ONE_TAP_LOSS, ONE_TAP_CORNER, ONE_TAP_BAND, ONE_TAP_RATIO};
+    localparam logic [25:0] TWO_TAP = {TWO_TAP_LOSS, TWO_TAP_CORNER, TWO_TAP_BAND, TWO_TAP_RATIO};
 
     logic [15:0] control;
     logic [15:0] status;
     logic [15:0] target;
     logic [15:0] timers;
     logic [15:0] read_next;
+    logic [25:0] one_tap;
+    logic [25:0] two_tap;
+    logic [25:0] selected;
+    logic [5:0]  tap2_next;
     logic        config_write;
     logic        code_write;
     logic        code_change;
@@ -75,7 +92,7 @@ module rx_regs #(
     logic        code_clock;
     logic        read_clock;
 
-    assign control = {10'd0, hold, tap_track, ctle_track, idle, train, run};
+    assign control = {9'd0, tap2_off, hold, tap_track, ctle_track, idle, train, run};
     assign status = {4'd0, det_pd, timeout_tap, timeout_ctle, timeout_cal, fail_signal, fail_cal, lock, trained, state};
     assign target = {4'd0, band, 2'd0, ratio};
     assign timers = {precharge_shift, timeout_shift, settle};
@@ -85,9 +102,21 @@ module rx_regs #(
 
     // clock enables, each true only where its registers can change
     assign config_write = write && (address == CTRL || address == TARGET || address == TIMERS || address == TILT);
-    assign code_write = write && hold && (address == CTLE || address == TAP || address == DLEV || address == TRIM);
-    assign code_change = !hold && {ctle_code, tap_code, dlev_code, trim_code}
-                                  != {ctle_hold, tap_hold, dlev_hold, trim_hold};
+    assign code_write = write && hold && (address == CTLE || address == TAP || address == DLEV || address == TRIM
+                                          || address == TAP2);
+    assign code_change = (!hold && {ctle_code, tap_code, dlev_code, trim_code}
+                                   != {ctle_hold, tap_hold, dlev_hold, trim_hold})
+                         || tap2_next != tap2_hold;
+
+    // the target set of the tap mode in use, each set written only while its mode is selected
+    assign selected = tap2_off ? one_tap : two_tap;
+    assign {tilt_loss, tilt_corner, band, ratio} = selected;
+
+    // TAP2 is zero in the one-tap mode, and a negative zero is written as zero
+    assign tap2_next = tap2_off ? 6'd0
+                       : !hold ? tap2_code
+                       : write && address == TAP2 ? (write_data[4:0] == 5'd0 ? 6'd0 : write_data[5:0])
+                       : tap2_hold;
 
     clock_gate config_gate (
         .clock(clk),
@@ -116,22 +145,28 @@ module rx_regs #(
             ctle_track <= 1'b0;
             tap_track <= 1'b0;
             hold <= 1'b0;
-            ratio <= RATIO_RESET;
-            band <= BAND_RESET;
-            tilt_corner <= CORNER_RESET;
-            tilt_loss <= LOSS_RESET;
+            tap2_off <= 1'b0;
+            one_tap <= ONE_TAP;
+            two_tap <= TWO_TAP;
             settle <= SETTLE_RESET;
             timeout_shift <= '0;
             precharge_shift <= '0;
         end else begin
             case (address)
-                CTRL: {hold, tap_track, ctle_track, idle, train, run} <= write_data[5:0];
+                CTRL: {tap2_off, hold, tap_track, ctle_track, idle, train, run} <= write_data[6:0];
                 TARGET: begin
-                    ratio <= write_data[5:0];
-                    band <= write_data[11:8];
+                    if (tap2_off)
+                        one_tap[9:0] <= {write_data[11:8], write_data[5:0]};
+                    else
+                        two_tap[9:0] <= {write_data[11:8], write_data[5:0]};
                 end
                 TIMERS: {precharge_shift, timeout_shift, settle} <= write_data;
-                TILT: {tilt_loss, tilt_corner} <= write_data;
+                TILT: begin
+                    if (tap2_off)
+                        one_tap[25:10] <= write_data;
+                    else
+                        two_tap[25:10] <= write_data;
+                end
                 default: ;
             endcase
         end
@@ -144,12 +179,15 @@ module rx_regs #(
             tap_hold <= '0;
             dlev_hold <= '0;
             trim_hold <= '0;
+            tap2_hold <= '0;
         end else if (!hold) begin
             ctle_hold <= ctle_code;
             tap_hold <= tap_code;
             dlev_hold <= dlev_code;
             trim_hold <= trim_code;
+            tap2_hold <= tap2_next;
         end else begin
+            tap2_hold <= tap2_next;
             case (address)
                 CTLE: ctle_hold <= write_data[3:0];
                 TAP: tap_hold <= write_data[4:0];
@@ -172,6 +210,7 @@ module rx_regs #(
             ERRORS: read_next = errors;
             TIMERS: read_next = timers;
             TILT: read_next = {tilt_loss, tilt_corner};
+            TAP2: read_next = {10'd0, tap2_hold};
             default: read_next = '0;
         endcase
     end

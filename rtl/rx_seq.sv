@@ -4,7 +4,7 @@ module rx_seq #(
     parameter int TRAIN_WAKE_WORDS = 96,
     parameter int CAL_TIMEOUT = 2304,
     parameter int CTLE_TIMEOUT = 768,
-    parameter int TAP_TIMEOUT = 1216
+    parameter int TAP_TIMEOUT = 1616
 ) (
     input  logic       clk,
     input  logic       reset,
