@@ -21,6 +21,8 @@ module logic_power_bench;
     wire [3:0]  ctle_code;
     wire [14:0] ctle_therm;
     wire [4:0]  tap_code;
+    wire [4:0]  tap2_code;
+    wire        tap2_sign;
     wire [5:0]  dlev_code;
     wire [3:0]  det_trim;
     wire        det_tone;
@@ -60,6 +62,8 @@ module logic_power_bench;
         .ctle_code(ctle_code),
         .ctle_therm(ctle_therm),
         .tap_code(tap_code),
+        .tap2_code(tap2_code),
+        .tap2_sign(tap2_sign),
         .dlev_code(dlev_code),
         .det_trim(det_trim),
         .det_tone(det_tone),

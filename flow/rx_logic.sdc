@@ -34,8 +34,8 @@ set wck_outside [at_mean_arrival wck]
 set bus [get_ports {address[*] write_data[*] write}]
 set_input_delay {*}$wck_outside -max 2.0 $bus
 set_input_delay {*}$wck_outside -min 0.0 $bus
-set controls [get_ports {read_data[*] ctle_code[*] ctle_therm[*] tap_code[*] dlev_code[*] det_trim[*] det_tone
-    det_lf thr_hi[*] thr_lo[*] cm_fast pd det_pd word[*] word_valid}]
+set controls [get_ports {read_data[*] ctle_code[*] ctle_therm[*] tap_code[*] tap2_code[*] tap2_sign dlev_code[*]
+    det_trim[*] det_tone det_lf thr_hi[*] thr_lo[*] cm_fast pd det_pd word[*] word_valid}]
 set_output_delay {*}$wck_outside -max 2.0 $controls
 set_output_delay {*}$wck_outside -min 0.0 $controls
 
