@@ -18,7 +18,8 @@ CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "te
          "test_timeout_ctle", "test_timeout_tap",
          "test_codes_kept_across_idle", "test_tracking", "test_detector_power_down",
          "test_idle_during_training", "test_training", "test_tap_held_ctle",
-         "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume"]
+         "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume", "test_tap2_sign", "test_tap2_hysteresis",
+         "test_target_modes", "test_tap2_off"]
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
@@ -44,6 +45,15 @@ def peak_offset(lower, peak, upper):
         return 0
     quotient = min(8, (32 * abs(upper - lower) + 2 * curvature) // (4 * curvature))
     return quotient if upper >= lower else -quotient
+
+
+def signed_tap2(magnitude, sign):
+    """TAP2 in signed form from its magnitude and sign bit. A negative zero is refused, the logic never makes it."""
+    if not 0 <= magnitude < 32 or sign not in (0, 1):
+        raise ValueError(f"TAP2 magnitude {magnitude} with sign {sign} outside the register")
+    if sign and magnitude == 0:
+        raise ValueError("TAP2 holds a negative zero")
+    return -magnitude if sign else magnitude
 
 
 def bit_errors(word):
@@ -190,7 +200,8 @@ def main(arguments):
     if training.is_file():
         for channel, codes in sorted(json.loads(training.read_text()).items(), key=lambda item: int(item[0])):
             print(f"# training {channel} dB: ctle {codes['ctle']} (best {codes['best_ctle']}), tap {codes['tap']}"
-                  f" (best {codes['best_tap']}), words {codes['words']}, cpu {codes['cpu_s']} s")
+                  f" (best {codes['best_tap']}), tap2 {codes['tap2']} (best {codes['best_tap2']}), words"
+                  f" {codes['words']}, cpu {codes['cpu_s']} s")
     print(f"failures = {sum(1 for case in CASES if not found[case])}")
     print(f"passed = {sum(1 for case in CASES if found[case])}")
     print(f"reset_unknowns = {reset_unknowns}")

@@ -2,6 +2,7 @@ import copy
 import json
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -14,21 +15,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import SLOPE, bit_errors, peak_offset, resume_figures, thresholds, unknown_count  # noqa: E402
+from logic_bench import SLOPE, bit_errors, peak_offset, resume_figures, signed_tap2, thresholds, unknown_count  # noqa: E402
 from model.landing import loop_code, target_fine  # noqa: E402
 
 RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
 STATE_NAMES = {WAKE: "wake", CALIBRATE: "calibrate", CTLE: "ctle", TAP: "tap"}
-CTRL, STATUS, CTLE_CODE, TAP_CODE, DLEV_CODE, TRIM_CODE, TARGET, ERRORS, TIMERS, TILT = range(10)
-RUN, TRAIN, IDLE_REQUEST, CTLE_TRACK, TAP_TRACK, HOLD = (1 << bit for bit in range(6))
+CTRL, STATUS, CTLE_CODE, TAP_CODE, DLEV_CODE, TRIM_CODE, TARGET, ERRORS, TIMERS, TILT, TAP2_CODE = range(11)
+RUN, TRAIN, IDLE_REQUEST, CTLE_TRACK, TAP_TRACK, HOLD, TAP2_OFF = (1 << bit for bit in range(7))
 
 CLOCK_PS = 1250
 WORD_PS = 8 * CLOCK_PS
 PRECHARGE_WORDS = 12800
 WAKE_WORDS = 24
 TRAIN_WAKE_WORDS = 96
-# the tap loop's fast phase, after which the clock follows the tap
+# the tap loop's fast phase, after which the clock follows the tap, and in the two-tap mode the words of the
+# tap loop at which the clock moves again until it moves less than a model phase step
 TAP_FAST_WORDS = 400
+CLOCK_MOVE_WORDS = (400, 700, 1000, 1300)
 ADAPT_LIMIT = 4000
 WORD_LIMIT = 4600
 RESUME_LIMIT = 32
@@ -39,12 +42,16 @@ DETECTOR_WAKE_WORDS = 128
 # the wake bench's longest detector wake, 1082.5 ns at ss_hot with pd and det_pd falling together
 DETECTOR_SETTLE_WORDS = 109
 
-# target ratio in 1/32 and dead band in 1/64, written to TARGET where they differ from its reset values, and
-# the corner term in 1/512 per trim code and loss term in 1/512, written to TILT in the same way
-RATIO_RESET = 20
-BAND_RESET = 12
-CORNER_RESET = 14
-LOSS_RESET = 12
+# reset values of TARGET and TILT in each tap mode (ratio in 1/32, dead band in 1/64, corner term in 1/512 per
+# trim code, loss term in 1/512), as rx_logic's parameters hold them
+ONE_TAP_RESET = (20, 12, 14, 12)
+TWO_TAP_RESET = (20, 12, 14, 12)
+
+# the mode that the cases train in, and the target written to TARGET and TILT where it differs from that mode's
+# reset values
+ONE_TAP = os.environ.get("TRAIN_TAP2_OFF", "0") == "1"
+MODE = TAP2_OFF if ONE_TAP else 0
+RATIO_RESET, BAND_RESET, CORNER_RESET, LOSS_RESET = ONE_TAP_RESET if ONE_TAP else TWO_TAP_RESET
 RATIO = int(os.environ.get("TRAIN_RATIO", str(RATIO_RESET)))
 BAND = int(os.environ.get("TRAIN_BAND", str(BAND_RESET)))
 CORNER = int(os.environ.get("TRAIN_CORNER", str(CORNER_RESET)))
@@ -54,10 +61,19 @@ START_CODE = 7
 # the cases shorten the precharge through TIMERS, except the precharge case itself
 SHORT_PRECHARGE = 8
 
-OUTPUTS = ["read_data", "ctle_code", "ctle_therm", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi",
-           "thr_lo", "cm_fast", "pd", "det_pd", "wck", "word", "word_valid"]
-CODES = ["ctle_code", "tap_code", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi", "thr_lo", "pd", "det_pd",
-         "cm_fast"]
+CODES = ["ctle_code", "tap_code", "tap2_code", "tap2_sign", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi",
+         "thr_lo", "pd", "det_pd", "cm_fast"]
+TRACES = {"ctle_trace": "ctle_code", "tap_trace": "tap_code", "tap2_trace": "tap2", "dlev_trace": "dlev_code"}
+
+
+def logic_outputs():
+    """Every output port of rx_logic, read from its source so that a new port is never left out."""
+    text = (ROOT / "rtl" / "rx_logic.sv").read_text()
+    ports = text[text.index("module rx_logic"):text.index(");")]
+    names = re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", ports)
+    if not names:
+        raise RuntimeError("no output ports found in rtl/rx_logic.sv")
+    return names
 
 
 def record(name, values):
@@ -92,17 +108,18 @@ class Bench:
             # the search runs once on its own link, so the training link keeps its own clock
             from model.search import best_link
             link = Link(params, channel_db=channel, seed=seed, state=TRAINING)
-            link.best = best_link(params, channel, seed=seed).best
+            link.best = best_link(params, channel, seed=seed, two_taps=not ONE_TAP).best
             return link
 
         # the clock phase search is skipped where it does not matter or is made by the case
         return Link(params, channel_db=channel, seed=seed, phase_ps=0.0, state=TRAINING)
 
     def best(self, link, channel=None):
+        """CTLE code, tap and second tap of the best model eye in the bench's tap mode."""
         if getattr(link, "best", None) is not None:
-            return link.best
+            return tuple(link.best)
         from model.search import best
-        return best(self.params, self.channel if channel is None else channel)
+        return best(self.params, self.channel if channel is None else channel, two_taps=not ONE_TAP)
 
     def tone_peak(self, params=None):
         tone = (self.params if params is None else params)["detector"]["tone_mv"]
@@ -126,7 +143,7 @@ def model_response(link, log=None, clock=None):
             clock(lane)
         out = link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"],
                         trim=codes["det_trim"], tone=codes["det_tone"], lf=codes["det_lf"],
-                        thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=codes["pd"])
+                        thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=codes["pd"], tap2=codes["tap2"])
         if log is not None:
             log.append(out)
         return out
@@ -136,40 +153,54 @@ def model_response(link, log=None, clock=None):
 class ClockRecovery:
     """The bench's clock placement during training, at the centre of the eye of the codes in use.
 
-    The clock sits at the start code's eye with tap 0 through calibration and the CTLE loop, moves to the
-    landed code's eye with tap 0 when the tap loop starts, and to the eye of the landed code and the tap in
-    use when the tap loop leaves its fast phase, following the tap from then on. In the data state the
-    detector sleeps, and the clock takes the centre of the trained codes' eye as the data state loads the
-    CTLE.
+    The clock sits at the start code's eye with both taps at 0 through calibration and the CTLE loop, and moves
+    to the landed code's eye with the taps at 0 when the tap loop starts. With one tap it moves to the eye of
+    the landed code and the tap in use when the tap loop leaves its fast phase, following the tap from then on.
+    With two taps it moves to the eye of the codes in use at each of CLOCK_MOVE_WORDS of the tap loop, until a
+    move is shorter than the model's phase step. In the data state the detector sleeps, and the clock takes the
+    centre of the trained codes' eye as the data state loads the CTLE.
     """
 
-    def __init__(self, link, start_code=7):
+    def __init__(self, link, start_code=7, two_taps=True):
         from model.params import TRAINING
         self.link = link
+        self.two_taps = two_taps
         self.moves = []
         self.tap_words = 0
         self.placed = None
+        self.settled = False
         self.word = 0
-        self.place(start_code, 0, TRAINING)
+        self.place(start_code, 0, 0, TRAINING)
 
-    def place(self, ctle, tap, state):
-        if self.placed == (ctle, tap, state):
-            return
-        phase = self.link.eye(ctle, tap, state=state)["phase_ps"]
+    def place(self, ctle, tap, tap2, state):
+        """Moves the clock to the eye of the given codes and returns the length of the move in ps."""
+        if self.placed == (ctle, tap, tap2, state):
+            return 0.0
+        phase = self.link.eye(ctle, tap, state=state, tap2=tap2)["phase_ps"]
+        period = 2 * self.link.ui
+        move = abs((phase - self.link.clock_phase + period / 2) % period - period / 2)
         self.link.set_clock_phase(phase, ctle, state)
-        self.placed = (ctle, tap, state)
-        self.moves.append({"word": self.word, "phase_ps": round(phase, 1), "ctle": ctle, "tap": tap, "state": state})
+        self.placed = (ctle, tap, tap2, state)
+        self.moves.append({"word": self.word, "phase_ps": round(phase, 1), "ctle": ctle, "tap": tap, "tap2": tap2,
+                           "state": state})
+        return move
 
     def __call__(self, lane):
         from model.params import DATA as DATA_STATE, TRAINING
         state, codes = lane.state, lane.codes
         if state == TAP:
             self.tap_words += 1
-            tap = codes["tap_code"] if self.tap_words > TAP_FAST_WORDS else 0
-            self.place(codes["ctle_code"], tap, TRAINING)
+            if not self.two_taps:
+                tap = codes["tap_code"] if self.tap_words > TAP_FAST_WORDS else 0
+                self.place(codes["ctle_code"], tap, 0, TRAINING)
+            elif self.tap_words == 1:
+                self.place(codes["ctle_code"], 0, 0, TRAINING)
+            elif self.tap_words in CLOCK_MOVE_WORDS and not self.settled:
+                move = self.place(codes["ctle_code"], codes["tap_code"], codes["tap2"], TRAINING)
+                self.settled = move < self.link.step_ps
         elif state == DATA and self.tap_words:
             self.link.set_state(DATA_STATE)
-            self.place(codes["ctle_code"], codes["tap_code"], DATA_STATE)
+            self.place(codes["ctle_code"], codes["tap_code"], codes["tap2"], DATA_STATE)
         self.word += 1
 
 
@@ -185,8 +216,9 @@ def split(word):
     return even, odd
 
 
-def synthetic(nyquist=None, tone=None, power=100.5, words=None):
-    """Detector levels in threshold DAC codes, and slicer data from a list of 16-bit words (zeros by default)."""
+def synthetic(nyquist=None, tone=None, power=100.5, words=None, slicers=None):
+    """Detector levels in threshold DAC codes, and slicer data from a list of 16-bit words (zeros by default)
+    or from a SyntheticSlicers."""
     position = [0]
 
     def respond(lane):
@@ -197,14 +229,60 @@ def synthetic(nyquist=None, tone=None, power=100.5, words=None):
             level = power
         else:
             level = nyquist(codes["ctle_code"]) if nyquist else 0.5
+        comparators = {"det_hi": int(level > codes["thr_hi"]), "det_lo": int(level < codes["thr_lo"])}
+        if slicers is not None:
+            return {**slicers(codes), **comparators}
         data = 0
         if words:
             data = words[position[0] % len(words)]
             position[0] += 1
         even, odd = split(data)
-        return {"d_e": even, "d_o": odd, "e_e": 0, "e_o": 0,
-                "det_hi": int(level > codes["thr_hi"]), "det_lo": int(level < codes["thr_lo"])}
+        return {"d_e": even, "d_o": odd, "e_e": 0, "e_o": 0, **comparators}
     return respond
+
+
+class SyntheticSlicers:
+    """Data and error slicers of a half-rate DFE on PRBS7, without the link model.
+
+    A one sits at level_mv at the summer output, and the first and second post-cursors h1_mv and h2_mv are
+    taken off by the taps at TAP_MV and TAP2_MV a code. The error slicer compares with dLev at DLEV_MV a code,
+    moved by hysteresis_mv towards its own path's previous decision, and Gaussian noise of noise_mv is added to
+    every sample. The data decisions carry no errors at these levels.
+    """
+
+    TAP_MV = 3.0
+    TAP2_MV = 2.0
+    DLEV_MV = 5.0
+
+    def __init__(self, h1_mv=0.0, h2_mv=0.0, level_mv=150.0, noise_mv=4.0, hysteresis_mv=0.0, seed=1):
+        import numpy as np
+        from channel.source import prbs7
+        self.h1_mv, self.h2_mv = h1_mv, h2_mv
+        self.level_mv, self.noise_mv, self.hysteresis_mv = level_mv, noise_mv, hysteresis_mv
+        self.pattern = [2 * bit - 1 for bit in prbs7(127, 0x7F)]
+        self.rng = np.random.default_rng(seed)
+        self.index = 0
+        self.last_error = [0, 0]
+
+    def __call__(self, codes):
+        words = {"d_e": 0, "d_o": 0, "e_e": 0, "e_o": 0}
+        noise = self.rng.normal(0.0, self.noise_mv, 16)
+        residual_1 = self.h1_mv - self.TAP_MV * codes["tap_code"]
+        residual_2 = self.h2_mv - self.TAP2_MV * codes["tap2"]
+        for bit in range(16):
+            n = self.index + bit
+            symbol = self.pattern[n % 127]
+            value = (self.level_mv * symbol + residual_1 * self.pattern[(n - 1) % 127]
+                     + residual_2 * self.pattern[(n - 2) % 127] + noise[bit])
+            path = bit % 2
+            threshold = self.DLEV_MV * codes["dlev_code"] - self.hysteresis_mv * (2 * self.last_error[path] - 1)
+            error = int(value > threshold)
+            self.last_error[path] = error
+            suffix = "o" if path else "e"
+            words["d_" + suffix] |= int(symbol > 0) << (bit // 2)
+            words["e_" + suffix] |= error << (bit // 2)
+        self.index = (self.index + 16) % 127
+        return words
 
 
 def tilt(corner, loss):
@@ -293,12 +371,15 @@ class Comparators:
 
 
 class Lane:
-    def __init__(self, dut, waking="wrong"):
+    def __init__(self, dut, waking="wrong", mode=None):
         self.dut = dut
         self.codes = {}
         self.word = 0
         self.visits = {}
         self.trace = []
+        self.traces = {}
+        self.start_word = 0
+        self.mode = MODE if mode is None else mode
         self.comparators = Comparators(waking)
 
     @property
@@ -321,6 +402,8 @@ class Lane:
             await RisingEdge(dut.ck_dig)
         await Timer(CLOCK_PS // 4, unit="ps")
         dut.reset.value = 0
+        if self.mode:
+            await self.write(CTRL, RUN | TRAIN, respond)
         timers = (precharge_shift << 12) | (timeout_shift << 8) | settle
         if timers != 48:
             await self.write(TIMERS, timers, respond)
@@ -336,6 +419,7 @@ class Lane:
 
     def read_codes(self):
         self.codes = {name: int(getattr(self.dut, name).value) for name in CODES}
+        self.codes["tap2"] = signed_tap2(self.codes["tap2_code"], self.codes["tap2_sign"])
         return self.codes
 
     async def step(self, respond, bus=None):
@@ -346,6 +430,10 @@ class Lane:
         self.visits[state] = self.visits.get(state, 0) + 1
         if not self.trace or self.trace[-1][1] != self.codes["ctle_code"]:
             self.trace.append((self.word, self.codes["ctle_code"]))
+        for name, code in TRACES.items():
+            trace = self.traces.setdefault(name, [])
+            if not trace or trace[-1][1] != self.codes[code]:
+                trace.append([self.word - self.start_word, self.codes[code]])
         if bus is None:
             dut.write.value = 0
         else:
@@ -361,6 +449,9 @@ class Lane:
         return out
 
     async def write(self, address, value, respond):
+        """Writes a register. A CTRL write carries the lane's tap mode."""
+        if address == CTRL:
+            value |= self.mode
         await self.step(respond, bus=(address, value, 1))
         await self.step(respond)
 
@@ -383,12 +474,15 @@ class Lane:
         if await self.run_until(respond, (WAKE,), PRECHARGE_WORDS) is None:
             raise AssertionError("the precharge did not end")
         self.visits = {}
+        self.traces = {}
+        self.start_word = self.word
         words = await self.run_until(respond, (DATA, FAIL), WORD_LIMIT)
         codes = dict(self.read_codes())
         codes["state"] = self.state
         codes["words"] = words
         codes["state_words"] = {STATE_NAMES[key]: value for key, value in self.visits.items() if key in STATE_NAMES}
-        codes["ctle_trace"] = list(self.trace)
+        codes.update({name: list(trace) for name, trace in self.traces.items()})
+        codes["tap2_off"] = int(bool(self.mode & TAP2_OFF))
         for name in ("fail_cal", "fail_signal", "timeout_cal", "timeout_ctle", "timeout_tap", "trained"):
             codes[name] = int(getattr(self.dut.receiver, name).value)
         calibration = self.dut.receiver.calibration
@@ -403,7 +497,7 @@ class Lane:
 
 def export(codes):
     names = {"ctle_code": "ctle", "tap_code": "tap", "dlev_code": "dlev", "det_trim": "trim"}
-    return {names.get(key, key): value for key, value in codes.items()}
+    return {names.get(key, key): value for key, value in codes.items() if key not in ("tap2_code", "tap2_sign")}
 
 
 def expected_thresholds(codes):
@@ -425,7 +519,8 @@ async def idle_resume(lane, link, respond, log, source):
     codes = lane.codes
     for _ in range(IDLE_WORDS - 1):
         link.step(ctle=codes["ctle_code"], tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
-                  tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=1)
+                  tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"], pd=1,
+                  tap2=codes["tap2"])
     await Timer((IDLE_WORDS - 1) * WORD_PS - WORD_PS // 2, unit="ps")
     await lane.step(respond)
     if lane.state != IDLE or not lane.codes["pd"]:
@@ -461,6 +556,7 @@ async def test_reset(dut):
     dut.reset.value = 1
     for name in ("address", "write_data", "write", "det_hi", "det_lo"):
         getattr(dut, name).value = 0
+    outputs = logic_outputs()
     unknown = 0
 
     # reset takes effect within eight ck_dig cycles, the feed and so the slicer pins stay unknown
@@ -468,14 +564,15 @@ async def test_reset(dut):
         await RisingEdge(dut.ck_dig)
     for _ in range(16):
         await FallingEdge(dut.ck_dig)
-        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
+        unknown += sum(unknown_count(getattr(dut, name).value) for name in outputs)
     await Timer(CLOCK_PS // 4, unit="ps")
     dut.reset.value = 0
     for _ in range(64):
         await FallingEdge(dut.ck_dig)
-        unknown += sum(unknown_count(getattr(dut, name).value) for name in OUTPUTS)
-    record("reset", {"reset_unknowns": unknown})
+        unknown += sum(unknown_count(getattr(dut, name).value) for name in outputs)
+    record("reset", {"reset_unknowns": unknown, "outputs": outputs})
     assert unknown == 0, f"{unknown} output bits unknown in and after reset"
+    assert int(dut.tap2_code.value) == 0 and int(dut.tap2_sign.value) == 0, "second tap not zero out of reset"
     assert int(dut.ctle_code.value) == 7 and int(dut.pd.value) == 1 and int(dut.det_pd.value) == 1
     assert int(dut.ctle_therm.value) == 0x7F, f"ctle lines {int(dut.ctle_therm.value):#06x} out of reset"
 
@@ -532,8 +629,8 @@ async def test_registers(dut):
     respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5)
     await lane.start(respond)
     problems = []
-    expected = {CTRL: RUN | TRAIN, TARGET: (BAND << 8) | RATIO, TIMERS: (SHORT_PRECHARGE << 12) | 48,
-                TILT: tilt(CORNER, LOSS), ERRORS: 0, CTLE_CODE: 7, TAP_CODE: 0, DLEV_CODE: 16}
+    expected = {CTRL: RUN | TRAIN | lane.mode, TARGET: (BAND << 8) | RATIO, TIMERS: (SHORT_PRECHARGE << 12) | 48,
+                TILT: tilt(CORNER, LOSS), ERRORS: 0, CTLE_CODE: 7, TAP_CODE: 0, DLEV_CODE: 16, TAP2_CODE: 0}
     for address, value in expected.items():
         found = await lane.read(address, respond)
         if found != value:
@@ -554,6 +651,9 @@ async def test_registers(dut):
     await lane.write(CTLE_CODE, 12, respond)
     if await lane.read(CTLE_CODE, respond) != 7 or lane.codes["ctle_code"] != 7:
         problems.append("CTLE written without hold")
+    await lane.write(TAP2_CODE, 0x25, respond)
+    if await lane.read(TAP2_CODE, respond) != 0 or lane.codes["tap2"] != 0:
+        problems.append("TAP2 written without hold")
 
     status = await lane.read(STATUS, respond)
     if status & 0xF != lane.state:
@@ -588,16 +688,27 @@ async def test_hold_mode(dut):
     await lane.start(respond)
     await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
     problems = []
-    trained = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
+    names = ("ctle_code", "tap_code", "tap2", "dlev_code", "det_trim")
+    trained = {name: lane.codes[name] for name in names}
     await lane.write(CTRL, RUN | TRAIN | HOLD, respond)
-    for address, value in ((CTLE_CODE, 3), (TAP_CODE, 21), (DLEV_CODE, 40), (TRIM_CODE, 11)):
+    for address, value in ((CTLE_CODE, 3), (TAP_CODE, 21), (TAP2_CODE, 0x2D), (DLEV_CODE, 40), (TRIM_CODE, 11)):
         await lane.write(address, value, respond)
     await lane.step(respond)
-    held = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
-    if held != {"ctle_code": 3, "tap_code": 21, "dlev_code": 40, "det_trim": 11}:
+    held = {name: lane.codes[name] for name in names}
+    if held != {"ctle_code": 3, "tap_code": 21, "tap2": -13, "dlev_code": 40, "det_trim": 11}:
         problems.append(f"hold mode drives {held}")
     if await lane.read(TAP_CODE, respond) != 21:
         problems.append("TAP does not read back in hold")
+    if await lane.read(TAP2_CODE, respond) != 0x2D:
+        problems.append("TAP2 does not read back in hold")
+
+    # both signs of the second tap, and a negative zero written as zero
+    for value, signed in ((0x0B, 11), (0x3F, -31), (0x20, 0), (0x1F, 31)):
+        await lane.write(TAP2_CODE, value, respond)
+        await lane.step(respond)
+        back = await lane.read(TAP2_CODE, respond)
+        if lane.codes["tap2"] != signed or back != (value if value & 0x1F else 0):
+            problems.append(f"TAP2 written {value:#x} drives {lane.codes['tap2']} and reads {back:#x}")
 
     # the ctle lines follow every held code, rising and falling
     for code in [*range(16), *range(15, -1, -1)]:
@@ -608,7 +719,7 @@ async def test_hold_mode(dut):
             problems.append(f"code {code} drives ctle {lane.codes['ctle_code']} with lines {lines:#06x}")
     await lane.write(CTRL, RUN | TRAIN, respond)
     await lane.step(respond)
-    released = {name: lane.codes[name] for name in ("ctle_code", "tap_code", "dlev_code", "det_trim")}
+    released = {name: lane.codes[name] for name in names}
     if released != trained:
         problems.append(f"after hold the codes are {released}, trained {trained}")
     record("hold_mode", {"trained": trained, "held": held})
@@ -982,7 +1093,7 @@ async def timeout_case(dut, shift, settle, flag, state, ctle_settle=None, waking
 async def test_timeout_calibration(dut):
     await clock_edge(dut)
     # a longer settle makes the calibration outlast its time-out
-    await timeout_case(dut, 0, 80, "cal", FAIL)
+    await timeout_case(dut, 0, 128, "cal", FAIL)
 
 
 @cocotb.test()
@@ -995,7 +1106,7 @@ async def test_timeout_ctle(dut):
 @cocotb.test()
 async def test_timeout_tap(dut):
     await clock_edge(dut)
-    # halved time-outs leave the tap loop 608 of its 1200 words, the one-word settle keeps the rest inside theirs.
+    # halved time-outs leave the tap loop 808 of its 1,600 words, the one-word settle keeps the rest inside theirs.
     # that settle starts the trim search inside the detector's wake, so the comparators hold through the wake
     # rather than report a false peak at trim code 0.
     await timeout_case(dut, 1, 1, "tap", DATA, waking="hold")
@@ -1101,7 +1212,7 @@ async def test_detector_power_down(dut):
         seen.setdefault(detector_phase(lane), set()).add(lane.codes["det_pd"])
 
     async def write(address, value):
-        await step(bus=(address, value, 1))
+        await step(bus=(address, value | (lane.mode if address == CTRL else 0), 1))
         await step()
 
     async def status():
@@ -1125,7 +1236,7 @@ async def test_detector_power_down(dut):
     # a one-word settle would let the loop vote within a few words of the wake without the wait
     await write(TIMERS, (SHORT_PRECHARGE << 12) | 1)
     target["code"] = 13
-    await step(bus=(CTRL, RUN | TRAIN | CTLE_TRACK, 1))
+    await step(bus=(CTRL, RUN | TRAIN | CTLE_TRACK | lane.mode, 1))
     await step()
     if lane.codes["det_pd"]:
         problems.append("det_pd still high in the word after the ctle_track write")
@@ -1162,7 +1273,7 @@ async def test_detector_power_down(dut):
     for _ in range(8):
         await step()
     stopped = lane.codes["ctle_code"]
-    await step(bus=(CTRL, RUN | TRAIN, 1))
+    await step(bus=(CTRL, RUN | TRAIN | lane.mode, 1))
     await step()
     raised = lane.codes["det_pd"]
     for _ in range(200):
@@ -1239,7 +1350,7 @@ async def test_idle_during_training(dut):
     assert codes["ctle_code"] == 11 and codes["pd"] == 1, f"idle holds {codes}"
 
 
-def training_check(codes, best_ctle, best_tap, tone_peak):
+def training_check(codes, best_ctle, best_tap, best_tap2, tone_peak):
     problems = []
     if codes["fail_cal"] or codes["state"] != DATA:
         problems.append(f"training ended in state {codes['state']} with fail_cal {codes['fail_cal']}")
@@ -1249,6 +1360,10 @@ def training_check(codes, best_ctle, best_tap, tone_peak):
         problems.append(f"ctle {codes['ctle_code']} against best {best_ctle}")
     if abs(codes["tap_code"] - best_tap) > 1:
         problems.append(f"tap {codes['tap_code']} against best {best_tap}")
+    if abs(codes["tap2"] - best_tap2) > 1:
+        problems.append(f"tap2 {codes['tap2']} against best {best_tap2}")
+    if ONE_TAP and codes["tap2"] != 0:
+        problems.append(f"tap2 {codes['tap2']} in the one-tap mode")
     if abs(codes["det_trim"] - tone_peak) > 1:
         problems.append(f"trim {codes['det_trim']} against tone peak {tone_peak}")
     if (codes["thr_hi"], codes["thr_lo"]) != expected_thresholds(codes):
@@ -1260,14 +1375,15 @@ async def train_channel(dut, bench, channel):
     lane = Lane(dut)
     started = time.process_time()
     link = bench.link(channel=channel)
-    clock = ClockRecovery(link)
+    clock = ClockRecovery(link, two_taps=not ONE_TAP)
     codes = await lane.train(model_response(link, clock=clock))
     # the detector sleeps from the data state on, with the clock at the trained codes' eye
     await lane.step(model_response(link, clock=clock))
     codes["cpu_s"] = round(time.process_time() - started, 2)
-    best_ctle, best_tap = bench.best(link, channel)
+    best_ctle, best_tap, best_tap2 = bench.best(link, channel)
     first_word = lane.word - codes["words"] - 1 if codes["words"] is not None else 0
-    codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), tone_peak_trim=bench.tone_peak(),
+    codes.update(best_ctle=int(best_ctle), best_tap=int(best_tap), best_tap2=int(best_tap2),
+                 tone_peak_trim=bench.tone_peak(),
                  channel_db=channel, ratio=RATIO, band=BAND, slope=SLOPE,
                  clock_moves=[dict(move, word=move["word"] - first_word) for move in clock.moves],
                  clock_phase_ps=round(link.clock_phase, 1),
@@ -1286,7 +1402,8 @@ async def test_training(dut):
         _, _, codes = await train_channel(dut, bench, channel)
         found[str(channel)] = export(codes)
         problems += [f"{channel} dB: {text}" for text in
-                     training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])]
+                     training_check(codes, codes["best_ctle"], codes["best_tap"], codes["best_tap2"],
+                                    codes["tone_peak_trim"])]
     record("training", found)
     assert channels, "the parameter file holds no channel"
     assert not problems, "; ".join(problems)
@@ -1298,7 +1415,7 @@ async def test_train_channel(dut):
     await clock_edge(dut)
     bench = Bench()
     lane, link, codes = await train_channel(dut, bench, bench.channel)
-    problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["tone_peak_trim"])
+    problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["best_tap2"], codes["tone_peak_trim"])
     result = export(codes)
     if codes["state"] == DATA:
         idle = {}
@@ -1338,7 +1455,8 @@ async def test_idle_resume(dut):
 async def test_tap_held_ctle(dut):
     await clock_edge(dut)
     bench = Bench()
-    lane = Lane(dut)
+    # the first tap alone, so that the one-tap eye heights give its best
+    lane = Lane(dut, mode=TAP2_OFF)
 
     # the model is held at the CTLE code whose best tap lies nearest mid-scale, so the tap has work to do
     from model.search import eye_heights
@@ -1353,7 +1471,7 @@ async def test_tap_held_ctle(dut):
         codes = lane.codes
         return link.step(ctle=held, tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
                          tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"], thr_lo=codes["thr_lo"],
-                         pd=codes["pd"])
+                         pd=codes["pd"], tap2=codes["tap2"])
 
     codes = await lane.train(held_response)
     codes.update(best_tap=best_tap, held_ctle=held)
@@ -1371,7 +1489,7 @@ async def test_fail_tone_end(dut):
     record("fail_tone_end", codes)
     assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 0, "a tone failure reported as low signal"
-    assert codes["ctle_code"] == 7 and codes["tap_code"] == 0, "loops ran after a failed calibration"
+    assert (codes["ctle_code"], codes["tap_code"], codes["tap2"]) == (7, 0, 0), "loops ran after a failed calibration"
 
 
 @cocotb.test()
@@ -1382,4 +1500,168 @@ async def test_fail_no_signal(dut):
     record("fail_no_signal", codes)
     assert codes["state"] == FAIL and codes["fail_cal"] == 1, f"ended in state {codes['state']}"
     assert codes["fail_signal"] == 1, "low-band power below the floor not flagged"
-    assert codes["ctle_code"] == 7 and codes["tap_code"] == 0, "loops ran after a failed calibration"
+    assert (codes["ctle_code"], codes["tap_code"], codes["tap2"]) == (7, 0, 0), "loops ran after a failed calibration"
+
+
+@cocotb.test()
+async def test_tap2_sign(dut):
+    await clock_edge(dut)
+    lane = Lane(dut, mode=0)
+    slicers = SyntheticSlicers(h1_mv=9.0, h2_mv=-9.0)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5, slicers=slicers)
+    await lane.start(respond)
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    trained = lane.codes["tap2"]
+
+    # the second post-cursor turns over in data, and tracking takes the tap through zero
+    slicers.h2_mv = 9.0
+    await lane.write(CTRL, RUN | TRAIN | TAP_TRACK, respond)
+    path = [lane.codes["tap2"]]
+    for _ in range(1000):
+        await lane.step(respond)
+        if lane.codes["tap2"] != path[-1]:
+            path.append(lane.codes["tap2"])
+    record("tap2_sign", {"trained": trained, "path": path})
+    problems = []
+    if not -5 <= trained <= -4:
+        problems.append(f"trained to tap2 {trained} against a second post-cursor of 4.5 steps below zero")
+    if not 4 <= path[-1] <= 5:
+        problems.append(f"tracked to tap2 {path[-1]} against 4.5 steps above zero")
+    if any(abs(after - before) != 1 for before, after in zip(path, path[1:])):
+        problems.append(f"tap2 steps {path}")
+    if 0 not in path:
+        problems.append(f"tap2 never at zero on its way, {path}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_tap2_hysteresis(dut):
+    await clock_edge(dut)
+    bench = Bench()
+    best_ctle, best_tap, best_tap2 = bench.best(bench.link())
+    landed = {}
+
+    # the model held at the best eye's CTLE code and clock, with the error slicer's hysteresis at 0 and 4 mV
+    for hysteresis in (0.0, 4.0):
+        params = copy.deepcopy(bench.params)
+        params["slicer"]["hysteresis_mv"] = hysteresis
+        link = bench.link(params=params, searched=False)
+        link.set_clock_phase(link.eye(best_ctle, best_tap, tap2=best_tap2)["phase_ps"], best_ctle)
+
+        def held_response(lane, link=link):
+            codes = lane.codes
+            return link.step(ctle=best_ctle, tap=codes["tap_code"], dlev=codes["dlev_code"], trim=codes["det_trim"],
+                             tone=codes["det_tone"], lf=codes["det_lf"], thr_hi=codes["thr_hi"],
+                             thr_lo=codes["thr_lo"], pd=codes["pd"], tap2=codes["tap2"])
+
+        codes = await Lane(dut, mode=0).train(held_response)
+        landed[str(hysteresis)] = {"state": codes["state"], "tap": codes["tap_code"], "tap2": codes["tap2"],
+                                   "dlev": codes["dlev_code"]}
+    record("tap2_hysteresis", {"best": [best_ctle, best_tap, best_tap2], "landed": landed})
+    plain, shifted = landed["0.0"], landed["4.0"]
+    assert plain["state"] == DATA and shifted["state"] == DATA, f"training ended in {landed}"
+    assert plain["tap2"] == shifted["tap2"], f"tap2 {plain['tap2']} without hysteresis, {shifted['tap2']} with 4 mV"
+    assert abs(plain["tap2"] - best_tap2) <= 1, f"tap2 {plain['tap2']} against best {best_tap2}"
+
+
+@cocotb.test()
+async def test_target_modes(dut):
+    await clock_edge(dut)
+    lane = Lane(dut, mode=0)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 60.5)
+    await lane.start(respond)
+    problems = []
+
+    async def select(mode):
+        lane.mode = mode
+        await lane.write(CTRL, RUN | TRAIN, respond)
+
+    async def check(name, mode, values):
+        await select(mode)
+        ratio, band, corner, loss = values
+        found = (await lane.read(TARGET, respond), await lane.read(TILT, respond))
+        if found != ((band << 8) | ratio, tilt(corner, loss)):
+            problems.append(f"{name}: TARGET and TILT read {found[0]:#06x} {found[1]:#06x} against {values}")
+
+    # the reset sets by tap2_off, in both orders
+    for name, mode, values in (("two taps", 0, TWO_TAP_RESET), ("one tap", TAP2_OFF, ONE_TAP_RESET),
+                               ("two taps again", 0, TWO_TAP_RESET)):
+        await check(f"{name} after reset", mode, values)
+
+    # a write overrides the selected set and leaves the other
+    written = {0: (33, 9, -20, 30), TAP2_OFF: (17, 14, 6, -10)}
+    for mode in (0, TAP2_OFF):
+        await select(mode)
+        ratio, band, corner, loss = written[mode]
+        await lane.write(TARGET, (band << 8) | ratio, respond)
+        await lane.write(TILT, tilt(corner, loss), respond)
+        if mode == 0:
+            await check("one tap after a two-tap write", TAP2_OFF, ONE_TAP_RESET)
+    await check("two taps written", 0, written[0])
+    await check("one tap written", TAP2_OFF, written[TAP2_OFF])
+
+    # the calibration takes the selected set
+    found = {}
+    for mode in (0, TAP2_OFF):
+        await select(mode)
+        await lane.restart(respond)
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+        codes = calibrated(lane)
+        ratio, band, corner, loss = written[mode]
+        expected = thresholds(codes["low_power"], ratio, band, codes["peak_offset"], trim=codes["det_trim"],
+                              corner=corner, loss=loss, nyquist=codes["nyquist_power"])
+        found[mode] = (lane.codes["thr_hi"], lane.codes["thr_lo"])
+        if lane.state != CTLE or found[mode] != expected:
+            problems.append(f"mode {mode}: state {lane.state}, thresholds {found[mode]} against {expected}")
+    if found[0] == found[TAP2_OFF]:
+        problems.append(f"the two sets give the same thresholds {found[0]}")
+    record("target_modes", {"thresholds": {str(mode): value for mode, value in found.items()}})
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def test_tap2_off(dut):
+    await clock_edge(dut)
+    lane = Lane(dut, mode=TAP2_OFF)
+    slicers = SyntheticSlicers(h1_mv=9.0, h2_mv=-12.0)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: 0.5, slicers=slicers)
+    nonzero = []
+
+    async def steps(count, respond=respond):
+        for _ in range(count):
+            await lane.step(respond)
+            if int(dut.tap2_code.value) or int(dut.tap2_sign.value):
+                nonzero.append((lane.word, lane.state))
+
+    # training, tracking and a hold-mode write, all with tap2_off set
+    await lane.start(respond)
+    while lane.state not in (DATA, FAIL) and lane.word < PRECHARGE_WORDS + WORD_LIMIT:
+        await steps(1)
+    trained = lane.state
+    await lane.write(CTRL, RUN | TRAIN | TAP_TRACK, respond)
+    await steps(400)
+    await lane.write(CTRL, RUN | TRAIN | HOLD, respond)
+    await lane.write(TAP2_CODE, 0x2D, respond)
+    await steps(4)
+    held = await lane.read(TAP2_CODE, respond)
+    await lane.write(CTRL, RUN | TRAIN | TAP_TRACK, respond)
+    await steps(4)
+    off = list(nonzero)
+
+    # cleared, tracking moves the tap, and set again it returns to zero
+    lane.mode = 0
+    await lane.write(CTRL, RUN | TRAIN | TAP_TRACK, respond)
+    await steps(600)
+    moved = lane.codes["tap2"]
+    lane.mode = TAP2_OFF
+    await lane.write(CTRL, RUN | TRAIN | TAP_TRACK, respond)
+    returned = lane.codes["tap2"]
+    nonzero = []
+    await steps(200)
+    record("tap2_off", {"trained_state": trained, "nonzero_words": len(off), "held_read": held, "moved": moved,
+                        "returned": returned, "nonzero_after": len(nonzero)})
+    assert trained == DATA, f"training ended in state {trained}"
+    assert not off, f"tap2 off zero with tap2_off set, first at {off[:4]}"
+    assert held == 0, f"TAP2 reads {held:#x} after a write in hold with tap2_off set"
+    assert moved <= -4, f"tap2 {moved} after tracking without tap2_off"
+    assert returned == 0 and not nonzero, f"tap2 {returned} after tap2_off was set again"
