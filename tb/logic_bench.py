@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -54,6 +55,19 @@ def signed_tap2(magnitude, sign):
     if sign and magnitude == 0:
         raise ValueError("TAP2 holds a negative zero")
     return -magnitude if sign else magnitude
+
+
+def logic_outputs(text=None):
+    """Names of every output port of rx_logic, from its source unless text is given."""
+    if text is None:
+        text = (ROOT / "rtl" / "rx_logic.sv").read_text()
+    header = re.search(r"module\s+rx_logic\b.*?\)\s*;", text, re.DOTALL)
+    if header is None:
+        raise BenchError("no rx_logic module header found")
+    names = re.findall(r"\boutput\s+(?:logic|wire|reg)?\s*(?:\[[^\]]*\])?\s*(\w+)", header.group(0))
+    if not names:
+        raise BenchError("rx_logic declares no output port")
+    return names
 
 
 def bit_errors(word):

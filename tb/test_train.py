@@ -2,7 +2,6 @@ import copy
 import json
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -15,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import SLOPE, bit_errors, peak_offset, resume_figures, signed_tap2, thresholds, unknown_count  # noqa: E402
+from logic_bench import (SLOPE, bit_errors, logic_outputs, peak_offset, resume_figures, signed_tap2,  # noqa: E402
+                         thresholds, unknown_count)
 from model.landing import loop_code, target_fine  # noqa: E402
 
 RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
@@ -64,16 +64,6 @@ SHORT_PRECHARGE = 8
 CODES = ["ctle_code", "tap_code", "tap2_code", "tap2_sign", "dlev_code", "det_trim", "det_tone", "det_lf", "thr_hi",
          "thr_lo", "pd", "det_pd", "cm_fast"]
 TRACES = {"ctle_trace": "ctle_code", "tap_trace": "tap_code", "tap2_trace": "tap2", "dlev_trace": "dlev_code"}
-
-
-def logic_outputs():
-    """Every output port of rx_logic, read from its source so that a new port is never left out."""
-    text = (ROOT / "rtl" / "rx_logic.sv").read_text()
-    ports = text[text.index("module rx_logic"):text.index(");")]
-    names = re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", ports)
-    if not names:
-        raise RuntimeError("no output ports found in rtl/rx_logic.sv")
-    return names
 
 
 def record(name, values):

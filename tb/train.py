@@ -8,8 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from logic_bench import BenchError, model_env, run, work_folder
 
-REQUIRED = ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words", "fail_cal", "fail_signal",
-            "timeout_ctle", "timeout_tap")
+REQUIRED = ("ctle", "tap", "tap2", "tap2_off", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words", "fail_cal",
+            "fail_signal", "timeout_ctle", "timeout_tap", "ctle_trace", "tap_trace", "tap2_trace", "dlev_trace",
+            "clock_moves", "best_ctle", "best_tap", "best_tap2")
 
 
 def main():
@@ -21,6 +22,7 @@ def main():
     parser.add_argument("--band", type=int, help="dead band d in 1/64 written to TARGET")
     parser.add_argument("--corner", type=int, help="corner term in 1/512 of r per trim code written to TILT")
     parser.add_argument("--loss", type=int, help="loss term in 1/512 written to TILT")
+    parser.add_argument("--tap2-off", action="store_true", help="train in the one-tap mode, with tap2_off set")
     args = parser.parse_args()
 
     try:
@@ -36,10 +38,11 @@ def main():
         env["TRAIN_CORNER"] = str(args.corner)
     if args.loss is not None:
         env["TRAIN_LOSS"] = str(args.loss)
+    env["TRAIN_TAP2_OFF"] = "1" if args.tap2_off else "0"
     if args.out.exists():
         args.out.unlink()
     try:
-        run(["test_train_channel"], env, work_folder() / f"train_{args.channel}db")
+        run(["test_train_channel"], env, work_folder() / f"train_{args.channel}db{'_one_tap' if args.tap2_off else ''}")
     except BenchError as error:
         print(f"train: {error}", file=sys.stderr)
         return 2
@@ -54,6 +57,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ctle = {codes['ctle']}")
     print(f"tap = {codes['tap']}")
+    print(f"tap2 = {codes['tap2']}")
     print(f"words = {codes['words']}")
     for source, figures in sorted(codes.get("idle", {}).items()):
         print(f"# idle on {source}: resume {figures['resume_words']} words, {figures['resume_errors']} errors in"

@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import (BenchError, bit_errors, model_env, outcomes, peak_offset, resume_figures,  # noqa: E402
-                         thresholds, unknown_count)
+from logic_bench import (BenchError, bit_errors, logic_outputs, model_env, outcomes, peak_offset,  # noqa: E402
+                         resume_figures, signed_tap2, thresholds, unknown_count)
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
@@ -145,3 +145,49 @@ def test_outcomes_garbled_file(tmp_path):
 def test_missing_parameters(tmp_path):
     with pytest.raises(BenchError, match="not found"):
         model_env(tmp_path / "model_params_tt.json")
+
+
+def test_signed_tap2():
+    assert signed_tap2(13, 0) == 13
+    assert signed_tap2(13, 1) == -13
+    assert signed_tap2(0, 0) == 0
+    assert signed_tap2(31, 1) == -31
+
+
+def test_signed_tap2_refused():
+    for magnitude, sign in ((0, 1), (32, 0), (-1, 0), (5, 2)):
+        with pytest.raises(ValueError):
+            signed_tap2(magnitude, sign)
+
+
+HEADER = """module rx_logic #(
+    parameter int WORDS = 4
+) (
+    input  logic        ck_dig,
+    output logic [4:0]  tap2_code,
+    output logic        tap2_sign,
+    input  logic [3:0]  address,
+    output logic [15:0] read_data
+);
+    logic [3:0] output_hold;
+endmodule
+"""
+
+
+def test_logic_outputs_known_header():
+    assert logic_outputs(HEADER) == ["tap2_code", "tap2_sign", "read_data"]
+
+
+def test_logic_outputs_of_the_design():
+    names = logic_outputs()
+    assert {"tap_code", "tap2_code", "tap2_sign", "ctle_therm", "wck"} <= set(names)
+    assert "ck_dig" not in names and len(names) == len(set(names))
+
+
+def test_logic_outputs_missing_or_garbled():
+    with pytest.raises(BenchError):
+        logic_outputs("module rx_other (output logic a);\nendmodule\n")
+    with pytest.raises(BenchError):
+        logic_outputs("module rx_logic (input logic a);\nendmodule\n")
+    with pytest.raises(BenchError):
+        logic_outputs("")
