@@ -2,8 +2,8 @@ Receiver logic
 ==============
 
 ``rx_logic`` is the synthesised logic of the lane. It deserialises the four slicer streams into 16-bit
-words, calibrates the Nyquist detector, trains the CTLE code from the detector comparators and the DFE tap
-and dLev from the error slicers, checks PRBS7 and holds the registers. The front end runs on the 800 MHz
+words, calibrates the Nyquist detector, trains the CTLE code from the detector comparators and the two DFE
+taps and dLev from the error slicers, checks PRBS7 and holds the registers. The front end runs on the 800 MHz
 ``ck_dig`` from ``clk_buf`` and everything else on the 100 MHz word clock ``wck``, which the front end
 derives from it. The register bus is synchronous to ``wck``.
 
@@ -29,12 +29,12 @@ Modules
    * - ``rx_regs``
      - register bus and the registers below
    * - ``det_cal``
-     - band-pass trim search with interpolation, low-band and Nyquist measurements, thresholds
-       (P·r' + N·t)·(1 ± d)
+     - coarse and fine band-pass trim search with interpolation, low-band and Nyquist measurements,
+       thresholds (P·r' + N·t)·(1 ± d)
    * - ``ctle_loop``
      - CTLE code steps from the ``thr_hi`` and ``thr_lo`` decisions
    * - ``tap_loop``
-     - sign-sign LMS of the tap (5 bits) and dLev (6 bits)
+     - sign-sign LMS of the first tap (5 bits), the second tap (sign and 5 bits) and dLev (6 bits)
    * - ``prbs7_check``
      - self-synchronising x^7 + x^6 + 1 checker with lock and a saturating error count
 
@@ -87,7 +87,12 @@ Ports
    * - ``tap_code``
      - out
      - 5
-     - DFE tap current, 0 after reset
+     - first DFE tap current, 0 after reset
+   * - ``tap2_code``, ``tap2_sign``
+     - out
+     - 5, 1
+     - second DFE tap current and its sign (high for a negative tap), both 0 after reset and with ``tap2_off``
+       set. The sign is never high with the magnitude at 0
    * - ``dlev_code``
      - out
      - 6
@@ -177,8 +182,9 @@ stops while the block is idle without ``start``.
      - in tap, and in data with ``tap_track`` set
    * - CTRL, TARGET, TIMERS and TILT
      - on a write to one of them
-   * - CTLE, TAP, DLEV and TRIM
-     - without hold while a loop code differs from its register, and with hold on a write to one of them
+   * - CTLE, TAP, TAP2, DLEV and TRIM
+     - without hold while a loop code differs from its register, with hold on a write to one of them, and
+       while ``tap2_off`` is set and TAP2 is not zero
    * - ``read_data``
      - while the register at ``address`` differs from it
    * - ``rx_seq``
@@ -191,10 +197,11 @@ stops while the block is idle without ``start``.
    * - detector wake count
      - while it counts up with ``det_pd`` low, and once to clear it after ``det_pd`` rises
 
-The tap loop's ``last_bit``, the last odd bit of the previous word, stays on the free ``wck`` because it
-follows the data in every word, as do the synchronisers, ``word``, ``word_valid`` and the checker's history
-and lock. The tap loop's samples are held at zero while ``start`` is low, when no vote is used, so its vote
-adders stay still in the data state. The ERRORS clear on write, STATUS and the read path behave as before.
+The synchronisers, ``word``, ``word_valid`` and the checker's history and lock stay on the free ``wck``
+because they follow the data in every word. The tap loop takes the last two data and error bits of each word
+on its own gated clock, which also runs on the edge that starts the loop, so the first word that it samples
+finds them. Its samples are held at zero while ``start`` is low, when no vote is used, so its vote adders
+stay still in the data state. The ERRORS clear on write, STATUS and the read path behave as before.
 The sequencer's word count is held at zero in data, idle and fail, so its gate stops only where the count
 and the state stand still.
 
@@ -272,7 +279,7 @@ wake counts are durations. The training states end on their loop's ``done`` and 
      - 0
      - 0
      - 0
-     - time-out 1,216
+     - time-out 1,616
      - data
    * - data
      - 6
@@ -317,12 +324,17 @@ Detector calibration
 --------------------
 
 ``det_cal`` switches the band-pass input to the clock tone (``det_tone``) and measures the detector
-output at each of the 16 trim codes. Each measurement waits the settle count and then finds the level by
+output at the even trim codes 0 to 14. Each measurement waits the settle count and then finds the level by
 successive approximation on the threshold DAC. The eight decisions take four words each. The first two
 are dropped because the comparator still reports the previous trial through the synchroniser, and a bit
-is kept when both of the last two see ``det_hi`` high. The trim is set to the centre of the codes that
-share the largest reading. The calibration fails (``fail_cal``) when that group reaches code 0 or 15,
-since the tone peak then lies outside the trim range.
+is kept when both of the last two see ``det_hi`` high. The even code at or below the centre of the even
+codes that share the largest reading is the coarse peak, and its two odd neighbours are measured next
+(only code 1 when the coarse peak is code 0). The trim is set to the centre of the measured codes that share
+the largest reading, and the parabola below then has its three readings at hand, since every code from two
+below the coarse peak to two above it has been measured. The calibration fails (``fail_cal``) when that
+group reaches code 0 or 15, since the tone peak then lies outside the trim range. The search measures 10
+codes instead of 16 and finds the same trim as a full search on a tone that rises to one peak. A flat top
+wider than three codes can be centred one code lower.
 
 The peak offset δ is interpolated from the readings y₋, y₀ and y₊ at the chosen code and its neighbours
 as the vertex of their parabola,
@@ -383,8 +395,12 @@ overflow.
      - Words
    * - start
      - 1
-   * - band-pass trim, 16 codes x (S + 8 decisions x (2 + 2))
-     - 1,280
+   * - band-pass trim, 8 even codes x (S + 8 decisions x (2 + 2))
+     - 640
+   * - coarse peak
+     - 1
+   * - band-pass trim, 2 odd codes x (S + 8 decisions x (2 + 2))
+     - 160
    * - peak
      - 1
    * - interpolation
@@ -396,10 +412,11 @@ overflow.
    * - thresholds
      - 17
    * - calibrate state in ``rx_seq``, the word in which it sees ``done`` included
-     - 1,943 to 1,951 (18 S + 1,087 at most)
+     - 1,464 to 1,472 (12 S + 896 at most)
 
-The sequencer's time-out of 2,304 words leaves 353 words over the longest calibration at S = 48, and with
-the time-outs halved through TIMERS (1,152 words) it still covers a calibration at S = 1 (1,105 words).
+The sequencer's time-out of 2,304 words leaves 832 words over the longest calibration at S = 48, and with
+the time-outs halved through TIMERS (1,152 words) it still covers a calibration at S = 1 (908 words). The
+calibration time-out case runs S = 128 (2,432 words).
 
 CTLE loop
 ---------
@@ -425,16 +442,38 @@ raises ``det_pd`` and stops the loop with the code in use.
 Tap loop
 --------
 
-``tap_loop`` interleaves the even and odd bytes, earliest bit first, and takes the previous bit of the
-first sample from the last word. On every sample whose data decision is a one it votes on dLev with the
-error slicer (up when the sample is above dLev) and on the tap with the product of the error sign and
-the previous bit. The votes of a word are added into an accumulator for each code, and the code steps by
-one when its accumulator reaches the limit, which is 16 for the first 400 words and 64 after that. The
-samples of a word are counted in one word, its votes are formed in the next and added in the one after, so
-a vote reaches its accumulator two words later than its word and the counters and the accumulators lie on
-separate paths. A step is decided on the accumulated votes and moves its code one word later. The loop
-starts from tap 0 and dLev 16 and ends after 1,200 words. With ``tap_track`` set
+``tap_loop`` interleaves the even and odd bytes, earliest bit first, and takes the two bits before the
+first samples from the last word. On every sample whose data decision is a one it votes on dLev with the
+error slicer (up when the sample is above dLev) and on the first tap with the product of the error sign and
+the previous bit, d(n−1). The votes of a word are added into an accumulator for each code, and the code
+steps by one when its accumulator reaches the limit, which is 16 for the first 400 words and 64 after that.
+The samples of a word are counted in one word, its votes are formed in the next and added in the one after,
+so a vote reaches its accumulator two words later than its word and the counters and the accumulators lie
+on separate paths. A step is decided on the accumulated votes and moves its code one word later. The loop
+starts from both taps at 0 and dLev 16 and ends after 1,600 words, or 1,200 with ``tap2_off`` set. With
+``tap_track`` set
 it goes on adapting in the data state at the slower limit.
+
+The second tap adapts in the same loop by sign-sign LMS on sign(e(n))·d(n−2), where the error slicer's
+threshold is moved by its hysteresis towards its own path's previous decision, e(n−2). That decision is
+high only on a one, so it correlates with d(n−2), and a plain vote on every one would settle about half the
+hysteresis below the second post-cursor (about 0.75 of a step at the typical 2.99 mV). Each vote is
+therefore taken from a pair of ones in the same word whose e(n−2) is low, one with d(n−2) high and one with
+d(n−2) low. Both samples of a pair see the threshold moved the same way, and the pair votes
+e(high) − e(low), so the move cancels. Every such pair in a word votes, which sums to
+
+.. math::
+
+   v_2 = L \cdot A_H - H \cdot A_L,
+
+where H and L count the high and low members and A_H and A_L those of them above dLev. The products are formed
+in the vote word, so the second tap keeps the pipeline and the limits of the first. With an error slicer of
+4 mV hysteresis on a synthetic summer, the landed second tap moved by less than a tenth of a step.
+
+The second tap is held as a sign and a 5-bit magnitude and steps through zero one code at a time, from +1
+to 0 and then to −1, so the sign is never high with the magnitude at 0. A positive tap subtracts a positive
+second post-cursor, as the first tap does. With ``tap2_off`` set the loop holds it at zero and the outputs
+are zero in every state, hold mode included.
 
 PRBS7 checker
 -------------
@@ -449,8 +488,10 @@ which ERRORS is written are dropped. The checker is held unlocked outside the da
 Registers
 ---------
 
-The register table is given in the datasheet (section Registers). CTLE, TAP, DLEV and TRIM follow the loops
-while hold is clear, and setting hold makes them writable and drives the four codes from them.
+The register table is given in the datasheet (section Registers). CTLE, TAP, TAP2, DLEV and TRIM follow the
+loops while hold is clear, and setting hold makes them writable and drives the five codes from them. A write
+of TAP2 with a zero magnitude stores zero with the sign low. With ``tap2_off`` set, TAP2 reads zero and takes
+no write.
 
 TILT holds the two terms that tilt the CTLE target of the calibration with the trim and with the channel's
 loss. It is read and written like TARGET and is clocked only on a write.
@@ -463,15 +504,54 @@ loss. It is read and written like TARGET and is clocked only on a write.
      - Bits
      - Reset
      - Contents
+   * - 0
+     - CTRL
+     - 6
+     - 0
+     - ``tap2_off``, the one-tap mode
    * - 9
      - TILT
      - 15:0
      - 0x0C0E
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
+   * - 10
+     - TAP2
+     - 5:0
+     - 0
+     - second tap magnitude (4:0) and sign (5), writable while hold is set
 
-After reset TARGET reads 0x0C14 (r = 20/32, d = 12/64) and TILT 0x0C0E (c = 14/512, t = 12/512).
-The four reset values are parameters of ``rx_logic`` (``RATIO_RESET``, ``BAND_RESET``, ``CORNER_RESET`` and
-``LOSS_RESET``), which passes them to ``rx_regs``.
+The best CTLE code of the two-tap eye lies up to three codes above that of the one-tap eye, and the detector
+sees only the CTLE output, so the target is held as one set for each tap mode. Each set holds TARGET's r and
+d and both TILT terms, and ``tap2_off`` selects the set that calibration uses and that TARGET and TILT read.
+A write of TARGET or TILT changes the selected set only, and the other keeps its value. Each set is clocked
+only on a write.
+
+.. list-table:: Target sets after reset
+   :header-rows: 1
+
+   * - Mode
+     - r
+     - d
+     - c
+     - t
+     - TARGET, TILT
+   * - one tap (``tap2_off`` set)
+     - 20/32
+     - 12/64
+     - 14/512
+     - 12/512
+     - 0x0C14, 0x0C0E
+   * - two taps (``tap2_off`` clear, after reset)
+     - 20/32
+     - 12/64
+     - 14/512
+     - 12/512
+     - 0x0C14, 0x0C0E
+
+The one-tap set is the fit described under Detector calibration. The two-tap set holds the same values until
+it is fitted on the link model for the two-tap best eye. The eight reset values are parameters of
+``rx_logic`` (``ONE_TAP_RATIO``, ``ONE_TAP_BAND``, ``ONE_TAP_CORNER`` and ``ONE_TAP_LOSS``, and the same with
+``TWO_TAP``), which passes them to ``rx_regs``.
 
 Testbench
 ---------
@@ -689,23 +769,23 @@ credits no path that the two share, so it charges a tenth of that latency. The s
 into the second stage gains the difference in setup. Taken at the pin, the odd streams' sampling flops were
 too early for the copies' hold, because they feed the copies directly.
 
-.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow/run.py --record on commit 161f950)
+.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow/run.py --record on commit 089bd1a)
    :header-rows: 1
 
    * - Figure
      - Result
      - Row
    * - worst setup slack, ``ss_n40C_1v60``
-     - 0.023 ns
+     - 0.014 ns
      - flow_setup_slow, at least 0
    * - worst hold slack, ``ss_n40C_1v60``
-     - 0.043 ns
+     - 0.122 ns
      - flow_hold_slow, at least 0
    * - worst setup slack, ``ff_n40C_1v95``
-     - 0.297 ns
+     - 0.294 ns
      - flow_setup_fast, at least 0
    * - worst hold slack, ``ff_n40C_1v95``
-     - 0.076 ns
+     - 0.079 ns
      - flow_hold_fast, at least 0
    * - detailed routing violations
      - 0
@@ -714,12 +794,15 @@ too early for the copies' hold, because they feed the copies directly.
      - 5 %
      - flow_derate, at least 5 %
    * - wall time of the flow bench, four threads, no other bench running
-     - 580 s
+     - 777 s
      - the plan's 15 minutes
 
 Every row of the flow is met. The worst setup path at the slow corner is a slicer input
-(``deserialiser.error_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
-the repair. Detailed routing, its pin access included, takes 393 s of the run. The clean-clone CI run of
+(``deserialiser.data_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
+the repair. The worst word-clock path is the read gate's enable, at 0.083 ns, which compares the register at
+``address`` with ``read_data``. Detailed routing, its pin access included, takes 515 s of the run. The second
+tap, the second target set and the coarse trim search take the synthesised logic from 5,298 to 6,474 generic
+cells. The clean-clone CI run of
 commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches. In the clean-clone
 CI run of commit d8b6216 the flow bench took 629 s on four threads beside the other benches and gave the
 same figures as the table, with the power record reproduced to 0.00 %.
@@ -747,26 +830,29 @@ The lane bench cannot read the flow bench's results, so ``flow/run.py --record``
 into ``flow/logic_power_tt.toml`` with the commit it was taken on, the lane bench adds that figure to the
 energy, and the flow bench holds its fresh figure within 5 % of the record (row flow_power_record).
 
-.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow/run.py --record on commit 161f950)
+.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow/run.py --record on commit 089bd1a)
    :header-rows: 1
 
    * - Part
      - Data (mW)
      - Training average (mW)
    * - sequential
-     - 2.313
-     - 3.301
+     - 2.320
+     - 3.356
    * - combinational
-     - 0.292
-     - 0.446
+     - 0.306
+     - 0.668
    * - clock tree
-     - 1.383
-     - 2.094
+     - 1.387
+     - 2.154
    * - total
-     - 3.989
-     - 5.840
+     - 4.013
+     - 6.177
 
-The training average covers 3,388 words from the fall of ``det_pd`` to the first data word. The data-state
+The training average covers 3,483 words from the fall of ``det_pd`` to the first data word, with both taps
+adapted. The one-tap logic of commit 161f950 took 3.989 mW in data and 5.840 mW in training, so the two-tap
+logic adds 0.024 mW in data, where the tap loop's clock is stopped and its vote adders are still, and
+0.34 mW to the training average. The data-state
 total is about 2.7 times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to the
 logic, and the 800 MHz front end's flops and clock tree still take most of it. It was 5.65 mW in the
 clean-clone CI run of commit 21bdfa8. The copies now take one pulse of the gated clock a word instead of
