@@ -467,8 +467,10 @@ e(high) − e(low), so the move cancels. Every such pair in a word votes, which 
    v_2 = L \cdot A_H - H \cdot A_L,
 
 where H and L count the high and low members and A_H and A_L those of them above dLev. The products are formed
-in the vote word, so the second tap keeps the pipeline and the limits of the first. With an error slicer of
-4 mV hysteresis on a synthetic summer, the landed second tap moved by less than a tenth of a step.
+in the vote word, so the second tap keeps the pipeline and the limits of the first. On the bench's synthetic
+summer with a second post-cursor of exactly −4 steps, the tap averaged −3.86 steps over 3,000 words of
+tracking without hysteresis and −3.77 with 4 mV. Pairs taken without the condition on e(n−2), and a plain
+vote on every one, averaged −4.01 without hysteresis and −3.03 and −3.06 with it, a whole step off.
 
 The second tap is held as a sign and a 5-bit magnitude and steps through zero one code at a time, from +1
 to 0 and then to −1, so the sign is never high with the magnitude at 0. A positive tap subtracts a positive
@@ -569,14 +571,32 @@ detector's level, so a loop that votes early steps the wrong way. The tap time-o
 settle count from the start, which puts the first trim measurement inside the wake, so its comparators hold
 their last decision through the wake instead. ``tb/logic_bench.py``
 runs the cases below with ``tests/cases/model_params_tt.json`` and the 16 dB channel and prints
-``failures``, ``passed`` and ``reset_unknowns``. A failed case stays in the count.
+``failures``, ``passed`` and ``reset_unknowns``. A failed case stays in the count. The cases train in the
+two-tap mode unless they say otherwise.
 
-``tb/train.py`` trains one channel through ``rx_logic`` and then runs two idle cases with the logic
+The bench places the model's clock at the centre of the eye of the codes in use, as a clock recovery would.
+It sits at the eye of the start code with both taps at 0 through calibration and the CTLE loop, and moves to
+the eye of the landed code with both taps at 0 when the tap loop starts. In the two-tap mode it moves to the
+eye of the codes in use at words 400, 700, 1,000 and 1,300 of the tap loop, and stops moving after a move
+shorter than the model's phase step, because the best two-tap eye can lie 250 ps from the tap-0 centre of its
+code. In the one-tap mode it moves once, at word 400, and follows the tap from then on. In the data state the
+clock takes the centre of the trained codes' eye.
+
+Three cases run on a synthetic summer instead of the link model (``SyntheticSlicers`` in
+``tb/test_train.py``): PRBS7 ones at 150 mV with a first and a second post-cursor, taps of 3 and 2 mV a code,
+dLev at 5 mV a code, 4 mV of Gaussian noise and an error slicer whose threshold moves by its hysteresis
+towards its own path's previous decision.
+
+``tb/train.py`` trains one channel through ``rx_logic``, in the one-tap mode with ``--tap2-off``, and then
+runs two idle cases with the logic
 driving ``pd``, one with the far end on PRBS7 during idle and one at zero differential. Each is 100 µs of
 idle requested through CTRL in the data state, the release and 1,000 words of data. The model steps
 through the idle words on its own while the simulator runs them, since nothing in the logic moves in
-idle. The script writes the codes, which include ``pd`` and ``det_pd`` as training leaves them (0 and 1 in
-the data state), and, for each far end, the figures below.
+idle. The script writes the codes, which include ``tap2`` (signed), ``tap2_off``, ``pd`` and ``det_pd`` as
+training leaves them (0 and 1 in the data state), the best model eye (``best_ctle``, ``best_tap`` and
+``best_tap2``), the traces of the CTLE code, both taps and dLev as [word, code] at every change from the start
+of training (``ctle_trace``, ``tap_trace``, ``tap2_trace`` and ``dlev_trace``), the clock moves with their word,
+phase and codes (``clock_moves``) and, for each far end, the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -597,15 +617,17 @@ the data state), and, for each far end, the figures below.
    * - Case
      - Checks
    * - reset
-     - no unknown output bit from the eighth ``ck_dig`` cycle of reset to 64 cycles after it, with the slicer
-       pins unknown, and ``pd`` and ``det_pd`` high
+     - no unknown bit on any output port that ``rx_logic`` declares, from the eighth ``ck_dig`` cycle of reset
+       to 64 cycles after it, with the slicer pins unknown, ``pd`` and ``det_pd`` high and the second tap at
+       zero
    * - precharge
      - ``cm_fast`` and ``pd`` high for 12,800 words after reset, then a 96-word wake into calibrate
    * - registers
-     - reset values, writable fields of TARGET, TIMERS and TILT, read-only codes without hold, STATUS, ERRORS
-       counting and clearing
+     - reset values, writable fields of TARGET, TIMERS and TILT, read-only codes without hold (CTLE and TAP2),
+       STATUS, ERRORS counting and clearing
    * - hold mode
-     - codes written in hold drive the outputs, and the trained codes return when hold is cleared
+     - codes written in hold drive the outputs, TAP2 at both signs and both ends and a negative zero written
+       as zero, and the trained codes return when hold is cleared
    * - deserialiser order
      - the words leave in the order the bits were sent, at one fixed delay
    * - checker on zeros
@@ -645,15 +667,31 @@ the data state), and, for each far end, the figures below.
    * - idle during training
      - an idle request at word 1,000 of the calibration is taken only after training ends
    * - training
-     - every channel of the parameter file: CTLE code and tap within one step of the best model eye, trim within
-       one code of the tone peak, thresholds from the measured P, data within 4,000 words
+     - every channel of the parameter file in the two-tap mode: CTLE code and both taps within one step of the
+       best two-tap model eye, trim within one code of the tone peak, thresholds from the measured P, data
+       within 4,000 words
    * - tap with the CTLE held
-     - the model held at the code whose best tap lies nearest mid-scale, tap within one step of that best tap
+     - in the one-tap mode, the model held at the code whose best tap lies nearest mid-scale, tap within one
+       step of that best tap
    * - failed calibration
      - a tone peak at code 15 ends in ``fail_cal``, and no launched signal in ``fail_signal``
    * - idle resume
      - 100 µs of idle on the 16 dB channel, data within 32 words, no error against the bits sent and no checker
        count over the next 1,000 words
+   * - second tap's sign
+     - on the synthetic summer, a second post-cursor 4.5 steps below zero trains the second tap to −4 or −5,
+       and turned over in data with ``tap_track`` set it is tracked to 4 or 5 in steps of one through zero
+   * - second tap under hysteresis
+     - the model held at the best two-tap eye's CTLE code and clock on the 16 dB channel, trained with the
+       error slicer's hysteresis at 0 and at 4 mV (``hysteresis_mv`` in a copy of the parameters): the same
+       second tap, within one step of the best
+   * - target sets
+     - TARGET and TILT after reset in both tap modes and in both orders, a write in each mode overriding its
+       own set only, and the calibration's thresholds from the selected written set in each mode
+   * - tap2_off
+     - on the synthetic summer with a second post-cursor of −12 mV, the second tap outputs stay zero through
+       training, tracking and a TAP2 write in hold with ``tap2_off`` set, TAP2 reads zero, the tap leaves
+       zero once ``tap2_off`` is cleared and returns to it when it is set again
 
 Results
 -------
