@@ -196,7 +196,7 @@ def state_shift_pct(data, training):
 def channel_result(params, channel_db, codes, seed=1):
     """Best and adapted codes of one channel with their eyes, the data level and the low-band power."""
     check_codes(channel_db, codes)
-    link = best_link(params, channel_db, seed=seed, state=DATA)
+    link = best_link(params, channel_db, seed=seed, state=DATA, two_taps=False)
     tables = link.tables
     ctle, tap = int(codes["ctle"]), int(codes["tap"])
 
@@ -214,7 +214,7 @@ def channel_result(params, channel_db, codes, seed=1):
     link.set_clock_phase(eyes[DATA]["phase_ps"], ctle, DATA)
     h1 = link.first_post_cursor(ctle, DATA)
     return {
-        "best": at(link.best),
+        "best": at(link.best[:2]),
         "best_mv": at(pick(tables["height_mv"])),
         "adapted": at((ctle, tap)),
         "taps_by_ratio": best_taps(tables["ratio"]),

@@ -88,7 +88,7 @@ def pattern_samples(link, kind, ctle, trim=0, state=DATA):
 def channel_levels(params, channel_db, trim):
     """Settled detector levels of one channel: the Nyquist band at every CTLE code and the low band at the
     start code, with the CTLE as loaded in training, and the best model eye of the data state."""
-    link = best_link(params, channel_db, state=TRAINING)
+    link = best_link(params, channel_db, state=TRAINING, two_taps=False)
     detector = link.detector
     nyquist = np.array([np.mean(detector.square(pattern_samples(link, "bandpass", code, trim, TRAINING), False))
                         for code in range(CTLE_CODES)])
@@ -172,7 +172,7 @@ def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
         row = landed[db]
         ratio_db = 10 * np.log10(channel["nyquist_mv"] / channel["low_mv"])
         best = row["best"]
-        link = best_link(params, db, state=TRAINING)
+        link = best_link(params, db, state=TRAINING, two_taps=False)
         deviation = {}
         for kind, name in (("bandpass", "squarer_bp"), ("lowpass", "squarer_lp")):
             wave = pattern_samples(link, kind, row["landed"], levels["trim"], TRAINING)

@@ -5,8 +5,8 @@ import numpy as np
 from channel.source import prbs7
 from model import eye as measure
 from model.detector import Detector
-from model.params import (CTLE_CODES, DATA, DLEV_CODES, FREQUENCY_STEP, STATES, TAP_CODES, TRIM_CODES, ParamsError,
-                          check_state, ctle_responses, summer_response, unpack, validate)
+from model.params import (CTLE_CODES, DATA, DLEV_CODES, FREQUENCY_STEP, STATES, TAP2_LIMIT, TAP_CODES, TRIM_CODES,
+                          ParamsError, check_state, ctle_responses, has_tap2, summer_response, unpack, validate)
 
 POINTS = 8192
 PRE = 8
@@ -14,6 +14,8 @@ CURSORS = 64
 WORD_BITS = 16
 DETECTOR_SUBSAMPLES = 8
 NYQUIST_HZ = 800e6
+# the lane deck's source rests at zero differential for two clock periods before its first bit
+REST_BITS = 4
 
 
 class Link:
@@ -49,6 +51,14 @@ class Link:
         self.tap_mv = np.asarray(params["summer"]["tap_mv"], dtype=float)
         self.tap_delay_ps = params["summer"]["tap_delay_ps"]
         self.tap_tau_ps = params["summer"]["tap_tau_ps"]
+        if has_tap2(params):
+            summer = params["summer"]
+            self.tap2_mv = np.asarray(summer["tap2_mv"], dtype=float)
+            self.tap2_mv_negative = np.asarray(summer["tap2_mv_negative"], dtype=float)
+            self.tap2_delay_ps = summer["tap2_delay_ps"]
+            self.tap2_tau_ps = summer["tap2_tau_ps"]
+        else:
+            self.tap2_mv = None
         compression = params["summer"].get("compression")
         if compression:
             self.compression = (np.asarray(compression["linear_mv"], dtype=float),
@@ -75,6 +85,7 @@ class Link:
         self.pattern = np.asarray(prbs7(127, int(seed)), dtype=int)
         self.symbols = 2.0 * self.pattern - 1
         self._previous = (np.roll(self.symbols, 1), np.roll(self.symbols, 3))
+        self._own = (np.roll(self.symbols, 2), np.roll(self.symbols, 4))
         self.source = "prbs"
         self._buffer = np.zeros(1 << 15)
         self._history = CURSORS
@@ -130,23 +141,28 @@ class Link:
     # clock
     def set_clock_phase(self, phase_ps, reference_ctle=CTLE_CODES // 2, state=DATA):
         """Place clk0 rising edges at phase_ps + 2 ui * j, t = 0 being the start of even bit 0's edge at the source."""
+        self.phase_e, self.phase_o = self._sampling(phase_ps, reference_ctle, state)
+        self.clock_phase = phase_ps % (2 * self.ui)
+
+    def _sampling(self, phase_ps, reference_ctle, state):
+        """Sampling instants of the even and odd paths from the start of their own bit, in the clock period
+        nearest the summer pulse's peak."""
         period = 2 * self.ui
         peak = np.argmax(self.pulse("summer", reference_ctle, state=state)) * self.step_ps
         sample = phase_ps + self.delay_e
-        self.phase_e = sample + period * round((peak - sample) / period)
-        self.phase_o = self.phase_e + self.delay_o - self.delay_e
-        self.clock_phase = phase_ps % period
+        even = sample + period * round((peak - sample) / period)
+        return even, even + self.delay_o - self.delay_e
 
-    def clock_phase_ps(self, ctle=None, tap=None, state=DATA):
+    def clock_phase_ps(self, ctle=None, tap=None, state=DATA, tap2=0):
         """Bench clock phase of the eye at the given codes, else at the last codes stepped or the best codes."""
         if ctle is None or tap is None:
             if self.codes is not None:
-                ctle, tap = self.codes
+                ctle, tap, tap2 = self.codes
             elif self.best is not None:
-                ctle, tap = self.best
+                ctle, tap, tap2 = self.best
             else:
                 raise ValueError("clock_phase_ps: no codes given, none stepped and no best codes searched")
-        return self.eye(ctle, tap, state=state)["phase_ps"]
+        return self.eye(ctle, tap, state=state, tap2=tap2)["phase_ps"]
 
     def compress(self, values):
         """Static large-signal curve of the chain, applied to the linear summer output."""
@@ -168,6 +184,23 @@ class Link:
     def tap_fraction(self, elapsed_ps):
         return 1 - math.exp(-elapsed_ps / self.tap_tau_ps) if elapsed_ps > 0 else 0.0
 
+    def tap2_fraction(self, elapsed_ps):
+        return 1 - math.exp(-elapsed_ps / self.tap2_tau_ps) if elapsed_ps > 0 else 0.0
+
+    def tap2_weight(self, tap2):
+        """Second tap at the summer output in mV, signed as the model's codes: a positive code subtracts d(n-2)
+        as the first tap subtracts d(n-1), a negative one adds it."""
+        _check_signed("tap2", tap2, TAP2_LIMIT)
+        if self.tap2_mv is None:
+            if tap2 == 0:
+                return 0.0
+            raise ParamsError("params hold no second tap (summer.tap2_mv); characterise the summer with it")
+        return float(self.tap2_mv[tap2] if tap2 >= 0 else -self.tap2_mv_negative[-tap2])
+
+    def tap2_weights(self):
+        """Signed second-tap weight at every code from -TAP2_LIMIT to TAP2_LIMIT."""
+        return np.array([self.tap2_weight(code) for code in range(-TAP2_LIMIT, TAP2_LIMIT + 1)])
+
     # eye
     def _eye_arrays(self, ctle, state=DATA):
         key = ("eye", ctle, check_state(state))
@@ -182,16 +215,27 @@ class Link:
             self._pulses[key] = (phases, even, odd)
         return self._pulses[key]
 
-    def _tap_terms(self, tap, offsets_ps=(0.0,)):
-        """Tap at the summer output for each path, offsets_ps from its own clock edge, with right decisions."""
+    def _tap_terms(self, tap, offsets_ps=(0.0,), tap2=0):
+        """Both taps at the summer output for each path, offsets_ps from its own clock edge, with right decisions.
+
+        The first tap follows the other path's decision of one bit before, the second the path's own decision
+        of two bits before, which its slicer made one clock period earlier.
+        """
         weight = self.tap_mv[tap]
+        weight2 = self.tap2_weight(tap2)
         previous, older = self._previous
+        own, own_older = self._own
         offsets_ps = np.asarray(offsets_ps, dtype=float)
         terms = []
         for skew in (self.delay_e - self.delay_o, self.delay_o - self.delay_e):
             elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
             fraction = np.array([self.tap_fraction(time) for time in elapsed])
-            terms.append(weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older))
+            term = weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older)
+            if weight2:
+                elapsed = 2 * self.ui + offsets_ps - self.clk_to_q_ps - self.tap2_delay_ps
+                fraction = np.array([self.tap2_fraction(time) for time in elapsed])
+                term = term + weight2 * (fraction[:, None] * own + (1 - fraction[:, None]) * own_older)
+            terms.append(term)
         return terms
 
     def heights(self, ctle, state=DATA):
@@ -258,25 +302,100 @@ class Link:
                              "clock": reach.start + clocks}
         return self._pulses[key]
 
-    def eye_samples(self, ctle, tap, state=DATA, reach_ui=0.5):
+    def openings_two(self, ctle, state=DATA):
+        """The figures of openings() for every first tap (rows) and second tap (columns, from -TAP2_LIMIT up),
+        each at the centre of its own eye.
+
+        Both taps subtract the same value from every bit that shares d(n-1), d(n-2), d(n-3) and d(n-4), so
+        each of those 16 classes keeps its lowest one, its highest zero and the sum of its ones at every
+        phase, and every tap pair's openings and levels come from the classes instead of the bits. The
+        openings and clocks are exactly those of the bits; the levels differ only by rounding.
+        """
+        _check_code("ctle", ctle, CTLE_CODES)
+        key = ("openings_two", ctle, check_state(state))
+        if key in self._pulses:
+            return self._pulses[key]
+        phases, even, odd = self._eye_arrays(ctle, state)
+        centre, reach = self._windows()
+        ones = self.symbols > 0
+        history = [pattern > 0 for pattern in (*self._previous, *self._own)]
+        classes = 8 * history[0] + 4 * history[1] + 2 * history[2] + history[3]
+        signs = 2.0 * ((np.arange(16)[:, None] >> np.array([3, 2, 1, 0])) & 1) - 1
+        weights2 = self.tap2_weights()
+        fraction2 = 0.0
+        if self.tap2_mv is not None:
+            fraction2 = self.tap2_fraction(2 * self.ui - self.clk_to_q_ps - self.tap2_delay_ps)
+        shape2 = fraction2 * signs[:, 2] + (1 - fraction2) * signs[:, 3]
+
+        paths = []
+        for samples, skew in ((even, self.delay_e - self.delay_o), (odd, self.delay_o - self.delay_e)):
+            fraction = self.tap_fraction(self.ui + skew - self.clk_to_q_ps - self.tap_delay_ps)
+            shape = fraction * signs[:, 0] + (1 - fraction) * signs[:, 1]
+            terms = self.tap_mv[:, None, None] * shape + weights2[None, :, None] * shape2
+            values = samples[reach]
+
+            # class extremes, an empty class left at infinity
+            lowest = np.full((16, values.shape[0]), np.inf)
+            highest = np.full((16, values.shape[0]), -np.inf)
+            total = np.zeros(values.shape[0])
+            count = np.zeros(16)
+            for group in range(16):
+                one = (classes == group) & ones
+                zero = (classes == group) & ~ones
+                if one.any():
+                    lowest[group] = values[:, one].min(axis=1)
+                    total += values[:, one].sum(axis=1)
+                    count[group] = one.sum()
+                if zero.any():
+                    highest[group] = values[:, zero].max(axis=1)
+
+            opening = np.empty((TAP_CODES, weights2.size, values.shape[0]))
+            for column in range(weights2.size):
+                shift = terms[:, column, :, None]
+                opening[:, column] = ((lowest[None] - shift).min(axis=1) - (highest[None] - shift).max(axis=1))
+            paths.append((opening, total / count.sum(), terms @ count / count.sum()))
+
+        (open_even, base_even, shift_even), (open_odd, base_odd, shift_odd) = paths
+        smaller = np.minimum(open_even, open_odd)
+        first, last = centre.start - reach.start, centre.stop - 1 - reach.start
+        clocks = eye_centres(smaller.reshape(-1, smaller.shape[-1]), first, last).reshape(smaller.shape[:2])
+        taps, columns = np.indices(clocks.shape)
+        open_even, open_odd = open_even[taps, columns, clocks], open_odd[taps, columns, clocks]
+        level_even = base_even[clocks] - shift_even
+        level_odd = base_odd[clocks] - shift_odd
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.minimum(np.where(level_even > 0, open_even / level_even, -np.inf),
+                               np.where(level_odd > 0, open_odd / level_odd, -np.inf))
+        self._pulses[key] = {"height_mv": np.minimum(open_even, open_odd),
+                             "level_mv": 0.5 * (level_even + level_odd), "ratio": ratio,
+                             "clock": reach.start + clocks}
+        return self._pulses[key]
+
+    def _clock_index(self, ctle, tap, tap2, state):
+        if tap2 == 0:
+            return int(self.openings(ctle, state)["clock"][tap])
+        return int(self.openings_two(ctle, state)["clock"][tap, tap2 + TAP2_LIMIT])
+
+    def eye_samples(self, ctle, tap, state=DATA, reach_ui=0.5, tap2=0):
         """Summer output of every PRBS7 bit on each path at waveform offsets of up to reach_ui from the clock
-        at the centre of the eye, with correct decisions in the tap.
+        at the centre of the eye, with correct decisions in both taps.
 
         Returns the offsets in ps and one array a path, offsets by bits, with the clock's index into the
-        phase grid and that grid. The tap's timing holds for offsets within one UI.
+        phase grid and that grid. The first tap's timing holds for offsets within one UI.
         """
         _check_code("ctle", ctle, CTLE_CODES)
         _check_code("tap", tap, TAP_CODES)
+        _check_signed("tap2", tap2, TAP2_LIMIT)
         if not 0 < reach_ui <= 1:
             raise ValueError(f"eye_samples: reach of {reach_ui} UI outside 0 to 1")
         phases, even, odd = self._eye_arrays(ctle, state)
         span = int(round(self.per_ui))
-        clock = int(self.openings(ctle, state)["clock"][tap])
+        clock = self._clock_index(ctle, tap, tap2, state)
 
         # fixed clock, waveform offsets within reach
         half = int(span * reach_ui)
         offsets = np.arange(-half, half + 1)
-        tap_even, tap_odd = self._tap_terms(tap, offsets * self.step_ps)
+        tap_even, tap_odd = self._tap_terms(tap, offsets * self.step_ps, tap2)
         return {"offsets_ps": offsets * self.step_ps, "even": even[clock + offsets] - tap_even,
                 "odd": odd[clock + offsets] - tap_odd, "clock": clock, "phases": phases}
 
@@ -285,16 +404,16 @@ class Link:
         state = self.state if state is None else state
         return float(self._cursors("summer", ctle, self.phase_e, state=state)[PRE + 1])
 
-    def eye(self, ctle, tap, dlev=None, state=DATA):
+    def eye(self, ctle, tap, dlev=None, state=DATA, tap2=0):
         """Summer output eye over a PRBS7 period, the smaller of the two paths."""
-        samples = self.eye_samples(ctle, tap, state)
+        samples = self.eye_samples(ctle, tap, state, tap2=tap2)
         phases, clock = samples["phases"], samples["clock"]
         even, odd = self._eye_arrays(ctle, state)[1:]
         opening = np.minimum(measure.openings(samples["even"], self.symbols),
                              measure.openings(samples["odd"], self.symbols))
         height, width, best = measure.eye_figures(opening, self.step_ps, self.ui)
 
-        tap_even, tap_odd = self._tap_terms(tap)
+        tap_even, tap_odd = self._tap_terms(tap, tap2=tap2)
         samples_even = even[clock] - tap_even[0]
         samples_odd = odd[clock] - tap_odd[0]
         margin = min(measure.margin(samples_even, self.symbols, self.offset_mv),
@@ -345,9 +464,10 @@ class Link:
         return values
 
     # one word
-    def step(self, ctle=7, tap=0, dlev=20, trim=8, tone=0, lf=0, thr_hi=200, thr_lo=100, pd=0):
+    def step(self, ctle=7, tap=0, dlev=20, trim=8, tone=0, lf=0, thr_hi=200, thr_lo=100, pd=0, tap2=0):
         _check_code("ctle", ctle, CTLE_CODES)
         _check_code("tap", tap, TAP_CODES)
+        weight2 = self.tap2_weight(tap2)
         _check_code("dlev", dlev, DLEV_CODES)
         _check_code("trim", trim, TRIM_CODES)
         _check_code("thr_hi", thr_hi, 256)
@@ -366,19 +486,15 @@ class Link:
         if not self.powered:
             self.powered = True
             self.valid_from = first + self.wake_bits
-        self.codes = (ctle, tap)
+        self.codes = (ctle, tap, tap2)
 
         # main path at the sampling instants
         bits = first + np.arange(WORD_BITS)
         k = np.arange(CURSORS) - PRE
         windows = self._buffer[bits[:, None] - k[None, :] + self._history]
-        cursors_e = self._cursors("summer", ctle, self.phase_e, state=self.state)
-        cursors_o = self._cursors("summer", ctle, self.phase_o, state=self.state)
-        main = np.where(bits % 2 == 0, windows @ cursors_e, windows @ cursors_o)
-        main -= baselines * np.where(bits % 2 == 0, cursors_e.sum(), cursors_o.sum())
-        main = self.compress(main)
+        main = self._main(windows, bits, baselines, ctle, (self.phase_e, self.phase_o), self.state)
 
-        # slicers and tap, bit by bit
+        # slicers and taps, bit by bit
         phases = (self.phase_e, self.phase_o)
         weight = self.tap_mv[tap]
         level = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
@@ -386,10 +502,7 @@ class Link:
         errors = np.zeros(WORD_BITS, dtype=bool)
         for i in range(WORD_BITS):
             path = i % 2
-            other = 1 - path
-            latest, clk_to_q = self.last[other]
-            fraction = self.tap_fraction(self.ui + phases[path] - phases[other] - clk_to_q - self.tap_delay_ps)
-            value = main[i] - weight * (fraction * latest + (1 - fraction) * self.before[other])
+            value = main[i] - self._feedback(path, phases, weight, weight2, self.last, self.before)
             if first + i < self.valid_from:
                 decision, time = float(self.rng.choice((-1.0, 1.0))), self.clk_to_q_ps
                 error = float(self.rng.choice((-1.0, 1.0)))
@@ -408,6 +521,89 @@ class Link:
         self.det_hi = self.detector.above(thr_hi)
         self.det_lo = self.detector.below(thr_lo)
         return self._result(decisions, errors, sent)
+
+    def _main(self, windows, bits, baselines, ctle, phases, state):
+        """Summer output without the taps at each bit's sampling instant, its window of symbols given."""
+        cursors_e = self._cursors("summer", ctle, phases[0], state=state)
+        cursors_o = self._cursors("summer", ctle, phases[1], state=state)
+        main = np.where(bits % 2 == 0, windows @ cursors_e, windows @ cursors_o)
+        main -= baselines * np.where(bits % 2 == 0, cursors_e.sum(), cursors_o.sum())
+        return self.compress(main)
+
+    def _feedback(self, path, phases, weight, weight2, last, before):
+        """Both taps at one path's sampling instant from the decisions held so far, each settling from the
+        moment its slicer resolved."""
+        other = 1 - path
+        latest, clk_to_q = last[other]
+        fraction = self.tap_fraction(self.ui + phases[path] - phases[other] - clk_to_q - self.tap_delay_ps)
+        term = weight * (fraction * latest + (1 - fraction) * before[other])
+        if weight2:
+            # the path's own bit n-2, decided one clock period before this sample
+            own, clk_to_q = last[path]
+            fraction = self.tap2_fraction(2 * self.ui - clk_to_q - self.tap2_delay_ps)
+            term += weight2 * (fraction * own + (1 - fraction) * before[path])
+        return term
+
+    def error_record(self, bits, ctle, tap, tap2, dlev, phase_ps, state=DATA):
+        """Each path's summer output, decisions and error slicer input for a given sent bit sequence, as the
+        lane deck sends it: the source at zero differential for REST_BITS bits, then bits[0] onwards, holding
+        the last bit after the end.
+
+        Entry k of every list belongs to bits[k], the bit launched k UI after the rest, which the even path
+        samples for even k. The clock is placed as set_clock_phase places it, and the slicers start from the
+        state that a new link holds, deciding through the rest as the deck's slicers do. The link's own state
+        is left untouched. error_mv is the error slicer's input less its threshold, the threshold being the
+        dLev level with the slicer offset (no hysteresis).
+        """
+        _check_code("ctle", ctle, CTLE_CODES)
+        _check_code("tap", tap, TAP_CODES)
+        _check_code("dlev", dlev, DLEV_CODES)
+        weight2 = self.tap2_weight(tap2)
+        check_state(state)
+        sent = np.asarray(bits)
+        if sent.ndim != 1 or sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
+            raise ValueError("error_record: bits must be a non-empty list of 0 and 1")
+
+        # symbols at rest, sent, then the last one held for the pre-cursors
+        count = sent.size
+        symbols = np.concatenate([np.zeros(CURSORS + REST_BITS), 2.0 * sent - 1, np.full(PRE, 2.0 * sent[-1] - 1)])
+        origin = CURSORS + REST_BITS
+        indices = np.arange(-REST_BITS, count)
+        k = np.arange(CURSORS) - PRE
+        windows = symbols[indices[:, None] - k[None, :] + origin]
+        baselines = np.empty(indices.size)
+        baseline = 0.0
+        for position, index in enumerate(indices):
+            baselines[position] = baseline
+            baseline = self.coupling_decay * baseline + (1 - self.coupling_decay) * symbols[index + origin]
+        phases = self._sampling(phase_ps, ctle, state)
+        main = self._main(windows, indices, baselines, ctle, phases, state)
+
+        # slicers from a new link's state
+        weight = self.tap_mv[tap]
+        threshold = self.threshold_gain * self.dlev_mv[dlev] + self.offset_mv
+        last = [(1.0, 0.0), (1.0, 0.0)]
+        before = [1.0, 1.0]
+        error_state = [1.0, 1.0]
+        record = {"path": [], "summer_mv": [], "data": [], "error": [], "error_mv": []}
+        for position, index in enumerate(indices):
+            path = index % 2
+            value = main[position] - self._feedback(path, phases, weight, weight2, last, before)
+            held = last[path][0]
+            decision, time = self._slice(value - self.offset_mv - self.hysteresis_mv * held, held)
+            error, _ = self._slice(value - threshold - self.hysteresis_mv * error_state[path], error_state[path])
+            before[path] = held
+            last[path] = (decision, time)
+            error_state[path] = error
+            if index >= 0:
+                record["path"].append("odd" if path else "even")
+                record["summer_mv"].append(float(value))
+                record["data"].append(int(decision > 0))
+                record["error"].append(int(error > 0))
+                record["error_mv"].append(float(value - threshold))
+        record["threshold_mv"] = float(threshold)
+        record["sample_ps"] = tuple(float(phase) for phase in phases)
+        return record
 
     def _slice(self, overdrive, held):
         time = self.resolve_time(overdrive)
@@ -468,6 +664,29 @@ def eye_centre(opening, first, last):
 
 def _pack(bits):
     return int(sum(1 << i for i, bit in enumerate(bits) if bit))
+
+
+def eye_centres(rows, first, last):
+    """eye_centre of every row of a table of openings."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or not np.all(np.isfinite(rows)):
+        raise measure.EyeError("eye_centres: the openings must be a finite table")
+    if not 0 <= first <= last < rows.shape[1]:
+        raise measure.EyeError(f"eye_centres: window {first}..{last} outside {rows.shape[1]} phases")
+    count = rows.shape[1]
+    lines = np.arange(rows.shape[0])
+    peaks = first + np.argmax(rows[:, first:last + 1], axis=1)
+    closed = rows <= 0
+    index = np.arange(count)
+    below = np.maximum.accumulate(np.where(closed, index, -1), axis=1)[lines, peaks]
+    above = np.minimum.accumulate(np.where(closed, index, count)[:, ::-1], axis=1)[:, ::-1][lines, peaks]
+    centres = np.clip((below + 1 + above - 1) // 2, first, last)
+    return np.where(closed[lines, peaks], peaks, centres)
+
+
+def _check_signed(name, value, limit):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not -limit <= value <= limit:
+        raise ValueError(f"{name} code {value!r} outside -{limit}..{limit}")
 
 
 def _check_code(name, value, count):

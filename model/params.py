@@ -11,6 +11,9 @@ LOW_FREQUENCY = 1e6
 CHANNELS_DB = (6, 8, 10, 12, 14, 16)
 CTLE_CODES = 16
 TAP_CODES = 32
+# the second tap is signed: a sign bit and a magnitude of the same width as the first tap
+TAP2_LIMIT = TAP_CODES - 1
+TAP2_KEYS = ("tap2_mv", "tap2_mv_negative", "tap2_delay_ps", "tap2_tau_ps")
 DLEV_CODES = 64
 TRIM_CODES = 16
 WAKE_NS_DEFAULT = 200.0
@@ -126,6 +129,8 @@ def validate(params):
         ctle_responses(params, state)
         summer_response(params, state)
     _table(params, "summer.tap_mv", TAP_CODES)
+    if any(key in params["summer"] for key in TAP2_KEYS):
+        check_tap2(params)
     _table(params, "dlev.mv", DLEV_CODES)
     if "compression" in params["summer"]:
         linear = _table(params, "summer.compression.linear_mv")
@@ -156,6 +161,23 @@ def validate(params):
     if "noise" in params:
         check_noise(params)
     return params
+
+
+def has_tap2(params):
+    summer = params.get("summer") if isinstance(params, dict) else None
+    return isinstance(summer, dict) and any(key in summer for key in TAP2_KEYS)
+
+
+def check_tap2(params):
+    """The second tap's weight at every magnitude for each sign, both positive, and its timing."""
+    if not has_tap2(params):
+        raise ParamsError("params: missing summer.tap2_mv (characterise the summer with its second tap)")
+    for name in ("tap2_mv", "tap2_mv_negative"):
+        if np.any(_table(params, f"summer.{name}", TAP_CODES) < 0):
+            raise ParamsError(f"params: summer.{name} holds a negative weight")
+    _number(params, "summer.tap2_delay_ps")
+    if _number(params, "summer.tap2_tau_ps") <= 0:
+        raise ParamsError("params: summer.tap2_tau_ps must be positive")
 
 
 def check_noise(params):

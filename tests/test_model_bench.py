@@ -27,7 +27,7 @@ def params():
 
 @pytest.fixture(scope="module")
 def best(params):
-    return {db: best_link(params, db).best for db in (6, 16)}
+    return {db: best_link(params, db, two_taps=False).best[:2] for db in (6, 16)}
 
 
 def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):

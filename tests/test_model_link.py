@@ -10,7 +10,7 @@ from model import eye as measure
 from model.bench import idle_case, word_errors
 from model.link import Link
 from model.nominal import nominal_params
-from model.params import ParamsError
+from model.params import ParamsError, frequencies, pack
 from model.search import best_link
 
 
@@ -21,7 +21,7 @@ def params():
 
 @pytest.fixture(scope="module")
 def link(params):
-    return best_link(params, 16, seed=1)
+    return best_link(params, 16, seed=1, two_taps=False)
 
 
 def test_step_returns_the_binding_fields(params):
@@ -44,19 +44,20 @@ def test_sent_bits_follow_prbs7(params):
 
 
 def test_best_codes_are_error_free(link):
-    ctle, tap = link.best
+    ctle, tap, _ = link.best
     errors = sum(word_errors(link.step(ctle=ctle, tap=tap)) for _ in range(200))
     assert errors == 0
 
 
 def test_eye_at_best_codes(link):
-    eye = link.eye(*link.best)
+    ctle, tap, _ = link.best
+    eye = link.eye(ctle, tap)
     assert eye["height_mv"] > 0
     assert 0 < eye["width_ui"] <= 1
     assert 0 < eye["margin_mv"] <= eye["height_mv"] / 2 + 1e-9
     assert eye["height_mv"] / 2 < eye["level_mv"]
     assert 0 <= eye["phase_ps"] < 1250
-    assert link.clock_phase_ps(*link.best) == pytest.approx(eye["phase_ps"])
+    assert link.clock_phase_ps(ctle, tap) == pytest.approx(eye["phase_ps"])
     assert link.clock_phase == pytest.approx(eye["phase_ps"])
 
 
@@ -161,7 +162,7 @@ def test_ratio_ignores_gain(params):
 
 
 def test_no_equalisation_closes_the_long_channel(link):
-    assert link.eye(0, 0)["height_mv"] < link.eye(*link.best)["height_mv"]
+    assert link.eye(0, 0)["height_mv"] < link.eye(*link.best[:2])["height_mv"]
 
 
 def test_wrong_tap_sign_costs_eye(params):
@@ -174,7 +175,7 @@ def test_wrong_tap_sign_costs_eye(params):
 
 
 def test_idle_holds_then_wakes(params, link):
-    ctle, tap = link.best
+    ctle, tap, _ = link.best
     local = Link(params, 16, seed=1, phase_ps=link.clock_phase)
     for _ in range(10):
         last = local.step(ctle=ctle, tap=tap)
@@ -241,3 +242,118 @@ def test_idle_that_never_recovers_still_counts(params, link):
                      search_words=0)
     assert case["resume_words"] == int(params["wake_ns"] / 10) + 1
     assert case["resume_errors"] > 0 and case["resume_bits"] == 800
+
+
+def echo_params(params, gain, delay_ui=2):
+    # the flat link with a copy of every bit delay_ui later, so h2 is gain times the 400 mV level
+    echo = flat_params(params)
+    frequency = frequencies()
+    echo["channels"]["16"] = pack(0.5 * (1 + gain * np.exp(-2j * np.pi * frequency * delay_ui * 625e-12)))
+    return echo
+
+
+@pytest.mark.parametrize("gain, cancelling", [(0.05, 10), (-0.05, -10)])
+def test_second_tap_cancels_its_own_sign(params, gain, cancelling):
+    # h2 of +-20 mV and 2 mV a code: the matching code leaves a clean 800 mV eye, no tap 760 mV and the
+    # opposite sign 720 mV
+    link = Link(echo_params(params, gain), 16, phase_ps=0.0)
+    assert link.eye(4, 0, tap2=cancelling)["height_mv"] == pytest.approx(800.0, abs=1.0)
+    assert link.eye(4, 0)["height_mv"] == pytest.approx(760.0, abs=1.0)
+    assert link.eye(4, 0, tap2=-cancelling)["height_mv"] == pytest.approx(720.0, abs=1.0)
+
+
+def test_second_tap_settles_from_its_own_path_two_bits_back(params):
+    # the tap's delay set so that it has settled halfway at the sample: half of d(n-2) and half of d(n-4)
+    late = flat_params(params)
+    summer = late["summer"]
+    summer["tap2_delay_ps"] = 2 * 625.0 - late["slicer"]["clk_to_q_ps"] - summer["tap2_tau_ps"] * np.log(2)
+    link = Link(late, 16, phase_ps=0.0)
+    samples = link.eye_samples(4, 0, tap2=10)
+    centre = int(np.flatnonzero(samples["offsets_ps"] == 0)[0])
+    expected = 400 * link.symbols - 10 * np.roll(link.symbols, 2) - 10 * np.roll(link.symbols, 4)
+    for path in ("even", "odd"):
+        assert samples[path][centre] == pytest.approx(expected, abs=1.5)
+
+
+def test_second_tap_at_zero_changes_nothing(params):
+    bare = copy.deepcopy(params)
+    for key in ("tap2_mv", "tap2_mv_negative", "tap2_delay_ps", "tap2_tau_ps"):
+        del bare["summer"][key]
+    links = [Link(each, 16, seed=1, phase_ps=300.0) for each in (params, bare)]
+    assert links[0].eye(9, 6, 20) == links[1].eye(9, 6, 20)
+    for _ in range(40):
+        outs = [link.step(ctle=9, tap=6) for link in links]
+        assert outs[0] == outs[1]
+    one, two = links[0].openings(9), links[0].openings_two(9)
+    assert np.array_equal(one["clock"], two["clock"][:, 31])
+    assert np.array_equal(one["height_mv"], two["height_mv"][:, 31])
+    assert one["ratio"] == pytest.approx(two["ratio"][:, 31], rel=1e-12)
+    with pytest.raises(ParamsError, match="second tap"):
+        links[1].eye(9, 6, tap2=3)
+    with pytest.raises(ParamsError, match="second tap"):
+        links[1].step(ctle=9, tap=6, tap2=-1)
+
+
+def test_second_tap_codes_outside_the_range_fail(params):
+    link = Link(params, 16, phase_ps=0.0)
+    for code in (32, -32, 1.0, True):
+        with pytest.raises(ValueError, match="tap2"):
+            link.step(tap2=code)
+        with pytest.raises(ValueError, match="tap2"):
+            link.eye(4, 0, tap2=code)
+
+
+def test_step_slices_with_the_second_tap(params):
+    # a 387 mV error threshold lies below every one only with the 20 mV h2 cancelled: without the tap the
+    # ones read 380 or 420 mV
+    echo = echo_params(params, 0.05)
+    echo["dlev"]["mv"][60] = 430.0
+    for tap2, above in ((10, True), (0, False)):
+        link = Link(echo, 16, seed=1, phase_ps=link_phase(echo))
+        outs = [link.step(ctle=4, tap=0, dlev=60, tap2=tap2) for _ in range(12)][4:]
+        assert all(out["d_e"] == out["sent_e"] and out["d_o"] == out["sent_o"] for out in outs)
+        ones_above = all(out["e_e"] == out["sent_e"] and out["e_o"] == out["sent_o"] for out in outs)
+        assert ones_above == above
+
+
+def link_phase(params):
+    return Link(params, 16, phase_ps=0.0).eye(4, 0)["phase_ps"]
+
+
+def test_error_record_of_a_flat_link(params):
+    # a 400 mV bit, a 15 mV first tap and a 20 mV second tap, both settled: entry k is bits[k] less the taps
+    # of bits k-1 and k-2, the even path on even k; dLev 20 sets the threshold at 54 mV
+    from channel.source import prbs7
+    flat = flat_params(params)
+    link = Link(flat, 16, phase_ps=0.0)
+    bits = prbs7(60, 0x7F)
+    record = link.error_record(bits, 4, 5, 10, 20, link_phase(flat))
+    sent = 2.0 * np.array(bits) - 1
+    expected = 400 * sent[4:] - 15 * sent[3:-1] - 20 * sent[2:-2]
+    assert record["summer_mv"][4:] == pytest.approx(expected, abs=1.5)
+    assert record["data"] == bits
+    assert record["error"] == [int(value > 54.0) for value in record["summer_mv"]]
+    assert record["threshold_mv"] == pytest.approx(54.0)
+    assert np.array(record["error_mv"]) == pytest.approx(np.array(record["summer_mv"]) - 54.0)
+    assert record["path"][:4] == ["even", "odd", "even", "odd"] and len(record["path"]) == 60
+
+    # the other sign of the second tap adds d(n-2)
+    other = link.error_record(bits, 4, 5, -10, 20, link_phase(flat))
+    assert other["summer_mv"][4:] == pytest.approx(expected + 40 * sent[2:-2], abs=1.5)
+
+
+def test_error_record_follows_the_sent_bits_and_leaves_the_link(link):
+    from channel.source import prbs7
+    ctle, tap, _ = link.best
+    bits = prbs7(127, 0x7F)
+    before = (link.phase_e, link.phase_o, list(link.last), link.word)
+    record = link.error_record(bits, ctle, tap, 0, 20, link.clock_phase)
+    assert record["data"][8:] == bits[8:]
+    assert record["sample_ps"] == pytest.approx((link.phase_e, link.phase_o))
+    assert (link.phase_e, link.phase_o, list(link.last), link.word) == before
+
+
+@pytest.mark.parametrize("bits", [[], [0, 1, 2], [[0, 1], [1, 0]], "0101"])
+def test_error_record_refuses_garbled_bits(link, bits):
+    with pytest.raises(ValueError, match="bits"):
+        link.error_record(bits, 4, 0, 0, 20, 0.0)

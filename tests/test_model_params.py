@@ -86,3 +86,23 @@ def test_state_tables_are_read_apart():
     assert training[4] == pytest.approx(data[4])
     with pytest.raises(ValueError, match="detector state"):
         ctle_responses(params, "asleep")
+
+
+@pytest.mark.parametrize("key, value, match", [
+    ("tap2_mv", [2.0] * 31, "tap2_mv has 31"),
+    ("tap2_mv_negative", [2.0] * 31 + [float("nan")], "not finite"),
+    ("tap2_mv", [-2.0] * 32, "negative"),
+    ("tap2_tau_ps", 0.0, "tap2_tau_ps"),
+    ("tap2_delay_ps", "60", "tap2_delay_ps"),
+    ("tap2_mv_negative", None, "tap2_mv_negative"),
+])
+def test_garbled_second_tap_fails(tmp_path, key, value, match):
+    params = nominal_params()
+    if value is None:
+        del params["summer"][key]
+    else:
+        params["summer"][key] = value
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match=match):
+        load_params(path)

@@ -102,7 +102,8 @@ def test_centre_rule_picks_the_code_with_the_better_centre(params, wanted):
               for values in (samples["even"], samples["odd"])]
     assert min(ratios) == pytest.approx(2.0, rel=0.01)
 
-    assert best_link(lossless(params, codes), 16).best == (wanted, 0)
+    assert best_link(lossless(params, codes), 16).best == (wanted, 0, 0)
+    assert best_link(lossless(params, codes), 16, two_taps=False).best == (wanted, 0, 0)
 
 
 @pytest.mark.parametrize("channel_db", [6, 16])
