@@ -3,10 +3,10 @@ import copy
 import numpy as np
 import pytest
 
-from model.link import Link, eye_centre
+from model.link import Link, eye_centre, eye_centres
 from model.nominal import nominal_params
-from model.params import CTLE_CODES, TAP_CODES, frequencies, pack
-from model.search import best_link, best_taps, eye_tables, pick
+from model.params import CTLE_CODES, TAP2_LIMIT, TAP_CODES, ParamsError, frequencies, pack
+from model.search import best, best_link, best_taps, eye_tables, eye_tables_two, pick, pick_two
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +40,13 @@ def tables(link):
 ])
 def test_eye_centre_of_known_openings(opening, first, last, centre):
     assert eye_centre(np.array(opening, dtype=float), first, last) == centre
+    assert eye_centres(np.array([opening], dtype=float), first, last).tolist() == [centre]
+
+
+def test_eye_centres_agree_with_eye_centre_row_by_row():
+    rows = np.random.default_rng(7).normal(0.5, 1.0, (400, 40)).round(1)
+    for first, last in ((0, 39), (10, 30), (5, 5)):
+        assert eye_centres(rows, first, last).tolist() == [eye_centre(row, first, last) for row in rows]
 
 
 @pytest.mark.parametrize("opening, first, last", [
@@ -54,6 +61,8 @@ def test_eye_centre_of_known_openings(opening, first, last, centre):
 def test_eye_centre_refuses_garbled_input(opening, first, last):
     with pytest.raises(ValueError):
         eye_centre(np.array(opening, dtype=float), first, last)
+    with pytest.raises(ValueError):
+        eye_centres(np.array([opening], dtype=float), first, last)
 
 
 def copies(*terms):
@@ -160,3 +169,118 @@ def test_tables_agree_with_the_samples_at_the_clock(link, tables):
             assert tables["height_mv"][ctle, tap] == pytest.approx(min(openings))
             assert tables["level_mv"][ctle, tap] == pytest.approx(np.mean(levels))
             assert tables["ratio"][ctle, tap] == pytest.approx(min(o / v for o, v in zip(openings, levels)))
+
+
+def echo(params, gain):
+    # a lossless channel with a copy of every bit two UI later, so h2 is gain times the 400 mV level
+    flat = lossless(params, [copies((1.0, 0.0))] * CTLE_CODES)
+    flat["channels"]["16"] = pack(0.5 * (1 + gain * np.exp(-2j * np.pi * frequencies() * 1250e-12)))
+    return flat
+
+
+@pytest.mark.parametrize("gain, tap2", [(0.05, 10), (-0.05, -10), (0.1, 20), (-0.03, -6)])
+def test_best_second_tap_of_a_known_echo(params, gain, tap2):
+    # every CTLE code alike and no h1, so the search rests on code 0 and tap 0 with the second tap that
+    # matches h2 at 2 mV a code
+    assert best(echo(params, gain), 16) == (0, 0, tap2)
+    assert best(echo(params, gain), 16, two_taps=False) == (0, 0, 0)
+
+
+def test_dead_second_tap_codes_tie_at_zero(params):
+    # no h2 and no weight below code 4 of either sign: codes -3..3 tie and 0 wins
+    dead = echo(params, 0.0)
+    for name in ("tap2_mv", "tap2_mv_negative"):
+        dead["summer"][name] = [0.0] * 4 + dead["summer"][name][4:]
+    link = best_link(dead, 16)
+    ratio = link.tables["ratio"][0, 0]
+    assert np.all(ratio[TAP2_LIMIT - 3:TAP2_LIMIT + 4] == ratio[TAP2_LIMIT])
+    assert link.best == (0, 0, 0)
+
+
+def table_with(*peaks, value=2.0):
+    table = np.ones((CTLE_CODES, TAP_CODES, 2 * TAP2_LIMIT + 1))
+    for ctle, tap, tap2 in peaks:
+        table[ctle, tap, tap2 + TAP2_LIMIT] = value
+    return table
+
+
+@pytest.mark.parametrize("peaks, wanted", [
+    (((5, 3, 4), (5, 3, -4)), (5, 3, 4)),
+    (((5, 3, -4), (5, 3, 4)), (5, 3, 4)),
+    (((5, 3, -2), (5, 3, 4)), (5, 3, -2)),
+    (((5, 3, 9), (5, 2, -20)), (5, 2, -20)),
+    (((6, 0, 0), (5, 31, 31)), (5, 31, 31)),
+    (((2, 7, -1), (2, 7, 1), (2, 7, 0)), (2, 7, 0)),
+])
+def test_pick_two_breaks_a_tie_by_the_smaller_codes(peaks, wanted):
+    assert pick_two(table_with(*peaks)) == wanted
+    assert pick_two(table_with(*reversed(peaks))) == wanted
+
+
+def test_pick_two_takes_the_larger_value_over_the_tie_order():
+    table = table_with((0, 0, 1))
+    table[0, 0, -1 + TAP2_LIMIT] = 2.5
+    assert pick_two(table) == (0, 0, -1)
+
+
+@pytest.mark.parametrize("table", [
+    np.ones((CTLE_CODES, TAP_CODES)),
+    np.ones((CTLE_CODES, TAP_CODES, 2 * TAP2_LIMIT)),
+    np.ones((0, TAP_CODES, 2 * TAP2_LIMIT + 1)),
+    np.where(np.arange(CTLE_CODES * TAP_CODES * 63).reshape(CTLE_CODES, TAP_CODES, 63) == 999, np.nan, 1.0),
+    np.where(np.arange(CTLE_CODES * TAP_CODES * 63).reshape(CTLE_CODES, TAP_CODES, 63) == 5, np.inf, 1.0),
+])
+def test_pick_two_refuses_a_garbled_table(table):
+    with pytest.raises(ValueError):
+        pick_two(table)
+
+
+def test_two_tap_search_needs_the_second_tap(params):
+    bare = copy.deepcopy(params)
+    for key in ("tap2_mv", "tap2_mv_negative", "tap2_delay_ps", "tap2_tau_ps"):
+        del bare["summer"][key]
+    with pytest.raises(ParamsError, match="tap2"):
+        best_link(bare, 16)
+    assert best_link(bare, 16, two_taps=False).best == best_link(params, 16, two_taps=False).best
+
+
+def brute_force(link, ctle, tap, tap2):
+    # the two-tap figures from every bit at every phase, as openings() forms them for one tap
+    phases, even, odd = link._eye_arrays(ctle)
+    centre, reach = link._windows()
+    ones = link.symbols > 0
+    paths = [values[reach] - term[0] for values, term in zip((even, odd), link._tap_terms(tap, tap2=tap2))]
+    openings = [values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1) for values in paths]
+    clock = eye_centre(np.minimum(*openings), centre.start - reach.start, centre.stop - 1 - reach.start)
+    levels = [values[clock, ones].mean() for values in paths]
+    return (reach.start + clock, min(opening[clock] for opening in openings), np.mean(levels),
+            min(opening[clock] / level for opening, level in zip(openings, levels)))
+
+
+@pytest.mark.parametrize("channel_db", [6, 16])
+def test_class_search_is_exact(params, channel_db):
+    link = Link(params, channel_db, phase_ps=0.0)
+    tables = eye_tables_two(link)
+    for ctle in (0, 9, 15):
+        table = link.openings_two(ctle)
+        for tap in (0, 5, 31):
+            for tap2 in (-31, -7, 0, 3, 31):
+                clock, height, level, ratio = brute_force(link, ctle, tap, tap2)
+                column = tap2 + TAP2_LIMIT
+                assert table["clock"][tap, column] == clock
+                assert table["height_mv"][tap, column] == height
+                assert tables["level_mv"][ctle, tap, column] == pytest.approx(level, rel=1e-12)
+                assert tables["ratio"][ctle, tap, column] == pytest.approx(ratio, rel=1e-12)
+                eye = link.eye_samples(ctle, tap, tap2=tap2)
+                assert eye["clock"] == clock
+
+
+def test_one_tap_search_is_the_two_tap_tables_at_zero(params):
+    one = best_link(params, 16, two_taps=False)
+    two = best_link(params, 16)
+    assert one.tables["ratio"].shape == (CTLE_CODES, TAP_CODES)
+    assert two.tables["ratio"].shape == (CTLE_CODES, TAP_CODES, 2 * TAP2_LIMIT + 1)
+    assert np.array_equal(one.tables["height_mv"], two.tables["height_mv"][:, :, TAP2_LIMIT])
+    assert one.tables["ratio"] == pytest.approx(two.tables["ratio"][:, :, TAP2_LIMIT], rel=1e-12)
+    assert one.best == (*pick(one.tables["ratio"]), 0)
+    assert two.tables["ratio"][two.best[0], two.best[1], two.best[2] + TAP2_LIMIT] >= np.max(one.tables["ratio"])
