@@ -14,8 +14,8 @@ from model.params import (CHANNELS_DB, CTLE_CODES, CTLE_TABLES, DATA, DLEV_CODES
                           FREQUENCY_STEP, LOW_FREQUENCY, SUMMER_MAIN, TAP_CODES, TRAINING, TRIM_CODES, UI_PS,
                           WAKE_NS_DEFAULT, pack, save_params)
 
-CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "slicer", "vdac", "det_bpf", "det_power", "bias",
-         "clk_buf")
+CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "tap2_dac", "slicer", "vdac", "det_bpf",
+         "det_power", "bias", "clk_buf")
 GENERATOR = "python -m model.characterise (block benches through the corner's header and netlist)"
 CLOCK_PERIOD = 1.25e-9
 SOURCE_RESISTANCE = 50.0
@@ -197,10 +197,12 @@ xstage1 padp padn midp midn {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
 xstage2 midp midn ctlep ctlen {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
 
 * both half-rate paths as load, tap inputs held, slicer clocks low
-xeven ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itape qe qbe ee eeb VDD 0 dfe_half
-xodd ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itapo qo qbo eo eob VDD 0 dfe_half
+xeven ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itape itap2e 0 qe qbe ee eeb VDD 0 dfe_half
+xodd ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itapo itap2o 0 qo qbo eo eob VDD 0 dfe_half
 xtape itape {taps} vbn_tap VDD 0 tap_dac
 xtapo itapo {taps} vbn_tap VDD 0 tap_dac
+xtap2e itap2e 0 0 0 0 0 vbn_tap VDD 0 tap2_dac
+xtap2o itap2o 0 0 0 0 0 vbn_tap VDD 0 tap2_dac
 {tap_sources}
 vclkoff clkoff 0 0
 vfbp fbp 0 {vdd}
@@ -324,9 +326,12 @@ def channels(impedance):
     return responses, line.COUPLING_CAPACITANCE * resistance
 
 
-# summer tap weights and step
+# summer tap weights and steps
 def summer_tap(bench, levels):
+    """Compression, the first tap's weight at every code and the second tap's at every magnitude of each sign,
+    with the settling of each tap at its top code."""
     taps = [f"tap{i}" for i in range(5)]
+    taps2 = [f"tq{i}" for i in range(5)]
     half = COMPRESSION_SPAN / 2
     ramp_end = SETTLE + COMPRESSION_RAMP
     start = ramp_end + SETTLE
@@ -341,19 +346,27 @@ xterm padp padn vcm cmfast VDD 0 rx_term
 vcmfast cmfast 0 0
 xstage1 padp padn midp midn {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
 xstage2 midp midn ctlep ctlen {THERM_PORTS} vbn_ctle VDD 0 ctle_stage
-xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap q qb e eb VDD 0 dfe_half
+xhalf ctlep ctlen fbp fbn clkoff vr_lo vr_lo vbn_sum itap itap2 tqs q qb e eb VDD 0 dfe_half
 xtap itap {" ".join(taps)} vbn_tap VDD 0 tap_dac
+xtap2 itap2 {" ".join(taps2)} vbn_tap VDD 0 tap2_dac
 {tap_sources}
 vclkoff clkoff 0 0
 {feedback}
 """
 
-    # a slow pad ramp at tap code 0, then every tap code with the pads at rest and q high on fbp
+    # the slicer is stopped, so its held decision is set from outside: d high on the second tap's pair
+    held_high = f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0\nvfq q 0 {bench.vdd}\nvfqb qb 0 0"
+
+    # a slow pad ramp at both taps' code 0, then every first-tap code, then every second-tap magnitude with its
+    # sign low and then high, the pads at rest and d high on both pairs
+    sweep_codes = list(range(TAP_CODES))
+    tap_codes = sweep_codes + [0] * (2 * TAP_CODES)
+    tap2_codes = [0] * TAP_CODES + sweep_codes + [TAP_CODES + code for code in sweep_codes]
     pads = f"vpadp padp vcm pwl(0 {-half:g} {SETTLE:g} {-half:g} {ramp_end:g} {half:g} {ramp_end + 1e-9:g} 0)"
-    stop = start + TAP_CODES * CODE_HOLD
-    bench.run("tap", "summer compression and tap weight at every tap code",
-              body(pads, bench.code_steps("tap", taps, list(range(TAP_CODES)), CODE_HOLD, start),
-                   f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0"),
+    stop = start + len(tap_codes) * CODE_HOLD
+    sources = "\n".join([bench.code_steps("tap", taps, tap_codes, CODE_HOLD, start),
+                         bench.code_steps("tqb", taps2 + ["tqs"], tap2_codes, CODE_HOLD, start)])
+    bench.run("tap", "summer compression and both taps' weights at every code", body(pads, sources, held_high),
               f"tran 1n {stop:g}\nwrdata tap.txt v(padp)-v(vcm) v(xhalf.outp)-v(xhalf.outn)")
     data = bench.data("tap.txt", 4)
     t, pad, output = data[:, 0], data[:, 1], data[:, 3]
@@ -362,23 +375,46 @@ vclkoff clkoff 0 0
         raise CharacterisationError("tap: the pad ramp is missing or not rising in the transient")
     sweep = np.linspace(-half, half, COMPRESSION_POINTS)
     compression = compression_table(np.column_stack([sweep, np.interp(sweep, pad[ramp], output[ramp])]))
-    ends = start + (np.arange(TAP_CODES) + 1) * CODE_HOLD - SAMPLE_BEFORE
+    ends = start + (np.arange(len(tap_codes)) + 1) * CODE_HOLD - SAMPLE_BEFORE
     held = np.interp(ends, t, output)
     earlier = np.interp(ends - SETTLE_CHECK, t, output)
     if np.max(np.abs(held - earlier)) * 1000 > SETTLE_LIMIT_MV:
         raise CharacterisationError(f"tap: the output still moves by {np.max(np.abs(held - earlier)) * 1000:.2f} mV "
                                     f"at the end of a code")
-    weights = [float(x) for x in (held[0] - held) * 1000]
+    first, low, high = (held[k * TAP_CODES:(k + 1) * TAP_CODES] for k in range(3))
+    weights = tap_weights(first, 1, "tap")
+    weights2 = tap_weights(low, 1, "tap2 with sign low")
+    weights2_negative = tap_weights(high, -1, "tap2 with sign high")
 
     launch = 0.5e-9
-    bench.run("tap_step", "summer tap step at the top code",
-              body("vpadp padp vcm 0", bench.code_sources("tap", taps, TAP_CODES - 1),
-                   f"vfbp fbp 0 pwl(0 0 {launch:g} 0 {launch + TAP_STEP_EDGE:g} {bench.vdd})\n"
-                   f"vfbn fbn 0 pwl(0 {bench.vdd} {launch:g} {bench.vdd} {launch + TAP_STEP_EDGE:g} 0)"),
-              "tran 2p 2n\nwrdata tap_step.txt v(xhalf.outp)-v(xhalf.outn)")
-    data = bench.data("tap_step.txt", 2)
-    delay, tau = step_timing(data[:, 0], data[:, 1], launch + TAP_STEP_EDGE / 2)
-    return weights, delay * 1e12, tau * 1e12, compression
+    rising_edge = f"pwl(0 0 {launch:g} 0 {launch + TAP_STEP_EDGE:g} {bench.vdd})"
+    falling_edge = f"pwl(0 {bench.vdd} {launch:g} {bench.vdd} {launch + TAP_STEP_EDGE:g} 0)"
+    timing = []
+    for name, tap_code, tap2_code, feedback in (
+            ("tap_step", TAP_CODES - 1, 0,
+             f"vfbp fbp 0 {rising_edge}\nvfbn fbn 0 {falling_edge}\nvfq q 0 {bench.vdd}\nvfqb qb 0 0"),
+            ("tap2_step", 0, TAP_CODES - 1,
+             f"vfbp fbp 0 {bench.vdd}\nvfbn fbn 0 0\nvfq q 0 {rising_edge}\nvfqb qb 0 {falling_edge}")):
+        sources = "\n".join([bench.code_sources("tap", taps, tap_code),
+                             bench.code_sources("tqb", taps2 + ["tqs"], tap2_code)])
+        bench.run(name, f"summer {name.replace('_', ' ')} at the top code", body("vpadp padp vcm 0", sources, feedback),
+                  f"tran 2p 2n\nwrdata {name}.txt v(xhalf.outp)-v(xhalf.outn)")
+        data = bench.data(f"{name}.txt", 2)
+        delay, tau = step_timing(data[:, 0], data[:, 1], launch + TAP_STEP_EDGE / 2)
+        timing.append((delay * 1e12, tau * 1e12))
+    (delay, tau), (delay2, tau2) = timing
+    return {"tap_mv": weights, "tap_delay_ps": delay, "tap_tau_ps": tau,
+            "tap2_mv": weights2, "tap2_mv_negative": weights2_negative, "tap2_delay_ps": delay2,
+            "tap2_tau_ps": tau2, "compression": compression}
+
+
+def tap_weights(held, sign, name):
+    """Weights in mV from the held summer output at every code, each from code 0, with d high. A tap of sign 1
+    lowers the output and one of sign -1 raises it; a top code of the other sense fails."""
+    weights = sign * (held[0] - np.asarray(held, dtype=float)) * 1000
+    if not weights[-1] > 0:
+        raise CharacterisationError(f"{name}: the top code moves the output {weights[-1]:+.2f} mV the wrong way")
+    return [float(x) for x in weights]
 
 
 def compression_table(data):
@@ -435,8 +471,10 @@ def slicer_and_clock(bench, levels):
         lines += [f"vrp{i} rp{i} cm pwl(0 {wrong:g} {switch:g} {wrong:g} {switch + 20e-12:g} {right:g})",
                   f"ern{i} rn{i} cm rp{i} cm -1",
                   f"xres{i} rp{i} rn{i} cm cm clk rq{i} rqb{i} VDD 0 slicer",
-                  f"xresload{i} cm cm rq{i} rqb{i} loadp{i} loadn{i} vbn_sum loadtap{i} VDD 0 dfe_summer",
-                  f"xrestap{i} loadtap{i} VDD VDD VDD VDD VDD vbn_tap VDD 0 tap_dac"]
+                  f"xresload{i} cm cm rq{i} rqb{i} rq{i} rqb{i} 0 loadp{i} loadn{i} vbn_sum loadtap{i} "
+                  f"loadtap2{i} VDD 0 dfe_summer",
+                  f"xrestap{i} loadtap{i} VDD VDD VDD VDD VDD vbn_tap VDD 0 tap_dac",
+                  f"xrestap2{i} loadtap2{i} VDD VDD VDD VDD VDD vbn_tap VDD 0 tap2_dac"]
 
     # clock buffer with both slicers of each path as load
     lines += [f"vclk0 clk0source 0 {clock_pulse(vdd, CLOCK_PERIOD / 2)}",
@@ -674,8 +712,9 @@ einn inn cm inp cm -1
 vclk clksource 0 {clock_pulse(vdd, CLOCK_PERIOD / 2)}
 rclk clksource clk 50 noisy=0
 xs inp inn cm cm clk q qb VDD 0 slicer
-xload cm cm q qb loadp loadn vbn_sum loadtap VDD 0 dfe_summer
+xload cm cm q qb q qb 0 loadp loadn vbn_sum loadtap loadtap2 VDD 0 dfe_summer
 xloadtap loadtap VDD VDD VDD VDD VDD vbn_tap VDD 0 tap_dac
+xloadtap2 loadtap2 VDD VDD VDD VDD VDD vbn_tap VDD 0 tap2_dac
 rholdp VDD xs.dp 1e12 noisy=0
 rholdn VDD xs.dm 1e12 noisy=0
 """
@@ -1038,7 +1077,7 @@ def run(folder, noise=True):
     bench = Bench(folder)
     ctle, summer, levels = ctle_and_summer(bench)
     channel_responses, coupling_tau = channels(levels.pop("pad_impedance"))
-    tap_mv, tap_delay, tap_tau, compression = summer_tap(bench, levels)
+    taps = summer_tap(bench, levels)
     slicer, delays = slicer_and_clock(bench, levels)
     dlev = dlev_levels(bench)
     detector_params = detector(bench, levels)
@@ -1052,8 +1091,7 @@ def run(folder, noise=True):
         "channels": {db: pack(response) for db, response in channel_responses.items()},
         "coupling": {"tau_us": coupling_tau * 1e6},
         "ctle": {CTLE_TABLES[state]: [pack(response) for response in ctle[state]] for state in (DATA, TRAINING)},
-        "summer": {**{SUMMER_MAIN[state]: pack(summer[state]) for state in (DATA, TRAINING)},
-                   "tap_mv": tap_mv, "tap_delay_ps": tap_delay, "tap_tau_ps": tap_tau, "compression": compression},
+        "summer": {**{SUMMER_MAIN[state]: pack(summer[state]) for state in (DATA, TRAINING)}, **taps},
         "slicer": slicer,
         "clock": {"delay_e_ps": delays[0], "delay_o_ps": delays[1]},
         "dlev": {"mv": dlev},

@@ -275,3 +275,53 @@ def test_ctle_levels_come_from_the_operating_points_of_the_ac_analyses(tmp_path)
     half = characterise.CTLE_CODES
     assert lines[detector_pd[0]] == "alter vdetpd dc=0.0" and lines[detector_pd[1]] == "alter vdetpd dc=1.8"
     assert detector_pd[0] < analyses[0] and analyses[half - 1] < detector_pd[1] < analyses[half]
+
+
+def tap_files(sign_high=0.0021, delays=(20e-12, 50e-12), taus=(30e-12, 40e-12)):
+    # the summer output held at each code of the tap sweep: the first tap 3 mV a code, the second 2 mV a code
+    # with its sign low and sign_high V a code the other way with it high
+    start = characterise.SETTLE + characterise.COMPRESSION_RAMP + characterise.SETTLE
+    codes = np.arange(characterise.TAP_CODES)
+    held = np.concatenate([0.1 - 0.003 * codes, 0.1 - 0.002 * codes, 0.1 + sign_high * codes])
+    t = np.arange(0.0, start + held.size * characterise.CODE_HOLD, 0.25e-9)
+    pad = np.interp(t, [0, characterise.SETTLE, start - characterise.SETTLE, start - characterise.SETTLE + 1e-9],
+                    [-0.5, -0.5, 0.5, 0.0])
+    hold = np.clip(((t - start) // characterise.CODE_HOLD).astype(int), 0, held.size - 1)
+    output = np.where(t < start, 0.6 * pad, held[hold])
+    files = {"tap.txt": np.column_stack([t, pad, t, output])}
+    step = np.arange(0.0, 2e-9, 1e-12)
+    launch = 0.5e-9 + characterise.TAP_STEP_EDGE / 2
+    for name, delay, tau in zip(("tap_step.txt", "tap2_step.txt"), delays, taus):
+        files[name] = np.column_stack([step, np.where(step > launch + delay,
+                                                      1 - np.exp(-(step - launch - delay) / tau), 0.0) * 0.1])
+    return files
+
+
+def test_summer_taps_of_known_weights_and_steps(tmp_path):
+    from test_model_noise import RecordingBench
+
+    bench = RecordingBench(tmp_path, tap_files())
+    taps = characterise.summer_tap(bench, {})
+    codes = np.arange(characterise.TAP_CODES)
+    assert taps["tap_mv"] == pytest.approx(3.0 * codes, abs=1e-9)
+    assert taps["tap2_mv"] == pytest.approx(2.0 * codes, abs=1e-9)
+    assert taps["tap2_mv_negative"] == pytest.approx(2.1 * codes, abs=1e-9)
+    assert (taps["tap_delay_ps"], taps["tap2_delay_ps"]) == pytest.approx((20.0, 50.0), abs=3.0)
+    assert (taps["tap_tau_ps"], taps["tap2_tau_ps"]) == pytest.approx((30.0, 40.0), rel=0.05)
+
+    # the second tap's pair follows the stopped slicer's own decision, held high in the sweep and stepped
+    sources = {words[0]: " ".join(words[3:]) for words in (line.split() for line in bench.decks["tap"][0].splitlines())
+               if words and words[0].startswith("v")}
+    assert float(sources["vfq"]) == 1.8 and float(sources["vfqb"]) == 0.0
+    assert sources["vtqb5"].startswith("pwl(0 0 ")
+    step2 = {words[0]: " ".join(words[3:]) for words in (line.split() for line in
+                                                         bench.decks["tap2_step"][0].splitlines()) if words}
+    assert step2["vfq"].startswith("pwl(0 0 ") and float(step2["vfbp"]) == 1.8 and float(step2["vtqb5"]) == 0.0
+    assert [float(step2[f"vtqb{i}"]) for i in range(5)] == [1.8] * 5
+
+
+def test_second_tap_sign_that_does_not_swap_fails(tmp_path):
+    from test_model_noise import RecordingBench
+
+    with pytest.raises(CharacterisationError, match="sign high"):
+        characterise.summer_tap(RecordingBench(tmp_path, tap_files(sign_high=-0.002)), {})
