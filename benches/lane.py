@@ -185,9 +185,10 @@ def measure_lane(folder, vdd, bits):
                 energy_pj_per_bit=energy * 1e12)
 
 
-MODEL_FIGURES = ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors", "resume_bits",
-                 "resume_words_zero", "resume_errors_zero", "resume_bits_zero", "data_level_min_mv",
-                 "data_level_max_mv", "compression_ratio", "dlev_headroom", "tap_spare_codes", "thr_headroom_pct")
+MODEL_FIGURES = ("ctle_code_error", "tap_code_error", "adapt_words", "ctle_code_error_one_tap", "tap_code_error_one_tap",
+                 "adapt_words_one_tap", "resume_words", "resume_errors", "resume_bits", "resume_words_zero",
+                 "resume_errors_zero", "resume_bits_zero", "data_level_min_mv", "data_level_max_mv",
+                 "compression_ratio", "dlev_headroom", "tap_spare_codes", "tap2_spare_codes", "thr_headroom_pct")
 
 
 # estimates from the model's noise and jitter, which no row judges
@@ -202,16 +203,20 @@ def cpu_seconds():
 
 def model_stage(folder):
     from model.bathtub import lane_bathtub
-    from model.bench import bathtub_lines, bathtub_record, model_rows, report_lines
+    from model.bench import TrainingError, bathtub_lines, bathtub_record, model_rows, report_lines, train_mode
 
     params_path, params = characterise(folder, noise=True)
-    trained = {}
-    for channel_db in LOSSES_DB:
-        trained[channel_db] = train(params_path, channel_db, folder)
-    figures, channels = model_rows(params, trained)
+    trained, one_tap = {}, {}
+    try:
+        for channel_db in LOSSES_DB:
+            trained[channel_db] = train_mode(params_path, channel_db, folder, two_taps=True)
+            one_tap[channel_db] = train_mode(params_path, channel_db, folder, two_taps=False)
+    except TrainingError as error:
+        raise SimulationError(str(error)) from None
+    figures, channels, one_tap_results = model_rows(params, trained, one_tap)
     tub = lane_bathtub(params, LANE_CHANNEL, trained[LANE_CHANNEL])
     (Path(folder) / "bathtub.json").write_text(json.dumps(bathtub_record(params, tub), indent=1) + "\n")
-    lines = report_lines(params, channels) + bathtub_lines(params, tub)
+    lines = report_lines(params, channels, one_tap_results) + bathtub_lines(params, tub)
     (Path(folder) / "model_log.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         print(f"# {line}")

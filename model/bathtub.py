@@ -84,13 +84,13 @@ def thresholds(link):
     return link.offset_mv + link.hysteresis_mv * np.roll(link.symbols, 2)
 
 
-def bathtub(link, ctle, tap, noise_mv, jitter_ps, state=DATA):
+def bathtub(link, ctle, tap, noise_mv, jitter_ps, state=DATA, tap2=0):
     """Bit error ratio against the sampling offset from the eye's clock at the given codes, both paths, over
     one UI either side so that both walls of the eye are in view.
 
     noise_mv is the Gaussian noise at the summer output and jitter_ps holds the rms jitter of ck_e and ck_o.
     """
-    samples = link.eye_samples(ctle, tap, state, reach_ui=1.0)
+    samples = link.eye_samples(ctle, tap, state, reach_ui=1.0, tap2=tap2)
     offsets = samples["offsets_ps"]
     levels = thresholds(link)
     paths = [path_ber_log10(offsets, samples[name], link.symbols, levels, noise_mv, jitter)
@@ -106,12 +106,12 @@ def bathtub(link, ctle, tap, noise_mv, jitter_ps, state=DATA):
 
 def lane_bathtub(params, channel_db, codes, state=DATA):
     """Bathtub of one channel at its trained codes, with the noise and jitter of the params."""
-    ctle, tap = int(codes["ctle"]), int(codes["tap"])
+    ctle, tap, tap2 = int(codes["ctle"]), int(codes["tap"]), int(codes.get("tap2", 0))
     noise = noise_at(params, ctle)
     total_mv = float(np.hypot(noise["summer_mv"], noise["slicer_mv"]))
     link = Link(params, channel_db, state=state)
-    result = bathtub(link, ctle, tap, total_mv, noise["jitter_ps"], state)
-    return dict(result, channel_db=int(channel_db), ctle=ctle, tap=tap, noise_rms_mv=total_mv,
+    result = bathtub(link, ctle, tap, total_mv, noise["jitter_ps"], state, tap2)
+    return dict(result, channel_db=int(channel_db), ctle=ctle, tap=tap, tap2=tap2, noise_rms_mv=total_mv,
                 summer_mv=noise["summer_mv"], slicer_mv=noise["slicer_mv"], jitter_e_ps=noise["jitter_ps"][0],
                 jitter_o_ps=noise["jitter_ps"][1], jitter_rms_ps=max(noise["jitter_ps"]),
-                phase_ps=link.eye(ctle, tap, state=state)["phase_ps"])
+                phase_ps=link.eye(ctle, tap, state=state, tap2=tap2)["phase_ps"])

@@ -1,10 +1,15 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from model import eye as measure
 from model.link import Link
-from model.params import CTLE_CODES, DATA, STATES, TAP_CODES, TRAINING, validate
+from model.params import CTLE_CODES, DATA, STATES, TAP2_LIMIT, TAP_CODES, TRAINING, check_tap2, validate
 from model.landing import FINE_STEPS, target_fine
-from model.search import best_link, best_taps, pick
+from model.search import best_link, best_taps, pick, pick_two
 
 IDLE_US = 100.0
 RESUME_WORDS = 1000
@@ -22,7 +27,35 @@ BAND_STEPS = 64
 THRESHOLD_FULL_SCALE = 255
 ONE_DB = 10 ** (-1 / 20)
 TRAINING_STEPS = ("wake", "calibrate", "ctle", "tap")
+MODES = {"two taps": True, "one tap": False}
 TARGET_KEYS = ("trim", "ratio", "band", "slope", "peak_offset", "tilt_corner", "tilt_loss")
+
+
+TRAINED_KEYS = ("ctle", "tap", "tap2", "tap2_off", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def train_mode(params_path, channel_db, folder, two_taps=True):
+    """Codes that the logic finds on the model in one tap mode, through the cocotb bench in Icarus; the one-tap
+    run writes its codes and log beside the two-tap run's with _one_tap in their names."""
+    suffix = "" if two_taps else "_one_tap"
+    out = Path(folder) / f"codes_{channel_db:02d}db{suffix}.json"
+    log = Path(folder) / f"train_{channel_db:02d}db{suffix}.log"
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--params", str(params_path),
+               "--channel", str(channel_db), "--out", str(out), *(() if two_taps else ("--tap2-off",))]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1200)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not out.is_file():
+        raise TrainingError(f"training on the {channel_db} dB channel{suffix.replace('_', ' ')} failed; see {log.name}")
+    codes = json.loads(out.read_text())
+    missing = [key for key in TRAINED_KEYS if key not in codes]
+    if missing:
+        raise TrainingError(f"training result {out.name} has no {', '.join(missing)}")
+    return codes
 
 
 def word_errors(out):
@@ -54,7 +87,8 @@ def idle_case(params, channel_db, codes, far_end="prbs", idle_us=IDLE_US, resume
     resume_words that follow and the bits compared there, all counted against the bits sent.
     """
     link = Link(params, channel_db, seed=seed, phase_ps=phase_ps, state=DATA)
-    settings = dict(ctle=int(codes["ctle"]), tap=int(codes["tap"]), dlev=int(codes.get("dlev", 20)))
+    settings = dict(ctle=int(codes["ctle"]), tap=int(codes["tap"]), dlev=int(codes.get("dlev", 20)),
+                    tap2=int(codes.get("tap2", 0)))
     for _ in range(LEAD_WORDS):
         link.step(**settings)
     link.set_source(far_end)
@@ -167,18 +201,53 @@ def logic_idle(channel_db, codes):
     return result
 
 
-def check_codes(channel_db, codes):
-    for key in ("ctle", "tap", "words", "state_words", *TARGET_KEYS):
+def check_codes(channel_db, codes, two_taps=True):
+    """The trained codes of one channel in one tap mode, which must be the mode they say they were trained in."""
+    mode = "two-tap" if two_taps else "one-tap"
+    for key in ("ctle", "tap", "tap2", "tap2_off", "words", "state_words", *(TARGET_KEYS if two_taps else ())):
         if key not in codes:
-            raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no {key}")
+            raise ValueError(f"model_rows: the {mode} codes of the {channel_db} dB channel hold no {key}")
     missing = [step for step in TRAINING_STEPS if step not in codes["state_words"]]
     if missing:
-        raise ValueError(f"model_rows: the trained codes of the {channel_db} dB channel hold no words of "
+        raise ValueError(f"model_rows: the {mode} codes of the {channel_db} dB channel hold no words of "
                          f"{', '.join(missing)}")
-    ctle, tap = int(codes["ctle"]), int(codes["tap"])
-    if not (0 <= ctle < CTLE_CODES and 0 <= tap < TAP_CODES):
-        raise ValueError(f"model_rows: trained codes ctle {ctle} tap {tap} of the {channel_db} dB channel "
-                         f"are out of range")
+    if bool(codes["tap2_off"]) == two_taps:
+        raise ValueError(f"model_rows: the {mode} codes of the {channel_db} dB channel were trained with tap2_off "
+                         f"{codes['tap2_off']}")
+    ctle, tap, tap2 = int(codes["ctle"]), int(codes["tap"]), int(codes["tap2"])
+    if not (0 <= ctle < CTLE_CODES and 0 <= tap < TAP_CODES and -TAP2_LIMIT <= tap2 <= TAP2_LIMIT):
+        raise ValueError(f"model_rows: {mode} codes ctle {ctle} tap {tap} tap2 {tap2} of the {channel_db} dB "
+                         f"channel are out of range")
+    if not two_taps and tap2 != 0:
+        raise ValueError(f"model_rows: the one-tap codes of the {channel_db} dB channel left tap2 at {tap2}")
+
+
+def mode_result(params, channel_db, codes, two_taps, seed=1):
+    """The link at the best model eye of one tap mode, and the best and adapted codes with the opening ratio,
+    opening and data level at each, the best codes by opening and the best taps at every CTLE code."""
+    link = best_link(params, channel_db, seed=seed, state=DATA, two_taps=two_taps)
+    tables = link.tables
+
+    def at(ctle, tap, tap2=0):
+        index = (ctle, tap, tap2 + TAP2_LIMIT) if two_taps else (ctle, tap)
+        return {"ctle": ctle, "tap": tap, "tap2": tap2, "ratio": float(tables["ratio"][index]),
+                "height_mv": float(tables["height_mv"][index]), "level_mv": float(tables["level_mv"][index])}
+
+    def taps_by(table):
+        if two_taps:
+            return [pick_two(table[ctle:ctle + 1])[1:] for ctle in range(CTLE_CODES)]
+        return [(tap, 0) for tap in best_taps(table)]
+
+    choose = pick_two if two_taps else (lambda table: (*pick(table), 0))
+    return link, {
+        "best": at(*link.best),
+        "best_mv": at(*choose(tables["height_mv"])),
+        "adapted": at(int(codes["ctle"]), int(codes["tap"]), int(codes["tap2"])),
+        "taps_by_ratio": taps_by(tables["ratio"]),
+        "taps_by_mv": taps_by(tables["height_mv"]),
+        "words": int(codes["words"]),
+        "state_words": {step: int(codes["state_words"][step]) for step in TRAINING_STEPS},
+    }
 
 
 def state_shift_pct(data, training):
@@ -194,18 +263,13 @@ def state_shift_pct(data, training):
 
 
 def channel_result(params, channel_db, codes, seed=1):
-    """Best and adapted codes of one channel with their eyes, the data level and the low-band power."""
-    check_codes(channel_db, codes)
-    link = best_link(params, channel_db, seed=seed, state=DATA, two_taps=False)
-    tables = link.tables
-    ctle, tap = int(codes["ctle"]), int(codes["tap"])
-
-    def at(pair):
-        return {"ctle": pair[0], "tap": pair[1], "ratio": float(tables["ratio"][pair]),
-                "height_mv": float(tables["height_mv"][pair]), "level_mv": float(tables["level_mv"][pair])}
+    """Best and adapted codes of one channel in the two-tap mode with their eyes, the data level and the
+    low-band power."""
+    link, result = mode_result(params, channel_db, codes, True, seed)
+    ctle, tap, tap2 = (int(codes[key]) for key in ("ctle", "tap", "tap2"))
 
     # the trained codes' eye with the CTLE as loaded in each detector state
-    eyes = {state: link.eye(ctle, tap, state=state) for state in STATES}
+    eyes = {state: link.eye(ctle, tap, state=state, tap2=tap2) for state in STATES}
     power = detector_code(params, channel_db, codes["trim"], link.clock_phase, seed=seed)
     nyquist = detector_code(params, channel_db, codes["trim"], link.clock_phase, source="bandpass", seed=seed)
     ratio, loss, band = target(codes)
@@ -213,14 +277,7 @@ def channel_result(params, channel_db, codes, seed=1):
     # h1 at the trained codes' own clock, the phase that the data state holds
     link.set_clock_phase(eyes[DATA]["phase_ps"], ctle, DATA)
     h1 = link.first_post_cursor(ctle, DATA)
-    return {
-        "best": at(link.best[:2]),
-        "best_mv": at(pick(tables["height_mv"])),
-        "adapted": at((ctle, tap)),
-        "taps_by_ratio": best_taps(tables["ratio"]),
-        "taps_by_mv": best_taps(tables["height_mv"]),
-        "words": int(codes["words"]),
-        "state_words": {step: int(codes["state_words"][step]) for step in TRAINING_STEPS},
+    return dict(result, **{
         "low_band_code": power,
         "nyquist_code": nyquist,
         "threshold_code": (power * ratio + nyquist * loss) * (1 + band),
@@ -233,46 +290,66 @@ def channel_result(params, channel_db, codes, seed=1):
         "states": {state: {name: float(eyes[state][name]) for name in ("height_mv", "margin_mv", "phase_ps")}
                    for state in STATES},
         "state_shift": state_shift_pct(eyes[DATA], eyes[TRAINING]),
-    }
+    })
 
 
-def model_rows(params, trained):
-    """Figures of the model rows, worst over the channels, and the result of each channel.
+def code_error(result):
+    """Landed against best: the CTLE code's miss and the larger of the two taps' misses."""
+    adapted, best = result["adapted"], result["best"]
+    return (abs(adapted["ctle"] - best["ctle"]),
+            max(abs(adapted["tap"] - best["tap"]), abs(adapted["tap2"] - best["tap2"])))
 
-    trained maps each channel's loss in dB to the codes that the logic found on the model, with the idle
-    figures that the logic measured beside them.
+
+def model_rows(params, trained, trained_one_tap):
+    """Figures of the model rows, worst over the channels, the result of each channel in the two-tap mode and
+    that of each channel in the one-tap mode.
+
+    trained maps each channel's loss in dB to the codes that the logic found on the model in the two-tap mode,
+    with the idle figures that the logic measured beside them, and trained_one_tap to those of the one-tap
+    mode. Every figure but the code errors and words of the one-tap mode and tap_spare_codes is taken in the
+    two-tap mode.
     """
     validate(params)
+    check_tap2(params)
     if not trained:
         raise ValueError("model_rows: no trained channels")
+    if sorted(trained_one_tap) != sorted(trained):
+        raise ValueError(f"model_rows: one-tap channels {sorted(trained_one_tap)} against two-tap channels "
+                         f"{sorted(trained)}")
     compression_mv, _ = compression_point_mv(params)
 
     # every input is checked before the first search
     idle = {}
     for db, codes in trained.items():
-        check_codes(int(db), codes)
+        check_codes(int(db), codes, True)
+        check_codes(int(db), trained_one_tap[db], False)
         idle[db] = logic_idle(int(db), codes)
     channels = {}
+    one_tap = {}
     tones = {}
     for db, codes in trained.items():
         channels[db] = dict(channel_result(params, int(db), codes), idle=idle[db])
+        one_tap[db] = mode_result(params, int(db), trained_one_tap[db], False)[1]
         trim = channels[db]["trim"]
         if trim not in tones:
             tones[trim] = detector_code(params, int(db), trim, 0.0, source="tone")
         channels[db]["tone_code"] = tones[trim]
 
-    def over(function):
-        return {db: function(result) for db, result in channels.items()}
+    def over(function, results=channels):
+        return {db: function(result) for db, result in results.items()}
 
     level = over(lambda result: result["adapted"]["level_mv"])
     largest = worst(level)[1]
     if largest <= 0:
         raise ValueError(f"model_rows: the largest data level is {largest:.1f} mV")
-    figures = {
-        "ctle_code_error": worst(over(lambda result: abs(result["adapted"]["ctle"] - result["best"]["ctle"])))[1],
-        "tap_code_error": worst(over(lambda result: abs(result["adapted"]["tap"] - result["best"]["tap"])))[1],
-        "adapt_words": worst(over(lambda result: result["words"]))[1],
-    }
+    figures = {}
+    for suffix, results in (("", channels), ("_one_tap", one_tap)):
+        figures.update({
+            f"ctle_code_error{suffix}": worst(over(lambda result: code_error(result)[0], results))[1],
+            f"tap_code_error{suffix}": worst(over(lambda result: code_error(result)[1], results))[1],
+            f"adapt_words{suffix}": worst(over(lambda result: result["words"], results))[1],
+        })
+    largest_tap = max(worst(over(lambda result: result["best"]["tap"], results))[1] for results in (channels, one_tap))
     for far_end, suffix in IDLE_SUFFIXES.items():
         figures[f"resume_words{suffix}"] = worst(over(lambda result: result["idle"][far_end]["resume_words"]))[1]
         figures[f"resume_errors{suffix}"] = worst(over(lambda result: result["idle"][far_end]["resume_errors"]))[1]
@@ -282,37 +359,57 @@ def model_rows(params, trained):
         "data_level_max_mv": largest,
         "compression_ratio": compression_mv / largest,
         "dlev_headroom": dlev_full_scale_mv(params) / largest,
-        "tap_spare_codes": TAP_CODES - 1 - worst(over(lambda result: result["best"]["tap"]))[1],
+        "tap_spare_codes": TAP_CODES - 1 - largest_tap,
+        "tap2_spare_codes": TAP2_LIMIT - worst(over(lambda result: abs(result["best"]["tap2"])))[1],
         "thr_headroom_pct": worst(over(lambda result: 100 * max(result["low_band_code"], result["threshold_code"])
                                        / THRESHOLD_FULL_SCALE))[1],
         "eye_state_shift_pct": worst(over(lambda result: result["state_shift"]["largest"]))[1],
     })
-    return figures, channels
+    return figures, channels, one_tap
 
 
-def report_lines(params, channels):
-    """The model bench's log: each channel's codes, eyes, low-band power and idle figures, then the summer's
-    compression point and the dLev full scale."""
-    lines = ["adaptation: channel, CTLE code and tap landed and best, opening ratio and data level (mV) at each, "
-             "clock phase (ps) and h1 (mV) at the landed codes"]
+def codes_text(entry):
+    return f"{entry['ctle']:2d}/{entry['tap']:2d}/{entry['tap2']:+3d}"
+
+
+def adaptation_lines(db, result):
+    adapted, best = result["adapted"], result["best"]
+    return (f"  {db:2d} dB  landed {codes_text(adapted)} best {codes_text(best)}  ratio {adapted['ratio']:.3f} "
+            f"against {best['ratio']:.3f}  level {adapted['level_mv']:.1f} against {best['level_mv']:.1f}")
+
+
+def report_lines(params, channels, one_tap):
+    """The model bench's log: each channel's codes in both tap modes, then its eyes, low-band power and idle
+    figures in the two-tap mode, then the summer's compression point and the dLev full scale."""
+    lines = ["adaptation with two taps: channel, CTLE code, tap and second tap landed and best, opening ratio "
+             "and data level (mV) at each, clock phase (ps) and h1 (mV) at the landed codes"]
     for db, result in channels.items():
-        adapted, best = result["adapted"], result["best"]
-        lines.append(f"  {db:2d} dB  landed {adapted['ctle']:2d}/{adapted['tap']:<2d} best {best['ctle']:2d}/{best['tap']:<2d} "
-                     f"ratio {adapted['ratio']:.3f} against {best['ratio']:.3f}  level {adapted['level_mv']:.1f} "
-                     f"against {best['level_mv']:.1f}  clock {result['clock_phase_ps']:.1f}  h1 {result['h1_mv']:+.1f}")
-    lines.append("training words by step: channel, " + ", ".join(TRAINING_STEPS) + ", total")
-    for db, result in channels.items():
-        steps = result["state_words"]
-        lines.append(f"  {db:2d} dB  " + " ".join(f"{steps[step]:5d}" for step in TRAINING_STEPS) +
-                     f"  {result['words']:5d}")
+        lines.append(adaptation_lines(db, result) + f"  clock {result['clock_phase_ps']:.1f}  "
+                                                    f"h1 {result['h1_mv']:+.1f}")
+    lines.append("adaptation with one tap (tap2_off): channel, codes landed and best, opening ratio and data level "
+                 "(mV) at each")
+    for db, result in one_tap.items():
+        lines.append(adaptation_lines(db, result))
+    for mode, results in (("two taps", channels), ("one tap", one_tap)):
+        lines.append(f"training words by step with {mode}: channel, " + ", ".join(TRAINING_STEPS) + ", total")
+        for db, result in results.items():
+            steps = result["state_words"]
+            lines.append(f"  {db:2d} dB  " + " ".join(f"{steps[step]:5d}" for step in TRAINING_STEPS) +
+                         f"  {result['words']:5d}")
     for db, result in channels.items():
         lines.append(f"channel {db} dB")
-        for name, label in (("best", "best by ratio"), ("best_mv", "best by opening"), ("adapted", "adapted")):
-            entry = result[name]
-            lines.append(f"  {label:16s} ctle {entry['ctle']:2d} tap {entry['tap']:2d}  ratio {entry['ratio']:.3f}  "
-                         f"opening {entry['height_mv']:.1f} mV  data level {entry['level_mv']:.1f} mV")
-        lines.append("  best tap at ctle 0..15 by ratio:   " + " ".join(f"{tap:2d}" for tap in result["taps_by_ratio"]))
-        lines.append("  best tap at ctle 0..15 by opening: " + " ".join(f"{tap:2d}" for tap in result["taps_by_mv"]))
+        for mode, entries in (("two taps", result), ("one tap", one_tap[db])):
+            for name, label in (("best", "best by ratio"), ("best_mv", "best by opening"), ("adapted", "adapted")):
+                entry = entries[name]
+                lines.append(f"  {mode:8s} {label:16s} ctle {entry['ctle']:2d} tap {entry['tap']:2d} tap2 "
+                             f"{entry['tap2']:+3d}  ratio {entry['ratio']:.3f}  opening {entry['height_mv']:.1f} mV  "
+                             f"data level {entry['level_mv']:.1f} mV")
+        for mode, entries in (("two taps", result), ("one tap", one_tap[db])):
+            for name, label in (("taps_by_ratio", "ratio:  "), ("taps_by_mv", "opening:")):
+                taps = entries[name]
+                text = " ".join(f"{tap:2d}/{tap2:+3d}" for tap, tap2 in taps) if mode == "two taps" else \
+                    " ".join(f"{tap:2d}" for tap, _ in taps)
+                lines.append(f"  {mode:8s} best taps at ctle 0..15 by {label} {text}")
         lines.append(f"  low band P {result['low_band_code']:.1f} codes, Nyquist band N {result['nyquist_code']:.1f} "
                      f"codes at the start code, (P*r + N*t)*(1+d) {result['threshold_code']:.1f} codes (r "
                      f"{result['ratio']:.4f}, t {result['loss']:+.4f}, d {result['band']:.4f}, full scale "
@@ -339,7 +436,7 @@ def report_lines(params, channels):
 def idle_variants(params, channel_db, codes):
     """The idle case with the far end on balanced data, at zero differential and at a constant one."""
     link = Link(params, channel_db, state=DATA)
-    phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA)
+    phase = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA, tap2=int(codes.get("tap2", 0)))
     return {far_end: idle_case(params, channel_db, codes, far_end, phase_ps=phase, search_words=5000)
             for far_end in ("prbs", "zero", "ones")}
 
@@ -351,7 +448,7 @@ def bathtub_lines(params, tub):
     band_ghz = 1e3 / (2 * noise["slicer_integration_ps"])
     even, odd = (path[tub["centre"]] for path in tub["paths_log10"])
     return [
-        f"bathtub, {tub['channel_db']} dB channel at ctle {tub['ctle']} tap {tub['tap']}, clock phase "
+        f"bathtub, {tub['channel_db']} dB channel at ctle {tub['ctle']} tap {tub['tap']} tap2 {tub['tap2']:+d}, clock phase "
         f"{tub['phase_ps']:.1f} ps (model estimate)",
         f"  noise at the summer output {tub['noise_rms_mv']:.3f} mV rms: receiver {tub['summer_mv']:.3f} mV at "
         f"this code (line, termination, CTLE and summer), slicer {tub['slicer_mv']:.3f} mV input-referred over "
@@ -371,6 +468,7 @@ def bathtub_record(params, tub):
     """The bathtub and its assumptions, for the plot."""
     return {
         "corner": params["corner"], "channel_db": tub["channel_db"], "ctle": tub["ctle"], "tap": tub["tap"],
+        "tap2": tub["tap2"],
         "offsets_ps": [float(x) for x in tub["offsets_ps"]],
         "ber_log10": [float(f"{x:.6g}") for x in tub["ber_log10"]],
         "ber_log10_centre": tub["ber_log10_centre"], "bathtub_width_ui": tub["bathtub_width_ui"],

@@ -108,7 +108,7 @@ def test_params_without_or_with_garbled_noise_fail():
 
 @pytest.fixture(scope="module")
 def best():
-    link = best_link(nominal_params(), 16)
+    link = best_link(nominal_params(), 16, two_taps=False)
     return {"ctle": link.best[0], "tap": link.best[1]}
 
 

@@ -27,17 +27,33 @@ def params():
 
 @pytest.fixture(scope="module")
 def best(params):
-    return {db: best_link(params, db, two_taps=False).best[:2] for db in (6, 16)}
+    # 6 dB (4, 2, 6) and 16 dB (9, 2, 8) with two taps, 6 dB (4, 2) and 16 dB (10, 0) with one
+    return {db: best_link(params, db).best for db in (6, 16)}
 
 
-def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21)):
+@pytest.fixture(scope="module")
+def best_one(params):
+    return {db: best_link(params, db, two_taps=False).best for db in (6, 16)}
+
+
+def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21), tap2_offsets=(0, 0)):
     trained = {}
-    for (db, (ctle, tap)), offset, count, resumed in zip(best.items(), ctle_offsets, words, resume):
+    for (db, (ctle, tap, tap2)), offset, count, resumed, tap2_offset in zip(best.items(), ctle_offsets, words,
+                                                                            resume, tap2_offsets):
         idle = {"resume_words": resumed, "resume_errors": 0, "resume_bits": 16000, "checker_errors": 0}
-        trained[db] = {"ctle": ctle + offset, "tap": tap, "dlev": 40, "trim": 8, "words": count, "ratio": 40,
-                       "band": 8, "slope": -67, "peak_offset": 0, "tilt_corner": 16, "tilt_loss": 0,
+        trained[db] = {"ctle": ctle + offset, "tap": tap, "tap2": tap2 + tap2_offset, "tap2_off": False, "dlev": 40,
+                       "trim": 8, "words": count, "ratio": 40, "band": 8, "slope": -67, "peak_offset": 0,
+                       "tilt_corner": 16, "tilt_loss": 0,
                        "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 1202},
                        "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
+    return trained
+
+
+def one_tap_codes(best_one, ctle_offsets=(0, 0), words=(2500, 2600)):
+    trained = {}
+    for (db, (ctle, tap, _)), offset, count in zip(best_one.items(), ctle_offsets, words):
+        trained[db] = {"ctle": ctle + offset, "tap": tap, "tap2": 0, "tap2_off": True, "words": count,
+                       "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 70}}
     return trained
 
 
@@ -109,11 +125,13 @@ def test_target_as_det_cal_applies_it():
             target(garbled)
 
 
-def test_rows_take_the_worst_channel_in_either_order(params, best):
+def test_rows_take_the_worst_channel_in_either_order(params, best, best_one):
     for offsets, words, resume in (((0, -2), (3000, 3100), (21, 24)), ((-2, 0), (3100, 3000), (24, 21))):
-        figures, channels = model_rows(params, trained_codes(best, offsets, words, resume))
+        figures, channels, one_tap = model_rows(params, trained_codes(best, offsets, words, resume),
+                                                one_tap_codes(best_one, offsets[::-1], [w - 500 for w in words]))
         assert figures["ctle_code_error"] == 2 and figures["tap_code_error"] == 0
-        assert figures["adapt_words"] == 3100
+        assert figures["ctle_code_error_one_tap"] == 2 and figures["tap_code_error_one_tap"] == 0
+        assert figures["adapt_words"] == 3100 and figures["adapt_words_one_tap"] == 2600
         assert figures["resume_words"] == 24 and figures["resume_words_zero"] == 24
         assert figures["resume_bits"] == 16000 and figures["resume_bits_zero"] == 15984
         assert figures["resume_errors"] == 0
@@ -124,55 +142,102 @@ def test_rows_take_the_worst_channel_in_either_order(params, best):
         assert min(levels) < max(levels)
         assert figures["compression_ratio"] == pytest.approx(ONE_DB_POINT * 900.0 / max(levels))
         assert figures["dlev_headroom"] == pytest.approx(0.9 * 189.0 / max(levels))
-        assert figures["tap_spare_codes"] == 31 - max(tap for _, tap in best.values())
+        assert figures["tap_spare_codes"] == 31 - 2
+        assert figures["tap2_spare_codes"] == 31 - 8
 
         # trim 8 leaves the corner term out, so the thresholds are P r (1 + d)
         powers = [result["low_band_code"] for result in channels.values()]
         assert figures["thr_headroom_pct"] == pytest.approx(100 * max(powers) * 1.25 * 1.125 / THRESHOLD_FULL_SCALE)
-        for db, (ctle, tap) in best.items():
-            assert channels[db]["best"]["ctle"] == ctle and channels[db]["best"]["tap"] == tap
+        for db, (ctle, tap, tap2) in best.items():
+            assert (channels[db]["best"]["ctle"], channels[db]["best"]["tap"], channels[db]["best"]["tap2"]) == \
+                (ctle, tap, tap2)
+        for db, (ctle, tap, _) in best_one.items():
+            assert (one_tap[db]["best"]["ctle"], one_tap[db]["best"]["tap"], one_tap[db]["best"]["tap2"]) == \
+                (ctle, tap, 0)
 
 
-def test_rows_without_the_logic_idle_figures_fail(params, best):
+def test_tap_error_is_the_larger_miss_of_the_two_taps_either_order(params, best, best_one):
+    # the second tap 3 codes off on one channel, the first tap 1 code off on the other
+    for first, second in ((6, 16), (16, 6)):
+        trained = trained_codes(best, (0, 0), tap2_offsets=(-3, 0) if first == 6 else (0, -3))
+        trained[second]["tap"] += 1
+        one = one_tap_codes(best_one)
+        one[first]["tap"] += 4
+        figures, channels, _ = model_rows(params, trained, one)
+        assert figures["tap_code_error"] == 3 and figures["tap_code_error_one_tap"] == 4
+        assert channels[first]["adapted"]["tap2"] == channels[first]["best"]["tap2"] - 3
+
+
+def test_spare_codes_take_the_largest_best_tap_of_either_mode(params, best_one):
+    # a first tap of 9 mV (code 3 at 3 mV) and no second post-cursor: the largest best tap comes from either mode
+    figures, _, _ = model_rows(params, trained_codes({6: (4, 2, 6), 16: (9, 2, 8)}, (0, 0)), one_tap_codes(best_one))
+    assert figures["tap_spare_codes"] == 29
+
+
+def test_rows_refuse_codes_of_the_wrong_mode(params, best, best_one):
+    one = one_tap_codes(best_one)
+    one[16]["tap2"] = 1
+    with pytest.raises(ValueError, match="one-tap codes of the 16 dB channel left tap2 at 1"):
+        model_rows(params, trained_codes(best, (0, 0)), one)
+    for codes, label in ((trained_codes(best, (0, 0)), "two-tap"), (one_tap_codes(best_one), "one-tap")):
+        codes[6]["tap2_off"] = not codes[6]["tap2_off"]
+        arguments = ((codes, one_tap_codes(best_one)) if label == "two-tap" else (trained_codes(best, (0, 0)), codes))
+        with pytest.raises(ValueError, match=f"{label} codes of the 6 dB channel were trained with tap2_off"):
+            model_rows(params, *arguments)
+    two = trained_codes(best, (0, 0))
+    del two[6]["tap2"]
+    with pytest.raises(ValueError, match="hold no tap2"):
+        model_rows(params, two, one_tap_codes(best_one))
+    with pytest.raises(ValueError, match="one-tap channels"):
+        model_rows(params, trained_codes(best, (0, 0)), {6: one_tap_codes(best_one)[6]})
+    bare = copy.deepcopy(params)
+    del bare["summer"]["tap2_mv"]
+    with pytest.raises(ValueError, match="tap2"):
+        model_rows(bare, trained_codes(best, (0, 0)), one_tap_codes(best_one))
+
+
+def test_rows_without_the_logic_idle_figures_fail(params, best, best_one):
     trained = trained_codes(best, (0, 0))
     del trained[16]["idle"]
     with pytest.raises(ValueError, match="16 dB channel hold no idle prbs"):
-        model_rows(params, trained)
+        model_rows(params, trained, one_tap_codes(best_one))
     trained = trained_codes(best, (0, 0))
     del trained[6]["idle"]["zero"]["resume_bits"]
     with pytest.raises(ValueError, match="idle zero resume_bits"):
-        model_rows(params, trained)
+        model_rows(params, trained, one_tap_codes(best_one))
 
 
-def test_rows_without_the_target_or_compression_fail(params, best):
+def test_rows_without_the_target_or_compression_fail(params, best, best_one):
     trained = trained_codes(best, (0, 0))
     del trained[6]["ratio"]
     with pytest.raises(ValueError, match="ratio"):
-        model_rows(params, trained)
+        model_rows(params, trained, one_tap_codes(best_one))
     trained = trained_codes(best, (0, 0))
     del trained[16]["state_words"]["ctle"]
     with pytest.raises(ValueError, match="words of ctle"):
-        model_rows(params, trained)
+        model_rows(params, trained, one_tap_codes(best_one))
     bare = copy.deepcopy(params)
     del bare["summer"]["compression"]
     with pytest.raises(ValueError, match="compression"):
-        model_rows(bare, trained_codes(best, (0, 0)))
+        model_rows(bare, trained_codes(best, (0, 0)), one_tap_codes(best_one))
     with pytest.raises(ValueError, match="no trained"):
-        model_rows(params, {})
+        model_rows(params, {}, {})
 
 
-def test_log_names_every_channel_and_the_best_taps(params, best):
-    _, channels = model_rows(params, trained_codes(best, (0, 0)))
-    text = "\n".join(report_lines(params, channels))
+def test_log_names_every_channel_and_the_best_taps(params, best, best_one):
+    _, channels, one_tap = model_rows(params, trained_codes(best, (0, 0)), one_tap_codes(best_one))
+    text = "\n".join(report_lines(params, channels, one_tap))
     for db in (6, 16):
         assert f"channel {db} dB" in text
-    assert text.count("best tap at ctle 0..15 by ratio") == 2 and text.count("clock tone") == 2
-    assert text.count("best by opening") == 2 and text.count("adapted") == 2
+    assert text.count("two taps best taps at ctle 0..15 by ratio") == 2 and text.count("clock tone") == 2
+    assert text.count("one tap  best taps at ctle 0..15 by ratio") == 2
+    assert text.count("best by opening") == 4 and text.count("adapted  ") == 4
     assert "far end zero: resumed at word 21, 0 errors in 15984 bits" in text
     assert "worst over the channels 6, 16 dB" in text
     assert "lower bound" not in text
-    assert text.count("  6 dB  landed") == 1 and text.count(" 16 dB  landed") == 1
-    assert "  6 dB     95  1928   403  1202   3000" in text
+    assert text.count("  6 dB  landed") == 2 and text.count(" 16 dB  landed") == 2
+    assert "  6 dB  landed  4/ 2/ +6 best  4/ 2/ +6" in text and " 16 dB  landed 10/ 0/ +0 best 10/ 0/ +0" in text
+    assert "  6 dB     95  1928   403  1202   3000" in text and "  6 dB     95  1928   403    70   2500" in text
 
 
 def test_state_shift_of_known_eyes_either_order():
@@ -201,18 +266,18 @@ def awake_louder(params, scales):
     return louder
 
 
-def test_rows_take_the_largest_state_shift_in_either_order(params, best):
-    # at tap 0 with no slicer offset the eye scales with the CTLE, so height and margin move by the factor
+def test_rows_take_the_largest_state_shift_in_either_order(params, best, best_one):
+    # at both taps 0 with no slicer offset the eye scales with the CTLE, so height and margin move by the factor
     codes = {6: 10, 16: 13}
     for scales, expected in (({10: 1.1, 13: 0.8}, 20.0), ({10: 0.75, 13: 1.05}, 25.0)):
         trained = trained_codes(best, (0, 0))
         for db, code in codes.items():
-            trained[db].update(ctle=code, tap=0)
-        figures, channels = model_rows(awake_louder(params, scales), trained)
+            trained[db].update(ctle=code, tap=0, tap2=0)
+        figures, channels, one_tap = model_rows(awake_louder(params, scales), trained, one_tap_codes(best_one))
         for db, code in codes.items():
             shift = channels[db]["state_shift"]
             assert shift["height_mv"] == pytest.approx(100 * abs(scales[code] - 1), rel=1e-3)
             assert shift["margin_mv"] == pytest.approx(100 * abs(scales[code] - 1), rel=1e-3)
         assert figures["eye_state_shift_pct"] == pytest.approx(expected, rel=1e-3)
-        text = "\n".join(report_lines(params, channels))
+        text = "\n".join(report_lines(params, channels, one_tap))
         assert text.count("detector awake (training)") == 2 and text.count("awake against asleep") == 2

@@ -325,3 +325,19 @@ def test_second_tap_sign_that_does_not_swap_fails(tmp_path):
 
     with pytest.raises(CharacterisationError, match="sign high"):
         characterise.summer_tap(RecordingBench(tmp_path, tap_files(sign_high=-0.002)), {})
+
+
+def test_decks_connect_every_port_of_the_tap_cells(tmp_path):
+    from netlist_text import instances
+    from test_model_noise import RecordingBench
+
+    analog = Path(__file__).parent.parent / "analog"
+    bench = RecordingBench(tmp_path, tap_files())
+    characterise.summer_tap(bench, {})
+    decks = [characterise.receiver_lines(1.8)] + [body for body, _, _ in bench.decks.values()]
+    for cell in ("dfe_half", "tap_dac", "tap2_dac"):
+        ports = subckt_ports(analog / f"{cell}.sp", cell)
+        found = [words for deck in decks for words in instances(deck, cell)]
+        assert found and all(len(words) == len(ports) for words in found)
+    half = dict(zip(subckt_ports(analog / "dfe_half.sp", "dfe_half"), instances(bench.decks["tap"][0], "dfe_half")[0]))
+    assert (half["itap2"], half["sign"], half["d"], half["db"]) == ("itap2", "tqs", "q", "qb")
