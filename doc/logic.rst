@@ -472,6 +472,14 @@ summer with a second post-cursor of exactly −4 steps, the tap averaged −3.86
 tracking without hysteresis and −3.77 with 4 mV. Pairs taken without the condition on e(n−2), and a plain
 vote on every one, averaged −4.01 without hysteresis and −3.03 and −3.06 with it, a whole step off.
 
+On the link model the condition does not cancel the move. With the CTLE held at the best two-tap eye of the
+16 dB channel (code 10, taps 1 and +5) and the clock at its centre, the second tap averaged 3.89 steps over
+3,000 words of tracking without hysteresis and 4.53 with 4 mV, where unconditioned pairs averaged 4.43 and
+3.79. Selecting the high members by e(n−2) also selects their earlier residual ISI, which the model's longer
+pulse carries into the voted sample, so the condition adds a bias of its own that changes with the hysteresis.
+The hysteresis case fails for this reason (4 without hysteresis, 5 with 4 mV), and the vote needs another form
+that moves no threshold and selects no sample by an earlier error decision.
+
 The second tap is held as a sign and a 5-bit magnitude and steps through zero one code at a time, from +1
 to 0 and then to −1, so the sign is never high with the magnitude at 0. A positive tap subtracts a positive
 second post-cursor, as the first tap does. With ``tap2_off`` set the loop holds it at zero and the outputs
@@ -696,15 +704,19 @@ phase and codes (``clock_moves``) and, for each far end, the figures below.
 Results
 -------
 
-The logic bench was run in Icarus against the link model with ``tests/cases/model_params_tt.json``, the
-typical-corner characterisation of the present design with the extracted dfe_half, the CTLE in both detector
-states and the detector read on one instance of the lane's own detector (written by the model bench,
-``signoff sim signoff/lane.toml model --corner tt`` on commit c92f83a, which names its generator in the file).
-Run on commit d73a84c (``.venv/bin/python tb/logic_bench.py``), the logic bench on the same parameters
-reported ``failures = 0``, ``passed = 24`` and ``reset_unknowns = 0``. The training case lands every channel
-on the best model eye's CTLE code, with the tap within one step of the best, and the trim on the tone peak
-(code 6, δ = −1/16) on every channel. The bench's clock follows the eye centre of the codes in use (Link
-model, section Clock). The table gives the training case's figures with the reset values of TARGET and TILT.
+The two-tap cases need the second tap's weights in the parameters (``summer.tap2_mv``), which
+``tests/cases/model_params_tt.json`` does not yet hold. The logic bench was therefore run in Icarus against the
+link model with the typical-corner parameters that the model bench writes with the second tap
+(``signoff sim signoff/lane.toml model --corner tt`` on commit d2f11e8, the file named in ``TRAIN_PARAMS``).
+On commit d2f11e8 it reported ``failures = 1``, ``passed = 27`` and ``reset_unknowns = 0``. The failed case is
+the second tap under hysteresis (see Tap loop). On ``tests/cases/model_params_tt.json`` the training, idle
+resume and hysteresis cases fail, because the model refuses a second tap without its weights.
+
+The training case lands every channel on the best two-tap eye's CTLE code, with both taps within one step of
+the best, and the trim on the tone peak (code 6, δ = −1/16). The second tap lands one step below the best on
+four of the six channels. The bench's clock follows the eye centre of the codes in use (Link model, section
+Clock). The table gives the training case's figures with the reset values of TARGET and TILT, and the one-tap
+mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same model bench run.
 
 .. list-table:: Training on the model, typical parameters, r = 20/32, d = 12/64, c = 14/512, t = 12/512
    :header-rows: 1
@@ -712,64 +724,70 @@ model, section Clock). The table gives the training case's figures with the rese
    * - Channel (dB)
      - CTLE (best)
      - Tap (best)
+     - Tap2 (best)
      - dLev
-     - P
-     - N
+     - P, N
      - thr_hi, thr_lo
      - Words
+     - One tap (best), words
    * - 6
      - 5 (5)
-     - 1 (1)
+     - 0 (1)
+     - +3 (+4)
      - 26
-     - 75
-     - 73
-     - 53, 37
-     - 3,485
+     - 76, 73
+     - 54, 37
+     - 3,406
+     - 5/0 (5/1), 3,006
    * - 8
      - 6 (6)
      - 0 (0)
+     - +5 (+5)
      - 24
-     - 63
-     - 47
+     - 63, 47
      - 44, 30
-     - 3,405
+     - 3,326
+     - 6/0 (6/1), 2,926
    * - 10
      - 7 (7)
      - 0 (0)
+     - +5 (+5)
      - 23
-     - 55
-     - 30
+     - 54, 30
      - 38, 26
-     - 3,325
+     - 3,246
+     - 7/0 (7/0), 2,846
    * - 12
      - 8 (8)
      - 0 (0)
+     - +5 (+6)
      - 21
-     - 47
-     - 20
-     - 33, 22
-     - 3,405
+     - 46, 19
+     - 32, 22
+     - 3,326
+     - 8/0 (8/0), 2,926
    * - 14
      - 9 (9)
      - 0 (1)
+     - +5 (+6)
      - 20
-     - 41
-     - 13
-     - 28, 19
-     - 3,485
+     - 39, 13
+     - 27, 19
+     - 3,406
+     - 9/0 (9/1), 3,006
    * - 16
      - 10 (10)
-     - 0 (1)
-     - 20
-     - 35
-     - 8
+     - 1 (1)
+     - +4 (+5)
+     - 19
+     - 35, 8
      - 24, 17
-     - 3,565
+     - 3,486
+     - 10/1 (10/1), 3,086
 
 The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after training on every
-channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, on every channel
-at every corner and for both far ends (``signoff sim signoff/lane.toml model`` at each corner on commit
-d73a84c).
+channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, for both far ends
+(``signoff sim signoff/lane.toml model --corner tt`` on commit d2f11e8, the other corners not run).
 
 Physical design
 ---------------
