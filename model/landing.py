@@ -2,9 +2,9 @@ import numpy as np
 
 from model import eye as measure
 from model.detector import BAND_STEPS, Detector, interpolated_peak, square_law, window_db
-from model.link import CURSORS, PRE
-from model.params import CTLE_CODES, DATA, TRAINING
-from model.search import best_link
+from model.link import CURSORS, PRE, Link
+from model.params import CTLE_CODES, DATA, TAP2_LIMIT, TRAINING
+from model.search import best_link, pick_two
 
 RATIO_STEPS = 32
 START_CODE = 7
@@ -85,10 +85,11 @@ def pattern_samples(link, kind, ctle, trim=0, state=DATA):
     return measure.isi_samples(pulse, link.per_ui, phases, link.symbols, PRE, CURSORS).ravel()
 
 
-def channel_levels(params, channel_db, trim):
+def channel_levels(params, channel_db, trim, two_taps=True):
     """Settled detector levels of one channel: the Nyquist band at every CTLE code and the low band at the
-    start code, with the CTLE as loaded in training, and the best model eye of the data state."""
-    link = best_link(params, channel_db, state=TRAINING, two_taps=False)
+    start code, with the CTLE as loaded in training, and the best model eye of the data state in one tap
+    mode."""
+    link = best_link(params, channel_db, state=TRAINING, two_taps=two_taps)
     detector = link.detector
     nyquist = np.array([np.mean(detector.square(pattern_samples(link, "bandpass", code, trim, TRAINING), False))
                         for code in range(CTLE_CODES)])
@@ -97,13 +98,14 @@ def channel_levels(params, channel_db, trim):
             "ratio": link.tables["ratio"], "level_mv": link.tables["level_mv"]}
 
 
-def corner_levels(params, channels=CHANNELS):
-    """Tone-peak trim with its offset and the settled levels of every channel at one corner."""
+def corner_levels(params, channels=CHANNELS, two_taps=True):
+    """Tone-peak trim with its offset and the settled levels of every channel at one corner, with the best
+    eyes of one tap mode."""
     detector = Detector(params)
     trim, offset = interpolated_peak(detector.tone_mv ** 2)
     return {"corner": params.get("corner", "?"), "trim": trim, "offset": offset,
             "peak_offset": peak_offset_code(offset), "detector": detector,
-            "channels": {db: channel_levels(params, db, trim) for db in channels}}
+            "channels": {db: channel_levels(params, db, trim, two_taps) for db in channels}}
 
 
 def land(levels, ratio, band, corner=0, loss=0):
@@ -123,15 +125,24 @@ def land(levels, ratio, band, corner=0, loss=0):
     return rows
 
 
+def best_taps_at(ratio, code):
+    """Best taps at one CTLE code of a table of one tap mode: (tap,) for one tap, (tap, tap2) for two."""
+    ratio = np.asarray(ratio, dtype=float)
+    if ratio.ndim == 3:
+        return pick_two(ratio[code:code + 1])[1:]
+    return (measure.best_index(ratio[code]),)
+
+
 def misses(corners, ratio, band, corner=0, loss=0):
-    """Landed less best CTLE code, and the best tap at the landed code less the best tap, of every channel of
-    the given corners."""
+    """Landed less best CTLE code, and the best taps at the landed code less the best taps (the larger miss of
+    the two in the two-tap mode, with its sign), of every channel of the given corners."""
     found = []
     for levels in corners:
         for db, row in land(levels, ratio, band, corner, loss).items():
             channel = levels["channels"][db]
-            tap = measure.best_index(channel["ratio"][row["landed"]])
-            found.append((row["landed"] - row["best"], tap - channel["best"][1]))
+            taps = best_taps_at(channel["ratio"], row["landed"])
+            errors = [tap - best for tap, best in zip(taps, channel["best"][1:])]
+            found.append((row["landed"] - row["best"], max(errors, key=abs)))
     return found
 
 
@@ -160,10 +171,10 @@ def fit(corners, band, ratios=range(8, 64), corner_terms=range(-48, 49, 2), loss
             "loss": loss, "ties": len(ties)}
 
 
-def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
-    """Best code, detector ratio and landed code of every channel at one corner of the model, with the
-    deviation of each band from square law at the landed code."""
-    levels = corner_levels(params, channels)
+def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS, two_taps=True):
+    """Best code of one tap mode, detector ratio and landed code of every channel at one corner of the model,
+    with the deviation of each band from square law at the landed code."""
+    levels = corner_levels(params, channels, two_taps)
     detector = levels["detector"]
     law = {name: square_law(detector.curves[name]) for name in ("squarer_bp", "squarer_lp")}
     landed = land(levels, ratio, band, corner, loss)
@@ -172,7 +183,7 @@ def adaptation(params, ratio, band, corner=0, loss=0, channels=CHANNELS):
         row = landed[db]
         ratio_db = 10 * np.log10(channel["nyquist_mv"] / channel["low_mv"])
         best = row["best"]
-        link = best_link(params, db, state=TRAINING, two_taps=False)
+        link = Link(params, db, phase_ps=0.0, state=TRAINING)
         deviation = {}
         for kind, name in (("bandpass", "squarer_bp"), ("lowpass", "squarer_lp")):
             wave = pattern_samples(link, kind, row["landed"], levels["trim"], TRAINING)
@@ -194,8 +205,9 @@ def main(arguments):
     parser.add_argument("--corner", type=int, default=0, help="corner term in 1/512 per trim code")
     parser.add_argument("--loss", type=int, default=0, help="loss term in 1/512 of the Nyquist code")
     parser.add_argument("--fit", action="store_true", help="fit r and both terms over the corners given")
+    parser.add_argument("--one-tap", action="store_true", help="against the one-tap best eye (tap2_off)")
     args = parser.parse_args(arguments)
-    corners = [corner_levels(json.loads(open(path).read())) for path in args.params]
+    corners = [corner_levels(json.loads(open(path).read()), two_taps=not args.one_tap) for path in args.params]
     if args.fit:
         found = fit(corners, args.band)
         print(f"fit over {', '.join(levels['corner'] for levels in corners)}: r {found['ratio']}/32, corner term "

@@ -85,3 +85,24 @@ def test_fit_lands_two_corners_of_different_trim():
     assert found["corner"] > 0
     assert found["outside"] == 0
     assert misses(corners, found["ratio"], 12, found["corner"], found["loss"]) == [(0, 0)] * 4
+
+
+def two_tap_levels(best_codes, taps_elsewhere):
+    # the one-tap corner with three-dimensional tables: best taps (2, -3) at the best code and taps_elsewhere
+    # (first tap, second tap) at every other code
+    levels = corner_levels(8, best_codes)
+    for db, channel in levels["channels"].items():
+        best = channel["best"][0]
+        ratio = np.zeros((16, 32, 63))
+        ratio[:, taps_elsewhere[0], taps_elsewhere[1] + 31] = 1.0
+        ratio[best, 2, -3 + 31] = 2.0
+        channel.update(best=(best, 2, -3), ratio=ratio)
+    return levels
+
+
+@pytest.mark.parametrize("taps_elsewhere, miss", [((2, 1), 4), ((7, -2), 5), ((0, -3), -2), ((2, -3), 0)])
+def test_two_tap_miss_is_the_larger_of_the_two_taps(taps_elsewhere, miss):
+    levels = two_tap_levels({6: 5, 10: 7}, taps_elsewhere)
+    assert misses([levels], 18, 12) == [(2, miss), (2, miss)]
+    # landed on the best code, both taps are the best
+    assert misses([two_tap_levels({6: 7, 10: 9}, taps_elsewhere)], 18, 12) == [(0, 0), (0, 0)]
