@@ -31,21 +31,35 @@ The summer output at the sampling instant of bit m, on path P with sampling offs
 
    y_m = g\Big(\sum_{k=-8}^{55} s_{m-k}\,p_c(kT+\varphi_P) - \beta_m \sum_k p_c(kT+\varphi_P)\Big)
          - w_{tap}\left[f_m q_{m-1} + (1-f_m)\,q_{m-3}\right]
+         - w_2\left[f_{2,m} q_{m-2} + (1-f_{2,m})\,q_{m-4}\right]
 
-where s is ±1 (0 for a far end at zero differential), q is the other path's latched decision, g is the
-chain's static large-signal curve (summer output against its small-signal straight line), and
+where s is ±1 (0 for a far end at zero differential), q is a latched decision (q_m−1 and q_m−3 the other
+path's, q_m−2 and q_m−4 the path's own), g is the chain's static large-signal curve (summer output against its
+small-signal straight line), and
 
 .. math::
 
    f_m = 1 - e^{-(T + \varphi_P - \varphi_{P'} - t_{cq,m-1} - t_{tap})/\tau_{tap}},\qquad
+   f_{2,m} = 1 - e^{-(2T - t_{cq,m-2} - t_{tap2})/\tau_{tap2}},
+
+.. math::
+
    \beta_m = a\,\beta_{m-1} + (1-a)\,s_{m-1},\quad a = e^{-T/\tau_c}.
+
+The second tap's input is the path's own data slicer, which decided bit m−2 one clock period before it samples
+bit m, so its decision has had 2T less its clock to output and the tap's delay to settle, with no skew
+between the paths in it. Its weight w₂ is signed like the model's code c2 (−31 to 31): ``tap2_mv[c2]`` for
+c2 ≥ 0, which subtracts d(n−2) as the first tap subtracts d(n−1), and −``tap2_mv_negative[−c2]`` for c2 < 0,
+the sign bit high. The logic's TAP2 register holds the magnitude and the sign, and c2 = 0 is always taken with
+the sign low, where the weight is zero, so at c2 = 0 every result is that of the one-tap model.
 
 β is the baseline that the board coupling capacitors take from the data, so a static line during idle moves
 the threshold on the data that follows. t_cq of a decision is read from the slicer's resolution curve at
 that decision's own overdrive. The data slicer decides the sign of y_m − V_os − V_h d, where d is its own
 previous decision (±1) and V_h its hysteresis. Where the resolution curve gives a time longer than one UI,
 the latch keeps its previous state, and the tap keeps it too. The error slicer decides the sign of
-y_m − g_thr V_dlev(code) − V_os − V_h e with its own previous decision e.
+y_m − g_thr V_dlev(code) − V_os − V_h e with its own previous decision e. ``Link.step`` takes the second tap
+as ``tap2``.
 
 The detector samples its input eight times a UI. Each sample x_j goes through the measured squarer curve
 and a one-pole integrator,
@@ -67,8 +81,8 @@ The bench clock phase θ is the mid-swing time of the clk0 source, modulo 1,250 
 φ_e = θ + d_e and the odd path at φ_o = φ_e + d_o − d_e, where d_e and d_o are the delays from the bench
 source to ck_e and ck_o with two slicers and the clock wire on each. The summer delay is part of H_sum, so
 both delays are inside the sampling instant (design review finding 3). ``Link.clock_phase_ps`` returns the θ
-that puts the slicer clock edge at the centre of the eye of the given codes, or else of the codes last stepped
-or the best codes. A link made without a phase has its clock at the eye of CTLE code 8 and tap 0, and
+that puts the slicer clock edge at the centre of the eye of the given codes (both taps), or else of the codes
+last stepped or the best codes. A link made without a phase has its clock at the eye of CTLE code 8 and tap 0, and
 ``model.search.best_link`` returns one with its clock at the best model eye.
 
 The lane's clocking requirement is a clock at the centre of the eye of the codes in use, where a
@@ -108,9 +122,9 @@ because the summer compresses the short channels' eyes at the higher codes, whos
 few millivolts over some 100 ps, and the phase of their largest opening jumps across that span from code to
 code (Design failures, Eye centre on a compressed eye).
 
-``Link.eye(ctle, tap)`` evaluates one PRBS7 period on both paths with correct decisions in the tap, with the
-clock at the centre, and reads the summer output at offsets of ±0.5 UI around each path's clock edge, with
-the tap switching at its own time.
+``Link.eye(ctle, tap, tap2=0)`` evaluates one PRBS7 period on both paths with correct decisions in both taps,
+with the clock at the centre, and reads the summer output at offsets of ±0.5 UI around each path's clock edge,
+with each tap switching at its own time.
 
 .. list-table:: Eye figures
    :header-rows: 1
@@ -128,6 +142,33 @@ the tap switching at its own time.
    * - phase_ps
      - bench clock phase θ of that clock placement
 
+Error record
+------------
+
+``Link.error_record(bits, ctle, tap, tap2, dlev, phase_ps, state)`` gives the model's side of a transistor
+run of a given bit sequence, for comparing the error slicers bit by bit. The source is that of the lane deck:
+zero differential for four UI (two clock periods) from time zero, then bits[0] onwards, one UI apart, and
+the last bit held after the end. The clock is placed at θ = ``phase_ps`` as ``Link.set_clock_phase`` places it,
+so bit k is sampled at k T + φ_e on the even path for even k and at k T + φ_o on the odd path for odd k. The
+slicers start in the state of a new link and decide through the rest, as the deck's slicers do, and both taps
+act on their own decisions with the timing of ``Link.step``. The link's own state is left untouched.
+
+.. list-table:: Error record, entry k of each list for bits[k]
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - path
+     - ``even`` or ``odd``
+   * - summer_mv
+     - y_k at the sampling instant, both taps subtracted
+   * - data, error
+     - the data and error slicers' decisions (1 for a one)
+   * - error_mv
+     - y_k less the error slicer's threshold g_thr V_dlev(code) + V_os, without the hysteresis
+
+It also returns ``threshold_mv`` and the sampling instants φ_e and φ_o (``sample_ps``).
+
 Best model eye
 --------------
 
@@ -144,10 +185,23 @@ search in millivolts would rank gain rather than equalisation. The ratio is what
 of its slicers would see. It is also the aim of "Creating an Adaptive CTLE AMI Model" (section Define a
 Reference Equalized Channel Response), which equalises every channel towards one reference response.
 
-``model.search.best_link(params, channel_db, seed, state)`` searches once and returns a link with its clock at
-the best eye, the codes as ``best`` and the tables of height, data level and ratio over every code and tap as
-``tables``. The search and the clock placement are made in the data state, and ``state`` only sets the state
-in which the link then steps. ``Link`` itself never searches.
+``model.search.best_link(params, channel_db, seed, state, two_taps=True)`` searches once and returns a link
+with its clock at the best eye, the codes (ctle, tap, tap2) as ``best`` and the tables of height, data level and
+ratio as ``tables``. The search and the clock placement are made in the data state, and ``state`` only sets the
+state in which the link then steps. ``Link`` itself never searches. With ``two_taps`` false the search is the
+one-tap search above, tap2 is 0 and the tables hold CTLE codes by taps. ``model.search.best`` returns the codes
+alone.
+
+With two taps the search covers every CTLE code, first tap and second tap (16 × 32 × 63 points) at the centre of
+each one's own eye, and the tables hold CTLE codes by first taps by second taps, the second tap's index being
+its code plus 31. On a tie the lowest CTLE code wins, then the smallest first tap, then the smallest magnitude
+of the second tap, then the positive sign. The search is exact but does not sweep the bits for each pair of
+taps. Both taps subtract one value from every bit that shares d(n−1), d(n−2), d(n−3) and d(n−4), so at every
+phase of the sweep each of those 16 classes keeps its lowest one, its highest zero and the sum of its ones, and
+each pair of taps takes its openings, data level and clock from the classes (``Link.openings_two``). The
+openings and clocks equal those of a sweep over the bits, and the levels differ from it by rounding alone. At
+a second tap of 0 the tables are those of the one-tap search. The search takes about 1 CPU s a channel, the
+one-tap search about 0.25 s.
 
 Landing and the target's fit
 ----------------------------
@@ -159,11 +213,13 @@ successive approximation reads them. The loop steps up while below thr_lo and do
 stops at the first reversal on the higher code, as ctle_loop does. ``python -m model.landing PARAMS... --band
 d --fit`` searches r, the corner term and the loss term over the given corners' channels. Each channel's tap
 is taken as the best tap at its landed code, and the score is the number of channels more than a step from
-the best eye in code or tap, then the worst and the summed code misses. Of the settings that tie, the one
+the best eye in code or tap, then the worst and the summed code misses. The fit is made against the two-tap
+best eye unless ``--one-tap`` is given, and a two-tap channel's tap miss is the larger of the two taps' misses,
+each against the best taps at its landed code. Of the settings that tie, the one
 nearest their centroid is kept, so the fit lies in the middle of the region that lands every channel alike.
 With ``--ratio``, ``--corner`` and ``--loss`` it prints the landing of every channel for given registers.
 The reset values of TARGET and TILT come from this fit over the four signed-off corners (Design failures,
-section Adaptation). Because one corner reads one band-pass trim on every channel, the corner term can only
+section Adaptation), one set for each tap mode. Because one corner reads one band-pass trim on every channel, the corner term can only
 be fitted across corners.
 
 Detector states
@@ -270,16 +326,20 @@ Model bench
 -----------
 
 ``benches/lane.py model`` characterises the blocks at its corner, trains the logic on the model for every
-channel through ``tb/train.py`` and searches each channel once. It prints the figures below, each the worst
-over the six channels, and ``model_cpu_s``, the CPU time of the bench with its ngspice and training runs
-(see Characterisation time).
+channel in both tap modes through ``tb/train.py`` (with two taps, and with ``--tap2-off`` for one) and searches
+each channel once in each mode. It prints the figures below, each the worst over the six channels, and
+``model_cpu_s``, the CPU time of the bench with its ngspice and training runs (see Characterisation time). The
+one-tap codes and log go beside the two-tap ones with ``_one_tap`` in their names. The bench fails when a
+mode's codes say they were trained in the other mode, or when the one-tap codes hold a second tap other
+than 0.
 Its log (the lines that start with ``#``, also written to ``model_log.txt`` in the run folder) opens with a
-table of every channel: the landed and the best CTLE code and tap, the opening ratio and data level at each,
-and the clock phase and h1 at the landed codes, followed by the training words by step. It then gives for
-every channel the best codes by ratio and by opening and the adapted codes, each with its ratio, opening and
-data level, the best tap at every CTLE code by ratio and by opening, the low-band power, the eye height,
-sampling margin and clock phase at the trained codes in both detector states with their relative change, and
-the logic's idle figures. It ends with the bathtub of the 16 dB channel and the noise and jitter that it
+table of every channel in the two-tap mode: the landed and the best CTLE code, tap and second tap, the opening
+ratio and data level at each, and the clock phase and h1 at the landed codes. The same table of the one-tap
+mode and the training words by step in each mode follow. It then gives for every channel, in each mode, the
+best codes by ratio and by opening and the adapted codes, each with its ratio, opening and data level, and the
+best taps at every CTLE code by ratio and by opening, then, in the two-tap mode, the low-band power, the eye
+height, sampling margin and clock phase at the trained codes in both detector states with their relative
+change, and the logic's idle figures. It ends with the bathtub of the 16 dB channel and the noise and jitter that it
 assumes, and the bench writes the bathtub to ``bathtub.json`` in the run folder, from which
 ``benches/plot_bathtub.py RUN_FOLDER OUT_PNG`` draws the figure.
 
@@ -289,9 +349,12 @@ assumes, and the bench writes the bathtub to ``bathtub.json`` in the run folder,
    * - Figure
      - Definition
    * - ctle_code_error, tap_code_error
-     - distance of the adapted code from the best model eye
+     - distance of the adapted code from the best model eye in the two-tap mode, the larger of the two taps'
+       distances for tap_code_error
    * - adapt_words
-     - words from the start of training to the data state
+     - words from the start of training to the data state in the two-tap mode
+   * - ctle_code_error_one_tap, tap_code_error_one_tap, adapt_words_one_tap
+     - the same in the one-tap mode, against the one-tap best eye
    * - resume_words, resume_errors, resume_bits
      - idle figures that the logic measures on the model while driving pd (100 µs of idle with the far end on
        balanced data), written by ``tb/train.py`` beside the trained codes, with the fewest compared bits for
@@ -306,7 +369,9 @@ assumes, and the bench writes the bathtub to ``bathtub.json`` in the run folder,
    * - dlev_headroom
      - g_thr V_dlev(63) + V_os over data_level_max_mv
    * - tap_spare_codes
-     - 31 less the largest best tap
+     - 31 less the largest best first tap of either mode
+   * - tap2_spare_codes
+     - 31 less the largest magnitude of the best second tap
    * - thr_headroom_pct
      - the larger of P and (P·r + N·t)·(1 + d) as a percentage of threshold DAC code 255
    * - eye_state_shift_pct
@@ -314,13 +379,14 @@ assumes, and the bench writes the bathtub to ``bathtub.json`` in the run folder,
        against asleep and taken against the data state, largest over the channels (no row judges it)
    * - ber_log10_centre, bathtub_width_ui
      - log10 of the bit error ratio estimated at the eye centre, and the width of the bathtub at 1e-12, on
-       the 16 dB channel at its trained codes (see Noise, jitter and bit error ratio; estimates that no row
+       the 16 dB channel at its two-tap trained codes (see Noise, jitter and bit error ratio; estimates that no row
        judges)
    * - noise_rms_mv, jitter_rms_ps
      - the Gaussian noise at the summer output and the larger random jitter of ck_e and ck_o that the
        estimate assumes
 
-The bench fails when a channel's trained codes lack the logic's idle figures. Where the compression sweep
+The idle figures, data levels, headroom ratios, thr_headroom_pct and eye_state_shift_pct are taken in the
+two-tap mode. The bench fails when a channel's trained codes lack the logic's idle figures. Where the compression sweep
 never falls by 1 dB, the largest output of the sweep stands in as a lower bound and the log says so. P is the
 low-band power in threshold DAC codes, computed without clamping: the median integrator level over 128 words
 after 48 words of settling, with lf set at CTLE code 7 and the trained trim, less V_dac and the comparator
@@ -490,7 +556,7 @@ Parameters and their benches
      - 100 nF times the source, the 16 dB line's DC resistance and the real part of the pad impedance at 1 MHz
    * - ctle.codes, codes_training: pad to CTLE output
      - ``ctle``: AC at every code (40 points a decade, put on the grid in log magnitude and phase) with
-       rx_term, both dfe_half paths with their tap DACs and the lane's detector (analog/detector.sp, comparator
+       rx_term, both dfe_half paths with their tap DACs (the second tap at code 0, sign low) and the lane's detector (analog/detector.sp, comparator
        clock stopped) as load, pads driven around the termination's own common mode, once with det_pd high
        (``codes``) and once with det_pd low (``codes_training``); the bench fails unless the detector's own
        awake line and tail bias show the state it was set to
@@ -503,11 +569,17 @@ Parameters and their benches
      - ``tap``: the end of a 12 ns hold of every tap code in the same transient, q high on fbp, against code 0
        (the bench fails if the output still moves by 0.3 mV in the last 4 ns of a hold);
        ``tap_step``: a 30 ps rail-to-rail step on fbp/fbn at the top code, fitted at its 50 % and 90 % points
+   * - summer.tap2_mv, tap2_mv_negative, tap2_delay_ps, tap2_tau_ps
+     - ``tap``: after the first tap's codes, a 12 ns hold of every second-tap magnitude with the sign low and
+       then high, first tap at code 0 and dfe_half's d and db held at VDD and 0 by the bench (its slicer clock
+       is stopped), each sign against its own code 0, the sign-high weights as positive numbers (the bench
+       fails if the top code of either sign moves the output the wrong way); ``tap2_step``: the same step on
+       d/db at magnitude 31 with the sign low
    * - slicer (offset, hysteresis, threshold gain, clock to output, resolution curve)
      - ``ramps``: slow input ramps, one step a clock cycle, rising and falling for the offset and hysteresis
        (±12 mV) and rising for the threshold pair against 60 mV; ``slicer``: overdrives from 1 mV to
        300 mV beyond the switching point, from the bench clock edge to the latch output's mid swing, outputs
-       loaded by a summer's tap pair
+       loaded by a summer's first-tap pair and second-tap pair with their DACs at full code
    * - clock.delay_e_ps, delay_o_ps
      - ``slicer``: clk_buf from 50 ohm sources with 50 ps edges, two slicers on each output
    * - dlev.mv
