@@ -556,8 +556,9 @@ Parameters and their benches
      - 100 nF times the source, the 16 dB line's DC resistance and the real part of the pad impedance at 1 MHz
    * - ctle.codes, codes_training: pad to CTLE output
      - ``ctle``: AC at every code (40 points a decade, put on the grid in log magnitude and phase) with
-       rx_term, both dfe_half paths with their tap DACs (the second tap at code 0, sign low) and the lane's detector (analog/detector.sp, comparator
-       clock stopped) as load, pads driven around the termination's own common mode, once with det_pd high
+       rx_term, both dfe_half paths with their tap DACs (the second tap at code 0, sign low) and the lane's
+       detector (analog/detector.sp, comparator clock stopped) as load, pads driven around the termination's
+       own common mode, once with det_pd high
        (``codes``) and once with det_pd low (``codes_training``); the bench fails unless the detector's own
        awake line and tail bias show the state it was set to
    * - summer.main, main_training
