@@ -216,7 +216,8 @@ class Link:
         return self._pulses[key]
 
     def _tap_terms(self, tap, offsets_ps=(0.0,), tap2=0):
-        """Both taps at the summer output for each path, offsets_ps from its own clock edge, with right decisions.
+        """Each tap at the summer output for each path, offsets_ps from its own clock edge, with right decisions,
+        as (first, second) a path.
 
         The first tap follows the other path's decision of one bit before, the second the path's own decision
         of two bits before, which its slicer made one clock period earlier.
@@ -226,17 +227,20 @@ class Link:
         previous, older = self._previous
         own, own_older = self._own
         offsets_ps = np.asarray(offsets_ps, dtype=float)
+        elapsed = 2 * self.ui + offsets_ps - self.clk_to_q_ps - (self.tap2_delay_ps if weight2 else 0.0)
+        fraction = np.array([self.tap2_fraction(time) for time in elapsed]) if weight2 else np.ones(elapsed.size)
+        second = weight2 * (fraction[:, None] * own + (1 - fraction[:, None]) * own_older)
         terms = []
         for skew in (self.delay_e - self.delay_o, self.delay_o - self.delay_e):
             elapsed = self.ui + skew + offsets_ps - self.clk_to_q_ps - self.tap_delay_ps
             fraction = np.array([self.tap_fraction(time) for time in elapsed])
-            term = weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older)
-            if weight2:
-                elapsed = 2 * self.ui + offsets_ps - self.clk_to_q_ps - self.tap2_delay_ps
-                fraction = np.array([self.tap2_fraction(time) for time in elapsed])
-                term = term + weight2 * (fraction[:, None] * own + (1 - fraction[:, None]) * own_older)
-            terms.append(term)
+            terms.append((weight * (fraction[:, None] * previous + (1 - fraction[:, None]) * older), second))
         return terms
+
+    def _less_taps(self, even, odd, tap, offsets_ps=(0.0,), tap2=0):
+        """Summer output of each path less both taps, the second subtracted first, as the class search does."""
+        (first_even, second_even), (first_odd, second_odd) = self._tap_terms(tap, offsets_ps, tap2)
+        return (even - second_even) - first_even, (odd - second_odd) - first_odd
 
     def heights(self, ctle, state=DATA):
         """Eye height at every tap code for one CTLE code, the same figure as eye() gives."""
@@ -319,41 +323,44 @@ class Link:
         centre, reach = self._windows()
         ones = self.symbols > 0
         history = [pattern > 0 for pattern in (*self._previous, *self._own)]
-        classes = 8 * history[0] + 4 * history[1] + 2 * history[2] + history[3]
-        signs = 2.0 * ((np.arange(16)[:, None] >> np.array([3, 2, 1, 0])) & 1) - 1
+        first_class = 2 * history[0] + history[1]
+        second_class = 2 * history[2] + history[3]
+        signs = 2.0 * ((np.arange(4)[:, None] >> np.array([1, 0])) & 1) - 1
         weights2 = self.tap2_weights()
         fraction2 = 0.0
         if self.tap2_mv is not None:
             fraction2 = self.tap2_fraction(2 * self.ui - self.clk_to_q_ps - self.tap2_delay_ps)
-        shape2 = fraction2 * signs[:, 2] + (1 - fraction2) * signs[:, 3]
+        second = weights2[:, None] * (fraction2 * signs[:, 0] + (1 - fraction2) * signs[:, 1])
 
         paths = []
         for samples, skew in ((even, self.delay_e - self.delay_o), (odd, self.delay_o - self.delay_e)):
             fraction = self.tap_fraction(self.ui + skew - self.clk_to_q_ps - self.tap_delay_ps)
-            shape = fraction * signs[:, 0] + (1 - fraction) * signs[:, 1]
-            terms = self.tap_mv[:, None, None] * shape + weights2[None, :, None] * shape2
+            first = self.tap_mv[:, None] * (fraction * signs[:, 0] + (1 - fraction) * signs[:, 1])
             values = samples[reach]
 
-            # class extremes, an empty class left at infinity
-            lowest = np.full((16, values.shape[0]), np.inf)
-            highest = np.full((16, values.shape[0]), -np.inf)
+            # class extremes by the first tap's class (rows) and the second's, an empty class left at infinity
+            lowest = np.full((4, 4, values.shape[0]), np.inf)
+            highest = np.full((4, 4, values.shape[0]), -np.inf)
             total = np.zeros(values.shape[0])
-            count = np.zeros(16)
-            for group in range(16):
-                one = (classes == group) & ones
-                zero = (classes == group) & ~ones
-                if one.any():
-                    lowest[group] = values[:, one].min(axis=1)
-                    total += values[:, one].sum(axis=1)
-                    count[group] = one.sum()
-                if zero.any():
-                    highest[group] = values[:, zero].max(axis=1)
+            count = np.zeros((4, 4))
+            for row in range(4):
+                for column in range(4):
+                    group = (first_class == row) & (second_class == column)
+                    one, zero = group & ones, group & ~ones
+                    if one.any():
+                        lowest[row, column] = values[:, one].min(axis=1)
+                        total += values[:, one].sum(axis=1)
+                        count[row, column] = one.sum()
+                    if zero.any():
+                        highest[row, column] = values[:, zero].max(axis=1)
 
-            opening = np.empty((TAP_CODES, weights2.size, values.shape[0]))
-            for column in range(weights2.size):
-                shift = terms[:, column, :, None]
-                opening[:, column] = ((lowest[None] - shift).min(axis=1) - (highest[None] - shift).max(axis=1))
-            paths.append((opening, total / count.sum(), terms @ count / count.sum()))
+            # the second tap first, then the first, each a constant of its own class
+            low = (lowest[None] - second[:, None, :, None]).min(axis=2)
+            high = (highest[None] - second[:, None, :, None]).max(axis=2)
+            low = (low[None] - first[:, None, :, None]).min(axis=2)
+            high = (high[None] - first[:, None, :, None]).max(axis=2)
+            shift = (first @ count.sum(axis=1))[:, None] + (second @ count.sum(axis=0))[None, :]
+            paths.append((low - high, total / count.sum(), shift / count.sum()))
 
         (open_even, base_even, shift_even), (open_odd, base_odd, shift_odd) = paths
         smaller = np.minimum(open_even, open_odd)
@@ -395,9 +402,10 @@ class Link:
         # fixed clock, waveform offsets within reach
         half = int(span * reach_ui)
         offsets = np.arange(-half, half + 1)
-        tap_even, tap_odd = self._tap_terms(tap, offsets * self.step_ps, tap2)
-        return {"offsets_ps": offsets * self.step_ps, "even": even[clock + offsets] - tap_even,
-                "odd": odd[clock + offsets] - tap_odd, "clock": clock, "phases": phases}
+        values_even, values_odd = self._less_taps(even[clock + offsets], odd[clock + offsets], tap,
+                                                  offsets * self.step_ps, tap2)
+        return {"offsets_ps": offsets * self.step_ps, "even": values_even, "odd": values_odd, "clock": clock,
+                "phases": phases}
 
     def first_post_cursor(self, ctle, state=None):
         """h1 of the summer output at the even path's clock, in mV."""
@@ -413,9 +421,8 @@ class Link:
                              measure.openings(samples["odd"], self.symbols))
         height, width, best = measure.eye_figures(opening, self.step_ps, self.ui)
 
-        tap_even, tap_odd = self._tap_terms(tap, tap2=tap2)
-        samples_even = even[clock] - tap_even[0]
-        samples_odd = odd[clock] - tap_odd[0]
+        samples_even, samples_odd = (values[0] for values in self._less_taps(even[clock], odd[clock], tap,
+                                                                              tap2=tap2))
         margin = min(measure.margin(samples_even, self.symbols, self.offset_mv),
                      measure.margin(samples_odd, self.symbols, self.offset_mv))
         ones = self.symbols > 0

@@ -249,7 +249,7 @@ def brute_force(link, ctle, tap, tap2):
     phases, even, odd = link._eye_arrays(ctle)
     centre, reach = link._windows()
     ones = link.symbols > 0
-    paths = [values[reach] - term[0] for values, term in zip((even, odd), link._tap_terms(tap, tap2=tap2))]
+    paths = link._less_taps(even[reach], odd[reach], tap, tap2=tap2)
     openings = [values[:, ones].min(axis=1) - values[:, ~ones].max(axis=1) for values in paths]
     clock = eye_centre(np.minimum(*openings), centre.start - reach.start, centre.stop - 1 - reach.start)
     levels = [values[clock, ones].mean() for values in paths]
