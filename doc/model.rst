@@ -200,8 +200,9 @@ taps. Both taps subtract one value from every bit that shares d(n−1), d(n−2)
 phase of the sweep each of those 16 classes keeps its lowest one, its highest zero and the sum of its ones, and
 each pair of taps takes its openings, data level and clock from the classes (``Link.openings_two``). The
 openings and clocks equal those of a sweep over the bits, and the levels differ from it by rounding alone. At
-a second tap of 0 the tables are those of the one-tap search. The search takes about 1 CPU s a channel, the
-one-tap search about 0.25 s.
+a second tap of 0 the tables are those of the one-tap search. The second tap's four classes are reduced
+first and the first tap's four then, each subtraction in the order that the eye's samples take, so the search
+takes about 0.6 CPU s a channel against 0.25 s for the one-tap search (tt).
 
 Landing and the target's fit
 ----------------------------
