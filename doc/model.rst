@@ -765,6 +765,13 @@ now skips Newton's method, by at most 1e-8 of its value.
 
 The training runs and the other decks (tap, tap_step, ramps, slicer, dlev and slicer_noise) are unchanged.
 
+With the second tap the bench trains every channel in both tap modes, twelve training runs of 5.3 to 8.1 CPU s
+each at ff_cold, and the ``tap`` deck holds 64 more codes. It took 189.3 s at tt, 177.2 s at ss_hot, 226.7 s at
+ss_cold and 243.0 and 255.9 s in two runs at ff_cold (``signoff sim signoff/lane.toml model`` one corner at a
+time on a shared machine, extracted dfe_half), of which the characterisation took 98.2 s at tt and 154.2 and
+170.9 s at ff_cold. The runs at tt, ss_hot and the first at ff_cold used the sixteen-class form of the two-tap
+search, about 0.4 s a channel slower.
+
 Assumptions
 -----------
 
