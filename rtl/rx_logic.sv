@@ -6,10 +6,10 @@ module rx_logic #(
     parameter logic [3:0] ONE_TAP_BAND = 4'd12,
     parameter logic signed [7:0] ONE_TAP_CORNER = 8'sd14,
     parameter logic signed [7:0] ONE_TAP_LOSS = 8'sd12,
-    parameter logic [5:0] TWO_TAP_RATIO = 6'd20,
+    parameter logic [5:0] TWO_TAP_RATIO = 6'd18,
     parameter logic [3:0] TWO_TAP_BAND = 4'd12,
-    parameter logic signed [7:0] TWO_TAP_CORNER = 8'sd14,
-    parameter logic signed [7:0] TWO_TAP_LOSS = 8'sd12
+    parameter logic signed [7:0] TWO_TAP_CORNER = 8'sd2,
+    parameter logic signed [7:0] TWO_TAP_LOSS = -8'sd12
 ) (
     input  logic        ck_dig,
     input  logic        reset,

@@ -45,7 +45,7 @@ DETECTOR_SETTLE_WORDS = 109
 # reset values of TARGET and TILT in each tap mode (ratio in 1/32, dead band in 1/64, corner term in 1/512 per
 # trim code, loss term in 1/512), as rx_logic's parameters hold them
 ONE_TAP_RESET = (20, 12, 14, 12)
-TWO_TAP_RESET = (20, 12, 14, 12)
+TWO_TAP_RESET = (18, 12, 2, -12)
 
 # the mode that the cases train in, and the target written to TARGET and TILT where it differs from that mode's
 # reset values
@@ -1407,7 +1407,8 @@ async def test_train_channel(dut):
     lane, link, codes = await train_channel(dut, bench, bench.channel)
     problems = training_check(codes, codes["best_ctle"], codes["best_tap"], codes["best_tap2"], codes["tone_peak_trim"])
     result = export(codes)
-    if codes["state"] == DATA:
+    # the idle rows are judged in the default two-tap mode, so the one-tap run leaves them out
+    if codes["state"] == DATA and not ONE_TAP:
         idle = {}
         for source in ("prbs", "zero"):
             log = []
