@@ -39,6 +39,7 @@ PRBS_SEED = 1
 SIGNALS = [
     "v(xlane.ck_e)", "v(xlane.ck_o)",
     "v(d_e)", "v(db_e)", "v(d_o)", "v(db_o)",
+    "v(e_e)", "v(eb_e)", "v(e_o)", "v(eb_o)",
     "v(xlane.xeven.outp)", "v(xlane.xeven.outn)", "v(xlane.xodd.outp)", "v(xlane.xodd.outn)",
     "i(vsupply)",
 ]
@@ -54,7 +55,7 @@ def train(params_path, channel_db, folder):
     if result.returncode != 0 or not out.is_file():
         raise SimulationError(f"training on the {channel_db} dB channel failed; see train_{channel_db:02d}db.log")
     codes = json.loads(out.read_text())
-    for key in ("ctle", "tap", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words"):
+    for key in ("ctle", "tap", "tap2", "dlev", "trim", "thr_hi", "thr_lo", "pd", "det_pd", "words"):
         if key not in codes:
             raise SimulationError(f"training result {out} has no {key}")
     return codes
@@ -79,6 +80,13 @@ def code_sources(vdd, codes):
                                ("t", codes["trim"], 4), ("h", codes["thr_hi"], 8), ("l", codes["thr_lo"], 8)):
         for index, bit in enumerate(bits_of(int(value), width)):
             levels[f"{name}{index}"] = bit
+    # the second tap's sign is high for a negative value
+    tap2 = int(codes["tap2"])
+    if not -31 <= tap2 <= 31:
+        raise ValueError(f"tap2 code {tap2} outside -31..31")
+    for index, bit in enumerate(bits_of(abs(tap2), 5)):
+        levels[f"tq{index}"] = bit
+    levels["tqs"] = int(tap2 < 0)
     levels.update(cm_fast=0, pd=int(codes["pd"]), det_pd=int(codes["det_pd"]), tsel=0, lfsel=0, wck=0)
     return [f"v{net} {net} 0 {vdd if bit else 0}" for net, bit in levels.items()]
 
@@ -93,11 +101,11 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None, channel_db=LANE_CH
     delay = (phase_ps * 1e-12 - CLOCK_EDGE / 2) % PERIOD
     stop = LEAD + (len(bits) + 4) * UI
     ports = ("pad_p pad_n clk0 clk180 iref cm_fast pd ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 "
-             "tp0 tp1 tp2 tp3 tp4 dl0 dl1 dl2 dl3 dl4 dl5 "
+             "tp0 tp1 tp2 tp3 tp4 tq0 tq1 tq2 tq3 tq4 tqs dl0 dl1 dl2 dl3 dl4 dl5 "
              "t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7 "
              "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb det_pd VDD VSS")
     lines = [
-        f"* jolt-board-rx lane, {channel_db} dB channel, ctle {codes['ctle']} tap {codes['tap']}",
+        f"* jolt-board-rx lane, {channel_db} dB channel, ctle {codes['ctle']} tap {codes['tap']} tap2 {codes['tap2']}",
         *([*cell_lines(folder), f".include {ROOT}/analog/detector.sp"] if cells is None else [f".include {cells}"]),
         f".include {ROOT}/analog/lane.sp",
         f".include {channel_path}/ch{label}.sp",
@@ -142,36 +150,45 @@ def cell_lines(folder):
 
 
 def measure_lane(folder, vdd, bits):
+    """Figures of the lane run, with each compared bit's sent index, path and decisions in time order."""
     data = read_wrdata(Path(folder) / "lane.txt", columns=2 * len(SIGNALS))
     t = data[:, 0]
     wave = {name: data[:, 2 * k + 1] for k, name in enumerate(SIGNALS)}
     half = vdd / 2
     settle = LEAD + SETTLE_BITS * UI
+    hold = PERIOD * 0.8
 
     paths = {}
-    for side, clock, q, qb, outp, outn in (
-            ("even", "v(xlane.ck_e)", "v(d_e)", "v(db_e)", "v(xlane.xeven.outp)", "v(xlane.xeven.outn)"),
-            ("odd", "v(xlane.ck_o)", "v(d_o)", "v(db_o)", "v(xlane.xodd.outp)", "v(xlane.xodd.outn)")):
-        edges = measure.rising_edges(t, wave[clock], half)
-        edges = edges[(edges > settle) & (edges + PERIOD * 0.8 < t[-1])]
-        decided = measure.decisions_at(t, wave[q], wave[qb], edges + PERIOD * 0.8)
-        paths[side] = dict(edges=edges, decided=decided, summer=wave[outp] - wave[outn])
+    for side, suffix, summer in (("even", "e", "xeven"), ("odd", "o", "xodd")):
+        edges = measure.slicer_edges(t, wave[f"v(xlane.ck_{suffix})"], half, settle, hold)
+        paths[side] = dict(
+            edges=edges,
+            decided=measure.decisions_at(t, wave[f"v(d_{suffix})"], wave[f"v(db_{suffix})"], edges + hold),
+            errors=measure.decisions_at(t, wave[f"v(e_{suffix})"], wave[f"v(eb_{suffix})"], edges + hold),
+            summer=wave[f"v(xlane.{summer}.outp)"] - wave[f"v(xlane.{summer}.outn)"])
     if len(paths["even"]["edges"]) < 8 or len(paths["odd"]["edges"]) < 8:
         raise SimulationError("too few slicer clock edges in the lane run")
 
     # merge both paths in time order and find the bit sent for each decision
     edges = np.concatenate([paths["even"]["edges"], paths["odd"]["edges"]])
     decided = np.concatenate([paths["even"]["decided"], paths["odd"]["decided"]])
+    errors = np.concatenate([paths["even"]["errors"], paths["odd"]["errors"]])
+    odd = np.concatenate([np.zeros(len(paths["even"]["edges"]), dtype=int), np.ones(len(paths["odd"]["edges"]), dtype=int)])
     order = np.argsort(edges)
-    edges, decided = edges[order], decided[order]
+    edges, decided, errors, odd = edges[order], decided[order], errors[order], odd[order]
+    if np.any(odd[1:] == odd[:-1]):
+        raise SimulationError("the two paths' clock edges do not alternate")
     sent = np.asarray(bits, dtype=int)
     last = int((edges[0] - LEAD) / UI)
-    errors, compared, offset = measure.align(decided, sent, min(last, len(sent) - 1))
+    bit_errors, compared, offset = measure.align(decided, sent, min(last, len(sent) - 1))
     index = offset + np.arange(len(edges))
     valid = index < len(sent)
+    # the source launches bit 0 at a clk0 edge, so the even path holds the even bits
+    if np.any(index % 2 != odd):
+        raise SimulationError(f"at offset {offset} the even path's decisions fall on odd bits")
     heights, widths, margins = [], [], []
-    for side in ("even", "odd"):
-        mask = np.isin(edges, paths[side]["edges"]) & valid
+    for side, path in (("even", 0), ("odd", 1)):
+        mask = (odd == path) & valid
         side_edges = edges[mask]
         side_bits = sent[index[mask]]
         height, width, _ = measure.eye_opening(t, paths[side]["summer"], side_edges, side_bits, UI)
@@ -180,9 +197,11 @@ def measure_lane(folder, vdd, bits):
         margins.append(measure.sampling_margin(t, paths[side]["summer"], side_edges, side_bits))
 
     energy = measure.energy_per_bit(t, -wave["i(vsupply)"], vdd, BIT_RATE, edges[0], edges[-1])
-    return dict(errors=errors, bits=compared, latency_ui=(edges[0] - LEAD) / UI - offset,
-                eye_height_mv=min(heights) * 1e3, eye_width_ui=min(widths), margin_mv=min(margins) * 1e3,
-                energy_pj_per_bit=energy * 1e12)
+    figures = dict(errors=bit_errors, bits=compared, latency_ui=(edges[0] - LEAD) / UI - offset,
+                   eye_height_mv=min(heights) * 1e3, eye_width_ui=min(widths), margin_mv=min(margins) * 1e3,
+                   energy_pj_per_bit=energy * 1e12)
+    record = dict(index=index[valid], odd=odd[valid], data=decided[valid], error=errors[valid])
+    return figures, record
 
 
 MODEL_FIGURES = ("ctle_code_error", "tap_code_error", "adapt_words", "resume_words", "resume_errors", "resume_bits",
@@ -290,7 +309,7 @@ def dev_stage(folder):
     phase_ps = float(os.environ.get("LANE_PHASE_PS", "900"))
     deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits, cells=ROOT / "benches" / "dev" / "stand_ins.sp")
     _, cpu = timed_ngspice(deck, folder, "lane_dev")
-    figures = measure_lane(folder, vdd, bits)
+    figures, _ = measure_lane(folder, vdd, bits)
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     print(f"lane_cpu_s = {cpu:.1f}")

@@ -26,12 +26,23 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def slicer_edges(t, clock, level, start, hold):
+    """Rising clock edges after start whose latch can still be read hold later inside the simulated time."""
+    edges = rising_edges(t, clock, level)
+    edges = edges[(edges > start) & (edges + hold < t[-1])]
+    if edges.size < 2:
+        raise MeasureError(f"slicer_edges: {edges.size} clock edges after {start * 1e9:.3f} ns")
+    return edges
+
+
 def decisions_at(t, q, qb, times):
     """Latched decisions (1 where q is above qb) read at the given instants."""
     t, q = _checked(t, q, "decisions q")
     _, qb = _checked(t, qb, "decisions qb")
     times = np.asarray(times, dtype=float)
-    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+    if times.ndim != 1 or times.size == 0:
+        raise MeasureError("decisions: no read instant")
+    if times.min() < t[0] or times.max() > t[-1]:
         raise MeasureError("decisions: a read instant lies outside the simulated time")
     difference = np.interp(times, t, q) - np.interp(times, t, qb)
     swing = np.max(np.abs(q - qb))
@@ -60,6 +71,56 @@ def align(received, sent, max_offset):
     if best is None:
         raise MeasureError("align: the offset range leaves no overlap")
     return best
+
+
+def _binary(values, name):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name}: one decision a bit is needed")
+    if not np.all((values == 0) | (values == 1)):
+        raise MeasureError(f"{name}: a decision is neither 0 nor 1")
+    return values.astype(int)
+
+
+def error_disagreements(lane, model, distance_mv, near_mv=5.0):
+    """Error decisions of the lane against the model's, bit by bit.
+
+    distance_mv is the model's error slicer input minus its threshold. A disagreement counts as near where the
+    model puts that input within near_mv of the threshold. Returns (beyond, near, compared).
+    """
+    lane = _binary(lane, "error_disagreements lane")
+    model = _binary(model, "error_disagreements model")
+    distance_mv = np.asarray(distance_mv, dtype=float)
+    if lane.shape != model.shape or distance_mv.shape != model.shape:
+        raise MeasureError(f"error_disagreements: {lane.size} lane decisions, {model.size} model decisions and "
+                           f"{distance_mv.size} distances")
+    if not np.all(np.isfinite(distance_mv)):
+        raise MeasureError("error_disagreements: a distance from the threshold is not finite")
+    apart = lane != model
+    near = apart & (np.abs(distance_mv) <= near_mv)
+    return int(np.sum(apart & ~near)), int(np.sum(near)), int(lane.size)
+
+
+def sign_sign_updates(data, errors):
+    """Mean sign-sign LMS updates over the bits n from the third on whose data decision is a one.
+
+    dLev takes sign(e(n)), the first tap sign(e(n)) d(n-1) and the second tap sign(e(n)) d(n-2), with each
+    decision as +1 or -1. data and errors are in bit order, both paths merged.
+    """
+    data = _binary(data, "sign_sign_updates data")
+    errors = _binary(errors, "sign_sign_updates errors")
+    if data.shape != errors.shape:
+        raise MeasureError(f"sign_sign_updates: {data.size} data and {errors.size} error decisions")
+    if data.size < 3:
+        raise MeasureError("sign_sign_updates: three bits or more are needed")
+    signed_data = 2 * data - 1
+    signed_errors = 2 * errors - 1
+    ones = np.flatnonzero(data[2:] == 1) + 2
+    if ones.size == 0:
+        raise MeasureError("sign_sign_updates: no data decision is a one")
+    return dict(dlev=float(np.mean(signed_errors[ones])),
+                tap=float(np.mean(signed_errors[ones] * signed_data[ones - 1])),
+                tap2=float(np.mean(signed_errors[ones] * signed_data[ones - 2])))
 
 
 def eye_opening(t, v, centres, bits, ui, points=65):

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import lane  # noqa: E402
 
-CODES = dict(ctle=12, tap=10, dlev=20, trim=8, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
+CODES = dict(ctle=12, tap=10, tap2=-5, dlev=20, trim=8, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
 STAND_INS = Path(lane.ROOT) / "benches" / "dev" / "stand_ins.sp"
 
 
@@ -42,6 +42,29 @@ def test_data_state_levels(tmp_path):
     assert "vpd pd 0 0" in deck
     with pytest.raises(KeyError):
         lane.code_sources(1.8, {key: value for key, value in CODES.items() if key != "det_pd"})
+
+
+@pytest.mark.parametrize("tap2, magnitude, sign", [(-5, [1, 0, 1, 0, 0], 1), (12, [0, 0, 1, 1, 0], 0),
+                                                   (-31, [1, 1, 1, 1, 1], 1), (0, [0, 0, 0, 0, 0], 0)])
+def test_second_tap_levels(tap2, magnitude, sign):
+    lines = lane.code_sources(1.8, dict(CODES, tap2=tap2))
+    assert [f"vtq{bit} tq{bit} 0 {1.8 if level else 0}" in lines for bit, level in enumerate(magnitude)] == [True] * 5
+    assert f"vtqs tqs 0 {1.8 if sign else 0}" in lines
+
+
+def test_second_tap_code_is_checked():
+    for tap2 in (32, -32):
+        with pytest.raises(ValueError):
+            lane.code_sources(1.8, dict(CODES, tap2=tap2))
+    with pytest.raises(KeyError):
+        lane.code_sources(1.8, {key: value for key, value in CODES.items() if key != "tap2"})
+
+
+def test_second_tap_ports_follow_the_first(tmp_path):
+    deck, _ = lane.lane_deck(tmp_path, 1.8, CODES, 0.0, [0, 1] * 8, cells=STAND_INS)
+    instance = next(line for line in deck.splitlines() if line.startswith("xlane "))
+    assert " tp3 tp4 tq0 tq1 tq2 tq3 tq4 tqs dl0 dl1 " in instance
+    assert "tap2 -5" in deck.splitlines()[0]
 
 
 def test_deck_takes_the_channel(tmp_path):

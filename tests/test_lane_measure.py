@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lane_measure import (  # noqa: E402
-    MeasureError, align, decisions_at, energy_per_bit, eye_opening, figure_line, relative_error_pct,
-    rising_edges, sampling_margin,
+    MeasureError, align, decisions_at, energy_per_bit, error_disagreements, eye_opening, figure_line,
+    relative_error_pct, rising_edges, sampling_margin, sign_sign_updates, slicer_edges,
 )
 
 UI = 625e-12
@@ -32,6 +32,92 @@ def test_decisions_read_latch_and_reject_midrail():
         decisions_at(t, q, qb, [1.005e-9])
     with pytest.raises(MeasureError):
         decisions_at(t, q, qb, [3e-9])
+
+
+def test_decisions_need_read_instants():
+    t = np.array([0, 1e-9, 1.01e-9, 2e-9])
+    q = np.array([0, 0, 1.8, 1.8])
+    with pytest.raises(MeasureError):
+        decisions_at(t, q, 1.8 - q, [])
+
+
+def test_slicer_edges_keep_the_readable_edges():
+    t = np.linspace(0, 10e-9, 10001)
+    clock = 0.9 - 0.9 * np.cos(2 * np.pi * 0.8e9 * t)
+    edges = slicer_edges(t, clock, 0.9, 2e-9, 1e-9)
+    assert edges[0] > 2e-9 and edges[-1] + 1e-9 < 10e-9
+    assert np.allclose(np.diff(edges), 1.25e-9, atol=2e-12)
+    assert len(edges) == 5
+    with pytest.raises(MeasureError):
+        slicer_edges(t, np.full_like(t, 0.2), 0.9, 2e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        slicer_edges(t, clock, 0.9, 8.5e-9, 1e-9)
+
+
+def test_error_disagreements_split_at_five_millivolts():
+    model = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    distance = np.array([12.0, -8.0, 4.9, 30.0, -5.1, -2.0, 0.5, -40.0])
+    assert error_disagreements(model, model, distance) == (0, 0, 8)
+    lane = model.copy()
+    lane[[2, 4]] ^= 1
+    assert error_disagreements(lane, model, distance) == (1, 1, 8)
+    lane[[0, 6]] ^= 1
+    assert error_disagreements(lane, model, distance) == (2, 2, 8)
+    assert error_disagreements(lane, model, distance, near_mv=10.0) == (1, 3, 8)
+
+
+def test_error_disagreements_count_a_swapped_sign():
+    model = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    distance = np.array([12.0, -8.0, 4.9, 30.0, -5.1, -2.0, 0.5, -40.0])
+    assert error_disagreements(1 - model, model, distance) == (5, 3, 8)
+
+
+def test_error_disagreements_refuse_garbled_records():
+    model = np.array([1, 0, 1, 1])
+    distance = np.array([12.0, -8.0, 4.9, 30.0])
+    with pytest.raises(MeasureError):
+        error_disagreements(model[:3], model, distance)
+    with pytest.raises(MeasureError):
+        error_disagreements(model, model, distance[:3])
+    with pytest.raises(MeasureError):
+        error_disagreements([], [], [])
+    with pytest.raises(MeasureError):
+        error_disagreements(model, [1, 0, 2, 1], distance)
+    with pytest.raises(MeasureError):
+        error_disagreements(model, model, [12.0, np.nan, 4.9, 30.0])
+
+
+def test_sign_sign_updates_of_known_record():
+    data = np.array([1, 0, 1, 1, 0, 1, 1, 1])
+    errors = np.array([0, 0, 1, 0, 1, 1, 1, 0])
+    # ones from the third bit on: n = 2, 3, 5, 6, 7
+    updates = sign_sign_updates(data, errors)
+    assert updates["dlev"] == pytest.approx((1 - 1 + 1 + 1 - 1) / 5)
+    assert updates["tap"] == pytest.approx((-1 - 1 - 1 + 1 - 1) / 5)
+    assert updates["tap2"] == pytest.approx((1 + 1 + 1 - 1 - 1) / 5)
+    swapped = sign_sign_updates(data, 1 - errors)
+    assert {key: -value for key, value in swapped.items()} == pytest.approx(updates)
+
+
+def test_sign_sign_updates_tell_the_taps_apart():
+    data = np.array([1, 1, 0, 1, 0, 1, 1, 0, 1])
+    # an error high exactly where d(n-1) is high
+    errors = np.array([0, 0, 0, 0, 0, 0, 1, 0, 0])
+    updates = sign_sign_updates(data, errors)
+    assert updates["tap"] == pytest.approx(1.0)
+    assert updates["dlev"] == pytest.approx(-0.5)
+    assert updates["tap2"] == pytest.approx(-1.0)
+
+
+def test_sign_sign_updates_refuse_garbled_records():
+    with pytest.raises(MeasureError):
+        sign_sign_updates([1, 0, 1, 1], [1, 0, 1])
+    with pytest.raises(MeasureError):
+        sign_sign_updates([1, 1], [1, 0])
+    with pytest.raises(MeasureError):
+        sign_sign_updates([1, 1, 0, 0], [1, 0, 1, 1])
+    with pytest.raises(MeasureError):
+        sign_sign_updates([1, 0, 1, 3], [1, 0, 1, 1])
 
 
 def test_align_finds_offset_and_counts_errors():
