@@ -255,10 +255,13 @@ def lane_stage(folder, channel_db=LANE_CHANNEL):
     if int(codes["pd"]) != 0 or int(codes["det_pd"]) != 1:
         raise SimulationError(f"the logic left pd {codes['pd']} and det_pd {codes['det_pd']} after training, "
                               "not the data state's 0 and 1")
+    if codes.get("tap2_off"):
+        raise SimulationError("training ran in the one-tap mode, not the default two-tap mode")
+    ctle, tap, tap2, dlev = (int(codes[key]) for key in ("ctle", "tap", "tap2", "dlev"))
     # the transistor deck runs with det_pd high, so the model side takes the data state
     link = Link(params, channel_db=channel_db, seed=PRBS_SEED, state=DATA)
-    model_eye = link.eye(int(codes["ctle"]), int(codes["tap"]), int(codes["dlev"]), state=DATA)
-    phase_ps = link.clock_phase_ps(int(codes["ctle"]), int(codes["tap"]), state=DATA)
+    model_eye = link.eye(ctle, tap, dlev, state=DATA, tap2=tap2)
+    phase_ps = link.clock_phase_ps(ctle, tap, state=DATA, tap2=tap2)
     if "clock_phase_ps" not in codes:
         raise SimulationError("the trained codes hold no clock phase")
     # the model's data after training ran at the same phase as this deck
@@ -272,7 +275,9 @@ def lane_stage(folder, channel_db=LANE_CHANNEL):
     bits = prbs7(LANE_BITS, 0x7F)
     deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits, channel_db=channel_db)
     _, cpu = timed_ngspice(deck, folder, "lane")
-    figures = measure_lane(folder, vdd, bits)
+    figures, decisions = measure_lane(folder, vdd, bits)
+    record = link.error_record(bits, ctle, tap, tap2, dlev, phase_ps, state=DATA)
+    slicers = measure.error_slicer_comparison(decisions, record)
 
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
@@ -283,6 +288,8 @@ def lane_stage(folder, channel_db=LANE_CHANNEL):
     print(f"model_margin_mv = {model_eye['margin_mv']:.2f}")
     print(f"model_eye_error_pct = {measure.relative_error_pct(model_eye['height_mv'], figures['eye_height_mv']):.2f}")
     print(f"model_margin_error_pct = {measure.relative_error_pct(model_eye['margin_mv'], figures['margin_mv']):.2f}")
+    for name, value in slicers.items():
+        print(measure.figure_line(name, value))
     # rx_logic at the typical Liberty corner whatever the analog corner, as the flow bench recorded it
     logic_mw, logic_commit = recorded_power()
     print(f"# rx_logic from the routed netlist of commit {logic_commit}, recorded by flow/run.py --record")

@@ -123,6 +123,37 @@ def sign_sign_updates(data, errors):
                 tap2=float(np.mean(signed_errors[ones] * signed_data[ones - 2])))
 
 
+def error_slicer_comparison(lane, model, near_mv=5.0):
+    """The lane's error slicers against the model's record of the same bits.
+
+    lane holds, for each compared bit in time order, its index into the bits sent, its path (odd 0 or 1) and
+    the data and error decisions. model holds lists over every bit sent (path, data, error, error_mv), entry k
+    belonging to bit k.
+    """
+    index = np.asarray(lane["index"], dtype=int)
+    count = len(model["path"])
+    if any(len(model[key]) != count for key in ("data", "error", "error_mv")):
+        raise MeasureError("error_slicer_comparison: the model's lists differ in length")
+    if index.ndim != 1 or index.size < 3 or np.any(np.diff(index) != 1):
+        raise MeasureError("error_slicer_comparison: the compared bits must be three or more in a row")
+    if index[0] < 0 or index[-1] >= count:
+        raise MeasureError(f"error_slicer_comparison: bits {index[0]}..{index[-1]} outside the model's {count}")
+    paths = np.array([{"even": 0, "odd": 1}.get(path, -1) for path in model["path"]])[index]
+    if not np.array_equal(paths, np.asarray(lane["odd"], dtype=int)):
+        raise MeasureError("error_slicer_comparison: the model decides a bit on the other path")
+
+    model_data = np.asarray(model["data"])[index]
+    model_error = np.asarray(model["error"])[index]
+    beyond, near, compared = error_disagreements(lane["error"], model_error, np.asarray(model["error_mv"])[index],
+                                                 near_mv)
+    figures = dict(error_slicer_disagreements=beyond, error_slicer_near=near, error_slicer_compared=compared)
+    for side, updates in (("lane", sign_sign_updates(lane["data"], lane["error"])),
+                          ("model", sign_sign_updates(model_data, model_error))):
+        for loop, value in updates.items():
+            figures[f"{loop}_update_{side}"] = value
+    return figures
+
+
 def eye_opening(t, v, centres, bits, ui, points=65):
     """Inner opening of a differential waveform around its own sampling instants.
 

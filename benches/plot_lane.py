@@ -41,23 +41,48 @@ def eye_plot(folder, corner, out):
     plt.close(figure)
 
 
+def trace_steps(codes, key):
+    """A trace of [word, code] at every change as step points, held to the last word of training."""
+    trace = np.asarray(codes.get(key, []), dtype=float)
+    if trace.ndim != 2 or trace.shape[0] == 0 or trace.shape[1] != 2:
+        raise ValueError(f"the codes hold no {key}")
+    if np.any(np.diff(trace[:, 0]) < 0) or trace[-1, 0] > codes["words"]:
+        raise ValueError(f"the words of {key} run backwards or past the end of training")
+    return np.append(trace[:, 0], codes["words"]), np.append(trace[:, 1], trace[-1, 1])
+
+
 def training_plot(folder, corner, out):
     codes = json.loads((Path(folder) / "codes_16db.json").read_text())
-    trace = np.asarray(codes["ctle_trace"], dtype=float)
-    if trace.ndim != 2 or trace.shape[1] != 2:
-        raise ValueError("codes_16db.json holds no CTLE trace")
-    words = np.append(trace[:, 0], codes["words"])
-    steps = np.append(trace[:, 1], trace[-1, 1])
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.step(words, steps, where="post")
-    axis.axhline(codes["best_ctle"], color="gray", linestyle="--", linewidth=0.8, label="best model eye")
-    axis.set_xlabel("words from the start of training")
-    axis.set_ylabel("CTLE code")
-    axis.set_ylim(-0.5, 15.5)
-    axis.set_title(f"CTLE loop on the model, 16 dB channel, {corner}")
-    axis.legend(loc="lower right")
+    moves = [move["word"] for move in codes.get("clock_moves", []) if 0 <= move["word"] <= codes["words"]]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, height_ratios=(1, 1.4))
+
+    words, steps = trace_steps(codes, "ctle_trace")
+    upper.step(words, steps, where="post", color="tab:blue", label="CTLE")
+    upper.axhline(codes["best_ctle"], color="tab:blue", linestyle=":", linewidth=0.8, label="best model eye")
+    upper.set_ylabel("CTLE code")
+    upper.set_ylim(-0.5, 15.5)
+    upper.legend(loc="lower right", fontsize=8)
+
+    for key, best, label, colour in (("tap_trace", "best_tap", "tap", "tab:orange"),
+                                     ("tap2_trace", "best_tap2", "second tap", "tab:green"),
+                                     ("dlev_trace", None, "dLev", "tab:purple")):
+        words, steps = trace_steps(codes, key)
+        lower.step(words, steps, where="post", color=colour, label=label)
+        if best:
+            lower.axhline(codes[best], color=colour, linestyle=":", linewidth=0.8)
+    lower.axhline(0, color="black", linewidth=0.5)
+    lower.set_ylabel("code (tap2 signed)")
+    lower.set_xlabel("words from the start of training")
+    lower.legend(loc="upper left", fontsize=8, ncol=3)
+
+    # clock moves as ticks along the top of each panel
+    for axis in (upper, lower):
+        axis.plot(moves, [1.0] * len(moves), "v", color="gray", markersize=4, transform=axis.get_xaxis_transform(),
+                  clip_on=False, label=None)
+    upper.set_title(f"Training on the model, 16 dB channel, {corner} (triangles: clock moves; dotted: best eye)",
+                    fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lane_measure import (  # noqa: E402
-    MeasureError, align, decisions_at, energy_per_bit, error_disagreements, eye_opening, figure_line,
+    MeasureError, align, decisions_at, energy_per_bit, error_disagreements, error_slicer_comparison, eye_opening, figure_line,
     relative_error_pct, rising_edges, sampling_margin, sign_sign_updates, slicer_edges,
 )
 
@@ -118,6 +118,62 @@ def test_sign_sign_updates_refuse_garbled_records():
         sign_sign_updates([1, 1, 0, 0], [1, 0, 1, 1])
     with pytest.raises(MeasureError):
         sign_sign_updates([1, 0, 1, 3], [1, 0, 1, 1])
+
+
+def _model_record():
+    data = [1, 0, 1, 1, 0, 1, 1, 1, 0, 1]
+    error = [1, 0, 0, 1, 0, 1, 1, 0, 0, 1]
+    error_mv = [20.0, -90.0, -3.0, 7.5, -80.0, 4.0, 12.0, -6.0, -70.0, 2.0]
+    path = ["even", "odd"] * 5
+    return dict(path=path, data=data, error=error, error_mv=error_mv)
+
+
+def _lane_record(model, first, last):
+    index = np.arange(first, last)
+    return dict(index=index, odd=index % 2, data=np.array(model["data"])[index],
+                error=np.array(model["error"])[index])
+
+
+def test_error_slicer_comparison_of_known_records():
+    model = _model_record()
+    lane = _lane_record(model, 2, 10)
+    figures = error_slicer_comparison(lane, model)
+    assert (figures["error_slicer_disagreements"], figures["error_slicer_near"],
+            figures["error_slicer_compared"]) == (0, 0, 8)
+    assert figures["dlev_update_lane"] == figures["dlev_update_model"]
+    assert figures["tap2_update_lane"] == figures["tap2_update_model"]
+
+    # bits 3 (7.5 mV) and 8 (-70 mV) beyond, bit 5 (4 mV) near
+    lane["error"][[1, 3, 6]] ^= 1
+    figures = error_slicer_comparison(lane, model)
+    assert (figures["error_slicer_disagreements"], figures["error_slicer_near"],
+            figures["error_slicer_compared"]) == (2, 1, 8)
+    assert figures["dlev_update_model"] == pytest.approx(0.5)
+    assert figures["dlev_update_lane"] == pytest.approx(0.0)
+
+
+def test_error_slicer_comparison_refuses_a_path_slip():
+    model = _model_record()
+    lane = _lane_record(model, 2, 10)
+    lane["odd"] = 1 - lane["odd"]
+    with pytest.raises(MeasureError):
+        error_slicer_comparison(lane, model)
+
+
+def test_error_slicer_comparison_refuses_garbled_records():
+    model = _model_record()
+    with pytest.raises(MeasureError):
+        error_slicer_comparison(_lane_record(model, 2, 10), dict(model, error_mv=model["error_mv"][:-1]))
+    beyond = _lane_record(model, 2, 10)
+    beyond["index"] = beyond["index"] + 1
+    with pytest.raises(MeasureError):
+        error_slicer_comparison(beyond, model)
+    with pytest.raises(MeasureError):
+        error_slicer_comparison(_lane_record(model, 2, 4), model)
+    gap = _lane_record(model, 2, 10)
+    gap["index"][4] += 1
+    with pytest.raises(MeasureError):
+        error_slicer_comparison(gap, model)
 
 
 def test_align_finds_offset_and_counts_errors():
