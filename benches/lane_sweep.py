@@ -23,7 +23,9 @@ WORKERS = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURES = ("clock_phase_ps", "errors", "bits", "eye_height_mv", "eye_width_ui", "margin_mv", "model_eye_height_mv",
-           "model_margin_mv", "model_eye_error_pct", "model_margin_error_pct", "lane_cpu_s")
+           "model_margin_mv", "model_eye_error_pct", "model_margin_error_pct", "error_slicer_disagreements",
+           "error_slicer_near", "error_slicer_compared", "dlev_update_lane", "dlev_update_model", "tap_update_lane",
+           "tap_update_model", "tap2_update_lane", "tap2_update_model", "lane_cpu_s")
 RECORD = ("channel_db", "corner", "commit", "changed", "command", "exit_code", "wall_s", "cpu_s", "output")
 
 
@@ -80,10 +82,10 @@ def run_channel(channel_db, output, revision):
 
 
 def parse_figures(text):
-    """Figures printed as name = number, and the other non-empty lines."""
+    """Figures printed as name = number, and the other non-empty lines; comment lines are skipped."""
     figures, others = {}, []
     for line in text.splitlines():
-        if not line.strip():
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = FIGURE.match(line)
         if not match:
@@ -147,14 +149,14 @@ def read_run(folder):
         codes = json.loads(codes_path.read_text())
     except ValueError as error:
         raise SweepError(f"{codes_path.name} is garbled: {error}") from None
-    if not all(isinstance(codes.get(key), int) for key in ("ctle", "tap", "dlev")):
-        raise SweepError(f"{codes_path.name} has no ctle, tap or dlev code")
+    if not all(isinstance(codes.get(key), int) for key in ("ctle", "tap", "tap2", "dlev")):
+        raise SweepError(f"{codes_path.name} has no ctle, tap, tap2 or dlev code")
     if figures["bits"] <= 0:
         raise SweepError("no bits were compared")
 
     result = {name: figures[name] for name in FIGURES}
     result.update(channel_db=channel_db, commit=record["commit"], changed=record["changed"], ctle=codes["ctle"],
-                  tap=codes["tap"], dlev=codes["dlev"], bench_cpu_s=record["cpu_s"], wall_s=record["wall_s"])
+                  tap=codes["tap"], tap2=codes["tap2"], dlev=codes["dlev"], bench_cpu_s=record["cpu_s"], wall_s=record["wall_s"])
     return result
 
 
@@ -210,7 +212,7 @@ def document(runs):
         "The channel sweep runs the transistor lane of the lane bench on every channel at the typical corner (tt, "
         "1.80 V, 27 °C). Each run is ``signoff sim signoff/lane.toml lane --corner tt -D lane_channel=N`` in a "
         "folder of its own, so the blocks are characterised through the corner's own header and netlist, the logic "
-        "trains on the model of that channel, and the clock is placed at the phase that the model chose for the "
+        "trains on the model of that channel in the default two-tap mode, and the clock is placed at the phase that the model chose for the "
         "codes it found. ngspice then carries 220 bit times of PRBS7 through the channel and the lane with the "
         "detector asleep, as in the data state. dfe_half is simulated from its extraction and every other block "
         "from its schematic. The channel is the entry lane_channel of the configuration's [vars], 16 dB unless -D "
@@ -223,6 +225,13 @@ def document(runs):
         "recorded and not judged. A run of a few hundred bits proves no low error rate, because ngspice's devices "
         "carry no noise in transient.")
     lines += paragraph(
+        "The error slicers are read at the same clock edges as the data slicers and compared bit by bit with the "
+        "link model's error slicers at the same codes, clock phase and bits. A disagreement counts against the lane "
+        "where the model puts the error slicer's input more than 5 mV from its threshold, and those closer are "
+        "listed apart. The updates are the mean sign-sign steps over the compared bits whose data decision is a "
+        "one, each decision taken as +1 or -1: sign(e(n)) for dLev, sign(e(n)) d(n-1) for the tap and "
+        "sign(e(n)) d(n-2) for the second tap.")
+    lines += paragraph(
         "``make sweep`` runs ``benches/lane_sweep.py``, which makes the six runs two at a time in "
         "``build/sweep/NNdb``, each ngspice run on one thread, and writes this page from the run folders. "
         "``benches/lane_sweep.py --table`` writes the page again without running. The sweep is not part of CI.")
@@ -234,14 +243,14 @@ def document(runs):
     rows = []
     for channel, run in sorted(runs.items()):
         if channel in done:
-            rows.append([channel, f"{run['ctle']}/{run['tap']}/{run['dlev']}", f"{run['clock_phase_ps']:.1f}",
+            rows.append([channel, f"{run['ctle']}/{run['tap']}/{run['tap2']:+d}/{run['dlev']}", f"{run['clock_phase_ps']:.1f}",
                          f"{run['bits']:.0f}", f"{run['errors']:.0f}", f"{run['eye_height_mv']:.2f}",
                          f"{run['eye_width_ui']:.3f}", f"{run['margin_mv']:.2f}", f"{run['lane_cpu_s']:.1f}",
                          f"{run['bench_cpu_s'] / 60:.1f}"])
         else:
             rows.append([channel, "failed"] + [""] * 8)
     lines += list_table("Transistor lane at tt", [
-        "Channel (dB)", "CTLE/tap/dLev", "Clock phase (ps)", "Bits compared", "Errors", "Eye height (mV)",
+        "Channel (dB)", "CTLE/tap/tap2/dLev", "Clock phase (ps)", "Bits compared", "Errors", "Eye height (mV)",
         "Eye width (UI)", "Sampling margin (mV)", "Deck CPU (s)", "Run CPU (min)"], rows)
     rows = []
     for channel, run in sorted(done.items()):
@@ -252,6 +261,17 @@ def document(runs):
         lines += list_table("Model against transistors at tt", [
             "Channel (dB)", "Eye height, lane (mV)", "Eye height, model (mV)", "Difference (%)",
             "Margin, lane (mV)", "Margin, model (mV)", "Difference (%)"], rows)
+
+    rows = []
+    for channel, run in sorted(done.items()):
+        rows.append([channel, f"{run['error_slicer_compared']:.0f}", f"{run['error_slicer_disagreements']:.0f}",
+                     f"{run['error_slicer_near']:.0f}"]
+                    + [f"{run[f'{loop}_update_{side}']:+.3f}" for loop in ("dlev", "tap", "tap2")
+                       for side in ("lane", "model")])
+    if rows:
+        lines += list_table("Error slicers against the model at tt", [
+            "Channel (dB)", "Bits compared", "Disagreements beyond 5 mV", "Within 5 mV", "dLev, lane", "dLev, model",
+            "Tap, lane", "Tap, model", "Tap2, lane", "Tap2, model"], rows)
 
     lines += paragraph(
         "The codes are those that the logic left after training on the model of each channel. Deck CPU is the "

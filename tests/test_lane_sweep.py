@@ -28,12 +28,14 @@ def edit(path, old, new):
 def test_known_run(output):
     run = lane_sweep.read_run(output / "12db")
     assert run["channel_db"] == 12
-    assert (run["ctle"], run["tap"], run["dlev"]) == (12, 3, 27)
+    assert (run["ctle"], run["tap"], run["tap2"], run["dlev"]) == (12, 3, -4, 27)
     assert run["errors"] == 0 and run["bits"] == 183
     assert run["eye_height_mv"] == 310.42 and run["model_eye_height_mv"] == 305.11
     assert run["margin_mv"] == 151.37 and run["model_margin_mv"] == 148.02
     assert run["eye_width_ui"] == 0.891
     assert run["clock_phase_ps"] == 912.5
+    assert (run["error_slicer_disagreements"], run["error_slicer_near"], run["error_slicer_compared"]) == (0, 3, 183)
+    assert run["tap2_update_lane"] == -0.2 and run["tap2_update_model"] == -0.244
     assert run["lane_cpu_s"] == 238.4 and run["bench_cpu_s"] == 402.6
     assert run["commit"] == "abc1234" and not run["changed"]
 
@@ -43,9 +45,12 @@ def test_table_keeps_lane_and_model_apart(output):
     lines = [line.strip() for line in page.splitlines()]
     lane_row = lines.index("* - 12")
     assert lines[lane_row + 1:lane_row + 10] == [
-        "- 12/3/27", "- 912.5", "- 183", "- 0", "- 310.42", "- 0.891", "- 151.37", "- 238.4", "- 6.7"]
+        "- 12/3/-4/27", "- 912.5", "- 183", "- 0", "- 310.42", "- 0.891", "- 151.37", "- 238.4", "- 6.7"]
     model_row = lines.index("* - 12", lane_row + 1)
     assert lines[model_row + 1:model_row + 7] == ["- 310.42", "- 305.11", "- 1.71", "- 151.37", "- 148.02", "- 2.21"]
+    slicer_row = lines.index("* - 12", model_row + 1)
+    assert lines[slicer_row + 1:slicer_row + 10] == [
+        "- 183", "- 0", "- 3", "- +0.067", "- -0.022", "- +0.156", "- +0.111", "- -0.200", "- -0.244"]
     assert "commit abc1234." in page
 
 
@@ -111,6 +116,11 @@ def test_unparsed_line(output):
         lane_sweep.read_run(output / "12db")
 
 
+def test_comment_lines_are_skipped(output):
+    edit(output / "12db" / LOG, "errors = 0\n", "errors = 0\n# errors = 7\n")
+    assert lane_sweep.read_run(output / "12db")["errors"] == 0
+
+
 def test_failed_bench_gives_its_reason(output):
     (output / "12db" / LOG).write_text("clock_phase_ps = 912.5\nlane.py lane: ngspice lane exited 1; see lane.log\n")
     with pytest.raises(lane_sweep.SweepError, match="lane bench failed: lane.py lane: ngspice lane exited 1"):
@@ -132,8 +142,8 @@ def test_errors_are_read(output):
 
 def test_garbled_codes(output):
     codes = output / "12db" / LOG.parent / "codes_12db.json"
-    codes.write_text(json.dumps({"ctle": 12, "tap": 3}))
-    with pytest.raises(lane_sweep.SweepError, match="no ctle, tap or dlev"):
+    codes.write_text(json.dumps({"ctle": 12, "tap": 3, "dlev": 27}))
+    with pytest.raises(lane_sweep.SweepError, match="no ctle, tap, tap2 or dlev"):
         lane_sweep.read_run(output / "12db")
 
 
