@@ -311,7 +311,7 @@ def timed_ngspice(deck, folder, name):
 def dev_stage(folder):
     """The lane deck on behavioural stand-ins, to close the bench before the cells exist."""
     vdd = 1.8
-    codes = dict(ctle=12, tap=10, dlev=20, trim=8, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
+    codes = dict(ctle=12, tap=10, tap2=0, dlev=20, trim=8, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
     bits = prbs7(LANE_BITS, 0x7F)
     phase_ps = float(os.environ.get("LANE_PHASE_PS", "900"))
     deck, _ = lane_deck(folder, vdd, codes, phase_ps, bits, cells=ROOT / "benches" / "dev" / "stand_ins.sp")
