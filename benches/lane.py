@@ -105,7 +105,8 @@ def lane_deck(folder, vdd, codes, phase_ps, bits, cells=None, channel_db=LANE_CH
              "t0 t1 t2 t3 tsel lfsel h0 h1 h2 h3 h4 h5 h6 h7 l0 l1 l2 l3 l4 l5 l6 l7 "
              "wck d_e db_e e_e eb_e d_o db_o e_o eb_o det_hi det_lo ckd ckdb det_pd VDD VSS")
     lines = [
-        f"* jolt-board-rx lane, {channel_db} dB channel, ctle {codes['ctle']} tap {codes['tap']} tap2 {codes['tap2']}",
+        f"* jolt-board-rx lane, {channel_db} dB channel, ctle {codes['ctle']} tap {codes['tap']} "
+        f"tap2 {codes['tap2']}",
         *([*cell_lines(folder), f".include {ROOT}/analog/detector.sp"] if cells is None else [f".include {cells}"]),
         f".include {ROOT}/analog/lane.sp",
         f".include {channel_path}/ch{label}.sp",
@@ -173,7 +174,7 @@ def measure_lane(folder, vdd, bits):
     edges = np.concatenate([paths["even"]["edges"], paths["odd"]["edges"]])
     decided = np.concatenate([paths["even"]["decided"], paths["odd"]["decided"]])
     errors = np.concatenate([paths["even"]["errors"], paths["odd"]["errors"]])
-    odd = np.concatenate([np.zeros(len(paths["even"]["edges"]), dtype=int), np.ones(len(paths["odd"]["edges"]), dtype=int)])
+    odd = np.repeat([0, 1], [len(paths["even"]["edges"]), len(paths["odd"]["edges"])])
     order = np.argsort(edges)
     edges, decided, errors, odd = edges[order], decided[order], errors[order], odd[order]
     if np.any(odd[1:] == odd[:-1]):

@@ -212,9 +212,9 @@ def document(runs):
         "The channel sweep runs the transistor lane of the lane bench on every channel at the typical corner (tt, "
         "1.80 V, 27 °C). Each run is ``signoff sim signoff/lane.toml lane --corner tt -D lane_channel=N`` in a "
         "folder of its own, so the blocks are characterised through the corner's own header and netlist, the logic "
-        "trains on the model of that channel in the default two-tap mode, and the clock is placed at the phase that the model chose for the "
-        "codes it found. ngspice then carries 220 bit times of PRBS7 through the channel and the lane with the "
-        "detector asleep, as in the data state. dfe_half is simulated from its extraction and every other block "
+        "trains on the model of that channel in the default two-tap mode, and the clock is placed at the phase "
+        "that the model chose for the codes it found. ngspice then carries 220 bit times of PRBS7 through the "
+        "channel and the lane with the detector asleep, as in the data state. dfe_half is simulated from its extraction and every other block "
         "from its schematic. The channel is the entry lane_channel of the configuration's [vars], 16 dB unless -D "
         "sets another, so CI runs the lane bench on the 16 dB channel alone.")
     lines += paragraph(
@@ -243,7 +243,8 @@ def document(runs):
     rows = []
     for channel, run in sorted(runs.items()):
         if channel in done:
-            rows.append([channel, f"{run['ctle']}/{run['tap']}/{run['tap2']:+d}/{run['dlev']}", f"{run['clock_phase_ps']:.1f}",
+            rows.append([channel, f"{run['ctle']}/{run['tap']}/{run['tap2']:+d}/{run['dlev']}",
+                         f"{run['clock_phase_ps']:.1f}",
                          f"{run['bits']:.0f}", f"{run['errors']:.0f}", f"{run['eye_height_mv']:.2f}",
                          f"{run['eye_width_ui']:.3f}", f"{run['margin_mv']:.2f}", f"{run['lane_cpu_s']:.1f}",
                          f"{run['bench_cpu_s'] / 60:.1f}"])

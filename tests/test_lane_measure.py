@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lane_measure import (  # noqa: E402
-    MeasureError, align, decisions_at, energy_per_bit, error_disagreements, error_slicer_comparison, eye_opening, figure_line,
-    relative_error_pct, rising_edges, sampling_margin, sign_sign_updates, slicer_edges,
+    MeasureError, align, decisions_at, energy_per_bit, error_disagreements, error_slicer_comparison, eye_opening,
+    figure_line, relative_error_pct, rising_edges, sampling_margin, sign_sign_updates, slicer_edges,
 )
 
 UI = 625e-12
