@@ -73,7 +73,7 @@ def training_plot(folder, corner, out):
     lower.axhline(0, color="black", linewidth=0.5)
     lower.set_ylabel("code (tap2 signed)")
     lower.set_xlabel("words from the start of training")
-    lower.legend(loc="upper left", fontsize=8, ncol=3)
+    lower.legend(loc="center left", fontsize=8, ncol=3)
 
     # clock moves as ticks along the top of each panel
     for axis in (upper, lower):
