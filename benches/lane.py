@@ -165,7 +165,9 @@ def measure_lane(folder, vdd, bits):
         paths[side] = dict(
             edges=edges,
             decided=measure.decisions_at(t, wave[f"v(d_{suffix})"], wave[f"v(db_{suffix})"], edges + hold),
-            errors=measure.decisions_at(t, wave[f"v(e_{suffix})"], wave[f"v(eb_{suffix})"], edges + hold),
+            # an error slicer near its threshold may still be regenerating when the logic samples it
+            errors=measure.decisions_at(t, wave[f"v(e_{suffix})"], wave[f"v(eb_{suffix})"], edges + hold,
+                                        unresolved=True),
             summer=wave[f"v(xlane.{summer}.outp)"] - wave[f"v(xlane.{summer}.outn)"])
     if len(paths["even"]["edges"]) < 8 or len(paths["odd"]["edges"]) < 8:
         raise SimulationError("too few slicer clock edges in the lane run")

@@ -35,8 +35,11 @@ def slicer_edges(t, clock, level, start, hold):
     return edges
 
 
-def decisions_at(t, q, qb, times):
-    """Latched decisions (1 where q is above qb) read at the given instants."""
+def decisions_at(t, q, qb, times, unresolved=False):
+    """Latched decisions (1 where q is above qb) read at the given instants.
+
+    An output between the rails fails, unless unresolved is set, which marks it -1.
+    """
     t, q = _checked(t, q, "decisions q")
     _, qb = _checked(t, qb, "decisions qb")
     times = np.asarray(times, dtype=float)
@@ -46,9 +49,12 @@ def decisions_at(t, q, qb, times):
         raise MeasureError("decisions: a read instant lies outside the simulated time")
     difference = np.interp(times, t, q) - np.interp(times, t, qb)
     swing = np.max(np.abs(q - qb))
-    if swing == 0 or np.any(np.abs(difference) < 0.5 * swing):
+    if swing == 0:
+        raise MeasureError("decisions: the latch output never moves")
+    between = np.abs(difference) < 0.5 * swing
+    if np.any(between) and not unresolved:
         raise MeasureError("decisions: the latch output is not at a rail at a read instant")
-    return (difference > 0).astype(int)
+    return np.where(between, -1, (difference > 0).astype(int))
 
 
 def align(received, sent, max_offset):
@@ -73,11 +79,12 @@ def align(received, sent, max_offset):
     return best
 
 
-def _binary(values, name):
+def _binary(values, name, unresolved=False):
     values = np.asarray(values)
     if values.ndim != 1 or values.size == 0:
         raise MeasureError(f"{name}: one decision a bit is needed")
-    if not np.all((values == 0) | (values == 1)):
+    allowed = (values == 0) | (values == 1) | ((values == -1) if unresolved else False)
+    if not np.all(allowed):
         raise MeasureError(f"{name}: a decision is neither 0 nor 1")
     return values.astype(int)
 
@@ -86,9 +93,10 @@ def error_disagreements(lane, model, distance_mv, near_mv=5.0):
     """Error decisions of the lane against the model's, bit by bit.
 
     distance_mv is the model's error slicer input minus its threshold. A disagreement counts as near where the
-    model puts that input within near_mv of the threshold. Returns (beyond, near, compared).
+    model puts that input within near_mv of the threshold. A lane decision of -1 (unresolved when read)
+    disagrees with either. Returns (beyond, near, compared).
     """
-    lane = _binary(lane, "error_disagreements lane")
+    lane = _binary(lane, "error_disagreements lane", unresolved=True)
     model = _binary(model, "error_disagreements model")
     distance_mv = np.asarray(distance_mv, dtype=float)
     if lane.shape != model.shape or distance_mv.shape != model.shape:
@@ -105,19 +113,20 @@ def sign_sign_updates(data, errors):
     """Mean sign-sign LMS updates over the bits n from the third on whose data decision is a one.
 
     dLev takes sign(e(n)), the first tap sign(e(n)) d(n-1) and the second tap sign(e(n)) d(n-2), with each
-    decision as +1 or -1. data and errors are in bit order, both paths merged.
+    decision as +1 or -1. data and errors are in bit order, both paths merged. An error decision of -1
+    (unresolved when read) gives no vote.
     """
     data = _binary(data, "sign_sign_updates data")
-    errors = _binary(errors, "sign_sign_updates errors")
+    errors = _binary(errors, "sign_sign_updates errors", unresolved=True)
     if data.shape != errors.shape:
         raise MeasureError(f"sign_sign_updates: {data.size} data and {errors.size} error decisions")
     if data.size < 3:
         raise MeasureError("sign_sign_updates: three bits or more are needed")
     signed_data = 2 * data - 1
     signed_errors = 2 * errors - 1
-    ones = np.flatnonzero(data[2:] == 1) + 2
+    ones = np.flatnonzero((data[2:] == 1) & (errors[2:] >= 0)) + 2
     if ones.size == 0:
-        raise MeasureError("sign_sign_updates: no data decision is a one")
+        raise MeasureError("sign_sign_updates: no data decision is a one with a resolved error decision")
     return dict(dlev=float(np.mean(signed_errors[ones])),
                 tap=float(np.mean(signed_errors[ones] * signed_data[ones - 1])),
                 tap2=float(np.mean(signed_errors[ones] * signed_data[ones - 2])))
@@ -146,7 +155,8 @@ def error_slicer_comparison(lane, model, near_mv=5.0):
     model_error = np.asarray(model["error"])[index]
     beyond, near, compared = error_disagreements(lane["error"], model_error, np.asarray(model["error_mv"])[index],
                                                  near_mv)
-    figures = dict(error_slicer_disagreements=beyond, error_slicer_near=near, error_slicer_compared=compared)
+    figures = dict(error_slicer_disagreements=beyond, error_slicer_near=near, error_slicer_compared=compared,
+                   error_slicer_unresolved=int(np.sum(np.asarray(lane["error"]) == -1)))
     for side, updates in (("lane", sign_sign_updates(lane["data"], lane["error"])),
                           ("model", sign_sign_updates(model_data, model_error))):
         for loop, value in updates.items():

@@ -24,8 +24,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIGURES = ("clock_phase_ps", "errors", "bits", "eye_height_mv", "eye_width_ui", "margin_mv", "model_eye_height_mv",
            "model_margin_mv", "model_eye_error_pct", "model_margin_error_pct", "error_slicer_disagreements",
-           "error_slicer_near", "error_slicer_compared", "dlev_update_lane", "dlev_update_model", "tap_update_lane",
-           "tap_update_model", "tap2_update_lane", "tap2_update_model", "lane_cpu_s")
+           "error_slicer_near", "error_slicer_compared", "error_slicer_unresolved", "dlev_update_lane",
+           "dlev_update_model", "tap_update_lane", "tap_update_model", "tap2_update_lane", "tap2_update_model",
+           "lane_cpu_s")
 RECORD = ("channel_db", "corner", "commit", "changed", "command", "exit_code", "wall_s", "cpu_s", "output")
 
 
@@ -228,9 +229,10 @@ def document(runs):
         "The error slicers are read at the same clock edges as the data slicers and compared bit by bit with the "
         "link model's error slicers at the same codes, clock phase and bits. A disagreement counts against the lane "
         "where the model puts the error slicer's input more than 5 mV from its threshold, and those closer are "
-        "listed apart. The updates are the mean sign-sign steps over the compared bits whose data decision is a "
-        "one, each decision taken as +1 or -1: sign(e(n)) for dLev, sign(e(n)) d(n-1) for the tap and "
-        "sign(e(n)) d(n-2) for the second tap.")
+        "listed apart. An error slicer whose output is still between the rails when it is read is unresolved, "
+        "which counts as a disagreement and gives no update. The updates are the mean sign-sign steps over the "
+        "compared bits whose data decision is a one, each decision taken as +1 or -1: sign(e(n)) for dLev, "
+        "sign(e(n)) d(n-1) for the tap and sign(e(n)) d(n-2) for the second tap.")
     lines += paragraph(
         "``make sweep`` runs ``benches/lane_sweep.py``, which makes the six runs two at a time in "
         "``build/sweep/NNdb``, each ngspice run on one thread, and writes this page from the run folders. "
@@ -266,13 +268,13 @@ def document(runs):
     rows = []
     for channel, run in sorted(done.items()):
         rows.append([channel, f"{run['error_slicer_compared']:.0f}", f"{run['error_slicer_disagreements']:.0f}",
-                     f"{run['error_slicer_near']:.0f}"]
+                     f"{run['error_slicer_near']:.0f}", f"{run['error_slicer_unresolved']:.0f}"]
                     + [f"{run[f'{loop}_update_{side}']:+.3f}" for loop in ("dlev", "tap", "tap2")
                        for side in ("lane", "model")])
     if rows:
         lines += list_table("Error slicers against the model at tt", [
-            "Channel (dB)", "Bits compared", "Disagreements beyond 5 mV", "Within 5 mV", "dLev, lane", "dLev, model",
-            "Tap, lane", "Tap, model", "Tap2, lane", "Tap2, model"], rows)
+            "Channel (dB)", "Bits compared", "Disagreements beyond 5 mV", "Within 5 mV", "Unresolved", "dLev, lane",
+            "dLev, model", "Tap, lane", "Tap, model", "Tap2, lane", "Tap2, model"], rows)
 
     lines += paragraph(
         "The codes are those that the logic left after training on the model of each channel. Deck CPU is the "

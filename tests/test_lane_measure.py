@@ -34,6 +34,14 @@ def test_decisions_read_latch_and_reject_midrail():
         decisions_at(t, q, qb, [3e-9])
 
 
+def test_decisions_mark_an_unresolved_latch_on_request():
+    t = np.array([0, 1e-9, 1.01e-9, 2e-9])
+    q = np.array([0, 0, 1.8, 1.8])
+    assert list(decisions_at(t, q, 1.8 - q, [0.5e-9, 1.005e-9, 1.5e-9], unresolved=True)) == [0, -1, 1]
+    with pytest.raises(MeasureError):
+        decisions_at(t, np.zeros(4), np.zeros(4), [0.5e-9], unresolved=True)
+
+
 def test_decisions_need_read_instants():
     t = np.array([0, 1e-9, 1.01e-9, 2e-9])
     q = np.array([0, 0, 1.8, 1.8])
@@ -64,6 +72,14 @@ def test_error_disagreements_split_at_five_millivolts():
     lane[[0, 6]] ^= 1
     assert error_disagreements(lane, model, distance) == (2, 2, 8)
     assert error_disagreements(lane, model, distance, near_mv=10.0) == (1, 3, 8)
+
+
+def test_error_disagreements_count_an_unresolved_decision():
+    model = np.array([1, 0, 1, 1])
+    distance = np.array([12.0, -8.0, 4.9, 30.0])
+    assert error_disagreements([1, -1, -1, 1], model, distance) == (1, 1, 4)
+    with pytest.raises(MeasureError):
+        error_disagreements(model, [1, -1, 1, 1], distance)
 
 
 def test_error_disagreements_count_a_swapped_sign():
@@ -97,6 +113,17 @@ def test_sign_sign_updates_of_known_record():
     assert updates["tap2"] == pytest.approx((1 + 1 + 1 - 1 - 1) / 5)
     swapped = sign_sign_updates(data, 1 - errors)
     assert {key: -value for key, value in swapped.items()} == pytest.approx(updates)
+
+
+def test_sign_sign_updates_skip_an_unresolved_error():
+    data = np.array([1, 0, 1, 1, 0, 1, 1, 1])
+    errors = np.array([0, 0, 1, -1, 1, 1, 1, 0])
+    # n = 3 gives no vote, leaving n = 2, 5, 6, 7
+    updates = sign_sign_updates(data, errors)
+    assert updates["dlev"] == pytest.approx((1 + 1 + 1 - 1) / 4)
+    assert updates["tap"] == pytest.approx((-1 - 1 + 1 - 1) / 4)
+    with pytest.raises(MeasureError):
+        sign_sign_updates([1, 0, 1, 1], [1, 0, -1, -1])
 
 
 def test_sign_sign_updates_tell_the_taps_apart():
@@ -148,6 +175,7 @@ def test_error_slicer_comparison_of_known_records():
     figures = error_slicer_comparison(lane, model)
     assert (figures["error_slicer_disagreements"], figures["error_slicer_near"],
             figures["error_slicer_compared"]) == (2, 1, 8)
+    assert figures["error_slicer_unresolved"] == 0
     assert figures["dlev_update_model"] == pytest.approx(0.5)
     assert figures["dlev_update_lane"] == pytest.approx(0.0)
 

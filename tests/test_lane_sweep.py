@@ -49,8 +49,8 @@ def test_table_keeps_lane_and_model_apart(output):
     model_row = lines.index("* - 12", lane_row + 1)
     assert lines[model_row + 1:model_row + 7] == ["- 310.42", "- 305.11", "- 1.71", "- 151.37", "- 148.02", "- 2.21"]
     slicer_row = lines.index("* - 12", model_row + 1)
-    assert lines[slicer_row + 1:slicer_row + 10] == [
-        "- 183", "- 0", "- 3", "- +0.067", "- -0.022", "- +0.156", "- +0.111", "- -0.200", "- -0.244"]
+    assert lines[slicer_row + 1:slicer_row + 11] == [
+        "- 183", "- 0", "- 3", "- 0", "- +0.067", "- -0.022", "- +0.156", "- +0.111", "- -0.200", "- -0.244"]
     assert "commit abc1234." in page
 
 
