@@ -26,18 +26,35 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def decisions_at(t, q, qb, times):
-    """Latched decisions (1 where q is above qb) read at the given instants."""
+def slicer_edges(t, clock, level, start, hold):
+    """Rising clock edges after start whose latch can still be read hold later inside the simulated time."""
+    edges = rising_edges(t, clock, level)
+    edges = edges[(edges > start) & (edges + hold < t[-1])]
+    if edges.size < 2:
+        raise MeasureError(f"slicer_edges: {edges.size} clock edges after {start * 1e9:.3f} ns")
+    return edges
+
+
+def decisions_at(t, q, qb, times, unresolved=False):
+    """Latched decisions (1 where q is above qb) read at the given instants.
+
+    An output between the rails fails, unless unresolved is set, which marks it -1.
+    """
     t, q = _checked(t, q, "decisions q")
     _, qb = _checked(t, qb, "decisions qb")
     times = np.asarray(times, dtype=float)
-    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+    if times.ndim != 1 or times.size == 0:
+        raise MeasureError("decisions: no read instant")
+    if times.min() < t[0] or times.max() > t[-1]:
         raise MeasureError("decisions: a read instant lies outside the simulated time")
     difference = np.interp(times, t, q) - np.interp(times, t, qb)
     swing = np.max(np.abs(q - qb))
-    if swing == 0 or np.any(np.abs(difference) < 0.5 * swing):
+    if swing == 0:
+        raise MeasureError("decisions: the latch output never moves")
+    between = np.abs(difference) < 0.5 * swing
+    if np.any(between) and not unresolved:
         raise MeasureError("decisions: the latch output is not at a rail at a read instant")
-    return (difference > 0).astype(int)
+    return np.where(between, -1, (difference > 0).astype(int))
 
 
 def align(received, sent, max_offset):
@@ -60,6 +77,91 @@ def align(received, sent, max_offset):
     if best is None:
         raise MeasureError("align: the offset range leaves no overlap")
     return best
+
+
+def _binary(values, name, unresolved=False):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name}: one decision a bit is needed")
+    allowed = (values == 0) | (values == 1) | ((values == -1) if unresolved else False)
+    if not np.all(allowed):
+        raise MeasureError(f"{name}: a decision is neither 0 nor 1")
+    return values.astype(int)
+
+
+def error_disagreements(lane, model, distance_mv, near_mv=5.0):
+    """Error decisions of the lane against the model's, bit by bit.
+
+    distance_mv is the model's error slicer input minus its threshold. A disagreement counts as near where the
+    model puts that input within near_mv of the threshold. A lane decision of -1 (unresolved when read)
+    disagrees with either. Returns (beyond, near, compared).
+    """
+    lane = _binary(lane, "error_disagreements lane", unresolved=True)
+    model = _binary(model, "error_disagreements model")
+    distance_mv = np.asarray(distance_mv, dtype=float)
+    if lane.shape != model.shape or distance_mv.shape != model.shape:
+        raise MeasureError(f"error_disagreements: {lane.size} lane decisions, {model.size} model decisions and "
+                           f"{distance_mv.size} distances")
+    if not np.all(np.isfinite(distance_mv)):
+        raise MeasureError("error_disagreements: a distance from the threshold is not finite")
+    apart = lane != model
+    near = apart & (np.abs(distance_mv) <= near_mv)
+    return int(np.sum(apart & ~near)), int(np.sum(near)), int(lane.size)
+
+
+def sign_sign_updates(data, errors):
+    """Mean sign-sign LMS updates over the bits n from the third on whose data decision is a one.
+
+    dLev takes sign(e(n)), the first tap sign(e(n)) d(n-1) and the second tap sign(e(n)) d(n-2), with each
+    decision as +1 or -1. data and errors are in bit order, both paths merged. An error decision of -1
+    (unresolved when read) gives no vote.
+    """
+    data = _binary(data, "sign_sign_updates data")
+    errors = _binary(errors, "sign_sign_updates errors", unresolved=True)
+    if data.shape != errors.shape:
+        raise MeasureError(f"sign_sign_updates: {data.size} data and {errors.size} error decisions")
+    if data.size < 3:
+        raise MeasureError("sign_sign_updates: three bits or more are needed")
+    signed_data = 2 * data - 1
+    signed_errors = 2 * errors - 1
+    ones = np.flatnonzero((data[2:] == 1) & (errors[2:] >= 0)) + 2
+    if ones.size == 0:
+        raise MeasureError("sign_sign_updates: no data decision is a one with a resolved error decision")
+    return dict(dlev=float(np.mean(signed_errors[ones])),
+                tap=float(np.mean(signed_errors[ones] * signed_data[ones - 1])),
+                tap2=float(np.mean(signed_errors[ones] * signed_data[ones - 2])))
+
+
+def error_slicer_comparison(lane, model, near_mv=5.0):
+    """The lane's error slicers against the model's record of the same bits.
+
+    lane holds, for each compared bit in time order, its index into the bits sent, its path (odd 0 or 1) and
+    the data and error decisions. model holds lists over every bit sent (path, data, error, error_mv), entry k
+    belonging to bit k.
+    """
+    index = np.asarray(lane["index"], dtype=int)
+    count = len(model["path"])
+    if any(len(model[key]) != count for key in ("data", "error", "error_mv")):
+        raise MeasureError("error_slicer_comparison: the model's lists differ in length")
+    if index.ndim != 1 or index.size < 3 or np.any(np.diff(index) != 1):
+        raise MeasureError("error_slicer_comparison: the compared bits must be three or more in a row")
+    if index[0] < 0 or index[-1] >= count:
+        raise MeasureError(f"error_slicer_comparison: bits {index[0]}..{index[-1]} outside the model's {count}")
+    paths = np.array([{"even": 0, "odd": 1}.get(path, -1) for path in model["path"]])[index]
+    if not np.array_equal(paths, np.asarray(lane["odd"], dtype=int)):
+        raise MeasureError("error_slicer_comparison: the model decides a bit on the other path")
+
+    model_data = np.asarray(model["data"])[index]
+    model_error = np.asarray(model["error"])[index]
+    beyond, near, compared = error_disagreements(lane["error"], model_error, np.asarray(model["error_mv"])[index],
+                                                 near_mv)
+    figures = dict(error_slicer_disagreements=beyond, error_slicer_near=near, error_slicer_compared=compared,
+                   error_slicer_unresolved=int(np.sum(np.asarray(lane["error"]) == -1)))
+    for side, updates in (("lane", sign_sign_updates(lane["data"], lane["error"])),
+                          ("model", sign_sign_updates(model_data, model_error))):
+        for loop, value in updates.items():
+            figures[f"{loop}_update_{side}"] = value
+    return figures
 
 
 def eye_opening(t, v, centres, bits, ui, points=65):
