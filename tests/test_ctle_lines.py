@@ -12,7 +12,7 @@ from model import characterise  # noqa: E402
 from netlist_text import instances, subckt_ports  # noqa: E402
 
 STAGE_PORTS = ["inp", "inn", "outp", "outn", *(f"t{k}" for k in range(1, 16)), "vbn", "VDD", "VSS"]
-CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
+CODES = dict(ctle=6, tap=5, tap2=-3, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
 
 
 def levels(lines):

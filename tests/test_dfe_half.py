@@ -13,7 +13,7 @@ import lane  # noqa: E402
 from model import characterise  # noqa: E402
 from netlist_text import instances, joined, subckt_ports  # noqa: E402
 
-CODES = dict(ctle=6, tap=5, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
+CODES = dict(ctle=6, tap=5, tap2=-3, dlev=33, trim=9, thr_hi=0, thr_lo=0, pd=0, det_pd=1)
 DECK = ROOT / "benches" / "dfe_half.sp"
 
 
