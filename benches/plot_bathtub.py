@@ -45,7 +45,7 @@ def bathtub_plot(record, out):
     axis.text(0.0, FLOOR_LOG10 + 2, f"log10 BER at the centre {record['ber_log10_centre']:.0f}{beyond}\n"
               f"width at 1e-12 {record['bathtub_width_ui']:.3f} UI", ha="center", fontsize=8)
     axis.set_title(f"Model estimate, {record['channel_db']} dB channel, {record['corner']}, CTLE {record['ctle']} "
-                   f"tap {record['tap']}\nGaussian noise {record['noise_rms_mv']:.2f} mV rms at the summer output, "
+                   f"tap {record['tap']} second tap {record['tap2']:+d}\nGaussian noise {record['noise_rms_mv']:.2f} mV rms at the summer output, "
                    f"random jitter {record['jitter_rms_ps']:.2f} ps rms,\nslicer offset {record['offset_mv']:.1f} mV",
                    fontsize=9)
     figure.tight_layout()

@@ -4,11 +4,13 @@ jolt-board-rx datasheet
 jolt-board-rx is a 1.6 Gb/s NRZ receiver lane in SKY130 at 1.8 V. An on-die 100 ohm termination feeds two
 source-degenerated CTLE stages that share a 4-bit code, decoded by the logic into 15 capacitor lines so that
 every step is close to 1.1 dB. The CTLE output drives two half-rate DFE paths, each
-a current-summing summer with one direct-feedback tap, a StrongARM data slicer and a StrongARM error slicer,
-and the Nyquist detector. The detector is a Gm-C band-pass at 800 MHz, a low-pass at about 150 MHz, a MOS
+a current-summing summer with two direct-feedback taps, a StrongARM data slicer and a StrongARM error slicer,
+and the Nyquist detector. The first tap takes the other path's decision of the previous bit, and the second,
+signed, takes the path's own decision of the bit before that. The detector is a Gm-C band-pass at 800 MHz, a low-pass at about 150 MHz, a MOS
 squarer against an idle squarer, an RC integrator and two comparators. The training logic calibrates the
 detector on a clock tone, sets the thresholds at a fraction of the low-band power, steps the CTLE code until
-the Nyquist power lies inside the dead band, and adapts the tap and dLev by sign-sign LMS. The CTLE and
+the Nyquist power lies inside the dead band, and adapts both taps and dLev by sign-sign LMS. With tap2_off
+set the lane runs with the first tap alone. The CTLE and
 summer tails are biased from a constant-gm reference on res_high_po, so their gains follow ratios of like
 resistors over the corners.
 
@@ -24,7 +26,7 @@ clock and reference sources) are not part of the IP.
                                                          +--- det_bpf --- det_power          |
                                                                 | tone     |  slicer x2 -----+-- rx_logic
     bench clk0/clk180 -- clk_buf -- ck_e ck_o ckd tone          |          |  (hi, lo)       |   16-bit words
-    bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, vdac x3 (dlev, thr_hi, thr_lo)   at 100 MHz
+    bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac x3 (dlev, thr_*)  at 100 MHz
 
 Every circuit is a hand-written SPICE subcircuit on the kit's devices, in analog/. dfe_half, the summer with
 its two slicers, is drawn (section Layout) and simulated from its extraction with capacitance only; every
@@ -66,7 +68,11 @@ The lane is the subcircuit ``lane`` in analog/lane.sp.
      - CTLE element lines from ctle_therm of rx_logic, shared by both stages, line k high from code k up
    * - tp0 to tp4, dl0 to dl5
      - in
-     - DFE tap and dLev codes
+     - first DFE tap and dLev codes
+   * - tq0 to tq4, tqs
+     - in
+     - second DFE tap magnitude and sign; with tqs high the second pair's gates are swapped, so the tap adds
+       instead of subtracting
    * - t0 to t3, tsel, lfsel
      - in
      - detector trim, tone select and low-band select
@@ -139,9 +145,9 @@ The registers are 16 bits wide on the bus of rx_logic.
      - Contents
    * - 0
      - CTRL
-     - 5:0
+     - 6:0
      - 0x03
-     - run (0), train (1), idle (2), ctle_track (3), tap_track (4), hold (5)
+     - run (0), train (1), idle (2), ctle_track (3), tap_track (4), hold (5), tap2_off (6)
    * - 1
      - STATUS
      - 11:0
@@ -171,8 +177,8 @@ The registers are 16 bits wide on the bus of rx_logic.
    * - 6
      - TARGET
      - 11:0
-     - 0x0C14
-     - ratio r in 1/32 (5:0), dead band d in 1/64 (11:8)
+     - 0x0C12, one tap 0x0C14
+     - ratio r in 1/32 (5:0), dead band d in 1/64 (11:8), of the tap mode selected by tap2_off
    * - 7
      - ERRORS
      - 15:0
@@ -186,11 +192,18 @@ The registers are 16 bits wide on the bus of rx_logic.
    * - 9
      - TILT
      - 15:0
-     - 0x0C0E
-     - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
+     - 0xF402, one tap 0x0C0E
+     - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed, of the tap
+       mode selected by tap2_off
+   * - 10
+     - TAP2
+     - 5:0
+     - 0
+     - second tap in use, magnitude (4:0) and sign (5)
 
-CTLE, TAP, DLEV and TRIM follow the loops while hold is clear. Setting hold freezes them, makes them
-writable and drives the four codes from them. Writes to them without hold are ignored. Setting train
+CTLE, TAP, TAP2, DLEV and TRIM follow the loops while hold is clear. Setting hold freezes them, makes them
+writable and drives the five codes from them. A TAP2 write of magnitude 0 is stored with the sign low, and
+with tap2_off set TAP2 reads zero, ignores writes and drives zero. Writes to them without hold are ignored. Setting train
 from zero in the data or fail state starts a new training. The TIMERS shifts divide the time-outs and the
 precharge count by a power of two, and a new settle count applies from the next dwell. TARGET and TILT set
 the CTLE target. With the band-pass trim chosen at code k and its interpolated peak offset δ (in 1/16 code),
@@ -198,8 +211,10 @@ r' = 16 r − 67 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-b
 read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255
 (Receiver logic, section Detector calibration, gives the exact arithmetic). The corner term follows the
 band-pass trim, which reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which
-cancels the launch amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on, and
-their reset values are fitted on the link model over every channel at the four signed-off corners.
+cancels the launch amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on. Each tap mode has
+its own pair, selected by tap2_off, and a write changes only the selected pair. Their reset values are
+fitted on the link model over every channel at the four signed-off corners, each against the best eye of its
+own tap mode (Link model, section Landing and the target's fit).
 
 Operating conditions
 --------------------
@@ -242,14 +257,16 @@ Operation
 After reset with ``run`` set, the logic precharges the input common mode for 128 µs (``cm_fast``), wakes
 the lane and trains it. Training calibrates the detector's band-pass trim on the clock tone, measures the
 low-band power, steps the CTLE code until the Nyquist power lies inside the dead band of the target, and then
-adapts the tap and dLev. The lane then enters the data state, where the detector sleeps unless CTLE tracking
-is set, the PRBS7 checker runs and ``word_valid`` is high. While training, the clock that samples the
-slicers must sit at the centre of the eye of the codes in use: of the start code 7 in calibration and the
-CTLE loop, of the landed code with tap 0 in the tap loop's first 400 words, and of the landed code and the
-tap in use after that, where the data state runs as well. The link model's bench places its clock so, and
-the lane deck runs at the phase that the training ended on (Link model, section Clock). The training time by
+adapts both taps and dLev (the first tap and dLev alone with tap2_off set). The lane then enters the data
+state, where the detector sleeps unless CTLE tracking is set, the PRBS7 checker runs and ``word_valid`` is
+high. While training, the clock that samples the slicers must sit at the centre of the eye of the codes in
+use: of the start code 7 in calibration and the CTLE loop, of the landed code with both taps at 0 when the tap
+loop starts, and then of the codes in use. With two taps the link model's bench moves it to the eye of the
+codes in use at words 400, 700, 1,000 and 1,300 of the tap loop, until a move is shorter than the model's
+phase step, and the data state runs at the last phase. With one tap it follows the tap from word 400 on. The
+lane deck runs at the phase that the training ended on (Link model, section Clock). The training time by
 step, on the link model over the six channels at the four signed-off corners, counted from the start of the
-wake after the precharge, is given below (model bench, clean-clone CI run of commit c0aa282). The rows of the
+wake after the precharge, is given below (model bench, clean-clone CI run of commit 0889847). The rows of the
 specification hold the whole adaptation to 4,000 words.
 
 .. list-table::
@@ -259,24 +276,24 @@ specification hold the whole adaptation to 4,000 words.
      - Words
    * - wake ahead of training (``TRAIN_WAKE_WORDS``), as the model counts it
      - 95
-   * - band-pass trim, 16 codes x (settle 48 + 8 decisions x (2 + 2))
-     - 1,280
-   * - peak and interpolation
-     - 4 to 12
+   * - band-pass trim, 8 even codes x (settle 48 + 8 decisions x (2 + 2))
+     - 640
+   * - band-pass trim, the coarse peak's 2 odd neighbours x (settle 48 + 8 decisions x (2 + 2))
+     - 160
    * - low-band power P, settle 48 + 8 decisions x (2 + 32)
      - 320
    * - Nyquist power N at the start code, settle 48 + 8 decisions x (2 + 32)
      - 320
-   * - thresholds from TARGET and TILT
-     - 17
-   * - calibrate in all (with the sequencer's start word)
-     - 1,944 to 1,950
+   * - calibrate in all, with the peak, interpolation and thresholds
+     - 1,465 to 1,471
    * - CTLE loop, dwells of settle 48 + 32 votes
      - 83 to 563
-   * - tap and dLev loop
-     - 1,202
-   * - total
-     - 3,325 to 3,809 (3,809 on the 14 and 16 dB channels at ff_cold)
+   * - tap and dLev loop, two taps (one tap)
+     - 1,602 (1,202)
+   * - total, two taps
+     - 3,246 to 3,730 (3,730 on the 16 dB channel at ff_cold)
+   * - total, one tap
+     - 2,846 to 3,330
 
 An idle request (CTRL bit 2) in the data state turns off the CTLE, detector and summer tails and stops the
 slicer clocks, while the termination, the common-mode node, the bias core and the logic stay on and the
@@ -308,7 +325,8 @@ Performance
 -----------
 
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
-an empty HOME) of commit c0aa282, at tt, ss_hot, ss_cold and ff_cold. The lane, model, slicer and summer
+an empty HOME) of commit 0889847, at tt, ss_hot, ss_cold and ff_cold, in the default mode (two taps) unless a
+row names the one-tap mode. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
 it, at the clock phase where training ended. The channels are the project's own RLGC models and no compliance
 with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's
@@ -329,22 +347,22 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - extracted dfe_half
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 236.38 mV
+     - 255.00 mV
      - ss_cold
      - extracted dfe_half
    * - summer output eye width
      - at least 0.4 UI
-     - 0.875 UI
-     - ss_cold
+     - 0.906 UI
+     - ss_hot, ss_cold
      - extracted dfe_half
    * - model eye height against transistors
      - at most 20 %
-     - 0.74 %
-     - tt
+     - 0.63 %
+     - ss_hot
      - model and extracted dfe_half
    * - model sampling margin against transistors
      - at most 20 %
-     - 2.97 %
+     - 3.00 %
      - ss_cold
      - model and extracted dfe_half
    * - CTLE boost at 800 MHz, code 0
@@ -354,7 +372,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - CTLE boost at 800 MHz, code 15
      - at least 12 dB
-     - 17.595 dB
+     - 17.594 dB
      - ss_hot
      - schematic
    * - CTLE largest and smallest step
@@ -364,8 +382,8 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - slicer, 15 mV resolved at the summer output
      - at most 350 ps
-     - 312.8 ps
-     - ss_hot
+     - 339.2 ps
+     - ss_cold
      - extracted dfe_half
    * - slicer offset sigma, 30 samples
      - at most 8 mV
@@ -380,16 +398,16 @@ devices carry no noise in transient, so the error rows give the count of bits co
    * - adapted CTLE code against the best model eye
      - within 1 step
      - 1 step
-     - ss_cold, ff_cold
+     - ss_hot, ss_cold, ff_cold
      - model
-   * - adapted tap against the best model eye
+   * - adapted taps against the best model eye, the larger miss of the two
      - within 1 step
-     - 2 steps (missed)
-     - ff_cold
+     - 3 steps (missed)
+     - ss_hot, ss_cold
      - model
    * - adaptation time
      - at most 4,000 words
-     - 3,809 words
+     - 3,730 words
      - ff_cold
      - model
    * - idle exit, balanced line or zero differential
@@ -399,7 +417,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 12.49 pJ/bit (missed)
+     - 12.58 pJ/bit (missed)
      - tt
      - extracted dfe_half and rx_logic's recorded routed power
 
@@ -412,20 +430,36 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 143.3 to 189.5, 182.4 to 241.2, 156.6 to 214.7, 132.0 to 167.1 mV (missed at tt and ff_cold)
+     - 143.1 to 189.5, 181.9 to 241.2, 156.3 to 201.5, 132.0 to 159.4 mV (missed at tt and ff_cold)
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 2.186, 2.179, 1.721, 2.163
+     - 2.186, 2.179, 1.833, 2.267
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 2.455, 1.896, 2.134, 3.113
+     - 2.455, 1.897, 2.274, 3.262
      - model
-   * - tap codes above the largest best tap
+   * - tap codes above the largest best tap, both tap modes
      - at least 3
-     - 30, 30, 29, 29
+     - 30, 30, 28, 29
      - model
+   * - second-tap codes above the largest best second tap
+     - at least 2
+     - 25, 24, 25, 26
+     - model
+   * - adapted CTLE code and tap against the best one-tap eye, tap2_off set
+     - within 1 step
+     - 0 and 1, 0 and 1, 1 and 2, 1 and 2 (tap missed at ss_cold and ff_cold)
+     - model
+   * - adaptation time, tap2_off set
+     - at most 4,000 words
+     - 3,086, 3,166, 3,092, 3,330
+     - model
+   * - error slicer decisions against the model's, model input beyond 5 mV of threshold
+     - 0
+     - 26, 29, 8, 36 of 183 bits (missed)
+     - extracted dfe_half and model
    * - threshold over the threshold DAC full scale
      - at most 90 %
      - 29.7, 33.8, 35.5, 28.3 %
@@ -446,9 +480,13 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - at least 400 mV
      - 624.7, 649.7, 591.6, 632.0 mV
      - extracted dfe_half
-   * - summer output common mode over the tap codes
+   * - summer output common mode over the codes of both taps
      - 1.0 to 1.45 V
-     - 1.221 to 1.234, 1.075 to 1.127, 1.177 to 1.179, 1.300 to 1.304 V
+     - 1.201 to 1.234, 1.041 to 1.127, 1.173 to 1.179, 1.296 to 1.304 V
+     - extracted dfe_half
+   * - second tap at 90 % after the data slicer moves
+     - at most 775 ps
+     - 170.7, 239.1, 249.1, 129.8 ps
      - extracted dfe_half
    * - detector ratio of a fixed PRBS7 input
      - 0.95 to 1.25 dB
@@ -480,11 +518,11 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - rx_logic setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.021 and 0.297 ns
+     - 0.017 and 0.295 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.079 and 0.073 ns
+     - 0.089 and 0.082 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic detailed routing violations, and the derate read back
      - 0, at least 5 %
@@ -496,7 +534,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - CPU time of the lane's transistor deck
      - at most 400 s at tt
-     - 122.4 s
+     - 159.8 s
      - ngspice's own resource use
 
 The threshold row is (P r' + N t)(1 + d) over the threshold DAC's full scale (Registers, TARGET and TILT).
@@ -506,105 +544,121 @@ Clocking requirement
 
 The lane takes its slicer clocks from outside (clk0 and clk180 through clk_buf) and has no phase detector of
 its own. The figures here hold with that clock at the centre of the eye of the codes in use: the eye of the
-start code 7 during calibration and the CTLE loop, that of the landed code with tap 0 in the tap loop's first
-400 words, and that of the landed code and the tap in use from then on and in data. The eye centre is the
+start code 7 during calibration and the CTLE loop, that of the landed code with both taps at 0 when the tap
+loop starts, and that of the codes in use after it (Operation), up to the phase that the data state runs at. The eye centre is the
 middle of the widest span of positive opening within half a UI of the main cursor (Link model, section
 Clock). The link model's bench holds its clock so, and the lane deck runs at the phase where training ended;
 on the 16 dB channel that phase, the mid-swing time of clk0 modulo its 1,250 ps period, is 1.8, 1235.3, 1217.1
-and 14.1 ps at tt, ss_hot, ss_cold and ff_cold (model bench and lane bench, same run).
+and 19.0 ps at tt, ss_hot, ss_cold and ff_cold (model bench and lane bench, same run).
 
 Adaptation
 ~~~~~~~~~~
 
-The best model eye is the CTLE code and tap with the largest opening ratio, the inner opening over the data
-level, both taken at the centre of that code's and tap's own eye (Link model, sections Eye and Best model
-eye). Training runs on the CTLE characterised with the detector awake, and the best eye, the eye at the
-trained codes and the lane comparison on the CTLE with the detector asleep. With the detector awake the eye at
-the trained codes is smaller, by at most 2.5 % over the channels at tt and 3.8 % at ff_cold (model bench, same
-run). The adaptation per channel at every corner is given below from the model bench of the same run, as
-CTLE code/tap with the opening ratio in brackets.
+The best model eye is the CTLE code and pair of taps with the largest opening ratio, the inner opening over
+the data level, both taken at the centre of that code's and taps' own eye, searched exactly over the classes
+of the two previous decisions with the lowest code and the smallest taps winning a tie (Link model, sections
+Eye and Best model eye). In the one-tap mode the second tap is held at 0 in the search as in the lane.
+Training runs on the CTLE characterised with the detector awake, and the best eye, the eye at the trained
+codes and the lane comparison on the CTLE with the detector asleep. The adaptation per channel at every corner
+is given below from the model bench of the same run, as landed and best codes with the opening ratio in
+brackets (the landed ratio only where it differs).
 
-.. list-table:: Adapted and best codes (CTLE/tap, opening ratio)
+.. list-table:: Adapted and best codes with two taps (CTLE/tap/second tap, opening ratio)
    :header-rows: 1
 
-   * - Channel (dB)
-     - tt adapted
-     - tt best
-     - ss_hot adapted
-     - ss_hot best
-     - ss_cold adapted
-     - ss_cold best
-     - ff_cold adapted
-     - ff_cold best
-   * - 6
-     - 5/1 (1.784)
-     - 5/1 (1.784)
-     - 3/0 (1.747)
-     - 3/1 (1.772)
-     - 4/0 (1.783)
-     - 4/0 (1.783)
-     - 8/0 (1.802)
-     - 8/0 (1.802)
-   * - 8
-     - 6/0 (1.712)
-     - 6/0 (1.712)
-     - 4/0 (1.711)
-     - 4/0 (1.711)
-     - 4/2 (1.702)
-     - 4/2 (1.702)
-     - 9/0 (1.719)
-     - 9/0 (1.719)
-   * - 10
-     - 7/0 (1.654)
-     - 7/0 (1.654)
-     - 5/0 (1.654)
-     - 5/0 (1.654)
-     - 5/1 (1.636)
-     - 5/2 (1.645)
-     - 10/0 (1.647)
-     - 9/2 (1.652)
-   * - 12
-     - 8/0 (1.596)
-     - 8/0 (1.596)
-     - 6/0 (1.608)
-     - 6/0 (1.608)
-     - 6/1 (1.590)
-     - 6/1 (1.590)
-     - 12/0 (1.499)
-     - 11/0 (1.594)
-   * - 14
-     - 9/0 (1.542)
-     - 9/1 (1.553)
-     - 7/0 (1.560)
-     - 7/0 (1.560)
-     - 7/0 (1.513)
-     - 7/1 (1.549)
-     - 13/0 (1.478)
-     - 12/0 (1.558)
-   * - 16
-     - 10/0 (1.504)
-     - 10/1 (1.527)
-     - 8/0 (1.519)
-     - 8/1 (1.527)
-     - 8/0 (1.477)
-     - 9/0 (1.515)
-     - 13/0 (1.539)
-     - 13/0 (1.539)
+   * - Channel
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 6 dB
+     - 5/0/+3 (1.815), best 5/1/+4 (1.872)
+     - 3/1/+3 (1.826), best 3/1/+5 (1.860)
+     - 3/2/+4 (1.809), best 3/3/+5 (1.852)
+     - 7/2/+3 (1.843), best 8/0/+3 (1.874)
+   * - 8 dB
+     - 6/0/+5, best 6/0/+5 (1.819)
+     - 4/0/+5 (1.802), best 4/0/+6 (1.815)
+     - 4/1/+5 (1.775), best 4/2/+6 (1.812)
+     - 8/1/+5 (1.781), best 8/2/+4 (1.820)
+   * - 10 dB
+     - 7/0/+5, best 7/0/+5 (1.775)
+     - 6/0/+10 (1.602), best 5/0/+7 (1.771)
+     - 5/1/+3 (1.696), best 5/2/+6 (1.772)
+     - 9/2/+5, best 9/2/+5 (1.780)
+   * - 12 dB
+     - 8/0/+5 (1.721), best 8/0/+6 (1.730)
+     - 7/0/+10 (1.578), best 6/0/+7 (1.734)
+     - 7/0/+8 (1.646), best 6/1/+6 (1.727)
+     - 10/2/+5, best 10/2/+5 (1.735)
+   * - 14 dB
+     - 9/0/+5 (1.673), best 9/1/+6 (1.698)
+     - 7/0/+4 (1.643), best 7/0/+7 (1.690)
+     - 7/0/+5 (1.631), best 7/1/+6 (1.691)
+     - 12/0/+4 (1.670), best 11/2/+5 (1.691)
+   * - 16 dB
+     - 10/1/+4 (1.640), best 10/1/+5 (1.669)
+     - 8/0/+5 (1.629), best 8/1/+6 (1.668)
+     - 8/0/+5 (1.599), best 8/1/+6 (1.658)
+     - 13/0/+4 (1.657), best 12/2/+5 (1.658)
 
-adapted_ctle_code is met at every corner: the CTLE lands on the best code at tt and ss_hot and within one
-code at ss_cold (16 dB channel) and ff_cold (10, 12 and 14 dB channels). adapted_tap is met at tt, ss_hot and
-ss_cold and missed at ff_cold on the 10 dB channel, which lands on code 10 with tap 0 against the best eye at
-code 9 with tap 2, whose ratio is 0.3 % higher, after six recorded attempts (Design failures, section
-Adaptation). The data level at these codes is missed low on the 16 dB channel at tt (143.3 mV) and ff_cold
-(132.0 mV), where the best codes give less gain at 800 MHz than the earlier landings above them
-(signoff/pending).
+.. list-table:: Adapted and best codes with tap2_off set (CTLE/tap, opening ratio)
+   :header-rows: 1
 
-At tt the lane bench trained on the model to CTLE code 10 and tap 0, and the transistor lane with the
-extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye of 218.52 mV and
-0.891 UI and a sampling margin of 108.36 mV, against 220.15 mV and 106.26 mV from the model (same CI run). The
-plots ``doc/img/lane_eye_tt.png`` and ``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from
-that run's tt folder. The same transistor lane at tt on every channel, each with the codes that the logic found
-on the model of that channel, is given in Channel sweep, outside CI, from an earlier landing.
+   * - Channel
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 6 dB
+     - 5/0 (1.758), best 5/1 (1.784)
+     - 3/1, best 3/1 (1.772)
+     - 4/0, best 4/0 (1.782)
+     - 8/0, best 8/0 (1.804)
+   * - 8 dB
+     - 6/0 (1.710), best 6/1 (1.711)
+     - 4/0, best 4/0 (1.710)
+     - 4/1 (1.672), best 4/2 (1.701)
+     - 9/0, best 9/0 (1.721)
+   * - 10 dB
+     - 7/0, best 7/0 (1.656)
+     - 5/0, best 5/0 (1.656)
+     - 6/0 (1.606), best 5/2 (1.641)
+     - 10/0 (1.650), best 9/2 (1.652)
+   * - 12 dB
+     - 8/0, best 8/0 (1.594)
+     - 6/0, best 6/0 (1.606)
+     - 6/0 (1.556), best 6/1 (1.588)
+     - 11/0, best 11/0 (1.596)
+   * - 14 dB
+     - 9/0 (1.540), best 9/1 (1.552)
+     - 7/0, best 7/0 (1.555)
+     - 7/0 (1.510), best 7/1 (1.546)
+     - 12/0, best 12/0 (1.560)
+   * - 16 dB
+     - 10/1, best 10/1 (1.528)
+     - 8/0 (1.513), best 8/1 (1.529)
+     - 8/1 (1.512), best 9/0 (1.517)
+     - 13/0, best 13/0 (1.540)
+
+In the two-tap mode adapted_ctle_code is met at every corner (one code at ss_hot, ss_cold and ff_cold), and
+the taps miss by up to 3 steps at ss_hot and ss_cold and 2 at ff_cold, so adapted_tap stays missed
+(signoff/pending). At ss_hot the 10 and 12 dB channels land one CTLE code above the best, with the second tap
+at +10 against +7, and elsewhere the second tap settles 1 to 3 codes below the best (Design failures, section
+Second tap). In the one-tap mode the CTLE lands within one code and the tap within one step at tt and ss_hot,
+and the tap misses by 2 steps at ss_cold and ff_cold. The data level at the two-tap codes is missed low on the
+16 dB channel at tt (143.07 mV) and ff_cold (131.98 mV) (signoff/pending).
+
+At tt the lane bench trained on the model to CTLE code 10, tap 1, second tap +4 and dLev code 19, and the
+transistor lane with the extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye
+of 236.20 mV and 0.922 UI and a sampling margin of 116.79 mV, against 236.18 mV and 116.27 mV from the model
+(same CI run). Its error slicers disagreed with the model's on 26 of the 183 bits where the model puts their
+input more than 5 mV from the threshold and on 13 more within 5 mV, and they fired on every one (a mean dLev
+update of +1.000 against +0.133 on the model), so the transistor lane's dLev loop would not hold the code that
+the model found (Design failures, section Second tap). The plots ``doc/img/lane_eye_tt.png`` and
+``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from that run's tt folder. The same
+transistor lane at tt on every channel, each with the codes that the logic found on the model of that channel,
+is given in Channel sweep, outside CI, from an earlier one-tap landing.
 
 Noise and bit error ratio estimate
 ----------------------------------
@@ -618,7 +672,7 @@ model at each phase with Gaussian noise and Gaussian random jitter. It is an est
 slicer's random offset, crosstalk, supply noise and the bench clock's own jitter, and the error rows of the
 specification remain counts of bits simulated.
 
-.. list-table:: Model bench, clean-clone CI run of commit c0aa282, 16 dB channel at the adapted codes
+.. list-table:: Model bench, clean-clone CI run of commit 0889847, 16 dB channel at the adapted codes (two taps)
    :header-rows: 1
 
    * - Corner
@@ -627,25 +681,25 @@ specification remain counts of bits simulated.
      - log10 BER at the eye centre
      - Width at BER 1e-12 (UI)
    * - tt
-     - 1.397
+     - 1.346
      - 0.127
-     - -1332
-     - 0.854
+     - -1678
+     - 0.879
    * - ss_hot
-     - 1.646
+     - 1.585
      - 0.187
-     - -1513
-     - 0.848
+     - -1867
+     - 0.871
    * - ss_cold
-     - 1.278
+     - 1.228
      - 0.144
-     - -1758
-     - 0.845
+     - -2224
+     - 0.870
    * - ff_cold
-     - 1.189
+     - 1.150
      - 0.091
-     - -1760
-     - 0.899
+     - -1747
+     - 0.870
 
 .. image:: img/bathtub.png
 
@@ -660,8 +714,8 @@ takes less than in training. The table gives each block's supply power at tt in 
 come from their block benches on the schematic (dfe_half from its extraction), the detector from the detector
 bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
 b9cde1c), and rx_logic from the flow bench, OpenSTA's report_power at tt_025C_1v80 on the routed netlist with
-its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 161f950,
-which the flow bench reproduced to 0.56 % in the clean-clone CI run of commit c0aa282). Asleep, the
+its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 089bd1a,
+which the flow bench reproduced to 0.22 % in the clean-clone CI run of commit 0889847). Asleep, the
 detector keeps its squarers and integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
@@ -688,6 +742,10 @@ reference buffers, comparator preamplifiers and comparator clock.
      - 7.53
      - 7.53
      - slicer, extracted, ``signoff sim`` at tt on 7ad5f1b
+   * - second tap, two DACs at code 4 (at full code 0.198 mW each)
+     - 0.05
+     - 0.05
+     - summer, extracted, CI run of 0889847
    * - clock buffers
      - 1.83
      - 1.83
@@ -697,26 +755,29 @@ reference buffers, comparator preamplifiers and comparator clock.
      - 0.53
      - clock, schematic, CI run of 6824d91
    * - rx_logic
-     - 3.99
-     - 5.98
-     - flow, routed netlist, recorded on 161f950 (data) and CI run of c0aa282 (training)
+     - 4.01
+     - 6.15
+     - flow, routed netlist, recorded on 089bd1a (data) and CI run of 0889847 (training)
    * - total
-     - 20.00
-     - 23.28
+     - 20.07
+     - 23.50
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
-the extracted dfe_half), 10.00 pJ/bit at 1.6 Gb/s, and adds rx_logic's recorded 3.99 mW (2.49 pJ/bit), for
-12.49 pJ/bit in the clean-clone CI run of commit c0aa282 against the stretch row's 12, which stays missed
+the extracted dfe_half, both taps at their trained codes), 10.07 pJ/bit at 1.6 Gb/s, and adds rx_logic's
+recorded 4.01 mW (2.51 pJ/bit), for 12.58 pJ/bit in the clean-clone CI run of commit 0889847 against the
+stretch row's 12 (12.49 pJ/bit with one tap in the CI run of commit c0aa282), which stays missed
 after three recorded attempts (Design failures, Energy). The detector's squarers and
 integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a
 gate-level run from the fall of det_pd to the first data word.
 
 Each dfe_half takes 3.76 mW at tt in the slicer bench (its slicers clocked at 800 MHz, the summer biased from
-the bias cell), of which the summer bench gives 2.86 mW to the summer. The CTLE takes more than the 4.3 mW of
+the bias cell, second tap at code 0), of which the summer bench gives 2.86 mW to the summer. The second tap's
+DAC sinks 3.8 µA a code, 0.198 mW at full code at tt (summer bench, extracted, CI run of 0889847), and its
+sign mux draws no static current. The CTLE takes more than the 4.3 mW of
 the plan, because its tails carry 16 units a side so that stage 1 stays linear with the shorter loads that keep
 its output pole above 2.5 GHz. Each summer carries 15 tail units a side (1.5 mA at tt) for the chain's headroom
-at the slow corners. rx_logic takes about 2.7 times the 1.5 mW of the plan, 1.38 mW of it in its clock tree
+at the slow corners. rx_logic takes about 2.7 times the 1.5 mW of the plan, 1.40 mW of it in its clock tree
 (Receiver logic, section Power).
 
 Layout
@@ -740,62 +801,59 @@ ends, over a tail centred under them, and the two latch halves are drawn from on
 the summer the lvt pair and the tap pair share one row, common-centroid, the two tails interleave their 15
 units a side over three rows with dummy poly at every end, and the loads and the common-mode loop are
 mirrored about the cell's axis. The 45 µm leg of the common-mode divider is two 22.5 µm pieces in series,
-which raises the output common mode by 5 to 9 mV (Design failures, Layout of dfe_half).
+which raises the output common mode by 5 to 9 mV (Design failures, Layout of dfe_half). The second tap's pair
+sits beside the gap left of the summer with its outputs taken up the gap, and its sign mux and the sign
+inverter sit in the summer's n-well above the header. The data slicer's d and db reach the mux over the
+slicers in a channel along the top of the cell, 1.5 µm high, which adds 9.9 fF of wiring to d and 8.5 fF to db
+(4.5 fF on e).
 
-.. list-table:: dfe_half, from ``signoff run signoff/dfe_half.toml`` in the clean-clone CI run of commit b9cde1c
+.. list-table:: dfe_half, from ``signoff run signoff/dfe_half.toml`` in the clean-clone CI run of commit 0889847
    :header-rows: 1
 
    * - Item
      - Figure
    * - size
-     - 49.5 µm x 51.45 µm, 2546.8 µm² (dfe_half.area_um2)
+     - 49.5 µm x 52.95 µm, 2621.0 µm² (dfe_half.area_um2; 2546.8 µm² with one tap)
    * - DRC, KLayout deck and Magic full rules
      - no violation
    * - LVS
-     - 74 devices and 15 ports match
+     - 103 devices and 44 nets match uniquely
    * - extracted wiring capacitance, all nets
-     - 388.7 fF (dfe_half.wiring_fF)
-   * - summer outputs outp, outn
-     - 17.3, 17.0 fF
-   * - clock
-     - 36.8 fF
-   * - data slicer dm, dp, outm, outp, tail
-     - 12.1, 12.0, 9.1, 9.2, 19.3 fF
+     - 413.9 fF (dfe_half.wiring_fF; 388.7 fF with one tap)
    * - slicer resolution, 15 mV at the summer output
-     - 312.8 ps at ss_hot, 308.7 ps at ss_cold (limit 350 ps)
+     - 325.1 ps at ss_hot, 339.2 ps at ss_cold (limit 350 ps; 312.8 and 308.7 ps with one tap)
 
-On the schematic the same deck gives 223.3 ps at ss_hot and 237.6 ps at ss_cold (``signoff sim`` with
-``--schematic``), so the drawn wiring costs 71 to 90 ps. Most of it is on the latch nodes, the slicer outputs
-and the clock (Design failures, Layout of dfe_half).
-With the extracted block the summer's time constant is 21.8 to 24.0 ps and its tap settles in 65.9 to 97.0 ps
-over the four corners, against 65 ps and 150 ps (``signoff sim signoff/lane.toml summer`` on the same
-commit).
+The second pair's gates and the wire from each data slicer to the mux cost the slicer 14 to 31 ps at the slow
+corners, which leaves 10.8 ps of the resolution row at ss_cold (Design failures, section Second tap). With the
+extracted block the summer's time constant is 26.7 to 29.3 ps, its first tap settles in 68.8 to 100.8 ps and
+its second tap in 129.8 to 249.1 ps over the four corners, against 65 ps, 150 ps and 775 ps (summer bench of
+the same CI run).
 
 Simulation cost
 ---------------
 
-The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling) took 122.4 CPU
-seconds at tt against the plan's 400, and 114.7, 124.3 and 125.2 s at ss_hot, ss_cold and ff_cold, as the
-deck's own ngspice process used them in the clean-clone CI run of commit c0aa282, with every bench of the four
-corners running at once. Earlier clean-clone CI runs gave 64.9 to 70.2 s (21bdfa8, b9cde1c), 241.3 to 265.3 s
-and 142.4 s (d8b6216) for the same deck, so the figure depends strongly on the machine and its load. Four
+The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling, both taps and
+the error slicers probed) took 159.8 CPU seconds at tt against the plan's 400, and 187.7, 174.9 and 149.6 s at
+ss_hot, ss_cold and ff_cold, as the deck's own ngspice process used them in the clean-clone CI run of commit
+0889847, with every bench of the four corners running at once. Earlier clean-clone CI runs gave 122.4 s
+(c0aa282, one tap), 64.9 to 70.2 s (21bdfa8, b9cde1c), 241.3 to 265.3 s and 142.4 s (d8b6216) for the deck, so the figure depends strongly on the machine and its load. Four
 measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
 precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,
 and the extracted fingers of dfe_half merged into one instance each. Each moved the eye and the sampling
 margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer at ff_cold by some 200 ps and
 is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
 alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
-bench took 143.6, 141.5, 141.4 and 193.1 CPU s at tt, ss_hot, ss_cold and ff_cold in the CI run of c0aa282,
-against its budget of 240; earlier runs gave 246.0 s (clean-clone CI run of f36823b) and 240.0 s (``signoff
-sim`` on d73a84c beside the flow bench) at ff_cold, so ff_cold can miss it on a loaded machine
-(signoff/pending). At ff_cold every operating point of its decks falls back to gmin stepping, so it takes the
-longest (Link model, section Characterisation time). The flow bench took 1266 s of wall time on four threads
-in the CI run of c0aa282, 1036 s of it in detailed routing, against the plan's 15 minutes, which it missed on
-this machine (629 s and 677 s in the CI runs of d8b6216 and f36823b, before the TILT arithmetic).
+bench, which trains every channel in both tap modes, took 216.4, 211.7, 218.0 and 269.2 CPU s at tt, ss_hot,
+ss_cold and ff_cold in the CI run of 0889847, against its budget of 240, which ff_cold misses
+(signoff/pending); with one tap it took 143.6 to 193.1 s (CI run of c0aa282). At ff_cold every operating point of its decks falls back to gmin stepping, so it takes the
+longest (Link model, section Characterisation time). The flow bench took 1414 s of wall time on four threads
+in the CI run of 0889847 against the plan's 15 minutes, which it missed on this machine (777 s alone on
+commit 089bd1a, 1266 s in the CI run of c0aa282, 629 s and 677 s in those of d8b6216 and f36823b, before the
+TILT arithmetic).
 
 ``signoff run signoff/dfe_half.toml`` (DRC, LVS, extraction, the slicer row at both slow corners and both
 faults) passed in the same CI run, with the same area and wiring as in the table of Layout. The whole CI run
-took 32 minutes 22 seconds on 8 cores.
+took 39 minutes 9 seconds on 8 cores, of which the lane's rows took 1,721 s and its planted faults 454 s.
 
 The summer, clock, wake and slicer_offset benches are plain ngspice decks in benches/, each followed by a
 post script that reads the files the deck wrote and prints the figures. The summer deck sweeps every tap code

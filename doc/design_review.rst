@@ -170,3 +170,65 @@ With these repairs the clean-clone CI run of commit c0aa282 met adapted_ctle_cod
 code, at ss_cold and ff_cold) and adapted_tap at tt, ss_hot and ss_cold, and missed adapted_tap at ff_cold by
 two steps on the 10 dB channel, whose best eye lies 0.3 % above the landed code's (model). Training took at
 most 3,809 words, and the logic bench passed its 24 cases.
+
+With the specification built, the plan gained its later work (a second DFE tap, a 0.8 Gb/s mode and two more
+drawn blocks). It was read against the present design and the model's own code on the typical-corner
+parameters, and the built lane's tt deck was read as a designer would, which gave the fifth table. Findings
+21, 22 and 24 concern the 0.8 Gb/s mode, which is not built yet (signoff/pending), so their runs are named
+here and will cover them when that mode is built.
+
+.. list-table:: Findings on the later-work plan and the built lane
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The two-tap best eye lies where one target, a ±30 mV second tap and one clock move cannot reach
+       (2 to 3 CTLE codes above the one-tap best on five of six channels at tt, the 16 dB channel's clock
+       249 ps from the tap-0 centre of its code)
+     - serious
+     - TARGET, dead band and TILT held as reset sets per tap mode and selected by tap2_off, a second tap of a
+       sign and 5 bits at about 2 mV, and the clock move and tap loop repeated until the clock moves less
+       than a model step, at most four times, with the words taken from a shorter trim search
+     - rows adapted_ctle_code and adapted_tap in the two-tap mode, adapted_ctle_code_one_tap,
+       adapted_tap_one_tap, adaptation_time_one_tap and tap2_range (model bench, every channel and corner);
+       logic cases test_target_modes and test_tap2_off. On the built model the two-tap best code equals the
+       one-tap best at tt and lies one code lower on four channels at ff_cold, so the two sets differ for
+       another reason than the finding gave
+   * - Halving the tails at 0.8 Gb/s breaks the chain's headroom, so the energy budget cannot be met as
+       written
+     - serious
+     - rate-switched res_high_po segments double the loads and degeneration as the tails and DAC currents
+       halve
+     - the energy row at 0.8 Gb/s and the 1.6 Gb/s rows run again with the switches in place, when the
+       0.8 Gb/s mode is built
+   * - Four modes and a two-dimensional tap search put the model bench and CI far over budget
+     - serious
+     - an exact search over the classes of d(n−1) and d(n−2), a model bench for each rate, the model-row
+       fault on the 1.6 Gb/s bench only
+     - the two-tap search's tests against a sweep over every bit (tests/test_model_search.py) and the model
+       bench's printed CPU time at every corner now; the rate's share when the 0.8 Gb/s mode is built
+   * - The error slicer's hysteresis moves its threshold towards e(n−2), which follows d(n−2), so a plain
+       sign-sign vote of the second tap settles about half the hysteresis below h2
+     - serious
+     - each second-tap vote pairs a one with d(n−2) high and one with it low, both with e(n−2) low, so that
+       both see the same threshold
+     - logic case test_tap2_hysteresis (the same landed tap with the hysteresis at 0 and at 4 mV on the
+       typical parameters); the vote still moves by some 0.6 of a step on the link model (Design failures,
+       Second tap)
+   * - The 100 ns integrator and the once-a-word vote are not scaled for 0.8 Gb/s
+     - serious
+     - a rate-switched second integrator capacitor, and the vote checked at every word alignment at both
+       rates
+     - a detector run at 0.8 Gb/s and a logic case of the vote at every alignment, when the 0.8 Gb/s mode is
+       built
+   * - The dLev and tap loops are closed only on the model, while the data slicer's kickback drops the
+       summer output's common mode by about 265 mV 40 to 60 ps after the edge as the error slicer beside it
+       decides
+     - serious
+     - the lane deck records the error slicers, and the lane bench compares them bit by bit with the model's
+       at the same codes, clock and bits
+     - row error_slicer_disagreements (lane bench, every corner), with the disagreements within 5 mV and the
+       mean sign-sign updates of dLev and both taps printed for both; missed at every corner and listed in
+       signoff/pending (Design failures, Second tap)

@@ -1231,3 +1231,82 @@ Model-row fault out of the simulated netlist
    cell, which is still simulated as a schematic: the vr_hi buffer's input on the ladder node one segment below
    its tap. dlev_range catches it at ss_hot with 1.22 against 1.25 (``signoff sim signoff/lane.toml model
    --corner ss_hot`` on a patched copy of commit cb91b0d).
+
+Second tap
+----------
+
+Second-tap DAC unit too strong at minimum width
+   A unit sink of w=0.42 and l=0.5 sank 5.0 µA (2.6 mV a step), because the narrow-width effect keeps the
+   current of a minimum-width device up. The unit was lengthened to l=0.9, for 3.8 µA and 1.96 mV a step at
+   tt.
+
+DRC and LVS slips in the redrawn dfe_half
+   The first draws with the second pair and its sign mux broke npc spacing between the mux rows' facing signb
+   bars, met2 spacing between the pair's substrate tie and the summer's VDD rail, met3 spacing and minimum area
+   at the outp riser and its via stacks, met4 spacing between the two tracks of the top channel, and the MiM
+   keep-out where the sign line came up on met3 1.34 µm from capm. LVS then found the lower sign bars
+   unconnected, because only the upper bar had a drop. The npc was merged over the bars, the tie moved up,
+   the riser trimmed and its pads enlarged, the tracks moved apart, the sign line brought up on met2 first,
+   and a second drop added.
+
+Slicer resolution close to its limit
+   With the second pair's gates and the wire from each data slicer's outputs to the mux, the extracted slicer
+   bench resolves 15 mV in 339.2 ps at ss_cold against 350 ps (312.8 ps before). The extraction puts 9.9 fF
+   of wiring on d and 8.5 fF on db against 4.5 fF on e. The row holds, and a shorter route to the mux has
+   not been tried.
+
+Second-tap vote biased by the error slicer's hysteresis
+   With PRBS7 the ones with d(n−2) high and low come in equal numbers, so pairing them alone votes as a plain
+   vote does, and the landed tap moved a whole step between a hysteresis of 0 and 4 mV. Each pair now takes
+   only members whose error decision two bits earlier, e(n−2), was low, so both see the same threshold. On a
+   synthetic summer the landed tap then moves 0.09 of a step, but on the link model, held at the 16 dB
+   channel's best eye, the mean tap moves from 3.89 to 4.53 steps, because selecting by e(n−2) also selects
+   the earlier sample's remaining interference, which the longer pulse carries into the voted sample. The
+   logic case test_tap2_hysteresis lands the same tap at 0 and 4 mV on the committed typical parameters; on
+   the typical parameters of an earlier model bench run (commit d2f11e8) it landed 4 against 5. Two recorded
+   attempts; the vote's remaining bias is open.
+
+Second tap landing below its best
+   On the model the sign-sign second tap settles 1 to 3 codes below the tap of the best opening ratio (at
+   ss_hot on the 14 dB channel +4 against +7, where h2 is 14.5 mV and the best eye is close to zero forcing),
+   so adapted_tap in the two-tap mode misses by up to 3 steps at the slow corners (model bench of commit
+   fb01d35 at each corner). The vote's remaining bias and the number of paired votes in the tap loop's
+   1,600 words are candidates; the cause has not been found.
+
+Calibration time-out case after the shorter trim search
+   With a coarse scan of the even trim codes and the peak's odd neighbours, calibration at a settle count of
+   80 finished inside the 2,304-word time-out that the case expects it to miss. The case now runs at a settle
+   count of 128 (2,432 words).
+
+Trim search out of order
+   Reading the fine codes after the coarse scan broke det_cal's running record of the first and last codes
+   with the largest reading. It now takes the lowest and highest code on a tie, and the tone table is cleared
+   at the start so that readings of an earlier calibration cannot count.
+
+Model bench over its budget at ff_cold with both tap modes
+   Six more trainings, a two-tap search per channel and 64 more tap codes in the summer deck took the model
+   bench to 243.0 and 255.9 CPU s at ff_cold against 240. The two-tap search now reduces the second tap's four
+   classes before the first tap's, which roughly halves it, and the one-tap trainings leave out the idle
+   cases, which are judged in the default mode.
+
+Error slicers against the model
+   The lane bench's comparison of the transistor error slicers with the model's at the same codes, clock and
+   bits found 8 to 36 disagreements beyond 5 mV over 183 bits at every corner. At tt the error slicers fire on
+   every one, even at 116.8 mV against the model's threshold of 140.2 mV, and at ss_hot on none, even at
+   212 mV against 181 mV. Probe runs of the tt and ss_hot decks show the cause: the dLev line leaves the
+   vdac's R-2R ladder at about 120 kohm with only its wire load, the error slicers' kickback takes dlev − vr_lo
+   from 162 mV to 35 mV at tt (199 mV to 87 mV at ss_hot) about 40 ps after the edge, while the summer
+   output's common mode falls by 230 to 300 mV, and before each edge the reference sits 15 to 20 mV above its
+   static value. A buffered and decoupled dLev line at each dfe_half, or a threshold characterised in place
+   for the model, are the candidate fixes; none has been tried.
+
+Error slicer unresolved in the logic's sampling window
+   At ss_cold an odd-path error slicer with its input about 1 mV from its threshold resolved some 750 ps after
+   its edge and was still between the rails 1,000 ps after it, inside the logic's sampling window of 750 to
+   1,050 ps. The lane bench counts such a decision as unresolved (a disagreement with no update) rather than
+   stopping. The logic's flop on e_o can therefore see a mid-rail input.
+
+Channel sweep refused every real run
+   The bench log's comment line about rx_logic's recorded power counted as an unparsed line, so the sweep
+   refused every run that the test case, which had no such line, let through. Comment lines are skipped,
+   with a test.

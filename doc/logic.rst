@@ -477,8 +477,10 @@ On the link model the condition does not cancel the move. With the CTLE held at 
 3,000 words of tracking without hysteresis and 4.53 with 4 mV, where unconditioned pairs averaged 4.43 and
 3.79. Selecting the high members by e(n−2) also selects their earlier residual ISI, which the model's longer
 pulse carries into the voted sample, so the condition adds a bias of its own that changes with the hysteresis.
-The hysteresis case fails for this reason (4 without hysteresis, 5 with 4 mV), and the vote needs another form
-that moves no threshold and selects no sample by an earlier error decision.
+On the typical-corner parameters of the model bench run of commit d2f11e8 the hysteresis case landed 4
+without hysteresis and 5 with 4 mV, and on the committed typical-corner parameters of the test cases it
+lands the same tap at both, so the case passes where the equilibrium lies far enough from a half step. The
+vote needs another form that moves no threshold and selects no sample by an earlier error decision.
 
 The second tap is held as a sign and a 5-bit magnitude and steps through zero one code at a time, from +1
 to 0 and then to −1, so the sign is never high with the magnitude at 0. A positive tap subtracts a positive
@@ -704,21 +706,18 @@ phase and codes (``clock_moves``) and, for each far end, the figures below.
 Results
 -------
 
-The two-tap cases need the second tap's weights in the parameters (``summer.tap2_mv``), which
-``tests/cases/model_params_tt.json`` does not yet hold. The logic bench was therefore run in Icarus against the
-link model with the typical-corner parameters that the model bench writes with the second tap
-(``signoff sim signoff/lane.toml model --corner tt`` on commit d2f11e8, the file named in ``TRAIN_PARAMS``).
-On commit d2f11e8 it reported ``failures = 1``, ``passed = 27`` and ``reset_unknowns = 0``. The failed case is
-the second tap under hysteresis (see Tap loop). On ``tests/cases/model_params_tt.json`` the training, idle
-resume and hysteresis cases fail, because the model refuses a second tap without its weights.
+The logic bench runs in Icarus against the link model with the committed typical-corner parameters of the test
+cases, which carry the second tap's weights. In the clean-clone CI run of commit 0889847 it reported
+``failures = 0``, ``passed = 28`` and ``reset_unknowns = 0``.
 
 The training case lands every channel on the best two-tap eye's CTLE code, with both taps within one step of
 the best, and the trim on the tone peak (code 6, δ = −1/16). The second tap lands one step below the best on
 four of the six channels. The bench's clock follows the eye centre of the codes in use (Link model, section
-Clock). The table gives the training case's figures with the reset values of TARGET and TILT, and the one-tap
-mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same model bench run.
+Clock). The table gives the typical corner of the model bench in the same CI run, with the two-tap reset
+values of TARGET and TILT, and the one-tap mode's landing (CTLE/tap) and words from ``tb/train.py
+--tap2-off`` with the one-tap values.
 
-.. list-table:: Training on the model, typical parameters, r = 20/32, d = 12/64, c = 14/512, t = 12/512
+.. list-table:: Training on the model, typical corner, two taps with r = 18/32, d = 12/64, c = 2/512, t = −12/512
    :header-rows: 1
 
    * - Channel (dB)
@@ -736,7 +735,7 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +3 (+4)
      - 26
      - 76, 73
-     - 54, 37
+     - 49, 33
      - 3,406
      - 5/0 (5/1), 3,006
    * - 8
@@ -745,7 +744,7 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +5 (+5)
      - 24
      - 63, 47
-     - 44, 30
+     - 41, 28
      - 3,326
      - 6/0 (6/1), 2,926
    * - 10
@@ -754,7 +753,7 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +5 (+5)
      - 23
      - 54, 30
-     - 38, 26
+     - 35, 24
      - 3,246
      - 7/0 (7/0), 2,846
    * - 12
@@ -763,7 +762,7 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +5 (+6)
      - 21
      - 46, 19
-     - 32, 22
+     - 30, 21
      - 3,326
      - 8/0 (8/0), 2,926
    * - 14
@@ -772,7 +771,7 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +5 (+6)
      - 20
      - 39, 13
-     - 27, 19
+     - 26, 18
      - 3,406
      - 9/0 (9/1), 3,006
    * - 16
@@ -781,13 +780,13 @@ mode's landing (CTLE/tap) and words from ``tb/train.py --tap2-off`` in the same 
      - +4 (+5)
      - 19
      - 35, 8
-     - 24, 17
+     - 23, 16
      - 3,486
      - 10/1 (10/1), 3,086
 
-The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after training on every
-channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, for both far ends
-(``signoff sim signoff/lane.toml model --corner tt`` on commit d2f11e8, the other corners not run).
+The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after the two-tap training
+on every channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, for both
+far ends (same CI run, every corner).
 
 Physical design
 ---------------

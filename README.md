@@ -4,7 +4,9 @@ jolt-board-rx is a 1.6 Gb/s NRZ receiver lane in SKY130 at 1.8 V for accelerator
 board traces and a connector. It is designed at transistor level and delivers a 16-bit word at 100 MHz.
 The CTLE is adapted by spectrum balancing: a band-pass detector at the 800 MHz Nyquist frequency holds the
 Nyquist power against a fraction of the low-band power, and the training logic steps the CTLE code from its
-decisions. A half-rate one-tap DFE with StrongARM slicers follows, and its tap is adapted by sign-sign LMS.
+decisions. A half-rate DFE with StrongARM slicers follows, with two direct-feedback taps adapted by sign-sign LMS: the
+first from the other path's decision of the previous bit, the second, signed, from the path's own decision of
+the bit before. Setting tap2_off (CTRL bit 6) runs the lane with the first tap alone.
 The detector sleeps in the data state (det_pd) unless the CTLE code is tracked, and the logic gates the clock
 of its training blocks there.
 
@@ -16,7 +18,7 @@ of its training blocks there.
                                                       +--- det_bpf --- det_power          |
                                                              | tone     |  slicer x2 -----+-- training logic
  bench clk0/clk180 -- clk_buf -- ck_e ck_o ckd tone          |          |  (hi, lo)       |   @ 100 MHz
- bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, vdac x3 (dlev, thr_hi, thr_lo)
+ bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac x3 (dlev, thr_hi, thr_lo)
 ```
 
 ## Results
@@ -24,84 +26,119 @@ of its training blocks there.
 dfe_half, the summer with its data and error slicers, is drawn by `layout/dfe_half.py` and simulated from its
 extraction (capacitance only); every other block is a schematic with junction areas and estimated wire loads.
 `signoff run signoff/dfe_half.toml` signs off the drawn block alone (SIGNOFF PASS: DRC and LVS clean,
-2546.8 µm², 388.7 fF of wiring). Its configuration carries the layout fault (the error slicer's clock left
+2621.0 µm², 413.9 fF of wiring, with the second tap's pair and its sign mux). Its configuration carries the layout fault (the error slicer's clock left
 open) and a slip in the summer's schematic (the degeneration ten times too long), both caught by LVS; the
 lane's configuration carries the logic fault, the model-row fault (a slip in the bias cell's reference
 ladder, caught by dlev_range) and a circuit fault (each termination side's four strips written as one
 instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), from the
-clean-clone CI run of commit c0aa282 (`.ci/run` with an empty HOME, 32 minutes 22 seconds on 8 cores). The lane
-deck runs with the detector asleep, as the data state has it, at the clock phase that training ended on. The
-error rows count bits compared and prove no low error rate, because ngspice's devices carry no noise in
-transient.
+clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9 seconds on 8 cores), in the default mode
+(two taps). The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
+training ended on. The error rows count bits compared and prove no low error rate, because ngspice's devices
+carry no noise in transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes | 0 | 0 in 183 bits, every corner | extracted dfe_half |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 236.38 mV, 0.875 UI | extracted dfe_half |
-| model against transistors, eye height and sampling margin | 20 % | 0.74 %, 2.97 % | model and extracted dfe_half |
-| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.595 dB | schematic |
+| PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes, two taps | 0 | 0 in 183 bits, every corner | extracted dfe_half |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 255.00 mV, 0.906 UI | extracted dfe_half |
+| model against transistors, eye height and sampling margin | 20 % | 0.63 %, 3.00 % | model and extracted dfe_half |
+| CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.594 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.262 dB, 1.027 dB | schematic |
-| slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 312.8 ps | extracted dfe_half |
+| slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 339.2 ps | extracted dfe_half |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
-| adapted CTLE code against the best model eye | 1 step | 1 step (ss_cold, ff_cold) | model |
-| adapted tap against the best model eye | 1 step | 2 steps at ff_cold (missed, pending) | model |
-| adaptation time | 4,000 words | 3,809 words | model |
+| adapted CTLE code against the best model eye, two taps | 1 step | 1 step (ss_hot, ss_cold, ff_cold) | model |
+| adapted taps against the best model eye, two taps (larger miss of the two) | 1 step | 3 steps at ss_hot and ss_cold (missed, pending) | model |
+| adaptation time, two taps | 4,000 words | 3,730 words | model |
+| adapted CTLE code and tap, one tap (tap2_off) | 1 step | 1 step, and 2 tap steps at ss_cold and ff_cold (missed, pending) | model |
+| adaptation time, one tap | 4,000 words | 3,330 words | model |
+| second-tap DAC codes above the largest best second tap | 2 | 24 | model |
+| second tap settled to 90 % after the data slicer moves | 775 ps | 249.1 ps | extracted dfe_half |
+| error slicer decisions against the model's beyond 5 mV of threshold | 0 | 8 to 36 in 183 bits (missed at every corner, pending) | extracted dfe_half and model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 12.49 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
-| data level at the adapted codes | 150 to 250 mV | 132.0 to 241.2 mV (missed at tt and ff_cold) | model |
-| chain's 1 dB compression over the largest data level | 1.6 | 1.721 | model |
+| energy per bit at tt (stretch) | 12 pJ/bit | 12.58 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
+| data level at the adapted codes | 150 to 250 mV | 131.98 to 241.19 mV (missed at tt and ff_cold) | model |
+| chain's 1 dB compression over the largest data level | 1.6 | 1.833 | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
-| lane deck CPU time at tt | 400 s | 122.4 s | ngspice's own resource use |
-| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.021 ns at ss_n40C_1v60, others 0.073 to 0.297 ns | OpenROAD flow, routed and extracted |
+| lane deck CPU time at tt | 400 s | 159.8 s | ngspice's own resource use |
+| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.017 ns at ss_n40C_1v60, others 0.082 to 0.295 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
-The model judges every CTLE code and tap at the centre of its own eye, the middle of the widest open span
-within half a UI of the main cursor, and takes the opening ratio there; the best eye is the code and tap
-with the largest ratio (Link model, sections Clock and Best model eye). Training runs with the clock at
-the centre of the eye of the codes in use, and the lane deck and the data run at the phase where it ended,
-so a user's clock recovery must hold the sampling clock at that centre while the lane trains. The detector's
-target carries a corner term on the band-pass trim and a loss term on the Nyquist-to-low-band ratio read at
-the start code, held in the TILT register (20/32 for the ratio, 14/512 and 12/512 at reset, fitted over the
-six channels at the four corners by `python -m model.landing --fit`). The adaptation per channel, landed
-against best (CTLE/tap) with the opening ratio of each, from the model bench of the same run:
+The second tap is a pair of 1 µm devices on each summer's outputs, driven by the path's own data slicer
+through a sign mux of four transmission gates, with its tail from tap2_dac, 5 bits of 1.955 mV at tt
+(60.61 mV full scale, 60.52 mV with the sign high). At full code it takes 0.198 mW a path at tt (summer bench,
+extracted, same run). The model carries its weight at every code and sign, its delay and its settling, and
+subtracts it on each path with its own timing, from the path's own decision two bits back.
+
+The model judges every CTLE code and pair of taps at the centre of its own eye, the middle of the widest open
+span within half a UI of the main cursor, and takes the opening ratio there; the best eye is the code and taps
+with the largest ratio, searched exactly over the classes of the two previous decisions (Link model, sections
+Clock and Best model eye). Training runs with the clock at the centre of the eye of the codes in use, and the
+lane deck and the data run at the phase where it ended, so a user's clock recovery must hold the sampling clock
+at that centre while the lane trains. The detector's target carries a corner term on the band-pass trim and a
+loss term on the Nyquist-to-low-band ratio read at the start code, held in the TILT register, with one set of
+TARGET and TILT for each tap mode, selected by tap2_off (two taps 18/32 for the ratio, 2/512 and −12/512; one
+tap 20/32, 14/512 and 12/512; each fitted over the six channels at the four corners by
+`python -m model.landing --fit`). The adaptation per channel, landed against best (CTLE/tap/second tap) with
+the opening ratio of each, from the model bench of the same run:
 
 | Channel | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 6 dB | 5/1, best 5/1 (1.784) | 3/0 (1.747), best 3/1 (1.772) | 4/0, best 4/0 (1.783) | 8/0, best 8/0 (1.802) |
-| 8 dB | 6/0, best 6/0 (1.712) | 4/0, best 4/0 (1.711) | 4/2, best 4/2 (1.702) | 9/0, best 9/0 (1.719) |
-| 10 dB | 7/0, best 7/0 (1.654) | 5/0, best 5/0 (1.654) | 5/1 (1.636), best 5/2 (1.645) | 10/0 (1.647), best 9/2 (1.652) |
-| 12 dB | 8/0, best 8/0 (1.596) | 6/0, best 6/0 (1.608) | 6/1, best 6/1 (1.590) | 12/0 (1.499), best 11/0 (1.594) |
-| 14 dB | 9/0 (1.542), best 9/1 (1.553) | 7/0, best 7/0 (1.560) | 7/0 (1.513), best 7/1 (1.549) | 13/0 (1.478), best 12/0 (1.558) |
-| 16 dB | 10/0 (1.504), best 10/1 (1.527) | 8/0 (1.519), best 8/1 (1.527) | 8/0 (1.477), best 9/0 (1.515) | 13/0, best 13/0 (1.539) |
+| 6 dB | 5/0/+3 (1.815), best 5/1/+4 (1.872) | 3/1/+3 (1.826), best 3/1/+5 (1.860) | 3/2/+4 (1.809), best 3/3/+5 (1.852) | 7/2/+3 (1.843), best 8/0/+3 (1.874) |
+| 8 dB | 6/0/+5, best 6/0/+5 (1.819) | 4/0/+5 (1.802), best 4/0/+6 (1.815) | 4/1/+5 (1.775), best 4/2/+6 (1.812) | 8/1/+5 (1.781), best 8/2/+4 (1.820) |
+| 10 dB | 7/0/+5, best 7/0/+5 (1.775) | 6/0/+10 (1.602), best 5/0/+7 (1.771) | 5/1/+3 (1.696), best 5/2/+6 (1.772) | 9/2/+5, best 9/2/+5 (1.780) |
+| 12 dB | 8/0/+5 (1.721), best 8/0/+6 (1.730) | 7/0/+10 (1.578), best 6/0/+7 (1.734) | 7/0/+8 (1.646), best 6/1/+6 (1.727) | 10/2/+5, best 10/2/+5 (1.735) |
+| 14 dB | 9/0/+5 (1.673), best 9/1/+6 (1.698) | 7/0/+4 (1.643), best 7/0/+7 (1.690) | 7/0/+5 (1.631), best 7/1/+6 (1.691) | 12/0/+4 (1.670), best 11/2/+5 (1.691) |
+| 16 dB | 10/1/+4 (1.640), best 10/1/+5 (1.669) | 8/0/+5 (1.629), best 8/1/+6 (1.668) | 8/0/+5 (1.599), best 8/1/+6 (1.658) | 13/0/+4 (1.657), best 12/2/+5 (1.658) |
 
-The tap row is missed on the 10 dB channel at ff_cold, where the best eye's ratio lies 0.3 % above the landed
-code's, after six recorded attempts at the landing (Design failures, section Adaptation). At the best codes
-the chain gives the 16 dB channel 143.3 mV of data level at tt and 132.0 mV at ff_cold, below the 150 mV of
-data_level_low, which is missed at its first recorded attempt (signoff/pending). Training takes 3,325 to
-3,809 words, 1,944 to 1,950 of them in the detector's calibration (jolt-board-rx datasheet, section Operation).
+With tap2_off set (CTLE/tap):
 
-The energy adds the analog lane's supply in the deck (10.00 pJ/bit at tt) and rx_logic's recorded 3.99 mW
-(2.49 pJ/bit), which the flow bench of the same run reproduced to 0.56 % at the typical Liberty corner (its
+| Channel | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 6 dB | 5/0 (1.758), best 5/1 (1.784) | 3/1, best 3/1 (1.772) | 4/0, best 4/0 (1.782) | 8/0, best 8/0 (1.804) |
+| 8 dB | 6/0 (1.710), best 6/1 (1.711) | 4/0, best 4/0 (1.710) | 4/1 (1.672), best 4/2 (1.701) | 9/0, best 9/0 (1.721) |
+| 10 dB | 7/0, best 7/0 (1.656) | 5/0, best 5/0 (1.656) | 6/0 (1.606), best 5/2 (1.641) | 10/0 (1.650), best 9/2 (1.652) |
+| 12 dB | 8/0, best 8/0 (1.594) | 6/0, best 6/0 (1.606) | 6/0 (1.556), best 6/1 (1.588) | 11/0, best 11/0 (1.596) |
+| 14 dB | 9/0 (1.540), best 9/1 (1.552) | 7/0, best 7/0 (1.555) | 7/0 (1.510), best 7/1 (1.546) | 12/0, best 12/0 (1.560) |
+| 16 dB | 10/1, best 10/1 (1.528) | 8/0 (1.513), best 8/1 (1.529) | 8/1 (1.512), best 9/0 (1.517) | 13/0, best 13/0 (1.540) |
+
+In the two-tap mode the CTLE lands within one code of the best on every channel and corner, and the taps miss
+by up to 3 steps at ss_hot and ss_cold (the 10 and 12 dB channels at ss_hot land one CTLE code high with the
+second tap at +10 against +7), so adapted_tap stays missed (signoff/pending). In the one-tap mode the first tap
+misses by 2 steps at ss_cold and ff_cold. At the best codes the chain gives the 16 dB channel 143.07 mV of data
+level at tt and 131.98 mV at ff_cold, below the 150 mV of data_level_low (signoff/pending). Training takes 3,246
+to 3,730 words with two taps and 2,846 to 3,330 with one, 1,465 to 1,471 of them in the detector's calibration, whose
+trim search now reads the even codes and then the peak's odd neighbours (jolt-board-rx datasheet, section
+Operation).
+
+The lane bench compares the transistor error slicers with the model's at the same codes, clock and bits. They
+disagree on 26, 29, 8 and 36 of 183 bits where the model puts the input more than 5 mV from the threshold, at
+tt, ss_hot, ss_cold and ff_cold: at tt they fire on every one and at ss_hot on none, because the error slicers'
+kickback moves the dLev line, which leaves the vdac at about 120 kohm, and the data slicers' kickback moves the
+summer's common mode while they decide (Design failures, section Second tap). The dLev and tap loops on the
+model therefore do not yet stand for those of the transistor lane, and the row stays open.
+
+The energy adds the analog lane's supply in the deck (10.07 pJ/bit at tt) and rx_logic's recorded 4.013 mW
+(2.51 pJ/bit), which the flow bench of the same run reproduced to 0.22 % at the typical Liberty corner (its
 report_power with the routed parasitics and the activity of a gate-level run), so the stretch row is missed
 after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
-most of the logic's power. The detector sleeps in data (0.43 mW against 1.72 mW awake) and wakes within
-992.5 ns from det_pd and 1082.5 ns at power-up, inside the logic's waits of 128 words before tracking votes
-and of a 96-word wake with a 48-word settle before calibration. The detector's ratio at ss_cold is missed
-after three recorded attempts (Design failures, Detector).
+most of the logic's power. The detector sleeps in data and wakes within 992.5 ns from det_pd and 1082.5 ns at
+power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
+settle before calibration. The detector's ratio at ss_cold is missed after three recorded attempts (Design
+failures, Detector).
 
-The logic's bench passes all 24 cases, with no unknown output after reset. rx_logic goes through the stock
-OpenROAD flow on sky130hd (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate.
-It routes with no violation and meets setup and hold at both corners, with 0.021 ns of setup slack left at
-ss_n40C_1v60, and the flow bench took 1266 s of wall time on four threads
-in the CI run. The model bench took 141.4 to 193.1 CPU s a corner (ff_cold the most). The model adds the
-noise of the termination, CTLE, summer and slicer and the jitter of clk_buf from .noise runs at each corner
-and draws a bathtub of the 16 dB channel (doc/img/bathtub.png). At tt it assumes 1.40 mV rms of noise at the
-summer output and 0.13 ps rms of random jitter, and its BER estimate at the eye centre is far below 1e-100
-at every corner, which says only that device noise does not limit this eye. signoff/pending lists every row
-that is not met, with its reason. The datasheet gives each figure with its corner.
+The logic's bench passes all 28 cases, with no unknown output after reset, among them the second tap's sign
+passing zero, its paired vote landing the same tap with the error slicer's hysteresis at 0 and 4 mV, the
+per-mode target selection and tap2_off holding zero. rx_logic goes through the stock OpenROAD flow on sky130hd
+(`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate. It routes with no violation and
+meets setup and hold at both corners, with 0.017 ns of setup slack left at ss_n40C_1v60, and the flow bench
+took 1414 s of wall time on four threads in the CI run. The model bench took 211.7 to 269.2 CPU s a corner
+(ff_cold the most, over its 240 s). The model adds the noise of the termination, CTLE, summer and slicer and
+the jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
+(doc/img/bathtub.png), whose BER estimate at the eye centre is far below 1e-100 at every corner, which says only
+that device noise does not limit this eye. signoff/pending lists every row that is not met, with its reason.
+The datasheet gives each figure with its corner.
 
 ## Using it
 
