@@ -86,8 +86,8 @@ xnvidleoff vidle asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xnvtopoff vtop asleep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * thresholds from vidle to vtop
-xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS vdac
-xthrlo l0 l1 l2 l3 l4 l5 l6 l7 vidle vtop thr_lo VDD VSS vdac
+xthrhi h0 h1 h2 h3 h4 h5 h6 h7 vidle vtop thr_hi VDD VSS thr_dac
+xthrlo l0 l1 l2 l3 l4 l5 l6 l7 vidle vtop thr_lo VDD VSS thr_dac
 
 * vint filter
 * the preamplifiers take vint through an rc of about 2 ns, so the kick that passes them is filtered

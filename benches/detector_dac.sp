@@ -6,7 +6,7 @@
 
 .include ../analog/bias.sp
 .include ../analog/det_power.sp
-.include ../analog/vdac.sp
+.include ../analog/thr_dac.sp
 
 * supply and bias from the bench reference
 vsupply VDD 0 {vdd}
@@ -35,7 +35,7 @@ bdac4 dac4 0 v = {vdd} * (floor((v(daccode) + 0.5) / 16) - 2 * floor((v(daccode)
 bdac5 dac5 0 v = {vdd} * (floor((v(daccode) + 0.5) / 32) - 2 * floor((v(daccode) + 0.5) / 64))
 bdac6 dac6 0 v = {vdd} * (floor((v(daccode) + 0.5) / 64) - 2 * floor((v(daccode) + 0.5) / 128))
 bdac7 dac7 0 v = {vdd} * (floor((v(daccode) + 0.5) / 128) - 2 * floor((v(daccode) + 0.5) / 256))
-xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dacidle dactop dacout VDD 0 vdac
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dacidle dactop dacout VDD 0 thr_dac
 
 .control
 set num_threads=1

@@ -210,7 +210,8 @@ def measure_lane(folder, vdd, bits):
 MODEL_FIGURES = ("ctle_code_error", "tap_code_error", "adapt_words", "ctle_code_error_one_tap", "tap_code_error_one_tap",
                  "adapt_words_one_tap", "resume_words", "resume_errors", "resume_bits", "resume_words_zero",
                  "resume_errors_zero", "resume_bits_zero", "data_level_min_mv", "data_level_max_mv",
-                 "compression_ratio", "dlev_headroom", "tap_spare_codes", "tap2_spare_codes", "thr_headroom_pct")
+                 "compression_ratio", "dlev_headroom", "tap_spare_codes", "tap2_spare_codes", "thr_headroom_pct",
+                 "tone_reading_error_codes")
 
 
 # estimates from the model's noise and jitter, which no row judges
@@ -245,6 +246,8 @@ def model_stage(folder):
     for name in MODEL_FIGURES:
         print(measure.figure_line(name, figures[name]))
     print(measure.figure_line("eye_state_shift_pct", figures["eye_state_shift_pct"]))
+    for name in ("threshold_residual_codes", "threshold_tau_ns"):
+        print(measure.figure_line(name, params["detector"][name]))
     for name in BATHTUB_FIGURES:
         print(measure.figure_line(name, tub[name]))
     print(f"model_cpu_s = {cpu_seconds():.1f}")

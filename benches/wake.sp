@@ -10,7 +10,7 @@
 .include ../analog/tap_dac.sp
 .include ../analog/tap2_dac.sp
 .include ../analog/slicer.sp
-.include ../analog/vdac.sp
+.include ../analog/thr_dac.sp
 .include ../analog/det_bpf.sp
 .include ../analog/det_power.sp
 .include ../analog/detector.sp

@@ -10,7 +10,7 @@ from clock_measure import MeasureError, crossings, empty_cells, mean_between, se
 from sim.spice import SimulationError, environment, read_wrdata  # noqa: E402
 from wake_measure import READ_GUARD, decisions_resume, levels_settle  # noqa: E402
 
-CELLS = ["bias", "ctle_stage", "dfe_summer", "tap_dac", "tap2_dac", "rx_term", "det_bpf", "det_power", "vdac", "slicer"]
+CELLS = ["bias", "ctle_stage", "dfe_summer", "tap_dac", "tap2_dac", "rx_term", "det_bpf", "det_power", "thr_dac", "slicer"]
 
 # timing of benches/wake.sp
 POWER_DOWN = 20e-9

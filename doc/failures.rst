@@ -192,8 +192,42 @@ Training toggled between two codes at tt
    code.
 
 Decisions read one trial late
-   The two-flop synchronisers made each threshold decision read the previous trial. Each decision now drops
-   two words, so a tone decision is 2 votes in 4 words and a low-band decision 32 votes in 34 words.
+   The two-flop synchronisers made each threshold decision read the previous trial. Each decision then
+   dropped two words, so a tone decision was 2 votes in 4 words and a low-band decision 32 votes in 34 words.
+   Those two words did not cover the comparator's own word or the threshold line's settling (Tone readings
+   from a trial still settling).
+
+Tone readings from a trial still settling
+   The detector comparators decide at the rising edge of wck, so a decision against a trial written at an
+   edge E reaches det_cal through the synchroniser at E+3 at the earliest. With two dropped words the tone
+   votes at E+3 and E+4 carried the decision taken at E, against the previous trial, and the one taken at
+   E+1, against a threshold line that the vdac's 120 kohm ladder and its 50 fF filter had settled for one word
+   only (time constant 11 to 17 ns). A bit that followed a rejected bit was rejected whatever the level. The
+   logic bench could not show it, because its comparators answered half a word after the write against the
+   code as written. The model bench's comparators now decide at the rising edge of wck against the line as
+   it settles, one pole fitted to the transistor line's distance from its settled level at the first vote
+   (model bench, detector deck threshold), and the rows threshold_settle and tone_reading_error judge both.
+   On the old design the model bench at ss_hot read 18.4 codes at the vote and tone readings up to 35 codes
+   off their settled codes (signoff sim on the working tree before the fix).
+   The fix has three parts. The thresholds now come from thr_dac, an R-2R ladder of 30 kohm units with
+   half-width switches, so the line's own pole is near 3 ns and each bit kicks half the charge into vidle and
+   vtop. det_cal holds thr_lo at mid code through the calibration, so only thr_hi kicks the references. Each
+   decision drops four words, so its first vote carries a decision taken two words after the write, 19 ns
+   after the code lines move. A tone decision is now 1 vote in 5 words and a low-band decision 32 votes in 36
+   words, which adds 112 words to the calibration. Units of 12 kohm were tried first. They settled the line
+   itself within a word but drew four times the code-dependent current through the reference buffers'
+   output resistance, which narrowed vtop - vidle by 0.75 %, and their larger kick left up to 0.84 codes at
+   the vote at ss_hot, against 0.38 codes with the 30 kohm units. Two votes in six words were not taken,
+   because the 160 words that they add would leave ff_cold's training within 40 words of the limit.
+
+Tied tone readings tipped by the threshold DAC's gain
+   At ff_cold the tone at trims 12 and 13 settles within a code of each other, and the old design read
+   trim 12 0.011 codes below the step to 113. The 0.3 % narrower span of thr_dac moved it above, the two codes
+   tied at 113, and det_cal took the lower code with its offset held at +8/16, where it had taken code 13
+   with -5/16. The slope term then lowered r' by 17 % and the CTLE landed two codes below the best eye on the
+   6 and 8 dB channels. Of two adjacent codes that share the largest reading, det_cal now takes the one
+   beside the larger outer neighbour, the side that the peak leans to, so such a tie resolves the same way
+   however the reading of either code is tipped.
 
 End-code tone peak taken as interior
    With about 15 LSB of tone reading, a plateau of tied codes picked code 13. The trim is the centre of the

@@ -325,13 +325,18 @@ Detector calibration
 
 ``det_cal`` switches the band-pass input to the clock tone (``det_tone``) and measures the detector
 output at the even trim codes 0 to 14. Each measurement waits the settle count and then finds the level by
-successive approximation on the threshold DAC. The eight decisions take four words each. The first two
-are dropped because the comparator still reports the previous trial through the synchroniser, and a bit
-is kept when both of the last two see ``det_hi`` high. The even code at or below the centre of the even
-codes that share the largest reading is the coarse peak, and its two odd neighbours are measured next
-(only code 1 when the coarse peak is code 0). The trim is set to the centre of the measured codes that share
-the largest reading, and the parabola below then has its three readings at hand, since every code from two
-below the coarse peak to two above it has been measured. The calibration fails (``fail_cal``) when that
+successive approximation on ``thr_hi``, with ``thr_lo`` held at code 128 until the thresholds are set. The
+comparators decide at each rising edge of ``wck``, and a decision reaches ``det_cal`` through the two-flop
+synchroniser three edges later, so the vote at the third edge after a trial is written still carries the
+previous trial. The threshold line and its references settle within a code of a 64-code trial in two
+words (row threshold_settle), so each of the eight decisions drops four words and then takes one vote, five
+words in all, and a bit is kept when that vote sees ``det_hi`` high. The even code at or below the centre of
+the even codes that share the largest reading is the coarse peak, and its two odd neighbours are measured
+next (only code 1 when the coarse peak is code 0). The trim is set to the centre of the measured codes that
+share the largest reading. Of two adjacent codes that share it, the trim is the one beside the larger outer
+neighbour, the side that the peak leans to. The parabola below then has its three readings at hand, since
+every code from two below the coarse peak to two above it has been measured. The calibration fails
+(``fail_cal``) when that
 group reaches code 0 or 15, since the tone peak then lies outside the trim range. The search measures 10
 codes instead of 16 and finds the same trim as a full search on a tone that rises to one peak. A flat top
 wider than three codes can be centred one code lower.
@@ -344,8 +349,9 @@ as the vertex of their parabola,
    \delta = \frac{y_+ - y_-}{2\,(2 y_0 - y_- - y_+)},
 
 rounded to 1/16 of a code by repeated subtraction. The low-band power P is then measured with ``det_lf``
-high in the same way, with each decision taken as the majority of 32 comparator samples because the
-integrator ripples by about 20 % over a PRBS7 period. The Nyquist power N follows with ``det_lf`` and
+high in the same way, with each decision taken as the majority of 32 comparator samples after the four
+dropped words, because the integrator ripples by about 20 % over a PRBS7 period and 32 words hold four of
+its periods. The Nyquist power N follows with ``det_lf`` and
 ``det_tone`` low, with the same settle count, votes and latency, at the CTLE code in use. That code is the
 start code 7 throughout calibrate unless hold is set (see CTLE loop). P and N are 8-bit codes of the
 threshold DAC. P below 16 sets ``fail_cal`` and ``fail_signal`` at the end of the calibration.
@@ -377,7 +383,7 @@ largest CTLE step at any corner (1.55 dB at ff_cold).
 
 The arithmetic has no multiplier other than the one by the constant s, because an 8 by 9 bit product between
 two registers missed the word period by 1.4 ns at ``ss_n40C_1v60`` after placement. r' is formed once, in the
-first 12 words of the first low-band decision, which uses it on its 34th word. The product c·x is built by
+first 12 words of the first low-band decision, which uses it on its 36th word. The product c·x is built by
 shift and add, one bit of x a word from its sign bit, then rounded, and then the slope term and 16 r are
 added. Each low-band decision doubles the running product P·r' and adds r' when its bit is kept, most
 significant bit first, and each Nyquist decision does the same for N·t. After the Nyquist measurement the sum
@@ -395,28 +401,28 @@ overflow.
      - Words
    * - start
      - 1
-   * - band-pass trim, 8 even codes x (S + 8 decisions x (2 + 2))
-     - 640
+   * - band-pass trim, 8 even codes x (S + 8 decisions x (4 + 1))
+     - 704
    * - coarse peak
      - 1
-   * - band-pass trim, 2 odd codes x (S + 8 decisions x (2 + 2))
-     - 160
-   * - peak
-     - 1
+   * - band-pass trim, 2 odd codes x (S + 8 decisions x (4 + 1))
+     - 176
+   * - peak and tie
+     - 2
    * - interpolation
      - 3 to 11
-   * - low-band power P, S + 8 decisions x (2 + 32)
-     - 320
-   * - Nyquist power N at the start code, S + 8 decisions x (2 + 32)
-     - 320
+   * - low-band power P, S + 8 decisions x (4 + 32)
+     - 336
+   * - Nyquist power N at the start code, S + 8 decisions x (4 + 32)
+     - 336
    * - thresholds
      - 17
    * - calibrate state in ``rx_seq``, the word in which it sees ``done`` included
-     - 1,464 to 1,472 (12 S + 896 at most)
+     - 1,577 to 1,585 (12 S + 1,009 at most)
 
-The sequencer's time-out of 2,304 words leaves 832 words over the longest calibration at S = 48, and with
-the time-outs halved through TIMERS (1,152 words) it still covers a calibration at S = 1 (908 words). The
-calibration time-out case runs S = 128 (2,432 words).
+The sequencer's time-out of 2,304 words leaves 719 words over the longest calibration at S = 48, and with
+the time-outs halved through TIMERS (1,152 words) it still covers a calibration at S = 1 (1,021 words). The
+calibration time-out case runs S = 128 (2,545 words).
 
 CTLE loop
 ---------

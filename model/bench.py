@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -338,6 +339,22 @@ def model_rows(params, trained, trained_one_tap):
     def over(function, results=channels):
         return {db: function(result) for db, result in results.items()}
 
+    # each tone level that det_cal read against the code that a settled successive approximation reads
+    settled_tones = {}
+    reading_errors = {}
+    for mode, results in (("", trained), ("_one_tap", trained_one_tap)):
+        for db, codes in results.items():
+            readings = codes.get("tone_readings")
+            if not readings:
+                raise ValueError(f"model_rows: the {db} dB training{mode.replace('_', ' ')} holds no tone readings")
+            errors = []
+            for trim, reading in readings.items():
+                if int(trim) not in settled_tones:
+                    level = detector_code(params, int(db), int(trim), 0.0, source="tone")
+                    settled_tones[int(trim)] = min(255, max(0, math.ceil(level) - 1))
+                errors.append(abs(int(reading) - settled_tones[int(trim)]))
+            reading_errors[f"{db}{mode}"] = max(errors)
+
     level = over(lambda result: result["adapted"]["level_mv"])
     largest = worst(level)[1]
     if largest <= 0:
@@ -364,6 +381,7 @@ def model_rows(params, trained, trained_one_tap):
         "thr_headroom_pct": worst(over(lambda result: 100 * max(result["low_band_code"], result["threshold_code"])
                                        / THRESHOLD_FULL_SCALE))[1],
         "eye_state_shift_pct": worst(over(lambda result: result["state_shift"]["largest"]))[1],
+        "tone_reading_error_codes": worst(reading_errors)[1],
     })
     return figures, channels, one_tap
 

@@ -14,7 +14,7 @@ from model.params import (CHANNELS_DB, CTLE_CODES, CTLE_TABLES, DATA, DLEV_CODES
                           FREQUENCY_STEP, LOW_FREQUENCY, SUMMER_MAIN, TAP_CODES, TRAINING, TRIM_CODES, UI_PS,
                           WAKE_NS_DEFAULT, pack, save_params)
 
-CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "tap2_dac", "slicer", "vdac", "det_bpf",
+CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "tap2_dac", "slicer", "vdac", "thr_dac", "det_bpf",
          "det_power", "bias", "clk_buf")
 GENERATOR = "python -m model.characterise (block benches through the corner's header and netlist)"
 CLOCK_PERIOD = 1.25e-9
@@ -963,6 +963,83 @@ rtonen tonesn tonen 50
             "vdac_gain": vdac_gain, "vdac_offset_mv": vdac_offset, **curves}
 
 
+# thr_hi steps through the first trials of a successive approximation with thr_lo held at mid code, as det_cal
+# writes them, on the lane's detector awake with its inputs at the ctle common mode and the comparator clock
+# stopped. the logic's flops move the code lines up to 1 ns after a word clock edge, so the decisions after a
+# write fall 9 ns and 19 ns after the step, and det_cal's first vote carries the second.
+THRESHOLD_TRIALS = (128, 64, 96, 80)
+THRESHOLD_HOLD = 100e-9
+THRESHOLD_VOTE = 19e-9
+THRESHOLD_SETTLED = 20e-9
+
+
+def threshold_settling(bench, levels):
+    high = [f"high{i}" for i in range(8)]
+    low = [f"low{i}" for i in range(8)]
+    sources = "\n".join(line for line in detector_sources(bench.vdd).splitlines()
+                         if not line.startswith(("vhigh", "vlow")))
+    body = bias_lines() + sources + f"""
+vcm cm 0 {levels["ctle_cm"]:.6g}
+rinp cm inp 300
+rinn cm inn 300
+vtonep tonep 0 {bench.vdd / 2:.4g}
+vtonen tonen 0 {bench.vdd / 2:.4g}
+{bench.code_steps("high", high, THRESHOLD_TRIALS, THRESHOLD_HOLD)}
+{bench.code_sources("low", low, 128)}
+{detector_line("det", "inp inn", "lfsel")}
+"""
+    end = THRESHOLD_HOLD * len(THRESHOLD_TRIALS)
+    control = ["save v(xdet.thr_hi) v(xdet.vidle) v(xdet.vtop)", f"tran 50p {end:.6g}", "linearize",
+               "wrdata threshold.txt v(xdet.thr_hi) v(xdet.vidle) v(xdet.vtop)"]
+    bench.run("threshold", "thr_hi through successive approximation trials", body, "\n".join(control))
+    data = bench.data("threshold.txt", 6)
+    return line_settling(data[:, 0], data[:, 1], data[:, 3], data[:, 5])
+
+
+def line_settling(time, line, vidle, vtop):
+    """Worst distance of the threshold line from its settled level at the decision that det_cal's first vote
+    carries after each trial, in codes of vtop - vidle, and the time constant of one pole that leaves that
+    distance after the largest trial step of 64 codes.
+
+    Each trial's settled level is the mean over the last THRESHOLD_SETTLED of its hold, and its step is taken from
+    the previous trial's settled level.
+    """
+    time, line, vidle, vtop = (np.asarray(values, dtype=float) for values in (time, line, vidle, vtop))
+    if line.ndim != 1 or not (time.shape == line.shape == vidle.shape == vtop.shape):
+        raise CharacterisationError("threshold: the record's columns differ in length")
+    if not np.all(np.isfinite(line)) or np.any(np.diff(time) <= 0):
+        raise CharacterisationError("threshold: the record is not finite or its time does not rise")
+    if time[0] > 0 or time[-1] < THRESHOLD_HOLD * len(THRESHOLD_TRIALS) * (1 - 1e-6):
+        raise CharacterisationError("threshold: the record does not cover every trial")
+    lsb = float(np.mean(vtop - vidle)) / 256
+    if not lsb > 0:
+        raise CharacterisationError("threshold: vtop is not above vidle")
+    settled = []
+    for k in range(len(THRESHOLD_TRIALS)):
+        end = (k + 1) * THRESHOLD_HOLD
+        window = (time >= end - THRESHOLD_SETTLED) & (time <= end)
+        if np.count_nonzero(window) < 8:
+            raise CharacterisationError("threshold: too few samples where a trial has settled")
+        settled.append(float(np.mean(line[window])))
+    residual = 0.0
+    for k in range(1, len(THRESHOLD_TRIALS)):
+        step = abs(settled[k] - settled[k - 1])
+        expected = abs(THRESHOLD_TRIALS[k] - THRESHOLD_TRIALS[k - 1]) * lsb
+        if not 0.5 * expected < step < 2 * expected:
+            raise CharacterisationError(f"threshold: trial {THRESHOLD_TRIALS[k]} moved the line by {step / lsb:.1f} "
+                                        f"codes, not {expected / lsb:.0f}")
+        distance = abs(float(np.interp(k * THRESHOLD_HOLD + THRESHOLD_VOTE, time, line)) - settled[k])
+        if distance >= step:
+            raise CharacterisationError(f"threshold: the line has not moved by the vote after trial "
+                                        f"{THRESHOLD_TRIALS[k]}")
+        residual = max(residual, distance / lsb)
+    # a distance below a thousandth of a code is taken as that, so the time constant stays finite
+    if residual >= 64:
+        raise CharacterisationError(f"threshold: {residual:.1f} codes from the settled level at the vote")
+    tau = THRESHOLD_VOTE / np.log(64 / max(residual, 1e-3))
+    return {"threshold_tau_ns": float(tau * 1e9), "threshold_residual_codes": float(residual)}
+
+
 def threshold_fit(log, levels):
     """Straight line through both threshold dacs at the probe codes, against code/256 of vtop - vidle."""
     span = levels["top_level"] - levels["idle_level"]
@@ -1081,6 +1158,7 @@ def run(folder, noise=True):
     slicer, delays = slicer_and_clock(bench, levels)
     dlev = dlev_levels(bench)
     detector_params = detector(bench, levels)
+    threshold = threshold_settling(bench, levels)
     noise_params = noise_and_jitter(bench, levels) if noise else None
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     params = {
@@ -1102,7 +1180,8 @@ def run(folder, noise=True):
             "squarer_bp": detector_params["squarer_bp"], "squarer_lp": detector_params["squarer_lp"],
             "tau_ns": detector_params["tau_ns"],
             "vidle_mv": levels["idle_level"] * 1000, "vtop_mv": levels["top_level"] * 1000,
-            "vdac_gain": detector_params["vdac_gain"], "vdac_offset_mv": detector_params["vdac_offset_mv"]},
+            "vdac_gain": detector_params["vdac_gain"], "vdac_offset_mv": detector_params["vdac_offset_mv"],
+            **threshold},
         "cpu_s": round(time.process_time() - started + children.ru_utime + children.ru_stime, 1),
     }
     if noise_params is not None:

@@ -3,10 +3,17 @@ import numpy as np
 from model.params import ParamsError
 
 VDAC_STEPS = 256
+# the logic's flops move the threshold code lines up to this long after the word clock edge
+CODE_DELAY_PS = 1000.0
 
 
 class Detector:
-    """Squarer, integrator and the two threshold comparators of the Nyquist detector."""
+    """Squarer, integrator and the two threshold comparators of the Nyquist detector.
+
+    The comparators decide at each rising edge of the word clock against the threshold lines as they have
+    settled, one pole of threshold_tau_ns from each code written at an edge. A decision moves the comparator
+    output after the edge, so the logic's first synchroniser flop takes it at the next edge.
+    """
 
     def __init__(self, params):
         detector = params["detector"]
@@ -23,7 +30,13 @@ class Detector:
         self.offset_mv = detector["vdac_offset_mv"]
         self.comparator_offset_mv = params["slicer"]["offset_mv"]
         self.tone_mv = np.asarray(detector["tone_mv"], dtype=float)
+        self.threshold_tau_ps = detector["threshold_tau_ns"] * 1e3
+        if not self.threshold_tau_ps > 0:
+            raise ParamsError("params: detector.threshold_tau_ns must be positive")
         self.level_mv = 0.0
+        self.lines = None
+        self.codes = None
+        self.decisions = (0, 0)
 
     def square(self, samples, lowpass):
         vin, vout = self.curves["squarer_lp" if lowpass else "squarer_bp"]
@@ -39,6 +52,29 @@ class Detector:
 
     def relax(self, duration_ps):
         self.level_mv *= float(np.exp(-duration_ps / self.tau_ps))
+
+    def decide(self, thr_hi, thr_lo, word_ps):
+        """Decisions (det_hi, det_lo) taken at the last edge, which the logic samples at the next one, after
+        the lines have settled for a word towards the codes written at the last edge and the comparators have
+        decided on them at the next."""
+        codes = (thr_hi, thr_lo)
+        targets = [self.threshold_mv(code) for code in codes]
+        if self.lines is None:
+            self.lines = targets
+        else:
+            self.lines = [target + (line - target) * np.exp(-(word_ps - (CODE_DELAY_PS if code != old else 0.0))
+                                                              / self.threshold_tau_ps)
+                          for target, line, code, old in zip(targets, self.lines, codes, self.codes)]
+        self.codes = codes
+        taken = self.decisions
+        offset = self.comparator_offset_mv
+        self.decisions = (int(self.level_mv - self.lines[0] - offset > 0), int(self.lines[1] - self.level_mv - offset > 0))
+        return taken
+
+    def sleep(self):
+        """Lines and decisions held while the comparator clock is stopped; the lines settle again on waking."""
+        self.lines = None
+        self.codes = None
 
     def threshold_mv(self, code):
         if not 0 <= code < VDAC_STEPS:

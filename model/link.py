@@ -487,6 +487,7 @@ class Link:
         if pd:
             self.powered = False
             self.detector.relax(WORD_BITS * self.ui)
+            self.detector.sleep()
             held = [self.last[i % 2][0] > 0 for i in range(WORD_BITS)]
             held_errors = [self.error_state[i % 2] > 0 for i in range(WORD_BITS)]
             return self._result(held, held_errors, sent)
@@ -525,8 +526,7 @@ class Link:
             errors[i] = error > 0
 
         self._detect(ctle, trim, tone, lf, bits, windows, baselines)
-        self.det_hi = self.detector.above(thr_hi)
-        self.det_lo = self.detector.below(thr_lo)
+        self.det_hi, self.det_lo = self.detector.decide(thr_hi, thr_lo, WORD_BITS * self.ui)
         return self._result(decisions, errors, sent)
 
     def _main(self, windows, bits, baselines, ctle, phases, state):

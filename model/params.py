@@ -116,7 +116,8 @@ def validate(params):
     for path in ("ui_ps", "vdd", "wake_ns", "source.emf_mv", "source.edge_ps", "coupling.tau_us",
                  "summer.tap_delay_ps", "summer.tap_tau_ps", "slicer.offset_mv", "slicer.threshold_gain",
                  "slicer.clk_to_q_ps", "clock.delay_e_ps", "clock.delay_o_ps", "detector.tau_ns",
-                 "detector.vidle_mv", "detector.vtop_mv", "detector.vdac_gain", "detector.vdac_offset_mv"):
+                 "detector.vidle_mv", "detector.vtop_mv", "detector.vdac_gain", "detector.vdac_offset_mv",
+                 "detector.threshold_tau_ns"):
         _number(params, path)
     if _number(params, "ui_ps") != UI_PS:
         raise ParamsError(f"params: ui_ps must be {UI_PS}")

@@ -1,6 +1,6 @@
 module det_cal #(
-    parameter int LATENCY = 2,
-    parameter int TONE_VOTES = 2,
+    parameter int LATENCY = 4,
+    parameter int TONE_VOTES = 1,
     parameter int LOW_VOTES = 32,
     parameter int POWER_FLOOR = 16,
     // change of the target ratio per trim code of peak offset, in 1/512. the ratio read on a fixed CTLE
@@ -32,8 +32,8 @@ module det_cal #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, TONE_SETTLE, TONE_READ, FINE, PEAK, INTERPOLATE, LOW_SETTLE, LOW_READ, NYQUIST_SETTLE, NYQUIST_READ,
-        THRESHOLD, FINISHED
+        IDLE, TONE_SETTLE, TONE_READ, FINE, PEAK, TIE, INTERPOLATE, LOW_SETTLE, LOW_READ, NYQUIST_SETTLE,
+        NYQUIST_READ, THRESHOLD, FINISHED
     } state_t;
 
     state_t      state;
@@ -63,6 +63,7 @@ module det_cal #(
     logic [7:0]  reading_below;
     logic [7:0]  reading_peak;
     logic [7:0]  reading_above;
+    logic [7:0]  reading_beyond;
     logic [9:0]  curvature;
     logic        offset_negative;
     logic [13:0] remainder;
@@ -144,6 +145,7 @@ module det_cal #(
             reading_below <= '0;
             reading_peak <= '0;
             reading_above <= '0;
+            reading_beyond <= '0;
             slope_term <= '0;
             corner_product <= '0;
             ratio_fine <= '0;
@@ -207,13 +209,16 @@ module det_cal #(
                     end
                 end
 
-                // successive approximation on the threshold DAC. the first LATENCY words of each decision are
-                // dropped because the comparator still reports the previous trial through the synchroniser.
+                // successive approximation on thr_hi, with thr_lo held so that one dac alone kicks the references.
+                // the comparator decides at the rising edge of wck and its decision reaches det_hi through the
+                // two-flop synchroniser two edges later, so the vote at the third edge after a write still carries
+                // the previous trial. the threshold line and its references settle within a code of a 64-code trial
+                // in two words, so the first LATENCY words of each decision are dropped.
                 TONE_READ, LOW_READ, NYQUIST_READ: begin
                     if (count >= 8'(LATENCY) && det_hi)
                         votes <= votes + 6'd1;
 
-                    // r' in the first 12 words of the first low-band decision, which ends on word 34: the
+                    // r' in the first 12 words of the first low-band decision, which ends on word 36: the
                     // corner product by shift and add from the sign bit of the position, its rounding, the
                     // slope term and then 16 r
                     if (state == LOW_READ && bit_index == 3'd0) begin
@@ -275,12 +280,10 @@ module det_cal #(
                         end else begin
                             bit_index <= bit_index + 3'd1;
                             thr_hi <= measured | (8'h40 >> bit_index);
-                            thr_lo <= measured | (8'h40 >> bit_index);
                         end
                     end else begin
                         count <= count + 8'd1;
                         thr_hi <= trial;
-                        thr_lo <= trial;
                     end
                 end
 
@@ -298,6 +301,7 @@ module det_cal #(
                     reading_below <= tone[best_sum[4:1] - 4'd1];
                     reading_peak <= tone[best_sum[4:1]];
                     reading_above <= tone[best_sum[4:1] + 4'd1];
+                    reading_beyond <= tone[best_sum[4:1] + 4'd2];
                     det_trim <= best_sum[4:1];
                     tone_peak <= best_level;
                     count <= '0;
@@ -306,9 +310,22 @@ module det_cal #(
                         done <= 1'b1;
                         state <= FINISHED;
                     end else begin
-                        state <= INTERPOLATE;
+                        state <= TIE;
                         quotient <= '0;
                     end
+                end
+
+                // two adjacent codes that share the largest reading hold the peak between them. the trim takes
+                // the one beside the larger outer neighbour, the side that the peak leans to.
+                TIE: begin
+                    if (best_last - best_first == 4'd1 && reading_beyond > reading_below) begin
+                        centre <= centre + 4'd1;
+                        det_trim <= det_trim + 4'd1;
+                        reading_below <= reading_peak;
+                        reading_peak <= reading_above;
+                        reading_above <= reading_beyond;
+                    end
+                    state <= INTERPOLATE;
                 end
 
                 // rounded 16 * (upper - lower) / (2 * (2 * peak - lower - upper)), by repeated subtraction

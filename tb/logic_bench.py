@@ -48,6 +48,39 @@ def peak_offset(lower, peak, upper):
     return quotient if upper >= lower else -quotient
 
 
+def calibration_trim(readings):
+    """Trim that det_cal chooses from the tone reading at each of the 16 codes, and its three readings around it.
+
+    The even codes are read first, then the odd neighbours of the coarse peak, and a code never read counts as
+    0. The trim is the centre of the codes that share the largest reading, and of two adjacent ones the code
+    beside the larger outer neighbour.
+    """
+    if len(readings) != 16:
+        raise ValueError(f"{len(readings)} tone readings, expected 16")
+    read = [0] * 16
+    first = last = best = None
+
+    def take(code):
+        nonlocal first, last, best
+        read[code] = readings[code]
+        if best is None or readings[code] > best:
+            best, first, last = readings[code], code, code
+        elif readings[code] == best:
+            first, last = min(first, code), max(last, code)
+
+    for code in range(0, 16, 2):
+        take(code)
+    coarse = ((first + last) >> 2) << 1
+    for code in (coarse - 1, coarse + 1):
+        if 0 <= code < 16:
+            take(code)
+    centre = (first + last) >> 1
+    if last - first == 1 and last + 1 < 16 and first > 0 and read[last + 1] > read[first - 1]:
+        centre = last
+    around = [read[code] if 0 <= code < 16 else 0 for code in (centre - 1, centre, centre + 1)]
+    return centre, around
+
+
 def signed_tap2(magnitude, sign):
     """TAP2 in signed form from its magnitude and sign bit. A negative zero is refused, the logic never makes it."""
     if not 0 <= magnitude < 32 or sign not in (0, 1):

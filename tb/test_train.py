@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import (SLOPE, bit_errors, logic_outputs, peak_offset, resume_figures, signed_tap2,  # noqa: E402
-                         thresholds, unknown_count)
+from logic_bench import (SLOPE, bit_errors, calibration_trim, logic_outputs, peak_offset,  # noqa: E402
+                         resume_figures, signed_tap2, thresholds, unknown_count)
 from model.landing import loop_code, target_fine  # noqa: E402
 
 RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
@@ -315,6 +315,15 @@ def parabola(vertex):
     return level
 
 
+def tied_peak(lower, upper):
+    # codes 8 and 9 share the top, codes 7 and 10 at lower and upper, 25 LSB down per code beyond them
+    def level(trim):
+        if trim in (8, 9):
+            return 200.5
+        return lower - 25 * (7 - trim) if trim < 8 else upper - 25 * (trim - 10)
+    return level
+
+
 def tone_shape(first, last):
     # flat top from first to last, 25 LSB down per code outside it
     def level(trim):
@@ -371,6 +380,7 @@ class Lane:
         self.start_word = 0
         self.mode = MODE if mode is None else mode
         self.comparators = Comparators(waking)
+        self.tone_trims = set()
 
     @property
     def state(self):
@@ -418,6 +428,8 @@ class Lane:
         self.read_codes()
         state = self.state
         self.visits[state] = self.visits.get(state, 0) + 1
+        if self.codes["det_tone"]:
+            self.tone_trims.add(self.codes["det_trim"])
         if not self.trace or self.trace[-1][1] != self.codes["ctle_code"]:
             self.trace.append((self.word, self.codes["ctle_code"]))
         for name, code in TRACES.items():
@@ -465,6 +477,7 @@ class Lane:
             raise AssertionError("the precharge did not end")
         self.visits = {}
         self.traces = {}
+        self.tone_trims = set()
         self.start_word = self.word
         words = await self.run_until(respond, (DATA, FAIL), WORD_LIMIT)
         codes = dict(self.read_codes())
@@ -479,6 +492,7 @@ class Lane:
         codes["low_power"] = int(calibration.low_power.value)
         codes["nyquist_power"] = int(calibration.nyquist_power.value)
         codes["tone_peak"] = int(calibration.tone_peak.value)
+        codes["tone_readings"] = {str(trim): int(calibration.tone[trim].value) for trim in sorted(self.tone_trims)}
         codes["peak_offset"] = calibration.peak_offset.value.to_signed()
         codes["tilt_corner"] = self.dut.receiver.tilt_corner.value.to_signed()
         codes["tilt_loss"] = self.dut.receiver.tilt_loss.value.to_signed()
@@ -846,6 +860,22 @@ async def test_interpolation(dut):
                             f" against {high} {low}")
         if (high, low) == expected_thresholds({**codes, "peak_offset": 0, "det_trim": centre}):
             problems.append(f"vertex {vertex}: the correction does not move the thresholds")
+
+    # two codes tied for the largest reading, the trim on the side of the larger outer neighbour either way
+    for lower, upper, trim, offset in ((180.5, 190.5, 9, -8), (190.5, 180.5, 8, 8)):
+        tone = tied_peak(lower, upper)
+        respond = synthetic(tone=tone, power=240.5, nyquist=lambda code: 0.5)
+        await lane.restart(respond)
+        await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
+        codes = calibrated(lane)
+        chosen, around = calibration_trim([read_code(tone(code)) for code in range(16)])
+        found.append({"tie": [lower, upper], "trim": lane.codes["det_trim"], "offset": codes["peak_offset"],
+                      "expected": [trim, offset]})
+        if (chosen, peak_offset(*around)) != (trim, offset):
+            problems.append(f"tie {lower} {upper}: the reference chose trim {chosen}")
+        if (lane.codes["det_trim"], codes["peak_offset"]) != (trim, offset):
+            problems.append(f"tie {lower} {upper}: trim {lane.codes['det_trim']} offset {codes['peak_offset']}/16"
+                            f" against {trim} {offset}/16")
     record("interpolation", found)
     assert not problems, "; ".join(problems)
 
@@ -902,10 +932,8 @@ async def test_tilt_thresholds(dut):
         await lane.write(TILT, tilt(corner, loss), respond)
         await lane.run_until(respond, (CTLE, FAIL), WORD_LIMIT)
         codes = calibrated(lane)
-        readings = [read_code(tone(trim)) for trim in range(16)]
-        top = max(readings)
-        centre = (readings.index(top) + 15 - readings[::-1].index(top)) // 2
-        offset = peak_offset(*readings[centre - 1:centre + 2])
+        centre, around = calibration_trim([read_code(tone(trim)) for trim in range(16)])
+        offset = peak_offset(*around)
         high, low = thresholds(codes["low_power"], ratio, band, codes["peak_offset"], trim=codes["det_trim"],
                                corner=corner, loss=loss, nyquist=codes["nyquist_power"])
         found[name] = {**codes, "thr_hi": lane.codes["thr_hi"], "thr_lo": lane.codes["thr_lo"],

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import (BenchError, bit_errors, logic_outputs, model_env, outcomes, peak_offset,  # noqa: E402
+from logic_bench import (BenchError, bit_errors, calibration_trim, logic_outputs, model_env, outcomes, peak_offset,  # noqa: E402
                          resume_figures, signed_tap2, thresholds, unknown_count)
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
@@ -191,3 +191,25 @@ def test_logic_outputs_missing_or_garbled():
         logic_outputs("module rx_logic (input logic a);\nendmodule\n")
     with pytest.raises(BenchError):
         logic_outputs("")
+
+
+def tied(lower, upper):
+    # codes 8 and 9 share the top, 7 and 10 at lower and upper, 20 down per code beyond them
+    return [lower - 20 * (7 - code) if code < 8 else 200 if code < 10 else upper - 20 * (code - 10)
+            for code in range(16)]
+
+
+def test_calibration_trim_of_a_single_peak():
+    readings = [200 - 10 * abs(code - 6) for code in range(16)]
+    assert calibration_trim(readings) == (6, [190, 200, 190])
+
+
+def test_calibration_trim_takes_the_side_of_the_larger_neighbour_either_way():
+    assert calibration_trim(tied(180, 190)) == (9, [200, 200, 190])
+    assert calibration_trim(tied(190, 180)) == (8, [190, 200, 200])
+    assert calibration_trim(tied(185, 185)) == (8, [185, 200, 200])
+
+
+def test_calibration_trim_of_a_wrong_count_fails():
+    with pytest.raises(ValueError):
+        calibration_trim([100] * 15)

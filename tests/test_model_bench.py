@@ -36,7 +36,16 @@ def best_one(params):
     return {db: best_link(params, db, two_taps=False).best for db in (6, 16)}
 
 
-def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21), tap2_offsets=(0, 0)):
+def settled_tones():
+    # the codes that a settled successive approximation reads from the nominal tone at trims 7 to 9
+    levels = {trim: detector_code(nominal_params(), 16, trim, 0.0, source="tone") for trim in (7, 8, 9)}
+    return {str(trim): int(np.ceil(level)) - 1 for trim, level in levels.items()}
+
+
+SETTLED_TONES = settled_tones()
+
+
+def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21), tap2_offsets=(0, 0), readings=None):
     trained = {}
     for (db, (ctle, tap, tap2)), offset, count, resumed, tap2_offset in zip(best.items(), ctle_offsets, words,
                                                                             resume, tap2_offsets):
@@ -45,16 +54,46 @@ def trained_codes(best, ctle_offsets, words=(3000, 3100), resume=(21, 21), tap2_
                        "trim": 8, "words": count, "ratio": 40, "band": 8, "slope": -67, "peak_offset": 0,
                        "tilt_corner": 16, "tilt_loss": 0,
                        "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 1202},
-                       "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)}}
+                       "idle": {"prbs": dict(idle), "zero": dict(idle, resume_bits=15984)},
+                       "tone_readings": dict(SETTLED_TONES if readings is None else readings[db])}
     return trained
 
 
-def one_tap_codes(best_one, ctle_offsets=(0, 0), words=(2500, 2600)):
+def one_tap_codes(best_one, ctle_offsets=(0, 0), words=(2500, 2600), readings=None):
     trained = {}
     for (db, (ctle, tap, _)), offset, count in zip(best_one.items(), ctle_offsets, words):
         trained[db] = {"ctle": ctle + offset, "tap": tap, "tap2": 0, "tap2_off": True, "words": count,
-                       "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 70}}
+                       "state_words": {"wake": 95, "calibrate": 1928, "ctle": 403, "tap": 70},
+                       "tone_readings": dict(SETTLED_TONES if readings is None else readings[db])}
     return trained
+
+
+def shifted_tones(shift):
+    return {trim: code + shift.get(trim, 0) for trim, code in SETTLED_TONES.items()}
+
+
+def test_tone_reading_error_is_the_largest_of_every_channel_and_mode(params, best, best_one):
+    assert model_rows(params, trained_codes(best, (0, 0)), one_tap_codes(best_one))[0]["tone_reading_error_codes"] == 0
+    # a reading 3 codes low in one place and 1 code high in another, in either mode and channel order
+    cases = (({6: shifted_tones({"8": -3}), 16: shifted_tones({"9": 1})}, None),
+             ({6: shifted_tones({"7": 1}), 16: shifted_tones({"8": -3})}, None),
+             (None, {6: shifted_tones({"9": 1}), 16: shifted_tones({"7": -3})}),
+             (None, {6: shifted_tones({"8": -3}), 16: shifted_tones({"8": 1})}))
+    for two, one in cases:
+        figures, _, _ = model_rows(params, trained_codes(best, (0, 0), readings=two),
+                                   one_tap_codes(best_one, readings=one))
+        assert figures["tone_reading_error_codes"] == 3
+
+
+def test_rows_without_tone_readings_fail(params, best, best_one):
+    trained = trained_codes(best, (0, 0))
+    del trained[16]["tone_readings"]
+    with pytest.raises(ValueError, match="tone readings"):
+        model_rows(params, trained, one_tap_codes(best_one))
+    one = one_tap_codes(best_one)
+    one[6]["tone_readings"] = {}
+    with pytest.raises(ValueError, match="tone readings"):
+        model_rows(params, trained_codes(best, (0, 0)), one)
 
 
 def test_compression_point_of_a_known_curve_either_side():

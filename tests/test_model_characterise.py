@@ -341,3 +341,55 @@ def test_decks_connect_every_port_of_the_tap_cells(tmp_path):
         assert found and all(len(words) == len(ports) for words in found)
     half = dict(zip(subckt_ports(analog / "dfe_half.sp", "dfe_half"), instances(bench.decks["tap"][0], "dfe_half")[0]))
     assert (half["itap2"], half["sign"], half["d"], half["db"]) == ("itap2", "tqs", "q", "qb")
+
+
+def threshold_record(taus_ns, end=400e-9):
+    # one-pole line between vidle 0.9 V and vtop 0.94 V, each trial settling with its own time constant
+    time = np.arange(0.0, end + 1e-15, 50e-12)
+    lsb = 0.04 / 256
+    line = np.full(time.shape, 0.9 + characterise.THRESHOLD_TRIALS[0] * lsb)
+    for k, tau in enumerate(taus_ns, start=1):
+        start = k * characterise.THRESHOLD_HOLD
+        after = time >= start
+        previous = 0.9 + characterise.THRESHOLD_TRIALS[k - 1] * lsb
+        target = 0.9 + characterise.THRESHOLD_TRIALS[k] * lsb
+        line[after] = target + (previous - target) * np.exp(-(time[after] - start) / (tau * 1e-9))
+    return time, line, np.full(time.shape, 0.9), np.full(time.shape, 0.94)
+
+
+def test_line_settling_of_known_poles():
+    found = characterise.line_settling(*threshold_record((2.0, 2.0, 2.0)))
+    # the 64-code trial leaves 64 exp(-19 / 2) codes at the decision of the first vote
+    assert found["threshold_residual_codes"] == pytest.approx(64 * np.exp(-9.5), rel=1e-3)
+    assert found["threshold_tau_ns"] == pytest.approx(2.0, rel=1e-3)
+    slow = characterise.line_settling(*threshold_record((8.0, 8.0, 8.0)))
+    assert slow["threshold_tau_ns"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_line_settling_takes_the_worst_trial_in_either_order():
+    first = characterise.line_settling(*threshold_record((4.0, 2.0, 2.0)))
+    last = characterise.line_settling(*threshold_record((2.0, 2.0, 4.0)))
+    assert first["threshold_residual_codes"] == pytest.approx(64 * np.exp(-19 / 4), rel=1e-3)
+    assert last["threshold_residual_codes"] == pytest.approx(16 * np.exp(-19 / 4), rel=1e-3)
+    # the time constant leaves the worst distance after a 64-code step
+    assert first["threshold_tau_ns"] == pytest.approx(4.0, rel=0.01)
+    assert last["threshold_tau_ns"] == pytest.approx(19 / np.log(4 * np.exp(19 / 4)), rel=0.01)
+
+
+def test_line_settling_of_a_garbled_record_fails():
+    time, line, vidle, vtop = threshold_record((2.0, 2.0, 2.0))
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(time[:-1], line, vidle, vtop)
+    broken = line.copy()
+    broken[100] = np.nan
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(time, broken, vidle, vtop)
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(*threshold_record((2.0, 2.0, 2.0), end=300e-9))
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(time, np.full(time.shape, 0.92), vidle, vtop)
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(time, line, vtop, vidle)
+    # a line that moves three times as far as the trials
+    with pytest.raises(CharacterisationError):
+        characterise.line_settling(time, 0.9 + 3 * (line - 0.9), vidle, vtop)

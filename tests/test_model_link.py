@@ -8,6 +8,7 @@ import pytest
 
 from model import eye as measure
 from model.bench import idle_case, word_errors
+from model.detector import Detector
 from model.link import Link
 from model.nominal import nominal_params
 from model.params import ParamsError, frequencies, pack
@@ -194,6 +195,9 @@ def test_detector_follows_thresholds_and_trim(params):
         out = link.step(ctle=7, tone=1, trim=8, thr_hi=1, thr_lo=1)
     centred = link.detector.level_mv
     assert out["det_hi"] == 1 and out["det_lo"] == 0
+    # the decision on the new codes is taken at the next edge and reaches the logic one word later
+    out = link.step(ctle=7, tone=1, trim=8, thr_hi=255, thr_lo=255)
+    assert out["det_hi"] == 1 and out["det_lo"] == 0
     out = link.step(ctle=7, tone=1, trim=8, thr_hi=255, thr_lo=255)
     assert out["det_hi"] == 0 and out["det_lo"] == 1
     for _ in range(100):
@@ -357,3 +361,57 @@ def test_error_record_follows_the_sent_bits_and_leaves_the_link(link):
 def test_error_record_refuses_garbled_bits(link, bits):
     with pytest.raises(ValueError, match="bits"):
         link.error_record(bits, 4, 0, 0, 20, 0.0)
+
+
+def settled_detector(tau_ns, level_mv):
+    params = nominal_params()
+    params["detector"]["threshold_tau_ns"] = tau_ns
+    detector = Detector(params)
+    detector.comparator_offset_mv = 0.0
+    detector.level_mv = level_mv
+    return detector
+
+
+def test_comparators_decide_on_the_threshold_as_it_settles():
+    # 300 mV of span, 1.17 mV a code, the level 10 codes above code 64 and 10 below code 192
+    word_ps = 10000.0
+    for tau_ns, first, second in ((2.0, 1, 1), (7.0, 0, 1), (16.0, 0, 0)):
+        detector = settled_detector(tau_ns, 0.0)
+        detector.level_mv = detector.threshold_mv(74)
+        detector.decide(192, 192, word_ps)
+        detector.decide(192, 192, word_ps)
+        # trial 64 from 192: after 9 ns the line lies 128 exp(-9 / tau) codes above 64
+        taken = [detector.decide(64, 64, word_ps)[0] for _ in range(3)]
+        assert taken[0] == 0, "a decision reaches the logic one word after its edge"
+        remaining = [128 * np.exp(-9.0 / tau_ns), 128 * np.exp(-19.0 / tau_ns)]
+        assert [int(r < 10) for r in remaining] == [first, second]
+        assert taken[1:] == [first, second]
+
+
+def test_comparator_pair_senses_either_side():
+    for level_code, expected in ((100, (1, 0)), (20, (0, 1))):
+        detector = settled_detector(1.0, 0.0)
+        detector.level_mv = detector.threshold_mv(level_code)
+        for _ in range(2):
+            taken = detector.decide(60, 60, 10000.0)
+        assert taken == expected
+
+
+def test_sleep_resettles_the_lines_at_the_codes():
+    detector = settled_detector(50.0, 0.0)
+    detector.level_mv = detector.threshold_mv(100)
+    detector.decide(200, 200, 10000.0)
+    detector.sleep()
+    detector.decide(20, 20, 10000.0)
+    assert detector.decide(20, 20, 10000.0) == (1, 0)
+
+
+def test_threshold_time_constant_must_be_positive():
+    params = nominal_params()
+    for value in (0.0, -1.0):
+        params["detector"]["threshold_tau_ns"] = value
+        with pytest.raises(ParamsError):
+            Detector(params)
+    del params["detector"]["threshold_tau_ns"]
+    with pytest.raises(KeyError):
+        Detector(params)
