@@ -69,7 +69,7 @@ Benches
      - slicer
    * - det_bpf, det_power
      - detector, detector_tone, detector_supply
-   * - vdac
+   * - thr_dac
      - detector_dac
    * - bias
      - wake

@@ -26,7 +26,7 @@ clock and reference sources) are not part of the IP.
                                                          +--- det_bpf --- det_power          |
                                                                 | tone     |  slicer x2 -----+-- rx_logic
     bench clk0/clk180 -- clk_buf -- ck_e ck_o ckd tone          |          |  (hi, lo)       |   16-bit words
-    bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac x3 (dlev, thr_*)  at 100 MHz
+    bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac, thr_dac x2     at 100 MHz
 
 Every circuit is a hand-written SPICE subcircuit on the kit's devices, in analog/. dfe_half, the summer with
 its two slicers, is drawn (section Layout) and simulated from its extraction with capacitance only; every

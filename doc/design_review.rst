@@ -232,3 +232,7 @@ here and will cover them when that mode is built.
      - row error_slicer_disagreements (lane bench, every corner), with the disagreements within 5 mV and the
        mean sign-sign updates of dLev and both taps printed for both; missed at every corner and listed in
        signoff/pending (Design failures, Second tap)
+   * - Tone votes carried decisions on the previous trial or on a threshold line settled for one word
+     - serious
+     - thr_dac of 30 kohm units, thr_lo held, four words dropped before one vote
+     - rows threshold_settle and tone_reading_error, every corner

@@ -68,8 +68,14 @@ and a one-pole integrator,
 
    v_j = b\,v_{j-1} + (1-b)\,\mathrm{sq}(x_j),\qquad b = e^{-T/(8\tau_{int})},
 
-and at the end of each word det_hi is 1 when v is above V_thr(thr_hi) and det_lo is 1 when v is below
-V_thr(thr_lo), with V_thr(code) = g_dac (code/256)(vtop − vidle) + V_dac. With tone set, the band-pass
+with V_thr(code) = g_dac (code/256)(vtop − vidle) + V_dac for each threshold code. The comparators decide at
+each rising edge of the word clock, det_hi when v is above the thr_hi line and det_lo when v is below the
+thr_lo line. Each line settles from its last value towards V_thr of the code written at an edge with one pole
+of τ_thr, for a word less 1 ns after a new code (the logic's flops move the code lines up to 1 ns after the
+edge) and a whole word after that. A decision moves the comparator output after its edge, so ``Link.step``
+returns the decisions taken one word earlier, which the logic's first synchroniser flop takes at the next
+edge. τ_thr leaves the transistor line's worst distance from its settled level at det_cal's first vote after
+a 64-code trial. With tone set, the band-pass
 output is the measured tone amplitude of the selected trim at 800 MHz. The squarer gates in det_power are
 AC coupled, so the band-pass and low-pass responses are taken up to those gates and the squarer is measured
 with sines.
@@ -605,6 +611,11 @@ Parameters and their benches
        c2 x² + c4 x⁴ fitted to both against the gate amplitude
    * - detector.vidle_mv, vtop_mv
      - ``ctle``: operating point of the awake detector on the CTLE output at code 0
+   * - detector.threshold_residual_codes, threshold_tau_ns
+     - ``threshold``: thr_hi through the trials 128, 64, 96 and 80, 100 ns each, with thr_lo at 128, the
+       detector awake on inputs at the CTLE common mode and its comparator clock stopped; the distance from
+       each trial's settled level (the mean over its last 20 ns) 19 ns after the code lines move, in codes of
+       vtop − vidle, the worst of the three trials, and τ_thr = 19 ns / ln(64 / that distance)
    * - detector.tone_mv
      - ``detector``: AC from the clock pins through 50 ohm with tsel high and the data input quiet to the band
        squarer gates, read at 800 MHz by a parabola through the three nearest points of a 40-a-decade sweep in

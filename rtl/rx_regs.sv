@@ -90,7 +90,6 @@ module rx_regs #(
     logic        code_change;
     logic        config_clock;
     logic        code_clock;
-    logic        read_clock;
 
     assign control = {9'd0, tap2_off, hold, tap_track, ctle_track, idle, train, run};
     assign status = {4'd0, det_pd, timeout_tap, timeout_ctle, timeout_cal, fail_signal, fail_cal, lock, trained, state};
@@ -128,12 +127,6 @@ module rx_regs #(
         .clock(clk),
         .enable(code_write || code_change),
         .gated(code_clock)
-    );
-
-    clock_gate read_gate (
-        .clock(clk),
-        .enable(read_next != read_data),
-        .gated(read_clock)
     );
 
     // configuration, clocked only on a write to CTRL, TARGET, TIMERS or TILT
@@ -215,8 +208,9 @@ module rx_regs #(
         endcase
     end
 
-    // read data, clocked only when the addressed value differs from it
-    always_ff @(posedge read_clock or posedge reset) begin
+    // read data on the free word clock. a gate enabled by read_next != read_data put the address decode and a
+    // 16-bit compare ahead of the gate's latch, the word clock's worst path at the slow corner.
+    always_ff @(posedge clk or posedge reset) begin
         if (reset)
             read_data <= '0;
         else

@@ -18,7 +18,7 @@ of its training blocks there.
                                                       +--- det_bpf --- det_power          |
                                                              | tone     |  slicer x2 -----+-- training logic
  bench clk0/clk180 -- clk_buf -- ck_e ck_o ckd tone          |          |  (hi, lo)       |   @ 100 MHz
- bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac x3 (dlev, thr_hi, thr_lo)
+ bench iref ------- bias ------- vbn_* vr_lo vr_hi    tap_dac, tap2_dac, vdac (dlev), thr_dac x2
 ```
 
 ## Results
@@ -32,36 +32,40 @@ lane's configuration carries the logic fault, the model-row fault (a slip in the
 ladder, caught by dlev_range) and a circuit fault (each termination side's four strips written as one
 instance with m=4, which ngspice ignores, caught by return_loss).
 
-The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), from the
-clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9 seconds on 8 cores), in the default mode
-(two taps). The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
+The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), in the
+default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each corner
+on commit 349ba5f, whose detector calibration changed the codes that training finds, and the rest from the
+clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9 seconds on 8 cores), whose
+blocks they measure are unchanged. The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
 training ended on. The error rows count bits compared and prove no low error rate, because ngspice's devices
 carry no noise in transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, 16 dB channel, logic-found codes, two taps | 0 | 0 in 183 bits, every corner | extracted dfe_half |
-| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 255.00 mV, 0.906 UI | extracted dfe_half |
-| model against transistors, eye height and sampling margin | 20 % | 0.63 %, 3.00 % | model and extracted dfe_half |
+| summer output eye, 16 dB channel (slow corners) | 80 mV, 0.4 UI | 260.64 mV, 0.906 UI | extracted dfe_half |
+| model against transistors, eye height and sampling margin | 20 % | 1.35 %, 2.73 % | model and extracted dfe_half |
 | CTLE boost at 800 MHz, code 0 and code 15 (slow corners) | 1 dB, 12 dB | 0.375 dB, 17.594 dB | schematic |
 | CTLE step, largest and smallest (slow corners) | 1.5 dB, above 0 | 1.262 dB, 1.027 dB | schematic |
 | slicer resolves 15 mV at the summer output (slow corners) | 350 ps | 339.2 ps | extracted dfe_half |
 | slicer offset sigma, 30 samples | 8 mV | 6.37 mV | schematic |
 | differential return loss to 800 MHz | 15 dB | 20.97 dB | schematic |
 | adapted CTLE code against the best model eye, two taps | 1 step | 1 step (ss_hot, ss_cold, ff_cold) | model |
-| adapted taps against the best model eye, two taps (larger miss of the two) | 1 step | 3 steps at ss_hot and ss_cold (missed, pending) | model |
-| adaptation time, two taps | 4,000 words | 3,730 words | model |
+| adapted taps against the best model eye, two taps (larger miss of the two) | 1 step | 3 steps at ss_hot, 2 at the other corners (missed, pending) | model |
+| adaptation time, two taps | 4,000 words | 3,846 words | model |
 | adapted CTLE code and tap, one tap (tap2_off) | 1 step | 1 step, and 2 tap steps at ss_cold and ff_cold (missed, pending) | model |
-| adaptation time, one tap | 4,000 words | 3,330 words | model |
+| adaptation time, one tap | 4,000 words | 3,446 words | model |
 | second-tap DAC codes above the largest best second tap | 2 | 24 | model |
 | second tap settled to 90 % after the data slicer moves | 775 ps | 249.1 ps | extracted dfe_half |
-| error slicer decisions against the model's beyond 5 mV of threshold | 0 | 8 to 36 in 183 bits (missed at every corner, pending) | extracted dfe_half and model |
+| error slicer decisions against the model's beyond 5 mV of threshold | 0 | 15 to 32 in 183 bits (missed at every corner, pending) | extracted dfe_half and model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 12.58 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
+| energy per bit at tt (stretch) | 12 pJ/bit | 12.57 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
 | data level at the adapted codes | 150 to 250 mV | 131.98 to 241.19 mV (missed at tt and ff_cold) | model |
 | chain's 1 dB compression over the largest data level | 1.6 | 1.833 | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
-| lane deck CPU time at tt | 400 s | 159.8 s | ngspice's own resource use |
+| threshold line's distance from its settled trial at det_cal's first vote | 1 code | 0.419 codes (ss_cold) | schematic |
+| tone readings against the settled codes, every channel, both tap modes | 1 code | 0 codes | model |
+| lane deck CPU time at tt | 400 s | 99.9 s | ngspice's own resource use |
 | rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.017 ns at ss_n40C_1v60, others 0.082 to 0.295 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
@@ -81,46 +85,48 @@ loss term on the Nyquist-to-low-band ratio read at the start code, held in the T
 TARGET and TILT for each tap mode, selected by tap2_off (two taps 18/32 for the ratio, 2/512 and −12/512; one
 tap 20/32, 14/512 and 12/512; each fitted over the six channels at the four corners by
 `python -m model.landing --fit`). The adaptation per channel, landed against best (CTLE/tap/second tap) with
-the opening ratio of each, from the model bench of the same run:
+the opening ratio of each, from the model bench runs on commit 349ba5f:
 
 | Channel | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 6 dB | 5/0/+3 (1.815), best 5/1/+4 (1.872) | 3/1/+3 (1.826), best 3/1/+5 (1.860) | 3/2/+4 (1.809), best 3/3/+5 (1.852) | 7/2/+3 (1.843), best 8/0/+3 (1.874) |
-| 8 dB | 6/0/+5, best 6/0/+5 (1.819) | 4/0/+5 (1.802), best 4/0/+6 (1.815) | 4/1/+5 (1.775), best 4/2/+6 (1.812) | 8/1/+5 (1.781), best 8/2/+4 (1.820) |
-| 10 dB | 7/0/+5, best 7/0/+5 (1.775) | 6/0/+10 (1.602), best 5/0/+7 (1.771) | 5/1/+3 (1.696), best 5/2/+6 (1.772) | 9/2/+5, best 9/2/+5 (1.780) |
-| 12 dB | 8/0/+5 (1.721), best 8/0/+6 (1.730) | 7/0/+10 (1.578), best 6/0/+7 (1.734) | 7/0/+8 (1.646), best 6/1/+6 (1.727) | 10/2/+5, best 10/2/+5 (1.735) |
-| 14 dB | 9/0/+5 (1.673), best 9/1/+6 (1.698) | 7/0/+4 (1.643), best 7/0/+7 (1.690) | 7/0/+5 (1.631), best 7/1/+6 (1.691) | 12/0/+4 (1.670), best 11/2/+5 (1.691) |
-| 16 dB | 10/1/+4 (1.640), best 10/1/+5 (1.669) | 8/0/+5 (1.629), best 8/1/+6 (1.668) | 8/0/+5 (1.599), best 8/1/+6 (1.658) | 13/0/+4 (1.657), best 12/2/+5 (1.658) |
+| 6 dB | 5/0/+4 (1.840), best 5/1/+4 (1.872) | 3/0/+3 (1.800), best 3/1/+5 (1.860) | 3/2/+4 (1.809), best 3/3/+5 (1.852) | 7/2/+3 (1.843), best 8/0/+3 (1.874) |
+| 8 dB | 6/0/+5, best 6/0/+5 (1.819) | 4/0/+5 (1.802), best 4/0/+6 (1.815) | 4/1/+5 (1.775), best 4/2/+6 (1.812) | 8/2/+4, best 8/2/+4 (1.820) |
+| 10 dB | 7/0/+5, best 7/0/+5 (1.775) | 5/0/+5 (1.754), best 5/0/+7 (1.771) | 5/1/+4 (1.720), best 5/2/+6 (1.772) | 9/2/+4 (1.761), best 9/2/+5 (1.780) |
+| 12 dB | 8/0/+4 (1.694), best 8/0/+6 (1.730) | 7/0/+10 (1.578), best 6/0/+7 (1.734) | 7/0/+8 (1.646), best 6/1/+6 (1.727) | 11/0/+5 (1.722), best 10/2/+5 (1.735) |
+| 14 dB | 9/0/+5 (1.673), best 9/1/+6 (1.698) | 7/0/+5 (1.665), best 7/0/+7 (1.690) | 7/0/+5 (1.631), best 7/1/+6 (1.691) | 12/0/+5 (1.687), best 11/2/+5 (1.691) |
+| 16 dB | 10/0/+4 (1.611), best 10/1/+5 (1.669) | 8/0/+4 (1.605), best 8/1/+6 (1.668) | 8/1/+5 (1.640), best 8/1/+6 (1.658) | 13/0/+5 (1.653), best 12/2/+5 (1.658) |
 
 With tap2_off set (CTLE/tap):
 
 | Channel | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | 6 dB | 5/0 (1.758), best 5/1 (1.784) | 3/1, best 3/1 (1.772) | 4/0, best 4/0 (1.782) | 8/0, best 8/0 (1.804) |
-| 8 dB | 6/0 (1.710), best 6/1 (1.711) | 4/0, best 4/0 (1.710) | 4/1 (1.672), best 4/2 (1.701) | 9/0, best 9/0 (1.721) |
-| 10 dB | 7/0, best 7/0 (1.656) | 5/0, best 5/0 (1.656) | 6/0 (1.606), best 5/2 (1.641) | 10/0 (1.650), best 9/2 (1.652) |
-| 12 dB | 8/0, best 8/0 (1.594) | 6/0, best 6/0 (1.606) | 6/0 (1.556), best 6/1 (1.588) | 11/0, best 11/0 (1.596) |
-| 14 dB | 9/0 (1.540), best 9/1 (1.552) | 7/0, best 7/0 (1.555) | 7/0 (1.510), best 7/1 (1.546) | 12/0, best 12/0 (1.560) |
-| 16 dB | 10/1, best 10/1 (1.528) | 8/0 (1.513), best 8/1 (1.529) | 8/1 (1.512), best 9/0 (1.517) | 13/0, best 13/0 (1.540) |
+| 8 dB | 6/0 (1.710), best 6/1 (1.711) | 4/0, best 4/0 (1.710) | 5/0 (1.681), best 4/2 (1.701) | 9/0, best 9/0 (1.721) |
+| 10 dB | 7/0, best 7/0 (1.656) | 5/0, best 5/0 (1.656) | 5/1 (1.634), best 5/2 (1.641) | 10/0 (1.650), best 9/2 (1.652) |
+| 12 dB | 8/0, best 8/0 (1.594) | 6/0, best 6/0 (1.606) | 7/0 (1.555), best 6/1 (1.588) | 12/0 (1.502), best 11/0 (1.596) |
+| 14 dB | 9/0 (1.540), best 9/1 (1.552) | 7/0, best 7/0 (1.555) | 7/1, best 7/1 (1.546) | 13/0 (1.480), best 12/0 (1.560) |
+| 16 dB | 10/0 (1.499), best 10/1 (1.528) | 8/0 (1.513), best 8/1 (1.529) | 8/0 (1.475), best 9/0 (1.517) | 13/0, best 13/0 (1.540) |
 
 In the two-tap mode the CTLE lands within one code of the best on every channel and corner, and the taps miss
-by up to 3 steps at ss_hot and ss_cold (the 10 and 12 dB channels at ss_hot land one CTLE code high with the
-second tap at +10 against +7), so adapted_tap stays missed (signoff/pending). In the one-tap mode the first tap
-misses by 2 steps at ss_cold and ff_cold. At the best codes the chain gives the 16 dB channel 143.07 mV of data
-level at tt and 131.98 mV at ff_cold, below the 150 mV of data_level_low (signoff/pending). Training takes 3,246
-to 3,730 words with two taps and 2,846 to 3,330 with one, 1,465 to 1,471 of them in the detector's calibration, whose
-trim search now reads the even codes and then the peak's odd neighbours (jolt-board-rx datasheet, section
-Operation).
+by up to 3 steps at ss_hot (the 12 dB channel lands one CTLE code high with the second tap at +10 against +7)
+and 2 at the other corners, where the second tap ends 1 or 2 codes below the best, so adapted_tap stays missed
+(signoff/pending). In the one-tap mode the first tap misses by 2 steps at ss_cold and ff_cold. At the best
+codes the chain gives the 16 dB channel 143.07 mV of data level at tt and 131.98 mV at ff_cold, below the
+150 mV of data_level_low (signoff/pending). Training takes 3,358 to 3,846 words with two taps and 2,958 to
+3,446 with one, 1,577 to 1,585 of them in the detector's calibration, whose trim search reads the even codes and
+then the peak's odd neighbours (jolt-board-rx datasheet, section Operation). The calibration's comparators
+decide on a threshold line that has settled within 0.42 codes of each trial (model bench, transistors), and
+det_cal read every tone level at its settled code on every channel and corner.
 
 The lane bench compares the transistor error slicers with the model's at the same codes, clock and bits. They
-disagree on 26, 29, 8 and 36 of 183 bits where the model puts the input more than 5 mV from the threshold, at
-tt, ss_hot, ss_cold and ff_cold: at tt they fire on every one and at ss_hot on none, because the error slicers'
+disagree on 28, 32, 15 and 28 of 183 bits where the model puts the input more than 5 mV from the threshold, at
+tt, ss_hot, ss_cold and ff_cold: at tt they fire on nearly every one and at ss_hot on none, because the error slicers'
 kickback moves the dLev line, which leaves the vdac at about 120 kohm, and the data slicers' kickback moves the
 summer's common mode while they decide (Design failures, section Second tap). The dLev and tap loops on the
 model therefore do not yet stand for those of the transistor lane, and the row stays open.
 
-The energy adds the analog lane's supply in the deck (10.07 pJ/bit at tt) and rx_logic's recorded 4.013 mW
-(2.51 pJ/bit), which the flow bench of the same run reproduced to 0.22 % at the typical Liberty corner (its
+The energy adds the analog lane's supply in the deck (10.06 pJ/bit at tt) and rx_logic's recorded 4.013 mW
+(2.51 pJ/bit), which the flow bench of the CI run of 0889847 reproduced to 0.22 % at the typical Liberty corner (its
 report_power with the routed parasitics and the activity of a gate-level run), so the stretch row is missed
 after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
 most of the logic's power. The detector sleeps in data and wakes within 992.5 ns from det_pd and 1082.5 ns at
