@@ -211,7 +211,7 @@ r' = 16 r − 67 δ/16 + c (16 (k − 8) + δ)/16 in 1/512, and with P the low-b
 read at the start code, the thresholds are (P r' + N t)(1 ± d), each rounded and held within 0 to 255
 (Receiver logic, section Detector calibration, gives the exact arithmetic). The corner term follows the
 band-pass trim, which reads the RC corner, and the loss term follows the Nyquist-to-low-band ratio, which
-cancels the launch amplitude and the chain's gains. TARGET and TILT are read from the start of the low-band measurement on. Each tap mode has
+cancels the launch amplitude and the chain's gains. TARGET and TILT are read once, when the calibration starts. Each tap mode has
 its own pair, selected by tap2_off, and a write changes only the selected pair. Their reset values are
 fitted on the link model over every channel at the four signed-off corners, each against the best eye of its
 own tap mode (Link model, section Landing and the target's fit).
@@ -266,7 +266,7 @@ codes in use at words 400, 700, 1,000 and 1,300 of the tap loop, until a move is
 phase step, and the data state runs at the last phase. With one tap it follows the tap from word 400 on. The
 lane deck runs at the phase that the training ended on (Link model, section Clock). The training time by
 step, on the link model over the six channels at the four signed-off corners, counted from the start of the
-wake after the precharge, is given below (model bench, clean-clone CI run of commit 0889847). The rows of the
+wake after the precharge, is given below (model bench, ``signoff sim`` at each corner on commit 349ba5f). The rows of the
 specification hold the whole adaptation to 4,000 words.
 
 .. list-table::
@@ -276,24 +276,24 @@ specification hold the whole adaptation to 4,000 words.
      - Words
    * - wake ahead of training (``TRAIN_WAKE_WORDS``), as the model counts it
      - 95
-   * - band-pass trim, 8 even codes x (settle 48 + 8 decisions x (2 + 2))
-     - 640
-   * - band-pass trim, the coarse peak's 2 odd neighbours x (settle 48 + 8 decisions x (2 + 2))
-     - 160
-   * - low-band power P, settle 48 + 8 decisions x (2 + 32)
-     - 320
-   * - Nyquist power N at the start code, settle 48 + 8 decisions x (2 + 32)
-     - 320
-   * - calibrate in all, with the peak, interpolation and thresholds
-     - 1,465 to 1,471
+   * - band-pass trim, 8 even codes x (settle 48 + 8 decisions x (4 + 1))
+     - 704
+   * - band-pass trim, the coarse peak's 2 odd neighbours x (settle 48 + 8 decisions x (4 + 1))
+     - 176
+   * - low-band power P, settle 48 + 8 decisions x (4 + 32)
+     - 336
+   * - Nyquist power N at the start code, settle 48 + 8 decisions x (4 + 32)
+     - 336
+   * - calibrate in all, with the peak, tie, interpolation and thresholds
+     - 1,577 to 1,585
    * - CTLE loop, dwells of settle 48 + 32 votes
      - 83 to 563
    * - tap and dLev loop, two taps (one tap)
      - 1,602 (1,202)
    * - total, two taps
-     - 3,246 to 3,730 (3,730 on the 16 dB channel at ff_cold)
+     - 3,358 to 3,846 (3,846 on the 16 dB channel at ff_cold)
    * - total, one tap
-     - 2,846 to 3,330
+     - 2,958 to 3,446
 
 An idle request (CTRL bit 2) in the data state turns off the CTLE, detector and summer tails and stops the
 slicer clocks, while the termination, the common-mode node, the bias core and the logic stay on and the
@@ -326,7 +326,10 @@ Performance
 
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
 an empty HOME) of commit 0889847, at tt, ss_hot, ss_cold and ff_cold, in the default mode (two taps) unless a
-row names the one-tap mode. The lane, model, slicer and summer
+row names the one-tap mode. The figures of the model and lane benches, and those of the flow, come instead from
+``signoff sim`` of each bench on commit 349ba5f (the flow on 946d8e5), whose detector calibration changed the
+codes that training finds and whose logic the flow places anew; the blocks that the other rows measure are
+unchanged since 0889847. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
 it, at the clock phase where training ended. The channels are the project's own RLGC models and no compliance
 with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's
@@ -347,23 +350,23 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - extracted dfe_half
    * - summer output eye height, 16 dB channel
      - at least 80 mV
-     - 255.00 mV
+     - 260.64 mV
      - ss_cold
      - extracted dfe_half
    * - summer output eye width
      - at least 0.4 UI
      - 0.906 UI
-     - ss_hot, ss_cold
+     - ss_hot
      - extracted dfe_half
    * - model eye height against transistors
      - at most 20 %
-     - 0.63 %
-     - ss_hot
+     - 1.35 %
+     - ff_cold
      - model and extracted dfe_half
    * - model sampling margin against transistors
      - at most 20 %
-     - 3.00 %
-     - ss_cold
+     - 2.73 %
+     - ss_hot
      - model and extracted dfe_half
    * - CTLE boost at 800 MHz, code 0
      - at most 1 dB
@@ -403,11 +406,11 @@ devices carry no noise in transient, so the error rows give the count of bits co
    * - adapted taps against the best model eye, the larger miss of the two
      - within 1 step
      - 3 steps (missed)
-     - ss_hot, ss_cold
+     - ss_hot
      - model
    * - adaptation time
      - at most 4,000 words
-     - 3,730 words
+     - 3,846 words
      - ff_cold
      - model
    * - idle exit, balanced line or zero differential
@@ -417,7 +420,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 12.58 pJ/bit (missed)
+     - 12.57 pJ/bit (missed)
      - tt
      - extracted dfe_half and rx_logic's recorded routed power
 
@@ -430,15 +433,15 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - Source
    * - data level at the adapted codes, fewest and most over the channels
      - 150 to 250 mV
-     - 143.1 to 189.5, 181.9 to 241.2, 156.3 to 201.5, 132.0 to 159.4 mV (missed at tt and ff_cold)
+     - 143.1 to 190.2, 181.9 to 241.2, 156.4 to 201.5, 132.0 to 159.4 mV (missed at tt and ff_cold)
      - model
    * - chain's 1 dB compression over the largest data level
      - at least 1.6
-     - 2.186, 2.179, 1.833, 2.267
+     - 2.178, 2.179, 1.833, 2.267
      - model
    * - dLev full scale over the largest data level
      - at least 1.25
-     - 2.455, 1.897, 2.274, 3.262
+     - 2.447, 1.897, 2.274, 3.262
      - model
    * - tap codes above the largest best tap, both tap modes
      - at least 3
@@ -454,15 +457,23 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - model
    * - adaptation time, tap2_off set
      - at most 4,000 words
-     - 3,086, 3,166, 3,092, 3,330
+     - 3,199, 3,278, 3,205, 3,446
      - model
    * - error slicer decisions against the model's, model input beyond 5 mV of threshold
      - 0
-     - 26, 29, 8, 36 of 183 bits (missed)
+     - 28, 32, 15, 28 of 183 bits (missed)
      - extracted dfe_half and model
    * - threshold over the threshold DAC full scale
      - at most 90 %
-     - 29.7, 33.8, 35.5, 28.3 %
+     - 29.8, 33.8, 35.4, 28.4 %
+     - model
+   * - thr_hi's distance from its settled trial at det_cal's first vote, 19 ns after the code lines move
+     - at most 1 code
+     - 0.202, 0.380, 0.419, 0.273 codes
+     - schematic
+   * - tone readings against the settled codes, every channel, both tap modes
+     - at most 1 code
+     - 0, 0, 0, 0 codes
      - model
    * - CTLE DC gain, stage 1 and stage 2
      - within 0.5 dB of tt (-0.252 and -0.380 dB)
@@ -534,7 +545,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - CPU time of the lane's transistor deck
      - at most 400 s at tt
-     - 159.8 s
+     - 99.9 s
      - ngspice's own resource use
 
 The threshold row is (P r' + N t)(1 + d) over the threshold DAC's full scale (Registers, TARGET and TILT).
@@ -548,8 +559,8 @@ start code 7 during calibration and the CTLE loop, that of the landed code with 
 loop starts, and that of the codes in use after it (Operation), up to the phase that the data state runs at. The eye centre is the
 middle of the widest span of positive opening within half a UI of the main cursor (Link model, section
 Clock). The link model's bench holds its clock so, and the lane deck runs at the phase where training ended;
-on the 16 dB channel that phase, the mid-swing time of clk0 modulo its 1,250 ps period, is 1.8, 1235.3, 1217.1
-and 19.0 ps at tt, ss_hot, ss_cold and ff_cold (model bench and lane bench, same run).
+on the 16 dB channel that phase, the mid-swing time of clk0 modulo its 1,250 ps period, is 1.8, 1235.3, 1222.0
+and 19.0 ps at tt, ss_hot, ss_cold and ff_cold (lane bench, ``signoff sim`` on commit 349ba5f).
 
 Adaptation
 ~~~~~~~~~~
@@ -560,7 +571,7 @@ of the two previous decisions with the lowest code and the smallest taps winning
 Eye and Best model eye). In the one-tap mode the second tap is held at 0 in the search as in the lane.
 Training runs on the CTLE characterised with the detector awake, and the best eye, the eye at the trained
 codes and the lane comparison on the CTLE with the detector asleep. The adaptation per channel at every corner
-is given below from the model bench of the same run, as landed and best codes with the opening ratio in
+is given below from the model bench runs on commit 349ba5f, as landed and best codes with the opening ratio in
 brackets (the landed ratio only where it differs).
 
 .. list-table:: Adapted and best codes with two taps (CTLE/tap/second tap, opening ratio)
@@ -572,35 +583,35 @@ brackets (the landed ratio only where it differs).
      - ss_cold
      - ff_cold
    * - 6 dB
-     - 5/0/+3 (1.815), best 5/1/+4 (1.872)
-     - 3/1/+3 (1.826), best 3/1/+5 (1.860)
+     - 5/0/+4 (1.840), best 5/1/+4 (1.872)
+     - 3/0/+3 (1.800), best 3/1/+5 (1.860)
      - 3/2/+4 (1.809), best 3/3/+5 (1.852)
      - 7/2/+3 (1.843), best 8/0/+3 (1.874)
    * - 8 dB
      - 6/0/+5, best 6/0/+5 (1.819)
      - 4/0/+5 (1.802), best 4/0/+6 (1.815)
      - 4/1/+5 (1.775), best 4/2/+6 (1.812)
-     - 8/1/+5 (1.781), best 8/2/+4 (1.820)
+     - 8/2/+4, best 8/2/+4 (1.820)
    * - 10 dB
      - 7/0/+5, best 7/0/+5 (1.775)
-     - 6/0/+10 (1.602), best 5/0/+7 (1.771)
-     - 5/1/+3 (1.696), best 5/2/+6 (1.772)
-     - 9/2/+5, best 9/2/+5 (1.780)
+     - 5/0/+5 (1.754), best 5/0/+7 (1.771)
+     - 5/1/+4 (1.720), best 5/2/+6 (1.772)
+     - 9/2/+4 (1.761), best 9/2/+5 (1.780)
    * - 12 dB
-     - 8/0/+5 (1.721), best 8/0/+6 (1.730)
+     - 8/0/+4 (1.694), best 8/0/+6 (1.730)
      - 7/0/+10 (1.578), best 6/0/+7 (1.734)
      - 7/0/+8 (1.646), best 6/1/+6 (1.727)
-     - 10/2/+5, best 10/2/+5 (1.735)
+     - 11/0/+5 (1.722), best 10/2/+5 (1.735)
    * - 14 dB
      - 9/0/+5 (1.673), best 9/1/+6 (1.698)
-     - 7/0/+4 (1.643), best 7/0/+7 (1.690)
+     - 7/0/+5 (1.665), best 7/0/+7 (1.690)
      - 7/0/+5 (1.631), best 7/1/+6 (1.691)
-     - 12/0/+4 (1.670), best 11/2/+5 (1.691)
+     - 12/0/+5 (1.687), best 11/2/+5 (1.691)
    * - 16 dB
-     - 10/1/+4 (1.640), best 10/1/+5 (1.669)
-     - 8/0/+5 (1.629), best 8/1/+6 (1.668)
-     - 8/0/+5 (1.599), best 8/1/+6 (1.658)
-     - 13/0/+4 (1.657), best 12/2/+5 (1.658)
+     - 10/0/+4 (1.611), best 10/1/+5 (1.669)
+     - 8/0/+4 (1.605), best 8/1/+6 (1.668)
+     - 8/1/+5 (1.640), best 8/1/+6 (1.658)
+     - 13/0/+5 (1.653), best 12/2/+5 (1.658)
 
 .. list-table:: Adapted and best codes with tap2_off set (CTLE/tap, opening ratio)
    :header-rows: 1
@@ -618,44 +629,44 @@ brackets (the landed ratio only where it differs).
    * - 8 dB
      - 6/0 (1.710), best 6/1 (1.711)
      - 4/0, best 4/0 (1.710)
-     - 4/1 (1.672), best 4/2 (1.701)
+     - 5/0 (1.681), best 4/2 (1.701)
      - 9/0, best 9/0 (1.721)
    * - 10 dB
      - 7/0, best 7/0 (1.656)
      - 5/0, best 5/0 (1.656)
-     - 6/0 (1.606), best 5/2 (1.641)
+     - 5/1 (1.634), best 5/2 (1.641)
      - 10/0 (1.650), best 9/2 (1.652)
    * - 12 dB
      - 8/0, best 8/0 (1.594)
      - 6/0, best 6/0 (1.606)
-     - 6/0 (1.556), best 6/1 (1.588)
-     - 11/0, best 11/0 (1.596)
+     - 7/0 (1.555), best 6/1 (1.588)
+     - 12/0 (1.502), best 11/0 (1.596)
    * - 14 dB
      - 9/0 (1.540), best 9/1 (1.552)
      - 7/0, best 7/0 (1.555)
-     - 7/0 (1.510), best 7/1 (1.546)
-     - 12/0, best 12/0 (1.560)
+     - 7/1, best 7/1 (1.546)
+     - 13/0 (1.480), best 12/0 (1.560)
    * - 16 dB
-     - 10/1, best 10/1 (1.528)
+     - 10/0 (1.499), best 10/1 (1.528)
      - 8/0 (1.513), best 8/1 (1.529)
-     - 8/1 (1.512), best 9/0 (1.517)
+     - 8/0 (1.475), best 9/0 (1.517)
      - 13/0, best 13/0 (1.540)
 
 In the two-tap mode adapted_ctle_code is met at every corner (one code at ss_hot, ss_cold and ff_cold), and
-the taps miss by up to 3 steps at ss_hot and ss_cold and 2 at ff_cold, so adapted_tap stays missed
-(signoff/pending). At ss_hot the 10 and 12 dB channels land one CTLE code above the best, with the second tap
-at +10 against +7, and elsewhere the second tap settles 1 to 3 codes below the best (Design failures, section
-Second tap). In the one-tap mode the CTLE lands within one code and the tap within one step at tt and ss_hot,
+the taps miss by up to 3 steps at ss_hot and 2 at the other corners, so adapted_tap stays missed
+(signoff/pending). At ss_hot the 12 dB channel lands one CTLE code above the best, with the second tap at +10
+against +7, and elsewhere the second tap settles 1 or 2 codes below the best, where it steps between two codes
+through the tap loop's slow phase and training ends on either (Design failures, section Second tap). In the one-tap mode the CTLE lands within one code and the tap within one step at tt and ss_hot,
 and the tap misses by 2 steps at ss_cold and ff_cold. The data level at the two-tap codes is missed low on the
 16 dB channel at tt (143.07 mV) and ff_cold (131.98 mV) (signoff/pending).
 
-At tt the lane bench trained on the model to CTLE code 10, tap 1, second tap +4 and dLev code 19, and the
+At tt the lane bench trained on the model to CTLE code 10, tap 0, second tap +4 and dLev code 19, and the
 transistor lane with the extracted dfe_half and the detector asleep then showed 0 errors in 183 bits, an eye
-of 236.20 mV and 0.922 UI and a sampling margin of 116.79 mV, against 236.18 mV and 116.27 mV from the model
-(same CI run). Its error slicers disagreed with the model's on 26 of the 183 bits where the model puts their
-input more than 5 mV from the threshold and on 13 more within 5 mV, and they fired on every one (a mean dLev
-update of +1.000 against +0.133 on the model), so the transistor lane's dLev loop would not hold the code that
-the model found (Design failures, section Second tap). The plots ``doc/img/lane_eye_tt.png`` and
+of 233.34 mV and 0.922 UI and a sampling margin of 116.19 mV, against 235.84 mV and 113.78 mV from the model
+(``signoff sim`` on commit 349ba5f). Its error slicers disagreed with the model's on 28 of the 183 bits where
+the model puts their input more than 5 mV from the threshold and on 10 more within 5 mV, and they fired on
+nearly every one (a mean dLev update of +0.978 against +0.133 on the model), so the transistor lane's dLev loop
+would not hold the code that the model found (Design failures, section Second tap). The plots ``doc/img/lane_eye_tt.png`` and
 ``doc/img/training_tt.png`` were made by ``benches/plot_lane.py`` from that run's tt folder. The same
 transistor lane at tt on every channel, each with the codes that the logic found on the model of that channel,
 is given in Channel sweep, outside CI, from an earlier one-tap landing.
@@ -672,7 +683,7 @@ model at each phase with Gaussian noise and Gaussian random jitter. It is an est
 slicer's random offset, crosstalk, supply noise and the bench clock's own jitter, and the error rows of the
 specification remain counts of bits simulated.
 
-.. list-table:: Model bench, clean-clone CI run of commit 0889847, 16 dB channel at the adapted codes (two taps)
+.. list-table:: Model bench, ``signoff sim`` at each corner on commit 349ba5f, 16 dB channel at the adapted codes (two taps)
    :header-rows: 1
 
    * - Corner
@@ -683,23 +694,23 @@ specification remain counts of bits simulated.
    * - tt
      - 1.346
      - 0.127
-     - -1678
-     - 0.879
+     - -1637
+     - 0.868
    * - ss_hot
      - 1.585
      - 0.187
-     - -1867
-     - 0.871
+     - -1813
+     - 0.873
    * - ss_cold
      - 1.228
      - 0.144
-     - -2224
-     - 0.870
+     - -2342
+     - 0.880
    * - ff_cold
      - 1.150
      - 0.091
-     - -1747
-     - 0.870
+     - -1682
+     - 0.863
 
 .. image:: img/bathtub.png
 
@@ -764,9 +775,9 @@ reference buffers, comparator preamplifiers and comparator clock.
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
-the extracted dfe_half, both taps at their trained codes), 10.07 pJ/bit at 1.6 Gb/s, and adds rx_logic's
-recorded 4.01 mW (2.51 pJ/bit), for 12.58 pJ/bit in the clean-clone CI run of commit 0889847 against the
-stretch row's 12 (12.49 pJ/bit with one tap in the CI run of commit c0aa282), which stays missed
+the extracted dfe_half, both taps at their trained codes), 10.06 pJ/bit at 1.6 Gb/s, and adds rx_logic's
+recorded 4.01 mW (2.51 pJ/bit), for 12.57 pJ/bit (lane bench, ``signoff sim`` at tt on commit 349ba5f) against
+the stretch row's 12 (12.49 pJ/bit with one tap in the CI run of commit c0aa282), which stays missed
 after three recorded attempts (Design failures, Energy). The detector's squarers and
 integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a
 gate-level run from the fall of det_pd to the first data word.

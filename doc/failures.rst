@@ -396,6 +396,14 @@ Flow bench over its time budget
    them before reaching none. Before the TILT arithmetic the bench took 629 to 677 s. No change to the flow's
    density or routing settings has been tried yet (signoff/pending).
 
+Read gate's enable over the word period after a calibration change
+   The read data register was clocked through a gate enabled when the addressed value differed from it, so
+   the address decode, the read multiplexer and a 16-bit compare lay ahead of the gate's latch, the word
+   clock's worst path at the slow corner (0.083 ns of setup slack in an earlier run). The tie state that
+   det_cal gained moved the placement, and the path missed by 0.012 ns (flow bench, ``signoff sim`` on commit
+   349ba5f). The read data register now takes the free word clock, which costs its 16 flip-flops' clock pins
+   and leaves the decode and multiplexer ahead of their own D pins.
+
 Bias and clocks
 ---------------
 

@@ -389,8 +389,8 @@ added. Each low-band decision doubles the running product P·r' and adds r' when
 significant bit first, and each Nyquist decision does the same for N·t. After the Nyquist measurement the sum
 is held at zero if negative and multiplied by 64 + d and then by 64 − d, one bit of the factor a word. Each of
 these products starts from 128, which its seven doublings turn into the rounding term 2¹⁴. The thresholds are
-therefore those of the formulas for the values that TARGET and TILT hold from the start of the low-band
-measurement on, and a write of either during the measurements gives a mixture. Every width holds the extremes
+therefore those of the formulas for the values that TARGET and TILT held when the calibration started, which
+``det_cal`` takes in its first word, and a write of either during the calibration applies to the next one. Every width holds the extremes
 of its inputs (P = N = 255, r = 63, c and t from −128 to 127, trim 0 to 15, δ₁₆ from −8 to 8) without
 overflow.
 
@@ -580,8 +580,12 @@ loop. Each
 word, the bench reads the codes, steps the link model (``Link.step``) once and feeds its slicer bytes and
 comparator outputs back. Most cases cut the precharge to 50 words through TIMERS.
 
-The bench's comparators follow ``pd`` and ``det_pd``. While either is high they are not clocked and hold
-their last decision. For the first 109 words after the detector wakes (the wake bench's longest wake,
+On the link model the bench's comparators are the model's. They decide at each rising edge of ``wck``
+against the threshold lines as they settle (one pole of the time constant that the model bench fits to the
+transistor line), and the decision taken at an edge reaches the logic's synchroniser at the next edge (Link
+model, section Signal path). The synthetic detector of the threshold, interpolation and TILT cases answers
+the code as written. The comparators also follow ``pd`` and ``det_pd``. While either is high they are not clocked and
+hold their last decision. For the first 109 words after the detector wakes (the wake bench's longest wake,
 1082.5 ns) their decisions are the opposite of the
 detector's level, so a loop that votes early steps the wrong way. The tap time-out case runs a one-word
 settle count from the start, which puts the first trim measurement inside the wake, so its comparators hold
@@ -652,7 +656,8 @@ phase and codes (``clock_moves``) and, for each far end, the figures below.
      - on a synthetic detector, trim, P and both thresholds for P from 36 to 254 codes, a flat tone peak,
        tone peaks at or against either end code and P below the floor
    * - interpolation
-     - parabolic tone peaks 0.3, 0.4 and 0.1 code from the chosen code, δ and the corrected thresholds
+     - parabolic tone peaks 0.3, 0.4 and 0.1 code from the chosen code, δ and the corrected thresholds, and
+       two codes tied for the largest reading with the larger outer neighbour on either side
    * - TILT thresholds
      - on a synthetic detector with TARGET and TILT written, trim, δ, P, N and both thresholds against
        ``model/landing.py``: both signs of each TILT term with tone peaks at trim codes 1 and 2 and at 13
@@ -713,13 +718,16 @@ Results
 -------
 
 The logic bench runs in Icarus against the link model with the committed typical-corner parameters of the test
-cases, which carry the second tap's weights. In the clean-clone CI run of commit 0889847 it reported
-``failures = 0``, ``passed = 28`` and ``reset_unknowns = 0``.
+cases, which carry the second tap's weights. On commit 946d8e5 it reported ``failures = 1``, ``passed = 27``
+and ``reset_unknowns = 0``. The failed case is training, which signoff/pending lists.
 
-The training case lands every channel on the best two-tap eye's CTLE code, with both taps within one step of
-the best, and the trim on the tone peak (code 6, δ = −1/16). The second tap lands one step below the best on
-four of the six channels. The bench's clock follows the eye centre of the codes in use (Link model, section
-Clock). The table gives the typical corner of the model bench in the same CI run, with the two-tap reset
+The training case lands every channel on the best two-tap eye's CTLE code and the trim on the tone peak (code
+6, δ = −1/16), and both taps within one step of the best on five of the six channels. On the 12 dB channel the
+second tap ends on +4 against the best +6. Through the tap loop's slow phase it steps between +4 and +5 every
+90 to 100 words, and training ends on either. It ended on +5 before the calibration took 112 more words. The
+second tap lands below the best on four channels. The bench's clock follows the eye centre of the codes in use
+(Link model, section Clock). The table gives the typical corner of the model bench (``signoff sim`` on commit
+349ba5f, whose training is that of the logic bench), with the two-tap reset
 values of TARGET and TILT, and the one-tap mode's landing (CTLE/tap) and words from ``tb/train.py
 --tap2-off`` with the one-tap values.
 
@@ -738,12 +746,12 @@ values of TARGET and TILT, and the one-tap mode's landing (CTLE/tap) and words f
    * - 6
      - 5 (5)
      - 0 (1)
-     - +3 (+4)
+     - +4 (+4)
      - 26
-     - 76, 73
-     - 49, 33
-     - 3,406
-     - 5/0 (5/1), 3,006
+     - 75, 73
+     - 48, 33
+     - 3,519
+     - 5/0 (5/1), 3,119
    * - 8
      - 6 (6)
      - 0 (0)
@@ -751,48 +759,48 @@ values of TARGET and TILT, and the one-tap mode's landing (CTLE/tap) and words f
      - 24
      - 63, 47
      - 41, 28
-     - 3,326
-     - 6/0 (6/1), 2,926
+     - 3,439
+     - 6/0 (6/1), 3,039
    * - 10
      - 7 (7)
      - 0 (0)
      - +5 (+5)
      - 23
-     - 54, 30
-     - 35, 24
-     - 3,246
-     - 7/0 (7/0), 2,846
+     - 55, 30
+     - 36, 25
+     - 3,359
+     - 7/0 (7/0), 2,959
    * - 12
      - 8 (8)
      - 0 (0)
-     - +5 (+6)
+     - +4 (+6)
      - 21
-     - 46, 19
-     - 30, 21
-     - 3,326
-     - 8/0 (8/0), 2,926
+     - 48, 19
+     - 32, 22
+     - 3,439
+     - 8/0 (8/0), 3,039
    * - 14
      - 9 (9)
      - 0 (1)
      - +5 (+6)
-     - 20
-     - 39, 13
-     - 26, 18
-     - 3,406
-     - 9/0 (9/1), 3,006
+     - 21
+     - 41, 13
+     - 27, 18
+     - 3,519
+     - 9/0 (9/1), 3,119
    * - 16
      - 10 (10)
-     - 1 (1)
+     - 0 (1)
      - +4 (+5)
      - 19
      - 35, 8
      - 23, 16
-     - 3,486
-     - 10/1 (10/1), 3,086
+     - 3,599
+     - 10/0 (10/1), 3,199
 
 The model bench's idle rows come from ``tb/train.py``, which runs both idle cases after the two-tap training
 on every channel: 21 words and no error in 16,000 bits against the bits sent, with no checker count, for both
-far ends (same CI run, every corner).
+far ends (the same model bench runs, every corner).
 
 Physical design
 ---------------

@@ -14,8 +14,8 @@ from model.params import (CHANNELS_DB, CTLE_CODES, CTLE_TABLES, DATA, DLEV_CODES
                           FREQUENCY_STEP, LOW_FREQUENCY, SUMMER_MAIN, TAP_CODES, TRAINING, TRIM_CODES, UI_PS,
                           WAKE_NS_DEFAULT, pack, save_params)
 
-CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "tap2_dac", "slicer", "vdac", "thr_dac", "det_bpf",
-         "det_power", "bias", "clk_buf")
+CELLS = ("rx_term", "ctle_stage", "dfe_half", "dfe_summer", "tap_dac", "tap2_dac", "slicer", "vdac", "thr_dac",
+         "det_bpf", "det_power", "bias", "clk_buf")
 GENERATOR = "python -m model.characterise (block benches through the corner's header and netlist)"
 CLOCK_PERIOD = 1.25e-9
 SOURCE_RESISTANCE = 50.0

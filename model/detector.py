@@ -68,7 +68,8 @@ class Detector:
         self.codes = codes
         taken = self.decisions
         offset = self.comparator_offset_mv
-        self.decisions = (int(self.level_mv - self.lines[0] - offset > 0), int(self.lines[1] - self.level_mv - offset > 0))
+        self.decisions = (int(self.level_mv - self.lines[0] - offset > 0),
+                          int(self.lines[1] - self.level_mv - offset > 0))
         return taken
 
     def sleep(self):
@@ -80,12 +81,6 @@ class Detector:
         if not 0 <= code < VDAC_STEPS:
             raise ValueError(f"threshold code {code} outside 0..{VDAC_STEPS - 1}")
         return self.gain * code / VDAC_STEPS * self.span_mv + self.offset_mv
-
-    def above(self, code):
-        return int(self.level_mv - self.threshold_mv(code) - self.comparator_offset_mv > 0)
-
-    def below(self, code):
-        return int(self.threshold_mv(code) - self.level_mv - self.comparator_offset_mv > 0)
 
     def code_of(self, level_mv):
         """Threshold code that a successive approximation settles on for a steady level."""

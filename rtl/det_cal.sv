@@ -58,6 +58,12 @@ module det_cal #(
     logic        equal;
     logic [7:0]  measured;
 
+    // TARGET and TILT as they stood when the calibration started
+    logic [5:0]  ratio_held;
+    logic [3:0]  band_held;
+    logic signed [7:0] corner_held;
+    logic signed [7:0] loss_held;
+
     // parabola through the peak and its neighbours, offset in 1/16 code
     logic [3:0]  centre;
     logic [7:0]  reading_below;
@@ -110,10 +116,10 @@ module det_cal #(
     assign position = 9'($signed({~det_trim[3], det_trim[2:0], 4'd0})) + 9'(peak_offset);
     assign correction = 12'((SLOPE * 32'(peak_offset) + 8) >>> 4);
     assign position_bits = position << count[3:0];
-    assign corner_step = position_bits[8] ? 16'(tilt_corner) : 16'sd0;
-    assign corrected = $signed({6'd0, ratio, 4'd0}) + corner_product;
+    assign corner_step = position_bits[8] ? 16'(corner_held) : 16'sd0;
+    assign corrected = $signed({6'd0, ratio_held, 4'd0}) + corner_product;
     assign total = $signed({1'b0, product}) + 22'(loss_product);
-    assign factor = count[3] ? 7'd64 - 7'(band) : 7'd64 + 7'(band);
+    assign factor = count[3] ? 7'd64 - 7'(band_held) : 7'd64 + 7'(band_held);
 
     // word clock stopped while idle without start, where no flop changes
     clock_gate gate (
@@ -152,6 +158,10 @@ module det_cal #(
             product <= '0;
             loss_product <= '0;
             scaled <= '0;
+            ratio_held <= '0;
+            band_held <= '0;
+            corner_held <= '0;
+            loss_held <= '0;
             det_trim <= 4'd8;
             det_tone <= 1'b0;
             det_lf <= 1'b0;
@@ -170,9 +180,15 @@ module det_cal #(
             slope_term <= correction;
 
             case (state)
+                // the target is taken once here, which keeps the configuration registers' late gated clock and
+                // their hold buffers off the threshold arithmetic's paths
                 IDLE: begin
                     state <= TONE_SETTLE;
                     count <= '0;
+                    ratio_held <= ratio;
+                    band_held <= band;
+                    corner_held <= tilt_corner;
+                    loss_held <= tilt_loss;
                     det_trim <= '0;
                     det_tone <= 1'b1;
                     det_lf <= 1'b0;
@@ -209,11 +225,9 @@ module det_cal #(
                     end
                 end
 
-                // successive approximation on thr_hi, with thr_lo held so that one dac alone kicks the references.
-                // the comparator decides at the rising edge of wck and its decision reaches det_hi through the
-                // two-flop synchroniser two edges later, so the vote at the third edge after a write still carries
-                // the previous trial. the threshold line and its references settle within a code of a 64-code trial
-                // in two words, so the first LATENCY words of each decision are dropped.
+                // successive approximation on thr_hi, thr_lo held so that one dac alone kicks the references. a
+                // decision taken at a wck edge reaches det_hi two edges later, and the threshold line settles within
+                // a code of a 64-code trial in two words, so the first LATENCY words of each decision are dropped.
                 TONE_READ, LOW_READ, NYQUIST_READ: begin
                     if (count >= 8'(LATENCY) && det_hi)
                         votes <= votes + 6'd1;
@@ -243,7 +257,7 @@ module det_cal #(
                             product <= {product[19:0], 1'b0} + (decision ? 21'(ratio_fine) : 21'd0);
                         if (state == NYQUIST_READ)
                             loss_product <= {loss_product[14:0], 1'b0}
-                                            + (decision ? {{8{tilt_loss[7]}}, tilt_loss} : 16'd0);
+                                            + (decision ? {{8{loss_held[7]}}, loss_held} : 16'd0);
                         if (bit_index == 3'd7) begin
                             if (reading_tone) begin
                                 tone[det_trim] <= measured;

@@ -6,8 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_bench import (BenchError, bit_errors, calibration_trim, logic_outputs, model_env, outcomes, peak_offset,  # noqa: E402
-                         resume_figures, signed_tap2, thresholds, unknown_count)
+from logic_bench import (BenchError, bit_errors, calibration_trim, logic_outputs, model_env, outcomes,  # noqa: E402
+                         peak_offset, resume_figures, signed_tap2, thresholds, unknown_count)
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
