@@ -327,7 +327,7 @@ Performance
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
 an empty HOME) of commit 0889847, at tt, ss_hot, ss_cold and ff_cold, in the default mode (two taps) unless a
 row names the one-tap mode. The figures of the model and lane benches, and those of the flow, come instead from
-``signoff sim`` of each bench on commit 349ba5f (the flow on 946d8e5), whose detector calibration changed the
+``signoff sim`` of each bench on commit 349ba5f (the flow on f664053), whose detector calibration changed the
 codes that training finds and whose logic the flow places anew; the blocks that the other rows measure are
 unchanged since 0889847. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
@@ -529,11 +529,11 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - rx_logic setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.017 and 0.295 ns
+     - 0.015 and 0.295 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.089 and 0.082 ns
+     - 0.123 and 0.086 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic detailed routing violations, and the derate read back
      - 0, at least 5 %
@@ -844,9 +844,10 @@ Simulation cost
 ---------------
 
 The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling, both taps and
-the error slicers probed) took 159.8 CPU seconds at tt against the plan's 400, and 187.7, 174.9 and 149.6 s at
-ss_hot, ss_cold and ff_cold, as the deck's own ngspice process used them in the clean-clone CI run of commit
-0889847, with every bench of the four corners running at once. Earlier clean-clone CI runs gave 122.4 s
+the error slicers probed) took 99.9 CPU seconds at tt against the plan's 400, and 106.2, 118.7 and 107.1 s at
+ss_hot, ss_cold and ff_cold, as the deck's own ngspice process used them in ``signoff sim`` of the lane bench on
+commit 349ba5f, four corners at once. The clean-clone CI run of commit 0889847, with every bench of the four
+corners running at once, gave 159.8, 187.7, 174.9 and 149.6 s, and earlier clean-clone CI runs gave 122.4 s
 (c0aa282, one tap), 64.9 to 70.2 s (21bdfa8, b9cde1c), 241.3 to 265.3 s and 142.4 s (d8b6216) for the deck, so the figure depends strongly on the machine and its load. Four
 measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
 precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,

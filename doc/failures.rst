@@ -396,13 +396,15 @@ Flow bench over its time budget
    them before reaching none. Before the TILT arithmetic the bench took 629 to 677 s. No change to the flow's
    density or routing settings has been tried yet (signoff/pending).
 
-Read gate's enable over the word period after a calibration change
-   The read data register was clocked through a gate enabled when the addressed value differed from it, so
-   the address decode, the read multiplexer and a 16-bit compare lay ahead of the gate's latch, the word
-   clock's worst path at the slow corner (0.083 ns of setup slack in an earlier run). The tie state that
-   det_cal gained moved the placement, and the path missed by 0.012 ns (flow bench, ``signoff sim`` on commit
-   349ba5f). The read data register now takes the free word clock, which costs its 16 flip-flops' clock pins
-   and leaves the decode and multiplexer ahead of their own D pins.
+Word-clock setup missed at the slow corner after the calibration change
+   The word clock's paths had under 0.1 ns of setup slack at ss_n40C_1v60, and the tie state that det_cal
+   gained moved the placement enough to miss twice (flow bench, ``signoff sim`` on commits 349ba5f and
+   946d8e5). First the read data register's gate missed by 0.012 ns. It was enabled when the addressed value
+   differed from the register, so the address decode, the read multiplexer and a 16-bit compare lay ahead of
+   the gate's latch. The read data register now takes the free word clock, which costs the clock pins of its
+   16 flip-flops. Then r's adder in det_cal missed by 0.017 ns, behind the configuration registers' late gated
+   clock, two hold buffers of 1.2 ns each and the multiplexer of the two target sets. det_cal now takes
+   TARGET and TILT once as the calibration starts, so a write during a calibration applies to the next one.
 
 Bias and clocks
 ---------------

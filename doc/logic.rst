@@ -838,23 +838,23 @@ credits no path that the two share, so it charges a tenth of that latency. The s
 into the second stage gains the difference in setup. Taken at the pin, the odd streams' sampling flops were
 too early for the copies' hold, because they feed the copies directly.
 
-.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow/run.py --record on commit 089bd1a)
+.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow bench, ``signoff sim`` on commit f664053)
    :header-rows: 1
 
    * - Figure
      - Result
      - Row
    * - worst setup slack, ``ss_n40C_1v60``
-     - 0.014 ns
+     - 0.015 ns
      - flow_setup_slow, at least 0
    * - worst hold slack, ``ss_n40C_1v60``
-     - 0.122 ns
+     - 0.123 ns
      - flow_hold_slow, at least 0
    * - worst setup slack, ``ff_n40C_1v95``
-     - 0.294 ns
+     - 0.295 ns
      - flow_setup_fast, at least 0
    * - worst hold slack, ``ff_n40C_1v95``
-     - 0.079 ns
+     - 0.086 ns
      - flow_hold_fast, at least 0
    * - detailed routing violations
      - 0
@@ -868,8 +868,7 @@ too early for the copies' hold, because they feed the copies directly.
 
 Every row of the flow is met. The worst setup path at the slow corner is a slicer input
 (``deserialiser.data_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
-the repair. The worst word-clock path is the read gate's enable, at 0.083 ns, which compares the register at
-``address`` with ``read_data``. Detailed routing, its pin access included, takes 515 s of the run. The second
+the repair. The worst word-clock path, at 0.237 ns, ends on the sequencer's word count. Detailed routing, its pin access included, takes 515 s of the run. The second
 tap, the second target set and the coarse trim search take the synthesised logic from 5,298 to 6,474 generic
 cells. The clean-clone CI run of
 commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches. In the clean-clone

@@ -34,9 +34,9 @@ instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), in the
 default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each corner
-on commit 349ba5f, whose detector calibration changed the codes that training finds, and the rest from the
-clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9 seconds on 8 cores), whose
-blocks they measure are unchanged. The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
+on commit 349ba5f, whose detector calibration changed the codes that training finds, those of the flow from
+`signoff sim` on commit f664053, and the rest from the clean-clone CI run of commit 0889847 (`.ci/run` with an
+empty HOME, 39 minutes 9 seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
 training ended on. The error rows count bits compared and prove no low error rate, because ngspice's devices
 carry no noise in transient.
 
@@ -66,7 +66,7 @@ carry no noise in transient.
 | threshold line's distance from its settled trial at det_cal's first vote | 1 code | 0.419 codes (ss_cold) | schematic |
 | tone readings against the settled codes, every channel, both tap modes | 1 code | 0 codes | model |
 | lane deck CPU time at tt | 400 s | 99.9 s | ngspice's own resource use |
-| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.017 ns at ss_n40C_1v60, others 0.082 to 0.295 ns | OpenROAD flow, routed and extracted |
+| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.015 ns at ss_n40C_1v60, others 0.086 to 0.295 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
 The second tap is a pair of 1 µm devices on each summer's outputs, driven by the path's own data slicer
@@ -134,13 +134,18 @@ power-up, inside the logic's waits of 128 words before tracking votes and of a 9
 settle before calibration. The detector's ratio at ss_cold is missed after three recorded attempts (Design
 failures, Detector).
 
-The logic's bench passes all 28 cases, with no unknown output after reset, among them the second tap's sign
+The logic's bench runs 28 cases, with no unknown output after reset, among them the second tap's sign
 passing zero, its paired vote landing the same tap with the error slicer's hysteresis at 0 and 4 mV, the
-per-mode target selection and tap2_off holding zero. rx_logic goes through the stock OpenROAD flow on sky130hd
+per-mode target selection, tap2_off holding zero and tied tone readings resolved to the side of the larger
+neighbour. 27 pass. The training case fails on the 12 dB channel, whose second tap ends on +4 against the best
++6, because through the tap loop's slow phase it steps between +4 and +5 and training now ends on the lower
+one (signoff/pending, logic_failures). rx_logic goes through the stock OpenROAD flow on sky130hd
 (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate. It routes with no violation and
-meets setup and hold at both corners, with 0.017 ns of setup slack left at ss_n40C_1v60, and the flow bench
-took 1414 s of wall time on four threads in the CI run. The model bench took 211.7 to 269.2 CPU s a corner
-(ff_cold the most, over its 240 s). The model adds the noise of the termination, CTLE, summer and slicer and
+meets setup and hold at both corners, with 0.015 ns of setup slack left at ss_n40C_1v60 on a slicer input and
+0.237 ns on the word clock, and the flow bench took 556 s of wall time on four threads (`signoff sim` on
+commit f664053). The model bench took 172.5 to 225.1 CPU s a corner with the four corners at once (``signoff
+sim`` on 349ba5f), and 211.7 to 269.2 s in the clean-clone CI run of 0889847, over its 240 s at ff_cold. The
+model adds the noise of the termination, CTLE, summer and slicer and
 the jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
 (doc/img/bathtub.png), whose BER estimate at the eye centre is far below 1e-100 at every corner, which says only
 that device noise does not limit this eye. signoff/pending lists every row that is not met, with its reason.
