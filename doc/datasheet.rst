@@ -326,10 +326,10 @@ Performance
 
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
 an empty HOME) of commit 0889847, at tt, ss_hot, ss_cold and ff_cold, in the default mode (two taps) unless a
-row names the one-tap mode. The figures of the model and lane benches, and those of the flow, come instead from
-``signoff sim`` of each bench on commit 349ba5f (the flow on f664053), whose detector calibration changed the
-codes that training finds and whose logic the flow places anew; the blocks that the other rows measure are
-unchanged since 0889847. The lane, model, slicer and summer
+row names the one-tap mode. The figures of the model and lane benches come instead from ``signoff sim`` of
+each bench on commit 349ba5f, whose detector calibration changed the codes that training finds, the energy from
+the lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on
+f664053. The blocks that the other rows measure are unchanged since 0889847. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
 it, at the clock phase where training ended. The channels are the project's own RLGC models and no compliance
 with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's
@@ -420,7 +420,7 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - model with the logic driving pd
    * - energy per bit, stretch
      - at most 12 pJ/bit
-     - 12.57 pJ/bit (missed)
+     - 12.62 pJ/bit (missed)
      - tt
      - extracted dfe_half and rx_logic's recorded routed power
 
@@ -725,8 +725,8 @@ takes less than in training. The table gives each block's supply power at tt in 
 come from their block benches on the schematic (dfe_half from its extraction), the detector from the detector
 bench's supply deck with PRBS7 on its inputs and the word clock running (clean-clone CI run of commit
 b9cde1c), and rx_logic from the flow bench, OpenSTA's report_power at tt_025C_1v80 on the routed netlist with
-its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit 089bd1a,
-which the flow bench reproduced to 0.22 % in the clean-clone CI run of commit 0889847). Asleep, the
+its parasitics and the activity of a gate-level run in Icarus (``flow/run.py --record`` on commit f664053).
+Asleep, the
 detector keeps its squarers and integrator on the bias line, so that it wakes within the logic's 128-word wait, and switches off its band-pass,
 reference buffers, comparator preamplifiers and comparator clock.
 
@@ -766,17 +766,17 @@ reference buffers, comparator preamplifiers and comparator clock.
      - 0.53
      - clock, schematic, CI run of 6824d91
    * - rx_logic
-     - 4.01
-     - 6.15
-     - flow, routed netlist, recorded on 089bd1a (data) and CI run of 0889847 (training)
+     - 4.10
+     - 6.32
+     - flow, routed netlist, recorded on f664053
    * - total
-     - 20.07
-     - 23.50
+     - 20.16
+     - 23.67
      -
 
 The lane bench measures the whole analog lane in data from its transistor deck's supply (the detector asleep,
 the extracted dfe_half, both taps at their trained codes), 10.06 pJ/bit at 1.6 Gb/s, and adds rx_logic's
-recorded 4.01 mW (2.51 pJ/bit), for 12.57 pJ/bit (lane bench, ``signoff sim`` at tt on commit 349ba5f) against
+recorded 4.10 mW (2.57 pJ/bit), for 12.62 pJ/bit (lane bench, ``signoff sim`` at tt on commit 4bf0314) against
 the stretch row's 12 (12.49 pJ/bit with one tap in the CI run of commit c0aa282), which stays missed
 after three recorded attempts (Design failures, Energy). The detector's squarers and
 integrator, kept on in data for the wake, take 0.27 pJ/bit of it. The training estimate of rx_logic averages a

@@ -898,29 +898,29 @@ The lane bench cannot read the flow bench's results, so ``flow/run.py --record``
 into ``flow/logic_power_tt.toml`` with the commit it was taken on, the lane bench adds that figure to the
 energy, and the flow bench holds its fresh figure within 5 % of the record (row flow_power_record).
 
-.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow/run.py --record on commit 089bd1a)
+.. list-table:: rx_logic at ``tt_025C_1v80``, routed netlist with its parasitics (flow/run.py --record on commit f664053)
    :header-rows: 1
 
    * - Part
      - Data (mW)
      - Training average (mW)
    * - sequential
-     - 2.320
-     - 3.356
+     - 2.406
+     - 3.487
    * - combinational
-     - 0.306
-     - 0.668
+     - 0.295
+     - 0.620
    * - clock tree
-     - 1.387
-     - 2.154
+     - 1.404
+     - 2.214
    * - total
-     - 4.013
-     - 6.177
+     - 4.105
+     - 6.321
 
-The training average covers 3,483 words from the fall of ``det_pd`` to the first data word, with both taps
-adapted. The one-tap logic of commit 161f950 took 3.989 mW in data and 5.840 mW in training, so the two-tap
-logic adds 0.024 mW in data, where the tap loop's clock is stopped and its vote adders are still, and
-0.34 mW to the training average. The data-state
+The training average covers 3,677 words from the fall of ``det_pd`` to the first data word, with both taps
+adapted. The one-tap logic of commit 161f950 took 3.989 mW in data and 5.840 mW in training. The logic of
+commit 089bd1a took 4.013 mW in data, and the read data register on the free word clock adds most of the
+difference. The data-state
 total is about 2.7 times the 1.5 mW that "Receiver lane architecture" (section Budgets) allots to the
 logic, and the 800 MHz front end's flops and clock tree still take most of it. It was 5.65 mW in the
 clean-clone CI run of commit 21bdfa8. The copies now take one pulse of the gated clock a word instead of

@@ -34,8 +34,8 @@ instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), in the
 default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each corner
-on commit 349ba5f, whose detector calibration changed the codes that training finds, those of the flow from
-`signoff sim` on commit f664053, and the rest from the clean-clone CI run of commit 0889847 (`.ci/run` with an
+on commit 349ba5f, whose detector calibration changed the codes that training finds (the energy on 4bf0314,
+which records rx_logic's power anew), those of the flow from `signoff sim` on commit f664053, and the rest from the clean-clone CI run of commit 0889847 (`.ci/run` with an
 empty HOME, 39 minutes 9 seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
 training ended on. The error rows count bits compared and prove no low error rate, because ngspice's devices
 carry no noise in transient.
@@ -59,7 +59,7 @@ carry no noise in transient.
 | second tap settled to 90 % after the data slicer moves | 775 ps | 249.1 ps | extracted dfe_half |
 | error slicer decisions against the model's beyond 5 mV of threshold | 0 | 15 to 32 in 183 bits (missed at every corner, pending) | extracted dfe_half and model |
 | idle exit and errors after it, logic driving pd | 32 words, 0 | 21 words, 0 in 16,000 bits | model |
-| energy per bit at tt (stretch) | 12 pJ/bit | 12.57 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
+| energy per bit at tt (stretch) | 12 pJ/bit | 12.62 pJ/bit (missed) | extracted dfe_half and rx_logic's routed power |
 | data level at the adapted codes | 150 to 250 mV | 131.98 to 241.19 mV (missed at tt and ff_cold) | model |
 | chain's 1 dB compression over the largest data level | 1.6 | 1.833 | model |
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
@@ -125,9 +125,10 @@ kickback moves the dLev line, which leaves the vdac at about 120 kohm, and the d
 summer's common mode while they decide (Design failures, section Second tap). The dLev and tap loops on the
 model therefore do not yet stand for those of the transistor lane, and the row stays open.
 
-The energy adds the analog lane's supply in the deck (10.06 pJ/bit at tt) and rx_logic's recorded 4.013 mW
-(2.51 pJ/bit), which the flow bench of the CI run of 0889847 reproduced to 0.22 % at the typical Liberty corner (its
-report_power with the routed parasitics and the activity of a gate-level run), so the stretch row is missed
+The energy adds the analog lane's supply in the deck (10.06 pJ/bit at tt) and rx_logic's 4.105 mW (2.57 pJ/bit)
+recorded from the routed logic of commit f664053 at the typical Liberty corner (its report_power with the routed
+parasitics and the activity of a gate-level run), for 12.62 pJ/bit (lane bench, `signoff sim` at tt on commit
+4bf0314), so the stretch row is missed
 after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
 most of the logic's power. The detector sleeps in data and wakes within 992.5 ns from det_pd and 1082.5 ns at
 power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
