@@ -33,12 +33,13 @@ ladder, caught by dlev_range) and a circuit fault (each termination side's four 
 instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), in the
-default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each corner
-on commit 349ba5f, whose detector calibration changed the codes that training finds (the energy on 4bf0314,
-which records rx_logic's power anew), those of the flow from `signoff sim` on commit f664053, and the rest from the clean-clone CI run of commit 0889847 (`.ci/run` with an
-empty HOME, 39 minutes 9 seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as the data state has it, at the clock phase that
-training ended on. The error rows count bits compared and prove no low error rate, because ngspice's devices
-carry no noise in transient.
+default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each
+corner on commit 349ba5f, whose detector calibration changed the codes that training finds, the energy from the
+lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on f664053.
+The rest come from the clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9
+seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as
+the data state has it, at the clock phase that training ended on. The error rows count bits compared and prove
+no low error rate, because ngspice's devices carry no noise in transient.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
