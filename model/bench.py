@@ -1,5 +1,4 @@
 import json
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model import eye as measure
+from model.detector import read_code
 from model.link import Link
 from model.params import CTLE_CODES, DATA, STATES, TAP2_LIMIT, TAP_CODES, TRAINING, check_tap2, validate
 from model.landing import FINE_STEPS, target_fine
@@ -351,7 +351,7 @@ def model_rows(params, trained, trained_one_tap):
             for trim, reading in readings.items():
                 if int(trim) not in settled_tones:
                     level = detector_code(params, int(db), int(trim), 0.0, source="tone")
-                    settled_tones[int(trim)] = min(255, max(0, math.ceil(level) - 1))
+                    settled_tones[int(trim)] = read_code(level)
                 errors.append(abs(int(reading) - settled_tones[int(trim)]))
             reading_errors[f"{db}{mode}"] = max(errors)
 

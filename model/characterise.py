@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from sim.spice import SimulationError, environment, header_lines, measured, read_wrdata, run_ngspice  # noqa: E402
 
+from model.detector import CODE_DELAY_PS  # noqa: E402
 from model.params import (CHANNELS_DB, CTLE_CODES, CTLE_TABLES, DATA, DLEV_CODES, FREQUENCY_POINTS,  # noqa: E402
                           FREQUENCY_STEP, LOW_FREQUENCY, SUMMER_MAIN, TAP_CODES, TRAINING, TRIM_CODES, UI_PS,
                           WAKE_NS_DEFAULT, pack, save_params)
@@ -969,7 +970,7 @@ rtonen tonesn tonen 50
 # write fall 9 ns and 19 ns after the step, and det_cal's first vote carries the second.
 THRESHOLD_TRIALS = (128, 64, 96, 80)
 THRESHOLD_HOLD = 100e-9
-THRESHOLD_VOTE = 19e-9
+THRESHOLD_VOTE = 2 * 8 * CLOCK_PERIOD - CODE_DELAY_PS * 1e-12
 THRESHOLD_SETTLED = 20e-9
 
 

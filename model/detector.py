@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from model.params import ParamsError
@@ -90,6 +92,11 @@ class Detector:
             if level_mv - self.threshold_mv(trial) - self.comparator_offset_mv > 0:
                 code = trial
         return code
+
+
+def read_code(level):
+    """Code that the successive approximation reads from a steady level given in threshold codes."""
+    return min(VDAC_STEPS - 1, max(0, math.ceil(level) - 1))
 
 
 BAND_STEPS = 64

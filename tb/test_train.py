@@ -1,6 +1,5 @@
 import copy
 import json
-import math
 import os
 import sys
 import time
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from logic_bench import (SLOPE, bit_errors, calibration_trim, logic_outputs, peak_offset,  # noqa: E402
                          resume_figures, signed_tap2, thresholds, unknown_count)
+from model.detector import read_code  # noqa: E402
 from model.landing import loop_code, target_fine  # noqa: E402
 
 RESET, PRECHARGE, WAKE, CALIBRATE, CTLE, TAP, DATA, IDLE, FAIL = range(9)
@@ -278,11 +278,6 @@ class SyntheticSlicers:
 def tilt(corner, loss):
     """TILT word of a corner term and a loss term, each a signed byte."""
     return ((loss & 0xFF) << 8) | (corner & 0xFF)
-
-
-def read_code(level):
-    """Code that the successive approximation reads from a steady detector level."""
-    return min(255, max(0, math.ceil(level) - 1))
 
 
 def calibrated(lane):
