@@ -1279,6 +1279,14 @@ Model-row fault out of the simulated netlist
 Second tap
 ----------
 
+Second tap's landing moved by the calibration's length
+   Through the tap loop's slow phase the second tap steps between two codes every 90 to 100 words, 1 to 2
+   codes under the best, and training ends on whichever it holds. When det_cal's calibration grew by 112
+   words, the 12 dB channel at tt ended on +4 instead of +5 against the best +6, so the logic bench's
+   training case and adapted_tap at tt missed by a step more (model bench, ``signoff sim`` on commit
+   349ba5f). Nothing was changed for it, because the cause is the second tap's landing below its best, and
+   both misses stand in signoff/pending.
+
 Second-tap DAC unit too strong at minimum width
    A unit sink of w=0.42 and l=0.5 sank 5.0 µA (2.6 mV a step), because the narrow-width effect keeps the
    current of a minimum-width device up. The unit was lengthened to l=0.9, for 3.8 µA and 1.96 mV a step at
