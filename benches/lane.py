@@ -246,7 +246,7 @@ def model_stage(folder):
     for name in MODEL_FIGURES:
         print(measure.figure_line(name, figures[name]))
     print(measure.figure_line("eye_state_shift_pct", figures["eye_state_shift_pct"]))
-    for name in ("threshold_residual_codes", "threshold_tau_ns"):
+    for name in ("threshold_residual_codes", "threshold_tau_ns", "tone_switch_codes"):
         print(measure.figure_line(name, params["detector"][name]))
     for name in BATHTUB_FIGURES:
         print(measure.figure_line(name, tub[name]))

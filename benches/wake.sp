@@ -19,10 +19,12 @@ vdd VDD 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* power-down controls and band select (high for the low band), set for each case by the control block
+* power-down controls, band select (high for the low band) and tone select, set for each case by the control
+* block
 vpd pd 0 pwl(0 0 20n 0 20.05n {vdd} 320n {vdd} 320.05n 0)
 vdetpd det_pd 0 pwl(0 {vdd} 1 {vdd})
 vlfsel lfsel 0 {vdd}
+vtsel tsel 0 pwl(0 0 1 0)
 
 * bias from the bench reference
 iref VDD iref 50u
@@ -43,7 +45,7 @@ xstage2 stage1p stage1n stage2p stage2n high high high high high high high low l
 vtail2 vss2 0 0
 
 * detector on the ctle outputs, trim 8 and both thresholds at code 128, tone inputs quiet
-xdet stage2p stage2n low low low lfsel low low low high
+xdet stage2p stage2n low low tsel lfsel low low low high
 + low low low low low low low high low low low low low low low high
 + wck det_hi det_lo pd det_pd vbn_det VDD 0 detector
 
@@ -84,9 +86,11 @@ tran 0.2n 1220n 0 0.5n
 wrdata detector_band.txt v(xdet.vint) v(xdet.vidle) v(xdet.vtop) v(xdet.thr_hi) v(xdet.thr_lo) v(xdet.ckcomp)
 + v(xdet.hiplus) v(xdet.himinus) v(xdet.loplus) v(xdet.lominus) v(det_hi) v(det_lo)
 
-* pd and det_pd falling together at 20 ns, as at power-up
-* The band-pass stays selected, because rx_logic holds lfsel low from reset through the wake.
+* pd and det_pd falling together at 20 ns, as at power-up, and tsel rising a word later
+* The band-pass stays selected, because rx_logic holds lfsel low from reset through the wake, and det_cal
+* selects the tone on the next word clock edge of a wake ahead of training.
 alter @vpd[pwl] = [ 0 $&supply 20e-9 $&supply 20.05e-9 0 ]
+alter @vtsel[pwl] = [ 0 0 30e-9 0 30.05e-9 $&supply ]
 tran 0.2n 1220n 0 0.5n
 wrdata detector_powerup.txt v(xdet.vint) v(xdet.vidle) v(xdet.vtop) v(xdet.thr_hi) v(xdet.thr_lo) v(xdet.ckcomp)
 + v(xdet.hiplus) v(xdet.himinus) v(xdet.loplus) v(xdet.lominus) v(det_hi) v(det_lo)

@@ -1041,6 +1041,113 @@ def line_settling(time, line, vidle, vtop):
     return {"threshold_tau_ns": float(tau * 1e9), "threshold_residual_codes": float(residual)}
 
 
+# rx_seq wakes the lane's bias and detector for a training from power-up by letting pd and det_pd fall together
+# after the wake edge, det_cal raises tsel on the next edge, with the trim at its reset code 8, and on the edge
+# TRAIN_WAKE_WORDS + 1 after the wake edge it starts the calibration and moves the trim to 0. trim 0 is read from
+# the word after the settle count (48 at reset) for eight decisions of LATENCY + TONE_VOTES words each. Every
+# line moves CODE_DELAY_PS after its edge. The deck's inputs sit at the ctle common mode, the clock pair is
+# driven rail to rail through the bench's 50 ohm, both thresholds hold code 128 and the comparator clock is
+# stopped.
+TRAIN_WAKE_WORDS = 96
+TONE_SETTLE_WORDS = 48
+TONE_READ_WORDS = 8 * (4 + 1)
+WORD = 8 * CLOCK_PERIOD
+WAKE_EDGE = 19e-9
+TONE_EDGE = WAKE_EDGE + WORD
+CALIBRATION_EDGE = WAKE_EDGE + (TRAIN_WAKE_WORDS + 1) * WORD
+# words after the calibration's first edge
+SWITCH_READ = (TONE_SETTLE_WORDS + 1, TONE_SETTLE_WORDS + 1 + TONE_READ_WORDS)
+SWITCH_SETTLED = (120, 140)
+SWITCH_STEP = 50e-12
+
+
+def moving(edge, before, after):
+    at = edge + CODE_DELAY_PS * 1e-12
+    return f"pwl(0 {before:g} {at:.6g} {before:g} {at + CODE_EDGE:.6g} {after:g})"
+
+
+def tone_switch(bench, levels, tau_ns):
+    vdd = bench.vdd
+    sources = "\n".join(line for line in detector_sources(vdd, trim=0).splitlines()
+                        if not line.startswith(("vdetpd", "vtsel", "vtrim", "vhigh7", "vlow7")))
+    wake = moving(WAKE_EDGE, vdd, 0)
+    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    body = bias_lines().replace("vpdoff pdoff 0 0", f"vpdoff pdoff 0 {wake}") + sources + f"""
+vdetpd detpd 0 {wake}
+vtsel tsel 0 {moving(TONE_EDGE, 0, vdd)}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {moving(CALIBRATION_EDGE, vdd, 0)}
+vhigh7 high7 0 {vdd:g}
+vlow7 low7 0 {vdd:g}
+vcm cm 0 {levels["ctle_cm"]:.6g}
+rinp cm inp 300
+rinn cm inn 300
+vclockp clockp 0 pulse(0 {vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {half:.6g} {CLOCK_PERIOD:g})
+vclockn clockn 0 pulse({vdd:g} 0 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {half:.6g} {CLOCK_PERIOD:g})
+rtonep clockp tonep 50
+rtonen clockn tonen 50
+{detector_line("det", "inp inn", "lfsel")}
+"""
+    end = CALIBRATION_EDGE + SWITCH_SETTLED[1] * WORD
+    control = ["save v(xdet.vint) v(xdet.vidle) v(xdet.vtop)", f"tran {SWITCH_STEP:g} {end:.6g}", "linearize",
+               "wrdata switch.txt v(xdet.vint) v(xdet.vidle) v(xdet.vtop)"]
+    bench.run("switch", "training wake with the tone selected, then the calibration at trim 0", body,
+              "\n".join(control))
+    data = bench.data("switch.txt", 6)
+    return switch_excess(data[:, 0], data[:, 1], data[:, 3], data[:, 5], tau_ns)
+
+
+def switch_excess(time, vint, vidle, vtop, tau_ns=None):
+    """vint's distance from its settled tone level at trim 0 over det_cal's first trim reading, in codes of
+    vtop - vidle, and, given the integrator's time constant, vint's distance at each word from the edge that
+    raises tsel to the start of the settled span from the one-pole settling that the model's integrator makes,
+    in mV.
+
+    The settled level is the mean of vint - vidle over SWITCH_SETTLED. The one-pole settling starts from
+    vint - vidle at the edge that raises tsel, heads for the level over the last eight words before the
+    calibration's first edge and from that edge for the settled level."""
+    time, vint, vidle, vtop = (np.asarray(values, dtype=float) for values in (time, vint, vidle, vtop))
+    if vint.ndim != 1 or not (time.shape == vint.shape == vidle.shape == vtop.shape):
+        raise CharacterisationError("tone switch: the record's columns differ in length")
+    if not np.all(np.isfinite(vint)) or np.any(np.diff(time) <= 0):
+        raise CharacterisationError("tone switch: the record is not finite or its time does not rise")
+    if time[0] > 0 or time[-1] < (CALIBRATION_EDGE + SWITCH_SETTLED[1] * WORD) * (1 - 1e-6):
+        raise CharacterisationError("tone switch: the record does not reach the end of the settled span")
+    level = vint - vidle
+
+    def mean_over(first, last):
+        span = (time >= first) & (time <= last)
+        if np.count_nonzero(span) < 8:
+            raise CharacterisationError("tone switch: too few samples in a span that it averages")
+        return span, float(np.mean(level[span]))
+
+    settled_span, settled = mean_over(*(CALIBRATION_EDGE + np.asarray(SWITCH_SETTLED) * WORD))
+    lsb = float(np.mean((vtop - vidle)[settled_span])) / 256
+    if not lsb > 0:
+        raise CharacterisationError("tone switch: vtop is not above vidle")
+    if not settled > 0:
+        raise CharacterisationError(f"tone switch: the tone level {settled * 1000:.2f} mV is not above vidle")
+    reading, _ = mean_over(*(CALIBRATION_EDGE + np.asarray(SWITCH_READ) * WORD))
+    found = {"tone_switch_codes": float(np.max(np.abs(level[reading] - settled)) / lsb)}
+    if tau_ns is not None:
+        if not tau_ns > 0:
+            raise CharacterisationError("tone switch: the integrator's time constant is not positive")
+        _, wake_level = mean_over(CALIBRATION_EDGE - 8 * WORD, CALIBRATION_EDGE)
+        lead = round((CALIBRATION_EDGE - TONE_EDGE) / WORD)
+        words = np.arange(lead + SWITCH_SETTLED[0] + 1)
+        decay = np.exp(-WORD / (tau_ns * 1e-9))
+        pole = np.empty(words.size)
+        pole[0] = float(np.interp(TONE_EDGE, time, level))
+        for k in words[1:]:
+            target = wake_level if k <= lead else settled
+            pole[k] = target + (pole[k - 1] - target) * decay
+        distance = np.interp(TONE_EDGE + words * WORD, time, level) - pole
+        found["tone_switch_mv"] = [float(f"{x:.5g}") for x in distance * 1000]
+    return found
+
+
 def threshold_fit(log, levels):
     """Straight line through both threshold dacs at the probe codes, against code/256 of vtop - vidle."""
     span = levels["top_level"] - levels["idle_level"]
@@ -1160,6 +1267,7 @@ def run(folder, noise=True):
     dlev = dlev_levels(bench)
     detector_params = detector(bench, levels)
     threshold = threshold_settling(bench, levels)
+    switch = tone_switch(bench, levels, detector_params["tau_ns"])
     noise_params = noise_and_jitter(bench, levels) if noise else None
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     params = {
@@ -1182,7 +1290,7 @@ def run(folder, noise=True):
             "tau_ns": detector_params["tau_ns"],
             "vidle_mv": levels["idle_level"] * 1000, "vtop_mv": levels["top_level"] * 1000,
             "vdac_gain": detector_params["vdac_gain"], "vdac_offset_mv": detector_params["vdac_offset_mv"],
-            **threshold},
+            **threshold, **switch},
         "cpu_s": round(time.process_time() - started + children.ru_utime + children.ru_stime, 1),
     }
     if noise_params is not None:

@@ -15,6 +15,9 @@ class Detector:
     The comparators decide at each rising edge of the word clock against the threshold lines as they have
     settled, one pole of threshold_tau_ns from each code written at an edge. A decision moves the comparator
     output after the edge, so the logic's first synchroniser flop takes it at the next edge.
+
+    While the tone is selected, vint also carries tone_switch_mv: its distance, measured on the transistors at
+    each word after the edge that raised tsel, from the one-pole settling that the integrator makes here.
     """
 
     def __init__(self, params):
@@ -35,6 +38,10 @@ class Detector:
         self.threshold_tau_ps = detector["threshold_tau_ns"] * 1e3
         if not self.threshold_tau_ps > 0:
             raise ParamsError("params: detector.threshold_tau_ns must be positive")
+        self.switch_mv = np.asarray(detector["tone_switch_mv"], dtype=float)
+        if self.switch_mv.ndim != 1 or self.switch_mv.size < 2 or not np.all(np.isfinite(self.switch_mv)):
+            raise ParamsError("params: detector.tone_switch_mv needs two or more finite values")
+        self.tone_words = None
         self.level_mv = 0.0
         self.lines = None
         self.codes = None
@@ -55,10 +62,21 @@ class Detector:
     def relax(self, duration_ps):
         self.level_mv *= float(np.exp(-duration_ps / self.tau_ps))
 
-    def decide(self, thr_hi, thr_lo, word_ps):
+    def switch(self, tone):
+        """vint's distance in mV from the integrator's own settling at the edge that ends this word, with the
+        tone selected for the word or not; the distance is zero past the end of the measured table."""
+        if not tone:
+            self.tone_words = None
+            return 0.0
+        self.tone_words = 1 if self.tone_words is None else self.tone_words + 1
+        if self.tone_words >= self.switch_mv.size:
+            return 0.0
+        return float(self.switch_mv[self.tone_words])
+
+    def decide(self, thr_hi, thr_lo, word_ps, tone=0):
         """Decisions (det_hi, det_lo) taken at the last edge, which the logic samples at the next one, after
         the lines have settled for a word towards the codes written at the last edge and the comparators have
-        decided on them at the next."""
+        decided on them at the next, with the tone selected for the word or not."""
         codes = (thr_hi, thr_lo)
         targets = [self.threshold_mv(code) for code in codes]
         if self.lines is None:
@@ -70,14 +88,15 @@ class Detector:
         self.codes = codes
         taken = self.decisions
         offset = self.comparator_offset_mv
-        self.decisions = (int(self.level_mv - self.lines[0] - offset > 0),
-                          int(self.lines[1] - self.level_mv - offset > 0))
+        level = self.level_mv + self.switch(tone)
+        self.decisions = (int(level - self.lines[0] - offset > 0), int(self.lines[1] - level - offset > 0))
         return taken
 
     def sleep(self):
         """Lines and decisions held while the comparator clock is stopped; the lines settle again on waking."""
         self.lines = None
         self.codes = None
+        self.tone_words = None
 
     def threshold_mv(self, code):
         if not 0 <= code < VDAC_STEPS:

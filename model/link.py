@@ -526,7 +526,7 @@ class Link:
             errors[i] = error > 0
 
         self._detect(ctle, trim, tone, lf, bits, windows, baselines)
-        self.det_hi, self.det_lo = self.detector.decide(thr_hi, thr_lo, WORD_BITS * self.ui)
+        self.det_hi, self.det_lo = self.detector.decide(thr_hi, thr_lo, WORD_BITS * self.ui, tone)
         return self._result(decisions, errors, sent)
 
     def _main(self, windows, bits, baselines, ctle, phases, state):

@@ -68,7 +68,7 @@ def nominal_params(corner="tt", vdd=1.8, temp=27.0):
                      "squarer_bp": _squarer(10.0, 300.0), "squarer_lp": _squarer(10.0, 300.0),
                      "tau_ns": 100.0, "vidle_mv": 900.0, "vtop_mv": 1200.0,
                      "vdac_gain": 1.0, "vdac_offset_mv": 0.0, "threshold_tau_ns": 2.0,
-                     "threshold_residual_codes": 0.0},
+                     "threshold_residual_codes": 0.0, "tone_switch_mv": [0.0, 0.0]},
     }
 
 

@@ -133,6 +133,7 @@ def validate(params):
     if any(key in params["summer"] for key in TAP2_KEYS):
         check_tap2(params)
     _table(params, "dlev.mv", DLEV_CODES)
+    _table(params, "detector.tone_switch_mv")
     if "compression" in params["summer"]:
         linear = _table(params, "summer.compression.linear_mv")
         _table(params, "summer.compression.actual_mv", linear.size)

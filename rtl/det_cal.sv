@@ -11,6 +11,7 @@ module det_cal #(
     input  logic       clk,
     input  logic       reset,
     input  logic       start,
+    input  logic       wake,
     input  logic [7:0] settle,
     input  logic [5:0] ratio,
     input  logic [3:0] band,
@@ -121,10 +122,10 @@ module det_cal #(
     assign total = $signed({1'b0, product}) + 22'(loss_product);
     assign factor = count[3] ? 7'd64 - 7'(band_held) : 7'd64 + 7'(band_held);
 
-    // word clock stopped while idle without start, where no flop changes
+    // word clock stopped while idle without start, where only det_tone can change
     clock_gate gate (
         .clock(clk),
-        .enable(start || state != IDLE),
+        .enable(start || state != IDLE || wake != det_tone),
         .gated(clock)
     );
 
@@ -175,7 +176,10 @@ module det_cal #(
             fail_cal <= 1'b0;
             fail_signal <= 1'b0;
         end else if (!start) begin
+            // the tone is selected through the wake ahead of training, so the band node's common-mode step
+            // as the tone pair's tail switches on has decayed long before the first tone reading
             state <= IDLE;
+            det_tone <= wake;
         end else begin
             slope_term <= correction;
 

@@ -50,6 +50,7 @@ module rx_logic #(
     output logic        word_valid
 );
 
+    localparam logic [3:0] WAKE = 4'd2;
     localparam logic [3:0] CALIBRATE = 4'd3;
     localparam logic [3:0] CTLE = 4'd4;
     localparam logic [3:0] TAP = 4'd5;
@@ -259,6 +260,7 @@ module rx_logic #(
         .clk(wck),
         .reset(reset),
         .start(state == CALIBRATE),
+        .wake(state == WAKE && !det_pd),
         .settle(settle),
         .ratio(ratio),
         .band(band),

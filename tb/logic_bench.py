@@ -18,7 +18,7 @@ CASES = ["test_reset", "test_precharge", "test_registers", "test_hold_mode", "te
          "test_tilt_ctle_end_codes", "test_ctle_cases", "test_ctle_between_codes", "test_timeout_calibration",
          "test_timeout_ctle", "test_timeout_tap",
          "test_codes_kept_across_idle", "test_tracking", "test_detector_power_down",
-         "test_idle_during_training", "test_training", "test_tap_held_ctle",
+         "test_tone_through_the_training_wake", "test_idle_during_training", "test_training", "test_tap_held_ctle",
          "test_fail_tone_end", "test_fail_no_signal", "test_idle_resume", "test_tap2_sign", "test_tap2_hysteresis",
          "test_target_modes", "test_tap2_off"]
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"

@@ -1337,6 +1337,73 @@ async def test_detector_power_down(dut):
 
 
 @cocotb.test()
+async def test_tone_through_the_training_wake(dut):
+    """det_tone rises one word after det_pd falls in the wake ahead of each training and holds without a gap
+    into calibration; a wake that resumes data after idle leaves it low."""
+    await clock_edge(dut)
+    lane = Lane(dut)
+    high, low, _ = window(lambda code, high, low: low - 20.5)
+    respond = synthetic(tone=tone_shape(7, 7), nyquist=lambda code: low - 20.5 if code < 11 else (high + low) / 2,
+                        words=prbs7_words(127))
+    problems = []
+
+    async def wake_record(limit):
+        """(state, det_pd, det_tone) of every word up to the end of the tone readings or limit words."""
+        words = []
+        for _ in range(limit):
+            await lane.step(respond)
+            words.append((lane.state, lane.codes["det_pd"], lane.codes["det_tone"]))
+            if lane.state not in (PRECHARGE, WAKE, CALIBRATE) or (lane.state == CALIBRATE and not words[-1][2]):
+                break
+        return words
+
+    def check(words, name):
+        awake = [index for index, (state, det_pd, _) in enumerate(words) if state == WAKE and not det_pd]
+        toned = [index for index, (_, _, tone) in enumerate(words) if tone]
+        calibrate = [index for index, (state, _, _) in enumerate(words) if state == CALIBRATE]
+        if not awake or not toned or not calibrate:
+            problems.append(f"{name}: wake words {len(awake)}, tone words {len(toned)}, calibration words "
+                            f"{len(calibrate)}")
+            return None
+        if toned[0] != awake[0] + 1:
+            problems.append(f"{name}: det_tone rose {toned[0] - awake[0]} words after det_pd fell, not 1")
+        gap = [index for index in range(toned[0], min(calibrate[0] + 48, len(words))) if not words[index][2]]
+        if gap:
+            problems.append(f"{name}: det_tone low at words {gap[:4]} between the wake and the tone readings")
+        return calibrate[0] - toned[0]
+
+    # training from the precharge on
+    await lane.start(respond)
+    lead = check(await wake_record(PRECHARGE_WORDS), "power-up")
+    await lane.run_until(respond, (DATA, FAIL), WORD_LIMIT)
+    trained = lane.state
+
+    # a wake after idle, which resumes data without training
+    await lane.write(CTRL, RUN | TRAIN | IDLE_REQUEST, respond)
+    await lane.run_until(respond, (IDLE,), 16)
+    await lane.write(CTRL, RUN | TRAIN, respond)
+    resumed = []
+    for _ in range(WAKE_WORDS + 8):
+        await lane.step(respond)
+        resumed.append(lane.codes["det_tone"])
+
+    # a new training requested in data: TRAIN cleared, then set again
+    await lane.write(CTRL, RUN, respond)
+    await lane.step(respond, bus=(CTRL, RUN | TRAIN | lane.mode, 1))
+    retrain = check(await wake_record(TRAIN_WAKE_WORDS + 64), "new training")
+    record("tone_through_the_training_wake", {"tone_lead_words": lead, "retrain_lead_words": retrain,
+                                              "tone_after_idle": max(resumed)})
+    if trained != DATA:
+        problems.append(f"state {trained} after training")
+    if any(resumed):
+        problems.append("det_tone high in the wake after idle")
+    for name, words in (("power-up", lead), ("new training", retrain)):
+        if words != TRAIN_WAKE_WORDS - 1:
+            problems.append(f"{name}: the tone led calibration by {words} words, not {TRAIN_WAKE_WORDS - 1}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
 async def test_idle_during_training(dut):
     await clock_edge(dut)
     lane = Lane(dut)

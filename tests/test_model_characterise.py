@@ -393,3 +393,119 @@ def test_line_settling_of_a_garbled_record_fails():
     # a line that moves three times as far as the trials
     with pytest.raises(CharacterisationError):
         characterise.line_settling(time, 0.9 + 3 * (line - 0.9), vidle, vtop)
+
+
+def switch_record(excess_codes=0.0, tau_ns=200.0, wake_codes=100.0, level_codes=30.0, integrator_ns=90.0,
+                  end=None, bumps=()):
+    # vint - vidle from 0: one pole of integrator_ns towards wake_codes from the edge that raises tsel and towards
+    # level_codes from the calibration's first edge, plus an excess that decays with tau_ns from excess_codes
+    # as tsel moves, and bumps (word after the calibration edge, codes) one word wide
+    ch = characterise
+    end = ch.CALIBRATION_EDGE + ch.SWITCH_SETTLED[1] * ch.WORD if end is None else end
+    time = np.arange(0.0, end + 1e-15, 100e-12)
+    lsb = 0.04 / 256
+    pole = integrator_ns * 1e-9
+    wake = wake_codes * (1 - np.exp(-np.clip(time - ch.TONE_EDGE, 0.0, None) / pole))
+    at_calibration = wake_codes * (1 - np.exp(-(ch.CALIBRATION_EDGE - ch.TONE_EDGE) / pole))
+    calibration = level_codes + (at_calibration - level_codes) * np.exp(
+        -np.clip(time - ch.CALIBRATION_EDGE, 0.0, None) / pole)
+    level = np.where(time < ch.CALIBRATION_EDGE, wake, calibration)
+    moved = ch.TONE_EDGE + 1e-9
+    level = level + np.where(time >= moved, excess_codes * np.exp(-np.clip(time - moved, 0.0, None) / (tau_ns * 1e-9)),
+                             0.0)
+    for word, codes in bumps:
+        start = ch.CALIBRATION_EDGE + word * ch.WORD
+        level = level + np.where((time >= start - 0.5 * ch.WORD) & (time < start + 0.5 * ch.WORD), codes, 0.0)
+    vidle = np.full(time.shape, 0.9)
+    return time, vidle + level * lsb, vidle, vidle + 0.04
+
+
+def decay_mean(amplitude, tau, first, last):
+    return amplitude * tau * (np.exp(-first / tau) - np.exp(-last / tau)) / (last - first)
+
+
+def test_switch_excess_of_a_known_decay():
+    ch = characterise
+    assert ch.SWITCH_READ == (49, 89) and ch.SWITCH_SETTLED == (120, 140)
+    found = ch.switch_excess(*switch_record(1000.0))
+    # the worst distance is at the start of the first reading, where both the excess and the integrator's step
+    # from the wake level lie above the settled level
+    moved = ch.TONE_EDGE + 1e-9
+    start = ch.CALIBRATION_EDGE + 49 * ch.WORD
+    span = ch.CALIBRATION_EDGE + np.array([120, 140]) * ch.WORD
+    step = 100.0 * (1 - np.exp(-(ch.CALIBRATION_EDGE - ch.TONE_EDGE) / 90e-9)) - 30.0
+    expected = (1000.0 * np.exp(-(start - moved) / 200e-9) + step * np.exp(-49 * ch.WORD / 90e-9)
+                - decay_mean(1000.0, 200e-9, *(span - moved))
+                - decay_mean(step, 90e-9, *(span - ch.CALIBRATION_EDGE)))
+    assert found["tone_switch_codes"] == pytest.approx(expected, rel=2e-3)
+    assert "tone_switch_mv" not in found
+    slower = ch.switch_excess(*switch_record(1000.0, tau_ns=400.0))
+    assert slower["tone_switch_codes"] > 2 * found["tone_switch_codes"]
+
+
+def test_switch_table_holds_what_the_model_integrator_does_not():
+    ch = characterise
+    lsb_mv = 0.04 / 256 * 1000
+    # the integrator alone, at the model's own time constant, leaves nothing; at another one it does
+    table = np.asarray(ch.switch_excess(*switch_record(), tau_ns=90.0)["tone_switch_mv"])
+    assert table.size == 96 + 120 + 1
+    assert np.max(np.abs(table)) < 0.01 * lsb_mv
+    assert np.max(np.abs(ch.switch_excess(*switch_record(), tau_ns=180.0)["tone_switch_mv"])) > 10 * lsb_mv
+    # a fast excess of either sign, from tsel's move one code delay after the edge
+    for sign in (1.0, -1.0):
+        table = ch.switch_excess(*switch_record(sign * 1000.0, tau_ns=20.0), tau_ns=90.0)["tone_switch_mv"]
+        words = np.arange(1, 6)
+        assert np.asarray(table)[words] == pytest.approx(
+            sign * 1000.0 * lsb_mv * np.exp(-(words * 10 - 1) / 20.0), rel=1e-3)
+
+
+def test_switch_excess_takes_the_worst_of_the_reading_in_either_order():
+    ch = characterise
+    for bumps in (((55, 1.0), (80, -2.0)), ((55, -2.0), (80, 1.0))):
+        found = ch.switch_excess(*switch_record(integrator_ns=1.0, bumps=bumps))
+        assert found["tone_switch_codes"] == pytest.approx(2.0, rel=1e-6)
+    # a bump before the reading or after it is not read
+    outside = ch.switch_excess(*switch_record(integrator_ns=1.0, bumps=((40, 5.0), (100, 5.0))))
+    assert outside["tone_switch_codes"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_switch_excess_of_a_garbled_record_fails():
+    ch = characterise
+    time, vint, vidle, vtop = switch_record(100.0)
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(time[:-1], vint, vidle, vtop)
+    broken = vint.copy()
+    broken[100] = np.nan
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(time, broken, vidle, vtop)
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(*switch_record(100.0, end=ch.CALIBRATION_EDGE + 130 * ch.WORD))
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(time, vint, vtop, vidle)
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(time, vidle - (vint - vidle), vidle, vtop)
+    with pytest.raises(CharacterisationError):
+        ch.switch_excess(time, vint, vidle, vtop, tau_ns=0.0)
+
+
+def test_switch_deck_wakes_the_detector_with_the_tone_and_calibrates_at_trim_0(tmp_path):
+    from test_model_noise import RecordingBench
+
+    ch = characterise
+    time, vint, vidle, vtop = switch_record(integrator_ns=1.0, bumps=((60, 3.0),))
+    bench = RecordingBench(tmp_path, {"switch.txt": np.column_stack([time, vint, time, vidle, time, vtop])})
+    found = ch.tone_switch(bench, {"ctle_cm": 1.3}, 1.0)
+    assert found["tone_switch_codes"] == pytest.approx(3.0, rel=1e-6)
+    body, control, _ = bench.decks["switch"]
+    sources = {words[0]: " ".join(words[3:]) for words in (line.split() for line in body.splitlines())
+               if words and words[0].startswith("v")}
+    # pd and det_pd fall 20 ns in, tsel rises a word later and the trim falls from 8 to 0 after the 96-word wake
+    wake = "pwl(0 1.8 2e-08 1.8 2.003e-08 0)"
+    assert sources["vpdoff"] == wake and sources["vdetpd"] == wake
+    assert sources["vtsel"] == "pwl(0 0 3e-08 0 3.003e-08 1.8)"
+    assert sources["vtrim3"] == "pwl(0 1.8 9.9e-07 1.8 9.9003e-07 0)"
+    assert all(float(sources[f"vtrim{i}"]) == 0 for i in range(3))
+    assert float(sources["vhigh7"]) == 1.8 and float(sources["vlow7"]) == 1.8 and float(sources["vwck"]) == 0
+    assert all(float(sources[f"v{side}{i}"]) == 0 for side in ("high", "low") for i in range(7))
+    assert float(sources["vlfsel"]) == 0
+    assert "tran 5e-11 2.389e-06" in control

@@ -11,7 +11,7 @@ from model.bench import idle_case, word_errors
 from model.detector import Detector
 from model.link import Link
 from model.nominal import nominal_params
-from model.params import ParamsError, frequencies, pack
+from model.params import ParamsError, frequencies, pack, validate
 from model.search import best_link
 
 
@@ -415,3 +415,60 @@ def test_threshold_time_constant_must_be_positive():
     del params["detector"]["threshold_tau_ns"]
     with pytest.raises(KeyError):
         Detector(params)
+
+
+def switch_detector(table_mv):
+    params = nominal_params()
+    params["detector"]["tone_switch_mv"] = table_mv
+    detector = Detector(params)
+    detector.comparator_offset_mv = 0.0
+    return detector
+
+
+def test_tone_switch_adds_its_table_from_the_edge_that_selects_the_tone():
+    # 1.17 mV a code: the level sits 2 codes below code 100 and the table lifts it by 0, 5 and 1 codes
+    detector = switch_detector([0.0, 5 * 300 / 256, 300 / 256])
+    level = detector.threshold_mv(98)
+    detector.level_mv = level
+    for _ in range(2):
+        detector.decide(100, 0, 10000.0)
+    # a decision taken at the end of the first tone word carries the table's second entry, the one after it
+    # the third, and the lift ends past the table
+    taken = [detector.decide(100, 0, 10000.0, tone=1)[0] for _ in range(4)]
+    assert taken == [0, 1, 0, 0]
+    assert detector.switch(1) == 0.0
+
+
+def test_tone_switch_keeps_the_sign_of_its_table():
+    detector = switch_detector([0.0, -5 * 300 / 256])
+    detector.level_mv = detector.threshold_mv(102)
+    for _ in range(2):
+        detector.decide(100, 0, 10000.0)
+    taken = [detector.decide(100, 0, 10000.0, tone=1)[0] for _ in range(3)]
+    assert taken == [1, 0, 1]
+
+
+def test_tone_switch_starts_again_after_the_tone_or_a_sleep():
+    detector = switch_detector([0.0, 7.0, 3.0])
+    assert [detector.switch(1), detector.switch(1)] == [7.0, 3.0]
+    assert detector.switch(0) == 0.0
+    assert detector.switch(1) == 7.0
+    detector.sleep()
+    assert detector.switch(1) == 7.0
+
+
+@pytest.mark.parametrize("table", [[0.0], [], [0.0, float("nan")], [[0.0, 1.0]]])
+def test_tone_switch_table_must_be_a_finite_row(table):
+    params = nominal_params()
+    params["detector"]["tone_switch_mv"] = table
+    with pytest.raises(ParamsError):
+        Detector(params)
+
+
+def test_tone_switch_table_is_required():
+    params = nominal_params()
+    del params["detector"]["tone_switch_mv"]
+    with pytest.raises(KeyError):
+        Detector(params)
+    with pytest.raises(ParamsError, match="tone_switch_mv"):
+        validate(params)

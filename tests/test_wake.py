@@ -143,8 +143,9 @@ def case_states():
         "pd": re.search(r"(?m)^vpd pd 0 pwl\((.*)\)$", text)[1].split(),
         "det_pd": re.search(r"(?m)^vdetpd det_pd 0 pwl\((.*)\)$", text)[1].split(),
         "lfsel": re.search(r"(?m)^vlfsel lfsel 0 (\S+)$", text)[1],
+        "tsel": re.search(r"(?m)^vtsel tsel 0 pwl\((.*)\)$", text)[1].split(),
     }
-    names = {"vpd": "pd", "vdetpd": "det_pd"}
+    names = {"vpd": "pd", "vdetpd": "det_pd", "vtsel": "tsel"}
     states = {}
     control = text.split(".control", 1)[1]
     for line in control.splitlines():
@@ -174,6 +175,12 @@ def test_deck_cases_select_the_band_and_power_up():
         assert levels(states[case]["det_pd"]) == (1, 0)
     assert levels(states["detector_powerup"]["pd"]) == (1, 0)
     assert levels(states["detector_powerup"]["det_pd"]) == (1, 0)
+    # the tone is selected in the wake ahead of training alone, on the detector's own tsel pin
+    position = subckt_ports(ROOT / "analog" / "detector.sp", "detector").index("tsel")
+    assert [nodes[position] for nodes in instances(DECK, "detector")] == ["tsel"]
+    for case in ("wake", "detector_low", "detector_band"):
+        assert levels(states[case]["tsel"]) == (0, 0)
+    assert levels(states["detector_powerup"]["tsel"]) == (0, 1)
 
 
 def seconds(word):
@@ -189,6 +196,9 @@ def test_deck_timing_is_the_one_the_post_script_expects():
     for case in ("detector_low", "detector_powerup"):
         det_pd = [seconds(word) for word in states[case]["det_pd"][::2]]
         assert det_pd[1:] == pytest.approx([wake_post.DETECTOR_WAKE, wake_post.DETECTOR_WAKE + wake_post.EDGE])
+    # tsel rises one word clock period after det_pd falls
+    tsel = [seconds(word) for word in states["detector_powerup"]["tsel"][::2]]
+    assert tsel[1:] == pytest.approx([wake_post.DETECTOR_WAKE + 10e-9, wake_post.DETECTOR_WAKE + 10e-9 + wake_post.EDGE])
     stops = [seconds(word) for word in re.findall(r"(?m)^tran \S+ (\S+) ", DECK)]
     assert stops == pytest.approx([720e-9] + [wake_post.DETECTOR_STOP] * 3)
 
