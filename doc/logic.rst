@@ -372,14 +372,14 @@ code from trim code 8, where δ₁₆ is δ in 1/16 code,
 
 where r is TARGET's ratio in 1/32 (so r' is in 1/512), d TARGET's dead band in 1/64, s the ``SLOPE``
 parameter in 1/512 per trim code, c TILT's corner term in 1/512 of r per trim code and t TILT's loss term in
-1/512. ``thresholds()`` in ``model/landing.py`` is the reference for this arithmetic, bit for bit. The
-default of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at
-typical, scaled by the earlier target of 51/32, so at the reset target of 20/32 it corrects by about 0.9 dB
-per trim code of offset. The reset values of r, c and t (20/32, 14/512 and 12/512) are fitted with it on
-the link model for d = 12/64, over the settled detector levels of every channel at the four signed-off
-corners (``python -m model.landing --fit`` on the parameter files of the model bench, see Link
-model, section Landing and the target's fit). The window of 1.65 dB that this d gives is wider than the
-largest CTLE step at any corner (1.55 dB at ff_cold).
+1/512. ``thresholds()`` in ``model/landing.py`` is the reference for this arithmetic, bit for bit. The default
+of s is −67/512, the detector's measured slope of 0.37 dB per trim code near the tone-peak code at typical,
+scaled by the earlier target of 51/32, so at the one-tap reset target of 20/32 it corrects by about 0.9 dB per
+trim code of offset, and at the two-tap reset target of 18/32 by about 1.0 dB. The one-tap set's reset values
+of r, c and t (20/32, 14/512 and 12/512) are fitted with it on the link model for d = 12/64, over the settled
+detector levels of every channel at the four signed-off corners (``python -m model.landing --fit`` on the
+parameter files of the model bench, see Link model, section Landing and the target's fit). The window of
+1.65 dB that this d gives is wider than the largest CTLE step at any corner (1.55 dB at ff_cold).
 
 The arithmetic has no multiplier other than the one by the constant s, because an 8 by 9 bit product between
 two registers missed the word period by 1.4 ns at ``ss_n40C_1v60`` after placement. r' is formed once, in the
@@ -530,7 +530,7 @@ loss. It is read and written like TARGET and is clocked only on a write.
    * - 9
      - TILT
      - 15:0
-     - 0x0C0E
+     - 0xF402, one tap 0x0C0E
      - corner term c in 1/512 of r per trim code (7:0), loss term t in 1/512 (15:8), each signed
    * - 10
      - TAP2
@@ -560,14 +560,15 @@ only on a write.
      - 12/512
      - 0x0C14, 0x0C0E
    * - two taps (``tap2_off`` clear, after reset)
-     - 20/32
+     - 18/32
      - 12/64
-     - 14/512
-     - 12/512
-     - 0x0C14, 0x0C0E
+     - 2/512
+     - −12/512
+     - 0x0C12, 0xF402
 
-The one-tap set is the fit described under Detector calibration. The two-tap set holds the same values until
-it is fitted on the link model for the two-tap best eye. The eight reset values are parameters of
+The one-tap set is the fit described under Detector calibration. The two-tap set is fitted in the same way on
+the link model for the two-tap best eye (``python -m model.landing --fit`` without ``--one-tap``). The eight
+reset values are parameters of
 ``rx_logic`` (``ONE_TAP_RATIO``, ``ONE_TAP_BAND``, ``ONE_TAP_CORNER`` and ``ONE_TAP_LOSS``, and the same with
 ``TWO_TAP``), which passes them to ``rx_regs``.
 
