@@ -327,7 +327,10 @@ Performance
 The tables give the figures of ``signoff run signoff/lane.toml`` in the clean-clone CI run (``.ci/run`` with
 an empty HOME) of commit 0889847, at tt, ss_hot, ss_cold and ff_cold, in the default mode (two taps) unless a
 row names the one-tap mode. The figures of the model and lane benches come instead from ``signoff sim`` of
-each bench on commit 349ba5f, whose detector calibration changed the codes that training finds, the energy from
+each bench on commit 349ba5f, whose detector calibration changed the codes that training finds (the model
+bench on commit 73ef8a7 and the lane bench on 902931e, which select the tone from the training wake, gave the
+same figures, and the model bench the row of the tone switch), the wake rows from the wake bench on 315af09,
+whose power-up case selects the tone, the energy from
 the lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on
 f664053. The blocks that the other rows measure are unchanged since 0889847. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
@@ -475,6 +478,10 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - at most 1 code
      - 0, 0, 0, 0 codes
      - model
+   * - vint's distance from its settled tone level over det_cal's first trim reading, after the training wake
+     - at most 1 code
+     - 0.168, 0.242, 0.220, 0.031 codes
+     - schematic
    * - CTLE DC gain, stage 1 and stage 2
      - within 0.5 dB of tt (-0.252 and -0.380 dB)
      - -0.252 and -0.380, -0.109 and -0.192, -0.158 and -0.275, -0.324 and -0.451 dB
@@ -515,9 +522,9 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - at most 1280 ns (the logic's 128 words)
      - 802.5, 992.5, 952.5, 612.5 ns
      - schematic
-   * - detector wake with pd, before training
+   * - detector wake with pd, before training, the tone selected a word after det_pd falls
      - at most 1440 ns (96-word wake and 48-word settle)
-     - 902.5, 1082.5, 1062.5, 702.5 ns
+     - 892.5, 1072.5, 1062.5, 702.5 ns
      - schematic
    * - bias, CTLE and summer wake from pd
      - at most 200 ns

@@ -236,3 +236,8 @@ here and will cover them when that mode is built.
      - serious
      - thr_dac of 30 kohm units, thr_lo held, four words dropped before one vote
      - rows threshold_settle and tone_reading_error, every corner
+   * - The tone pair's switch-on stepped the band node's common mode, and vint stood far above its tone level
+       at trim 0's first reading
+     - serious
+     - tone selected from the wake ahead of training
+     - row tone_switch, every corner; logic case test_tone_through_the_training_wake

@@ -229,6 +229,24 @@ Tied tone readings tipped by the threshold DAC's gain
    beside the larger outer neighbour, the side that the peak leans to, so such a tie resolves the same way
    however the reading of either code is tipped.
 
+Tone switch-on outlasted the settle count
+   det_cal selected the tone as the calibration started. The tone pair's tail switched on with tsel and added
+   its current to the band-pass loads at once, so the band node's common mode stepped, and the step reached
+   vint through the AC coupling of both squarer gates. At tt vint stood some 1,350 codes above its one-pole
+   settling ten words later, and at trim 0's first reading, 49 words after the switch, still 36.5 codes above
+   its settled level at tt, 108.0 at ss_hot and 82.0 at ss_cold (detector deck switch of the model bench, run
+   on its own on the design before the fix); the model bench at ss_cold read tone levels 24 codes off. The
+   benches had not shown it, because the tone bench selects the tone from its operating point and the model
+   took settled tone levels. The model bench now wakes the detector as a training does, raises tsel as the
+   logic does, judges vint over trim 0's first reading (row tone_switch) and carries the measured transient
+   into training. rx_logic now selects the tone one word after det_pd falls in the wake ahead of a training,
+   95 words before the calibration starts, so the step decays inside the wake: the deck reads 0.03 to 0.24
+   codes, and the calibration keeps its words. A first attempt in the circuit kept the tone pair biased
+   whenever the detector is awake and selected the tone at its capacitive divider. It read 0.01 to 0.49 codes,
+   but it lowered the band node's common mode in data by 200 mV, so the detector's data readings moved against
+   the target fitted on the former ones: the CTLE landed a code high on the 6 to 12 dB channels at ss_hot, and
+   data_level_high read 260.2 mV against 250.
+
 End-code tone peak taken as interior
    With about 15 LSB of tone reading, a plateau of tied codes picked code 13. The trim is the centre of the
    tied codes, and a plateau that touches code 0 or 15 sets fail_cal.

@@ -104,7 +104,8 @@ Ports
    * - ``det_tone``, ``det_lf``
      - out
      - 1 each
-     - tone input select and low-band select
+     - tone input select, high from the word after ``det_pd`` falls ahead of a training to the end of the
+       tone readings, and low-band select
    * - ``thr_hi``, ``thr_lo``
      - out
      - 8 each
@@ -307,9 +308,12 @@ The detector is powered only while its comparators are used. ``det_pd`` falls at
 that leads into training, so the detector wakes during the wake and the calibration's settle count, and it
 rises again on entering data unless CTLE tracking is set. The wake ahead of training lasts 96 words
 (``TRAIN_WAKE_WORDS``) and the wake after idle 24, because after the precharge the detector's squarers and
-integrator wake from the bias cell together with the rest, which the wake bench measures at up to 1082.5 ns
-(ss_hot, band selected). With the 48-word settle count the first trim measurement then comes 1.44 µs after
-the fall of ``pd`` and ``det_pd``. A training request in data or fail goes through the same 96-word wake.
+integrator wake from the bias cell together with the rest, which the wake bench measures at up to 1072.5 ns
+(ss_hot, band selected, the tone selected a word after ``det_pd`` falls). With the 48-word settle count the
+first trim measurement then comes 1.44 µs after the fall of ``pd`` and ``det_pd``. ``det_cal`` selects the
+tone (``det_tone``) from the word after ``det_pd`` falls in this wake, through its ``wake`` input, and holds it
+into the calibration, so the band node's common-mode step as the tone pair's tail switches on has decayed
+long before trim 0 is read (row tone_switch). A training request in data or fail goes through the same 96-word wake.
 ``det_pd`` is decoded from the state and CTRL like ``pd``.
 
 An idle request is honoured only in the data state. A request made during training is kept in CTRL and
@@ -586,8 +590,8 @@ against the threshold lines as they settle (one pole of the time constant that t
 transistor line), and the decision taken at an edge reaches the logic's synchroniser at the next edge (Link
 model, section Signal path). The synthetic detector of the threshold, interpolation and TILT cases answers
 the code as written. The comparators also follow ``pd`` and ``det_pd``. While either is high they are not clocked and
-hold their last decision. For the first 109 words after the detector wakes (the wake bench's longest wake,
-1082.5 ns) their decisions are the opposite of the
+hold their last decision. For the first 108 words after the detector wakes (the wake bench's longest wake,
+1072.5 ns) their decisions are the opposite of the
 detector's level, so a loop that votes early steps the wrong way. The tap time-out case runs a one-word
 settle count from the start, which puts the first trim measurement inside the wake, so its comparators hold
 their last decision through the wake instead. ``tb/logic_bench.py``

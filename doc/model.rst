@@ -75,7 +75,10 @@ of τ_thr, for a word less 1 ns after a new code (the logic's flops move the cod
 edge) and a whole word after that. A decision moves the comparator output after its edge, so ``Link.step``
 returns the decisions taken one word earlier, which the logic's first synchroniser flop takes at the next
 edge. τ_thr leaves the transistor line's worst distance from its settled level at det_cal's first vote after
-a 64-code trial. With tone set, the band-pass
+a 64-code trial. While tone is set the comparators see v plus tone_switch_mv[k] at the k-th edge since tone was
+set, zero past the table's end: the transistor vint's distance from the one-pole settling that this
+integrator makes, which carries the band node's common-mode step as the tone pair's tail switches on and the
+detector's own wake into training. With tone set, the band-pass
 output is the measured tone amplitude of the selected trim at 800 MHz. The squarer gates in det_power are
 AC coupled, so the band-pass and low-pass responses are taken up to those gates and the squarer is measured
 with sines.
@@ -616,6 +619,17 @@ Parameters and their benches
        detector awake on inputs at the CTLE common mode and its comparator clock stopped; the distance from
        each trial's settled level (the mean over its last 20 ns) 19 ns after the code lines move, in codes of
        vtop − vidle, the worst of the three trials, and τ_thr = 19 ns / ln(64 / that distance)
+   * - detector.tone_switch_codes, tone_switch_mv
+     - ``switch``: the lane's bias and detector woken as rx_logic wakes them for a training from power-up, pd
+       and det_pd falling 20 ns in, tsel rising a word later with the trim at 8, and the trim moving to 0 on
+       the 97th word clock edge of the wake, every line 1 ns after its edge; inputs at the CTLE common mode,
+       the clock pair rail to rail through 50 ohm, both thresholds at 128 and the comparator clock stopped,
+       2.39 µs in 50 ps steps. tone_switch_codes is the largest distance of vint − vidle from its settled
+       level (the mean over words 120 to 140 after the trim moves) over det_cal's first trim reading, words 49
+       to 89, in codes of vtop − vidle. tone_switch_mv holds, at each word from the edge that raises tsel to
+       word 120 after the trim moves, vint − vidle less the one pole of tau_ns from its value at that edge,
+       towards its mean over the last eight words of the wake and, from the trim's move, towards the settled
+       level
    * - detector.tone_mv
      - ``detector``: AC from the clock pins through 50 ohm with tsel high and the data input quiet to the band
        squarer gates, read at 800 MHz by a parabola through the three nearest points of a 40-a-decade sweep in

@@ -39,8 +39,9 @@ RESUME_SPAN = 1000
 IDLE_WORDS = 10000
 POWER_FLOOR = 16
 DETECTOR_WAKE_WORDS = 128
-# the wake bench's longest detector wake, 1082.5 ns at ss_hot with pd and det_pd falling together
-DETECTOR_SETTLE_WORDS = 109
+# the wake bench's longest detector wake, 1072.5 ns at ss_hot with pd and det_pd falling together and the tone
+# selected a word later
+DETECTOR_SETTLE_WORDS = 108
 
 # reset values of TARGET and TILT in each tap mode (ratio in 1/32, dead band in 1/64, corner term in 1/512 per
 # trim code, loss term in 1/512), as rx_logic's parameters hold them

@@ -34,7 +34,8 @@ instance with m=4, which ngspice ignores, caught by return_loss).
 
 The figures below are the worst over the four signed-off corners (tt, ss_hot, ss_cold, ff_cold), in the
 default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each
-corner on commit 349ba5f, whose detector calibration changed the codes that training finds, the energy from the
+corner on commit 349ba5f, whose detector calibration changed the codes that training finds (the runs on
+commits 73ef8a7 and 902931e, which select the tone from the training wake, gave the same figures), the energy from the
 lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on f664053.
 The rest come from the clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9
 seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as
@@ -66,6 +67,7 @@ no low error rate, because ngspice's devices carry no noise in transient.
 | detector ratio of a fixed input over the corners | 0.95 to 1.25 dB | 1.101 to 1.385 dB (missed at ss_cold) | schematic |
 | threshold line's distance from its settled trial at det_cal's first vote | 1 code | 0.419 codes (ss_cold) | schematic |
 | tone readings against the settled codes, every channel, both tap modes | 1 code | 0 codes | model |
+| vint's distance from its settled tone level over det_cal's first trim reading | 1 code | 0.242 codes (ss_hot) | schematic |
 | lane deck CPU time at tt | 400 s | 99.9 s | ngspice's own resource use |
 | rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.015 ns at ss_n40C_1v60, others 0.086 to 0.295 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
@@ -116,8 +118,10 @@ codes the chain gives the 16 dB channel 143.07 mV of data level at tt and 131.98
 150 mV of data_level_low (signoff/pending). Training takes 3,358 to 3,846 words with two taps and 2,958 to
 3,446 with one, 1,577 to 1,585 of them in the detector's calibration, whose trim search reads the even codes and
 then the peak's odd neighbours (jolt-board-rx datasheet, section Operation). The calibration's comparators
-decide on a threshold line that has settled within 0.42 codes of each trial (model bench, transistors), and
-det_cal read every tone level at its settled code on every channel and corner.
+decide on a threshold line that has settled within 0.42 codes of each trial (model bench, transistors). The
+logic selects the tone from the wake ahead of training, so the band node's common-mode step as the tone pair
+switches on has decayed before trim 0 is read, where vint lies within 0.24 codes of its settled level (model
+bench, transistors), and det_cal read every tone level at its settled code on every channel and corner.
 
 The lane bench compares the transistor error slicers with the model's at the same codes, clock and bits. They
 disagree on 28, 32, 15 and 28 of 183 bits where the model puts the input more than 5 mV from the threshold, at
@@ -131,15 +135,15 @@ recorded from the routed logic of commit f664053 at the typical Liberty corner (
 parasitics and the activity of a gate-level run), for 12.62 pJ/bit (lane bench, `signoff sim` at tt on commit
 4bf0314), so the stretch row is missed
 after three recorded attempts (Design failures, Energy). The 800 MHz front end's flops and clock tree take
-most of the logic's power. The detector sleeps in data and wakes within 992.5 ns from det_pd and 1082.5 ns at
-power-up, inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
+most of the logic's power. The detector sleeps in data and wakes within 992.5 ns from det_pd and 1072.5 ns at
+power-up (wake bench on commit 315af09), inside the logic's waits of 128 words before tracking votes and of a 96-word wake with a 48-word
 settle before calibration. The detector's ratio at ss_cold is missed after three recorded attempts (Design
 failures, Detector).
 
-The logic's bench runs 28 cases, with no unknown output after reset, among them the second tap's sign
+The logic's bench runs 29 cases, with no unknown output after reset, among them the second tap's sign
 passing zero, its paired vote landing the same tap with the error slicer's hysteresis at 0 and 4 mV, the
-per-mode target selection, tap2_off holding zero and tied tone readings resolved to the side of the larger
-neighbour. 27 pass. The training case fails on the 12 dB channel, whose second tap ends on +4 against the best
+per-mode target selection, tap2_off holding zero, tied tone readings resolved to the side of the larger
+neighbour and the tone selected from the word after det_pd falls ahead of each training. 28 pass. The training case fails on the 12 dB channel, whose second tap ends on +4 against the best
 +6, because through the tap loop's slow phase it steps between +4 and +5 and training now ends on the lower
 one (signoff/pending, logic_failures). rx_logic goes through the stock OpenROAD flow on sky130hd
 (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate. It routes with no violation and
