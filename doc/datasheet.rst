@@ -254,12 +254,14 @@ The lane is signed off at four corners.
 Operation
 ---------
 
-After reset with ``run`` set, the logic precharges the input common mode for 128 µs (``cm_fast``), wakes
-the lane and trains it. Training calibrates the detector's band-pass trim on the clock tone, measures the
-low-band power, steps the CTLE code until the Nyquist power lies inside the dead band of the target, and then
-adapts both taps and dLev (the first tap and dLev alone with tap2_off set). The lane then enters the data
-state, where the detector sleeps unless CTLE tracking is set, the PRBS7 checker runs and ``word_valid`` is
-high. While training, the clock that samples the slicers must sit at the centre of the eye of the codes in
+After reset with ``run`` set, the logic precharges the input common mode for 128 µs (``cm_fast``), wakes the
+lane and trains it. Training calibrates the detector's band-pass trim on the clock tone, which the logic
+selects from the word after det_pd falls in the wake ahead of training, so that the band-pass has settled on
+it before the first trim is read, measures the low-band power, steps the CTLE code until the Nyquist power
+lies inside the dead band of the target, and then adapts both taps and dLev (the first tap and dLev alone with
+tap2_off set). The lane then enters the data state, where the detector sleeps unless CTLE tracking is set, the
+PRBS7 checker runs and ``word_valid`` is high.
+While training, the clock that samples the slicers must sit at the centre of the eye of the codes in
 use: of the start code 7 in calibration and the CTLE loop, of the landed code with both taps at 0 when the tap
 loop starts, and then of the codes in use. With two taps the link model's bench moves it to the eye of the
 codes in use at words 400, 700, 1,000 and 1,300 of the tap loop, until a move is shorter than the model's
@@ -332,7 +334,7 @@ bench on commit 73ef8a7 and the lane bench on 902931e, which select the tone fro
 same figures, and the model bench the row of the tone switch), the wake rows from the wake bench on 315af09,
 whose power-up case selects the tone, the energy from
 the lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on
-f664053. The blocks that the other rows measure are unchanged since 0889847. The lane, model, slicer and summer
+8d7201e. The blocks that the other rows measure are unchanged since 0889847. The lane, model, slicer and summer
 benches simulate the extracted dfe_half, and the lane deck runs with the detector asleep, as the data state has
 it, at the clock phase where training ended. The channels are the project's own RLGC models and no compliance
 with a standard is claimed. A transistor run of a few hundred bits proves no low error rate, and ngspice's
@@ -536,11 +538,11 @@ devices carry no noise in transient, so the error rows give the count of bits co
      - schematic
    * - rx_logic setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.015 and 0.295 ns
+     - 0.016 and 0.293 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate
      - at least 0
-     - 0.123 and 0.086 ns
+     - 0.034 and 0.074 ns
      - OpenROAD flow, routed and extracted
    * - rx_logic detailed routing violations, and the derate read back
      - 0, at least 5 %

@@ -424,6 +424,15 @@ Word-clock setup missed at the slow corner after the calibration change
    clock, two hold buffers of 1.2 ns each and the multiplexer of the two target sets. det_cal now takes
    TARGET and TILT once as the calibration starts, so a write during a calibration applies to the next one.
 
+Word clock divider short of setup after the tone change
+   det_cal's wake input, which selects the tone through the training wake, moved the placement again, and
+   the word clock divider's first flop (deserialiser.word_early), one inverter behind the Johnson counter's
+   third stage at 800 MHz, missed setup at ss_n40C_1v60 by 0.056 ns on the routed parasitics (flow bench,
+   ``signoff sim`` on commit 73ef8a7). The post-tree repair now aims 0.15 ns past zero instead of 0.1 ns, and
+   the flow meets setup by 0.016 ns at a slicer input and hold by 0.034 ns at the slow corner (commit
+   8d7201e). The same logic with the select held in a flop of rx_logic instead of det_cal met setup by
+   0.014 ns at the old repair margin. The 800 MHz paths keep under 0.02 ns of setup at the slow corner.
+
 Bias and clocks
 ---------------
 

@@ -690,6 +690,10 @@ phase and codes (``clock_moves``) and, for each far end, the figures below.
        idle and fail, and in STATUS. With a one-word settle, a ``ctle_track`` write in data lowers ``det_pd``
        in the next word, the loop neither votes nor steps for 128 words and then climbs two codes to a moved
        target, and clearing ``ctle_track`` in the middle of a dwell raises ``det_pd`` and keeps the code
+   * - tone through the training wake
+     - ``det_tone`` rises one word after ``det_pd`` falls in the wake ahead of a training from power-up and of
+       a new training requested in data, and holds without a gap until the first trim's settle count has
+       passed, 95 words ahead of the calibration; the wake after idle leaves it low
    * - idle during training
      - an idle request at word 1,000 of the calibration is taken only after training ends
    * - training
@@ -723,7 +727,7 @@ Results
 -------
 
 The logic bench runs in Icarus against the link model with the committed typical-corner parameters of the test
-cases, which carry the second tap's weights. On commit 946d8e5 it reported ``failures = 1``, ``passed = 27``
+cases, which carry the second tap's weights. On commit 8d7201e it reported ``failures = 1``, ``passed = 28``
 and ``reset_unknowns = 0``. The failed case is training, which signoff/pending lists.
 
 The training case lands every channel on the best two-tap eye's CTLE code and the trim on the tone peak (code
@@ -843,23 +847,23 @@ credits no path that the two share, so it charges a tenth of that latency. The s
 into the second stage gains the difference in setup. Taken at the pin, the odd streams' sampling flops were
 too early for the copies' hold, because they feed the copies directly.
 
-.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow bench, ``signoff sim`` on commit f664053)
+.. list-table:: rx_logic through the flow, routed and extracted, 5 % derate (flow bench, ``signoff sim`` on commit 8d7201e)
    :header-rows: 1
 
    * - Figure
      - Result
      - Row
    * - worst setup slack, ``ss_n40C_1v60``
-     - 0.015 ns
+     - 0.016 ns
      - flow_setup_slow, at least 0
    * - worst hold slack, ``ss_n40C_1v60``
-     - 0.123 ns
+     - 0.034 ns
      - flow_hold_slow, at least 0
    * - worst setup slack, ``ff_n40C_1v95``
-     - 0.295 ns
+     - 0.293 ns
      - flow_setup_fast, at least 0
    * - worst hold slack, ``ff_n40C_1v95``
-     - 0.086 ns
+     - 0.074 ns
      - flow_hold_fast, at least 0
    * - detailed routing violations
      - 0
@@ -867,13 +871,14 @@ too early for the copies' hold, because they feed the copies directly.
    * - derate read back from the final SDC
      - 5 %
      - flow_derate, at least 5 %
-   * - wall time of the flow bench, four threads, no other bench running
-     - 777 s
+   * - wall time of the flow bench, four threads, beside four lane benches and the wake benches
+     - 818 s
      - the plan's 15 minutes
 
 Every row of the flow is met. The worst setup path at the slow corner is a slicer input
-(``deserialiser.data_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
-the repair. The worst word-clock path, at 0.237 ns, ends on the sequencer's word count. Detailed routing, its pin access included, takes 515 s of the run. The second
+(``deserialiser.error_rise[8]``), and its margin is set by the budget and the flop's setup rather than by
+the repair, which aims 0.15 ns past zero. The worst word-clock path, at 0.582 ns, ends on the register
+bank's clock gate. Detailed routing, its pin access included, takes 553 s of the run. The second
 tap, the second target set and the coarse trim search take the synthesised logic from 5,298 to 6,474 generic
 cells. The clean-clone CI run of
 commit 21bdfa8 took 1,262 s for the flow bench on two threads beside the other benches. In the clean-clone

@@ -36,7 +36,7 @@ The figures below are the worst over the four signed-off corners (tt, ss_hot, ss
 default mode (two taps). Those of the model and lane benches come from `signoff sim` of each bench at each
 corner on commit 349ba5f, whose detector calibration changed the codes that training finds (the runs on
 commits 73ef8a7 and 902931e, which select the tone from the training wake, gave the same figures), the energy from the
-lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on f664053.
+lane bench on 4bf0314, which records rx_logic's power anew, and the flow's figures from its bench on 8d7201e.
 The rest come from the clean-clone CI run of commit 0889847 (`.ci/run` with an empty HOME, 39 minutes 9
 seconds on 8 cores), whose blocks they measure are unchanged. The lane deck runs with the detector asleep, as
 the data state has it, at the clock phase that training ended on. The error rows count bits compared and prove
@@ -69,7 +69,7 @@ no low error rate, because ngspice's devices carry no noise in transient.
 | tone readings against the settled codes, every channel, both tap modes | 1 code | 0 codes | model |
 | vint's distance from its settled tone level over det_cal's first trim reading | 1 code | 0.242 codes (ss_hot) | schematic |
 | lane deck CPU time at tt | 400 s | 99.9 s | ngspice's own resource use |
-| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.015 ns at ss_n40C_1v60, others 0.086 to 0.295 ns | OpenROAD flow, routed and extracted |
+| rx_logic setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns | setup 0.016 ns at ss_n40C_1v60, others 0.034 to 0.293 ns | OpenROAD flow, routed and extracted |
 | rx_logic detailed routing violations | 0 | 0 | OpenROAD flow |
 
 The second tap is a pair of 1 µm devices on each summer's outputs, driven by the path's own data slicer
@@ -143,13 +143,13 @@ failures, Detector).
 The logic's bench runs 29 cases, with no unknown output after reset, among them the second tap's sign
 passing zero, its paired vote landing the same tap with the error slicer's hysteresis at 0 and 4 mV, the
 per-mode target selection, tap2_off holding zero, tied tone readings resolved to the side of the larger
-neighbour and the tone selected from the word after det_pd falls ahead of each training. 28 pass. The training case fails on the 12 dB channel, whose second tap ends on +4 against the best
-+6, because through the tap loop's slow phase it steps between +4 and +5 and training now ends on the lower
+neighbour and the tone selected from the word after det_pd falls ahead of each training. 28 pass. The
+training case fails on the 12 dB channel, whose second tap ends on +4 against the best +6, because through the tap loop's slow phase it steps between +4 and +5 and training now ends on the lower
 one (signoff/pending, logic_failures). rx_logic goes through the stock OpenROAD flow on sky130hd
 (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate. It routes with no violation and
-meets setup and hold at both corners, with 0.015 ns of setup slack left at ss_n40C_1v60 on a slicer input and
-0.237 ns on the word clock, and the flow bench took 556 s of wall time on four threads (`signoff sim` on
-commit f664053). The model bench took 172.5 to 225.1 CPU s a corner with the four corners at once (``signoff
+meets setup and hold at both corners, with 0.016 ns of setup slack left at ss_n40C_1v60 on a slicer input and
+0.582 ns on the word clock, and the flow bench took 818 s of wall time on four threads beside other benches
+(`signoff sim` on commit 8d7201e). The model bench took 172.5 to 225.1 CPU s a corner with the four corners at once (``signoff
 sim`` on 349ba5f), and 211.7 to 269.2 s in the clean-clone CI run of 0889847, over its 240 s at ff_cold. The
 model adds the noise of the termination, CTLE, summer and slicer and
 the jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
