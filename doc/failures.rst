@@ -240,11 +240,11 @@ Tone switch-on outlasted the settle count
    took settled tone levels. The model bench now wakes the detector as a training does, raises tsel as the
    logic does, judges vint over trim 0's first reading (row tone_switch) and carries the measured transient
    into training. rx_logic now selects the tone one word after det_pd falls in the wake ahead of a training,
-   95 words before the calibration starts, so the step decays inside the wake: the deck reads 0.03 to 0.24
+   95 words before the calibration starts, so the step decays inside the wake. The deck reads 0.03 to 0.24
    codes, and the calibration keeps its words. A first attempt in the circuit kept the tone pair biased
    whenever the detector is awake and selected the tone at its capacitive divider. It read 0.01 to 0.49 codes,
    but it lowered the band node's common mode in data by 200 mV, so the detector's data readings moved against
-   the target fitted on the former ones: the CTLE landed a code high on the 6 to 12 dB channels at ss_hot, and
+   the target fitted on the former ones. The CTLE landed a code high on the 6 to 12 dB channels at ss_hot, and
    data_level_high read 260.2 mV against 250.
 
 End-code tone peak taken as interior

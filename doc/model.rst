@@ -646,7 +646,8 @@ schematics, against which LVS checks the drawn dfe_half.
 Detector characterisation
 -------------------------
 
-Every detector parameter except vidle_mv and vtop_mv comes from one deck, ``detector``, on one instance of the
+Every detector parameter except vidle_mv, vtop_mv and those of the transient decks ``threshold`` and ``switch``
+comes from one deck, ``detector``, on one instance of the
 lane's own detector (analog/detector.sp) with pd and det_pd low, its comparator clock stopped and its threshold
 codes at zero except while the DACs are probed. Each node that the model reads therefore carries what the
 lane puts on it: the squarer gates carry the squarers of the selected band biased on, vint carries its buffer
