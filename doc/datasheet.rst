@@ -855,8 +855,9 @@ Simulation cost
 The transistor deck of the lane (220 bit times after a 2.5 ns rest, a 10 ps step ceiling, both taps and
 the error slicers probed) took 99.9 CPU seconds at tt against the plan's 400, and 106.2, 118.7 and 107.1 s at
 ss_hot, ss_cold and ff_cold, as the deck's own ngspice process used them in ``signoff sim`` of the lane bench on
-commit 349ba5f, four corners at once. The clean-clone CI run of commit 0889847, with every bench of the four
-corners running at once, gave 159.8, 187.7, 174.9 and 149.6 s, and earlier clean-clone CI runs gave 122.4 s
+commit 349ba5f, four corners at once. The clean-clone CI run of commit 2f222ab, with every bench of the four
+corners running at once, gave 206.5, 226.9, 235.6 and 215.4 s, that of commit 0889847 159.8, 187.7, 174.9 and
+149.6 s, and earlier clean-clone CI runs gave 122.4 s
 (c0aa282, one tap), 64.9 to 70.2 s (21bdfa8, b9cde1c), 241.3 to 265.3 s and 142.4 s (d8b6216) for the deck, so the figure depends strongly on the machine and its load. Four
 measures brought the deck there from 778 s by hand (Design failures, Lane bench): both clock delays at full
 precision, so that the edges of clk0 and clk180 share their breakpoints, KLU, only the probed vectors saved,
@@ -864,9 +865,10 @@ and the extracted fingers of dfe_half merged into one instance each. Each moved 
 margin by less than 0.02 % at tt. Device bypass, tried as well, moved the summer at ff_cold by some 200 ps and
 is not used. The deck runs with a current tolerance of 10 pA (Design failures, Lane bench). The 16 dB channel
 alone takes 3.7 CPU seconds in its vector-fit form (Channels, section "CPU time and choice of form"). The model
-bench, which trains every channel in both tap modes, took 216.4, 211.7, 218.0 and 269.2 CPU s at tt, ss_hot,
-ss_cold and ff_cold in the CI run of 0889847, against its budget of 240, which ff_cold misses
-(signoff/pending); with one tap it took 143.6 to 193.1 s (CI run of c0aa282). At ff_cold every operating point of its decks falls back to gmin stepping, so it takes the
+bench, which trains every channel in both tap modes, took 523.7, 526.1, 555.5 and 626.4 CPU s at tt, ss_hot,
+ss_cold and ff_cold in the CI run of 2f222ab, of which its switch deck (row tone_switch) takes some 230 to 300 s,
+and 216.4, 211.7, 218.0 and 269.2 s in that of 0889847 before that deck, against its budget of 240, which every
+corner now misses (signoff/pending); with one tap it took 143.6 to 193.1 s (CI run of c0aa282). At ff_cold every operating point of its decks falls back to gmin stepping, so it takes the
 longest (Link model, section Characterisation time). The flow bench took 1414 s of wall time on four threads
 in the CI run of 0889847 against the plan's 15 minutes, which it missed on this machine (777 s alone on
 commit 089bd1a, 1266 s in the CI run of c0aa282, 629 s and 677 s in those of d8b6216 and f36823b, before the

@@ -149,8 +149,9 @@ one (signoff/pending, logic_failures). rx_logic goes through the stock OpenROAD 
 (`flow/run.py`, the bench flow) with the slow and fast corners and a 5 % derate. It routes with no violation and
 meets setup and hold at both corners, with 0.016 ns of setup slack left at ss_n40C_1v60 on a slicer input and
 0.582 ns on the word clock, and the flow bench took 818 s of wall time on four threads beside other benches
-(`signoff sim` on commit 8d7201e). The model bench took 172.5 to 225.1 CPU s a corner with the four corners at once (``signoff
-sim`` on 349ba5f), and 211.7 to 269.2 s in the clean-clone CI run of 0889847, over its 240 s at ff_cold. The
+(`signoff sim` on commit 8d7201e). The model bench took 523.7 to 626.4 CPU s a corner in the clean-clone CI
+run of commit 2f222ab, over its 240 s at every corner, because its switch deck (row tone_switch) simulates
+2.39 µs of the waking detector at each corner, and 211.7 to 269.2 s in that of 0889847 before that deck. The
 model adds the noise of the termination, CTLE, summer and slicer and
 the jitter of clk_buf from .noise runs at each corner and draws a bathtub of the 16 dB channel
 (doc/img/bathtub.png), whose BER estimate at the eye centre is far below 1e-100 at every corner, which says only
